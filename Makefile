@@ -3,11 +3,14 @@ SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
 BENCHES = vco fll loop
 
-.PHONY: all cells tt test signoff lock-full clean
+.PHONY: all deps cells tt test lock-full clean
 
 all: cells
 
-cells:
+deps:
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+
+cells: deps
 	$(PYTHON) cells/netlist.py --out build/cells
 
 tt: cells
@@ -15,8 +18,9 @@ tt: cells
 
 test: cells
 	$(PYTHON) -m pytest -q tests
+	@echo "pending (signoff/pending):"
+	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
-	cat signoff/pending
 
 lock-full: cells
 	$(PYTHON) benches/lock_full.py --corner tt

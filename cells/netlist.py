@@ -121,13 +121,15 @@ def netlisted_elements(text):
 
 def run_xschem(schematic, workdir, rcfile):
     env = dict(os.environ)
-    home = Path(env.get("HOME") or workdir)
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+
+    # xschem may exit with no netlist where HOME has no .xschem folder
+    if not env.get("HOME"):
+        env["HOME"] = str(workdir)
+    (Path(env["HOME"]) / ".xschem").mkdir(parents=True, exist_ok=True)
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
                "--tcl", "set undo_type memory; set lvs_netlist 1",
                "-o", str(workdir), str(schematic)]
-    result = subprocess.run(command, capture_output=True, text=True, env=env,
-                            timeout=120)
+    result = subprocess.run(command, capture_output=True, text=True, env=env)
     produced = Path(workdir) / (Path(schematic).stem + ".spice")
     if result.returncode != 0 or not produced.exists():
         raise NetlistError(f"xschem failed on {schematic}: {result.stderr.strip()}")

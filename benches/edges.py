@@ -1,0 +1,79 @@
+"""Edge times, phase error and cycle counts from simulated waveforms."""
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors (time, value pairs)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise WaveformError(f"{path}: expected {columns} vectors, got shape {data.shape}")
+    time = data[:, 0]
+    values = [data[:, 2 * k + 1] for k in range(columns)]
+    return time, values
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value rises through threshold, interpolated linearly."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise WaveformError("time and value must be equal one-dimensional arrays")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise WaveformError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError("time runs backwards")
+    below = value[:-1] < threshold
+    above = value[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(reference, feedback, period):
+    """Feedback edge minus the nearest reference edge, for each reference edge.
+
+    Positive means the feedback edge is late. Reference edges with no feedback
+    edge within half a period are an error, since the loop has then slipped.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise WaveformError("no edges to compare")
+    errors = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) >= period / 2:
+            raise WaveformError(f"no feedback edge within half a period of {edge:.4e} s")
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def peak_to_peak(values, last):
+    values = np.asarray(values, dtype=float)
+    if values.size < last:
+        raise WaveformError(f"{values.size} values, {last} needed")
+    tail = values[-last:]
+    return float(tail.max() - tail.min())
+
+
+def count_errors(clock_edges, divided_edges, ratio):
+    """Divided periods whose count of clock edges differs from ratio."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    if divided_edges.size < 2:
+        raise WaveformError("fewer than two divided edges")
+    errors = 0
+    for start, end in zip(divided_edges[:-1], divided_edges[1:]):
+        count = np.count_nonzero((clock_edges > start) & (clock_edges <= end))
+        if count != ratio:
+            errors += 1
+    return errors
