@@ -10,18 +10,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import edges  # noqa: E402
 from spice_run import Corner, SimulationError  # noqa: E402
+from model import pll_model  # noqa: E402
 
 FREF = 250e6
 RATIO = 19
 TARGET = FREF * RATIO
 WINDOW = (0.40, 0.60)
 FIT_POINTS = (0.30, 0.40, 0.50, 0.60, 0.70)
-SETTLE_CYCLES = 600
+SETTLE_CYCLES = 400
 HELD_CYCLES = 20
+MAX_STEP = 10e-12
 TRANSISTOR_CYCLES = 10
 START_OFFSET_V = 0.025
 START_PHASE_S = 150e-12
 TEN_CYCLE_PHASE_S = 40e-12
+TRANSISTOR_STEP = 5e-12
+RESTART_TIME = 5e-9
+RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
+BLOCKS = ("bias", "vco", "cml2cmos", "divider", "pfd", "pump", "filter", "fll")
 
 
 def bits(value, width):
@@ -50,12 +56,12 @@ vrst rst 0 0
 xvco vdd 0 vctrl b0 b1 b2 b3 outp outn vco
 xbuf vdd 0 outp outn clk clkb cml2cmos
 xdiv vdd 0 clk n0 n1 n2 n3 n4 rst fb divider
-.ic v(xvco.kick)=0
-.tran 1p 3n
+.ic {RING_KICK}
+.tran 2p 10n 0 2p
 .control
 run
-meas tran first when v(clk)={corner.vdd / 2} rise=6
-meas tran last when v(clk)={corner.vdd / 2} rise=16
+meas tran first when v(clk)={corner.vdd / 2} rise=1 td=5n
+meas tran last when v(clk)={corner.vdd / 2} rise=11 td=5n
 let frequency = 10/(last-first)
 echo "frequency = $&frequency"
 .endc
@@ -126,9 +132,9 @@ xpfd vdd 0 ref fb up dn pfd
 xpump vdd 0 up dn b0 b1 b2 b3 en vbias vctrl pump
 xfilter vdd 0 vctrl vmid hold fll_en filter
 xring vdd 0 vctrl fb ring_divider_model f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3={fit['k3']}
-+ vc={fit['centre']} ratio={RATIO} fref={FREF} lag0={lag0} tdelay={period / 4}
-.ic v(vctrl)={vstart} {filter_ic(vstart)}
-.tran 2p {stop} uic
++ vc={fit['centre']} ratio={RATIO} fref={FREF} tdelay={period / 4}
+.ic v(vctrl)={vstart} {filter_ic(vstart)} v(xring.lag)={lag0} v(up)=0 v(dn)=0
+.tran 2p {stop} 0 {MAX_STEP}
 .control
 run
 wrdata settle_wave.txt v(ref) v(fb) v(vctrl)
@@ -148,7 +154,7 @@ def control_sources(corner, **levels):
 
 
 def filter_ic(vstart):
-    return f"v(xfilter.c1)={vstart}"
+    return f"v(xfilter.xfilter.integrator)={vstart}"
 
 
 def settling_run(corner, fit):
@@ -164,22 +170,165 @@ def settling_run(corner, fit):
             "vstart": vstart}
 
 
+def pump_deck(corner, band, vctrl):
+    """Pump current into a held control voltage, up then down."""
+    return f"""pump current at band {band}, vctrl {vctrl:.4f} V
+{corner.preamble()}{corner.include("blocks/pump.sp")}{corner.include("blocks/bias.sp")}
+vdd vdd 0 {{vdd}}
+vhold vctrl 0 {vctrl}
+{logic_sources(corner, "b", band, 4)}
+{control_sources(corner, en=1)}
+vupsrc up_drive 0 pwl(0 {{vdd}} 200n {{vdd}} 200.05n 0)
+rup up_drive up 1k
+vdnsrc dn_drive 0 pwl(0 0 200n 0 200.05n {{vdd}})
+rdn dn_drive dn 1k
+xbias vdd 0 en ibias vbias vmid vlo vhi bias
+xpump vdd 0 up dn b0 b1 b2 b3 en vbias vctrl pump
+.tran 100p 400n 0 1n
+.control
+run
+meas tran source avg i(vhold) from=150n to=200n
+meas tran sink avg i(vhold) from=350n to=400n
+let icp = (source - sink)/2
+echo "icp = $&icp"
+.endc
+.end
+"""
+
+
+def pump_current(corner, band, vctrl):
+    return corner.run(f"pump_b{band}", pump_deck(corner, band, vctrl), ["icp"])["icp"]
+
+
+def transistor_deck(corner, fit, phase, stop, ref_start, name):
+    """Every block on transistors, started at the lock voltage."""
+    period = 1 / FREF
+    return f"""{name}, every block on transistors, band {fit['band']}
+{corner.preamble()}{"".join(corner.include(f"blocks/{block}.sp") for block in BLOCKS)}
+vdd vdd 0 {{vdd}}
+vref refsrc 0 pulse(0 {{vdd}} {ref_start} 20p 20p {period / 2 - 20e-12} {period})
+rref refsrc ref 200
+{logic_sources(corner, "b", fit['band'], 4)}
+{logic_sources(corner, "n", RATIO, 5)}
+{control_sources(corner, hold=0, fll_en=0, en=1, fll_rst=1)}
+vrstsrc rst_drive 0 pwl(0 {{vdd}} {RESTART_TIME} {{vdd}} {RESTART_TIME + 20e-12} 0)
+rrst rst_drive rst 1k
+xbias vdd 0 en ibias vbias vmid vlo vhi bias
+xvco vdd 0 vctrl b0 b1 b2 b3 outp outn vco
+xbuf vdd 0 outp outn clk clkb cml2cmos
+xdiv vdd 0 clk n0 n1 n2 n3 n4 rst fb divider
+xpfd vdd 0 ref fb up dn pfd
+xpump vdd 0 up dn b0 b1 b2 b3 en vbias vctrl pump
+xfilter vdd 0 vctrl vmid hold fll_en filter
+xfll vdd 0 ref fb fll_en fll_rst vbias vmid vctrl fll_sign fll
+.ic v(vctrl)={fit['vlock']} {filter_ic(fit['vlock'])} v(up)=0 v(dn)=0 {RING_KICK}
+.tran 1p {stop} 0 {TRANSISTOR_STEP}
+.control
+run
+wrdata {name}_wave.txt v(ref) v(fb) v(clk) v(vctrl) i(vdd)
+echo "done = 1"
+.endc
+.end
+"""
+
+
+def first_feedback_edge(corner, fit):
+    """Time of the divider's first edge after the restart, reference held off."""
+    stop = RESTART_TIME + 8 / TARGET + 0.3e-9
+    deck = transistor_deck(corner, fit, 0.0, stop, 1.0, "restart")
+    corner.run("restart", deck, ["done"])
+    time, (ref, fb, clk, vctrl, supply) = edges.read_wrdata(
+        corner.directory / "restart_wave.txt", 5)
+    found = edges.rising_edges(time, fb, 0.5 * corner.vdd)
+    found = found[found > RESTART_TIME]
+    if found.size == 0:
+        raise SimulationError("no feedback edge after the restart")
+    return float(found[0])
+
+
+def transistor_run(corner, fit, first_fb, phase, name):
+    """Ten reference cycles with the feedback edge `phase` late at the start."""
+    period = 1 / FREF
+    ref_start = first_fb - phase
+    stop = ref_start + TRANSISTOR_CYCLES * period + period / 4
+    corner.run(name, transistor_deck(corner, fit, phase, stop, ref_start, name), ["done"])
+    time, (ref, fb, clk, vctrl, supply) = edges.read_wrdata(
+        corner.directory / f"{name}_wave.txt", 5)
+    threshold = 0.5 * corner.vdd
+    ref_edges = edges.rising_edges(time, ref, threshold)
+    fb_edges = edges.rising_edges(time, fb, threshold)
+    fb_edges = fb_edges[fb_edges > RESTART_TIME]
+    clk_edges = edges.rising_edges(time, clk, threshold)
+    errors = edges.phase_errors(ref_edges, fb_edges, period)
+    count = edges.count_errors(clk_edges, fb_edges, RATIO)
+    start, end = ref_edges[0], ref_edges[-1]
+    window = (time >= start) & (time <= end)
+    power = -np.trapezoid(supply[window], time[window]) / (end - start) * corner.vdd
+
+    # control voltage a quarter period before the first and the last reference edge
+    quiet = period / 4
+    moved = np.interp(end - quiet, time, vctrl) - np.interp(start - quiet, time, vctrl)
+    return {"errors": errors, "count_errors": count, "power": power, "moved": moved,
+            "cycles": len(fb_edges) - 1}
+
+
+def model_agreement(corner, fit, icp, settle):
+    """Worst gap between model and transistors in vctrl, once a cycle, as a share of the step."""
+    params = pll_model.LoopParams(n=RATIO, icp=icp, kvco=fit["kvco"], f_ref=FREF,
+                                  res_scale=corner.res_scale, cap_scale=corner.cap_scale)
+    step = settle["vstart"] - fit["vlock"]
+    response = pll_model.step_response(params, vctrl_step=step,
+                                       phase_error=settle["errors"][0],
+                                       cycles=SETTLE_CYCLES - 2, points_per_cycle=8,
+                                       vctrl_lock=fit["vlock"])
+    period = 1 / FREF
+    samples = np.arange(SETTLE_CYCLES - 2) * period + period / 2
+    model = np.interp(samples, response.time, response.vctrl)
+    measured = np.interp(samples + settle["ref_edges"][0], settle["time"], settle["vctrl"])
+    return pll_model.agreement_pct(samples, model, samples, measured, step)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     try:
         corner = Corner()
+
+        # ring fit and pump current at the lock band
         band, fit = search_band(corner)
         print(f"band = {band}")
         print(f"vlock_v = {fit['vlock']:.5f}")
         print(f"kvco_ghz_per_v = {fit['kvco'] / 1e9:.4f}")
+        icp = pump_current(corner, band, fit["vlock"])
+        print(f"icp_ua = {icp * 1e6:.3f}")
+        print(f"fit_cpu_s = {corner.cpu_seconds:.1f}")
+
+        # settling run
+        before = corner.cpu_seconds
         settle = settling_run(corner, fit)
         errors = settle["errors"]
         print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
         print(f"wander_ps = {edges.peak_to_peak(errors, HELD_CYCLES) * 1e12:.3f}")
         print(f"static_error_ps = {np.mean(errors[-HELD_CYCLES:]) * 1e12:.3f}")
-        print(f"settle_cpu_s = {corner.cpu_seconds:.1f}")
-    except (SimulationError, edges.WaveformError) as error:
+        print(f"settle_cpu_s = {corner.cpu_seconds - before:.1f}")
+        print(f"agreement_pct = {model_agreement(corner, fit, icp, settle):.2f}")
+
+        # ten cycles on transistors, feedback late then early
+        before = corner.cpu_seconds
+        first_fb = first_feedback_edge(corner, fit)
+        late = transistor_run(corner, fit, first_fb, TEN_CYCLE_PHASE_S, "late")
+        early = transistor_run(corner, fit, first_fb, -TEN_CYCLE_PHASE_S, "early")
+        print(f"count_errors = {late['count_errors'] + early['count_errors']}")
+        print(f"counted_cycles = {late['cycles'] + early['cycles']}")
+        print(f"late_start_ps = {late['errors'][0] * 1e12:.2f}")
+        print(f"early_start_ps = {early['errors'][0] * 1e12:.2f}")
+        print(f"late_vctrl_move_mv = {late['moved'] * 1e3:.4f}")
+        print(f"early_vctrl_move_mv = {early['moved'] * 1e3:.4f}")
+        wrong = int(late["moved"] <= 0) + int(early["moved"] >= 0)
+        print(f"wrong_sign_runs = {wrong}")
+        print(f"power_without_corrector_mw = {late['power'] * 1e3:.4f}")
+        print(f"transistor_cpu_s = {corner.cpu_seconds - before:.1f}")
+    except (SimulationError, edges.WaveformError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -77,7 +77,7 @@ class Corner:
 
     def preamble(self):
         return (f".include {self.header}\n.include {self.netlist}\n"
-                f".options method=trap\n")
+                f".options method=trap rshunt=1e12\n")
 
     def include(self, relative):
         return f".include {self.root / relative}\n"
