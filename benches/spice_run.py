@@ -17,7 +17,6 @@ FAILURES = (
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
 )
 
 

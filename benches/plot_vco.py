@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Draw the oscillator's tuning curves from the lines that benches/vco.sp prints."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+BANDS = 16
+POINTS = {"lo": 0.3, "mid": 0.5, "hi": 0.7}
+FIGURE = re.compile(r"^f_b(\d+)_(lo|mid|hi)_ghz\s*=\s*(\S+)\s*$")
+
+
+def read_curves(text):
+    curves = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            band, point, value = int(match.group(1)), match.group(2), float(match.group(3))
+            curves[(band, point)] = value
+    missing = [(band, point) for band in range(BANDS) for point in POINTS
+               if (band, point) not in curves]
+    if missing:
+        raise ValueError(f"the log lacks {len(missing)} tuning points, first f_b{missing[0][0]}_{missing[0][1]}_ghz")
+    return [[curves[(band, point)] for point in POINTS] for band in range(BANDS)]
+
+
+def plot(curves, output, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fractions = list(POINTS.values())
+    figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
+    for band, frequencies in enumerate(curves):
+        axes.plot(fractions, frequencies, marker="o", markersize=3, linewidth=1,
+                  label=str(band) if band in (0, 15) else None)
+    axes.axhspan(3.25, 4.75, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl / VDD")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(title)
+    axes.legend(title="band", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("log", type=Path, help="run.log of the vco bench")
+    parser.add_argument("--out", type=Path, default=Path("doc/plots/vco_tuning_tt.png"))
+    parser.add_argument("--title", default="ring tuning, typical corner")
+    args = parser.parse_args(argv)
+    try:
+        curves = read_curves(args.log.read_text())
+    except (OSError, ValueError) as error:
+        print(f"plot_vco: {error}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    plot(curves, args.out, args.title)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
