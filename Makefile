@@ -23,7 +23,7 @@ test: cells
 	$(SIGNOFF) run $(CONFIG)
 
 lock-full: cells
-	$(PYTHON) benches/lock_full.py --corner tt
+	$(SIGNOFF) sim benches/lock_full.toml loop --corner tt
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import edges  # noqa: E402
-from spice_run import Corner, SimulationError  # noqa: E402
+from spice_run import Corner, SimulationError, transient_cost  # noqa: E402
 from model import pll_model  # noqa: E402
 
 FREF = 250e6
@@ -25,6 +25,8 @@ START_OFFSET_V = 0.025
 START_PHASE_S = 150e-12
 TEN_CYCLE_PHASE_S = 40e-12
 TRANSISTOR_STEP = 5e-12
+SIGN_CYCLES = 3
+INTEGRATOR = "xfilter.xfilter.integrator"
 RESTART_TIME = 5e-9
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
 BLOCKS = ("bias", "vco", "cml2cmos", "divider", "pfd", "pump", "filter", "fll")
@@ -154,7 +156,7 @@ def control_sources(corner, **levels):
 
 
 def filter_ic(vstart):
-    return f"v(xfilter.xfilter.integrator)={vstart}"
+    return f"v({INTEGRATOR})={vstart}"
 
 
 def settling_run(corner, fit):
@@ -200,8 +202,8 @@ def pump_current(corner, band, vctrl):
     return corner.run(f"pump_b{band}", pump_deck(corner, band, vctrl), ["icp"])["icp"]
 
 
-def transistor_deck(corner, fit, phase, stop, ref_start, name):
-    """Every block on transistors, started at the lock voltage."""
+def transistor_deck(corner, fit, vstart, stop, ref_start, name):
+    """Every block on transistors, started from a control voltage."""
     period = 1 / FREF
     return f"""{name}, every block on transistors, band {fit['band']}
 {corner.preamble()}{"".join(corner.include(f"blocks/{block}.sp") for block in BLOCKS)}
@@ -221,11 +223,12 @@ xpfd vdd 0 ref fb up dn pfd
 xpump vdd 0 up dn b0 b1 b2 b3 en vbias vctrl pump
 xfilter vdd 0 vctrl vmid hold fll_en filter
 xfll vdd 0 ref fb fll_en fll_rst vbias vmid vctrl fll_sign fll
-.ic v(vctrl)={fit['vlock']} {filter_ic(fit['vlock'])} v(up)=0 v(dn)=0 {RING_KICK}
+.ic v(vctrl)={vstart} {filter_ic(vstart)} v(up)=0 v(dn)=0 {RING_KICK}
 .tran 1p {stop} 0 {TRANSISTOR_STEP}
 .control
 run
-wrdata {name}_wave.txt v(ref) v(fb) v(clk) v(vctrl) i(vdd)
+wrdata {name}_wave.txt v(ref) v(fb) v(clk) v({INTEGRATOR}) i(vdd)
+rusage tranpoints trantime
 echo "done = 1"
 .endc
 .end
@@ -235,7 +238,7 @@ echo "done = 1"
 def first_feedback_edge(corner, fit):
     """Time of the divider's first edge after the restart, reference held off."""
     stop = RESTART_TIME + 8 / TARGET + 0.3e-9
-    deck = transistor_deck(corner, fit, 0.0, stop, 1.0, "restart")
+    deck = transistor_deck(corner, fit, fit["vlock"], stop, 1.0, "restart")
     corner.run("restart", deck, ["done"])
     time, (ref, fb, clk, vctrl, supply) = edges.read_wrdata(
         corner.directory / "restart_wave.txt", 5)
@@ -251,8 +254,9 @@ def transistor_run(corner, fit, first_fb, phase, name):
     period = 1 / FREF
     ref_start = first_fb - phase
     stop = ref_start + TRANSISTOR_CYCLES * period + period / 4
-    corner.run(name, transistor_deck(corner, fit, phase, stop, ref_start, name), ["done"])
-    time, (ref, fb, clk, vctrl, supply) = edges.read_wrdata(
+    corner.run(name, transistor_deck(corner, fit, fit["vlock"], stop, ref_start, name), ["done"])
+    points, seconds = transient_cost(corner.last_log)
+    time, (ref, fb, clk, integrator, supply) = edges.read_wrdata(
         corner.directory / f"{name}_wave.txt", 5)
     threshold = 0.5 * corner.vdd
     ref_edges = edges.rising_edges(time, ref, threshold)
@@ -265,11 +269,33 @@ def transistor_run(corner, fit, first_fb, phase, name):
     window = (time >= start) & (time <= end)
     power = -np.trapezoid(supply[window], time[window]) / (end - start) * corner.vdd
 
-    # control voltage a quarter period before the first and the last reference edge
-    quiet = period / 4
-    moved = np.interp(end - quiet, time, vctrl) - np.interp(start - quiet, time, vctrl)
+    # charge on C1 over the first cycles, before the proportional path has turned the error
+    moved = (np.interp(ref_edges[SIGN_CYCLES], time, integrator)
+             - np.interp(ref_edges[0] - period / 4, time, integrator))
     return {"errors": errors, "count_errors": count, "power": power, "moved": moved,
-            "cycles": len(fb_edges) - 1}
+            "cycles": len(fb_edges) - 1, "points": points,
+            "seconds": seconds}
+
+
+def full_run(corner, fit, first_fb):
+    """The whole loop on transistors from the settling run's starting point."""
+    period = 1 / FREF
+    ref_start = first_fb - START_PHASE_S
+    stop = ref_start + SETTLE_CYCLES * period + period / 4
+    vstart = fit["vlock"] + START_OFFSET_V
+    corner.run("full", transistor_deck(corner, fit, vstart, stop, ref_start, "full"), ["done"])
+    points, seconds = transient_cost(corner.last_log)
+    time, (ref, fb, clk, integrator, supply) = edges.read_wrdata(
+        corner.directory / "full_wave.txt", 5)
+    threshold = 0.5 * corner.vdd
+    ref_edges = edges.rising_edges(time, ref, threshold)
+    fb_edges = edges.rising_edges(time, fb, threshold)
+    fb_edges = fb_edges[fb_edges > RESTART_TIME]
+    clk_edges = edges.rising_edges(time, clk, threshold)
+    errors = edges.phase_errors(ref_edges, fb_edges, period)
+    held = fb_edges[-(HELD_CYCLES + 1):]
+    return {"errors": errors, "count_errors": edges.count_errors(clk_edges, held, RATIO),
+            "points": points, "seconds": seconds}
 
 
 def model_agreement(corner, fit, icp, settle):
@@ -290,9 +316,13 @@ def model_agreement(corner, fit, icp, settle):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--full", action="store_true",
+                        help="settle the whole loop on transistors in place of the two runs")
+    args = parser.parse_args(argv)
     try:
         corner = Corner()
+        if args.full:
+            return full(corner)
 
         # ring fit and pump current at the lock band
         band, fit = search_band(corner)
@@ -322,8 +352,10 @@ def main(argv=None):
         print(f"counted_cycles = {late['cycles'] + early['cycles']}")
         print(f"late_start_ps = {late['errors'][0] * 1e12:.2f}")
         print(f"early_start_ps = {early['errors'][0] * 1e12:.2f}")
-        print(f"late_vctrl_move_mv = {late['moved'] * 1e3:.4f}")
-        print(f"early_vctrl_move_mv = {early['moved'] * 1e3:.4f}")
+        print(f"late_c1_move_mv = {late['moved'] * 1e3:.4f}")
+        print(f"early_c1_move_mv = {early['moved'] * 1e3:.4f}")
+        points = late["points"] + early["points"]
+        print(f"cpu_per_point_us = {(late['seconds'] + early['seconds']) / points * 1e6:.1f}")
         wrong = int(late["moved"] <= 0) + int(early["moved"] >= 0)
         print(f"wrong_sign_runs = {wrong}")
         print(f"power_without_corrector_mw = {late['power'] * 1e3:.4f}")
@@ -331,6 +363,23 @@ def main(argv=None):
     except (SimulationError, edges.WaveformError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def full(corner):
+    band, fit = search_band(corner)
+    print(f"band = {band}")
+    print(f"vlock_v = {fit['vlock']:.5f}")
+    first_fb = first_feedback_edge(corner, fit)
+    run = full_run(corner, fit, first_fb)
+    errors = run["errors"]
+    print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
+    print(f"wander_ps = {edges.peak_to_peak(errors, HELD_CYCLES) * 1e12:.3f}")
+    print(f"static_error_ps = {np.mean(errors[-HELD_CYCLES:]) * 1e12:.3f}")
+    print(f"count_errors = {run['count_errors']}")
+    print(f"full_points = {run['points']}")
+    print(f"cpu_per_point_us = {run['seconds'] / run['points'] * 1e6:.1f}")
+    print(f"full_cpu_s = {corner.cpu_seconds:.1f}")
     return 0
 
 

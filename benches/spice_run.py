@@ -44,6 +44,15 @@ def parse_figures(text, expected=()):
     return figures
 
 
+def transient_cost(text):
+    """Time points and CPU seconds of the transient, from ngspice's rusage lines."""
+    points = re.search(r"^Transient timepoints\s*=\s*(\d+)", text, re.MULTILINE)
+    seconds = re.search(r"^Transient analysis time\s*=\s*(\S+)", text, re.MULTILINE)
+    if not points or not seconds:
+        raise SimulationError("no transient statistics in the log")
+    return int(points.group(1)), float(seconds.group(1))
+
+
 def check_log(text):
     for line in text.splitlines():
         for pattern in FAILURES:
@@ -103,4 +112,5 @@ class Corner:
         if result.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
         check_log(log)
+        self.last_log = log
         return parse_figures(log, expected)

@@ -53,3 +53,13 @@ def test_corner_needs_its_files(tmp_path):
                "SIGNOFF_CAP_SCALE": "1", "SIGNOFF_WIRE_SCALE": "1"}
     with pytest.raises(spice_run.SimulationError, match="missing"):
         spice_run.Corner(environ)
+
+
+def test_transient_cost_is_read():
+    log = "Total iterations = 1410\n\nTransient timepoints = 425\n\nTransient analysis time = 0.546764\n"
+    assert spice_run.transient_cost(log) == (425, 0.546764)
+
+
+def test_transient_cost_missing_fails():
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.transient_cost("Transient timepoints = 425\n")
