@@ -84,8 +84,10 @@ class Corner:
         self.cpu_seconds = 0.0
 
     def preamble(self):
+        # 10 nS on every node: the divider's dynamic nodes have no operating point at ss and ff
+        # without it, and it costs the ring 0.2% and vctrl 3.5 nA
         return (f".include {self.header}\n.include {self.netlist}\n"
-                f".options method=trap rshunt=1e12\n")
+                f".options method=trap rshunt=1e8\n")
 
     def include(self, relative):
         return f".include {self.root / relative}\n"
