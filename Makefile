@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
 BENCHES = vco fll loop
 
-.PHONY: all deps cells tt test lock-full clean
+.PHONY: all deps cells tt test lock-full pump-code clean
 
 all: cells
 
@@ -27,3 +27,6 @@ lock-full: cells
 
 clean:
 	rm -rf build
+
+pump-code: cells
+	$(SIGNOFF) sim benches/design.toml pump_code --corner tt

@@ -202,7 +202,7 @@ else
 end
 
 * speed sweep at ratio 19, up to the first failure
-foreach ghz 5.0 5.5 6.0 6.5 7.0 7.5 8.0
+foreach ghz 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5 11.0 11.5 12.0 12.5 13.0 13.5 14.0
   if failed = 0
     let f = $ghz*1e9
     alterparam fclk = $&f

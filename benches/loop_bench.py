@@ -19,7 +19,7 @@ WINDOW = (0.40, 0.60)
 FIT_POINTS = (0.30, 0.40, 0.50, 0.60, 0.70)
 SETTLE_CYCLES = 400
 HELD_CYCLES = 20
-MAX_STEP = 10e-12
+MAX_STEP = 5e-12
 TRANSISTOR_CYCLES = 10
 START_OFFSET_V = 0.025
 START_PHASE_S = 150e-12
@@ -27,6 +27,12 @@ TEN_CYCLE_PHASE_S = 40e-12
 TRANSISTOR_STEP = 5e-12
 SIGN_CYCLES = 3
 INTEGRATOR = "xfilter.xfilter.integrator"
+RING_NETS = ("fb", "clk", "clkb", "outp", "outn", "vctrl")
+LOOP_NETS = RING_NETS + ("ref", "up", "dn", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign")
+
+
+def wires(nets):
+    return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets)
 RESTART_TIME = 5e-9
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
 BLOCKS = ("bias", "vco", "cml2cmos", "divider", "pfd", "pump", "filter", "fll")
@@ -34,6 +40,17 @@ BLOCKS = ("bias", "vco", "cml2cmos", "divider", "pfd", "pump", "filter", "fll")
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
+
+
+DRIVER = """.subckt driver vdd vss in out
+R1 in gate 1k
+C1 gate 0 1f
+N1 inverted gate vdd vdd pmos_lvt l=20n nfin=2
+N2 inverted gate vss vss nmos_lvt l=20n nfin=2
+N3 out inverted vdd vdd pmos_lvt l=20n nfin=4
+N4 out inverted vss vss nmos_lvt l=20n nfin=4
+.ends
+"""
 
 
 def logic_sources(corner, name, value, width):
@@ -58,6 +75,7 @@ vrst rst 0 0
 xvco vdd 0 vctrl b0 b1 b2 b3 outp outn vco
 xbuf vdd 0 outp outn clk clkb cml2cmos
 xdiv vdd 0 clk n0 n1 n2 n3 n4 rst fb divider
+{wires(RING_NETS)}
 .ic {RING_KICK}
 .tran 2p 10n 0 2p
 .control
@@ -124,16 +142,22 @@ def settling_deck(corner, fit, vstart, lag0):
     stop = SETTLE_CYCLES * period
     return f"""settling run, behavioural ring and divider, band {fit['band']}
 {corner.preamble()}{corner.include("benches/ring_divider_model.sp")}{corner.include("blocks/pfd.sp")}{corner.include("blocks/pump.sp")}{corner.include("blocks/filter.sp")}{corner.include("blocks/bias.sp")}
+{DRIVER}
 vdd vdd 0 {{vdd}}
 vref refsrc 0 pulse(0 {{vdd}} {period / 4} 20p 20p {period / 2 - 20e-12} {period})
-rref refsrc ref 200
+vdrive vdd_drive 0 {{vdd}}
+xref vdd_drive 0 refsrc ref driver
+xfb vdd_drive 0 fbsrc fb driver
+Cref ref 0 {{1f*wire_scale}}
+Cfb fb 0 {{1f*wire_scale}}
+Cvctrl vctrl 0 {{1f*wire_scale}}
 {logic_sources(corner, "b", fit['band'], 4)}
 {control_sources(corner, hold=0, fll_en=0, en=1)}
 xbias vdd 0 en ibias vbias vmid vlo vhi bias
 xpfd vdd 0 ref fb up dn pfd
 xpump vdd 0 up dn b0 b1 b2 b3 en vbias vctrl pump
 xfilter vdd 0 vctrl vmid hold fll_en filter
-xring vdd 0 vctrl fb ring_divider_model f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3={fit['k3']}
+xring vdd 0 vctrl fbsrc ring_divider_model f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3={fit['k3']}
 + vc={fit['centre']} ratio={RATIO} fref={FREF} tdelay={period / 4}
 .ic v(vctrl)={vstart} {filter_ic(vstart)} v(xring.lag)={lag0} v(up)=0 v(dn)=0
 .tran 2p {stop} 0 {MAX_STEP}
@@ -207,9 +231,12 @@ def transistor_deck(corner, fit, vstart, stop, ref_start, name):
     period = 1 / FREF
     return f"""{name}, every block on transistors, band {fit['band']}
 {corner.preamble()}{"".join(corner.include(f"blocks/{block}.sp") for block in BLOCKS)}
+{DRIVER}
 vdd vdd 0 {{vdd}}
 vref refsrc 0 pulse(0 {{vdd}} {ref_start} 20p 20p {period / 2 - 20e-12} {period})
-rref refsrc ref 200
+vdrive vdd_drive 0 {{vdd}}
+xref vdd_drive 0 refsrc ref driver
+{wires(LOOP_NETS)}
 {logic_sources(corner, "b", fit['band'], 4)}
 {logic_sources(corner, "n", RATIO, 5)}
 {control_sources(corner, hold=0, fll_en=0, en=1, fll_rst=1)}

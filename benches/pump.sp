@@ -287,7 +287,7 @@ if $failed = 0
   let gain = slope * 1e6
   echo "detector_gain_ua = $&gain"
   echo "static_phase_signed_ps = $&static_signed"
-  echo "static_phase_ps = $&static_phase"
+  echo "static_phase_nominal_ps = $&static_phase"
 end
 
 if $failed = 1

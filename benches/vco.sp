@@ -2,8 +2,10 @@ vco bench: ring, band DAC and buffer on transistors over every band and the tuni
 
 .include $ROOT/blocks/vco.sp
 .include $ROOT/blocks/cml2cmos.sp
+.include $ROOT/blocks/divider.sp
 
 .param bit0=0 bit1=0 bit2=0 bit3=0 fraction=0.5 margin_period=1n
+.param divider_run=0 release_time=2n
 .csparam supply={vdd}
 
 .subckt driver vdd vss in out
@@ -70,6 +72,25 @@ xmargin_load_n vdd_load 0 margin_n load
 Cmargin_p margin_p 0 {1f*wire_scale}
 Cmargin_n margin_n 0 {1f*wire_scale}
 
+* divider at ratio 19, behind the ring's buffer (run 1) or the margin buffer (run 2)
+* it is left out of the other runs, because it would more than double their time
+* its supply and inputs ramp from zero, since its held dynamic nodes have no operating point at ff
+.if (divider_run > 0)
+vdivider_supply vdd_divider 0 pwl(0 0 200p {vdd})
+vrestart restart_source 0 pwl(0 0 200p {vdd} {release_time} {vdd} {release_time + 20p} 0)
+Rrestart restart_source restart 1k
+Rratio_high vdd_divider ratio_high 1k
+Rratio_low ratio_low 0 1k
+Cfb fb 0 2f
+Crestart restart 0 {1f*wire_scale}
+.save v(fb) v(restart)
+.endif
+.if (divider_run == 1)
+xdivider vdd_divider 0 clk_p ratio_high ratio_high ratio_low ratio_low ratio_high restart fb divider
+.elseif (divider_run == 2)
+xdivider vdd_divider 0 margin_p ratio_high ratio_high ratio_low ratio_low ratio_high restart fb divider
+.endif
+
 * kick that starts the ring, released after the operating point
 .ic v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}
 
@@ -92,15 +113,20 @@ let fractions[2] = 0.7
 let fractions[3] = 1.0
 let f_max = vector(1)*0
 let margin_swing = vector(1)*0
+let divider_errors = vector(1)*0
 
-* bands 0 to 15 at three points of the window, then band 15 at vdd
+* bands 0 to 15 at three points of the window, then band 15 at vdd with the divider
 let run = 0
 while run < 49
   let code = floor(run/3)
   let point = run - 3*code
+  let stop = 11n
   if run = 48
     let code = 15
     let point = 3
+    let stop = 2n + 70n/f_hi[15]
+    alterparam divider_run = 1
+    alterparam release_time = 2n
   end
   let b0 = code - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
@@ -113,7 +139,7 @@ while run < 49
   alterparam bit3 = $&b3
   alterparam fraction = $&fraction_now
   reset
-  tran 2p 11n 0 2p
+  tran 2p $&stop 0 2p
 
   * frequency over five cycles after the start-up, checked against the next five
   let first = -1
@@ -169,21 +195,71 @@ while run < 49
   end
   if point = 3
     let f_max[0] = frequency
+
+    * divider counts over three output periods, each against the clock period at its pin
+    let end_time = time[length(time) - 1]
+    let restart_fall = -1
+    let fb1 = -1
+    let fb2 = -1
+    let fb3 = -1
+    let fb4 = -1
+    let clock_start1 = -1
+    let clock_start2 = -1
+    let clock_start3 = -1
+    let clock_end1 = -1
+    let clock_end2 = -1
+    let clock_end3 = -1
+    meas tran restart_fall when v(restart)=$&half fall=1
+    meas tran fb1 when v(fb)=$&half rise=1 td=$&restart_fall
+    meas tran fb2 when v(fb)=$&half rise=2 td=$&restart_fall
+    meas tran fb3 when v(fb)=$&half rise=3 td=$&restart_fall
+    meas tran fb4 when v(fb)=$&half rise=4 td=$&restart_fall
+    meas tran clock_start1 when v(clk_p)=$&half rise=1 td=$&fb1
+    meas tran clock_start2 when v(clk_p)=$&half rise=1 td=$&fb2
+    meas tran clock_start3 when v(clk_p)=$&half rise=1 td=$&fb3
+    meas tran clock_end1 when v(clk_p)=$&half rise=20 td=$&fb1
+    meas tran clock_end2 when v(clk_p)=$&half rise=20 td=$&fb2
+    meas tran clock_end3 when v(clk_p)=$&half rise=20 td=$&fb3
+    if end_time < 0.999*stop or restart_fall < 0 or fb1 < 0 or fb2 < 0 or fb3 < 0 or fb4 < 0
+      echo "error: vco bench: the divider lost its output behind the ring at $&frequency GHz"
+      quit 1
+    end
+    if clock_start1 < 0 or clock_start2 < 0 or clock_start3 < 0 or clock_end1 < 0 or clock_end2 < 0 or clock_end3 < 0
+      echo "error: vco bench: the divider clock was not measured behind the ring at $&frequency GHz"
+      quit 1
+    end
+    let count1 = 19*(fb2 - fb1)/(clock_end1 - clock_start1)
+    let count2 = 19*(fb3 - fb2)/(clock_end2 - clock_start2)
+    let count3 = 19*(fb4 - fb3)/(clock_end3 - clock_start3)
+    echo "divider behind the ring at $&frequency GHz counts $&count1 $&count2 $&count3"
+    if abs(count1 - 19) > 0.25
+      let divider_errors[0] = divider_errors[0] + 1
+    end
+    if abs(count2 - 19) > 0.25
+      let divider_errors[0] = divider_errors[0] + 1
+    end
+    if abs(count3 - 19) > 0.25
+      let divider_errors[0] = divider_errors[0] + 1
+    end
+    alterparam divider_run = 0
   end
   destroy all
   let run = run + 1
 end
 
-* the buffer 10% above the ring's reachable maximum
+* the buffer and the divider 10% above the ring's reachable maximum
 let margin_frequency = 1.1*f_max
 let margin_now = 1e-9/margin_frequency
+let stop = 1n + 70*margin_now
 alterparam margin_period = $&margin_now
 alterparam bit0 = 0
 alterparam bit1 = 0
 alterparam bit2 = 0
 alterparam bit3 = 0
+alterparam divider_run = 2
+alterparam release_time = 1n
 reset
-tran 2p 3n 0 2p
+tran 2p $&stop 0 2p
 let margin_first = -1
 let margin_fifth = -1
 let margin_low = 1e3
@@ -202,6 +278,52 @@ if margin_error > 0.005
   quit 1
 end
 let margin_swing[0] = 100*(margin_high - margin_low)/supply
+
+* divider counts
+let end_time = time[length(time) - 1]
+let restart_fall = -1
+let fb1 = -1
+let fb2 = -1
+let fb3 = -1
+let fb4 = -1
+let clock_start1 = -1
+let clock_start2 = -1
+let clock_start3 = -1
+let clock_end1 = -1
+let clock_end2 = -1
+let clock_end3 = -1
+meas tran restart_fall when v(restart)=$&half fall=1
+meas tran fb1 when v(fb)=$&half rise=1 td=$&restart_fall
+meas tran fb2 when v(fb)=$&half rise=2 td=$&restart_fall
+meas tran fb3 when v(fb)=$&half rise=3 td=$&restart_fall
+meas tran fb4 when v(fb)=$&half rise=4 td=$&restart_fall
+meas tran clock_start1 when v(margin_p)=$&half rise=1 td=$&fb1
+meas tran clock_start2 when v(margin_p)=$&half rise=1 td=$&fb2
+meas tran clock_start3 when v(margin_p)=$&half rise=1 td=$&fb3
+meas tran clock_end1 when v(margin_p)=$&half rise=20 td=$&fb1
+meas tran clock_end2 when v(margin_p)=$&half rise=20 td=$&fb2
+meas tran clock_end3 when v(margin_p)=$&half rise=20 td=$&fb3
+if end_time < 0.999*stop or restart_fall < 0 or fb1 < 0 or fb2 < 0 or fb3 < 0 or fb4 < 0
+  echo "error: vco bench: the divider lost its output at $&margin_frequency GHz"
+  quit 1
+end
+if clock_start1 < 0 or clock_start2 < 0 or clock_start3 < 0 or clock_end1 < 0 or clock_end2 < 0 or clock_end3 < 0
+  echo "error: vco bench: the divider clock was not measured at $&margin_frequency GHz"
+  quit 1
+end
+let count1 = 19*(fb2 - fb1)/(clock_end1 - clock_start1)
+let count2 = 19*(fb3 - fb2)/(clock_end2 - clock_start2)
+let count3 = 19*(fb4 - fb3)/(clock_end3 - clock_start3)
+echo "divider at $&margin_frequency GHz counts $&count1 $&count2 $&count3"
+if abs(count1 - 19) > 0.25
+  let divider_errors[0] = divider_errors[0] + 1
+end
+if abs(count2 - 19) > 0.25
+  let divider_errors[0] = divider_errors[0] + 1
+end
+if abs(count3 - 19) > 0.25
+  let divider_errors[0] = divider_errors[0] + 1
+end
 destroy all
 
 * figures
@@ -248,6 +370,8 @@ echo "f_max_ghz = $&f_max"
 echo "step_share_max = $&step_share"
 echo "buffer_margin_ghz = $&margin_frequency"
 echo "buffer_margin_swing_pct = $&margin_swing"
+echo "divider_errors_at_max = $&divider_errors"
+echo "div_test_ghz = $&margin_frequency"
 echo "nearest_band = $&nearest"
 echo "nearest_band_ghz = $&nearest_frequency"
 echo "buffer_duty_pct = $&nearest_duty"

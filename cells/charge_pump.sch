@@ -75,8 +75,8 @@ C {lab_pin.sym} 1220 210 0 0 {name=l35 lab=source_bias}
 C {lab_pin.sym} 1180 240 0 0 {name=l36 lab=set_gate}
 C {lab_pin.sym} 1220 270 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 1220 240 0 0 {name=l38 lab=vss}
-C {pfet.sym} 1500 240 0 0 {name=N9 model=pmos_lvt l=40n nfin=5}
-T {5 fins: 1 uA a fin like the sources} 1530 230 0 0 0.15 0.15 {}
+C {pfet.sym} 1500 240 0 0 {name=N9 model=pmos_lvt l=40n nfin=14}
+T {14 fins: 0.36 uA a fin like the sources} 1530 230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 210 0 0 {name=l39 lab=source_bias}
 C {lab_pin.sym} 1480 240 0 0 {name=l40 lab=source_bias}
 C {lab_pin.sym} 1520 270 0 0 {name=l41 lab=vdd}
@@ -205,74 +205,74 @@ C {lab_pin.sym} 620 1170 0 0 {name=l121 lab=source_gate3}
 C {lab_pin.sym} 580 1200 0 0 {name=l122 lab=band3}
 C {lab_pin.sym} 620 1230 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 620 1200 0 0 {name=l124 lab=vdd}
-C {pfet.sym} 900 1200 0 0 {name=N30 model=pmos_lvt l=40n nfin=15}
-T {15 fins: 15 uA} 930 1190 0 0 0.15 0.15 {}
+C {pfet.sym} 900 1200 0 0 {name=N30 model=pmos_lvt l=40n nfin=39}
+T {39 fins: 14.5 uA at band 0} 930 1190 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1170 0 0 {name=l125 lab=source}
 C {lab_pin.sym} 880 1200 0 0 {name=l126 lab=source_bias}
 C {lab_pin.sym} 920 1230 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 920 1200 0 0 {name=l128 lab=vdd}
-C {pfet.sym} 1200 1200 0 0 {name=N31 model=pmos_lvt l=40n nfin=2}
-T {2 fins: 2 uA} 1230 1190 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 1200 0 0 {name=N31 model=pmos_lvt l=40n nfin=1}
+T {1 fin: 0.36 uA a band step} 1230 1190 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1170 0 0 {name=l129 lab=source}
 C {lab_pin.sym} 1180 1200 0 0 {name=l130 lab=source_gate0}
 C {lab_pin.sym} 1220 1230 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l132 lab=vdd}
-C {pfet.sym} 1500 1200 0 0 {name=N32 model=pmos_lvt l=40n nfin=4}
-T {4 fins: 4 uA} 1530 1190 0 0 0.15 0.15 {}
+C {pfet.sym} 1500 1200 0 0 {name=N32 model=pmos_lvt l=40n nfin=2}
+T {2 fins: 0.73 uA} 1530 1190 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 1170 0 0 {name=l133 lab=source}
 C {lab_pin.sym} 1480 1200 0 0 {name=l134 lab=source_gate1}
 C {lab_pin.sym} 1520 1230 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 1520 1200 0 0 {name=l136 lab=vdd}
-C {pfet.sym} 0 1440 0 0 {name=N33 model=pmos_lvt l=40n nfin=8}
-T {8 fins: 8 uA} 30 1430 0 0 0.15 0.15 {}
+C {pfet.sym} 0 1440 0 0 {name=N33 model=pmos_lvt l=40n nfin=4}
+T {4 fins: 1.45 uA} 30 1430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1410 0 0 {name=l137 lab=source}
 C {lab_pin.sym} -20 1440 0 0 {name=l138 lab=source_gate2}
 C {lab_pin.sym} 20 1470 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 20 1440 0 0 {name=l140 lab=vdd}
-C {pfet.sym} 300 1440 0 0 {name=N34 model=pmos_lvt l=40n nfin=16}
-T {16 fins: 16 uA} 330 1430 0 0 0.15 0.15 {}
+C {pfet.sym} 300 1440 0 0 {name=N34 model=pmos_lvt l=40n nfin=8}
+T {8 fins: 2.9 uA} 330 1430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 1410 0 0 {name=l141 lab=source}
 C {lab_pin.sym} 280 1440 0 0 {name=l142 lab=source_gate3}
 C {lab_pin.sym} 320 1470 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 320 1440 0 0 {name=l144 lab=vdd}
-C {pfet.sym} 600 1440 0 0 {name=N35 model=pmos_lvt l=40n nfin=15}
-T {15 fins: 15 uA} 630 1430 0 0 0.15 0.15 {}
+C {pfet.sym} 600 1440 0 0 {name=N35 model=pmos_lvt l=40n nfin=39}
+T {39 fins: copy of the base source} 630 1430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 1410 0 0 {name=l145 lab=replica_source}
 C {lab_pin.sym} 580 1440 0 0 {name=l146 lab=source_bias}
 C {lab_pin.sym} 620 1470 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 620 1440 0 0 {name=l148 lab=vdd}
-C {pfet.sym} 900 1440 0 0 {name=N36 model=pmos_lvt l=40n nfin=2}
-T {2 fins: 2 uA} 930 1430 0 0 0.15 0.15 {}
+C {pfet.sym} 900 1440 0 0 {name=N36 model=pmos_lvt l=40n nfin=1}
+T {1 fin: copy of the band0 segment} 930 1430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1410 0 0 {name=l149 lab=replica_source}
 C {lab_pin.sym} 880 1440 0 0 {name=l150 lab=source_gate0}
 C {lab_pin.sym} 920 1470 0 0 {name=l151 lab=vdd}
 C {lab_pin.sym} 920 1440 0 0 {name=l152 lab=vdd}
-C {pfet.sym} 1200 1440 0 0 {name=N37 model=pmos_lvt l=40n nfin=4}
-T {4 fins: 4 uA} 1230 1430 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 1440 0 0 {name=N37 model=pmos_lvt l=40n nfin=2}
+T {2 fins: copy of the band1 segment} 1230 1430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1410 0 0 {name=l153 lab=replica_source}
 C {lab_pin.sym} 1180 1440 0 0 {name=l154 lab=source_gate1}
 C {lab_pin.sym} 1220 1470 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 1220 1440 0 0 {name=l156 lab=vdd}
-C {pfet.sym} 1500 1440 0 0 {name=N38 model=pmos_lvt l=40n nfin=8}
-T {8 fins: 8 uA} 1530 1430 0 0 0.15 0.15 {}
+C {pfet.sym} 1500 1440 0 0 {name=N38 model=pmos_lvt l=40n nfin=4}
+T {4 fins: copy of the band2 segment} 1530 1430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 1410 0 0 {name=l157 lab=replica_source}
 C {lab_pin.sym} 1480 1440 0 0 {name=l158 lab=source_gate2}
 C {lab_pin.sym} 1520 1470 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 1520 1440 0 0 {name=l160 lab=vdd}
-C {pfet.sym} 0 1680 0 0 {name=N39 model=pmos_lvt l=40n nfin=16}
-T {16 fins: 16 uA} 30 1670 0 0 0.15 0.15 {}
+C {pfet.sym} 0 1680 0 0 {name=N39 model=pmos_lvt l=40n nfin=8}
+T {8 fins: copy of the band3 segment} 30 1670 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1650 0 0 {name=l161 lab=replica_source}
 C {lab_pin.sym} -20 1680 0 0 {name=l162 lab=source_gate3}
 C {lab_pin.sym} 20 1710 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 20 1680 0 0 {name=l164 lab=vdd}
 C {pfet.sym} 300 1680 0 0 {name=N40 model=pmos_lvt l=20n nfin=4}
-T {4 fins: 0.16 V at 45 uA, small for charge sharing} 330 1670 0 0 0.15 0.15 {}
+T {4 fins: small for charge sharing} 330 1670 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 1650 0 0 {name=l165 lab=vctrl}
 C {lab_pin.sym} 280 1680 0 0 {name=l166 lab=up_switch}
 C {lab_pin.sym} 320 1710 0 0 {name=l167 lab=source}
 C {lab_pin.sym} 320 1680 0 0 {name=l168 lab=vdd}
 C {nfet.sym} 600 1680 0 0 {name=N41 model=nmos_lvt l=20n nfin=4}
-T {4 fins: 0.11 V at 45 uA, small for charge sharing} 630 1670 0 0 0.15 0.15 {}
+T {4 fins: small for charge sharing} 630 1670 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 1650 0 0 {name=l169 lab=vctrl}
 C {lab_pin.sym} 580 1680 0 0 {name=l170 lab=down_switch}
 C {lab_pin.sym} 620 1710 0 0 {name=l171 lab=sink}
@@ -290,13 +290,13 @@ C {lab_pin.sym} 1180 1680 0 0 {name=l178 lab=vdd}
 C {lab_pin.sym} 1220 1710 0 0 {name=l179 lab=replica_sink}
 C {lab_pin.sym} 1220 1680 0 0 {name=l180 lab=vss}
 C {nfet.sym} 1500 1680 0 0 {name=N44 model=nmos_slvt l=40n nfin=45}
-T {45 fins: 1 uA a fin at band 15} 1530 1670 0 0 0.15 0.15 {}
+T {45 fins: low vdsat at 0.3 VDD} 1530 1670 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 1650 0 0 {name=l181 lab=sink}
 C {lab_pin.sym} 1480 1680 0 0 {name=l182 lab=sink_bias}
 C {lab_pin.sym} 1520 1710 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 1520 1680 0 0 {name=l184 lab=vss}
 C {nfet.sym} 0 1920 0 0 {name=N45 model=nmos_slvt l=40n nfin=45}
-T {45 fins: 1 uA a fin at band 15} 30 1910 0 0 0.15 0.15 {}
+T {45 fins: copy of the sink} 30 1910 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1890 0 0 {name=l185 lab=replica_sink}
 C {lab_pin.sym} -20 1920 0 0 {name=l186 lab=sink_bias}
 C {lab_pin.sym} 20 1950 0 0 {name=l187 lab=vss}

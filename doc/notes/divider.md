@@ -34,7 +34,7 @@ The held state (q = 1 1 0 0 and mo = 0 0 1 1 from cell 0 to cell 3) lies two edg
 
 ## Bench
 
-`benches/divider.sp` drives clk from a pulse source with 25 ps edges through two inverters of 4 and 8 fins on their own supply. The ratio bits and rst come through 1 kOhm, and fb carries 2 fF. The supplies ramp up from zero, the divider runs from a first restart, and a second restart lands on the running divider at a phase that differs for each ratio. Every figure is taken after the second restart. For each ratio, the bench takes the clk period from ten periods at the divider's pin and divides three successive fb intervals by it. Any interval more than a quarter cycle from N counts as an error. A run that stops early or a measurement that fails also counts as an error and prints a line starting with `error:`. The speed sweep at ratio 19 starts at 5.0 GHz, goes up in steps of 0.5 GHz to 8.0 GHz and stops at the first failure. Power is the mean supply current over two output periods at 4.75 GHz and ratio 19. It leaves out the clk input charge, which the driving buffer supplies.
+`benches/divider.sp` drives clk from a pulse source with 25 ps edges through two inverters of 4 and 8 fins on their own supply. The ratio bits and rst come through 1 kOhm, and fb carries 2 fF. The supplies ramp up from zero, the divider runs from a first restart, and a second restart lands on the running divider at a phase that differs for each ratio. Every figure is taken after the second restart. For each ratio, the bench takes the clk period from ten periods at the divider's pin and divides three successive fb intervals by it. Any interval more than a quarter cycle from N counts as an error. A run that stops early or a measurement that fails also counts as an error and prints a line starting with `error:`. The speed sweep at ratio 19 starts at 5.0 GHz, goes up in steps of 0.5 GHz to 14.0 GHz and stops at the first failure. Power is the mean supply current over two output periods at 4.75 GHz and ratio 19. It leaves out the clk input charge, which the driving buffer supplies.
 
 ## Results
 
@@ -46,11 +46,23 @@ The held state (q = 1 1 0 0 and mo = 0 0 1 1 from cell 0 to cell 3) lies two edg
 | `restart_latency_spread` over the ratios | 0 | 0 | 0 |
 | `fb_delay_ps`, clk rise to fb rise at ratio 19 | 119 | 166 | 88 |
 | `fb_high_cycles` at ratio 19 | 3.01 | 3.01 | 3.01 |
-| `div_fmax_ghz` | 8.0, the top of the sweep | 7.0 | 8.0, the top of the sweep |
+| `div_fmax_ghz` | 9.5 | 7.0 | 13.0 |
 | `divider_power_mw` | 0.030 | 0.027 | 0.035 |
-| CPU time of the bench | 2 min 34 s | 2 min 12 s | 3 min 32 s |
+| CPU time of the bench | 2 min 57 s | 2 min 25 s | 4 min 34 s |
 
-At ss the divider miscounts ratio 19 at 7.5 GHz, so it follows the 6.0 GHz that the first cell must reach with 1.0 GHz to spare. The study with doubled wire loads has not been run.
+At the first step that fails, every output period at ratio 19 is 20 clk cycles long. The study with doubled wire loads has not been run.
+
+## At the ring's maximum
+
+The first cell must follow the ring at band 15 with vctrl at VDD, with 10% to spare. `benches/vco.sp` checks this with the divider at ratio 19 behind the real CML-to-CMOS buffer, once behind the ring at that setting and once behind a second buffer driven at 1.1 times the ring's frequency there. Its figure `divider_errors_at_max` counts the miscounted output periods of both runs.
+
+| Corner | Ring's maximum (GHz) | Test frequency (GHz) | `divider_errors_at_max` | Highest behind the buffer (GHz) |
+|---|---|---|---|---|
+| tt | 7.35 | 8.08 | 0 | 9.5 |
+| ss | 5.60 | 6.16 | 0 | 7.0 |
+| ff | 10.14 | 11.15 | 0 | 13.0 |
+
+The last column comes from a sweep of the margin run in steps of 0.5 GHz, run once at each corner outside the bench. It agrees with `div_fmax_ghz`, so the buffer's edges cost no speed. The divider as built holds 25% or more above the ring's maximum at every corner.
 
 ## Design failures
 

@@ -31,7 +31,22 @@ All figures below come from the schematic at the typical corner. The converter b
 | `converter_ua` | 10.08 |
 | `current_per_pct_na` (smaller of the two runs) | 66 |
 
-The loop bench needs the ring at 4.75 GHz, which the present ring does not reach (band 13 gives 3.31 GHz at `vmid`). The same bench was run at a ratio of 13 instead, with 3.25 GHz as the target. Starting in band 14 at `vmid`, 7.0% above the target and 5.8% beyond the neighbouring band, the loop settled to within 0.5% in 177 ns and ended 0.31% off after 300 ns, with the FLL drawing 134 uW. Starting in band 11, the divided output ran at 384 MHz before the loop closed, far above the 228 MHz that the ring's frequency in that band gives, so that run says nothing about the FLL.
+The loop bench (`fll`) runs the ring, the buffer and the divider on transistors at a ratio of 19. It first reads the divided frequency with `vctrl` at `vmid` in the bands that a binary search would read, which always includes the two bands around the target. The two runs then start in the neighbours of the band nearest the target, one below and one above, with `vctrl` held at `vmid`. The comparator is reset for three reference cycles, and the loop closes at 202.5 ns and runs for 300 ns more. The final error is taken over the last eight divided periods, and the settling time is where the error over four periods last leaves 0.5%.
+
+| Figure, typical corner | Below | Above |
+|---|---|---|
+| starting band | 9 | 11 |
+| starting error (%) | 5.59 | 5.02 |
+| starting error in band steps | 1.03 | 0.97 |
+| final error (%) | 0.43 | 0.25 |
+| settled to 0.5% after (ns) | 74 | 126 |
+| FLL power (uW) | 134 | 134 |
+
+Both runs end with the divided output slow, at -0.43% and -0.25%, and both still drift slowly. The loop appears to settle towards a systematic offset of about -0.3%, which is the part that the offset trim is meant to take out. The run costs 17 min 44 s of CPU time at the typical corner. The slow and fast corners have not been run.
+
+Band 10 sits 0.17% below the target at typical, so band 11 above it starts 0.97 of a band step off. A start a full step above would need band 12, whose floor is about 4.90 GHz with `vctrl` at 0, so the loop could not reach the target from it. The bench therefore starts in the neighbours of the nearest band and fails when a start lies less than half a band step off, which is the least that such a start can be.
+
+The sequencer must hold `rst` for at least three reference cycles when it closes the loop.
 
 ## Design failures
 
@@ -54,3 +69,23 @@ While the loop is open the integrator rails, so the reset must move the charge o
 ### Hold switch driven by a buffer
 
 In the first loop bench the hold switch's PMOS gate came from a two-inverter buffer, so the switch never opened and `vctrl` settled 30 mV short of lock. The bench now drives it from a single inverter.
+
+### Below-target start far from the ring
+
+In the run at a ratio of 13 that started from band 11, the divided output ran at 384 MHz, far above the 228 MHz expected. The ring cells had been replaced between the two runs, and the new band 11 gives 4.995 GHz at `vmid`, which is 384 MHz after division by 13. The divider counted right. The bench now reads the ring at `vmid` in the same run and picks its starting bands from those reads.
+
+### Read window too short for the lower bands
+
+A read that took nine divided edges within 42 ns failed at band 8, whose divided period is 4.5 ns. Reads now take five edges, which also covers band 4 at the slow corner.
+
+### Edge loop ended by a failed measurement
+
+The loop over the divided edges stopped when a measurement found no further edge, and signoff voided the run because of that failed measurement. The bench now measures the last edge first and stops there.
+
+### Overshoot after a one-cycle reset
+
+With a reset of one reference cycle, the run from below overshot to +2.1% and was still 0.58% slow 300 ns after the loop closed. While the loop is open the output rails high, and pulling it to `vmid` kicks the summing node down through the 300 fF capacitor. The replica could bring it back only to 0.26 V against a balance of 0.34 V, so the output stage ran `vctrl` up until the summing node recovered. A larger integrating capacitor made it worse, as the node then recovered more slowly. These node voltages come from a run in which a behavioural divided oscillator stood in for the ring and the divider and reproduced the overshoot. With a reset of three cycles the summing node ends within 20 mV of balance there, and on transistors the overshoot from below fell to +0.43%.
+
+### Run time near the limit
+
+With a 2 ps time step the bench took 28.5 min of CPU time at typical, close to the 30 min that signoff allows a run. At 4 ps, which still gives about 50 steps a ring cycle, it takes 17.7 min. The reads moved by about 0.1%.

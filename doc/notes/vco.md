@@ -40,6 +40,22 @@ A band spans 17% to 21% of f at typical, which is somewhat above the 16% aimed f
 
 The tuning curves at typical are in `doc/plots/vco_tuning_tt.png`, drawn by `benches/plot_vco.py` from the bench's log.
 
+## Divider at the ring's maximum
+
+The run of band 15 with vctrl at VDD also places the divider at ratio 19 behind the buffer's outp, and the margin run places a second one behind the margin buffer's outp. The load inverters stay on both outputs, so the buffer carries more than it will in the loop. Each divider has its own supply, which ramps up from zero together with its ratio and restart inputs, and it leaves restart 2 ns into the run behind the ring and 1 ns into the margin run. The parameter `divider_run` leaves the divider out of the other 48 runs through `.if`, because its 171 devices would more than double their time.
+
+The bench takes the first three fb periods after the restart. Each is divided by the clock period at the divider's pin, measured over the 19 clock cycles that follow the fb edge at its start, so a ring that is still settling does not shift the count. A period more than a quarter cycle from 19 is a miscount, and `divider_errors_at_max` sums the miscounts of both runs. A lost fb edge, a failed measurement or a run that stops short ends the bench with an error.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `f_max_ghz`, band 15 at VDD | 7.35 | 5.60 | 10.14 |
+| `div_test_ghz`, 1.1 times that | 8.08 | 6.16 | 11.15 |
+| `divider_errors_at_max` | 0 | 0 | 0 |
+| highest frequency divided right behind the margin buffer (GHz) | 9.5 | 7.0 | 13.0 |
+| CPU time of the bench | 4 min 51 s | 4 min 58 s | 5 min 9 s |
+
+The highest frequency comes from a sweep of the margin run alone in steps of 0.5 GHz, which was run once at each corner and is not part of the bench. At the next step (10.0, 7.5 and 13.5 GHz) every output period was 20 clk cycles long. The divider therefore follows the ring's maximum with 29%, 25% and 28% to spare, and it needed no change. The divider's own bench finds the same limits with its inverter drive.
+
 ## Design failures
 
 **Bias not settled under `uic`.** Every run started from zero volts, and the 2 pF filter on the fixed current needed about 10 ns to charge, so the ring ran at half its frequency during the measurement. The runs now solve the operating point with the ring's `.ic` kick and release it, which starts the bias settled.
@@ -57,3 +73,5 @@ The tuning curves at typical are in `doc/plots/vco_tuning_tt.png`, drawn by `ben
 **Floating load outputs.** The outputs of the load inverters carried no capacitance, and the transient at ff and -40 C stopped with a time step too small at an unrelated node. Each load output now has 0.5 fF.
 
 **Results lost with the plot.** Vectors made with `let` after a transient are destroyed with its plot, so the maximum frequency vanished before it was printed. Results are now kept in vectors made before the first run, by indexed assignment.
+
+**Comparison read as a redirection.** A count of miscounts written as a sum of comparisons in `let` printed 0 where 2 was due, because the control language takes `>` outside an `if` as output redirection and wrote a stray file instead. The bench now counts each miscount in its own `if`.
