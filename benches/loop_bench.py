@@ -276,12 +276,8 @@ def first_feedback_edge(corner, fit):
     return float(found[0])
 
 
-def transistor_run(corner, fit, first_fb, phase, name):
-    """Ten reference cycles with the feedback edge `phase` late at the start."""
-    period = 1 / FREF
-    ref_start = first_fb - phase
-    stop = ref_start + TRANSISTOR_CYCLES * period + period / 4
-    corner.run(name, transistor_deck(corner, fit, fit["vlock"], stop, ref_start, name), ["done"])
+def read_transistor_run(corner, name):
+    """Edges, phase errors and cost of a run of every block on transistors."""
     points, seconds = transient_cost(corner.last_log)
     time, (ref, fb, clk, integrator, supply) = edges.read_wrdata(
         corner.directory / f"{name}_wave.txt", 5)
@@ -289,9 +285,22 @@ def transistor_run(corner, fit, first_fb, phase, name):
     ref_edges = edges.rising_edges(time, ref, threshold)
     fb_edges = edges.rising_edges(time, fb, threshold)
     fb_edges = fb_edges[fb_edges > RESTART_TIME]
-    clk_edges = edges.rising_edges(time, clk, threshold)
-    errors = edges.phase_errors(ref_edges, fb_edges, period)
-    count = edges.count_errors(clk_edges, fb_edges, RATIO)
+    return {"time": time, "integrator": integrator, "supply": supply, "ref_edges": ref_edges,
+            "fb_edges": fb_edges, "clk_edges": edges.rising_edges(time, clk, threshold),
+            "errors": edges.phase_errors(ref_edges, fb_edges, 1 / FREF),
+            "points": points, "seconds": seconds}
+
+
+def transistor_run(corner, fit, first_fb, phase, name):
+    """Ten reference cycles with the feedback edge `phase` late at the start."""
+    period = 1 / FREF
+    ref_start = first_fb - phase
+    stop = ref_start + TRANSISTOR_CYCLES * period + period / 4
+    corner.run(name, transistor_deck(corner, fit, fit["vlock"], stop, ref_start, name), ["done"])
+    run = read_transistor_run(corner, name)
+    time, integrator, supply = run["time"], run["integrator"], run["supply"]
+    ref_edges, fb_edges, errors = run["ref_edges"], run["fb_edges"], run["errors"]
+    count = edges.count_errors(run["clk_edges"], fb_edges, RATIO)
     start, end = ref_edges[0], ref_edges[-1]
     window = (time >= start) & (time <= end)
     power = -np.trapezoid(supply[window], time[window]) / (end - start) * corner.vdd
@@ -300,8 +309,7 @@ def transistor_run(corner, fit, first_fb, phase, name):
     moved = (np.interp(ref_edges[SIGN_CYCLES], time, integrator)
              - np.interp(ref_edges[0] - period / 4, time, integrator))
     return {"errors": errors, "count_errors": count, "power": power, "moved": moved,
-            "cycles": len(fb_edges) - 1, "points": points,
-            "seconds": seconds}
+            "cycles": len(fb_edges) - 1, "points": run["points"], "seconds": run["seconds"]}
 
 
 def full_run(corner, fit, first_fb):
@@ -311,18 +319,10 @@ def full_run(corner, fit, first_fb):
     stop = ref_start + SETTLE_CYCLES * period + period / 4
     vstart = fit["vlock"] + START_OFFSET_V
     corner.run("full", transistor_deck(corner, fit, vstart, stop, ref_start, "full"), ["done"])
-    points, seconds = transient_cost(corner.last_log)
-    time, (ref, fb, clk, integrator, supply) = edges.read_wrdata(
-        corner.directory / "full_wave.txt", 5)
-    threshold = 0.5 * corner.vdd
-    ref_edges = edges.rising_edges(time, ref, threshold)
-    fb_edges = edges.rising_edges(time, fb, threshold)
-    fb_edges = fb_edges[fb_edges > RESTART_TIME]
-    clk_edges = edges.rising_edges(time, clk, threshold)
-    errors = edges.phase_errors(ref_edges, fb_edges, period)
-    held = fb_edges[-(HELD_CYCLES + 1):]
-    return {"errors": errors, "count_errors": edges.count_errors(clk_edges, held, RATIO),
-            "points": points, "seconds": seconds}
+    run = read_transistor_run(corner, "full")
+    held = run["fb_edges"][-(HELD_CYCLES + 1):]
+    run["count_errors"] = edges.count_errors(run["clk_edges"], held, RATIO)
+    return run
 
 
 def model_agreement(corner, fit, icp, settle):

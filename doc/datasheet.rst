@@ -69,6 +69,10 @@ waits 8 cycles and integrates for 24. The FLL then closes with R bypassed, and o
 window check steps the band by one wherever ``vctrl`` lies outside 0.40 to 0.60 VDD. At hand-over
 the divider restarts on a reference edge, the FLL and the R bypass open, and the pump starts.
 
+The FLL's comparator is held in reset for at least three reference cycles when the FLL closes.
+A single cycle leaves its summing node about 80 mV short of balance, and the loop then overshoots
+by about 2% before it settles.
+
 A change of speed bin narrows the search to two reads over four bands around the predicted band.
 Bands 0 and 15 are valid results of any search, since no band lies beyond them. A narrowed search
 that ends on another edge of its four bands goes on outward from the reads already made, and never

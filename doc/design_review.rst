@@ -23,8 +23,9 @@ First round
        at tt and 12.5 MHz at ss, above the 8 MHz limit.
      - critical
      - Centred on a closed-loop bandwidth of 6 MHz with R 9 kOhm, C1 22 pF, C2 0.9 pF. The pump
-       current is set by a voltage across a resistor of the filter's kind, so Icp·R holds.
-     - pending: ``model`` rows bandwidth_low, bandwidth_high, phase_margin
+       current is set by a voltage across a resistor of the filter's kind, so Icp·R holds, and its
+       band code follows the measured ring gain.
+     - ``make pump-code``; pending: ``model`` rows bandwidth_low, bandwidth_high, phase_margin
    * - 2
      - Mismatch in the two converters' op-amps and mirrors gives an FLL offset of 5 to 10%,
        which aims the band search outside the right band.
@@ -60,7 +61,7 @@ First round
        divider cell rated at 5.2 GHz, and both loops then rail.
      - critical
      - The buffer and the first divider cell follow the ring's maximum with 10% margin.
-     - ``vco`` bench figure ``f_max_ghz`` and ``divider`` bench figure ``div_fmax_ghz``
+     - ``vco`` bench, row divider_at_ring_max
    * - 8
      - The relock budget left out the return of C1 and C2 to mid, the divider restart and the
        slow tail of a low zero.
@@ -110,16 +111,18 @@ Second round
      - The model judges bandwidth and phase margin from one band, so a band whose Icp·Kvco is
        30% low, or reversed pump DAC bits read the same at a symmetric band, pass unseen.
      - major
-     - The model bench measures ring gain and pump current at every band that the seven speed
-       bins use at that corner and takes the worst.
-     - pending: ``model`` bench
+     - Ring gain and pump current are measured at every band that the seven speed bins use at the
+       corner, and the worst is taken. The pump's band code was set that way.
+     - ``make pump-code`` (outside CI); pending: ``model`` bench and its rows
    * - 14
      - An FLL bench that starts 1.5% off and runs 150 ns passes with a comparator that delivers
        no current.
      - major
-     - The ``fll`` bench starts at least one band step off, once on each side, runs 300 ns,
-       fails when the starting error is below one band step, and the hand-over error of 0.5% is a
-       row of its own.
+     - The ``fll`` bench starts in the bands on either side of the band nearest the target, runs
+       300 ns after the loop closes, and fails when a start lies less than half a band step from
+       the target. A full step on both sides cannot be asked, since the nearest band can sit on
+       the target and leave its neighbour just under a step away (0.97 of a step at tt). The
+       hand-over error of 0.5% is a row of its own.
      - ``fll`` bench figures ``start_error_pct`` and ``error_pct``, rows fll_lock_tt and
        fll_handover_tt
    * - 15

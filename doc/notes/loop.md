@@ -38,4 +38,21 @@ proportional path turns a 40 ps error within a few cycles. The check now reads t
 over the first three cycles, which follows the sign of the phase error.
 
 **Settling run step.** A 2 ps maximum step cost 1.2 s of CPU a reference cycle. A 10 ps maximum
-step cut that by four and moved the phase error by under 1 ps once settled.
+step cut that by four and moved the phase error by under 1 ps once settled, but at ff the run
+stopped with a time step too small at the first reference edge. The maximum step is now 5 ps,
+which ran at every corner.
+
+**Operating point at ss and ff.** The ring fit and the transistor runs found no operating point
+at ss and ff, with the divider's dynamic nodes and the ring's starting kick in the same solve.
+Every node of the loop bench's decks now carries 10 nS to ground (`rshunt`), which moves the
+ring's frequency by 0.2% and loads `vctrl` with about 3.5 nA. The fit and every run use the same
+shunt, so the lock voltage stays consistent.
+
+**Ideal edges into the PFD.** Driving `ref` and the behavioural `fb` straight from sources
+through 200 Ohm stopped the ff run with a time step too small at `ref`. Both now come through two
+inverters of the kit's devices, each input with 1 fF, and every net between blocks carries
+1 fF times `wire_scale`.
+
+**Transistor runs on the stock simulator.** The CI's ngspice took four times the CPU of the
+session build on the ring decks, so the loop bench costs about 35 minutes a corner there, against
+about 8 here.
