@@ -20,7 +20,41 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout exists), from a run named in the table.
+Runs marked CI are made by `signoff run signoff/pll.toml` on every landing. Nothing here is a
+random-jitter figure: the ISF and noise estimate is not built yet.
+
+| Row of the specification | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| range_low, band 0 at 0.30 VDD | at most 3.25 GHz | 2.30 | 2.06 | 3.03 | `vco` bench, CI |
+| range_high, band 15 at 0.70 VDD | at least 4.75 GHz | 6.90 | 5.32 | 9.50 | `vco` bench, CI |
+| band_overlap | at least 20% | 62.1 | 59.9 | 61.4 | `vco` bench, CI |
+| divider_at_ring_max (own row), miscounts | 0 | 0 | 0 | 0 | `vco` bench, CI |
+| fll_lock_tt, error after 300 ns | at most 2% | 0.43 | not run | not run | `fll` bench, CI |
+| fll_handover_tt (own row) | at most 0.5% | 0.43 | | | `fll` bench, CI |
+| lock_start, phase error at the start | at least 100 ps | 118.8 | | | `loop` bench, settling run, CI |
+| lock_tt, peak-to-peak phase error, last 20 cycles | at most 10 ps | 0.035 | | | `loop` bench, settling run, CI |
+| lock_count, miscounted cycles | 0 | 0 | | | `loop` bench, ten transistor cycles, CI |
+| model_agreement | at most 20% | 1.1 | | | `loop` bench, settling run against the model, CI |
+| lock_correction (own row), runs of the wrong sign | 0 | 0 | | | `loop` bench, ten transistor cycles, CI |
+| power, corrector included | at most 20 mW | 1.10 without the corrector | | | `loop` bench, ten transistor cycles, CI |
+
+The `loop` bench at typical found band 10 with the lock voltage at 0.346 V, a ring gain of
+3.66 GHz/V there and a pump current of 18.4 uA. In its settling run the phase error starts 119 ps
+late, swings to 538 ps early as the 25 mV start drains, stays under 10 ps after 0.68 us and
+within 1 ps of its final value of +1 ps after 1.07 us (`doc/plots/lock_settle_tt.png`, drawn by
+`benches/plot_lock.py`). One time point of the whole transistor deck cost 4.5 ms of CPU time on
+the session's ngspice and 20.6 ms on the stock ngspice of CI, so the whole loop would take well
+over 30 minutes a corner to settle, and CI uses the two runs in its place.
+
+The whole loop on transistors at typical, run once by `make lock-full` outside CI: LOCK_FULL.
+
+The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, spur,
+static phase over mismatch, duty cycle, power with the corrector, and the logic's rows) wait for
+parts that are not built yet. Each stands in `signoff/pending` with its reason, and CI prints that
+list. The pump's band code was set against the loop model by `make pump-code`, which gives 5.60 to
+7.37 MHz and at least 63.7 degrees over every band and speed bin at the three corners from the DC
+pump current.
 
 ## Using it
 
