@@ -56,6 +56,86 @@ Blocks
      - ``f2i``, ``fll_comparator``
      - vdd vss ref fb en rst vbias vmid vctrl fll_sign
 
+Results
+-------
+
+All figures come from the schematic with estimated wire loads and junction areas. The CI runs
+are made by ``signoff run signoff/pll.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - band 0 at 0.30 VDD (GHz)
+     - 2.30
+     - 2.06
+     - 3.03
+     - ``vco`` bench
+   * - band 15 at 0.70 VDD (GHz)
+     - 6.90
+     - 5.32
+     - 9.50
+     - ``vco`` bench
+   * - band 15 at VDD, the ring's maximum (GHz)
+     - 7.35
+     - 5.60
+     - 10.14
+     - ``vco`` bench
+   * - least overlap of adjacent bands (%)
+     - 62.1
+     - 59.9
+     - 61.4
+     - ``vco`` bench
+   * - divider miscounts at the maximum and 1.1 times it
+     - 0
+     - 0
+     - 0
+     - ``vco`` bench
+   * - ring and band DAC power near 4.75 GHz (mW)
+     - 0.93
+     - 0.78
+     - 1.15
+     - ``vco`` bench
+   * - pump current at band 0 (uA)
+     - 14.5
+     - 11.9
+     - not run
+     - ``pump`` bench
+   * - up and down mismatch over the window (%)
+     - 0.08
+     - 0.34
+     - not run
+     - ``pump`` bench
+   * - FLL error 300 ns after closing, worse side (%)
+     - 0.43
+     - not run
+     - not run
+     - ``fll`` bench
+   * - phase error at the start of the settling run (ps)
+     - 118.8
+     -
+     -
+     - ``loop`` bench, settling run
+   * - peak-to-peak phase error, last 20 cycles (ps)
+     - 0.035
+     -
+     -
+     - ``loop`` bench, settling run
+   * - model against transistors, vctrl (% of the step)
+     - 1.1
+     -
+     -
+     - ``loop`` bench
+   * - supply power locked at 4.75 GHz, corrector not built (mW)
+     - 1.10
+     -
+     -
+     - ``loop`` bench, ten transistor cycles
+
 Control sequence
 ----------------
 

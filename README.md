@@ -32,22 +32,33 @@ random-jitter figure: the ISF and noise estimate is not built yet.
 | divider_at_ring_max (own row), miscounts | 0 | 0 | 0 | 0 | `vco` bench, CI |
 | fll_lock_tt, error after 300 ns | at most 2% | 0.43 | not run | not run | `fll` bench, CI |
 | fll_handover_tt (own row) | at most 0.5% | 0.43 | | | `fll` bench, CI |
-| lock_start, phase error at the start | at least 100 ps | 118.8 | | | `loop` bench, settling run, CI |
-| lock_tt, peak-to-peak phase error, last 20 cycles | at most 10 ps | 0.035 | | | `loop` bench, settling run, CI |
-| lock_count, miscounted cycles | 0 | 0 | | | `loop` bench, ten transistor cycles, CI |
-| model_agreement | at most 20% | 1.1 | | | `loop` bench, settling run against the model, CI |
-| lock_correction (own row), runs of the wrong sign | 0 | 0 | | | `loop` bench, ten transistor cycles, CI |
-| power, corrector included | at most 20 mW | 1.10 without the corrector | | | `loop` bench, ten transistor cycles, CI |
+| lock_start, phase error at the start | at least 100 ps | 118.8 | 122.8 | 120.8 | `loop` bench, settling run, CI |
+| lock_tt and lock, peak-to-peak phase error, last 20 cycles | at most 10 ps | 0.035 | 0.192 | 0.000 | `loop` bench, settling run, CI |
+| lock_count, miscounted cycles | 0 | 0 | not taken | 0 | `loop` bench, ten transistor cycles, CI |
+| model_agreement | at most 20% | 1.1 | 1.0 | 18.1 | `loop` bench, settling run against the model, CI |
+| lock_correction (own row), runs of the wrong sign | 0 | 0 | not taken | 0 | `loop` bench, ten transistor cycles, CI |
+| power, corrector included | at most 20 mW | 1.10 without the corrector | | 1.37 without it | `loop` bench, ten transistor cycles, CI |
 
 The `loop` bench at typical found band 10 with the lock voltage at 0.346 V, a ring gain of
 3.66 GHz/V there and a pump current of 18.4 uA. In its settling run the phase error starts 119 ps
 late, swings to 538 ps early as the 25 mV start drains, stays under 10 ps after 0.68 us and
 within 1 ps of its final value of +1 ps after 1.07 us (`doc/plots/lock_settle_tt.png`, drawn by
 `benches/plot_lock.py`). One time point of the whole transistor deck cost 4.5 ms of CPU time on
-the session's ngspice and 20.6 ms on the stock ngspice of CI, so the whole loop would take well
-over 30 minutes a corner to settle, and CI uses the two runs in its place.
+the session's ngspice and 20.6 ms on the stock ngspice of CI, where the 326,084 points of the
+whole-loop run below would take about 1.9 hours a corner. CI therefore uses the two runs in its
+place.
 
-The whole loop on transistors at typical, run once by `make lock-full` outside CI: LOCK_FULL.
+`make lock-full` runs the whole loop on transistors at typical (every block, with the FLL present
+and disabled) from the settling run's starting point, 25 mV above the lock voltage. It was run
+once on this design, outside CI, on the session's ngspice. The phase error started 233 ps late,
+swung to 502 ps early, stayed under 10 ps from 0.69 us on and ended at +2.0 ps, with 0.004 ps
+peak to peak and no miscounted cycle over the last 20 reference cycles
+(`doc/plots/lock_full_tt.png`). The run took 326,084 time points and 1,756 s of CPU time,
+band search and fit included, at 5.6 ms a time point.
+
+At ss the restart run before the ten transistor cycles found no operating point, so the count and
+the correction's sign were not taken there, and both rows stand pending. At ff the model and the
+settling run differ by 18% of the step, close to the 20% limit.
 
 The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, spur,
 static phase over mismatch, duty cycle, power with the corrector, and the logic's rows) wait for
