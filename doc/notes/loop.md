@@ -56,3 +56,12 @@ inverters of the kit's devices, each input with 1 fF, and every net between bloc
 **Transistor runs on the stock simulator.** The CI's ngspice took four times the CPU of the
 session build on the ring decks, so the loop bench costs about 35 minutes a corner there, against
 about 8 here.
+
+**No operating point for the restart run at ss.** On CI's ngspice the run that finds the
+divider's first edge after its restart stopped at ss with a time step too small at `ref` during
+the operating point, so the ten transistor cycles were not run there. The same deck solved at tt
+and ff. It stands open.
+
+**Agreement at ff.** The model and the settling run differ by 18% of the 25 mV step at ff, against
+about 1% at tt and ss. The settling run there ends with a static phase error of -10 ps, where the
+other corners end within 2 ps, so the pump's charge near zero phase is the first suspect.
