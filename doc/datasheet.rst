@@ -112,8 +112,8 @@ are made by ``signoff run signoff/pll.toml``.
      - ``pump`` bench
    * - FLL error 300 ns after closing, worse side (%)
      - 0.43
-     - not run
-     - not run
+     - 0.80
+     - no operating point
      - ``fll`` bench
    * - phase error at the start of the settling run (ps)
      - 118.8

@@ -30,7 +30,7 @@ random-jitter figure: the ISF and noise estimate is not built yet.
 | range_high, band 15 at 0.70 VDD | at least 4.75 GHz | 6.90 | 5.32 | 9.50 | `vco` bench, CI |
 | band_overlap | at least 20% | 62.1 | 59.9 | 61.4 | `vco` bench, CI |
 | divider_at_ring_max (own row), miscounts | 0 | 0 | 0 | 0 | `vco` bench, CI |
-| fll_lock_tt, error after 300 ns | at most 2% | 0.43 | not run | not run | `fll` bench, CI |
+| fll_lock_tt and fll_lock, error after 300 ns | at most 2% | 0.43 | 0.80 | no operating point | `fll` bench, CI |
 | fll_handover_tt (own row) | at most 0.5% | 0.43 | | | `fll` bench, CI |
 | lock_start, phase error at the start | at least 100 ps | 118.8 | 122.8 | 120.8 | `loop` bench, settling run, CI |
 | lock_tt and lock, peak-to-peak phase error, last 20 cycles | at most 10 ps | 0.035 | 0.192 | 0.000 | `loop` bench, settling run, CI |
