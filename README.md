@@ -57,7 +57,8 @@ peak to peak and no miscounted cycle over the last 20 reference cycles
 band search and fit included, at 5.6 ms a time point.
 
 At ss the restart run before the ten transistor cycles found no operating point, so the count and
-the correction's sign were not taken there, and both rows stand pending. At ff the model and the
+the correction's sign were not taken there. The failed run voids every figure of the loop bench at
+ss for `signoff`, so the loop rows stand pending there although the settling run met them. At ff the model and the
 settling run differ by 18% of the step, close to the 20% limit.
 
 The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, spur,
