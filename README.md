@@ -81,7 +81,9 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make test` | installs the Python packages, netlists the cells, runs the project's tests and then `signoff run signoff/pll.toml` |
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
 
-CI runs `.ci/run`, which calls `make test`.
+CI runs `.ci/run`, which calls `make test`. A full run of it on 8 cores took 83 minutes of wall
+time in `signoff run`, most of it the `fll` bench at tt on CI's stock ngspice, against the 30
+minutes that CI aims at. Shortening that bench is on the pending list.
 
 ## Layout
 
