@@ -3,13 +3,13 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURES = (
     re.compile(r"^\s*error\b", re.IGNORECASE),
     re.compile(r"simulation interrupted", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"transient solution failed", re.IGNORECASE),
     re.compile(r"measure.*failed", re.IGNORECASE),
@@ -17,7 +17,15 @@ FAILURES = (
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"gmin stepping failed.*\n?.*source stepping failed", re.IGNORECASE),
 )
+DEVICES = re.compile(r"^\s*bsimcmg\w*\s*:\s*(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
+TIMEPOINTS = re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$", re.MULTILINE)
+REACHED = re.compile(r"^\s*stop_reached\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+# control lines that every transient of a bench ends with: its device count, time points and end
+COST_LINES = "inventory\nrusage tranpoints\nlet reached_time = time[length(time) - 1]\necho \"stop_reached = $&reached_time\"\n"
 
 
 class SimulationError(Exception):
@@ -44,20 +52,44 @@ def parse_figures(text, expected=()):
     return figures
 
 
-def transient_cost(text):
-    """Time points and CPU seconds of the transient, from ngspice's rusage lines."""
-    points = re.search(r"^Transient timepoints\s*=\s*(\d+)", text, re.MULTILINE)
-    seconds = re.search(r"^Transient analysis time\s*=\s*(\S+)", text, re.MULTILINE)
-    if not points or not seconds:
-        raise SimulationError("no transient statistics in the log")
-    return int(points.group(1)), float(seconds.group(1))
-
-
 def check_log(text):
     for line in text.splitlines():
         for pattern in FAILURES:
             if pattern.search(line):
                 raise SimulationError(f"ngspice reported: {line.strip()}")
+
+
+def device_points(text):
+    """Sum over the transients of a log of BSIM-CMG devices times time points.
+
+    Each transient must be followed by `inventory` and `rusage tranpoints` (COST_LINES), so
+    every count of time points has a device count before it.
+    """
+    events = sorted([(m.start(), "devices", int(m.group(1))) for m in DEVICES.finditer(text)]
+                    + [(m.start(), "points", int(m.group(1))) for m in TIMEPOINTS.finditer(text)])
+    if not any(kind == "points" for _, kind, _ in events):
+        raise SimulationError("no transient time points in the log")
+    total = 0
+    devices = None
+    for _, kind, value in events:
+        if kind == "devices":
+            devices = value
+        elif devices is None:
+            raise SimulationError("time points with no device inventory before them")
+        else:
+            total += devices * value
+            devices = None
+    return total
+
+
+def check_reached(text, stops):
+    """Every transient reached its stop time: one stop_reached line for each, in order."""
+    reached = [float(value) for value in REACHED.findall(text)]
+    if len(reached) != len(stops):
+        raise SimulationError(f"{len(reached)} transients ended, {len(stops)} expected")
+    for got, stop in zip(reached, stops):
+        if got < stop * (1 - 1e-6):
+            raise SimulationError(f"a transient stopped at {got:.4e} s, short of {stop:.4e} s")
 
 
 class Corner:
@@ -82,18 +114,20 @@ class Corner:
                 raise SimulationError(f"missing {path}")
         self.root = Path(environ.get("SIGNOFF_ROOT", Path.cwd()))
         self.cpu_seconds = 0.0
+        self.device_points = 0
 
     def preamble(self):
-        # 10 nS on every node: the divider's dynamic nodes have no operating point at ss and ff
-        # without it, and it costs the ring 0.2% and vctrl 3.5 nA
-        return (f".include {self.header}\n.include {self.netlist}\n"
-                f".options method=trap rshunt=1e8\n")
+        return f".include {self.header}\n.include {self.netlist}\n.options method=trap\n"
 
     def include(self, relative):
         return f".include {self.root / relative}\n"
 
-    def run(self, name, deck, expected=()):
-        """Run one deck in the corner's folder and return its figures."""
+    def run(self, name, deck, expected=(), *, stops):
+        """Run one deck in the corner's folder and return its figures.
+
+        `stops` lists the stop time of each transient in the deck, each followed by
+        COST_LINES; a run that stops short, or whose cost can't be read, fails.
+        """
         self.directory.mkdir(parents=True, exist_ok=True)
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         (self.directory / ".spiceinit").write_text(
@@ -101,18 +135,24 @@ class Corner:
             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
         path = self.directory / f"{name}.sp"
         path.write_text(deck)
-        start = time.process_time()
-        child_start = os.times()
+        before = os.times()
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.directory,
                                 capture_output=True, text=True)
-        child_end = os.times()
-        self.cpu_seconds += (child_end.children_user - child_start.children_user
-                             + child_end.children_system - child_start.children_system
-                             + time.process_time() - start)
+        after = os.times()
+        self.cpu_seconds += (after.children_user - before.children_user
+                             + after.children_system - before.children_system)
         log = result.stdout + result.stderr
         (self.directory / f"{name}.log").write_text(log)
         if result.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
         check_log(log)
+        check_reached(log, stops)
+        if stops:
+            self.device_points += device_points(log)
         self.last_log = log
         return parse_figures(log, expected)
+
+    def spent(self):
+        """Lines that every command bench prints last."""
+        return (f"device_points = {self.device_points:.4e}\n"
+                f"cpu_s = {self.cpu_seconds:.1f}")

@@ -55,11 +55,39 @@ def test_corner_needs_its_files(tmp_path):
         spice_run.Corner(environ)
 
 
-def test_transient_cost_is_read():
-    log = "Total iterations = 1410\n\nTransient timepoints = 425\n\nTransient analysis time = 0.546764\n"
-    assert spice_run.transient_cost(log) == (425, 0.546764)
+LOG = """Circuit Inventory
+Vsource: 3
+bsimcmg_va: 120
+Transient timepoints = 1000
+stop_reached = 1.000000e-08
+Circuit Inventory
+bsimcmg_va: 300
+Transient timepoints = 50
+stop_reached = 2e-09
+"""
 
 
-def test_transient_cost_missing_fails():
+def test_device_points_sum_over_transients():
+    assert spice_run.device_points(LOG) == 120 * 1000 + 300 * 50
+
+
+def test_device_points_need_an_inventory():
+    with pytest.raises(spice_run.SimulationError, match="inventory"):
+        spice_run.device_points("Transient timepoints = 1000\n")
     with pytest.raises(spice_run.SimulationError):
-        spice_run.transient_cost("Transient timepoints = 425\n")
+        spice_run.device_points("bsimcmg_va: 120\n")
+
+
+def test_stop_times_reached():
+    spice_run.check_reached(LOG, [10e-9, 2e-9])
+
+
+@pytest.mark.parametrize("stops", [[10e-9], [10e-9, 2e-9, 1e-9], [10e-9, 4e-9], [2e-9, 10e-9]])
+def test_short_or_missing_transient_fails(stops):
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.check_reached(LOG, stops)
+
+
+def test_aborted_run_fails():
+    with pytest.raises(spice_run.SimulationError, match="aborted"):
+        spice_run.check_log("Circuit: x\ntran simulation(s) aborted\n")
