@@ -133,3 +133,122 @@ Second round
      - The counter steps no faster than the detector's settling plus the synchroniser delay at
        every corner, and the duty rows are taken at the worst code of the counter's last cycle.
      - pending: corrector, its counter and the ``dcc`` bench
+
+Review of the first landing
+---------------------------
+
+The first loop's netlists, benches, logs and scripts were read, with short DC runs of one-sigma
+threshold shifts at tt and ss and altered copies of the bench and model code. The ring-bias rows
+(25 to 30) come from a ``.noise`` run of ``band_dac`` and from hand calculations on the changed
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - One sigma of threshold shift gives 22% of FLL frequency error from the comparator mirror
+       of 4 fins, 16% from a converter's output mirror of 8 fins and 6 to 9% from the op-amp
+       pair and load, about 35% in all, against a band step of about 7%.
+     - critical
+     - Degenerated mirrors and pairs sized for 7.5% sigma in all, and a 7-bit trim of ±30%
+       (``fll_trim``) searched on ``fll_sign`` with both converters on ref/2.
+     - ``fll`` bench, offset before and after trim over five seeds at each corner
+   * - 17
+     - Pump sources and sinks at 0.36 uA a fin in weak inversion give 13 to 17% sigma of up
+       against down, 7.7 ps of static phase a sigma; one adverse sigma at ss gives 17.7 ps.
+     - critical
+     - Degenerated sources, sinks and replicas sized for 3% sigma.
+     - row static_phase over five seeds at each corner, and ``fault_replica_opamp_swapped``
+   * - 18
+     - A factor of 2 in the pump current, a reversed sign check or swapped late and early runs
+       pass the loop bench; a log that says the transient was aborted, with a waveform cut after
+       50 of 400 cycles, gives a wander of 0 ps; feedback edges every 2 ns against references
+       every 4 ns read as zero phase error.
+     - major
+     - The loop bench's arithmetic is apart from its deck text and tested. An aborted or short
+       run, or a wrong count of edges, fails the bench, and one feedback edge pairs with one
+       reference edge.
+     - ``tests/test_loop_figures.py``, ``tests/test_edges.py``, ``tests/test_spice_run.py``
+   * - 19
+     - A shunt of 10 nS on every node moves the ring by 0.39% and leaks about 7 nA from the
+       filter, about 1.5 ps of static phase in every loop figure.
+     - major
+     - No shunt on ``vctrl``, C1, C2 or a ring node in a run that gives a figure.
+     - the decks of the ``vco``, ``pump``, ``fll`` and ``loop`` benches
+   * - 20
+     - The pump and fll benches at ff and the loop bench's restart run at ss find no operating
+       point, so their rows there are void.
+     - major
+     - ``.ic`` or ``.nodeset`` on one side of a switch only and supplies ramped where dynamic
+       nodes are held, with a design note for each failure.
+     - every row at every corner
+   * - 21
+     - At ss, with the FLL open and its comparator railed, 55 nA leaks into ``vctrl`` through
+       the off 12-fin output switch, 18 ps of static phase.
+     - major
+     - A T-switch whose middle node follows ``vctrl`` while off. The comparator is held in reset
+       while the FLL is open outside reads.
+     - ``fll`` bench; the reset rule waits for the control logic
+   * - 22
+     - CI took 74 minutes on 8 cores against an aim of 30, and the rows still to come add seeds
+       and benches.
+     - major
+     - A budget of 6e8 device-points for the whole run and 1e8 for one bench at one corner, with
+       the fll bench split and shortened.
+     - the ``device_points`` that each bench prints, and the CI time in the README
+   * - 23
+     - Matching by long channels needs 4.5 to 11 um at 90 fins, 200 to 500 times the length at
+       which the model card is fitted, with a mirror pole that costs the FLL 17 to 74 degrees.
+     - major
+     - Source degeneration by ideal resistors, channels within three times minimum.
+     - the ``fll`` and ``pump`` seed runs
+   * - 24
+     - A 500-device FLL run of 250,000 points is 1.25e8 device-points, over the budget of one
+       bench.
+     - major
+     - The FLL's mismatch is measured on the converters and comparator alone, and the closed
+       transistor run is one run from each side with the worst seed's trim.
+     - the ``device_points`` of the ``fll`` bench
+   * - 25
+     - The ring's headers and footers mirror ``vbn`` and ``vbp`` through five unfiltered mirrors
+       and band switches, about 8e-14 per Hz of relative current noise, 14 to 20 ps rms after
+       the loop against 4.5 ps for everything.
+     - critical
+     - The band current is filtered outside the loop and the tuning current has its own path.
+     - ``vco`` bench, row bias_jitter at every corner
+   * - 26
+     - A band-filter pole at 100 kHz gives 1.15 ps from the DAC alone at tt and 1.6 ps with R 20%
+       low and C 10% low.
+     - major
+     - The pole at or below 50 kHz at the worst R and C, sized from both noise laws.
+     - row bias_jitter at ss and ff
+   * - 27
+     - With 100 pF and the filter's resistor bypassed, a band settles in 90 to 150 ns against the
+       read's 32 ns.
+     - major
+     - See the ``vco`` notes for the way chosen and its sizes.
+     - ``vco`` bench, row band_settling at every corner
+   * - 28
+     - Eight fins of off switches at ss leak 20 to 37 nA, which moves the bias by a band step on
+       350 kOhm and drifts 0.4 to 0.8% of f on 32 kOhm.
+     - major
+     - See the ``vco`` notes for the leakage of the way chosen.
+     - ``vco`` bench at ff and ss, and the lock rows at every corner
+   * - 29
+     - The first tuning device alone gives 1.28 ps, so the ring's line sums to 1.73 ps against
+       1.5 ps.
+     - major
+     - A lower tuning gain and a tuning device of higher gm.
+     - row bias_jitter
+   * - 30
+     - A tuning current that is the same in every band gives bin 0 1.75 times the Kvco/N of bin
+       6, so the pump would need about 10 uA there, below its 15 uA floor.
+     - major
+     - The tuning path scales with the band.
+     - ``vco`` bench figures of Kvco/N at bins 0 and 6; the ``model`` bandwidth rows when built
