@@ -1,4 +1,4 @@
-"""Pump current and loop bandwidth at every band that a speed bin can lock in, at one corner."""
+"""Detector gain and loop bandwidth at every band that a speed bin can lock in, at one corner."""
 
 import argparse
 import math
@@ -11,7 +11,8 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import edges  # noqa: E402
-from loop_bench import pump_current, ring_frequency  # noqa: E402
+import pump_bench  # noqa: E402
+from pump_bench import lock_point, search_band  # noqa: E402,F401
 from spice_run import Corner, SimulationError  # noqa: E402
 from model import pll_model  # noqa: E402
 
@@ -20,46 +21,6 @@ RATIOS = range(13, 20)
 BANDS = 16
 WINDOW = (0.40, 0.50, 0.60)
 BANDWIDTH_LIMITS = (5e6, 8e6)
-
-
-def search_band(frequency_at_middle, target):
-    """Binary band search at mid-supply: the highest band not above the target."""
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if frequency_at_middle(band | bit) <= target:
-            band |= bit
-    return band
-
-
-def lock_point(points, frequencies, target):
-    """Lock voltage and local gain from a quadratic through three window points.
-
-    Returns None where the target lies outside the frequencies at the window's ends.
-    """
-    points = np.asarray(points, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if points.shape != (3,) or frequencies.shape != (3,):
-        raise ValueError("three window points and three frequencies are needed")
-    if not np.all(np.isfinite(points)) or not np.all(np.isfinite(frequencies)):
-        raise ValueError("window point or frequency is not finite")
-    if np.any(np.diff(points) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise ValueError(f"frequency does not rise over the window: {frequencies}")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        return None
-
-    # frequency as a quadratic in the distance from the middle point
-    centre = points[1]
-    a, b, c = np.polyfit(points - centre, frequencies, 2)
-    roots = np.roots([a, b, c - target]) if a else np.array([(target - c) / b])
-    found = [r.real for r in roots if abs(r.imag) < 1e-12
-             and points[0] - centre - 1e-12 <= r.real <= points[-1] - centre + 1e-12]
-    if len(found) != 1:
-        raise ValueError("no single lock voltage in the window")
-    offset = found[0]
-    slope = 2 * a * offset + b
-    if slope <= 0:
-        raise ValueError("ring gain is not positive at the lock voltage")
-    return centre + offset, slope
 
 
 def loop_spread(ratio, icp, kvco, res_scale, cap_scale):
@@ -94,14 +55,21 @@ def worst(cases):
             min(cases, key=lambda case: case["phase_margin"]))
 
 
+def detector_gain(corner, band, vlock):
+    """Charge per cycle against phase near zero phase, and the DC pump current, at a band and vctrl."""
+    name = f"b{band}_{int(round(vlock * 1e4))}"
+    up, down = pump_bench.currents(corner, band, None, f"sweep_{name}")
+    shares = [share * corner.vdd for share in pump_bench.SWEEP]
+    icp = (np.interp(vlock, shares, up) + np.interp(vlock, shares, down)) / 2
+    gain = pump_bench.switching(corner, band, vlock, None, f"switching_{name}")["gain"]
+    return gain, icp
+
+
 def measure(corner):
-    frequencies = {}
+    cache = {}
 
     def frequency(band, share):
-        key = (band, share)
-        if key not in frequencies:
-            frequencies[key] = ring_frequency(corner, band, share * corner.vdd)
-        return frequencies[key]
+        return pump_bench.ring_frequency(corner, band, share * corner.vdd, cache)
 
     cases = []
     for ratio in RATIOS:
@@ -115,10 +83,10 @@ def measure(corner):
             if found is None:
                 continue
             vlock, kvco = found
-            icp = pump_current(corner, band, vlock)
-            spread = loop_spread(ratio, icp, kvco, corner.res_scale, corner.cap_scale)
+            gain, icp = detector_gain(corner, band, vlock)
+            spread = loop_spread(ratio, gain, kvco, corner.res_scale, corner.cap_scale)
             cases.append({
-                "ratio": ratio, "band": band, "vlock": vlock, "kvco": kvco, "icp": icp,
+                "ratio": ratio, "band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "gain": gain,
                 "target": centred_current(ratio, kvco, corner.res_scale, corner.cap_scale),
                 "bandwidth_min": spread.bandwidth_min, "bandwidth_max": spread.bandwidth_max,
                 "phase_margin": spread.phase_margin_min,
@@ -139,21 +107,23 @@ def main(argv=None):
             print(f"{name}_vlock_pct = {100 * case['vlock'] / corner.vdd:.2f}")
             print(f"{name}_kvco_ghz_per_v = {case['kvco'] / 1e9:.4f}")
             print(f"{name}_icp_ua = {case['icp'] * 1e6:.3f}")
+            print(f"{name}_gain_ua = {case['gain'] * 1e6:.3f}")
             print(f"{name}_target_ua = {case['target'] * 1e6:.3f}")
             print(f"{name}_bw_low_mhz = {case['bandwidth_min'] / 1e6:.3f}")
             print(f"{name}_bw_high_mhz = {case['bandwidth_max'] / 1e6:.3f}")
             print(f"{name}_pm_deg = {case['phase_margin']:.2f}")
         low, high, margin = worst(cases)
-        error = max(abs(case["icp"] / case["target"] - 1) for case in cases)
+        error = max(abs(case["gain"] / case["target"] - 1) for case in cases)
         print(f"bw_min_mhz = {low['bandwidth_min'] / 1e6:.3f}")
         print(f"bw_min_case = {low['ratio'] * 100 + low['band']}")
         print(f"bw_max_mhz = {high['bandwidth_max'] / 1e6:.3f}")
         print(f"bw_max_case = {high['ratio'] * 100 + high['band']}")
         print(f"pm_deg = {margin['phase_margin']:.2f}")
         print(f"pm_case = {margin['ratio'] * 100 + margin['band']}")
-        print(f"icp_error_max_pct = {100 * error:.2f}")
-        print(f"cpu_s = {corner.cpu_seconds:.1f}")
-    except (SimulationError, edges.WaveformError, ValueError) as error:
+        print(f"gain_error_max_pct = {100 * error:.2f}")
+        print(corner.spent())
+    except (SimulationError, pump_bench.MeasurementError, edges.WaveformError, ValueError,
+            OSError) as error:
         print(f"pump code bench failed: {error}", file=sys.stderr)
         return 1
     return 0

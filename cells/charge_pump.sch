@@ -4,430 +4,480 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=up}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=dn}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=band0}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=band1}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=band2}
-C {ipin.sym} -400 -260 0 0 {name=p8 lab=band3}
-C {ipin.sym} -400 -240 0 0 {name=p9 lab=en}
-C {ipin.sym} -400 -220 0 0 {name=p10 lab=vref}
-C {iopin.sym} -400 -200 0 0 {name=p11 lab=vctrl}
-C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=40n nfin=2}
-T {2 fins: 1 uA a fin like the tails} 30 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail_bias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tail_bias}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {res.sym} 300 0 0 0 {name=R1 value=200k}
-T {2 uA into the tail diode} 330 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=tail_bias}
-C {lab_pin.sym} 300 30 0 0 {name=l6 lab=vss}
-C {pfet.sym} 600 0 0 0 {name=N2 model=pmos_lvt l=40n nfin=2}
-T {2 fins: 2 uA tail} 630 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 -30 0 0 {name=l7 lab=set_tail}
-C {lab_pin.sym} 580 0 0 0 {name=l8 lab=tail_bias}
-C {lab_pin.sym} 620 30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=vdd}
-C {pfet.sym} 900 0 0 0 {name=N3 model=pmos_slvt l=40n nfin=4}
-T {4 fins: low threshold for a 0.2 V input} 930 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 -30 0 0 {name=l11 lab=set_mirror}
-C {lab_pin.sym} 880 0 0 0 {name=l12 lab=set}
-C {lab_pin.sym} 920 30 0 0 {name=l13 lab=set_tail}
-C {lab_pin.sym} 920 0 0 0 {name=l14 lab=vdd}
-C {pfet.sym} 1200 0 0 0 {name=N4 model=pmos_slvt l=40n nfin=4}
-T {4 fins: low threshold for a 0.2 V input} 1230 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=set_gate}
-C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=vref}
-C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=set_tail}
-C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=vdd}
-C {nfet.sym} 1500 0 0 0 {name=N5 model=nmos_lvt l=40n nfin=1}
-T {1 fin: same density as the set device} 1530 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 -30 0 0 {name=l19 lab=set_mirror}
-C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=set_mirror}
-C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
-C {nfet.sym} 0 240 0 0 {name=N6 model=nmos_lvt l=40n nfin=1}
-T {1 fin: same density as the set device} 30 230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 210 0 0 {name=l23 lab=set_gate}
-C {lab_pin.sym} -20 240 0 0 {name=l24 lab=set_mirror}
-C {lab_pin.sym} 20 270 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} 20 240 0 0 {name=l26 lab=vss}
-C {cap.sym} 300 240 0 0 {name=C1 value=1p}
-T {dominant pole of the set loop} 330 230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 210 0 0 {name=l27 lab=set_gate}
-C {lab_pin.sym} 300 270 0 0 {name=l28 lab=vss}
-C {nfet.sym} 600 240 0 0 {name=N7 model=nmos_lvt l=40n nfin=5}
-T {5 fins: 1 uA a fin} 630 230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 210 0 0 {name=l29 lab=set}
-C {lab_pin.sym} 580 240 0 0 {name=l30 lab=set_gate}
-C {lab_pin.sym} 620 270 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 620 240 0 0 {name=l32 lab=vss}
-C {res.sym} 900 240 0 0 {name=R2 value=106k}
-T {4.7 uA with 0.5 V across it} 930 230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 900 210 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 900 270 0 0 {name=l34 lab=set}
-C {nfet.sym} 1200 240 0 0 {name=N8 model=nmos_lvt l=40n nfin=5}
-T {5 fins: copies the set current} 1230 230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 210 0 0 {name=l35 lab=source_bias}
-C {lab_pin.sym} 1180 240 0 0 {name=l36 lab=set_gate}
-C {lab_pin.sym} 1220 270 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 1220 240 0 0 {name=l38 lab=vss}
-C {pfet.sym} 1500 240 0 0 {name=N9 model=pmos_lvt l=40n nfin=14}
-T {14 fins: 0.36 uA a fin like the sources} 1530 230 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 210 0 0 {name=l39 lab=source_bias}
-C {lab_pin.sym} 1480 240 0 0 {name=l40 lab=source_bias}
-C {lab_pin.sym} 1520 270 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 1520 240 0 0 {name=l42 lab=vdd}
-C {cap.sym} 0 480 0 0 {name=C2 value=1p}
-T {holds the source gates against switching} 30 470 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 450 0 0 {name=l43 lab=source_bias}
-C {lab_pin.sym} 0 510 0 0 {name=l44 lab=vdd}
-C {pfet.sym} 300 480 0 0 {name=N10 model=pmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 330 470 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 450 0 0 {name=l45 lab=band0_b}
-C {lab_pin.sym} 280 480 0 0 {name=l46 lab=band0}
-C {lab_pin.sym} 320 510 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 320 480 0 0 {name=l48 lab=vdd}
-C {nfet.sym} 600 480 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 630 470 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 450 0 0 {name=l49 lab=band0_b}
-C {lab_pin.sym} 580 480 0 0 {name=l50 lab=band0}
-C {lab_pin.sym} 620 510 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 620 480 0 0 {name=l52 lab=vss}
-C {nfet.sym} 900 480 0 0 {name=N12 model=nmos_lvt l=20n nfin=1}
-T {1 fin: static band switch} 930 470 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 450 0 0 {name=l53 lab=source_bias}
-C {lab_pin.sym} 880 480 0 0 {name=l54 lab=band0}
-C {lab_pin.sym} 920 510 0 0 {name=l55 lab=source_gate0}
-C {lab_pin.sym} 920 480 0 0 {name=l56 lab=vss}
-C {pfet.sym} 1200 480 0 0 {name=N13 model=pmos_lvt l=20n nfin=1}
-T {1 fin: static band switch} 1230 470 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 450 0 0 {name=l57 lab=source_bias}
-C {lab_pin.sym} 1180 480 0 0 {name=l58 lab=band0_b}
-C {lab_pin.sym} 1220 510 0 0 {name=l59 lab=source_gate0}
-C {lab_pin.sym} 1220 480 0 0 {name=l60 lab=vdd}
-C {pfet.sym} 1500 480 0 0 {name=N14 model=pmos_lvt l=20n nfin=1}
-T {1 fin: parks an unused segment} 1530 470 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 450 0 0 {name=l61 lab=source_gate0}
-C {lab_pin.sym} 1480 480 0 0 {name=l62 lab=band0}
-C {lab_pin.sym} 1520 510 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 1520 480 0 0 {name=l64 lab=vdd}
-C {pfet.sym} 0 720 0 0 {name=N15 model=pmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 30 710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 690 0 0 {name=l65 lab=band1_b}
-C {lab_pin.sym} -20 720 0 0 {name=l66 lab=band1}
-C {lab_pin.sym} 20 750 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 20 720 0 0 {name=l68 lab=vdd}
-C {nfet.sym} 300 720 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 330 710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 690 0 0 {name=l69 lab=band1_b}
-C {lab_pin.sym} 280 720 0 0 {name=l70 lab=band1}
-C {lab_pin.sym} 320 750 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 320 720 0 0 {name=l72 lab=vss}
-C {nfet.sym} 600 720 0 0 {name=N17 model=nmos_lvt l=20n nfin=1}
-T {1 fin: static band switch} 630 710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 690 0 0 {name=l73 lab=source_bias}
-C {lab_pin.sym} 580 720 0 0 {name=l74 lab=band1}
-C {lab_pin.sym} 620 750 0 0 {name=l75 lab=source_gate1}
-C {lab_pin.sym} 620 720 0 0 {name=l76 lab=vss}
-C {pfet.sym} 900 720 0 0 {name=N18 model=pmos_lvt l=20n nfin=1}
-T {1 fin: static band switch} 930 710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 690 0 0 {name=l77 lab=source_bias}
-C {lab_pin.sym} 880 720 0 0 {name=l78 lab=band1_b}
-C {lab_pin.sym} 920 750 0 0 {name=l79 lab=source_gate1}
-C {lab_pin.sym} 920 720 0 0 {name=l80 lab=vdd}
-C {pfet.sym} 1200 720 0 0 {name=N19 model=pmos_lvt l=20n nfin=1}
-T {1 fin: parks an unused segment} 1230 710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 690 0 0 {name=l81 lab=source_gate1}
-C {lab_pin.sym} 1180 720 0 0 {name=l82 lab=band1}
-C {lab_pin.sym} 1220 750 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 1220 720 0 0 {name=l84 lab=vdd}
-C {pfet.sym} 1500 720 0 0 {name=N20 model=pmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 1530 710 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 690 0 0 {name=l85 lab=band2_b}
-C {lab_pin.sym} 1480 720 0 0 {name=l86 lab=band2}
-C {lab_pin.sym} 1520 750 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 1520 720 0 0 {name=l88 lab=vdd}
-C {nfet.sym} 0 960 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 30 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 930 0 0 {name=l89 lab=band2_b}
-C {lab_pin.sym} -20 960 0 0 {name=l90 lab=band2}
-C {lab_pin.sym} 20 990 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 20 960 0 0 {name=l92 lab=vss}
-C {nfet.sym} 300 960 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
-T {1 fin: static band switch} 330 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 930 0 0 {name=l93 lab=source_bias}
-C {lab_pin.sym} 280 960 0 0 {name=l94 lab=band2}
-C {lab_pin.sym} 320 990 0 0 {name=l95 lab=source_gate2}
-C {lab_pin.sym} 320 960 0 0 {name=l96 lab=vss}
-C {pfet.sym} 600 960 0 0 {name=N23 model=pmos_lvt l=20n nfin=1}
-T {1 fin: static band switch} 630 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 930 0 0 {name=l97 lab=source_bias}
-C {lab_pin.sym} 580 960 0 0 {name=l98 lab=band2_b}
-C {lab_pin.sym} 620 990 0 0 {name=l99 lab=source_gate2}
-C {lab_pin.sym} 620 960 0 0 {name=l100 lab=vdd}
-C {pfet.sym} 900 960 0 0 {name=N24 model=pmos_lvt l=20n nfin=1}
-T {1 fin: parks an unused segment} 930 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 930 0 0 {name=l101 lab=source_gate2}
-C {lab_pin.sym} 880 960 0 0 {name=l102 lab=band2}
-C {lab_pin.sym} 920 990 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 920 960 0 0 {name=l104 lab=vdd}
-C {pfet.sym} 1200 960 0 0 {name=N25 model=pmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 1230 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 930 0 0 {name=l105 lab=band3_b}
-C {lab_pin.sym} 1180 960 0 0 {name=l106 lab=band3}
-C {lab_pin.sym} 1220 990 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 1220 960 0 0 {name=l108 lab=vdd}
-C {nfet.sym} 1500 960 0 0 {name=N26 model=nmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 1530 950 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 930 0 0 {name=l109 lab=band3_b}
-C {lab_pin.sym} 1480 960 0 0 {name=l110 lab=band3}
-C {lab_pin.sym} 1520 990 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1520 960 0 0 {name=l112 lab=vss}
-C {nfet.sym} 0 1200 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
-T {1 fin: static band switch} 30 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 1170 0 0 {name=l113 lab=source_bias}
-C {lab_pin.sym} -20 1200 0 0 {name=l114 lab=band3}
-C {lab_pin.sym} 20 1230 0 0 {name=l115 lab=source_gate3}
-C {lab_pin.sym} 20 1200 0 0 {name=l116 lab=vss}
-C {pfet.sym} 300 1200 0 0 {name=N28 model=pmos_lvt l=20n nfin=1}
-T {1 fin: static band switch} 330 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 1170 0 0 {name=l117 lab=source_bias}
-C {lab_pin.sym} 280 1200 0 0 {name=l118 lab=band3_b}
-C {lab_pin.sym} 320 1230 0 0 {name=l119 lab=source_gate3}
-C {lab_pin.sym} 320 1200 0 0 {name=l120 lab=vdd}
-C {pfet.sym} 600 1200 0 0 {name=N29 model=pmos_lvt l=20n nfin=1}
-T {1 fin: parks an unused segment} 630 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 1170 0 0 {name=l121 lab=source_gate3}
-C {lab_pin.sym} 580 1200 0 0 {name=l122 lab=band3}
-C {lab_pin.sym} 620 1230 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 620 1200 0 0 {name=l124 lab=vdd}
-C {pfet.sym} 900 1200 0 0 {name=N30 model=pmos_lvt l=40n nfin=39}
-T {39 fins: 14.5 uA at band 0} 930 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 1170 0 0 {name=l125 lab=source}
-C {lab_pin.sym} 880 1200 0 0 {name=l126 lab=source_bias}
-C {lab_pin.sym} 920 1230 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 920 1200 0 0 {name=l128 lab=vdd}
-C {pfet.sym} 1200 1200 0 0 {name=N31 model=pmos_lvt l=40n nfin=1}
-T {1 fin: 0.36 uA a band step} 1230 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 1170 0 0 {name=l129 lab=source}
-C {lab_pin.sym} 1180 1200 0 0 {name=l130 lab=source_gate0}
-C {lab_pin.sym} 1220 1230 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 1220 1200 0 0 {name=l132 lab=vdd}
-C {pfet.sym} 1500 1200 0 0 {name=N32 model=pmos_lvt l=40n nfin=2}
-T {2 fins: 0.73 uA} 1530 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 1170 0 0 {name=l133 lab=source}
-C {lab_pin.sym} 1480 1200 0 0 {name=l134 lab=source_gate1}
-C {lab_pin.sym} 1520 1230 0 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 1520 1200 0 0 {name=l136 lab=vdd}
-C {pfet.sym} 0 1440 0 0 {name=N33 model=pmos_lvt l=40n nfin=4}
-T {4 fins: 1.45 uA} 30 1430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 1410 0 0 {name=l137 lab=source}
-C {lab_pin.sym} -20 1440 0 0 {name=l138 lab=source_gate2}
-C {lab_pin.sym} 20 1470 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 20 1440 0 0 {name=l140 lab=vdd}
-C {pfet.sym} 300 1440 0 0 {name=N34 model=pmos_lvt l=40n nfin=8}
-T {8 fins: 2.9 uA} 330 1430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 1410 0 0 {name=l141 lab=source}
-C {lab_pin.sym} 280 1440 0 0 {name=l142 lab=source_gate3}
-C {lab_pin.sym} 320 1470 0 0 {name=l143 lab=vdd}
-C {lab_pin.sym} 320 1440 0 0 {name=l144 lab=vdd}
-C {pfet.sym} 600 1440 0 0 {name=N35 model=pmos_lvt l=40n nfin=39}
-T {39 fins: copy of the base source} 630 1430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 1410 0 0 {name=l145 lab=replica_source}
-C {lab_pin.sym} 580 1440 0 0 {name=l146 lab=source_bias}
-C {lab_pin.sym} 620 1470 0 0 {name=l147 lab=vdd}
-C {lab_pin.sym} 620 1440 0 0 {name=l148 lab=vdd}
-C {pfet.sym} 900 1440 0 0 {name=N36 model=pmos_lvt l=40n nfin=1}
-T {1 fin: copy of the band0 segment} 930 1430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 1410 0 0 {name=l149 lab=replica_source}
-C {lab_pin.sym} 880 1440 0 0 {name=l150 lab=source_gate0}
-C {lab_pin.sym} 920 1470 0 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 920 1440 0 0 {name=l152 lab=vdd}
-C {pfet.sym} 1200 1440 0 0 {name=N37 model=pmos_lvt l=40n nfin=2}
-T {2 fins: copy of the band1 segment} 1230 1430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 1410 0 0 {name=l153 lab=replica_source}
-C {lab_pin.sym} 1180 1440 0 0 {name=l154 lab=source_gate1}
-C {lab_pin.sym} 1220 1470 0 0 {name=l155 lab=vdd}
-C {lab_pin.sym} 1220 1440 0 0 {name=l156 lab=vdd}
-C {pfet.sym} 1500 1440 0 0 {name=N38 model=pmos_lvt l=40n nfin=4}
-T {4 fins: copy of the band2 segment} 1530 1430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 1410 0 0 {name=l157 lab=replica_source}
-C {lab_pin.sym} 1480 1440 0 0 {name=l158 lab=source_gate2}
-C {lab_pin.sym} 1520 1470 0 0 {name=l159 lab=vdd}
-C {lab_pin.sym} 1520 1440 0 0 {name=l160 lab=vdd}
-C {pfet.sym} 0 1680 0 0 {name=N39 model=pmos_lvt l=40n nfin=8}
-T {8 fins: copy of the band3 segment} 30 1670 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 1650 0 0 {name=l161 lab=replica_source}
-C {lab_pin.sym} -20 1680 0 0 {name=l162 lab=source_gate3}
-C {lab_pin.sym} 20 1710 0 0 {name=l163 lab=vdd}
-C {lab_pin.sym} 20 1680 0 0 {name=l164 lab=vdd}
-C {pfet.sym} 300 1680 0 0 {name=N40 model=pmos_lvt l=20n nfin=4}
-T {4 fins: small for charge sharing} 330 1670 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 1650 0 0 {name=l165 lab=vctrl}
-C {lab_pin.sym} 280 1680 0 0 {name=l166 lab=up_switch}
-C {lab_pin.sym} 320 1710 0 0 {name=l167 lab=source}
-C {lab_pin.sym} 320 1680 0 0 {name=l168 lab=vdd}
-C {nfet.sym} 600 1680 0 0 {name=N41 model=nmos_lvt l=20n nfin=4}
-T {4 fins: small for charge sharing} 630 1670 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 1650 0 0 {name=l169 lab=vctrl}
-C {lab_pin.sym} 580 1680 0 0 {name=l170 lab=down_switch}
-C {lab_pin.sym} 620 1710 0 0 {name=l171 lab=sink}
-C {lab_pin.sym} 620 1680 0 0 {name=l172 lab=vss}
-C {pfet.sym} 900 1680 0 0 {name=N42 model=pmos_lvt l=20n nfin=4}
-T {4 fins: copy of the up switch} 930 1670 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 1650 0 0 {name=l173 lab=replica}
-C {lab_pin.sym} 880 1680 0 0 {name=l174 lab=vss}
-C {lab_pin.sym} 920 1710 0 0 {name=l175 lab=replica_source}
-C {lab_pin.sym} 920 1680 0 0 {name=l176 lab=vdd}
-C {nfet.sym} 1200 1680 0 0 {name=N43 model=nmos_lvt l=20n nfin=4}
-T {4 fins: copy of the down switch} 1230 1670 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 1650 0 0 {name=l177 lab=replica}
-C {lab_pin.sym} 1180 1680 0 0 {name=l178 lab=vdd}
-C {lab_pin.sym} 1220 1710 0 0 {name=l179 lab=replica_sink}
-C {lab_pin.sym} 1220 1680 0 0 {name=l180 lab=vss}
-C {nfet.sym} 1500 1680 0 0 {name=N44 model=nmos_slvt l=40n nfin=45}
-T {45 fins: low vdsat at 0.3 VDD} 1530 1670 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 1650 0 0 {name=l181 lab=sink}
-C {lab_pin.sym} 1480 1680 0 0 {name=l182 lab=sink_bias}
-C {lab_pin.sym} 1520 1710 0 0 {name=l183 lab=vss}
-C {lab_pin.sym} 1520 1680 0 0 {name=l184 lab=vss}
-C {nfet.sym} 0 1920 0 0 {name=N45 model=nmos_slvt l=40n nfin=45}
-T {45 fins: copy of the sink} 30 1910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 1890 0 0 {name=l185 lab=replica_sink}
-C {lab_pin.sym} -20 1920 0 0 {name=l186 lab=sink_bias}
-C {lab_pin.sym} 20 1950 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 20 1920 0 0 {name=l188 lab=vss}
-C {pfet.sym} 300 1920 0 0 {name=N46 model=pmos_lvt l=40n nfin=2}
-T {2 fins: 2 uA tail} 330 1910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 1890 0 0 {name=l189 lab=replica_tail}
-C {lab_pin.sym} 280 1920 0 0 {name=l190 lab=tail_bias}
-C {lab_pin.sym} 320 1950 0 0 {name=l191 lab=vdd}
-C {lab_pin.sym} 320 1920 0 0 {name=l192 lab=vdd}
-C {pfet.sym} 600 1920 0 0 {name=N47 model=pmos_slvt l=40n nfin=8}
-T {8 fins: headroom at 0.7 VDD input} 630 1910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 1890 0 0 {name=l193 lab=replica_mirror}
-C {lab_pin.sym} 580 1920 0 0 {name=l194 lab=replica}
-C {lab_pin.sym} 620 1950 0 0 {name=l195 lab=replica_tail}
-C {lab_pin.sym} 620 1920 0 0 {name=l196 lab=vdd}
-C {pfet.sym} 900 1920 0 0 {name=N48 model=pmos_slvt l=40n nfin=8}
-T {8 fins: headroom at 0.7 VDD input} 930 1910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 1890 0 0 {name=l197 lab=sink_bias}
-C {lab_pin.sym} 880 1920 0 0 {name=l198 lab=vctrl}
-C {lab_pin.sym} 920 1950 0 0 {name=l199 lab=replica_tail}
-C {lab_pin.sym} 920 1920 0 0 {name=l200 lab=vdd}
-C {nfet.sym} 1200 1920 0 0 {name=N49 model=nmos_slvt l=40n nfin=1}
-T {1 fin: 1 uA a fin like the sinks} 1230 1910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 1890 0 0 {name=l201 lab=replica_mirror}
-C {lab_pin.sym} 1180 1920 0 0 {name=l202 lab=replica_mirror}
-C {lab_pin.sym} 1220 1950 0 0 {name=l203 lab=vss}
-C {lab_pin.sym} 1220 1920 0 0 {name=l204 lab=vss}
-C {nfet.sym} 1500 1920 0 0 {name=N50 model=nmos_slvt l=40n nfin=1}
-T {1 fin: 1 uA a fin like the sinks} 1530 1910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 1890 0 0 {name=l205 lab=sink_bias}
-C {lab_pin.sym} 1480 1920 0 0 {name=l206 lab=replica_mirror}
-C {lab_pin.sym} 1520 1950 0 0 {name=l207 lab=vss}
-C {lab_pin.sym} 1520 1920 0 0 {name=l208 lab=vss}
-C {cap.sym} 0 2160 0 0 {name=C3 value=2p}
-T {dominant pole of the replica loop} 30 2150 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 2130 0 0 {name=l209 lab=sink_bias}
-C {lab_pin.sym} 0 2190 0 0 {name=l210 lab=vss}
-C {pfet.sym} 300 2160 0 0 {name=N51 model=pmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 330 2150 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 2130 0 0 {name=l211 lab=up_gated_b}
-C {lab_pin.sym} 280 2160 0 0 {name=l212 lab=up}
-C {lab_pin.sym} 320 2190 0 0 {name=l213 lab=vdd}
-C {lab_pin.sym} 320 2160 0 0 {name=l214 lab=vdd}
-C {pfet.sym} 600 2160 0 0 {name=N52 model=pmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 630 2150 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 2130 0 0 {name=l215 lab=up_gated_b}
-C {lab_pin.sym} 580 2160 0 0 {name=l216 lab=en}
-C {lab_pin.sym} 620 2190 0 0 {name=l217 lab=vdd}
-C {lab_pin.sym} 620 2160 0 0 {name=l218 lab=vdd}
-C {nfet.sym} 900 2160 0 0 {name=N53 model=nmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 930 2150 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 2130 0 0 {name=l219 lab=up_gated_b}
-C {lab_pin.sym} 880 2160 0 0 {name=l220 lab=up}
-C {lab_pin.sym} 920 2190 0 0 {name=l221 lab=up_stack}
-C {lab_pin.sym} 920 2160 0 0 {name=l222 lab=vss}
-C {nfet.sym} 1200 2160 0 0 {name=N54 model=nmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 1230 2150 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 2130 0 0 {name=l223 lab=up_stack}
-C {lab_pin.sym} 1180 2160 0 0 {name=l224 lab=en}
-C {lab_pin.sym} 1220 2190 0 0 {name=l225 lab=vss}
-C {lab_pin.sym} 1220 2160 0 0 {name=l226 lab=vss}
-C {pfet.sym} 1500 2160 0 0 {name=N55 model=pmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 1530 2150 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 2130 0 0 {name=l227 lab=up_gated}
-C {lab_pin.sym} 1480 2160 0 0 {name=l228 lab=up_gated_b}
-C {lab_pin.sym} 1520 2190 0 0 {name=l229 lab=vdd}
-C {lab_pin.sym} 1520 2160 0 0 {name=l230 lab=vdd}
-C {nfet.sym} 0 2400 0 0 {name=N56 model=nmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 30 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 2370 0 0 {name=l231 lab=up_gated}
-C {lab_pin.sym} -20 2400 0 0 {name=l232 lab=up_gated_b}
-C {lab_pin.sym} 20 2430 0 0 {name=l233 lab=vss}
-C {lab_pin.sym} 20 2400 0 0 {name=l234 lab=vss}
-C {pfet.sym} 300 2400 0 0 {name=N57 model=pmos_lvt l=20n nfin=3}
-T {3 fins: drives the up switch} 330 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 2370 0 0 {name=l235 lab=up_switch}
-C {lab_pin.sym} 280 2400 0 0 {name=l236 lab=up_gated}
-C {lab_pin.sym} 320 2430 0 0 {name=l237 lab=vdd}
-C {lab_pin.sym} 320 2400 0 0 {name=l238 lab=vdd}
-C {nfet.sym} 600 2400 0 0 {name=N58 model=nmos_lvt l=20n nfin=3}
-T {3 fins: drives the up switch} 630 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 2370 0 0 {name=l239 lab=up_switch}
-C {lab_pin.sym} 580 2400 0 0 {name=l240 lab=up_gated}
-C {lab_pin.sym} 620 2430 0 0 {name=l241 lab=vss}
-C {lab_pin.sym} 620 2400 0 0 {name=l242 lab=vss}
-C {pfet.sym} 900 2400 0 0 {name=N59 model=pmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 930 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 2370 0 0 {name=l243 lab=down_gated_b}
-C {lab_pin.sym} 880 2400 0 0 {name=l244 lab=dn}
-C {lab_pin.sym} 920 2430 0 0 {name=l245 lab=vdd}
-C {lab_pin.sym} 920 2400 0 0 {name=l246 lab=vdd}
-C {pfet.sym} 1200 2400 0 0 {name=N60 model=pmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 1230 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 2370 0 0 {name=l247 lab=down_gated_b}
-C {lab_pin.sym} 1180 2400 0 0 {name=l248 lab=en}
-C {lab_pin.sym} 1220 2430 0 0 {name=l249 lab=vdd}
-C {lab_pin.sym} 1220 2400 0 0 {name=l250 lab=vdd}
-C {nfet.sym} 1500 2400 0 0 {name=N61 model=nmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 1530 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1520 2370 0 0 {name=l251 lab=down_gated_b}
-C {lab_pin.sym} 1480 2400 0 0 {name=l252 lab=dn}
-C {lab_pin.sym} 1520 2430 0 0 {name=l253 lab=down_stack}
-C {lab_pin.sym} 1520 2400 0 0 {name=l254 lab=vss}
-C {nfet.sym} 0 2640 0 0 {name=N62 model=nmos_lvt l=20n nfin=2}
-T {2 fins: local logic load} 30 2630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 2610 0 0 {name=l255 lab=down_stack}
-C {lab_pin.sym} -20 2640 0 0 {name=l256 lab=en}
-C {lab_pin.sym} 20 2670 0 0 {name=l257 lab=vss}
-C {lab_pin.sym} 20 2640 0 0 {name=l258 lab=vss}
-C {pfet.sym} 300 2640 0 0 {name=N63 model=pmos_lvt l=20n nfin=3}
-T {3 fins: drives the down switch} 330 2630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 2610 0 0 {name=l259 lab=down_gated}
-C {lab_pin.sym} 280 2640 0 0 {name=l260 lab=down_gated_b}
-C {lab_pin.sym} 320 2670 0 0 {name=l261 lab=vdd}
-C {lab_pin.sym} 320 2640 0 0 {name=l262 lab=vdd}
-C {nfet.sym} 600 2640 0 0 {name=N64 model=nmos_lvt l=20n nfin=3}
-T {3 fins: drives the down switch} 630 2630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 2610 0 0 {name=l263 lab=down_gated}
-C {lab_pin.sym} 580 2640 0 0 {name=l264 lab=down_gated_b}
-C {lab_pin.sym} 620 2670 0 0 {name=l265 lab=vss}
-C {lab_pin.sym} 620 2640 0 0 {name=l266 lab=vss}
-C {nfet.sym} 900 2640 0 0 {name=N65 model=nmos_lvt l=20n nfin=2}
-T {2 fins: matches an inverter delay} 930 2630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 2610 0 0 {name=l267 lab=down_gated}
-C {lab_pin.sym} 880 2640 0 0 {name=l268 lab=vdd}
-C {lab_pin.sym} 920 2670 0 0 {name=l269 lab=down_switch}
-C {lab_pin.sym} 920 2640 0 0 {name=l270 lab=vss}
-C {pfet.sym} 1200 2640 0 0 {name=N66 model=pmos_lvt l=20n nfin=2}
-T {2 fins: matches an inverter delay} 1230 2630 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 2610 0 0 {name=l271 lab=down_gated}
-C {lab_pin.sym} 1180 2640 0 0 {name=l272 lab=vss}
-C {lab_pin.sym} 1220 2670 0 0 {name=l273 lab=down_switch}
-C {lab_pin.sym} 1220 2640 0 0 {name=l274 lab=vdd}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=up}
+C {ipin.sym} -400 -210 0 0 {name=p4 lab=dn}
+C {ipin.sym} -400 -180 0 0 {name=p5 lab=band0}
+C {ipin.sym} -400 -150 0 0 {name=p6 lab=band1}
+C {ipin.sym} -400 -120 0 0 {name=p7 lab=band2}
+C {ipin.sym} -400 -90 0 0 {name=p8 lab=band3}
+C {ipin.sym} -400 -60 0 0 {name=p9 lab=en}
+C {ipin.sym} -400 -30 0 0 {name=p10 lab=vref}
+C {iopin.sym} -400 0 0 0 {name=p11 lab=vctrl}
+T {bias and set loop} -20 -360 0 0 0.3 0.3 {}
+T {band mirror} 680 -360 0 0 0.3 0.3 {}
+T {sources, switches and sinks} 1440 -360 0 0 0.3 0.3 {}
+T {replica amplifier} 1900 -360 0 0 0.3 0.3 {}
+T {idle buffer} 2300 -360 0 0 0.3 0.3 {}
+T {up drive} -20 330 0 0 0.3 0.3 {}
+T {down drive} 680 330 0 0 0.3 0.3 {}
+C {pfet.sym} 0 -240 2 1 {name=N1 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 20 -240 0 1 {name=l19 sig_type=std_logic lab=vdd}
+T {2 uA bias for the amplifier tails} 30 -232 0 0 0.15 0.15 {}
+C {res.sym} 20 -120 0 0 {name=R1 value=200k}
+T {sets the tail bias} 35 -112 0 0 0.15 0.15 {}
+N 20 -270 20 -300 {lab=vdd}
+N 20 -210 20 -180 {lab=tail_bias}
+N 20 -180 20 -150 {lab=tail_bias}
+N -20 -240 -20 -180 {lab=tail_bias}
+N -20 -180 20 -180 {lab=tail_bias}
+C {lab_pin.sym} -20 -180 0 0 {name=l28 sig_type=std_logic lab=tail_bias}
+N 20 -90 20 200 {lab=vss}
+C {pfet.sym} 200 -240 2 1 {name=N2 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 220 -240 0 1 {name=l31 sig_type=std_logic lab=vdd}
+T {tail} 230 -232 0 0 0.15 0.15 {}
+C {lab_pin.sym} 180 -240 0 0 {name=l33 sig_type=std_logic lab=tail_bias}
+N 220 -270 220 -300 {lab=vdd}
+C {pfet.sym} 140 -130 2 1 {name=N3 model=pmos_slvt l=40n nfin=16}
+C {lab_pin.sym} 160 -130 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {pfet.sym} 280 -130 2 1 {name=N4 model=pmos_slvt l=40n nfin=16}
+C {lab_pin.sym} 300 -130 0 1 {name=l38 sig_type=std_logic lab=vdd}
+T {16 fins: offset sets the pump current} 310 -122 0 0 0.15 0.15 {}
+N 220 -210 220 -180 {lab=set_tail}
+N 160 -160 160 -180 {lab=set_tail}
+N 160 -180 220 -180 {lab=set_tail}
+N 220 -180 300 -180 {lab=set_tail}
+N 300 -180 300 -160 {lab=set_tail}
+C {lab_pin.sym} 120 -130 0 0 {name=l45 sig_type=std_logic lab=set}
+C {lab_pin.sym} 260 -130 0 0 {name=l46 sig_type=std_logic lab=vref}
+C {nfet.sym} 180 -20 0 1 {name=N5 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 160 -20 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {nfet.sym} 280 -20 0 0 {name=N6 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 300 -20 0 1 {name=l50 sig_type=std_logic lab=vss}
+T {4 fins: load offset} 310 -12 0 0 0.15 0.15 {}
+N 160 -100 160 -70 {lab=set_mirror}
+N 160 -70 160 -50 {lab=set_mirror}
+N 200 -20 260 -20 {lab=set_mirror}
+N 200 -20 200 -70 {lab=set_mirror}
+N 200 -70 160 -70 {lab=set_mirror}
+N 300 -100 300 -75 {lab=set_gate}
+N 300 -75 300 -50 {lab=set_gate}
+N 160 10 160 200 {lab=vss}
+N 300 10 300 200 {lab=vss}
+C {cap.sym} 380 20 0 0 {name=C1 value=1p}
+T {dominant pole of the set loop} 395 28 0 0 0.15 0.15 {}
+N 380 -10 380 -75 {lab=set_gate}
+N 380 -75 300 -75 {lab=set_gate}
+C {lab_pin.sym} 380 -75 0 1 {name=l65 sig_type=std_logic lab=set_gate}
+N 380 50 380 200 {lab=vss}
+C {res.sym} 520 -200 0 0 {name=R2 value=106k}
+T {VDD - vref across it, so Icp R holds over corners} 535 -192 0 0 0.15 0.15 {}
+C {nfet.sym} 500 60 0 0 {name=N7 model=nmos_lvt l=40n nfin=40}
+C {lab_pin.sym} 520 60 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {40 fins: mirror reference} 530 68 0 0 0.15 0.15 {}
+C {res.sym} 520 140 0 0 {name=R10 value=12k}
+T {60 mV of degeneration} 535 148 0 0 0.15 0.15 {}
+N 520 -230 520 -300 {lab=vdd}
+N 520 -170 520 -60 {lab=set}
+N 520 -60 520 30 {lab=set}
+C {lab_pin.sym} 520 -60 0 1 {name=l77 sig_type=std_logic lab=set}
+C {lab_pin.sym} 480 60 0 0 {name=l78 sig_type=std_logic lab=set_gate}
+N 520 90 520 110 {lab=set_degen}
+N 520 170 520 200 {lab=vss}
+C {pfet.sym} 720 -170 2 1 {name=N17 model=pmos_lvt l=40n nfin=48}
+C {lab_pin.sym} 740 -170 0 1 {name=l82 sig_type=std_logic lab=vdd}
+T {48 fins: a quarter of the source} 750 -162 0 0 0.15 0.15 {}
+C {res.sym} 740 -240 0 0 {name=R3 value=16k}
+N 740 -270 740 -300 {lab=vdd}
+N 740 -210 740 -200 {lab=diode_degen}
+N 740 -140 740 -110 {lab=source_bias}
+N 740 -110 740 -90 {lab=source_bias}
+N 700 -170 700 -110 {lab=source_bias}
+N 700 -110 740 -110 {lab=source_bias}
+C {cap.sym} 640 -190 0 0 {name=C2 value=1p}
+N 640 -220 640 -300 {lab=vdd}
+N 640 -160 640 -110 {lab=source_bias}
+N 640 -110 700 -110 {lab=source_bias}
+T {holds the source gates} 560 -130 0 0 0.15 0.15 {}
+C {nfet.sym} 720 80 0 0 {name=N8 model=nmos_lvt l=40n nfin=34}
+C {lab_pin.sym} 740 80 0 1 {name=l97 sig_type=std_logic lab=vss}
+T {34 fins: band 0 current} 750 88 0 0 0.15 0.15 {}
+C {res.sym} 740 150 0 0 {name=R11 value=14k}
+C {lab_pin.sym} 700 80 0 0 {name=l100 sig_type=std_logic lab=set_gate}
+N 740 50 740 -90 {lab=source_bias}
+N 740 110 740 120 {lab=base_degen}
+N 740 180 740 200 {lab=vss}
+C {nfet.sym} 840 80 0 0 {name=N9 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 860 80 0 1 {name=l105 sig_type=std_logic lab=vss}
+T {1 fin: one band step} 870 88 0 0 0.15 0.15 {}
+C {nfet.sym} 840 -20 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 860 -20 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {res.sym} 860 150 0 0 {name=R12 value=480k}
+C {lab_pin.sym} 820 80 0 0 {name=l110 sig_type=std_logic lab=set_gate}
+C {lab_pin.sym} 820 -20 0 0 {name=l111 sig_type=std_logic lab=band0}
+N 860 10 860 50 {lab=seg0}
+N 860 110 860 120 {lab=seg0_degen}
+N 860 180 860 200 {lab=vss}
+N 860 -50 860 -90 {lab=source_bias}
+C {nfet.sym} 960 80 0 0 {name=N11 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 980 80 0 1 {name=l117 sig_type=std_logic lab=vss}
+T {2 steps} 990 88 0 0 0.15 0.15 {}
+C {nfet.sym} 960 -20 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 980 -20 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {res.sym} 980 150 0 0 {name=R13 value=240k}
+C {lab_pin.sym} 940 80 0 0 {name=l122 sig_type=std_logic lab=set_gate}
+C {lab_pin.sym} 940 -20 0 0 {name=l123 sig_type=std_logic lab=band1}
+N 980 10 980 50 {lab=seg1}
+N 980 110 980 120 {lab=seg1_degen}
+N 980 180 980 200 {lab=vss}
+N 980 -50 980 -90 {lab=source_bias}
+C {nfet.sym} 1080 80 0 0 {name=N13 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 1100 80 0 1 {name=l129 sig_type=std_logic lab=vss}
+T {4 steps} 1110 88 0 0 0.15 0.15 {}
+C {nfet.sym} 1080 -20 0 0 {name=N14 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1100 -20 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {res.sym} 1100 150 0 0 {name=R14 value=120k}
+C {lab_pin.sym} 1060 80 0 0 {name=l134 sig_type=std_logic lab=set_gate}
+C {lab_pin.sym} 1060 -20 0 0 {name=l135 sig_type=std_logic lab=band2}
+N 1100 10 1100 50 {lab=seg2}
+N 1100 110 1100 120 {lab=seg2_degen}
+N 1100 180 1100 200 {lab=vss}
+N 1100 -50 1100 -90 {lab=source_bias}
+C {nfet.sym} 1200 80 0 0 {name=N15 model=nmos_lvt l=40n nfin=8}
+C {lab_pin.sym} 1220 80 0 1 {name=l141 sig_type=std_logic lab=vss}
+T {8 steps} 1230 88 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 -20 0 0 {name=N16 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1220 -20 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {res.sym} 1220 150 0 0 {name=R15 value=60k}
+C {lab_pin.sym} 1180 80 0 0 {name=l146 sig_type=std_logic lab=set_gate}
+C {lab_pin.sym} 1180 -20 0 0 {name=l147 sig_type=std_logic lab=band3}
+N 1220 10 1220 50 {lab=seg3}
+N 1220 110 1220 120 {lab=seg3_degen}
+N 1220 180 1220 200 {lab=vss}
+N 1220 -50 1220 -90 {lab=source_bias}
+N 740 -90 860 -90 {lab=source_bias}
+N 860 -90 980 -90 {lab=source_bias}
+N 980 -90 1100 -90 {lab=source_bias}
+N 1100 -90 1220 -90 {lab=source_bias}
+N 1220 -90 1280 -90 {lab=source_bias}
+C {lab_pin.sym} 1280 -90 0 1 {name=l157 sig_type=std_logic lab=source_bias}
+T {series switches carry no matched current} 830 12 0 0 0.15 0.15 {}
+C {res.sym} 1520 -260 0 0 {name=R4 value=4k}
+T {80 mV: a fifth of the pair error} 1535 -252 0 0 0.15 0.15 {}
+C {pfet.sym} 1500 -190 2 1 {name=N18 model=pmos_lvt l=40n nfin=192}
+C {lab_pin.sym} 1520 -190 0 1 {name=l162 sig_type=std_logic lab=vdd}
+T {192 fins: 1.6% a pair with R4} 1530 -182 0 0 0.15 0.15 {}
+N 1520 -290 1520 -300 {lab=vdd}
+N 1520 -230 1520 -220 {lab=source_degen}
+C {lab_pin.sym} 1480 -190 0 0 {name=l166 sig_type=std_logic lab=source_bias}
+C {pfet.sym} 1500 -80 2 1 {name=N20 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1520 -80 0 1 {name=l168 sig_type=std_logic lab=vdd}
+C {pfet.sym} 1600 -80 2 1 {name=N21 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1620 -80 0 1 {name=l170 sig_type=std_logic lab=vdd}
+T {steered pair: the source node stays at vctrl} 1470 -30 0 0 0.15 0.15 {}
+N 1520 -160 1520 -130 {lab=source}
+N 1520 -130 1520 -110 {lab=source}
+N 1520 -130 1620 -130 {lab=source}
+N 1620 -130 1620 -110 {lab=source}
+C {lab_pin.sym} 1480 -80 0 0 {name=l176 sig_type=std_logic lab=up_main}
+C {lab_pin.sym} 1580 -80 0 0 {name=l177 sig_type=std_logic lab=up_idle}
+C {nfet.sym} 1500 60 0 0 {name=N24 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1520 60 0 1 {name=l179 sig_type=std_logic lab=vss}
+C {nfet.sym} 1600 60 0 0 {name=N25 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1620 60 0 1 {name=l181 sig_type=std_logic lab=vss}
+N 1520 -50 1520 -10 {lab=vctrl}
+N 1520 -10 1520 30 {lab=vctrl}
+N 1520 -10 1440 -10 {lab=vctrl}
+C {lab_pin.sym} 1440 -10 0 0 {name=l185 sig_type=std_logic lab=vctrl}
+N 1620 -50 1620 -10 {lab=dump}
+N 1620 -10 1620 30 {lab=dump}
+N 1620 -10 1660 -10 {lab=dump}
+C {lab_pin.sym} 1660 -10 0 1 {name=l189 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 1480 60 0 0 {name=l190 sig_type=std_logic lab=dn_main}
+C {lab_pin.sym} 1580 60 0 0 {name=l191 sig_type=std_logic lab=dn_idle}
+C {nfet.sym} 1500 160 0 0 {name=N26 model=nmos_slvt l=40n nfin=192}
+C {lab_pin.sym} 1520 160 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {res.sym} 1520 230 0 0 {name=R6 value=4k}
+N 1520 90 1520 110 {lab=sink}
+N 1520 110 1520 130 {lab=sink}
+N 1520 110 1620 110 {lab=sink}
+N 1620 110 1620 90 {lab=sink}
+C {lab_pin.sym} 1480 160 0 0 {name=l199 sig_type=std_logic lab=sink_bias}
+N 1520 190 1520 200 {lab=sink_degen}
+N 1520 260 1520 280 {lab=vss}
+C {res.sym} 1760 -260 0 0 {name=R5 value=4k}
+C {pfet.sym} 1740 -190 2 1 {name=N19 model=pmos_lvt l=40n nfin=192}
+C {lab_pin.sym} 1760 -190 0 1 {name=l204 sig_type=std_logic lab=vdd}
+N 1760 -290 1760 -300 {lab=vdd}
+N 1760 -230 1760 -220 {lab=replica_source_degen}
+C {lab_pin.sym} 1720 -190 0 0 {name=l207 sig_type=std_logic lab=source_bias}
+C {pfet.sym} 1740 -80 2 1 {name=N22 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1760 -80 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {nfet.sym} 1740 60 0 0 {name=N23 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1760 60 0 1 {name=l211 sig_type=std_logic lab=vss}
+T {replica: copies of the main branch, switches on} 1790 -30 0 0 0.15 0.15 {}
+N 1760 -160 1760 -110 {lab=replica_source}
+C {lab_pin.sym} 1720 -80 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 60 0 0 {name=l215 sig_type=std_logic lab=vdd}
+N 1760 -50 1760 -10 {lab=replica}
+N 1760 -10 1760 30 {lab=replica}
+N 1760 -10 1800 -10 {lab=replica}
+C {lab_pin.sym} 1800 -10 0 1 {name=l219 sig_type=std_logic lab=replica}
+C {nfet.sym} 1740 160 0 0 {name=N27 model=nmos_slvt l=40n nfin=192}
+C {lab_pin.sym} 1760 160 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {res.sym} 1760 230 0 0 {name=R7 value=4k}
+N 1760 90 1760 130 {lab=replica_sink}
+C {lab_pin.sym} 1720 160 0 0 {name=l224 sig_type=std_logic lab=sink_bias}
+N 1760 190 1760 200 {lab=replica_sink_degen}
+N 1760 260 1760 280 {lab=vss}
+N 1440 280 1520 280 {lab=vss}
+N 1520 280 1760 280 {lab=vss}
+C {lab_pin.sym} 1440 280 0 0 {name=l229 sig_type=std_logic lab=vss}
+C {pfet.sym} 2000 -240 2 1 {name=N28 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2020 -240 0 1 {name=l231 sig_type=std_logic lab=vdd}
+T {tail} 2030 -232 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1980 -240 0 0 {name=l233 sig_type=std_logic lab=tail_bias}
+N 2020 -270 2020 -300 {lab=vdd}
+C {pfet.sym} 1940 -130 2 1 {name=N29 model=pmos_slvt l=40n nfin=32}
+C {lab_pin.sym} 1960 -130 0 1 {name=l236 sig_type=std_logic lab=vdd}
+C {pfet.sym} 2080 -130 2 1 {name=N30 model=pmos_slvt l=40n nfin=32}
+C {lab_pin.sym} 2100 -130 0 1 {name=l238 sig_type=std_logic lab=vdd}
+T {32 fins: offset moves the replica} 2110 -122 0 0 0.15 0.15 {}
+N 2020 -210 2020 -180 {lab=replica_tail}
+N 1960 -160 1960 -180 {lab=replica_tail}
+N 1960 -180 2020 -180 {lab=replica_tail}
+N 2020 -180 2100 -180 {lab=replica_tail}
+N 2100 -180 2100 -160 {lab=replica_tail}
+C {lab_pin.sym} 1920 -130 0 0 {name=l245 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 2060 -130 0 0 {name=l246 sig_type=std_logic lab=vctrl}
+C {nfet.sym} 1980 -20 0 1 {name=N31 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 1960 -20 0 0 {name=l248 sig_type=std_logic lab=vss}
+C {nfet.sym} 2080 -20 0 0 {name=N32 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 2100 -20 0 1 {name=l250 sig_type=std_logic lab=vss}
+N 1960 -100 1960 -70 {lab=replica_mirror}
+N 1960 -70 1960 -50 {lab=replica_mirror}
+N 2000 -20 2060 -20 {lab=replica_mirror}
+N 2000 -20 2000 -70 {lab=replica_mirror}
+N 2000 -70 1960 -70 {lab=replica_mirror}
+N 2100 -100 2100 -75 {lab=sink_bias}
+N 2100 -75 2100 -50 {lab=sink_bias}
+N 1960 10 1960 200 {lab=vss}
+N 2100 10 2100 200 {lab=vss}
+C {cap.sym} 2180 20 0 0 {name=C3 value=2p}
+T {dominant pole of the replica loop} 2195 28 0 0 0.15 0.15 {}
+N 2180 -10 2180 -75 {lab=sink_bias}
+N 2180 -75 2100 -75 {lab=sink_bias}
+C {lab_pin.sym} 2180 -75 0 1 {name=l264 sig_type=std_logic lab=sink_bias}
+N 2180 50 2180 200 {lab=vss}
+C {pfet.sym} 2400 -240 2 1 {name=N33 model=pmos_lvt l=40n nfin=30}
+C {lab_pin.sym} 2420 -240 0 1 {name=l267 sig_type=std_logic lab=vdd}
+T {30 uA: low output resistance} 2430 -232 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2380 -240 0 0 {name=l269 sig_type=std_logic lab=tail_bias}
+N 2420 -270 2420 -300 {lab=vdd}
+C {pfet.sym} 2340 -130 2 1 {name=N34 model=pmos_slvt l=40n nfin=128}
+C {lab_pin.sym} 2360 -130 0 1 {name=l272 sig_type=std_logic lab=vdd}
+C {pfet.sym} 2480 -130 2 1 {name=N35 model=pmos_slvt l=40n nfin=128}
+C {lab_pin.sym} 2500 -130 0 1 {name=l274 sig_type=std_logic lab=vdd}
+T {128 fins: 1 mV offset is 1 ps} 2510 -122 0 0 0.15 0.15 {}
+N 2420 -210 2420 -180 {lab=dump_tail}
+N 2360 -160 2360 -180 {lab=dump_tail}
+N 2360 -180 2420 -180 {lab=dump_tail}
+N 2420 -180 2500 -180 {lab=dump_tail}
+N 2500 -180 2500 -160 {lab=dump_tail}
+C {lab_pin.sym} 2320 -130 0 0 {name=l281 sig_type=std_logic lab=vctrl}
+C {nfet.sym} 2380 -20 0 1 {name=N36 model=nmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 2360 -20 0 0 {name=l283 sig_type=std_logic lab=vss}
+C {nfet.sym} 2480 -20 0 0 {name=N37 model=nmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 2500 -20 0 1 {name=l285 sig_type=std_logic lab=vss}
+C {res.sym} 2360 60 0 0 {name=R8 value=8k}
+C {res.sym} 2500 60 0 0 {name=R9 value=8k}
+T {degenerated load} 2515 68 0 0 0.15 0.15 {}
+N 2360 -100 2360 -70 {lab=dump_mirror}
+N 2360 -70 2360 -50 {lab=dump_mirror}
+N 2400 -20 2460 -20 {lab=dump_mirror}
+N 2400 -20 2400 -70 {lab=dump_mirror}
+N 2400 -70 2360 -70 {lab=dump_mirror}
+N 2500 -100 2500 -75 {lab=dump}
+N 2500 -75 2500 -50 {lab=dump}
+N 2460 -130 2460 -75 {lab=dump}
+N 2460 -75 2500 -75 {lab=dump}
+N 2360 10 2360 30 {lab=dump_mirror_degen}
+N 2500 10 2500 30 {lab=dump_degen}
+N 2360 90 2360 200 {lab=vss}
+N 2500 90 2500 200 {lab=vss}
+C {cap.sym} 2580 20 0 0 {name=C4 value=1p}
+T {holds dump through a pulse} 2595 28 0 0 0.15 0.15 {}
+N 2580 -10 2580 -75 {lab=dump}
+N 2580 -75 2500 -75 {lab=dump}
+C {lab_pin.sym} 2580 -75 0 1 {name=l306 sig_type=std_logic lab=dump}
+N 2580 50 2580 200 {lab=vss}
+N -60 -300 20 -300 {lab=vdd}
+N 20 -300 220 -300 {lab=vdd}
+N 220 -300 520 -300 {lab=vdd}
+N 520 -300 640 -300 {lab=vdd}
+N 640 -300 740 -300 {lab=vdd}
+N 740 -300 1520 -300 {lab=vdd}
+N 1520 -300 1760 -300 {lab=vdd}
+N 1760 -300 2020 -300 {lab=vdd}
+N 2020 -300 2420 -300 {lab=vdd}
+C {lab_pin.sym} -60 -300 0 0 {name=l317 sig_type=std_logic lab=vdd}
+N -60 200 20 200 {lab=vss}
+N 20 200 160 200 {lab=vss}
+N 160 200 300 200 {lab=vss}
+N 300 200 380 200 {lab=vss}
+N 380 200 520 200 {lab=vss}
+N 520 200 740 200 {lab=vss}
+N 740 200 860 200 {lab=vss}
+N 860 200 980 200 {lab=vss}
+N 980 200 1100 200 {lab=vss}
+N 1100 200 1220 200 {lab=vss}
+C {lab_pin.sym} -60 200 0 0 {name=l328 sig_type=std_logic lab=vss}
+N 1900 200 1960 200 {lab=vss}
+N 1960 200 2100 200 {lab=vss}
+N 2100 200 2180 200 {lab=vss}
+N 2180 200 2360 200 {lab=vss}
+N 2360 200 2500 200 {lab=vss}
+N 2500 200 2580 200 {lab=vss}
+C {lab_pin.sym} 1900 200 0 0 {name=l335 sig_type=std_logic lab=vss}
+C {pfet.sym} 0 450 2 1 {name=N38 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 450 0 1 {name=l337 sig_type=std_logic lab=vdd}
+C {pfet.sym} 120 450 2 1 {name=N39 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 140 450 0 1 {name=l339 sig_type=std_logic lab=vdd}
+C {nfet.sym} 0 570 0 0 {name=N40 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 570 0 1 {name=l341 sig_type=std_logic lab=vss}
+T {1 fin: late up turn-on balances the charge} 30 578 0 0 0.15 0.15 {}
+C {nfet.sym} 0 660 0 0 {name=N41 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 660 0 1 {name=l344 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 450 0 0 {name=l345 sig_type=std_logic lab=up}
+C {lab_pin.sym} 100 450 0 0 {name=l346 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 570 0 0 {name=l347 sig_type=std_logic lab=up}
+C {lab_pin.sym} -20 660 0 0 {name=l348 sig_type=std_logic lab=en}
+N 20 420 20 380 {lab=vdd}
+N 140 420 140 380 {lab=vdd}
+N 20 480 20 510 {lab=up_b}
+N 20 510 20 540 {lab=up_b}
+N 20 510 140 510 {lab=up_b}
+N 140 510 140 480 {lab=up_b}
+N 20 600 20 630 {lab=up_stack}
+N 20 690 20 760 {lab=vss}
+C {pfet.sym} 260 450 2 1 {name=N42 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 280 450 0 1 {name=l358 sig_type=std_logic lab=vdd}
+C {nfet.sym} 260 570 0 0 {name=N43 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 280 570 0 1 {name=l360 sig_type=std_logic lab=vss}
+N 140 510 240 510 {lab=up_b}
+N 240 450 240 510 {lab=up_b}
+N 240 510 240 570 {lab=up_b}
+N 280 420 280 380 {lab=vdd}
+N 280 600 280 760 {lab=vss}
+N 280 480 280 510 {lab=up_on}
+N 280 510 280 540 {lab=up_on}
+C {pfet.sym} 400 450 2 1 {name=N44 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 420 450 0 1 {name=l369 sig_type=std_logic lab=vdd}
+T {4 fins: drives the up switch} 430 458 0 0 0.15 0.15 {}
+C {nfet.sym} 400 570 0 0 {name=N45 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 420 570 0 1 {name=l372 sig_type=std_logic lab=vss}
+N 280 510 380 510 {lab=up_on}
+N 380 450 380 510 {lab=up_on}
+N 380 510 380 570 {lab=up_on}
+N 420 420 420 380 {lab=vdd}
+N 420 600 420 760 {lab=vss}
+N 420 480 420 510 {lab=up_main}
+N 420 510 420 540 {lab=up_main}
+N 420 510 520 510 {lab=up_main}
+C {lab_pin.sym} 520 510 0 1 {name=l381 sig_type=std_logic lab=up_main}
+C {nfet.sym} 340 690 0 0 {name=N46 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 360 690 0 1 {name=l383 sig_type=std_logic lab=vss}
+C {pfet.sym} 480 690 0 0 {name=N47 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 500 690 0 1 {name=l385 sig_type=std_logic lab=vdd}
+T {1 fin: delay matches the inverter} 510 698 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 690 0 0 {name=l387 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 690 0 0 {name=l388 sig_type=std_logic lab=vss}
+N 380 570 380 640 {lab=up_on}
+N 360 660 360 640 {lab=up_on}
+N 360 640 380 640 {lab=up_on}
+N 380 640 500 640 {lab=up_on}
+N 500 640 500 660 {lab=up_on}
+N 360 720 360 735 {lab=up_idle}
+N 360 735 500 735 {lab=up_idle}
+N 500 735 500 720 {lab=up_idle}
+N 500 735 560 735 {lab=up_idle}
+C {lab_pin.sym} 560 735 0 1 {name=l398 sig_type=std_logic lab=up_idle}
+N -60 380 20 380 {lab=vdd}
+N 20 380 140 380 {lab=vdd}
+N 140 380 280 380 {lab=vdd}
+N 280 380 420 380 {lab=vdd}
+C {lab_pin.sym} -60 380 0 0 {name=l403 sig_type=std_logic lab=vdd}
+N -60 760 20 760 {lab=vss}
+N 20 760 280 760 {lab=vss}
+N 280 760 420 760 {lab=vss}
+C {lab_pin.sym} -60 760 0 0 {name=l407 sig_type=std_logic lab=vss}
+C {pfet.sym} 700 450 2 1 {name=N48 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 720 450 0 1 {name=l409 sig_type=std_logic lab=vdd}
+C {pfet.sym} 820 450 2 1 {name=N49 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 840 450 0 1 {name=l411 sig_type=std_logic lab=vdd}
+C {nfet.sym} 700 570 0 0 {name=N50 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 720 570 0 1 {name=l413 sig_type=std_logic lab=vss}
+C {nfet.sym} 700 660 0 0 {name=N51 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 720 660 0 1 {name=l415 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 450 0 0 {name=l416 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 800 450 0 0 {name=l417 sig_type=std_logic lab=en}
+C {lab_pin.sym} 680 570 0 0 {name=l418 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 680 660 0 0 {name=l419 sig_type=std_logic lab=en}
+N 720 420 720 380 {lab=vdd}
+N 840 420 840 380 {lab=vdd}
+N 720 480 720 510 {lab=dn_b}
+N 720 510 720 540 {lab=dn_b}
+N 720 510 840 510 {lab=dn_b}
+N 840 510 840 480 {lab=dn_b}
+N 720 600 720 630 {lab=dn_stack}
+N 720 690 720 760 {lab=vss}
+C {pfet.sym} 960 450 2 1 {name=N52 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 980 450 0 1 {name=l429 sig_type=std_logic lab=vdd}
+C {nfet.sym} 960 570 0 0 {name=N53 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 980 570 0 1 {name=l431 sig_type=std_logic lab=vss}
+N 840 510 940 510 {lab=dn_b}
+N 940 450 940 510 {lab=dn_b}
+N 940 510 940 570 {lab=dn_b}
+N 980 420 980 380 {lab=vdd}
+N 980 600 980 760 {lab=vss}
+N 980 480 980 510 {lab=dn_on}
+N 980 510 980 540 {lab=dn_on}
+C {pfet.sym} 1100 450 2 1 {name=N56 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1120 450 0 1 {name=l440 sig_type=std_logic lab=vdd}
+C {nfet.sym} 1100 570 0 0 {name=N57 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1120 570 0 1 {name=l442 sig_type=std_logic lab=vss}
+N 980 510 1080 510 {lab=dn_on}
+N 1080 450 1080 510 {lab=dn_on}
+N 1080 510 1080 570 {lab=dn_on}
+N 1120 420 1120 380 {lab=vdd}
+N 1120 600 1120 760 {lab=vss}
+N 1120 480 1120 510 {lab=dn_idle}
+N 1120 510 1120 540 {lab=dn_idle}
+N 1120 510 1220 510 {lab=dn_idle}
+C {lab_pin.sym} 1220 510 0 1 {name=l451 sig_type=std_logic lab=dn_idle}
+C {nfet.sym} 1040 690 0 0 {name=N54 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1060 690 0 1 {name=l453 sig_type=std_logic lab=vss}
+C {pfet.sym} 1180 690 0 0 {name=N55 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1200 690 0 1 {name=l455 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 690 0 0 {name=l456 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 690 0 0 {name=l457 sig_type=std_logic lab=vss}
+N 1080 570 1080 640 {lab=dn_on}
+N 1060 660 1060 640 {lab=dn_on}
+N 1060 640 1080 640 {lab=dn_on}
+N 1080 640 1200 640 {lab=dn_on}
+N 1200 640 1200 660 {lab=dn_on}
+N 1060 720 1060 735 {lab=dn_main}
+N 1060 735 1200 735 {lab=dn_main}
+N 1200 735 1200 720 {lab=dn_main}
+N 1200 735 1260 735 {lab=dn_main}
+C {lab_pin.sym} 1260 735 0 1 {name=l467 sig_type=std_logic lab=dn_main}
+N 640 380 720 380 {lab=vdd}
+N 720 380 840 380 {lab=vdd}
+N 840 380 980 380 {lab=vdd}
+N 980 380 1120 380 {lab=vdd}
+C {lab_pin.sym} 640 380 0 0 {name=l472 sig_type=std_logic lab=vdd}
+N 640 760 720 760 {lab=vss}
+N 720 760 980 760 {lab=vss}
+N 980 760 1120 760 {lab=vss}
+C {lab_pin.sym} 640 760 0 0 {name=l476 sig_type=std_logic lab=vss}

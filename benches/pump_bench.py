@@ -1,0 +1,512 @@
+"""Phase detector, charge pump, loop filter and bias on transistors, nominal and over mismatch seeds."""
+
+import argparse
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import edges  # noqa: E402
+import mismatch  # noqa: E402
+from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
+
+FREF = 250e6
+PERIOD = 1 / FREF
+RATIO = 19
+TARGET = RATIO * FREF
+WINDOW = (0.40, 0.50, 0.60)
+SWEEP = (0.30, 0.40, 0.50, 0.60, 0.70)
+
+# loop filter values before the corner's scales
+FILTER_R = 9e3
+FILTER_C1 = 22e-12
+FILTER_C2 = 0.9e-12
+
+RING_STOP = 5e-9
+RING_STEP = 2e-12
+RING_FIRST_RISE = 4
+RING_PERIODS = 6
+
+OFFSET = 15e-12
+OFFSETS = (-OFFSET, 0.0, OFFSET)
+FIRST_EDGE = 1e-9
+LEAD = 1e-9
+EDGE = 20e-12
+
+# 2 ps steps stop at random source breakpoints with a time step too small, so the switching runs take 1 ps
+MAX_STEP = 1e-12
+
+# the ring's block instance; a band_fast port goes in after band3 (tied low)
+VCO_INSTANCE = "xvco vdd 0 vctrl b0 b1 b2 b3 outp outn vco"
+RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
+BLOCKS = ("pfd", "pump", "filter", "bias")
+
+# clocks and logic levels reach the blocks through the output resistance of a logic gate
+SOURCE_RESISTANCE = "1k"
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# arithmetic
+
+def static_phase(offsets, charges):
+    """Phase offset of zero net charge per cycle, and the charge per unit phase.
+
+    A positive offset is a late feedback edge. Charges are into vctrl, in coulombs.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise MeasurementError("offsets and charges must be equal lists of two or more")
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(charges)):
+        raise MeasurementError("an offset or a charge is not finite")
+    if np.unique(offsets).size < 2:
+        raise MeasurementError("the offsets must differ")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if slope <= 0:
+        raise MeasurementError(f"charge falls as the feedback edge comes later ({slope:.3e} A)")
+    return -intercept / slope, slope
+
+
+def cycle_charges(time, current, starts, period):
+    """Charge of each cycle, integrated over one period from each start."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_waveform(time, current)
+    return np.array([integrate(time, current, start, start + period) for start in starts])
+
+
+def cycle_harmonics(time, current, starts, period):
+    """Complex amplitude at 1/period of each cycle's current, as in i(t) = Re(a exp(j w t))."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_waveform(time, current)
+    omega = 2 * math.pi / period
+    harmonics = []
+    for start in starts:
+        rotated = current * np.exp(-1j * omega * (time - start))
+        harmonics.append(2 / period * (integrate(time, rotated.real, start, start + period)
+                                       + 1j * integrate(time, rotated.imag, start, start + period)))
+    return np.array(harmonics)
+
+
+def check_waveform(time, value):
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal one-dimensional arrays")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasurementError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not rise")
+
+
+def integrate(time, value, start, stop):
+    """Trapezoid integral of a sampled waveform between two times inside it."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"window {start:.4e} to {stop:.4e} s is outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def at_offset(offsets, values, offset):
+    """Linear fit of complex values against offset, read at one offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if offsets.shape != values.shape or np.unique(offsets).size < 2:
+        raise MeasurementError("need values at two or more offsets")
+    real = np.polyval(np.polyfit(offsets, values.real, 1), offset)
+    imag = np.polyval(np.polyfit(offsets, values.imag, 1), offset)
+    return complex(real, imag)
+
+
+def filter_impedance(frequency, r, c1, c2):
+    """Impedance of vctrl to ground: C2 beside R in series with C1."""
+    if min(frequency, r, c1, c2) <= 0:
+        raise MeasurementError("filter values and frequency must be positive")
+    s = 2j * math.pi * frequency
+    return 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
+
+
+def spur_dbc(kvco, ripple, fref):
+    """Narrowband FM sideband of a ripple of amplitude `ripple` volts at fref, in dBc."""
+    if not (kvco > 0 and ripple > 0 and fref > 0):
+        raise MeasurementError("ring gain, ripple and reference must be positive")
+    return 20 * math.log10(kvco * ripple / (2 * fref))
+
+
+def worst_magnitude(values):
+    """Name and value of the largest magnitude in {name: value}."""
+    if not values:
+        raise MeasurementError("no values to compare")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, abs(values[name])
+
+
+def worst_value(values):
+    """Name and value of the greatest value in {name: value}."""
+    if not values:
+        raise MeasurementError("no values to compare")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+def pulse_width(time, value, threshold, after):
+    """Width of the first pulse above threshold that rises after a time."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    check_waveform(time, value)
+    rises = edges.rising_edges(time, value, threshold)
+    falls = edges.rising_edges(time, -value, -threshold)
+    rises = rises[rises > after]
+    if rises.size == 0:
+        raise MeasurementError(f"no pulse after {after:.4e} s")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasurementError(f"the pulse at {rises[0]:.4e} s does not end")
+    return falls[0] - rises[0]
+
+
+def search_band(frequency_at_middle, target):
+    """Binary band search at mid-supply: the highest band not above the target."""
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if frequency_at_middle(band | bit) <= target:
+            band |= bit
+    return band
+
+
+def lock_point(points, frequencies, target):
+    """Lock voltage and local gain from a quadratic through three window points.
+
+    Returns None where the target lies outside the frequencies at the window's ends.
+    """
+    points = np.asarray(points, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if points.shape != (3,) or frequencies.shape != (3,):
+        raise ValueError("three window points and three frequencies are needed")
+    if not np.all(np.isfinite(points)) or not np.all(np.isfinite(frequencies)):
+        raise ValueError("window point or frequency is not finite")
+    if np.any(np.diff(points) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise ValueError(f"frequency does not rise over the window: {frequencies}")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        return None
+
+    # frequency as a quadratic in the distance from the middle point
+    centre = points[1]
+    a, b, c = np.polyfit(points - centre, frequencies, 2)
+    roots = np.roots([a, b, c - target]) if a else np.array([(target - c) / b])
+    found = [r.real for r in roots if abs(r.imag) < 1e-12
+             and points[0] - centre - 1e-12 <= r.real <= points[-1] - centre + 1e-12]
+    if len(found) != 1:
+        raise ValueError("no single lock voltage in the window")
+    offset = found[0]
+    slope = 2 * a * offset + b
+    if slope <= 0:
+        raise ValueError("ring gain is not positive at the lock voltage")
+    return centre + offset, slope
+
+
+# decks
+
+def bits(value, width=4):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def band_sources(corner, band):
+    """Static band bits, each through the output resistance of a logic gate."""
+    lines = []
+    for k, bit in enumerate(bits(band)):
+        lines.append(f"vb{k}src b{k}_drive 0 {corner.vdd if bit else 0.0}")
+        lines.append(f"rb{k} b{k}_drive b{k} {SOURCE_RESISTANCE}")
+        lines.append(f"Cwire_b{k} b{k} 0 {{1f*wire_scale}}")
+    return "\n".join(lines)
+
+
+def wires(nets):
+    return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets)
+
+
+def ring_deck(corner, band, vctrl):
+    """Ring and its buffer at one band and control voltage."""
+    threshold = corner.vdd / 2
+    return f"""ring at band {band}, vctrl {vctrl:.4f} V
+{corner.preamble()}{corner.include("blocks/vco.sp")}{corner.include("blocks/cml2cmos.sp")}
+vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {vctrl}
+{band_sources(corner, band)}
+{VCO_INSTANCE}
+xbuf vdd 0 outp outn clk clkb cml2cmos
+{wires(("outp", "outn", "clk", "clkb", "vctrl"))}
+.ic {RING_KICK}
+.tran {RING_STEP} {RING_STOP} 0 {RING_STEP}
+.control
+run
+{COST_LINES}meas tran first when v(clk)={threshold} rise={RING_FIRST_RISE}
+meas tran last when v(clk)={threshold} rise={RING_FIRST_RISE + RING_PERIODS}
+let frequency = {RING_PERIODS}/(last-first)
+echo "frequency = $&frequency"
+.endc
+.end
+"""
+
+
+def definitions(corner):
+    """Every subcircuit that the pump decks use, as text for mismatch.apply."""
+    text = corner.netlist.read_text()
+    for block in BLOCKS:
+        text += "\n" + (corner.root / "blocks" / f"{block}.sp").read_text()
+    return text + "\n"
+
+
+def with_seed(corner, top, seed):
+    """Subcircuit text and element lines, with each device offset where a seed is given."""
+    text = definitions(corner)
+    if seed is None:
+        return text, top
+    return mismatch.apply(text, top, seed)
+
+
+def edge_source(name, node, edges_at, vdd):
+    """Clock of one rising edge per cycle at the given times, high for half a period."""
+    points = ["0 0"]
+    for t in edges_at:
+        points += [f"{picoseconds(t)} 0", f"{picoseconds(t + EDGE)} {vdd}",
+                   f"{picoseconds(t + PERIOD / 2)} {vdd}", f"{picoseconds(t + PERIOD / 2 + EDGE)} 0"]
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def picoseconds(t):
+    return f"{round(t * 1e12)}p"
+
+
+def reference_edges():
+    return [FIRST_EDGE + k * PERIOD for k in range(len(OFFSETS))]
+
+
+def switching_top(corner, band, vlock):
+    """Detector, pump, filter and bias with the reference and feedback through drivers."""
+    references = reference_edges()
+    feedbacks = [t + offset for t, offset in zip(references, OFFSETS)]
+    return f"""vbias_supply vdd_bias 0 {{vdd}}
+vpfd_supply vdd_pfd 0 {{vdd}}
+vpump_supply vdd_pump 0 {{vdd}}
+vfilter_supply vdd_filter 0 {{vdd}}
+venable enable_in 0 {{vdd}}
+renable enable_in enable {SOURCE_RESISTANCE}
+vlow low_in 0 0
+rlow low_in low {SOURCE_RESISTANCE}
+{band_sources(corner, band)}
+xbias vdd_bias 0 enable ibias vbias vmid vlo vhi bias
+Nibias_load ibias ibias 0 0 nmos_lvt l=40n nfin=2
+{edge_source("vref_edge", "ref_in", references, corner.vdd)}
+{edge_source("vfb_edge", "fb_in", feedbacks, corner.vdd)}
+rref ref_in ref {SOURCE_RESISTANCE}
+rfb fb_in fb {SOURCE_RESISTANCE}
+xpfd vdd_pfd 0 ref fb up dn pfd
+xpump vdd_pump 0 up dn b0 b1 b2 b3 enable vbias pump_out pump
+vsense pump_out vctrl 0
+xfilter vdd_filter 0 vctrl vmid low low filter
+{wires(("enable", "low", "ibias", "vbias", "vmid", "vlo", "vhi", "ref", "fb", "up", "dn", "vctrl"))}
+"""
+
+
+def switching_deck(corner, band, vlock, seed, name):
+    top = switching_top(corner, band, vlock)
+    text, top = with_seed(corner, top, seed)
+    stop = reference_edges()[-1] - LEAD + PERIOD + 10e-12
+    deck = f"""{name}: detector, pump, filter and bias at band {band}, vctrl {vlock:.4f} V
+{corner.preamble().replace(f".include {corner.netlist}", "")}{text}
+{top}
+* the detector's latches have a metastable operating point, so both outputs start low
+.ic v(vctrl)={vlock} v(up)=0 v(dn)=0
+.tran 1p {stop} 0 {MAX_STEP}
+.control
+run
+{COST_LINES}wrdata {name}_wave.txt i(vsense) v(up) v(dn) i(vpump_supply) i(vpfd_supply)
+.endc
+.end
+"""
+    return deck, stop
+
+
+def sweep_deck(corner, band, seed, name):
+    """Up and down currents into a held vctrl across the window, by continuation."""
+    top = f"""vdd vdd 0 {{vdd}}
+venable enable 0 {{vdd}}
+vup up 0 {{vdd}}
+vdn dn 0 0
+vhold vctrl 0 {SWEEP[0] * corner.vdd}
+{band_sources(corner, band)}
+xbias vdd 0 enable ibias vbias vmid vlo vhi bias
+Nibias_load ibias ibias 0 0 nmos_lvt l=40n nfin=2
+xpump vdd 0 up dn b0 b1 b2 b3 enable vbias vctrl pump
+"""
+    text, top = with_seed(corner, top, seed)
+    low, high = SWEEP[0] * corner.vdd, SWEEP[-1] * corner.vdd
+    step = (SWEEP[1] - SWEEP[0]) * corner.vdd
+    echoes = "\n".join(f'let up_{k} = up_current[{k}]\nlet down_{k} = -i(vhold)[{k}]\n'
+                       f'echo "up_{k} = $&up_{k}"\necho "down_{k} = $&down_{k}"'
+                       for k in range(len(SWEEP)))
+    return f"""{name}: pump currents at band {band} over the window
+{corner.preamble().replace(f".include {corner.netlist}", "")}{text}
+{top}
+.control
+dc vhold {low} {high + step / 2} {step}
+let up_current = i(vhold)
+alter vup dc = 0
+alter vdn dc = {corner.vdd}
+dc vhold {low} {high + step / 2} {step}
+let up_current = dc1.up_current
+{echoes}
+.endc
+.end
+"""
+
+
+# runs
+
+def ring_frequency(corner, band, vctrl, cache):
+    key = (band, round(vctrl, 6))
+    if key not in cache:
+        name = f"ring_b{band}_{int(round(vctrl * 1e4))}"
+        cache[key] = corner.run(name, ring_deck(corner, band, vctrl), ["frequency"],
+                                stops=[RING_STOP])["frequency"]
+    return cache[key]
+
+
+def lock_band(corner):
+    """Band, lock voltage and ring gain for N x fref, by the sequencer's search and window check."""
+    cache = {}
+    points = [share * corner.vdd for share in WINDOW]
+    band = search_band(lambda code: ring_frequency(corner, code, points[1], cache), TARGET)
+    for _ in range(3):
+        frequencies = [ring_frequency(corner, band, v, cache) for v in points]
+        found = lock_point(points, frequencies, TARGET)
+        if found is not None:
+            return band, found[0], found[1]
+        if TARGET < frequencies[0] and band > 0:
+            band -= 1
+        elif TARGET > frequencies[-1] and band < 15:
+            band += 1
+        else:
+            break
+    raise SimulationError(f"no band locks {TARGET / 1e9:.3f} GHz inside the window")
+
+
+def currents(corner, band, seed, name):
+    figures = corner.run(name, sweep_deck(corner, band, seed, name), stops=[])
+    try:
+        up = np.array([figures[f"up_{k}"] for k in range(len(SWEEP))])
+        down = np.array([figures[f"down_{k}"] for k in range(len(SWEEP))])
+    except KeyError as error:
+        raise SimulationError(f"{name}: no {error.args[0]} in the log") from None
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise SimulationError(f"{name}: a pump current is not a number")
+    if np.any(up + down <= 0):
+        raise SimulationError(f"{name}: the pump gives no current somewhere in the window")
+    return up, down
+
+
+def switching(corner, band, vlock, seed, name):
+    deck, stop = switching_deck(corner, band, vlock, seed, name)
+    corner.run(name, deck, stops=[stop])
+    time, (current, up, down, pump_supply, pfd_supply) = edges.read_wrdata(
+        corner.directory / f"{name}_wave.txt", 5)
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, current, up, down = time[keep], current[keep], up[keep], down[keep]
+    pump_supply, pfd_supply = pump_supply[keep], pfd_supply[keep]
+
+    starts = [t - LEAD for t in reference_edges()]
+    offsets = list(OFFSETS)
+    charges = cycle_charges(time, current, starts, PERIOD)
+    phase, gain = static_phase(offsets, charges)
+    harmonic = at_offset(offsets, cycle_harmonics(time, current, starts, PERIOD), phase)
+
+    start, stop = starts[0], starts[-1] + PERIOD
+    aligned = reference_edges()[offsets.index(0.0)]
+    return {
+        "phase": phase, "gain": gain, "harmonic": harmonic,
+        "reset": max(pulse_width(time, up, corner.vdd / 2, aligned - PERIOD / 4),
+                     pulse_width(time, down, corner.vdd / 2, aligned - PERIOD / 4)),
+        "pump_power": -integrate(time, pump_supply, start, stop) / (stop - start) * corner.vdd,
+        "pfd_power": -integrate(time, pfd_supply, start, stop) / (stop - start) * corner.vdd,
+    }
+
+
+def measure(corner):
+    out = []
+    band, vlock, kvco = lock_band(corner)
+    out.append(f"lock_band = {band}")
+    out.append(f"vlock_pct = {100 * vlock / corner.vdd:.2f}")
+    out.append(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+
+    impedance = abs(filter_impedance(FREF, FILTER_R * corner.res_scale,
+                                     FILTER_C1 * corner.cap_scale, FILTER_C2 * corner.cap_scale))
+    shares = np.array(SWEEP) * corner.vdd
+    phases, spurs, mismatches = {}, {}, {}
+    for seed in (None,) + tuple(mismatch.SEEDS):
+        tag = "nominal" if seed is None else f"seed{seed}"
+        up, down = currents(corner, band, seed, f"sweep_{tag}")
+        up_lock, down_lock = np.interp(vlock, shares, up), np.interp(vlock, shares, down)
+        mismatches[tag] = 200 * (up_lock - down_lock) / (up_lock + down_lock)
+        result = switching(corner, band, vlock, seed, f"switching_{tag}")
+        phases[tag] = result["phase"]
+        spurs[tag] = spur_dbc(kvco, abs(result["harmonic"]) * impedance, FREF)
+
+        out.append(f"static_phase_{tag}_ps = {result['phase'] * 1e12:.3f}")
+        out.append(f"mismatch_{tag}_pct = {mismatches[tag]:.3f}")
+        out.append(f"spur_{tag}_dbc = {spurs[tag]:.2f}")
+        out.append(f"detector_gain_{tag}_ua = {result['gain'] * 1e6:.3f}")
+        if seed is None:
+            window = np.max(np.abs(200 * (up - down) / (up + down)))
+            out.append(f"icp_ua = {(up_lock + down_lock) / 2 * 1e6:.3f}")
+            out.append(f"detector_gain_ua = {result['gain'] * 1e6:.3f}")
+            out.append(f"gain_to_icp = {result['gain'] / ((up_lock + down_lock) / 2):.4f}")
+            for share, u, d in zip(SWEEP, up, down):
+                out.append(f"icp_up_{int(share * 100)}_ua = {u * 1e6:.3f}")
+                out.append(f"icp_dn_{int(share * 100)}_ua = {d * 1e6:.3f}")
+            out.append(f"mismatch_window_pct = {window:.3f}")
+            out.append(f"reset_pulse_ps = {result['reset'] * 1e12:.2f}")
+            out.append(f"pump_power_uw = {result['pump_power'] * 1e6:.3f}")
+            out.append(f"pfd_power_uw = {result['pfd_power'] * 1e6:.3f}")
+
+    sigma = float(np.std([mismatches[tag] for tag in mismatches if tag != "nominal"], ddof=1))
+    out.append(f"mismatch_sigma_pct = {sigma:.3f}")
+    worst_phase = worst_magnitude(phases)
+    worst_spur = worst_value(spurs)
+    out.append(f"static_phase_worst_seed = {0 if worst_phase[0] == 'nominal' else worst_phase[0][4:]}")
+    out.append(f"static_phase_ps = {worst_phase[1] * 1e12:.3f}")
+    out.append(f"spur_dbc = {worst_spur[1]:.2f}")
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    try:
+        corner = Corner()
+        lines = measure(corner)
+    except (SimulationError, MeasurementError, mismatch.MismatchError, edges.WaveformError,
+            ValueError, OSError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print(corner.spent())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

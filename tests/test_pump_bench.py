@@ -1,0 +1,181 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pump_bench  # noqa: E402
+from pump_bench import MeasurementError  # noqa: E402
+
+PERIOD = 4e-9
+
+
+def pulse_train(starts, widths, current, step=1e-12):
+    """A current of `current` for `widths[k]` from 1 ns after each start."""
+    time = np.arange(0, starts[-1] + PERIOD + 2 * step, step)
+    value = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        value[(time >= start + 1e-9) & (time < start + 1e-9 + width)] = current
+    return time, value
+
+
+# static phase
+
+def test_static_phase_known_answer():
+    offsets = [-15e-12, 0.0, 15e-12]
+    charges = [20e-6 * (offset + 4e-12) for offset in offsets]
+    phase, gain = pump_bench.static_phase(offsets, charges)
+    assert phase == pytest.approx(-4e-12, abs=1e-16)
+    assert gain == pytest.approx(20e-6, rel=1e-9)
+
+
+def test_static_phase_scales_with_the_charge_not_the_gain():
+    offsets = [-15e-12, 0.0, 15e-12]
+    single = pump_bench.static_phase(offsets, [20e-6 * o + 0.1e-15 for o in offsets])
+    double = pump_bench.static_phase(offsets, [20e-6 * o + 0.2e-15 for o in offsets])
+    assert double[0] == pytest.approx(2 * single[0], rel=1e-9)
+    assert single[0] == pytest.approx(-5e-12, rel=1e-9)
+
+
+def test_static_phase_sign_follows_the_charge():
+    offsets = [-15e-12, 0.0, 15e-12]
+    late = pump_bench.static_phase(offsets, [20e-6 * o - 0.1e-15 for o in offsets])[0]
+    early = pump_bench.static_phase(offsets, [20e-6 * o + 0.1e-15 for o in offsets])[0]
+    assert late > 0 > early
+
+
+def test_static_phase_with_charge_falling_against_phase_fails():
+    with pytest.raises(MeasurementError):
+        pump_bench.static_phase([-15e-12, 0.0, 15e-12], [0.3e-15, 0.0, -0.3e-15])
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([0.0, 0.0], [0.1e-15, 0.2e-15]),
+    ([0.0], [0.1e-15]),
+    ([-15e-12, 0.0, 15e-12], [0.1e-15, float("nan"), 0.3e-15]),
+    ([-15e-12, 0.0, 15e-12], [0.1e-15, 0.2e-15]),
+])
+def test_static_phase_with_garbled_input_fails(offsets, charges):
+    with pytest.raises(MeasurementError):
+        pump_bench.static_phase(offsets, charges)
+
+
+# charge and harmonic of each cycle
+
+def test_cycle_charges_known_answer():
+    starts = [0.0, PERIOD, 2 * PERIOD]
+    time, current = pulse_train(starts, [30e-12, 45e-12, 60e-12], 20e-6)
+    charges = pump_bench.cycle_charges(time, current, starts, PERIOD)
+    assert charges == pytest.approx([0.6e-15, 0.9e-15, 1.2e-15], rel=0.05)
+
+
+def test_cycle_charges_outside_the_waveform_fail():
+    time, current = pulse_train([0.0], [30e-12], 20e-6)
+    with pytest.raises(MeasurementError):
+        pump_bench.cycle_charges(time, current, [1e-9], PERIOD)
+
+
+def test_cycle_charges_with_time_running_backwards_fail():
+    time, current = pulse_train([0.0], [30e-12], 20e-6)
+    with pytest.raises(MeasurementError):
+        pump_bench.cycle_charges(time[::-1], current, [0.0], PERIOD)
+
+
+def test_harmonic_of_a_short_pulse():
+    starts = [0.0]
+    time, current = pulse_train(starts, [40e-12], 25e-6, step=0.1e-12)
+    harmonic = pump_bench.cycle_harmonics(time, current, starts, PERIOD)[0]
+
+    # a short charge q at t0 has a fundamental of 2 q / T, lagging by w t0
+    charge = 25e-6 * 40e-12
+    assert abs(harmonic) == pytest.approx(2 * charge / PERIOD, rel=0.01)
+    lag = -cmath.phase(harmonic)
+    assert lag == pytest.approx(2 * math.pi * (1e-9 + 20e-12) / PERIOD, abs=0.01)
+
+
+def test_harmonic_at_offset_reads_the_fitted_line():
+    values = [1 + 2j, 2 + 1j, 3 + 0j]
+    assert pump_bench.at_offset([-1.0, 0.0, 1.0], values, 0.5) == pytest.approx(2.5 + 0.5j)
+    with pytest.raises(MeasurementError):
+        pump_bench.at_offset([0.0, 0.0], [1j, 2j], 0.0)
+
+
+# ripple and spur
+
+def test_filter_impedance_limits():
+    assert abs(pump_bench.filter_impedance(250e6, 9e3, 1.0, 1e-18)) == pytest.approx(9e3, rel=1e-3)
+    c2 = 1e-9
+    expected = 1 / (2 * math.pi * 250e6 * c2)
+    assert abs(pump_bench.filter_impedance(250e6, 9e3, 22e-12, c2)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_filter_impedance_with_a_missing_value_fails():
+    with pytest.raises(MeasurementError):
+        pump_bench.filter_impedance(250e6, 9e3, 0.0, 0.9e-12)
+
+
+def test_spur_known_answer_and_factor_of_two():
+    spur = pump_bench.spur_dbc(3e9, 1e-4, 250e6)
+    assert spur == pytest.approx(20 * math.log10(3e9 * 1e-4 / 5e8), abs=1e-9)
+    assert spur == pytest.approx(-64.437, abs=1e-3)
+    assert pump_bench.spur_dbc(3e9, 2e-4, 250e6) - spur == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("kvco, ripple", [(0.0, 1e-4), (3e9, 0.0), (3e9, float("nan"))])
+def test_spur_with_a_missing_figure_fails(kvco, ripple):
+    with pytest.raises(MeasurementError):
+        pump_bench.spur_dbc(kvco, ripple, 250e6)
+
+
+# worst over the runs
+
+def test_worst_magnitude_in_both_orders():
+    assert pump_bench.worst_magnitude({"nominal": -5e-12, "seed11": 3e-12}) == ("nominal", 5e-12)
+    assert pump_bench.worst_magnitude({"nominal": 3e-12, "seed11": -5e-12}) == ("seed11", 5e-12)
+
+
+def test_worst_value_in_both_orders():
+    assert pump_bench.worst_value({"nominal": -90.0, "seed11": -80.0}) == ("seed11", -80.0)
+    assert pump_bench.worst_value({"nominal": -80.0, "seed11": -90.0}) == ("nominal", -80.0)
+
+
+@pytest.mark.parametrize("pick", [pump_bench.worst_magnitude, pump_bench.worst_value])
+def test_worst_of_nothing_or_nan_fails(pick):
+    with pytest.raises(MeasurementError):
+        pick({})
+    with pytest.raises(MeasurementError):
+        pick({"nominal": 1.0, "seed11": float("nan")})
+
+
+# reset pulse
+
+def test_pulse_width_known_answer():
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.where((time > 0.3e-9) & (time < 0.345e-9), 0.7, 0.0)
+    assert pump_bench.pulse_width(time, value, 0.35, 0.1e-9) == pytest.approx(45e-12, abs=2e-12)
+
+
+def test_pulse_width_without_an_end_fails():
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.where(time > 0.3e-9, 0.7, 0.0)
+    with pytest.raises(MeasurementError):
+        pump_bench.pulse_width(time, value, 0.35, 0.1e-9)
+    with pytest.raises(MeasurementError):
+        pump_bench.pulse_width(time, np.zeros_like(time), 0.35, 0.1e-9)
+
+
+# decks
+
+def test_edge_times_land_on_whole_picoseconds():
+    line = pump_bench.edge_source("vfb", "fb_in", [1e-9 - 15e-12, 5e-9 + 15e-12], 0.7)
+    assert "985p 0" in line and "5015p 0" in line and "5035p 0.7" in line
+
+
+def test_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert pump_bench.main([]) == 1
+    assert "not run by signoff" in capsys.readouterr().err
