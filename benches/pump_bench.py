@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import edges  # noqa: E402
 import mismatch  # noqa: E402
+import spice_run  # noqa: E402
 from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
 
 FREF = 250e6
@@ -330,6 +331,7 @@ def switching_deck(corner, band, vlock, seed, name):
     deck = f"""{name}: detector, pump, filter and bias at band {band}, vctrl {vlock:.4f} V
 {corner.preamble().replace(f".include {corner.netlist}", "")}{text}
 {top}
+{{options}}
 * the detector's latches have a metastable operating point, so both outputs start low
 .ic v(vctrl)={vlock} v(up)=0 v(dn)=0
 .tran 1p {stop} 0 {MAX_STEP}
@@ -420,9 +422,25 @@ def currents(corner, band, seed, name):
     return up, down
 
 
+def run_switching(corner, name, deck, stop):
+    """Run a switching deck from gmin stepping, and once more from a plain Newton pass if that fails.
+
+    The plain Newton pass from the all-zero guess can meet a singular matrix inside the
+    detector's or the pump's devices, while gmin stepping alone failed once at ff. A failed
+    operating point stops the run before its transient, so the first try costs no points.
+    """
+    try:
+        corner.run(name, deck.replace("{options}", ".options noopiter"), stops=[stop])
+    except SimulationError:
+        log = (corner.directory / f"{name}.log").read_text()
+        if any(int(points) for points in spice_run.TIMEPOINTS.findall(log)):
+            raise
+        corner.run(name, deck.replace("{options}", ""), stops=[stop])
+
+
 def switching(corner, band, vlock, seed, name):
     deck, stop = switching_deck(corner, band, vlock, seed, name)
-    corner.run(name, deck, stops=[stop])
+    run_switching(corner, name, deck, stop)
     time, (current, up, down, pump_supply, pfd_supply) = edges.read_wrdata(
         corner.directory / f"{name}_wave.txt", 5)
     keep = np.concatenate(([True], np.diff(time) > 0))
@@ -437,8 +455,10 @@ def switching(corner, band, vlock, seed, name):
 
     start, stop = starts[0], starts[-1] + PERIOD
     aligned = reference_edges()[offsets.index(0.0)]
+    late = (charges[2] - charges[1]) / (offsets[2] - offsets[1])
+    early = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
     return {
-        "phase": phase, "gain": gain, "harmonic": harmonic,
+        "phase": phase, "gain": gain, "harmonic": harmonic, "linearity": late / early,
         "reset": max(pulse_width(time, up, corner.vdd / 2, aligned - PERIOD / 4),
                      pulse_width(time, down, corner.vdd / 2, aligned - PERIOD / 4)),
         "pump_power": -integrate(time, pump_supply, start, stop) / (stop - start) * corner.vdd,
@@ -475,6 +495,7 @@ def measure(corner):
             out.append(f"icp_ua = {(up_lock + down_lock) / 2 * 1e6:.3f}")
             out.append(f"detector_gain_ua = {result['gain'] * 1e6:.3f}")
             out.append(f"gain_to_icp = {result['gain'] / ((up_lock + down_lock) / 2):.4f}")
+            out.append(f"gain_late_to_early = {result['linearity']:.4f}")
             for share, u, d in zip(SWEEP, up, down):
                 out.append(f"icp_up_{int(share * 100)}_ua = {u * 1e6:.3f}")
                 out.append(f"icp_dn_{int(share * 100)}_ua = {d * 1e6:.3f}")

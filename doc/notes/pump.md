@@ -4,7 +4,11 @@
 
 The phase detector is two dynamic flip-flops with weak keepers, one clocked by `ref` and one by `fb`. An armed node is set high while the clock is low, and the clock edge then discharges the output node. A NAND gate and an inverter reset both flip-flops once both outputs are high. The reset path needs no added delay, because the latch reset and the output inverter already give a pulse of about 45 ps at tt.
 
-The charge pump sets a current of (VDD - `vref`)/R from a resistor of the filter's kind through an op-amp, so the pump current follows 1/`res_scale` and Icp·R holds over corners. The up sources are PMOS segments of about 0.36 uA a fin at tt. 39 fins are always on, and segments of 1, 2, 4 and 8 fins are switched at their gates by band0 to band3, so each band step adds one fin. A replica branch with the same sources and always-on switches feeds a second op-amp, which sets the common gate of the NMOS sinks so that the replica node equals `vctrl`. The up and down currents therefore match at whatever `vctrl` the loop holds. Low `en` gates the switch drive only, so the bias and the replica loop stay settled for the hand-over.
+The charge pump sets a current of (VDD - `vref`)/R2 from a resistor of the filter's kind through the set loop, so the pump current follows 1/`res_scale` and Icp·R holds over corners. The set device (40 fins) is copied by a degenerated NMOS mirror of 34 fins plus segments of 1, 2, 4 and 8 fins, which band0 to band3 switch at their drains, so each band step adds 1/34 of the band 0 current. The mirror feeds a PMOS diode of 48 fins, which biases the up source and its replica copy at four times its current. The sources are 192-fin PMOS devices over 4 kOhm, the sinks 192-fin low-threshold NMOS devices over 4 kOhm. The replica amplifier sets the common gate of both sinks so that the replica node, where the replica source and sink meet through always-on copies of the switches, equals `vctrl`. The up and down currents therefore match at whatever `vctrl` the loop holds.
+
+Each source and sink is steered between `vctrl` and an idle node by a pair of switches, so it never turns off and its drain stays near `vctrl`. The idle node is held at `vctrl` by a unity-gain buffer (a 128-fin pair, a degenerated 32-fin load and a 30 uA tail) with 1 pF on its output. Low `en` gates the switch drive only, so both currents go to the idle node and the bias and the replica loop stay settled for the hand-over.
+
+The switch drive has a NAND gate with `en`, an inverter and then, for each switch pair, an inverter and a transmission gate of equal delay. The up path ends in the inverter at its main switch and the down path in the transmission gate, so both main switches sit three stages behind the detector. The up NAND's pull-down stack has one fin against two in the down NAND, which turns the up switch on later and removes the 8 ps to 10 ps of static phase that the drive gave with equal gates.
 
 The loop filter holds R (9 kOhm), C1 (22 pF) and C2 (0.9 pF) with low-threshold transmission gates for the hold and the R bypass. The bias generator contains a self-biased current reference with a start-up circuit, a resistor divider for `vbias`, `vlo`, `vhi` and the input of `vmid`, and a class-AB source-follower buffer that drives `vmid`.
 
@@ -17,103 +21,92 @@ The loop filter holds R (9 kOhm), C1 (22 pF) and C2 (0.9 pF) with low-threshold 
 
 The leaf cell of `pfd` is named `phase_detector` because a subcircuit cannot share the block's name. In the loop, `vref` of the pump is tied to `vbias`. `ibias` sources 2 uA from VDD into a diode-connected NMOS of its user.
 
-## Band code
+## Matching
 
-The ring's gain divided by N changes little from band to band, because each band spans about the same share of its frequency. The pump current therefore needs to rise by only about a third from band 0 to band 15, from 14.5 uA to 19.9 uA at tt.
+The up and down currents differ by the main source against its replica copy and by the main sink against its replica copy. The mirror from the set device and the PMOS diode are common to both and set only the absolute current. A pair of n fins differs by 28 mV/sqrt(n) of threshold, and its current by that times gm/(I(1 + gm·Rs)). The sources and sinks run at about 0.11 uA a fin, in weak inversion (gm/I of 23/V at 125 C to 43/V at -40 C), with 80 mV to 100 mV across their degeneration.
 
-The code was set with the `pump_code` testbench (`benches/pump_code.py`). At each corner it repeats the sequencer's binary band search at mid-supply for N = 13 to 19. It keeps the band found and the band above wherever N x 250 MHz locks inside 0.40 to 0.60 VDD, and takes the ring's gain at the lock voltage from a quadratic through its frequencies at 0.40, 0.50 and 0.60 VDD. It then measures the pump current at that band and voltage, and runs the loop model in its continuous and sampled forms with the corner's `res_scale` and `cap_scale`. For comparison it also prints the target current, which places the two models' bandwidths symmetrically, on a log scale, inside 5 to 8 MHz.
+| Pair | Fins | Degeneration | Share of up against down (sigma) |
+|---|---|---|---|
+| up source against replica source | 192 | 4 kOhm, gm·Rs 1.8 to 3.4 | 1.7% to 2.0% |
+| down sink against replica sink | 192 | 4 kOhm, gm·Rs 1.8 to 3.4 | 1.7% to 2.0% |
+| sum of squares | | | 2.4% to 2.8% |
 
-| Corner | Bands used | Target current (uA) |
-|---|---|---|
-| tt | 4 to 10 | 15.5 to 16.5 |
-| ss | 6 to 14 | 14.7 to 16.2 |
-| ff | 0 to 5 | 18.8 to 20.0 |
+The replica amplifier's offset (32-fin pair, 4-fin load) moves the replica node off `vctrl` and acts through the degenerated devices' output resistance. It is not separated in the seed runs, which include it.
 
-At a band shared with tt, the pump current changes by a factor of 0.81 at ss and 1.30 at ff, while the targets change by 0.94 and 1.26. Bands 6 to 10 serve both tt and ss, so at those bands the code cannot meet both targets, and the ss case sits about 16% lower relative to its target than the tt case. This comes from the ring, whose gain as a share of its frequency is lower at ss. The code splits that difference. The worst low bandwidth is therefore at ss (N = 13, band 6) and the worst high at tt (N = 19, band 10).
+The idle buffer's offset moves no current, but the drains of the sources and sinks carry about 23 fF between them, so every millivolt between the idle node and `vctrl` is shared into `vctrl` at each pulse, about 1 ps of static phase. The buffer's pair has 128 fins and its load is degenerated for that reason, and its tail of 30 uA keeps its output resistance low, because the idle currents' own mismatch flows through it. The figures below come from the five seeds of `mismatch.apply` at each corner.
+
+## Testbench
+
+The `pump` testbench (`benches/pump_bench.py`) runs the detector, pump, filter and bias on transistors. Clocks and logic levels reach them through 1 kOhm with 20 ps edges. It first finds the lock band for N = 19 by the sequencer's binary search on the ring (`vco` block with its buffer, at mid-supply) and measures the ring's gain at the lock voltage from a quadratic through 0.40, 0.50 and 0.60 VDD. At the lock band it then runs, nominally and with each of the five seeds:
+
+- a DC sweep of the up and down currents into a held `vctrl` from 0.30 to 0.70 VDD,
+- three reference cycles with the feedback edge 15 ps early, aligned and 15 ps late, with `vctrl` starting at the lock voltage on the filter.
+
+The charge per cycle into `vctrl` against the phase offset gives the static phase (the offset of zero charge) and the detector gain (its slope). The pump current's component at 250 MHz, read at the static phase, times the filter's impedance at 250 MHz gives the ripple on `vctrl`, and the ring's gain turns it into the reference sideband, Kvco·A/(2 f_ref). The static phase is the worst magnitude over the six runs, and the spur the highest. The switching runs take 1 ps steps, and each run costs about 1.7e6 device-points, 1.04e7 for the bench at one corner.
 
 ## Results
 
-The `pump` testbench runs the detector, pump, filter and bias on transistors with 250 MHz edges through kit-sized inverters.
+Every figure comes from the schematic, in the runs `signoff sim signoff/pll.toml pump --corner tt`, `--corner ss` and `--corner ff`.
 
-| Figure | tt | ss |
-|---|---|---|
-| icp_up_30_ua, icp_dn_30_ua | 14.74, 14.75 | 12.18, 12.22 |
-| icp_up_50_ua, icp_dn_50_ua | 14.49, 14.50 | 11.93, 11.93 |
-| icp_up_70_ua, icp_dn_70_ua | 13.85, 13.86 | 11.25, 11.26 |
-| mismatch_pct | 0.08 | 0.34 |
-| icp_b0_ua, icp_b15_ua | 14.5, 19.9 | 11.9, 16.3 |
-| icp_disabled_na | 0.07 | 14.9 |
-| reset_pulse_ps | 44.4 | 61.1 |
-| detector_gain_ua | 16.5 | 13.8 |
-| static_phase_ps | 6.9 | 9.5 |
-| vmid_settle_ns | 23.2 | 38.6 |
-| bias_power_uw | 38.8 | 39.6 |
-| pump_power_uw | 22.2 | 17.5 |
-| pfd_power_uw | 2.3 | 2.1 |
+RESULTS_TABLE
 
-The mismatch is the worst over band 0 and band 15 at 0.30, 0.50 and 0.70 VDD. The reset pulse is just above 60 ps at ss. The gain near zero phase is 14% above the pump current at tt and 15% at ss, because the switch nodes share charge with `vctrl`. The run at ff stops on a time step too small and gives no figures (see the design failures).
+The static phase of each run, in ps (a negative value is a feedback edge early at lock):
 
-The `pump_code` testbench gives the following loop figures from the DC pump current. The low and high bandwidths are the lower and higher of the continuous and sampled models, and the phase margin is the lower of the two.
+SEEDS_TABLE
 
-| Corner | N | Band | vlock (% VDD) | Kvco (GHz/V) | Icp (uA) | Target (uA) | Bandwidth (MHz) | Phase margin (deg) |
+The detector gain near zero phase is 13% to 22% above the DC current (see the design failures), so the band code and the loop model take the detector gain. The reset pulse is 61 ps at ss and 33 ps at ff, outside 40 ps to 60 ps, with the detector unchanged. The ratio of the gain on the late side to the gain on the early side (`gain_late_to_early`) shows whether the charge against phase bends at zero, as a dead zone would.
+
+## Band code
+
+`make pump-code` (`benches/pump_code.py`) repeats the band search at mid-supply for N = 13 to 19, keeps the band found and the band above wherever N x 250 MHz locks inside 0.40 to 0.60 VDD, and takes the ring's gain at the lock voltage. At each of those bands and voltages it measures the DC current and the detector gain near zero phase with the `pump` testbench's own runs, and runs the loop model with the detector gain. It also prints the target gain, which places the continuous and sampled models' bandwidths symmetrically, on a log scale, inside 5 MHz to 8 MHz.
+
+It was run at tt on the present ring, which is being redesigned:
+
+| N | Band | vlock (% VDD) | Kvco (GHz/V) | DC current (uA) | Detector gain (uA) | Target (uA) | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 13 | 4 | 47.9 | 2.57 | 16.2 | 15.5 | 6.40 to 6.81 | 64.4 |
-| tt | 14 | 5 | 49.5 | 2.76 | 16.6 | 15.6 | 6.53 to 6.96 | 64.3 |
-| tt | 15 | 6 | 51.5 | 2.95 | 16.9 | 15.6 | 6.64 to 7.08 | 64.2 |
-| tt | 15 | 7 | 41.5 | 2.84 | 17.5 | 16.2 | 6.64 to 7.09 | 64.2 |
-| tt | 16 | 7 | 53.5 | 3.13 | 17.2 | 15.7 | 6.76 to 7.22 | 64.1 |
-| tt | 17 | 8 | 50.6 | 3.25 | 17.6 | 16.1 | 6.74 to 7.20 | 64.1 |
-| tt | 18 | 9 | 49.7 | 3.40 | 18.0 | 16.3 | 6.83 to 7.29 | 64.0 |
-| tt | 19 | 9 | 59.8 | 3.66 | 17.7 | 15.9 | 6.85 to 7.32 | 64.0 |
-| tt | 19 | 10 | 49.4 | 3.54 | 18.4 | 16.5 | 6.89 to 7.37 | 64.0 |
-| ss | 13 | 6 | 58.4 | 2.24 | 13.5 | 14.7 | 5.60 to 5.92 | 64.4 |
-| ss | 13 | 7 | 48.3 | 2.20 | 14.0 | 15.0 | 5.72 to 6.06 | 64.3 |
-| ss | 14 | 8 | 50.2 | 2.36 | 14.3 | 15.1 | 5.80 to 6.14 | 64.2 |
-| ss | 15 | 9 | 53.7 | 2.52 | 14.5 | 15.1 | 5.86 to 6.21 | 64.1 |
-| ss | 15 | 10 | 42.7 | 2.46 | 15.0 | 15.5 | 5.95 to 6.31 | 64.0 |
-| ss | 16 | 10 | 57.3 | 2.67 | 14.7 | 15.2 | 5.90 to 6.25 | 64.1 |
-| ss | 16 | 11 | 47.3 | 2.62 | 15.2 | 15.5 | 6.02 to 6.38 | 63.9 |
-| ss | 17 | 12 | 46.0 | 2.73 | 15.6 | 15.8 | 6.04 to 6.41 | 63.9 |
-| ss | 18 | 12 | 59.3 | 2.93 | 15.2 | 15.6 | 5.95 to 6.31 | 64.0 |
-| ss | 18 | 13 | 47.4 | 2.86 | 15.8 | 16.0 | 6.07 to 6.44 | 63.9 |
-| ss | 19 | 14 | 49.2 | 2.97 | 16.1 | 16.2 | 6.07 to 6.44 | 63.9 |
-| ff | 13 | 0 | 43.8 | 2.59 | 19.1 | 19.2 | 6.12 to 6.47 | 63.7 |
-| ff | 14 | 0 | 56.3 | 2.85 | 18.7 | 18.8 | 6.13 to 6.48 | 63.7 |
-| ff | 14 | 1 | 44.5 | 2.77 | 19.7 | 19.3 | 6.25 to 6.61 | 63.8 |
-| ff | 15 | 1 | 56.3 | 3.03 | 19.3 | 18.9 | 6.26 to 6.62 | 63.8 |
-| ff | 15 | 2 | 45.5 | 2.96 | 20.1 | 19.4 | 6.37 to 6.75 | 63.8 |
-| ff | 16 | 2 | 56.5 | 3.21 | 19.7 | 19.1 | 6.36 to 6.74 | 63.8 |
-| ff | 16 | 3 | 46.7 | 3.15 | 20.6 | 19.5 | 6.50 to 6.90 | 63.8 |
-| ff | 17 | 3 | 57.1 | 3.39 | 20.2 | 19.2 | 6.48 to 6.88 | 63.8 |
-| ff | 17 | 4 | 42.9 | 3.30 | 21.1 | 19.7 | 6.58 to 6.98 | 63.9 |
-| ff | 18 | 4 | 52.9 | 3.55 | 20.8 | 19.4 | 6.59 to 7.00 | 63.9 |
-| ff | 18 | 5 | 41.0 | 3.45 | 21.7 | 20.0 | 6.67 to 7.09 | 63.9 |
-| ff | 19 | 5 | 50.5 | 3.70 | 21.5 | 19.7 | 6.70 to 7.12 | 63.9 |
+| 13 | 4 | 48.1 | 2.59 | 18.7 | 21.9 | 15.5 | 8.86 to 9.60 | 62.1 |
+| 14 | 5 | 49.8 | 2.78 | 19.1 | 22.4 | 15.5 | 9.08 to 9.85 | 61.8 |
+| 15 | 6 | 51.7 | 2.96 | 19.6 | 23.0 | 15.6 | 9.31 to 10.10 | 61.6 |
+| 15 | 7 | 41.9 | 2.86 | 20.2 | 23.5 | 16.1 | 9.16 to 9.93 | 61.8 |
+| 16 | 7 | 53.8 | 3.15 | 20.0 | 23.7 | 15.6 | 9.53 to 10.35 | 61.3 |
+| 16 | 8 | 40.1 | 3.00 | 20.7 | 24.1 | 16.4 | 9.22 to 10.01 | 61.7 |
+| 17 | 8 | 51.5 | 3.29 | 20.5 | 24.1 | 15.9 | 9.55 to 10.38 | 61.3 |
+| 18 | 9 | 50.6 | 3.44 | 21.0 | 24.7 | 16.1 | 9.64 to 10.47 | 61.2 |
+| 19 | 10 | 50.2 | 3.58 | 21.5 | 25.2 | 16.3 | 9.73 to 10.58 | 61.1 |
+| 19 | 11 | 40.3 | 3.45 | 22.1 | 25.7 | 16.9 | 9.56 to 10.38 | 61.3 |
 
-Over every case the bandwidth lies between 5.60 MHz (ss, N = 13, band 6) and 7.37 MHz (tt, N = 19, band 10), and the phase margin is at least 63.7 degrees. If the loop model takes the detector gain near zero phase in place of the DC current, every bandwidth rises by about 14%, and the tt cases above band 7 pass 8 MHz (7.37 MHz becomes about 8.4 MHz). Setting the pump's source diode to 15 fins in place of 14 would lower every current by 7% and keep both readings inside 5 to 8 MHz with margins of 2% to 5%. The divider output `vmid` sits at 0.501 VDD at tt, 0.471 VDD at ss and 0.520 VDD at ff. The bench runs no mismatch seeds and computes no reference spur.
+The run spent 2.2e7 device-points. Every case lies between 8.86 MHz and 10.58 MHz with at least 61.1 degrees, above the 8 MHz limit. On this ring the detector gain is 41% to 55% above its target, and its band step of about 0.5 uA against a target step of about 0.2 uA is too large. Centring it would take R2 from 106 kOhm to about 155 kOhm and a smaller band step. The code is left as it is until the new ring's gain per band is measured, and `make pump-code` is run again at every corner then.
 
 ## Design failures
 
 **Reset pulse too long.** Four delay inverters in the reset path gave an 85 ps pulse at tt. The latch reset and the output inverter alone take about 45 ps, so the delay stages were removed and the pulse is set by the sizes of the reset devices.
 
-**Operating point lost at -40 C.** The first operating point at ff went to nan in every node. A shunt of 1e12 ohm on every node (`rshunt`) lets it converge and adds about 1 pA a volt.
-
-**Metastable detector.** The operating point found the flip-flops' keepers at mid-supply, and the transient later stopped with a time step too small while they resolved. The testbench now starts `up` and `dn` at zero with `.ic`, and every deck that holds the detector must do the same.
+**Metastable detector.** The operating point found the flip-flops' keepers at mid-supply, and the transient later stopped with a time step too small while they resolved. The testbench starts `up` and `dn` at zero with `.ic`, and every deck that holds the detector must do the same.
 
 **Floating nodes when disabled.** Turning the pump's bias off with `en` left the replica and switch nodes floating between off devices, and the transient aborted at the falling edge of `en`. Now `en` only gates the switch drive, and the bias and replica loop stay on.
 
-**Repeated operating points.** A series of `op` runs at ff failed at random from a cold start. The currents are now measured in one transient that steps the pump's inputs and the held `vctrl` every 100 ns.
-
-**Replica loop after a band step.** At ss the sinks' gate had not settled 100 ns after band 0 changed to band 15, which read as 6.3% mismatch. The state after the band step now lasts 300 ns.
-
 **Hold too slow at ss.** With 24 fins in the C1 hold switch the hold took 68 ns at ss. The switch now has 64 fins and settles in 39 ns.
 
-**Charge per cycle and the time step.** With 5 ps steps the charge per cycle read 60% high against a 0.5 ps run. The static-phase runs use 1 ps steps, which agree with 0.5 ps within 1%.
+**Pump current tripled over the bands.** The first code gave 15 uA plus 2 uA a band, so the closed-loop bandwidth at tt ran from 9.3 MHz at band 4 to 14.6 MHz at band 10. The ring's gain rises with the band about as fast as N does, so Kvco/N hardly changes, and the band step is now 1/34 of the band 0 current.
 
-**Pump current tripled over the bands.** The first code gave 15 uA plus 2 uA a band, so the closed-loop bandwidth at tt ran from 9.3 MHz at band 4 to 14.6 MHz at band 10. The ring's gain rises with the band about as fast as N does, so Kvco/N hardly changes. The band steps are now one fin of 0.36 uA on a base of 39 fins.
+**Pump mismatch of 13% to 17%.** Sources and sinks of 0.36 uA a fin without degeneration gave 7.7 ps of static phase for each sigma. The sources and sinks are now 192 fins over 4 kOhm, and the measured sigma is 1.3% to 1.9%.
 
-**Ring gain from the window's ends.** The slope between 0.30 and 0.70 VDD read about 10% below the gain at the lock voltage, because the tuning curve is steepest near mid-supply. Currents set from it came out about 10% high. The `pump_code` testbench fits the ring at 0.40, 0.50 and 0.60 VDD instead and takes the slope at the lock voltage.
+**Operating point lost at ff, and shunts on the filter.** The first testbench needed `rshunt=1e12` on every node, and its first transient at ff still failed. The testbench now holds no shunt, sets `.ic` on `vctrl` alone (with `.ic` on both sides of the R bypass switch the first Newton pass met a singular matrix), and measures the DC currents by a DC sweep from one operating point. Where the first Newton pass from the zero guess meets a singular matrix inside a device, the run is repeated once with gmin stepping first (`noopiter`), and the points of both runs are counted. `noopiter` alone failed the operating point at ff with seed 11.
 
-**Band sweep in the pump testbench.** A sweep of every band code was added to the `pump` testbench and then removed. Pulse sources with long periods on the band bits stopped the run on a time step too small at a band step, a second pump instance made the operating point at ff fail, and on the main instance the run at ff still stopped at random up and down switching events after 1.4 us. The current at each band that a speed bin uses is measured by the `pump_code` testbench instead, at the lock voltage.
+**Time step too small at source breakpoints.** With a 2 ps maximum step the switching run stopped at a breakpoint of the feedback source with a step of 2.5e-24 s, with trap and gear alike and with the edge times on whole picoseconds. The switching runs use 1 ps steps, which also keep the charge per cycle within 1% (a 5 ps step read 60% high).
 
-**Transient at ff with the band-coded pump.** With the sources at 0.36 uA a fin, the first transient of the `pump` testbench at ff fails its operating point. With `.option noopiter` the operating point converges, but the run then stops on a time step too small at the switching event at 400 ns, and with gear integration it stops at 1.4 us. The run at ff is open.
+**Testbench drivers under mismatch.** With the clocks through kit-sized inverters, the seeds offset the drivers too, and the skew between the reference and feedback drivers added to the static phase. The clocks now come through a source resistance with 20 ps edges.
+
+**Idle buffer offset.** With an 8-fin pair and a 2-fin load the idle node sat 25 mV above `vctrl` with seed 11, and the charge shared at each pulse gave 33 ps of static phase at tt. The output resistance of the buffer (about 1/gm) also turned the idle currents' mismatch into a further offset. The pair now has 128 fins, the load is degenerated and the tail is 30 uA, and seed 11 gives 4 ps.
+
+**Static phase from the switch drive.** With equal NAND gates the nominal static phase was -8 ps to -11 ps at tt for every size of the switches and drive inverters tried, because the up switch delivered more charge per pulse than the down switch. A one-fin pull-down stack in the up NAND brought it to -0.8 ps.
+
+**Detector gain above the DC current.** The gain near zero phase stays 13% to 22% above the DC current. At each switch-over the source and sink drains float for a few picoseconds while one switch turns off before the other turns on, rise or fall by about 20 mV, and then settle into `vctrl` with a time constant of about 50 ps, close to the pulse width, so the share of that charge that reaches `vctrl` grows with the pulse. Three attempts were recorded at tt:
+
+| Attempt | Gain over DC current |
+|---|---|
+| steering with 4-fin low-Vt switches, equal drive | 16.2% |
+| 8-fin and 16-fin super-low-Vt switches, drive inverters and transmission gates sized over 1 to 6 fins | 10.5% to 16% |
+| cross-coupled inverters between each pair of switch gates to align their crossings | 23% |
+
+The best was 10.5% (8-fin switches before the NAND change), and the design keeps the NAND change for its static phase, at 17% at tt. Drivers with a low crossing for the PMOS pair and a high crossing for the NMOS pair (make before break), tried with the present sizes, gave a gain of 27 uA against about 22.5 uA and 15 ps of nominal static phase. The band code and the loop model take the measured gain, so the loop's bandwidth holds, and the gain spread (not the gain itself) is what the excess costs.
