@@ -164,6 +164,16 @@ def worst_value(values):
     return name, values[name]
 
 
+def spread_about(values, reference):
+    """Root mean square of the values' distances from a reference (the seeds about the nominal run)."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError("two or more values are needed for a spread")
+    if not np.all(np.isfinite(values)) or not math.isfinite(reference):
+        raise MeasurementError("a value for the spread is not finite")
+    return float(np.sqrt(np.mean((values - reference) ** 2)))
+
+
 def pulse_width(time, value, threshold, after):
     """Width of the first pulse above threshold that rises after a time."""
     time = np.asarray(time, dtype=float)
@@ -504,7 +514,8 @@ def measure(corner):
             out.append(f"pump_power_uw = {result['pump_power'] * 1e6:.3f}")
             out.append(f"pfd_power_uw = {result['pfd_power'] * 1e6:.3f}")
 
-    sigma = float(np.std([mismatches[tag] for tag in mismatches if tag != "nominal"], ddof=1))
+    sigma = spread_about([mismatches[tag] for tag in mismatches if tag != "nominal"],
+                         mismatches["nominal"])
     out.append(f"mismatch_sigma_pct = {sigma:.3f}")
     worst_phase = worst_magnitude(phases)
     worst_spur = worst_value(spurs)

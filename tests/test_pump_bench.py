@@ -150,6 +150,20 @@ def test_worst_of_nothing_or_nan_fails(pick):
         pick({"nominal": 1.0, "seed11": float("nan")})
 
 
+# mismatch spread over the seeds
+
+def test_spread_about_the_nominal_run():
+    assert pump_bench.spread_about([3.0, -3.0, 3.0, -3.0], 0.0) == pytest.approx(3.0)
+    assert pump_bench.spread_about([2.0, 2.0, 2.0], 0.0) == pytest.approx(2.0)
+    assert pump_bench.spread_about([2.0, 2.0, 2.0], 2.0) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("values", [[1.0], [1.0, float("nan")]])
+def test_spread_with_too_few_or_garbled_values_fails(values):
+    with pytest.raises(MeasurementError):
+        pump_bench.spread_about(values, 0.0)
+
+
 # reset pulse
 
 def test_pulse_width_known_answer():

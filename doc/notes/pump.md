@@ -33,7 +33,7 @@ The up and down currents differ by the main source against its replica copy and 
 
 The replica amplifier's offset (32-fin pair, 4-fin load) moves the replica node off `vctrl` and acts through the degenerated devices' output resistance. It is not separated in the seed runs, which include it.
 
-The idle buffer's offset moves no current, but the drains of the sources and sinks carry about 23 fF between them, so every millivolt between the idle node and `vctrl` is shared into `vctrl` at each pulse, about 1 ps of static phase. The buffer's pair has 128 fins and its load is degenerated for that reason, and its tail of 30 uA keeps its output resistance low, because the idle currents' own mismatch flows through it. The figures below come from the five seeds of `mismatch.apply` at each corner.
+The idle buffer's offset moves no current, but the drains of the sources and sinks carry about 23 fF between them, so every millivolt between the idle node and `vctrl` is shared into `vctrl` at each pulse, about 1 ps of static phase. The buffer's pair has 128 fins and its load is degenerated for that reason, and its tail of 30 uA keeps its output resistance low, because the idle currents' own mismatch flows through it. The measured spread below is the root mean square of the five seeds of `mismatch.apply` about the nominal run, at each corner.
 
 ## Testbench
 
@@ -48,13 +48,37 @@ The charge per cycle into `vctrl` against the phase offset gives the static phas
 
 Every figure comes from the schematic, in the runs `signoff sim signoff/pll.toml pump --corner tt`, `--corner ss` and `--corner ff`.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock band for N = 19 | 10 | 14 | 5 |
+| vctrl at lock (% VDD) | 50.2 | 51.0 | 52.0 |
+| ring gain at lock (GHz/V) | 3.58 | 2.98 | 3.72 |
+| DC pump current, `icp_ua` (uA) | 21.48 | 18.72 | 24.86 |
+| detector gain near zero phase, `detector_gain_ua` (uA) | 25.19 | 22.76 | 28.14 |
+| detector gain over DC current | 1.173 | 1.216 | 1.132 |
+| late-side gain over early-side gain | 1.033 | 1.018 | 1.018 |
+| up against down over 0.30 to 0.70 VDD, nominal (%) | 0.006 | 0.054 | 0.002 |
+| up against down over five seeds, rms (%) | 2.02 | 1.66 | 2.30 |
+| static phase, nominal (ps) | -0.81 | -0.92 | -0.68 |
+| `static_phase_ps`, worst of six runs (ps) | 4.22 | 4.50 | 3.54 |
+| `spur_dbc`, worst of six runs (dBc) | -94.5 | -94.7 | -94.3 |
+| reset pulse (ps) | 44.2 | 60.9 | 33.4 |
+| pump power (uW) | 62.5 | 51.6 | 78.7 |
+| detector power (uW) | 2.31 | 2.07 | 2.77 |
+| device-points | 1.04e+07 | 1.04e+07 | 1.04e+07 |
 
-The static phase of each run, in ps (a negative value is a feedback edge early at lock):
+The static phase of each run in ps, with its up against down mismatch at the lock voltage (a negative phase is a feedback edge early at lock):
 
-SEEDS_TABLE
+| Run | tt | ss | ff |
+|---|---|---|---|
+| nominal | -0.81 (+0.00%) | -0.92 (-0.00%) | -0.68 (-0.00%) |
+| seed11 | -4.22 (+2.80%) | -4.50 (+2.29%) | -3.54 (+3.16%) |
+| seed23 | 3.08 (-1.00%) | 2.17 (-0.77%) | 2.71 (-1.14%) |
+| seed37 | -0.37 (+2.88%) | 1.06 (+2.36%) | -0.25 (+3.26%) |
+| seed41 | -0.39 (+0.58%) | 0.30 (+0.53%) | 0.06 (+0.65%) |
+| seed59 | 1.60 (+1.74%) | 1.12 (+1.45%) | 1.34 (+2.01%) |
 
-The detector gain near zero phase is 13% to 22% above the DC current (see the design failures), so the band code and the loop model take the detector gain. The reset pulse is 61 ps at ss and 33 ps at ff, outside 40 ps to 60 ps, with the detector unchanged. The ratio of the gain on the late side to the gain on the early side (`gain_late_to_early`) shows whether the charge against phase bends at zero, as a dead zone would.
+The detector gain near zero phase is 13% to 22% above the DC current (see the design failures), so the band code and the loop model take the detector gain. The reset pulse is 61 ps at ss and 33 ps at ff, outside 40 ps to 60 ps, with the detector unchanged. The gain on the late side is 1.02 to 1.03 times the gain on the early side (`gain_late_to_early`), so the charge against phase does not bend at zero as a dead zone would, with the 33 ps pulse at ff too. The measured spread of 1.7% to 2.3% rms lies inside the 3% budget and below the 2.4% to 2.8% estimated above.
 
 ## Band code
 
@@ -109,4 +133,4 @@ The run spent 2.2e7 device-points. Every case lies between 8.86 MHz and 10.58 MH
 | 8-fin and 16-fin super-low-Vt switches, drive inverters and transmission gates sized over 1 to 6 fins | 10.5% to 16% |
 | cross-coupled inverters between each pair of switch gates to align their crossings | 23% |
 
-The best was 10.5% (8-fin switches before the NAND change), and the design keeps the NAND change for its static phase, at 17% at tt. Drivers with a low crossing for the PMOS pair and a high crossing for the NMOS pair (make before break), tried with the present sizes, gave a gain of 27 uA against about 22.5 uA and 15 ps of nominal static phase. The band code and the loop model take the measured gain, so the loop's bandwidth holds, and the gain spread (not the gain itself) is what the excess costs.
+The best was 10.5% (8-fin switches before the NAND change), and the design keeps the NAND change for its static phase, at 17% at tt. Two later tries did no better. Drive inverters sized for a low crossing on the PMOS pair and a high crossing on the NMOS pair gave a gain of 27 uA against about 22.5 uA and 15 ps of nominal static phase. Cross-coupled NOR gates on the PMOS pair and NAND gates on the NMOS pair, which turn each main switch on before its idle switch turns off and off after it turns on, cut the step on the source drain from about 20 mV to 5 mV but still gave 15% (24.8 uA), with 13 ps of static phase before any trim. In that run about 7% of the excess charge arrived while the main switch conducted and the rest at its turn-off, so the floating drain is not the whole cause. The band code and the loop model take the measured gain, so the loop's bandwidth holds, and the gain's spread over corners (13% to 22%) is what the excess costs.
