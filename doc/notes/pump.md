@@ -42,7 +42,7 @@ The `pump` testbench (`benches/pump_bench.py`) runs the detector, pump, filter a
 - a DC sweep of the up and down currents into a held `vctrl` from 0.30 to 0.70 VDD,
 - three reference cycles with the feedback edge 15 ps early, aligned and 15 ps late, with `vctrl` starting at the lock voltage on the filter.
 
-The charge per cycle into `vctrl` against the phase offset gives the static phase (the offset of zero charge) and the detector gain (its slope). The pump current's component at 250 MHz, read at the static phase, times the filter's impedance at 250 MHz gives the ripple on `vctrl`, and the ring's gain turns it into the reference sideband, Kvco·A/(2 f_ref). The static phase is the worst magnitude over the six runs, and the spur the highest. The switching runs take 1 ps steps, and each run costs about 1.7e6 device-points, 1.04e7 for the bench at one corner.
+The charge per cycle into `vctrl` against the phase offset gives the static phase (the offset of zero charge) and the detector gain (its slope). The pump current's component at 250 MHz, read at the static phase, times the impedance at 250 MHz of the filter's R, C1 and C2 at the corner's scales gives the ripple on `vctrl`, and the ring's gain turns it into the reference sideband, Kvco·A/(2 f_ref). The static phase is the worst magnitude over the six runs, and the spur the highest. The switching runs take 1 ps steps, and each run costs about 1.7e6 device-points, 1.04e7 for the bench at one corner.
 
 ## Results
 
@@ -113,11 +113,11 @@ The run spent 2.2e7 device-points. Every case lies between 8.86 MHz and 10.58 MH
 
 **Pump current tripled over the bands.** The first code gave 15 uA plus 2 uA a band, so the closed-loop bandwidth at tt ran from 9.3 MHz at band 4 to 14.6 MHz at band 10. The ring's gain rises with the band about as fast as N does, so Kvco/N hardly changes, and the band step is now 1/34 of the band 0 current.
 
-**Pump mismatch of 13% to 17%.** Sources and sinks of 0.36 uA a fin without degeneration gave 7.7 ps of static phase for each sigma. The sources and sinks are now 192 fins over 4 kOhm, and the measured sigma is 1.3% to 1.9%.
+**Pump mismatch of 13% to 17%.** Sources and sinks of 0.36 uA a fin without degeneration gave 7.7 ps of static phase for each sigma. The sources and sinks are now 192 fins over 4 kOhm, and the measured spread is 1.7% to 2.3% rms.
 
-**Operating point lost at ff, and shunts on the filter.** The first testbench needed `rshunt=1e12` on every node, and its first transient at ff still failed. The testbench now holds no shunt, sets `.ic` on `vctrl` alone (with `.ic` on both sides of the R bypass switch the first Newton pass met a singular matrix), and measures the DC currents by a DC sweep from one operating point. Where the first Newton pass from the zero guess meets a singular matrix inside a device, the run is repeated once with gmin stepping first (`noopiter`), and the points of both runs are counted. `noopiter` alone failed the operating point at ff with seed 11.
+**Operating point lost at ff, and shunts on the filter.** The first testbench needed `rshunt=1e12` on every node, and its first transient at ff still failed. The testbench now holds no shunt and sets `.ic` on `vctrl` alone, since with `.ic` on both sides of the R bypass switch the first Newton pass met a singular matrix. The DC currents come from a DC sweep that continues from one operating point. Each switching run starts its operating point with gmin stepping (`noopiter`), because the plain Newton pass from the zero guess met a singular matrix inside a device with some seeds. Where gmin stepping fails (ff, seed 11, in one version) the run is repeated once from a plain Newton pass, and a failed operating point costs no time points.
 
-**Time step too small at source breakpoints.** With a 2 ps maximum step the switching run stopped at a breakpoint of the feedback source with a step of 2.5e-24 s, with trap and gear alike and with the edge times on whole picoseconds. The switching runs use 1 ps steps, which also keep the charge per cycle within 1% (a 5 ps step read 60% high).
+**Time step too small at source breakpoints.** With a 2 ps maximum step the switching run stopped at a breakpoint of the feedback source with a step of 2.5e-24 s, with trap and gear alike and with the edge times on whole picoseconds. The switching runs use 1 ps steps. With the first pump, 1 ps steps agreed with 0.5 ps within 1% on the charge per cycle, and 5 ps steps read 60% high.
 
 **Testbench drivers under mismatch.** With the clocks through kit-sized inverters, the seeds offset the drivers too, and the skew between the reference and feedback drivers added to the static phase. The clocks now come through a source resistance with 20 ps edges.
 
