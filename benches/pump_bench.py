@@ -375,6 +375,7 @@ xpump vdd 0 up dn b0 b1 b2 b3 enable vbias vctrl pump
     return f"""{name}: pump currents at band {band} over the window
 {corner.preamble().replace(f".include {corner.netlist}", "")}{text}
 {top}
+{{options}}
 .control
 dc vhold {low} {high + step / 2} {step}
 let up_current = i(vhold)
@@ -419,7 +420,7 @@ def lock_band(corner):
 
 
 def currents(corner, band, seed, name):
-    figures = corner.run(name, sweep_deck(corner, band, seed, name), stops=[])
+    figures = run_with_fallback(corner, name, sweep_deck(corner, band, seed, name), [])
     try:
         up = np.array([figures[f"up_{k}"] for k in range(len(SWEEP))])
         down = np.array([figures[f"down_{k}"] for k in range(len(SWEEP))])
@@ -432,25 +433,25 @@ def currents(corner, band, seed, name):
     return up, down
 
 
-def run_switching(corner, name, deck, stop):
-    """Run a switching deck from gmin stepping, and once more from a plain Newton pass if that fails.
+def run_with_fallback(corner, name, deck, stops):
+    """Run a deck from gmin stepping, and once more from a plain Newton pass if that fails.
 
     The plain Newton pass from the all-zero guess can meet a singular matrix inside the
     detector's or the pump's devices, while gmin stepping alone failed once at ff. A failed
     operating point stops the run before its transient, so the first try costs no points.
     """
     try:
-        corner.run(name, deck.replace("{options}", ".options noopiter"), stops=[stop])
+        return corner.run(name, deck.replace("{options}", ".options noopiter"), stops=stops)
     except SimulationError:
         log = (corner.directory / f"{name}.log").read_text()
         if any(int(points) for points in spice_run.TIMEPOINTS.findall(log)):
             raise
-        corner.run(name, deck.replace("{options}", ""), stops=[stop])
+        return corner.run(name, deck.replace("{options}", ""), stops=stops)
 
 
 def switching(corner, band, vlock, seed, name):
     deck, stop = switching_deck(corner, band, vlock, seed, name)
-    run_switching(corner, name, deck, stop)
+    run_with_fallback(corner, name, deck, [stop])
     time, (current, up, down, pump_supply, pfd_supply) = edges.read_wrdata(
         corner.directory / f"{name}_wave.txt", 5)
     keep = np.concatenate(([True], np.diff(time) > 0))

@@ -183,10 +183,10 @@ T {192 fins: 1.6% a pair with R4} 1530 -182 0 0 0.12 0.12 {}
 N 1520 -290 1520 -300 {lab=vdd}
 N 1520 -230 1520 -220 {lab=source_degen}
 C {lab_pin.sym} 1480 -190 0 0 {name=l178 sig_type=std_logic lab=source_bias}
-C {pfet.sym} 1500 -80 2 1 {name=N20 model=pmos_slvt l=20n nfin=8}
+C {pfet.sym} 1500 -80 2 1 {name=N20 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1520 -80 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {8: 40 mV drop} 1530 -72 0 0 0.12 0.12 {}
-C {pfet.sym} 1600 -80 2 1 {name=N21 model=pmos_slvt l=20n nfin=8}
+T {2 fins: least charge at switch-over} 1530 -72 0 0 0.12 0.12 {}
+C {pfet.sym} 1600 -80 2 1 {name=N21 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1620 -80 0 1 {name=l183 sig_type=std_logic lab=vdd}
 T {as N20} 1630 -72 0 0 0.12 0.12 {}
 T {steered pair: the source node stays at vctrl} 1470 -30 0 0 0.15 0.15 {}
@@ -196,10 +196,10 @@ N 1520 -130 1620 -130 {lab=source}
 N 1620 -130 1620 -110 {lab=source}
 C {lab_pin.sym} 1480 -80 0 0 {name=l190 sig_type=std_logic lab=up_main}
 C {lab_pin.sym} 1580 -80 0 0 {name=l191 sig_type=std_logic lab=up_idle}
-C {nfet.sym} 1500 60 0 0 {name=N24 model=nmos_slvt l=20n nfin=8}
+C {nfet.sym} 1500 60 0 0 {name=N24 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1520 60 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {8: 40 mV drop} 1530 68 0 0 0.12 0.12 {}
-C {nfet.sym} 1600 60 0 0 {name=N25 model=nmos_slvt l=20n nfin=8}
+T {2 fins: least charge at switch-over} 1530 68 0 0 0.12 0.12 {}
+C {nfet.sym} 1600 60 0 0 {name=N25 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1620 60 0 1 {name=l196 sig_type=std_logic lab=vss}
 T {as N24} 1630 68 0 0 0.12 0.12 {}
 N 1520 -50 1520 -10 {lab=vctrl}
@@ -232,10 +232,10 @@ T {copy of N18} 1770 -182 0 0 0.12 0.12 {}
 N 1760 -290 1760 -300 {lab=vdd}
 N 1760 -230 1760 -220 {lab=replica_source_degen}
 C {lab_pin.sym} 1720 -190 0 0 {name=l227 sig_type=std_logic lab=source_bias}
-C {pfet.sym} 1740 -80 2 1 {name=N22 model=pmos_slvt l=20n nfin=8}
+C {pfet.sym} 1740 -80 2 1 {name=N22 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1760 -80 0 1 {name=l229 sig_type=std_logic lab=vdd}
 T {copy of N20} 1770 -72 0 0 0.12 0.12 {}
-C {nfet.sym} 1740 60 0 0 {name=N23 model=nmos_slvt l=20n nfin=8}
+C {nfet.sym} 1740 60 0 0 {name=N23 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1760 60 0 1 {name=l232 sig_type=std_logic lab=vss}
 T {copy of N24} 1770 68 0 0 0.12 0.12 {}
 T {replica: copies of the main branch, switches on} 1790 -30 0 0 0.15 0.15 {}
