@@ -436,16 +436,16 @@ def currents(corner, band, seed, name):
 def run_with_fallback(corner, name, deck, stops):
     """Run a deck from gmin stepping, and once more from a plain Newton pass if that fails.
 
-    The plain Newton pass from the all-zero guess can meet a singular matrix inside the
-    detector's or the pump's devices, while gmin stepping alone failed once at ff. A failed
-    operating point stops the run before its transient, so the first try costs no points.
+    Either start can meet a singular matrix inside the detector's or the pump's devices
+    with some seeds, which the log check rejects although the operating point converges.
+    The time points of a failed first run count in the bench's cost.
     """
     try:
         return corner.run(name, deck.replace("{options}", ".options noopiter"), stops=stops)
     except SimulationError:
         log = (corner.directory / f"{name}.log").read_text()
         if any(int(points) for points in spice_run.TIMEPOINTS.findall(log)):
-            raise
+            corner.device_points += spice_run.device_points(log)
         return corner.run(name, deck.replace("{options}", ""), stops=stops)
 
 

@@ -6,7 +6,7 @@ The phase detector is two dynamic flip-flops with weak keepers, one clocked by `
 
 The charge pump sets a current of (VDD - `vref`)/R2 from a resistor of the filter's kind through the set loop, so the pump current follows 1/`res_scale` and Icp·R holds over corners. The set device (40 fins) is copied by a degenerated NMOS mirror of 34 fins plus segments of 1, 2, 4 and 8 fins, which band0 to band3 switch at their drains, so each band step adds 1/34 of the band 0 current. The mirror feeds a PMOS diode of 48 fins, which biases the up source and its replica copy at four times its current. The sources are 192-fin PMOS devices over 4 kOhm, the sinks 192-fin low-threshold NMOS devices over 4 kOhm. The replica amplifier sets the common gate of both sinks so that the replica node, where the replica source and sink meet through always-on copies of the switches, equals `vctrl`. The up and down currents therefore match at whatever `vctrl` the loop holds.
 
-Each source and sink is steered between `vctrl` and an idle node by a pair of switches, so it never turns off and its drain stays near `vctrl`. The idle node is held at `vctrl` by a unity-gain buffer (a 128-fin pair, a degenerated 32-fin load and a 30 uA tail) with 1 pF on its output. Low `en` gates the switch drive only, so both currents go to the idle node and the bias and the replica loop stay settled for the hand-over.
+Each source and sink is steered between `vctrl` and an idle node by a pair of two-fin super-low-threshold switches, so it never turns off and its drain stays near `vctrl`. The idle node is held at `vctrl` by a unity-gain buffer (a 128-fin pair, a degenerated 32-fin load and a 30 uA tail) with 1 pF on its output. Low `en` gates the switch drive only, so both currents go to the idle node and the bias and the replica loop stay settled for the hand-over.
 
 The switch drive has a NAND gate with `en`, an inverter and then, for each switch pair, an inverter and a transmission gate of equal delay. The up path ends in the inverter at its main switch and the down path in the transmission gate, so both main switches sit three stages behind the detector. The up NAND's pull-down stack has one fin against two in the down NAND, which turns the up switch on later and removes the 8 ps to 10 ps of static phase that the drive gave with equal gates.
 
@@ -53,17 +53,19 @@ Every figure comes from the schematic, in the runs `signoff sim signoff/pll.toml
 | lock band for N = 19 | 10 | 14 | 5 |
 | vctrl at lock (% VDD) | 50.2 | 51.0 | 52.0 |
 | ring gain at lock (GHz/V) | 3.58 | 2.98 | 3.72 |
-| DC pump current, `icp_ua` (uA) | 21.48 | 18.72 | 24.86 |
-| detector gain near zero phase, `detector_gain_ua` (uA) | 25.19 | 22.76 | 28.14 |
-| detector gain over DC current | 1.173 | 1.216 | 1.132 |
-| late-side gain over early-side gain | 1.033 | 1.018 | 1.018 |
-| up against down over 0.30 to 0.70 VDD, nominal (%) | 0.006 | 0.054 | 0.002 |
-| up against down over five seeds, rms (%) | 2.02 | 1.66 | 2.30 |
-| static phase, nominal (ps) | -0.81 | -0.92 | -0.68 |
-| `static_phase_ps`, worst of six runs (ps) | 4.22 | 4.50 | 3.54 |
-| `spur_dbc`, worst of six runs (dBc) | -94.5 | -94.7 | -94.3 |
+| DC pump current, `icp_ua` (uA) | 21.23 | 18.00 | 24.66 |
+| DC current at 0.30 VDD, up (uA) | 21.43 | 18.57 | 24.89 |
+| DC current at 0.70 VDD, up (uA) | 19.91 | 15.02 | 24.11 |
+| detector gain near zero phase, `detector_gain_ua` (uA) | 23.71 | 20.22 | 27.40 |
+| detector gain over DC current | 1.117 | 1.124 | 1.111 |
+| late-side gain over early-side gain | 1.044 | 1.030 | 1.038 |
+| up against down over 0.30 to 0.70 VDD, nominal (%) | 0.025 | 1.537 | 0.001 |
+| up against down over five seeds, rms (%) | 1.98 | 1.27 | 2.32 |
+| static phase, nominal (ps) | -0.26 | 0.17 | -0.60 |
+| `static_phase_ps`, worst of six runs (ps) | 4.76 | 6.74 | 3.51 |
+| `spur_dbc`, worst of six runs (dBc) | -93.6 | -94.3 | -93.4 |
 | reset pulse (ps) | 44.2 | 60.9 | 33.4 |
-| pump power (uW) | 62.5 | 51.6 | 78.7 |
+| pump power (uW) | 62.1 | 50.6 | 78.3 |
 | detector power (uW) | 2.31 | 2.07 | 2.77 |
 | device-points | 1.04e+07 | 1.04e+07 | 1.04e+07 |
 
@@ -71,14 +73,14 @@ The static phase of each run in ps, with its up against down mismatch at the loc
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| nominal | -0.81 (+0.00%) | -0.92 (-0.00%) | -0.68 (-0.00%) |
-| seed11 | -4.22 (+2.80%) | -4.50 (+2.29%) | -3.54 (+3.16%) |
-| seed23 | 3.08 (-1.00%) | 2.17 (-0.77%) | 2.71 (-1.14%) |
-| seed37 | -0.37 (+2.88%) | 1.06 (+2.36%) | -0.25 (+3.26%) |
-| seed41 | -0.39 (+0.58%) | 0.30 (+0.53%) | 0.06 (+0.65%) |
-| seed59 | 1.60 (+1.74%) | 1.12 (+1.45%) | 1.34 (+2.01%) |
+| nominal | -0.26 (+0.00%) | 0.17 (-0.03%) | -0.60 (-0.00%) |
+| seed11 | -1.66 (+2.66%) | -1.02 (+1.31%) | -1.89 (+3.12%) |
+| seed23 | 4.76 (-0.89%) | 4.79 (+0.05%) | 3.51 (-1.12%) |
+| seed37 | -1.36 (+3.06%) | -0.22 (+2.30%) | -1.53 (+3.44%) |
+| seed41 | -2.50 (+0.71%) | -2.75 (+0.87%) | -2.16 (+0.73%) |
+| seed59 | 4.73 (+1.38%) | 6.74 (-0.33%) | 3.19 (+1.89%) |
 
-The detector gain near zero phase is 13% to 22% above the DC current (see the design failures), so the band code and the loop model take the detector gain. The reset pulse is 61 ps at ss and 33 ps at ff, outside 40 ps to 60 ps, with the detector unchanged. The gain on the late side is 1.02 to 1.03 times the gain on the early side (`gain_late_to_early`), so the charge against phase does not bend at zero as a dead zone would, with the 33 ps pulse at ff too. The measured spread of 1.7% to 2.3% rms lies inside the 3% budget and below the 2.4% to 2.8% estimated above.
+The detector gain near zero phase is 11% to 12% above the DC current (see the design failures), so the band code and the loop model take the detector gain. The reset pulse is 61 ps at ss and 33 ps at ff, outside 40 ps to 60 ps, with the detector unchanged. The gain on the late side is 1.03 to 1.04 times the gain on the early side (`gain_late_to_early`), so the charge against phase does not bend at zero as a dead zone would, with the 33 ps pulse at ff too. The measured spread of 1.3% to 2.3% rms lies inside the 3% budget and below the 2.4% to 2.8% estimated above. At ss the current falls from 18.6 uA at 0.30 VDD to 15.0 uA at 0.70 VDD, where the source, its degeneration and the two-fin switch share 0.2 V, while the replica keeps up and down within 1.6%.
 
 ## Band code
 
@@ -88,18 +90,18 @@ It was run at tt on the present ring, which is being redesigned:
 
 | N | Band | vlock (% VDD) | Kvco (GHz/V) | DC current (uA) | Detector gain (uA) | Target (uA) | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| 13 | 4 | 48.1 | 2.59 | 18.7 | 21.9 | 15.5 | 8.86 to 9.60 | 62.1 |
-| 14 | 5 | 49.8 | 2.78 | 19.1 | 22.4 | 15.5 | 9.08 to 9.85 | 61.8 |
-| 15 | 6 | 51.7 | 2.96 | 19.6 | 23.0 | 15.6 | 9.31 to 10.10 | 61.6 |
-| 15 | 7 | 41.9 | 2.86 | 20.2 | 23.5 | 16.1 | 9.16 to 9.93 | 61.8 |
-| 16 | 7 | 53.8 | 3.15 | 20.0 | 23.7 | 15.6 | 9.53 to 10.35 | 61.3 |
-| 16 | 8 | 40.1 | 3.00 | 20.7 | 24.1 | 16.4 | 9.22 to 10.01 | 61.7 |
-| 17 | 8 | 51.5 | 3.29 | 20.5 | 24.1 | 15.9 | 9.55 to 10.38 | 61.3 |
-| 18 | 9 | 50.6 | 3.44 | 21.0 | 24.7 | 16.1 | 9.64 to 10.47 | 61.2 |
-| 19 | 10 | 50.2 | 3.58 | 21.5 | 25.2 | 16.3 | 9.73 to 10.58 | 61.1 |
-| 19 | 11 | 40.3 | 3.45 | 22.1 | 25.7 | 16.9 | 9.56 to 10.38 | 61.3 |
+| 13 | 4 | 48.1 | 2.59 | 18.5 | 20.7 | 15.5 | 8.34 to 9.01 | 62.6 |
+| 14 | 5 | 49.8 | 2.78 | 18.9 | 21.2 | 15.5 | 8.53 to 9.23 | 62.4 |
+| 15 | 6 | 51.7 | 2.96 | 19.3 | 21.7 | 15.6 | 8.72 to 9.44 | 62.2 |
+| 15 | 7 | 41.9 | 2.86 | 19.9 | 22.1 | 16.1 | 8.57 to 9.27 | 62.4 |
+| 16 | 7 | 53.8 | 3.15 | 19.8 | 22.2 | 15.6 | 8.88 to 9.63 | 62.0 |
+| 16 | 8 | 40.1 | 3.00 | 20.4 | 22.5 | 16.4 | 8.60 to 9.30 | 62.4 |
+| 17 | 8 | 51.5 | 3.29 | 20.3 | 22.7 | 15.9 | 8.95 to 9.70 | 62.0 |
+| 18 | 9 | 50.6 | 3.44 | 20.8 | 23.2 | 16.1 | 9.03 to 9.80 | 61.9 |
+| 19 | 10 | 50.2 | 3.58 | 21.2 | 23.7 | 16.3 | 9.12 to 9.89 | 61.8 |
+| 19 | 11 | 40.3 | 3.45 | 21.8 | 24.1 | 16.9 | 8.92 to 9.66 | 62.0 |
 
-The run spent 2.2e7 device-points. Every case lies between 8.86 MHz and 10.58 MHz with at least 61.1 degrees, above the 8 MHz limit. On this ring the detector gain is 41% to 55% above its target, and its band step of about 0.5 uA against a target step of about 0.2 uA is too large. Centring it would take R2 from 106 kOhm to about 155 kOhm and a smaller band step. The code is left as it is until the new ring's gain per band is measured, and `make pump-code` is run again at every corner then.
+The run spent 2.2e7 device-points. Every case lies between 8.34 MHz and 9.89 MHz with at least 61.8 degrees, above the 8 MHz limit. On this ring the detector gain is 34% to 45% above its target, and its band step of about 0.5 uA against a target step of about 0.2 uA is too large. Centring it would take R2 from 106 kOhm to about 150 kOhm and a band step of about a third of the present one. The code is left as it is until the new ring's gain per band is measured, and `make pump-code` is run again at every corner then.
 
 ## Design failures
 
@@ -113,24 +115,27 @@ The run spent 2.2e7 device-points. Every case lies between 8.86 MHz and 10.58 MH
 
 **Pump current tripled over the bands.** The first code gave 15 uA plus 2 uA a band, so the closed-loop bandwidth at tt ran from 9.3 MHz at band 4 to 14.6 MHz at band 10. The ring's gain rises with the band about as fast as N does, so Kvco/N hardly changes, and the band step is now 1/34 of the band 0 current.
 
-**Pump mismatch of 13% to 17%.** Sources and sinks of 0.36 uA a fin without degeneration gave 7.7 ps of static phase for each sigma. The sources and sinks are now 192 fins over 4 kOhm, and the measured spread is 1.7% to 2.3% rms.
+**Pump mismatch of 13% to 17%.** Sources and sinks of 0.36 uA a fin without degeneration gave 7.7 ps of static phase for each sigma. The sources and sinks are now 192 fins over 4 kOhm, and the measured spread is 1.3% to 2.3% rms.
 
-**Operating point lost at ff, and shunts on the filter.** The first testbench needed `rshunt=1e12` on every node, and its first transient at ff still failed. The testbench now holds no shunt and sets `.ic` on `vctrl` alone, since with `.ic` on both sides of the R bypass switch the first Newton pass met a singular matrix. The DC currents come from a DC sweep that continues from one operating point. Each switching run starts its operating point with gmin stepping (`noopiter`), because the plain Newton pass from the zero guess met a singular matrix inside a device with some seeds. Where gmin stepping fails (ff, seed 11, in one version) the run is repeated once from a plain Newton pass, and a failed operating point costs no time points.
+**Operating point lost at ff, and shunts on the filter.** The first testbench needed `rshunt=1e12` on every node, and its first transient at ff still failed. The testbench now holds no shunt and sets `.ic` on `vctrl` alone, since with `.ic` on both sides of the R bypass switch the first Newton pass met a singular matrix. The DC currents come from a DC sweep that continues from one operating point. Each switching run and DC sweep starts its operating point with gmin stepping (`noopiter`), because the plain Newton pass from the zero guess met a singular matrix inside a device with some seeds. Gmin stepping in turn failed once at ff (seed 11) and met a singular matrix once with the replica fault, so a run that fails is repeated once from a plain Newton pass, and the time points of both runs count in the bench's cost.
 
 **Time step too small at source breakpoints.** With a 2 ps maximum step the switching run stopped at a breakpoint of the feedback source with a step of 2.5e-24 s, with trap and gear alike and with the edge times on whole picoseconds. The switching runs use 1 ps steps. With the first pump, 1 ps steps agreed with 0.5 ps within 1% on the charge per cycle, and 5 ps steps read 60% high.
 
 **Testbench drivers under mismatch.** With the clocks through kit-sized inverters, the seeds offset the drivers too, and the skew between the reference and feedback drivers added to the static phase. The clocks now come through a source resistance with 20 ps edges.
 
-**Idle buffer offset.** With an 8-fin pair and a 2-fin load the idle node sat 25 mV above `vctrl` with seed 11, and the charge shared at each pulse gave 33 ps of static phase at tt. The output resistance of the buffer (about 1/gm) also turned the idle currents' mismatch into a further offset. The pair now has 128 fins, the load is degenerated and the tail is 30 uA, and seed 11 gives 4 ps.
+**Idle buffer offset.** With an 8-fin pair and a 2-fin load the idle node sat 25 mV above `vctrl` with seed 11, and the charge shared at each pulse gave 33 ps of static phase at tt. The output resistance of the buffer (about 1/gm) also turned the idle currents' mismatch into a further offset. The pair now has 128 fins, the load is degenerated and the tail is 30 uA, and seed 11 gives 1.7 ps at tt.
 
-**Static phase from the switch drive.** With equal NAND gates the nominal static phase was -8 ps to -11 ps at tt for every size of the switches and drive inverters tried, because the up switch delivered more charge per pulse than the down switch. A one-fin pull-down stack in the up NAND brought it to -0.8 ps.
+**Static phase from the switch drive.** With equal NAND gates the nominal static phase was -8 ps to -11 ps at tt for every size of the switches and drive inverters tried, because the up switch delivered more charge per pulse than the down switch. A one-fin pull-down stack in the up NAND brought it under 1 ps at every corner.
 
-**Detector gain above the DC current.** The gain near zero phase stays 13% to 22% above the DC current. At each switch-over the source and sink drains float for a few picoseconds while one switch turns off before the other turns on, rise or fall by about 20 mV, and then settle into `vctrl` with a time constant of about 50 ps, close to the pulse width, so the share of that charge that reaches `vctrl` grows with the pulse. Three attempts were recorded at tt:
+**Detector gain above the DC current.** The gain near zero phase was 13% to 22% above the DC current with 8-fin switches, and is 11% to 12% with the present 2-fin switches. At each switch-over the drains of the sources and sinks are kicked by the switches' gate and channel charge and settle into `vctrl` with a time constant of about 50 ps, close to the pulse width, so the share of that charge that reaches `vctrl` grows with the pulse. The attempts, at tt:
 
 | Attempt | Gain over DC current |
 |---|---|
 | steering with 4-fin low-Vt switches, equal drive | 16.2% |
 | 8-fin and 16-fin super-low-Vt switches, drive inverters and transmission gates sized over 1 to 6 fins | 10.5% to 16% |
 | cross-coupled inverters between each pair of switch gates to align their crossings | 23% |
+| drive inverters sized for a low crossing on the PMOS pair and a high crossing on the NMOS pair | 27 uA against about 22.5 uA, with 15 ps of static phase |
+| cross-coupled NOR gates on the PMOS pair and NAND gates on the NMOS pair (make before break), 2-fin to 32-fin switches | 10.3% to 27%, with 11 ps to 16 ps of static phase before any trim |
+| present drive with 1-fin, 2-fin, 4-fin and 8-fin switches | 6.7%, 11.7%, 15.6%, 17.3% |
 
-The best was 10.5% (8-fin switches before the NAND change), and the design keeps the NAND change for its static phase, at 17% at tt. Two later tries did no better. Drive inverters sized for a low crossing on the PMOS pair and a high crossing on the NMOS pair gave a gain of 27 uA against about 22.5 uA and 15 ps of nominal static phase. Cross-coupled NOR gates on the PMOS pair and NAND gates on the NMOS pair, which turn each main switch on before its idle switch turns off and off after it turns on, cut the step on the source drain from about 20 mV to 5 mV but still gave 15% (24.8 uA), with 13 ps of static phase before any trim. In that run about 7% of the excess charge arrived while the main switch conducted and the rest at its turn-off, so the floating drain is not the whole cause. The band code and the loop model take the measured gain, so the loop's bandwidth holds, and the gain's spread over corners (13% to 22%) is what the excess costs.
+The excess falls with the switch size in every arrangement, so the charge that the switches themselves move at each switch-over is the main cause, and a make-before-break drive alone does not remove it. One-fin switches gave 6.7% but 3.2% of up against down at the ends of the window, so the design keeps two fins, at 11% to 12% over the corners. The band code and the loop model take the measured gain, so the loop's bandwidth holds, and the gain's spread over corners is what the excess costs.
