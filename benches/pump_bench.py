@@ -1,7 +1,6 @@
 """Phase detector, charge pump, loop filter and bias on transistors, nominal and over mismatch seeds."""
 
 import argparse
-import cmath
 import math
 import sys
 from pathlib import Path
