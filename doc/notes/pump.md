@@ -107,6 +107,8 @@ The run spent 2.2e7 device-points. Every case lies between 8.34 MHz and 9.89 MHz
 
 **Reset pulse too long.** Four delay inverters in the reset path gave an 85 ps pulse at tt. The latch reset and the output inverter alone take about 45 ps, so the delay stages were removed and the pulse is set by the sizes of the reset devices.
 
+**Reset pulse outside 40 ps to 60 ps.** The detector's reset pulse is 60.9 ps at ss and 33.4 ps at ff. It was left as it is, because the static phase, the spur and the linearity through zero phase meet their limits with it at every corner, and it stays open against the plan's range.
+
 **Metastable detector.** The operating point found the flip-flops' keepers at mid-supply, and the transient later stopped with a time step too small while they resolved. The testbench starts `up` and `dn` at zero with `.ic`, and every deck that holds the detector must do the same.
 
 **Floating nodes when disabled.** Turning the pump's bias off with `en` left the replica and switch nodes floating between off devices, and the transient aborted at the falling edge of `en`. Now `en` only gates the switch drive, and the bias and replica loop stay on.
