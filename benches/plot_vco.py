@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the oscillator's tuning curves from the lines that benches/vco.sp prints."""
+"""Draw the oscillator's tuning curves from the lines that the vco bench prints."""
 
 import argparse
 import re
@@ -48,7 +48,7 @@ def plot(curves, output, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", type=Path, help="run.log of the vco bench")
+    parser.add_argument("log", type=Path, help="command.log of the vco bench")
     parser.add_argument("--out", type=Path, default=Path("doc/plots/vco_tuning_tt.png"))
     parser.add_argument("--title", default="ring tuning, typical corner")
     args = parser.parse_args(argv)

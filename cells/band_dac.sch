@@ -4,269 +4,634 @@ K {}
 V {}
 S {}
 E {}
-
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=vctrl}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=band0}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=band1}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=band2}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=band3}
-C {opin.sym} -400 -260 0 0 {name=p8 lab=vbp}
-C {opin.sym} -400 -240 0 0 {name=p9 lab=vbn}
-C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
-T {1 fin: static level} 30 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=band0_b}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=band0}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {nfet.sym} 400 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=1}
-T {1 fin: static level} 430 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=band0_b}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=band0}
-C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-C {pfet.sym} 800 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
-T {1 fin: static level} 830 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=band1_b}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=band1}
-C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-C {nfet.sym} 1200 0 0 0 {name=N4 model=nmos_lvt l=20n nfin=1}
-T {1 fin: static level} 1230 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=band1_b}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=band1}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
-C {pfet.sym} 1600 0 0 0 {name=N5 model=pmos_lvt l=20n nfin=1}
-T {1 fin: static level} 1630 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=band2_b}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=band2}
-C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
-C {nfet.sym} 2000 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=1}
-T {1 fin: static level} 2030 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=band2_b}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=band2}
-C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
-C {pfet.sym} 0 200 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
-T {1 fin: static level} 30 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 170 0 1 {name=l25 lab=band3_b}
-C {lab_pin.sym} -20 200 0 0 {name=l26 lab=band3}
-C {lab_pin.sym} 20 230 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
-C {nfet.sym} 400 200 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
-T {1 fin: static level} 430 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 170 0 1 {name=l29 lab=band3_b}
-C {lab_pin.sym} 380 200 0 0 {name=l30 lab=band3}
-C {lab_pin.sym} 420 230 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 420 200 0 1 {name=l32 lab=vss}
-C {pfet.sym} 800 200 0 0 {name=N9 model=pmos_lvt l=46n nfin=2}
-T {2 fins at 46n: tracks the slvt tuning device over corners} 830 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 170 0 1 {name=l33 lab=fixed}
-C {lab_pin.sym} 780 200 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 820 230 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 820 200 0 1 {name=l36 lab=vdd}
-C {nfet.sym} 1200 200 0 0 {name=N10 model=nmos_lvt l=40n nfin=8}
-T {8 fins: diode of the fixed current} 1230 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 170 0 1 {name=l37 lab=fixed}
-C {lab_pin.sym} 1180 200 0 0 {name=l38 lab=fixed}
-C {lab_pin.sym} 1220 230 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1220 200 0 1 {name=l40 lab=vss}
-C {nfet.sym} 1600 200 0 0 {name=N11 model=nmos_lvt l=40n nfin=8}
-T {8 fins: copies the fixed current 1:1} 1630 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 170 0 1 {name=l41 lab=sum}
-C {lab_pin.sym} 1580 200 0 0 {name=l42 lab=fixed}
-C {lab_pin.sym} 1620 230 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1620 200 0 1 {name=l44 lab=vss}
-C {nfet.sym} 2000 200 0 0 {name=N12 model=nmos_slvt l=32n nfin=1}
-T {1 fin slvt at 32n: a band's span near 18% of f} 2030 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 170 0 1 {name=l45 lab=sum}
-C {lab_pin.sym} 1980 200 0 0 {name=l46 lab=vctrl}
-C {lab_pin.sym} 2020 230 0 1 {name=l47 lab=limit}
-C {lab_pin.sym} 2020 200 0 1 {name=l48 lab=vss}
-C {nfet.sym} 0 400 0 0 {name=N13 model=nmos_lvt l=40n nfin=5}
-T {5 fins: caps the tuning current above the window} 30 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 370 0 1 {name=l49 lab=limit}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=fixed}
-C {lab_pin.sym} 20 430 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
-C {pfet.sym} 400 400 0 0 {name=N14 model=pmos_lvt l=40n nfin=40}
-T {40 fins: diode, 2:1 into the fine stage} 430 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 370 0 1 {name=l53 lab=sum}
-C {lab_pin.sym} 380 400 0 0 {name=l54 lab=sum}
-C {lab_pin.sym} 420 430 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 420 400 0 1 {name=l56 lab=vdd}
-C {pfet.sym} 800 400 0 0 {name=N15 model=pmos_lvt l=40n nfin=20}
-T {20 fins: fine stage unit weight} 830 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 370 0 1 {name=l57 lab=fine}
-C {lab_pin.sym} 780 400 0 0 {name=l58 lab=sum}
-C {lab_pin.sym} 820 430 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 820 400 0 1 {name=l60 lab=vdd}
-C {pfet.sym} 1200 400 0 0 {name=N16 model=pmos_lvt l=40n nfin=2}
-T {2 fins: +10% for band0} 1230 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 370 0 1 {name=l61 lab=fine}
-C {lab_pin.sym} 1180 400 0 0 {name=l62 lab=fine_gate0}
-C {lab_pin.sym} 1220 430 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1220 400 0 1 {name=l64 lab=vdd}
-C {pfet.sym} 1600 400 0 0 {name=N17 model=pmos_lvt l=40n nfin=4}
-T {4 fins: +20% for band1} 1630 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 370 0 1 {name=l65 lab=fine}
-C {lab_pin.sym} 1580 400 0 0 {name=l66 lab=fine_gate1}
-C {lab_pin.sym} 1620 430 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1620 400 0 1 {name=l68 lab=vdd}
-C {nfet.sym} 2000 400 0 0 {name=N18 model=nmos_lvt l=40n nfin=40}
-T {40 fins: diode, 2:1 into the middle stage} 2030 390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 370 0 1 {name=l69 lab=fine}
-C {lab_pin.sym} 1980 400 0 0 {name=l70 lab=fine}
-C {lab_pin.sym} 2020 430 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 2020 400 0 1 {name=l72 lab=vss}
-C {nfet.sym} 0 600 0 0 {name=N19 model=nmos_lvt l=40n nfin=20}
-T {20 fins: middle stage unit weight} 30 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 570 0 1 {name=l73 lab=middle}
-C {lab_pin.sym} -20 600 0 0 {name=l74 lab=fine}
-C {lab_pin.sym} 20 630 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vss}
-C {nfet.sym} 400 600 0 0 {name=N20 model=nmos_lvt l=40n nfin=9}
-T {9 fins: x1.45 for band2} 430 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 570 0 1 {name=l77 lab=middle}
-C {lab_pin.sym} 380 600 0 0 {name=l78 lab=middle_gate}
-C {lab_pin.sym} 420 630 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 420 600 0 1 {name=l80 lab=vss}
-C {pfet.sym} 800 600 0 0 {name=N21 model=pmos_lvt l=40n nfin=30}
-T {30 fins: diode, sets the overall scale} 830 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 570 0 1 {name=l81 lab=middle}
-C {lab_pin.sym} 780 600 0 0 {name=l82 lab=middle}
-C {lab_pin.sym} 820 630 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 820 600 0 1 {name=l84 lab=vdd}
-C {pfet.sym} 1200 600 0 0 {name=N22 model=pmos_lvt l=40n nfin=20}
-T {20 fins: coarse stage unit weight} 1230 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 570 0 1 {name=l85 lab=vbn}
-C {lab_pin.sym} 1180 600 0 0 {name=l86 lab=middle}
-C {lab_pin.sym} 1220 630 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 1220 600 0 1 {name=l88 lab=vdd}
-C {pfet.sym} 1600 600 0 0 {name=N23 model=pmos_lvt l=40n nfin=21}
-T {21 fins: x2.05 for band3} 1630 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 570 0 1 {name=l89 lab=vbn}
-C {lab_pin.sym} 1580 600 0 0 {name=l90 lab=coarse_gate}
-C {lab_pin.sym} 1620 630 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 1620 600 0 1 {name=l92 lab=vdd}
-C {nfet.sym} 2000 600 0 0 {name=N24 model=nmos_lvt l=40n nfin=8}
-T {8 fins: 1/16 of the ring's footers} 2030 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 570 0 1 {name=l93 lab=vbn}
-C {lab_pin.sym} 1980 600 0 0 {name=l94 lab=vbn}
-C {lab_pin.sym} 2020 630 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 2020 600 0 1 {name=l96 lab=vss}
-C {nfet.sym} 0 800 0 0 {name=N25 model=nmos_lvt l=40n nfin=8}
-T {8 fins: 1:1 copy for the headers} 30 790 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 770 0 1 {name=l97 lab=vbp}
-C {lab_pin.sym} -20 800 0 0 {name=l98 lab=vbn}
-C {lab_pin.sym} 20 830 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=l100 lab=vss}
-C {pfet.sym} 400 800 0 0 {name=N26 model=pmos_lvt l=40n nfin=8}
-T {8 fins: 1/16 of the ring's headers} 430 790 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 770 0 1 {name=l101 lab=vbp}
-C {lab_pin.sym} 380 800 0 0 {name=l102 lab=vbp}
-C {lab_pin.sym} 420 830 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 420 800 0 1 {name=l104 lab=vdd}
-C {nfet.sym} 800 800 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 830 790 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 770 0 1 {name=l105 lab=sum}
-C {lab_pin.sym} 780 800 0 0 {name=l106 lab=band0}
-C {lab_pin.sym} 820 830 0 1 {name=l107 lab=fine_gate0}
-C {lab_pin.sym} 820 800 0 1 {name=l108 lab=vss}
-C {pfet.sym} 1200 800 0 0 {name=N28 model=pmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 1230 790 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 770 0 1 {name=l109 lab=sum}
-C {lab_pin.sym} 1180 800 0 0 {name=l110 lab=band0_b}
-C {lab_pin.sym} 1220 830 0 1 {name=l111 lab=fine_gate0}
-C {lab_pin.sym} 1220 800 0 1 {name=l112 lab=vdd}
-C {nfet.sym} 1600 800 0 0 {name=N29 model=nmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 1630 790 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 770 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 1580 800 0 0 {name=l114 lab=band0_b}
-C {lab_pin.sym} 1620 830 0 1 {name=l115 lab=fine_gate0}
-C {lab_pin.sym} 1620 800 0 1 {name=l116 lab=vss}
-C {pfet.sym} 2000 800 0 0 {name=N30 model=pmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 2030 790 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 770 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 1980 800 0 0 {name=l118 lab=band0}
-C {lab_pin.sym} 2020 830 0 1 {name=l119 lab=fine_gate0}
-C {lab_pin.sym} 2020 800 0 1 {name=l120 lab=vdd}
-C {nfet.sym} 0 1000 0 0 {name=N31 model=nmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 30 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 970 0 1 {name=l121 lab=sum}
-C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=band1}
-C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=fine_gate1}
-C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=vss}
-C {pfet.sym} 400 1000 0 0 {name=N32 model=pmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 430 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 970 0 1 {name=l125 lab=sum}
-C {lab_pin.sym} 380 1000 0 0 {name=l126 lab=band1_b}
-C {lab_pin.sym} 420 1030 0 1 {name=l127 lab=fine_gate1}
-C {lab_pin.sym} 420 1000 0 1 {name=l128 lab=vdd}
-C {nfet.sym} 800 1000 0 0 {name=N33 model=nmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 830 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 970 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 780 1000 0 0 {name=l130 lab=band1_b}
-C {lab_pin.sym} 820 1030 0 1 {name=l131 lab=fine_gate1}
-C {lab_pin.sym} 820 1000 0 1 {name=l132 lab=vss}
-C {pfet.sym} 1200 1000 0 0 {name=N34 model=pmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 1230 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 970 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 1180 1000 0 0 {name=l134 lab=band1}
-C {lab_pin.sym} 1220 1030 0 1 {name=l135 lab=fine_gate1}
-C {lab_pin.sym} 1220 1000 0 1 {name=l136 lab=vdd}
-C {nfet.sym} 1600 1000 0 0 {name=N35 model=nmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 1630 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 970 0 1 {name=l137 lab=fine}
-C {lab_pin.sym} 1580 1000 0 0 {name=l138 lab=band2}
-C {lab_pin.sym} 1620 1030 0 1 {name=l139 lab=middle_gate}
-C {lab_pin.sym} 1620 1000 0 1 {name=l140 lab=vss}
-C {pfet.sym} 2000 1000 0 0 {name=N36 model=pmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 2030 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 970 0 1 {name=l141 lab=fine}
-C {lab_pin.sym} 1980 1000 0 0 {name=l142 lab=band2_b}
-C {lab_pin.sym} 2020 1030 0 1 {name=l143 lab=middle_gate}
-C {lab_pin.sym} 2020 1000 0 1 {name=l144 lab=vdd}
-C {nfet.sym} 0 1200 0 0 {name=N37 model=nmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 30 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 1170 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} -20 1200 0 0 {name=l146 lab=band2_b}
-C {lab_pin.sym} 20 1230 0 1 {name=l147 lab=middle_gate}
-C {lab_pin.sym} 20 1200 0 1 {name=l148 lab=vss}
-C {pfet.sym} 400 1200 0 0 {name=N38 model=pmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 430 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 1170 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 380 1200 0 0 {name=l150 lab=band2}
-C {lab_pin.sym} 420 1230 0 1 {name=l151 lab=middle_gate}
-C {lab_pin.sym} 420 1200 0 1 {name=l152 lab=vdd}
-C {nfet.sym} 800 1200 0 0 {name=N39 model=nmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 830 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 1170 0 1 {name=l153 lab=middle}
-C {lab_pin.sym} 780 1200 0 0 {name=l154 lab=band3}
-C {lab_pin.sym} 820 1230 0 1 {name=l155 lab=coarse_gate}
-C {lab_pin.sym} 820 1200 0 1 {name=l156 lab=vss}
-C {pfet.sym} 1200 1200 0 0 {name=N40 model=pmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 1230 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 1170 0 1 {name=l157 lab=middle}
-C {lab_pin.sym} 1180 1200 0 0 {name=l158 lab=band3_b}
-C {lab_pin.sym} 1220 1230 0 1 {name=l159 lab=coarse_gate}
-C {lab_pin.sym} 1220 1200 0 1 {name=l160 lab=vdd}
-C {nfet.sym} 1600 1200 0 0 {name=N41 model=nmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 1630 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 1170 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 1580 1200 0 0 {name=l162 lab=band3_b}
-C {lab_pin.sym} 1620 1230 0 1 {name=l163 lab=coarse_gate}
-C {lab_pin.sym} 1620 1200 0 1 {name=l164 lab=vss}
-C {pfet.sym} 2000 1200 0 0 {name=N42 model=pmos_lvt l=20n nfin=1}
-T {1 fin: carries no current} 2030 1190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 1170 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 1980 1200 0 0 {name=l166 lab=band3}
-C {lab_pin.sym} 2020 1230 0 1 {name=l167 lab=coarse_gate}
-C {lab_pin.sym} 2020 1200 0 1 {name=l168 lab=vdd}
-C {cap.sym} 0 1400 0 0 {name=C1 value=2p}
-T {2 pF: filters the fixed current's noise above 8 MHz} 30 1390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 0 1370 0 1 {name=l169 lab=fixed}
-C {lab_pin.sym} 0 1430 0 1 {name=l170 lab=vss}
+C {iopin.sym} -1700 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -1700 300 0 0 {name=p2 lab=vss}
+C {ipin.sym} 3300 200 0 0 {name=p48 lab=vctrl}
+C {ipin.sym} -1640 160 0 0 {name=p6 lab=band0}
+C {ipin.sym} -1480 160 0 0 {name=p10 lab=band1}
+C {ipin.sym} -1320 160 0 0 {name=p14 lab=band2}
+C {ipin.sym} -1160 160 0 0 {name=p18 lab=band3}
+C {ipin.sym} -1000 160 0 0 {name=p22 lab=band_fast}
+C {opin.sym} 3180 60 0 0 {name=p37 lab=vbp}
+C {opin.sym} 2560 60 0 0 {name=p32 lab=vbn}
+C {opin.sym} 3300 0 0 1 {name=p49 lab=vtp}
+C {opin.sym} 4360 0 0 0 {name=p50 lab=vtn}
+C {pfet.sym} -1600 -80 2 1 {name=N1 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} -1600 80 0 0 {name=N2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -1560 -80 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} -1560 80 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} -1540 0 0 1 {name=l5 lab=band0_b}
+C {pfet.sym} -1440 -80 2 1 {name=N3 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} -1440 80 0 0 {name=N4 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -1400 -80 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} -1400 80 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} -1380 0 0 1 {name=l9 lab=band1_b}
+C {pfet.sym} -1280 -80 2 1 {name=N5 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} -1280 80 0 0 {name=N6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -1240 -80 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} -1240 80 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} -1220 0 0 1 {name=l13 lab=band2_b}
+C {pfet.sym} -1120 -80 2 1 {name=N7 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} -1120 80 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -1080 -80 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} -1080 80 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} -1060 0 0 1 {name=l17 lab=band3_b}
+C {pfet.sym} -960 -80 2 1 {name=N43 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} -960 80 0 0 {name=N44 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -920 -80 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} -920 80 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} -900 0 0 1 {name=l21 lab=fast_b}
+C {pfet.sym} 0 -220 2 1 {name=N9 model=pmos_lvt l=46n nfin=2}
+C {lab_pin.sym} -40 -220 0 0 {name=l23 lab=vss}
+C {nfet.sym} 0 220 0 0 {name=N10 model=nmos_lvt l=40n nfin=8}
+C {cap.sym} -120 220 0 0 {name=C1 value=2p}
+C {pfet.sym} 240 -220 2 1 {name=N14 model=pmos_lvt l=40n nfin=40}
+C {nfet.sym} 240 220 0 0 {name=N11 model=nmos_lvt l=40n nfin=9}
+C {pfet.sym} 480 -220 2 1 {name=N15 model=pmos_lvt l=40n nfin=20}
+C {pfet.sym} 640 -220 2 1 {name=N16 model=pmos_lvt l=40n nfin=2}
+C {pfet.sym} 800 -220 2 1 {name=N17 model=pmos_lvt l=40n nfin=4}
+C {nfet.sym} 480 220 0 0 {name=N18 model=nmos_lvt l=40n nfin=20}
+C {lab_pin.sym} 620 -220 0 0 {name=l24 lab=fine_gate0}
+C {lab_pin.sym} 780 -220 0 0 {name=l25 lab=fine_gate1}
+C {pfet.sym} 1040 -220 2 1 {name=N21 model=pmos_lvt l=40n nfin=30}
+C {nfet.sym} 1040 220 0 0 {name=N19 model=nmos_lvt l=40n nfin=20}
+C {nfet.sym} 1200 220 0 0 {name=N20 model=nmos_lvt l=40n nfin=8}
+C {lab_pin.sym} 1180 220 0 0 {name=l26 lab=middle_gate}
+C {pfet.sym} 1440 -220 2 1 {name=N22 model=pmos_lvt l=40n nfin=75}
+C {pfet.sym} 1600 -220 2 1 {name=N23 model=pmos_lvt l=40n nfin=75}
+C {nfet.sym} 1440 220 0 0 {name=N24 model=nmos_lvt l=40n nfin=56}
+C {lab_pin.sym} 1580 -220 0 0 {name=l27 lab=coarse_gate}
+C {pfet.sym} 1840 -220 2 1 {name=N26 model=pmos_lvt l=40n nfin=56}
+C {nfet.sym} 1840 220 0 0 {name=N25 model=nmos_lvt l=40n nfin=56}
+C {res.sym} 2080 0 0 0 {name=R1 value=1.5e6}
+C {nfet.sym} 2200 0 0 0 {name=N45 model=nmos_lvt l=20n nfin=64}
+C {pfet.sym} 2340 0 0 0 {name=N46 model=pmos_lvt l=20n nfin=64}
+C {lab_pin.sym} 2250 0 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 2390 0 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 2180 0 0 0 {name=l30 lab=band_fast}
+C {lab_pin.sym} 2320 0 0 0 {name=l31 lab=fast_b}
+C {cap.sym} 2460 130 0 0 {name=C2 value=7p}
+C {res.sym} 2700 -30 0 0 {name=R2 value=1.5e6}
+C {nfet.sym} 2820 -30 0 0 {name=N47 model=nmos_lvt l=20n nfin=64}
+C {pfet.sym} 2960 -30 0 0 {name=N48 model=pmos_lvt l=20n nfin=64}
+C {lab_pin.sym} 2870 -30 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 3010 -30 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 2800 -30 0 0 {name=l35 lab=band_fast}
+C {lab_pin.sym} 2940 -30 0 0 {name=l36 lab=fast_b}
+C {cap.sym} 3080 -30 0 0 {name=C3 value=7p}
+C {pfet.sym} 3400 -220 2 1 {name=N60 model=pmos_lvt l=40n nfin=64}
+C {nfet.sym} 3400 160 0 0 {name=N50 model=nmos_slvt l=60n nfin=5}
+C {nfet.sym} 3400 250 0 0 {name=N55 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 3440 160 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 3380 250 0 0 {name=l39 lab=vdd}
+C {nfet.sym} 3560 160 0 0 {name=N51 model=nmos_slvt l=60n nfin=1}
+C {nfet.sym} 3560 250 0 0 {name=N56 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 3600 160 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 3540 250 0 0 {name=l41 lab=band0}
+C {nfet.sym} 3720 160 0 0 {name=N52 model=nmos_slvt l=60n nfin=2}
+C {nfet.sym} 3720 250 0 0 {name=N57 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 3760 160 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 3700 250 0 0 {name=l43 lab=band1}
+C {nfet.sym} 3880 160 0 0 {name=N53 model=nmos_slvt l=60n nfin=4}
+C {nfet.sym} 3880 250 0 0 {name=N58 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 3920 160 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 3860 250 0 0 {name=l45 lab=band2}
+C {nfet.sym} 4040 160 0 0 {name=N54 model=nmos_slvt l=60n nfin=9}
+C {nfet.sym} 4040 250 0 0 {name=N59 model=nmos_lvt l=20n nfin=36}
+C {lab_pin.sym} 4080 160 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 4020 250 0 0 {name=l47 lab=band3}
+C {pfet.sym} 4240 -220 2 1 {name=N61 model=pmos_lvt l=40n nfin=64}
+C {nfet.sym} 4240 220 0 0 {name=N62 model=nmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 60 0 0 1 {name=l51 lab=fixed}
+C {lab_pin.sym} 300 0 0 1 {name=l52 lab=sum}
+C {lab_pin.sym} 540 0 0 1 {name=l53 lab=fine}
+C {lab_pin.sym} 1100 0 0 1 {name=l54 lab=middle}
+C {lab_pin.sym} 1500 0 0 1 {name=l55 lab=diode_n}
+C {lab_pin.sym} 1900 0 0 1 {name=l56 lab=diode_p}
+C {nfet.sym} 0 520 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
+C {pfet.sym} 140 520 0 0 {name=N28 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 0 680 0 0 {name=N29 model=nmos_lvt l=20n nfin=1}
+C {pfet.sym} 140 680 0 0 {name=N30 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -20 470 0 0 {name=l57 lab=sum}
+C {lab_pin.sym} 220 580 0 1 {name=l58 lab=fine_gate0}
+C {lab_pin.sym} -20 740 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} -20 520 0 0 {name=l60 lab=band0}
+C {lab_pin.sym} 120 520 0 0 {name=l61 lab=band0_b}
+C {lab_pin.sym} -20 680 0 0 {name=l62 lab=band0_b}
+C {lab_pin.sym} 120 680 0 0 {name=l63 lab=band0}
+C {lab_pin.sym} 50 520 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 50 680 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 190 520 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 190 680 0 1 {name=l67 lab=vdd}
+C {nfet.sym} 400 520 0 0 {name=N31 model=nmos_lvt l=20n nfin=1}
+C {pfet.sym} 540 520 0 0 {name=N32 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 400 680 0 0 {name=N33 model=nmos_lvt l=20n nfin=1}
+C {pfet.sym} 540 680 0 0 {name=N34 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 380 470 0 0 {name=l68 lab=sum}
+C {lab_pin.sym} 620 580 0 1 {name=l69 lab=fine_gate1}
+C {lab_pin.sym} 380 740 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 380 520 0 0 {name=l71 lab=band1}
+C {lab_pin.sym} 520 520 0 0 {name=l72 lab=band1_b}
+C {lab_pin.sym} 380 680 0 0 {name=l73 lab=band1_b}
+C {lab_pin.sym} 520 680 0 0 {name=l74 lab=band1}
+C {lab_pin.sym} 450 520 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 450 680 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 590 520 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 590 680 0 1 {name=l78 lab=vdd}
+C {nfet.sym} 800 520 0 0 {name=N35 model=nmos_lvt l=20n nfin=1}
+C {pfet.sym} 940 520 0 0 {name=N36 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 800 680 0 0 {name=N37 model=nmos_lvt l=20n nfin=1}
+C {pfet.sym} 940 680 0 0 {name=N38 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 780 470 0 0 {name=l79 lab=fine}
+C {lab_pin.sym} 1020 580 0 1 {name=l80 lab=middle_gate}
+C {lab_pin.sym} 780 740 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 780 520 0 0 {name=l82 lab=band2}
+C {lab_pin.sym} 920 520 0 0 {name=l83 lab=band2_b}
+C {lab_pin.sym} 780 680 0 0 {name=l84 lab=band2_b}
+C {lab_pin.sym} 920 680 0 0 {name=l85 lab=band2}
+C {lab_pin.sym} 850 520 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 850 680 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 990 520 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 990 680 0 1 {name=l89 lab=vdd}
+C {nfet.sym} 1200 520 0 0 {name=N39 model=nmos_lvt l=20n nfin=1}
+C {pfet.sym} 1340 520 0 0 {name=N40 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 1200 680 0 0 {name=N41 model=nmos_lvt l=20n nfin=1}
+C {pfet.sym} 1340 680 0 0 {name=N42 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1180 470 0 0 {name=l90 lab=middle}
+C {lab_pin.sym} 1420 580 0 1 {name=l91 lab=coarse_gate}
+C {lab_pin.sym} 1180 740 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 1180 520 0 0 {name=l93 lab=band3}
+C {lab_pin.sym} 1320 520 0 0 {name=l94 lab=band3_b}
+C {lab_pin.sym} 1180 680 0 0 {name=l95 lab=band3_b}
+C {lab_pin.sym} 1320 680 0 0 {name=l96 lab=band3}
+C {lab_pin.sym} 1250 520 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1250 680 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 1390 520 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1390 680 0 1 {name=l100 lab=vdd}
+T {1 fin: static level} -1572 -72 0 0 0.12 0.12 {}
+T {1 fin} -1572 88 0 0 0.12 0.12 {}
+T {1 fin: static level} -1412 -72 0 0 0.12 0.12 {}
+T {1 fin} -1412 88 0 0 0.12 0.12 {}
+T {1 fin: static level} -1252 -72 0 0 0.12 0.12 {}
+T {1 fin} -1252 88 0 0 0.12 0.12 {}
+T {1 fin: static level} -1092 -72 0 0 0.12 0.12 {}
+T {1 fin} -1092 88 0 0 0.12 0.12 {}
+T {1 fin: static level} -932 -72 0 0 0.12 0.12 {}
+T {1 fin} -932 88 0 0 0.12 0.12 {}
+T {2 fins at 46n, gate at vss: the fixed current, 39 uA at tt} 28 -212 0 0 0.12 0.12 {}
+T {8 fins: diode of the fixed current} 28 228 0 0 0.12 0.12 {}
+T {2 pF: quiets the reference} -105 245 0 0 0.12 0.12 {}
+T {40 fins: diode of the sum} 268 -212 0 0 0.12 0.12 {}
+T {9 fins: sets the band current of band 0} 268 228 0 0 0.12 0.12 {}
+T {20 fins: fine stage unit} 508 -212 0 0 0.12 0.12 {}
+T {2 fins: one band step} 668 -212 0 0 0.12 0.12 {}
+T {4 fins: two band steps} 828 -212 0 0 0.12 0.12 {}
+T {20 fins: diode of the fine stage} 508 228 0 0 0.12 0.12 {}
+T {30 fins: diode of the middle stage, 2.5 times into the output} 1068 -212 0 0 0.12 0.12 {}
+T {20 fins: middle stage unit} 1068 228 0 0 0.12 0.12 {}
+T {8 fins: four band steps} 1228 228 0 0 0.12 0.12 {}
+T {75 fins: output unit} 1468 -212 0 0 0.12 0.12 {}
+T {75 fins: eight band steps} 1628 -212 0 0 0.12 0.12 {}
+T {56 fins: footer diode, 1/8 of the ring's band footers} 1468 228 0 0 0.12 0.12 {}
+T {56 fins: header diode, 1/8 of the ring's band headers} 1868 -212 0 0 0.12 0.12 {}
+T {56 fins: 1:1 copy of the footer diode} 1868 228 0 0 0.12 0.12 {}
+T {1.5 MOhm: pole at 15 kHz with C2, 21 kHz with R and C low} 2095 25 0 0 0.12 0.12 {}
+T {64 fins: bypass of R1 while the band changes} 2228 8 0 0 0.12 0.12 {}
+T {64 fins} 2368 8 0 0 0.12 0.12 {}
+T {7 pF: small enough to settle in a read with R1 bypassed} 2475 155 0 0 0.12 0.12 {}
+T {as R1} 2715 -5 0 0 0.12 0.12 {}
+T {as N45} 2848 -22 0 0 0.12 0.12 {}
+T {as N46} 2988 -22 0 0 0.12 0.12 {}
+T {to vdd, so vbp follows the supply} 3095 -5 0 0 0.12 0.12 {}
+T {64 fins: tuning diode, 2:3 against the ring's tuning headers} 3428 -212 0 0 0.12 0.12 {}
+T {5 fins: slvt at 60n: unit tuning gain, high gm at low current density} 3428 168 0 0 0.12 0.12 {}
+T {20 fins: switch, a tenth of the gain lost} 3428 258 0 0 0.12 0.12 {}
+T {1 fins: one band step of gain} 3588 168 0 0 0.12 0.12 {}
+T {4 fins: switch, a tenth of the gain lost} 3588 258 0 0 0.12 0.12 {}
+T {2 fins: two band steps of gain} 3748 168 0 0 0.12 0.12 {}
+T {8 fins: switch, a tenth of the gain lost} 3748 258 0 0 0.12 0.12 {}
+T {4 fins: fit to four band steps} 3908 168 0 0 0.12 0.12 {}
+T {16 fins: switch, a tenth of the gain lost} 3908 258 0 0 0.12 0.12 {}
+T {9 fins: fit to eight band steps} 4068 168 0 0 0.12 0.12 {}
+T {36 fins: switch, a tenth of the gain lost} 4068 258 0 0 0.12 0.12 {}
+T {copy of the tuning current for the footers} 4268 -212 0 0 0.12 0.12 {}
+T {64 fins: tuning diode, 2:3 against the ring's tuning footers} 4268 228 0 0 0.12 0.12 {}
+T {1 fin: carries no current} 28 528 0 0 0.12 0.12 {}
+T {} 168 528 0 0 0.12 0.12 {}
+T {} 28 688 0 0 0.12 0.12 {}
+T {} 168 688 0 0 0.12 0.12 {}
+T {1 fin: carries no current} 428 528 0 0 0.12 0.12 {}
+T {} 568 528 0 0 0.12 0.12 {}
+T {} 428 688 0 0 0.12 0.12 {}
+T {} 568 688 0 0 0.12 0.12 {}
+T {1 fin: carries no current} 828 528 0 0 0.12 0.12 {}
+T {} 968 528 0 0 0.12 0.12 {}
+T {} 828 688 0 0 0.12 0.12 {}
+T {} 968 688 0 0 0.12 0.12 {}
+T {1 fin: carries no current} 1228 528 0 0 0.12 0.12 {}
+T {} 1368 528 0 0 0.12 0.12 {}
+T {} 1228 688 0 0 0.12 0.12 {}
+T {} 1368 688 0 0 0.12 0.12 {}
+N -1700 -300 -1580 -300 {lab=vdd}
+N -1580 -300 -1420 -300 {lab=vdd}
+N -1420 -300 -1260 -300 {lab=vdd}
+N -1260 -300 -1100 -300 {lab=vdd}
+N -1100 -300 -940 -300 {lab=vdd}
+N -940 -300 20 -300 {lab=vdd}
+N 20 -300 40 -300 {lab=vdd}
+N 40 -300 260 -300 {lab=vdd}
+N 260 -300 280 -300 {lab=vdd}
+N 280 -300 500 -300 {lab=vdd}
+N 500 -300 520 -300 {lab=vdd}
+N 520 -300 660 -300 {lab=vdd}
+N 660 -300 680 -300 {lab=vdd}
+N 680 -300 820 -300 {lab=vdd}
+N 820 -300 840 -300 {lab=vdd}
+N 840 -300 1060 -300 {lab=vdd}
+N 1060 -300 1080 -300 {lab=vdd}
+N 1080 -300 1460 -300 {lab=vdd}
+N 1460 -300 1480 -300 {lab=vdd}
+N 1480 -300 1620 -300 {lab=vdd}
+N 1620 -300 1640 -300 {lab=vdd}
+N 1640 -300 1860 -300 {lab=vdd}
+N 1860 -300 1880 -300 {lab=vdd}
+N 1880 -300 3080 -300 {lab=vdd}
+N 3080 -300 3420 -300 {lab=vdd}
+N 3420 -300 3440 -300 {lab=vdd}
+N 3440 -300 4260 -300 {lab=vdd}
+N 4260 -300 4280 -300 {lab=vdd}
+N 4280 -300 4400 -300 {lab=vdd}
+N -1700 300 -1580 300 {lab=vss}
+N -1580 300 -1420 300 {lab=vss}
+N -1420 300 -1260 300 {lab=vss}
+N -1260 300 -1100 300 {lab=vss}
+N -1100 300 -940 300 {lab=vss}
+N -940 300 -120 300 {lab=vss}
+N -120 300 20 300 {lab=vss}
+N 20 300 40 300 {lab=vss}
+N 40 300 260 300 {lab=vss}
+N 260 300 280 300 {lab=vss}
+N 280 300 500 300 {lab=vss}
+N 500 300 520 300 {lab=vss}
+N 520 300 1060 300 {lab=vss}
+N 1060 300 1080 300 {lab=vss}
+N 1080 300 1220 300 {lab=vss}
+N 1220 300 1240 300 {lab=vss}
+N 1240 300 1460 300 {lab=vss}
+N 1460 300 1480 300 {lab=vss}
+N 1480 300 1860 300 {lab=vss}
+N 1860 300 1880 300 {lab=vss}
+N 1880 300 2460 300 {lab=vss}
+N 2460 300 3420 300 {lab=vss}
+N 3420 300 3440 300 {lab=vss}
+N 3440 300 3580 300 {lab=vss}
+N 3580 300 3600 300 {lab=vss}
+N 3600 300 3740 300 {lab=vss}
+N 3740 300 3760 300 {lab=vss}
+N 3760 300 3900 300 {lab=vss}
+N 3900 300 3920 300 {lab=vss}
+N 3920 300 4060 300 {lab=vss}
+N 4060 300 4080 300 {lab=vss}
+N 4080 300 4260 300 {lab=vss}
+N 4260 300 4280 300 {lab=vss}
+N 4280 300 4400 300 {lab=vss}
+N -1580 -110 -1580 -300 {lab=vdd}
+N -1580 110 -1580 300 {lab=vss}
+N -1580 -80 -1560 -80 {lab=vdd}
+N -1580 80 -1560 80 {lab=vss}
+N -1580 -50 -1580 0 {lab=band0_b}
+N -1580 0 -1580 50 {lab=band0_b}
+N -1580 0 -1540 0 {lab=band0_b}
+N -1620 -80 -1640 -80 {lab=band0}
+N -1640 -80 -1640 80 {lab=band0}
+N -1640 80 -1620 80 {lab=band0}
+N -1640 160 -1640 80 {lab=band0}
+N -1420 -110 -1420 -300 {lab=vdd}
+N -1420 110 -1420 300 {lab=vss}
+N -1420 -80 -1400 -80 {lab=vdd}
+N -1420 80 -1400 80 {lab=vss}
+N -1420 -50 -1420 0 {lab=band1_b}
+N -1420 0 -1420 50 {lab=band1_b}
+N -1420 0 -1380 0 {lab=band1_b}
+N -1460 -80 -1480 -80 {lab=band1}
+N -1480 -80 -1480 80 {lab=band1}
+N -1480 80 -1460 80 {lab=band1}
+N -1480 160 -1480 80 {lab=band1}
+N -1260 -110 -1260 -300 {lab=vdd}
+N -1260 110 -1260 300 {lab=vss}
+N -1260 -80 -1240 -80 {lab=vdd}
+N -1260 80 -1240 80 {lab=vss}
+N -1260 -50 -1260 0 {lab=band2_b}
+N -1260 0 -1260 50 {lab=band2_b}
+N -1260 0 -1220 0 {lab=band2_b}
+N -1300 -80 -1320 -80 {lab=band2}
+N -1320 -80 -1320 80 {lab=band2}
+N -1320 80 -1300 80 {lab=band2}
+N -1320 160 -1320 80 {lab=band2}
+N -1100 -110 -1100 -300 {lab=vdd}
+N -1100 110 -1100 300 {lab=vss}
+N -1100 -80 -1080 -80 {lab=vdd}
+N -1100 80 -1080 80 {lab=vss}
+N -1100 -50 -1100 0 {lab=band3_b}
+N -1100 0 -1100 50 {lab=band3_b}
+N -1100 0 -1060 0 {lab=band3_b}
+N -1140 -80 -1160 -80 {lab=band3}
+N -1160 -80 -1160 80 {lab=band3}
+N -1160 80 -1140 80 {lab=band3}
+N -1160 160 -1160 80 {lab=band3}
+N -940 -110 -940 -300 {lab=vdd}
+N -940 110 -940 300 {lab=vss}
+N -940 -80 -920 -80 {lab=vdd}
+N -940 80 -920 80 {lab=vss}
+N -940 -50 -940 0 {lab=fast_b}
+N -940 0 -940 50 {lab=fast_b}
+N -940 0 -900 0 {lab=fast_b}
+N -980 -80 -1000 -80 {lab=band_fast}
+N -1000 -80 -1000 80 {lab=band_fast}
+N -1000 80 -980 80 {lab=band_fast}
+N -1000 160 -1000 80 {lab=band_fast}
+N 20 -250 20 -300 {lab=vdd}
+N 20 -220 40 -220 {lab=vdd}
+N 40 -220 40 -300 {lab=vdd}
+N -20 -220 -40 -220 {lab=vss}
+N 20 250 20 300 {lab=vss}
+N 20 220 40 220 {lab=vss}
+N 40 220 40 300 {lab=vss}
+N 20 -190 20 0 {lab=fixed}
+N 20 0 20 100 {lab=fixed}
+N 20 100 20 150 {lab=fixed}
+N 20 150 20 190 {lab=fixed}
+N -20 220 -20 150 {lab=fixed}
+N -20 150 20 150 {lab=fixed}
+N -120 190 -120 100 {lab=fixed}
+N -120 100 20 100 {lab=fixed}
+N -120 250 -120 300 {lab=vss}
+N 260 -250 260 -300 {lab=vdd}
+N 260 -220 280 -220 {lab=vdd}
+N 280 -220 280 -300 {lab=vdd}
+N 260 250 260 300 {lab=vss}
+N 260 220 280 220 {lab=vss}
+N 280 220 280 300 {lab=vss}
+N 260 -190 260 -150 {lab=sum}
+N 260 -150 260 0 {lab=sum}
+N 260 0 260 190 {lab=sum}
+N 220 -220 220 -150 {lab=sum}
+N 220 -150 260 -150 {lab=sum}
+N 220 220 220 150 {lab=fixed}
+N 20 150 220 150 {lab=fixed}
+N 500 -250 500 -300 {lab=vdd}
+N 500 -220 520 -220 {lab=vdd}
+N 520 -220 520 -300 {lab=vdd}
+N 660 -250 660 -300 {lab=vdd}
+N 660 -220 680 -220 {lab=vdd}
+N 680 -220 680 -300 {lab=vdd}
+N 820 -250 820 -300 {lab=vdd}
+N 820 -220 840 -220 {lab=vdd}
+N 840 -220 840 -300 {lab=vdd}
+N 500 250 500 300 {lab=vss}
+N 500 220 520 220 {lab=vss}
+N 520 220 520 300 {lab=vss}
+N 500 -190 500 -120 {lab=fine}
+N 500 -120 500 0 {lab=fine}
+N 500 0 500 150 {lab=fine}
+N 500 150 500 190 {lab=fine}
+N 660 -190 660 -120 {lab=fine}
+N 660 -120 500 -120 {lab=fine}
+N 820 -190 820 -120 {lab=fine}
+N 820 -120 660 -120 {lab=fine}
+N 460 -220 460 -150 {lab=sum}
+N 260 -150 460 -150 {lab=sum}
+N 460 220 460 150 {lab=fine}
+N 460 150 500 150 {lab=fine}
+N 1060 -250 1060 -300 {lab=vdd}
+N 1060 -220 1080 -220 {lab=vdd}
+N 1080 -220 1080 -300 {lab=vdd}
+N 1060 250 1060 300 {lab=vss}
+N 1060 220 1080 220 {lab=vss}
+N 1080 220 1080 300 {lab=vss}
+N 1220 250 1220 300 {lab=vss}
+N 1220 220 1240 220 {lab=vss}
+N 1240 220 1240 300 {lab=vss}
+N 1060 -190 1060 -150 {lab=middle}
+N 1060 -150 1060 0 {lab=middle}
+N 1060 0 1060 120 {lab=middle}
+N 1060 120 1060 190 {lab=middle}
+N 1220 190 1220 120 {lab=middle}
+N 1220 120 1060 120 {lab=middle}
+N 1020 220 1020 150 {lab=fine}
+N 500 150 1020 150 {lab=fine}
+N 1020 -220 1020 -150 {lab=middle}
+N 1020 -150 1060 -150 {lab=middle}
+N 1460 -250 1460 -300 {lab=vdd}
+N 1460 -220 1480 -220 {lab=vdd}
+N 1480 -220 1480 -300 {lab=vdd}
+N 1620 -250 1620 -300 {lab=vdd}
+N 1620 -220 1640 -220 {lab=vdd}
+N 1640 -220 1640 -300 {lab=vdd}
+N 1460 250 1460 300 {lab=vss}
+N 1460 220 1480 220 {lab=vss}
+N 1480 220 1480 300 {lab=vss}
+N 1460 -190 1460 -120 {lab=diode_n}
+N 1460 -120 1460 -60 {lab=diode_n}
+N 1460 -60 1460 0 {lab=diode_n}
+N 1460 0 1460 150 {lab=diode_n}
+N 1460 150 1460 190 {lab=diode_n}
+N 1620 -190 1620 -120 {lab=diode_n}
+N 1620 -120 1460 -120 {lab=diode_n}
+N 1420 -220 1420 -150 {lab=middle}
+N 1060 -150 1420 -150 {lab=middle}
+N 1420 220 1420 150 {lab=diode_n}
+N 1420 150 1460 150 {lab=diode_n}
+N 1860 -250 1860 -300 {lab=vdd}
+N 1860 -220 1880 -220 {lab=vdd}
+N 1880 -220 1880 -300 {lab=vdd}
+N 1860 250 1860 300 {lab=vss}
+N 1860 220 1880 220 {lab=vss}
+N 1880 220 1880 300 {lab=vss}
+N 1860 -190 1860 -150 {lab=diode_p}
+N 1860 -150 1860 -100 {lab=diode_p}
+N 1860 -100 1860 0 {lab=diode_p}
+N 1860 0 1860 190 {lab=diode_p}
+N 1820 -220 1820 -150 {lab=diode_p}
+N 1820 -150 1860 -150 {lab=diode_p}
+N 1820 220 1820 150 {lab=diode_n}
+N 1460 150 1820 150 {lab=diode_n}
+N 1460 -60 2080 -60 {lab=diode_n}
+N 2080 -60 2220 -60 {lab=diode_n}
+N 2220 -60 2360 -60 {lab=diode_n}
+N 2080 -30 2080 -60 {lab=diode_n}
+N 2080 30 2080 60 {lab=vbn}
+N 2220 -30 2220 -60 {lab=diode_n}
+N 2220 30 2220 60 {lab=vbn}
+N 2360 -30 2360 -60 {lab=diode_n}
+N 2360 30 2360 60 {lab=vbn}
+N 2220 0 2250 0 {lab=vss}
+N 2360 0 2390 0 {lab=vdd}
+N 2080 60 2220 60 {lab=vbn}
+N 2220 60 2360 60 {lab=vbn}
+N 2360 60 2460 60 {lab=vbn}
+N 2460 60 2460 100 {lab=vbn}
+N 2460 160 2460 300 {lab=vss}
+N 2460 60 2560 60 {lab=vbn}
+N 1860 -100 2700 -100 {lab=diode_p}
+N 2700 -100 2840 -100 {lab=diode_p}
+N 2840 -100 2980 -100 {lab=diode_p}
+N 2700 -60 2700 -100 {lab=diode_p}
+N 2700 0 2700 60 {lab=vbp}
+N 2840 -60 2840 -100 {lab=diode_p}
+N 2840 0 2840 60 {lab=vbp}
+N 2980 -60 2980 -100 {lab=diode_p}
+N 2980 0 2980 60 {lab=vbp}
+N 2840 -30 2870 -30 {lab=vss}
+N 2980 -30 3010 -30 {lab=vdd}
+N 2700 60 2840 60 {lab=vbp}
+N 2840 60 2980 60 {lab=vbp}
+N 2980 60 3080 60 {lab=vbp}
+N 3080 0 3080 60 {lab=vbp}
+N 3080 -60 3080 -300 {lab=vdd}
+N 3080 60 3180 60 {lab=vbp}
+N 3420 -250 3420 -300 {lab=vdd}
+N 3420 -220 3440 -220 {lab=vdd}
+N 3440 -220 3440 -300 {lab=vdd}
+N 3380 -220 3380 -150 {lab=vtp}
+N 3380 -150 3420 -150 {lab=vtp}
+N 3420 -190 3420 -150 {lab=vtp}
+N 3420 -150 3420 0 {lab=vtp}
+N 3420 0 3420 100 {lab=vtp}
+N 3420 280 3420 300 {lab=vss}
+N 3420 250 3440 250 {lab=vss}
+N 3440 250 3440 300 {lab=vss}
+N 3420 160 3440 160 {lab=vss}
+N 3420 190 3420 220 {lab=tune0}
+N 3420 130 3420 100 {lab=vtp}
+N 3380 160 3380 200 {lab=vctrl}
+N 3580 280 3580 300 {lab=vss}
+N 3580 250 3600 250 {lab=vss}
+N 3600 250 3600 300 {lab=vss}
+N 3580 160 3600 160 {lab=vss}
+N 3580 190 3580 220 {lab=tune1}
+N 3580 130 3580 100 {lab=vtp}
+N 3540 160 3540 200 {lab=vctrl}
+N 3740 280 3740 300 {lab=vss}
+N 3740 250 3760 250 {lab=vss}
+N 3760 250 3760 300 {lab=vss}
+N 3740 160 3760 160 {lab=vss}
+N 3740 190 3740 220 {lab=tune2}
+N 3740 130 3740 100 {lab=vtp}
+N 3700 160 3700 200 {lab=vctrl}
+N 3900 280 3900 300 {lab=vss}
+N 3900 250 3920 250 {lab=vss}
+N 3920 250 3920 300 {lab=vss}
+N 3900 160 3920 160 {lab=vss}
+N 3900 190 3900 220 {lab=tune3}
+N 3900 130 3900 100 {lab=vtp}
+N 3860 160 3860 200 {lab=vctrl}
+N 4060 280 4060 300 {lab=vss}
+N 4060 250 4080 250 {lab=vss}
+N 4080 250 4080 300 {lab=vss}
+N 4060 160 4080 160 {lab=vss}
+N 4060 190 4060 220 {lab=tune4}
+N 4060 130 4060 100 {lab=vtp}
+N 4020 160 4020 200 {lab=vctrl}
+N 3420 100 3580 100 {lab=vtp}
+N 3580 100 3740 100 {lab=vtp}
+N 3740 100 3900 100 {lab=vtp}
+N 3900 100 4060 100 {lab=vtp}
+N 3300 200 3380 200 {lab=vctrl}
+N 3380 200 3540 200 {lab=vctrl}
+N 3540 200 3700 200 {lab=vctrl}
+N 3700 200 3860 200 {lab=vctrl}
+N 3860 200 4020 200 {lab=vctrl}
+N 3420 0 3300 0 {lab=vtp}
+N 4260 -250 4260 -300 {lab=vdd}
+N 4260 -220 4280 -220 {lab=vdd}
+N 4280 -220 4280 -300 {lab=vdd}
+N 4260 250 4260 300 {lab=vss}
+N 4260 220 4280 220 {lab=vss}
+N 4280 220 4280 300 {lab=vss}
+N 4260 -190 4260 0 {lab=vtn}
+N 4260 0 4260 150 {lab=vtn}
+N 4260 150 4260 190 {lab=vtn}
+N 4220 220 4220 150 {lab=vtn}
+N 4220 150 4260 150 {lab=vtn}
+N 4220 -220 4220 -150 {lab=vtp}
+N 3420 -150 4220 -150 {lab=vtp}
+N 4260 0 4360 0 {lab=vtn}
+N 20 0 60 0 {lab=fixed}
+N 260 0 300 0 {lab=sum}
+N 500 0 540 0 {lab=fine}
+N 1060 0 1100 0 {lab=middle}
+N 1460 0 1500 0 {lab=diode_n}
+N 1860 0 1900 0 {lab=diode_p}
+N 20 490 20 470 {lab=sum}
+N 20 470 160 470 {lab=sum}
+N 160 470 160 490 {lab=sum}
+N 20 470 -20 470 {lab=sum}
+N 20 550 20 580 {lab=fine_gate0}
+N 20 580 160 580 {lab=fine_gate0}
+N 160 580 160 550 {lab=fine_gate0}
+N 20 580 20 650 {lab=fine_gate0}
+N 160 580 160 650 {lab=fine_gate0}
+N 160 580 220 580 {lab=fine_gate0}
+N 20 710 20 740 {lab=vdd}
+N 20 740 160 740 {lab=vdd}
+N 160 740 160 710 {lab=vdd}
+N 20 740 -20 740 {lab=vdd}
+N 20 520 50 520 {lab=vss}
+N 20 680 50 680 {lab=vss}
+N 160 520 190 520 {lab=vdd}
+N 160 680 190 680 {lab=vdd}
+N 420 490 420 470 {lab=sum}
+N 420 470 560 470 {lab=sum}
+N 560 470 560 490 {lab=sum}
+N 420 470 380 470 {lab=sum}
+N 420 550 420 580 {lab=fine_gate1}
+N 420 580 560 580 {lab=fine_gate1}
+N 560 580 560 550 {lab=fine_gate1}
+N 420 580 420 650 {lab=fine_gate1}
+N 560 580 560 650 {lab=fine_gate1}
+N 560 580 620 580 {lab=fine_gate1}
+N 420 710 420 740 {lab=vdd}
+N 420 740 560 740 {lab=vdd}
+N 560 740 560 710 {lab=vdd}
+N 420 740 380 740 {lab=vdd}
+N 420 520 450 520 {lab=vss}
+N 420 680 450 680 {lab=vss}
+N 560 520 590 520 {lab=vdd}
+N 560 680 590 680 {lab=vdd}
+N 820 490 820 470 {lab=fine}
+N 820 470 960 470 {lab=fine}
+N 960 470 960 490 {lab=fine}
+N 820 470 780 470 {lab=fine}
+N 820 550 820 580 {lab=middle_gate}
+N 820 580 960 580 {lab=middle_gate}
+N 960 580 960 550 {lab=middle_gate}
+N 820 580 820 650 {lab=middle_gate}
+N 960 580 960 650 {lab=middle_gate}
+N 960 580 1020 580 {lab=middle_gate}
+N 820 710 820 740 {lab=vss}
+N 820 740 960 740 {lab=vss}
+N 960 740 960 710 {lab=vss}
+N 820 740 780 740 {lab=vss}
+N 820 520 850 520 {lab=vss}
+N 820 680 850 680 {lab=vss}
+N 960 520 990 520 {lab=vdd}
+N 960 680 990 680 {lab=vdd}
+N 1220 490 1220 470 {lab=middle}
+N 1220 470 1360 470 {lab=middle}
+N 1360 470 1360 490 {lab=middle}
+N 1220 470 1180 470 {lab=middle}
+N 1220 550 1220 580 {lab=coarse_gate}
+N 1220 580 1360 580 {lab=coarse_gate}
+N 1360 580 1360 550 {lab=coarse_gate}
+N 1220 580 1220 650 {lab=coarse_gate}
+N 1360 580 1360 650 {lab=coarse_gate}
+N 1360 580 1420 580 {lab=coarse_gate}
+N 1220 710 1220 740 {lab=vdd}
+N 1220 740 1360 740 {lab=vdd}
+N 1360 740 1360 710 {lab=vdd}
+N 1220 740 1180 740 {lab=vdd}
+N 1220 520 1250 520 {lab=vss}
+N 1220 680 1250 680 {lab=vss}
+N 1360 520 1390 520 {lab=vdd}
+N 1360 680 1390 680 {lab=vdd}
