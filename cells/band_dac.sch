@@ -63,7 +63,7 @@ C {nfet.sym} 1440 220 0 0 {name=N24 model=nmos_lvt l=40n nfin=56}
 C {lab_pin.sym} 1580 -220 0 0 {name=l27 lab=coarse_gate}
 C {pfet.sym} 1840 -220 2 1 {name=N26 model=pmos_lvt l=40n nfin=56}
 C {nfet.sym} 1840 220 0 0 {name=N25 model=nmos_lvt l=40n nfin=56}
-C {res.sym} 2080 0 0 0 {name=R1 value=1.5e6}
+C {res.sym} 2080 0 0 0 {name=R1 value=3.5e6}
 C {nfet.sym} 2200 0 0 0 {name=N45 model=nmos_lvt l=20n nfin=64}
 C {pfet.sym} 2340 0 0 0 {name=N46 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 2250 0 0 1 {name=l28 lab=vss}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 2390 0 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 2180 0 0 0 {name=l30 lab=band_fast}
 C {lab_pin.sym} 2320 0 0 0 {name=l31 lab=fast_b}
 C {cap.sym} 2460 130 0 0 {name=C2 value=7p}
-C {res.sym} 2700 -30 0 0 {name=R2 value=1.5e6}
+C {res.sym} 2700 -30 0 0 {name=R2 value=3.5e6}
 C {nfet.sym} 2820 -30 0 0 {name=N47 model=nmos_lvt l=20n nfin=64}
 C {pfet.sym} 2960 -30 0 0 {name=N48 model=pmos_lvt l=20n nfin=64}
 C {lab_pin.sym} 2870 -30 0 1 {name=l33 lab=vss}
@@ -195,7 +195,7 @@ T {75 fins: eight band steps} 1628 -212 0 0 0.12 0.12 {}
 T {56 fins: footer diode, 1/8 of the ring's band footers} 1468 228 0 0 0.12 0.12 {}
 T {56 fins: header diode, 1/8 of the ring's band headers} 1868 -212 0 0 0.12 0.12 {}
 T {56 fins: 1:1 copy of the footer diode} 1868 228 0 0 0.12 0.12 {}
-T {1.5 MOhm: pole at 15 kHz with C2, 21 kHz with R and C low} 2095 25 0 0 0.12 0.12 {}
+T {3.5 MOhm: pole at 6.5 kHz with C2, 9 kHz with R and C low} 2095 25 0 0 0.12 0.12 {}
 T {64 fins: bypass of R1 while the band changes} 2228 8 0 0 0.12 0.12 {}
 T {64 fins} 2368 8 0 0 0.12 0.12 {}
 T {7 pF: small enough to settle in a read with R1 bypassed} 2475 155 0 0 0.12 0.12 {}
