@@ -205,33 +205,33 @@ T {as N46} 2988 -22 0 0 0.12 0.12 {}
 T {to vdd, so vbp follows the supply} 3095 -5 0 0 0.12 0.12 {}
 T {64 fins: tuning diode, 2:3 against the ring's tuning headers} 3428 -212 0 0 0.12 0.12 {}
 T {5 fins: slvt at 60n: unit tuning gain, high gm at low current density} 3428 168 0 0 0.12 0.12 {}
-T {20 fins: switch, a tenth of the gain lost} 3428 258 0 0 0.12 0.12 {}
-T {1 fins: one band step of gain} 3588 168 0 0 0.12 0.12 {}
-T {4 fins: switch, a tenth of the gain lost} 3588 258 0 0 0.12 0.12 {}
+T {20 fins: band switch in the source, four times its segment} 3428 258 0 0 0.12 0.12 {}
+T {1 fin: one band step of gain} 3588 168 0 0 0.12 0.12 {}
+T {4 fins: band switch in the source, four times its segment} 3588 258 0 0 0.12 0.12 {}
 T {2 fins: two band steps of gain} 3748 168 0 0 0.12 0.12 {}
-T {8 fins: switch, a tenth of the gain lost} 3748 258 0 0 0.12 0.12 {}
+T {8 fins: band switch in the source, four times its segment} 3748 258 0 0 0.12 0.12 {}
 T {4 fins: fit to four band steps} 3908 168 0 0 0.12 0.12 {}
-T {16 fins: switch, a tenth of the gain lost} 3908 258 0 0 0.12 0.12 {}
+T {16 fins: band switch in the source, four times its segment} 3908 258 0 0 0.12 0.12 {}
 T {9 fins: fit to eight band steps} 4068 168 0 0 0.12 0.12 {}
-T {36 fins: switch, a tenth of the gain lost} 4068 258 0 0 0.12 0.12 {}
+T {36 fins: band switch in the source, four times its segment} 4068 258 0 0 0.12 0.12 {}
 T {copy of the tuning current for the footers} 4268 -212 0 0 0.12 0.12 {}
 T {64 fins: tuning diode, 2:3 against the ring's tuning footers} 4268 228 0 0 0.12 0.12 {}
 T {1 fin: carries no current} 28 528 0 0 0.12 0.12 {}
-T {} 168 528 0 0 0.12 0.12 {}
-T {} 28 688 0 0 0.12 0.12 {}
-T {} 168 688 0 0 0.12 0.12 {}
+T {1 fin} 168 528 0 0 0.12 0.12 {}
+T {1 fin: parks the gate at its rail} 28 688 0 0 0.12 0.12 {}
+T {1 fin} 168 688 0 0 0.12 0.12 {}
 T {1 fin: carries no current} 428 528 0 0 0.12 0.12 {}
-T {} 568 528 0 0 0.12 0.12 {}
-T {} 428 688 0 0 0.12 0.12 {}
-T {} 568 688 0 0 0.12 0.12 {}
+T {1 fin} 568 528 0 0 0.12 0.12 {}
+T {1 fin: parks the gate at its rail} 428 688 0 0 0.12 0.12 {}
+T {1 fin} 568 688 0 0 0.12 0.12 {}
 T {1 fin: carries no current} 828 528 0 0 0.12 0.12 {}
-T {} 968 528 0 0 0.12 0.12 {}
-T {} 828 688 0 0 0.12 0.12 {}
-T {} 968 688 0 0 0.12 0.12 {}
+T {1 fin} 968 528 0 0 0.12 0.12 {}
+T {1 fin: parks the gate at its rail} 828 688 0 0 0.12 0.12 {}
+T {1 fin} 968 688 0 0 0.12 0.12 {}
 T {1 fin: carries no current} 1228 528 0 0 0.12 0.12 {}
-T {} 1368 528 0 0 0.12 0.12 {}
-T {} 1228 688 0 0 0.12 0.12 {}
-T {} 1368 688 0 0 0.12 0.12 {}
+T {1 fin} 1368 528 0 0 0.12 0.12 {}
+T {1 fin: parks the gate at its rail} 1228 688 0 0 0.12 0.12 {}
+T {1 fin} 1368 688 0 0 0.12 0.12 {}
 N -1700 -300 -1580 -300 {lab=vdd}
 N -1580 -300 -1420 -300 {lab=vdd}
 N -1420 -300 -1260 -300 {lab=vdd}

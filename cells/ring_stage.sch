@@ -37,7 +37,7 @@ C {lab_pin.sym} 250 100 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 390 100 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 590 100 0 0 {name=l16 lab=vss}
 T {112 fins at 40n: band current, 8x the band diode over four stages} 288 -252 0 0 0.12 0.12 {}
-T {24 fins: tuning current, 1:1 with the tuning diode} 220 -252 0 0 0.12 0.12 {}
+T {24 fins: tuning current, 3:2 against the tuning diode over four stages} 220 -252 0 0 0.12 0.12 {}
 T {128 fins slvt: sets the ring's power and noise} 28 -92 0 0 0.12 0.12 {}
 T {128 fins slvt, min L: keeps the ss ring off its speed limit} 28 108 0 0 0.12 0.12 {}
 T {a quarter of N3: holds outp and outn apart} 228 -92 0 0 0.12 0.12 {}
