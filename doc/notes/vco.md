@@ -67,11 +67,22 @@ Every figure below comes from the schematic, from one run of the `vco` bench at 
 | `f_max_ghz` times 1.1, `div_test_ghz` (GHz) | 7.55 | 5.78 | 10.34 |
 | `divider_errors_at_max` | 0 | 0 | 0 |
 | `device_points` | 1.77e7 | 1.88e7 | 1.74e7 |
-| CPU time of the bench (s) | 238 | 241 | 242 |
+| CPU time of the bench (s) | 233 | 250 | 244 |
 
 The bias paths meet their shares of 1.0 ps each at every corner. The ring's own band and tuning devices add about 0.8 ps, somewhat above the 0.6 ps planned for them, so the bias paths and the ring's headers and footers together give 1.15 ps at typical, 1.16 ps at ss and 1.33 ps at ff, under the ring's 1.5 ps. The ring's inverters are not part of these figures. The band path is worst at ff, where R is 20% low, C 10% low and gm/I of the ring's band devices is highest at -40 C. Its noise there falls as 1/f^2 from 100 kHz on, which is the filter resistors' noise on the capacitors.
 
 Kvco/N of bin 0 is 0.87 to 1.24 times that of bin 6, against 1.75 for a tuning current with no band scaling. The rest of the spread comes from the lock voltage, since the tuning curves steepen with `vctrl`, and from the fit of the tuning weights to the band weights. The band steps reach 0.43 to 0.45 of a band's span, above the 0.4 aimed for, and band 15 at 0.7 VDD reaches 4.96 GHz at ss against the 5.0 GHz aimed for. Both rows of the specification (overlap, range) are met with margin. At ss the leakage of the devices on the filtered nodes (not separated by device) sets 2.2 mV across the 3.5 MOhm resistors, about 0.4 of a band step at `vbn`. The bypass removes that offset while the band changes, and it comes back with the filter's time constant of about 30 us. Over a read of 96 ns it moves the frequency by less than 0.02%, but a 6 MHz type-II loop tracks the slow drift with about 2 ps of phase error at its start, a hand estimate from the drift rate that was not simulated in a loop. The ring and band DAC power at ff (1.56 mW) is above the 1.5 mW budget, which is set at typical.
+
+Every speed bin locks with `vctrl` between 0.43 and 0.59 of VDD, inside the window check's 0.40 to 0.60 VDD, in the band that the bench takes for it.
+
+| Speed bin (N) | 0 (13) | 1 (14) | 2 (15) | 3 (16) | 4 (17) | 5 (18) | 6 (19) |
+|---|---|---|---|---|---|---|---|
+| tt band, lock voltage (V) | 4, 0.394 | 6, 0.320 | 7, 0.344 | 8, 0.314 | 9, 0.313 | 10, 0.316 | 11, 0.323 |
+| tt Kvco/N (MHz/V) | 183 | 154 | 164 | 155 | 151 | 148 | 147 |
+| ss band, lock voltage (V) | 8, 0.289 | 9, 0.327 | 10, 0.363 | 12, 0.322 | 13, 0.342 | 14, 0.366 | 15, 0.392 |
+| ss Kvco/N (MHz/V) | 138 | 147 | 154 | 136 | 136 | 136 | 137 |
+| ff band, lock voltage (V) | 0, 0.372 | 1, 0.370 | 2, 0.372 | 3, 0.376 | 4, 0.374 | 5, 0.356 | 6, 0.343 |
+| ff Kvco/N (MHz/V) | 133 | 142 | 150 | 158 | 161 | 156 | 152 |
 
 The tuning curves at typical are in `doc/plots/vco_tuning_tt.png`, drawn by `benches/plot_vco.py` from the bench's command log.
 
@@ -94,6 +105,8 @@ The earlier ring reached 10.1 GHz at ff, and a sweep of the margin run alone fou
 **Filter resistor noise at ff.** With 1.5 MOhm and 7 pF, the band path gave 1.44 ps at ff against 0.98 ps at typical, most of it between 100 kHz and 10 MHz, where the resistors' noise on the capacitors falls as 1/(R C^2 f^2). The resistors are now 3.5 MOhm, which also moves the pole to 6.5 kHz.
 
 **Kvco/N between bins 0 and 6.** The tuning weights fitted to the band weights (a unit of 5 fins and 1, 2, 4, 9) give 1.24 at typical. A unit of 4 fins with a diode of 56 fins gave 1.02 at typical, but Kvco rose to 3.4 GHz/V at 4.75 GHz, the tuning path to 0.72 ps and the largest band step to 0.47 of a span, so the first weights were kept.
+
+**Band step above 0.4 of a span.** The largest step between adjacent bands stays at 0.43 to 0.45 of a band's span against the 0.4 aimed for, with the range rows met. Three sizings were run. Steps of 6% of the unit gave 0.29 to 0.31 but left band 15 at 4.5 GHz at ss. Steps of 10% with a tuning diode of 80 fins gave about 0.48 at typical and 0.50 at ss between bands 7 and 8 in a short sweep, and the present 64 fins give 0.43 to 0.45. A unit of 4 fins in the tuning path gave 0.47 at typical. More tuning gain would close the gap at the cost of Kvco and of the tuning path's noise, and a reference current that spreads less than the full-drive PMOS over the corners would allow smaller steps.
 
 **Bias not settled under `uic`.** Every run started from zero volts, and the 2 pF filter on the fixed current needed about 10 ns to charge, so the ring ran at half its frequency during the measurement. The runs now solve the operating point with the ring's `.ic` kick and release it, which starts the bias settled.
 
