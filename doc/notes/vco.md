@@ -30,7 +30,7 @@ The leaf cell `cml2cmos` is the buffer block itself, and `blocks/cml2cmos.sp` de
 
 At the band of bin 6 (4.75 GHz) and its lock voltage, the bench then runs the vco block flattened, with the ring and `band_dac` on separate supplies:
 
-- Sensitivity: three short transients with 4 uA drawn from `vtp`, fed into it and none, which give df/f against dI/I of the ring's supply current, and the mean voltages of a stage's top and bottom nodes.
+- Sensitivity: three short transients with 4 uA drawn from `vtp`, fed into it and none, which give df/f against dI/I of the ring's supply current, and the mean voltages of a stage's top and bottom nodes. The same sensitivity serves both paths, since the frequency follows the ring's total current.
 - Noise: `.noise` of `band_dac` driving copies of the ring's band and tuning headers and footers, four of each, whose drains are held at those mean voltages. The copies use the kit's lvt cards with thermal and flicker noise set to zero, so each output carries the noise of its bias path alone. The output of a path is half the sum of its header and footer currents, since the rising and falling edges each take half of the period. `benches/bias_noise.py` turns each spectrum into relative current noise, frequency noise by the measured sensitivity, and phase noise, shapes it by the high-pass 1/(1 + G) of a type-II loop (zero at 0.8 MHz, pole at 20 MHz, closed-loop bandwidth 6 MHz) and integrates it from 10 kHz to 100 MHz. A second run with the copies at their noise gives the share of the ring's own header and footer devices. These figures are estimates from device noise and the measured sensitivity, not a simulation of jitter.
 - Band settling: the band code steps by two around the band of bin 6, up and down, through driver inverters, with `band_fast` high for 28 ns from the step. The settling time is the last time that `vbn` or `vbp` lies more than a tenth of the two-band step from its final value, which is the voltage of its diode at the end of the run.
 
