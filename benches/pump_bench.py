@@ -39,8 +39,8 @@ EDGE = 20e-12
 # 2 ps steps stop at random source breakpoints with a time step too small, so the switching runs take 1 ps
 MAX_STEP = 1e-12
 
-# the ring's block instance; a band_fast port goes in after band3 (tied low)
-VCO_INSTANCE = "xvco vdd 0 vctrl b0 b1 b2 b3 outp outn vco"
+# band_fast stays low, so the band filter holds the charge of the operating point
+VCO_INSTANCE = "xvco vdd 0 vctrl b0 b1 b2 b3 band_fast outp outn vco"
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
 BLOCKS = ("pfd", "pump", "filter", "bias")
 
@@ -242,6 +242,8 @@ def band_sources(corner, band):
         lines.append(f"vb{k}src b{k}_drive 0 {corner.vdd if bit else 0.0}")
         lines.append(f"rb{k} b{k}_drive b{k} {SOURCE_RESISTANCE}")
         lines.append(f"Cwire_b{k} b{k} 0 {{1f*wire_scale}}")
+    lines.append(f"vfastsrc band_fast_drive 0 0")
+    lines.append(f"rfast band_fast_drive band_fast {SOURCE_RESISTANCE}")
     return "\n".join(lines)
 
 
