@@ -38,23 +38,37 @@ def rising_edges(time, value, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def phase_errors(reference, feedback, period):
-    """Feedback edge minus the nearest reference edge, for each reference edge.
+def _edge_times(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise WaveformError(f"no {name} edges")
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"{name} edges hold a non-finite time")
+    if np.any(np.diff(values) <= 0):
+        raise WaveformError(f"{name} edges are not in order")
+    return values
 
-    Positive means the feedback edge is late. Reference edges with no feedback
-    edge within half a period are an error, since the loop has then slipped.
+
+def phase_errors(reference, feedback, period):
+    """Each feedback edge minus its own reference edge, paired one to one in order.
+
+    Positive means the feedback edge is late. Unequal counts, or a pair half a period or
+    more apart, mean a missing, extra or slipped edge, and fail.
     """
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
-    if reference.size == 0 or feedback.size == 0:
-        raise WaveformError("no edges to compare")
-    errors = []
-    for edge in reference:
-        nearest = feedback[np.argmin(np.abs(feedback - edge))]
-        if abs(nearest - edge) >= period / 2:
-            raise WaveformError(f"no feedback edge within half a period of {edge:.4e} s")
-        errors.append(nearest - edge)
-    return np.array(errors)
+    reference = _edge_times("reference", reference)
+    feedback = _edge_times("feedback", feedback)
+    if not np.isfinite(period) or period <= 0:
+        raise WaveformError(f"period {period} is not positive")
+    if reference.size != feedback.size:
+        raise WaveformError(f"{reference.size} reference edges against "
+                            f"{feedback.size} feedback edges")
+    errors = feedback - reference
+    apart = np.nonzero(np.abs(errors) >= period / 2)[0]
+    if apart.size:
+        k = apart[0]
+        raise WaveformError(f"feedback edge {k} lies {errors[k]:.4e} s from its reference edge, "
+                            "half a period or more")
+    return errors
 
 
 def peak_to_peak(values, last):

@@ -9,38 +9,51 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import edges  # noqa: E402
-from spice_run import Corner, SimulationError, transient_cost  # noqa: E402
+import loop_figures as figures  # noqa: E402
+from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
 from model import pll_model  # noqa: E402
 
 FREF = 250e6
+PERIOD = 1 / FREF
 RATIO = 19
 TARGET = FREF * RATIO
-WINDOW = (0.40, 0.60)
-FIT_POINTS = (0.30, 0.40, 0.50, 0.60, 0.70)
-SETTLE_CYCLES = 400
+WINDOW = (0.40, 0.50, 0.60)
+RING_STEP = 1 / (50 * TARGET)
+RING_STOP = 5e-9
+RING_SETTLE = 1.5e-9
+RING_CYCLES = 8
+SETTLE_CYCLES = 250
+SETTLE_STEP = 10e-12
 HELD_CYCLES = 20
-MAX_STEP = 5e-12
 TRANSISTOR_CYCLES = 10
 START_OFFSET_V = 0.025
 START_PHASE_S = 150e-12
 TEN_CYCLE_PHASE_S = 40e-12
-TRANSISTOR_STEP = 5e-12
 SIGN_CYCLES = 3
+RESTART_TIME = 5e-9
+RAMP = 200e-12
+CLEAR_TIME = RAMP
+EDGE = 20e-12
 INTEGRATOR = "xfilter.xfilter.integrator"
 RING_NETS = ("fb", "clk", "clkb", "outp", "outn", "vctrl")
 LOOP_NETS = RING_NETS + ("ref", "up", "dn", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign")
-
-
-def wires(nets):
-    return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets)
-RESTART_TIME = 5e-9
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
+DETECTOR_IDLE = "v(xpfd.xdetector.up_b)={vdd} v(xpfd.xdetector.down_b)={vdd}"
+
+# block instances; a port change of a block is an edit of its line here
+VCO = "xvco vdd 0 vctrl b0 b1 b2 b3 outp outn vco"
+BUFFER = "xbuf vdd 0 outp outn clk clkb cml2cmos"
+DIVIDER = "xdiv vdd_div 0 clk n0 n1 n2 n3 n4 rst fb divider"
+BIAS = "xbias vdd 0 en ibias vbias vmid vlo vhi bias"
+DETECTOR = "xpfd vdd 0 ref fb up dn pfd"
+PUMP = "xpump vdd 0 up dn b0 b1 b2 b3 en vbias vctrl pump"
+FILTER = "xfilter vdd 0 vctrl vmid hold fll_en filter"
+FLL = "xfll vdd 0 ref fb fll_en fll_rst vbias vmid vctrl fll_sign fll"
 BLOCKS = ("bias", "vco", "cml2cmos", "divider", "pfd", "pump", "filter", "fll")
 
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
-
+# levels of static inputs; only the nets that an instance above uses get a source
+STATIC_LEVELS = {"en": 1, "hold": 0, "fll_en": 0, "fll_rst": 1, "band_fast": 0, "trim_en": 0,
+                 **{f"trim{k}": 0 for k in range(7)}}
 
 DRIVER = """.subckt driver vdd vss in out
 R1 in gate 1k
@@ -53,6 +66,14 @@ N4 out inverted vss vss nmos_lvt l=20n nfin=4
 """
 
 
+def wires(nets):
+    return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets)
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
 def logic_sources(corner, name, value, width):
     """Static control bits, each through the output resistance of a logic gate."""
     lines = []
@@ -63,88 +84,83 @@ def logic_sources(corner, name, value, width):
     return "\n".join(lines)
 
 
+def static_sources(corner, *instances):
+    nets = {net for line in instances for net in line.split()[1:-1]}
+    lines = []
+    for name, value in STATIC_LEVELS.items():
+        if name in nets:
+            lines.append(f"V{name}src {name}_drive 0 {corner.vdd if value else 0.0}")
+            lines.append(f"R{name} {name}_drive {name} 1k")
+    return "\n".join(lines)
+
+
+def divider_supply():
+    # the divider's held dynamic nodes have no operating point of their own, so its supply
+    # ramps from zero while the ring and the analog blocks start from theirs
+    return f"vdddiv vdd_div 0 pwl(0 0 {RAMP} {{vdd}})"
+
+
 def ring_deck(corner, band, vctrl):
-    """Ring, buffer and divider input at one band and control voltage."""
+    """Ring, buffer and divider at one band and control voltage."""
     return f"""ring at band {band}, vctrl {vctrl:.4f} V
 {corner.preamble()}{corner.include("blocks/vco.sp")}{corner.include("blocks/cml2cmos.sp")}{corner.include("blocks/divider.sp")}
 vdd vdd 0 {{vdd}}
+{divider_supply()}
 vctrl vctrl 0 {vctrl}
 {logic_sources(corner, "b", band, 4)}
 {logic_sources(corner, "n", RATIO, 5)}
+{static_sources(corner, VCO)}
 vrst rst 0 0
-xvco vdd 0 vctrl b0 b1 b2 b3 outp outn vco
-xbuf vdd 0 outp outn clk clkb cml2cmos
-xdiv vdd 0 clk n0 n1 n2 n3 n4 rst fb divider
+{VCO}
+{BUFFER}
+{DIVIDER}
 {wires(RING_NETS)}
 .ic {RING_KICK}
-.tran 2p 10n 0 2p
+.tran {RING_STEP} {RING_STOP} 0 {RING_STEP}
 .control
 run
-meas tran first when v(clk)={corner.vdd / 2} rise=1 td=5n
-meas tran last when v(clk)={corner.vdd / 2} rise=11 td=5n
-let frequency = 10/(last-first)
+{COST_LINES}meas tran first when v(clk)={corner.vdd / 2} rise=1 td={RING_SETTLE}
+meas tran last when v(clk)={corner.vdd / 2} rise={RING_CYCLES + 1} td={RING_SETTLE}
+let frequency = {RING_CYCLES}/(last-first)
 echo "frequency = $&frequency"
 .endc
 .end
 """
 
 
+def ring_runner(corner):
+    """Ring frequency at a band and control voltage, each point run once."""
+    found = {}
+
+    def frequency(band, vctrl):
+        key = (band, round(vctrl, 6))
+        if key not in found:
+            name = f"ring_b{band}_{int(round(vctrl * 1e4))}"
+            figures_of_run = corner.run(name, ring_deck(corner, band, vctrl), ["frequency"],
+                                        stops=[RING_STOP])
+            found[key] = figures_of_run["frequency"]
+        return found[key]
+    return frequency
+
+
 def ring_frequency(corner, band, vctrl):
-    name = f"ring_b{band}_{int(round(vctrl * 1e4))}"
-    return corner.run(name, ring_deck(corner, band, vctrl), ["frequency"])["frequency"]
+    return ring_runner(corner)(band, vctrl)
 
 
-def search_band(corner):
-    """Binary band search at mid-supply, then the window check."""
-    middle = 0.5 * corner.vdd
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if ring_frequency(corner, band | bit, middle) <= TARGET:
-            band |= bit
-    if ring_frequency(corner, band, middle) < TARGET and band < 15:
-        band += 1
-    for _ in range(3):
-        fit = fit_band(corner, band)
-        share = fit["vlock"] / corner.vdd
-        if share < WINDOW[0] and band > 0:
-            band -= 1
-        elif share > WINDOW[1] and band < 15:
-            band += 1
-        else:
-            return band, fit
-    raise SimulationError(f"window check did not settle near band {band}")
+def fit_ring(corner):
+    points = np.array(WINDOW) * corner.vdd
+    band, frequencies = figures.search_band(ring_runner(corner), TARGET, points)
+    fit = figures.band_fit(points, frequencies, TARGET)
+    fit["band"] = band
+    return fit
 
 
-def fit_band(corner, band):
-    """Cubic fit of the ring's frequency over the control window."""
-    points = np.array(FIT_POINTS) * corner.vdd
-    frequency = np.array([ring_frequency(corner, band, v) for v in points])
-    if np.any(np.diff(frequency) <= 0):
-        raise SimulationError(f"band {band}: frequency not rising with vctrl: {frequency}")
-    if not frequency[0] <= TARGET <= frequency[-1]:
-        raise SimulationError(f"band {band}: {TARGET / 1e9:.3f} GHz outside "
-                              f"{frequency[0] / 1e9:.3f} to {frequency[-1] / 1e9:.3f} GHz")
-    centre = 0.5 * corner.vdd
-    k3, k2, k1, f0 = np.polyfit(points - centre, frequency, 3)
-    roots = np.roots([k3, k2, k1, f0 - TARGET])
-    real = [r.real + centre for r in roots if abs(r.imag) < 1e-9
-            and points[0] <= r.real + centre <= points[-1]]
-    if len(real) != 1:
-        raise SimulationError(f"band {band}: no single lock voltage in the window")
-    vlock = real[0]
-    slope = k1 + 2 * k2 * (vlock - centre) + 3 * k3 * (vlock - centre) ** 2
-    return {"band": band, "f0": f0, "k1": k1, "k2": k2, "k3": k3, "centre": centre,
-            "vlock": vlock, "kvco": slope, "points": points, "frequency": frequency}
-
-
-def settling_deck(corner, fit, vstart, lag0):
-    period = 1 / FREF
-    stop = SETTLE_CYCLES * period
+def settling_deck(corner, fit, vstart, lag0, stop):
     return f"""settling run, behavioural ring and divider, band {fit['band']}
 {corner.preamble()}{corner.include("benches/ring_divider_model.sp")}{corner.include("blocks/pfd.sp")}{corner.include("blocks/pump.sp")}{corner.include("blocks/filter.sp")}{corner.include("blocks/bias.sp")}
 {DRIVER}
 vdd vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} {period / 4} 20p 20p {period / 2 - 20e-12} {period})
+vref refsrc 0 pulse(0 {{vdd}} {PERIOD / 4} 20p 20p {PERIOD / 2 - 20e-12} {PERIOD})
 vdrive vdd_drive 0 {{vdd}}
 xref vdd_drive 0 refsrc ref driver
 xfb vdd_drive 0 fbsrc fb driver
@@ -152,48 +168,47 @@ Cref ref 0 {{1f*wire_scale}}
 Cfb fb 0 {{1f*wire_scale}}
 Cvctrl vctrl 0 {{1f*wire_scale}}
 {logic_sources(corner, "b", fit['band'], 4)}
-{control_sources(corner, hold=0, fll_en=0, en=1)}
-xbias vdd 0 en ibias vbias vmid vlo vhi bias
-xpfd vdd 0 ref fb up dn pfd
-xpump vdd 0 up dn b0 b1 b2 b3 en vbias vctrl pump
-xfilter vdd 0 vctrl vmid hold fll_en filter
-xring vdd 0 vctrl fbsrc ring_divider_model f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3={fit['k3']}
-+ vc={fit['centre']} ratio={RATIO} fref={FREF} tdelay={period / 4}
-.ic v(vctrl)={vstart} {filter_ic(vstart)} v(xring.lag)={lag0} v(up)=0 v(dn)=0
-.tran 2p {stop} 0 {MAX_STEP}
+{static_sources(corner, BIAS, PUMP, FILTER)}
+{BIAS}
+{DETECTOR}
+{PUMP}
+{FILTER}
+xring vdd 0 vctrl fbsrc ring_divider_model f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3=0
++ vc={fit['centre']} ratio={RATIO} fref={FREF} tdelay={PERIOD / 4}
+.ic v({INTEGRATOR})={vstart} v(xring.lag)={lag0} v(up)=0 v(dn)=0
+.tran 2p {stop} 0 {SETTLE_STEP}
 .control
 run
-wrdata settle_wave.txt v(ref) v(fb) v(vctrl)
+{COST_LINES}wrdata settle_wave.txt v(ref) v(fb) v(vctrl)
 echo "settled = 1"
 .endc
 .end
 """
 
 
-def control_sources(corner, **levels):
-    lines = []
-    for name, value in levels.items():
-        level = corner.vdd if value else 0.0
-        lines.append(f"V{name}src {name}_drive 0 {level}")
-        lines.append(f"R{name} {name}_drive {name} 1k")
-    return "\n".join(lines)
-
-
-def filter_ic(vstart):
-    return f"v({INTEGRATOR})={vstart}"
+def read_edges(corner, path, columns):
+    time, values = edges.read_wrdata(path, columns)
+    threshold = 0.5 * corner.vdd
+    return time, values, [edges.rising_edges(time, values[k], threshold) for k in (0, 1)]
 
 
 def settling_run(corner, fit):
     vstart = fit["vlock"] + START_OFFSET_V
     lag0 = -START_PHASE_S * FREF
-    corner.run("settle", settling_deck(corner, fit, vstart, lag0), ["settled"])
-    time, (ref, fb, vctrl) = edges.read_wrdata(corner.directory / "settle_wave.txt", 3)
-    threshold = 0.5 * corner.vdd
-    ref_edges = edges.rising_edges(time, ref, threshold)
-    fb_edges = edges.rising_edges(time, fb, threshold)
-    errors = edges.phase_errors(ref_edges, fb_edges, 1 / FREF)
-    return {"time": time, "vctrl": vctrl, "errors": errors, "ref_edges": ref_edges,
-            "vstart": vstart}
+    stop = SETTLE_CYCLES * PERIOD
+    corner.run("settle", settling_deck(corner, fit, vstart, lag0, stop), ["settled"],
+               stops=[stop])
+    time, (ref, fb, vctrl), (ref_edges, fb_edges) = read_edges(
+        corner, corner.directory / "settle_wave.txt", 3)
+    figures.expect_edges(ref_edges, SETTLE_CYCLES, "settling run reference")
+    figures.expect_edges(fb_edges, SETTLE_CYCLES, "settling run feedback")
+    errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
+    return {"errors": errors, "vstart": starting_vctrl(time, vctrl, ref_edges, fb_edges)}
+
+
+def starting_vctrl(time, vctrl, ref_edges, fb_edges):
+    """Control voltage just before the first pump pulse."""
+    return float(np.interp(min(ref_edges[0], fb_edges[0]) - 20e-12, time, vctrl))
 
 
 def pump_deck(corner, band, vctrl):
@@ -203,142 +218,122 @@ def pump_deck(corner, band, vctrl):
 vdd vdd 0 {{vdd}}
 vhold vctrl 0 {vctrl}
 {logic_sources(corner, "b", band, 4)}
-{control_sources(corner, en=1)}
+{static_sources(corner, BIAS, PUMP)}
 vupsrc up_drive 0 pwl(0 {{vdd}} 200n {{vdd}} 200.05n 0)
 rup up_drive up 1k
 vdnsrc dn_drive 0 pwl(0 0 200n 0 200.05n {{vdd}})
 rdn dn_drive dn 1k
-xbias vdd 0 en ibias vbias vmid vlo vhi bias
-xpump vdd 0 up dn b0 b1 b2 b3 en vbias vctrl pump
+{BIAS}
+{PUMP}
 .tran 100p 400n 0 1n
 .control
 run
-meas tran source avg i(vhold) from=150n to=200n
+{COST_LINES}meas tran source avg i(vhold) from=150n to=200n
 meas tran sink avg i(vhold) from=350n to=400n
-let icp = (source - sink)/2
-echo "icp = $&icp"
+echo "source = $&source"
+echo "sink = $&sink"
 .endc
 .end
 """
 
 
 def pump_current(corner, band, vctrl):
-    return corner.run(f"pump_b{band}", pump_deck(corner, band, vctrl), ["icp"])["icp"]
+    found = corner.run(f"pump_b{band}", pump_deck(corner, band, vctrl), ["source", "sink"],
+                       stops=[400e-9])
+    return figures.pump_current(found["source"], found["sink"])
 
 
 def transistor_deck(corner, fit, vstart, stop, ref_start, name):
     """Every block on transistors, started from a control voltage."""
-    period = 1 / FREF
+    instances = (VCO, BUFFER, DIVIDER, BIAS, DETECTOR, PUMP, FILTER, FLL)
     return f"""{name}, every block on transistors, band {fit['band']}
 {corner.preamble()}{"".join(corner.include(f"blocks/{block}.sp") for block in BLOCKS)}
 {DRIVER}
 vdd vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} {ref_start} 20p 20p {period / 2 - 20e-12} {period})
+{divider_supply()}
+* the divider's supply ramp ends in a short fb pulse that sets the detector's down flop,
+* so one reference pulse at the same moment clears it
+vref refsrc clear pulse(0 {{vdd}} {ref_start} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+vclear clear 0 pulse(0 {{vdd}} {CLEAR_TIME} {EDGE} {EDGE} 200p 1)
 vdrive vdd_drive 0 {{vdd}}
 xref vdd_drive 0 refsrc ref driver
 {wires(LOOP_NETS)}
 {logic_sources(corner, "b", fit['band'], 4)}
 {logic_sources(corner, "n", RATIO, 5)}
-{control_sources(corner, hold=0, fll_en=0, en=1, fll_rst=1)}
+{static_sources(corner, *instances)}
 vrstsrc rst_drive 0 pwl(0 {{vdd}} {RESTART_TIME} {{vdd}} {RESTART_TIME + 20e-12} 0)
 rrst rst_drive rst 1k
-xbias vdd 0 en ibias vbias vmid vlo vhi bias
-xvco vdd 0 vctrl b0 b1 b2 b3 outp outn vco
-xbuf vdd 0 outp outn clk clkb cml2cmos
-xdiv vdd 0 clk n0 n1 n2 n3 n4 rst fb divider
-xpfd vdd 0 ref fb up dn pfd
-xpump vdd 0 up dn b0 b1 b2 b3 en vbias vctrl pump
-xfilter vdd 0 vctrl vmid hold fll_en filter
-xfll vdd 0 ref fb fll_en fll_rst vbias vmid vctrl fll_sign fll
-.ic v(vctrl)={vstart} {filter_ic(vstart)} v(up)=0 v(dn)=0 {RING_KICK}
-.tran 1p {stop} 0 {TRANSISTOR_STEP}
+{chr(10).join(instances)}
+.ic v({INTEGRATOR})={vstart} {DETECTOR_IDLE} {RING_KICK}
+.tran 1p {stop} 0 {RING_STEP}
 .control
 run
-wrdata {name}_wave.txt v(ref) v(fb) v(clk) v({INTEGRATOR}) i(vdd)
-rusage tranpoints trantime
+{COST_LINES}wrdata {name}_wave.txt v(ref) v(fb) v(clk) v({INTEGRATOR}) v(vctrl) i(vdd) i(vdddiv)
 echo "done = 1"
 .endc
 .end
 """
 
 
+def run_transistors(corner, fit, vstart, stop, ref_start, name, cycles):
+    """One run of every block on transistors; its edges, phase errors and waveforms."""
+    deck = transistor_deck(corner, fit, vstart, stop, ref_start, name)
+    corner.run(name, deck, ["done"], stops=[stop])
+    time, values, (ref_edges, fb_edges) = read_edges(
+        corner, corner.directory / f"{name}_wave.txt", 7)
+    _, _, clk, integrator, vctrl, supply, divider_supply_current = values
+    ref_edges = ref_edges[ref_edges > RESTART_TIME]
+    fb_edges = fb_edges[fb_edges > RESTART_TIME]
+    figures.expect_edges(ref_edges, cycles + 1, f"{name} reference")
+    figures.expect_edges(fb_edges, cycles + 1, f"{name} feedback")
+    return {"time": time, "integrator": integrator, "vctrl": vctrl,
+            "supply": supply + divider_supply_current, "ref_edges": ref_edges,
+            "fb_edges": fb_edges, "clk_edges": edges.rising_edges(time, clk, 0.5 * corner.vdd),
+            "errors": edges.phase_errors(ref_edges, fb_edges, PERIOD)}
+
+
 def first_feedback_edge(corner, fit):
-    """Time of the divider's first edge after the restart, reference held off."""
+    """The divider's first edge after the restart, and the reference driver's delay."""
     stop = RESTART_TIME + 8 / TARGET + 0.3e-9
     deck = transistor_deck(corner, fit, fit["vlock"], stop, 1.0, "restart")
-    corner.run("restart", deck, ["done"])
-    time, (ref, fb, clk, vctrl, supply) = edges.read_wrdata(
-        corner.directory / "restart_wave.txt", 5)
-    found = edges.rising_edges(time, fb, 0.5 * corner.vdd)
-    found = found[found > RESTART_TIME]
-    if found.size == 0:
-        raise SimulationError("no feedback edge after the restart")
-    return float(found[0])
+    corner.run("restart", deck, ["done"], stops=[stop])
+    time, values, (ref_edges, fb_edges) = read_edges(
+        corner, corner.directory / "restart_wave.txt", 7)
+    clear = figures.expect_edges(ref_edges, 1, "restart reference")
+    found = figures.expect_edges(fb_edges[fb_edges > RESTART_TIME], 1, "restart feedback")
+    return float(found[0]), float(clear[0] - CLEAR_TIME)
 
 
-def read_transistor_run(corner, name):
-    """Edges, phase errors and cost of a run of every block on transistors."""
-    points, seconds = transient_cost(corner.last_log)
-    time, (ref, fb, clk, integrator, supply) = edges.read_wrdata(
-        corner.directory / f"{name}_wave.txt", 5)
-    threshold = 0.5 * corner.vdd
-    ref_edges = edges.rising_edges(time, ref, threshold)
-    fb_edges = edges.rising_edges(time, fb, threshold)
-    fb_edges = fb_edges[fb_edges > RESTART_TIME]
-    return {"time": time, "integrator": integrator, "supply": supply, "ref_edges": ref_edges,
-            "fb_edges": fb_edges, "clk_edges": edges.rising_edges(time, clk, threshold),
-            "errors": edges.phase_errors(ref_edges, fb_edges, 1 / FREF),
-            "points": points, "seconds": seconds}
-
-
-def transistor_run(corner, fit, first_fb, phase, name):
+def transistor_run(corner, fit, restart, phase, name):
     """Ten reference cycles with the feedback edge `phase` late at the start."""
-    period = 1 / FREF
-    ref_start = first_fb - phase
-    stop = ref_start + TRANSISTOR_CYCLES * period + period / 4
-    corner.run(name, transistor_deck(corner, fit, fit["vlock"], stop, ref_start, name), ["done"])
-    run = read_transistor_run(corner, name)
-    time, integrator, supply = run["time"], run["integrator"], run["supply"]
-    ref_edges, fb_edges, errors = run["ref_edges"], run["fb_edges"], run["errors"]
-    count = edges.count_errors(run["clk_edges"], fb_edges, RATIO)
-    start, end = ref_edges[0], ref_edges[-1]
-    window = (time >= start) & (time <= end)
-    power = -np.trapezoid(supply[window], time[window]) / (end - start) * corner.vdd
+    first_fb, delay = restart
+    ref_start = first_fb - phase - delay
+    stop = ref_start + TRANSISTOR_CYCLES * PERIOD + PERIOD / 4
+    run = run_transistors(corner, fit, fit["vlock"], stop, ref_start, name, TRANSISTOR_CYCLES)
+    time, ref_edges = run["time"], run["ref_edges"]
+    run["count_errors"] = edges.count_errors(run["clk_edges"], run["fb_edges"], RATIO)
+    run["power"] = figures.power(time, run["supply"], corner.vdd, ref_edges[0], ref_edges[-1])
 
     # charge on C1 over the first cycles, before the proportional path has turned the error
-    moved = (np.interp(ref_edges[SIGN_CYCLES], time, integrator)
-             - np.interp(ref_edges[0] - period / 4, time, integrator))
-    return {"errors": errors, "count_errors": count, "power": power, "moved": moved,
-            "cycles": len(fb_edges) - 1, "points": run["points"], "seconds": run["seconds"]}
-
-
-def full_run(corner, fit, first_fb):
-    """The whole loop on transistors from the settling run's starting point."""
-    period = 1 / FREF
-    ref_start = first_fb - START_PHASE_S
-    stop = ref_start + SETTLE_CYCLES * period + period / 4
-    vstart = fit["vlock"] + START_OFFSET_V
-    corner.run("full", transistor_deck(corner, fit, vstart, stop, ref_start, "full"), ["done"])
-    run = read_transistor_run(corner, "full")
-    held = run["fb_edges"][-(HELD_CYCLES + 1):]
-    run["count_errors"] = edges.count_errors(run["clk_edges"], held, RATIO)
+    run["moved"] = (np.interp(ref_edges[SIGN_CYCLES], time, run["integrator"])
+                    - np.interp(ref_edges[0] - PERIOD / 4, time, run["integrator"]))
+    run["vstart"] = starting_vctrl(time, run["vctrl"], ref_edges, run["fb_edges"])
     return run
 
 
-def model_agreement(corner, fit, icp, settle):
-    """Worst gap between model and transistors in vctrl, once a cycle, as a share of the step."""
+def model_errors(corner, fit, icp, vstart, start, cycles):
+    """Phase error a cycle that the model predicts from a run's own starting state."""
     params = pll_model.LoopParams(n=RATIO, icp=icp, kvco=fit["kvco"], f_ref=FREF,
                                   res_scale=corner.res_scale, cap_scale=corner.cap_scale)
-    step = settle["vstart"] - fit["vlock"]
-    response = pll_model.step_response(params, vctrl_step=step,
-                                       phase_error=settle["errors"][0],
-                                       cycles=SETTLE_CYCLES - 2, points_per_cycle=8,
-                                       vctrl_lock=fit["vlock"])
-    period = 1 / FREF
-    samples = np.arange(SETTLE_CYCLES - 2) * period + period / 2
-    model = np.interp(samples, response.time, response.vctrl)
-    measured = np.interp(samples + settle["ref_edges"][0], settle["time"], settle["vctrl"])
-    return pll_model.agreement_pct(samples, model, samples, measured, step)
+    response = pll_model.step_response(params, vctrl_step=vstart - fit["vlock"],
+                                       phase_error=start, cycles=cycles)
+    return response.phase_error
+
+
+def agreement(corner, fit, icp, run):
+    errors = run["errors"]
+    predicted = model_errors(corner, fit, icp, run["vstart"], errors[0], errors.size)
+    return figures.agreement_pct(predicted, errors)
 
 
 def main(argv=None):
@@ -349,65 +344,74 @@ def main(argv=None):
     try:
         corner = Corner()
         if args.full:
-            return full(corner)
-
-        # ring fit and pump current at the lock band
-        band, fit = search_band(corner)
-        print(f"band = {band}")
-        print(f"vlock_v = {fit['vlock']:.5f}")
-        print(f"kvco_ghz_per_v = {fit['kvco'] / 1e9:.4f}")
-        icp = pump_current(corner, band, fit["vlock"])
-        print(f"icp_ua = {icp * 1e6:.3f}")
-        print(f"fit_cpu_s = {corner.cpu_seconds:.1f}")
-
-        # settling run
-        before = corner.cpu_seconds
-        settle = settling_run(corner, fit)
-        errors = settle["errors"]
-        print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
-        print(f"wander_ps = {edges.peak_to_peak(errors, HELD_CYCLES) * 1e12:.3f}")
-        print(f"static_error_ps = {np.mean(errors[-HELD_CYCLES:]) * 1e12:.3f}")
-        print(f"settle_cpu_s = {corner.cpu_seconds - before:.1f}")
-        print(f"agreement_pct = {model_agreement(corner, fit, icp, settle):.2f}")
-
-        # ten cycles on transistors, feedback late then early
-        before = corner.cpu_seconds
-        first_fb = first_feedback_edge(corner, fit)
-        late = transistor_run(corner, fit, first_fb, TEN_CYCLE_PHASE_S, "late")
-        early = transistor_run(corner, fit, first_fb, -TEN_CYCLE_PHASE_S, "early")
-        print(f"count_errors = {late['count_errors'] + early['count_errors']}")
-        print(f"counted_cycles = {late['cycles'] + early['cycles']}")
-        print(f"late_start_ps = {late['errors'][0] * 1e12:.2f}")
-        print(f"early_start_ps = {early['errors'][0] * 1e12:.2f}")
-        print(f"late_c1_move_mv = {late['moved'] * 1e3:.4f}")
-        print(f"early_c1_move_mv = {early['moved'] * 1e3:.4f}")
-        points = late["points"] + early["points"]
-        print(f"cpu_per_point_us = {(late['seconds'] + early['seconds']) / points * 1e6:.1f}")
-        wrong = int(late["moved"] <= 0) + int(early["moved"] >= 0)
-        print(f"wrong_sign_runs = {wrong}")
-        print(f"power_without_corrector_mw = {late['power'] * 1e3:.4f}")
-        print(f"transistor_cpu_s = {corner.cpu_seconds - before:.1f}")
-    except (SimulationError, edges.WaveformError, ValueError) as error:
+            full(corner)
+        else:
+            split(corner)
+        print(corner.spent())
+    except (SimulationError, edges.WaveformError, figures.FigureError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     return 0
 
 
-def full(corner):
-    band, fit = search_band(corner)
-    print(f"band = {band}")
+def fit_and_pump(corner):
+    fit = fit_ring(corner)
+    print(f"band = {fit['band']}")
     print(f"vlock_v = {fit['vlock']:.5f}")
-    first_fb = first_feedback_edge(corner, fit)
-    run = full_run(corner, fit, first_fb)
+    print(f"kvco_ghz_per_v = {fit['kvco'] / 1e9:.4f}")
+    icp = pump_current(corner, fit["band"], fit["vlock"])
+    print(f"icp_ua = {icp * 1e6:.3f}")
+    return fit, icp
+
+
+def split(corner):
+    fit, icp = fit_and_pump(corner)
+
+    # settling run
+    settle = settling_run(corner, fit)
+    errors = settle["errors"]
+    print(f"start_error_ps = {figures.start_error(errors) * 1e12:.2f}")
+    print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")
+    print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")
+
+    # ten cycles on transistors, feedback late then early
+    restart = first_feedback_edge(corner, fit)
+    late = transistor_run(corner, fit, restart, TEN_CYCLE_PHASE_S, "late")
+    early = transistor_run(corner, fit, restart, -TEN_CYCLE_PHASE_S, "early")
+    figures.late_and_early(late["errors"][0], early["errors"][0])
+    print(f"count_errors = {late['count_errors'] + early['count_errors']}")
+    print(f"counted_cycles = {2 * TRANSISTOR_CYCLES}")
+    print(f"late_start_ps = {late['errors'][0] * 1e12:.2f}")
+    print(f"early_start_ps = {early['errors'][0] * 1e12:.2f}")
+    print(f"late_c1_move_mv = {late['moved'] * 1e3:.4f}")
+    print(f"early_c1_move_mv = {early['moved'] * 1e3:.4f}")
+    wrong = sum(figures.wrong_sign(run["errors"][0], run["moved"]) for run in (late, early))
+    print(f"wrong_sign_runs = {wrong}")
+    print(f"power_without_corrector_mw = {late['power'] * 1e3:.4f}")
+
+    # model against the settling run and both transistor runs
+    shares = {name: agreement(corner, fit, icp, run)
+              for name, run in (("settle", settle), ("late", late), ("early", early))}
+    for name, share in shares.items():
+        print(f"agreement_{name}_pct = {share:.2f}")
+    print(f"agreement_pct = {max(shares.values()):.2f}")
+
+
+def full(corner):
+    fit, icp = fit_and_pump(corner)
+    first_fb, delay = first_feedback_edge(corner, fit)
+    ref_start = first_fb - START_PHASE_S - delay
+    stop = ref_start + (SETTLE_CYCLES - 1) * PERIOD + PERIOD / 4
+    vstart = fit["vlock"] + START_OFFSET_V
+    run = run_transistors(corner, fit, vstart, stop, ref_start, "full", SETTLE_CYCLES - 1)
     errors = run["errors"]
-    print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
-    print(f"wander_ps = {edges.peak_to_peak(errors, HELD_CYCLES) * 1e12:.3f}")
-    print(f"static_error_ps = {np.mean(errors[-HELD_CYCLES:]) * 1e12:.3f}")
-    print(f"count_errors = {run['count_errors']}")
-    print(f"full_points = {run['points']}")
-    print(f"cpu_per_point_us = {run['seconds'] / run['points'] * 1e6:.1f}")
-    print(f"full_cpu_s = {corner.cpu_seconds:.1f}")
-    return 0
+    held = run["fb_edges"][-(HELD_CYCLES + 1):]
+    run["vstart"] = starting_vctrl(run["time"], run["vctrl"], run["ref_edges"], run["fb_edges"])
+    print(f"start_error_ps = {figures.start_error(errors) * 1e12:.2f}")
+    print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")
+    print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")
+    print(f"count_errors = {edges.count_errors(run['clk_edges'], held, RATIO)}")
+    print(f"agreement_pct = {agreement(corner, fit, icp, run):.2f}")
 
 
 if __name__ == "__main__":

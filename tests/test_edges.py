@@ -38,10 +38,63 @@ def test_late_feedback_is_positive():
     assert edges.phase_errors(feedback, reference, 4e-9) == pytest.approx(np.full(10, -30e-12))
 
 
-def test_slipped_loop_fails():
+def test_missing_feedback_edges_fail():
     reference = np.arange(4) * 4e-9
-    with pytest.raises(edges.WaveformError, match="half a period"):
+    with pytest.raises(edges.WaveformError, match="4 reference edges against 2"):
         edges.phase_errors(reference, reference[:2], 4e-9)
+
+
+def test_feedback_at_twice_the_reference_rate_fails():
+    reference = np.arange(400) * 4e-9
+    feedback = np.arange(800) * 2e-9
+    with pytest.raises(edges.WaveformError, match="400 reference edges against 800"):
+        edges.phase_errors(reference, feedback, 4e-9)
+    with pytest.raises(edges.WaveformError, match="800 reference edges against 400"):
+        edges.phase_errors(feedback, reference, 4e-9)
+
+
+def test_missing_and_extra_edge_fails():
+    reference = np.arange(10) * 4e-9
+    feedback = np.append(np.delete(reference, 3), 40e-9) + 10e-12
+    with pytest.raises(edges.WaveformError, match="feedback edge 3"):
+        edges.phase_errors(reference, feedback, 4e-9)
+
+
+def test_slip_of_one_edge_at_the_start_fails():
+    reference = np.arange(10) * 4e-9
+    feedback = reference[1:] + 10e-12
+    with pytest.raises(edges.WaveformError):
+        edges.phase_errors(reference[:-1], feedback, 4e-9)
+
+
+def test_pair_half_a_period_apart_fails():
+    reference = np.arange(5) * 4e-9
+    feedback = reference + np.array([0, 0, 2.5e-9, 0, 0])
+    with pytest.raises(edges.WaveformError, match="half a period"):
+        edges.phase_errors(reference, feedback, 4e-9)
+
+
+def test_early_feedback_before_the_first_reference_pairs_with_it():
+    reference = np.arange(11) * 4e-9 + 5e-9
+    feedback = reference - 40e-12
+    assert edges.phase_errors(reference, feedback, 4e-9) == pytest.approx(np.full(11, -40e-12))
+
+
+@pytest.mark.parametrize("reference, feedback", [
+    ([], [1e-9]),
+    ([1e-9], []),
+    ([0.0, float("nan")], [0.0, 4e-9]),
+    ([4e-9, 0.0], [4e-9, 0.0]),
+    ([[0.0, 4e-9]], [[0.0, 4e-9]]),
+])
+def test_garbled_edges_fail(reference, feedback):
+    with pytest.raises(edges.WaveformError):
+        edges.phase_errors(reference, feedback, 4e-9)
+
+
+def test_period_must_be_positive():
+    with pytest.raises(edges.WaveformError):
+        edges.phase_errors([0.0], [0.0], 0.0)
 
 
 def test_peak_to_peak_of_the_tail_in_either_order():

@@ -1,0 +1,190 @@
+"""Arithmetic of the loop bench, kept apart from its decks."""
+
+import numpy as np
+
+
+class FigureError(ValueError):
+    pass
+
+
+def _series(name, values, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise FigureError(f"{name}: {least} or more values needed, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise FigureError(f"{name} holds a non-finite value")
+    return values
+
+
+def _number(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise FigureError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(value):
+        raise FigureError(f"{name} is not finite")
+    return value
+
+
+# band and lock voltage
+
+def window_side(frequencies, target):
+    """-1 where the target lies below the window's frequencies, +1 above, 0 inside."""
+    frequencies = _series("frequencies", frequencies, 2)
+    target = _number("target", target)
+    if np.any(np.diff(frequencies) <= 0):
+        raise FigureError(f"frequency does not rise with vctrl: {frequencies}")
+    if target < frequencies[0]:
+        return -1
+    if target > frequencies[-1]:
+        return 1
+    return 0
+
+
+def search_band(frequency, target, points, bands=16):
+    """Binary search on the middle point, then up to three steps toward the window.
+
+    `frequency(band, vctrl)` runs the ring. Returns the band and its frequencies at `points`.
+    """
+    points = _series("points", points, 3)
+    middle = points[len(points) // 2]
+    band = 0
+    for bit in reversed([1 << k for k in range(bands.bit_length() - 1)]):
+        if frequency(band | bit, middle) <= target:
+            band |= bit
+    for _ in range(3):
+        frequencies = [frequency(band, v) for v in points]
+        side = window_side(frequencies, target)
+        if side == 0:
+            return band, np.array(frequencies)
+        if not 0 <= band + side < bands:
+            break
+        band += side
+    raise FigureError(f"no band near {band} holds {target:.4e} Hz inside the window")
+
+
+def band_fit(points, frequencies, target):
+    """Quadratic through three window points; lock voltage and gain at the target.
+
+    Returns f0, k1, k2 about the middle point (frequency = f0 + k1 dv + k2 dv^2),
+    the lock voltage and the ring's gain there.
+    """
+    points = _series("points", points, 3)
+    frequencies = _series("frequencies", frequencies, 3)
+    if points.size != 3 or frequencies.size != 3:
+        raise FigureError("three window points and three frequencies are needed")
+    if np.any(np.diff(points) <= 0):
+        raise FigureError("window points must rise")
+    if window_side(frequencies, target) != 0:
+        raise FigureError(f"{target:.4e} Hz lies outside {frequencies[0]:.4e} to "
+                          f"{frequencies[-1]:.4e} Hz")
+    centre = points[1]
+    k2, k1, f0 = np.polyfit(points - centre, frequencies, 2)
+    roots = np.roots([k2, k1, f0 - target]) if k2 else np.array([(target - f0) / k1])
+    low, high = points[0] - centre, points[-1] - centre
+    found = [r.real for r in np.atleast_1d(roots)
+             if abs(r.imag) < 1e-12 and low - 1e-12 <= r.real <= high + 1e-12]
+    if len(found) != 1:
+        raise FigureError("no single lock voltage in the window")
+    offset = found[0]
+    kvco = k1 + 2 * k2 * offset
+    if kvco <= 0:
+        raise FigureError("ring gain is not positive at the lock voltage")
+    return {"centre": centre, "f0": f0, "k1": k1, "k2": k2,
+            "vlock": centre + offset, "kvco": kvco}
+
+
+# pump
+
+def pump_current(source, sink):
+    """Pump current from the held-vctrl runs: source is positive, sink negative."""
+    source = _number("source current", source)
+    sink = _number("sink current", sink)
+    if source <= 0 or sink >= 0:
+        raise FigureError(f"source {source:.3e} A and sink {sink:.3e} A have the wrong signs")
+    return (source - sink) / 2
+
+
+# edges and phase
+
+def expect_edges(found, count, name):
+    found = np.asarray(found, dtype=float)
+    if found.ndim != 1 or found.size != count:
+        raise FigureError(f"{name}: {found.size} edges, {count} expected")
+    return found
+
+
+def wander(errors, last):
+    """Peak-to-peak phase error over the last cycles."""
+    errors = _series("phase errors", errors, 1)
+    if errors.size < last:
+        raise FigureError(f"{errors.size} phase errors, {last} needed")
+    tail = errors[-last:]
+    return float(tail.max() - tail.min())
+
+
+def static_error(errors, last):
+    errors = _series("phase errors", errors, 1)
+    if errors.size < last:
+        raise FigureError(f"{errors.size} phase errors, {last} needed")
+    return float(np.mean(errors[-last:]))
+
+
+def start_error(errors):
+    return abs(float(_series("phase errors", errors, 1)[0]))
+
+
+# correction sign
+
+def late_and_early(late_start, early_start):
+    """The late run must start with the feedback late, the early run with it early."""
+    late_start = _number("late start", late_start)
+    early_start = _number("early start", early_start)
+    if not late_start > 0 > early_start:
+        raise FigureError(f"late run starts at {late_start:.3e} s and early run at "
+                          f"{early_start:.3e} s: late and early swapped or not apart")
+    return late_start, early_start
+
+
+def wrong_sign(start, moved):
+    """A late feedback edge must raise the charge on C1, an early one lower it."""
+    start = _number("start error", start)
+    moved = _number("C1 move", moved)
+    if start == 0:
+        raise FigureError("a run that starts with no phase error has no sign to check")
+    return int(np.sign(moved) != np.sign(start))
+
+
+# power
+
+def power(time, current, vdd, start, end):
+    """Mean supply power between start and end, from the current into the supply source."""
+    time = _series("time", time, 2)
+    current = _series("supply current", current, 2)
+    vdd = _number("vdd", vdd)
+    if time.size != current.size:
+        raise FigureError("time and current differ in length")
+    if np.any(np.diff(time) < 0):
+        raise FigureError("time runs backwards")
+    if not time[0] <= start < end <= time[-1]:
+        raise FigureError(f"window {start:.3e} to {end:.3e} s outside the run")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(grid, time, current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return -charge / (end - start) * vdd
+
+
+# model against transistors
+
+def agreement_pct(model_errors, measured_errors):
+    """Worst gap in phase error between model and run, as a share of the run's peak error."""
+    model_errors = _series("model phase errors", model_errors, 2)
+    measured_errors = _series("measured phase errors", measured_errors, 2)
+    if model_errors.size != measured_errors.size:
+        raise FigureError(f"{model_errors.size} model cycles against "
+                          f"{measured_errors.size} measured")
+    peak = np.max(np.abs(measured_errors))
+    if peak == 0:
+        raise FigureError("the run has no phase error to compare")
+    return float(100 * np.max(np.abs(model_errors - measured_errors)) / peak)

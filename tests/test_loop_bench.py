@@ -1,0 +1,83 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop_bench  # noqa: E402
+from spice_run import COST_LINES  # noqa: E402
+
+FIT = {"band": 10, "f0": 4.74e9, "k1": 3.5e9, "k2": 1.9e9, "centre": 0.35, "vlock": 0.3527,
+       "kvco": 3.56e9}
+
+
+class FakeCorner:
+    vdd = 0.7
+    res_scale = 1.0
+    cap_scale = 1.0
+
+    def preamble(self):
+        return ".include header.spice\n.include cells.spice\n"
+
+    def include(self, relative):
+        return f".include {ROOT / relative}\n"
+
+
+def decks():
+    corner = FakeCorner()
+    return {
+        "ring": loop_bench.ring_deck(corner, 10, 0.35),
+        "settle": loop_bench.settling_deck(corner, FIT, 0.3777, -0.0375, 1e-6),
+        "pump": loop_bench.pump_deck(corner, 10, 0.3527),
+        "transistor": loop_bench.transistor_deck(corner, FIT, 0.3527, 50e-9, 5.6e-9, "late"),
+    }
+
+
+@pytest.mark.parametrize("name", ["ring", "settle", "pump", "transistor"])
+def test_every_transient_reports_its_cost(name):
+    deck = decks()[name]
+    assert deck.count(".tran ") == 1
+    control = deck[deck.index(".control"):]
+    assert control.index("run\n") < control.index(COST_LINES)
+
+
+@pytest.mark.parametrize("name", ["ring", "settle", "pump", "transistor"])
+def test_no_shunt_in_a_deck(name):
+    deck = decks()[name].lower()
+    assert "rshunt" not in deck
+    assert "gmin" not in deck
+
+
+def test_filter_starts_from_one_side_of_its_switches():
+    for name in ("settle", "transistor"):
+        ic = [line for line in decks()[name].splitlines() if line.startswith(".ic")]
+        assert len(ic) == 1
+        assert loop_bench.INTEGRATOR in ic[0]
+        assert "v(vctrl)" not in ic[0]
+
+
+def subcircuit_ports():
+    ports = {}
+    for path in (ROOT / "blocks").glob("*.sp"):
+        for match in re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", path.read_text(), re.MULTILINE):
+            ports[match.group(1)] = match.group(2).split()
+    return ports
+
+
+@pytest.mark.parametrize("line", [loop_bench.VCO, loop_bench.DIVIDER, loop_bench.BIAS,
+                                  loop_bench.DETECTOR, loop_bench.PUMP, loop_bench.FILTER,
+                                  loop_bench.FLL])
+def test_instances_match_their_blocks(line):
+    words = line.split()
+    assert len(words) - 2 == len(subcircuit_ports()[words[-1]])
+
+
+def test_static_sources_only_for_used_nets():
+    text = loop_bench.static_sources(FakeCorner(), loop_bench.FILTER)
+    assert "Rhold hold_drive hold 1k" in text
+    assert "Rfll_en fll_en_drive fll_en 1k" in text
+    assert "en_drive 0" not in text.replace("fll_en_drive 0", "")
+    assert "band_fast" not in text
+    assert "Vensrc en_drive 0 0.7" in loop_bench.static_sources(FakeCorner(), loop_bench.BIAS)

@@ -1,0 +1,241 @@
+import dataclasses
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import loop_figures as figures  # noqa: E402
+from model import pll_model  # noqa: E402
+
+TARGET = 4.75e9
+POINTS = np.array([0.28, 0.35, 0.42])
+
+
+def ring(band, vctrl):
+    # bands 0.4 GHz apart, 3 GHz/V
+    return 2.0e9 + 0.4e9 * band + 3e9 * (vctrl - 0.35)
+
+
+# band and lock voltage
+
+def test_window_side():
+    assert figures.window_side([4.5e9, 4.8e9, 5.0e9], TARGET) == 0
+    assert figures.window_side([4.8e9, 4.9e9, 5.0e9], TARGET) == -1
+    assert figures.window_side([4.5e9, 4.6e9, 4.7e9], TARGET) == 1
+
+
+@pytest.mark.parametrize("frequencies", [[5.0e9, 4.8e9, 4.5e9], [4.5e9, float("nan"), 5e9], [4.5e9]])
+def test_window_side_needs_rising_frequencies(frequencies):
+    with pytest.raises(figures.FigureError):
+        figures.window_side(frequencies, TARGET)
+
+
+def test_search_band_finds_the_band_holding_the_target():
+    runs = []
+
+    def counted(band, vctrl):
+        runs.append((band, vctrl))
+        return ring(band, vctrl)
+
+    band, frequencies = figures.search_band(counted, TARGET, POINTS)
+    assert band == 7
+    assert frequencies == pytest.approx([ring(7, v) for v in POINTS])
+    assert [b for b, _ in runs] == [8, 4, 6, 7, 6, 6, 6, 7, 7, 7]
+
+
+def test_search_band_steps_down_into_the_window():
+    def steep(band, vctrl):
+        return 2.0e9 + 0.4e9 * band + 20e9 * (vctrl - 0.35)
+
+    band, _ = figures.search_band(steep, 4.05e9, POINTS)
+    assert band == 5
+
+
+def test_search_band_with_the_target_between_bands_fails():
+    def narrow(band, vctrl):
+        return 2.0e9 + 0.4e9 * band + 0.5e9 * (vctrl - 0.35)
+
+    with pytest.raises(figures.FigureError, match="no band"):
+        figures.search_band(narrow, 4.2e9, POINTS)
+
+
+def quadratic(f0, k1, k2, centre=0.35):
+    return [f0 + k1 * (v - centre) + k2 * (v - centre) ** 2 for v in POINTS]
+
+
+def test_band_fit_of_a_quadratic():
+    fit = figures.band_fit(POINTS, quadratic(4.70e9, 3e9, 2e9), TARGET)
+    offset = fit["vlock"] - 0.35
+    assert 4.70e9 + 3e9 * offset + 2e9 * offset ** 2 == pytest.approx(TARGET, rel=1e-12)
+    assert fit["kvco"] == pytest.approx(3e9 + 4e9 * offset, rel=1e-9)
+    assert (fit["f0"], fit["k1"], fit["k2"]) == pytest.approx((4.70e9, 3e9, 2e9), rel=1e-9)
+
+
+def test_band_fit_gain_doubles_with_the_ring():
+    single = figures.band_fit(POINTS, quadratic(4.75e9, 3e9, 0), TARGET)
+    double = figures.band_fit(POINTS, quadratic(4.75e9, 6e9, 0), TARGET)
+    assert single["vlock"] == pytest.approx(0.35)
+    assert double["kvco"] == pytest.approx(2 * single["kvco"])
+
+
+@pytest.mark.parametrize("points, frequencies", [
+    (POINTS, quadratic(4.9e9, 1e9, 0)),
+    (POINTS, quadratic(4.5e9, 1e9, 0)),
+    (POINTS, quadratic(4.75e9, -3e9, 0)),
+    (POINTS[::-1], quadratic(4.75e9, 3e9, 0)),
+    (POINTS[:2], quadratic(4.75e9, 3e9, 0)[:2]),
+    (np.append(POINTS, 0.5), quadratic(4.75e9, 3e9, 0) + [5.2e9]),
+    (POINTS, [4.6e9, float("nan"), 4.9e9]),
+])
+def test_band_fit_rejects_bad_points(points, frequencies):
+    with pytest.raises(figures.FigureError):
+        figures.band_fit(points, frequencies, TARGET)
+
+
+# pump
+
+def test_pump_current_is_half_the_swing():
+    assert figures.pump_current(10e-6, -10e-6) == pytest.approx(10e-6)
+    assert figures.pump_current(11e-6, -9e-6) == pytest.approx(10e-6)
+    assert figures.pump_current(20e-6, -20e-6) == pytest.approx(20e-6)
+
+
+@pytest.mark.parametrize("source, sink", [(-10e-6, 10e-6), (10e-6, 10e-6), (0.0, -10e-6),
+                                          (float("nan"), -1e-5), ("", -1e-5)])
+def test_pump_current_with_wrong_signs_fails(source, sink):
+    with pytest.raises(figures.FigureError):
+        figures.pump_current(source, sink)
+
+
+# edges and phase
+
+def test_expect_edges():
+    edges = np.arange(400) * 4e-9
+    assert figures.expect_edges(edges, 400, "reference") is not None
+    for wrong in (edges[:-1], np.arange(800) * 2e-9, edges.reshape(20, 20)):
+        with pytest.raises(figures.FigureError, match="400 expected"):
+            figures.expect_edges(wrong, 400, "reference")
+
+
+def test_wander_and_static_error_of_the_tail():
+    settling = [150e-12, 60e-12, 8e-12, 3e-12, 5e-12]
+    assert figures.wander(settling, 3) == pytest.approx(5e-12)
+    assert figures.wander(settling[::-1], 3) == pytest.approx(142e-12)
+    assert figures.static_error(settling, 2) == pytest.approx(4e-12)
+    assert figures.static_error(settling[::-1], 2) == pytest.approx(105e-12)
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12], [1e-12, float("nan"), 2e-12]])
+def test_wander_of_a_short_or_garbled_run_fails(errors):
+    with pytest.raises(figures.FigureError):
+        figures.wander(errors, 2)
+    with pytest.raises(figures.FigureError):
+        figures.static_error(errors, 2)
+
+
+def test_start_error():
+    assert figures.start_error([-120e-12, 3e-12]) == pytest.approx(120e-12)
+    with pytest.raises(figures.FigureError):
+        figures.start_error([])
+
+
+# correction sign
+
+def test_late_and_early_runs():
+    assert figures.late_and_early(40e-12, -40e-12) == (40e-12, -40e-12)
+    for late, early in ((-40e-12, 40e-12), (40e-12, 30e-12), (-30e-12, -40e-12), (0.0, -4e-11)):
+        with pytest.raises(figures.FigureError, match="swapped"):
+            figures.late_and_early(late, early)
+
+
+def test_wrong_sign():
+    assert figures.wrong_sign(40e-12, 5e-5) == 0
+    assert figures.wrong_sign(-40e-12, -5e-5) == 0
+    assert figures.wrong_sign(40e-12, -5e-5) == 1
+    assert figures.wrong_sign(-40e-12, 5e-5) == 1
+    assert figures.wrong_sign(40e-12, 0.0) == 1
+    with pytest.raises(figures.FigureError):
+        figures.wrong_sign(0.0, 5e-5)
+    with pytest.raises(figures.FigureError):
+        figures.wrong_sign(40e-12, float("nan"))
+
+
+# power
+
+def test_power_of_a_known_current():
+    time = np.linspace(0, 40e-9, 401)
+    current = np.where(time < 20.05e-9, -1e-3, -2e-3)
+    assert figures.power(time, current, 0.7, 0.0, 20e-9) == pytest.approx(0.7e-3, rel=1e-3)
+    assert figures.power(time, current, 0.7, 10e-9, 30e-9) == pytest.approx(1.05e-3, rel=1e-2)
+    assert figures.power(time, 2 * current, 0.7, 0.0, 20e-9) == pytest.approx(1.4e-3, rel=1e-3)
+    assert figures.power(time, -current, 0.7, 0.0, 20e-9) == pytest.approx(-0.7e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, current, start, end", [
+    ([0.0, 1e-9, 2e-9], [-1e-3, -1e-3], 0.0, 1e-9),
+    ([0.0, 1e-9, 2e-9], [-1e-3, float("nan"), -1e-3], 0.0, 1e-9),
+    ([0.0, 2e-9, 1e-9], [-1e-3, -1e-3, -1e-3], 0.0, 1e-9),
+    ([0.0, 1e-9, 2e-9], [-1e-3, -1e-3, -1e-3], 0.0, 3e-9),
+    ([0.0, 1e-9, 2e-9], [-1e-3, -1e-3, -1e-3], 1e-9, 1e-9),
+    ([0.0], [-1e-3], 0.0, 1e-9),
+])
+def test_power_of_a_garbled_run_fails(time, current, start, end):
+    with pytest.raises(figures.FigureError):
+        figures.power(time, current, 0.7, start, end)
+
+
+# model against transistors
+
+def test_agreement_is_a_share_of_the_run_peak():
+    measured = np.array([40e-12, 30e-12, 20e-12, 10e-12])
+    model = measured + np.array([0, 2e-12, -1e-12, 0])
+    assert figures.agreement_pct(model, measured) == pytest.approx(5.0)
+    assert figures.agreement_pct(measured, model) == pytest.approx(2e-12 / 40e-12 * 100)
+    assert figures.agreement_pct(measured, measured) == 0
+
+
+def test_agreement_picks_the_worst_cycle_in_either_order():
+    measured = np.zeros(5) + np.array([100e-12, 0, 0, 0, 0])
+    early = measured + np.array([0, 8e-12, 1e-12, 0, 0])
+    late = measured + np.array([0, 0, 1e-12, 0, 8e-12])
+    assert figures.agreement_pct(early, measured) == pytest.approx(8.0)
+    assert figures.agreement_pct(late, measured) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("model, measured", [
+    ([1e-12, 2e-12], [1e-12, 2e-12, 3e-12]),
+    ([0.0, 0.0], [0.0, 0.0]),
+    ([1e-12, float("nan")], [1e-12, 2e-12]),
+    ([1e-12], [1e-12]),
+])
+def test_agreement_of_garbled_series_fails(model, measured):
+    with pytest.raises(figures.FigureError):
+        figures.agreement_pct(model, measured)
+
+
+NOMINAL = pll_model.LoopParams(n=19, icp=20e-6, kvco=3e9)
+
+
+def settling(params, cycles=250):
+    return pll_model.step_response(params, vctrl_step=0.025, phase_error=150e-12,
+                                   cycles=cycles).phase_error
+
+
+@pytest.mark.parametrize("change", [
+    {"c1_nominal": 2 * NOMINAL.c1_nominal},
+    {"r_nominal": 1.4 * NOMINAL.r_nominal},
+    {"icp": 2 * NOMINAL.icp},
+    {"kvco": 2 * NOMINAL.kvco},
+])
+def test_a_wrong_model_fails_the_agreement_limit(change):
+    altered = dataclasses.replace(NOMINAL, **change)
+    assert figures.agreement_pct(settling(altered), settling(NOMINAL)) > 20
+    assert figures.agreement_pct(settling(NOMINAL), settling(altered)) > 20
+
+
+def test_the_right_model_meets_the_agreement_limit():
+    assert figures.agreement_pct(settling(NOMINAL), settling(NOMINAL)) == 0
