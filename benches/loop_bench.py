@@ -19,7 +19,7 @@ RATIO = 19
 TARGET = FREF * RATIO
 WINDOW = (0.40, 0.50, 0.60)
 RING_STEP = 1 / (50 * TARGET)
-RING_STOP = 5e-9
+RING_STOP = 6.5e-9
 RING_SETTLE = 1.5e-9
 RING_CYCLES = 8
 SETTLE_CYCLES = 250
@@ -30,11 +30,13 @@ START_OFFSET_V = 0.025
 START_PHASE_S = 150e-12
 TEN_CYCLE_PHASE_S = 40e-12
 SIGN_CYCLES = 3
-RESTART_TIME = 5e-9
+RESTART_TIME = 25e-9
 RAMP = 200e-12
 CLEAR_TIME = RAMP
 EDGE = 20e-12
 INTEGRATOR = "xfilter.xfilter.integrator"
+FILTER_C1 = pll_model.LoopParams.c1_nominal
+FILTER_C2 = pll_model.LoopParams.c2_nominal
 RING_NETS = ("fb", "clk", "clkb", "outp", "outn", "vctrl")
 LOOP_NETS = RING_NETS + ("ref", "up", "dn", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign")
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
@@ -243,6 +245,15 @@ def pump_current(corner, band, vctrl):
     return figures.pump_current(found["source"], found["sink"])
 
 
+def detector_start(corner):
+    # the detector's keeper latches hold any state at DC; at ff an .ic on them leaves gmin
+    # stepping with a singular matrix, so there they are a first guess only, and the clearing
+    # reference pulse and the time before the restart settle what the solution left
+    if corner.name == "ff":
+        return f".nodeset {DETECTOR_IDLE} v(up)=0 v(dn)=0"
+    return f".ic {DETECTOR_IDLE}"
+
+
 def transistor_deck(corner, fit, vstart, stop, ref_start, name):
     """Every block on transistors, started from a control voltage."""
     instances = (VCO, BUFFER, DIVIDER, BIAS, DETECTOR, PUMP, FILTER, FLL)
@@ -264,7 +275,8 @@ xref vdd_drive 0 refsrc ref driver
 vrstsrc rst_drive 0 pwl(0 {{vdd}} {RESTART_TIME} {{vdd}} {RESTART_TIME + 20e-12} 0)
 rrst rst_drive rst 1k
 {chr(10).join(instances)}
-.ic v({INTEGRATOR})={vstart} {DETECTOR_IDLE} {RING_KICK}
+{detector_start(corner)}
+.ic v({INTEGRATOR})={vstart} {RING_KICK}
 .tran 1p {stop} 0 {RING_STEP}
 .control
 run
@@ -314,9 +326,11 @@ def transistor_run(corner, fit, restart, phase, name):
     run["count_errors"] = edges.count_errors(run["clk_edges"], run["fb_edges"], RATIO)
     run["power"] = figures.power(time, run["supply"], corner.vdd, ref_edges[0], ref_edges[-1])
 
-    # charge on C1 over the first cycles, before the proportional path has turned the error
-    run["moved"] = (np.interp(ref_edges[SIGN_CYCLES], time, run["integrator"])
-                    - np.interp(ref_edges[0] - PERIOD / 4, time, run["integrator"]))
+    # charge into the filter over the first cycles, before the proportional path has turned
+    # the error; C1 and C2 together, since charge still moves between them after the start
+    window = (ref_edges[0] - PERIOD / 4, ref_edges[SIGN_CYCLES] - PERIOD / 4)
+    c1, c2 = FILTER_C1 * corner.cap_scale, FILTER_C2 * corner.cap_scale
+    run["moved"] = figures.filter_charge(time, run["integrator"], run["vctrl"], c1, c2, *window)
     run["vstart"] = starting_vctrl(time, run["vctrl"], ref_edges, run["fb_edges"])
     return run
 
@@ -383,8 +397,8 @@ def split(corner):
     print(f"counted_cycles = {2 * TRANSISTOR_CYCLES}")
     print(f"late_start_ps = {late['errors'][0] * 1e12:.2f}")
     print(f"early_start_ps = {early['errors'][0] * 1e12:.2f}")
-    print(f"late_c1_move_mv = {late['moved'] * 1e3:.4f}")
-    print(f"early_c1_move_mv = {early['moved'] * 1e3:.4f}")
+    print(f"late_filter_charge_fc = {late['moved'] * 1e15:.3f}")
+    print(f"early_filter_charge_fc = {early['moved'] * 1e15:.3f}")
     wrong = sum(figures.wrong_sign(run["errors"][0], run["moved"]) for run in (late, early))
     print(f"wrong_sign_runs = {wrong}")
     print(f"power_without_corrector_mw = {late['power'] * 1e3:.4f}")

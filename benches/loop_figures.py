@@ -155,6 +155,24 @@ def wrong_sign(start, moved):
     return int(np.sign(moved) != np.sign(start))
 
 
+def filter_charge(time, integrator, vctrl, c1, c2, start, end):
+    """Charge that entered the filter between start and end, from both capacitor voltages."""
+    time = _series("time", time, 2)
+    integrator = _series("C1 voltage", integrator, 2)
+    vctrl = _series("vctrl", vctrl, 2)
+    if not time.size == integrator.size == vctrl.size:
+        raise FigureError("time and voltages differ in length")
+    if not time[0] <= start < end <= time[-1]:
+        raise FigureError(f"window {start:.3e} to {end:.3e} s outside the run")
+    c1, c2 = _number("C1", c1), _number("C2", c2)
+    if c1 <= 0 or c2 < 0:
+        raise FigureError("filter capacitors must be positive")
+
+    def moved(values):
+        return float(np.interp(end, time, values) - np.interp(start, time, values))
+    return c1 * moved(integrator) + c2 * moved(vctrl)
+
+
 # power
 
 def power(time, current, vdd, start, end):

@@ -7,16 +7,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import edges  # noqa: E402
+from loop_bench import FREF, RESTART_TIME  # noqa: E402
 
-FREF = 250e6
 
-
-def read_run(path, columns, vctrl_column):
+def read_run(path, columns, vctrl_column, after=0.0):
     time, values = edges.read_wrdata(path, columns)
     threshold = 0.5 * max(values[0].max(), values[1].max())
     ref_edges = edges.rising_edges(time, values[0], threshold)
     fb_edges = edges.rising_edges(time, values[1], threshold)
-    fb_edges = fb_edges[fb_edges > ref_edges[0] - 0.5 / FREF]
+    ref_edges = ref_edges[ref_edges > after]
+    fb_edges = fb_edges[fb_edges > after]
     errors = edges.phase_errors(ref_edges, fb_edges, 1 / FREF)
     return ref_edges, errors, time, values[vctrl_column]
 
@@ -49,7 +49,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.full:
-            run = read_run(args.waves, 5, 3)
+            run = read_run(args.waves, 7, 3, after=RESTART_TIME)
         else:
             run = read_run(args.waves, 3, 2)
     except edges.WaveformError as error:

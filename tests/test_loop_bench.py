@@ -14,6 +14,7 @@ FIT = {"band": 10, "f0": 4.74e9, "k1": 3.5e9, "k2": 1.9e9, "centre": 0.35, "vloc
 
 
 class FakeCorner:
+    name = "tt"
     vdd = 0.7
     res_scale = 1.0
     cap_scale = 1.0
@@ -52,10 +53,10 @@ def test_no_shunt_in_a_deck(name):
 
 def test_filter_starts_from_one_side_of_its_switches():
     for name in ("settle", "transistor"):
-        ic = [line for line in decks()[name].splitlines() if line.startswith(".ic")]
-        assert len(ic) == 1
-        assert loop_bench.INTEGRATOR in ic[0]
-        assert "v(vctrl)" not in ic[0]
+        ic = " ".join(line for line in decks()[name].splitlines()
+                      if line.startswith((".ic", ".nodeset")))
+        assert loop_bench.INTEGRATOR in ic
+        assert "v(vctrl)" not in ic
 
 
 def subcircuit_ports():

@@ -164,6 +164,37 @@ def test_wrong_sign():
         figures.wrong_sign(40e-12, float("nan"))
 
 
+def test_filter_charge_counts_both_capacitors():
+    time = np.linspace(0, 20e-9, 201)
+    integrator = 0.35 + 1e-4 * time / 20e-9
+    vctrl = 0.35 - 2e-3 * time / 20e-9
+    charge = figures.filter_charge(time, integrator, vctrl, 22e-12, 0.9e-12, 0.0, 20e-9)
+    assert charge == pytest.approx(22e-12 * 1e-4 - 0.9e-12 * 2e-3)
+    double = figures.filter_charge(time, integrator, vctrl, 44e-12, 1.8e-12, 0.0, 20e-9)
+    assert double == pytest.approx(2 * charge)
+    swapped = figures.filter_charge(time, vctrl, integrator, 22e-12, 0.9e-12, 0.0, 20e-9)
+    assert np.sign(swapped) != np.sign(charge)
+
+
+def test_charge_moving_from_c2_to_c1_is_no_charge():
+    time = np.linspace(0, 20e-9, 201)
+    integrator = 0.35 + 0.9e-12 * 1e-3 / 22e-12 * time / 20e-9
+    vctrl = 0.35 - 1e-3 * time / 20e-9
+    assert figures.filter_charge(time, integrator, vctrl, 22e-12, 0.9e-12, 0.0, 20e-9) == \
+        pytest.approx(0.0, abs=1e-20)
+
+
+@pytest.mark.parametrize("start, end, c1", [(0.0, 30e-9, 22e-12), (10e-9, 5e-9, 22e-12),
+                                            (0.0, 10e-9, 0.0), (0.0, 10e-9, float("nan"))])
+def test_filter_charge_of_a_bad_window_fails(start, end, c1):
+    time = np.linspace(0, 20e-9, 21)
+    with pytest.raises(figures.FigureError):
+        figures.filter_charge(time, np.full(21, 0.35), np.full(21, 0.35), c1, 0.9e-12, start, end)
+    with pytest.raises(figures.FigureError):
+        figures.filter_charge(time[:-1], np.full(21, 0.35), np.full(21, 0.35), 22e-12, 0.9e-12,
+                              0.0, 10e-9)
+
+
 # power
 
 def test_power_of_a_known_current():
