@@ -74,9 +74,6 @@ let latency = 0
 let running = 0
 let fb_high_19 = -1
 let fb_delay_19 = -1
-let low = 0
-let high = 0
-let trial = 0
 
 * ratio sweep at 4.75 GHz, restart in the low clock phase
 foreach ratio 8 13 14 15 16 17 18 19 31
@@ -208,66 +205,61 @@ else
   end
 end
 
-* speed at ratio 19, a binary search over 6.5 to 13.5 GHz in steps of 0.5 GHz
-* the search takes the divider to count right below its first failing step
-let low = -1
-let high = 15
-while high - low > 1
-  let trial = floor((low + high)/2)
-  let f = (6.5 + 0.5*trial)*1e9
-  alterparam fclk = $&f
-  alterparam rst_phase = 0.75
-  reset
-  let period = 1/f
-  let tstop = 96*period
-  let tstep = period/50
-  destroy all
-  tran $&tstep $&tstop
-  inventory
-  rusage tranpoints
-  let tend = -1
-  let tend = time[length(time) - 1]
-  let clk_a = -1
-  let clk_b = -1
-  let rst_fall = -1
-  let sweep_fb1 = -1
-  let sweep_fb2 = -1
-  let sweep_fb3 = -1
-  let sweep_fb4 = -1
-  let half = vecmax(v(vdd))/2
-  meas tran clk_a when v(clk)=$&half rise=4
-  meas tran clk_b when v(clk)=$&half rise=14
-  meas tran rst_fall when v(rst)=$&half fall=2
-  meas tran sweep_fb1 when v(fb)=$&half rise=1 td=$&rst_fall
-  meas tran sweep_fb2 when v(fb)=$&half rise=2 td=$&rst_fall
-  meas tran sweep_fb3 when v(fb)=$&half rise=3 td=$&rst_fall
-  meas tran sweep_fb4 when v(fb)=$&half rise=4 td=$&rst_fall
-  let failed = 1
-  if tend < 0.999*tstop | clk_a < 0 | clk_b < 0 | rst_fall < 0
-    echo "error: the run or the clock measurement failed at $&f Hz"
-    let bench_errors = bench_errors + 1
-  else
-    let cycle = (clk_b - clk_a)/10
-    if sweep_fb1 < 0 | sweep_fb2 < 0 | sweep_fb3 < 0 | sweep_fb4 < 0
-      echo "speed $&f Hz: output lost"
+* speed sweep at ratio 19, up to the first failure
+* a search that skips steps is not used, since at ss the divider miscounted at 7.5 GHz and
+* counted right again from 10 GHz
+foreach ghz 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5 11.0 11.5 12.0 12.5 13.0 13.5 14.0
+  if failed = 0
+    let f = $ghz*1e9
+    alterparam fclk = $&f
+    alterparam rst_phase = 0.75
+    reset
+    let period = 1/f
+    let tstop = 96*period
+    let tstep = period/50
+    destroy all
+    tran $&tstep $&tstop
+    inventory
+    rusage tranpoints
+    let tend = -1
+    let tend = time[length(time) - 1]
+    let clk_a = -1
+    let clk_b = -1
+    let rst_fall = -1
+    let sweep_fb1 = -1
+    let sweep_fb2 = -1
+    let sweep_fb3 = -1
+    let sweep_fb4 = -1
+    let half = vecmax(v(vdd))/2
+    meas tran clk_a when v(clk)=$&half rise=4
+    meas tran clk_b when v(clk)=$&half rise=14
+    meas tran rst_fall when v(rst)=$&half fall=2
+    meas tran sweep_fb1 when v(fb)=$&half rise=1 td=$&rst_fall
+    meas tran sweep_fb2 when v(fb)=$&half rise=2 td=$&rst_fall
+    meas tran sweep_fb3 when v(fb)=$&half rise=3 td=$&rst_fall
+    meas tran sweep_fb4 when v(fb)=$&half rise=4 td=$&rst_fall
+    if tend < 0.999*tstop | clk_a < 0 | clk_b < 0 | rst_fall < 0
+      echo "error: the run or the clock measurement failed at $ghz GHz"
+      let bench_errors = bench_errors + 1
+      let failed = 1
     else
-      let count1 = (sweep_fb2 - sweep_fb1)/cycle
-      let count2 = (sweep_fb3 - sweep_fb2)/cycle
-      let count3 = (sweep_fb4 - sweep_fb3)/cycle
-      echo "speed $&f Hz counts $&count1 $&count2 $&count3"
-      if abs(count1 - 19) < 0.25 & abs(count2 - 19) < 0.25 & abs(count3 - 19) < 0.25
-        let failed = 0
+      let cycle = (clk_b - clk_a)/10
+      if sweep_fb1 < 0 | sweep_fb2 < 0 | sweep_fb3 < 0 | sweep_fb4 < 0
+        echo "speed $ghz GHz: output lost"
+        let failed = 1
+      else
+        let count1 = (sweep_fb2 - sweep_fb1)/cycle
+        let count2 = (sweep_fb3 - sweep_fb2)/cycle
+        let count3 = (sweep_fb4 - sweep_fb3)/cycle
+        echo "speed $ghz GHz counts $&count1 $&count2 $&count3"
+        if abs(count1 - 19) > 0.25 | abs(count2 - 19) > 0.25 | abs(count3 - 19) > 0.25
+          let failed = 1
+        else
+          let fmax = $ghz
+        end
       end
     end
   end
-  if failed = 0
-    let low = trial
-  else
-    let high = trial
-  end
-end
-if low >= 0
-  let fmax = 6.5 + 0.5*low
 end
 
 if bench_errors > 0

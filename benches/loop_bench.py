@@ -22,15 +22,16 @@ RING_STEP = 1 / (50 * TARGET)
 RING_STOP = 6.5e-9
 RING_SETTLE = 1.5e-9
 RING_CYCLES = 8
-SETTLE_CYCLES = 250
-SETTLE_STEP = 10e-12
+SETTLE_CYCLES = 230
+SETTLE_STEP = 5e-12
 HELD_CYCLES = 20
 TRANSISTOR_CYCLES = 10
 START_OFFSET_V = 0.025
 START_PHASE_S = 150e-12
 TEN_CYCLE_PHASE_S = 40e-12
 SIGN_CYCLES = 3
-RESTART_TIME = 25e-9
+RESTART_TIME = 15e-9
+FREE_RUN = (6e-9, 14e-9)
 RAMP = 200e-12
 CLEAR_TIME = RAMP
 EDGE = 20e-12
@@ -157,6 +158,14 @@ def fit_ring(corner):
     return fit
 
 
+def detector_start(corner, nodes=DETECTOR_IDLE):
+    # the detector's keeper latches hold any state at DC; at ff an .ic on them leaves gmin
+    # stepping with a singular matrix, so there they are a first guess only
+    if corner.name == "ff":
+        return f".nodeset {DETECTOR_IDLE} v(up)=0 v(dn)=0"
+    return f".ic {nodes}"
+
+
 def settling_deck(corner, fit, vstart, lag0, stop):
     return f"""settling run, behavioural ring and divider, band {fit['band']}
 {corner.preamble()}{corner.include("benches/ring_divider_model.sp")}{corner.include("blocks/pfd.sp")}{corner.include("blocks/pump.sp")}{corner.include("blocks/filter.sp")}{corner.include("blocks/bias.sp")}
@@ -177,7 +186,8 @@ Cvctrl vctrl 0 {{1f*wire_scale}}
 {FILTER}
 xring vdd 0 vctrl fbsrc ring_divider_model f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3=0
 + vc={fit['centre']} ratio={RATIO} fref={FREF} tdelay={PERIOD / 4}
-.ic v({INTEGRATOR})={vstart} v(xring.lag)={lag0} v(up)=0 v(dn)=0
+{detector_start(corner, "v(up)=0 v(dn)=0")}
+.ic v({INTEGRATOR})={vstart} v(xring.lag)={lag0}
 .tran 2p {stop} 0 {SETTLE_STEP}
 .control
 run
@@ -243,15 +253,6 @@ def pump_current(corner, band, vctrl):
     found = corner.run(f"pump_b{band}", pump_deck(corner, band, vctrl), ["source", "sink"],
                        stops=[400e-9])
     return figures.pump_current(found["source"], found["sink"])
-
-
-def detector_start(corner):
-    # the detector's keeper latches hold any state at DC; at ff an .ic on them leaves gmin
-    # stepping with a singular matrix, so there they are a first guess only, and the clearing
-    # reference pulse and the time before the restart settle what the solution left
-    if corner.name == "ff":
-        return f".nodeset {DETECTOR_IDLE} v(up)=0 v(dn)=0"
-    return f".ic {DETECTOR_IDLE}"
 
 
 def transistor_deck(corner, fit, vstart, stop, ref_start, name):
@@ -331,8 +332,16 @@ def transistor_run(corner, fit, restart, phase, name):
     window = (ref_edges[0] - PERIOD / 4, ref_edges[SIGN_CYCLES] - PERIOD / 4)
     c1, c2 = FILTER_C1 * corner.cap_scale, FILTER_C2 * corner.cap_scale
     run["moved"] = figures.filter_charge(time, run["integrator"], run["vctrl"], c1, c2, *window)
-    run["vstart"] = starting_vctrl(time, run["vctrl"], ref_edges, run["fb_edges"])
+    run["vstart"] = ring_start(fit, run["clk_edges"])
     return run
+
+
+def ring_start(fit, clk_edges):
+    """Control voltage at which the fitted ring runs as fast as the transistor ring before the
+    restart, which sets the model's starting frequency error."""
+    free = clk_edges[(clk_edges > FREE_RUN[0]) & (clk_edges < FREE_RUN[1])]
+    frequency = figures.edge_frequency(free)
+    return fit["vlock"] + (frequency - TARGET) / fit["kvco"]
 
 
 def model_errors(corner, fit, icp, vstart, start, cycles):
@@ -381,13 +390,6 @@ def fit_and_pump(corner):
 def split(corner):
     fit, icp = fit_and_pump(corner)
 
-    # settling run
-    settle = settling_run(corner, fit)
-    errors = settle["errors"]
-    print(f"start_error_ps = {figures.start_error(errors) * 1e12:.2f}")
-    print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")
-    print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")
-
     # ten cycles on transistors, feedback late then early
     restart = first_feedback_edge(corner, fit)
     late = transistor_run(corner, fit, restart, TEN_CYCLE_PHASE_S, "late")
@@ -402,6 +404,14 @@ def split(corner):
     wrong = sum(figures.wrong_sign(run["errors"][0], run["moved"]) for run in (late, early))
     print(f"wrong_sign_runs = {wrong}")
     print(f"power_without_corrector_mw = {late['power'] * 1e3:.4f}")
+    print(f"ring_offset_mv = {(late['vstart'] - fit['vlock']) * 1e3:.4f}")
+
+    # settling run
+    settle = settling_run(corner, fit)
+    errors = settle["errors"]
+    print(f"start_error_ps = {figures.start_error(errors) * 1e12:.2f}")
+    print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")
+    print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")
 
     # model against the settling run and both transistor runs
     shares = {name: agreement(corner, fit, icp, run)
@@ -420,7 +430,7 @@ def full(corner):
     run = run_transistors(corner, fit, vstart, stop, ref_start, "full", SETTLE_CYCLES - 1)
     errors = run["errors"]
     held = run["fb_edges"][-(HELD_CYCLES + 1):]
-    run["vstart"] = starting_vctrl(run["time"], run["vctrl"], run["ref_edges"], run["fb_edges"])
+    run["vstart"] = ring_start(fit, run["clk_edges"])
     print(f"start_error_ps = {figures.start_error(errors) * 1e12:.2f}")
     print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")
     print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")

@@ -114,6 +114,14 @@ def expect_edges(found, count, name):
     return found
 
 
+def edge_frequency(edges):
+    """Mean frequency of a run of rising edges."""
+    edges = _series("edges", edges, 2)
+    if np.any(np.diff(edges) <= 0):
+        raise FigureError("edges are not in order")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
 def wander(errors, last):
     """Peak-to-peak phase error over the last cycles."""
     errors = _series("phase errors", errors, 1)

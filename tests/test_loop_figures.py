@@ -121,6 +121,18 @@ def test_expect_edges():
             figures.expect_edges(wrong, 400, "reference")
 
 
+def test_edge_frequency():
+    edges = np.arange(77) / 4.75e9 + 10e-9
+    assert figures.edge_frequency(edges) == pytest.approx(4.75e9)
+    assert figures.edge_frequency(edges[::2]) == pytest.approx(4.75e9 / 2)
+
+
+@pytest.mark.parametrize("edges", [[1e-9], [], [2e-9, 1e-9, 3e-9], [1e-9, float("nan")]])
+def test_edge_frequency_of_garbled_edges_fails(edges):
+    with pytest.raises(figures.FigureError):
+        figures.edge_frequency(edges)
+
+
 def test_wander_and_static_error_of_the_tail():
     settling = [150e-12, 60e-12, 8e-12, 3e-12, 5e-12]
     assert figures.wander(settling, 3) == pytest.approx(5e-12)

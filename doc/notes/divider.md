@@ -34,7 +34,7 @@ The held state (q = 1 1 0 0 and mo = 0 0 1 1 from cell 0 to cell 3) lies two edg
 
 ## Bench
 
-`benches/divider.sp` drives clk from a pulse source with 25 ps edges through two inverters of 4 and 8 fins on their own supply. The ratio bits and rst come through 1 kOhm, and fb carries 2 fF. The supplies ramp up from zero, the divider runs from a first restart, and a second restart lands on the running divider at a phase that differs for each ratio. Every figure is taken after the second restart. For each ratio, the bench takes the clk period from ten periods at the divider's pin and divides three successive fb intervals by it. Any interval more than a quarter cycle from N counts as an error. A run that stops early or a measurement that fails also counts as an error and prints a line starting with `error:`. The speed sweep at ratio 19 starts at 5.0 GHz, goes up in steps of 0.5 GHz to 14.0 GHz and stops at the first failure. Power is the mean supply current over two output periods at 4.75 GHz and ratio 19. It leaves out the clk input charge, which the driving buffer supplies.
+`benches/divider.sp` drives clk from a pulse source with 25 ps edges through two inverters of 4 and 8 fins on their own supply. The ratio bits and rst come through 1 kOhm, and fb carries 2 fF. The supplies ramp up from zero, the divider runs from a first restart, and a second restart lands on the running divider at a phase that differs for each ratio. Every figure is taken after the second restart. For each ratio, the bench takes the clk period from ten periods at the divider's pin and divides three successive fb intervals by it. Any interval more than a quarter cycle from N counts as an error. A run that stops early or a measurement that fails also counts as an error and prints a line starting with `error:`. The speed sweep at ratio 19 starts at 6.5 GHz, goes up in steps of 0.5 GHz to 14.0 GHz and stops at the first failure. `div_fmax_ghz` is the last step that counted right, or 0 if 6.5 GHz failed. Power is the mean supply current over two output periods at 4.75 GHz and ratio 19. It leaves out the clk input charge, which the driving buffer supplies. Every transient steps at 1/50 of a clk period and is followed by `inventory` and `rusage tranpoints`, from which `benches/deck_cost.py` prints the bench's `device_points`. No node carries a shunt.
 
 ## Results
 

@@ -2,66 +2,134 @@
 
 ## Runs
 
-The loop bench (`benches/loop_bench.py`, bench `loop`) works at one corner in four steps. It
-searches the band for 4.75 GHz at N = 19 on the transistor ring, buffer and divider input, with
-`vctrl` at mid-supply and a window check at 0.40 and 0.60 VDD, then fits a cubic to the ring's
-frequency over the control window of that band. It measures the pump's current into the lock
-voltage at that band. The settling run keeps the PFD, pump, filter and bias on transistors and
-replaces the ring and divider by `benches/ring_divider_model.sp`, a phase integrator that follows
-the fit. It starts 25 mV above the lock voltage with the feedback edge about 120 ps late and runs
-400 reference cycles. Last come two runs of ten reference cycles on every block's transistors,
-started at the lock voltage with the feedback edge 40 ps late and 40 ps early.
+The loop bench (`benches/loop_bench.py`, bench `loop`) closes the loop at one corner from the
+schematics. Its decks are written by `loop_bench.py`, and every figure is computed by the pure
+functions of `benches/loop_figures.py` and `benches/edges.py`, which `tests/` covers.
+
+| Run | Blocks on transistors | Length | Purpose |
+|---|---|---|---|
+| ring | ring, buffer, divider | 6.5 ns, 8 periods from 1.5 ns | band search and fit |
+| pump | pump, bias | 400 ns, `vctrl` held | pump current at the lock band |
+| settle | PFD, pump, filter, bias | 230 reference cycles | settling with a behavioural ring and divider |
+| restart | every block | 17 ns | the divider's first edge after its restart |
+| late, early | every block | 15 ns and 10 reference cycles | count, correction sign, power |
+
+The band search runs the ring at 0.5 VDD for a binary search at 4.75 GHz (N = 19), then moves the
+band until 4.75 GHz lies between the ring's frequencies at 0.40 and 0.60 VDD. A quadratic through
+those three points gives the lock voltage `vlock` and the ring's gain there, and the settling run's
+behavioural ring (`benches/ring_divider_model.sp`) follows the same quadratic. Each ring point is
+run once. The pump current is half the difference of the source and sink currents into `vctrl`
+held at `vlock`, and a run whose source or sink has the wrong sign fails.
+
+The settling run starts with C1 25 mV above `vlock` and the feedback edge 150 ps late. The late and
+early runs start at `vlock` with the feedback edge 40 ps late and 40 ps early at the PFD's pins.
+Every transient steps at no more than 1/50 of a ring period (4.2 ps), except the settling run,
+whose ring is behavioural and which steps at 5 ps at most.
 
 | Figure | Run | Meaning |
 |---|---|---|
-| `start_error_ps` | settling | phase error at the first reference edge |
-| `wander_ps` | settling | peak-to-peak phase error over the last 20 reference cycles |
-| `agreement_pct` | settling and model | worst gap in `vctrl` between the model and the run, sampled mid-cycle, as a share of the 25 mV step |
-| `count_errors` | transistor | divided periods whose count of buffer cycles is not 19 |
-| `wrong_sign_runs` | transistor | runs in which C1 moved against the phase error over the first three cycles |
-| `power_without_corrector_mw` | transistor | supply power over the ten cycles, the corrector not yet built |
+| `band`, `vlock_v`, `kvco_ghz_per_v` | ring | lock band, lock voltage and ring gain at 4.75 GHz |
+| `icp_ua` | pump | pump current at the lock band |
+| `start_error_ps` | settle | phase error at the first reference edge |
+| `wander_ps` | settle | peak-to-peak phase error over the last 20 reference cycles |
+| `static_error_ps` | settle | mean phase error over the last 20 reference cycles, positive when fb is late |
+| `count_errors` | late, early | divided periods whose count of buffer cycles is not 19, of 20 |
+| `wrong_sign_runs` | late, early | runs whose filter charge over the first three cycles moved against the phase error |
+| `power_without_corrector_mw` | late | supply power of the blocks over the ten cycles, the corrector not yet built |
+| `agreement_pct` | settle, late, early | worst of `agreement_settle_pct`, `agreement_late_pct` and `agreement_early_pct` |
+| `device_points`, `cpu_s` | all | BSIM-CMG devices times time points, and ngspice's user and system time |
 
-`make lock-full` runs the whole loop on transistors from the settling run's starting point
-instead, through `benches/lock_full.toml`.
+The model's agreement is taken run by run. `model/pll_model.py` predicts the phase error at every
+reference edge from the run's own first phase error and its `vctrl` just before the first pump
+pulse, with the measured pump current and ring gain. The figure is the worst gap between model and
+run as a share of the run's own peak phase error. Over the settling run a model with C1 doubled or
+R 40% high differs by more than 20% (`tests/test_loop_figures.py`). The late and early runs check
+the ring's gain and `vlock` against the ring on transistors, which the settling run can't.
+
+Every run passes its stop times to `spice_run`, which fails it on an abort, a short transient or a
+failed measure, and adds up its device-points. The settling run must show 230 reference and 230
+feedback edges, the late and early runs 11 of each after the restart, and the restart run one
+feedback edge. The phase error pairs the k-th feedback edge with the k-th reference edge, so a
+missing, extra or doubled edge fails the bench.
+
+`make lock-full` runs the whole loop on transistors from the settling run's starting point for 230
+reference cycles instead, through `benches/lock_full.toml` (about 1.4e8 device-points, not run in
+CI).
+
+## Start of the transistor runs
+
+No node carries a shunt. The decks start as follows.
+
+- The divider's supply (`vdd_div`) ramps from zero in 200 ps, since its held TSPC nodes have no
+  operating point of their own. Its restart input is high until 15 ns.
+- The ramp ends in a short fb pulse that sets the detector's down flop, so one reference pulse at
+  200 ps clears the detector. Edges before 15 ns are left out of every count.
+- C1's top plate (`xfilter.xfilter.integrator`) starts at the run's voltage by `.ic`. `vctrl` is
+  left to the solution, since it sits on the other side of R and of the filter's bypass switch.
+- The detector's two keeper latches (`up_b`, `down_b`) start high by `.ic` at tt and ss. At ff they
+  are a `.nodeset` only (see the failures below).
+- The ring starts from a kick on its first two stages.
+
+The reference driver's delay is read from the clearing pulse in the restart run, so that the late
+and early runs start 40 ps off at the PFD's pins.
+
+## Results
+
+From the schematics, run by `signoff sim signoff/pll.toml loop --corner <corner>` one corner at a
+time, with `set num_threads=1`.
+
+RESULTS_TABLE
+
+## Block instances
+
+The block instance lines are constants at the top of `loop_bench.py` (`VCO`, `BUFFER`, `DIVIDER`,
+`BIAS`, `DETECTOR`, `PUMP`, `FILTER`, `FLL`), and every deck uses them. A static input that an
+instance names gets its level through 1 kOhm from `STATIC_LEVELS`, which already lists `band_fast`
+(low) and the FLL's `trim_en` and `trim0` to `trim6` (low), so a change of a block's ports is an
+edit of its one line. `tests/test_loop_bench.py` checks each line against the block's `.subckt`.
 
 ## Design failures
 
 **Pump idle under uic.** The first settling run started from `uic`, so the bias and the pump's
 replica loop began at zero and `vctrl` did not move for 120 ns while the phase error ran away.
-The run now solves the operating point with the starting voltages as `.ic`, with `up` and `dn`
-held low so that the PFD's flip-flops are not found metastable.
+The runs now solve the operating point with the starting voltages as `.ic`.
 
 **Correction sign read from `vctrl`.** The first check of the ten transistor cycles compared
 `vctrl` a quarter period before the first and the last reference edge. Both runs moved up, since
-`vctrl` carries the last pump pulse on C2, which decays through R with about 8 ns, and the
-proportional path turns a 40 ps error within a few cycles. The check now reads the charge on C1
-over the first three cycles, which follows the sign of the phase error.
+`vctrl` carries the last pump pulse on C2, and the proportional path turns a 40 ps error within a
+few cycles. A later check read C1 alone over the first three cycles, which still moved against
+the error while charge left from the start flowed between C2 and C1. The check now reads the
+charge into the filter (C1 and C2 together) over the first three cycles, which only the pump
+changes.
 
-**Settling run step.** A 2 ps maximum step cost 1.2 s of CPU a reference cycle. A 10 ps maximum
-step cut that by four and moved the phase error by under 1 ps once settled, but at ff the run
-stopped with a time step too small at the first reference edge. The maximum step is now 5 ps,
-which ran at every corner.
+**Settling run step.** A 2 ps maximum step cost 1.2 s of CPU a reference cycle. The settling run
+now steps at 10 ps at most over 250 cycles (about 1.4e7 device-points), which ran at every corner
+once the shunts were gone.
 
-**Operating point at ss and ff.** The ring fit and the transistor runs found no operating point
-at ss and ff, with the divider's dynamic nodes and the ring's starting kick in the same solve.
-Every node of the loop bench's decks now carries 10 nS to ground (`rshunt`), which moves the
-ring's frequency by 0.2% and loads `vctrl` with about 3.5 nA. The fit and every run use the same
-shunt, so the lock voltage stays consistent.
+**Shunts on every node.** The decks carried 10 nS from every node to ground (`rshunt`) to reach an
+operating point at ss and ff. It moved the ring by 0.2% to 0.4% and leaked several nA from the
+filter, which enters every loop figure. The shunt is gone, and the starts above replace it.
+
+**Both sides of the filter's switch set.** With `.ic` on both `vctrl` and C1, gmin stepping at ss
+stopped with a singular matrix at the bypass switch's drain and C1. Only C1 is set now.
+
+**Divider ramp sets the detector.** The first ramped-divider decks started with the detector's
+down flop set by the fb pulse at the end of the ramp, and `vctrl` fell by 90 mV at tt before the
+first reference edge. A reference pulse at the end of the ramp now clears it.
+
+**Detector latches at DC.** The detector's keeper latches hold any state at DC, and the solution
+left the down output half on, with `vctrl` 3 mV below C1 at tt and 165 mV below it at ss. An `.ic`
+on `up` and `dn` stopped gmin stepping with a singular matrix at tt, and an `.ic` on the latch
+nodes did the same at ff. A pump enable held low at DC found no operating point at ff. The latch
+nodes now start by `.ic` at tt and ss and by `.nodeset` at ff, where the solution still starts
+with the down output on for 250 ps. C1 loses about 0.2 mV to it, and the 25 ns before the restart
+let `vctrl` settle back to C1 within about 0.1 mV.
+
+**Restart run at ss.** With the shunts, the run that finds the divider's first edge stopped at ss
+with a time step too small at `ref` during the operating point, so the ten transistor cycles were
+not run there. The starts above run at every corner.
 
 **Ideal edges into the PFD.** Driving `ref` and the behavioural `fb` straight from sources
 through 200 Ohm stopped the ff run with a time step too small at `ref`. Both now come through two
 inverters of the kit's devices, each input with 1 fF, and every net between blocks carries
 1 fF times `wire_scale`.
-
-**Transistor runs on the stock simulator.** The CI's ngspice took four times the CPU of the
-session build on the ring decks, so the loop bench costs about 35 minutes a corner there, against
-about 8 here.
-
-**No operating point for the restart run at ss.** On CI's ngspice the run that finds the
-divider's first edge after its restart stopped at ss with a time step too small at `ref` during
-the operating point, so the ten transistor cycles were not run there. The same deck solved at tt
-and ff. It stands open.
-
-**Agreement at ff.** The model and the settling run differ by 18% of the 25 mV step at ff, against
-about 1% at tt and ss. The settling run there ends with a static phase error of -10 ps, where the
-other corners end within 2 ps, so the pump's charge near zero phase is the first suspect.
