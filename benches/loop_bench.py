@@ -332,16 +332,20 @@ def transistor_run(corner, fit, restart, phase, name):
     window = (ref_edges[0] - PERIOD / 4, ref_edges[SIGN_CYCLES] - PERIOD / 4)
     c1, c2 = FILTER_C1 * corner.cap_scale, FILTER_C2 * corner.cap_scale
     run["moved"] = figures.filter_charge(time, run["integrator"], run["vctrl"], c1, c2, *window)
-    run["vstart"] = ring_start(fit, run["clk_edges"])
+    run["vstart"] = ring_start(fit, run)
     return run
 
 
-def ring_start(fit, clk_edges):
-    """Control voltage at which the fitted ring runs as fast as the transistor ring before the
-    restart, which sets the model's starting frequency error."""
-    free = clk_edges[(clk_edges > FREE_RUN[0]) & (clk_edges < FREE_RUN[1])]
-    frequency = figures.edge_frequency(free)
-    return fit["vlock"] + (frequency - TARGET) / fit["kvco"]
+def ring_start(fit, run):
+    """Starting control voltage for the model: `vctrl` before the first pump pulse, moved by the
+    fit's error, which the transistor ring's speed before the restart gives."""
+    clk = run["clk_edges"]
+    free = clk[(clk > FREE_RUN[0]) & (clk < FREE_RUN[1])]
+    equivalent = fit["vlock"] + (figures.edge_frequency(free) - TARGET) / fit["kvco"]
+    held = figures.window_mean(run["time"], run["vctrl"], free[0], free[-1])
+    start = starting_vctrl(run["time"], run["vctrl"], run["ref_edges"], run["fb_edges"])
+    run["fit_offset"] = equivalent - held
+    return start + run["fit_offset"]
 
 
 def model_errors(corner, fit, icp, vstart, start, cycles):
@@ -404,7 +408,7 @@ def split(corner):
     wrong = sum(figures.wrong_sign(run["errors"][0], run["moved"]) for run in (late, early))
     print(f"wrong_sign_runs = {wrong}")
     print(f"power_without_corrector_mw = {late['power'] * 1e3:.4f}")
-    print(f"ring_offset_mv = {(late['vstart'] - fit['vlock']) * 1e3:.4f}")
+    print(f"fit_offset_mv = {late['fit_offset'] * 1e3:.4f}")
 
     # settling run
     settle = settling_run(corner, fit)
@@ -430,7 +434,7 @@ def full(corner):
     run = run_transistors(corner, fit, vstart, stop, ref_start, "full", SETTLE_CYCLES - 1)
     errors = run["errors"]
     held = run["fb_edges"][-(HELD_CYCLES + 1):]
-    run["vstart"] = ring_start(fit, run["clk_edges"])
+    run["vstart"] = ring_start(fit, run)
     print(f"start_error_ps = {figures.start_error(errors) * 1e12:.2f}")
     print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")
     print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")

@@ -183,22 +183,26 @@ def filter_charge(time, integrator, vctrl, c1, c2, start, end):
 
 # power
 
-def power(time, current, vdd, start, end):
-    """Mean supply power between start and end, from the current into the supply source."""
+def window_mean(time, values, start, end):
+    """Time average of a waveform between start and end."""
     time = _series("time", time, 2)
-    current = _series("supply current", current, 2)
-    vdd = _number("vdd", vdd)
-    if time.size != current.size:
-        raise FigureError("time and current differ in length")
+    values = _series("waveform", values, 2)
+    if time.size != values.size:
+        raise FigureError("time and waveform differ in length")
     if np.any(np.diff(time) < 0):
         raise FigureError("time runs backwards")
     if not time[0] <= start < end <= time[-1]:
         raise FigureError(f"window {start:.3e} to {end:.3e} s outside the run")
     inside = (time > start) & (time < end)
     grid = np.concatenate(([start], time[inside], [end]))
-    values = np.interp(grid, time, current)
-    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
-    return -charge / (end - start) * vdd
+    samples = np.interp(grid, time, values)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (end - start))
+
+
+def power(time, current, vdd, start, end):
+    """Mean supply power between start and end, from the current into the supply source."""
+    vdd = _number("vdd", vdd)
+    return -window_mean(time, current, start, end) * vdd
 
 
 # model against transistors

@@ -218,6 +218,14 @@ def test_power_of_a_known_current():
     assert figures.power(time, -current, 0.7, 0.0, 20e-9) == pytest.approx(-0.7e-3, rel=1e-3)
 
 
+def test_window_mean():
+    time = np.linspace(0, 20e-9, 201)
+    ramp = 0.38 + 1e-3 * time / 20e-9
+    assert figures.window_mean(time, ramp, 0.0, 20e-9) == pytest.approx(0.3805)
+    assert figures.window_mean(time, ramp, 10e-9, 20e-9) == pytest.approx(0.38075)
+    assert figures.window_mean(time, 2 * ramp, 10e-9, 20e-9) == pytest.approx(0.7615)
+
+
 @pytest.mark.parametrize("time, current, start, end", [
     ([0.0, 1e-9, 2e-9], [-1e-3, -1e-3], 0.0, 1e-9),
     ([0.0, 1e-9, 2e-9], [-1e-3, float("nan"), -1e-3], 0.0, 1e-9),

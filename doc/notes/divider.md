@@ -48,9 +48,10 @@ The held state (q = 1 1 0 0 and mo = 0 0 1 1 from cell 0 to cell 3) lies two edg
 | `fb_high_cycles` at ratio 19 | 3.01 | 3.01 | 3.01 |
 | `div_fmax_ghz` | 9.5 | 7.0 | 13.0 |
 | `divider_power_mw` | 0.030 | 0.027 | 0.035 |
-| CPU time of the bench | 2 min 57 s | 2 min 25 s | 4 min 34 s |
+| `device_points` | 1.79e7 | 1.27e7 | 2.57e7 |
+| CPU time of the bench (user and system) | 236 s | 177 s | 486 s |
 
-At the first step that fails, every output period at ratio 19 is 20 clk cycles long. The study with doubled wire loads has not been run.
+These come from the schematic, run by `signoff sim signoff/pll.toml divider --corner <corner>` one corner at a time, with the loop bench running beside it. At the first step that fails, every output period at ratio 19 is 20 clk cycles long. The ratio runs cost 8.8e6 device-points a corner and each speed step about 1.0e6, so the bench stays above 1e7 at every corner, and at ff, where the sweep takes 15 steps, it costs 2.6e7. The study with doubled wire loads has not been run.
 
 ## At the ring's maximum
 
@@ -73,5 +74,7 @@ The last column comes from a sweep of the margin run in steps of 0.5 GHz, run on
 **No operating point at ff.** At ff and -40 C the operating point failed with every stepping method. The restart flop alone reproduced it, because its held dynamic nodes float at DC. The bench now ramps every supply and input from zero, which makes the initial point trivial, and ignores fb edges before the restart that it measures.
 
 **Failed run that looked measured.** When the transient failed, the measurements read the old plot and returned 0 instead of failing, so a sentinel value did not catch it. The bench now clears old plots before each run and checks that the run reached its stop time.
+
+**Speed by binary search.** A binary search over 6.5 to 13.5 GHz cut the speed sweep to four runs, but at ss it returned 13.5 GHz: the divider counted right at 10, 12, 13 and 13.5 GHz there, while it counts 20 at 7.5 GHz. The failure is not monotonic in frequency, so the sweep goes up step by step again and stops at the first failure.
 
 **Time step too small at ss.** At ss, ratio 31 aborted with a time step too small on the source that drove n0 with no series resistance. The run completed once every ratio bit was driven through 1 kOhm.

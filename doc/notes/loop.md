@@ -37,11 +37,15 @@ whose ring is behavioural and which steps at 5 ps at most.
 | `wrong_sign_runs` | late, early | runs whose filter charge over the first three cycles moved against the phase error |
 | `power_without_corrector_mw` | late | supply power of the blocks over the ten cycles, the corrector not yet built |
 | `agreement_pct` | settle, late, early | worst of `agreement_settle_pct`, `agreement_late_pct` and `agreement_early_pct` |
+| `ring_offset_mv` | late | control voltage error of the fit at the transistor ring's speed before the restart |
 | `device_points`, `cpu_s` | all | BSIM-CMG devices times time points, and ngspice's user and system time |
 
 The model's agreement is taken run by run. `model/pll_model.py` predicts the phase error at every
-reference edge from the run's own first phase error and its `vctrl` just before the first pump
-pulse, with the measured pump current and ring gain. The figure is the worst gap between model and
+reference edge from the run's own starting state, with the measured pump current and ring gain.
+The starting state is the first phase error and a control voltage: `vctrl` just before the first
+pump pulse in the settling run, and in the late and early runs the voltage at which the fitted
+ring runs as fast as the transistor ring did between 6 and 14 ns, before the restart
+(`ring_offset_mv` is its distance from `vlock`). The figure is the worst gap between model and
 run as a share of the run's own peak phase error. Over the settling run a model with C1 doubled or
 R 40% high differs by more than 20% (`tests/test_loop_figures.py`). The late and early runs check
 the ring's gain and `vlock` against the ring on transistors, which the settling run can't.
@@ -71,7 +75,9 @@ No node carries a shunt. The decks start as follows.
 - The ring starts from a kick on its first two stages.
 
 The reference driver's delay is read from the clearing pulse in the restart run, so that the late
-and early runs start 40 ps off at the PFD's pins.
+and early runs start 40 ps off at the PFD's pins. The settling run has no divider to ramp. It
+starts with C1 and the behavioural ring's phase by `.ic`, and with `up` and `dn` low by `.ic` at tt
+and ss and by `.nodeset` at ff.
 
 ## Results
 
@@ -102,9 +108,17 @@ the error while charge left from the start flowed between C2 and C1. The check n
 charge into the filter (C1 and C2 together) over the first three cycles, which only the pump
 changes.
 
-**Settling run step.** A 2 ps maximum step cost 1.2 s of CPU a reference cycle. The settling run
-now steps at 10 ps at most over 250 cycles (about 1.4e7 device-points), which ran at every corner
-once the shunts were gone.
+**Settling run step.** A 2 ps maximum step cost 1.2 s of CPU a reference cycle. A 10 ps maximum
+step over 250 cycles (1.4e7 device-points) ran at tt and ss without the shunts, but at ff it
+stopped with a time step too small at the reference driver's input at 13 ns, as it had done with
+the shunts. The settling run steps at 5 ps at most over 230 cycles, which keeps the bench within
+5e7 device-points.
+
+**Agreement against the fit's lock voltage.** With the late and early runs started from `vlock`
+in the model, `agreement_pct` read 26.7% at tt and 27.6% at ss (late run), while the settling run
+agreed within 2.5% and 0.4%. The transistor ring in the loop ran 0.02% fast at `vlock`
+(4.7509 GHz at tt, 0.28 mV of `vctrl`), which moves the feedback edge by 0.8 ps a reference cycle
+against a 40 ps start. The model now starts from the ring's own speed before the restart.
 
 **Shunts on every node.** The decks carried 10 nS from every node to ground (`rshunt`) to reach an
 operating point at ss and ff. It moved the ring by 0.2% to 0.4% and leaked several nA from the
@@ -122,8 +136,8 @@ left the down output half on, with `vctrl` 3 mV below C1 at tt and 165 mV below 
 on `up` and `dn` stopped gmin stepping with a singular matrix at tt, and an `.ic` on the latch
 nodes did the same at ff. A pump enable held low at DC found no operating point at ff. The latch
 nodes now start by `.ic` at tt and ss and by `.nodeset` at ff, where the solution still starts
-with the down output on for 250 ps. C1 loses about 0.2 mV to it, and the 25 ns before the restart
-let `vctrl` settle back to C1 within about 0.1 mV.
+with the down output on for 250 ps. C1 lost about 0.2 mV to it in a trial run, and the time
+before the restart lets `vctrl` settle back towards C1.
 
 **Restart run at ss.** With the shunts, the run that finds the divider's first edge stopped at ss
 with a time step too small at `ref` during the operating point, so the ten transistor cycles were
