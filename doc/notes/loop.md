@@ -37,18 +37,19 @@ whose ring is behavioural and which steps at 5 ps at most.
 | `wrong_sign_runs` | late, early | runs whose filter charge over the first three cycles moved against the phase error |
 | `power_without_corrector_mw` | late | supply power of the blocks over the ten cycles, the corrector not yet built |
 | `agreement_pct` | settle, late, early | worst of `agreement_settle_pct`, `agreement_late_pct` and `agreement_early_pct` |
-| `ring_offset_mv` | late | control voltage error of the fit at the transistor ring's speed before the restart |
+| `fit_offset_mv` | late | control voltage error of the fit at the transistor ring's speed before the restart |
 | `device_points`, `cpu_s` | all | BSIM-CMG devices times time points, and ngspice's user and system time |
 
 The model's agreement is taken run by run. `model/pll_model.py` predicts the phase error at every
 reference edge from the run's own starting state, with the measured pump current and ring gain.
-The starting state is the first phase error and a control voltage: `vctrl` just before the first
-pump pulse in the settling run, and in the late and early runs the voltage at which the fitted
-ring runs as fast as the transistor ring did between 6 and 14 ns, before the restart
-(`ring_offset_mv` is its distance from `vlock`). The figure is the worst gap between model and
+The starting state is the first phase error and `vctrl` just before the first pump pulse. In the
+late and early runs that voltage is moved by the fit's own error (`fit_offset_mv`): the voltage at
+which the fitted ring runs as fast as the transistor ring did between 6 and 14 ns, before the
+restart, less the mean `vctrl` over that time. The figure is the worst gap between model and
 run as a share of the run's own peak phase error. Over the settling run a model with C1 doubled or
 R 40% high differs by more than 20% (`tests/test_loop_figures.py`). The late and early runs check
-the ring's gain and `vlock` against the ring on transistors, which the settling run can't.
+the ring's gain and the loop's first cycles against every block on transistors, which the settling
+run, whose ring is the fit, can't.
 
 Every run passes its stop times to `spice_run`, which fails it on an abort, a short transient or a
 failed measure, and adds up its device-points. The settling run must show 230 reference and 230
@@ -57,8 +58,8 @@ feedback edge. The phase error pairs the k-th feedback edge with the k-th refere
 missing, extra or doubled edge fails the bench.
 
 `make lock-full` runs the whole loop on transistors from the settling run's starting point for 230
-reference cycles instead, through `benches/lock_full.toml` (about 1.4e8 device-points, not run in
-CI).
+reference cycles instead, through `benches/lock_full.toml`. It is estimated at 1.4e8
+device-points and was not run for this note.
 
 ## Start of the transistor runs
 
@@ -84,7 +85,39 @@ and ss and by `.nodeset` at ff.
 From the schematics, run by `signoff sim signoff/pll.toml loop --corner <corner>` one corner at a
 time, with `set num_threads=1`.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `band` | 10 | 14 | 5 |
+| `vlock_v` | 0.3527 | 0.3420 | 0.3822 |
+| `kvco_ghz_per_v` | 3.563 | 2.970 | 3.700 |
+| `icp_ua` | 18.12 | 16.00 | 21.19 |
+| `start_error_ps` | 119.3 | 123.1 | no operating point |
+| `wander_ps` | 1.51 | 5.59 | no operating point |
+| `static_error_ps` | -7.9 | -18.7 | no operating point |
+| `agreement_settle_pct` | 0.81 | 0.58 | no operating point |
+| `agreement_late_pct` | 14.38 | 9.36 | 19.86 (see below) |
+| `agreement_early_pct` | 4.76 | 0.92 | 13.45 (see below) |
+| `agreement_pct` | 14.38 | 9.36 | not printed |
+| `fit_offset_mv` | 0.268 | 0.392 | 0.624 |
+| `count_errors` (of 20 periods) | 0 | 0 | 0 |
+| `late_start_ps`, `early_start_ps` | 39.9, -40.0 | 40.0, -40.0 | 39.9, -40.0 |
+| filter charge, late and early (fC) | 2.54, -1.79 | 2.27, -1.64 | 2.69, -2.23 |
+| `wrong_sign_runs` | 0 | 0 | 0 |
+| `power_without_corrector_mw` | 1.093 | 0.921 | 1.357 |
+| `device_points` | 4.65e7 | 4.65e7 | 2.06e7 before the failure |
+| `cpu_s` | 541 | 597 | 473 before the failure (user and system of the bench) |
+
+Of the 4.65e7 device-points at tt, the settling run takes 2.6e7, the late and early runs 7.8e6
+each, the restart run 2.3e6 and the six ring runs 2.5e6. At ff the bench stops at the settling
+run's operating point, so it exits with an error and every loop row is void there, though the
+figures above it were printed. The two agreement figures at ff were computed afterwards by the
+bench's own functions from the late and early runs' waveforms, since the bench prints them after
+the settling run. Power covers the bias, ring, buffer, divider, PFD, pump, filter and
+FLL held in reset, without the reference driver.
+
+The settling run's static error depends on its step. With a 10 ps maximum step it read -13.2 ps
+at tt and -12.8 ps at ss, against -7.9 ps and -18.7 ps at 5 ps, so neither is a measure of the
+pump's static phase, which the pump bench takes at 1 ps steps.
 
 ## Block instances
 
@@ -118,7 +151,10 @@ the shunts. The settling run steps at 5 ps at most over 230 cycles, which keeps 
 in the model, `agreement_pct` read 26.7% at tt and 27.6% at ss (late run), while the settling run
 agreed within 2.5% and 0.4%. The transistor ring in the loop ran 0.02% fast at `vlock`
 (4.7509 GHz at tt, 0.28 mV of `vctrl`), which moves the feedback edge by 0.8 ps a reference cycle
-against a 40 ps start. The model now starts from the ring's own speed before the restart.
+against a 40 ps start. The model's start in those runs now carries the fit's error, read from
+the ring's own speed before the restart. Taking the start from that speed alone gave 46.0% in
+the late run at ff (offline, from the bench's waveforms), where `vctrl` was still 0.3 mV below C1 at 15 ns after the
+`.nodeset` start, so the speed is now compared with the mean `vctrl` over the same time.
 
 **Shunts on every node.** The decks carried 10 nS from every node to ground (`rshunt`) to reach an
 operating point at ss and ff. It moved the ring by 0.2% to 0.4% and leaked several nA from the
@@ -138,6 +174,15 @@ nodes did the same at ff. A pump enable held low at DC found no operating point 
 nodes now start by `.ic` at tt and ss and by `.nodeset` at ff, where the solution still starts
 with the down output on for 250 ps. C1 lost about 0.2 mV to it in a trial run, and the time
 before the restart lets `vctrl` settle back towards C1.
+
+**Settling run at ff.** Without a shunt the settling run finds no operating point at ff. With
+`up` and `dn` as a `.nodeset`, with nothing on the detector, or with a fuller `.nodeset` of its
+nodes, gmin and source stepping fail and every node ends as NaN, and more gmin and source steps
+did not help. An `.ic` on `up` and `dn`, or on the latch nodes, converges, but gmin stepping
+passes a singular matrix at a device's thermal node on the way, and the run check fails the run
+on that line. The same deck with `.ic` on `up` and `dn`, run once outside the bench, reached
+920 ns with 1.87e5 time points and gave a 118.9 ps start, 0.28 ps wander, -2.4 ps static error
+and 0.57% agreement. It stands open, and the loop rows are void at ff.
 
 **Restart run at ss.** With the shunts, the run that finds the divider's first edge stopped at ss
 with a time step too small at `ref` during the operating point, so the ten transistor cycles were
