@@ -158,12 +158,21 @@ def fit_ring(corner):
     return fit
 
 
-def detector_start(corner, nodes=DETECTOR_IDLE):
+def detector_start(corner):
     # the detector's keeper latches hold any state at DC; at ff an .ic on them leaves gmin
     # stepping with a singular matrix, so there they are a first guess only
     if corner.name == "ff":
         return f".nodeset {DETECTOR_IDLE} v(up)=0 v(dn)=0"
-    return f".ic {nodes}"
+    return f".ic {DETECTOR_IDLE}"
+
+
+def settling_detector(corner):
+    # at ff no start of the detector converges here without a singular matrix on the way, so its
+    # supply ramps from zero, which leaves it idle before the first reference edge
+    if corner.name == "ff":
+        ramp = f"vddpfd vdd_pfd 0 pwl(0 0 {RAMP} {{vdd}})"
+        return f"{ramp}\n{DETECTOR.replace(' vdd ', ' vdd_pfd ', 1)}", ""
+    return DETECTOR, ".ic v(up)=0 v(dn)=0"
 
 
 def settling_deck(corner, fit, vstart, lag0, stop):
@@ -181,12 +190,12 @@ Cvctrl vctrl 0 {{1f*wire_scale}}
 {logic_sources(corner, "b", fit['band'], 4)}
 {static_sources(corner, BIAS, PUMP, FILTER)}
 {BIAS}
-{DETECTOR}
+{settling_detector(corner)[0]}
 {PUMP}
 {FILTER}
 xring vdd 0 vctrl fbsrc ring_divider_model f0={fit['f0']} k1={fit['k1']} k2={fit['k2']} k3=0
 + vc={fit['centre']} ratio={RATIO} fref={FREF} tdelay={PERIOD / 4}
-{detector_start(corner, "v(up)=0 v(dn)=0")}
+{settling_detector(corner)[1]}
 .ic v({INTEGRATOR})={vstart} v(xring.lag)={lag0}
 .tran 2p {stop} 0 {SETTLE_STEP}
 .control

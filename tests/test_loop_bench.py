@@ -82,3 +82,13 @@ def test_static_sources_only_for_used_nets():
     assert "en_drive 0" not in text.replace("fll_en_drive 0", "")
     assert "band_fast" not in text
     assert "Vensrc en_drive 0 0.7" in loop_bench.static_sources(FakeCorner(), loop_bench.BIAS)
+
+
+def test_settling_detector_at_ff_ramps_instead_of_a_start():
+    corner = FakeCorner()
+    corner.name = "ff"
+    deck = loop_bench.settling_deck(corner, FIT, 0.3777, -0.0375, 1e-6)
+    assert "xpfd vdd_pfd 0 ref fb up dn pfd" in deck
+    assert "vddpfd vdd_pfd 0 pwl(0 0" in deck
+    assert "v(up)" not in deck.split(".control")[0]
+    assert "xpfd vdd 0 ref fb up dn pfd" in decks()["settle"]
