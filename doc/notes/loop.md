@@ -78,7 +78,8 @@ No node carries a shunt. The decks start as follows.
 The reference driver's delay is read from the clearing pulse in the restart run, so that the late
 and early runs start 40 ps off at the PFD's pins. The settling run has no divider to ramp. It
 starts with C1 and the behavioural ring's phase by `.ic`, and with `up` and `dn` low by `.ic` at tt
-and ss and by `.nodeset` at ff.
+and ss. At ff the detector's supply there ramps from zero in 200 ps instead, which leaves it idle
+before the first reference edge at 1 ns.
 
 ## Results
 
@@ -91,28 +92,26 @@ time, with `set num_threads=1`.
 | `vlock_v` | 0.3527 | 0.3420 | 0.3822 |
 | `kvco_ghz_per_v` | 3.563 | 2.970 | 3.700 |
 | `icp_ua` | 18.12 | 16.00 | 21.19 |
-| `start_error_ps` | 119.3 | 123.1 | no operating point |
-| `wander_ps` | 1.51 | 5.59 | no operating point |
-| `static_error_ps` | -7.9 | -18.7 | no operating point |
-| `agreement_settle_pct` | 0.81 | 0.58 | no operating point |
-| `agreement_late_pct` | 14.38 | 9.36 | 19.86 (see below) |
-| `agreement_early_pct` | 4.76 | 0.92 | 13.45 (see below) |
-| `agreement_pct` | 14.38 | 9.36 | not printed |
+| `start_error_ps` | 119.3 | 123.1 | 118.9 |
+| `wander_ps` | 1.51 | 5.59 | 0.28 |
+| `static_error_ps` | -7.9 | -18.7 | -2.4 |
+| `agreement_settle_pct` | 0.81 | 0.58 | 0.58 |
+| `agreement_late_pct` | 14.38 | 9.36 | 19.86 |
+| `agreement_early_pct` | 4.76 | 0.92 | 13.45 |
+| `agreement_pct` | 14.38 | 9.36 | 19.86 |
 | `fit_offset_mv` | 0.268 | 0.392 | 0.624 |
 | `count_errors` (of 20 periods) | 0 | 0 | 0 |
 | `late_start_ps`, `early_start_ps` | 39.9, -40.0 | 40.0, -40.0 | 39.9, -40.0 |
 | filter charge, late and early (fC) | 2.54, -1.79 | 2.27, -1.64 | 2.69, -2.23 |
 | `wrong_sign_runs` | 0 | 0 | 0 |
 | `power_without_corrector_mw` | 1.093 | 0.921 | 1.357 |
-| `device_points` | 4.65e7 | 4.65e7 | 2.06e7 before the failure |
-| `cpu_s` | 541 | 597 | 473 before the failure (user and system of the bench) |
+| `device_points` | 4.65e7 | 4.65e7 | 4.65e7 |
+| `cpu_s` | 541 | 597 | 711 |
 
 Of the 4.65e7 device-points at tt, the settling run takes 2.6e7, the late and early runs 7.8e6
-each, the restart run 2.3e6 and the six ring runs 2.5e6. At ff the bench stops at the settling
-run's operating point, so it exits with an error and every loop row is void there, though the
-figures above it were printed. The two agreement figures at ff were computed afterwards by the
-bench's own functions from the late and early runs' waveforms, since the bench prints them after
-the settling run. Power covers the bias, ring, buffer, divider, PFD, pump, filter and
+each, the restart run 2.3e6 and the six ring runs 2.5e6, and the other corners spend the same
+within 0.1%. Every row the bench feeds is met at every corner, but `agreement_pct` at ff (19.86%,
+late run) has little margin to its 20%. Power covers the bias, ring, buffer, divider, PFD, pump, filter and
 FLL held in reset, without the reference driver.
 
 The settling run's static error depends on its step. With a 10 ps maximum step it read -13.2 ps
@@ -182,7 +181,8 @@ did not help. An `.ic` on `up` and `dn`, or on the latch nodes, converges, but g
 passes a singular matrix at a device's thermal node on the way, and the run check fails the run
 on that line. The same deck with `.ic` on `up` and `dn`, run once outside the bench, reached
 920 ns with 1.87e5 time points and gave a 118.9 ps start, 0.28 ps wander, -2.4 ps static error
-and 0.57% agreement. It stands open, and the loop rows are void at ff.
+and 0.57% agreement. The settling run at ff now ramps the detector's supply from zero instead,
+which solves without a warning and gave the same figures in the bench.
 
 **Restart run at ss.** With the shunts, the run that finds the divider's first edge stopped at ss
 with a time step too small at `ref` during the operating point, so the ten transistor cycles were
