@@ -174,11 +174,11 @@ nodes now start by `.ic` at tt and ss and by `.nodeset` at ff, where the solutio
 with the down output on for 250 ps. C1 lost about 0.2 mV to it in a trial run, and the time
 before the restart lets `vctrl` settle back towards C1.
 
-**Settling run at ff.** Without a shunt the settling run finds no operating point at ff. With
+**Settling run at ff.** Without a shunt the settling run found no operating point at ff. With
 `up` and `dn` as a `.nodeset`, with nothing on the detector, or with a fuller `.nodeset` of its
-nodes, gmin and source stepping fail and every node ends as NaN, and more gmin and source steps
-did not help. An `.ic` on `up` and `dn`, or on the latch nodes, converges, but gmin stepping
-passes a singular matrix at a device's thermal node on the way, and the run check fails the run
+nodes, gmin and source stepping failed and every node ended as NaN, and more gmin and source steps
+did not help. An `.ic` on `up` and `dn`, or on the latch nodes, converged, but gmin stepping
+passed a singular matrix at a device's thermal node on the way, and the run check failed the run
 on that line. The same deck with `.ic` on `up` and `dn`, run once outside the bench, reached
 920 ns with 1.87e5 time points and gave a 118.9 ps start, 0.28 ps wander, -2.4 ps static error
 and 0.57% agreement. The settling run at ff now ramps the detector's supply from zero instead,
