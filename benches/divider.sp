@@ -98,6 +98,8 @@ foreach ratio 8 13 14 15 16 17 18 19 31
   let tstep = period/50
   destroy all
   tran $&tstep $&tstop
+  inventory
+  rusage tranpoints
   let tend = -1
   let tend = time[length(time) - 1]
   let clk_a = -1
@@ -174,6 +176,8 @@ let tstop = 96*period
 let tstep = period/50
 destroy all
 tran $&tstep $&tstop
+inventory
+rusage tranpoints
 let tend = -1
 let tend = time[length(time) - 1]
 let clk_a = -1
@@ -202,7 +206,9 @@ else
 end
 
 * speed sweep at ratio 19, up to the first failure
-foreach ghz 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5 11.0 11.5 12.0 12.5 13.0 13.5 14.0
+* a search that skips steps is not used, since at ss the divider miscounted at 7.5 GHz and
+* counted right again from 10 GHz
+foreach ghz 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5 11.0 11.5 12.0 12.5 13.0 13.5 14.0
   if failed = 0
     let f = $ghz*1e9
     alterparam fclk = $&f
@@ -213,6 +219,8 @@ foreach ghz 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5 11.0 11.5 12.0 12.
     let tstep = period/50
     destroy all
     tran $&tstep $&tstop
+    inventory
+    rusage tranpoints
     let tend = -1
     let tend = time[length(time) - 1]
     let clk_a = -1
