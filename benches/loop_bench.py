@@ -44,7 +44,7 @@ RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
 DETECTOR_IDLE = "v(xpfd.xdetector.up_b)={vdd} v(xpfd.xdetector.down_b)={vdd}"
 
 # block instances; a port change of a block is an edit of its line here
-VCO = "xvco vdd 0 vctrl b0 b1 b2 b3 outp outn vco"
+VCO = "xvco vdd 0 vctrl b0 b1 b2 b3 band_fast outp outn vco"
 BUFFER = "xbuf vdd 0 outp outn clk clkb cml2cmos"
 DIVIDER = "xdiv vdd_div 0 clk n0 n1 n2 n3 n4 rst fb divider"
 BIAS = "xbias vdd 0 en ibias vbias vmid vlo vhi bias"

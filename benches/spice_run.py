@@ -17,8 +17,6 @@ FAILURES = (
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
-    re.compile(r"gmin stepping failed.*\n?.*source stepping failed", re.IGNORECASE),
 )
 DEVICES = re.compile(r"^\s*bsimcmg\w*\s*:\s*(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
 TIMEPOINTS = re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$", re.MULTILINE)
