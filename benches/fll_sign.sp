@@ -29,16 +29,17 @@ rbias biassrc vbias 10k
 vmidsrc midsrc 0 {vdd/2}
 rmid midsrc vmid 1k
 
-* converters and comparator with current probes
+* converters at the middle trim code and comparator, with current probes
 xdivref vdd 0 ref rst qref qbref div2
 xdivfb vdd 0 fb rst qfb qbfb div2
 xphref vdd 0 qref ph1ref ph1bref ph2ref ph2bref nonoverlap
-xphfb vdd 0 qfb ph1fb ph1bfb ph2fb ph2bfb nonoverlap
-xconvref vdd 0 ph1ref ph1bref ph2ref ph2bref vbias irefprobe gref f2i
-xconvfb vdd 0 ph1fb ph1bfb ph2fb ph2bfb vbias ifbprobe gfb f2i
+xphfb vdd 0 qselect ph1fb ph1bfb ph2fb ph2bfb nonoverlap
+xconvref vdd 0 ph1ref ph1bref ph2ref ph2bref vbias irefprobe gref capref f2i
+xconvfb vdd 0 ph1fb ph1bfb ph2fb ph2bfb vbias ifbprobe gfb capfb f2i
+xtrim vdd 0 0 qref qfb qselect capref capfb 0 0 0 0 0 0 vdd fll_trim
 viref irefprobe iref 0
 vifb ifbprobe ifb 0
-xcmp vdd 0 iref ifb gref gfb en rst vmid vctrl out fll_comparator
+xcmp vdd 0 iref ifb en rst vmid vctrl out fll_comparator
 xsign vdd 0 ref out vmid fll_sign sign_latch
 cvctrl vctrl 0 {1f*wire_scale}
 

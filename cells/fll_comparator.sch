@@ -4,153 +4,224 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=iref}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=ifb}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=ref_gate}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=fb_gate}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=en}
-C {ipin.sym} -400 -260 0 0 {name=p8 lab=rst}
-C {iopin.sym} -400 -240 0 0 {name=p9 lab=vmid}
-C {iopin.sym} -400 -220 0 0 {name=p10 lab=vctrl}
-C {opin.sym} -400 -200 0 0 {name=p11 lab=out}
-C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {reference current turned into a sink} 90 -10 0 0 0.15 0.15 {}
-C {nfet.sym} 420 0 0 0 {name=N2 model=nmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=ifb}
-C {lab_pin.sym} 400 0 0 0 {name=l6 lab=iref}
-C {lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
-C {nfet.sym} 840 0 0 0 {name=N3 model=nmos_lvt l=60n nfin=32}
-C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=pull_down}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=ifb}
-C {lab_pin.sym} 860 30 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
-T {eight times the mirror: balances at the mirror's bias} 930 -10 0 0 0.15 0.15 {}
-C {nfet.sym} 1260 0 0 0 {name=N4 model=nmos_lvt l=60n nfin=32}
-C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=out}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=cascode_n}
-C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=pull_down}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-T {cascodes raise the gain to hold the error near zero} 1350 -10 0 0 0.15 0.15 {}
-C {pfet.sym} 0 200 0 0 {name=N5 model=pmos_lvt l=60n nfin=64}
-C {lab_pin.sym} 20 170 0 1 {name=l17 lab=out}
-C {lab_pin.sym} -20 200 0 0 {name=l18 lab=cascode_p}
-C {lab_pin.sym} 20 230 0 1 {name=l19 lab=pull_up}
-C {lab_pin.sym} 20 200 0 1 {name=l20 lab=vdd}
-C {pfet.sym} 420 200 0 0 {name=N6 model=pmos_lvt l=60n nfin=64}
-C {lab_pin.sym} 440 170 0 1 {name=l21 lab=pull_up}
-C {lab_pin.sym} 400 200 0 0 {name=l22 lab=load}
-C {lab_pin.sym} 440 230 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 440 200 0 1 {name=l24 lab=vdd}
-T {eight times the reference converter's output} 510 190 0 0 0.15 0.15 {}
-C {cap.sym} 840 200 0 0 {name=C1 value=300f}
-C {lab_pin.sym} 840 170 0 1 {name=l25 lab=out}
-C {lab_pin.sym} 840 230 0 1 {name=l26 lab=ifb}
-T {integrating capacitor: sets the FLL time constant} 930 190 0 0 0.15 0.15 {}
-C {pfet.sym} 1260 200 0 0 {name=N7 model=pmos_lvt l=60n nfin=4}
-C {lab_pin.sym} 1280 170 0 1 {name=l27 lab=cascode_n}
-C {lab_pin.sym} 1240 200 0 0 {name=l28 lab=load}
-C {lab_pin.sym} 1280 230 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1280 200 0 1 {name=l30 lab=vdd}
-T {cascode bias, 5 uA} 1350 190 0 0 0.15 0.15 {}
-C {nfet.sym} 0 400 0 0 {name=N8 model=nmos_lvt l=150n nfin=1}
-C {lab_pin.sym} 20 370 0 1 {name=l31 lab=cascode_n}
-C {lab_pin.sym} -20 400 0 0 {name=l32 lab=cascode_n}
-C {lab_pin.sym} 20 430 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l34 lab=vss}
-T {long diode: 0.1 V above the input} 90 390 0 0 0.15 0.15 {}
-C {nfet.sym} 420 400 0 0 {name=N9 model=nmos_lvt l=60n nfin=1}
-C {lab_pin.sym} 440 370 0 1 {name=l35 lab=cascode_p}
-C {lab_pin.sym} 400 400 0 0 {name=l36 lab=iref}
-C {lab_pin.sym} 440 430 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 440 400 0 1 {name=l38 lab=vss}
-T {cascode bias, 2.5 uA} 510 390 0 0 0.15 0.15 {}
-C {pfet.sym} 840 400 0 0 {name=N10 model=pmos_lvt l=150n nfin=1}
-C {lab_pin.sym} 860 370 0 1 {name=l39 lab=cascode_p}
-C {lab_pin.sym} 820 400 0 0 {name=l40 lab=cascode_p}
-C {lab_pin.sym} 860 430 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 860 400 0 1 {name=l42 lab=vdd}
-T {long diode: 0.1 V below the load gate} 930 390 0 0 0.15 0.15 {}
-C {res.sym} 1260 400 0 0 {name=R1 value=100k}
-C {lab_pin.sym} 1260 370 0 1 {name=l43 lab=ref_gate}
-C {lab_pin.sym} 1260 430 0 1 {name=l44 lab=load}
-T {filters the ripple of the reference gate} 1350 390 0 0 0.15 0.15 {}
-C {cap.sym} 0 600 0 0 {name=C2 value=400f}
-C {lab_pin.sym} 0 570 0 1 {name=l45 lab=load}
-C {lab_pin.sym} 0 630 0 1 {name=l46 lab=vdd}
-C {res.sym} 420 600 0 0 {name=R2 value=100k}
-C {lab_pin.sym} 420 570 0 1 {name=l47 lab=fb_gate}
-C {lab_pin.sym} 420 630 0 1 {name=l48 lab=dummy}
-T {same load on the feedback gate keeps the converters equal} 510 590 0 0 0.15 0.15 {}
-C {cap.sym} 840 600 0 0 {name=C3 value=400f}
-C {lab_pin.sym} 840 570 0 1 {name=l49 lab=dummy}
-C {lab_pin.sym} 840 630 0 1 {name=l50 lab=vdd}
-C {pfet.sym} 1260 600 0 0 {name=N11 model=pmos_lvt l=60n nfin=16}
-C {lab_pin.sym} 1280 570 0 1 {name=l51 lab=replica}
-C {lab_pin.sym} 1240 600 0 0 {name=l52 lab=load}
-C {lab_pin.sym} 1280 630 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 1280 600 0 1 {name=l54 lab=vdd}
-T {quarter-size replica of the output stage} 1350 590 0 0 0.15 0.15 {}
-C {nfet.sym} 0 800 0 0 {name=N12 model=nmos_lvt l=60n nfin=8}
-C {lab_pin.sym} 20 770 0 1 {name=l55 lab=replica}
-C {lab_pin.sym} -20 800 0 0 {name=l56 lab=replica}
-C {lab_pin.sym} 20 830 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=l58 lab=vss}
-C {nfet.sym} 420 800 0 0 {name=N13 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 440 770 0 1 {name=l59 lab=ifb}
-C {lab_pin.sym} 400 800 0 0 {name=l60 lab=rst}
-C {lab_pin.sym} 440 830 0 1 {name=l61 lab=replica}
-C {lab_pin.sym} 440 800 0 1 {name=l62 lab=vss}
-T {4 fins: moves the charge of C1 within one cycle} 510 790 0 0 0.15 0.15 {}
-C {pfet.sym} 840 800 0 0 {name=N14 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 860 770 0 1 {name=l63 lab=ifb}
-C {lab_pin.sym} 820 800 0 0 {name=l64 lab=rstb}
-C {lab_pin.sym} 860 830 0 1 {name=l65 lab=replica}
-C {lab_pin.sym} 860 800 0 1 {name=l66 lab=vdd}
-C {nfet.sym} 1260 800 0 0 {name=N15 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1280 770 0 1 {name=l67 lab=out}
-C {lab_pin.sym} 1240 800 0 0 {name=l68 lab=rst}
-C {lab_pin.sym} 1280 830 0 1 {name=l69 lab=vmid}
-C {lab_pin.sym} 1280 800 0 1 {name=l70 lab=vss}
-C {pfet.sym} 0 1000 0 0 {name=N16 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 20 970 0 1 {name=l71 lab=out}
-C {lab_pin.sym} -20 1000 0 0 {name=l72 lab=rstb}
-C {lab_pin.sym} 20 1030 0 1 {name=l73 lab=vmid}
-C {lab_pin.sym} 20 1000 0 1 {name=l74 lab=vdd}
-C {nfet.sym} 420 1000 0 0 {name=N17 model=nmos_lvt l=20n nfin=12}
-C {lab_pin.sym} 440 970 0 1 {name=l75 lab=out}
-C {lab_pin.sym} 400 1000 0 0 {name=l76 lab=en}
-C {lab_pin.sym} 440 1030 0 1 {name=l77 lab=vctrl}
-C {lab_pin.sym} 440 1000 0 1 {name=l78 lab=vss}
-T {12 fins: under 30 mV while slewing the filter} 510 990 0 0 0.15 0.15 {}
-C {pfet.sym} 840 1000 0 0 {name=N18 model=pmos_lvt l=20n nfin=12}
-C {lab_pin.sym} 860 970 0 1 {name=l79 lab=out}
-C {lab_pin.sym} 820 1000 0 0 {name=l80 lab=enb}
-C {lab_pin.sym} 860 1030 0 1 {name=l81 lab=vctrl}
-C {lab_pin.sym} 860 1000 0 1 {name=l82 lab=vdd}
-C {pfet.sym} 1260 1000 0 0 {name=N19 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1280 970 0 1 {name=l83 lab=rstb}
-C {lab_pin.sym} 1240 1000 0 0 {name=l84 lab=rst}
-C {lab_pin.sym} 1280 1030 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 1280 1000 0 1 {name=l86 lab=vdd}
-C {nfet.sym} 0 1200 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 1170 0 1 {name=l87 lab=rstb}
-C {lab_pin.sym} -20 1200 0 0 {name=l88 lab=rst}
-C {lab_pin.sym} 20 1230 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 20 1200 0 1 {name=l90 lab=vss}
-C {pfet.sym} 420 1200 0 0 {name=N21 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 440 1170 0 1 {name=l91 lab=enb}
-C {lab_pin.sym} 400 1200 0 0 {name=l92 lab=en}
-C {lab_pin.sym} 440 1230 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 440 1200 0 1 {name=l94 lab=vdd}
-C {nfet.sym} 840 1200 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 860 1170 0 1 {name=l95 lab=enb}
-C {lab_pin.sym} 820 1200 0 0 {name=l96 lab=en}
-C {lab_pin.sym} 860 1230 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 860 1200 0 1 {name=l98 lab=vss}
+
+C {iopin.sym} -1340 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -1340 500 0 0 {name=p2 lab=vss}
+C {ipin.sym} -860 120 0 0 {name=p3 lab=iref}
+C {ipin.sym} -620 40 0 0 {name=p4 lab=ifb}
+C {ipin.sym} 440 300 0 0 {name=p5 lab=en}
+C {ipin.sym} 360 -10 0 0 {name=p6 lab=rst}
+C {iopin.sym} 210 280 0 0 {name=p7 lab=vmid}
+C {iopin.sym} 670 160 0 0 {name=p8 lab=vctrl}
+C {opin.sym} -200 -80 0 0 {name=p9 lab=out}
+C {nfet.sym} -1180 250 0 0 {name=N9 model=nmos_slvt l=40n nfin=16}
+C {res.sym} -1160 330 0 0 {name=R3 value=48k}
+C {lab_pin.sym} -1200 250 0 0 {name=l1 lab=iref}
+C {lab_pin.sym} -1160 250 0 1 {name=l2 lab=vss}
+C {pfet.sym} -1140 -200 2 0 {name=N10 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} -1160 -200 0 0 {name=l3 lab=vdd}
+C {pfet.sym} -980 -200 2 1 {name=N7 model=pmos_lvt l=40n nfin=8}
+C {lab_pin.sym} -960 -200 0 1 {name=l4 lab=vdd}
+C {nfet.sym} -940 100 0 1 {name=N8 model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} -960 100 0 0 {name=l5 lab=vss}
+C {lab_pin.sym} -1100 -140 0 1 {name=l6 lab=load}
+C {lab_pin.sym} -900 40 0 1 {name=l7 lab=cascode_n}
+T {16 fins, 48k: a quarter of the reference current} -1330 180 0 0 0.15 0.15 {}
+T {4 fins: load diode, the output stage runs at 32 times} -1330 -280 0 0 0.15 0.15 {}
+T {8 fins into 1 fin at 60 nm: cascode gate near 0.39 V} -1000 -280 0 0 0.15 0.15 {}
+C {nfet.sym} -760 200 0 1 {name=N1 model=nmos_slvt l=40n nfin=64}
+C {nfet.sym} -640 200 0 0 {name=N2 model=nmos_slvt l=40n nfin=64}
+C {res.sym} -780 320 0 0 {name=R1 value=12k}
+C {res.sym} -620 320 0 0 {name=R2 value=12k}
+C {lab_pin.sym} -780 200 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} -620 200 0 1 {name=l9 lab=vss}
+T {64 fins, 12k: gm Rs near 3, 2.2% sigma between the two sides} -900 420 0 0 0.15 0.15 {}
+C {nfet.sym} -320 200 0 0 {name=N3 model=nmos_slvt l=40n nfin=32}
+C {nfet.sym} -320 100 0 0 {name=N4 model=nmos_slvt l=40n nfin=32}
+C {pfet.sym} -320 -200 2 1 {name=N6 model=pmos_lvt l=40n nfin=128}
+C {lab_pin.sym} -300 200 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} -300 100 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} -340 100 0 0 {name=l12 lab=cascode_n}
+C {lab_pin.sym} -300 -200 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} -340 -200 0 0 {name=l14 lab=load}
+C {cap.sym} -440 -10 0 0 {name=C1 value=300f}
+C {lab_pin.sym} -300 150 0 1 {name=l15 lab=pull_down}
+T {32 fins: balances at the mirror's voltage with 80 uA} -260 230 0 0 0.15 0.15 {}
+T {cascode: gain for the integrator, swing 0.2 to 0.6 V} -260 130 0 0 0.15 0.15 {}
+T {128 fins: 80 uA from the load diode, slews 22.9 pF at 3.5 V/us} -260 -230 0 0 0.15 0.15 {}
+T {300 fF: integrates the current difference} -560 -40 0 0 0.15 0.15 {}
+C {pfet.sym} 20 -200 2 1 {name=N11 model=pmos_lvt l=40n nfin=32}
+C {nfet.sym} 20 100 0 0 {name=N12 model=nmos_slvt l=40n nfin=8}
+C {lab_pin.sym} 40 -200 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 0 -200 0 0 {name=l17 lab=load}
+C {lab_pin.sym} 40 100 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 40 -100 0 1 {name=l19 lab=replica}
+T {a quarter-size copy of the output stage} -20 -280 0 0 0.15 0.15 {}
+C {nfet.sym} 160 -40 0 0 {name=N13 model=nmos_lvt l=20n nfin=4}
+C {pfet.sym} 260 -40 2 0 {name=N14 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 210 -110 0 1 {name=l20 lab=ifb}
+C {lab_pin.sym} 140 -40 0 0 {name=l21 lab=rst}
+C {lab_pin.sym} 280 -40 0 1 {name=l22 lab=rstb}
+C {lab_pin.sym} 180 -40 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 240 -40 0 0 {name=l24 lab=vdd}
+C {nfet.sym} 160 200 0 0 {name=N15 model=nmos_lvt l=20n nfin=4}
+C {pfet.sym} 260 200 2 0 {name=N16 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 210 130 0 1 {name=l25 lab=out}
+C {lab_pin.sym} 140 200 0 0 {name=l26 lab=rst}
+C {lab_pin.sym} 280 200 0 1 {name=l27 lab=rstb}
+C {lab_pin.sym} 180 200 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 240 200 0 0 {name=l29 lab=vdd}
+T {4 fins: moves the 300 fF within a reference cycle} 120 -150 0 0 0.15 0.15 {}
+C {pfet.sym} 420 -60 2 1 {name=N28 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 420 40 0 0 {name=N29 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 440 -90 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 440 -60 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 440 70 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 440 40 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 500 -10 0 1 {name=l34 lab=rstb}
+C {pfet.sym} 500 250 2 1 {name=N30 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 500 350 0 0 {name=N31 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 520 220 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 520 250 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 520 380 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 520 350 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 580 300 0 1 {name=l39 lab=enb}
+C {nfet.sym} 620 -100 0 0 {name=N17 model=nmos_lvt l=20n nfin=12}
+C {pfet.sym} 720 -100 2 0 {name=N18 model=pmos_lvt l=20n nfin=12}
+C {nfet.sym} 620 60 0 0 {name=N19 model=nmos_lvt l=20n nfin=4}
+C {pfet.sym} 720 60 2 0 {name=N20 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 600 -100 0 0 {name=l40 lab=en}
+C {lab_pin.sym} 740 -100 0 1 {name=l41 lab=enb}
+C {lab_pin.sym} 640 -100 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 700 -100 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 600 60 0 0 {name=l44 lab=en}
+C {lab_pin.sym} 740 60 0 1 {name=l45 lab=enb}
+C {lab_pin.sym} 640 60 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 700 60 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 670 -170 0 1 {name=l48 lab=out}
+C {lab_pin.sym} 670 0 0 1 {name=l49 lab=tee}
+C {nfet.sym} 900 60 0 0 {name=N21 model=nmos_lvt l=20n nfin=2}
+C {pfet.sym} 1000 60 2 0 {name=N22 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 880 60 0 0 {name=l50 lab=enb}
+C {lab_pin.sym} 1020 60 0 1 {name=l51 lab=en}
+C {lab_pin.sym} 920 60 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 980 60 0 0 {name=l53 lab=vdd}
+T {12 fins: 80 uA into vctrl with little drop} 560 -200 0 0 0.15 0.15 {}
+T {4 fins: sees only the follower's offset while off} 560 130 0 0 0.15 0.15 {}
+T {2 fins: the follower carries the leakage of the first switch} 860 150 0 0 0.15 0.15 {}
+C {pfet.sym} 1140 60 2 0 {name=N26 model=pmos_lvt l=60n nfin=8}
+C {pfet.sym} 1200 60 2 1 {name=N27 model=pmos_lvt l=60n nfin=8}
+C {lab_pin.sym} 1120 30 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 1120 60 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1220 30 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 1220 60 0 1 {name=l57 lab=vdd}
+C {nfet.sym} 1100 200 0 0 {name=N24 model=nmos_slvt l=40n nfin=16}
+C {nfet.sym} 1240 200 0 1 {name=N25 model=nmos_slvt l=40n nfin=16}
+C {lab_pin.sym} 1080 200 0 0 {name=l58 lab=vctrl}
+C {lab_pin.sym} 1120 200 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 1220 200 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 1300 -10 0 1 {name=l61 lab=follower}
+C {nfet.sym} 1150 330 0 0 {name=N23 model=nmos_slvt l=40n nfin=16}
+C {res.sym} 1170 420 0 0 {name=R11 value=48k}
+C {lab_pin.sym} 1130 330 0 0 {name=l62 lab=iref}
+C {lab_pin.sym} 1170 330 0 1 {name=l63 lab=vss}
+T {16 fins at 40 nm: about 5 mV sigma, so under 2 mV across the second switch} 1000 230 0 0 0.15 0.15 {}
+T {8 fins at 60 nm: loads with little systematic offset} 1240 40 0 0 0.15 0.15 {}
+T {2.5 uA from the reference current} 1190 320 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1160 290 0 1 {name=l64 lab=load_source}
+C {lab_pin.sym} -780 240 0 0 {name=l65 lab=iref_source}
+C {lab_pin.sym} -620 240 0 1 {name=l66 lab=ifb_source}
+C {lab_pin.sym} 1120 150 0 0 {name=l67 lab=follower_mirror}
+C {lab_pin.sym} 1170 280 0 1 {name=l68 lab=follower_tail}
+C {lab_pin.sym} 1170 375 0 1 {name=l69 lab=follower_tail_source}
+N -1340 -400 1400 -400 {}
+N -1340 500 1400 500 {}
+N -1160 280 -1160 300 {}
+N -1160 360 -1160 500 {}
+N -1160 -230 -1160 -400 {}
+N -1160 -170 -1160 220 {}
+N -1120 -200 -1100 -200 {}
+N -1100 -200 -1100 -140 {}
+N -1100 -140 -1160 -140 {}
+N -1100 -200 -1000 -200 {}
+N -960 -230 -960 -400 {}
+N -960 -170 -960 70 {}
+N -960 130 -960 500 {}
+N -920 100 -900 100 {}
+N -900 100 -900 40 {}
+N -900 40 -960 40 {}
+N -740 200 -660 200 {}
+N -780 170 -780 120 {}
+N -780 120 -700 120 {}
+N -700 120 -700 200 {}
+N -860 120 -780 120 {}
+N -780 230 -780 290 {}
+N -780 350 -780 500 {}
+N -620 230 -620 290 {}
+N -620 350 -620 500 {}
+N -620 170 -620 140 {}
+N -620 140 -360 140 {}
+N -360 140 -360 200 {}
+N -620 40 -620 140 {}
+N -360 200 -340 200 {}
+N -300 230 -300 500 {}
+N -300 130 -300 170 {}
+N -300 -230 -300 -400 {}
+N -300 -170 -300 70 {}
+N -440 -40 -440 -80 {}
+N -440 -80 -300 -80 {}
+N -440 20 -440 140 {}
+N -300 -80 -200 -80 {}
+N 40 -230 40 -400 {}
+N 40 -170 40 70 {}
+N 40 130 40 500 {}
+N 0 100 0 40 {}
+N 0 40 40 40 {}
+N 180 -70 240 -70 {}
+N 180 -10 240 -10 {}
+N 210 -70 210 -110 {}
+N 210 -10 210 20 {}
+N 210 20 40 20 {}
+N 180 170 240 170 {}
+N 180 230 240 230 {}
+N 210 170 210 130 {}
+N 210 230 210 280 {}
+N 440 -30 440 10 {}
+N 400 -60 400 40 {}
+N 360 -10 400 -10 {}
+N 440 -10 500 -10 {}
+N 520 280 520 320 {}
+N 480 250 480 350 {}
+N 440 300 480 300 {}
+N 520 300 580 300 {}
+N 640 -130 700 -130 {}
+N 640 -70 700 -70 {}
+N 640 30 700 30 {}
+N 640 90 700 90 {}
+N 670 -130 670 -170 {}
+N 670 -70 670 30 {}
+N 670 90 670 160 {}
+N 920 30 980 30 {}
+N 920 90 980 90 {}
+N 950 90 950 120 {}
+N 950 120 800 120 {}
+N 800 120 800 0 {}
+N 800 0 670 0 {}
+N 1160 60 1180 60 {}
+N 1170 60 1170 120 {}
+N 1170 120 1120 120 {}
+N 1120 90 1120 170 {}
+N 1220 90 1220 170 {}
+N 1260 200 1280 200 {}
+N 1280 200 1280 130 {}
+N 1280 130 1220 130 {}
+N 950 30 950 -10 {}
+N 950 -10 1300 -10 {}
+N 1300 -10 1300 130 {}
+N 1300 130 1280 130 {}
+N 1120 230 1120 260 {}
+N 1120 260 1220 260 {}
+N 1220 260 1220 230 {}
+N 1170 300 1170 260 {}
+N 1170 360 1170 390 {}
+N 1170 450 1170 500 {}

@@ -1,0 +1,406 @@
+"""Frequency-locked loop: trimmed offset over the named seeds, then lock on transistors."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import edges  # noqa: E402
+import mismatch  # noqa: E402
+from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
+
+FREF = 250e6
+PERIOD = 1 / FREF
+RATIO = 19
+TARGET = FREF * RATIO
+TRIM_BITS = 7
+TRIM_MIDDLE = 64
+TRIM_STEP = 0.0047
+SERVO_GM = 60e-6
+OFFSET_WINDOW = (40e-9, 72e-9)
+OFFSET_STOP = 73e-9
+OFFSET_STEP = 10e-12
+RING_STEP = 5e-12
+READ_STOP = 8e-9
+RESET_START = 2.5e-9
+CLOSE = 14.5e-9
+SETTLE = 300e-9
+ERROR_PERIODS = 8
+SETTLE_PERIODS = 4
+SETTLE_LIMIT = 0.005
+RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
+BLOCKS = ("blocks/vco.sp", "blocks/cml2cmos.sp", "blocks/divider.sp", "blocks/fll.sp",
+          "blocks/filter.sp", "blocks/bias.sp")
+
+# the ring's ports; a later band_fast port after band3 is added here, tied low
+VCO_PORTS = "vdd 0 vctrl b0 b1 b2 b3 outp outn"
+
+# the converters' settled nodes, carried from the trim run into the lock run
+SETTLED_NODES = ("xconvref.hold", "xconvfb.hold", "gref", "gfb")
+
+DRIVER = """.subckt clock_driver vdd vss in out
+N1 mid in vdd vdd pmos_lvt l=20n nfin=2
+N2 mid in vss vss nmos_lvt l=20n nfin=2
+N3 out mid vdd vdd pmos_lvt l=20n nfin=4
+N4 out mid vss vss nmos_lvt l=20n nfin=4
+.ends
+"""
+
+
+# arithmetic
+
+def trim_code(offset, step=TRIM_STEP, middle=TRIM_MIDDLE, bits=TRIM_BITS):
+    """Trim code that cancels a measured offset taken at the middle code.
+
+    The offset is the fractional error at which the loop would lock (positive when the
+    divided output would settle fast). A code above the middle adds capacitance to the
+    reference converter, which raises the lock frequency, so the code moves against the
+    offset. The trim scales the reference current by exp(step) a code.
+    """
+    if not isinstance(offset, (int, float)) or not math.isfinite(offset):
+        raise ValueError(f"offset is not a finite number: {offset!r}")
+    if offset <= -1:
+        raise ValueError(f"offset {offset} leaves no frequency")
+    if not step > 0:
+        raise ValueError(f"trim step {step} is not positive")
+    code = middle - round(math.log1p(offset) / step)
+    return int(min(max(code, 0), 2 ** bits - 1))
+
+
+def lock_offset(servo_current, reference_current):
+    """Fractional lock error from the current that holds the comparator at balance."""
+    if not math.isfinite(servo_current) or not math.isfinite(reference_current):
+        raise ValueError("currents must be finite")
+    if not reference_current > 0:
+        raise ValueError(f"reference current {reference_current} is not positive")
+    return servo_current / reference_current
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign, and its index."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    for value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"not a finite number: {value!r}")
+    index = max(range(len(values)), key=lambda k: abs(values[k]))
+    return values[index], index
+
+
+def frequency_error(edge_times, reference_period, ratio=1, periods=ERROR_PERIODS):
+    """Fractional error of the last `periods` periods against reference_period * ratio."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.ndim != 1 or edge_times.size < periods + 1:
+        raise ValueError(f"{edge_times.size} edges, {periods + 1} needed")
+    if not np.all(np.isfinite(edge_times)) or np.any(np.diff(edge_times) <= 0):
+        raise ValueError("edge times must be finite and rising")
+    span = edge_times[-1] - edge_times[-1 - periods]
+    return reference_period * ratio * periods / span - 1
+
+
+def settling_time(edge_times, start, reference_period, periods=SETTLE_PERIODS,
+                  limit=SETTLE_LIMIT):
+    """Time after start at which the error over `periods` periods last leaves the limit."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.size < periods + 1:
+        raise ValueError(f"{edge_times.size} edges, {periods + 1} needed")
+    settled = 0.0
+    for k in range(edge_times.size - periods):
+        span = edge_times[k + periods] - edge_times[k]
+        if abs(reference_period * periods / span - 1) > limit:
+            settled = edge_times[k + periods] - start
+    return settled
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+# decks
+
+def logic_sources(corner, name, value, width):
+    """Static control bits, each through the output resistance of a logic gate."""
+    lines = []
+    for k, bit in enumerate(bits(value, width)):
+        lines.append(f"V{name}{k} {name}{k}_drive 0 {corner.vdd if bit else 0.0}")
+        lines.append(f"R{name}{k} {name}{k}_drive {name}{k} 1k")
+    return "\n".join(lines)
+
+
+def step_source(name, levels, vdd):
+    """A control line through 1 kOhm, with 50 ps edges at the given (time, level) steps."""
+    if len(levels) == 1:
+        return f"V{name} {name}_drive 0 {vdd if levels[0] else 0.0}\nR{name} {name}_drive {name} 1k"
+    points = [f"0 {vdd if levels[0] else 0.0}"]
+    level = levels[0]
+    for time, new in levels[1:]:
+        points.append(f"{time:.6e} {vdd if level else 0.0}")
+        points.append(f"{time + 50e-12:.6e} {vdd if new else 0.0}")
+        level = new
+    return (f"V{name} {name}_drive 0 pwl({' '.join(points)})\n"
+            f"R{name} {name}_drive {name} 1k")
+
+
+def reference_clock(delay=1e-9):
+    return (f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.3e} 20p 20p {PERIOD / 2 - 20e-12:.4e}"
+            f" {PERIOD:.4e})\nrref refsrc refin 200\nxdriveref vdd 0 refin ref clock_driver")
+
+
+def wires(nets):
+    return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets)
+
+
+def block_text(corner, names):
+    return "\n".join((corner.root / name).read_text() for name in names)
+
+
+def open_subcircuit(fll_text):
+    """The fll block with both converter currents and the summing node brought out.
+
+    Instance names stay those of the block, so every device draws the same mismatch
+    as in the lock run.
+    """
+    header = re.search(r"^\.subckt\s+fll\s+(.*)$", fll_text, re.MULTILINE)
+    if not header:
+        raise SimulationError("blocks/fll.sp holds no .subckt fll")
+    body = fll_text[header.end():]
+    for instance, net in (("xconvref", "iref"), ("xconvfb", "ifb")):
+        line = re.search(rf"^({instance}\s.*\s){net}(\s+g\w+\s.*)$", body, re.MULTILINE)
+        if not line:
+            raise SimulationError(f"blocks/fll.sp: the {instance} line has no {net}")
+        body = body[:line.start()] + line.group(1) + net + "_conv" + line.group(2) + \
+            body[line.end():]
+    return f".subckt fll_open {header.group(1)} iref_conv iref ifb_conv ifb{body}"
+
+
+def deck_text(corner, title, definitions, top, seed, body_lines):
+    definitions, top = mismatch.apply(definitions, top, seed)
+    return f"""{title}
+.include {corner.header}
+.options method=trap
+{definitions}
+{top}
+{body_lines}
+.end
+"""
+
+
+def offset_deck(corner, seed, code):
+    """Both converters on ref/2, with a servo current that holds the comparator at balance."""
+    definitions = (corner.netlist.read_text() + "\n" + DRIVER
+                   + open_subcircuit((corner.root / "blocks/fll.sp").read_text()))
+    start, end = OFFSET_WINDOW
+    top = f"""vdd vdd 0 {{vdd}}
+{reference_clock()}
+{step_source("rst", [1, (RESET_START, 0)], corner.vdd)}
+{step_source("en", [1], corner.vdd)}
+{step_source("trim_en", [1], corner.vdd)}
+{step_source("fb", [0], corner.vdd)}
+{logic_sources(corner, "trim", code, TRIM_BITS)}
+vbiassrc biassrc 0 {{0.2*vdd/0.7}}
+rbias biassrc vbias 10k
+vmidsrc midsrc 0 {{vdd/2}}
+rmid midsrc vmid 1k
+xfll vdd 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbias vmid vctrl fll_sign iref_conv iref ifb_conv ifb fll_open
+viref iref_conv iref 0
+vifb ifb_conv ifb 0
+gservo 0 ifb vctrl vmid {SERVO_GM}
+{wires(("ref", "vctrl", "fll_sign", "iref_conv", "ifb_conv", "ifb"))}"""
+    nodes = " ".join(f"v(xfll.{node})" for node in SETTLED_NODES)
+    control = f""".ic v(xfll.xconvref.hold)={{0.2*vdd/0.7}} v(xfll.xconvfb.hold)={{0.2*vdd/0.7}}
+.control
+set num_threads=1
+tran {OFFSET_STEP / 5:.3e} {OFFSET_STOP:.4e} 0 {OFFSET_STEP:.3e}
+{COST_LINES}let servo_voltage = v(vctrl) - v(vmid)
+meas tran servo avg servo_voltage from={start:.4e} to={end:.4e}
+meas tran current avg i(viref) from={start:.4e} to={end:.4e}
+let servo_current = servo * {SERVO_GM}
+echo "servo_current = $&servo_current"
+echo "reference_current = $&current"
+"""
+    for k, node in enumerate(SETTLED_NODES):
+        control += (f"meas tran settled{k} avg v(xfll.{node}) from={start:.4e} to={end:.4e}\n"
+                    f"echo \"settled{k} = $&settled{k}\"\n")
+    control += ".endc"
+    del nodes
+    return deck_text(corner, f"fll offset, seed {seed}, code {code}", definitions, top, seed,
+                     control)
+
+
+def offset_run(corner, seed, code):
+    expected = ["servo_current", "reference_current"] + [
+        f"settled{k}" for k in range(len(SETTLED_NODES))]
+    figures = corner.run(f"offset_s{seed}_c{code}", offset_deck(corner, seed, code), expected,
+                         stops=[OFFSET_STOP])
+    offset = lock_offset(figures["servo_current"], figures["reference_current"])
+    settled = {node: figures[f"settled{k}"] for k, node in enumerate(SETTLED_NODES)}
+    return offset, settled
+
+
+def ring_deck(corner, seed, band):
+    """Ring and buffer at one band with vctrl at mid-supply, the seed's mismatch."""
+    definitions = (corner.netlist.read_text() + "\n"
+                   + block_text(corner, ("blocks/vco.sp", "blocks/cml2cmos.sp")))
+    top = f"""vdd vdd 0 {{vdd}}
+vctrl vctrl 0 {{vdd/2}}
+{logic_sources(corner, "b", band, 4)}
+xvco {VCO_PORTS} vco
+xbuffer vdd 0 outp outn clk clkb cml2cmos
+{wires(("outp", "outn", "clk", "clkb"))}"""
+    control = f""".ic {RING_KICK}
+.control
+set num_threads=1
+tran {RING_STEP / 5:.3e} {READ_STOP:.4e} 0 {RING_STEP:.3e}
+{COST_LINES}meas tran first when v(clk)={corner.vdd / 2} rise=5
+meas tran last when v(clk)={corner.vdd / 2} rise=15
+let frequency = 10/(last-first)
+echo "frequency = $&frequency"
+.endc"""
+    return deck_text(corner, f"ring at band {band}, seed {seed}", definitions, top, seed,
+                     control)
+
+
+def ring_frequency(corner, seed, band):
+    figures = corner.run(f"ring_s{seed}_b{band}", ring_deck(corner, seed, band), ["frequency"],
+                         stops=[READ_STOP])
+    return figures["frequency"]
+
+
+def nearest_band(corner, seed):
+    """Binary search at mid-supply, as the logic makes it, then the nearer of two bands."""
+    reads = {}
+    band = 0
+    for weight in (8, 4, 2, 1):
+        trial = band | weight
+        reads[trial] = ring_frequency(corner, seed, trial)
+        if reads[trial] <= TARGET:
+            band = trial
+    if band in (0, 15):
+        raise SimulationError(f"the target lies outside the bands read: {reads}")
+    if band + 1 not in reads:
+        reads[band + 1] = ring_frequency(corner, seed, band + 1)
+    if band not in reads:
+        reads[band] = ring_frequency(corner, seed, band)
+    if reads[band + 1] - TARGET < TARGET - reads[band]:
+        band += 1
+    if band - 1 < 0 or band + 1 > 15:
+        raise SimulationError(f"band {band} has no neighbour on one side")
+    return band, reads
+
+
+def lock_deck(corner, seed, code, band, settled):
+    definitions = (corner.netlist.read_text() + "\n" + DRIVER + block_text(corner, BLOCKS))
+    stop = CLOSE + SETTLE
+    top = f"""vdd vdd 0 {{vdd}}
+vdddiv vdddiv 0 pwl(0 0 0.2n {{vdd}})
+vddfll vddfll 0 {{vdd}}
+{reference_clock()}
+{logic_sources(corner, "b", band, 4)}
+{logic_sources(corner, "n", RATIO, 5)}
+{logic_sources(corner, "trim", code, TRIM_BITS)}
+{step_source("divrst", [1, (2e-9, 0), (CLOSE - 3 * PERIOD, 1), (CLOSE, 0)], corner.vdd)}
+{step_source("rst", [0, (CLOSE - 3 * PERIOD, 1), (CLOSE, 0)], corner.vdd)}
+{step_source("en", [0, (CLOSE, 1)], corner.vdd)}
+{step_source("hold", [1, (CLOSE, 0)], corner.vdd)}
+{step_source("fll_en", [1], corner.vdd)}
+{step_source("trim_en", [0], corner.vdd)}
+{step_source("bias_en", [1], corner.vdd)}
+xbias vdd 0 bias_en ibias vbias vmid vlo vhi bias
+xvco {VCO_PORTS} vco
+xbuffer vdd 0 outp outn clk clkb cml2cmos
+xdivider vdddiv 0 clk n0 n1 n2 n3 n4 divrst fb divider
+xfll vddfll 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbias vmid vctrl fll_sign fll
+xfilter vdd 0 vctrl vmid hold fll_en filter
+Ribias ibias 0 10k
+{wires(("outp", "outn", "clk", "clkb", "fb", "ref", "vctrl", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign"))}"""
+    initial = " ".join(f"v(xfll.{node})={value:.6f}" for node, value in settled.items())
+    control = f""".ic {RING_KICK} {initial}
+.control
+set num_threads=1
+tran {RING_STEP / 5:.3e} {stop:.4e} 0 {RING_STEP:.3e}
+{COST_LINES}wrdata lock_wave.txt v(fb) v(vctrl)
+meas tran supply avg i(vddfll) from={CLOSE + 100e-9:.4e} to={stop:.4e}
+let fll_power = -supply * {corner.vdd}
+echo "fll_power = $&fll_power"
+.endc"""
+    return deck_text(corner, f"fll lock from band {band}, seed {seed}, code {code}",
+                     definitions, top, seed, control), stop
+
+
+def lock_run(corner, seed, code, band, settled):
+    name = f"lock_b{band}"
+    deck, stop = lock_deck(corner, seed, code, band, settled)
+    figures = corner.run(name, deck, ["fll_power"], stops=[stop])
+    wave = corner.directory / "lock_wave.txt"
+    time, (fb, vctrl) = edges.read_wrdata(wave, 2)
+    fb_edges = edges.rising_edges(time, fb, corner.vdd / 2)
+    fb_edges = fb_edges[fb_edges > CLOSE]
+    error = frequency_error(fb_edges, PERIOD)
+    settle = settling_time(fb_edges, CLOSE, PERIOD)
+    return {"error": error, "settle": settle, "vctrl": float(vctrl[-1]),
+            "power": figures["fll_power"]}
+
+
+def main():
+    corner = Corner()
+
+    before = []
+    codes = []
+    after = []
+    settled_by_seed = []
+    for seed in mismatch.SEEDS:
+        offset, _ = offset_run(corner, seed, TRIM_MIDDLE)
+        code = trim_code(offset)
+        residue, settled = offset_run(corner, seed, code)
+        before.append(offset)
+        codes.append(code)
+        after.append(residue)
+        settled_by_seed.append(settled)
+        print(f"seed {seed}: offset {offset * 100:+.3f} %, code {code}, "
+              f"after trim {residue * 100:+.3f} %")
+
+    worst_before, _ = worst(before)
+    worst_after, index = worst(after)
+    seed = mismatch.SEEDS[index]
+    code = codes[index]
+    for k, value in enumerate(codes):
+        print(f"code_seed{mismatch.SEEDS[k]} = {value}")
+
+    band, reads = nearest_band(corner, seed)
+    for trial in sorted(reads):
+        print(f"read: band {trial} at mid-supply runs at {reads[trial] / TARGET:.4f} of the target")
+    runs = {}
+    for side, start in (("below", band - 1), ("above", band + 1)):
+        start_error = reads[start] / TARGET - 1 if start in reads else None
+        runs[side] = lock_run(corner, seed, code, start, settled_by_seed[index])
+        runs[side]["band"] = start
+        runs[side]["start_error"] = start_error
+        print(f"start band {start} ({side}): final error {runs[side]['error'] * 100:+.3f} %, "
+              f"settled to 0.5% after {runs[side]['settle'] * 1e9:.0f} ns, "
+              f"vctrl {runs[side]['vctrl']:.4f} V")
+
+    error, _ = worst([runs["below"]["error"], runs["above"]["error"]])
+    settle = max(runs["below"]["settle"], runs["above"]["settle"])
+    print(f"offset_before_pct = {abs(worst_before) * 100:.4f}")
+    print(f"offset_after_pct = {abs(worst_after) * 100:.4f}")
+    print(f"worst_seed = {seed}")
+    print(f"start_band_below = {runs['below']['band']}")
+    print(f"start_band_above = {runs['above']['band']}")
+    print(f"error_below_pct = {runs['below']['error'] * 100:.4f}")
+    print(f"error_above_pct = {runs['above']['error'] * 100:.4f}")
+    print(f"error_pct = {abs(error) * 100:.4f}")
+    print(f"settle_ns = {settle * 1e9:.1f}")
+    print(corner.spent())
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, mismatch.MismatchError, edges.WaveformError, ValueError) as error:
+        print(f"error: {error}")
+        sys.exit(1)

@@ -1,0 +1,125 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import fll_bench  # noqa: E402
+from spice_run import SimulationError  # noqa: E402
+
+STEP = fll_bench.TRIM_STEP
+
+
+def test_trim_code_middle_for_no_offset():
+    assert fll_bench.trim_code(0.0) == 64
+
+
+def test_trim_code_known_steps():
+    assert fll_bench.trim_code(math.exp(10 * STEP) - 1) == 54
+    assert fll_bench.trim_code(math.exp(-10 * STEP) - 1) == 74
+
+
+def test_trim_code_twice_the_offset_twice_the_steps():
+    one = 64 - fll_bench.trim_code(math.exp(8 * STEP) - 1)
+    two = 64 - fll_bench.trim_code(math.exp(16 * STEP) - 1)
+    assert (one, two) == (8, 16)
+
+
+def test_trim_code_sign():
+    assert fll_bench.trim_code(0.03) < 64 < fll_bench.trim_code(-0.03)
+
+
+def test_trim_code_clamps_to_the_range():
+    assert fll_bench.trim_code(0.9) == 0
+    assert fll_bench.trim_code(-0.5) == 127
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "0.01", -1.0, -2.0])
+def test_trim_code_rejects_garbled_offsets(bad):
+    with pytest.raises(ValueError):
+        fll_bench.trim_code(bad)
+
+
+def test_lock_offset_known_answer():
+    assert fll_bench.lock_offset(0.1e-6, 10e-6) == pytest.approx(0.01)
+    assert fll_bench.lock_offset(-0.2e-6, 10e-6) == pytest.approx(-0.02)
+
+
+@pytest.mark.parametrize("servo,reference", [(1e-7, 0.0), (1e-7, -1e-5), (float("nan"), 1e-5),
+                                             (1e-7, float("inf"))])
+def test_lock_offset_rejects_bad_currents(servo, reference):
+    with pytest.raises(ValueError):
+        fll_bench.lock_offset(servo, reference)
+
+
+def test_worst_keeps_sign_and_index_in_both_orders():
+    assert fll_bench.worst([0.01, -0.03, 0.02]) == (-0.03, 1)
+    assert fll_bench.worst([-0.03, 0.01]) == (-0.03, 0)
+    assert fll_bench.worst([0.01, -0.03]) == (-0.03, 1)
+    assert fll_bench.worst([0.004, 0.002]) == (0.004, 0)
+    assert fll_bench.worst([0.002, 0.004]) == (0.004, 1)
+
+
+@pytest.mark.parametrize("bad", [[], [0.01, float("nan")], [0.01, None], ["0.01"]])
+def test_worst_rejects_missing_or_garbled_values(bad):
+    with pytest.raises(ValueError):
+        fll_bench.worst(bad)
+
+
+def divided_edges(period, count=20, start=10e-9):
+    return start + period * np.arange(count)
+
+
+def test_frequency_error_known_answer():
+    assert fll_bench.frequency_error(divided_edges(4e-9 / 1.01), 4e-9) == pytest.approx(0.01)
+    assert fll_bench.frequency_error(divided_edges(4e-9 / 0.98), 4e-9) == pytest.approx(-0.02)
+
+
+def test_frequency_error_uses_the_ratio():
+    edges = divided_edges(19 * 4e-9 / 1.005)
+    assert fll_bench.frequency_error(edges, 4e-9, ratio=19) == pytest.approx(0.005)
+
+
+def test_frequency_error_takes_the_last_periods():
+    early = divided_edges(4.4e-9, count=10)
+    late = early[-1] + 4e-9 * np.arange(1, 10)
+    assert fll_bench.frequency_error(np.concatenate([early, late]), 4e-9) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("bad", [np.arange(5) * 4e-9, np.array([0, 4e-9, 3e-9] + [1e-8] * 7),
+                                 np.array([np.nan] * 10)])
+def test_frequency_error_rejects_short_or_garbled_edges(bad):
+    with pytest.raises(ValueError):
+        fll_bench.frequency_error(bad, 4e-9)
+
+
+def test_settling_time_known_answer():
+    slow = 10e-9 + 4.1e-9 * np.arange(11)
+    settled = slow[-1] + 4e-9 * np.arange(1, 30)
+    edges = np.concatenate([slow, settled])
+    # the window from edge 9 holds one slow period, 0.6% off, and ends at edge 13
+    assert fll_bench.settling_time(edges, 10e-9, 4e-9) == pytest.approx(edges[13] - 10e-9)
+
+
+def test_settling_time_zero_when_always_settled():
+    assert fll_bench.settling_time(divided_edges(4e-9), 0.0, 4e-9) == 0.0
+
+
+def test_open_subcircuit_brings_out_both_converters():
+    text = fll_bench.open_subcircuit((ROOT / "blocks" / "fll.sp").read_text())
+    header = text.splitlines()[0].split()
+    assert header[1] == "fll_open"
+    assert header[-4:] == ["iref_conv", "iref", "ifb_conv", "ifb"]
+    assert any(line.startswith("xconvref") and " iref_conv " in line for line in text.splitlines())
+    assert any(line.startswith("xconvfb") and " ifb_conv " in line for line in text.splitlines())
+    assert any(line.startswith("xcmp") and " iref ifb " in line for line in text.splitlines())
+
+
+def test_open_subcircuit_fails_on_a_changed_block():
+    with pytest.raises(SimulationError):
+        fll_bench.open_subcircuit(".subckt fll vdd vss\nxcmp vdd vss a b fll_comparator\n.ends\n")
+    with pytest.raises(SimulationError):
+        fll_bench.open_subcircuit(".subckt filter vdd vss\n.ends\n")
