@@ -19,10 +19,11 @@ TARGET = FREF * RATIO
 TRIM_BITS = 7
 TRIM_MIDDLE = 64
 TRIM_STEP = 0.0047
-SERVO_GM = 60e-6
-OFFSET_WINDOW = (40e-9, 72e-9)
-OFFSET_STOP = 73e-9
+SERVO_RESISTANCE = 16.7e3
+OFFSET_WINDOW = (32e-9, 56e-9)
+OFFSET_STOP = 57e-9
 OFFSET_STEP = 10e-12
+SUPPLY_RAMP = 0.2e-9
 RING_STEP = 5e-12
 READ_STOP = 8e-9
 RESET_START = 2.5e-9
@@ -77,6 +78,19 @@ def lock_offset(servo_current, reference_current):
     if not reference_current > 0:
         raise ValueError(f"reference current {reference_current} is not positive")
     return servo_current / reference_current
+
+
+def measured_step(offset_a, code_a, offset_b, code_b):
+    """Trim step from the offsets measured at two codes, in the log form that trim_code uses."""
+    for value in (offset_a, offset_b):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= -1:
+            raise ValueError(f"offset is not usable: {value!r}")
+    if code_a == code_b:
+        raise ValueError(f"both offsets were taken at code {code_a}")
+    step = (math.log1p(offset_b) - math.log1p(offset_a)) / (code_b - code_a)
+    if not step > 0:
+        raise ValueError(f"the offset does not rise with the code: {step}")
+    return step
 
 
 def worst(values):
@@ -190,11 +204,15 @@ def deck_text(corner, title, definitions, top, seed, body_lines):
 
 
 def offset_deck(corner, seed, code):
-    """Both converters on ref/2, with a servo current that holds the comparator at balance."""
+    """Both converters on ref/2, the comparator held at balance by a resistor from its output.
+
+    The resistor closes the integrator's loop, so the current through it is the current
+    that the summing node lacks, and the comparator sits where it would settle in lock.
+    """
     definitions = (corner.netlist.read_text() + "\n" + DRIVER
                    + open_subcircuit((corner.root / "blocks/fll.sp").read_text()))
     start, end = OFFSET_WINDOW
-    top = f"""vdd vdd 0 {{vdd}}
+    top = f"""vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
 {reference_clock()}
 {step_source("rst", [1, (RESET_START, 0)], corner.vdd)}
 {step_source("en", [1], corner.vdd)}
@@ -208,18 +226,17 @@ rmid midsrc vmid 1k
 xfll vdd 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbias vmid vctrl fll_sign iref_conv iref ifb_conv ifb fll_open
 viref iref_conv iref 0
 vifb ifb_conv ifb 0
-gservo 0 ifb vctrl vmid {SERVO_GM}
-{wires(("ref", "vctrl", "fll_sign", "iref_conv", "ifb_conv", "ifb"))}"""
+rservo vctrl servo_probe {SERVO_RESISTANCE}
+vservo servo_probe ifb 0
+{wires(("ref", "vctrl", "fll_sign", "iref_conv", "ifb_conv", "ifb", "servo_probe"))}"""
     nodes = " ".join(f"v(xfll.{node})" for node in SETTLED_NODES)
     control = f""".ic v(xfll.xconvref.hold)={{0.2*vdd/0.7}} v(xfll.xconvfb.hold)={{0.2*vdd/0.7}}
 .control
 set num_threads=1
-tran {OFFSET_STEP / 5:.3e} {OFFSET_STOP:.4e} 0 {OFFSET_STEP:.3e}
-{COST_LINES}let servo_voltage = v(vctrl) - v(vmid)
-meas tran servo avg servo_voltage from={start:.4e} to={end:.4e}
+tran {OFFSET_STEP / 5:.3e} {OFFSET_STOP:.4e} 0 {OFFSET_STEP:.3e} uic
+{COST_LINES}meas tran servo avg i(vservo) from={start:.4e} to={end:.4e}
 meas tran current avg i(viref) from={start:.4e} to={end:.4e}
-let servo_current = servo * {SERVO_GM}
-echo "servo_current = $&servo_current"
+echo "servo_current = $&servo"
 echo "reference_current = $&current"
 """
     for k, node in enumerate(SETTLED_NODES):
@@ -345,6 +362,27 @@ def lock_run(corner, seed, code, band, settled):
             "power": figures["fll_power"]}
 
 
+def trim_seed(corner, seed, step):
+    """Offset at the middle code, the code that cancels it, and the residue there.
+
+    Where the residue exceeds half a step, the step is taken from the two runs and one
+    more run tries the corrected code; the better of the two codes is kept.
+    """
+    before, settled = offset_run(corner, seed, TRIM_MIDDLE)
+    code = trim_code(before, step)
+    if code == TRIM_MIDDLE:
+        return before, code, before, settled, step
+    after, settled = offset_run(corner, seed, code)
+    step = measured_step(before, TRIM_MIDDLE, after, code)
+    if abs(after) > step / 2:
+        better = trim_code(after, step, middle=code)
+        if better != code:
+            residue, settled_better = offset_run(corner, seed, better)
+            if abs(residue) < abs(after):
+                code, after, settled = better, residue, settled_better
+    return before, code, after, settled, step
+
+
 def main():
     corner = Corner()
 
@@ -352,16 +390,15 @@ def main():
     codes = []
     after = []
     settled_by_seed = []
+    step = TRIM_STEP
     for seed in mismatch.SEEDS:
-        offset, _ = offset_run(corner, seed, TRIM_MIDDLE)
-        code = trim_code(offset)
-        residue, settled = offset_run(corner, seed, code)
+        offset, code, residue, settled, step = trim_seed(corner, seed, step)
         before.append(offset)
         codes.append(code)
         after.append(residue)
         settled_by_seed.append(settled)
         print(f"seed {seed}: offset {offset * 100:+.3f} %, code {code}, "
-              f"after trim {residue * 100:+.3f} %")
+              f"after trim {residue * 100:+.3f} %, step {step * 100:.3f} %")
 
     worst_before, _ = worst(before)
     worst_after, index = worst(after)
@@ -369,6 +406,8 @@ def main():
     code = codes[index]
     for k, value in enumerate(codes):
         print(f"code_seed{mismatch.SEEDS[k]} = {value}")
+        print(f"before_pct_seed{mismatch.SEEDS[k]} = {before[k] * 100:.4f}")
+        print(f"after_pct_seed{mismatch.SEEDS[k]} = {after[k] * 100:.4f}")
 
     band, reads = nearest_band(corner, seed)
     for trial in sorted(reads):

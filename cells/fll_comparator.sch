@@ -49,7 +49,7 @@ C {lab_pin.sym} -300 150 0 1 {name=l15 lab=pull_down}
 T {32 fins: balances at the mirror's voltage with 80 uA} -260 230 0 0 0.15 0.15 {}
 T {cascode: gain for the integrator, swing 0.2 to 0.6 V} -260 130 0 0 0.15 0.15 {}
 T {128 fins: 80 uA from the load diode, slews 22.9 pF at 3.5 V/us} -260 -230 0 0 0.15 0.15 {}
-T {300 fF: integrates the current difference} -560 -40 0 0 0.15 0.15 {}
+T {300 fF: integrates the current difference} -600 -40 0 0 0.15 0.15 {}
 C {pfet.sym} 20 -200 2 1 {name=N11 model=pmos_lvt l=40n nfin=32}
 C {nfet.sym} 20 100 0 0 {name=N12 model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 40 -200 0 1 {name=l16 lab=vdd}

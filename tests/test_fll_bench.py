@@ -123,3 +123,22 @@ def test_open_subcircuit_fails_on_a_changed_block():
         fll_bench.open_subcircuit(".subckt fll vdd vss\nxcmp vdd vss a b fll_comparator\n.ends\n")
     with pytest.raises(SimulationError):
         fll_bench.open_subcircuit(".subckt filter vdd vss\n.ends\n")
+
+
+def test_measured_step_known_answer_in_both_orders():
+    a, b = math.exp(-4 * STEP) - 1, math.exp(6 * STEP) - 1
+    assert fll_bench.measured_step(a, 60, b, 70) == pytest.approx(STEP)
+    assert fll_bench.measured_step(b, 70, a, 60) == pytest.approx(STEP)
+
+
+def test_measured_step_twice_the_slope():
+    b = math.exp(20 * STEP) - 1
+    assert fll_bench.measured_step(0.0, 64, b, 74) == pytest.approx(2 * STEP)
+
+
+@pytest.mark.parametrize("args", [(0.01, 64, 0.02, 64), (0.02, 64, 0.01, 70),
+                                  (float("nan"), 64, 0.01, 70), (None, 64, 0.01, 70),
+                                  (-1.0, 64, 0.01, 70)])
+def test_measured_step_rejects_bad_pairs(args):
+    with pytest.raises(ValueError):
+        fll_bench.measured_step(*args)
