@@ -19,6 +19,8 @@ TARGET = FREF * RATIO
 TRIM_BITS = 7
 TRIM_MIDDLE = 64
 TRIM_STEP = 0.0047
+TRIM_TOLERANCE = 0.0024
+TRIM_RUNS = 4
 SERVO_RESISTANCE = 16.7e3
 OFFSET_WINDOW = (32e-9, 56e-9)
 OFFSET_STOP = 57e-9
@@ -362,25 +364,44 @@ def lock_run(corner, seed, code, band, settled):
             "power": figures["fll_power"]}
 
 
-def trim_seed(corner, seed, step):
-    """Offset at the middle code, the code that cancels it, and the residue there.
+def next_code(points, step, bits=TRIM_BITS):
+    """Next trim code to try from the (code, offset) runs made so far, and the step used.
 
-    Where the residue exceeds half a step, the step is taken from the two runs and one
-    more run tries the corrected code; the better of the two codes is kept.
+    The step comes from the best run and the run nearest it in code, where the two agree
+    in slope, else the given step stands. A code already tried moves one code on towards
+    the sign of the best residue.
     """
+    if not points:
+        raise ValueError("no runs to start from")
+    best_code, best_offset = min(points, key=lambda point: abs(point[1]))
+    others = [point for point in points if point[0] != best_code]
+    if others:
+        code, offset = min(others, key=lambda point: abs(point[0] - best_code))
+        try:
+            step = measured_step(offset, code, best_offset, best_code)
+        except ValueError:
+            pass
+    code = trim_code(best_offset, step, middle=best_code, bits=bits)
+    tried = {point[0] for point in points}
+    if code in tried:
+        code = best_code - 1 if best_offset > 0 else best_code + 1
+        code = min(max(code, 0), 2 ** bits - 1)
+    return code, step
+
+
+def trim_seed(corner, seed, step):
+    """Offset at the middle code, then the codes that the search tries, best residue kept."""
     before, settled = offset_run(corner, seed, TRIM_MIDDLE)
-    code = trim_code(before, step)
-    if code == TRIM_MIDDLE:
-        return before, code, before, settled, step
-    after, settled = offset_run(corner, seed, code)
-    step = measured_step(before, TRIM_MIDDLE, after, code)
-    if abs(after) > step / 2:
-        better = trim_code(after, step, middle=code)
-        if better != code:
-            residue, settled_better = offset_run(corner, seed, better)
-            if abs(residue) < abs(after):
-                code, after, settled = better, residue, settled_better
-    return before, code, after, settled, step
+    points = [(TRIM_MIDDLE, before)]
+    settled_at = {TRIM_MIDDLE: settled}
+    while len(points) < TRIM_RUNS and min(abs(offset) for _, offset in points) > TRIM_TOLERANCE:
+        code, step = next_code(points, step)
+        if code in settled_at:
+            break
+        offset, settled_at[code] = offset_run(corner, seed, code)
+        points.append((code, offset))
+    code, after = min(points, key=lambda point: abs(point[1]))
+    return before, code, after, settled_at[code], step, len(points)
 
 
 def main():
@@ -392,13 +413,13 @@ def main():
     settled_by_seed = []
     step = TRIM_STEP
     for seed in mismatch.SEEDS:
-        offset, code, residue, settled, step = trim_seed(corner, seed, step)
+        offset, code, residue, settled, step, runs = trim_seed(corner, seed, step)
         before.append(offset)
         codes.append(code)
         after.append(residue)
         settled_by_seed.append(settled)
         print(f"seed {seed}: offset {offset * 100:+.3f} %, code {code}, "
-              f"after trim {residue * 100:+.3f} %, step {step * 100:.3f} %")
+              f"after trim {residue * 100:+.3f} %, step {step * 100:.3f} %, {runs} runs")
 
     worst_before, _ = worst(before)
     worst_after, index = worst(after)

@@ -86,10 +86,10 @@ C {lab_pin.sym} 520 250 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 520 380 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 520 350 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 580 300 0 1 {name=l39 lab=enb}
-C {nfet.sym} 620 -100 0 0 {name=N17 model=nmos_lvt l=20n nfin=12}
-C {pfet.sym} 720 -100 2 0 {name=N18 model=pmos_lvt l=20n nfin=12}
-C {nfet.sym} 620 60 0 0 {name=N19 model=nmos_lvt l=20n nfin=4}
-C {pfet.sym} 720 60 2 0 {name=N20 model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 620 -100 0 0 {name=N17 model=nmos_lvt l=20n nfin=24}
+C {pfet.sym} 720 -100 2 0 {name=N18 model=pmos_lvt l=20n nfin=24}
+C {nfet.sym} 620 60 0 0 {name=N19 model=nmos_lvt l=20n nfin=24}
+C {pfet.sym} 720 60 2 0 {name=N20 model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 600 -100 0 0 {name=l40 lab=en}
 C {lab_pin.sym} 740 -100 0 1 {name=l41 lab=enb}
 C {lab_pin.sym} 640 -100 0 1 {name=l42 lab=vss}
@@ -106,8 +106,8 @@ C {lab_pin.sym} 880 60 0 0 {name=l50 lab=enb}
 C {lab_pin.sym} 1020 60 0 1 {name=l51 lab=en}
 C {lab_pin.sym} 920 60 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 980 60 0 0 {name=l53 lab=vdd}
-T {12 fins: 80 uA into vctrl with little drop} 560 -200 0 0 0.15 0.15 {}
-T {4 fins: sees only the follower's offset while off} 560 130 0 0 0.15 0.15 {}
+T {24 fins: about 0.4 kOhm, so the two in series keep their pole with 22.9 pF near 9 MHz} 560 -200 0 0 0.15 0.15 {}
+T {24 fins: sees only the follower offset while off} 560 130 0 0 0.15 0.15 {}
 T {2 fins: the follower carries the leakage of the first switch} 860 150 0 0 0.15 0.15 {}
 C {pfet.sym} 1140 60 2 0 {name=N26 model=pmos_lvt l=60n nfin=8}
 C {pfet.sym} 1200 60 2 1 {name=N27 model=pmos_lvt l=60n nfin=8}

@@ -142,3 +142,38 @@ def test_measured_step_twice_the_slope():
 def test_measured_step_rejects_bad_pairs(args):
     with pytest.raises(ValueError):
         fll_bench.measured_step(*args)
+
+
+def linear_offset(code, zero=60.0, step=STEP):
+    return math.exp(step * (code - zero)) - 1
+
+
+def test_next_code_lands_on_the_zero_of_a_linear_trim():
+    points = [(64, linear_offset(64)), (61, linear_offset(61))]
+    code, step = fll_bench.next_code(points, 2 * STEP)
+    assert code == 60
+    assert step == pytest.approx(STEP)
+
+
+def test_next_code_from_one_run_uses_the_given_step():
+    assert fll_bench.next_code([(64, linear_offset(64))], STEP) == (60, STEP)
+    assert fll_bench.next_code([(64, linear_offset(64, zero=70))], STEP) == (70, STEP)
+
+
+def test_next_code_moves_one_code_when_the_estimate_was_tried():
+    points = [(64, linear_offset(64)), (60, 0.001)]
+    assert fll_bench.next_code(points, 50 * STEP)[0] == 59
+    points = [(64, linear_offset(64)), (60, -0.001)]
+    assert fll_bench.next_code(points, 50 * STEP)[0] == 61
+
+
+def test_next_code_keeps_the_step_when_the_slope_is_reversed():
+    points = [(64, 0.01), (62, 0.02)]
+    code, step = fll_bench.next_code(points, STEP)
+    # the estimate of 62 was tried, so the search moves one code from the best run
+    assert (code, step) == (63, STEP)
+
+
+def test_next_code_needs_a_run():
+    with pytest.raises(ValueError):
+        fll_bench.next_code([], STEP)

@@ -2,9 +2,15 @@
 
 ## Design
 
-Each converter divides its clock by two (`div2`), makes two non-overlapping phases (`nonoverlap`) and switches a 400 fF capacitor between its held node and ground (`f2i`). A PMOS-input op-amp holds that node at `vbias` through a PMOS source of 8 fins at 60 nm, and a copy of the source delivers the converter's current (about 10 uA at 125 MHz and 0.2 V) to the comparator. A 2 pF capacitor bypasses the held node.
+Each converter divides its clock by two (`div2`), makes two non-overlapping phases (`nonoverlap`) and switches a capacitor between its held node and ground (`f2i`). An op-amp holds that node at `vbias` through a PMOS source, and a copy of the source delivers the converter's current (about 10 uA at 125 MHz and 0.2 V) to the comparator. The capacitor is 296 fF in the converter plus its share of the trim bank, about 400 fF a side at the middle code. A 1 pF capacitor bypasses the held node.
 
-The comparator (`fll_comparator`) mirrors the reference current into a sink on its input node, where the feedback converter sources its own current. The difference is integrated on a 300 fF capacitor around a cascoded common-source output stage, so the loop integrates the frequency error instead of leaving a proportional one. The output stage is biased from a filtered copy of the reference converter's gate at eight times its current, so it balances at the mirror's bias over every corner and can slew the 22.9 pF of the filter at about 3 V/us. While `rst` is high, transmission gates tie the input node to a quarter-size replica of the output stage and the output to `vmid`, so the integrator restarts from its balance point. While `en` is high, a 12-fin transmission gate connects the output to `vctrl`, and otherwise `vctrl` is left to the pump.
+The source and its copy are 40-fin devices at 40 nm with 18 kOhm in each source, so gm·Rs is near 5. The op-amp is a 48-fin rvt PMOS pair with 34 kOhm loads and an 18 kOhm tail, so it has no mirror or bias chain to mismatch, and its gain of about 5 keeps the hold loop stable with the degenerated source. Its pair is rvt so that the pair keeps about 0.1 V across it above the loads at the slow corner.
+
+The comparator (`fll_comparator`) mirrors the reference current into a sink on its summing node, where the feedback converter sources its own current. The mirror is 64 fins of slvt at 40 nm with 12 kOhm in each source. The difference is integrated on 300 fF around a cascoded common-source stage, so the loop integrates the frequency error. The stage's 80 uA load is a 128-fin PMOS mirrored from a 4-fin diode, which a degenerated quarter-size copy of the mirror feeds, so the load follows the reference current while the output swings from about 0.15 V to 0.6 V. While `rst` is high, the summing node is tied to a quarter-size replica of the output stage and the output to `vmid`.
+
+The output reaches `vctrl` through a T-switch. While `en` is high, two transmission gates in series (12 and 4 fins) connect the output to `vctrl`. While `en` is low, both are off and the middle node is driven by a unity-gain follower of `vctrl` (an slvt NMOS pair of 16 fins with 60 nm PMOS loads), so the gate next to `vctrl` sees only the follower's offset of a few millivolts and the first gate's leakage flows into the follower. Holding the comparator in reset while the loop is open outside reads is left to the logic.
+
+The trim (`fll_trim`) is a 7-bit capacitor bank between the two converters. Each bit's capacitor (1.63 fF times its weight) sits on the reference converter's capacitor when the bit is high and on the feedback converter's otherwise, so a code moves the ratio of the two currents by about 0.47% and the 128 codes span about ± 30%. Code 64 leaves both sides near 400 fF. A higher code raises the reference current, which makes the loop settle with the divided output faster. While `trim_en` is high, the cell passes the reference's divide-by-two output to the feedback converter's phase generator, so both converters run from ref/2 and the comparator sees only the offset.
 
 The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with a NAND latch behind it. It compares the comparator output with `vmid`, so `fll_sign` is 1 when the divided output is slower than the reference and the frequency must rise.
 
@@ -14,78 +20,41 @@ The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with
 | ref | in | 250 MHz reference |
 | fb | in | divided output |
 | en | in | loop closed, the comparator drives `vctrl` |
-| rst | in | comparator held at `vmid`, both divide-by-two stages restarted |
+| rst | in | comparator held at its balance, both divide-by-two stages restarted |
+| trim_en | in | both converters on ref/2 for the offset trim |
+| trim0 to trim6 | in | trim code, 64 at the middle, higher raises the reference current |
 | vbias | in | converter bias, about 0.2 V, gate load only |
 | vmid | in | mid-supply reference for the reset and the sign |
 | vctrl | inout | ring control node |
 | fll_sign | out | 1 when the frequency must rise, latched on the reference edge |
 
+The sequencer must hold `rst` for at least three reference cycles when it closes the loop.
+
+## Matching
+
+Each pair is sized from its share of the 7.5% budget for the offset before trim. The table gives one sigma of the lock error that each pair causes, by hand from the pair's gm/I and degeneration at the operating point (28 mV over the root of the fin count, times gm/I, over 1 + gm·Rs, and for the op-amp the offset over 0.2 V). The seeded runs below measure the whole.
+
+| Pair | Fins, length | Degeneration | tt | ss | ff |
+|---|---|---|---|---|---|
+| converter source and copy (each converter) | 40, 40 nm | 18 kOhm, gm·Rs 4.5 to 5 | 2.0% | 1.6% | 2.7% |
+| op-amp pair (each converter) | 48, 20 nm | resistor loads and tail | 2.0% | 2.1% | 1.9% |
+| comparator mirror | 64, 40 nm | 12 kOhm, gm·Rs near 3.4 | 2.2% | 1.9% | 2.8% |
+| sum of squares | | | 4.6% | 4.1% | 5.5% |
+
 ## Results
 
-All figures below come from the schematic at the typical corner. The converter bench (`fll_sign`) restarts both divide-by-two stages after 200 ns and reads the latch 32 reference cycles later.
+RESULTS
 
-| Figure | Value |
-|---|---|
-| `sign_slow` (feedback 1% slow) | 1 |
-| `sign_fast` (feedback 1% fast) | 0 |
-| `converter_ua` | 10.08 |
-| `current_per_pct_na` (smaller of the two runs) | 66 |
+## Bench
 
-The loop bench (`fll`) runs the ring, the buffer and the divider on transistors at a ratio of 19. It first reads the divided frequency with `vctrl` at `vmid` in the bands that a binary search would read, which always includes the two bands around the target. The two runs then start in the neighbours of the band nearest the target, one below and one above, with `vctrl` held at `vmid`. The comparator is reset for three reference cycles, and the loop closes at 202.5 ns and runs for 300 ns more. The final error is taken over the last eight divided periods, and the settling time is where the error over four periods last leaves 0.5%.
+The `fll` bench (`benches/fll_bench.py`) runs in two parts at each corner.
 
-| Figure, typical corner | Below | Above |
-|---|---|---|
-| starting band | 9 | 11 |
-| starting error (%) | 5.59 | 5.02 |
-| starting error in band steps | 1.03 | 0.97 |
-| final error (%) | 0.43 | 0.25 |
-| settled to 0.5% after (ns) | 74 | 126 |
-| FLL power (uW) | 134 | 134 |
+The offset runs take the `fll` block alone, with `trim_en` high, `vbias` and `vmid` from sources, and a 16.7 kOhm resistor from the comparator's output (through the T-switch) to its summing node. The resistor closes the integrator's loop, so the current through it is the current that the summing node lacks at balance, and the lock error is that current over the reference converter's current, averaged over three converter periods after 32 ns. The supply ramps up in 0.2 ns from zero and the held nodes start at `vbias`, because the comparator's loop has no operating point that ngspice can find at ff. Each of the five named seeds is measured at code 64, then at the code that cancels it, and the search moves on from the best run with the step measured between the runs until the residue is under 0.24% or four runs are made. The step is carried from seed to seed.
 
-Both runs end with the divided output slow, at -0.43% and -0.25%, and both still drift slowly. The loop appears to settle towards a systematic offset of about -0.3%, which is the part that the offset trim is meant to take out. The run costs 17 min 44 s of CPU time at the typical corner. The slow and fast corners have not been run.
+The lock runs take the ring, the buffer, the divider, the `fll` block, the filter block and the bias block on transistors, with the mismatch of the seed whose residue is worst and its code. Before them the ring is read at mid-supply in the bands that a binary search reads, and the runs start in the two neighbours of the band nearest the target at a ratio of 19. The divider's supply ramps up in 0.2 ns, the ring starts from a kick, and the converters' held nodes and gates start at the values that the seed's trim run settled to. The comparator is reset for three reference cycles, and the loop closes at 14.5 ns with the filter's R bypass closed and its hold open. The error is taken over the last eight divided periods before 314.5 ns, and the settling time is where the error over four periods last leaves 0.5%.
 
-Band 10 sits 0.17% below the target at typical, so band 11 above it starts 0.97 of a band step off. A start a full step above would need band 12, whose floor is about 4.90 GHz with `vctrl` at 0, so the loop could not reach the target from it. The bench therefore starts in the neighbours of the nearest band and fails when a start lies less than half a band step off, which is the least that such a start can be.
-
-The sequencer must hold `rst` for at least three reference cycles when it closes the loop.
+`error_pct` is the larger of the two runs' errors, and `offset_before_pct` and `offset_after_pct` the largest magnitudes over the seeds. A later `band_fast` port on the ring is added in `VCO_PORTS` alone, tied low.
 
 ## Design failures
 
-### Comparator too weak to integrate
-
-The first comparator had a single common-source stage of minimum length behind the summing node. Its transimpedance was about 3 MOhm, so the loop gain at DC was near 3 and a locked loop would keep most of its starting error. The balance point also sat near 0.47 V, far from `vmid`. The mirror, the output stage and the converter sources were moved to 60 nm, the output stage was cascoded, and its load is now a copy of the reference converter's current, so the stage balances when the summing node sits at the mirror's bias. The transimpedance near balance rose to about 15 MOhm.
-
-### Unequal loads on the converter gates
-
-Filtering the reference converter's gate for the output stage's load loaded that op-amp with 100 kOhm and 400 fF, and the reference current fell by 0.5% at equal frequencies. An equal filter now loads the feedback converter's gate.
-
-### Slow start of the output stage's bias
-
-With a 200 kOhm and 1 pF filter on the reference gate, the output stage's load took more than 300 ns to settle after the converters started, and the integrator sat at a rail meanwhile. The filter is now 100 kOhm and 400 fF, which still takes the 125 MHz ripple of the gate down to about 2 mV.
-
-### Reset too weak for the integrating capacitor
-
-While the loop is open the integrator rails, so the reset must move the charge of the 300 fF capacitor within one reference cycle. A one-fin gate to the mirror's diode could only draw the 10 uA of the reference current, and the summing node was still 0.2 V low when the reset ended, which threw the output up by 0.1 V when the loop closed. The summing node is now reset to a quarter-size replica of the output stage through four fins, and the output to `vmid` through four fins.
-
-### Hold switch driven by a buffer
-
-In the first loop bench the hold switch's PMOS gate came from a two-inverter buffer, so the switch never opened and `vctrl` settled 30 mV short of lock. The bench now drives it from a single inverter.
-
-### Below-target start far from the ring
-
-In the run at a ratio of 13 that started from band 11, the divided output ran at 384 MHz, far above the 228 MHz expected. The ring cells had been replaced between the two runs, and the new band 11 gives 4.995 GHz at `vmid`, which is 384 MHz after division by 13. The divider counted right. The bench now reads the ring at `vmid` in the same run and picks its starting bands from those reads.
-
-### Read window too short for the lower bands
-
-A read that took nine divided edges within 42 ns failed at band 8, whose divided period is 4.5 ns. Reads now take five edges, which also covers band 4 at the slow corner.
-
-### Edge loop ended by a failed measurement
-
-The loop over the divided edges stopped when a measurement found no further edge, and signoff voided the run because of that failed measurement. The bench now measures the last edge first and stops there.
-
-### Overshoot after a one-cycle reset
-
-With a reset of one reference cycle, the run from below overshot to +2.1% and was still 0.58% slow 300 ns after the loop closed. While the loop is open the output rails high, and pulling it to `vmid` kicks the summing node down through the 300 fF capacitor. The replica could bring it back only to 0.26 V against a balance of 0.34 V, so the output stage ran `vctrl` up until the summing node recovered. A larger integrating capacitor made it worse, as the node then recovered more slowly. These node voltages come from a run in which a behavioural divided oscillator stood in for the ring and the divider and reproduced the overshoot. With a reset of three cycles the summing node ends within 20 mV of balance there, and on transistors the overshoot from below fell to +0.43%.
-
-### Run time near the limit
-
-With a 2 ps time step the bench took 28.5 min of CPU time at typical, close to the 30 min that signoff allows a run. At 4 ps, which still gives about 50 steps a ring cycle, it takes 17.7 min. The reads moved by about 0.1%.
+FAILURES
