@@ -308,6 +308,9 @@ def nearest_band(corner, seed):
         band += 1
     if band - 1 < 0 or band + 1 > 15:
         raise SimulationError(f"band {band} has no neighbour on one side")
+    for neighbour in (band - 1, band + 1):
+        if neighbour not in reads:
+            reads[neighbour] = ring_frequency(corner, seed, neighbour)
     return band, reads
 
 
@@ -435,7 +438,7 @@ def main():
         print(f"read: band {trial} at mid-supply runs at {reads[trial] / TARGET:.4f} of the target")
     runs = {}
     for side, start in (("below", band - 1), ("above", band + 1)):
-        start_error = reads[start] / TARGET - 1 if start in reads else None
+        start_error = reads[start] / TARGET - 1
         runs[side] = lock_run(corner, seed, code, start, settled_by_seed[index])
         runs[side]["band"] = start
         runs[side]["start_error"] = start_error
@@ -445,6 +448,7 @@ def main():
 
     error, _ = worst([runs["below"]["error"], runs["above"]["error"]])
     settle = max(runs["below"]["settle"], runs["above"]["settle"])
+    power = max(runs["below"]["power"], runs["above"]["power"])
     print(f"offset_before_pct = {abs(worst_before) * 100:.4f}")
     print(f"offset_after_pct = {abs(worst_after) * 100:.4f}")
     print(f"worst_seed = {seed}")
@@ -454,6 +458,9 @@ def main():
     print(f"error_above_pct = {runs['above']['error'] * 100:.4f}")
     print(f"error_pct = {abs(error) * 100:.4f}")
     print(f"settle_ns = {settle * 1e9:.1f}")
+    print(f"power_uw = {power * 1e6:.1f}")
+    for side in ("below", "above"):
+        print(f"start_error_{side}_pct = {runs[side]['start_error'] * 100:.4f}")
     print(corner.spent())
     return 0
 

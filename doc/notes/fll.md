@@ -57,4 +57,46 @@ The lock runs take the ring, the buffer, the divider, the `fll` block, the filte
 
 ## Design failures
 
-FAILURES
+### Output stage swing cut by a degenerated load
+
+The first output stage took its load as an 8-times copy of the reference converter's degenerated source, which drops 0.18 V in its resistor. In a lock run at tt from band 12 (seed 41), `vctrl` stalled near 0.45 V, where the load left its saturation, and the loop ended at +1.65% after 300 ns while still moving. The load is now a 128-fin PMOS mirrored from a 4-fin diode with no resistor, fed by a degenerated quarter-size copy of the comparator's mirror, and the stage swings from about 0.15 V to 0.6 V.
+
+### Cascode gate too low
+
+With the cascode's diode at 2 fins and 40 nm, its gate sat at 0.29 V, the pull-down device went into triode and the summing node had to rise to 0.4 V to sink 80 uA. A 1-fin diode at 60 nm fed by 8 fins brings the gate to about 0.39 V, and the summing node now balances within about 10 mV of the mirror's voltage.
+
+### Hold loop ringing with the degenerated source
+
+Degenerating the converter's source cut its transconductance to about 45 uS, and with the first op-amp (an NMOS mirror load, gain near 50) the hold loop rang at about 25 MHz with a slow decay. The op-amp now has resistor loads and a gain near 5, and the hold capacitor is 1 pF.
+
+### Op-amp tail from a mirrored bias
+
+The first resistor-loaded op-amp took its tail current from a 2-fin bias chain. Under seed 11 a 3.2-sigma draw on that chain starved the tail, the reference converter lost regulation and its held node rose to 0.35 V. The tail is now a resistor, which carries no mismatch.
+
+### Trim step about half its design value
+
+With 0.94 fF steps the trim moved the current ratio by 0.27% a code at tt instead of 0.47%, because the op-amp's finite gain lets the held node fall as the current rises and the switches add capacitance on each side. The steps are now 1.63 fF with 296 fF in each converter, and a run of seed 23 at codes 48, 64 and 80 gave 0.471% a code at tt.
+
+### Slow start of the comparator's bias filter
+
+The output stage's bias came through 100 kOhm and 400 fF from the reference converter's gate, and the offset read by the servo drifted by 2.7% over 100 ns while that node settled. The load diode now takes its current from the comparator's own mirror, with no filter.
+
+### No operating point at ff with an ideal servo
+
+An ideal transconductance from the comparator's output into its summing node gave no operating point at ff, and all nodes came out as NaN. The offset runs now close the loop with a 16.7 kOhm resistor and measure its current, and they start from a supply ramped up from zero with the held nodes at `vbias`.
+
+### Time step above 10 ps
+
+The offset runs aborted at a reference edge with a maximum step of 15 ps or 25 ps (time step too small). They run at 10 ps.
+
+### A zero resistor in the integrator
+
+To damp the loop, 200 kOhm was placed in series with the 300 fF capacitor. The run from band 12 at tt (seed 41) then swung the wrong way between 75 ns and 125 ns and ended at -1.04% after 300 ns, against +0.44% without it, so the resistor was taken out.
+
+### T-switch resistance near the loop's crossover
+
+With the T-switch at 12 and 4 fins, the two gates in series measured about 2.9 kOhm at tt and 4.4 kOhm at ss with 0.4 V on both sides, a pole with 22.9 pF at 2.4 MHz at tt, close to the loop's crossover near 3.5 MHz. The runs from band 12 rang with a period of about 400 ns and ended at +1.50% at tt and -1.82% at ss after 300 ns. Both gates are now 24 fins, about 0.37 kOhm each at tt.
+
+### Trim search misled at the middle code
+
+Code 64 has only the top bit set, so the first step away from it crosses the largest carry of the binary bank and its size can differ from the others. At ss the step measured between codes 64 and 61 for seed 23 was 0.215%, and the code taken from it left -0.56%. The search now iterates from its best run with the step measured against its nearest neighbour, up to four runs a seed.
