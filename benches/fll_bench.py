@@ -193,8 +193,10 @@ def open_subcircuit(fll_text):
     return f".subckt fll_open {header.group(1)} iref_conv iref ifb_conv ifb{body}"
 
 
-def deck_text(corner, title, definitions, top, seed, body_lines):
+def deck_text(corner, title, definitions, top, seed, body_lines, nominal_top=""):
+    """A deck with the seed's mismatch on every device of `top`, none on `nominal_top`."""
     definitions, top = mismatch.apply(definitions, top, seed)
+    top = nominal_top + "\n" + top
     return f"""{title}
 .include {corner.header}
 .options method=trap
@@ -260,8 +262,8 @@ def offset_run(corner, seed, code):
     return offset, settled
 
 
-def ring_deck(corner, seed, band):
-    """Ring and buffer at one band with vctrl at mid-supply, the seed's mismatch."""
+def ring_deck(corner, band):
+    """Ring and buffer at one band with vctrl at mid-supply."""
     definitions = (corner.netlist.read_text() + "\n"
                    + block_text(corner, ("blocks/vco.sp", "blocks/cml2cmos.sp")))
     top = f"""vdd vdd 0 {{vdd}}
@@ -279,38 +281,38 @@ meas tran last when v(clk)={corner.vdd / 2} rise=15
 let frequency = 10/(last-first)
 echo "frequency = $&frequency"
 .endc"""
-    return deck_text(corner, f"ring at band {band}, seed {seed}", definitions, top, seed,
-                     control)
+    return deck_text(corner, f"ring at band {band}", definitions, "", 0, control,
+                     nominal_top=top)
 
 
-def ring_frequency(corner, seed, band):
-    figures = corner.run(f"ring_s{seed}_b{band}", ring_deck(corner, seed, band), ["frequency"],
+def ring_frequency(corner, band):
+    figures = corner.run(f"ring_b{band}", ring_deck(corner, band), ["frequency"],
                          stops=[READ_STOP])
     return figures["frequency"]
 
 
-def nearest_band(corner, seed):
+def nearest_band(corner):
     """Binary search at mid-supply, as the logic makes it, then the nearer of two bands."""
     reads = {}
     band = 0
     for weight in (8, 4, 2, 1):
         trial = band | weight
-        reads[trial] = ring_frequency(corner, seed, trial)
+        reads[trial] = ring_frequency(corner, trial)
         if reads[trial] <= TARGET:
             band = trial
     if band in (0, 15):
         raise SimulationError(f"the target lies outside the bands read: {reads}")
     if band + 1 not in reads:
-        reads[band + 1] = ring_frequency(corner, seed, band + 1)
+        reads[band + 1] = ring_frequency(corner, band + 1)
     if band not in reads:
-        reads[band] = ring_frequency(corner, seed, band)
+        reads[band] = ring_frequency(corner, band)
     if reads[band + 1] - TARGET < TARGET - reads[band]:
         band += 1
     if band - 1 < 0 or band + 1 > 15:
         raise SimulationError(f"band {band} has no neighbour on one side")
     for neighbour in (band - 1, band + 1):
         if neighbour not in reads:
-            reads[neighbour] = ring_frequency(corner, seed, neighbour)
+            reads[neighbour] = ring_frequency(corner, neighbour)
     return band, reads
 
 
@@ -335,7 +337,6 @@ xbias vdd 0 bias_en ibias vbias vmid vlo vhi bias
 xvco {VCO_PORTS} vco
 xbuffer vdd 0 outp outn clk clkb cml2cmos
 xdivider vdddiv 0 clk n0 n1 n2 n3 n4 divrst fb divider
-xfll vddfll 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbias vmid vctrl fll_sign fll
 xfilter vdd 0 vctrl vmid hold fll_en filter
 Ribias ibias 0 10k
 {wires(("outp", "outn", "clk", "clkb", "fb", "ref", "vctrl", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign"))}"""
@@ -349,8 +350,10 @@ meas tran supply avg i(vddfll) from={CLOSE + 100e-9:.4e} to={stop:.4e}
 let fll_power = -supply * {corner.vdd}
 echo "fll_power = $&fll_power"
 .endc"""
+    fll = ("xfll vddfll 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6"
+           " vbias vmid vctrl fll_sign fll")
     return deck_text(corner, f"fll lock from band {band}, seed {seed}, code {code}",
-                     definitions, top, seed, control), stop
+                     definitions, fll, seed, control, nominal_top=top), stop
 
 
 def lock_run(corner, seed, code, band, settled):
@@ -372,7 +375,8 @@ def next_code(points, step, bits=TRIM_BITS):
 
     The step comes from the best run and the run nearest it in code, where the two agree
     in slope, else the given step stands. A code already tried moves one code on towards
-    the sign of the best residue.
+    the sign of the best residue, past every code already tried, because the step at the
+    bank's largest carry can be far from the others.
     """
     if not points:
         raise ValueError("no runs to start from")
@@ -386,9 +390,13 @@ def next_code(points, step, bits=TRIM_BITS):
             pass
     code = trim_code(best_offset, step, middle=best_code, bits=bits)
     tried = {point[0] for point in points}
+    direction = -1 if best_offset > 0 else 1
     if code in tried:
-        code = best_code - 1 if best_offset > 0 else best_code + 1
-        code = min(max(code, 0), 2 ** bits - 1)
+        code = best_code + direction
+        while code in tried:
+            code += direction
+    if not 0 <= code < 2 ** bits:
+        raise ValueError(f"the trim search ran out of codes from {best_code}")
     return code, step
 
 
@@ -433,7 +441,7 @@ def main():
         print(f"before_pct_seed{mismatch.SEEDS[k]} = {before[k] * 100:.4f}")
         print(f"after_pct_seed{mismatch.SEEDS[k]} = {after[k] * 100:.4f}")
 
-    band, reads = nearest_band(corner, seed)
+    band, reads = nearest_band(corner)
     for trial in sorted(reads):
         print(f"read: band {trial} at mid-supply runs at {reads[trial] / TARGET:.4f} of the target")
     runs = {}

@@ -177,3 +177,14 @@ def test_next_code_keeps_the_step_when_the_slope_is_reversed():
 def test_next_code_needs_a_run():
     with pytest.raises(ValueError):
         fll_bench.next_code([], STEP)
+
+
+def test_next_code_steps_past_codes_already_tried():
+    # a reversed step at the largest carry: 63 read worse than 64
+    points = [(64, 0.0058), (63, 0.0060)]
+    assert fll_bench.next_code(points, STEP)[0] == 62
+
+
+def test_next_code_fails_when_no_code_is_left():
+    with pytest.raises(ValueError):
+        fll_bench.next_code([(0, 0.01), (1, 0.02)], STEP)

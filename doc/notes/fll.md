@@ -6,7 +6,7 @@ Each converter divides its clock by two (`div2`), makes two non-overlapping phas
 
 The source and its copy are 40-fin devices at 40 nm with 18 kOhm in each source, so gm·Rs is near 5. The op-amp is a 48-fin rvt PMOS pair with 34 kOhm loads and an 18 kOhm tail, so it has no mirror or bias chain to mismatch, and its gain of about 5 keeps the hold loop stable with the degenerated source. Its pair is rvt so that the pair keeps about 0.1 V across it above the loads at the slow corner.
 
-The comparator (`fll_comparator`) mirrors the reference current into a sink on its summing node, where the feedback converter sources its own current. The mirror is 64 fins of slvt at 40 nm with 12 kOhm in each source. The difference is integrated on 300 fF around a cascoded common-source stage, so the loop integrates the frequency error. The stage's 80 uA load is a 128-fin PMOS mirrored from a 4-fin diode, which a degenerated quarter-size copy of the mirror feeds, so the load follows the reference current while the output swings from about 0.15 V to 0.6 V. While `rst` is high, the summing node is tied to a quarter-size replica of the output stage and the output to `vmid`.
+The comparator (`fll_comparator`) mirrors the reference current into a sink on its summing node, where the feedback converter sources its own current. The mirror is 64 fins of slvt at 40 nm with 12 kOhm in each source. The difference is integrated on 300 fF around a common-source stage (48 fins of slvt at 60 nm), so the loop integrates the frequency error. The stage's 80 uA load is a 128-fin PMOS mirrored from a 4-fin diode, which a degenerated quarter-size copy of the mirror feeds, so the load follows the reference current while the output swings from about 0.12 V to 0.55 V with a gain near 10. While `rst` is high, the summing node is tied to a quarter-size replica of the output stage and the output to `vmid`.
 
 The output reaches `vctrl` through a T-switch. While `en` is high, two transmission gates in series (12 and 4 fins) connect the output to `vctrl`. While `en` is low, both are off and the middle node is driven by a unity-gain follower of `vctrl` (an slvt NMOS pair of 16 fins with 60 nm PMOS loads), so the gate next to `vctrl` sees only the follower's offset of a few millivolts and the first gate's leakage flows into the follower. Holding the comparator in reset while the loop is open outside reads is left to the logic.
 
@@ -63,7 +63,11 @@ The first output stage took its load as an 8-times copy of the reference convert
 
 ### Cascode gate too low
 
-With the cascode's diode at 2 fins and 40 nm, its gate sat at 0.29 V, the pull-down device went into triode and the summing node had to rise to 0.4 V to sink 80 uA. A 1-fin diode at 60 nm fed by 8 fins brings the gate to about 0.39 V, and the summing node now balances within about 10 mV of the mirror's voltage.
+With the cascode's diode at 2 fins and 40 nm, its gate sat at 0.29 V, the pull-down device went into triode and the summing node had to rise to 0.4 V to sink 80 uA. A 1-fin diode at 60 nm fed by 8 fins brought the gate to about 0.39 V, and the summing node then balanced within about 10 mV of the mirror's voltage. The cascode was later removed (see below).
+
+### Output stage weak at the bottom of the window
+
+With the cascode, the stage's gain fell below about 7 once the output went under 0.25 V at ss. The run at ss from band 14 (seed 23, code 59), which must lock near 0.25 V, had `vctrl` falling at about 0.3 mV/ns and ended at +2.60% after 300 ns, while the run from band 12 ended at +0.09%. A DC sweep of the comparator with a 5 uS load showed the same gain or better without the cascode, and better still with the pull-down at 60 nm, because the cascode's 0.1 V of headroom was worth more than its output resistance. The pull-down is now 48 fins at 60 nm with no cascode.
 
 ### Hold loop ringing with the degenerated source
 
