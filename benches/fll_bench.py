@@ -35,6 +35,10 @@ ERROR_PERIODS = 8
 SETTLE_PERIODS = 4
 SETTLE_LIMIT = 0.005
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
+# ways into the lock decks' operating point, tried in order until one converges;
+# at ff each of them failed on some band that another one solved
+OPERATING_POINT_OPTIONS = ("", ".options noopiter", ".options noopiter gmin=1e-13")
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed")
 BLOCKS = ("blocks/vco.sp", "blocks/cml2cmos.sp", "blocks/divider.sp", "blocks/fll.sp",
           "blocks/filter.sp", "blocks/bias.sp")
 
@@ -193,13 +197,14 @@ def open_subcircuit(fll_text):
     return f".subckt fll_open {header.group(1)} iref_conv iref ifb_conv ifb{body}"
 
 
-def deck_text(corner, title, definitions, top, seed, body_lines, nominal_top=""):
+def deck_text(corner, title, definitions, top, seed, body_lines, nominal_top="", options=""):
     """A deck with the seed's mismatch on every device of `top`, none on `nominal_top`."""
     definitions, top = mismatch.apply(definitions, top, seed)
     top = nominal_top + "\n" + top
     return f"""{title}
 .include {corner.header}
 .options method=trap
+{options}
 {definitions}
 {top}
 {body_lines}
@@ -316,7 +321,7 @@ def nearest_band(corner):
     return band, reads
 
 
-def lock_deck(corner, seed, code, band, settled):
+def lock_deck(corner, seed, code, band, settled, options=""):
     definitions = (corner.netlist.read_text() + "\n" + DRIVER + block_text(corner, BLOCKS))
     stop = CLOSE + SETTLE
     top = f"""vdd vdd 0 {{vdd}}
@@ -353,13 +358,22 @@ echo "fll_power = $&fll_power"
     fll = ("xfll vddfll 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6"
            " vbias vmid vctrl fll_sign fll")
     return deck_text(corner, f"fll lock from band {band}, seed {seed}, code {code}",
-                     definitions, fll, seed, control, nominal_top=top), stop
+                     definitions, fll, seed, control, nominal_top=top, options=options), stop
 
 
 def lock_run(corner, seed, code, band, settled):
     name = f"lock_b{band}"
-    deck, stop = lock_deck(corner, seed, code, band, settled)
-    figures = corner.run(name, deck, ["fll_power"], stops=[stop])
+    for options in OPERATING_POINT_OPTIONS:
+        deck, stop = lock_deck(corner, seed, code, band, settled, options)
+        try:
+            figures = corner.run(name, deck, ["fll_power"], stops=[stop])
+            break
+        except SimulationError:
+            if not NO_OPERATING_POINT.search(corner.directory.joinpath(f"{name}.log").read_text()):
+                raise
+            print(f"no operating point for band {band} with '{options}'")
+    else:
+        raise SimulationError(f"no operating point for the lock run from band {band}")
     wave = corner.directory / "lock_wave.txt"
     time, (fb, vctrl) = edges.read_wrdata(wave, 2)
     fb_edges = edges.rising_edges(time, fb, corner.vdd / 2)

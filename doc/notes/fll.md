@@ -51,7 +51,7 @@ The `fll` bench (`benches/fll_bench.py`) runs in two parts at each corner.
 
 The offset runs take the `fll` block alone, with `trim_en` high, `vbias` and `vmid` from sources, and a 16.7 kOhm resistor from the comparator's output (through the T-switch) to its summing node. The resistor closes the integrator's loop, so the current through it is the current that the summing node lacks at balance, and the lock error is that current over the reference converter's current, averaged over three converter periods after 32 ns. The supply ramps up in 0.2 ns from zero and the held nodes start at `vbias`, because the comparator's loop has no operating point that ngspice can find at ff. Each of the five named seeds is measured at code 64, then at the code that cancels it, and the search moves on from the best run with the step measured between the runs until the residue is under 0.24% or four runs are made. The step is carried from seed to seed.
 
-The lock runs take the ring, the buffer, the divider, the `fll` block, the filter block and the bias block on transistors, with the mismatch of the seed whose residue is worst and its code. Before them the ring is read at mid-supply in the bands that a binary search reads, and the runs start in the two neighbours of the band nearest the target at a ratio of 19. The divider's supply ramps up in 0.2 ns, the ring starts from a kick, and the converters' held nodes and gates start at the values that the seed's trim run settled to. The comparator is reset for three reference cycles, and the loop closes at 14.5 ns with the filter's R bypass closed and its hold open. The error is taken over the last eight divided periods before 314.5 ns, and the settling time is where the error over four periods last leaves 0.5%.
+The lock runs take the ring, the buffer, the divider, the `fll` block, the filter block and the bias block on transistors. The `fll` block carries the mismatch of the seed whose residue is worst, with the same draw for each device as in its trim runs, and that seed's code. The other blocks are nominal. Before the lock runs the ring is read nominally at mid-supply in the bands that a binary search reads, and the runs start in the two neighbours of the band nearest the target at a ratio of 19. The divider's supply ramps up in 0.2 ns, the ring starts from a kick, and the converters' held nodes and gates start at the values that the seed's trim run settled to. The comparator is reset for three reference cycles, and the loop closes at 14.5 ns with the filter's R bypass closed and its hold open. The error is taken over the last eight divided periods before 314.5 ns, and the settling time is where the error over four periods last leaves 0.5%.
 
 `error_pct` is the larger of the two runs' errors, and `offset_before_pct` and `offset_after_pct` the largest magnitudes over the seeds. A later `band_fast` port on the ring is added in `VCO_PORTS` alone, tied low.
 
@@ -101,6 +101,10 @@ To damp the loop, 200 kOhm was placed in series with the 300 fF capacitor. The r
 
 With the T-switch at 12 and 4 fins, the two gates in series measured about 2.9 kOhm at tt and 4.4 kOhm at ss with 0.4 V on both sides, a pole with 22.9 pF at 2.4 MHz at tt, close to the loop's crossover near 3.5 MHz. The runs from band 12 rang with a period of about 400 ns and ended at +1.50% at tt and -1.82% at ss after 300 ns. Both gates are now 24 fins, about 0.37 kOhm each at tt.
 
+### Band reads under the seed's mismatch
+
+The first bench applied the worst seed's mismatch to every block of the lock runs. At ss, seed 11 then put band 15 of the ring at 4.00 GHz and band 12 at 3.37 GHz at mid-supply, against 4.57 GHz for band 12 under seed 23, so the target lay outside every band and the bench failed. That spread belongs to the ring's own matching, which the `vco` bench covers. The lock runs now carry the mismatch on the `fll` block alone.
+
 ### Trim search misled at the middle code
 
-Code 64 has only the top bit set, so the first step away from it crosses the largest carry of the binary bank and its size can differ from the others. At ss the step measured between codes 64 and 61 for seed 23 was 0.215%, and the code taken from it left -0.56%. The search now iterates from its best run with the step measured against its nearest neighbour, up to four runs a seed.
+Code 64 has only the top bit set, so the first step away from it crosses the largest carry of the binary bank and its size can differ from the others. At ss the step measured between codes 64 and 61 for seed 23 was 0.215%, and the code taken from it left -0.56%. At ff the same carry reversed for seed 37, whose offset read +0.578% at code 64 and +0.598% at code 63, so the bank is not monotonic there. The search now iterates from its best run with the step measured against its nearest neighbour, steps past codes already tried, and makes up to four runs a seed.
