@@ -43,7 +43,36 @@ Each pair is sized from its share of the 7.5% budget for the offset before trim.
 
 ## Results
 
-RESULTS
+All figures come from the schematic, in `signoff sim signoff/pll.toml fll` at each corner with the design as committed (the last runs of each corner, made after the output stage lost its cascode). Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast.
+
+| Seed | tt before | tt code | tt after | ss before | ss code | ss after | ff before | ff code | ff after |
+|---|---|---|---|---|---|---|---|---|---|
+| 11 | -0.40% | 65 | +0.21% | -0.64% | 65 | -0.23% | +0.03% | 64 | +0.03% |
+| 23 | +1.31% | 61 | +0.21% | +0.86% | 60 | -0.20% | +1.90% | 60 | -0.04% |
+| 37 | +0.29% | 64 | +0.29% | +0.22% | 64 | +0.22% | +0.58% | 62 | -0.07% |
+| 41 | -1.71% | 67 | +0.01% | -1.41% | 68 | -0.03% | -1.36% | 66 | -0.07% |
+| 59 | -0.93% | 66 | +0.18% | -1.39% | 68 | +0.00% | +0.10% | 64 | +0.10% |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst offset before trim (%) | 1.71 | 1.41 | 1.90 |
+| worst offset after trim (%) | 0.29 | 0.23 | 0.10 |
+| seed of the lock runs | 37 | 11 | 59 |
+| start band below | 9 | 13 | 4 |
+| start error below (%) | -5.70 | -5.12 | -7.66 |
+| error after 300 ns from below (%) | +0.40 | -1.12 | +0.08 |
+| start band above | 11 | 15 | 6 |
+| start error above (%) | +4.90 | +3.57 | +4.96 |
+| error after 300 ns from above (%) | +0.33 | +0.37 | +0.17 |
+| `error_pct` | 0.40 | 1.12 | 0.17 |
+| settled to 0.5% after (ns), worse run | 260 | 297 | 177 |
+| FLL power (uW), larger run | 156 | 109 | 142 |
+| device-points | 8.08e+07 | 7.84e+07 | 7.70e+07 |
+| CPU (s) | 1620 | 1226 | 1602 |
+
+The worst of five seeds before trim is 1.4% to 1.9%, well inside the hand estimate of 4% to 5.5% sigma, which takes every pair at its largest gm/I. Five seeds do not give the sigma itself. The search left at most 0.29%, with the worst seed at code 64 at tt, where the codes on either side read no better. At ss the run from band 13 approaches its lock point slowly, with a time constant near 160 ns against about 50 ns from the converter and ring gains, and is still 1.1% slow after 300 ns. That meets the 2% of `fll_lock` but not the 0.5% that the hand-over needs, which is specified at tt alone.
+
+The bench is over its budget of 6e7 device-points a corner. The two lock runs carry about 500 devices for 64,000 time points each at the 5 ps step, about 3.4e7 each, so they alone exceed it. The offset runs add about 1e7 and the band reads under 1e6.
 
 ## Bench
 
