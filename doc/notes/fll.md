@@ -136,4 +136,4 @@ The first bench applied the worst seed's mismatch to every block of the lock run
 
 ### Trim search misled at the middle code
 
-Code 64 has only the top bit set, so the first step away from it crosses the largest carry of the binary bank and its size can differ from the others. At ss the step measured between codes 64 and 61 for seed 23 was 0.215%, and the code taken from it left -0.56%. At ff the same carry reversed for seed 37, whose offset read +0.578% at code 64 and +0.598% at code 63, so the bank is not monotonic there. The search now iterates from its best run with the step measured against its nearest neighbour, steps past codes already tried, and makes up to four runs a seed.
+Code 64 has only the top bit set, so the first step away from it crosses the largest carry of the binary bank and its size can differ from the others. At ss the step measured between codes 64 and 61 for seed 23 was 0.215%, and the code taken from it left -0.56%. At ff the same carry reversed for seed 37, whose offset read +0.578% at code 64 and +0.598% at code 63, so the bank is not monotonic there. The search now iterates from its best run with the step measured against its nearest neighbour, steps past codes already tried, and makes up to four runs a seed. The carry itself remains. At tt seed 37 read +0.290% at both codes 64 and 63 and -0.292% at 62, so the top bit is about one step light against the six below it, whose switches and wires add capacitance. Raising the top bit's capacitor by about one step (1.6 fF), or splitting the top bit, is the next change.
