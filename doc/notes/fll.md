@@ -74,6 +74,18 @@ The worst of five seeds before trim is 1.4% to 1.9%, well inside the hand estima
 
 The bench is over its budget of 6e7 device-points a corner. The two lock runs carry about 500 devices for 64,000 time points each at the 5 ps step, about 3.4e7 each, so they alone exceed it. The offset runs add about 1e7 and the band reads under 1e6.
 
+## Open: settling at ss
+
+The loop does not settle to 0.5% within 300 ns at ss from a band below. Three attempts are recorded, each a lock run at ss of 300 ns after closing:
+
+| Attempt | Change | Error after 300 ns |
+|---|---|---|
+| 1 | T-switch of 12 and 4 fins, cascoded output stage | -1.82% from band 12 (seed 23's mismatch on every block) |
+| 2 | T-switch of 24 fins | +0.09% from band 12, +2.60% from band 14 |
+| 3 | output stage without cascode, mismatch on the FLL alone | -1.12% from band 13, +0.37% from band 15 |
+
+The best figure is attempt 3's, 1.12%, which meets `fll_lock`. The run from band 13 starts 5.1% slow and needs `vctrl` near 0.40 V, and it approaches that point with a time constant near 160 ns.
+
 ## Bench
 
 The `fll` bench (`benches/fll_bench.py`) runs in two parts at each corner.
