@@ -2,9 +2,15 @@
 
 ## Design
 
-Each converter divides its clock by two (`div2`), makes two non-overlapping phases (`nonoverlap`) and switches a 400 fF capacitor between its held node and ground (`f2i`). A PMOS-input op-amp holds that node at `vbias` through a PMOS source of 8 fins at 60 nm, and a copy of the source delivers the converter's current (about 10 uA at 125 MHz and 0.2 V) to the comparator. A 2 pF capacitor bypasses the held node.
+Each converter divides its clock by two (`div2`), makes two non-overlapping phases (`nonoverlap`) and switches a capacitor between its held node and ground (`f2i`). An op-amp holds that node at `vbias` through a PMOS source, and a copy of the source delivers the converter's current (about 10 uA at 125 MHz and 0.2 V) to the comparator. The capacitor is 296 fF in the converter plus its share of the trim bank, about 400 fF a side at the middle code. A 1 pF capacitor bypasses the held node.
 
-The comparator (`fll_comparator`) mirrors the reference current into a sink on its input node, where the feedback converter sources its own current. The difference is integrated on a 300 fF capacitor around a cascoded common-source output stage, so the loop integrates the frequency error instead of leaving a proportional one. The output stage is biased from a filtered copy of the reference converter's gate at eight times its current, so it balances at the mirror's bias over every corner and can slew the 22.9 pF of the filter at about 3 V/us. While `rst` is high, transmission gates tie the input node to a quarter-size replica of the output stage and the output to `vmid`, so the integrator restarts from its balance point. While `en` is high, a 12-fin transmission gate connects the output to `vctrl`, and otherwise `vctrl` is left to the pump.
+The source and its copy are 40-fin devices at 40 nm with 18 kOhm in each source, so gm·Rs is near 5. The op-amp is a 48-fin rvt PMOS pair with 34 kOhm loads and an 18 kOhm tail, so it has no mirror or bias chain to mismatch, and its gain of about 5 keeps the hold loop stable with the degenerated source. Its pair is rvt so that the pair keeps about 0.1 V across it above the loads at the slow corner.
+
+The comparator (`fll_comparator`) mirrors the reference current into a sink on its summing node, where the feedback converter sources its own current. The mirror is 64 fins of slvt at 40 nm with 12 kOhm in each source. The difference is integrated on 300 fF around a common-source stage (48 fins of slvt at 60 nm), so the loop integrates the frequency error. The stage's 80 uA load is a 128-fin PMOS mirrored from a 4-fin diode, which a degenerated quarter-size copy of the mirror feeds, so the load follows the reference current while the output swings from about 0.12 V to 0.55 V with a gain near 10. While `rst` is high, the summing node is tied to a quarter-size replica of the output stage and the output to `vmid`.
+
+The output reaches `vctrl` through a T-switch. While `en` is high, two transmission gates in series (12 and 4 fins) connect the output to `vctrl`. While `en` is low, both are off and the middle node is driven by a unity-gain follower of `vctrl` (an slvt NMOS pair of 16 fins with 60 nm PMOS loads), so the gate next to `vctrl` sees only the follower's offset of a few millivolts and the first gate's leakage flows into the follower. Holding the comparator in reset while the loop is open outside reads is left to the logic.
+
+The trim (`fll_trim`) is a 7-bit capacitor bank between the two converters. Each bit's capacitor (1.63 fF times its weight) sits on the reference converter's capacitor when the bit is high and on the feedback converter's otherwise, so a code moves the ratio of the two currents by about 0.47% and the 128 codes span about ± 30%. Code 64 leaves both sides near 400 fF. A higher code raises the reference current, which makes the loop settle with the divided output faster. While `trim_en` is high, the cell passes the reference's divide-by-two output to the feedback converter's phase generator, so both converters run from ref/2 and the comparator sees only the offset.
 
 The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with a NAND latch behind it. It compares the comparator output with `vmid`, so `fll_sign` is 1 when the divided output is slower than the reference and the frequency must rise.
 
@@ -14,78 +20,132 @@ The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with
 | ref | in | 250 MHz reference |
 | fb | in | divided output |
 | en | in | loop closed, the comparator drives `vctrl` |
-| rst | in | comparator held at `vmid`, both divide-by-two stages restarted |
+| rst | in | comparator held at its balance, both divide-by-two stages restarted |
+| trim_en | in | both converters on ref/2 for the offset trim |
+| trim0 to trim6 | in | trim code, 64 at the middle, higher raises the reference current |
 | vbias | in | converter bias, about 0.2 V, gate load only |
 | vmid | in | mid-supply reference for the reset and the sign |
 | vctrl | inout | ring control node |
 | fll_sign | out | 1 when the frequency must rise, latched on the reference edge |
 
+The sequencer must hold `rst` for at least three reference cycles when it closes the loop.
+
+## Matching
+
+Each pair is sized from its share of the 7.5% budget for the offset before trim. The table gives one sigma of the lock error that each pair causes, by hand from the pair's gm/I and degeneration at the operating point (28 mV over the root of the fin count, times gm/I, over 1 + gm·Rs, and for the op-amp the offset over 0.2 V). The seeded runs below measure the whole.
+
+| Pair | Fins, length | Degeneration | tt | ss | ff |
+|---|---|---|---|---|---|
+| converter source and copy (each converter) | 40, 40 nm | 18 kOhm, gm·Rs 4.5 to 5 | 2.0% | 1.6% | 2.7% |
+| op-amp pair (each converter) | 48, 20 nm | resistor loads and tail | 2.0% | 2.1% | 1.9% |
+| comparator mirror | 64, 40 nm | 12 kOhm, gm·Rs near 3.4 | 2.2% | 1.9% | 2.8% |
+| sum of squares | | | 4.6% | 4.1% | 5.5% |
+
 ## Results
 
-All figures below come from the schematic at the typical corner. The converter bench (`fll_sign`) restarts both divide-by-two stages after 200 ns and reads the latch 32 reference cycles later.
+All figures come from the schematic, in `signoff sim signoff/pll.toml fll` at each corner with the design as committed (the last runs of each corner, made after the output stage lost its cascode). Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast.
 
-| Figure | Value |
-|---|---|
-| `sign_slow` (feedback 1% slow) | 1 |
-| `sign_fast` (feedback 1% fast) | 0 |
-| `converter_ua` | 10.08 |
-| `current_per_pct_na` (smaller of the two runs) | 66 |
+| Seed | tt before | tt code | tt after | ss before | ss code | ss after | ff before | ff code | ff after |
+|---|---|---|---|---|---|---|---|---|---|
+| 11 | -0.40% | 65 | +0.21% | -0.64% | 65 | -0.23% | +0.03% | 64 | +0.03% |
+| 23 | +1.31% | 61 | +0.21% | +0.86% | 60 | -0.20% | +1.90% | 60 | -0.04% |
+| 37 | +0.29% | 64 | +0.29% | +0.22% | 64 | +0.22% | +0.58% | 62 | -0.07% |
+| 41 | -1.71% | 67 | +0.01% | -1.41% | 68 | -0.03% | -1.36% | 66 | -0.07% |
+| 59 | -0.93% | 66 | +0.18% | -1.39% | 68 | +0.00% | +0.10% | 64 | +0.10% |
 
-The loop bench (`fll`) runs the ring, the buffer and the divider on transistors at a ratio of 19. It first reads the divided frequency with `vctrl` at `vmid` in the bands that a binary search would read, which always includes the two bands around the target. The two runs then start in the neighbours of the band nearest the target, one below and one above, with `vctrl` held at `vmid`. The comparator is reset for three reference cycles, and the loop closes at 202.5 ns and runs for 300 ns more. The final error is taken over the last eight divided periods, and the settling time is where the error over four periods last leaves 0.5%.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst offset before trim (%) | 1.71 | 1.41 | 1.90 |
+| worst offset after trim (%) | 0.29 | 0.23 | 0.10 |
+| seed of the lock runs | 37 | 11 | 59 |
+| start band below | 9 | 13 | 4 |
+| start error below (%) | -5.70 | -5.12 | -7.66 |
+| error after 300 ns from below (%) | +0.40 | -1.12 | +0.08 |
+| start band above | 11 | 15 | 6 |
+| start error above (%) | +4.90 | +3.57 | +4.96 |
+| error after 300 ns from above (%) | +0.33 | +0.37 | +0.17 |
+| `error_pct` | 0.40 | 1.12 | 0.17 |
+| settled to 0.5% after (ns), worse run | 260 | 297 | 177 |
+| FLL power (uW), larger run | 156 | 109 | 142 |
+| device-points | 8.08e+07 | 7.84e+07 | 7.70e+07 |
+| CPU (s) | 1620 | 1226 | 1602 |
 
-| Figure, typical corner | Below | Above |
+The worst of five seeds before trim is 1.4% to 1.9%, well inside the hand estimate of 4% to 5.5% sigma, which takes every pair at its largest gm/I. Five seeds do not give the sigma itself. The search left at most 0.29%, with the worst seed at code 64 at tt, where the codes on either side read no better. At ss the run from band 13 approaches its lock point slowly, with a time constant near 160 ns against about 50 ns from the converter and ring gains, and is still 1.1% slow after 300 ns. That meets the 2% of `fll_lock` but not the 0.5% that the hand-over needs, which is specified at tt alone.
+
+The bench is over its budget of 6e7 device-points a corner. The two lock runs carry about 500 devices for 64,000 time points each at the 5 ps step, about 3.4e7 each, so they alone exceed it. The offset runs add about 1e7 and the band reads under 1e6.
+
+## Open: settling at ss
+
+The loop does not settle to 0.5% within 300 ns at ss from a band below. Three attempts are recorded, each a lock run at ss of 300 ns after closing:
+
+| Attempt | Change | Error after 300 ns |
 |---|---|---|
-| starting band | 9 | 11 |
-| starting error (%) | 5.59 | 5.02 |
-| starting error in band steps | 1.03 | 0.97 |
-| final error (%) | 0.43 | 0.25 |
-| settled to 0.5% after (ns) | 74 | 126 |
-| FLL power (uW) | 134 | 134 |
+| 1 | T-switch of 12 and 4 fins, cascoded output stage | -1.82% from band 12 (seed 23's mismatch on every block) |
+| 2 | T-switch of 24 fins | +0.09% from band 12, +2.60% from band 14 |
+| 3 | output stage without cascode, mismatch on the FLL alone | -1.12% from band 13, +0.37% from band 15 |
 
-Both runs end with the divided output slow, at -0.43% and -0.25%, and both still drift slowly. The loop appears to settle towards a systematic offset of about -0.3%, which is the part that the offset trim is meant to take out. The run costs 17 min 44 s of CPU time at the typical corner. The slow and fast corners have not been run.
+The best figure is attempt 3's, 1.12%, which meets `fll_lock`. The run from band 13 starts 5.1% slow and needs `vctrl` near 0.40 V, and it approaches that point with a time constant near 160 ns.
 
-Band 10 sits 0.17% below the target at typical, so band 11 above it starts 0.97 of a band step off. A start a full step above would need band 12, whose floor is about 4.90 GHz with `vctrl` at 0, so the loop could not reach the target from it. The bench therefore starts in the neighbours of the nearest band and fails when a start lies less than half a band step off, which is the least that such a start can be.
+## Bench
 
-The sequencer must hold `rst` for at least three reference cycles when it closes the loop.
+The `fll` bench (`benches/fll_bench.py`) runs in two parts at each corner.
+
+The offset runs take the `fll` block alone, with `trim_en` high, `vbias` and `vmid` from sources, and a 16.7 kOhm resistor from the comparator's output (through the T-switch) to its summing node. The resistor closes the integrator's loop, so the current through it is the current that the summing node lacks at balance, and the lock error is that current over the reference converter's current, averaged over three converter periods after 32 ns. The supply ramps up in 0.2 ns from zero and the held nodes start at `vbias`, because the comparator's loop has no operating point that ngspice can find at ff. Each of the five named seeds is measured at code 64, then at the code that cancels it, and the search moves on from the best run with the step measured between the runs until the residue is under 0.24% or four runs are made. The step is carried from seed to seed.
+
+The lock runs take the ring, the buffer, the divider, the `fll` block, the filter block and the bias block on transistors. The `fll` block carries the mismatch of the seed whose residue is worst, with the same draw for each device as in its trim runs, and that seed's code. The other blocks are nominal. Before the lock runs the ring is read nominally at mid-supply in the bands that a binary search reads, and the runs start in the two neighbours of the band nearest the target at a ratio of 19. The divider's supply ramps up in 0.2 ns, the ring starts from a kick, and the converters' held nodes and gates start at the values that the seed's trim run settled to. The comparator is reset for three reference cycles, and the loop closes at 14.5 ns with the filter's R bypass closed and its hold open. The error is taken over the last eight divided periods before 314.5 ns, and the settling time is where the error over four periods last leaves 0.5%.
+
+`error_pct` is the larger of the two runs' errors, and `offset_before_pct` and `offset_after_pct` the largest magnitudes over the seeds. A later `band_fast` port on the ring is added in `VCO_PORTS` alone, tied low.
 
 ## Design failures
 
-### Comparator too weak to integrate
+### Output stage swing cut by a degenerated load
 
-The first comparator had a single common-source stage of minimum length behind the summing node. Its transimpedance was about 3 MOhm, so the loop gain at DC was near 3 and a locked loop would keep most of its starting error. The balance point also sat near 0.47 V, far from `vmid`. The mirror, the output stage and the converter sources were moved to 60 nm, the output stage was cascoded, and its load is now a copy of the reference converter's current, so the stage balances when the summing node sits at the mirror's bias. The transimpedance near balance rose to about 15 MOhm.
+The first output stage took its load as an 8-times copy of the reference converter's degenerated source, which drops 0.18 V in its resistor. In a lock run at tt from band 12 (seed 41), `vctrl` stalled near 0.45 V, where the load left its saturation, and the loop ended at +1.65% after 300 ns while still moving. The load is now a 128-fin PMOS mirrored from a 4-fin diode with no resistor, fed by a degenerated quarter-size copy of the comparator's mirror, and the stage swings from about 0.15 V to 0.6 V.
 
-### Unequal loads on the converter gates
+### Cascode gate too low
 
-Filtering the reference converter's gate for the output stage's load loaded that op-amp with 100 kOhm and 400 fF, and the reference current fell by 0.5% at equal frequencies. An equal filter now loads the feedback converter's gate.
+With the cascode's diode at 2 fins and 40 nm, its gate sat at 0.29 V, the pull-down device went into triode and the summing node had to rise to 0.4 V to sink 80 uA. A 1-fin diode at 60 nm fed by 8 fins brought the gate to about 0.39 V, and the summing node then balanced within about 10 mV of the mirror's voltage. The cascode was later removed (see below).
 
-### Slow start of the output stage's bias
+### Output stage weak at the bottom of the window
 
-With a 200 kOhm and 1 pF filter on the reference gate, the output stage's load took more than 300 ns to settle after the converters started, and the integrator sat at a rail meanwhile. The filter is now 100 kOhm and 400 fF, which still takes the 125 MHz ripple of the gate down to about 2 mV.
+With the cascode, the stage's gain fell below about 7 once the output went under 0.25 V at ss. The run at ss from band 14 (seed 23, code 59), which must lock near 0.25 V, had `vctrl` falling at about 0.3 mV/ns and ended at +2.60% after 300 ns, while the run from band 12 ended at +0.09%. A DC sweep of the comparator with a 5 uS load showed the same gain or better without the cascode, and better still with the pull-down at 60 nm, because the cascode's 0.1 V of headroom was worth more than its output resistance. The pull-down is now 48 fins at 60 nm with no cascode.
 
-### Reset too weak for the integrating capacitor
+### Hold loop ringing with the degenerated source
 
-While the loop is open the integrator rails, so the reset must move the charge of the 300 fF capacitor within one reference cycle. A one-fin gate to the mirror's diode could only draw the 10 uA of the reference current, and the summing node was still 0.2 V low when the reset ended, which threw the output up by 0.1 V when the loop closed. The summing node is now reset to a quarter-size replica of the output stage through four fins, and the output to `vmid` through four fins.
+Degenerating the converter's source cut its transconductance to about 45 uS, and with the first op-amp (an NMOS mirror load, gain near 50) the hold loop rang at about 25 MHz with a slow decay. The op-amp now has resistor loads and a gain near 5, and the hold capacitor is 1 pF.
 
-### Hold switch driven by a buffer
+### Op-amp tail from a mirrored bias
 
-In the first loop bench the hold switch's PMOS gate came from a two-inverter buffer, so the switch never opened and `vctrl` settled 30 mV short of lock. The bench now drives it from a single inverter.
+The first resistor-loaded op-amp took its tail current from a 2-fin bias chain. Under seed 11 a 3.2-sigma draw on that chain starved the tail, the reference converter lost regulation and its held node rose to 0.35 V. The tail is now a resistor, which carries no mismatch.
 
-### Below-target start far from the ring
+### Trim step about half its design value
 
-In the run at a ratio of 13 that started from band 11, the divided output ran at 384 MHz, far above the 228 MHz expected. The ring cells had been replaced between the two runs, and the new band 11 gives 4.995 GHz at `vmid`, which is 384 MHz after division by 13. The divider counted right. The bench now reads the ring at `vmid` in the same run and picks its starting bands from those reads.
+With 0.94 fF steps the trim moved the current ratio by 0.27% a code at tt instead of 0.47%, because the op-amp's finite gain lets the held node fall as the current rises and the switches add capacitance on each side. The steps are now 1.63 fF with 296 fF in each converter, and a run of seed 23 at codes 48, 64 and 80 gave 0.471% a code at tt.
 
-### Read window too short for the lower bands
+### Slow start of the comparator's bias filter
 
-A read that took nine divided edges within 42 ns failed at band 8, whose divided period is 4.5 ns. Reads now take five edges, which also covers band 4 at the slow corner.
+The output stage's bias came through 100 kOhm and 400 fF from the reference converter's gate, and the offset read by the servo drifted by 2.7% over 100 ns while that node settled. The load diode now takes its current from the comparator's own mirror, with no filter.
 
-### Edge loop ended by a failed measurement
+### No operating point at ff with an ideal servo
 
-The loop over the divided edges stopped when a measurement found no further edge, and signoff voided the run because of that failed measurement. The bench now measures the last edge first and stops there.
+An ideal transconductance from the comparator's output into its summing node gave no operating point at ff, and all nodes came out as NaN. The offset runs now close the loop with a 16.7 kOhm resistor and measure its current, and they start from a supply ramped up from zero with the held nodes at `vbias`.
 
-### Overshoot after a one-cycle reset
+### Time step above 10 ps
 
-With a reset of one reference cycle, the run from below overshot to +2.1% and was still 0.58% slow 300 ns after the loop closed. While the loop is open the output rails high, and pulling it to `vmid` kicks the summing node down through the 300 fF capacitor. The replica could bring it back only to 0.26 V against a balance of 0.34 V, so the output stage ran `vctrl` up until the summing node recovered. A larger integrating capacitor made it worse, as the node then recovered more slowly. These node voltages come from a run in which a behavioural divided oscillator stood in for the ring and the divider and reproduced the overshoot. With a reset of three cycles the summing node ends within 20 mV of balance there, and on transistors the overshoot from below fell to +0.43%.
+The offset runs aborted at a reference edge with a maximum step of 15 ps or 25 ps (time step too small). They run at 10 ps.
 
-### Run time near the limit
+### A zero resistor in the integrator
 
-With a 2 ps time step the bench took 28.5 min of CPU time at typical, close to the 30 min that signoff allows a run. At 4 ps, which still gives about 50 steps a ring cycle, it takes 17.7 min. The reads moved by about 0.1%.
+To damp the loop, 200 kOhm was placed in series with the 300 fF capacitor. The run from band 12 at tt (seed 41) then swung the wrong way between 75 ns and 125 ns and ended at -1.04% after 300 ns, against +0.44% without it, so the resistor was taken out.
+
+### T-switch resistance near the loop's crossover
+
+With the T-switch at 12 and 4 fins, the two gates in series measured about 2.9 kOhm at tt and 4.4 kOhm at ss with 0.4 V on both sides, a pole with 22.9 pF at 2.4 MHz at tt, close to the loop's crossover near 3.5 MHz. The runs from band 12 rang with a period of about 400 ns and ended at +1.50% at tt and -1.82% at ss after 300 ns. Both gates are now 24 fins, about 0.37 kOhm each at tt.
+
+### Band reads under the seed's mismatch
+
+The first bench applied the worst seed's mismatch to every block of the lock runs. At ss, seed 11 then put band 15 of the ring at 4.00 GHz and band 12 at 3.37 GHz at mid-supply, against 4.57 GHz for band 12 under seed 23, so the target lay outside every band and the bench failed. That spread belongs to the ring's own matching, which the `vco` bench covers. The lock runs now carry the mismatch on the `fll` block alone.
+
+### Trim search misled at the middle code
+
+Code 64 has only the top bit set, so the first step away from it crosses the largest carry of the binary bank and its size can differ from the others. At ss the step measured between codes 64 and 61 for seed 23 was 0.215%, and the code taken from it left -0.56%. At ff the same carry reversed for seed 37, whose offset read +0.578% at code 64 and +0.598% at code 63, so the bank is not monotonic there. The search now iterates from its best run with the step measured against its nearest neighbour, steps past codes already tried, and makes up to four runs a seed. The carry itself remains. At tt seed 37 read +0.290% at both codes 64 and 63 and -0.292% at 62, so the top bit is about one step light against the six below it, whose switches and wires add capacitance. Raising the top bit's capacitor by about one step (1.6 fF), or splitting the top bit, is the next change.
