@@ -42,8 +42,8 @@ NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transie
 BLOCKS = ("blocks/vco.sp", "blocks/cml2cmos.sp", "blocks/divider.sp", "blocks/fll.sp",
           "blocks/filter.sp", "blocks/bias.sp")
 
-# the ring's ports; a later band_fast port after band3 is added here, tied low
-VCO_PORTS = "vdd 0 vctrl b0 b1 b2 b3 outp outn"
+# band_fast low: the band filter keeps the charge of the operating point
+VCO_PORTS = "vdd 0 vctrl b0 b1 b2 b3 band_fast outp outn"
 
 # the converters' settled nodes, carried from the trim run into the lock run
 SETTLED_NODES = ("xconvref.hold", "xconvfb.hold", "gref", "gfb")
@@ -274,6 +274,7 @@ def ring_deck(corner, band):
     top = f"""vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {{vdd/2}}
 {logic_sources(corner, "b", band, 4)}
+{step_source("band_fast", [0], corner.vdd)}
 xvco {VCO_PORTS} vco
 xbuffer vdd 0 outp outn clk clkb cml2cmos
 {wires(("outp", "outn", "clk", "clkb"))}"""
@@ -329,6 +330,7 @@ vdddiv vdddiv 0 pwl(0 0 0.2n {{vdd}})
 vddfll vddfll 0 {{vdd}}
 {reference_clock()}
 {logic_sources(corner, "b", band, 4)}
+{step_source("band_fast", [0], corner.vdd)}
 {logic_sources(corner, "n", RATIO, 5)}
 {logic_sources(corner, "trim", code, TRIM_BITS)}
 {step_source("divrst", [1, (2e-9, 0), (CLOSE - 3 * PERIOD, 1), (CLOSE, 0)], corner.vdd)}

@@ -55,7 +55,7 @@ These come from the schematic, run by `signoff sim signoff/pll.toml divider --co
 
 ## At the ring's maximum
 
-The first cell must follow the ring at band 15 with vctrl at VDD, with 10% to spare. `benches/vco.sp` checks this with the divider at ratio 19 behind the real CML-to-CMOS buffer, once behind the ring at that setting and once behind a second buffer driven at 1.1 times the ring's frequency there. Its figure `divider_errors_at_max` counts the miscounted output periods of both runs.
+The first cell must follow the ring at band 15 with vctrl at VDD, with 10% to spare. The `vco` bench (`benches/vco_bench.py`) checks this with the divider at ratio 19 behind the real CML-to-CMOS buffer, once behind the ring at that setting and once behind a second buffer driven at 1.1 times the ring's frequency there. Its figure `divider_errors_at_max` counts the miscounted output periods of both runs.
 
 | Corner | Ring's maximum (GHz) | Test frequency (GHz) | `divider_errors_at_max` | Highest behind the buffer (GHz) |
 |---|---|---|---|---|
