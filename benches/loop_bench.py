@@ -160,11 +160,13 @@ def fit_ring(corner):
 
 
 def detector_start(corner):
-    # the detector's keeper latches hold any state at DC; at ff an .ic on them leaves gmin
-    # stepping with a singular matrix, so there they are a first guess only
+    """Supply line and start of the detector in a run of every block on transistors."""
+    # the detector's keeper latches hold any state at DC; at ff no start on them converges
+    # with every block in the deck, so there its supply ramps with the divider's and the
+    # clearing reference pulse leaves it idle
     if corner.name == "ff":
-        return f".nodeset {DETECTOR_IDLE} v(up)=0 v(dn)=0"
-    return f".ic {DETECTOR_IDLE}"
+        return f"vddpfd vdd_pfd 0 pwl(0 0 {RAMP} {{vdd}})", ".nodeset v(up)=0 v(dn)=0"
+    return "vddpfd vdd_pfd 0 {vdd}", f".ic {DETECTOR_IDLE}"
 
 
 def settling_detector(corner):
@@ -267,12 +269,15 @@ def pump_current(corner, band, vctrl):
 
 def transistor_deck(corner, fit, vstart, stop, ref_start, name):
     """Every block on transistors, started from a control voltage."""
-    instances = (VCO, BUFFER, DIVIDER, BIAS, DETECTOR, PUMP, FILTER, FLL)
+    detector = DETECTOR.replace(" vdd ", " vdd_pfd ", 1)
+    instances = (VCO, BUFFER, DIVIDER, BIAS, detector, PUMP, FILTER, FLL)
+    supply, start = detector_start(corner)
     return f"""{name}, every block on transistors, band {fit['band']}
 {corner.preamble()}{"".join(corner.include(f"blocks/{block}.sp") for block in BLOCKS)}
 {DRIVER}
 vdd vdd 0 {{vdd}}
 {divider_supply()}
+{supply}
 * the divider's supply ramp ends in a short fb pulse that sets the detector's down flop,
 * so one reference pulse at the same moment clears it
 vref refsrc clear pulse(0 {{vdd}} {ref_start} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
@@ -286,12 +291,12 @@ xref vdd_drive 0 refsrc ref driver
 vrstsrc rst_drive 0 pwl(0 {{vdd}} {RESTART_TIME} {{vdd}} {RESTART_TIME + 20e-12} 0)
 rrst rst_drive rst 1k
 {chr(10).join(instances)}
-{detector_start(corner)}
+{start}
 .ic v({INTEGRATOR})={vstart} {RING_KICK}
 .tran 1p {stop} 0 {RING_STEP}
 .control
 run
-{COST_LINES}wrdata {name}_wave.txt v(ref) v(fb) v(clk) v({INTEGRATOR}) v(vctrl) i(vdd) i(vdddiv)
+{COST_LINES}wrdata {name}_wave.txt v(ref) v(fb) v(clk) v({INTEGRATOR}) v(vctrl) i(vdd) i(vdddiv) i(vddpfd)
 echo "done = 1"
 .endc
 .end
@@ -303,14 +308,14 @@ def run_transistors(corner, fit, vstart, stop, ref_start, name, cycles):
     deck = transistor_deck(corner, fit, vstart, stop, ref_start, name)
     corner.run(name, deck, ["done"], stops=[stop])
     time, values, (ref_edges, fb_edges) = read_edges(
-        corner, corner.directory / f"{name}_wave.txt", 7)
-    _, _, clk, integrator, vctrl, supply, divider_supply_current = values
+        corner, corner.directory / f"{name}_wave.txt", 8)
+    _, _, clk, integrator, vctrl, supply, divider_supply_current, detector_supply = values
     ref_edges = ref_edges[ref_edges > RESTART_TIME]
     fb_edges = fb_edges[fb_edges > RESTART_TIME]
     figures.expect_edges(ref_edges, cycles + 1, f"{name} reference")
     figures.expect_edges(fb_edges, cycles + 1, f"{name} feedback")
     return {"time": time, "integrator": integrator, "vctrl": vctrl,
-            "supply": supply + divider_supply_current, "ref_edges": ref_edges,
+            "supply": supply + divider_supply_current + detector_supply, "ref_edges": ref_edges,
             "fb_edges": fb_edges, "clk_edges": edges.rising_edges(time, clk, 0.5 * corner.vdd),
             "errors": edges.phase_errors(ref_edges, fb_edges, PERIOD)}
 
@@ -321,7 +326,7 @@ def first_feedback_edge(corner, fit):
     deck = transistor_deck(corner, fit, fit["vlock"], stop, 1.0, "restart")
     corner.run("restart", deck, ["done"], stops=[stop])
     time, values, (ref_edges, fb_edges) = read_edges(
-        corner, corner.directory / "restart_wave.txt", 7)
+        corner, corner.directory / "restart_wave.txt", 8)
     clear = figures.expect_edges(ref_edges, 1, "restart reference")
     found = figures.expect_edges(fb_edges[fb_edges > RESTART_TIME], 1, "restart feedback")
     return float(found[0]), float(clear[0] - CLEAR_TIME)

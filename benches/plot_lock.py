@@ -49,7 +49,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.full:
-            run = read_run(args.waves, 7, 3, after=RESTART_TIME)
+            run = read_run(args.waves, 8, 3, after=RESTART_TIME)
         else:
             run = read_run(args.waves, 3, 2)
     except edges.WaveformError as error:
