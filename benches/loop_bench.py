@@ -59,15 +59,7 @@ BLOCKS = ("bias", "vco", "cml2cmos", "divider", "pfd", "pump", "filter", "fll")
 STATIC_LEVELS = {"en": 1, "hold": 0, "fll_en": 0, "fll_rst": 1, "band_fast": 0, "trim_en": 0,
                  **{f"trim{k}": 0 for k in range(6)}, "trim6": 1}
 
-DRIVER = """.subckt driver vdd vss in out
-R1 in gate 1k
-C1 gate 0 1f
-N1 inverted gate vdd vdd pmos_lvt l=20n nfin=2
-N2 inverted gate vss vss nmos_lvt l=20n nfin=2
-N3 out inverted vdd vdd pmos_lvt l=20n nfin=4
-N4 out inverted vss vss nmos_lvt l=20n nfin=4
-.ends
-"""
+DRIVER = (Path(__file__).resolve().parent / "driver.sp").read_text()
 
 
 def wires(nets):

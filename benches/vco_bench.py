@@ -33,15 +33,7 @@ RING_HEADERS = ("N1", "N11")
 RING_FOOTERS = ("N2", "N12")
 STAGES = 4
 
-DRIVER = """.subckt driver vdd vss in out
-R1 in gate 1k
-C1 gate 0 1f
-N1 inverted gate vdd vdd pmos_lvt l=20n nfin=2
-N2 inverted gate vss vss nmos_lvt l=20n nfin=2
-N3 out inverted vdd vdd pmos_lvt l=20n nfin=4
-N4 out inverted vss vss nmos_lvt l=20n nfin=4
-.ends
-"""
+DRIVER = (Path(__file__).resolve().parent / "driver.sp").read_text()
 
 # stands in for the first divider cell; its outputs need a capacitance, else ff at -40 C stops
 LOAD = """.subckt load vdd vss in

@@ -17,7 +17,7 @@ Status
 ------
 
 The blocks of the loop are transistor-level schematics. The lock sampler, the ``vctrl`` monitor,
-the FLL offset-trim DAC, the duty-cycle corrector and the control logic are not built yet, and
+the duty-cycle corrector and the control logic are not built yet, and
 every row that depends on them stands on the pending list ``signoff/pending``. The figures below
 name the run that made them and say whether they come from the model or the schematic. Nothing is
 laid out, so no figure is from an extracted layout.
@@ -33,7 +33,7 @@ Blocks
      - Ports
    * - ``vco``
      - ``ring_stage``, ``band_dac``
-     - vdd vss vctrl band0 band1 band2 band3 outp outn
+     - vdd vss vctrl band0 band1 band2 band3 band_fast outp outn
    * - ``cml2cmos``
      - ``cml2cmos``
      - vdd vss inp inn outp outn
@@ -53,14 +53,17 @@ Blocks
      - ``bias_gen``
      - vdd vss en ibias vbias vmid vlo vhi
    * - ``fll``
-     - ``f2i``, ``fll_comparator``
-     - vdd vss ref fb en rst vbias vmid vctrl fll_sign
+     - ``f2i``, ``fll_comparator``, ``fll_trim``, ``div2``, ``nonoverlap``, ``sign_latch``
+     - vdd vss ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbias vmid vctrl
+       fll_sign
 
 Results
 -------
 
-All figures come from the schematic with estimated wire loads and junction areas. The CI runs
-are made by ``signoff run signoff/pll.toml``.
+All figures come from the schematic with estimated wire loads and junction areas, from the bench
+named beside each, at the corners of the locked limits. The table of rows with their limits and
+runs is in the README, and each block's note in ``doc/notes/`` gives every figure of its bench.
+The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivity.
 
 .. list-table::
    :header-rows: 1
@@ -69,72 +72,67 @@ are made by ``signoff run signoff/pll.toml``.
      - tt
      - ss
      - ff
-     - Run
-   * - band 0 at 0.30 VDD (GHz)
-     - 2.30
-     - 2.06
-     - 3.03
-     - ``vco`` bench
-   * - band 15 at 0.70 VDD (GHz)
-     - 6.90
-     - 5.32
-     - 9.50
-     - ``vco`` bench
-   * - band 15 at VDD, the ring's maximum (GHz)
-     - 7.35
-     - 5.60
-     - 10.14
-     - ``vco`` bench
+     - Bench
+   * - band 0 at 0.30 VDD, band 15 at 0.70 VDD (GHz)
+     - 2.30, 6.45
+     - 2.02, 4.96
+     - 3.05, 8.90
+     - ``vco``
    * - least overlap of adjacent bands (%)
-     - 62.1
-     - 59.9
-     - 61.4
-     - ``vco`` bench
-   * - divider miscounts at the maximum and 1.1 times it
-     - 0
-     - 0
-     - 0
-     - ``vco`` bench
-   * - ring and band DAC power near 4.75 GHz (mW)
-     - 0.93
-     - 0.78
-     - 1.15
-     - ``vco`` bench
-   * - pump current at band 0 (uA)
-     - 14.5
-     - 11.9
-     - not run
-     - ``pump`` bench
-   * - up and down mismatch over the window (%)
+     - 57.3
+     - 55.5
+     - 55.8
+     - ``vco``
+   * - Kvco/N at speed bins 0 and 6 (MHz/V)
+     - 183, 147
+     - 138, 137
+     - 133, 152
+     - ``vco``
+   * - bias jitter of both ring bias paths, estimate (ps)
+     - 0.84
+     - 0.76
+     - 1.09
+     - ``vco``
+   * - band settling after a two-band step (ns)
+     - 14.7
+     - 24.7
+     - 9.6
+     - ``vco``
+   * - ring and band DAC power at the band of 4.75 GHz (mW)
+     - 1.29
+     - 1.03
+     - 1.56
+     - ``vco``
+   * - pump current and gain near zero phase at the lock band (uA)
+     - 21.1, 23.6
+     - 18.0, 20.2
+     - 24.7, 27.4
+     - ``pump``
+   * - static phase, worst of nominal and five seeds (ps)
+     - 4.42
+     - 6.74
+     - 3.51
+     - ``pump``
+   * - reference spur (dBc)
+     - -93.4
+     - -94.3
+     - -93.4
+     - ``pump``
+   * - FLL offset before and after trim, worst of five seeds (%)
+     - 1.71, 0.29
+     - 1.41, 0.23
+     - 1.90, 0.10
+     - ``fll``
+   * - peak-to-peak phase error, last 20 cycles of the settling run (ps)
+     - 1.62
+     - 4.46
      - 0.08
-     - 0.34
-     - not run
-     - ``pump`` bench
-   * - FLL error 300 ns after closing, worse side (%)
-     - 0.43
-     - 0.80
-     - no operating point
-     - ``fll`` bench
-   * - phase error at the start of the settling run (ps)
-     - 118.8
-     -
-     -
-     - ``loop`` bench, settling run
-   * - peak-to-peak phase error, last 20 cycles (ps)
-     - 0.035
-     -
-     -
-     - ``loop`` bench, settling run
-   * - model against transistors, vctrl (% of the step)
-     - 1.1
-     -
-     -
-     - ``loop`` bench
+     - ``loop``
    * - supply power locked at 4.75 GHz, corrector not built (mW)
-     - 1.10
-     -
-     -
-     - ``loop`` bench, ten transistor cycles
+     - 1.54
+     - 1.33
+     - 1.88
+     - ``loop``, ten transistor cycles
 
 Control sequence
 ----------------
@@ -148,6 +146,12 @@ open and the pump off. Each read restarts the divider and both /2 stages on a re
 waits 8 cycles and integrates for 24. The FLL then closes with R bypassed, and once it settles the
 window check steps the band by one wherever ``vctrl`` lies outside 0.40 to 0.60 VDD. At hand-over
 the divider restarts on a reference edge, the FLL and the R bypass open, and the pump starts.
+
+After every change of the band code, ``band_fast`` is held high for 7 reference cycles (28 ns),
+which bypasses the band filter's resistors so that the band settles before the next read. The
+offset trim searches the 7-bit code of ``fll_trim`` on ``fll_sign`` with ``trim_en`` high, which
+puts both converters on ref/2. Code 64 is the middle of the ±30% range, and a higher code raises
+the reference converter's current.
 
 The FLL's comparator is held in reset for at least three reference cycles when the FLL closes.
 A single cycle leaves its summing node about 80 mV short of balance, and the loop then overshoots

@@ -232,14 +232,18 @@ plan.
      - With 100 pF and the filter's resistor bypassed, a band settles in 90 to 150 ns against the
        read's 32 ns.
      - major
-     - See the ``vco`` notes for the way chosen and its sizes.
+     - The filter's resistors (3.5 MOhm, 7 pF a node) are bypassed by 64-fin gates while
+       ``band_fast`` is high, for 28 ns after each band change. The settling takes 9.6 to
+       24.7 ns.
      - ``vco`` bench, row band_settling at every corner
    * - 28
      - Eight fins of off switches at ss leak 20 to 37 nA, which moves the bias by a band step on
        350 kOhm and drifts 0.4 to 0.8% of f on 32 kOhm.
      - major
-     - See the ``vco`` notes for the leakage of the way chosen.
-     - ``vco`` bench at ff and ss, and the lock rows at every corner
+     - The segment way was not taken. The off bypass gates have both ends at one voltage, and the
+       leakage of the filtered nodes leaves 2.2 mV across the resistors at ss, which each bypass
+       removes and which returns with a time constant of about 30 us.
+     - ``vco`` bench figure filter_offset_mv at every corner, and the lock rows
    * - 29
      - The first tuning device alone gives 1.28 ps, so the ring's line sums to 1.73 ps against
        1.5 ps.

@@ -20,53 +20,68 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists), from a run named in the table.
-Runs marked CI are made by `signoff run signoff/pll.toml` on every landing. Nothing here is a
-random-jitter figure: the ISF and noise estimate is not built yet.
+Every figure below comes from the schematic (no layout exists), from the bench named in the
+table, run by `signoff sim signoff/pll.toml BENCH --corner CORNER` on the design as committed.
+The same benches make the figures of `signoff run signoff/pll.toml` in CI. The bias jitter is an
+estimate from `.noise` and the ring's measured sensitivity, and no random-jitter figure of the
+whole loop exists yet.
 
-| Row of the specification | Limit | tt | ss | ff | Run |
+| Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low, band 0 at 0.30 VDD | at most 3.25 GHz | 2.30 | 2.06 | 3.03 | `vco` bench, CI |
-| range_high, band 15 at 0.70 VDD | at least 4.75 GHz | 6.90 | 5.32 | 9.50 | `vco` bench, CI |
-| band_overlap | at least 20% | 62.1 | 59.9 | 61.4 | `vco` bench, CI |
-| divider_at_ring_max (own row), miscounts | 0 | 0 | 0 | 0 | `vco` bench, CI |
-| fll_lock_tt and fll_lock, error after 300 ns | at most 2% | 0.43 | 0.80 | no operating point | `fll` bench, CI |
-| fll_handover_tt (own row) | at most 0.5% | 0.43 | | | `fll` bench, CI |
-| lock_start, phase error at the start | at least 100 ps | 118.8 | 122.8 | 120.8 | `loop` bench, settling run, CI |
-| lock_tt and lock, peak-to-peak phase error, last 20 cycles | at most 10 ps | 0.035 | 0.192 | 0.000 | `loop` bench, settling run, CI |
-| lock_count, miscounted cycles | 0 | 0 | not taken | 0 | `loop` bench, ten transistor cycles, CI |
-| model_agreement | at most 20% | 1.1 | 1.0 | 18.1 | `loop` bench, settling run against the model, CI |
-| lock_correction (own row), runs of the wrong sign | 0 | 0 | not taken | 0 | `loop` bench, ten transistor cycles, CI |
-| power, corrector included | at most 20 mW | 1.10 without the corrector | | 1.37 without it | `loop` bench, ten transistor cycles, CI |
+| range_low, band 0 at 0.30 VDD (GHz) | at most 3.25 | 2.30 | 2.02 | 3.05 | `vco` |
+| range_high, band 15 at 0.70 VDD (GHz) | at least 4.75 | 6.45 | 4.96 | 8.90 | `vco` |
+| band_overlap (%) | at least 20 | 57.3 | 55.5 | 55.8 | `vco` |
+| divider_at_ring_max (own row), miscounts | 0 | 0 | 0 | 0 | `vco` |
+| bias_jitter (own row), both bias paths, estimate (ps) | at most 1.5 | 0.84 | 0.76 | 1.09 | `vco` |
+| band_settling (own row), two-band step (ns) | at most 32 | 14.7 | 24.7 | 9.6 | `vco` |
+| static_phase, worst of nominal and five seeds (ps) | at most 15 | 4.42 | 6.74 | 3.51 | `pump` |
+| reference_spur (dBc) | at most -35 | -93.4 | -94.3 | -93.4 | `pump` |
+| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.03, 1.86 | 1.54, 1.27 | 0.00, 2.32 | `pump` |
+| fll_offset_before and fll_offset_after (own rows), worst of five seeds (%) | 30, 0.5 | 1.71, 0.29 | 1.41, 0.23 | 1.90, 0.10 | `fll` |
+| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | FLL_TT | 1.12 | 0.17 | `fll` |
+| fll_handover_tt (own row) (%) | at most 0.5 | FLL_TT | | | `fll` |
+| lock_start, phase error at the start (ps) | at least 100 | 118.7 | 124.0 | 118.8 | `loop`, settling run |
+| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.62 | 4.46 | 0.08 | `loop`, settling run |
+| lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
+| model_agreement, worst of three runs (%) | at most 20 | 16.7 | 6.2 | 41.5, pending | `loop`, all runs |
+| lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
+| power, without the corrector (mW) | at most 20 with it | 1.54 | 1.33 | 1.88 | `loop`, ten transistor cycles |
 
-The `loop` bench at typical found band 10 with the lock voltage at 0.346 V, a ring gain of
-3.66 GHz/V there and a pump current of 18.4 uA. In its settling run the phase error starts 119 ps
-late, swings to 538 ps early as the 25 mV start drains, stays under 10 ps after 0.68 us and
-within 1 ps of its final value of +1 ps after 1.07 us (`doc/plots/lock_settle_tt.png`, drawn by
-`benches/plot_lock.py`). One time point of the whole transistor deck cost 4.5 ms of CPU time on
-the session's ngspice and 20.6 ms on the stock ngspice of CI, where the 326,084 points of the
-whole-loop run below would take about 1.9 hours a corner. CI therefore uses the two runs in its
-place.
+The ring's bias is split in two paths. The band current is filtered by 3.5 MOhm and 7 pF on
+each of its nodes, outside the loop, and bypassed by `band_fast` for 28 ns after each band
+change. The tuning current from `vctrl` reaches its own header and footer segments in every
+stage, scaled with the band, so Kvco/N of speed bin 0 is 0.87 to 1.24 times that of bin 6. The
+FLL's converters and comparator mirror are degenerated by resistors and trimmed by a 7-bit
+capacitor bank of ±30% (`fll_trim`), searched on `fll_sign` with both converters on ref/2, and
+its output reaches `vctrl` through a T-switch whose middle node follows `vctrl` while it is off.
+The pump's sources and sinks are degenerated for 2% sigma a pair and steer their idle current
+into a node buffered to `vctrl`. Each block's note in `doc/notes/` gives its design, its results
+with their runs, and its design failures.
 
-`make lock-full` runs the whole loop on transistors at typical (every block, with the FLL present
-and disabled) from the settling run's starting point, 25 mV above the lock voltage. It was run
-once on this design, outside CI, on the session's ngspice. The phase error started 233 ps late,
-swung to 502 ps early, stayed under 10 ps from 0.69 us on and ended at +2.0 ps, with 0.004 ps
-peak to peak and no miscounted cycle over the last 20 reference cycles
-(`doc/plots/lock_full_tt.png`). The run took 326,084 time points and 1,756 s of CPU time,
-band search and fit included, at 5.6 ms a time point.
+The FLL figures at ss and ff were taken on the ring as it was before its bias was split. The
+loop bench's settling run uses a behavioural ring and divider fitted at the corner, and its ten
+transistor cycles every block on transistors, with the FLL held open. `make lock-full` runs the
+whole loop on transistors at typical outside CI, and it was not run on this design.
 
-At ss the restart run before the ten transistor cycles found no operating point, so the count and
-the correction's sign were not taken there. The failed run voids every figure of the loop bench at
-ss for `signoff`, so the loop rows stand pending there although the settling run met them. At ff the model and the
-settling run differ by 18% of the step, close to the 20% limit.
+Every bench prints the device-points that it spent (BSIM-CMG devices times time points). At about
+16 us of CPU each, the budget is 1e8 for one bench at one corner and 6e8 for the whole
+`signoff run`.
 
-The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, spur,
-static phase over mismatch, duty cycle, power with the corrector, and the logic's rows) wait for
-parts that are not built yet. Each stands in `signoff/pending` with its reason, and CI prints that
-list. The pump's band code was set against the loop model by `make pump-code`, which gives 5.60 to
-7.37 MHz and at least 63.7 degrees over every band and speed bin at the three corners from the DC
-pump current.
+| Bench | Device-points a corner | CPU a corner (s, user and system) |
+|---|---|---|
+| `vco` | 1.7e7 to 1.9e7 | 233 to 250 |
+| `divider` | 1.3e7 to 2.6e7 | 177 to 486 |
+| `pump` | 1.04e7 | 98 at tt |
+| `fll` | 7.7e7 to 8.4e7 | 1,226 to 1,671 |
+| `loop` | 4.64e7 | 653 to 772 |
+
+With the fault, which reruns the pump bench at every corner, the whole run adds up to about
+5.5e8 device-points. CI_TIME_SENTENCE
+
+The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, duty
+cycle, power with the corrector, and the logic's rows) wait for parts that are not built yet.
+Each stands in `signoff/pending` with its reason, together with the figures of the plan that are
+still missed, and CI prints that list.
 
 ## Using it
 
@@ -80,10 +95,9 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make tt` | installs the Python packages, netlists the cells and runs the benches at the typical corner (the main job) |
 | `make test` | installs the Python packages, netlists the cells, runs the project's tests and then `signoff run signoff/pll.toml` |
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
+| `make pump-code` | the pump's band code against the loop model at typical, outside CI |
 
-CI runs `.ci/run`, which calls `make test`. A full run of it on 8 cores took 83 minutes of wall
-time in `signoff run`, most of it the `fll` bench at tt on CI's stock ngspice, against the 30
-minutes that CI aims at. Shortening that bench is on the pending list.
+CI runs `.ci/run`, which calls `make test`. CI_PARAGRAPH
 
 ## Layout
 

@@ -71,8 +71,9 @@ No node carries a shunt. The decks start as follows.
   200 ps clears the detector. Edges before 15 ns are left out of every count.
 - C1's top plate (`xfilter.xfilter.integrator`) starts at the run's voltage by `.ic`. `vctrl` is
   left to the solution, since it sits on the other side of R and of the filter's bypass switch.
-- The detector's two keeper latches (`up_b`, `down_b`) start high by `.ic` at tt and ss. At ff they
-  are a `.nodeset` only (see the failures below).
+- The detector has its own supply line (`vdd_pfd`). At tt and ss it is a DC source and the two
+  keeper latches (`up_b`, `down_b`) start high by `.ic`. At ff the supply ramps from zero with the
+  divider's (see the failures below).
 - The ring starts from a kick on its first two stages.
 
 The reference driver's delay is read from the clearing pulse in the restart run, so that the late
@@ -84,39 +85,43 @@ before the first reference edge at 1 ns.
 ## Results
 
 From the schematics, run by `signoff sim signoff/pll.toml loop --corner <corner>` one corner at a
-time, with `set num_threads=1`.
+time, with `set num_threads=1`, on the split ring bias, the degenerated pump and the trimmed FLL
+(held open). The run at ss was made before the detector got its own supply line, which at ss is a
+plain DC source and leaves the circuit the same.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `band` | 10 | 14 | 5 |
-| `vlock_v` | 0.3527 | 0.3420 | 0.3822 |
-| `kvco_ghz_per_v` | 3.563 | 2.970 | 3.700 |
-| `icp_ua` | 18.12 | 16.00 | 21.19 |
-| `start_error_ps` | 119.3 | 123.1 | 118.9 |
-| `wander_ps` | 1.51 | 5.59 | 0.28 |
-| `static_error_ps` | -7.9 | -18.7 | -2.4 |
-| `agreement_settle_pct` | 0.81 | 0.58 | 0.58 |
-| `agreement_late_pct` | 14.38 | 9.36 | 19.86 |
-| `agreement_early_pct` | 4.76 | 0.92 | 13.45 |
-| `agreement_pct` | 14.38 | 9.36 | 19.86 |
-| `fit_offset_mv` | 0.268 | 0.392 | 0.624 |
+| `band` | 10 | 15 | 5 |
+| `vlock_v` | 0.3959 | 0.3875 | 0.4304 |
+| `kvco_ghz_per_v` | 3.641 | 2.823 | 3.712 |
+| `icp_ua` | 21.08 | 17.66 | 24.54 |
+| `start_error_ps` | 118.7 | 124.0 | 118.8 |
+| `wander_ps` | 1.62 | 4.46 | 0.08 |
+| `static_error_ps` | -5.1 | -13.2 | -0.4 |
+| `agreement_settle_pct` | 1.96 | 2.24 | 1.60 |
+| `agreement_late_pct` | 16.65 | 6.23 | 41.54 |
+| `agreement_early_pct` | 8.80 | 1.18 | 36.59 |
+| `agreement_pct` | 16.65 | 6.23 | 41.54 |
+| `fit_offset_mv` | 0.980 | 0.629 | 0.776 |
 | `count_errors` (of 20 periods) | 0 | 0 | 0 |
 | `late_start_ps`, `early_start_ps` | 39.9, -40.0 | 40.0, -40.0 | 39.9, -40.0 |
-| filter charge, late and early (fC) | 2.54, -1.79 | 2.27, -1.64 | 2.69, -2.23 |
+| filter charge, late and early (fC) | 2.49, -2.60 | 2.16, -2.22 | 2.83, -3.08 |
 | `wrong_sign_runs` | 0 | 0 | 0 |
-| `power_without_corrector_mw` | 1.093 | 0.921 | 1.357 |
-| `device_points` | 4.65e7 | 4.65e7 | 4.65e7 |
-| `cpu_s` | 541 | 597 | 711 |
+| `power_without_corrector_mw` | 1.540 | 1.330 | 1.880 |
+| `device_points` | 4.64e7 | 4.64e7 | 4.64e7 |
+| `cpu_s` | 772 | 653 | 668 |
 
-Of the 4.65e7 device-points at tt, the settling run takes 2.6e7, the late and early runs 7.8e6
-each, the restart run 2.3e6 and the six ring runs 2.5e6, and the other corners spend the same
-within 0.1%. Every row the bench feeds is met at every corner, but `agreement_pct` at ff (19.86%,
-late run) has little margin to its 20%. Power covers the bias, ring, buffer, divider, PFD, pump, filter and
-FLL held in reset, without the reference driver.
+Every row the bench feeds is met at every corner except `model_agreement` at ff, which stands on
+the pending list. In both transistor runs at ff the phase error drifts about 1.6 ps a cycle more
+negative than the model predicts, the same in the late and the early run, so the model starts
+the ring about 0.04% slow (about 0.5 mV of `vctrl`) beyond the fit's offset correction. Scaling
+the model's pump current by the detector gain (1.12 times the DC current) moves the prediction by
+under 2 ps, so the pump is not the cause. The settling run agrees within 1.6% there. Power covers
+the bias, ring, buffer, divider, PFD, pump, filter and FLL held in reset, without the reference
+driver.
 
-The settling run's static error depends on its step. With a 10 ps maximum step it read -13.2 ps
-at tt and -12.8 ps at ss, against -7.9 ps and -18.7 ps at 5 ps, so neither is a measure of the
-pump's static phase, which the pump bench takes at 1 ps steps.
+The settling run's static error depends on its step (see the failures below), so it is no measure
+of the pump's static phase, which the pump bench takes at 1 ps steps.
 
 ## Block instances
 
@@ -192,3 +197,11 @@ not run there. The starts above run at every corner.
 through 200 Ohm stopped the ff run with a time step too small at `ref`. Both now come through two
 inverters of the kit's devices, each input with 1 fF, and every net between blocks carries
 1 fF times `wire_scale`.
+
+**Detector start at ff with the new blocks.** With the split ring bias, the new pump and the
+trimmed FLL in the deck, the restart run at ff found no operating point from the `.nodeset` on the
+detector's latches (gmin and source stepping failed with a singular matrix inside the detector),
+and an `.ic` or `noopiter` did no better. The detector now has its own supply line in every run of
+every block. At ff it ramps from zero with the divider's supply, and the clearing reference pulse
+leaves it idle, as in the settling run. At tt and ss it is a DC source and the latches start by
+`.ic` as before. Its current is part of the power figure.

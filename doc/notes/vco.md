@@ -7,7 +7,7 @@ The ring has four pseudo-differential stages (`ring_stage`). Each stage has two 
 `band_dac` holds both bias paths.
 
 - The band path starts from a 2-fin PMOS with its gate at vss, whose current (39 uA at typical) a diode with 2 pF turns into the node `fixed`. Three mirrors in a row then scale it by the band code. The fine stage has a unit of 20 fins and segments of 2 and 4 fins (band0, band1, steps of 10% of the unit), the middle stage multiplies by 1.4 (band2) and the output stage by 2.0 (band3), so a band step is close to a fixed share of the frequency. A segment is switched at its gate by two transmission gates, one to its diode and one to its rail, so no current flows through a switch. The output stage feeds the footer diode `diode_n` (56 fins, 1/8 of the ring's band footers), and a 1:1 copy feeds the header diode `diode_p`.
-- Each diode reaches the ring's gates through its own RC filter, 1.5 MOhm and 7 pF, whose pole sits at 15 kHz and at 21 kHz with R 20% low and C 10% low. The ideal passives do not move with temperature. The header's capacitor goes to vdd, so `vbp` follows the supply. The operating point charges both capacitors, because no DC current flows through the resistors.
+- Each diode reaches the ring's gates through its own RC filter, 3.5 MOhm and 7 pF, whose pole sits at 6.5 kHz and at 9 kHz with R 20% low and C 10% low. The ideal passives do not move with temperature. The header's capacitor goes to vdd, so `vbp` follows the supply. The operating point charges both capacitors, because no DC current flows through the resistors.
 - While the band changes, `band_fast` closes a 64-fin transmission gate across each resistor, and the filter node settles through the diode's 1/gm and the switch. The logic holds `band_fast` for 7 reference cycles (28 ns) after each change of the band code.
 - The tuning path runs from `vctrl` into slvt devices at 60n, a unit of 5 fins and segments of 1, 2, 4 and 9 fins for band0 to band3. Each segment has its band bit's switch in its source, with four times its fins, so the tuning gain grows with the band code and no switch touches `vctrl`. The segment weights are a fit to the band path's weights, within 10% for each code. The tuning current goes into a PMOS diode `vtp` (64 fins), which the ring's tuning headers copy at 3:2, and a copy of it into the NMOS diode `vtn` for the tuning footers.
 
