@@ -35,10 +35,10 @@ C {pfet.sym} -320 -200 2 1 {name=N6 model=pmos_lvt l=40n nfin=128}
 C {lab_pin.sym} -300 200 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -300 -200 0 1 {name=l8 lab=vdd}
 C {lab_pin.sym} -340 -200 0 0 {name=l9 lab=load}
-C {cap.sym} -440 -10 0 0 {name=C1 value=300f}
+C {cap.sym} -440 -10 0 0 {name=C1 value=150f}
 T {48 fins at 60 nm: balances near the mirror voltage with 80 uA, gain near 10 down to 0.15 V} -260 230 0 0 0.15 0.15 {}
 T {128 fins: 80 uA from the load diode, slews 22.9 pF at 3.5 V/us} -260 -230 0 0 0.15 0.15 {}
-T {300 fF: integrates the current difference} -600 -40 0 0 0.15 0.15 {}
+T {150 fF: integrates the current difference, sized for 300 ns from a band step on the split-bias ring} -600 -40 0 0 0.15 0.15 {}
 C {pfet.sym} 20 -200 2 1 {name=N11 model=pmos_lvt l=40n nfin=32}
 C {nfet.sym} 20 100 0 0 {name=N12 model=nmos_slvt l=60n nfin=12}
 C {lab_pin.sym} 40 -200 0 1 {name=l10 lab=vdd}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 140 200 0 0 {name=l20 lab=rst}
 C {lab_pin.sym} 280 200 0 1 {name=l21 lab=rstb}
 C {lab_pin.sym} 180 200 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 240 200 0 0 {name=l23 lab=vdd}
-T {4 fins: moves the 300 fF within a reference cycle} 120 -150 0 0 0.15 0.15 {}
+T {4 fins: moves the 150 fF within a reference cycle} 120 -150 0 0 0.15 0.15 {}
 C {pfet.sym} 420 -60 2 1 {name=N28 model=pmos_lvt l=20n nfin=1}
 C {nfet.sym} 420 40 0 0 {name=N29 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 440 -90 0 1 {name=l24 lab=vdd}

@@ -37,9 +37,9 @@ whole loop exists yet.
 | static_phase, worst of nominal and five seeds (ps) | at most 15 | 4.42 | 6.74 | 3.51 | `pump` |
 | reference_spur (dBc) | at most -35 | -93.4 | -94.3 | -93.4 | `pump` |
 | pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.03, 1.86 | 1.54, 1.27 | 0.00, 2.32 | `pump` |
-| fll_offset_before and fll_offset_after (own rows), worst of five seeds (%) | 30, 0.5 | 1.71, 0.29 | 1.41, 0.23 | 1.90, 0.10 | `fll` |
-| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | FLL_TT | 1.12 | 0.17 | `fll` |
-| fll_handover_tt (own row) (%) | at most 0.5 | FLL_TT | | | `fll` |
+| fll_offset_before and fll_offset_after (own rows), worst of five seeds (%) | 30, 0.5 | 1.67, 0.29 | FLL_SS_OFF | FLL_FF_OFF | `fll` |
+| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | 0.49 | FLL_SS | FLL_FF | `fll` |
+| fll_handover_tt (own row) (%) | at most 0.5 | 0.49 | | | `fll` |
 | lock_start, phase error at the start (ps) | at least 100 | 118.7 | 124.0 | 118.8 | `loop`, settling run |
 | lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.62 | 4.46 | 0.08 | `loop`, settling run |
 | lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
@@ -58,8 +58,7 @@ The pump's sources and sinks are degenerated for 2% sigma a pair and steer their
 into a node buffered to `vctrl`. Each block's note in `doc/notes/` gives its design, its results
 with their runs, and its design failures.
 
-The FLL figures at ss and ff were taken on the ring as it was before its bias was split. The
-loop bench's settling run uses a behavioural ring and divider fitted at the corner, and its ten
+The loop bench's settling run uses a behavioural ring and divider fitted at the corner, and its ten
 transistor cycles every block on transistors, with the FLL held open. `make lock-full` runs the
 whole loop on transistors at typical outside CI, and it was not run on this design.
 
@@ -72,7 +71,7 @@ Every bench prints the device-points that it spent (BSIM-CMG devices times time 
 | `vco` | 1.7e7 to 1.9e7 | 233 to 250 |
 | `divider` | 1.3e7 to 2.6e7 | 177 to 486 |
 | `pump` | 1.04e7 | 98 at tt |
-| `fll` | 7.7e7 to 8.4e7 | 1,226 to 1,671 |
+| `fll` | 8.5e7 at tt | 1,585 at tt |
 | `loop` | 4.64e7 | 653 to 772 |
 
 With the fault, which reruns the pump bench at every corner, the whole run adds up to about

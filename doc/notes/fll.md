@@ -6,7 +6,7 @@ Each converter divides its clock by two (`div2`), makes two non-overlapping phas
 
 The source and its copy are 40-fin devices at 40 nm with 18 kOhm in each source, so gm·Rs is near 5. The op-amp is a 48-fin rvt PMOS pair with 34 kOhm loads and an 18 kOhm tail, so it has no mirror or bias chain to mismatch, and its gain of about 5 keeps the hold loop stable with the degenerated source. Its pair is rvt so that the pair keeps about 0.1 V across it above the loads at the slow corner.
 
-The comparator (`fll_comparator`) mirrors the reference current into a sink on its summing node, where the feedback converter sources its own current. The mirror is 64 fins of slvt at 40 nm with 12 kOhm in each source. The difference is integrated on 300 fF around a common-source stage (48 fins of slvt at 60 nm), so the loop integrates the frequency error. The stage's 80 uA load is a 128-fin PMOS mirrored from a 4-fin diode, which a degenerated quarter-size copy of the mirror feeds, so the load follows the reference current while the output swings from about 0.12 V to 0.55 V with a gain near 10. While `rst` is high, the summing node is tied to a quarter-size replica of the output stage and the output to `vmid`.
+The comparator (`fll_comparator`) mirrors the reference current into a sink on its summing node, where the feedback converter sources its own current. The mirror is 64 fins of slvt at 40 nm with 12 kOhm in each source. The difference is integrated on 150 fF around a common-source stage (48 fins of slvt at 60 nm), so the loop integrates the frequency error. The stage's 80 uA load is a 128-fin PMOS mirrored from a 4-fin diode, which a degenerated quarter-size copy of the mirror feeds, so the load follows the reference current while the output swings from about 0.12 V to 0.55 V with a gain near 10. While `rst` is high, the summing node is tied to a quarter-size replica of the output stage and the output to `vmid`.
 
 The output reaches `vctrl` through a T-switch. While `en` is high, two transmission gates in series (12 and 4 fins) connect the output to `vctrl`. While `en` is low, both are off and the middle node is driven by a unity-gain follower of `vctrl` (an slvt NMOS pair of 16 fins with 60 nm PMOS loads), so the gate next to `vctrl` sees only the follower's offset of a few millivolts and the first gate's leakage flows into the follower. Holding the comparator in reset while the loop is open outside reads is left to the logic.
 
@@ -43,7 +43,7 @@ Each pair is sized from its share of the 7.5% budget for the offset before trim.
 
 ## Results
 
-All figures come from the schematic, in `signoff sim signoff/pll.toml fll` at each corner with the design as committed (the last runs of each corner, made after the output stage lost its cascode). Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast.
+All figures come from the schematic, in `signoff sim signoff/pll.toml fll` at each corner (the last runs of each corner, made after the output stage lost its cascode). They were taken on the ring as it was before its bias was split and with the integrator at 300 fF. The runs on the split-bias ring are in the next section. Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast.
 
 | Seed | tt before | tt code | tt after | ss before | ss code | ss after | ff before | ff code | ff after |
 |---|---|---|---|---|---|---|---|---|---|
@@ -73,6 +73,25 @@ All figures come from the schematic, in `signoff sim signoff/pll.toml fll` at ea
 The worst of five seeds before trim is 1.4% to 1.9%, well inside the hand estimate of 4% to 5.5% sigma, which takes every pair at its largest gm/I. Five seeds do not give the sigma itself. The search left at most 0.29%, with the worst seed at code 64 at tt, where the codes on either side read no better. At ss the run from band 13 approaches its lock point slowly, with a time constant near 160 ns against about 50 ns from the converter and ring gains, and is still 1.1% slow after 300 ns. That meets the 2% of `fll_lock` but not the 0.5% that the hand-over needs, which is specified at tt alone.
 
 The bench is over its budget of 6e7 device-points a corner. The two lock runs carry about 500 devices for 64,000 time points each at the 5 ps step, about 3.4e7 each, so they alone exceed it. The offset runs add about 1e7 and the band reads under 1e6.
+
+## On the split-bias ring
+
+The split ring bias lowered the ring's gain at the lock band (3.6 to 2.8 GHz/V at tt in the `vco`
+bench), so the FLL's loop gain fell with it. At tt the runs start in bands 10 and 12, 3.4% slow and
+6.7% fast. Three runs at tt (`signoff sim signoff/pll.toml fll --corner tt`) with the integrating
+capacitor changed and nothing else:
+
+| Integrator | Error from below | Error from above | `error_pct` | Device-points | CPU (s) |
+|---|---|---|---|---|---|
+| 300 fF | +0.38% | +0.69% | 0.69 | 8.40e7 | 1671 |
+| 200 fF | -0.55% | -0.31% | 0.55 | 8.5e7 | about 1600 |
+| 150 fF | -0.49% | -0.41% | 0.49 | 8.52e7 | 1585 |
+
+With 300 fF the run from above had not settled after 300 ns, and `fll_handover_tt` missed its
+0.5%. The integrator is now 150 fF, which meets it at tt with little margin, and both runs then end
+slow by about 0.4% to 0.5%. The offset and trim figures at tt (worst 1.67% before and 0.29% after
+trim) did not move. The ss and ff figures of the bench on this design come from the CI run and are
+recorded in the README.
 
 ## Open: settling at ss
 
