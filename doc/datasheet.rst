@@ -103,25 +103,25 @@ The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivi
      - 1.03
      - 1.56
      - ``vco``
-   * - pump current and gain near zero phase at the lock band (uA)
+   * - pump current and gain near zero phase at the lock band, tt (uA)
      - 21.1, 23.6
-     - 18.0, 20.2
-     - 24.7, 27.4
+     -
+     -
      - ``pump``
    * - static phase, worst of nominal and five seeds (ps)
      - 4.42
-     - 6.74
-     - 3.51
+     - 7.25
+     - 4.09
      - ``pump``
    * - reference spur (dBc)
      - -93.4
-     - -94.3
+     - -94.7
      - -93.4
      - ``pump``
    * - FLL offset before and after trim, worst of five seeds (%)
-     - 1.71, 0.29
-     - 1.41, 0.23
-     - 1.90, 0.10
+     - 1.67, 0.29
+     - 1.37, 0.23 (bench stopped later)
+     - 1.92, 0.12
      - ``fll``
    * - peak-to-peak phase error, last 20 cycles of the settling run (ps)
      - 1.62

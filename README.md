@@ -21,8 +21,9 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 ## Results
 
 Every figure below comes from the schematic (no layout exists), from the bench named in the
-table, run by `signoff sim signoff/pll.toml BENCH --corner CORNER` on the design as committed.
-The same benches make the figures of `signoff run signoff/pll.toml` in CI. The bias jitter is an
+table, in the full CI run of the design as committed (`signoff run signoff/pll.toml`, recorded
+under Using it), except the loop rows at tt and ss, which come from `signoff sim` runs of the same
+bench and agree with CI's within 0.1 ps and 0.1%. The bias jitter is an
 estimate from `.noise` and the ring's measured sensitivity, and no random-jitter figure of the
 whole loop exists yet.
 
@@ -34,11 +35,11 @@ whole loop exists yet.
 | divider_at_ring_max (own row), miscounts | 0 | 0 | 0 | 0 | `vco` |
 | bias_jitter (own row), both bias paths, estimate (ps) | at most 1.5 | 0.84 | 0.76 | 1.09 | `vco` |
 | band_settling (own row), two-band step (ns) | at most 32 | 14.7 | 24.7 | 9.6 | `vco` |
-| static_phase, worst of nominal and five seeds (ps) | at most 15 | 4.42 | 6.74 | 3.51 | `pump` |
-| reference_spur (dBc) | at most -35 | -93.4 | -94.3 | -93.4 | `pump` |
-| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.03, 1.86 | 1.54, 1.27 | 0.00, 2.32 | `pump` |
-| fll_offset_before and fll_offset_after (own rows), worst of five seeds (%) | 30, 0.5 | 1.67, 0.29 | FLL_SS_OFF | FLL_FF_OFF | `fll` |
-| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | 0.49 | FLL_SS | FLL_FF | `fll` |
+| static_phase, worst of nominal and five seeds (ps) | at most 15 | 4.42 | 7.25 | 4.09 | `pump` |
+| reference_spur (dBc) | at most -35 | -93.4 | -94.7 | -93.4 | `pump` |
+| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.03, 1.86 | 2.06, 1.14 | 0.00, 2.29 | `pump` |
+| fll_offset_before and fll_offset_after (own rows), worst of five seeds (%) | 30, 0.5 | 1.67, 0.29 | 1.37, 0.23, void, pending | 1.92, 0.12 | `fll` |
+| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | 0.49 | not taken, pending | 0.25 | `fll` |
 | fll_handover_tt (own row) (%) | at most 0.5 | 0.49 | | | `fll` |
 | lock_start, phase error at the start (ps) | at least 100 | 118.7 | 124.0 | 118.8 | `loop`, settling run |
 | lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.62 | 4.46 | 0.08 | `loop`, settling run |
@@ -68,14 +69,16 @@ Every bench prints the device-points that it spent (BSIM-CMG devices times time 
 
 | Bench | Device-points a corner | CPU a corner (s, user and system) |
 |---|---|---|
-| `vco` | 1.7e7 to 1.9e7 | 233 to 250 |
-| `divider` | 1.3e7 to 2.6e7 | 177 to 486 |
-| `pump` | 1.04e7 | 98 at tt |
-| `fll` | 8.5e7 at tt | 1,585 at tt |
-| `loop` | 4.64e7 | 653 to 772 |
+| `vco` | 1.7e7 to 1.9e7 | 279 to 284 |
+| `divider` | 1.3e7 to 2.6e7, not run by CI, since no row uses it | 177 to 486 |
+| `pump` | 1.08e7 | 105 to 119 |
+| `fll` | 8.1e7 to 8.5e7 | 1,556 to 1,598 |
+| `loop` | 4.64e7 | 675 to 693 |
 
-With the fault, which reruns the pump bench at every corner, the whole run adds up to about
-5.5e8 device-points. CI_TIME_SENTENCE
+The figures of this table come from the full CI run below, except the divider's, which come from
+its own runs at each corner. With the fault, which reruns the pump bench at every corner (1.08e7
+each), that run spent about 4.4e8 device-points in the benches that printed them. The fll bench
+at ss stopped after its offset runs and printed none, and its lock runs would add about 7e7.
 
 The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, duty
 cycle, power with the corrector, and the logic's rows) wait for parts that are not built yet.
@@ -96,7 +99,13 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
 | `make pump-code` | the pump's band code against the loop model at typical, outside CI |
 
-CI runs `.ci/run`, which calls `make test`. CI_PARAGRAPH
+CI runs `.ci/run`, which calls `make test`. A full run of it on a clean clone on this machine (8
+cores, empty HOME) took 30 minutes 39 seconds of wall time and 6,945 s of user and 23 s of system
+CPU, just over the 30 minutes that CI aims at, so `ci_time` stays on the pending list. It ended
+SIGNOFF FAIL on one cause: the `fll` bench at ss stops before its lock runs (see `fll_lock` in the
+pending list), which voided its four rows at ss. Those rows were then added to the pending list,
+and the whole CI was not run again, so its OPEN verdict after that change is expected from the
+report, not seen. The `signoff run` stage alone took 1,705 s.
 
 ## Layout
 

@@ -90,8 +90,15 @@ capacitor changed and nothing else:
 With 300 fF the run from above had not settled after 300 ns, and `fll_handover_tt` missed its
 0.5%. The integrator is now 150 fF, which meets it at tt with little margin, and both runs then end
 slow by about 0.4% to 0.5%. The offset and trim figures at tt (worst 1.67% before and 0.29% after
-trim) did not move. The ss and ff figures of the bench on this design come from the CI run and are
-recorded in the README.
+trim) did not move. In the full CI run on this design (`signoff run signoff/pll.toml`) the bench gave at ff 1.92%
+before and 0.12% after trim at worst, and 0.18% from below and 0.25% from above after 300 ns
+(settled to 0.5% after 115 ns). At ss the offset runs gave 1.37% before and 0.23% after trim, but
+the bench stopped before its lock runs. On the split-bias ring, band 15 runs at 4.60 GHz at ss
+with `vctrl` at mid-supply, below the 4.75 GHz target, so the binary search ends on band 15 and no
+band lies above the target to start the run from above. The sequencer takes band 15 as a valid
+result and the FLL locks it near 0.59 VDD. The bench must learn that case (a start from band 14
+and one in band 15, or a start above the target in band 15), and until then `fll_lock` and the
+bench's own rows stand pending at ss.
 
 ## Open: settling at ss
 

@@ -82,6 +82,12 @@ The static phase of each run in ps, with its up against down mismatch at the loc
 
 The detector gain near zero phase is 11% to 12% above the DC current (see the design failures), so the band code and the loop model take the detector gain. The reset pulse is 61 ps at ss and 33 ps at ff, outside 40 ps to 60 ps, with the detector unchanged. The gain on the late side is 1.03 to 1.04 times the gain on the early side (`gain_late_to_early`), so the charge against phase does not bend at zero as a dead zone would, with the 33 ps pulse at ff too. The measured spread of 1.3% to 2.3% rms lies inside the 3% budget and below the 2.4% to 2.8% estimated above. At ss the current falls from 18.6 uA at 0.30 VDD to 15.0 uA at 0.70 VDD, where the source, its degeneration and the two-fin switch share 0.2 V, while the replica keeps up and down within 1.6%.
 
+The figures above were taken on the ring as it was before its bias was split. The full CI run on
+the split-bias ring (`signoff run signoff/pll.toml`) gave a worst static phase of 4.42 ps at tt,
+7.25 ps at ss and 4.09 ps at ff, a spur of -93.4, -94.7 and -93.4 dBc, a window mismatch of
+0.025%, 2.06% and 0.001%, and a seed spread of 1.86%, 1.14% and 2.29%. The fault run with the
+replica amplifier's inputs swapped gave 110.5, 87.3 and 127.0 ps of static phase.
+
 ## Band code
 
 `make pump-code` (`benches/pump_code.py`) repeats the band search at mid-supply for N = 13 to 19, keeps the band found and the band above wherever N x 250 MHz locks inside 0.40 to 0.60 VDD, and takes the ring's gain at the lock voltage. At each of those bands and voltages it measures the DC current and the detector gain near zero phase with the `pump` testbench's own runs, and runs the loop model with the detector gain. It also prints the target gain, which places the continuous and sampled models' bandwidths symmetrically, on a log scale, inside 5 MHz to 8 MHz.
