@@ -8,10 +8,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import edges  # noqa: E402
 import mismatch  # noqa: E402
 import spice_run  # noqa: E402
 from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
+from model.pll_model import LoopParams  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -19,11 +21,6 @@ RATIO = 19
 TARGET = RATIO * FREF
 WINDOW = (0.40, 0.50, 0.60)
 SWEEP = (0.30, 0.40, 0.50, 0.60, 0.70)
-
-# loop filter values before the corner's scales
-FILTER_R = 9e3
-FILTER_C1 = 22e-12
-FILTER_C2 = 0.9e-12
 
 RING_STOP = 5e-9
 RING_STEP = 2e-12
@@ -485,8 +482,9 @@ def measure(corner):
     out.append(f"vlock_pct = {100 * vlock / corner.vdd:.2f}")
     out.append(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
 
-    impedance = abs(filter_impedance(FREF, FILTER_R * corner.res_scale,
-                                     FILTER_C1 * corner.cap_scale, FILTER_C2 * corner.cap_scale))
+    impedance = abs(filter_impedance(FREF, LoopParams.r_nominal * corner.res_scale,
+                                     LoopParams.c1_nominal * corner.cap_scale,
+                                     LoopParams.c2_nominal * corner.cap_scale))
     shares = np.array(SWEEP) * corner.vdd
     phases, spurs, mismatches = {}, {}, {}
     for seed in (None,) + tuple(mismatch.SEEDS):
