@@ -99,13 +99,14 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
 | `make pump-code` | the pump's band code against the loop model at typical, outside CI |
 
-CI runs `.ci/run`, which calls `make test`. A full run of it on a clean clone on this machine (8
-cores, empty HOME) took 30 minutes 39 seconds of wall time and 6,945 s of user and 23 s of system
-CPU, just over the 30 minutes that CI aims at, so `ci_time` stays on the pending list. It ended
-SIGNOFF FAIL on one cause: the `fll` bench at ss stops before its lock runs (see `fll_lock` in the
-pending list), which voided its four rows at ss. Those rows were then added to the pending list,
-and the whole CI was not run again, so its OPEN verdict after that change is expected from the
-report, not seen. The `signoff run` stage alone took 1,705 s.
+CI runs `.ci/run`, which calls `make test`. A first full run of it on a clean clone on this
+machine (8 cores, empty HOME) took 30 minutes 39 seconds of wall time and 6,945 s of user and 23 s
+of system CPU, and ended SIGNOFF FAIL on one cause: the `fll` bench at ss stops before its lock
+runs (see `fll_lock` in the pending list), which voided its four rows at ss. With those rows on the
+pending list, a second full run on a clean clone ended SIGNOFF OPEN (exit 0) in 29 minutes 22
+seconds of wall time and 6,437 s of user CPU, 1,638 s of it in the `signoff run` spec stage. That is
+under the 30 minutes that CI aims at only because the `fll` bench at ss stops early, so `ci_time`
+stays on the pending list.
 
 ## Layout
 
