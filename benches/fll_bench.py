@@ -1,5 +1,6 @@
 """Frequency-locked loop: trimmed offset over the named seeds, then lock on transistors."""
 
+import concurrent.futures
 import math
 import re
 import sys
@@ -34,6 +35,9 @@ SETTLE = 300e-9
 ERROR_PERIODS = 8
 SETTLE_PERIODS = 4
 SETTLE_LIMIT = 0.005
+WINDOW = (0.3, 0.7)
+LAST_BAND = 15
+INTEGRATOR = "xfilter.xfilter.integrator"
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
 # ways into the lock decks' operating point, tried in order until one converges;
 # at ff each of them failed on some band that another one solved
@@ -267,12 +271,12 @@ def offset_run(corner, seed, code):
     return offset, settled
 
 
-def ring_deck(corner, band):
-    """Ring and buffer at one band with vctrl at mid-supply."""
+def ring_deck(corner, band, level=0.5):
+    """Ring and buffer at one band with vctrl at a share of the supply."""
     definitions = (corner.netlist.read_text() + "\n"
                    + block_text(corner, ("blocks/vco.sp", "blocks/cml2cmos.sp")))
     top = f"""vdd vdd 0 {{vdd}}
-vctrl vctrl 0 {{vdd/2}}
+vctrl vctrl 0 {{{level}*vdd}}
 {logic_sources(corner, "b", band, 4)}
 {step_source("band_fast", [0], corner.vdd)}
 xvco {VCO_PORTS} vco
@@ -287,42 +291,61 @@ meas tran last when v(clk)={corner.vdd / 2} rise=15
 let frequency = 10/(last-first)
 echo "frequency = $&frequency"
 .endc"""
-    return deck_text(corner, f"ring at band {band}", definitions, "", 0, control,
-                     nominal_top=top)
+    return deck_text(corner, f"ring at band {band}, vctrl {level} VDD", definitions, "", 0,
+                     control, nominal_top=top)
 
 
-def ring_frequency(corner, band):
-    figures = corner.run(f"ring_b{band}", ring_deck(corner, band), ["frequency"],
-                         stops=[READ_STOP])
+def ring_frequency(corner, band, level=0.5):
+    name = f"ring_b{band}" if level == 0.5 else f"ring_b{band}_v{round(level * 100)}"
+    figures = corner.run(name, ring_deck(corner, band, level), ["frequency"], stops=[READ_STOP])
     return figures["frequency"]
 
 
-def nearest_band(corner):
-    """Binary search at mid-supply, as the logic makes it, then the nearer of two bands."""
+def nearest_band(read, target=TARGET):
+    """Binary search at mid-supply, as the logic makes it, then the nearer of two bands.
+
+    `read(band)` gives the ring's frequency at mid-supply. Bands 0 and 15 are valid results.
+    """
     reads = {}
     band = 0
     for weight in (8, 4, 2, 1):
         trial = band | weight
-        reads[trial] = ring_frequency(corner, trial)
-        if reads[trial] <= TARGET:
+        reads[trial] = read(trial)
+        if reads[trial] <= target:
             band = trial
-    if band in (0, 15):
-        raise SimulationError(f"the target lies outside the bands read: {reads}")
-    if band + 1 not in reads:
-        reads[band + 1] = ring_frequency(corner, band + 1)
-    if band not in reads:
-        reads[band] = ring_frequency(corner, band)
-    if reads[band + 1] - TARGET < TARGET - reads[band]:
-        band += 1
-    if band - 1 < 0 or band + 1 > 15:
-        raise SimulationError(f"band {band} has no neighbour on one side")
+    if band < LAST_BAND:
+        for trial in (band, band + 1):
+            if trial not in reads:
+                reads[trial] = read(trial)
+        if reads[band + 1] - target < target - reads[band]:
+            band += 1
     for neighbour in (band - 1, band + 1):
-        if neighbour not in reads:
-            reads[neighbour] = ring_frequency(corner, neighbour)
+        if 0 <= neighbour <= LAST_BAND and neighbour not in reads:
+            reads[neighbour] = read(neighbour)
     return band, reads
 
 
-def lock_deck(corner, seed, code, band, settled, options=""):
+def lock_starts(band, reads, read_edge, target=TARGET):
+    """Band, vctrl level and frequency of the run from below and of the run from above.
+
+    Each run starts in the next band at mid-supply. Past band 0 or 15 it starts in the band
+    itself with vctrl at the window's edge, the farthest the logic lets the ring go there.
+    """
+    starts = {}
+    for side, neighbour, level in (("below", band - 1, WINDOW[0]), ("above", band + 1, WINDOW[1])):
+        if 0 <= neighbour <= LAST_BAND:
+            start = (neighbour, 0.5, reads[neighbour])
+        else:
+            start = (band, level, read_edge(band, level))
+        frequency = start[2]
+        if (frequency >= target) if side == "below" else (frequency <= target):
+            raise SimulationError(f"no start {side} the target: band {start[0]} at "
+                                  f"{start[1]} VDD runs at {frequency / 1e9:.4f} GHz")
+        starts[side] = start
+    return starts
+
+
+def lock_deck(corner, seed, code, band, settled, options="", level=0.5):
     definitions = (corner.netlist.read_text() + "\n" + DRIVER + block_text(corner, BLOCKS))
     stop = CLOSE + SETTLE
     top = f"""vdd vdd 0 {{vdd}}
@@ -336,7 +359,7 @@ vddfll vddfll 0 {{vdd}}
 {step_source("divrst", [1, (2e-9, 0), (CLOSE - 3 * PERIOD, 1), (CLOSE, 0)], corner.vdd)}
 {step_source("rst", [0, (CLOSE - 3 * PERIOD, 1), (CLOSE, 0)], corner.vdd)}
 {step_source("en", [0, (CLOSE, 1)], corner.vdd)}
-{step_source("hold", [1, (CLOSE, 0)], corner.vdd)}
+{step_source("hold", [1, (CLOSE, 0)] if level == 0.5 else [0], corner.vdd)}
 {step_source("fll_en", [1], corner.vdd)}
 {step_source("trim_en", [0], corner.vdd)}
 {step_source("bias_en", [1], corner.vdd)}
@@ -348,6 +371,9 @@ xfilter vdd 0 vctrl vmid hold fll_en filter
 Ribias ibias 0 10k
 {wires(("outp", "outn", "clk", "clkb", "fb", "ref", "vctrl", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign"))}"""
     initial = " ".join(f"v(xfll.{node})={value:.6f}" for node, value in settled.items())
+    if level != 0.5:
+        # the filter starts charged to the window's edge, with the hold switch open
+        initial += f" v({INTEGRATOR})={level * corner.vdd:.6f}"
     control = f""".ic {RING_KICK} {initial}
 .control
 set num_threads=1
@@ -359,14 +385,14 @@ echo "fll_power = $&fll_power"
 .endc"""
     fll = ("xfll vddfll 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6"
            " vbias vmid vctrl fll_sign fll")
-    return deck_text(corner, f"fll lock from band {band}, seed {seed}, code {code}",
+    return deck_text(corner, f"fll lock from band {band} at {level} VDD, seed {seed}, code {code}",
                      definitions, fll, seed, control, nominal_top=top, options=options), stop
 
 
-def lock_run(corner, seed, code, band, settled):
+def lock_run(corner, seed, code, band, settled, level=0.5):
     name = f"lock_b{band}"
     for options in OPERATING_POINT_OPTIONS:
-        deck, stop = lock_deck(corner, seed, code, band, settled, options)
+        deck, stop = lock_deck(corner, seed, code, band, settled, options, level)
         try:
             figures = corner.run(name, deck, ["fll_power"], stops=[stop])
             break
@@ -431,20 +457,25 @@ def trim_seed(corner, seed, step):
     return before, code, after, settled_at[code], step, len(points)
 
 
+def in_parallel(corner, jobs):
+    """Run (folder, function, arguments) jobs side by side, each worker in its own folder."""
+    workers = [corner.worker(folder) for folder, _, _ in jobs]
+    with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+        futures = [pool.submit(function, worker, *arguments)
+                   for worker, (_, function, arguments) in zip(workers, jobs)]
+    corner.add(workers)
+    return [future.result() for future in futures]
+
+
 def main():
     corner = Corner()
 
-    before = []
-    codes = []
-    after = []
-    settled_by_seed = []
-    step = TRIM_STEP
-    for seed in mismatch.SEEDS:
-        offset, code, residue, settled, step, runs = trim_seed(corner, seed, step)
-        before.append(offset)
-        codes.append(code)
-        after.append(residue)
-        settled_by_seed.append(settled)
+    trims = in_parallel(corner, [(f"seed{seed}", trim_seed, (seed, TRIM_STEP))
+                                 for seed in mismatch.SEEDS])
+    before = [trim[0] for trim in trims]
+    codes = [trim[1] for trim in trims]
+    after = [trim[2] for trim in trims]
+    for seed, (offset, code, residue, _, step, runs) in zip(mismatch.SEEDS, trims):
         print(f"seed {seed}: offset {offset * 100:+.3f} %, code {code}, "
               f"after trim {residue * 100:+.3f} %, step {step * 100:.3f} %, {runs} runs")
 
@@ -452,23 +483,29 @@ def main():
     worst_after, index = worst(after)
     seed = mismatch.SEEDS[index]
     code = codes[index]
+    settled = trims[index][3]
     for k, value in enumerate(codes):
         print(f"code_seed{mismatch.SEEDS[k]} = {value}")
         print(f"before_pct_seed{mismatch.SEEDS[k]} = {before[k] * 100:.4f}")
         print(f"after_pct_seed{mismatch.SEEDS[k]} = {after[k] * 100:.4f}")
 
-    band, reads = nearest_band(corner)
+    band, reads = nearest_band(lambda trial: ring_frequency(corner, trial))
+    starts = lock_starts(band, reads, lambda trial, level: ring_frequency(corner, trial, level))
     for trial in sorted(reads):
         print(f"read: band {trial} at mid-supply runs at {reads[trial] / TARGET:.4f} of the target")
-    runs = {}
-    for side, start in (("below", band - 1), ("above", band + 1)):
-        start_error = reads[start] / TARGET - 1
-        runs[side] = lock_run(corner, seed, code, start, settled_by_seed[index])
-        runs[side]["band"] = start
-        runs[side]["start_error"] = start_error
-        print(f"start band {start} ({side}): final error {runs[side]['error'] * 100:+.3f} %, "
-              f"settled to 0.5% after {runs[side]['settle'] * 1e9:.0f} ns, "
-              f"vctrl {runs[side]['vctrl']:.4f} V")
+    print(f"nearest band {band}")
+
+    sides = ("below", "above")
+    results = in_parallel(corner, [
+        (f"lock_{side}", lock_run, (seed, code, starts[side][0], settled, starts[side][1]))
+        for side in sides])
+    runs = dict(zip(sides, results))
+    for side in sides:
+        start, level, frequency = starts[side]
+        runs[side].update(band=start, level=level, start_error=frequency / TARGET - 1)
+        print(f"start band {start} at {level} VDD ({side}): final error "
+              f"{runs[side]['error'] * 100:+.3f} %, settled to 0.5% after "
+              f"{runs[side]['settle'] * 1e9:.0f} ns, vctrl {runs[side]['vctrl']:.4f} V")
 
     error, _ = worst([runs["below"]["error"], runs["above"]["error"]])
     settle = max(runs["below"]["settle"], runs["above"]["settle"])
@@ -476,14 +513,15 @@ def main():
     print(f"offset_before_pct = {abs(worst_before) * 100:.4f}")
     print(f"offset_after_pct = {abs(worst_after) * 100:.4f}")
     print(f"worst_seed = {seed}")
-    print(f"start_band_below = {runs['below']['band']}")
-    print(f"start_band_above = {runs['above']['band']}")
-    print(f"error_below_pct = {runs['below']['error'] * 100:.4f}")
-    print(f"error_above_pct = {runs['above']['error'] * 100:.4f}")
+    print(f"nearest_band = {band}")
+    for side in sides:
+        print(f"start_band_{side} = {runs[side]['band']}")
+        print(f"start_vctrl_{side}_of_vdd = {runs[side]['level']}")
+        print(f"error_{side}_pct = {runs[side]['error'] * 100:.4f}")
     print(f"error_pct = {abs(error) * 100:.4f}")
     print(f"settle_ns = {settle * 1e9:.1f}")
     print(f"power_uw = {power * 1e6:.1f}")
-    for side in ("below", "above"):
+    for side in sides:
         print(f"start_error_{side}_pct = {runs[side]['start_error'] * 100:.4f}")
     print(corner.spent())
     return 0

@@ -1,5 +1,6 @@
 """Run ngspice decks from a command bench and read the figures they print."""
 
+import copy
 import os
 import re
 import subprocess
@@ -133,22 +134,40 @@ class Corner:
             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
         path = self.directory / f"{name}.sp"
         path.write_text(deck)
-        before = os.times()
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.directory,
-                                capture_output=True, text=True)
-        after = os.times()
-        self.cpu_seconds += (after.children_user - before.children_user
-                             + after.children_system - before.children_system)
-        log = result.stdout + result.stderr
+        out = self.directory / f"{name}.stdout"
+        err = self.directory / f"{name}.stderr"
+        with open(out, "w") as stdout, open(err, "w") as stderr:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.directory,
+                                       stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr)
+            # wait4 gives this run's own CPU, which holds while other workers run beside it
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds += usage.ru_utime + usage.ru_stime
+        log = out.read_text(errors="replace") + err.read_text(errors="replace")
+        out.unlink()
+        err.unlink()
         (self.directory / f"{name}.log").write_text(log)
-        if result.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+        if process.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited with {process.returncode}")
         check_log(log)
         check_reached(log, stops)
         if stops:
             self.device_points += device_points(log)
         self.last_log = log
         return parse_figures(log, expected)
+
+    def worker(self, folder):
+        """The same corner in a folder of its own, with its own totals, for a parallel run."""
+        other = copy.copy(self)
+        other.directory = self.directory / folder
+        other.cpu_seconds = 0.0
+        other.device_points = 0
+        return other
+
+    def add(self, workers):
+        for worker in workers:
+            self.cpu_seconds += worker.cpu_seconds
+            self.device_points += worker.device_points
 
     def spent(self):
         """Lines that every command bench prints last."""

@@ -188,3 +188,67 @@ def test_next_code_steps_past_codes_already_tried():
 def test_next_code_fails_when_no_code_is_left():
     with pytest.raises(ValueError):
         fll_bench.next_code([(0, 0.01), (1, 0.02)], STEP)
+
+
+def ring(start, ratio=1.07):
+    """Bands that each run a fixed share faster than the one below, read at mid-supply."""
+    reads = []
+
+    def read(band):
+        reads.append(band)
+        return start * ratio ** band
+    return read, reads
+
+
+def test_nearest_band_known_answer():
+    read, order = ring(2.0e9)
+    band, reads = fll_bench.nearest_band(read, target=2.0e9 * 1.07 ** 9.3)
+    assert band == 9
+    assert order[:4] == [8, 12, 10, 9]
+    assert set(reads) == {8, 9, 10, 12}
+
+
+def test_nearest_band_takes_the_nearer_of_two():
+    read, _ = ring(2.0e9)
+    band, reads = fll_bench.nearest_band(read, target=2.0e9 * 1.07 ** 9.7)
+    assert band == 10
+    assert {9, 11} <= set(reads)
+
+
+def test_nearest_band_at_the_top_of_the_range():
+    read, _ = ring(2.0e9)
+    band, reads = fll_bench.nearest_band(read, target=2.0e9 * 1.07 ** 15.6)
+    assert band == 15
+    assert 14 in reads and 16 not in reads
+
+
+def test_nearest_band_at_the_bottom_of_the_range():
+    read, _ = ring(2.0e9)
+    band, reads = fll_bench.nearest_band(read, target=2.0e9 * 1.07 ** -0.4)
+    assert band == 0
+    assert 1 in reads and -1 not in reads
+
+
+def test_lock_starts_from_the_neighbours():
+    reads = {9: 0.95, 10: 1.01, 11: 1.08}
+    starts = fll_bench.lock_starts(10, reads, lambda band, level: pytest.fail("no edge read"),
+                                   target=1.0)
+    assert starts == {"below": (9, 0.5, 0.95), "above": (11, 0.5, 1.08)}
+
+
+def test_lock_starts_at_the_window_edges_past_the_range():
+    edges = {(15, 0.7): 1.04, (0, 0.3): 0.97}
+    top = fll_bench.lock_starts(15, {14: 0.93, 15: 0.97}, lambda *key: edges[key], target=1.0)
+    assert top == {"below": (14, 0.5, 0.93), "above": (15, 0.7, 1.04)}
+    bottom = fll_bench.lock_starts(0, {0: 1.02, 1: 1.09}, lambda *key: edges[key], target=1.0)
+    assert bottom == {"below": (0, 0.3, 0.97), "above": (1, 0.5, 1.09)}
+
+
+@pytest.mark.parametrize("band, reads, edge", [
+    (15, {14: 0.93, 15: 0.97}, 0.99),
+    (10, {9: 1.01, 10: 1.02, 11: 1.08}, None),
+    (10, {9: 0.95, 10: 0.98, 11: 0.99}, None),
+])
+def test_lock_starts_fail_on_the_wrong_side(band, reads, edge):
+    with pytest.raises(fll_bench.SimulationError, match="no start"):
+        fll_bench.lock_starts(band, reads, lambda *key: edge, target=1.0)

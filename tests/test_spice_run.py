@@ -1,3 +1,5 @@
+import concurrent.futures
+import os
 import sys
 from pathlib import Path
 
@@ -91,3 +93,65 @@ def test_short_or_missing_transient_fails(stops):
 def test_aborted_run_fails():
     with pytest.raises(spice_run.SimulationError, match="aborted"):
         spice_run.check_log("Circuit: x\ntran simulation(s) aborted\n")
+
+
+# stand-in for ngspice: burns the CPU named in its deck, then prints a one-transient log
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys, time
+seconds = float(open(sys.argv[-1]).read().split()[0])
+end = time.process_time() + seconds
+while time.process_time() < end:
+    pass
+print("bsimcmg_va: 100")
+print("Transient timepoints = 20")
+print("stop_reached = 1e-09")
+print("figure = 4.5")
+sys.stderr.write("Note: stand-in\\n")
+"""
+
+
+def fake_corner(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    ngspice = tools / "ngspice"
+    ngspice.write_text(FAKE_NGSPICE)
+    ngspice.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    environ = {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path / "run"),
+               "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+               "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+               "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_RES_SCALE": "1",
+               "SIGNOFF_CAP_SCALE": "1", "SIGNOFF_WIRE_SCALE": "1"}
+    return spice_run.Corner(environ)
+
+
+def test_run_counts_its_own_cpu_and_points(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path, monkeypatch)
+    figures = corner.run("a", "0.4\n", ["figure"], stops=[1e-9])
+    assert figures["figure"] == 4.5
+    assert 0.35 < corner.cpu_seconds < 0.7
+    assert corner.device_points == 2000
+    assert "Note: stand-in" in (corner.directory / "a.log").read_text()
+
+
+def test_parallel_workers_count_each_run_once(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path, monkeypatch)
+    workers = [corner.worker(f"w{k}") for k in range(2)]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda pair: pair[0].run("a", pair[1], stops=[1e-9]),
+                      zip(workers, ("0.2\n", "0.6\n"))))
+    assert 0.15 < workers[0].cpu_seconds < 0.35
+    assert 0.55 < workers[1].cpu_seconds < 0.9
+    assert (corner.directory / "w0" / "a.log").is_file()
+    assert corner.cpu_seconds == 0
+    corner.add(workers)
+    assert 0.75 < corner.cpu_seconds < 1.2
+    assert corner.device_points == 4000
+
+
+def test_run_fails_on_a_crash(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path, monkeypatch)
+    with pytest.raises(spice_run.SimulationError, match="exited"):
+        corner.run("a", "garbled\n", stops=[1e-9])
