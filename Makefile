@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
-BENCHES = vco divider pump fll loop
+BENCHES = vco divider pump fll trim_bank loop
 
 .PHONY: all deps cells tt test lock-full pump-code clean
 

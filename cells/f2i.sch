@@ -23,9 +23,9 @@ C {lab_pin.sym} -440 -60 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} -380 -60 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} -440 150 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -380 150 0 0 {name=l4 lab=vdd}
-C {cap.sym} -600 60 0 0 {name=C1 value=296f}
+C {cap.sym} -600 60 0 0 {name=C1 value=277f}
 T {4 fins: Cs settles in 10 time constants} -520 -130 0 0 0.15 0.15 {}
-T {296 fF and half the trim bank, 104 fF: Cs of 400 fF, 10 uA at 125 MHz and 0.2 V} -760 100 0 0 0.15 0.15 {}
+T {277 fF and half the trim bank, 124 fF: Cs of 400 fF, 10 uA at 125 MHz and 0.2 V} -760 100 0 0 0.15 0.15 {}
 C {lab_pin.sym} -300 -160 0 1 {name=l5 lab=hold}
 C {cap.sym} -200 -100 0 0 {name=C2 value=1p}
 T {1 pF: ripple about 60 mV, and a pole fast enough for the op-amp} -190 -60 0 0 0.15 0.15 {}

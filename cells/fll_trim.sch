@@ -45,7 +45,7 @@ C {lab_pin.sym} -600 0 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -520 0 0 0 {name=l15 lab=vdd}
 T {2 fins: a 4 ns half period passes in well under 50 ps} -640 -320 0 0 0.15 0.15 {}
 T {each bit's capacitor sits on the reference side when its bit is high, else on the feedback side} -200 -420 0 0 0.15 0.15 {}
-T {so a code of 64 leaves near 400 fF on each converter and each code moves the current ratio by about 0.47%} -200 -395 0 0 0.15 0.15 {}
+T {so codes 63 and 64 leave near 400 fF on each converter and each code moves the current ratio by about 0.47%} -200 -395 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2060 -300 0 1 {name=l16 lab=ref_cap}
 C {lab_pin.sym} 2060 200 0 1 {name=l17 lab=fb_cap}
 C {pfet.sym} -140 -90 2 1 {name=N7 model=pmos_lvt l=20n nfin=1}
@@ -62,14 +62,14 @@ C {lab_pin.sym} 20 100 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 100 10 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} 60 -50 0 1 {name=l25 lab=bit0}
 C {lab_pin.sym} -60 20 0 1 {name=l26 lab=trim0_b}
-T {1.63 fF: bit 0 of 1.63 fF steps} 110 20 0 0 0.15 0.15 {}
+T {1.63 fF: with its switches and wire, a step of 1.96 fF} 110 20 0 0 0.15 0.15 {}
 T {1 fin: settles in 10 time constants} 30 -240 0 0 0.15 0.15 {}
 T {1 fin: inverter for the complement} -250 50 0 0 0.15 0.15 {}
 C {pfet.sym} 200 -90 2 1 {name=N11 model=pmos_lvt l=20n nfin=1}
 C {nfet.sym} 200 0 0 0 {name=N12 model=nmos_lvt l=20n nfin=1}
 C {nfet.sym} 340 -200 0 0 {name=N13 model=nmos_lvt l=20n nfin=1}
 C {nfet.sym} 340 100 0 0 {name=N14 model=nmos_lvt l=20n nfin=1}
-C {cap.sym} 440 -20 0 0 {name=C2 value=3.26f}
+C {cap.sym} 440 -20 0 0 {name=C2 value=3.59f}
 C {lab_pin.sym} 220 -120 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 220 -90 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 220 30 0 1 {name=l29 lab=vss}
@@ -79,13 +79,13 @@ C {lab_pin.sym} 360 100 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 440 10 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 400 -50 0 1 {name=l34 lab=bit1}
 C {lab_pin.sym} 280 20 0 1 {name=l35 lab=trim1_b}
-T {3.26 fF: bit 1 of 1.63 fF steps} 450 20 0 0 0.15 0.15 {}
+T {3.59 fF: two steps less the switches' 0.33 fF} 450 20 0 0 0.15 0.15 {}
 T {1 fin: settles in 10 time constants} 370 -240 0 0 0.15 0.15 {}
 C {pfet.sym} 540 -90 2 1 {name=N15 model=pmos_lvt l=20n nfin=1}
 C {nfet.sym} 540 0 0 0 {name=N16 model=nmos_lvt l=20n nfin=1}
 C {nfet.sym} 680 -200 0 0 {name=N17 model=nmos_lvt l=20n nfin=1}
 C {nfet.sym} 680 100 0 0 {name=N18 model=nmos_lvt l=20n nfin=1}
-C {cap.sym} 780 -20 0 0 {name=C3 value=6.52f}
+C {cap.sym} 780 -20 0 0 {name=C3 value=7.50f}
 C {lab_pin.sym} 560 -120 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 560 -90 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 560 30 0 1 {name=l38 lab=vss}
@@ -95,13 +95,13 @@ C {lab_pin.sym} 700 100 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 780 10 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 740 -50 0 1 {name=l43 lab=bit2}
 C {lab_pin.sym} 620 20 0 1 {name=l44 lab=trim2_b}
-T {6.52 fF: bit 2 of 1.63 fF steps} 790 20 0 0 0.15 0.15 {}
+T {7.50 fF: four steps less the switches' 0.33 fF} 790 20 0 0 0.15 0.15 {}
 T {1 fin: settles in 10 time constants} 710 -240 0 0 0.15 0.15 {}
 C {pfet.sym} 880 -90 2 1 {name=N19 model=pmos_lvt l=20n nfin=1}
 C {nfet.sym} 880 0 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
 C {nfet.sym} 1020 -200 0 0 {name=N21 model=nmos_lvt l=20n nfin=1}
 C {nfet.sym} 1020 100 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
-C {cap.sym} 1120 -20 0 0 {name=C4 value=13.04f}
+C {cap.sym} 1120 -20 0 0 {name=C4 value=15.33f}
 C {lab_pin.sym} 900 -120 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 900 -90 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 900 30 0 1 {name=l47 lab=vss}
@@ -111,13 +111,13 @@ C {lab_pin.sym} 1040 100 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 1120 10 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1080 -50 0 1 {name=l52 lab=bit3}
 C {lab_pin.sym} 960 20 0 1 {name=l53 lab=trim3_b}
-T {13 fF: bit 3 of 1.63 fF steps} 1130 20 0 0 0.15 0.15 {}
+T {15.3 fF: eight steps less the switches' 0.33 fF} 1130 20 0 0 0.15 0.15 {}
 T {1 fin: settles in 10 time constants} 1050 -240 0 0 0.15 0.15 {}
 C {pfet.sym} 1220 -90 2 1 {name=N23 model=pmos_lvt l=20n nfin=1}
 C {nfet.sym} 1220 0 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
 C {nfet.sym} 1360 -200 0 0 {name=N25 model=nmos_lvt l=20n nfin=1}
 C {nfet.sym} 1360 100 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
-C {cap.sym} 1460 -20 0 0 {name=C5 value=26.08f}
+C {cap.sym} 1460 -20 0 0 {name=C5 value=30.99f}
 C {lab_pin.sym} 1240 -120 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 1240 -90 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1240 30 0 1 {name=l56 lab=vss}
@@ -127,13 +127,13 @@ C {lab_pin.sym} 1380 100 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1460 10 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 1420 -50 0 1 {name=l61 lab=bit4}
 C {lab_pin.sym} 1300 20 0 1 {name=l62 lab=trim4_b}
-T {26.1 fF: bit 4 of 1.63 fF steps} 1470 20 0 0 0.15 0.15 {}
+T {31.0 fF: 16 steps less the switches' 0.32 fF} 1470 20 0 0 0.15 0.15 {}
 T {1 fin: settles in 10 time constants} 1390 -240 0 0 0.15 0.15 {}
 C {pfet.sym} 1560 -90 2 1 {name=N27 model=pmos_lvt l=20n nfin=1}
 C {nfet.sym} 1560 0 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
 C {nfet.sym} 1700 -200 0 0 {name=N29 model=nmos_lvt l=20n nfin=2}
 C {nfet.sym} 1700 100 0 0 {name=N30 model=nmos_lvt l=20n nfin=2}
-C {cap.sym} 1800 -20 0 0 {name=C6 value=52.16f}
+C {cap.sym} 1800 -20 0 0 {name=C6 value=62.13f}
 C {lab_pin.sym} 1580 -120 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1580 -90 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 1580 30 0 1 {name=l65 lab=vss}
@@ -143,13 +143,13 @@ C {lab_pin.sym} 1720 100 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 1800 10 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1760 -50 0 1 {name=l70 lab=bit5}
 C {lab_pin.sym} 1640 20 0 1 {name=l71 lab=trim5_b}
-T {52.2 fF: bit 5 of 1.63 fF steps} 1810 20 0 0 0.15 0.15 {}
+T {62.1 fF: 32 steps less the switches' 0.50 fF} 1810 20 0 0 0.15 0.15 {}
 T {2 fins: settles in 10 time constants} 1730 -240 0 0 0.15 0.15 {}
 C {pfet.sym} 1900 -90 2 1 {name=N31 model=pmos_lvt l=20n nfin=1}
 C {nfet.sym} 1900 0 0 0 {name=N32 model=nmos_lvt l=20n nfin=1}
 C {nfet.sym} 2040 -200 0 0 {name=N33 model=nmos_lvt l=20n nfin=4}
 C {nfet.sym} 2040 100 0 0 {name=N34 model=nmos_lvt l=20n nfin=4}
-C {cap.sym} 2140 -20 0 0 {name=C7 value=104.3f}
+C {cap.sym} 2140 -20 0 0 {name=C7 value=124.4f}
 C {lab_pin.sym} 1920 -120 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 1920 -90 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1920 30 0 1 {name=l74 lab=vss}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 2060 100 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 2140 10 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 2100 -50 0 1 {name=l79 lab=bit6}
 C {lab_pin.sym} 1980 20 0 1 {name=l80 lab=trim6_b}
-T {104 fF: bit 6 of 1.63 fF steps} 2150 20 0 0 0.15 0.15 {}
+T {124 fF: 64 steps less the switches' 0.85 fF} 2150 20 0 0 0.15 0.15 {}
 T {4 fins: settles in 10 time constants} 2070 -240 0 0 0.15 0.15 {}
 N -860 -230 -860 -200 {}
 N -900 -260 -900 -215 {}

@@ -92,7 +92,7 @@ replica amplifier's inputs swapped gave 110.5, 87.3 and 127.0 ps of static phase
 
 `make pump-code` (`benches/pump_code.py`) repeats the band search at mid-supply for N = 13 to 19, keeps the band found and the band above wherever N x 250 MHz locks inside 0.40 to 0.60 VDD, and takes the ring's gain at the lock voltage. At each of those bands and voltages it measures the DC current and the detector gain near zero phase with the `pump` testbench's own runs, and runs the loop model with the detector gain. It also prints the target gain, which places the continuous and sampled models' bandwidths symmetrically, on a log scale, inside 5 MHz to 8 MHz.
 
-It was run at tt on the present ring, which is being redesigned:
+It was first run at tt on the ring before its bias was split:
 
 | N | Band | vlock (% VDD) | Kvco (GHz/V) | DC current (uA) | Detector gain (uA) | Target (uA) | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
@@ -107,7 +107,27 @@ It was run at tt on the present ring, which is being redesigned:
 | 19 | 10 | 50.2 | 3.58 | 21.2 | 23.7 | 16.3 | 9.12 to 9.89 | 61.8 |
 | 19 | 11 | 40.3 | 3.45 | 21.8 | 24.1 | 16.9 | 8.92 to 9.66 | 62.0 |
 
-The run spent 2.2e7 device-points. Every case lies between 8.34 MHz and 9.89 MHz with at least 61.8 degrees, above the 8 MHz limit. On this ring the detector gain is 34% to 45% above its target, and its band step of about 0.5 uA against a target step of about 0.2 uA is too large. Centring it would take R2 from 106 kOhm to about 150 kOhm and a band step of about a third of the present one. The code is left as it is until the new ring's gain per band is measured, and `make pump-code` is run again at every corner then.
+The run spent 2.2e7 device-points. Every case lies between 8.34 MHz and 9.89 MHz with at least 61.8 degrees, above the 8 MHz limit. On this ring the detector gain is 34% to 45% above its target, and its band step of about 0.5 uA against a target step of about 0.2 uA is too large. Centring it would take R2 from 106 kOhm to about 150 kOhm and a band step of about a third of the present one.
+
+A second run at tt on the split-bias ring (`make pump-code`, 2.7e7 device-points, 319 s of CPU) gave:
+
+| N | Band | vlock (% VDD) | Kvco (GHz/V) | Detector gain (uA) | Target (uA) | Bandwidth (MHz) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|
+| 13 | 4 | 55.7 | 2.56 | 20.6 | 15.6 | 8.23 to 8.88 | 62.8 |
+| 13 | 5 | 42.8 | 2.10 | 21.1 | 19.0 | 6.84 to 7.31 | 64.1 |
+| 14 | 5 | 57.3 | 2.82 | 21.1 | 15.3 | 8.64 to 9.35 | 62.3 |
+| 14 | 6 | 46.0 | 2.42 | 21.7 | 17.8 | 7.54 to 8.10 | 63.4 |
+| 15 | 6 | 59.0 | 3.09 | 21.5 | 14.9 | 9.04 to 9.80 | 61.9 |
+| 15 | 7 | 49.0 | 2.72 | 22.2 | 16.9 | 8.17 to 8.82 | 62.8 |
+| 16 | 8 | 45.3 | 2.81 | 22.7 | 17.5 | 8.06 to 8.70 | 62.9 |
+| 17 | 8 | 56.7 | 3.46 | 22.6 | 15.1 | 9.40 to 10.21 | 61.5 |
+| 17 | 9 | 45.2 | 2.91 | 23.2 | 18.0 | 8.03 to 8.66 | 63.0 |
+| 18 | 9 | 56.3 | 3.54 | 23.1 | 15.6 | 9.30 to 10.09 | 61.6 |
+| 18 | 10 | 45.6 | 3.03 | 23.7 | 18.3 | 8.08 to 8.71 | 62.9 |
+| 19 | 10 | 56.3 | 3.65 | 23.6 | 16.0 | 9.26 to 10.05 | 61.6 |
+| 19 | 11 | 46.4 | 3.17 | 24.2 | 18.4 | 8.19 to 8.84 | 62.8 |
+
+The cases span 6.84 MHz to 10.2 MHz, a ratio of 1.49 against the 1.6 between the limits. Because the tuning path now scales with the band, the target current hardly moves with the band (14.9 uA to 19.0 uA, set mostly by where in the window each case locks), while the pump still adds about 0.5 uA a band. A flat current near 16.5 uA at tt, about 0.75 of the present one, would centre the cases in 5 MHz to 8 MHz. The pump current and its band code are to be set again with the model bench, which judges the bandwidth at every corner.
 
 ## Design failures
 
