@@ -45,7 +45,7 @@ C {lab_pin.sym} -600 0 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -520 0 0 0 {name=l15 lab=vdd}
 T {2 fins: a 4 ns half period passes in well under 50 ps} -640 -320 0 0 0.15 0.15 {}
 T {each bit's capacitor sits on the reference side when its bit is high, else on the feedback side} -200 -420 0 0 0.15 0.15 {}
-T {so codes 63 and 64 leave near 400 fF on each converter and each code moves the current ratio by about 0.47%} -200 -395 0 0 0.15 0.15 {}
+T {so codes 63 and 64 leave near 400 fF on each converter and each code moves the current ratio by about 0.6%} -200 -395 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2060 -300 0 1 {name=l16 lab=ref_cap}
 C {lab_pin.sym} 2060 200 0 1 {name=l17 lab=fb_cap}
 C {pfet.sym} -140 -90 2 1 {name=N7 model=pmos_lvt l=20n nfin=1}
