@@ -10,7 +10,7 @@ The comparator (`fll_comparator`) mirrors the reference current into a sink on i
 
 The output reaches `vctrl` through a T-switch. While `en` is high, two transmission gates in series (12 and 4 fins) connect the output to `vctrl`. While `en` is low, both are off and the middle node is driven by a unity-gain follower of `vctrl` (an slvt NMOS pair of 16 fins with 60 nm PMOS loads), so the gate next to `vctrl` sees only the follower's offset of a few millivolts and the first gate's leakage flows into the follower. Holding the comparator in reset while the loop is open outside reads is left to the logic.
 
-The trim (`fll_trim`) is a 7-bit capacitor bank between the two converters. Each bit's capacitor sits on the reference converter's capacitor when the bit is high and on the feedback converter's otherwise, so a code moves the ratio of the two currents by about 0.6% at tt and the 128 codes span about ± 30%. With its two switches and its wire, bit 0 adds 1.96 fF (1.63 fF drawn), and every higher bit is drawn at its weight times 1.96 fF less the 0.32 fF to 0.85 fF that its own switches and wire add, so the bank is binary within 1% at every corner (an `.ac` run of the cell alone). Codes 63 and 64 leave both sides near 400 fF. A higher code raises the reference current, which makes the loop settle with the divided output faster. While `trim_en` is high, the cell passes the reference's divide-by-two output to the feedback converter's phase generator, so both converters run from ref/2 and the comparator sees only the offset.
+The trim (`fll_trim`) is a 7-bit capacitor bank between the two converters. Each bit's capacitor sits on the reference converter's capacitor when the bit is high and on the feedback converter's otherwise, so a code moves the ratio of the two currents by about 0.6% at tt and the 128 codes span more than ± 30%. With its two switches and its wire, bit 0 adds 1.96 fF (1.63 fF drawn), and every higher bit is drawn at its weight times 1.96 fF less the 0.32 fF to 0.85 fF that its own switches and wire add, so the bank is binary within 1% at every corner (an `.ac` run of the cell alone). Codes 63 and 64 leave both sides near 400 fF. A higher code raises the reference current, which makes the loop settle with the divided output faster. While `trim_en` is high, the cell passes the reference's divide-by-two output to the feedback converter's phase generator, so both converters run from ref/2 and the comparator sees only the offset.
 
 The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with a NAND latch behind it. It compares the comparator output with `vmid`, so `fll_sign` is 1 when the divided output is slower than the reference and the frequency must rise.
 
