@@ -18,7 +18,9 @@ PERIOD = 1 / FREF
 RATIO = 19
 TARGET = FREF * RATIO
 WINDOW = (0.40, 0.50, 0.60)
-RING_STEP = 1 / (50 * TARGET)
+# at 1/50 of a period the ring's band bias nodes drift by about 3 uV/ns at ff from integration
+# error alone, which speeds the ring up by 0.02 mV/ns of vctrl; 1/100 cuts the drift 15 times
+RING_STEP = 1 / (100 * TARGET)
 RING_STOP = 6.5e-9
 RING_SETTLE = 1.5e-9
 RING_CYCLES = 8
@@ -32,6 +34,7 @@ TEN_CYCLE_PHASE_S = 40e-12
 SIGN_CYCLES = 3
 RESTART_TIME = 15e-9
 FREE_RUN = (6e-9, 14e-9)
+PULSE_LEAD = 20e-12
 RAMP = 200e-12
 CLEAR_TIME = RAMP
 EDGE = 20e-12
@@ -195,7 +198,7 @@ xring vdd 0 vctrl fbsrc ring_divider_model f0={fit['f0']} k1={fit['k1']} k2={fit
 .tran 2p {stop} 0 {SETTLE_STEP}
 .control
 run
-{COST_LINES}wrdata settle_wave.txt v(ref) v(fb) v(vctrl)
+{COST_LINES}wrdata settle_wave.txt v(ref) v(fb) v(vctrl) v({INTEGRATOR})
 echo "settled = 1"
 .endc
 .end
@@ -214,17 +217,13 @@ def settling_run(corner, fit):
     stop = SETTLE_CYCLES * PERIOD
     corner.run("settle", settling_deck(corner, fit, vstart, lag0, stop), ["settled"],
                stops=[stop])
-    time, (ref, fb, vctrl), (ref_edges, fb_edges) = read_edges(
-        corner, corner.directory / "settle_wave.txt", 3)
+    time, (ref, fb, vctrl, integrator), (ref_edges, fb_edges) = read_edges(
+        corner, corner.directory / "settle_wave.txt", 4)
     figures.expect_edges(ref_edges, SETTLE_CYCLES, "settling run reference")
     figures.expect_edges(fb_edges, SETTLE_CYCLES, "settling run feedback")
     errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
-    return {"errors": errors, "vstart": starting_vctrl(time, vctrl, ref_edges, fb_edges)}
-
-
-def starting_vctrl(time, vctrl, ref_edges, fb_edges):
-    """Control voltage just before the first pump pulse."""
-    return float(np.interp(min(ref_edges[0], fb_edges[0]) - 20e-12, time, vctrl))
+    start = figures.filter_start(time, vctrl, integrator, ref_edges, fb_edges, PULSE_LEAD)
+    return {"errors": errors, "start": start}
 
 
 def pump_deck(corner, band, vctrl):
@@ -339,34 +338,34 @@ def transistor_run(corner, fit, restart, phase, name):
     window = (ref_edges[0] - PERIOD / 4, ref_edges[SIGN_CYCLES] - PERIOD / 4)
     c1, c2 = FILTER_C1 * corner.cap_scale, FILTER_C2 * corner.cap_scale
     run["moved"] = figures.filter_charge(time, run["integrator"], run["vctrl"], c1, c2, *window)
-    run["vstart"] = ring_start(fit, run)
+    run["start"] = ring_start(fit, run)
     return run
 
 
 def ring_start(fit, run):
-    """Starting control voltage for the model: `vctrl` before the first pump pulse, moved by the
-    fit's error, which the transistor ring's speed before the restart gives."""
-    clk = run["clk_edges"]
-    free = clk[(clk > FREE_RUN[0]) & (clk < FREE_RUN[1])]
-    equivalent = fit["vlock"] + (figures.edge_frequency(free) - TARGET) / fit["kvco"]
-    held = figures.window_mean(run["time"], run["vctrl"], free[0], free[-1])
-    start = starting_vctrl(run["time"], run["vctrl"], run["ref_edges"], run["fb_edges"])
-    run["fit_offset"] = equivalent - held
-    return start + run["fit_offset"]
+    """vctrl and C1 before the first pump pulse, both moved by the fit's error at the speed of
+    the transistor ring before the restart."""
+    run["fit_offset"] = figures.fit_offset(run["clk_edges"], run["time"], run["vctrl"], FREE_RUN,
+                                           fit["vlock"], fit["kvco"], TARGET)
+    vctrl, integrator = figures.filter_start(run["time"], run["vctrl"], run["integrator"],
+                                             run["ref_edges"], run["fb_edges"], PULSE_LEAD)
+    return vctrl + run["fit_offset"], integrator + run["fit_offset"]
 
 
-def model_errors(corner, fit, icp, vstart, start, cycles):
+def model_errors(corner, fit, icp, start, phase, cycles):
     """Phase error a cycle that the model predicts from a run's own starting state."""
     params = pll_model.LoopParams(n=RATIO, icp=icp, kvco=fit["kvco"], f_ref=FREF,
                                   res_scale=corner.res_scale, cap_scale=corner.cap_scale)
-    response = pll_model.step_response(params, vctrl_step=vstart - fit["vlock"],
-                                       phase_error=start, cycles=cycles)
+    vctrl, integrator = start
+    response = pll_model.step_response(params, vctrl_step=vctrl - fit["vlock"],
+                                       integrator_step=integrator - fit["vlock"],
+                                       phase_error=phase, cycles=cycles)
     return response.phase_error
 
 
 def agreement(corner, fit, icp, run):
     errors = run["errors"]
-    predicted = model_errors(corner, fit, icp, run["vstart"], errors[0], errors.size)
+    predicted = model_errors(corner, fit, icp, run["start"], errors[0], errors.size)
     return figures.agreement_pct(predicted, errors)
 
 
@@ -441,7 +440,7 @@ def full(corner):
     run = run_transistors(corner, fit, vstart, stop, ref_start, "full", SETTLE_CYCLES - 1)
     errors = run["errors"]
     held = run["fb_edges"][-(HELD_CYCLES + 1):]
-    run["vstart"] = ring_start(fit, run)
+    run["start"] = ring_start(fit, run)
     print(f"start_error_ps = {figures.start_error(errors) * 1e12:.2f}")
     print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")
     print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")

@@ -181,6 +181,44 @@ def filter_charge(time, integrator, vctrl, c1, c2, start, end):
     return c1 * moved(integrator) + c2 * moved(vctrl)
 
 
+# starting state of the model
+
+def filter_start(time, vctrl, integrator, reference, feedback, lead):
+    """vctrl and C1 at `lead` before the first edge of either input, before any pump pulse."""
+    time = _series("time", time, 2)
+    vctrl = _series("vctrl", vctrl, 2)
+    integrator = _series("C1 voltage", integrator, 2)
+    if not time.size == vctrl.size == integrator.size:
+        raise FigureError("time and voltages differ in length")
+    if np.any(np.diff(time) < 0):
+        raise FigureError("time runs backwards")
+    first = min(_series("reference edges", reference)[0], _series("feedback edges", feedback)[0])
+    instant = first - _number("lead", lead)
+    if not time[0] <= instant <= time[-1]:
+        raise FigureError(f"start {instant:.3e} s lies outside the run")
+    return float(np.interp(instant, time, vctrl)), float(np.interp(instant, time, integrator))
+
+
+def fit_offset(clock, time, vctrl, window, vlock, kvco, target):
+    """Control voltage error of the fit over a free-running window.
+
+    The voltage at which the fitted ring runs as fast as the clock did, less the mean vctrl there.
+    """
+    clock = _series("clock edges", clock)
+    try:
+        start, end = (_number("window", edge) for edge in window)
+    except (TypeError, ValueError):
+        raise FigureError(f"window is not a start and an end: {window!r}") from None
+    free = clock[(clock > start) & (clock < end)]
+    if free.size < 2:
+        raise FigureError(f"{free.size} clock edges between {start:.3e} and {end:.3e} s")
+    kvco = _number("ring gain", kvco)
+    if kvco <= 0:
+        raise FigureError("ring gain must be positive")
+    equivalent = _number("vlock", vlock) + (edge_frequency(free) - _number("target", target)) / kvco
+    return equivalent - window_mean(time, vctrl, free[0], free[-1])
+
+
 # power
 
 def window_mean(time, values, start, end):

@@ -241,10 +241,15 @@ class StepResponse:
 
 
 def step_response(params, vctrl_step=0.0, phase_error=0.0, cycles=500, points_per_cycle=16,
-                  vctrl_lock=0.0):
+                  vctrl_lock=0.0, integrator_step=None):
     vctrl_step = _finite("vctrl_step", vctrl_step)
     phase_error = _finite("phase_error", phase_error)
     vctrl_lock = _finite("vctrl_lock", vctrl_lock)
+    if integrator_step is None:
+        integrator_step = vctrl_step
+    integrator_step = _finite("integrator_step", integrator_step)
+    if params.c2 == 0 and integrator_step != vctrl_step:
+        raise ValueError("without C2 the integrator is vctrl and can't start apart from it")
     cycles = _count("cycles", cycles)
     points_per_cycle = _count("points_per_cycle", points_per_cycle)
     period, delay, icp = params.period, params.delay, params.icp
@@ -255,6 +260,7 @@ def step_response(params, vctrl_step=0.0, phase_error=0.0, cycles=500, points_pe
     # initial state
     x = np.zeros(len(loop.b))
     x[:-1] = vctrl_step
+    x[0] = integrator_step
     x[-1] = -phase_error
     if phase_error > 0:
         # the ring runs on, and the first up pulse can start, before that edge
