@@ -21,7 +21,9 @@ WINDOW = (0.40, 0.50, 0.60)
 # at 1/50 of a period the ring's band bias nodes drift by about 3 uV/ns at ff from integration
 # error alone, which speeds the ring up by 0.02 mV/ns of vctrl; 1/100 cuts the drift 15 times
 RING_STEP = 1 / (100 * TARGET)
-RING_STOP = 6.5e-9
+# a stop of 6.5 ns lies half a step past the grid, where ngspice ended the ring at ff with a
+# time step too small
+RING_STOP = 6.6e-9
 RING_SETTLE = 1.5e-9
 RING_CYCLES = 8
 SETTLE_CYCLES = 230

@@ -92,3 +92,16 @@ def test_settling_detector_at_ff_ramps_instead_of_a_start():
     assert "vddpfd vdd_pfd 0 pwl(0 0" in deck
     assert "v(up)" not in deck.split(".control")[0]
     assert "xpfd vdd 0 ref fb up dn pfd" in decks()["settle"]
+
+
+@pytest.mark.parametrize("name", ["ring", "transistor"])
+def test_ring_runs_step_at_a_hundredth_of_a_period(name):
+    line = next(line for line in decks()[name].splitlines() if line.startswith(".tran "))
+    largest = float(line.split()[4])
+    assert largest <= 1 / (100 * 4.75e9) * (1 + 1e-9)
+    assert largest > 1 / (200 * 4.75e9)
+
+
+def test_settling_run_writes_c1_for_the_model_start():
+    control = decks()["settle"].split(".control")[1]
+    assert f"v({loop_bench.INTEGRATOR})" in control

@@ -207,6 +207,77 @@ def test_filter_charge_of_a_bad_window_fails(start, end, c1):
                               0.0, 10e-9)
 
 
+# starting state of the model
+
+def ramps():
+    time = np.linspace(0, 20e-9, 201)
+    return time, 0.35 + 1e-3 * time / 20e-9, 0.36 - 2e-3 * time / 20e-9
+
+
+def test_filter_start_reads_both_nodes_before_the_first_edge():
+    time, vctrl, integrator = ramps()
+    assert figures.filter_start(time, vctrl, integrator, [10.02e-9], [12e-9], 20e-12) == \
+        pytest.approx((0.3505, 0.359))
+    assert figures.filter_start(time, vctrl, integrator, [12e-9], [10.02e-9], 20e-12) == \
+        pytest.approx((0.3505, 0.359))
+    assert figures.filter_start(time, vctrl, integrator, [10.02e-9], [12e-9], 5.02e-9) == \
+        pytest.approx((0.35025, 0.3595))
+    assert figures.filter_start(time, integrator, vctrl, [10.02e-9], [12e-9], 20e-12) == \
+        pytest.approx((0.359, 0.3505))
+
+
+@pytest.mark.parametrize("reference, feedback, lead, cut", [
+    ([10e-9], [12e-9], 11e-9, 0), ([], [12e-9], 20e-12, 0), ([10e-9], [float("nan")], 20e-12, 0),
+    ([10e-9], [12e-9], "late", 0), ([10e-9], [12e-9], 20e-12, 1)])
+def test_filter_start_of_a_garbled_run_fails(reference, feedback, lead, cut):
+    time, vctrl, integrator = ramps()
+    with pytest.raises(figures.FigureError):
+        figures.filter_start(time, vctrl[cut:], integrator, reference, feedback, lead)
+
+
+def free_clock(frequency, start=2e-9, end=16e-9):
+    return np.arange(start, end, 1 / frequency)
+
+
+def test_fit_offset_of_a_fast_ring():
+    time, vctrl, _ = ramps()
+    clock = free_clock(4.75e9 * 1.001)
+    offset = figures.fit_offset(clock, time, vctrl, (6e-9, 14e-9), 0.35, 3e9, 4.75e9)
+    inside = clock[(clock > 6e-9) & (clock < 14e-9)]
+    held = 0.35 + 1e-3 * (inside[0] + inside[-1]) / 2 / 20e-9
+    assert offset == pytest.approx(0.35 + 4.75e6 / 3e9 - held, rel=1e-6)
+    assert offset == pytest.approx(1.08e-3, abs=0.02e-3)
+
+
+def test_fit_offset_doubles_and_turns_with_the_speed_error():
+    time = np.linspace(0, 20e-9, 201)
+    vctrl = np.full(201, 0.35)
+    window = (6e-9, 14e-9)
+    fast = figures.fit_offset(free_clock(4.75e9 + 3e6), time, vctrl, window, 0.35, 3e9, 4.75e9)
+    faster = figures.fit_offset(free_clock(4.75e9 + 6e6), time, vctrl, window, 0.35, 3e9, 4.75e9)
+    slow = figures.fit_offset(free_clock(4.75e9 - 3e6), time, vctrl, window, 0.35, 3e9, 4.75e9)
+    assert fast == pytest.approx(1e-3, rel=1e-6)
+    assert faster == pytest.approx(2 * fast, rel=1e-6)
+    assert slow == pytest.approx(-fast, rel=1e-6)
+    steep = figures.fit_offset(free_clock(4.75e9 + 3e6), time, vctrl, window, 0.35, 6e9, 4.75e9)
+    assert steep == pytest.approx(fast / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("clock, window, kvco", [
+    (free_clock(4.75e9, 15e-9, 16e-9), (6e-9, 14e-9), 3e9),
+    ([], (6e-9, 14e-9), 3e9),
+    (free_clock(4.75e9)[::-1], (6e-9, 14e-9), 3e9),
+    (free_clock(4.75e9), (6e-9,), 3e9),
+    (free_clock(4.75e9), None, 3e9),
+    (free_clock(4.75e9), (6e-9, 14e-9), -3e9),
+    (free_clock(4.75e9, 2e-9, 30e-9), (6e-9, 30e-9), 3e9),
+])
+def test_fit_offset_of_garbled_input_fails(clock, window, kvco):
+    time, vctrl, _ = ramps()
+    with pytest.raises(figures.FigureError):
+        figures.fit_offset(clock, time, vctrl, window, 0.35, kvco, 4.75e9)
+
+
 # power
 
 def test_power_of_a_known_current():

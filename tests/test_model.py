@@ -169,6 +169,48 @@ def test_step_response_is_odd():
     assert down.phase_error == pytest.approx(-up.phase_error, abs=0.02 * peak)
 
 
+def integrator_lead(offset):
+    # C2 charges from zero towards the charge-weighted mean through R over the first cycle
+    c1, c2, r, period = PLAN.c1, PLAN.c2, PLAN.r, PLAN.period
+    mean = offset * c1 / (c1 + c2)
+    tau = r * c1 * c2 / (c1 + c2)
+    theta = PLAN.phase_gain * mean * (period - tau * (1 - math.exp(-period / tau)))
+    vctrl = mean * (1 - math.exp(-period / tau))
+    return -theta / (1 + PLAN.phase_gain * vctrl)
+
+
+def test_integrator_above_vctrl_speeds_the_ring_up():
+    offset = 1e-3
+    response = pll.step_response(PLAN, 0.0, 0.0, cycles=2, integrator_step=offset)
+    assert response.phase_error[0] == 0
+    assert response.phase_error[1] == pytest.approx(integrator_lead(offset), rel=1e-6)
+    assert response.vctrl[0] == 0
+
+
+@pytest.mark.parametrize("scale", [2, -1])
+def test_integrator_start_scales_and_signs_the_response(scale):
+    offset = 1e-3
+    single = pll.step_response(PLAN, 0.0, 0.0, cycles=2, integrator_step=offset)
+    scaled = pll.step_response(PLAN, 0.0, 0.0, cycles=2, integrator_step=scale * offset)
+    assert scaled.phase_error[1] == pytest.approx(scale * single.phase_error[1], rel=1e-6)
+
+
+def test_integrator_start_defaults_to_vctrl():
+    step = pll.frequency_to_vctrl(PLAN, 0.001)
+    plain = pll.step_response(PLAN, step, 40e-12, cycles=20)
+    both = pll.step_response(PLAN, step, 40e-12, cycles=20, integrator_step=step)
+    assert np.array_equal(plain.phase_error, both.phase_error)
+
+
+def test_integrator_start_apart_without_c2_or_garbled_fails():
+    with pytest.raises(ValueError, match="without C2"):
+        pll.step_response(TYPE_TWO, 0.0, 0.0, cycles=2, integrator_step=1e-3)
+    with pytest.raises(ValueError):
+        pll.step_response(PLAN, 0.0, 0.0, cycles=2, integrator_step=float("nan"))
+    with pytest.raises(ValueError):
+        pll.step_response(PLAN, 0.0, 0.0, cycles=2, integrator_step="high")
+
+
 def test_overrange_phase_error_fails():
     with pytest.raises(ValueError):
         pll.step_response(PLAN, 0.0, 1.5 * PLAN.period)
