@@ -18,12 +18,12 @@ PERIOD = 1 / FREF
 RATIO = 19
 TARGET = FREF * RATIO
 WINDOW = (0.40, 0.50, 0.60)
-# at 1/50 of a period the ring's band bias nodes drift by about 3 uV/ns at ff from integration
-# error alone, which speeds the ring up by 0.02 mV/ns of vctrl; 1/100 cuts the drift 15 times
-RING_STEP = 1 / (100 * TARGET)
-# a stop of 6.5 ns lies half a step past the grid, where ngspice ended the ring at ff with a
-# time step too small
-RING_STOP = 6.6e-9
+RING_STEP = 1 / (50 * TARGET)
+# at RING_STEP the ring's band bias nodes drift by about 3 uV/ns at ff from integration error
+# alone, which speeds the ring up by 0.02 mV/ns of vctrl, so every block on transistors steps
+# at half of it; the fit keeps RING_STEP and the fit's offset takes up the difference
+LOOP_STEP = RING_STEP / 2
+RING_STOP = 6.5e-9
 RING_SETTLE = 1.5e-9
 RING_CYCLES = 8
 SETTLE_CYCLES = 230
@@ -286,7 +286,7 @@ rrst rst_drive rst 1k
 {chr(10).join(instances)}
 {start}
 .ic v({INTEGRATOR})={vstart} {RING_KICK}
-.tran 1p {stop} 0 {RING_STEP}
+.tran 1p {stop} 0 {LOOP_STEP}
 .control
 run
 {COST_LINES}wrdata {name}_wave.txt v(ref) v(fb) v(clk) v({INTEGRATOR}) v(vctrl) i(vdd) i(vdddiv) i(vddpfd)
