@@ -23,8 +23,9 @@ held at `vlock`, and a run whose source or sink has the wrong sign fails.
 
 The settling run starts with C1 25 mV above `vlock` and the feedback edge 150 ps late. The late and
 early runs start at `vlock` with the feedback edge 40 ps late and 40 ps early at the PFD's pins.
-Every transient steps at no more than 1/50 of a ring period (4.2 ps), except the settling run,
-whose ring is behavioural and which steps at 5 ps at most.
+The ring runs of the fit step at no more than 1/50 of a ring period (4.2 ps), and the restart,
+late and early runs at 1/100 (2.1 ps). The settling run, whose ring is behavioural, steps at 5 ps
+at most.
 
 | Figure | Run | Meaning |
 |---|---|---|
@@ -42,8 +43,9 @@ whose ring is behavioural and which steps at 5 ps at most.
 
 The model's agreement is taken run by run. `model/pll_model.py` predicts the phase error at every
 reference edge from the run's own starting state, with the measured pump current and ring gain.
-The starting state is the first phase error and `vctrl` just before the first pump pulse. In the
-late and early runs that voltage is moved by the fit's own error (`fit_offset_mv`): the voltage at
+The starting state is the first phase error, and `vctrl` and C1 (each on its own state of the
+filter) 20 ps before the first edge at the PFD. In the late and early runs both voltages are moved
+by the fit's own error (`fit_offset_mv`): the voltage at
 which the fitted ring runs as fast as the transistor ring did between 6 and 14 ns, before the
 restart, less the mean `vctrl` over that time. The figure is the worst gap between model and
 run as a share of the run's own peak phase error. Over the settling run a model with C1 doubled or
@@ -123,6 +125,27 @@ driver.
 The settling run's static error depends on its step (see the failures below), so it is no measure
 of the pump's static phase, which the pump bench takes at 1 ps steps.
 
+## Open item: model agreement at ff
+
+The results above were made before the change of step in the transistor runs. In the ff run of
+that design (`signoff sim signoff/pll.toml loop --corner ff`), `agreement_pct` read 41.52% (late
+run) and 36.51% (early run), with 1.60% for the settling run, against the specification's 20%.
+The cause is given under the design failures (ring drift from the time step). Three changes
+were made.
+
+| Attempt | Change | Run | Late (%) | Early (%) |
+|---|---|---|---|---|
+| 1 | the model starts C1 and `vctrl` apart, as measured | offline, from the ff run's waveforms | 39.16 | 34.20 |
+| 2 | restart, late, early and ring runs at 1/100 of a period | ff, stopped | none | none |
+| 3 | restart, late and early runs at 1/100 of a period, the fit at 1/50 | ff, not finished | none | none |
+
+Attempt 2 stopped twice. The ring run at band 8 ended at 6.5 ns with a time step too small,
+and with the stop moved to 6.6 ns the restart run found no operating point, because the fit at
+the finer step moved `vlock` from 0.4304 V to 0.4291 V and gmin and source stepping failed in the
+detector at that C1 start. The best figure at ff is therefore 39.16% (late run, attempt 1,
+offline). The runs of attempt 3 at ff and tt had not finished when this note was written, and no
+run at ss was made.
+
 ## Block instances
 
 The block instance lines are constants at the top of `loop_bench.py` (`VCO`, `BUFFER`, `DIVIDER`,
@@ -132,6 +155,19 @@ instance names gets its level through 1 kOhm from `STATIC_LEVELS`, which already
 edit of its one line. `tests/test_loop_bench.py` checks each line against the block's `.subckt`.
 
 ## Design failures
+
+**Ring drift from the time step.** In both ten-cycle runs at ff the ring ran faster for its
+`vctrl` as the run went on. Per divided period, the voltage at which the fitted ring runs as fast
+as the transistor ring, less the mean `vctrl`, rose from 0.65 mV at 6 ns to 1.75 mV at 54 ns, about
+0.02 mV/ns after the restart (0.005 mV/ns at tt, 0.001 mV/ns at ss). The fit's offset, read between
+6 and 14 ns, missed about 0.5 mV of it over the ten cycles. The late run's deck with the band
+bias nodes written out showed `vbn` rising by 2.9 uV/ns and `vbp` falling by 2.6 uV/ns from the
+start, which the ring's gain at those nodes (about 7.5 times its gain at `vctrl`) turns into the
+same 0.02 mV/ns. No device current explains it. It would take about 18 nA into 6.3 pF, against
+about 0.1 nA of leakage across the filter resistors at the operating point. It is integration
+error. The restart deck at ff gave 2.9 uV/ns at a 4.2 ps step, 2.3 uV/ns at 4.0 ps, 0.82 uV/ns at
+3.0 ps and 0.19 uV/ns at 2.1 ps, and the ring, buffer and divider alone at 4.2 ps gave 0.1 uV/ns.
+Every run with all blocks on transistors now steps at 1/100 of a ring period.
 
 **Pump idle under uic.** The first settling run started from `uic`, so the bias and the pump's
 replica loop began at zero and `vctrl` did not move for 120 ns while the phase error ran away.
