@@ -38,13 +38,14 @@ whole loop exists yet.
 | static_phase, worst of nominal and five seeds (ps) | at most 15 | 4.42 | 7.25 | 4.09 | `pump` |
 | reference_spur (dBc) | at most -35 | -93.4 | -94.7 | -93.4 | `pump` |
 | pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.03, 1.86 | 2.06, 1.14 | 0.00, 2.29 | `pump` |
-| fll_offset_before and fll_offset_after (own rows), worst of five seeds (%) | 30, 0.5 | 1.67, 0.29 | 1.37, 0.23, void, pending | 1.92, 0.12 | `fll` |
-| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | 0.49 | not taken, pending | 0.25 | `fll` |
-| fll_handover_tt (own row) (%) | at most 0.5 | 0.49 | | | `fll` |
+| fll_offset_before and fll_offset_after (own rows), worst of five seeds (%) | 30, 0.5 | 1.56, 0.22 | 1.23, 0.19 | 2.18, 0.33 | `fll` |
+| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | 0.31 | 0.08 | 0.65 | `fll` |
+| fll_trim_carry_min and fll_trim_carry_max (own rows), step at a carry (LSB) | 0.5 to 1.5 | 0.99 to 1.00 | 1.02 to 1.09 | 0.87 to 0.97 | `trim_bank` |
+| fll_handover_tt (own row) (%) | at most 0.5 | 0.31 | | | `fll` |
 | lock_start, phase error at the start (ps) | at least 100 | 118.7 | 124.0 | 118.8 | `loop`, settling run |
 | lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.62 | 4.46 | 0.08 | `loop`, settling run |
 | lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| model_agreement, worst of three runs (%) | at most 20 | 16.7 | 6.2 | 41.5, pending | `loop`, all runs |
+| model_agreement, worst of three runs (%) | at most 20 | 16.7 (before the step change) | 6.2 (before the step change) | 8.14 | `loop`, all runs |
 | lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
 | power, without the corrector (mW) | at most 20 with it | 1.54 | 1.33 | 1.88 | `loop`, ten transistor cycles |
 
@@ -59,6 +60,11 @@ The pump's sources and sinks are degenerated for 2% sigma a pair and steer their
 into a node buffered to `vctrl`. Each block's note in `doc/notes/` gives its design, its results
 with their runs, and its design failures.
 
+The `fll` and `trim_bank` figures and the `loop` figure at ff come from `signoff sim` runs of the
+present design (`fll --corner tt,ss,ff`, `trim_bank --corner tt,ss,ff`, `loop --corner ff`), made
+after the full CI runs recorded under Using it. The other loop figures were made before its
+transistor runs went to half the fit's step. No full CI run of the present design has finished.
+
 The loop bench's settling run uses a behavioural ring and divider fitted at the corner, and its ten
 transistor cycles every block on transistors, with the FLL held open. `make lock-full` runs the
 whole loop on transistors at typical outside CI, and it was not run on this design.
@@ -72,8 +78,9 @@ Every bench prints the device-points that it spent (BSIM-CMG devices times time 
 | `vco` | 1.7e7 to 1.9e7 | 279 to 284 |
 | `divider` | 1.3e7 to 2.6e7, not run by CI, since no row uses it | 177 to 486 |
 | `pump` | 1.08e7 | 105 to 119 |
-| `fll` | 8.1e7 to 8.5e7 | 1,556 to 1,598 |
-| `loop` | 4.64e7 | 675 to 693 |
+| `fll` | 8.0e7 to 8.8e7 | 1,825 to 2,015, with the three corners run at once |
+| `trim_bank` | none (small-signal runs only) | under 1 |
+| `loop` | 6.55e7 at ff with the transistor runs at half the fit's step (4.64e7 before) | 1,474 at ff |
 
 The figures of this table come from the full CI run below, except the divider's, which come from
 its own runs at each corner. With the fault, which reruns the pump bench at every corner (1.08e7

@@ -125,26 +125,25 @@ driver.
 The settling run's static error depends on its step (see the failures below), so it is no measure
 of the pump's static phase, which the pump bench takes at 1 ps steps.
 
-## Open item: model agreement at ff
+## Model agreement at ff
 
-The results above were made before the change of step in the transistor runs. In the ff run of
-that design (`signoff sim signoff/pll.toml loop --corner ff`), `agreement_pct` read 41.52% (late
-run) and 36.51% (early run), with 1.60% for the settling run, against the specification's 20%.
-The cause is given under the design failures (ring drift from the time step). Three changes
-were made.
+Before the change of step in the transistor runs, the ff run (`signoff sim signoff/pll.toml loop
+--corner ff`) read 41.52% (late run) and 36.51% (early run), with 1.60% for the settling run,
+against the specification's 20%. The cause is given under the design failures (ring drift from
+the time step). Three changes were made.
 
 | Attempt | Change | Run | Late (%) | Early (%) |
 |---|---|---|---|---|
 | 1 | the model starts C1 and `vctrl` apart, as measured | offline, from the ff run's waveforms | 39.16 | 34.20 |
 | 2 | restart, late, early and ring runs at 1/100 of a period | ff, stopped | none | none |
-| 3 | restart, late and early runs at 1/100 of a period, the fit at 1/50 | ff, not finished | none | none |
+| 3 | restart, late and early runs at 1/100 of a period, the fit at 1/50 | ff | 8.14 | 4.02 |
 
 Attempt 2 stopped twice. The ring run at band 8 ended at 6.5 ns with a time step too small,
 and with the stop moved to 6.6 ns the restart run found no operating point, because the fit at
 the finer step moved `vlock` from 0.4304 V to 0.4291 V and gmin and source stepping failed in the
-detector at that C1 start. The best figure at ff is therefore 39.16% (late run, attempt 1,
-offline). The runs of attempt 3 at ff and tt had not finished when this note was written, and no
-run at ss was made.
+detector at that C1 start. Attempt 3 is the design. Its ff run gave 8.14% with 1.60% for the
+settling run, `fit_offset_mv` 1.89, and 6.55e7 device-points (1474 s of CPU). The results table
+above was made before it, and tt and ss were not run again on attempt 3 outside CI.
 
 ## Block instances
 
