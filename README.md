@@ -45,7 +45,7 @@ whole loop exists yet.
 | lock_start, phase error at the start (ps) | at least 100 | 118.7 | 124.0 | 118.8 | `loop`, settling run |
 | lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.62 | 4.46 | 0.08 | `loop`, settling run |
 | lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| model_agreement, worst of three runs (%) | at most 20 | 16.7 (before the step change) | 6.2 (before the step change) | 8.14 | `loop`, all runs |
+| model_agreement, worst of three runs (%) | at most 20 | 5.63 | 6.2 (before the step change) | 8.14 | `loop`, all runs |
 | lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
 | power, without the corrector (mW) | at most 20 with it | 1.54 | 1.33 | 1.88 | `loop`, ten transistor cycles |
 
@@ -60,8 +60,8 @@ The pump's sources and sinks are degenerated for 2% sigma a pair and steer their
 into a node buffered to `vctrl`. Each block's note in `doc/notes/` gives its design, its results
 with their runs, and its design failures.
 
-The `fll` and `trim_bank` figures and the `loop` figure at ff come from `signoff sim` runs of the
-present design (`fll --corner tt,ss,ff`, `trim_bank --corner tt,ss,ff`, `loop --corner ff`), made
+The `fll` and `trim_bank` figures and the `loop` agreement at tt and ff come from `signoff sim` runs of the
+present design (`fll --corner tt,ss,ff`, `trim_bank --corner tt,ss,ff`, `loop --corner tt` and `ff`), made
 after the full CI runs recorded under Using it. The other loop figures were made before its
 transistor runs went to half the fit's step. No full CI run of the present design has finished.
 

@@ -143,7 +143,7 @@ and with the stop moved to 6.6 ns the restart run found no operating point, beca
 the finer step moved `vlock` from 0.4304 V to 0.4291 V and gmin and source stepping failed in the
 detector at that C1 start. Attempt 3 is the design. Its ff run gave 8.14% with 1.60% for the
 settling run, `fit_offset_mv` 1.89, and 6.55e7 device-points (1474 s of CPU). The results table
-above was made before it, and tt and ss were not run again on attempt 3 outside CI.
+above was made before it. A tt run of attempt 3 gave 5.63% (late), 0.76% (early) and 1.96% (settling) with 6.55e7 device-points, and ss was not run again outside CI.
 
 ## Block instances
 
