@@ -45,7 +45,7 @@ whole loop exists yet.
 | lock_start, phase error at the start (ps) | at least 100 | 118.7 | 124.0 | 118.8 | `loop`, settling run |
 | lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.62 | 4.46 | 0.08 | `loop`, settling run |
 | lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| model_agreement, worst of three runs (%) | at most 20 | 5.63 | 6.2 (before the step change) | 8.14 | `loop`, all runs |
+| model_agreement, worst of three runs (%) | at most 20 | 5.63 | 4.23 | 8.14 | `loop`, all runs |
 | lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
 | power, without the corrector (mW) | at most 20 with it | 1.54 | 1.33 | 1.88 | `loop`, ten transistor cycles |
 
@@ -106,14 +106,15 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
 | `make pump-code` | the pump's band code against the loop model at typical, outside CI |
 
-CI runs `.ci/run`, which calls `make test`. A first full run of it on a clean clone on this
-machine (8 cores, empty HOME) took 30 minutes 39 seconds of wall time and 6,945 s of user and 23 s
-of system CPU, and ended SIGNOFF FAIL on one cause: the `fll` bench at ss stops before its lock
-runs (see `fll_lock` in the pending list), which voided its four rows at ss. With those rows on the
-pending list, a second full run on a clean clone ended SIGNOFF OPEN (exit 0) in 29 minutes 22
-seconds of wall time and 6,437 s of user CPU, 1,638 s of it in the `signoff run` spec stage. That is
-under the 30 minutes that CI aims at only because the `fll` bench at ss stops early, so `ci_time`
-stays on the pending list.
+CI runs `.ci/run`, which calls `make test`. The last full run of it on a clean clone on this
+machine (8 cores, empty HOME), on the design as committed apart from documents, ended SIGNOFF OPEN
+(exit 0) in 37 minutes 15 seconds of wall time, with 13,463 s of user and 55 s of system CPU. Its
+benches printed 5.66e8 device-points in all: `vco` 1.74e7 to 1.88e7 a corner, `pump` 1.08e7 a
+corner and as much again for the fault, `fll` 8.04e7 to 8.78e7 (2,307 to 2,438 s of CPU), `loop`
+6.55e7 (1,351 to 1,384 s) and `trim_bank` none. It gave `agreement_pct` 5.63%, 4.23% and 8.14% at
+tt, ss and ff. The run is over the 30 minutes that CI aims at, so `ci_time` stays on the pending
+list. An earlier run, before the `loop` bench's finer step and the `fll` bench's parallel runs,
+took 29 minutes 22 seconds with the `fll` bench stopping early at ss.
 
 ## Layout
 

@@ -210,3 +210,7 @@ Code 64 has only the top bit set, so the first step away from it crosses the lar
 ### Top bit of the trim bank one step light
 
 The bank's bits were drawn at exactly 1.63 fF times their weight. Each bit's two switches and its wire add about 0.33 fF whatever its weight (0.50 fF and 0.85 fF for the wider switches of bits 5 and 6), so the six lower bits together carried about 1.6 fF more than their weight against the top bit. A small-signal run of the cell alone at tt gave a step of 0.16 of bit 0 at the carry from code 63 to 64 and 0.25 at the carry from 31 to 32, which matches the flat step that seed 37 read between codes 63 and 64 at tt. Every bit above bit 0 is now drawn at its weight times 1.96 fF (bit 0 with its switches and wire) less its own switches and wire, and the converter's own capacitor went from 296 fF to 277 fF to keep about 400 fF a side. The `trim_bank` bench (`benches/trim_bank.py`) reads each bit's weight from the split between the two sides at code 0 and with each bit alone, with both sides held at 0.2 V, and prints the step at each carry in units of bit 0. It gave 0.99 to 1.00 at tt, 1.02 to 1.09 at ss and 0.87 to 0.97 at ff, where the capacitors' ±10% moves the drawn part and not the switches'. `fll_trim_carry_min` and `fll_trim_carry_max` hold it between 0.5 and 1.5.
+
+### No start above the target at ss
+
+On the split-bias ring, band 15 runs at 4.60 GHz at ss with `vctrl` at mid-supply, so the binary search ended on band 15 and the bench, which started its runs in the two neighbours of the nearest band, failed with no band above the target, and its rows at ss were void in the first full CI run. Past band 15 (or 0) the run now starts in that band with the filter charged to the window's edge, where the ring runs 4.2% fast at ss.
