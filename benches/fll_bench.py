@@ -1,6 +1,5 @@
 """Frequency-locked loop: trimmed offset over the named seeds, then lock on transistors."""
 
-import concurrent.futures
 import math
 import re
 import sys
@@ -457,21 +456,11 @@ def trim_seed(corner, seed, step):
     return before, code, after, settled_at[code], step, len(points)
 
 
-def in_parallel(corner, jobs):
-    """Run (folder, function, arguments) jobs side by side, each worker in its own folder."""
-    workers = [corner.worker(folder) for folder, _, _ in jobs]
-    with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
-        futures = [pool.submit(function, worker, *arguments)
-                   for worker, (_, function, arguments) in zip(workers, jobs)]
-    corner.add(workers)
-    return [future.result() for future in futures]
-
-
 def main():
     corner = Corner()
 
-    trims = in_parallel(corner, [(f"seed{seed}", trim_seed, (seed, TRIM_STEP))
-                                 for seed in mismatch.SEEDS])
+    trims = corner.parallel([(f"seed{seed}", trim_seed, (seed, TRIM_STEP))
+                             for seed in mismatch.SEEDS])
     before = [trim[0] for trim in trims]
     codes = [trim[1] for trim in trims]
     after = [trim[2] for trim in trims]
@@ -496,7 +485,7 @@ def main():
     print(f"nearest band {band}")
 
     sides = ("below", "above")
-    results = in_parallel(corner, [
+    results = corner.parallel([
         (f"lock_{side}", lock_run, (seed, code, starts[side][0], settled, starts[side][1]))
         for side in sides])
     runs = dict(zip(sides, results))

@@ -399,13 +399,20 @@ def fit_and_pump(corner):
     return fit, icp
 
 
+def ten_cycles(corner, fit):
+    """The restart run, then the late and the early run side by side."""
+    restart = first_feedback_edge(corner, fit)
+    return corner.parallel([
+        ("late", transistor_run, (fit, restart, TEN_CYCLE_PHASE_S, "late")),
+        ("early", transistor_run, (fit, restart, -TEN_CYCLE_PHASE_S, "early"))])
+
+
 def split(corner):
     fit, icp = fit_and_pump(corner)
 
-    # ten cycles on transistors, feedback late then early
-    restart = first_feedback_edge(corner, fit)
-    late = transistor_run(corner, fit, restart, TEN_CYCLE_PHASE_S, "late")
-    early = transistor_run(corner, fit, restart, -TEN_CYCLE_PHASE_S, "early")
+    # the settling run beside the ten cycles on transistors, feedback late then early
+    settle, (late, early) = corner.parallel([("settle", settling_run, (fit,)),
+                                             ("ten_cycles", ten_cycles, (fit,))])
     figures.late_and_early(late["errors"][0], early["errors"][0])
     print(f"count_errors = {late['count_errors'] + early['count_errors']}")
     print(f"counted_cycles = {2 * TRANSISTOR_CYCLES}")
@@ -419,7 +426,6 @@ def split(corner):
     print(f"fit_offset_mv = {late['fit_offset'] * 1e3:.4f}")
 
     # settling run
-    settle = settling_run(corner, fit)
     errors = settle["errors"]
     print(f"start_error_ps = {figures.start_error(errors) * 1e12:.2f}")
     print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")

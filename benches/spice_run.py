@@ -1,9 +1,14 @@
 """Run ngspice decks from a command bench and read the figures they print."""
 
+import concurrent.futures
+import contextlib
 import copy
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -27,8 +32,51 @@ REACHED = re.compile(r"^\s*stop_reached\s*=\s*(\S+)\s*$", re.MULTILINE)
 COST_LINES = "inventory\nrusage tranpoints\nlet reached_time = time[length(time) - 1]\necho \"stop_reached = $&reached_time\"\n"
 
 
+# every bench of a sign-off runs beside others, and signoff gives each one core; the runs that
+# a bench starts side by side take a core each from one pool for the whole machine, so no more
+# ngspice runs go at once than there are cores (more of them only share the caches and cost CPU)
+CORES_FOLDER = "SPICE_CORES_FOLDER"
+CORES_COUNT = "SPICE_CORES"
+CORE_POLL = 0.05
+
+
 class SimulationError(Exception):
     pass
+
+
+class Cores:
+    """A pool of one lock file a core, shared by every process that names the same folder."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        self.folder = Path(environ.get(CORES_FOLDER)
+                           or Path(tempfile.gettempdir()) / "ngspice-cores")
+        try:
+            self.count = int(environ.get(CORES_COUNT) or len(os.sched_getaffinity(0)))
+        except ValueError:
+            raise SimulationError(f"{CORES_COUNT} is not a whole number") from None
+        if self.count < 1:
+            raise SimulationError(f"{CORES_COUNT} must be at least 1")
+
+    @contextlib.contextmanager
+    def core(self):
+        """Hold one core of the pool, waiting until one is free."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            for k in range(self.count):
+                handle = open(self.folder / f"core{k}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                try:
+                    yield k
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                    handle.close()
+                return
+            time.sleep(CORE_POLL)
 
 
 def parse_figures(text, expected=()):
@@ -114,6 +162,7 @@ class Corner:
         self.root = Path(environ.get("SIGNOFF_ROOT", Path.cwd()))
         self.cpu_seconds = 0.0
         self.device_points = 0
+        self.cores = Cores(environ)
 
     def preamble(self):
         return f".include {self.header}\n.include {self.netlist}\n.options method=trap\n"
@@ -136,7 +185,7 @@ class Corner:
         path.write_text(deck)
         out = self.directory / f"{name}.stdout"
         err = self.directory / f"{name}.stderr"
-        with open(out, "w") as stdout, open(err, "w") as stderr:
+        with self.cores.core(), open(out, "w") as stdout, open(err, "w") as stderr:
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.directory,
                                        stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr)
             # wait4 gives this run's own CPU, which holds while other workers run beside it
@@ -168,6 +217,16 @@ class Corner:
         for worker in workers:
             self.cpu_seconds += worker.cpu_seconds
             self.device_points += worker.device_points
+
+    def parallel(self, jobs):
+        """Run (folder, function, arguments) jobs side by side, each on a worker in its own
+        folder, and return their results in order; the first error of a job is raised."""
+        workers = [self.worker(folder) for folder, _, _ in jobs]
+        with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+            futures = [pool.submit(function, worker, *arguments)
+                       for worker, (_, function, arguments) in zip(workers, jobs)]
+        self.add(workers)
+        return [future.result() for future in futures]
 
     def spent(self):
         """Lines that every command bench prints last."""

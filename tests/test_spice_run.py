@@ -97,11 +97,18 @@ def test_aborted_run_fails():
 
 # stand-in for ngspice: burns the CPU named in its deck, then prints a one-transient log
 FAKE_NGSPICE = """#!/usr/bin/env python3
-import sys, time
+import os, sys, time
+trace = os.environ.get("FAKE_TRACE")
+if trace:
+    with open(trace, "a") as handle:
+        handle.write(f"start {time.time()}\\n")
 seconds = float(open(sys.argv[-1]).read().split()[0])
 end = time.process_time() + seconds
 while time.process_time() < end:
     pass
+if trace:
+    with open(trace, "a") as handle:
+        handle.write(f"end {time.time()}\\n")
 print("bsimcmg_va: 100")
 print("Transient timepoints = 20")
 print("stop_reached = 1e-09")
@@ -110,9 +117,9 @@ sys.stderr.write("Note: stand-in\\n")
 """
 
 
-def fake_corner(tmp_path, monkeypatch):
+def fake_corner(tmp_path, monkeypatch, cores="4"):
     tools = tmp_path / "tools"
-    tools.mkdir()
+    tools.mkdir(exist_ok=True)
     ngspice = tools / "ngspice"
     ngspice.write_text(FAKE_NGSPICE)
     ngspice.chmod(0o755)
@@ -123,7 +130,8 @@ def fake_corner(tmp_path, monkeypatch):
                "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
                "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25", "SIGNOFF_RES_SCALE": "1",
-               "SIGNOFF_CAP_SCALE": "1", "SIGNOFF_WIRE_SCALE": "1"}
+               "SIGNOFF_CAP_SCALE": "1", "SIGNOFF_WIRE_SCALE": "1",
+               "SPICE_CORES_FOLDER": str(tmp_path / "cores"), "SPICE_CORES": cores}
     return spice_run.Corner(environ)
 
 
@@ -155,3 +163,70 @@ def test_run_fails_on_a_crash(tmp_path, monkeypatch):
     corner = fake_corner(tmp_path, monkeypatch)
     with pytest.raises(spice_run.SimulationError, match="exited"):
         corner.run("a", "garbled\n", stops=[1e-9])
+
+
+def most_at_once(trace):
+    """The largest number of stand-in runs that were running at the same moment."""
+    events = sorted((float(time), 1 if kind == "start" else -1)
+                    for kind, time in (line.split() for line in trace.read_text().splitlines()))
+    running = most = 0
+    for _, change in events:
+        running += change
+        most = max(most, running)
+    return most
+
+
+@pytest.mark.parametrize("cores, expected", [("1", 1), ("2", 2), ("4", 4)])
+def test_parallel_runs_take_at_most_the_pool_s_cores(tmp_path, monkeypatch, cores, expected):
+    trace = tmp_path / "trace.txt"
+    monkeypatch.setenv("FAKE_TRACE", str(trace))
+    corner = fake_corner(tmp_path, monkeypatch, cores)
+    results = corner.parallel([(f"w{k}", lambda worker, name: worker.run(name, "0.25\n",
+                                                                            stops=[1e-9]), ("a",))
+                               for k in range(4)])
+    assert len(results) == 4
+    assert most_at_once(trace) == expected
+    assert corner.device_points == 4 * 2000
+
+
+def test_two_pools_on_one_folder_share_its_cores(tmp_path, monkeypatch):
+    trace = tmp_path / "trace.txt"
+    monkeypatch.setenv("FAKE_TRACE", str(trace))
+    first = fake_corner(tmp_path, monkeypatch, "2")
+    second = fake_corner(tmp_path, monkeypatch, "2")
+    second.directory = tmp_path / "other"
+    jobs = [(f"w{k}", lambda worker: worker.run("a", "0.25\n", stops=[1e-9]), ())
+            for k in range(2)]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda corner: corner.parallel(jobs), (first, second)))
+    assert most_at_once(trace) == 2
+
+
+def test_parallel_results_keep_the_jobs_order(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path, monkeypatch)
+    results = corner.parallel([("slow", lambda worker, value: worker.run("a", value, stops=[1e-9])
+                                and value, ("0.4\n",)),
+                               ("fast", lambda worker, value: worker.run("a", value, stops=[1e-9])
+                                and value, ("0.05\n",))])
+    assert results == ["0.4\n", "0.05\n"]
+    assert (corner.directory / "slow" / "a.log").is_file()
+    assert (corner.directory / "fast" / "a.log").is_file()
+
+
+def test_a_failed_job_fails_the_parallel_run_and_frees_its_core(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path, monkeypatch, "1")
+    with pytest.raises(spice_run.SimulationError, match="exited"):
+        corner.parallel([("bad", lambda worker: worker.run("a", "garbled\n", stops=[1e-9]), ()),
+                         ("good", lambda worker: worker.run("a", "0.05\n", stops=[1e-9]), ())])
+    assert corner.run("b", "0.05\n", ["figure"], stops=[1e-9])["figure"] == 4.5
+
+
+@pytest.mark.parametrize("count", ["two", "0", "-1"])
+def test_a_garbled_core_count_fails(tmp_path, monkeypatch, count):
+    with pytest.raises(spice_run.SimulationError, match="SPICE_CORES"):
+        fake_corner(tmp_path, monkeypatch, count)
+
+
+def test_the_pool_defaults_to_this_process_s_cores():
+    cores = spice_run.Cores({})
+    assert cores.count == len(os.sched_getaffinity(0))
