@@ -45,7 +45,13 @@ class SimulationError(Exception):
 
 
 class Cores:
-    """A pool of one lock file a core, shared by every process that names the same folder."""
+    """A pool of one lock file a core, shared by every process that names the same folder.
+
+    Runs wait in the order in which they asked: each takes the next ticket and holds a lock on
+    a file named by it while it waits, and only the oldest live ticket may take a free core, so
+    a bench of many short runs is not starved by benches whose runs are long. A ticket whose
+    file is no longer locked was left by a process that ended, and is removed.
+    """
 
     def __init__(self, environ=None):
         environ = os.environ if environ is None else environ
@@ -59,24 +65,81 @@ class Cores:
             raise SimulationError(f"{CORES_COUNT} must be at least 1")
 
     @contextlib.contextmanager
-    def core(self):
-        """Hold one core of the pool, waiting until one is free."""
-        self.folder.mkdir(parents=True, exist_ok=True)
-        while True:
-            for k in range(self.count):
-                handle = open(self.folder / f"core{k}", "a")
+    def _queue(self):
+        """The queue's own lock, held only while tickets are taken, read or removed."""
+        with open(self.folder / "queue.lock", "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+
+    def _take_ticket(self):
+        with self._queue():
+            counter = self.folder / "next_ticket"
+            text = counter.read_text().strip() if counter.exists() else ""
+            number = int(text) if text else 0
+            counter.write_text(f"{number + 1}\n")
+            path = self.folder / f"ticket{number:012d}"
+            handle = open(path, "w")
+            fcntl.flock(handle, fcntl.LOCK_EX)
+        return path, handle
+
+    def _drop_ticket(self, path, handle):
+        with self._queue():
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            handle.close()
+            path.unlink(missing_ok=True)
+
+    def _first(self, path):
+        """True when no live ticket is older than this one."""
+        with self._queue():
+            for other in sorted(self.folder.glob("ticket*")):
+                if other.name >= path.name:
+                    return True
                 try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
+                    handle = open(other, "a")
+                except FileNotFoundError:
                     continue
-                try:
-                    yield k
-                finally:
+                with handle:
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        return False
+                    other.unlink(missing_ok=True)
                     fcntl.flock(handle, fcntl.LOCK_UN)
-                    handle.close()
-                return
-            time.sleep(CORE_POLL)
+        return True
+
+    def _free_core(self):
+        for k in range(self.count):
+            handle = open(self.folder / f"core{k}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return k, handle
+        return None
+
+    @contextlib.contextmanager
+    def core(self):
+        """Hold one core of the pool, after every run that asked before this one has one."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path, ticket = self._take_ticket()
+        try:
+            while True:
+                found = self._first(path) and self._free_core()
+                if found:
+                    break
+                time.sleep(CORE_POLL)
+        finally:
+            self._drop_ticket(path, ticket)
+        number, handle = found
+        try:
+            yield number
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+            handle.close()
 
 
 def parse_figures(text, expected=()):

@@ -230,3 +230,49 @@ def test_a_garbled_core_count_fails(tmp_path, monkeypatch, count):
 def test_the_pool_defaults_to_this_process_s_cores():
     cores = spice_run.Cores({})
     assert cores.count == len(os.sched_getaffinity(0))
+
+
+def test_runs_take_the_cores_in_the_order_they_asked(tmp_path):
+    import threading
+    cores = spice_run.Cores({"SPICE_CORES_FOLDER": str(tmp_path), "SPICE_CORES": "1"})
+    order = []
+    threads = []
+    with cores.core():
+        for k in range(6):
+            def wait(k=k):
+                with cores.core():
+                    order.append(k)
+            thread = threading.Thread(target=wait)
+            thread.start()
+            threads.append(thread)
+            # the next waiter asks only once this one holds its ticket
+            while len(list(tmp_path.glob("ticket*"))) < k + 1:
+                pass
+    for thread in threads:
+        thread.join(timeout=30)
+        assert not thread.is_alive()
+    assert order == list(range(6))
+
+
+def test_a_live_older_ticket_holds_the_queue_and_a_dead_one_does_not(tmp_path):
+    import threading
+    cores = spice_run.Cores({"SPICE_CORES_FOLDER": str(tmp_path), "SPICE_CORES": "2"})
+    tmp_path.mkdir(exist_ok=True)
+    # a ticket that a process left when it ended: no lock on its file
+    (tmp_path / f"ticket{0:012d}").write_text("")
+    (tmp_path / "next_ticket").write_text("1\n")
+    older = cores._take_ticket()
+    got = []
+
+    def wait():
+        with cores.core() as number:
+            got.append(number)
+    thread = threading.Thread(target=wait)
+    thread.start()
+    thread.join(timeout=0.5)
+    assert got == []
+    cores._drop_ticket(*older)
+    thread.join(timeout=30)
+    assert not thread.is_alive()
+    assert got == [0]
+    assert list(tmp_path.glob("ticket*")) == []

@@ -25,7 +25,11 @@ The settling run starts with C1 25 mV above `vlock` and the feedback edge 150 ps
 early runs start at `vlock` with the feedback edge 40 ps late and 40 ps early at the PFD's pins.
 The ring runs of the fit step at no more than 1/50 of a ring period (4.2 ps), and the restart,
 late and early runs at 1/100 (2.1 ps). The settling run, whose ring is behavioural, steps at 5 ps
-at most.
+at most. After the fit and the pump run, the settling run goes side by side with the restart run,
+and the late and early runs side by side after the restart, each in a folder of its own
+(`settle/`, `ten_cycles/`, `ten_cycles/late/`, `ten_cycles/early/`). Every run takes a core from
+the pool that `benches/spice_run.py` shares between all benches, so no more runs go at once than
+the machine has cores.
 
 | Figure | Run | Meaning |
 |---|---|---|
