@@ -75,17 +75,17 @@ Every bench prints the device-points that it spent (BSIM-CMG devices times time 
 
 | Bench | Device-points a corner | CPU a corner (s, user and system) |
 |---|---|---|
-| `vco` | 1.7e7 to 1.9e7 | 279 to 284 |
+| `vco` | 1.74e7 to 1.88e7 | 288 to 302 |
 | `divider` | 1.3e7 to 2.6e7, not run by CI, since no row uses it | 177 to 486 |
-| `pump` | 1.08e7 | 105 to 119 |
-| `fll` | 8.0e7 to 8.8e7 | 1,825 to 2,015, with the three corners run at once |
+| `pump` | 1.08e7, and as much again for the fault | 124 to 133 |
+| `fll` | 8.04e7 to 8.78e7 | 1,519 to 1,554 |
 | `trim_bank` | none (small-signal runs only) | under 1 |
-| `loop` | 6.55e7 at ff with the transistor runs at half the fit's step (4.64e7 before) | 1,474 at ff |
+| `loop` | 6.55e7 | 903 to 981 |
 
-The figures of this table come from the full CI run below, except the divider's, which come from
-its own runs at each corner. With the fault, which reruns the pump bench at every corner (1.08e7
-each), that run spent about 4.4e8 device-points in the benches that printed them. The fll bench
-at ss stopped after its offset runs and printed none, and its lock runs would add about 7e7.
+The figures of this table come from the full CI run of 065e603 under Using it, except the
+divider's, which come from its own runs at each corner. The CPU of a run grows with the load on
+the machine: in `signoff sim` runs at tt, each with one other bench beside it, `fll` took 1,282 s
+and `loop` 834 s for the same device-points.
 
 The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, duty
 cycle, power with the corrector, and the logic's rows) wait for parts that are not built yet.
@@ -106,15 +106,15 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
 | `make pump-code` | the pump's band code against the loop model at typical, outside CI |
 
-CI runs `.ci/run`, which calls `make test`. The last full run of it on a clean clone on this
-machine (8 cores, empty HOME), on the design as committed apart from documents, ended SIGNOFF OPEN
-(exit 0) in 37 minutes 15 seconds of wall time, with 13,463 s of user and 55 s of system CPU. Its
-benches printed 5.66e8 device-points in all: `vco` 1.74e7 to 1.88e7 a corner, `pump` 1.08e7 a
-corner and as much again for the fault, `fll` 8.04e7 to 8.78e7 (2,307 to 2,438 s of CPU), `loop`
-6.55e7 (1,351 to 1,384 s) and `trim_bank` none. It gave `agreement_pct` 5.63%, 4.23% and 8.14% at
-tt, ss and ff. The run is over the 30 minutes that CI aims at, so `ci_time` stays on the pending
-list. An earlier run, before the `loop` bench's finer step and the `fll` bench's parallel runs,
-took 29 minutes 22 seconds with the `fll` bench stopping early at ss.
+CI runs `.ci/run`, which calls `make test`. The last full run of it, on a clean clone of commit
+065e603 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 26 minutes 1 second
+of wall time, within the 30 minutes that CI aims at, with 9,107 s of user and 46 s of system CPU.
+Its benches printed 5.66e8 device-points in all: `vco` 1.74e7 to 1.88e7 a corner, `pump` 1.08e7 a
+corner and as much again for the fault, `fll` 8.04e7 to 8.78e7, `loop` 6.55e7 and `trim_bank`
+none. It gave the same figures as the run before it, `agreement_pct` 5.63%, 4.23% and 8.14% at tt,
+ss and ff among them. Every ngspice run of every bench takes a core from one pool, so no more runs
+go at once than the machine has cores; `doc/notes/ci.md` gives the earlier runs (37 minutes 15
+seconds before the pool) and what still lengthens the run.
 
 ## Layout
 

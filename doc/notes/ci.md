@@ -1,0 +1,54 @@
+# CI time
+
+CI runs `.ci/run`, which netlists the cells, runs the project's tests and then `signoff run
+signoff/pll.toml`. The specification aims at 30 minutes for it. signoff runs one bench at one
+corner a job, with as many jobs at once as the machine has cores, and the `fll` and `loop` benches
+start some of their runs side by side, each in a folder of its own. Every ngspice run of every
+bench takes a core from one pool (`Cores` in `benches/spice_run.py`): one lock file a core in a
+folder under the system's temporary folder, shared by all benches on the machine. Runs wait in the
+order in which they asked, each holding a locked ticket file while it waits, and a ticket whose
+file is no longer locked (its process ended) is removed. `SPICE_CORES` and `SPICE_CORES_FOLDER` set
+the pool's size and folder; by default it has one core for each core that the process may run on.
+
+## Full CI runs
+
+Each run below is `.ci/run` on a clean clone with an empty HOME on this machine (8 cores), and its
+CPU is the user and system time of the whole run.
+
+| Commit | Wall time | CPU (user + system) | Device-points | Verdict |
+|---|---|---|---|---|
+| 663ed54 | 37 min 15 s | 13,463 s + 55 s | 5.66e8 | SIGNOFF OPEN |
+| e0ea356 | 25 min 9 s | 8,974 s + 48 s | 5.66e8 | SIGNOFF FAIL: `trim_bank` at tt ran out of its 10 minutes |
+| 065e603 | 26 min 1 s | 9,107 s + 46 s | 5.66e8 | SIGNOFF OPEN |
+
+In the run of 065e603 the benches' own CPU a corner was: `fll` 1,519 to 1,554 s, `loop` 903 to
+981 s, `vco` 288 to 302 s, `pump` 124 to 133 s (and as much again for the fault), `trim_bank`
+under 1 s. The runs of 663ed54 read `fll` 2,307 to 2,438 s and `loop` 1,351 to 1,384 s for the
+same device-points.
+
+## Design failures
+
+**CPU raised by more runs than cores.** In the run of 663ed54 the `fll` bench ran its five seeds
+and then its two lock runs side by side at each corner, on top of signoff's one job a core, so up
+to about 20 ngspice runs shared 8 cores. The same device-points took 1.5 times the CPU of a run
+with no more runs than cores (28 us a device-point in `fll`, against 16 us at tt with fewer runs
+beside it), and the wall time was 37 min 15 s. The fix is the pool of cores above. The `loop`
+bench now also runs its settling run beside the restart run, and its late and early runs side by
+side, which took its wall time at tt from 13 min 56 s to 6 min 26 s (`signoff sim` at tt alone)
+with the same figures.
+
+**A bench of short runs starved by the pool.** With the first pool, a waiting run polled every
+core and took whichever was free first. In the run of e0ea356 the `trim_bank` bench at tt, a few
+small-signal runs, lost every draw for a core to the long runs of the other benches and ran out of
+its 10 minutes, which failed the sign-off. Runs now wait in the order in which they asked
+(`tests/test_spice_run.py` checks the order, and that a live older ticket holds the queue and a
+dead one does not).
+
+## Still open
+
+In the run of 065e603 the `fll` bench at ff started 3 minutes after the others, since signoff
+starts its jobs in an order of its own, and each of its sequential band reads then waited behind
+the long runs of the benches that asked first: its lock runs started 7 minutes after its last offset
+runs ended, and the run ended with only those two runs left. Reading the bands beside the seeds,
+or letting the runs of the bench that started first go first, would shorten that tail; neither is
+built.
