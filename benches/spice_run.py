@@ -97,11 +97,8 @@ class Cores:
             for other in sorted(self.folder.glob("ticket*")):
                 if other.name >= path.name:
                     return True
-                try:
-                    handle = open(other, "a")
-                except FileNotFoundError:
-                    continue
-                with handle:
+                # tickets are made and removed only under the queue's lock, so this one is there
+                with open(other) as handle:
                     try:
                         fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
                     except BlockingIOError:

@@ -1,6 +1,7 @@
 import concurrent.futures
 import os
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -233,7 +234,6 @@ def test_the_pool_defaults_to_this_process_s_cores():
 
 
 def test_runs_take_the_cores_in_the_order_they_asked(tmp_path):
-    import threading
     cores = spice_run.Cores({"SPICE_CORES_FOLDER": str(tmp_path), "SPICE_CORES": "1"})
     order = []
     threads = []
@@ -255,7 +255,6 @@ def test_runs_take_the_cores_in_the_order_they_asked(tmp_path):
 
 
 def test_a_live_older_ticket_holds_the_queue_and_a_dead_one_does_not(tmp_path):
-    import threading
     cores = spice_run.Cores({"SPICE_CORES_FOLDER": str(tmp_path), "SPICE_CORES": "2"})
     tmp_path.mkdir(exist_ok=True)
     # a ticket that a process left when it ended: no lock on its file
