@@ -203,8 +203,8 @@ plan.
        the fll bench split and shortened. The fll and loop benches run their independent runs side
        by side, and every run of every bench takes a core from one pool, in the order asked, so no
        more runs go at once than the machine has cores.
-     - the ``device_points`` that each bench prints; the full CI run of commit 065e603 on a clean
-       clone (26 min 1 s, README, Using it); ``tests/test_spice_run.py`` for the pool
+     - the ``device_points`` that each bench prints; the full CI run of commit 3aa622c on a clean
+       clone (23 min 9 s, README, Using it); ``tests/test_spice_run.py`` for the pool
    * - 23
      - Matching by long channels needs 4.5 to 11 um at 90 fins, 200 to 500 times the length at
        which the model card is fitted, with a mirror pole that costs the FLL 17 to 74 degrees.

@@ -75,14 +75,14 @@ Every bench prints the device-points that it spent (BSIM-CMG devices times time 
 
 | Bench | Device-points a corner | CPU a corner (s, user and system) |
 |---|---|---|
-| `vco` | 1.74e7 to 1.88e7 | 288 to 302 |
+| `vco` | 1.74e7 to 1.88e7 | 264 to 280 |
 | `divider` | 1.3e7 to 2.6e7, not run by CI, since no row uses it | 177 to 486 |
-| `pump` | 1.08e7, and as much again for the fault | 124 to 133 |
-| `fll` | 8.04e7 to 8.78e7 | 1,519 to 1,554 |
+| `pump` | 1.08e7, and as much again for the fault | 107 to 117 |
+| `fll` | 8.04e7 to 8.78e7 | 1,374 to 1,560 |
 | `trim_bank` | none (small-signal runs only) | under 1 |
-| `loop` | 6.55e7 | 903 to 981 |
+| `loop` | 6.55e7 | 895 to 969 |
 
-The figures of this table come from the full CI run of 065e603 under Using it, except the
+The figures of this table come from the full CI run of 3aa622c under Using it, except the
 divider's, which come from its own runs at each corner. The CPU of a run grows with the load on
 the machine: in `signoff sim` runs at tt, each with one other bench beside it, `fll` took 1,282 s
 and `loop` 834 s for the same device-points.
@@ -107,12 +107,12 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make pump-code` | the pump's band code against the loop model at typical, outside CI |
 
 CI runs `.ci/run`, which calls `make test`. The last full run of it, on a clean clone of commit
-065e603 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 26 minutes 1 second
-of wall time, within the 30 minutes that CI aims at, with 9,107 s of user and 46 s of system CPU.
+3aa622c on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 23 minutes 9 seconds
+of wall time, within the 30 minutes that CI aims at, with 8,675 s of user and 43 s of system CPU.
 Its benches printed 5.66e8 device-points in all: `vco` 1.74e7 to 1.88e7 a corner, `pump` 1.08e7 a
 corner and as much again for the fault, `fll` 8.04e7 to 8.78e7, `loop` 6.55e7 and `trim_bank`
-none. It gave the same figures as the run before it, `agreement_pct` 5.63%, 4.23% and 8.14% at tt,
-ss and ff among them. Every ngspice run of every bench takes a core from one pool, so no more runs
+none. Every bench at every corner printed the same lines as in the run of 065e603 before it, apart
+from its CPU, `agreement_pct` 5.63%, 4.23% and 8.14% at tt, ss and ff among them. Every ngspice run of every bench takes a core from one pool, so no more runs
 go at once than the machine has cores; `doc/notes/ci.md` gives the earlier runs (37 minutes 15
 seconds before the pool) and what still lengthens the run.
 
