@@ -1,0 +1,115 @@
+"""The sequencer's band rule: binary search at mid-supply, then the window check."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+BANDS = 16
+SEARCH_LEVEL = 0.50
+WINDOW_CHECK = (0.40, 0.60)
+TUNING_WINDOW = (0.30, 0.70)
+
+
+class BandError(ValueError):
+    """The window check asks for a band beyond 0 or 15, which the logic flags as cal_err."""
+
+
+@dataclass
+class Choice:
+    search_band: int
+    band: int
+    steps: list = field(default_factory=list)
+    inside: bool = True
+
+    @property
+    def candidates(self):
+        """The search's band and the one above, where the window check can move it."""
+        return sorted({self.search_band, min(self.search_band + 1, BANDS - 1)})
+
+
+def _frequency(frequency, band, level):
+    value = float(frequency(band, level))
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"band {band} at {level} VDD: frequency {value!r} is not a positive number")
+    return value
+
+
+def search(frequency, target, bands=BANDS):
+    """Highest band whose mid-supply frequency is at or below the target; band 0 if none is.
+
+    `frequency(band, level)` gives the ring's frequency at `level` times VDD.
+    """
+    band = 0
+    for bit in reversed([1 << k for k in range(bands.bit_length() - 1)]):
+        if _frequency(frequency, band | bit, SEARCH_LEVEL) <= target:
+            band |= bit
+    return band
+
+
+def choose(frequency, target, bands=BANDS, start=None):
+    """The band that the sequencer keeps for a target: the search, then the window check.
+
+    `start`, where given, stands in for the search's result (a band stored from an earlier
+    lock), which only a stale start can leave below 0.40 VDD.
+
+    Below 0.40 VDD the band steps down, above 0.60 VDD up, and the check repeats in the same
+    direction until the lock lies inside. It never steps back to the band it has just left, so
+    a lock that leaves 0.40 to 0.60 VDD after a step stays where it is (`inside` false). A step
+    beyond band 0 or the last band raises BandError.
+    """
+    if start is None:
+        start = search(frequency, target, bands)
+    elif not 0 <= start < bands:
+        raise ValueError(f"start band {start} is not a band")
+    band = start
+    steps = []
+    while True:
+        if _frequency(frequency, band, WINDOW_CHECK[0]) > target:
+            side = -1
+        elif _frequency(frequency, band, WINDOW_CHECK[1]) < target:
+            side = 1
+        else:
+            return Choice(start, band, steps, True)
+        if steps and side != steps[-1]:
+            return Choice(start, band, steps, False)
+        if not 0 <= band + side < bands:
+            raise BandError(f"the window check asks for band {band + side} for {target:.4e} Hz")
+        band += side
+        steps.append(side)
+
+
+def lock_point(levels, frequencies, target, vdd):
+    """Lock voltage and ring gain on one band, from a quadratic through three tuning points.
+
+    `levels` are shares of VDD. The target must lie within the frequencies at the outer points.
+    Returns (vctrl, gain in Hz/V).
+    """
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.shape != (3,) or frequencies.shape != (3,):
+        raise ValueError("three tuning points and three frequencies are needed")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(frequencies)) or not vdd > 0:
+        raise ValueError("tuning point, frequency or supply is not finite")
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise ValueError(f"frequency does not rise with vctrl: {frequencies}")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(f"{target:.4e} Hz lies outside {frequencies[0]:.4e} to {frequencies[-1]:.4e} Hz")
+
+    volts = levels * vdd
+    centre = volts[1]
+    a, b, c = np.polyfit(volts - centre, frequencies, 2)
+    roots = np.roots([a, b, c - target]) if a else np.array([(target - c) / b])
+    found = [r.real for r in roots if abs(r.imag) < 1e-12
+             and volts[0] - centre - 1e-12 <= r.real <= volts[-1] - centre + 1e-12]
+    if len(found) != 1:
+        raise ValueError("no single lock voltage between the tuning points")
+    offset = found[0]
+    gain = 2 * a * offset + b
+    if gain <= 0:
+        raise ValueError("ring gain is not positive at the lock voltage")
+    return centre + offset, gain
+
+
+def window_half(vctrl, vdd):
+    """0 below mid-supply, 1 at or above it: the monitor's comparator at 0.50 VDD."""
+    return int(vctrl >= SEARCH_LEVEL * vdd)
