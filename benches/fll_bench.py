@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import edges  # noqa: E402
 import mismatch  # noqa: E402
+from model import band_choice  # noqa: E402
 from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
 
 FREF = 250e6
@@ -300,27 +302,23 @@ def ring_frequency(corner, band, level=0.5):
     return figures["frequency"]
 
 
-def nearest_band(read, target=TARGET):
-    """Binary search at mid-supply, as the logic makes it, then the nearer of two bands.
+def sequencer_band(read, target=TARGET):
+    """The band that the sequencer keeps, by its own rule, and the mid-supply reads around it.
 
-    `read(band)` gives the ring's frequency at mid-supply. Bands 0 and 15 are valid results.
+    `read(band, level)` gives the ring's frequency at a share of VDD. Each point runs once.
     """
-    reads = {}
-    band = 0
-    for weight in (8, 4, 2, 1):
-        trial = band | weight
-        reads[trial] = read(trial)
-        if reads[trial] <= target:
-            band = trial
-    if band < LAST_BAND:
-        for trial in (band, band + 1):
-            if trial not in reads:
-                reads[trial] = read(trial)
-        if reads[band + 1] - target < target - reads[band]:
-            band += 1
-    for neighbour in (band - 1, band + 1):
-        if 0 <= neighbour <= LAST_BAND and neighbour not in reads:
-            reads[neighbour] = read(neighbour)
+    points = {}
+
+    def frequency(band, level):
+        if (band, level) not in points:
+            points[band, level] = read(band, level)
+        return points[band, level]
+
+    band = band_choice.choose(frequency, target).band
+    for neighbour in (band - 1, band, band + 1):
+        if 0 <= neighbour <= LAST_BAND:
+            frequency(neighbour, band_choice.SEARCH_LEVEL)
+    reads = {key[0]: value for key, value in points.items() if key[1] == band_choice.SEARCH_LEVEL}
     return band, reads
 
 
@@ -478,11 +476,11 @@ def main():
         print(f"before_pct_seed{mismatch.SEEDS[k]} = {before[k] * 100:.4f}")
         print(f"after_pct_seed{mismatch.SEEDS[k]} = {after[k] * 100:.4f}")
 
-    band, reads = nearest_band(lambda trial: ring_frequency(corner, trial))
+    band, reads = sequencer_band(lambda trial, level: ring_frequency(corner, trial, level))
     starts = lock_starts(band, reads, lambda trial, level: ring_frequency(corner, trial, level))
     for trial in sorted(reads):
         print(f"read: band {trial} at mid-supply runs at {reads[trial] / TARGET:.4f} of the target")
-    print(f"nearest band {band}")
+    print(f"sequencer band {band}")
 
     sides = ("below", "above")
     results = corner.parallel([
@@ -502,7 +500,7 @@ def main():
     print(f"offset_before_pct = {abs(worst_before) * 100:.4f}")
     print(f"offset_after_pct = {abs(worst_after) * 100:.4f}")
     print(f"worst_seed = {seed}")
-    print(f"nearest_band = {band}")
+    print(f"band = {band}")
     for side in sides:
         print(f"start_band_{side} = {runs[side]['band']}")
         print(f"start_vctrl_{side}_of_vdd = {runs[side]['level']}")

@@ -190,43 +190,51 @@ def test_next_code_fails_when_no_code_is_left():
         fll_bench.next_code([(0, 0.01), (1, 0.02)], STEP)
 
 
-def ring(start, ratio=1.07):
-    """Bands that each run a fixed share faster than the one below, read at mid-supply."""
+def ring(start, ratio=1.07, span=0.4):
+    """Bands that each run a fixed share faster than the one below; a band spans `span` of its
+    mid-supply frequency over the whole supply."""
     reads = []
 
-    def read(band):
-        reads.append(band)
-        return start * ratio ** band
+    def read(band, level):
+        reads.append((band, level))
+        return start * ratio ** band * (1 + span * (level - 0.5))
     return read, reads
 
 
-def test_nearest_band_known_answer():
+def test_sequencer_band_known_answer():
     read, order = ring(2.0e9)
-    band, reads = fll_bench.nearest_band(read, target=2.0e9 * 1.07 ** 9.3)
+    band, reads = fll_bench.sequencer_band(read, target=2.0e9 * 1.07 ** 9.3)
     assert band == 9
-    assert order[:4] == [8, 12, 10, 9]
+    assert order[:6] == [(8, 0.5), (12, 0.5), (10, 0.5), (9, 0.5), (9, 0.4), (9, 0.6)]
     assert set(reads) == {8, 9, 10, 12}
+    assert reads[9] == pytest.approx(2.0e9 * 1.07 ** 9)
 
 
-def test_nearest_band_takes_the_nearer_of_two():
+def test_sequencer_band_steps_up_past_the_window_check():
     read, _ = ring(2.0e9)
-    band, reads = fll_bench.nearest_band(read, target=2.0e9 * 1.07 ** 9.7)
+    band, reads = fll_bench.sequencer_band(read, target=2.0e9 * 1.07 ** 9.7)
     assert band == 10
-    assert {9, 11} <= set(reads)
+    assert {9, 10, 11} <= set(reads)
 
 
-def test_nearest_band_at_the_top_of_the_range():
+def test_sequencer_band_at_the_top_of_the_range():
     read, _ = ring(2.0e9)
-    band, reads = fll_bench.nearest_band(read, target=2.0e9 * 1.07 ** 15.6)
+    band, reads = fll_bench.sequencer_band(read, target=2.0e9 * 1.07 ** 15.5)
     assert band == 15
     assert 14 in reads and 16 not in reads
 
 
-def test_nearest_band_at_the_bottom_of_the_range():
+def test_sequencer_band_at_the_bottom_of_the_range():
     read, _ = ring(2.0e9)
-    band, reads = fll_bench.nearest_band(read, target=2.0e9 * 1.07 ** -0.4)
+    band, reads = fll_bench.sequencer_band(read, target=2.0e9 * 1.07 ** -0.4)
     assert band == 0
     assert 1 in reads and -1 not in reads
+
+
+def test_sequencer_band_beyond_the_range_fails():
+    read, _ = ring(2.0e9)
+    with pytest.raises(ValueError, match="band 16"):
+        fll_bench.sequencer_band(read, target=2.0e9 * 1.07 ** 15.7)
 
 
 def test_lock_starts_from_the_neighbours():
