@@ -13,6 +13,7 @@ import edges  # noqa: E402
 import mismatch  # noqa: E402
 import spice_run  # noqa: E402
 from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
+from model import band_choice  # noqa: E402
 from model.pll_model import LoopParams  # noqa: E402
 
 FREF = 250e6
@@ -27,11 +28,19 @@ RING_STEP = 2e-12
 RING_FIRST_RISE = 4
 RING_PERIODS = 6
 
+CODES = (0, 31, 63)
+CODE_BITS = 6
+
 OFFSET = 15e-12
 OFFSETS = (-OFFSET, 0.0, OFFSET)
-FIRST_EDGE = 1e-9
-LEAD = 1e-9
+SEED_OFFSETS = (-OFFSET, OFFSET)
 EDGE = 20e-12
+
+# each cycle keeps the pulse and its settling, and the idle current of its last part stands
+# in for the rest of the 4 ns period (see the pump notes)
+SPACING = 1e-9
+LEAD = 0.2e-9
+IDLE = 0.2e-9
 
 # 2 ps steps stop at random source breakpoints with a time step too small, so the switching runs take 1 ps
 MAX_STEP = 1e-12
@@ -78,17 +87,48 @@ def cycle_charges(time, current, starts, period):
     return np.array([integrate(time, current, start, start + period) for start in starts])
 
 
-def cycle_harmonics(time, current, starts, period):
-    """Complex amplitude at 1/period of each cycle's current, as in i(t) = Re(a exp(j w t))."""
+def idle_currents(time, current, starts, span, tail):
+    """Mean current over the last `tail` of each cycle of length `span`."""
+    if not 0 < tail < span:
+        raise MeasurementError("the idle tail must lie inside the cycle")
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     check_waveform(time, current)
+    return np.array([integrate(time, current, start + span - tail, start + span) / tail
+                     for start in starts])
+
+
+def period_charges(time, current, starts, span, period, tail):
+    """Charge of each reference period from a shortened cycle.
+
+    The cycle of length `span` holds the pulse and its settling, and the mean current over its
+    last `tail` flows for the rest of the period.
+    """
+    if not span <= period:
+        raise MeasurementError("a cycle can't be longer than the period")
+    charges = cycle_charges(time, current, starts, span)
+    return charges + idle_currents(time, current, starts, span, tail) * (period - span)
+
+
+def cycle_harmonics(time, current, starts, period, span=None, idle=None):
+    """Complex amplitude at 1/period of each cycle's current, as in i(t) = Re(a exp(j w t)).
+
+    With `span` shorter than the period, each cycle's current less its idle current is
+    integrated over the span, and the idle current holds for the rest of the period.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_waveform(time, current)
+    span = period if span is None else span
+    idle = np.zeros(len(starts)) if idle is None else np.asarray(idle, dtype=float)
+    if not 0 < span <= period or idle.shape != (len(starts),):
+        raise MeasurementError("cycle span or idle currents do not fit the cycles")
     omega = 2 * math.pi / period
     harmonics = []
-    for start in starts:
-        rotated = current * np.exp(-1j * omega * (time - start))
-        harmonics.append(2 / period * (integrate(time, rotated.real, start, start + period)
-                                       + 1j * integrate(time, rotated.imag, start, start + period)))
+    for start, rest in zip(starts, idle):
+        rotated = (current - rest) * np.exp(-1j * omega * (time - start))
+        harmonics.append(2 / period * (integrate(time, rotated.real, start, start + span)
+                                       + 1j * integrate(time, rotated.imag, start, start + span)))
     return np.array(harmonics)
 
 
@@ -186,62 +226,36 @@ def pulse_width(time, value, threshold, after):
     return falls[0] - rises[0]
 
 
-def search_band(frequency_at_middle, target):
-    """Binary band search at mid-supply: the highest band not above the target."""
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if frequency_at_middle(band | bit) <= target:
-            band |= bit
-    return band
-
-
-def lock_point(points, frequencies, target):
-    """Lock voltage and local gain from a quadratic through three window points.
-
-    Returns None where the target lies outside the frequencies at the window's ends.
-    """
-    points = np.asarray(points, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if points.shape != (3,) or frequencies.shape != (3,):
-        raise ValueError("three window points and three frequencies are needed")
-    if not np.all(np.isfinite(points)) or not np.all(np.isfinite(frequencies)):
-        raise ValueError("window point or frequency is not finite")
-    if np.any(np.diff(points) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise ValueError(f"frequency does not rise over the window: {frequencies}")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        return None
-
-    # frequency as a quadratic in the distance from the middle point
-    centre = points[1]
-    a, b, c = np.polyfit(points - centre, frequencies, 2)
-    roots = np.roots([a, b, c - target]) if a else np.array([(target - c) / b])
-    found = [r.real for r in roots if abs(r.imag) < 1e-12
-             and points[0] - centre - 1e-12 <= r.real <= points[-1] - centre + 1e-12]
-    if len(found) != 1:
-        raise ValueError("no single lock voltage in the window")
-    offset = found[0]
-    slope = 2 * a * offset + b
-    if slope <= 0:
-        raise ValueError("ring gain is not positive at the lock voltage")
-    return centre + offset, slope
-
-
 # decks
 
 def bits(value, width=4):
-    return [(value >> k) & 1 for k in range(width)]
+    if not 0 <= value < 1 << width or int(value) != value:
+        raise ValueError(f"{value} does not fit in {width} bits")
+    return [(int(value) >> k) & 1 for k in range(width)]
+
+
+def static_bits(corner, name, value, width):
+    """Static logic bits, each through the output resistance of a logic gate."""
+    lines = []
+    for k, bit in enumerate(bits(value, width)):
+        lines.append(f"v{name}{k}src {name}{k}_drive 0 {corner.vdd if bit else 0.0}")
+        lines.append(f"r{name}{k} {name}{k}_drive {name}{k} {SOURCE_RESISTANCE}")
+        lines.append(f"Cwire_{name}{k} {name}{k} 0 {{1f*wire_scale}}")
+    return "\n".join(lines)
 
 
 def band_sources(corner, band):
-    """Static band bits, each through the output resistance of a logic gate."""
-    lines = []
-    for k, bit in enumerate(bits(band)):
-        lines.append(f"vb{k}src b{k}_drive 0 {corner.vdd if bit else 0.0}")
-        lines.append(f"rb{k} b{k}_drive b{k} {SOURCE_RESISTANCE}")
-        lines.append(f"Cwire_b{k} b{k} 0 {{1f*wire_scale}}")
-    lines.append(f"vfastsrc band_fast_drive 0 0")
+    lines = [static_bits(corner, "b", band, 4)]
+    lines.append("vfastsrc band_fast_drive 0 0")
     lines.append(f"rfast band_fast_drive band_fast {SOURCE_RESISTANCE}")
     return "\n".join(lines)
+
+
+def code_sources(corner, code):
+    return static_bits(corner, "icp", code, CODE_BITS)
+
+
+PUMP_CODE_PORTS = " ".join(f"icp{k}" for k in range(CODE_BITS))
 
 
 def wires(nets):
@@ -289,11 +303,11 @@ def with_seed(corner, top, seed):
 
 
 def edge_source(name, node, edges_at, vdd):
-    """Clock of one rising edge per cycle at the given times, high for half a period."""
+    """Clock of one rising edge per cycle at the given times, high for half a cycle."""
     points = ["0 0"]
     for t in edges_at:
         points += [f"{picoseconds(t)} 0", f"{picoseconds(t + EDGE)} {vdd}",
-                   f"{picoseconds(t + PERIOD / 2)} {vdd}", f"{picoseconds(t + PERIOD / 2 + EDGE)} 0"]
+                   f"{picoseconds(t + SPACING / 2)} {vdd}", f"{picoseconds(t + SPACING / 2 + EDGE)} 0"]
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
@@ -301,14 +315,14 @@ def picoseconds(t):
     return f"{round(t * 1e12)}p"
 
 
-def reference_edges():
-    return [FIRST_EDGE + k * PERIOD for k in range(len(OFFSETS))]
+def reference_edges(offsets):
+    return [LEAD + k * SPACING for k in range(len(offsets))]
 
 
-def switching_top(corner, band, vlock):
+def switching_top(corner, code, offsets):
     """Detector, pump, filter and bias with the reference and feedback through drivers."""
-    references = reference_edges()
-    feedbacks = [t + offset for t, offset in zip(references, OFFSETS)]
+    references = reference_edges(offsets)
+    feedbacks = [t + offset for t, offset in zip(references, offsets)]
     return f"""vbias_supply vdd_bias 0 {{vdd}}
 vpfd_supply vdd_pfd 0 {{vdd}}
 vpump_supply vdd_pump 0 {{vdd}}
@@ -317,7 +331,7 @@ venable enable_in 0 {{vdd}}
 renable enable_in enable {SOURCE_RESISTANCE}
 vlow low_in 0 0
 rlow low_in low {SOURCE_RESISTANCE}
-{band_sources(corner, band)}
+{code_sources(corner, code)}
 xbias vdd_bias 0 enable ibias vbias vmid vlo vhi bias
 Nibias_load ibias ibias 0 0 nmos_lvt l=40n nfin=2
 {edge_source("vref_edge", "ref_in", references, corner.vdd)}
@@ -325,18 +339,18 @@ Nibias_load ibias ibias 0 0 nmos_lvt l=40n nfin=2
 rref ref_in ref {SOURCE_RESISTANCE}
 rfb fb_in fb {SOURCE_RESISTANCE}
 xpfd vdd_pfd 0 ref fb up dn pfd
-xpump vdd_pump 0 up dn b0 b1 b2 b3 enable vbias pump_out pump
+xpump vdd_pump 0 up dn {PUMP_CODE_PORTS} enable vbias pump_out pump
 vsense pump_out vctrl 0
 xfilter vdd_filter 0 vctrl vmid low low filter
 {wires(("enable", "low", "ibias", "vbias", "vmid", "vlo", "vhi", "ref", "fb", "up", "dn", "vctrl"))}
 """
 
 
-def switching_deck(corner, band, vlock, seed, name):
-    top = switching_top(corner, band, vlock)
+def switching_deck(corner, code, vlock, seed, name, offsets):
+    top = switching_top(corner, code, offsets)
     text, top = with_seed(corner, top, seed)
-    stop = reference_edges()[-1] - LEAD + PERIOD + 10e-12
-    deck = f"""{name}: detector, pump, filter and bias at band {band}, vctrl {vlock:.4f} V
+    stop = reference_edges(offsets)[-1] - LEAD + SPACING + 10e-12
+    deck = f"""{name}: detector, pump, filter and bias at code {code}, vctrl {vlock:.4f} V
 {corner.preamble().replace(f".include {corner.netlist}", "")}{text}
 {top}
 {{options}}
@@ -352,17 +366,17 @@ run
     return deck, stop
 
 
-def sweep_deck(corner, band, seed, name):
+def sweep_deck(corner, code, seed, name):
     """Up and down currents into a held vctrl across the window, by continuation."""
     top = f"""vdd vdd 0 {{vdd}}
 venable enable 0 {{vdd}}
 vup up 0 {{vdd}}
 vdn dn 0 0
 vhold vctrl 0 {SWEEP[0] * corner.vdd}
-{band_sources(corner, band)}
+{code_sources(corner, code)}
 xbias vdd 0 enable ibias vbias vmid vlo vhi bias
 Nibias_load ibias ibias 0 0 nmos_lvt l=40n nfin=2
-xpump vdd 0 up dn b0 b1 b2 b3 enable vbias vctrl pump
+xpump vdd 0 up dn {PUMP_CODE_PORTS} enable vbias vctrl pump
 """
     text, top = with_seed(corner, top, seed)
     low, high = SWEEP[0] * corner.vdd, SWEEP[-1] * corner.vdd
@@ -370,7 +384,7 @@ xpump vdd 0 up dn b0 b1 b2 b3 enable vbias vctrl pump
     echoes = "\n".join(f'let up_{k} = up_current[{k}]\nlet down_{k} = -i(vhold)[{k}]\n'
                        f'echo "up_{k} = $&up_{k}"\necho "down_{k} = $&down_{k}"'
                        for k in range(len(SWEEP)))
-    return f"""{name}: pump currents at band {band} over the window
+    return f"""{name}: pump currents at code {code} over the window
 {corner.preamble().replace(f".include {corner.netlist}", "")}{text}
 {top}
 {{options}}
@@ -399,26 +413,20 @@ def ring_frequency(corner, band, vctrl, cache):
 
 
 def lock_band(corner):
-    """Band, lock voltage and ring gain for N x fref, by the sequencer's search and window check."""
+    """Band, lock voltage and ring gain for N x fref, by the sequencer's rule."""
     cache = {}
-    points = [share * corner.vdd for share in WINDOW]
-    band = search_band(lambda code: ring_frequency(corner, code, points[1], cache), TARGET)
-    for _ in range(3):
-        frequencies = [ring_frequency(corner, band, v, cache) for v in points]
-        found = lock_point(points, frequencies, TARGET)
-        if found is not None:
-            return band, found[0], found[1]
-        if TARGET < frequencies[0] and band > 0:
-            band -= 1
-        elif TARGET > frequencies[-1] and band < 15:
-            band += 1
-        else:
-            break
-    raise SimulationError(f"no band locks {TARGET / 1e9:.3f} GHz inside the window")
+
+    def frequency(band, level):
+        return ring_frequency(corner, band, level * corner.vdd, cache)
+
+    choice = band_choice.choose(frequency, TARGET)
+    vlock, kvco = band_choice.lock_point(
+        WINDOW, [frequency(choice.band, level) for level in WINDOW], TARGET, corner.vdd)
+    return choice.band, vlock, kvco
 
 
-def currents(corner, band, seed, name):
-    figures = run_with_fallback(corner, name, sweep_deck(corner, band, seed, name), [])
+def currents(corner, code, seed, name):
+    figures = run_with_fallback(corner, name, sweep_deck(corner, code, seed, name), [])
     try:
         up = np.array([figures[f"up_{k}"] for k in range(len(SWEEP))])
         down = np.array([figures[f"down_{k}"] for k in range(len(SWEEP))])
@@ -447,8 +455,8 @@ def run_with_fallback(corner, name, deck, stops):
         return corner.run(name, deck.replace("{options}", ""), stops=stops)
 
 
-def switching(corner, band, vlock, seed, name):
-    deck, stop = switching_deck(corner, band, vlock, seed, name)
+def switching(corner, code, vlock, seed, name, offsets=OFFSETS):
+    deck, stop = switching_deck(corner, code, vlock, seed, name, offsets)
     run_with_fallback(corner, name, deck, [stop])
     time, (current, up, down, pump_supply, pfd_supply) = edges.read_wrdata(
         corner.directory / f"{name}_wave.txt", 5)
@@ -456,23 +464,70 @@ def switching(corner, band, vlock, seed, name):
     time, current, up, down = time[keep], current[keep], up[keep], down[keep]
     pump_supply, pfd_supply = pump_supply[keep], pfd_supply[keep]
 
-    starts = [t - LEAD for t in reference_edges()]
-    offsets = list(OFFSETS)
-    charges = cycle_charges(time, current, starts, PERIOD)
+    offsets = list(offsets)
+    starts = [t - LEAD for t in reference_edges(offsets)]
+    charges = period_charges(time, current, starts, SPACING, PERIOD, IDLE)
     phase, gain = static_phase(offsets, charges)
-    harmonic = at_offset(offsets, cycle_harmonics(time, current, starts, PERIOD), phase)
+    idle = idle_currents(time, current, starts, SPACING, IDLE)
+    harmonic = at_offset(offsets, cycle_harmonics(time, current, starts, PERIOD, SPACING, idle),
+                         phase)
 
-    start, stop = starts[0], starts[-1] + PERIOD
-    aligned = reference_edges()[offsets.index(0.0)]
-    late = (charges[2] - charges[1]) / (offsets[2] - offsets[1])
-    early = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
-    return {
-        "phase": phase, "gain": gain, "harmonic": harmonic, "linearity": late / early,
-        "reset": max(pulse_width(time, up, corner.vdd / 2, aligned - PERIOD / 4),
-                     pulse_width(time, down, corner.vdd / 2, aligned - PERIOD / 4)),
-        "pump_power": -integrate(time, pump_supply, start, stop) / (stop - start) * corner.vdd,
-        "pfd_power": -integrate(time, pfd_supply, start, stop) / (stop - start) * corner.vdd,
-    }
+    def power(supply):
+        return -np.mean(period_charges(time, supply, starts, SPACING, PERIOD, IDLE)) / PERIOD * corner.vdd
+
+    result = {"phase": phase, "gain": gain, "harmonic": harmonic,
+              "pump_power": power(pump_supply), "pfd_power": power(pfd_supply)}
+    if 0.0 in offsets:
+        middle = offsets.index(0.0)
+        late = (charges[middle + 1] - charges[middle]) / (offsets[middle + 1] - offsets[middle])
+        early = (charges[middle] - charges[middle - 1]) / (offsets[middle] - offsets[middle - 1])
+        aligned = reference_edges(offsets)[middle]
+        result["linearity"] = late / early
+        result["reset"] = max(pulse_width(time, up, corner.vdd / 2, aligned - LEAD / 2),
+                              pulse_width(time, down, corner.vdd / 2, aligned - LEAD / 2))
+    return result
+
+
+def measure_code(corner, code, vlock, kvco, impedance, out):
+    """Every run at one pump code; returns its figures keyed by row."""
+    shares = np.array(SWEEP) * corner.vdd
+    phases, spurs, mismatches = {}, {}, {}
+    for seed in (None,) + tuple(mismatch.SEEDS):
+        tag = "nominal" if seed is None else f"seed{seed}"
+        up, down = currents(corner, code, seed, f"sweep_c{code}_{tag}")
+        up_lock, down_lock = np.interp(vlock, shares, up), np.interp(vlock, shares, down)
+        mismatches[tag] = 200 * (up_lock - down_lock) / (up_lock + down_lock)
+        offsets = OFFSETS if seed is None else SEED_OFFSETS
+        result = switching(corner, code, vlock, seed, f"switching_c{code}_{tag}", offsets)
+        phases[tag] = result["phase"]
+        spurs[tag] = spur_dbc(kvco, abs(result["harmonic"]) * impedance, FREF)
+
+        name = f"code{code}_{tag}"
+        out.append(f"static_phase_{name}_ps = {result['phase'] * 1e12:.3f}")
+        out.append(f"mismatch_{name}_pct = {mismatches[tag]:.3f}")
+        out.append(f"spur_{name}_dbc = {spurs[tag]:.2f}")
+        out.append(f"detector_gain_{name}_ua = {result['gain'] * 1e6:.3f}")
+        if seed is None:
+            icp = (up_lock + down_lock) / 2
+            reset = result["reset"]
+            window = np.max(np.abs(200 * (up - down) / (up + down)))
+            out.append(f"icp_code{code}_ua = {icp * 1e6:.3f}")
+            out.append(f"detector_gain_code{code}_ua = {result['gain'] * 1e6:.3f}")
+            out.append(f"gain_to_icp_code{code} = {result['gain'] / icp:.4f}")
+            out.append(f"gain_late_to_early_code{code} = {result['linearity']:.4f}")
+            for share, u, d in zip(SWEEP, up, down):
+                out.append(f"icp_up_{int(round(share * 100))}_code{code}_ua = {u * 1e6:.3f}")
+                out.append(f"icp_dn_{int(round(share * 100))}_code{code}_ua = {d * 1e6:.3f}")
+            out.append(f"mismatch_window_code{code}_pct = {window:.3f}")
+            out.append(f"reset_pulse_code{code}_ps = {result['reset'] * 1e12:.2f}")
+            out.append(f"pump_power_code{code}_uw = {result['pump_power'] * 1e6:.3f}")
+            out.append(f"pfd_power_code{code}_uw = {result['pfd_power'] * 1e6:.3f}")
+
+    sigma = spread_about([mismatches[tag] for tag in mismatches if tag != "nominal"],
+                         mismatches["nominal"])
+    out.append(f"mismatch_sigma_code{code}_pct = {sigma:.3f}")
+    return {"window": window, "sigma": sigma, "phase": worst_magnitude(phases),
+            "spur": worst_value(spurs), "reset": reset}
 
 
 def measure(corner):
@@ -485,43 +540,26 @@ def measure(corner):
     impedance = abs(filter_impedance(FREF, LoopParams.r_nominal * corner.res_scale,
                                      LoopParams.c1_nominal * corner.cap_scale,
                                      LoopParams.c2_nominal * corner.cap_scale))
-    shares = np.array(SWEEP) * corner.vdd
-    phases, spurs, mismatches = {}, {}, {}
-    for seed in (None,) + tuple(mismatch.SEEDS):
-        tag = "nominal" if seed is None else f"seed{seed}"
-        up, down = currents(corner, band, seed, f"sweep_{tag}")
-        up_lock, down_lock = np.interp(vlock, shares, up), np.interp(vlock, shares, down)
-        mismatches[tag] = 200 * (up_lock - down_lock) / (up_lock + down_lock)
-        result = switching(corner, band, vlock, seed, f"switching_{tag}")
-        phases[tag] = result["phase"]
-        spurs[tag] = spur_dbc(kvco, abs(result["harmonic"]) * impedance, FREF)
+    rows = {code: measure_code(corner, code, vlock, kvco, impedance, out) for code in CODES}
 
-        out.append(f"static_phase_{tag}_ps = {result['phase'] * 1e12:.3f}")
-        out.append(f"mismatch_{tag}_pct = {mismatches[tag]:.3f}")
-        out.append(f"spur_{tag}_dbc = {spurs[tag]:.2f}")
-        out.append(f"detector_gain_{tag}_ua = {result['gain'] * 1e6:.3f}")
-        if seed is None:
-            window = np.max(np.abs(200 * (up - down) / (up + down)))
-            out.append(f"icp_ua = {(up_lock + down_lock) / 2 * 1e6:.3f}")
-            out.append(f"detector_gain_ua = {result['gain'] * 1e6:.3f}")
-            out.append(f"gain_to_icp = {result['gain'] / ((up_lock + down_lock) / 2):.4f}")
-            out.append(f"gain_late_to_early = {result['linearity']:.4f}")
-            for share, u, d in zip(SWEEP, up, down):
-                out.append(f"icp_up_{int(share * 100)}_ua = {u * 1e6:.3f}")
-                out.append(f"icp_dn_{int(share * 100)}_ua = {d * 1e6:.3f}")
-            out.append(f"mismatch_window_pct = {window:.3f}")
-            out.append(f"reset_pulse_ps = {result['reset'] * 1e12:.2f}")
-            out.append(f"pump_power_uw = {result['pump_power'] * 1e6:.3f}")
-            out.append(f"pfd_power_uw = {result['pfd_power'] * 1e6:.3f}")
-
-    sigma = spread_about([mismatches[tag] for tag in mismatches if tag != "nominal"],
-                         mismatches["nominal"])
-    out.append(f"mismatch_sigma_pct = {sigma:.3f}")
-    worst_phase = worst_magnitude(phases)
-    worst_spur = worst_value(spurs)
-    out.append(f"static_phase_worst_seed = {0 if worst_phase[0] == 'nominal' else worst_phase[0][4:]}")
-    out.append(f"static_phase_ps = {worst_phase[1] * 1e12:.3f}")
-    out.append(f"spur_dbc = {worst_spur[1]:.2f}")
+    # worst over the codes
+    window = worst_value({f"{code}": rows[code]["window"] for code in CODES})
+    sigma = worst_value({f"{code}": rows[code]["sigma"] for code in CODES})
+    phase = worst_magnitude({f"{code}": rows[code]["phase"][1] for code in CODES})
+    spur = worst_value({f"{code}": rows[code]["spur"][1] for code in CODES})
+    seed = rows[int(phase[0])]["phase"][0]
+    out.append(f"mismatch_window_pct = {window[1]:.3f}")
+    out.append(f"mismatch_window_code = {window[0]}")
+    out.append(f"mismatch_sigma_pct = {sigma[1]:.3f}")
+    out.append(f"mismatch_sigma_code = {sigma[0]}")
+    out.append(f"static_phase_ps = {phase[1] * 1e12:.3f}")
+    out.append(f"static_phase_code = {phase[0]}")
+    out.append(f"static_phase_worst_seed = {0 if seed == 'nominal' else seed[4:]}")
+    out.append(f"spur_dbc = {spur[1]:.2f}")
+    out.append(f"spur_code = {spur[0]}")
+    resets = [rows[code]["reset"] for code in CODES]
+    out.append(f"reset_pulse_ps = {max(resets) * 1e12:.2f}")
+    out.append(f"reset_pulse_min_ps = {min(resets) * 1e12:.2f}")
     return out
 
 

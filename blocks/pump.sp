@@ -1,3 +1,3 @@
-.subckt pump vdd vss up dn band0 band1 band2 band3 en vref vctrl
-xpump vdd vss up dn band0 band1 band2 band3 en vref vctrl charge_pump
+.subckt pump vdd vss up dn icp0 icp1 icp2 icp3 icp4 icp5 en vref vctrl
+xpump vdd vss up dn icp0 icp1 icp2 icp3 icp4 icp5 en vref vctrl charge_pump
 .ends

@@ -8,15 +8,17 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=up}
 C {ipin.sym} -400 -210 0 0 {name=p4 lab=dn}
-C {ipin.sym} -400 -180 0 0 {name=p5 lab=band0}
-C {ipin.sym} -400 -150 0 0 {name=p6 lab=band1}
-C {ipin.sym} -400 -120 0 0 {name=p7 lab=band2}
-C {ipin.sym} -400 -90 0 0 {name=p8 lab=band3}
-C {ipin.sym} -400 -60 0 0 {name=p9 lab=en}
-C {ipin.sym} -400 -30 0 0 {name=p10 lab=vref}
-C {iopin.sym} -400 0 0 0 {name=p11 lab=vctrl}
+C {ipin.sym} -400 -180 0 0 {name=p5 lab=icp0}
+C {ipin.sym} -400 -150 0 0 {name=p6 lab=icp1}
+C {ipin.sym} -400 -120 0 0 {name=p7 lab=icp2}
+C {ipin.sym} -400 -90 0 0 {name=p8 lab=icp3}
+C {ipin.sym} -400 -60 0 0 {name=p9 lab=icp4}
+C {ipin.sym} -400 -30 0 0 {name=p10 lab=icp5}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=en}
+C {ipin.sym} -400 30 0 0 {name=p12 lab=vref}
+C {iopin.sym} -400 60 0 0 {name=p13 lab=vctrl}
 T {bias and set loop} -20 -360 0 0 0.3 0.3 {}
-T {band mirror} 680 -360 0 0 0.3 0.3 {}
+T {current DAC} 680 -360 0 0 0.3 0.3 {}
 T {sources, switches and sinks} 1440 -360 0 0 0.3 0.3 {}
 T {replica amplifier} 1900 -360 0 0 0.3 0.3 {}
 T {idle buffer} 2300 -360 0 0 0.3 0.3 {}
@@ -73,13 +75,13 @@ N 380 -10 380 -75 {lab=set_gate}
 N 380 -75 300 -75 {lab=set_gate}
 C {lab_pin.sym} 380 -75 0 1 {name=l67 sig_type=std_logic lab=set_gate}
 N 380 50 380 200 {lab=vss}
-C {res.sym} 520 -200 0 0 {name=R2 value=106k}
+C {res.sym} 520 -200 0 0 {name=R2 value=92k}
 T {VDD - vref across it, so Icp R holds over corners} 535 -192 0 0 0.12 0.12 {}
 C {nfet.sym} 500 60 0 0 {name=N7 model=nmos_lvt l=40n nfin=40}
 C {lab_pin.sym} 520 60 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {40 fins: mirror reference} 530 68 0 0 0.12 0.12 {}
-C {res.sym} 520 140 0 0 {name=R10 value=12k}
-T {60 mV of degeneration} 535 148 0 0 0.12 0.12 {}
+C {res.sym} 520 140 0 0 {name=R10 value=10.8k}
+T {60 mV at 5.6 uA} 535 148 0 0 0.12 0.12 {}
 N 520 -230 520 -300 {lab=vdd}
 N 520 -170 520 -60 {lab=set}
 N 520 -60 520 30 {lab=set}
@@ -90,8 +92,8 @@ N 520 170 520 200 {lab=vss}
 C {pfet.sym} 720 -170 2 1 {name=N17 model=pmos_lvt l=40n nfin=48}
 C {lab_pin.sym} 740 -170 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {48 fins: a quarter of the source} 750 -162 0 0 0.12 0.12 {}
-C {res.sym} 740 -240 0 0 {name=R3 value=16k}
-T {4 x R4} 755 -232 0 0 0.12 0.12 {}
+C {res.sym} 740 -240 0 0 {name=R3 value=32k}
+T {4 x R4, legs in the leg block} 755 -232 0 0 0.12 0.12 {}
 N 740 -270 740 -300 {lab=vdd}
 N 740 -210 740 -200 {lab=diode_degen}
 N 740 -140 740 -110 {lab=source_bias}
@@ -103,90 +105,18 @@ T {holds the source gates} 655 -182 0 0 0.12 0.12 {}
 N 640 -220 640 -300 {lab=vdd}
 N 640 -160 640 -110 {lab=source_bias}
 N 640 -110 700 -110 {lab=source_bias}
-C {nfet.sym} 720 80 0 0 {name=N8 model=nmos_lvt l=40n nfin=34}
-C {lab_pin.sym} 740 80 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {34 fins: band 0 current} 750 88 0 0 0.12 0.12 {}
-C {res.sym} 740 150 0 0 {name=R11 value=14k}
-T {60 mV} 755 158 0 0 0.12 0.12 {}
-C {lab_pin.sym} 700 80 0 0 {name=l104 sig_type=std_logic lab=set_gate}
-N 740 50 740 -90 {lab=source_bias}
-N 740 110 740 120 {lab=base_degen}
-N 740 180 740 200 {lab=vss}
-C {nfet.sym} 840 80 0 0 {name=N9 model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 860 80 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {1 fin: one band step} 870 88 0 0 0.12 0.12 {}
-C {nfet.sym} 840 -20 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 860 -20 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {band switch} 870 -12 0 0 0.12 0.12 {}
-C {res.sym} 860 150 0 0 {name=R12 value=480k}
-T {R11 x 34/1} 875 158 0 0 0.12 0.12 {}
-C {lab_pin.sym} 820 80 0 0 {name=l116 sig_type=std_logic lab=set_gate}
-C {lab_pin.sym} 820 -20 0 0 {name=l117 sig_type=std_logic lab=band0}
-N 860 10 860 50 {lab=seg0}
-N 860 110 860 120 {lab=seg0_degen}
-N 860 180 860 200 {lab=vss}
-N 860 -50 860 -90 {lab=source_bias}
-C {nfet.sym} 960 80 0 0 {name=N11 model=nmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 980 80 0 1 {name=l123 sig_type=std_logic lab=vss}
-T {2 steps} 990 88 0 0 0.12 0.12 {}
-C {nfet.sym} 960 -20 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 980 -20 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {band switch} 990 -12 0 0 0.12 0.12 {}
-C {res.sym} 980 150 0 0 {name=R13 value=240k}
-T {R11 x 34/2} 995 158 0 0 0.12 0.12 {}
-C {lab_pin.sym} 940 80 0 0 {name=l130 sig_type=std_logic lab=set_gate}
-C {lab_pin.sym} 940 -20 0 0 {name=l131 sig_type=std_logic lab=band1}
-N 980 10 980 50 {lab=seg1}
-N 980 110 980 120 {lab=seg1_degen}
-N 980 180 980 200 {lab=vss}
-N 980 -50 980 -90 {lab=source_bias}
-C {nfet.sym} 1080 80 0 0 {name=N13 model=nmos_lvt l=40n nfin=4}
-C {lab_pin.sym} 1100 80 0 1 {name=l137 sig_type=std_logic lab=vss}
-T {4 steps} 1110 88 0 0 0.12 0.12 {}
-C {nfet.sym} 1080 -20 0 0 {name=N14 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1100 -20 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {band switch} 1110 -12 0 0 0.12 0.12 {}
-C {res.sym} 1100 150 0 0 {name=R14 value=120k}
-T {R11 x 34/4} 1115 158 0 0 0.12 0.12 {}
-C {lab_pin.sym} 1060 80 0 0 {name=l144 sig_type=std_logic lab=set_gate}
-C {lab_pin.sym} 1060 -20 0 0 {name=l145 sig_type=std_logic lab=band2}
-N 1100 10 1100 50 {lab=seg2}
-N 1100 110 1100 120 {lab=seg2_degen}
-N 1100 180 1100 200 {lab=vss}
-N 1100 -50 1100 -90 {lab=source_bias}
-C {nfet.sym} 1200 80 0 0 {name=N15 model=nmos_lvt l=40n nfin=8}
-C {lab_pin.sym} 1220 80 0 1 {name=l151 sig_type=std_logic lab=vss}
-T {8 steps} 1230 88 0 0 0.12 0.12 {}
-C {nfet.sym} 1200 -20 0 0 {name=N16 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1220 -20 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {band switch} 1230 -12 0 0 0.12 0.12 {}
-C {res.sym} 1220 150 0 0 {name=R15 value=60k}
-T {R11 x 34/8} 1235 158 0 0 0.12 0.12 {}
-C {lab_pin.sym} 1180 80 0 0 {name=l158 sig_type=std_logic lab=set_gate}
-C {lab_pin.sym} 1180 -20 0 0 {name=l159 sig_type=std_logic lab=band3}
-N 1220 10 1220 50 {lab=seg3}
-N 1220 110 1220 120 {lab=seg3_degen}
-N 1220 180 1220 200 {lab=vss}
-N 1220 -50 1220 -90 {lab=source_bias}
-N 740 -90 860 -90 {lab=source_bias}
-N 860 -90 980 -90 {lab=source_bias}
-N 980 -90 1100 -90 {lab=source_bias}
-N 1100 -90 1220 -90 {lab=source_bias}
-N 1220 -90 1280 -90 {lab=source_bias}
-C {lab_pin.sym} 1280 -90 0 1 {name=l169 sig_type=std_logic lab=source_bias}
-T {series switches carry no matched current} 830 12 0 0 0.15 0.15 {}
-C {res.sym} 1520 -260 0 0 {name=R4 value=4k}
-T {80 mV: a fifth of the pair error} 1535 -252 0 0 0.12 0.12 {}
+C {res.sym} 1520 -260 0 0 {name=R4 value=8k}
+T {80 mV at code 0, legs keep 80 to 115 mV} 1535 -252 0 0 0.12 0.12 {}
 C {pfet.sym} 1500 -190 2 1 {name=N18 model=pmos_lvt l=40n nfin=192}
 C {lab_pin.sym} 1520 -190 0 1 {name=l174 sig_type=std_logic lab=vdd}
-T {192 fins: 1.6% a pair with R4} 1530 -182 0 0 0.12 0.12 {}
+T {192 fins: 1.7% a pair at 80 mV} 1530 -182 0 0 0.12 0.12 {}
 N 1520 -290 1520 -300 {lab=vdd}
 N 1520 -230 1520 -220 {lab=source_degen}
 C {lab_pin.sym} 1480 -190 0 0 {name=l178 sig_type=std_logic lab=source_bias}
-C {pfet.sym} 1500 -80 2 1 {name=N20 model=pmos_slvt l=20n nfin=2}
+C {pfet.sym} 1500 -80 2 1 {name=N20 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1520 -80 0 1 {name=l180 sig_type=std_logic lab=vdd}
-T {2 fins: least charge at switch-over} 1530 -72 0 0 0.12 0.12 {}
-C {pfet.sym} 1600 -80 2 1 {name=N21 model=pmos_slvt l=20n nfin=2}
+T {4 fins: 45 uA within 60 mV, least charge} 1530 -72 0 0 0.12 0.12 {}
+C {pfet.sym} 1600 -80 2 1 {name=N21 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1620 -80 0 1 {name=l183 sig_type=std_logic lab=vdd}
 T {as N20} 1630 -72 0 0 0.12 0.12 {}
 T {steered pair: the source node stays at vctrl} 1470 -30 0 0 0.15 0.15 {}
@@ -196,10 +126,10 @@ N 1520 -130 1620 -130 {lab=source}
 N 1620 -130 1620 -110 {lab=source}
 C {lab_pin.sym} 1480 -80 0 0 {name=l190 sig_type=std_logic lab=up_main}
 C {lab_pin.sym} 1580 -80 0 0 {name=l191 sig_type=std_logic lab=up_idle}
-C {nfet.sym} 1500 60 0 0 {name=N24 model=nmos_slvt l=20n nfin=2}
+C {nfet.sym} 1500 60 0 0 {name=N24 model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1520 60 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {2 fins: least charge at switch-over} 1530 68 0 0 0.12 0.12 {}
-C {nfet.sym} 1600 60 0 0 {name=N25 model=nmos_slvt l=20n nfin=2}
+T {4 fins: 45 uA within 60 mV, least charge} 1530 68 0 0 0.12 0.12 {}
+C {nfet.sym} 1600 60 0 0 {name=N25 model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1620 60 0 1 {name=l196 sig_type=std_logic lab=vss}
 T {as N24} 1630 68 0 0 0.12 0.12 {}
 N 1520 -50 1520 -10 {lab=vctrl}
@@ -215,7 +145,7 @@ C {lab_pin.sym} 1580 60 0 0 {name=l207 sig_type=std_logic lab=dn_idle}
 C {nfet.sym} 1500 160 0 0 {name=N26 model=nmos_slvt l=40n nfin=192}
 C {lab_pin.sym} 1520 160 0 1 {name=l209 sig_type=std_logic lab=vss}
 T {192: as N18, low Vt for headroom} 1530 168 0 0 0.12 0.12 {}
-C {res.sym} 1520 230 0 0 {name=R6 value=4k}
+C {res.sym} 1520 230 0 0 {name=R6 value=8k}
 T {as R4} 1535 238 0 0 0.12 0.12 {}
 N 1520 90 1520 110 {lab=sink}
 N 1520 110 1520 130 {lab=sink}
@@ -224,7 +154,7 @@ N 1620 110 1620 90 {lab=sink}
 C {lab_pin.sym} 1480 160 0 0 {name=l217 sig_type=std_logic lab=sink_bias}
 N 1520 190 1520 200 {lab=sink_degen}
 N 1520 260 1520 280 {lab=vss}
-C {res.sym} 1760 -260 0 0 {name=R5 value=4k}
+C {res.sym} 1760 -260 0 0 {name=R5 value=8k}
 T {copy of R4} 1775 -252 0 0 0.12 0.12 {}
 C {pfet.sym} 1740 -190 2 1 {name=N19 model=pmos_lvt l=40n nfin=192}
 C {lab_pin.sym} 1760 -190 0 1 {name=l223 sig_type=std_logic lab=vdd}
@@ -232,10 +162,10 @@ T {copy of N18} 1770 -182 0 0 0.12 0.12 {}
 N 1760 -290 1760 -300 {lab=vdd}
 N 1760 -230 1760 -220 {lab=replica_source_degen}
 C {lab_pin.sym} 1720 -190 0 0 {name=l227 sig_type=std_logic lab=source_bias}
-C {pfet.sym} 1740 -80 2 1 {name=N22 model=pmos_slvt l=20n nfin=2}
+C {pfet.sym} 1740 -80 2 1 {name=N22 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1760 -80 0 1 {name=l229 sig_type=std_logic lab=vdd}
 T {copy of N20} 1770 -72 0 0 0.12 0.12 {}
-C {nfet.sym} 1740 60 0 0 {name=N23 model=nmos_slvt l=20n nfin=2}
+C {nfet.sym} 1740 60 0 0 {name=N23 model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1760 60 0 1 {name=l232 sig_type=std_logic lab=vss}
 T {copy of N24} 1770 68 0 0 0.12 0.12 {}
 T {replica: copies of the main branch, switches on} 1790 -30 0 0 0.15 0.15 {}
@@ -249,7 +179,7 @@ C {lab_pin.sym} 1800 -10 0 1 {name=l241 sig_type=std_logic lab=replica}
 C {nfet.sym} 1740 160 0 0 {name=N27 model=nmos_slvt l=40n nfin=192}
 C {lab_pin.sym} 1760 160 0 1 {name=l243 sig_type=std_logic lab=vss}
 T {copy of N26} 1770 168 0 0 0.12 0.12 {}
-C {res.sym} 1760 230 0 0 {name=R7 value=4k}
+C {res.sym} 1760 230 0 0 {name=R7 value=8k}
 T {copy of R6} 1775 238 0 0 0.12 0.12 {}
 N 1760 90 1760 130 {lab=replica_sink}
 C {lab_pin.sym} 1720 160 0 0 {name=l248 sig_type=std_logic lab=sink_bias}
@@ -359,10 +289,6 @@ N 160 200 300 200 {lab=vss}
 N 300 200 380 200 {lab=vss}
 N 380 200 520 200 {lab=vss}
 N 520 200 740 200 {lab=vss}
-N 740 200 860 200 {lab=vss}
-N 860 200 980 200 {lab=vss}
-N 980 200 1100 200 {lab=vss}
-N 1100 200 1220 200 {lab=vss}
 C {lab_pin.sym} -60 200 0 0 {name=l359 sig_type=std_logic lab=vss}
 N 1900 200 1960 200 {lab=vss}
 N 1960 200 2100 200 {lab=vss}
@@ -529,3 +455,243 @@ N 640 760 720 760 {lab=vss}
 N 720 760 980 760 {lab=vss}
 N 980 760 1120 760 {lab=vss}
 C {lab_pin.sym} 640 760 0 0 {name=l524 sig_type=std_logic lab=vss}
+C {nfet.sym} 720 80 0 0 {name=N8 model=nmos_lvt l=40n nfin=18}
+C {lab_pin.sym} 740 80 0 1 {name=m1 sig_type=std_logic lab=vss}
+T {18 fins: 10 uA at code 0} 750 88 0 0 0.12 0.12 {}
+C {res.sym} 740 150 0 0 {name=R11 value=24k}
+T {60 mV at 2.5 uA} 755 158 0 0 0.12 0.12 {}
+C {lab_pin.sym} 700 80 0 0 {name=m2 sig_type=std_logic lab=set_gate}
+N 740 50 740 -90 {lab=source_bias}
+N 740 110 740 120 {lab=base_degen}
+N 740 180 740 200 {lab=vss}
+C {nfet.sym} 820 80 0 0 {name=N9 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 840 80 0 1 {name=m3 sig_type=std_logic lab=vss}
+T {1 step} 850 88 0 0 0.12 0.12 {}
+C {nfet.sym} 820 -20 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 840 -20 0 1 {name=m4 sig_type=std_logic lab=vss}
+T {icp0} 850 -12 0 0 0.12 0.12 {}
+C {res.sym} 840 150 0 0 {name=R12 value=432k}
+T {R11 x 18/1} 855 158 0 0 0.12 0.12 {}
+C {lab_pin.sym} 800 80 0 0 {name=m5 sig_type=std_logic lab=set_gate}
+C {lab_pin.sym} 800 -20 0 0 {name=m6 sig_type=std_logic lab=icp0}
+N 840 10 840 50 {lab=seg0}
+N 840 110 840 120 {lab=seg0_degen}
+N 840 180 840 200 {lab=vss}
+N 840 -50 840 -90 {lab=source_bias}
+C {nfet.sym} 920 80 0 0 {name=N11 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 940 80 0 1 {name=m7 sig_type=std_logic lab=vss}
+T {2 steps} 950 88 0 0 0.12 0.12 {}
+C {nfet.sym} 920 -20 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 940 -20 0 1 {name=m8 sig_type=std_logic lab=vss}
+T {icp1} 950 -12 0 0 0.12 0.12 {}
+C {res.sym} 940 150 0 0 {name=R13 value=216k}
+T {R11 x 18/2} 955 158 0 0 0.12 0.12 {}
+C {lab_pin.sym} 900 80 0 0 {name=m9 sig_type=std_logic lab=set_gate}
+C {lab_pin.sym} 900 -20 0 0 {name=m10 sig_type=std_logic lab=icp1}
+N 940 10 940 50 {lab=seg1}
+N 940 110 940 120 {lab=seg1_degen}
+N 940 180 940 200 {lab=vss}
+N 940 -50 940 -90 {lab=source_bias}
+C {nfet.sym} 1020 80 0 0 {name=N13 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 1040 80 0 1 {name=m11 sig_type=std_logic lab=vss}
+T {4 steps} 1050 88 0 0 0.12 0.12 {}
+C {nfet.sym} 1020 -20 0 0 {name=N14 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1040 -20 0 1 {name=m12 sig_type=std_logic lab=vss}
+T {icp2} 1050 -12 0 0 0.12 0.12 {}
+C {res.sym} 1040 150 0 0 {name=R14 value=108k}
+T {R11 x 18/4} 1055 158 0 0 0.12 0.12 {}
+C {lab_pin.sym} 1000 80 0 0 {name=m13 sig_type=std_logic lab=set_gate}
+C {lab_pin.sym} 1000 -20 0 0 {name=m14 sig_type=std_logic lab=icp2}
+N 1040 10 1040 50 {lab=seg2}
+N 1040 110 1040 120 {lab=seg2_degen}
+N 1040 180 1040 200 {lab=vss}
+N 1040 -50 1040 -90 {lab=source_bias}
+C {nfet.sym} 1120 80 0 0 {name=N15 model=nmos_lvt l=40n nfin=8}
+C {lab_pin.sym} 1140 80 0 1 {name=m15 sig_type=std_logic lab=vss}
+T {8 steps} 1150 88 0 0 0.12 0.12 {}
+C {nfet.sym} 1120 -20 0 0 {name=N16 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1140 -20 0 1 {name=m16 sig_type=std_logic lab=vss}
+T {icp3} 1150 -12 0 0 0.12 0.12 {}
+C {res.sym} 1140 150 0 0 {name=R15 value=54k}
+T {R11 x 18/8} 1155 158 0 0 0.12 0.12 {}
+C {lab_pin.sym} 1100 80 0 0 {name=m17 sig_type=std_logic lab=set_gate}
+C {lab_pin.sym} 1100 -20 0 0 {name=m18 sig_type=std_logic lab=icp3}
+N 1140 10 1140 50 {lab=seg3}
+N 1140 110 1140 120 {lab=seg3_degen}
+N 1140 180 1140 200 {lab=vss}
+N 1140 -50 1140 -90 {lab=source_bias}
+C {nfet.sym} 1220 80 0 0 {name=N58 model=nmos_lvt l=40n nfin=16}
+C {lab_pin.sym} 1240 80 0 1 {name=m19 sig_type=std_logic lab=vss}
+T {16 steps} 1250 88 0 0 0.12 0.12 {}
+C {nfet.sym} 1220 -20 0 0 {name=N59 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1240 -20 0 1 {name=m20 sig_type=std_logic lab=vss}
+T {icp4} 1250 -12 0 0 0.12 0.12 {}
+C {res.sym} 1240 150 0 0 {name=R16 value=27k}
+T {R11 x 18/16} 1255 158 0 0 0.12 0.12 {}
+C {lab_pin.sym} 1200 80 0 0 {name=m21 sig_type=std_logic lab=set_gate}
+C {lab_pin.sym} 1200 -20 0 0 {name=m22 sig_type=std_logic lab=icp4}
+N 1240 10 1240 50 {lab=seg4}
+N 1240 110 1240 120 {lab=seg4_degen}
+N 1240 180 1240 200 {lab=vss}
+N 1240 -50 1240 -90 {lab=source_bias}
+C {nfet.sym} 1320 80 0 0 {name=N60 model=nmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 1340 80 0 1 {name=m23 sig_type=std_logic lab=vss}
+T {32 steps} 1350 88 0 0 0.12 0.12 {}
+C {nfet.sym} 1320 -20 0 0 {name=N61 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1340 -20 0 1 {name=m24 sig_type=std_logic lab=vss}
+T {icp5} 1350 -12 0 0 0.12 0.12 {}
+C {res.sym} 1340 150 0 0 {name=R17 value=13.5k}
+T {R11 x 18/32} 1355 158 0 0 0.12 0.12 {}
+C {lab_pin.sym} 1300 80 0 0 {name=m25 sig_type=std_logic lab=set_gate}
+C {lab_pin.sym} 1300 -20 0 0 {name=m26 sig_type=std_logic lab=icp5}
+N 1340 10 1340 50 {lab=seg5}
+N 1340 110 1340 120 {lab=seg5_degen}
+N 1340 180 1340 200 {lab=vss}
+N 1340 -50 1340 -90 {lab=source_bias}
+N 740 -90 840 -90 {lab=source_bias}
+N 840 -90 940 -90 {lab=source_bias}
+N 940 -90 1040 -90 {lab=source_bias}
+N 1040 -90 1140 -90 {lab=source_bias}
+N 1140 -90 1240 -90 {lab=source_bias}
+N 1240 -90 1340 -90 {lab=source_bias}
+N 1340 -90 1380 -90 {lab=source_bias}
+C {lab_pin.sym} 1380 -90 0 1 {name=m27 sig_type=std_logic lab=source_bias}
+N 740 200 840 200 {lab=vss}
+N 840 200 940 200 {lab=vss}
+N 940 200 1040 200 {lab=vss}
+N 1040 200 1140 200 {lab=vss}
+N 1140 200 1240 200 {lab=vss}
+N 1240 200 1340 200 {lab=vss}
+T {drain switches carry no matched current} 830 12 0 0 0.15 0.15 {}
+T {degeneration legs: icp4 and icp5 add conductance as they add current} 2700 -360 0 0 0.3 0.3 {}
+T {diode: 4 x the source legs} 2700 -305 0 0 0.15 0.15 {}
+C {pfet.sym} 2700 -260 2 1 {name=N62 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2720 -260 0 1 {name=m28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 -260 0 0 {name=m29 sig_type=std_logic lab=icp4_b}
+N 2720 -290 2720 -300 {lab=vdd}
+C {lab_pin.sym} 2720 -300 0 1 {name=m30 sig_type=std_logic lab=vdd}
+C {res.sym} 2720 -200 0 0 {name=R18 value=36k}
+N 2720 -170 2800 -170 {lab=diode_degen}
+C {lab_pin.sym} 2800 -170 0 1 {name=m31 sig_type=std_logic lab=diode_degen}
+T {16/18 of the base, 1 fin} 2815 -252 0 0 0.12 0.12 {}
+C {pfet.sym} 2960 -260 2 1 {name=N63 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 2980 -260 0 1 {name=m32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2940 -260 0 0 {name=m33 sig_type=std_logic lab=icp5_b}
+N 2980 -290 2980 -300 {lab=vdd}
+C {lab_pin.sym} 2980 -300 0 1 {name=m34 sig_type=std_logic lab=vdd}
+C {res.sym} 2980 -200 0 0 {name=R19 value=18k}
+N 2980 -170 3060 -170 {lab=diode_degen}
+C {lab_pin.sym} 3060 -170 0 1 {name=m35 sig_type=std_logic lab=diode_degen}
+T {32/18 of the base, 2 fins} 3075 -252 0 0 0.12 0.12 {}
+T {up source} 2700 -135 0 0 0.15 0.15 {}
+C {pfet.sym} 2700 -90 2 1 {name=N64 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 2720 -90 0 1 {name=m36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 -90 0 0 {name=m37 sig_type=std_logic lab=icp4_b}
+N 2720 -120 2720 -130 {lab=vdd}
+C {lab_pin.sym} 2720 -130 0 1 {name=m38 sig_type=std_logic lab=vdd}
+C {res.sym} 2720 -30 0 0 {name=R20 value=9k}
+N 2720 0 2800 0 {lab=source_degen}
+C {lab_pin.sym} 2800 0 0 1 {name=m39 sig_type=std_logic lab=source_degen}
+T {16/18 of the base, 4 fins} 2815 -82 0 0 0.12 0.12 {}
+C {pfet.sym} 2960 -90 2 1 {name=N65 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2980 -90 0 1 {name=m40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2940 -90 0 0 {name=m41 sig_type=std_logic lab=icp5_b}
+N 2980 -120 2980 -130 {lab=vdd}
+C {lab_pin.sym} 2980 -130 0 1 {name=m42 sig_type=std_logic lab=vdd}
+C {res.sym} 2980 -30 0 0 {name=R21 value=4.5k}
+N 2980 0 3060 0 {lab=source_degen}
+C {lab_pin.sym} 3060 0 0 1 {name=m43 sig_type=std_logic lab=source_degen}
+T {32/18 of the base, 8 fins} 3075 -82 0 0 0.12 0.12 {}
+T {replica source, copy of the up source} 2700 35 0 0 0.15 0.15 {}
+C {pfet.sym} 2700 80 2 1 {name=N66 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 2720 80 0 1 {name=m44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 80 0 0 {name=m45 sig_type=std_logic lab=icp4_b}
+N 2720 50 2720 40 {lab=vdd}
+C {lab_pin.sym} 2720 40 0 1 {name=m46 sig_type=std_logic lab=vdd}
+C {res.sym} 2720 140 0 0 {name=R22 value=9k}
+N 2720 170 2800 170 {lab=replica_source_degen}
+C {lab_pin.sym} 2800 170 0 1 {name=m47 sig_type=std_logic lab=replica_source_degen}
+T {16/18 of the base, 4 fins} 2815 88 0 0 0.12 0.12 {}
+C {pfet.sym} 2960 80 2 1 {name=N67 model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2980 80 0 1 {name=m48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2940 80 0 0 {name=m49 sig_type=std_logic lab=icp5_b}
+N 2980 50 2980 40 {lab=vdd}
+C {lab_pin.sym} 2980 40 0 1 {name=m50 sig_type=std_logic lab=vdd}
+C {res.sym} 2980 140 0 0 {name=R23 value=4.5k}
+N 2980 170 3060 170 {lab=replica_source_degen}
+C {lab_pin.sym} 3060 170 0 1 {name=m51 sig_type=std_logic lab=replica_source_degen}
+T {32/18 of the base, 8 fins} 3075 88 0 0 0.12 0.12 {}
+T {down sink} 2700 205 0 0 0.15 0.15 {}
+C {res.sym} 2720 250 0 0 {name=R24 value=9k}
+N 2720 220 2800 220 {lab=sink_degen}
+C {lab_pin.sym} 2800 220 0 1 {name=m52 sig_type=std_logic lab=sink_degen}
+C {nfet.sym} 2700 310 0 0 {name=N68 model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 2720 310 0 1 {name=m53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 310 0 0 {name=m54 sig_type=std_logic lab=icp4}
+N 2720 340 2720 350 {lab=vss}
+C {lab_pin.sym} 2720 350 0 1 {name=m55 sig_type=std_logic lab=vss}
+T {16/18 of the base, 4 fins} 2815 258 0 0 0.12 0.12 {}
+C {res.sym} 2980 250 0 0 {name=R25 value=4.5k}
+N 2980 220 3060 220 {lab=sink_degen}
+C {lab_pin.sym} 3060 220 0 1 {name=m56 sig_type=std_logic lab=sink_degen}
+C {nfet.sym} 2960 310 0 0 {name=N69 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2980 310 0 1 {name=m57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2940 310 0 0 {name=m58 sig_type=std_logic lab=icp5}
+N 2980 340 2980 350 {lab=vss}
+C {lab_pin.sym} 2980 350 0 1 {name=m59 sig_type=std_logic lab=vss}
+T {32/18 of the base, 8 fins} 3075 258 0 0 0.12 0.12 {}
+T {replica sink, copy of the down sink} 2700 375 0 0 0.15 0.15 {}
+C {res.sym} 2720 420 0 0 {name=R26 value=9k}
+N 2720 390 2800 390 {lab=replica_sink_degen}
+C {lab_pin.sym} 2800 390 0 1 {name=m60 sig_type=std_logic lab=replica_sink_degen}
+C {nfet.sym} 2700 480 0 0 {name=N70 model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 2720 480 0 1 {name=m61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 480 0 0 {name=m62 sig_type=std_logic lab=icp4}
+N 2720 510 2720 520 {lab=vss}
+C {lab_pin.sym} 2720 520 0 1 {name=m63 sig_type=std_logic lab=vss}
+T {16/18 of the base, 4 fins} 2815 428 0 0 0.12 0.12 {}
+C {res.sym} 2980 420 0 0 {name=R27 value=4.5k}
+N 2980 390 3060 390 {lab=replica_sink_degen}
+C {lab_pin.sym} 3060 390 0 1 {name=m64 sig_type=std_logic lab=replica_sink_degen}
+C {nfet.sym} 2960 480 0 0 {name=N71 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2980 480 0 1 {name=m65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2940 480 0 0 {name=m66 sig_type=std_logic lab=icp5}
+N 2980 510 2980 520 {lab=vss}
+C {lab_pin.sym} 2980 520 0 1 {name=m67 sig_type=std_logic lab=vss}
+T {32/18 of the base, 8 fins} 3075 428 0 0 0.12 0.12 {}
+T {bits for the pmos legs} 2700 600 0 0 0.3 0.3 {}
+C {pfet.sym} 2720 680 2 1 {name=N72 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2740 680 0 1 {name=m68 sig_type=std_logic lab=vdd}
+T {static: 1 fin} 2750 688 0 0 0.12 0.12 {}
+C {nfet.sym} 2720 780 0 0 {name=N73 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2740 780 0 1 {name=m69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 680 0 0 {name=m70 sig_type=std_logic lab=icp4}
+C {lab_pin.sym} 2700 780 0 0 {name=m71 sig_type=std_logic lab=icp4}
+N 2740 650 2740 640 {lab=vdd}
+C {lab_pin.sym} 2740 640 0 1 {name=m72 sig_type=std_logic lab=vdd}
+N 2740 810 2740 820 {lab=vss}
+C {lab_pin.sym} 2740 820 0 1 {name=m73 sig_type=std_logic lab=vss}
+N 2740 710 2740 730 {lab=icp4_b}
+N 2740 730 2740 750 {lab=icp4_b}
+N 2740 730 2800 730 {lab=icp4_b}
+C {lab_pin.sym} 2800 730 0 1 {name=m74 sig_type=std_logic lab=icp4_b}
+C {pfet.sym} 2980 680 2 1 {name=N74 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3000 680 0 1 {name=m75 sig_type=std_logic lab=vdd}
+T {static: 1 fin} 3010 688 0 0 0.12 0.12 {}
+C {nfet.sym} 2980 780 0 0 {name=N75 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3000 780 0 1 {name=m76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 680 0 0 {name=m77 sig_type=std_logic lab=icp5}
+C {lab_pin.sym} 2960 780 0 0 {name=m78 sig_type=std_logic lab=icp5}
+N 3000 650 3000 640 {lab=vdd}
+C {lab_pin.sym} 3000 640 0 1 {name=m79 sig_type=std_logic lab=vdd}
+N 3000 810 3000 820 {lab=vss}
+C {lab_pin.sym} 3000 820 0 1 {name=m80 sig_type=std_logic lab=vss}
+N 3000 710 3000 730 {lab=icp5_b}
+N 3000 730 3000 750 {lab=icp5_b}
+N 3000 730 3060 730 {lab=icp5_b}
+C {lab_pin.sym} 3060 730 0 1 {name=m81 sig_type=std_logic lab=icp5_b}
+C {lab_pin.sym} 740 -210 0 1 {name=m82 sig_type=std_logic lab=diode_degen}
+C {lab_pin.sym} 1520 -230 0 1 {name=m83 sig_type=std_logic lab=source_degen}
+C {lab_pin.sym} 1760 -230 0 1 {name=m84 sig_type=std_logic lab=replica_source_degen}
+C {lab_pin.sym} 1520 200 0 1 {name=m85 sig_type=std_logic lab=sink_degen}
+C {lab_pin.sym} 1760 200 0 1 {name=m86 sig_type=std_logic lab=replica_sink_degen}
