@@ -10,12 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import edges  # noqa: E402
 import loop_figures as figures  # noqa: E402
+import pump_bench  # noqa: E402
 from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
-from model import pll_model  # noqa: E402
+from model import band_choice, pll_model, pump_table  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
-RATIO = 19
+SPEED_BIN = 6
+RATIO = 13 + SPEED_BIN
 TARGET = FREF * RATIO
 WINDOW = (0.40, 0.50, 0.60)
 RING_STEP = 1 / (50 * TARGET)
@@ -54,7 +56,7 @@ BUFFER = "xbuf vdd 0 outp outn clk clkb cml2cmos"
 DIVIDER = "xdiv vdd_div 0 clk n0 n1 n2 n3 n4 rst fb divider"
 BIAS = "xbias vdd 0 en ibias vbias vmid vlo vhi bias"
 DETECTOR = "xpfd vdd 0 ref fb up dn pfd"
-PUMP = "xpump vdd 0 up dn b0 b1 b2 b3 en vbias vctrl pump"
+PUMP = "xpump vdd 0 up dn icp0 icp1 icp2 icp3 icp4 icp5 en vbias vctrl pump"
 FILTER = "xfilter vdd 0 vctrl vmid hold fll_en filter"
 FLL = ("xfll vdd 0 ref fb fll_en fll_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6"
        " vbias vmid vctrl fll_sign fll")
@@ -149,10 +151,18 @@ def ring_frequency(corner, band, vctrl):
 
 
 def fit_ring(corner):
+    """The band that the sequencer keeps for N x fref, its fit, and the pump code for it."""
+    ring = ring_runner(corner)
+
+    def frequency(band, level):
+        return ring(band, level * corner.vdd)
+
+    band = band_choice.choose(frequency, TARGET).band
     points = np.array(WINDOW) * corner.vdd
-    band, frequencies = figures.search_band(ring_runner(corner), TARGET, points)
-    fit = figures.band_fit(points, frequencies, TARGET)
+    fit = figures.band_fit(points, [ring(band, v) for v in points], TARGET)
     fit["band"] = band
+    fit["half"] = band_choice.window_half(fit["vlock"], corner.vdd)
+    fit["code"] = pump_table.code(corner.name, SPEED_BIN, band, fit["half"])
     return fit
 
 
@@ -188,6 +198,7 @@ Cref ref 0 {{1f*wire_scale}}
 Cfb fb 0 {{1f*wire_scale}}
 Cvctrl vctrl 0 {{1f*wire_scale}}
 {logic_sources(corner, "b", fit['band'], 4)}
+{logic_sources(corner, "icp", fit['code'], 6)}
 {static_sources(corner, BIAS, PUMP, FILTER)}
 {BIAS}
 {settling_detector(corner)[0]}
@@ -228,38 +239,6 @@ def settling_run(corner, fit):
     return {"errors": errors, "start": start}
 
 
-def pump_deck(corner, band, vctrl):
-    """Pump current into a held control voltage, up then down."""
-    return f"""pump current at band {band}, vctrl {vctrl:.4f} V
-{corner.preamble()}{corner.include("blocks/pump.sp")}{corner.include("blocks/bias.sp")}
-vdd vdd 0 {{vdd}}
-vhold vctrl 0 {vctrl}
-{logic_sources(corner, "b", band, 4)}
-{static_sources(corner, BIAS, PUMP)}
-vupsrc up_drive 0 pwl(0 {{vdd}} 200n {{vdd}} 200.05n 0)
-rup up_drive up 1k
-vdnsrc dn_drive 0 pwl(0 0 200n 0 200.05n {{vdd}})
-rdn dn_drive dn 1k
-{BIAS}
-{PUMP}
-.tran 100p 400n 0 1n
-.control
-run
-{COST_LINES}meas tran source avg i(vhold) from=150n to=200n
-meas tran sink avg i(vhold) from=350n to=400n
-echo "source = $&source"
-echo "sink = $&sink"
-.endc
-.end
-"""
-
-
-def pump_current(corner, band, vctrl):
-    found = corner.run(f"pump_b{band}", pump_deck(corner, band, vctrl), ["source", "sink"],
-                       stops=[400e-9])
-    return figures.pump_current(found["source"], found["sink"])
-
-
 def transistor_deck(corner, fit, vstart, stop, ref_start, name):
     """Every block on transistors, started from a control voltage."""
     detector = DETECTOR.replace(" vdd ", " vdd_pfd ", 1)
@@ -279,6 +258,7 @@ vdrive vdd_drive 0 {{vdd}}
 xref vdd_drive 0 refsrc ref driver
 {wires(LOOP_NETS)}
 {logic_sources(corner, "b", fit['band'], 4)}
+{logic_sources(corner, "icp", fit['code'], 6)}
 {logic_sources(corner, "n", RATIO, 5)}
 {static_sources(corner, *instances)}
 vrstsrc rst_drive 0 pwl(0 {{vdd}} {RESTART_TIME} {{vdd}} {RESTART_TIME + 20e-12} 0)
@@ -383,7 +363,8 @@ def main(argv=None):
         else:
             split(corner)
         print(corner.spent())
-    except (SimulationError, edges.WaveformError, figures.FigureError, ValueError) as error:
+    except (SimulationError, edges.WaveformError, figures.FigureError, pump_bench.MeasurementError,
+            ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     return 0
@@ -394,8 +375,12 @@ def fit_and_pump(corner):
     print(f"band = {fit['band']}")
     print(f"vlock_v = {fit['vlock']:.5f}")
     print(f"kvco_ghz_per_v = {fit['kvco'] / 1e9:.4f}")
-    icp = pump_current(corner, fit["band"], fit["vlock"])
-    print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"window_half = {fit['half']}")
+    print(f"icp_code = {fit['code']}")
+
+    # the loop gain is the pump's charge against phase near zero, not its DC current
+    icp = pump_bench.switching(corner, fit["code"], fit["vlock"], None, "pump_gain")["gain"]
+    print(f"detector_gain_ua = {icp * 1e6:.3f}")
     return fit, icp
 
 

@@ -41,28 +41,6 @@ def window_side(frequencies, target):
     return 0
 
 
-def search_band(frequency, target, points, bands=16):
-    """Binary search on the middle point, then up to three steps toward the window.
-
-    `frequency(band, vctrl)` runs the ring. Returns the band and its frequencies at `points`.
-    """
-    points = _series("points", points, 3)
-    middle = points[len(points) // 2]
-    band = 0
-    for bit in reversed([1 << k for k in range(bands.bit_length() - 1)]):
-        if frequency(band | bit, middle) <= target:
-            band |= bit
-    for _ in range(3):
-        frequencies = [frequency(band, v) for v in points]
-        side = window_side(frequencies, target)
-        if side == 0:
-            return band, np.array(frequencies)
-        if not 0 <= band + side < bands:
-            break
-        band += side
-    raise FigureError(f"no band near {band} holds {target:.4e} Hz inside the window")
-
-
 def band_fit(points, frequencies, target):
     """Quadratic through three window points; lock voltage and gain at the target.
 

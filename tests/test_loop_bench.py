@@ -10,7 +10,7 @@ import loop_bench  # noqa: E402
 from spice_run import COST_LINES  # noqa: E402
 
 FIT = {"band": 10, "f0": 4.74e9, "k1": 3.5e9, "k2": 1.9e9, "centre": 0.35, "vlock": 0.3527,
-       "kvco": 3.56e9}
+       "kvco": 3.56e9, "half": 1, "code": 37}
 
 
 class FakeCorner:
@@ -31,12 +31,11 @@ def decks():
     return {
         "ring": loop_bench.ring_deck(corner, 10, 0.35),
         "settle": loop_bench.settling_deck(corner, FIT, 0.3777, -0.0375, 1e-6),
-        "pump": loop_bench.pump_deck(corner, 10, 0.3527),
         "transistor": loop_bench.transistor_deck(corner, FIT, 0.3527, 50e-9, 5.6e-9, "late"),
     }
 
 
-@pytest.mark.parametrize("name", ["ring", "settle", "pump", "transistor"])
+@pytest.mark.parametrize("name", ["ring", "settle", "transistor"])
 def test_every_transient_reports_its_cost(name):
     deck = decks()[name]
     assert deck.count(".tran ") == 1
@@ -44,7 +43,7 @@ def test_every_transient_reports_its_cost(name):
     assert control.index("run\n") < control.index(COST_LINES)
 
 
-@pytest.mark.parametrize("name", ["ring", "settle", "pump", "transistor"])
+@pytest.mark.parametrize("name", ["ring", "settle", "transistor"])
 def test_no_shunt_in_a_deck(name):
     deck = decks()[name].lower()
     assert "rshunt" not in deck
@@ -107,3 +106,12 @@ def test_every_block_on_transistors_steps_at_a_hundredth_of_a_period():
 def test_settling_run_writes_c1_for_the_model_start():
     control = decks()["settle"].split(".control")[1]
     assert f"v({loop_bench.INTEGRATOR})" in control
+
+
+@pytest.mark.parametrize("name", ["settle", "transistor"])
+def test_pump_takes_the_code_of_the_table(name):
+    deck = decks()[name]
+    levels = {k: f"Vicp{k}src icp{k}_drive 0 {0.7 if (37 >> k) & 1 else 0.0}" for k in range(6)}
+    for line in levels.values():
+        assert line in deck
+    assert "b0 b1 b2 b3 en vbias" not in deck

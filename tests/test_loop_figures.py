@@ -15,11 +15,6 @@ TARGET = 4.75e9
 POINTS = np.array([0.28, 0.35, 0.42])
 
 
-def ring(band, vctrl):
-    # bands 0.4 GHz apart, 3 GHz/V
-    return 2.0e9 + 0.4e9 * band + 3e9 * (vctrl - 0.35)
-
-
 # band and lock voltage
 
 def test_window_side():
@@ -32,35 +27,6 @@ def test_window_side():
 def test_window_side_needs_rising_frequencies(frequencies):
     with pytest.raises(figures.FigureError):
         figures.window_side(frequencies, TARGET)
-
-
-def test_search_band_finds_the_band_holding_the_target():
-    runs = []
-
-    def counted(band, vctrl):
-        runs.append((band, vctrl))
-        return ring(band, vctrl)
-
-    band, frequencies = figures.search_band(counted, TARGET, POINTS)
-    assert band == 7
-    assert frequencies == pytest.approx([ring(7, v) for v in POINTS])
-    assert [b for b, _ in runs] == [8, 4, 6, 7, 6, 6, 6, 7, 7, 7]
-
-
-def test_search_band_steps_down_into_the_window():
-    def steep(band, vctrl):
-        return 2.0e9 + 0.4e9 * band + 20e9 * (vctrl - 0.35)
-
-    band, _ = figures.search_band(steep, 4.05e9, POINTS)
-    assert band == 5
-
-
-def test_search_band_with_the_target_between_bands_fails():
-    def narrow(band, vctrl):
-        return 2.0e9 + 0.4e9 * band + 0.5e9 * (vctrl - 0.35)
-
-    with pytest.raises(figures.FigureError, match="no band"):
-        figures.search_band(narrow, 4.2e9, POINTS)
 
 
 def quadratic(f0, k1, k2, centre=0.35):

@@ -193,3 +193,75 @@ def test_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert pump_bench.main([]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+# shortened cycles
+
+def test_period_charges_add_the_idle_current_for_the_rest_of_the_period():
+    span, tail = 1e-9, 0.2e-9
+    starts = [0.0, span]
+    time = np.arange(0, 2 * span + 2e-12, 1e-12)
+    leak = 2e-9
+    current = np.full_like(time, leak)
+    for start, width in zip(starts, (30e-12, 45e-12)):
+        current[(time >= start + 0.2e-9) & (time < start + 0.2e-9 + width)] += 20e-6
+    charges = pump_bench.period_charges(time, current, starts, span, PERIOD, tail)
+    expected = [20e-6 * width + leak * PERIOD for width in (30e-12, 45e-12)]
+    assert charges == pytest.approx(expected, rel=0.02)
+
+    # the same waveform over whole periods gives the same charges
+    assert pump_bench.period_charges(time, current, starts, span, span, tail) == pytest.approx(
+        [20e-6 * width + leak * span for width in (30e-12, 45e-12)], rel=0.02)
+
+
+def test_idle_current_of_each_cycle():
+    time = np.linspace(0, 2e-9, 2001)
+    current = np.where(time < 1e-9, 1e-9, -3e-9)
+    assert pump_bench.idle_currents(time, current, [0.0, 1e-9], 1e-9, 0.2e-9) == pytest.approx(
+        [1e-9, -3e-9], rel=0.02)
+
+
+@pytest.mark.parametrize("span, tail", [(1e-9, 0.0), (1e-9, 1e-9), (5e-9, 0.2e-9)])
+def test_bad_cycle_or_tail_fails(span, tail):
+    time = np.linspace(0, 6e-9, 601)
+    with pytest.raises(MeasurementError):
+        pump_bench.period_charges(time, np.zeros_like(time), [0.0], span, PERIOD, tail)
+
+
+def test_harmonic_of_a_shortened_cycle_matches_the_whole_period():
+    starts = [0.0]
+    time, current = pulse_train(starts, [40e-12], 25e-6, step=0.1e-12)
+    whole = pump_bench.cycle_harmonics(time, current, starts, PERIOD)[0]
+    short = pump_bench.cycle_harmonics(time, current + 1e-9, starts, PERIOD, 1.5e-9, [1e-9])[0]
+    assert short == pytest.approx(whole, rel=1e-3)
+
+
+def test_harmonic_with_idle_currents_that_do_not_fit_fails():
+    time, current = pulse_train([0.0], [40e-12], 25e-6)
+    with pytest.raises(MeasurementError):
+        pump_bench.cycle_harmonics(time, current, [0.0], PERIOD, 1.5e-9, [1e-9, 2e-9])
+
+
+# code bits
+
+def test_code_bits_least_significant_first():
+    assert pump_bench.bits(1, 6) == [1, 0, 0, 0, 0, 0]
+    assert pump_bench.bits(32, 6) == [0, 0, 0, 0, 0, 1]
+    assert pump_bench.bits(45, 6) == [1, 0, 1, 1, 0, 1]
+
+
+@pytest.mark.parametrize("value", [-1, 64, 2.5])
+def test_code_outside_the_bits_fails(value):
+    with pytest.raises(ValueError):
+        pump_bench.bits(value, 6)
+
+
+def test_code_sources_drive_each_bit_through_a_gate_resistance():
+    class Corner:
+        vdd = 0.7
+
+    text = pump_bench.code_sources(Corner(), 33)
+    assert "vicp0src icp0_drive 0 0.7" in text and "vicp5src icp5_drive 0 0.7" in text
+    assert "vicp1src icp1_drive 0 0.0" in text
+    assert "ricp3 icp3_drive icp3 1k" in text
+    assert pump_bench.PUMP_CODE_PORTS == "icp0 icp1 icp2 icp3 icp4 icp5"

@@ -2,112 +2,110 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import pump_code  # noqa: E402
+from model import pump_table  # noqa: E402
 
-MIDDLES = [3.0e9 * 1.07 ** band for band in range(16)]
-
-
-# band search
-
-@pytest.mark.parametrize("target, band", [
-    (MIDDLES[6] + 1e6, 6),
-    (MIDDLES[6], 6),
-    (MIDDLES[6] - 1e6, 5),
-    (MIDDLES[15] + 1e9, 15),
-    (MIDDLES[0] - 1e6, 0),
-])
-def test_search_keeps_the_highest_band_not_above_the_target(target, band):
-    assert pump_code.search_band(lambda code: MIDDLES[code], target) == band
+LEVELS = (0.40, 0.50, 0.60)
+VDD = 0.7
 
 
-# lock point
+# ring gain at each tuning point
 
-def test_quadratic_gives_the_local_gain():
-    points = [0.28, 0.35, 0.42]
-
+def test_ring_gains_of_a_quadratic():
     def ring(v):
         return 4.7e9 + 3.2e9 * (v - 0.35) + 5e9 * (v - 0.35) ** 2
 
-    target = ring(0.38)
-    vlock, slope = pump_code.lock_point(points, [ring(v) for v in points], target)
-    assert vlock == pytest.approx(0.38, abs=1e-9)
-    assert slope == pytest.approx(3.2e9 + 2 * 5e9 * 0.03, rel=1e-9)
+    gains = pump_code.ring_gains(LEVELS, [ring(level * VDD) for level in LEVELS], VDD)
+    for level in LEVELS:
+        assert gains[level] == pytest.approx(3.2e9 + 2 * 5e9 * (level * VDD - 0.35), rel=1e-9)
 
 
-def test_straight_line_lock():
-    points = [0.28, 0.35, 0.42]
+def test_ring_gains_scale_with_the_supply():
     frequencies = [4.5e9, 4.7e9, 4.9e9]
-    vlock, slope = pump_code.lock_point(points, frequencies, 4.6e9)
-    assert vlock == pytest.approx(0.315, abs=1e-9)
-    assert slope == pytest.approx(0.2e9 / 0.07, rel=1e-9)
-
-
-@pytest.mark.parametrize("target", [4.49e9, 4.91e9])
-def test_target_outside_the_window_has_no_lock(target):
-    assert pump_code.lock_point([0.28, 0.35, 0.42], [4.5e9, 4.7e9, 4.9e9], target) is None
+    assert pump_code.ring_gains(LEVELS, frequencies, 0.7)[0.5] == pytest.approx(0.2e9 / 0.07)
+    assert pump_code.ring_gains(LEVELS, frequencies, 0.35)[0.5] == pytest.approx(0.4e9 / 0.07)
 
 
 @pytest.mark.parametrize("frequencies", [
     [4.9e9, 4.7e9, 4.5e9],
-    [4.5e9, 4.5e9, 4.9e9],
     [4.5e9, float("nan"), 4.9e9],
     [4.5e9, 4.9e9],
+    [4.5e9, 4.9e9, 4.91e9],
 ])
 def test_garbled_ring_data_fails(frequencies):
     with pytest.raises(ValueError):
-        pump_code.lock_point([0.28, 0.35, 0.42], frequencies, 4.6e9)
+        pump_code.ring_gains(LEVELS, frequencies, VDD)
 
 
-# centred current
+# detector gain over DC current between the measured codes
 
-def test_centred_current_puts_the_window_centre_between_the_models():
-    icp = pump_code.centred_current(19, 3.66e9, 1.0, 1.0)
-    spread = pump_code.loop_spread(19, icp, 3.66e9, 1.0, 1.0)
-    assert math.sqrt(spread.bandwidth_min * spread.bandwidth_max) == pytest.approx(
-        math.sqrt(40e12), rel=1e-4)
-    assert 14e-6 < icp < 18e-6
-
-
-def test_centred_current_follows_the_gain_and_the_resistor():
-    base = pump_code.centred_current(19, 3.66e9, 1.0, 1.0)
-    assert pump_code.centred_current(19, 2 * 3.66e9, 1.0, 1.0) == pytest.approx(base / 2, rel=0.05)
-    assert pump_code.centred_current(13, 3.66e9, 1.0, 1.0) == pytest.approx(
-        base * 13 / 19, rel=0.05)
-    assert pump_code.centred_current(19, 3.66e9, 1.2, 1.0) == pytest.approx(base / 1.2, rel=0.05)
+def test_gain_ratio_is_linear_between_measured_codes():
+    ratio = pump_code.gain_ratio([0, 31, 63], [1.18, 1.16, 1.12])
+    assert ratio.shape == (64,)
+    assert ratio[0] == pytest.approx(1.18) and ratio[63] == pytest.approx(1.12)
+    assert ratio[31] == pytest.approx(1.16)
+    assert ratio[47] == pytest.approx(1.16 - 0.04 * 16 / 32)
 
 
-# worst case
-
-def case(ratio, band, low, high, margin):
-    return {"ratio": ratio, "band": band, "bandwidth_min": low, "bandwidth_max": high,
-            "phase_margin": margin}
-
-
-def test_worst_picks_each_figure_in_both_orders():
-    first = case(13, 4, 5.2e6, 6.0e6, 66.0)
-    second = case(19, 10, 5.9e6, 7.1e6, 62.0)
-    for cases in ([first, second], [second, first]):
-        low, high, margin = pump_code.worst(cases)
-        assert low is first and high is second and margin is second
-
-
-def test_worst_of_nothing_fails():
+@pytest.mark.parametrize("codes, ratios", [
+    ([0, 63], [1.1]),
+    ([0, 31], [1.1, 1.1]),
+    ([31, 0, 63], [1.1, 1.1, 1.1]),
+    ([0, 31, 63], [1.1, float("nan"), 1.1]),
+    ([0, 31, 63], [1.1, 0.0, 1.1]),
+])
+def test_garbled_gain_ratios_fail(codes, ratios):
     with pytest.raises(ValueError):
-        pump_code.worst([])
+        pump_code.gain_ratio(codes, ratios)
 
 
-def test_worst_with_a_missing_figure_fails():
-    with pytest.raises(ValueError):
-        pump_code.worst([case(13, 4, float("nan"), 6.0e6, 66.0)])
-    with pytest.raises(KeyError):
-        pump_code.worst([{"ratio": 13, "band": 4, "bandwidth_min": 5e6}])
+# code-centring search on the loop model
+
+def test_centred_code_sits_between_its_neighbours():
+    kvco = {0.40: 2.6e9, 0.50: 3.0e9}
+    gains = {level: np.array([pump_table.design_current(code) * 1.15 for code in range(64)])
+             for level in kvco}
+    code, spread = pump_code.centre_case(19, kvco, gains, 1.0, 1.0)
+    assert 0 < code < 63
+    assert 5e6 < spread.bandwidth_min < spread.bandwidth_max < 8e6
+
+    def error(value):
+        ends = [(gains[level][value], kvco[level]) for level in kvco]
+        result = pump_code.case_spread(19, ends, 1.0, 1.0)
+        return abs(pump_table.log_centre_error(result.bandwidth_min, result.bandwidth_max,
+                                               (5e6, 8e6)))
+
+    assert error(code) <= error(code - 1) and error(code) <= error(code + 1)
 
 
-def test_outside_signoff_fails(monkeypatch, capsys):
+def test_centred_code_follows_the_ring_gain():
+    gains = {level: np.array([pump_table.design_current(code) for code in range(64)])
+             for level in (0.50, 0.60)}
+    low = pump_code.centre_case(16, {0.50: 2.4e9, 0.60: 2.6e9}, gains, 1.0, 1.0)[0]
+    high = pump_code.centre_case(16, {0.50: 3.2e9, 0.60: 3.5e9}, gains, 1.0, 1.0)[0]
+    assert low > high
+
+
+def test_case_spread_takes_both_ends():
+    one = pump_code.case_spread(19, [(20e-6, 3.0e9)], 1.0, 1.0)
+    both = pump_code.case_spread(19, [(20e-6, 3.0e9), (20e-6, 3.6e9)], 1.0, 1.0)
+    assert both.bandwidth_min == pytest.approx(one.bandwidth_min)
+    assert both.bandwidth_max > one.bandwidth_max
+
+
+def test_ratio_of_each_speed_bin():
+    assert [pump_code.ratio_of(speed_bin) for speed_bin in pump_code.SPEED_BINS] == list(range(13, 20))
+
+
+def test_outside_signoff_fails(monkeypatch, capsys, tmp_path):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert pump_code.main([]) == 1
+    assert pump_code.main(["--table", str(tmp_path / "codes.toml")]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+    assert not (tmp_path / "codes.toml").exists()
