@@ -29,4 +29,4 @@ clean:
 	rm -rf build
 
 pump-code: cells
-	$(SIGNOFF) sim benches/design.toml pump_code --corner tt
+	for corner in tt ss ff; do $(SIGNOFF) sim benches/design.toml pump_code --corner $$corner || exit 1; done

@@ -106,20 +106,21 @@ xpump vdd 0 up dn {pump_bench.PUMP_CODE_PORTS} enable vbias vctrl pump
     for code in range(pump_table.CODES):
         alters = "\n".join(f"alter vicp{k}src dc = {corner.vdd if bit else 0.0}"
                            for k, bit in enumerate(pump_bench.bits(code, pump_bench.CODE_BITS)))
-        echoes = "\n".join(f'let up_{code}_{k} = up_current[{k}]\n'
-                           f'let down_{code}_{k} = -i(vhold)[{k}]\n'
-                           f'echo "up_{code}_{k} = $&up_{code}_{k}"\n'
+        ups = "\n".join(f'let up_{code}_{k} = i(vhold)[{k}]\necho "up_{code}_{k} = $&up_{code}_{k}"'
+                         for k in range(len(level_values)))
+        downs = "\n".join(f'let down_{code}_{k} = -i(vhold)[{k}]\n'
                            f'echo "down_{code}_{k} = $&down_{code}_{k}"'
                            for k in range(len(level_values)))
         blocks.append(f"""{alters}
 alter vup dc = {corner.vdd}
 alter vdn dc = 0
 dc vhold {low} {high + step / 2} {step}
-let up_current = i(vhold)
+{ups}
 alter vup dc = 0
 alter vdn dc = {corner.vdd}
 dc vhold {low} {high + step / 2} {step}
-{echoes}""")
+{downs}
+destroy all""")
     newline = "\n"
     return f"""pump currents at every code
 {corner.preamble().replace(f".include {corner.netlist}", "")}{text}

@@ -145,8 +145,8 @@ C {lab_pin.sym} 1580 60 0 0 {name=l207 sig_type=std_logic lab=dn_idle}
 C {nfet.sym} 1500 160 0 0 {name=N26 model=nmos_slvt l=40n nfin=192}
 C {lab_pin.sym} 1520 160 0 1 {name=l209 sig_type=std_logic lab=vss}
 T {192: as N18, low Vt for headroom} 1530 168 0 0 0.12 0.12 {}
-C {res.sym} 1520 230 0 0 {name=R6 value=8k}
-T {as R4} 1535 238 0 0 0.12 0.12 {}
+C {res.sym} 1520 230 0 0 {name=R6 value=6k}
+T {60 mV at code 0: sink headroom at 0.30 VDD} 1535 238 0 0 0.12 0.12 {}
 N 1520 90 1520 110 {lab=sink}
 N 1520 110 1520 130 {lab=sink}
 N 1520 110 1620 110 {lab=sink}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1800 -10 0 1 {name=l241 sig_type=std_logic lab=replica}
 C {nfet.sym} 1740 160 0 0 {name=N27 model=nmos_slvt l=40n nfin=192}
 C {lab_pin.sym} 1760 160 0 1 {name=l243 sig_type=std_logic lab=vss}
 T {copy of N26} 1770 168 0 0 0.12 0.12 {}
-C {res.sym} 1760 230 0 0 {name=R7 value=8k}
+C {res.sym} 1760 230 0 0 {name=R7 value=6k}
 T {copy of R6} 1775 238 0 0 0.12 0.12 {}
 N 1760 90 1760 130 {lab=replica_sink}
 C {lab_pin.sym} 1720 160 0 0 {name=l248 sig_type=std_logic lab=sink_bias}
@@ -622,7 +622,7 @@ N 2980 170 3060 170 {lab=replica_source_degen}
 C {lab_pin.sym} 3060 170 0 1 {name=m51 sig_type=std_logic lab=replica_source_degen}
 T {32/18 of the base, 8 fins} 3075 88 0 0 0.12 0.12 {}
 T {down sink} 2700 205 0 0 0.15 0.15 {}
-C {res.sym} 2720 250 0 0 {name=R24 value=9k}
+C {res.sym} 2720 250 0 0 {name=R24 value=6.75k}
 N 2720 220 2800 220 {lab=sink_degen}
 C {lab_pin.sym} 2800 220 0 1 {name=m52 sig_type=std_logic lab=sink_degen}
 C {nfet.sym} 2700 310 0 0 {name=N68 model=nmos_slvt l=20n nfin=4}
@@ -631,7 +631,7 @@ C {lab_pin.sym} 2680 310 0 0 {name=m54 sig_type=std_logic lab=icp4}
 N 2720 340 2720 350 {lab=vss}
 C {lab_pin.sym} 2720 350 0 1 {name=m55 sig_type=std_logic lab=vss}
 T {16/18 of the base, 4 fins} 2815 258 0 0 0.12 0.12 {}
-C {res.sym} 2980 250 0 0 {name=R25 value=4.5k}
+C {res.sym} 2980 250 0 0 {name=R25 value=3.375k}
 N 2980 220 3060 220 {lab=sink_degen}
 C {lab_pin.sym} 3060 220 0 1 {name=m56 sig_type=std_logic lab=sink_degen}
 C {nfet.sym} 2960 310 0 0 {name=N69 model=nmos_slvt l=20n nfin=8}
@@ -641,7 +641,7 @@ N 2980 340 2980 350 {lab=vss}
 C {lab_pin.sym} 2980 350 0 1 {name=m59 sig_type=std_logic lab=vss}
 T {32/18 of the base, 8 fins} 3075 258 0 0 0.12 0.12 {}
 T {replica sink, copy of the down sink} 2700 375 0 0 0.15 0.15 {}
-C {res.sym} 2720 420 0 0 {name=R26 value=9k}
+C {res.sym} 2720 420 0 0 {name=R26 value=6.75k}
 N 2720 390 2800 390 {lab=replica_sink_degen}
 C {lab_pin.sym} 2800 390 0 1 {name=m60 sig_type=std_logic lab=replica_sink_degen}
 C {nfet.sym} 2700 480 0 0 {name=N70 model=nmos_slvt l=20n nfin=4}
@@ -650,7 +650,7 @@ C {lab_pin.sym} 2680 480 0 0 {name=m62 sig_type=std_logic lab=icp4}
 N 2720 510 2720 520 {lab=vss}
 C {lab_pin.sym} 2720 520 0 1 {name=m63 sig_type=std_logic lab=vss}
 T {16/18 of the base, 4 fins} 2815 428 0 0 0.12 0.12 {}
-C {res.sym} 2980 420 0 0 {name=R27 value=4.5k}
+C {res.sym} 2980 420 0 0 {name=R27 value=3.375k}
 N 2980 390 3060 390 {lab=replica_sink_degen}
 C {lab_pin.sym} 3060 390 0 1 {name=m64 sig_type=std_logic lab=replica_sink_degen}
 C {nfet.sym} 2960 480 0 0 {name=N71 model=nmos_slvt l=20n nfin=8}

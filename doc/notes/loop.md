@@ -9,23 +9,27 @@ functions of `benches/loop_figures.py` and `benches/edges.py`, which `tests/` co
 | Run | Blocks on transistors | Length | Purpose |
 |---|---|---|---|
 | ring | ring, buffer, divider | 6.5 ns, 8 periods from 1.5 ns | band search and fit |
-| pump | pump, bias | 400 ns, `vctrl` held | pump current at the lock band |
+| pump gain | PFD, pump, filter, bias | three 1 ns cycles, feedback 15 ps early, aligned and late | the pump's gain near zero phase at the table's code |
 | settle | PFD, pump, filter, bias | 230 reference cycles | settling with a behavioural ring and divider |
 | restart | every block | 17 ns | the divider's first edge after its restart |
 | late, early | every block | 15 ns and 10 reference cycles | count, correction sign, power |
 
-The band search runs the ring at 0.5 VDD for a binary search at 4.75 GHz (N = 19), then moves the
-band until 4.75 GHz lies between the ring's frequencies at 0.40 and 0.60 VDD. A quadratic through
+The band for 4.75 GHz (N = 19, speed bin 6) is chosen by the sequencer's rule in
+`model/band_choice.py` (`choose`): a binary search at 0.5 VDD, then the window check at 0.40 and
+0.60 VDD. A quadratic through
 those three points gives the lock voltage `vlock` and the ring's gain there, and the settling run's
 behavioural ring (`benches/ring_divider_model.sp`) follows the same quadratic. Each ring point is
-run once. The pump current is half the difference of the source and sink currents into `vctrl`
-held at `vlock`, and a run whose source or sink has the wrong sign fails.
+run once. The half of the window where `vlock` lies (`band_choice.window_half`), the band and the
+speed bin pick the pump code from `model/pump_codes.toml` for the corner, which `make pump-code`
+writes; a missing or garbled entry fails the bench. The pump's gain at that code is the slope of
+charge per cycle against phase in the `pump` bench's own switching run, so the model takes the gain
+near zero phase and never the DC current.
 
 The settling run starts with C1 25 mV above `vlock` and the feedback edge 150 ps late. The late and
 early runs start at `vlock` with the feedback edge 40 ps late and 40 ps early at the PFD's pins.
 The ring runs of the fit step at no more than 1/50 of a ring period (4.2 ps), and the restart,
 late and early runs at 1/100 (2.1 ps). The settling run, whose ring is behavioural, steps at 5 ps
-at most. After the fit and the pump run, the settling run goes side by side with the restart run,
+at most. After the fit and the pump gain run, the settling run goes side by side with the restart run,
 and the late and early runs side by side after the restart, each in a folder of its own
 (`settle/`, `ten_cycles/`, `ten_cycles/late/`, `ten_cycles/early/`). Every run takes a core from
 the pool that `benches/spice_run.py` shares between all benches, so no more runs go at once than
@@ -34,7 +38,8 @@ the machine has cores.
 | Figure | Run | Meaning |
 |---|---|---|
 | `band`, `vlock_v`, `kvco_ghz_per_v` | ring | lock band, lock voltage and ring gain at 4.75 GHz |
-| `icp_ua` | pump | pump current at the lock band |
+| `window_half`, `icp_code` | ring | half of the window at `vlock` and the table's pump code |
+| `detector_gain_ua` | pump gain | charge per cycle against phase near zero phase, at that code |
 | `start_error_ps` | settle | phase error at the first reference edge |
 | `wander_ps` | settle | peak-to-peak phase error over the last 20 reference cycles |
 | `static_error_ps` | settle | mean phase error over the last 20 reference cycles, positive when fb is late |
@@ -46,7 +51,7 @@ the machine has cores.
 | `device_points`, `cpu_s` | all | BSIM-CMG devices times time points, and ngspice's user and system time |
 
 The model's agreement is taken run by run. `model/pll_model.py` predicts the phase error at every
-reference edge from the run's own starting state, with the measured pump current and ring gain.
+reference edge from the run's own starting state, with the measured pump gain and ring gain.
 The starting state is the first phase error, and `vctrl` and C1 (each on its own state of the
 filter) 20 ps before the first edge at the PFD. In the late and early runs both voltages are moved
 by the fit's own error (`fit_offset_mv`): the voltage at
