@@ -4,18 +4,29 @@
 
 The phase detector is two dynamic flip-flops with weak keepers, one clocked by `ref` and one by `fb`. An armed node is set high while the clock is low, and the clock edge then discharges the output node. A NAND gate and an inverter reset both flip-flops once both outputs are high. The reset path needs no added delay, because the latch reset and the output inverter already give a pulse of about 45 ps at tt.
 
-The charge pump sets a current of (VDD - `vref`)/R2 from a resistor of the filter's kind through the set loop, so the pump current follows 1/`res_scale` and Icp·R holds over corners. The set device (40 fins) is copied by a degenerated NMOS mirror of 34 fins plus segments of 1, 2, 4 and 8 fins, which band0 to band3 switch at their drains, so each band step adds 1/34 of the band 0 current. The mirror feeds a PMOS diode of 48 fins, which biases the up source and its replica copy at four times its current. The sources are 192-fin PMOS devices over 4 kOhm, the sinks 192-fin low-threshold NMOS devices over 4 kOhm. The replica amplifier sets the common gate of both sinks so that the replica node, where the replica source and sink meet through always-on copies of the switches, equals `vctrl`. The up and down currents therefore match at whatever `vctrl` the loop holds.
+The charge pump sets a current of (VDD - `vref`)/R2 from a resistor of the filter's kind through the set loop, so the pump current follows 1/`res_scale` and Icp·R holds over corners. The set device (40 fins over 10.8 kOhm) is copied by a current DAC of degenerated NMOS mirrors: a base of 18 fins and segments of 1, 2, 4, 8, 16 and 32 fins, which `icp0` to `icp5` switch at their drains. Every mirror carries the same current a fin and the same 60 mV across its resistor (R11 x 18 over its fin count), so each code step adds 1/18 of the code 0 current, and the current runs from 10 uA at code 0 to 45 uA at code 63 at tt in 63 equal steps. The DAC feeds a PMOS diode of 48 fins, which biases the up source and its replica copy at four times its current. The sources are 192-fin PMOS devices, the sinks 192-fin low-threshold NMOS devices. The replica amplifier sets the common gate of both sinks so that the replica node, where the replica source and sink meet through always-on copies of the switches, equals `vctrl`. The up and down currents therefore match at whatever `vctrl` the loop holds.
 
-Each source and sink is steered between `vctrl` and an idle node by a pair of two-fin super-low-threshold switches, so it never turns off and its drain stays near `vctrl`. The idle node is held at `vctrl` by a unity-gain buffer (a 128-fin pair, a degenerated 32-fin load and a 30 uA tail) with 1 pF on its output. Low `en` gates the switch drive only, so both currents go to the idle node and the bias and the replica loop stay settled for the hand-over.
+The degeneration of the diode, the sources and the sinks follows the code. Each has a base resistor and two legs that `icp4` and `icp5` switch in beside it, with 16/18 and 32/18 of the base conductance, so the voltage across the degeneration stays within 80 mV to 115 mV on the sources and the diode and 60 mV to 86 mV on the sinks over every code. A fixed resistor would give 4.5 times as much at code 63 as at code 0, which either leaves code 0 with too little degeneration for its matching or code 63 with no headroom. The diode's legs are four times the sources' resistance with a quarter of their switch fins, so the diode and the sources stay a scaled copy at every code. The PMOS legs take `icp4` and `icp5` through two inverters in the cell.
+
+Each source and sink is steered between `vctrl` and an idle node by a pair of four-fin super-low-threshold switches, so it never turns off and its drain stays near `vctrl`. The idle node is held at `vctrl` by a unity-gain buffer (a 128-fin pair, a degenerated 32-fin load and a 30 uA tail) with 1 pF on its output. Low `en` gates the switch drive only, so both currents go to the idle node and the bias and the replica loop stay settled for the hand-over.
 
 The switch drive has a NAND gate with `en`, an inverter and then, for each switch pair, an inverter and a transmission gate of equal delay. The up path ends in the inverter at its main switch and the down path in the transmission gate, so both main switches sit three stages behind the detector. The up NAND's pull-down stack has one fin against two in the down NAND, which turns the up switch on later and removes the 8 ps to 10 ps of static phase that the drive gave with equal gates.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | |
+| up, dn | in | detector outputs |
+| icp0 to icp5 | in | pump code, icp0 the least significant bit |
+| en | in | high steers the currents to `vctrl`, low to the idle node |
+| vref | in | set loop reference, tied to `vbias` in the loop |
+| vctrl | inout | control voltage |
 
 The loop filter holds R (9 kOhm), C1 (22 pF) and C2 (0.9 pF) with low-threshold transmission gates for the hold and the R bypass. The bias generator contains a self-biased current reference with a start-up circuit, a resistor divider for `vbias`, `vlo`, `vhi` and the input of `vmid`, and a class-AB source-follower buffer that drives `vmid`.
 
 | Block | Leaf cell | Ports |
 |---|---|---|
 | `pfd` | `phase_detector` | vdd vss ref fb up dn |
-| `pump` | `charge_pump` | vdd vss up dn band0 band1 band2 band3 en vref vctrl |
+| `pump` | `charge_pump` | vdd vss up dn icp0 icp1 icp2 icp3 icp4 icp5 en vref vctrl |
 | `filter` | `loop_filter` | vdd vss vctrl vmid hold fll_en |
 | `bias` | `bias_gen` | vdd vss en ibias vbias vmid vlo vhi |
 
@@ -23,111 +34,104 @@ The leaf cell of `pfd` is named `phase_detector` because a subcircuit cannot sha
 
 ## Matching
 
-The up and down currents differ by the main source against its replica copy and by the main sink against its replica copy. The mirror from the set device and the PMOS diode are common to both and set only the absolute current. A pair of n fins differs by 28 mV/sqrt(n) of threshold, and its current by that times gm/(I(1 + gm·Rs)). The sources and sinks run at about 0.11 uA a fin, in weak inversion (gm/I of 23/V at 125 C to 43/V at -40 C), with 80 mV to 100 mV across their degeneration.
+The up and down currents differ by the main source against its replica copy and by the main sink against its replica copy. The DAC and the PMOS diode are common to both and set only the absolute current. A pair of n fins differs by 28 mV/sqrt(n) of threshold, and its current by that times gm/(I(1 + gm·Rs)), about 2 mV/(n·kT/q + I·Rs) for the 192-fin devices in weak inversion. The voltage across the degeneration therefore sets the match, which is why the legs hold it near constant over the codes. Code 0 has the least, 80 mV on the sources and 60 mV on the sinks.
 
-| Pair | Fins | Degeneration | Share of up against down (sigma) |
+| Pair | Fins | Degeneration at code 0, 31, 63 | Estimated share of up against down (sigma) |
 |---|---|---|---|
-| up source against replica source | 192 | 4 kOhm, gm·Rs 1.8 to 3.4 | 1.7% to 2.0% |
-| down sink against replica sink | 192 | 4 kOhm, gm·Rs 1.8 to 3.4 | 1.7% to 2.0% |
-| sum of squares | | | 2.4% to 2.8% |
+| up source against replica source | 192 | 80, 115, 98 mV | 1.7% to 1.8% at code 0 |
+| down sink against replica sink | 192 | 60, 86, 74 mV | 2.1% to 2.2% at code 0 |
+| sum of squares | | | 2.7% to 2.8% at code 0, about 2% at codes 31 and 63 |
 
 The replica amplifier's offset (32-fin pair, 4-fin load) moves the replica node off `vctrl` and acts through the degenerated devices' output resistance. It is not separated in the seed runs, which include it.
 
-The idle buffer's offset moves no current, but the drains of the sources and sinks carry about 23 fF between them, so every millivolt between the idle node and `vctrl` is shared into `vctrl` at each pulse, about 1 ps of static phase. The buffer's pair has 128 fins and its load is degenerated for that reason, and its tail of 30 uA keeps its output resistance low, because the idle currents' own mismatch flows through it. The measured spread below is the root mean square of the five seeds of `mismatch.apply` about the nominal run, at each corner.
+The idle buffer's offset moves no current, but the drains of the sources and sinks carry about 25 fF between them, so every millivolt between the idle node and `vctrl` is shared into `vctrl` at each pulse, about 2.5 ps of static phase at 10 uA and 0.6 ps at 45 uA. The buffer's pair has 128 fins and its load is degenerated for that reason, and its tail of 30 uA keeps its output resistance low, because the idle currents' own mismatch flows through it. Code 0 is therefore the worst code for the static phase as well as for the match.
 
 ## Testbench
 
-The `pump` testbench (`benches/pump_bench.py`) runs the detector, pump, filter and bias on transistors. Clocks and logic levels reach them through 1 kOhm with 20 ps edges. It first finds the lock band for N = 19 by the sequencer's binary search on the ring (`vco` block with its buffer, at mid-supply) and measures the ring's gain at the lock voltage from a quadratic through 0.40, 0.50 and 0.60 VDD. At the lock band it then runs, nominally and with each of the five seeds:
+The `pump` testbench (`benches/pump_bench.py`) runs the detector, pump, filter and bias on transistors. Clocks and logic levels, the code bits among them, reach them through 1 kOhm with 20 ps edges. It first picks the band for N = 19 by the sequencer's rule (`model/band_choice.choose`) on the ring (`vco` block with its buffer) and measures the ring's gain at the lock voltage from a quadratic through 0.40, 0.50 and 0.60 VDD (`band_choice.lock_point`). At codes 0, 31 and 63 it then runs, nominally and with each of the five seeds:
 
 - a DC sweep of the up and down currents into a held `vctrl` from 0.30 to 0.70 VDD,
-- three reference cycles with the feedback edge 15 ps early, aligned and 15 ps late, with `vctrl` starting at the lock voltage on the filter.
+- a switching run with `vctrl` starting at the lock voltage on the filter: three cycles with the feedback edge 15 ps early, aligned and 15 ps late in the nominal run, and two cycles, 15 ps early and late, with each seed.
 
-The charge per cycle into `vctrl` against the phase offset gives the static phase (the offset of zero charge) and the detector gain (its slope). The pump current's component at 250 MHz, read at the static phase, times the impedance at 250 MHz of the filter's R, C1 and C2 at the corner's scales gives the ripple on `vctrl`, and the ring's gain turns it into the reference sideband, Kvco·A/(2 f_ref). The static phase is the worst magnitude over the six runs, and the spur the highest. The switching runs take 1 ps steps, and each run costs about 1.7e6 device-points, 1.04e7 for the bench at one corner.
+The charge per cycle into `vctrl` against the phase offset gives the static phase (the offset of zero charge) and the detector gain (its slope), so the gain is measured near zero phase and never taken from the DC current. The pump current's component at 250 MHz, read at the static phase, times the impedance at 250 MHz of the filter's R, C1 and C2 at the corner's scales gives the ripple on `vctrl`, and the ring's gain turns it into the reference sideband, Kvco·A/(2 f_ref). Each row is the worst over the three codes: the window mismatch over the nominal sweeps, the seed spread (the root mean square of the five seeds about the nominal run) over the codes, the static phase as the worst magnitude over the 18 switching runs, and the spur as the highest.
+
+The bench fits its budget of 1.1e7 device-points a corner with three codes because each switching cycle is 1 ns long in place of the 4 ns reference period. The cycle holds 0.2 ns before the edges, the pulse and its settling. The mean current over its last 0.2 ns, which is the switches' leakage and the idle node's recovery, stands in for the remaining 3 ns of the period, both in the charge per cycle and in the pump's power, and it is removed before the 250 MHz component is taken. The seed runs drop the aligned cycle, which only the linearity figure needs. The DC sweeps count no time points. The switching runs take 1 ps steps.
+
+| Cycle | Code | Static phase (ps) | Detector gain (uA) | 250 MHz component (nA) | Pump power (uW) |
+|---|---|---|---|---|---|
+| 4 ns, true period | 0 | -2.059 | 11.828 | 1.818 | 44.41 |
+| 1 ns, idle tail for the rest | 0 | -2.088 | 11.907 | 1.851 | 44.41 |
+| 4 ns, true period | 63 | -1.012 | 49.792 | 8.048 | 97.49 |
+| 1 ns, idle tail for the rest | 63 | -1.025 | 50.099 | 8.180 | 97.50 |
+
+The comparison above was run at tt, nominal, at the lock voltage of the pump bench, on the design before the sink legs were lowered to 60 mV, with `pump_bench.switching` called directly at both cycle lengths. The short cycle reads the static phase within 0.03 ps, the gain 0.6% to 0.7% high and the spur 0.15 dB high.
 
 ## Results
 
-Every figure comes from the schematic, in the runs `signoff sim signoff/pll.toml pump --corner tt`, `--corner ss` and `--corner ff`.
+Every figure comes from the schematic, in the runs `signoff sim signoff/pll.toml pump --corner tt`, `--corner ss` and `--corner ff` on the committed design.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock band for N = 19 | 10 | 14 | 5 |
-| vctrl at lock (% VDD) | 50.2 | 51.0 | 52.0 |
-| ring gain at lock (GHz/V) | 3.58 | 2.98 | 3.72 |
-| DC pump current, `icp_ua` (uA) | 21.23 | 18.00 | 24.66 |
-| DC current at 0.30 VDD, up (uA) | 21.43 | 18.57 | 24.89 |
-| DC current at 0.70 VDD, up (uA) | 19.91 | 15.02 | 24.11 |
-| detector gain near zero phase, `detector_gain_ua` (uA) | 23.71 | 20.22 | 27.40 |
-| detector gain over DC current | 1.117 | 1.124 | 1.111 |
-| late-side gain over early-side gain | 1.044 | 1.030 | 1.038 |
-| up against down over 0.30 to 0.70 VDD, nominal (%) | 0.025 | 1.537 | 0.001 |
-| up against down over five seeds, rms (%) | 1.98 | 1.27 | 2.32 |
-| static phase, nominal (ps) | -0.26 | 0.17 | -0.60 |
-| `static_phase_ps`, worst of six runs (ps) | 4.76 | 6.74 | 3.51 |
-| `spur_dbc`, worst of six runs (dBc) | -93.6 | -94.3 | -93.4 |
-| reset pulse (ps) | 44.2 | 60.9 | 33.4 |
-| pump power (uW) | 62.1 | 50.6 | 78.3 |
-| detector power (uW) | 2.31 | 2.07 | 2.77 |
-| device-points | 1.04e+07 | 1.04e+07 | 1.04e+07 |
+| lock band for N = 19 | 10 | 15 | 5 |
+| vctrl at lock (% VDD) | 56.3 | 57.9 | 58.4 |
+| ring gain at lock (GHz/V) | 3.65 | 2.82 | 3.72 |
+| DC current at lock, code 0, 31, 63 (uA) | 10.09, 26.80, 43.48 | 8.22, 20.76, 32.23 | 13.11, 35.13, 57.59 |
+| detector gain over DC current, code 0, 31, 63 | 1.181, 1.167, 1.152 | 1.203, 1.184, 1.163 | 1.166, 1.153, 1.140 |
+| late-side gain over early-side gain, code 0, 31, 63 | 0.981, 0.999, 1.007 | 0.938, 0.976, 0.984 | 0.967, 0.990, 1.003 |
+| up at 0.30 and 0.70 VDD, code 63 (uA) | 44.66, 38.96 | 35.11, 27.24 | 58.51, 54.31 |
+| `mismatch_window_pct`, worst code (%) | 0.164 (63) | 2.006 (63) | 0.078 (63) |
+| window mismatch, code 0, 31, 63 (%) | 0.056, 0.068, 0.164 | 1.121, 0.482, 2.006 | 0.016, 0.046, 0.078 |
+| `mismatch_sigma_pct`, worst code (%) | 2.366 (0) | 2.309 (0) | 2.465 (0) |
+| seed spread, code 0, 31, 63 (%) | 2.366, 1.537, 1.298 | 2.309, 0.917, 0.559 | 2.465, 1.680, 1.650 |
+| static phase nominal, code 0, 31, 63 (ps) | -2.08, -1.86, -1.00 | 0.47, -0.64, 0.51 | -2.03, -1.91, -1.31 |
+| `static_phase_ps`, worst of 18 runs (ps) | 5.57 (code 0, seed 11) | 7.54 (code 0, seed 59) | 4.77 (code 0, seed 11) |
+| `spur_dbc`, worst of 18 runs (dBc) | -85.4 (code 63) | -88.8 (code 63) | -83.7 (code 63) |
+| reset pulse (ps) | 44.2 | 60.8 | 33.4 |
+| pump power, code 0, 31, 63 (uW) | 44.4, 70.9, 97.5 | 35.8, 54.8, 72.5 | 58.7, 95.2, 132.6 |
+| detector power (uW) | 2.30 | 2.16 | 2.76 |
+| device-points | 7.52e6 | 7.52e6 | 7.53e6 |
+| CPU (s) | 112 | 115 | 140 |
 
-The static phase of each run in ps, with its up against down mismatch at the lock voltage (a negative phase is a feedback edge early at lock):
+The static phase of each seed at tt in ps, with its up against down mismatch at the lock voltage:
 
-| Run | tt | ss | ff |
+| Run | code 0 | code 31 | code 63 |
 |---|---|---|---|
-| nominal | -0.26 (+0.00%) | 0.17 (-0.03%) | -0.60 (-0.00%) |
-| seed11 | -1.66 (+2.66%) | -1.02 (+1.31%) | -1.89 (+3.12%) |
-| seed23 | 4.76 (-0.89%) | 4.79 (+0.05%) | 3.51 (-1.12%) |
-| seed37 | -1.36 (+3.06%) | -0.22 (+2.30%) | -1.53 (+3.44%) |
-| seed41 | -2.50 (+0.71%) | -2.75 (+0.87%) | -2.16 (+0.73%) |
-| seed59 | 4.73 (+1.38%) | 6.74 (-0.33%) | 3.19 (+1.89%) |
+| seed11 | -5.57 (+3.36%) | -4.02 (+2.29%) | -2.94 (+1.90%) |
+| seed23 | 2.72 (-1.62%) | 2.27 (-0.93%) | 2.93 (-0.58%) |
+| seed37 | -1.34 (+3.12%) | -2.09 (+2.11%) | -1.54 (+2.06%) |
+| seed41 | -1.69 (+0.26%) | -3.29 (+0.28%) | -2.83 (+0.29%) |
+| seed59 | 4.02 (+1.97%) | 2.00 (+1.15%) | 2.29 (+0.59%) |
 
-The detector gain near zero phase is 11% to 12% above the DC current (see the design failures), so the band code and the loop model take the detector gain. The reset pulse is 61 ps at ss and 33 ps at ff, outside 40 ps to 60 ps, with the detector unchanged. The gain on the late side is 1.03 to 1.04 times the gain on the early side (`gain_late_to_early`), so the charge against phase does not bend at zero as a dead zone would, with the 33 ps pulse at ff too. The measured spread of 1.3% to 2.3% rms lies inside the 3% budget and below the 2.4% to 2.8% estimated above. At ss the current falls from 18.6 uA at 0.30 VDD to 15.0 uA at 0.70 VDD, where the source, its degeneration and the two-fin switch share 0.2 V, while the replica keeps up and down within 1.6%.
+The current follows 1/`res_scale`, so it is 8.2 uA to 32 uA at ss and 13 uA to 58 uA at ff, with Icp·R the same at every corner. At code 63 the up current falls by 13% at tt and 22% at ss from 0.30 to 0.70 VDD, where the source, its degeneration and the switch share about 0.2 V, while the replica holds up and down within 2%. The detector gain near zero phase is 14% to 20% above the DC current, more at code 0 than at code 63, so the code table and the loop model take the measured gain. The reset pulse is 61 ps at ss and 33 ps at ff, outside 40 ps to 60 ps, with the detector unchanged, and the charge against phase does not bend at zero as a dead zone would (late over early gain 0.94 to 1.01).
 
-The figures above were taken on the ring as it was before its bias was split. The full CI run on
-the split-bias ring (`signoff run signoff/pll.toml`) gave a worst static phase of 4.42 ps at tt,
-7.25 ps at ss and 4.09 ps at ff, a spur of -93.4, -94.7 and -93.4 dBc, a window mismatch of
-0.025%, 2.06% and 0.001%, and a seed spread of 1.86%, 1.14% and 2.29%. The fault run with the
-replica amplifier's inputs swapped gave 110.5, 87.3 and 127.0 ps of static phase.
+The fault run with the replica amplifier's inputs swapped (`tests/cases/faults/replica_opamp_swapped.patch` applied to a copy of the committed design, then `signoff sim signoff/pll.toml pump --corner tt`) gave 192.7 ps of static phase (code 31), a window mismatch of 199% and 7.52e6 device-points, so `static_phase` fails with it within the same budget.
 
-## Band code
+## Pump code
 
-`make pump-code` (`benches/pump_code.py`) repeats the band search at mid-supply for N = 13 to 19, keeps the band found and the band above wherever N x 250 MHz locks inside 0.40 to 0.60 VDD, and takes the ring's gain at the lock voltage. At each of those bands and voltages it measures the DC current and the detector gain near zero phase with the `pump` testbench's own runs, and runs the loop model with the detector gain. It also prints the target gain, which places the continuous and sampled models' bandwidths symmetrically, on a log scale, inside 5 MHz to 8 MHz.
+`make pump-code` runs `benches/pump_code.py` (bench `pump_code` of `benches/design.toml`) at tt, ss and ff. At each corner it measures:
 
-It was first run at tt on the ring before its bias was split:
+- the up and down currents into a held `vctrl` at every code at 0.40, 0.50 and 0.60 VDD, from one deck of DC sweeps,
+- the detector gain at codes 0, 31 and 63 at 0.50 VDD with the pump bench's switching run, as a ratio to the DC current that is taken linear in the code between them, so the gain at every code and level is the DC current there times that ratio,
+- for every speed bin, the band that the sequencer keeps and the band that the window check can move to (`band_choice.choose` and `Choice.candidates`), the ring at 0.40, 0.50 and 0.60 VDD and its gain at each point from a quadratic through them.
 
-| N | Band | vlock (% VDD) | Kvco (GHz/V) | DC current (uA) | Detector gain (uA) | Target (uA) | Bandwidth (MHz) | Phase margin (deg) |
-|---|---|---|---|---|---|---|---|---|
-| 13 | 4 | 48.1 | 2.59 | 18.5 | 20.7 | 15.5 | 8.34 to 9.01 | 62.6 |
-| 14 | 5 | 49.8 | 2.78 | 18.9 | 21.2 | 15.5 | 8.53 to 9.23 | 62.4 |
-| 15 | 6 | 51.7 | 2.96 | 19.3 | 21.7 | 15.6 | 8.72 to 9.44 | 62.2 |
-| 15 | 7 | 41.9 | 2.86 | 19.9 | 22.1 | 16.1 | 8.57 to 9.27 | 62.4 |
-| 16 | 7 | 53.8 | 3.15 | 19.8 | 22.2 | 15.6 | 8.88 to 9.63 | 62.0 |
-| 16 | 8 | 40.1 | 3.00 | 20.4 | 22.5 | 16.4 | 8.60 to 9.30 | 62.4 |
-| 17 | 8 | 51.5 | 3.29 | 20.3 | 22.7 | 15.9 | 8.95 to 9.70 | 62.0 |
-| 18 | 9 | 50.6 | 3.44 | 20.8 | 23.2 | 16.1 | 9.03 to 9.80 | 61.9 |
-| 19 | 10 | 50.2 | 3.58 | 21.2 | 23.7 | 16.3 | 9.12 to 9.89 | 61.8 |
-| 19 | 11 | 40.3 | 3.45 | 21.8 | 24.1 | 16.9 | 8.92 to 9.66 | 62.0 |
+For each case of bin, band and half of the window (0.40 to 0.50 VDD and 0.50 to 0.60 VDD) it runs the project's loop model (`model/pll_model.spread`, continuous and sampled, with the corner's R and C) at both ends of the half, each with its own ring gain and detector gain, and picks by a binary search the code whose range of bandwidth is centred on 5 MHz to 8 MHz on a log scale. It writes the codes to `model/pump_codes.toml`, which states that it is generated and by which command, keyed by corner, bin, band and half. The loop bench reads its code from it. This is a first draft per corner: the logic's single table by band, bin and half, with no corner, is filled later from the model bench.
 
-The run spent 2.2e7 device-points. Every case lies between 8.34 MHz and 9.89 MHz with at least 61.8 degrees, above the 8 MHz limit. On this ring the detector gain is 34% to 45% above its target, and its band step of about 0.5 uA against a target step of about 0.2 uA is too large. Centring it would take R2 from 106 kOhm to about 150 kOhm and a band step of about a third of the present one.
+The runs on the committed design and the present ring gave:
 
-A second run at tt on the split-bias ring (`make pump-code`, 2.7e7 device-points, 319 s of CPU) gave:
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| cases (bin, band, half) | 28 | 26 | 28 |
+| codes | 4 to 12 | 8 to 21 | 4 to 17 |
+| least bandwidth (MHz) | 5.43 | 5.43 | 5.51 |
+| greatest bandwidth (MHz) | 7.37 | 7.29 | 7.29 |
+| least phase margin (deg) | 64.0 | 62.9 | 63.4 |
+| Kvco/N over the cases (MHz/V) | 140 to 228 | 116 to 200 | 118 to 224 |
+| DC current at code 0, 31, 63 at 0.50 VDD (uA) | 10.14, 27.00, 44.15 | 8.28, 21.28, 33.92 | 13.19, 35.34, 58.11 |
+| smallest and largest code step (uA) | 0.51, 0.76 | 0.32, 0.74 | 0.69, 0.95 |
+| device-points | 9.01e6 | 1.02e7 | 8.09e6 |
+| CPU (s) | 170 | 202 | 153 |
 
-| N | Band | vlock (% VDD) | Kvco (GHz/V) | Detector gain (uA) | Target (uA) | Bandwidth (MHz) | Phase margin (deg) |
-|---|---|---|---|---|---|---|---|
-| 13 | 4 | 55.7 | 2.56 | 20.6 | 15.6 | 8.23 to 8.88 | 62.8 |
-| 13 | 5 | 42.8 | 2.10 | 21.1 | 19.0 | 6.84 to 7.31 | 64.1 |
-| 14 | 5 | 57.3 | 2.82 | 21.1 | 15.3 | 8.64 to 9.35 | 62.3 |
-| 14 | 6 | 46.0 | 2.42 | 21.7 | 17.8 | 7.54 to 8.10 | 63.4 |
-| 15 | 6 | 59.0 | 3.09 | 21.5 | 14.9 | 9.04 to 9.80 | 61.9 |
-| 15 | 7 | 49.0 | 2.72 | 22.2 | 16.9 | 8.17 to 8.82 | 62.8 |
-| 16 | 8 | 45.3 | 2.81 | 22.7 | 17.5 | 8.06 to 8.70 | 62.9 |
-| 17 | 8 | 56.7 | 3.46 | 22.6 | 15.1 | 9.40 to 10.21 | 61.5 |
-| 17 | 9 | 45.2 | 2.91 | 23.2 | 18.0 | 8.03 to 8.66 | 63.0 |
-| 18 | 9 | 56.3 | 3.54 | 23.1 | 15.6 | 9.30 to 10.09 | 61.6 |
-| 18 | 10 | 45.6 | 3.03 | 23.7 | 18.3 | 8.08 to 8.71 | 62.9 |
-| 19 | 10 | 56.3 | 3.65 | 23.6 | 16.0 | 9.26 to 10.05 | 61.6 |
-| 19 | 11 | 46.4 | 3.17 | 24.2 | 18.4 | 8.19 to 8.84 | 62.8 |
-
-The cases span 6.84 MHz to 10.2 MHz, a ratio of 1.49 against the 1.6 between the limits. Because the tuning path now scales with the band, the target current hardly moves with the band (14.9 uA to 19.0 uA, set mostly by where in the window each case locks), while the pump still adds about 0.5 uA a band. A flat current near 16.5 uA at tt, about 0.75 of the present one, would centre the cases in 5 MHz to 8 MHz. The pump current and its band code are to be set again with the model bench, which judges the bandwidth at every corner.
+No case sits at code 0 or 63, but on the present ring the codes lie low in the range (4 at bin 3, band 8, upper half at tt), because its Kvco/N is high. The code steps are uneven at the carries into `icp4` and `icp5`, where the degeneration legs switch in, by up to a factor of 2.3 at ss, and the table takes the measured current at every code, so the draft holds them. The ring is being redesigned, and `make pump-code` must be run again on the new ring; it needs no change to do so.
 
 ## Design failures
 
@@ -141,9 +145,9 @@ The cases span 6.84 MHz to 10.2 MHz, a ratio of 1.49 against the 1.6 between the
 
 **Hold too slow at ss.** With 24 fins in the C1 hold switch the hold took 68 ns at ss. The switch now has 64 fins and settles in 39 ns.
 
-**Pump current tripled over the bands.** The first code gave 15 uA plus 2 uA a band, so the closed-loop bandwidth at tt ran from 9.3 MHz at band 4 to 14.6 MHz at band 10. The ring's gain rises with the band about as fast as N does, so Kvco/N hardly changes, and the band step is now 1/34 of the band 0 current.
+**Pump current tripled over the bands.** The first code gave 15 uA plus 2 uA a band, so the closed-loop bandwidth at tt ran from 9.3 MHz at band 4 to 14.6 MHz at band 10. The ring's gain rises with the band about as fast as N does, so Kvco/N hardly changes, and the band step became 1/34 of the band 0 current.
 
-**Pump mismatch of 13% to 17%.** Sources and sinks of 0.36 uA a fin without degeneration gave 7.7 ps of static phase for each sigma. The sources and sinks are now 192 fins over 4 kOhm, and the measured spread is 1.3% to 2.3% rms.
+**Pump mismatch of 13% to 17%.** Sources and sinks of 0.36 uA a fin without degeneration gave 7.7 ps of static phase for each sigma. The sources and sinks became 192 fins over 4 kOhm, and the measured spread 1.3% to 2.3% rms.
 
 **Operating point lost at ff, and shunts on the filter.** The first testbench needed `rshunt=1e12` on every node, and its first transient at ff still failed. The testbench now holds no shunt and sets `.ic` on `vctrl` alone, since with `.ic` on both sides of the R bypass switch the first Newton pass met a singular matrix. The DC currents come from a DC sweep that continues from one operating point. Each switching run and DC sweep starts its operating point with gmin stepping (`noopiter`), because the plain Newton pass from the zero guess met a singular matrix inside a device with some seeds. Gmin stepping in turn failed once at ff (seed 11) and met a singular matrix once with the replica fault, so a run that fails is repeated once from a plain Newton pass, and the time points of both runs count in the bench's cost.
 
@@ -155,7 +159,7 @@ The cases span 6.84 MHz to 10.2 MHz, a ratio of 1.49 against the 1.6 between the
 
 **Static phase from the switch drive.** With equal NAND gates the nominal static phase was -8 ps to -11 ps at tt for every size of the switches and drive inverters tried, because the up switch delivered more charge per pulse than the down switch. A one-fin pull-down stack in the up NAND brought it under 1 ps at every corner.
 
-**Detector gain above the DC current.** The gain near zero phase was 13% to 22% above the DC current with 8-fin switches, and is 11% to 12% with the present 2-fin switches. At each switch-over the drains of the sources and sinks are kicked by the switches' gate and channel charge and settle into `vctrl` with a time constant of about 50 ps, close to the pulse width, so the share of that charge that reaches `vctrl` grows with the pulse. The attempts, at tt:
+**Detector gain above the DC current.** The gain near zero phase was 13% to 22% above the DC current with 8-fin switches, and 11% to 12% with 2-fin switches at about 21 uA. With the 4-fin switches of the coded pump it is 14% to 20%. At each switch-over the drains of the sources and sinks are kicked by the switches' gate and channel charge and settle into `vctrl` with a time constant of about 50 ps, close to the pulse width, so the share of that charge that reaches `vctrl` grows with the pulse. The attempts, at tt:
 
 | Attempt | Gain over DC current |
 |---|---|
@@ -166,4 +170,18 @@ The cases span 6.84 MHz to 10.2 MHz, a ratio of 1.49 against the 1.6 between the
 | cross-coupled NOR gates on the PMOS pair and NAND gates on the NMOS pair (make before break), 2-fin to 32-fin switches | 10.3% to 27%, with 11 ps to 16 ps of static phase before any trim |
 | present drive with 1-fin, 2-fin, 4-fin and 8-fin switches | 6.7%, 11.7%, 15.6%, 17.3% |
 
-The excess falls with the switch size in every arrangement, so the charge that the switches themselves move at each switch-over is the main cause, and a make-before-break drive alone does not remove it. One-fin switches gave 6.7% but 3.2% of up against down at the ends of the window, so the design keeps two fins, at 11% to 12% over the corners. The band code and the loop model take the measured gain, so the loop's bandwidth holds, and the gain's spread over corners is what the excess costs.
+The excess falls with the switch size in every arrangement, so the charge that the switches themselves move at each switch-over is the main cause, and a make-before-break drive alone does not remove it. One-fin switches gave 6.7% but 3.2% of up against down at the ends of the window, so the band-coded design kept two fins, at 11% to 12% over the corners. The coded pump needs four (see the sink's headroom below). The code table and the loop model take the measured gain, so the loop's bandwidth holds, and the gain's spread over corners is what the excess costs.
+
+**No band-only current holds 5 MHz to 8 MHz.** On one band Kvco/N runs from 128 MHz/V (0.40 VDD, ss, N = 13) to 207 MHz/V (0.60 VDD, tt, N = 16), and the loop model gave 4.6 MHz to 8.1 MHz with one current. The band bits were replaced by a 6-bit code from 10 uA to 45 uA, which the logic takes from the band, the speed bin and the half of the window, and the draft table of `make pump-code` centres every case between 5.43 MHz and 7.37 MHz.
+
+**One degeneration resistor over a 4.5 to 1 range.** With a fixed resistor the degeneration at code 63 is 4.5 times that at code 0. Sized for matching at code 0 (80 mV), it takes 360 mV at code 63, which the 0.2 V of headroom at the window's ends can't hold, and sized for headroom at code 63 it leaves code 0 about 20 mV, about 4% sigma of up against down by the estimate above. The degeneration of the diode, the sources and the sinks now has legs that `icp4` and `icp5` switch in, which hold 60 mV to 115 mV over every code for 14 more devices. Switching every bit would hold it flat, but costs 30 more devices in every run that holds the pump.
+
+**Sink out of headroom at code 63.** The first coded pump, with 2-fin switches and 80 mV sink legs, gave 13.0% of up against down at code 63 and 3.1% at code 31 at tt, both at 0.30 VDD. There the 2-fin switch dropped 115 mV at 38 uA and left the sink 5 mV, and the replica amplifier's output topped out at 0.35 V with the replica node 36 mV above `vctrl`. With 4-fin switches tt gave 1.0%, but ss still gave 6.3% at code 63 and 3.7% at code 31. DC sweeps at ss, code 63, of three changes gave 2.0% with the sink legs at 60 mV, 2.5% with 8-fin sink switches and 3.4% with 384-fin sinks. The sink legs were lowered to 60 mV, which raised the seed spread at code 0 from 2.17% to 2.37% at tt, and the design gives 2.0% at ss.
+
+**Three codes in one bench's budget.** The switching runs of the band-coded bench took 1.7e6 device-points each with three 4 ns cycles, so three codes would have taken about 3.1e7 a corner. The cycles are now 1 ns, with the idle current of their last 0.2 ns carried over the rest of the period, and the seed runs take two cycles. The bench takes 7.5e6 a corner with three codes. The check against true 4 ns cycles is in the testbench section.
+
+**Sweeps of every code in one deck.** The first code deck for `make pump-code` read the up currents of a sweep after the down sweep, and ngspice stopped with `RHS "up_current[0]" invalid`, because each DC sweep makes a new plot. Each sweep is now read as soon as it ends.
+
+**Loop gain near zero phase against the loop's settling.** The loop bench's model now takes the pump's gain near zero phase at the table's code (16.32 uA at code 7 at tt) in place of the DC current, and its agreement with the settling run fell from 1.96% to 16.64% against a limit of 20%, with 5.75% and 8.58% on the late and early runs. The model run again on the same settling waveform, outside the bench, with the DC current of that code (about 13.96 uA) gave 1.81%, and with 15 uA gave 8.64%. The settling run starts up to 680 ps off, where the switches' fixed charge a pulse is small against the charge of the pulse, so its large-signal gain is the DC current, while the gain near zero phase sets the bandwidth. The bench keeps the gain near zero phase, as the loop's bandwidth rows need, and the agreement row is met with less margin than before.
+
+**Loop bench over its device-points.** The coded pump has 18 more devices (75 against 57), which the settling run, the restart run and the ten-cycle runs all hold, and the loop bench took 7.04e7 device-points at tt against 6.55e7 before (settling run 2.76e7, late and early runs 1.72e7 each, restart 5.2e6, ring 2.7e6, pump gain 4.3e5). The settling run is still drifting by about 1 ps every 10 cycles at its last cycle, so it can't be cut to make up the difference, and this stays open.
