@@ -122,6 +122,16 @@ plain DC source and leaves the circuit the same.
 | `device_points` | 4.64e7 | 4.64e7 | 4.64e7 |
 | `cpu_s` | 772 | 653 | 668 |
 
+The table above was taken with the band-coded pump and the model on the DC current. On the coded
+pump, `signoff sim signoff/pll.toml loop --corner tt` gave band 10, `window_half` 1, `icp_code` 7
+from the tt draft of `model/pump_codes.toml`, `detector_gain_ua` 16.32, `start_error_ps` 118.66,
+`wander_ps` 1.64, `static_error_ps` -5.43, `agreement_settle_pct` 16.64, `agreement_late_pct`
+5.75, `agreement_early_pct` 8.58, `count_errors` 0, `wrong_sign_runs` 0,
+`power_without_corrector_mw` 1.528, 7.04e7 device-points and 1101 s of CPU. The settling
+agreement rose because the model now takes the gain near zero phase, which the settling run's
+large phase errors do not follow (see the pump notes). The run cost more than the 6.55e7 that the
+README records, because the pump has 18 more devices. ss and ff were not run on the coded pump.
+
 Every row the bench feeds is met at every corner except `model_agreement` at ff, which stands on
 the pending list. In both transistor runs at ff the phase error drifts about 1.6 ps a cycle more
 negative than the model predicts, the same in the late and the early run, so the model starts
