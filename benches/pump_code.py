@@ -1,7 +1,6 @@
 """Draft pump code for every speed bin, candidate band and half of the window, at one corner."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
