@@ -130,7 +130,11 @@ from the tt draft of `model/pump_codes.toml`, `detector_gain_ua` 16.32, `start_e
 `power_without_corrector_mw` 1.528, 7.04e7 device-points and 1101 s of CPU. The settling
 agreement rose because the model now takes the gain near zero phase, which the settling run's
 large phase errors do not follow (see the pump notes). The run cost more than the 6.55e7 that the
-README records, because the pump has 18 more devices. ss and ff were not run on the coded pump.
+README records, because the pump has 18 more devices. At ss the same command gave band 15,
+`window_half` 1, `icp_code` 16, `detector_gain_ua` 17.94, `start_error_ps` 124.01, `wander_ps`
+4.65, `static_error_ps` -13.76, `agreement_settle_pct` 16.72, `agreement_late_pct` 3.31,
+`agreement_early_pct` 7.99, `count_errors` 0, `wrong_sign_runs` 0, `power_without_corrector_mw`
+1.325, 7.05e7 device-points and 1102 s of CPU. ff was not run on the coded pump.
 
 Every row the bench feeds is met at every corner except `model_agreement` at ff, which stands on
 the pending list. In both transistor runs at ff the phase error drifts about 1.6 ps a cycle more
