@@ -8,12 +8,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import bias_noise  # noqa: E402
+import mismatch  # noqa: E402
+from model import band_choice  # noqa: E402
 from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
 
 BANDS = 16
-POINTS = {"lo": 0.3, "mid": 0.5, "hi": 0.7}
-WINDOW = (0.3, 0.7)
+POINTS = {"lo": 0.3, "check_lo": 0.4, "mid": 0.5, "check_hi": 0.6, "hi": 0.7}
+CHECK_POINTS = ("check_lo", "mid", "check_hi")
 TARGET = 4.75e9
 REFERENCE = 250e6
 BINS = {speed_bin: (13 + speed_bin, (13 + speed_bin) * REFERENCE) for speed_bin in range(7)}
@@ -100,11 +103,21 @@ def header(corner, title):
             + DRIVER + LOAD + f".csparam supply={corner.vdd}\n")
 
 
-def frequency_deck(corner, code, runs):
-    """One band at several control voltages; runs are (fraction, stop, step)."""
-    deck = header(corner, f"vco bench: band {code}")
-    deck += f""".param fraction={runs[0][0]}
-vring_supply vdd_ring 0 {corner.vdd}
+def definitions(corner):
+    """Every subcircuit that the tuning decks use, as text for mismatch.apply."""
+    text = corner.netlist.read_text()
+    for block in ("vco", "cml2cmos"):
+        text += "\n" + (corner.root / "blocks" / f"{block}.sp").read_text()
+    return text + "\n" + DRIVER + LOAD
+
+
+def frequency_deck(corner, code, runs, seed=None, wave=None):
+    """One band at several control voltages; runs are (fraction, stop, step).
+
+    With `wave`, each run writes the ring's output to that file instead of measuring it, so
+    that a ring that stops gives a count of edges rather than a failed measurement.
+    """
+    elements = f"""vring_supply vdd_ring 0 {corner.vdd}
 vbuffer_supply vdd_buffer 0 {corner.vdd}
 vload_supply vdd_load 0 {corner.vdd}
 vdrive_supply vdd_drive 0 {corner.vdd}
@@ -114,13 +127,24 @@ Rcontrol control_level vctrl 10k
 xbuffer vdd_buffer 0 ring_p ring_n clk_p clk_n cml2cmos
 xload_p vdd_load 0 clk_p load
 xload_n vdd_load 0 clk_n load
-""" + wires(["vctrl", "ring_p", "ring_n", "clk_p", "clk_n"]) + RING_KICK.format(p="xvco.") + "\n"
+""" + wires(["vctrl", "ring_p", "ring_n", "clk_p", "clk_n"])
+    title = f"vco bench: band {code}" + ("" if seed is None else f", seed {seed}")
+    if seed is None:
+        deck = header(corner, title) + elements
+    else:
+        text, elements = mismatch.apply(definitions(corner), elements, seed)
+        deck = (f"{title}\n.include {corner.header}\n.options method=trap\n" + text
+                + f".csparam supply={corner.vdd}\n" + elements + "\n")
+    deck += f".param fraction={runs[0][0]}\n" + RING_KICK.format(p="xvco.") + "\n"
     deck += ".save v(ring_p) v(clk_p) i(vring_supply) i(vbuffer_supply)\n.control\n"
     half = corner.vdd / 2
     for index, (fraction, stop, step) in enumerate(runs):
         if index:
             deck += f"alterparam fraction = {fraction}\nreset\n"
         deck += f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n" + COST_LINES
+        if wave:
+            deck += f"wrdata {wave} v(ring_p)\ndestroy all\n"
+            continue
         deck += f"""meas tran first when v(ring_p)={half} rise=1 td={SETTLE}
 meas tran sixth when v(ring_p)={half} rise=6 td={SETTLE}
 meas tran eleventh when v(ring_p)={half} rise=11 td={SETTLE}
@@ -143,7 +167,7 @@ destroy all
 
 
 def tuning_curves(corner):
-    """Frequency of every band at the three control points, and supply currents at mid."""
+    """Frequency of every band at each control point, and supply currents at mid."""
     curves = np.zeros((BANDS, len(POINTS)))
     mid = {}
     low_guess, high_guess = 1.5e9, 5e9
@@ -152,7 +176,7 @@ def tuning_curves(corner):
         stop = rounded(SETTLE + 11.5 / low_guess)
         runs = [(fraction, stop, step) for fraction in POINTS.values()]
         figures = corner.run(f"band{code}", frequency_deck(corner, code, runs),
-                             [f"run{i}_{name}" for i in range(3)
+                             [f"run{i}_{name}" for i in range(len(runs))
                               for name in ("first", "sixth", "eleventh", "duty_pct", "ring_current", "buffer_current")],
                              stops=[stop] * len(runs))
         for index, name in enumerate(POINTS):
@@ -166,7 +190,7 @@ def tuning_curves(corner):
                 mid[code] = {key: figures[f"run{index}_{key}"]
                              for key in ("duty_pct", "ring_current", "buffer_current")}
         low_guess = 0.9 * curves[code, 0]
-        high_guess = 1.25 * curves[code, 2]
+        high_guess = 1.25 * curves[code, -1]
     return curves, mid
 
 
@@ -261,30 +285,170 @@ def divider_at_maximum(corner, f_band15):
     return f_max, margin, errors + divider_errors(figures), swing
 
 
-def fit_curve(code, curves, vdd):
-    volts = np.array(list(POINTS.values())) * vdd
-    return np.polyfit(volts, curves[code], 2)
+def check_levels():
+    return [POINTS[name] for name in CHECK_POINTS]
 
 
-def lock_point(curves, vdd, target):
-    """Band that the search would keep for a target, its lock voltage and gain there."""
-    best = None
-    for code in range(BANDS):
-        if not curves[code, 0] <= target <= curves[code, 2]:
+def tuning_table(curves):
+    """frequency(band, level) at the bench's own tuning points, as band_choice asks for it."""
+    levels = list(POINTS.values())
+
+    def frequency(band, level):
+        for index, known in enumerate(levels):
+            if abs(level - known) < 1e-9:
+                return curves[band, index]
+        raise SimulationError(f"no tuning point at {level} of vdd")
+    return frequency
+
+
+def check_columns(curves):
+    indices = [list(POINTS).index(name) for name in CHECK_POINTS]
+    return curves[:, indices]
+
+
+def gains_at_checks(frequencies, vdd):
+    """Ring gain at 0.40, 0.50 and 0.60 VDD from the parabola through the three points."""
+    volts = np.array(check_levels()) * vdd
+    a, b, _ = np.polyfit(volts - volts[1], np.asarray(frequencies, dtype=float), 2)
+    return [2 * a * (v - volts[1]) + b for v in volts]
+
+
+def bin_choice(curves, vdd, ratio, target):
+    """The sequencer's band for one bin, its lock voltage, and the gains of its candidates."""
+    try:
+        choice = band_choice.choose(tuning_table(curves), target)
+    except band_choice.BandError as error:
+        raise SimulationError(f"calibration error at {target / 1e9:.2f} GHz: {error}") from None
+    if not choice.inside:
+        raise SimulationError(f"band {choice.band} locks {target / 1e9:.2f} GHz outside 0.40 to 0.60 of vdd")
+    checks = check_columns(curves)
+    try:
+        volts, gain = band_choice.lock_point(check_levels(), checks[choice.band], target, vdd)
+    except ValueError as error:
+        raise SimulationError(f"no lock point on band {choice.band}: {error}") from None
+    gains = {band: gains_at_checks(checks[band], vdd) for band in choice.candidates}
+    return {"choice": choice, "band": choice.band, "vctrl": volts, "gain": gain,
+            "ratio": ratio, "gains": gains}
+
+
+def least(nominal, values):
+    """The worst of a figure that must stay high, over the nominal run and the seeds."""
+    return min([nominal] + list(values))
+
+
+def greatest(nominal, values):
+    """The worst of a figure that must stay low, over the nominal run and the seeds."""
+    return max([nominal] + list(values))
+
+
+def relative_sigma(nominal, values):
+    """Root mean square of each seed's relative departure from the nominal value."""
+    if not values or not nominal:
+        raise SimulationError("no nominal value or no seed results")
+    return math.sqrt(sum((value / nominal - 1) ** 2 for value in values) / len(values))
+
+
+def rising_edges(time, values, level):
+    """Times at which a waveform rises through a level, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if time.size < 2 or time.shape != values.shape or np.any(np.diff(time) < 0):
+        raise SimulationError("waveform is too short or its time does not rise")
+    index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    share = -values[index] / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def steady_frequency(edges, start):
+    """Frequency over the five cycles after the first edge past `start`, or None where the ring
+    has stopped (fewer than eleven edges) or drifts by more than DRIFT_LIMIT over the next five."""
+    edges = [edge for edge in edges if edge >= start]
+    if len(edges) < 11:
+        return None
+    period = (edges[5] - edges[0]) / 5
+    later = (edges[10] - edges[5]) / 5
+    if abs(later / period - 1) > DRIFT_LIMIT:
+        return None
+    return 1 / period
+
+
+def read_wave(path):
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"waveform not read from {path}: {error}") from None
+    if rows.shape[0] < 2 or rows.shape[1] != 2:
+        raise SimulationError(f"{path} holds no waveform")
+    return rows[:, 0], rows[:, 1]
+
+
+def seed_frequency(corner, seed, code, fraction, guess):
+    """One band at one control voltage with the seed's mismatch; None where the ring stops."""
+    step = rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * 1.25 * guess)))
+    stop = rounded(SETTLE + 11.5 / (0.6 * guess))
+    wave = f"seed{seed}_band{code}_ring.txt"
+    corner.run(f"seed{seed}_band{code}", frequency_deck(corner, code, [(fraction, stop, step)], seed, wave),
+               stops=[stop])
+    time, values = read_wave(corner.directory / wave)
+    return steady_frequency(rising_edges(time, values, corner.vdd / 2), SETTLE)
+
+
+def seed_ends(corner, seed, low_guess, high_guess):
+    low = seed_frequency(corner, seed, 0, POINTS["check_lo"], low_guess)
+    high = seed_frequency(corner, seed, BANDS - 1, POINTS["check_hi"], high_guess)
+    return low, high
+
+
+def seed_range(corner, curves):
+    """Band 0 at 0.40 VDD and band 15 at 0.60 VDD on each named seed."""
+    low_guess = curves[0, list(POINTS).index("check_lo")]
+    high_guess = curves[BANDS - 1, list(POINTS).index("check_hi")]
+    jobs = [(f"seed{seed}", seed_ends, (seed, low_guess, high_guess)) for seed in mismatch.SEEDS]
+    return dict(zip(mismatch.SEEDS, corner.parallel(jobs)))
+
+
+def band_current_deck(corner, code, top, bottom, seed=None):
+    """Operating point of band_dac into copies of the ring's band headers and footers."""
+    elements = f"vdac_supply vdd_dac 0 {corner.vdd}\nvdrive_supply vdd_drive 0 {corner.vdd}\n"
+    elements += f"vcontrol vctrl 0 {0.5 * corner.vdd}\n" + band_sources(corner, code)
+    elements += [line for line in vco_body(corner).splitlines() if line.split()[0].lower() == "xdac"][0] + "\n"
+    devices = ring_bias_devices(corner)
+    for name in RING_HEADERS + RING_FOOTERS:
+        words = devices[name]
+        if words[2] not in ("vbp", "vbn"):
             continue
-        a, b, c = fit_curve(code, curves, vdd)
-        roots = np.roots([a, b, c - target])
-        inside = [r.real for r in roots
-                  if abs(r.imag) < 1e-12 and WINDOW[0] * vdd - 1e-9 <= r.real <= WINDOW[1] * vdd + 1e-9]
-        if not inside:
-            continue
-        volts = min(inside, key=lambda v: abs(v - 0.5 * vdd))
-        gain = 2 * a * volts + b
-        if best is None or abs(volts - 0.5 * vdd) < abs(best[1] - 0.5 * vdd):
-            best = (code, volts, gain)
-    if best is None:
-        raise SimulationError(f"no band reaches {target / 1e9:.2f} GHz inside the window")
-    return best
+        header_device = name in RING_HEADERS
+        rail = "vdd_dac" if header_device else "0"
+        size = " ".join(w for w in words[6:] if w.split("=")[0].lower() in ("l", "nfin"))
+        for stage in range(1, STAGES + 1):
+            drain = f"{name}_{stage}_drain"
+            elements += f"N{name}_{stage} {drain} {words[2]} {rail} {rail} {words[5]} {size}\n"
+            level = top if header_device else bottom
+            elements += f"vsense_{name}_{stage} {drain} 0 {level:.6g}\n"
+    text = corner.netlist.read_text() + "\n" + (corner.root / "blocks" / "vco.sp").read_text() + "\n" + DRIVER
+    if seed is not None:
+        text, elements = mismatch.apply(text, elements, seed)
+    sources = [line.split()[0] for line in elements.splitlines() if line.startswith("vsense_")]
+    # the headers' sense sources carry current into the drain, the footers' out of it
+    total = " + ".join(f"{'-' if source.startswith(tuple(f'vsense_{h}_' for h in RING_FOOTERS)) else ''}"
+                       f"i({source})" for source in sources)
+    return (f"vco bench: band current\n.include {corner.header}\n{text}\n{elements}\n.control\nop\n"
+            f"let band_current = ({total})/2\necho \"band_current = $&band_current\"\n.endc\n.end\n")
+
+
+def band_current_sigma(corner, top, bottom):
+    """Relative sigma of the band current over the named seeds, at band 0 and band 15."""
+    result = {}
+    for code in (0, BANDS - 1):
+        nominal = corner.run(f"current_band{code}", band_current_deck(corner, code, top, bottom),
+                             ["band_current"], stops=[])["band_current"]
+        if nominal <= 0:
+            raise SimulationError(f"band current at band {code} is {nominal:.3e} A")
+        values = [corner.run(f"current_band{code}_seed{seed}",
+                             band_current_deck(corner, code, top, bottom, seed),
+                             ["band_current"], stops=[])["band_current"] for seed in mismatch.SEEDS]
+        result[code] = (nominal, values, relative_sigma(nominal, values))
+    return result
 
 
 def flat_deck(corner, title, code, control, body=""):
@@ -486,12 +650,16 @@ def band_settling(corner, code, control, frequency):
     return worst
 
 
+def column(name):
+    return list(POINTS).index(name)
+
+
 def main():
     corner = Corner()
     vdd = corner.vdd
     curves, mid = tuning_curves(corner)
-    lo, centre, hi = curves[:, 0], curves[:, 1], curves[:, 2]
-    if np.any(hi <= lo):
+    lo, hi = curves[:, column("lo")], curves[:, column("hi")]
+    if np.any(np.diff(curves, axis=1) <= 0):
         raise SimulationError("a band does not rise with vctrl")
     spans = hi - lo
     overlap = 100 * min((hi[k] - lo[k + 1]) / spans[k] for k in range(BANDS - 1))
@@ -499,14 +667,14 @@ def main():
 
     f_max, margin, errors, swing = divider_at_maximum(corner, hi[BANDS - 1])
 
-    locks = {}
-    for speed_bin, (ratio, target) in BINS.items():
-        locks[speed_bin] = lock_point(curves, vdd, target)
-    code, control, gain = locks[6]
+    bins = {speed_bin: bin_choice(curves, vdd, ratio, target) for speed_bin, (ratio, target) in BINS.items()}
+    code, control = bins[6]["band"], bins[6]["vctrl"]
 
     ratio, frequency, current, top, bottom = sensitivity(corner, code, control, TARGET)
     shares = bias_jitter(corner, code, control, ratio, frequency, current, top, bottom)
     settling = band_settling(corner, code, control, frequency)
+    seeds = seed_range(corner, curves)
+    currents = band_current_sigma(corner, top, bottom)
 
     band = shares[("band", True)]
     tuning = shares[("tuning", True)]
@@ -518,25 +686,56 @@ def main():
     print(f"div_test_ghz = {margin / 1e9:.4f}")
     print(f"buffer_margin_swing_pct = {swing:.1f}")
     print(f"divider_errors_at_max = {errors}")
-    print(f"nearest_band = {code}")
-    print(f"nearest_band_ghz = {centre[code] / 1e9:.4f}")
-    print(f"lock_vctrl_v = {control:.4f}")
-    print(f"kvco_at_lock_ghz_per_v = {gain / 1e9:.4f}")
-    print(f"buffer_duty_pct = {mid[code]['duty_pct']:.2f}")
-    print(f"vco_power_mw = {-1e3 * mid[code]['ring_current'] * vdd:.4f}")
-    print(f"buffer_power_mw = {-1e3 * mid[code]['buffer_current'] * vdd:.4f}")
-    for speed_bin, (ratio_n, target) in BINS.items():
-        lock_code, volts, lock_gain = locks[speed_bin]
-        print(f"lock_band_bin{speed_bin} = {lock_code}")
-        print(f"lock_vctrl_bin{speed_bin}_v = {volts:.4f}")
-        print(f"kvco_per_n_bin{speed_bin}_mhz_per_v = {lock_gain / ratio_n / 1e6:.2f}")
-    print(f"kvco_per_n_ratio = {locks[0][2] / 13 / (locks[6][2] / 19):.3f}")
-    volts = [locks[b][1] for b in BINS]
-    per_n = [locks[b][2] / BINS[b][0] / 1e6 for b in BINS]
+
+    band15 = curves[BANDS - 1, column("check_hi")]
+    band0 = curves[0, column("check_lo")]
+    print(f"band15_check_hi_ghz = {band15 / 1e9:.4f}")
+    print(f"band0_check_lo_ghz = {band0 / 1e9:.4f}")
+    # a seed whose ring stops or drifts gives no frequency, and is counted instead
+    stopped = 0
+    for seed, ends in seeds.items():
+        for name, value in zip(("band0_check_lo", "band15_check_hi"), ends):
+            if value is None:
+                stopped += 1
+                print(f"{name}_seed{seed} did not oscillate steadily")
+            else:
+                print(f"{name}_seed{seed}_ghz = {value / 1e9:.4f}")
+    print(f"seed_rings_stopped = {stopped}")
+    highs = [high for _, high in seeds.values() if high is not None]
+    lows = [low for low, _ in seeds.values() if low is not None]
+    print(f"band15_check_hi_seeds_min_ghz = {least(band15, highs) / 1e9:.4f}")
+    print(f"band0_check_lo_seeds_max_ghz = {greatest(band0, lows) / 1e9:.4f}")
+    for code_end, (nominal, values, sigma) in currents.items():
+        print(f"band{code_end}_current_ua = {1e6 * nominal:.2f}")
+        for seed, value in zip(mismatch.SEEDS, values):
+            print(f"band{code_end}_current_seed{seed}_pct = {100 * (value / nominal - 1):.2f}")
+        print(f"band{code_end}_current_sigma_pct = {100 * sigma:.2f}")
+    print(f"band_current_sigma_pct = {100 * max(sigma for _, _, sigma in currents.values()):.2f}")
+
+    for speed_bin, found in bins.items():
+        ratio_n = found["ratio"]
+        print(f"lock_band_bin{speed_bin} = {found['band']}")
+        print(f"search_band_bin{speed_bin} = {found['choice'].search_band}")
+        print(f"lock_vctrl_bin{speed_bin}_v = {found['vctrl']:.4f}")
+        print(f"kvco_per_n_bin{speed_bin}_mhz_per_v = {found['gain'] / ratio_n / 1e6:.2f}")
+        for candidate, gains in found["gains"].items():
+            for name, gain in zip(CHECK_POINTS, gains):
+                print(f"kvco_per_n_bin{speed_bin}_b{candidate}_{name}_mhz_per_v = {gain / ratio_n / 1e6:.2f}")
+    print(f"kvco_per_n_ratio = {bins[0]['gain'] / 13 / (bins[6]['gain'] / 19):.3f}")
+    volts = [found["vctrl"] for found in bins.values()]
+    per_n = [found["gain"] / found["ratio"] / 1e6 for found in bins.values()]
     print(f"lock_vctrl_min_v = {min(volts):.4f}")
     print(f"lock_vctrl_max_v = {max(volts):.4f}")
     print(f"kvco_per_n_min_mhz_per_v = {min(per_n):.2f}")
     print(f"kvco_per_n_max_mhz_per_v = {max(per_n):.2f}")
+
+    print(f"lock_band = {code}")
+    print(f"lock_band_ghz = {curves[code, column('mid')] / 1e9:.4f}")
+    print(f"lock_vctrl_v = {control:.4f}")
+    print(f"kvco_at_lock_ghz_per_v = {bins[6]['gain'] / 1e9:.4f}")
+    print(f"buffer_duty_pct = {mid[code]['duty_pct']:.2f}")
+    print(f"vco_power_mw = {-1e3 * mid[code]['ring_current'] * vdd:.4f}")
+    print(f"buffer_power_mw = {-1e3 * mid[code]['buffer_current'] * vdd:.4f}")
     print(f"ring_sensitivity = {ratio:.4f}")
     print(f"ring_current_ma = {1e3 * current:.4f}")
     print(f"band_path_jitter_ps = {1e12 * band:.3f}")

@@ -11,43 +11,146 @@ from spice_run import SimulationError  # noqa: E402
 VDD = 0.7
 
 
+LEVELS = np.array(list(vco_bench.POINTS.values()))
+
+
 def linear_curves(gains, offsets):
-    """Bands that rise linearly with vctrl: f = offset + gain * (v - 0.35)."""
-    volts = np.array([0.3, 0.5, 0.7]) * VDD
+    """Bands that rise linearly with vctrl: f = offset + gain * (v - 0.35), at every tuning point."""
+    volts = LEVELS * VDD
     return np.array([[offset + gain * (v - 0.35) for v in volts] for gain, offset in zip(gains, offsets)])
 
 
-def sixteen(offsets, gain=3e9):
-    offsets = list(offsets) + [50e9 + k * 1e9 for k in range(16 - len(offsets))]
-    return linear_curves([gain] * 16, offsets)
+def ladder(first=3.0e9, step=0.1e9, gain=2e9):
+    """Sixteen bands, each `step` above the one below at mid-supply."""
+    return linear_curves([gain] * 16, [first + k * step for k in range(16)])
 
 
-def test_lock_point_known_answer():
-    curves = sixteen([4.5e9, 4.75e9, 5.0e9])
-    code, volts, gain = vco_bench.lock_point(curves, VDD, 4.75e9)
-    assert code == 1
-    assert volts == pytest.approx(0.35, abs=1e-6)
-    assert gain == pytest.approx(3e9, rel=1e-6)
+def test_bin_choice_takes_the_sequencers_band_and_lock_point():
+    found = vco_bench.bin_choice(ladder(), VDD, 19, 3.55e9)
+    assert found["band"] == 5
+    assert found["vctrl"] == pytest.approx(0.35 + 0.05e9 / 2e9, abs=1e-6)
+    assert found["gain"] == pytest.approx(2e9, rel=1e-6)
+    assert sorted(found["gains"]) == [5, 6]
+    assert found["gains"][6] == pytest.approx([2e9] * 3, rel=1e-6)
 
 
-@pytest.mark.parametrize("offsets, expected", [
-    ([4.72e9, 4.80e9], 0),
-    ([4.80e9, 4.72e9], 1),
-])
-def test_lock_point_keeps_the_band_nearest_mid_window_in_either_order(offsets, expected):
-    code, volts, _ = vco_bench.lock_point(sixteen(offsets), VDD, 4.75e9)
-    assert code == expected
-    assert volts == pytest.approx(0.35 + 0.03e9 / 3e9, abs=1e-6)
+def test_bin_choice_keeps_the_searched_band_when_another_is_nearer_mid_supply():
+    # band 6 would lock at 0.345 V, nearer mid-supply than band 5 at 0.385 V
+    found = vco_bench.bin_choice(ladder(step=0.08e9), VDD, 16, 3.47e9)
+    assert found["choice"].search_band == 5
+    assert found["band"] == 5
+    assert found["vctrl"] == pytest.approx(0.385, abs=1e-6)
 
 
-def test_lock_point_gain_follows_the_curve():
-    curves = sixteen([4.75e9], gain=6e9)
-    assert vco_bench.lock_point(curves, VDD, 4.75e9)[2] == pytest.approx(6e9, rel=1e-6)
+def test_bin_choice_moves_up_when_the_lock_lies_above_the_check():
+    curves = ladder(step=0.2e9, gain=1e9)
+    found = vco_bench.bin_choice(curves, VDD, 16, 3.59e9)
+    assert found["choice"].search_band == 2
+    assert found["band"] == 3
 
 
-def test_lock_point_fails_out_of_reach():
+def test_bin_choice_calibration_error_fails_the_bench():
+    with pytest.raises(SimulationError, match="calibration error"):
+        vco_bench.bin_choice(ladder(), VDD, 19, 8e9)
+    with pytest.raises(SimulationError, match="calibration error"):
+        vco_bench.bin_choice(ladder(), VDD, 13, 2e9)
+
+
+def test_tuning_table_refuses_a_level_it_did_not_run():
     with pytest.raises(SimulationError):
-        vco_bench.lock_point(sixteen([1e9, 2e9]), VDD, 4.75e9)
+        vco_bench.tuning_table(ladder())(3, 0.45)
+
+
+def test_gains_at_checks_on_a_parabola():
+    volts = np.array(vco_bench.check_levels()) * VDD
+    frequencies = 4e9 + 2e9 * (volts - 0.35) + 5e9 * (volts - 0.35) ** 2
+    gains = vco_bench.gains_at_checks(frequencies, VDD)
+    assert gains == pytest.approx([2e9 + 10e9 * (v - 0.35) for v in volts], rel=1e-6)
+    assert gains[0] < gains[1] < gains[2]
+
+
+@pytest.mark.parametrize("values", [[4.8e9, 4.6e9], [4.6e9, 4.8e9]])
+def test_least_takes_the_lowest_in_either_order(values):
+    assert vco_bench.least(4.9e9, values) == 4.6e9
+
+
+@pytest.mark.parametrize("values", [[3.1e9, 3.3e9], [3.3e9, 3.1e9]])
+def test_greatest_takes_the_highest_in_either_order(values):
+    assert vco_bench.greatest(3.0e9, values) == 3.3e9
+
+
+def test_least_and_greatest_keep_the_nominal_when_it_is_worst():
+    assert vco_bench.least(4.5e9, [4.8e9, 4.9e9]) == 4.5e9
+    assert vco_bench.greatest(3.4e9, [3.1e9, 3.2e9]) == 3.4e9
+
+
+def test_relative_sigma_known_answer():
+    assert vco_bench.relative_sigma(100.0, [103.0, 96.0]) == pytest.approx(np.sqrt((0.03 ** 2 + 0.04 ** 2) / 2))
+
+
+def test_relative_sigma_needs_values_and_a_nominal():
+    with pytest.raises(SimulationError):
+        vco_bench.relative_sigma(100.0, [])
+    with pytest.raises(SimulationError):
+        vco_bench.relative_sigma(0.0, [1.0])
+
+
+def wave(frequency, stop, step=1e-12, drift=0.0):
+    time = np.arange(0, stop, step)
+    phase = frequency * time * (1 + drift * time / stop)
+    return time, 0.35 - 0.3 * np.cos(2 * np.pi * phase)
+
+
+def test_rising_edges_of_a_sine():
+    time, values = wave(5e9, 2e-9)
+    edges = vco_bench.rising_edges(time, values, 0.35)
+    assert len(edges) == 10
+    assert edges[0] == pytest.approx(50e-12, abs=0.1e-12)
+    assert np.diff(edges) == pytest.approx([200e-12] * 9, abs=0.1e-12)
+
+
+def test_rising_edges_not_falling():
+    time, values = wave(5e9, 2e-9)
+    rising = vco_bench.rising_edges(time, values, 0.35)
+    falling = vco_bench.rising_edges(time, -values, -0.35)
+    assert rising[0] == pytest.approx(50e-12, abs=0.1e-12)
+    assert falling[0] == pytest.approx(150e-12, abs=0.1e-12)
+
+
+def test_steady_frequency_known_answer():
+    time, values = wave(4e9, 6e-9)
+    edges = vco_bench.rising_edges(time, values, 0.35)
+    assert vco_bench.steady_frequency(edges, 1.5e-9) == pytest.approx(4e9, rel=1e-4)
+
+
+def test_steady_frequency_of_a_stopped_ring_is_none():
+    edges = [1.6e-9 + k * 0.25e-9 for k in range(10)]
+    assert vco_bench.steady_frequency(edges, 1.5e-9) is None
+
+
+def test_steady_frequency_of_a_drifting_ring_is_none():
+    edges = [1.6e-9 + k * 0.25e-9 * (1 + 0.004 * k) for k in range(12)]
+    assert vco_bench.steady_frequency(edges, 1.5e-9) is None
+
+
+def test_rising_edges_refuses_a_garbled_wave():
+    with pytest.raises(SimulationError):
+        vco_bench.rising_edges([0.0], [0.0], 0.35)
+    with pytest.raises(SimulationError):
+        vco_bench.rising_edges([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.35)
+
+
+def test_read_wave_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(SimulationError):
+        vco_bench.read_wave(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1\n1e-12 not\n")
+    with pytest.raises(SimulationError):
+        vco_bench.read_wave(garbled)
+    good = tmp_path / "good.txt"
+    good.write_text("0 0.1\n1e-12 0.2\n")
+    time, values = vco_bench.read_wave(good)
+    assert list(values) == [0.1, 0.2]
 
 
 def divider_figures(periods, clock=1 / 5e9):
