@@ -21,6 +21,7 @@ TARGET = 4.75e9
 REFERENCE = 250e6
 BINS = {speed_bin: (13 + speed_bin, (13 + speed_bin) * REFERENCE) for speed_bin in range(7)}
 SETTLE = 1.5e-9
+SEED_SETTLE = 4e-9
 STEPS_PER_CYCLE = 50
 DRIFT_LIMIT = 0.005
 INJECTION = 4e-6
@@ -385,12 +386,13 @@ def read_wave(path):
 def seed_frequency(corner, seed, code, fraction, guess):
     """One band at one control voltage with the seed's mismatch; None where the ring stops."""
     step = rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * 1.25 * guess)))
-    stop = rounded(SETTLE + 11.5 / (0.6 * guess))
+    # mismatch slows the start-up at band 0 by a few nanoseconds, so the seeds wait longer
+    stop = rounded(SEED_SETTLE + 11.5 / (0.6 * guess))
     wave = f"seed{seed}_band{code}_ring.txt"
     corner.run(f"seed{seed}_band{code}", frequency_deck(corner, code, [(fraction, stop, step)], seed, wave),
                stops=[stop])
     time, values = read_wave(corner.directory / wave)
-    return steady_frequency(rising_edges(time, values, corner.vdd / 2), SETTLE)
+    return steady_frequency(rising_edges(time, values, corner.vdd / 2), SEED_SETTLE)
 
 
 def seed_ends(corner, seed, low_guess, high_guess):
