@@ -171,15 +171,15 @@ def tuning_curves(corner):
     """Frequency of every band at each control point, and supply currents at mid."""
     curves = np.zeros((BANDS, len(POINTS)))
     mid = {}
-    low_guess, high_guess = 1.5e9, 5e9
+    low_guess, high_guess = np.full(len(POINTS), 1.5e9), np.full(len(POINTS), 5e9)
     for code in range(BANDS):
-        step = rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * high_guess)))
-        stop = rounded(SETTLE + 11.5 / low_guess)
-        runs = [(fraction, stop, step) for fraction in POINTS.values()]
+        # each point's stop and step follow the band below at the same point
+        runs = [(fraction, rounded(SETTLE + 11.5 / low), rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * high))))
+                for fraction, low, high in zip(POINTS.values(), low_guess, high_guess)]
         figures = corner.run(f"band{code}", frequency_deck(corner, code, runs),
                              [f"run{i}_{name}" for i in range(len(runs))
                               for name in ("first", "sixth", "eleventh", "duty_pct", "ring_current", "buffer_current")],
-                             stops=[stop] * len(runs))
+                             stops=[stop for _, stop, _ in runs])
         for index, name in enumerate(POINTS):
             first, sixth, eleventh = (figures[f"run{index}_{key}"] for key in ("first", "sixth", "eleventh"))
             period = (sixth - first) / 5
@@ -190,8 +190,8 @@ def tuning_curves(corner):
             if name == "mid":
                 mid[code] = {key: figures[f"run{index}_{key}"]
                              for key in ("duty_pct", "ring_current", "buffer_current")}
-        low_guess = 0.9 * curves[code, 0]
-        high_guess = 1.25 * curves[code, -1]
+        low_guess = 0.9 * curves[code]
+        high_guess = 1.25 * curves[code]
     return curves, mid
 
 
