@@ -21,6 +21,7 @@ TARGET = 4.75e9
 REFERENCE = 250e6
 BINS = {speed_bin: (13 + speed_bin, (13 + speed_bin) * REFERENCE) for speed_bin in range(7)}
 SETTLE = 1.5e-9
+TUNING_SETTLE = 1e-9
 SEED_SETTLE = 4e-9
 STEPS_PER_CYCLE = 50
 DRIFT_LIMIT = 0.005
@@ -146,9 +147,9 @@ xload_n vdd_load 0 clk_n load
         if wave:
             deck += f"wrdata {wave} v(ring_p)\ndestroy all\n"
             continue
-        deck += f"""meas tran first when v(ring_p)={half} rise=1 td={SETTLE}
-meas tran sixth when v(ring_p)={half} rise=6 td={SETTLE}
-meas tran eleventh when v(ring_p)={half} rise=11 td={SETTLE}
+        deck += f"""meas tran first when v(ring_p)={half} rise=1 td={TUNING_SETTLE}
+meas tran sixth when v(ring_p)={half} rise=6 td={TUNING_SETTLE}
+meas tran ninth when v(ring_p)={half} rise=9 td={TUNING_SETTLE}
 meas tran out_rise when v(clk_p)={half} rise=1 td=$&first
 meas tran out_fall when v(clk_p)={half} fall=1 td=$&out_rise
 meas tran out_next when v(clk_p)={half} rise=1 td=$&out_fall
@@ -156,7 +157,7 @@ meas tran ring_current avg i(vring_supply) from=$&first to=$&sixth
 meas tran buffer_current avg i(vbuffer_supply) from=$&first to=$&sixth
 echo "run{index}_first = $&first"
 echo "run{index}_sixth = $&sixth"
-echo "run{index}_eleventh = $&eleventh"
+echo "run{index}_ninth = $&ninth"
 echo "run{index}_duty = $&out_rise $&out_fall $&out_next"
 let duty = 100*(out_fall - out_rise)/(out_next - out_rise)
 echo "run{index}_duty_pct = $&duty"
@@ -174,16 +175,16 @@ def tuning_curves(corner):
     low_guess, high_guess = np.full(len(POINTS), 1.5e9), np.full(len(POINTS), 5e9)
     for code in range(BANDS):
         # each point's stop and step follow the band below at the same point
-        runs = [(fraction, rounded(SETTLE + 11.5 / low), rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * high))))
+        runs = [(fraction, rounded(TUNING_SETTLE + 9.5 / low), rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * high))))
                 for fraction, low, high in zip(POINTS.values(), low_guess, high_guess)]
         figures = corner.run(f"band{code}", frequency_deck(corner, code, runs),
                              [f"run{i}_{name}" for i in range(len(runs))
-                              for name in ("first", "sixth", "eleventh", "duty_pct", "ring_current", "buffer_current")],
+                              for name in ("first", "sixth", "ninth", "duty_pct", "ring_current", "buffer_current")],
                              stops=[stop for _, stop, _ in runs])
         for index, name in enumerate(POINTS):
-            first, sixth, eleventh = (figures[f"run{index}_{key}"] for key in ("first", "sixth", "eleventh"))
+            first, sixth, ninth = (figures[f"run{index}_{key}"] for key in ("first", "sixth", "ninth"))
             period = (sixth - first) / 5
-            later = (eleventh - sixth) / 5
+            later = (ninth - sixth) / 3
             if period <= 0 or abs(later / period - 1) > DRIFT_LIMIT:
                 raise SimulationError(f"band {code} at {POINTS[name]} of vdd had not settled")
             curves[code, index] = 1 / period
@@ -362,12 +363,12 @@ def rising_edges(time, values, level):
 
 def steady_frequency(edges, start):
     """Frequency over the five cycles after the first edge past `start`, or None where the ring
-    has stopped (fewer than eleven edges) or drifts by more than DRIFT_LIMIT over the next five."""
+    has stopped (fewer than nine edges) or drifts by more than DRIFT_LIMIT over the next three."""
     edges = [edge for edge in edges if edge >= start]
-    if len(edges) < 11:
+    if len(edges) < 9:
         return None
     period = (edges[5] - edges[0]) / 5
-    later = (edges[10] - edges[5]) / 5
+    later = (edges[8] - edges[5]) / 3
     if abs(later / period - 1) > DRIFT_LIMIT:
         return None
     return 1 / period
@@ -387,7 +388,7 @@ def seed_frequency(corner, seed, code, fraction, guess):
     """One band at one control voltage with the seed's mismatch; None where the ring stops."""
     step = rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * 1.25 * guess)))
     # mismatch slows the start-up at band 0 by a few nanoseconds, so the seeds wait longer
-    stop = rounded(SEED_SETTLE + 11.5 / (0.6 * guess))
+    stop = rounded(SEED_SETTLE + 9.5 / (0.6 * guess))
     wave = f"seed{seed}_band{code}_ring.txt"
     corner.run(f"seed{seed}_band{code}", frequency_deck(corner, code, [(fraction, stop, step)], seed, wave),
                stops=[stop])

@@ -124,12 +124,12 @@ def test_steady_frequency_known_answer():
 
 
 def test_steady_frequency_of_a_stopped_ring_is_none():
-    edges = [1.6e-9 + k * 0.25e-9 for k in range(10)]
+    edges = [1.6e-9 + k * 0.25e-9 for k in range(8)] + [1.0e-9]
     assert vco_bench.steady_frequency(edges, 1.5e-9) is None
 
 
 def test_steady_frequency_of_a_drifting_ring_is_none():
-    edges = [1.6e-9 + k * 0.25e-9 * (1 + 0.004 * k) for k in range(12)]
+    edges = [1.6e-9 + k * 0.25e-9 * (1 + 0.004 * k) for k in range(9)]
     assert vco_bench.steady_frequency(edges, 1.5e-9) is None
 
 
@@ -178,3 +178,9 @@ def test_rounded_stop_matches_the_deck():
     value = 1.5e-9 + 11.5 / 2.3e9
     assert f"{vco_bench.rounded(value):.4g}" == f"{value:.4g}"
     assert vco_bench.rounded(value) == float(f"{value:.4g}")
+
+
+def test_steady_frequency_takes_nine_edges_after_the_start():
+    edges = [0.5e-9] + [1.6e-9 + k * 0.25e-9 for k in range(9)]
+    assert vco_bench.steady_frequency(edges, 1.5e-9) == pytest.approx(4e9, rel=1e-9)
+    assert vco_bench.steady_frequency(edges[:-1], 1.5e-9) is None
