@@ -184,3 +184,29 @@ def test_steady_frequency_takes_nine_edges_after_the_start():
     edges = [0.5e-9] + [1.6e-9 + k * 0.25e-9 for k in range(9)]
     assert vco_bench.steady_frequency(edges, 1.5e-9) == pytest.approx(4e9, rel=1e-9)
     assert vco_bench.steady_frequency(edges[:-1], 1.5e-9) is None
+
+
+class FakeCorner:
+    def __init__(self, tmp_path):
+        self.root = Path(__file__).resolve().parents[1]
+        self.vdd = 0.7
+        self.header = tmp_path / "header.sp"
+        self.netlist = tmp_path / "cells.sp"
+        self.netlist.write_text(
+            ".subckt ring_stage vdd vss vbp vbn vtp vtn inp inn outp outn\n"
+            "N1 top vbp vdd vdd pmos_lvt l=40n nfin=112\n"
+            "N11 top vtp vdd vdd pmos_lvt l=40n nfin=24\n"
+            "N2 bottom vbn vss vss nmos_lvt l=40n nfin=112\n"
+            "N12 bottom vtn vss vss nmos_lvt l=40n nfin=24\n"
+            ".ends\n")
+
+
+def test_band_current_is_the_mean_of_headers_and_footers(tmp_path):
+    deck = vco_bench.band_current_deck(FakeCorner(tmp_path), 15, 0.55, 0.15)
+    line = [text for text in deck.splitlines() if text.startswith("let band_current")][0]
+    headers = [f"i(vsense_N1_{stage})" for stage in range(1, 5)]
+    footers = [f"-i(vsense_N2_{stage})" for stage in range(1, 5)]
+    assert line == "let band_current = (" + " + ".join(headers + footers) + ")/2"
+    assert "vsense_N11" not in deck and "vsense_N12" not in deck
+    assert "vsense_N1_1 N1_1_drain 0 0.55" in deck
+    assert "vsense_N2_4 N2_4_drain 0 0.15" in deck
