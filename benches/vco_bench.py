@@ -191,8 +191,9 @@ def tuning_curves(corner):
             if name == "mid":
                 mid[code] = {key: figures[f"run{index}_{key}"]
                              for key in ("duty_pct", "ring_current", "buffer_current")}
+        # a band lies within 10% of the one below, so a step of 1/(55 f) keeps 50 steps a cycle
         low_guess = 0.9 * curves[code]
-        high_guess = 1.25 * curves[code]
+        high_guess = 1.1 * curves[code]
     return curves, mid
 
 
