@@ -1,4 +1,4 @@
-"""Oscillator bench at one corner: tuning curves, divider at the ring's maximum, bias noise and band settling."""
+"""Oscillator bench at one corner: tuning curves, band choice, divider at the ring's maximum, bias noise, band settling and mismatch."""
 
 import math
 import re
@@ -32,7 +32,7 @@ FAST_PULSE = 28e-9
 SETTLE_RUN = 44e-9
 SETTLE_STEP = 4e-12
 NOISE_POINTS = "dec 20 1k 1g"
-MAX_DRIVEN_STEP = 4e-12
+MAX_DRIVEN_STEP = 5e-12
 RING_KICK = ".ic v({p}p1)={{vdd}} v({p}n1)=0 v({p}p2)=0 v({p}n2)={{vdd}}"
 RING_HEADERS = ("N1", "N11")
 RING_FOOTERS = ("N2", "N12")

@@ -7,11 +7,13 @@ The ring has four pseudo-differential stages (`ring_stage`). Each stage has two 
 `band_dac` holds both bias paths.
 
 - The band path starts from a 2-fin PMOS with its gate at vss, whose current (39 uA at typical) a diode with 2 pF turns into the node `fixed`. Three mirrors in a row then scale it by the band code. The fine stage has a unit of 20 fins and segments of 2 and 4 fins (band0, band1, steps of 10% of the unit), the middle stage multiplies by 1.4 (band2) and the output stage by 2.0 (band3), so a band step is close to a fixed share of the frequency. A segment is switched at its gate by two transmission gates, one to its diode and one to its rail, so no current flows through a switch. The output stage feeds the footer diode `diode_n` (56 fins, 1/8 of the ring's band footers), and a 1:1 copy feeds the header diode `diode_p`.
-- Each diode reaches the ring's gates through its own RC filter, 3.5 MOhm and 7 pF, whose pole sits at 6.5 kHz and at 9 kHz with R 20% low and C 10% low. The ideal passives do not move with temperature. The header's capacitor goes to vdd, so `vbp` follows the supply. The operating point charges both capacitors, because no DC current flows through the resistors.
+- Each diode reaches the ring's gates through its own RC filter, 3.5 MOhm and 7 pF, whose pole sits at 6.5 kHz and at 9 kHz with R 20% low and C 10% low. The header's capacitor goes to vdd, so `vbp` follows the supply. The operating point charges both capacitors, because no DC current flows through the resistors.
 - While the band changes, `band_fast` closes a 64-fin transmission gate across each resistor, and the filter node settles through the diode's 1/gm and the switch. The logic holds `band_fast` for 7 reference cycles (28 ns) after each change of the band code.
 - The tuning path runs from `vctrl` into slvt devices at 60n, a unit of 5 fins and segments of 1, 2, 4 and 9 fins for band0 to band3. Each segment has its band bit's switch in its source, with four times its fins, so the tuning gain grows with the band code and no switch touches `vctrl`. The segment weights are a fit to the band path's weights, within 10% for each code. The tuning current goes into a PMOS diode `vtp` (64 fins), which the ring's tuning headers copy at 3:2, and a copy of it into the NMOS diode `vtn` for the tuning footers.
 
 The tuning path has no filter, so it adds no pole to the loop. An off switch across a filter resistor has both of its ends at the same voltage, so only its junction and gate leakage reach the filtered node, and the bench reports the resulting offset across the resistor (`filter_offset_mv`).
+
+The band path does not yet meet its matching budget. Its current moves by 17% to 21% sigma over the named seeds (1.5% allowed), because every mirror of the chain runs in weak to moderate inversion with 2 to 75 fins and the footer diode copies into the ring at 1:8. The section on mismatch below gives the contribution of each device and the sizings that were tried.
 
 `cml2cmos` is two pseudo-differential inverter stages with cross-coupled inverters at each stage. The ring's outputs already swing close to the rails, so the buffer sharpens the edges and keeps outp and outn in antiphase.
 
@@ -26,73 +28,161 @@ The leaf cell `cml2cmos` is the buffer block itself, and `blocks/cml2cmos.sp` de
 
 ## Bench
 
-`benches/vco_bench.py` is a command bench. Each band runs in its own deck at vctrl = 0.3, 0.5 and 0.7 VDD, with the ring driving the buffer and the buffer driving two 4-fin inverters on each output. The time step is a fiftieth of the period expected from the band below, and the frequency is taken over five cycles after 1.5 ns and checked against the next five (0.5%). A band's tuning curve is the parabola through its three points. For each speed bin the bench takes the band whose lock voltage lies nearest 0.5 VDD inside the window, as the search and the window check would, and the ring's gain at that voltage.
+`benches/vco_bench.py` is a command bench that writes its decks itself. Each band runs in one deck at vctrl = 0.30, 0.40, 0.50, 0.60 and 0.70 VDD, with the ring driving the buffer and the buffer driving two 4-fin inverters on each output. The stop and the time step of each point follow the band below at the same point (a fiftieth of its period over 1.25, at most 4 ps). The frequency is taken over five cycles after 1 ns and checked against the next three (0.5%). The points at 0.30 and 0.70 VDD give the range, the overlap and the band steps.
+
+Every speed bin's band is chosen by `model/band_choice.choose` on the measured points at 0.40, 0.50 and 0.60 VDD (the search at mid-supply, then the window check), and its lock voltage and gain come from `band_choice.lock_point` through the same three points. The bench prints, for each bin, the searched and the chosen band, the lock voltage and Kvco/N there, and Kvco/N at 0.40, 0.50 and 0.60 VDD on both of `Choice.candidates`. A calibration error from `choose`, or a lock outside 0.40 to 0.60 VDD after the window check, ends the bench with an error.
 
 At the band of bin 6 (4.75 GHz) and its lock voltage, the bench then runs the vco block flattened, with the ring and `band_dac` on separate supplies:
 
-- Sensitivity: three short transients with 4 uA drawn from `vtp`, fed into it and none, which give df/f against dI/I of the ring's supply current, and the mean voltages of a stage's top and bottom nodes. The same sensitivity serves both paths, since the frequency follows the ring's total current.
-- Noise: `.noise` of `band_dac` driving copies of the ring's band and tuning headers and footers, four of each, whose drains are held at those mean voltages. The copies use the kit's lvt cards with thermal and flicker noise set to zero, so each output carries the noise of its bias path alone. The output of a path is half the sum of its header and footer currents, since the rising and falling edges each take half of the period. `benches/bias_noise.py` turns each spectrum into relative current noise, frequency noise by the measured sensitivity, and phase noise, shapes it by the high-pass 1/(1 + G) of a type-II loop (zero at 0.8 MHz, pole at 20 MHz, closed-loop bandwidth 6 MHz) and integrates it from 10 kHz to 100 MHz. A second run with the copies at their noise gives the share of the ring's own header and footer devices. These figures are estimates from device noise and the measured sensitivity, not a simulation of jitter.
-- Band settling: the band code steps by two around the band of bin 6, up and down, through driver inverters, with `band_fast` high for 28 ns from the step. The settling time is the last time that `vbn` or `vbp` lies more than a tenth of the two-band step from its final value, which is the voltage of its diode at the end of the run.
+- Sensitivity: three short transients with 4 uA drawn from `vtp`, fed into it and none, which give df/f against dI/I of the ring's supply current, and the mean voltages of a stage's top and bottom nodes.
+- Noise: `.noise` of `band_dac` driving copies of the ring's band and tuning headers and footers, four of each, whose drains are held at those mean voltages. The copies use the kit's lvt cards with thermal and flicker noise set to zero, so each output carries the noise of its bias path alone. `benches/bias_noise.py` turns each spectrum into relative current noise, frequency noise by the measured sensitivity, and phase noise, shapes it by the high-pass 1/(1 + G) of a type-II loop (zero at 0.8 MHz, pole at 20 MHz, closed-loop bandwidth 6 MHz) and integrates it from 10 kHz to 100 MHz. A second run with the copies at their noise gives the share of the ring's own header and footer devices. These figures are estimates from device noise and the measured sensitivity, not a simulation of jitter.
+- Band settling: the band code steps by two around the band of bin 6, up and down, through driver inverters, with `band_fast` high for 28 ns from the step. The settling time is the last time that `vbn` or `vbp` lies more than a tenth of the two-band step from its final value.
 
-The divider runs and the margin run are as before: band 15 at vctrl = VDD with the divider at ratio 19 behind the buffer, and a second buffer and divider driven at 1.1 times that frequency.
+Mismatch comes from `benches/mismatch.py` over the seeds 11, 23, 37, 41 and 59:
+
+- End bands: band 0 at 0.40 VDD and band 15 at 0.60 VDD, one transient each per seed, with the whole deck (ring, band DAC, buffer, loads, drivers) offset. The ring's output is written to a file and its rising edges are found in Python. The frequency is taken over five cycles after 4 ns and checked against the next three (0.5%), because mismatch slows the start-up at band 0 by a few nanoseconds. A run with fewer than nine edges after 4 ns, or one that drifts, gives no frequency and is counted in `seed_rings_stopped`.
+- Band current: operating points of `band_dac` into copies of the ring's band headers and footers (four of each, drains held at the sensitivity run's mean voltages), at band 0 and band 15, nominal and with each seed. The band current is the mean of the header and footer currents, and `band_current_sigma_pct` is the root mean square of the seeds' departures from nominal, the larger of the two bands.
+
+The divider runs are as before: band 15 at vctrl = VDD with the divider at ratio 19 behind the buffer, and a second buffer and divider driven at 1.1 times that frequency.
 
 ## Results
 
-Every figure below comes from the schematic, from one run of the `vco` bench at each corner (`signoff sim signoff/pll.toml vco --corner CORNER`) on this design. Jitter figures are estimates from `.noise` and the ring's measured sensitivity.
+Every figure below comes from the schematic, from one run of the `vco` bench at each corner (`signoff sim signoff/pll.toml vco --corner CORNER`) on the committed design. Jitter figures are estimates from `.noise` and the ring's measured sensitivity.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band 0 at 0.3 VDD, `f_low_ghz` (GHz) | 2.30 | 2.02 | 3.05 |
-| band 15 at 0.7 VDD, `f_high_ghz` (GHz) | 6.45 | 4.96 | 8.90 |
+| band 0 at 0.30 VDD, `f_low_ghz` (GHz) | 2.30 | 2.03 | 3.05 |
+| band 15 at 0.70 VDD, `f_high_ghz` (GHz) | 6.45 | 4.96 | 8.90 |
+| band 0 at 0.40 VDD, `band0_check_lo_ghz` (GHz) | 2.35 | 2.07 | 3.12 |
+| band 15 at 0.60 VDD, `band15_check_hi_ghz` (GHz) | 6.20 | 4.79 | 8.56 |
 | band 15 at VDD, `f_max_ghz` (GHz) | 6.86 | 5.26 | 9.40 |
 | least overlap of adjacent bands, `overlap_pct` (%) | 57.3 | 55.5 | 55.8 |
-| largest step D / span S, `step_share_max` | 0.43 | 0.45 | 0.44 |
-| band of bin 6 (4.75 GHz), its frequency at 0.5 VDD (GHz) | 11, 4.83 | 15, 4.61 | 6, 4.82 |
-| lock voltage of bin 6, `lock_vctrl_bin6_v` (V) | 0.323 | 0.392 | 0.343 |
-| Kvco there, `kvco_at_lock_ghz_per_v` (GHz/V) | 2.80 | 2.60 | 2.89 |
-| band and lock voltage of bin 0 (3.25 GHz) (V) | 4, 0.394 | 8, 0.289 | 0, 0.372 |
-| `kvco_per_n_bin0_mhz_per_v` (MHz/V) | 183 | 138 | 133 |
-| `kvco_per_n_bin6_mhz_per_v` (MHz/V) | 147 | 137 | 152 |
-| their ratio, bin 0 over bin 6 | 1.24 | 1.01 | 0.87 |
-| ring and band DAC power at bin 6's band, 0.5 VDD, `vco_power_mw` (mW) | 1.29 | 1.03 | 1.56 |
-| buffer power (mW), duty cycle (%) | 0.04, 49.3 | 0.04, 48.7 | 0.05, 49.8 |
-| ring sensitivity, df/f over dI/I | 0.81 | 0.80 | 0.84 |
-| ring current (mA) | 1.15 | 1.05 | 1.30 |
-| band path jitter, `band_path_jitter_ps` (ps) | 0.64 | 0.43 | 0.94 |
-| tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.55 | 0.63 | 0.54 |
-| both paths, `bias_jitter_ps` (ps) | 0.84 | 0.76 | 1.09 |
-| the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 0.79 | 0.87 | 0.76 |
-| band settling after a two-band step, `band_settling_ns` (ns) | 14.7 | 24.7 | 9.6 |
-| offset across the filter resistors, `filter_offset_mv` (mV) | 0.80 | 2.18 | 0.20 |
-| `f_max_ghz` times 1.1, `div_test_ghz` (GHz) | 7.55 | 5.78 | 10.34 |
+| largest step D / span S, `step_share_max` | 0.427 | 0.445 | 0.442 |
+| band of bin 6 (4.75 GHz), `lock_band` | 10 | 15 | 5 |
+| lock voltage of bin 6, `lock_vctrl_v` (V) | 0.395 | 0.387 | 0.430 |
+| Kvco there, `kvco_at_lock_ghz_per_v` (GHz/V) | 3.66 | 2.83 | 3.72 |
+| Kvco/N of bin 0 over that of bin 6, `kvco_per_n_ratio` | 1.02 | 1.02 | 0.75 |
+| ring and band DAC power at bin 6's band, 0.5 VDD, `vco_power_mw` (mW) | 1.21 | 1.03 | 1.46 |
+| buffer power (mW) | 0.04 | 0.04 | 0.05 |
+| buffer duty cycle (%) | 49.4 | 48.7 | 49.8 |
+| ring sensitivity, df/f over dI/I | 0.85 | 0.79 | 0.85 |
+| band path jitter, `band_path_jitter_ps` (ps) | 0.65 | 0.43 | 0.91 |
+| tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.68 | 0.63 | 0.67 |
+| both paths, `bias_jitter_ps` (ps) | 0.94 | 0.76 | 1.13 |
+| the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 0.83 | 0.86 | 0.77 |
+| band settling after a two-band step, `band_settling_ns` (ns) | 15.3 | 24.8 | 10.0 |
+| offset across the filter resistors, `filter_offset_mv` (mV) | 0.75 | 2.18 | 0.17 |
 | `divider_errors_at_max` | 0 | 0 | 0 |
-| `device_points` | 1.77e7 | 1.88e7 | 1.74e7 |
-| CPU time of the bench (s) | 233 | 250 | 244 |
+| band 15 at 0.60 VDD, least over nominal and seeds, `band15_check_hi_seeds_min_ghz` (GHz) | 5.78 | 4.51 | 7.98 |
+| band 0 at 0.40 VDD, greatest over nominal and seeds, `band0_check_lo_seeds_max_ghz` (GHz) | 2.55 | 2.33 | 3.27 |
+| seed runs with no steady oscillation, `seed_rings_stopped` | 1 | 3 | 0 |
+| band current sigma over the seeds, `band_current_sigma_pct` (%) | 19.4 | 16.9 | 20.6 |
+| `device_points` | 2.38e+07 | 2.54e+07 | 2.31e+07 |
+| CPU time of the bench, `cpu_s` (s) | 390 | 401 | 471 |
 
-The bias paths meet their shares of 1.0 ps each at every corner. The ring's own band and tuning devices add about 0.8 ps, somewhat above the 0.6 ps planned for them, so the bias paths and the ring's headers and footers together give 1.15 ps at typical, 1.16 ps at ss and 1.33 ps at ff, under the ring's 1.5 ps. The ring's inverters are not part of these figures. The band path is worst at ff, where R is 20% low, C 10% low and gm/I of the ring's band devices is highest at -40 C. Its noise there falls as 1/f^2 from 100 kHz on, which is the filter resistors' noise on the capacitors.
+The rows of the specification (range, overlap) and the own rows for the divider, bias jitter and band settling are met at every corner, and so are the frequency plan's targets for band 0: at most 3.10 GHz at 0.30 VDD and at most 3.15 GHz at 0.40 VDD at ff (3.05 and 3.12 GHz). Its targets for band 15 and for the step are not. The band step stays at 0.43 to 0.45 of a span against 0.4 at every corner (`vco_band_step`), band 15 at 0.70 VDD reaches 4.96 GHz at ss against 5.00 GHz (`vco_band15_ss`), and band 15 at 0.60 VDD reaches 4.79 GHz at ss against 4.90 GHz.
 
-Kvco/N of bin 0 is 0.87 to 1.24 times that of bin 6, against 1.75 for a tuning current with no band scaling. The rest of the spread comes from the lock voltage, since the tuning curves steepen with `vctrl`, and from the fit of the tuning weights to the band weights. The band steps reach 0.43 to 0.45 of a band's span, above the 0.4 aimed for, and band 15 at 0.7 VDD reaches 4.96 GHz at ss against the 5.0 GHz aimed for. Both rows of the specification (overlap, range) are met with margin. At ss the leakage of the devices on the filtered nodes (not separated by device) sets 2.2 mV across the 3.5 MOhm resistors, about 0.4 of a band step at `vbn`. The bypass removes that offset while the band changes, and it comes back with the filter's time constant of about 30 us. Over a read of 96 ns it moves the frequency by less than 0.02%, but a 6 MHz type-II loop tracks the slow drift with about 2 ps of phase error at its start, a hand estimate from the drift rate that was not simulated in a loop. The ring and band DAC power at ff (1.56 mW) is above the 1.5 mW budget, which is set at typical.
+The band current misses its 1.5% at every corner by more than ten times, and every corner misses at least one seed row. At typical the ring at band 0 stops with one seed (1 run without steady oscillation). At ss band 15 at 0.60 VDD falls to 4.51 GHz and 3 runs at band 0 give no steady oscillation. At ff band 0 at 0.40 VDD rises to 3.27 GHz against 3.25 GHz.
 
-Every speed bin locks with `vctrl` between 0.43 and 0.59 of VDD, inside the window check's 0.40 to 0.60 VDD, in the band that the bench takes for it.
+## Speed bins
+
+Each bin's band is the sequencer's: the search at 0.50 VDD, then the window check at 0.40 and 0.60 VDD. The lock voltage is from the three check points, and Kvco/N is taken there.
 
 | Speed bin (N) | 0 (13) | 1 (14) | 2 (15) | 3 (16) | 4 (17) | 5 (18) | 6 (19) |
 |---|---|---|---|---|---|---|---|
-| tt band, lock voltage (V) | 4, 0.394 | 6, 0.320 | 7, 0.344 | 8, 0.314 | 9, 0.313 | 10, 0.316 | 11, 0.323 |
-| tt Kvco/N (MHz/V) | 183 | 154 | 164 | 155 | 151 | 148 | 147 |
-| ss band, lock voltage (V) | 8, 0.289 | 9, 0.327 | 10, 0.363 | 12, 0.322 | 13, 0.342 | 14, 0.366 | 15, 0.392 |
-| ss Kvco/N (MHz/V) | 138 | 147 | 154 | 136 | 136 | 136 | 137 |
-| ff band, lock voltage (V) | 0, 0.372 | 1, 0.370 | 2, 0.372 | 3, 0.376 | 4, 0.374 | 5, 0.356 | 6, 0.343 |
-| ff Kvco/N (MHz/V) | 133 | 142 | 150 | 158 | 161 | 156 | 152 |
+| tt searched band | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+| tt band, lock voltage (V) | 4, 0.391 | 5, 0.402 | 6, 0.414 | 8, 0.318 | 8, 0.398 | 9, 0.395 | 10, 0.395 |
+| tt Kvco/N (MHz/V) | 197 | 202 | 206 | 176 | 203 | 197 | 192 |
+| ss searched band | 7 | 8 | 10 | 11 | 13 | 14 | 15 |
+| ss band, lock voltage (V) | 8, 0.293 | 9, 0.327 | 10, 0.360 | 11, 0.393 | 13, 0.341 | 14, 0.363 | 15, 0.387 |
+| ss Kvco/N (MHz/V) | 153 | 161 | 167 | 171 | 149 | 149 | 149 |
+| ff searched band | 0 | 1 | 2 | 3 | 4 | 4 | 5 |
+| ff band, lock voltage (V) | 0, 0.372 | 1, 0.370 | 2, 0.371 | 3, 0.375 | 4, 0.374 | 5, 0.358 | 5, 0.430 |
+| ff Kvco/N (MHz/V) | 147 | 157 | 167 | 176 | 180 | 176 | 196 |
 
-The tuning curves at typical are in `doc/plots/vco_tuning_tt.png`, drawn by `benches/plot_vco.py` from the bench's command log.
+Kvco/N of bin 0 is 1.02 times that of bin 6 at typical, 1.02 at ss and 0.75 at ff. Over all bins and corners it lies between 176 and 206 MHz/V at typical, 149 and 171 at ss, and 147 and 196 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.395 V and 3.66 GHz/V, and the bias jitter is now taken there.
+
+Kvco/N at the window check's edges on the two bands that the window check can choose between, for bins 0 and 6 (MHz/V, at 0.40, 0.50 and 0.60 VDD):
+
+| Corner, bin | lower candidate | upper candidate |
+|---|---|---|
+| tt, bin 0 | 140, 176, 212 (band 4) | 151, 189, 227 (band 5) |
+| tt, bin 6 | 142, 173, 203 (band 10) | 147, 178, 208 (band 11) |
+| ss, bin 0 | 127, 155, 183 (band 7) | 141, 170, 199 (band 8) |
+| ss, bin 6 | 116, 134, 152 (band 15) | none above band 15 |
+| ff, bin 0 | 117, 145, 173 (band 0) | 137, 169, 200 (band 1) |
+| ff, bin 6 | 142, 171, 200 (band 5) | 152, 182, 213 (band 6) |
+
+On one band Kvco/N still rises by a third to a half from 0.40 to 0.60 VDD, since the tuning law was not changed in this work. The tuning curves at typical are in `doc/plots/vco_tuning_tt.png`, drawn by `benches/plot_vco.py` from the bench's command log. The curves at 0.30, 0.50 and 0.70 VDD are those of the earlier plot, since the design did not change.
+
+## Band range over mismatch
+
+| Seed | tt band 0 at 0.40 VDD | tt band 15 at 0.60 VDD | ss band 0 | ss band 15 | ff band 0 | ff band 15 |
+|---|---|---|---|---|---|---|
+| nominal | 2.35 | 6.20 | 2.07 | 4.79 | 3.12 | 8.56 |
+| 11 | 1.96 | 5.83 | – | 4.57 | 2.54 | 7.98 |
+| 23 | – | 6.90 | – | 5.24 | 2.74 | 9.55 |
+| 37 | 2.55 | 7.44 | 2.33 | 5.57 | 3.27 | 10.38 |
+| 41 | 1.67 | 5.78 | – | 4.51 | 2.06 | 7.98 |
+| 59 | 2.35 | 6.30 | 2.07 | 4.84 | 3.11 | 8.72 |
+
+Frequencies are in GHz. A dash marks a run in which the ring gave no steady oscillation after 4 ns.
+
+| Seed | tt band 0 current | tt band 15 current | ss band 0 | ss band 15 | ff band 0 | ff band 15 |
+|---|---|---|---|---|---|---|
+| 11 | 4.8 | 6.8 | 4.7 | 6.4 | 4.2 | 6.7 |
+| 23 | -32.1 | -31.7 | -28.3 | -28.0 | -33.2 | -33.0 |
+| 37 | -22.9 | -26.4 | -18.5 | -22.0 | -25.8 | -29.2 |
+| 41 | -15.8 | -9.6 | -14.5 | -9.3 | -15.9 | -9.2 |
+| 59 | 3.4 | 7.1 | 3.0 | 6.1 | 3.5 | 7.6 |
+| sigma | 19.2 | 19.4 | 16.7 | 16.9 | 20.2 | 20.6 |
+
+Band currents are departures from nominal in percent. The nominal band current is 465 uA at band 0 and 1481 uA at band 15 at typical.
+
+The contribution of each device was found at typical and band 15 by offsetting that device alone by one sigma of its threshold (20 mV over the root of its fin count) in an operating point of `band_dac` into the ring's band-device copies, with the copies' drains at 0.78 and 0.22 VDD. These runs were made on edited copies of the cell netlist and are not part of the bench.
+
+| Device | Fins | Change of band current for one sigma (%) |
+|---|---|---|
+| N9, reference | 2 | 2.5 |
+| N10, its diode | 8 | -6.5 |
+| N11, into the sum stage | 9 | 6.9 |
+| N14, sum diode | 40 | -4.6 |
+| N15, N16, N17, fine stage | 20, 2, 4 | 5.3, 1.8, 2.5 |
+| N18, fine diode | 20 | -7.8 |
+| N19, N20, middle stage | 20, 8 | 5.9, 3.8 |
+| N21, middle diode | 30 | -5.1 |
+| N22, N23, output stage | 75, 75 | 1.7, 1.7 |
+| N24, footer diode | 56 | -3.3 |
+| N25, N26, header copy and diode | 56, 56 | 1.6, -1.2 |
+| ring band headers, all four | 448 | 0.5 |
+| ring band footers, all four | 448 | 0.7 |
+| root sum of squares | | 17.6 |
+
+No mirror of the chain meets its share. The mirrors run at 2 to 5 uA a fin with gm/I of 9 to 17 per volt, and the footer diode copies into the ring's footers at 1:8, which alone gives 3.3%.
 
 ## Divider at the ring's maximum
 
 The run of band 15 with vctrl at VDD also places the divider at ratio 19 behind the buffer's outp, and the margin run places a second one behind a buffer driven by ramps at 1.1 times that frequency. The load inverters stay on both outputs, so the buffer carries more than it will in the loop. Each divider has its own supply, which ramps up from zero together with its ratio and restart inputs, and it leaves restart 2 ns into the run behind the ring and 1 ns into the margin run. The bench takes the first three fb periods after the restart. Each is divided by the clock period at the divider's pin, measured over the 19 clock cycles that follow the fb edge at its start, so a ring that is still settling does not shift the count. A period more than a quarter cycle from 19 is a miscount, and `divider_errors_at_max` sums the miscounts of both runs. A lost fb edge, a failed measurement or a run that stops short ends the bench with an error.
 
-The earlier ring reached 10.1 GHz at ff, and a sweep of the margin run alone found the divider right up to 13.0 GHz there. The new ring's maximum (9.4 GHz at ff) lies below the earlier one at every corner.
+## Open items
+
+- The band current misses 1.5% sigma by more than ten times, and with it the seed rows of the end bands. The reference alone is within reach (16 to 32 fins at full drive, about 0.6 to 0.9%), but the mirror chain and the 1:8 copy into the ring are not. Sizing and degeneration in the chain alone leave about 6% (attempts below), so the next design has to shorten the chain and either degenerate the ring's band devices or copy into them at a larger ratio, or carry the full-scale trim of the band current that the plan allows. A trim needs control bits on the `vco` block and a step in the sequencer.
+- With some seeds the ring at band 0 and 0.40 VDD does not hold its oscillation (one run at typical, three at ss; see the failures below).
+- The bench still writes its decks from Python. Moving them to plain decks under `benches/vco/` was not done.
 
 ## Design failures
+
+**Band current over mismatch.** The five named seeds move the band current by 17% to 21% sigma, which moves band 15 at 0.60 VDD at ss from 4.51 GHz to above 5.5 GHz. The cause is the chain of small mirrors in weak to moderate inversion between a 2-fin reference and the ring (table above). Three sizings were tried on edited copies of the cell netlist, each with the per-device offsets at typical and band 15, and none was carried into the schematic:
+
+- Every chain mirror (N10 to N23) at eight times its fins, with the same reference: 11.3%, and the band current rose by 26% because the reference's drain moved. At sixteen times: 9.1%. In weak inversion gm/I rises as the fins grow, so the error falls much more slowly than the root of the fin count.
+- Every chain mirror at four times its fins with a source resistor of 240 kOhm over its fin count (about 0.1 V at its current): 6.4%. The footer diode's 1:8 copy into the ring (4.0%) and the header copy (1.9%) are then the largest terms, and neither can be degenerated without costing the ring's headroom.
+- The reference at 16 fins and the chain at eight times its fins, so that every chain current grew eight times: 1.8%, since the mirrors and the footer diode then run in strong inversion. The current into the ring's band devices grew from 1.5 to 5.7 mA, far beyond the 2.0 mW budget, so this shows only that the chain's currents, not its fins, set its error.
+
+**Ring lost at band 0 under mismatch.** With seed 23 at typical, the ring at band 0 and 0.40 VDD shortens its period from 437 to 289 ps over ten cycles, and in a 20 ns run its output then stops crossing mid-supply. The band current is 32% low with that seed. At ss seeds 11 and 23 do the same. The cause was not isolated; the cross-coupled pairs at a quarter of the inverters are the first suspect at so low a bias. The bench counts such runs in `seed_rings_stopped` rather than reading a frequency from them, since a stopped ring would otherwise pass the band 0 row. This is not fixed.
+
+**Start-up under mismatch.** With seeds 11 and 37 the ring at band 0 took 3 to 4 ns to settle, and a measurement after 1.5 ns drifted by 0.5% to 0.9%. The seed runs measure after 4 ns.
+
+**Seed runs over the bench's budget.** Five tuning points a band and ten seed runs took the bench to 3.1e7 device-points at ss against 2.5e7. Each tuning point's stop and step were then made to follow the band below at the same point, rather than the slowest and the fastest point of the band, which left 2.8e7 at typical. Measuring the tuning points after 1 ns instead of 1.5 ns, with the drift checked over three cycles instead of five, left 2.54e7 at ss. The step of each point now follows the band below with a 10% guard instead of 25%, which still gives at least 50 steps a cycle, since adjacent bands lie within 10% of each other. The drift check holds every point to 0.5%, and with the earlier timing the first and the next five cycles differed by less than 0.004%.
 
 **Sized on a netlist without junction areas.** The first sizing used a hand-written copy of the cells without the junction areas that the netlist build adds, where the ring ran about 40% faster at a given current. On the cell netlist band 15 reached 3.7 GHz at 0.5 VDD instead of 5.3 GHz. The sizes were then set on the built cell netlist.
 
