@@ -28,7 +28,7 @@ The leaf cell `cml2cmos` is the buffer block itself, and `blocks/cml2cmos.sp` de
 
 ## Bench
 
-`benches/vco_bench.py` is a command bench that writes its decks itself. Each band runs in one deck at vctrl = 0.30, 0.40, 0.50, 0.60 and 0.70 VDD, with the ring driving the buffer and the buffer driving two 4-fin inverters on each output. The stop and the time step of each point follow the band below at the same point (a fiftieth of its period over 1.25, at most 4 ps). The frequency is taken over five cycles after 1 ns and checked against the next three (0.5%). The points at 0.30 and 0.70 VDD give the range, the overlap and the band steps.
+`benches/vco_bench.py` is a command bench that writes its decks itself. Each band runs in one deck at vctrl = 0.30, 0.40, 0.50, 0.60 and 0.70 VDD, with the ring driving the buffer and the buffer driving two 4-fin inverters on each output. The stop and the time step of each point follow the band below at the same point (a fiftieth of its period over 1.1, at most 5 ps). The frequency is taken over five cycles after 1 ns and checked against the next three (0.5%). The points at 0.30 and 0.70 VDD give the range, the overlap and the band steps.
 
 Every speed bin's band is chosen by `model/band_choice.choose` on the measured points at 0.40, 0.50 and 0.60 VDD (the search at mid-supply, then the window check), and its lock voltage and gain come from `band_choice.lock_point` through the same three points. The bench prints, for each bin, the searched and the chosen band, the lock voltage and Kvco/N there, and Kvco/N at 0.40, 0.50 and 0.60 VDD on both of `Choice.candidates`. A calibration error from `choose`, or a lock outside 0.40 to 0.60 VDD after the window check, ends the bench with an error.
 
@@ -52,21 +52,21 @@ Every figure below comes from the schematic, from one run of the `vco` bench at 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band 0 at 0.30 VDD, `f_low_ghz` (GHz) | 2.30 | 2.03 | 3.05 |
-| band 15 at 0.70 VDD, `f_high_ghz` (GHz) | 6.45 | 4.96 | 8.90 |
+| band 15 at 0.70 VDD, `f_high_ghz` (GHz) | 6.45 | 4.95 | 8.89 |
 | band 0 at 0.40 VDD, `band0_check_lo_ghz` (GHz) | 2.35 | 2.07 | 3.12 |
-| band 15 at 0.60 VDD, `band15_check_hi_ghz` (GHz) | 6.20 | 4.79 | 8.56 |
+| band 15 at 0.60 VDD, `band15_check_hi_ghz` (GHz) | 6.19 | 4.78 | 8.56 |
 | band 15 at VDD, `f_max_ghz` (GHz) | 6.86 | 5.26 | 9.40 |
-| least overlap of adjacent bands, `overlap_pct` (%) | 57.3 | 55.5 | 55.8 |
-| largest step D / span S, `step_share_max` | 0.427 | 0.445 | 0.442 |
+| least overlap of adjacent bands, `overlap_pct` (%) | 57.5 | 55.5 | 56.0 |
+| largest step D / span S, `step_share_max` | 0.425 | 0.445 | 0.440 |
 | band of bin 6 (4.75 GHz), `lock_band` | 10 | 15 | 5 |
-| lock voltage of bin 6, `lock_vctrl_v` (V) | 0.395 | 0.387 | 0.430 |
+| lock voltage of bin 6, `lock_vctrl_v` (V) | 0.396 | 0.387 | 0.431 |
 | Kvco there, `kvco_at_lock_ghz_per_v` (GHz/V) | 3.66 | 2.83 | 3.72 |
 | Kvco/N of bin 0 over that of bin 6, `kvco_per_n_ratio` | 1.02 | 1.02 | 0.75 |
-| ring and band DAC power at bin 6's band, 0.5 VDD, `vco_power_mw` (mW) | 1.21 | 1.03 | 1.46 |
+| ring and band DAC power at bin 6's band, 0.5 VDD, `vco_power_mw` (mW) | 1.22 | 1.03 | 1.46 |
 | buffer power (mW) | 0.04 | 0.04 | 0.05 |
 | buffer duty cycle (%) | 49.4 | 48.7 | 49.8 |
 | ring sensitivity, df/f over dI/I | 0.85 | 0.79 | 0.85 |
-| band path jitter, `band_path_jitter_ps` (ps) | 0.65 | 0.43 | 0.91 |
+| band path jitter, `band_path_jitter_ps` (ps) | 0.65 | 0.42 | 0.91 |
 | tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.68 | 0.63 | 0.67 |
 | both paths, `bias_jitter_ps` (ps) | 0.94 | 0.76 | 1.13 |
 | the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 0.83 | 0.86 | 0.77 |
@@ -77,10 +77,10 @@ Every figure below comes from the schematic, from one run of the `vco` bench at 
 | band 0 at 0.40 VDD, greatest over nominal and seeds, `band0_check_lo_seeds_max_ghz` (GHz) | 2.55 | 2.33 | 3.27 |
 | seed runs with no steady oscillation, `seed_rings_stopped` | 1 | 3 | 0 |
 | band current sigma over the seeds, `band_current_sigma_pct` (%) | 19.4 | 16.9 | 20.6 |
-| `device_points` | 2.38e+07 | 2.54e+07 | 2.31e+07 |
-| CPU time of the bench, `cpu_s` (s) | 390 | 401 | 471 |
+| `device_points` | 2.15e7 | 2.26e7 | 2.12e7 |
+| CPU time of the bench, `cpu_s` (s) | 386 | 391 | 432 |
 
-The rows of the specification (range, overlap) and the own rows for the divider, bias jitter and band settling are met at every corner, and so are the frequency plan's targets for band 0: at most 3.10 GHz at 0.30 VDD and at most 3.15 GHz at 0.40 VDD at ff (3.05 and 3.12 GHz). Its targets for band 15 and for the step are not. The band step stays at 0.43 to 0.45 of a span against 0.4 at every corner (`vco_band_step`), band 15 at 0.70 VDD reaches 4.96 GHz at ss against 5.00 GHz (`vco_band15_ss`), and band 15 at 0.60 VDD reaches 4.79 GHz at ss against 4.90 GHz.
+The rows of the specification (range, overlap) and the own rows for the divider, bias jitter and band settling are met at every corner, and so are the frequency plan's targets for band 0: at most 3.10 GHz at 0.30 VDD and at most 3.15 GHz at 0.40 VDD at ff (3.05 and 3.12 GHz). Its targets for band 15 and for the step are not. The band step stays at 0.42 to 0.45 of a span against 0.4 at every corner (`vco_band_step`), band 15 at 0.70 VDD reaches 4.95 GHz at ss against 5.00 GHz (`vco_band15_ss`), and band 15 at 0.60 VDD reaches 4.78 GHz at ss against 4.90 GHz.
 
 The band current misses its 1.5% at every corner by more than ten times, and every corner misses at least one seed row. At typical the ring at band 0 stops with one seed (1 run without steady oscillation). At ss band 15 at 0.60 VDD falls to 4.51 GHz and 3 runs at band 0 give no steady oscillation. At ff band 0 at 0.40 VDD rises to 3.27 GHz against 3.25 GHz.
 
@@ -91,16 +91,16 @@ Each bin's band is the sequencer's: the search at 0.50 VDD, then the window chec
 | Speed bin (N) | 0 (13) | 1 (14) | 2 (15) | 3 (16) | 4 (17) | 5 (18) | 6 (19) |
 |---|---|---|---|---|---|---|---|
 | tt searched band | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-| tt band, lock voltage (V) | 4, 0.391 | 5, 0.402 | 6, 0.414 | 8, 0.318 | 8, 0.398 | 9, 0.395 | 10, 0.395 |
-| tt Kvco/N (MHz/V) | 197 | 202 | 206 | 176 | 203 | 197 | 192 |
+| tt band, lock voltage (V) | 4, 0.391 | 5, 0.402 | 6, 0.414 | 8, 0.319 | 8, 0.398 | 9, 0.395 | 10, 0.396 |
+| tt Kvco/N (MHz/V) | 197 | 202 | 205 | 176 | 204 | 197 | 193 |
 | ss searched band | 7 | 8 | 10 | 11 | 13 | 14 | 15 |
-| ss band, lock voltage (V) | 8, 0.293 | 9, 0.327 | 10, 0.360 | 11, 0.393 | 13, 0.341 | 14, 0.363 | 15, 0.387 |
-| ss Kvco/N (MHz/V) | 153 | 161 | 167 | 171 | 149 | 149 | 149 |
+| ss band, lock voltage (V) | 8, 0.293 | 9, 0.328 | 10, 0.361 | 11, 0.393 | 13, 0.342 | 14, 0.363 | 15, 0.387 |
+| ss Kvco/N (MHz/V) | 153 | 161 | 166 | 172 | 148 | 149 | 149 |
 | ff searched band | 0 | 1 | 2 | 3 | 4 | 4 | 5 |
-| ff band, lock voltage (V) | 0, 0.372 | 1, 0.370 | 2, 0.371 | 3, 0.375 | 4, 0.374 | 5, 0.358 | 5, 0.430 |
+| ff band, lock voltage (V) | 0, 0.372 | 1, 0.370 | 2, 0.372 | 3, 0.376 | 4, 0.374 | 5, 0.358 | 5, 0.431 |
 | ff Kvco/N (MHz/V) | 147 | 157 | 167 | 176 | 180 | 176 | 196 |
 
-Kvco/N of bin 0 is 1.02 times that of bin 6 at typical, 1.02 at ss and 0.75 at ff. Over all bins and corners it lies between 176 and 206 MHz/V at typical, 149 and 171 at ss, and 147 and 196 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.395 V and 3.66 GHz/V, and the bias jitter is now taken there.
+Kvco/N of bin 0 is 1.02 times that of bin 6 at typical, 1.02 at ss and 0.75 at ff. Over all bins and corners it lies between 176 and 205 MHz/V at typical, 148 and 172 at ss, and 147 and 196 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.396 V and 3.66 GHz/V, and the bias jitter is now taken there.
 
 Kvco/N at the window check's edges on the two bands that the window check can choose between, for bins 0 and 6 (MHz/V, at 0.40, 0.50 and 0.60 VDD):
 
@@ -108,9 +108,9 @@ Kvco/N at the window check's edges on the two bands that the window check can ch
 |---|---|---|
 | tt, bin 0 | 140, 176, 212 (band 4) | 151, 189, 227 (band 5) |
 | tt, bin 6 | 142, 173, 203 (band 10) | 147, 178, 208 (band 11) |
-| ss, bin 0 | 127, 155, 183 (band 7) | 141, 170, 199 (band 8) |
-| ss, bin 6 | 116, 134, 152 (band 15) | none above band 15 |
-| ff, bin 0 | 117, 145, 173 (band 0) | 137, 169, 200 (band 1) |
+| ss, bin 0 | 126, 154, 183 (band 7) | 141, 170, 199 (band 8) |
+| ss, bin 6 | 115, 134, 152 (band 15) | none above band 15 |
+| ff, bin 0 | 117, 145, 173 (band 0) | 138, 168, 199 (band 1) |
 | ff, bin 6 | 142, 171, 200 (band 5) | 152, 182, 213 (band 6) |
 
 On one band Kvco/N still rises by a third to a half from 0.40 to 0.60 VDD, since the tuning law was not changed in this work. The tuning curves at typical are in `doc/plots/vco_tuning_tt.png`, drawn by `benches/plot_vco.py` from the bench's command log. The curves at 0.30, 0.50 and 0.70 VDD are those of the earlier plot, since the design did not change.
@@ -119,12 +119,12 @@ On one band Kvco/N still rises by a third to a half from 0.40 to 0.60 VDD, since
 
 | Seed | tt band 0 at 0.40 VDD | tt band 15 at 0.60 VDD | ss band 0 | ss band 15 | ff band 0 | ff band 15 |
 |---|---|---|---|---|---|---|
-| nominal | 2.35 | 6.20 | 2.07 | 4.79 | 3.12 | 8.56 |
+| nominal | 2.35 | 6.19 | 2.07 | 4.78 | 3.12 | 8.56 |
 | 11 | 1.96 | 5.83 | – | 4.57 | 2.54 | 7.98 |
 | 23 | – | 6.90 | – | 5.24 | 2.74 | 9.55 |
 | 37 | 2.55 | 7.44 | 2.33 | 5.57 | 3.27 | 10.38 |
 | 41 | 1.67 | 5.78 | – | 4.51 | 2.06 | 7.98 |
-| 59 | 2.35 | 6.30 | 2.07 | 4.84 | 3.11 | 8.72 |
+| 59 | 2.35 | 6.30 | 2.07 | 4.84 | 3.10 | 8.72 |
 
 Frequencies are in GHz. A dash marks a run in which the ring gave no steady oscillation after 4 ns.
 
@@ -182,7 +182,7 @@ The run of band 15 with vctrl at VDD also places the divider at ratio 19 behind 
 
 **Start-up under mismatch.** With seeds 11 and 37 the ring at band 0 took 3 to 4 ns to settle, and a measurement after 1.5 ns drifted by 0.5% to 0.9%. The seed runs measure after 4 ns.
 
-**Seed runs over the bench's budget.** Five tuning points a band and ten seed runs took the bench to 3.1e7 device-points at ss against 2.5e7. Each tuning point's stop and step were then made to follow the band below at the same point, rather than the slowest and the fastest point of the band, which left 2.8e7 at typical. Measuring the tuning points after 1 ns instead of 1.5 ns, with the drift checked over three cycles instead of five, left 2.54e7 at ss. The step of each point now follows the band below with a 10% guard instead of 25%, which still gives at least 50 steps a cycle, since adjacent bands lie within 10% of each other. The drift check holds every point to 0.5%, and with the earlier timing the first and the next five cycles differed by less than 0.004%.
+**Seed runs over the bench's budget.** Five tuning points a band and ten seed runs took the bench to 3.1e7 device-points at ss against 2.5e7. Each tuning point's stop and step were then made to follow the band below at the same point, rather than the slowest and the fastest point of the band, which left 2.8e7 at typical. Measuring the tuning points after 1 ns instead of 1.5 ns, with the drift checked over three cycles instead of five, left 2.54e7 at ss. The step of each point now follows the band below with a 10% guard instead of 25%, which still gives at least 50 steps a cycle, since adjacent bands lie within 10% of each other, and the longest step is 5 ps instead of 4 ps, which gives 100 steps a cycle at 2 GHz. The drift check holds every point to 0.5%, and with the earlier timing the first and the next five cycles differed by less than 0.004%.
 
 **Sized on a netlist without junction areas.** The first sizing used a hand-written copy of the cells without the junction areas that the netlist build adds, where the ring ran about 40% faster at a given current. On the cell netlist band 15 reached 3.7 GHz at 0.5 VDD instead of 5.3 GHz. The sizes were then set on the built cell netlist.
 
@@ -194,7 +194,7 @@ The run of band 15 with vctrl at VDD also places the divider at ratio 19 behind 
 
 **Filter resistor noise at ff.** With 1.5 MOhm and 7 pF, the band path gave 1.44 ps at ff against 0.98 ps at typical, most of it between 100 kHz and 10 MHz, where the resistors' noise on the capacitors falls as 1/(R C^2 f^2). The resistors are now 3.5 MOhm, which also moves the pole to 6.5 kHz.
 
-**Kvco/N between bins 0 and 6.** The tuning weights fitted to the band weights (a unit of 5 fins and 1, 2, 4, 9) give 1.24 at typical. A unit of 4 fins with a diode of 56 fins gave 1.02 at typical, but Kvco rose to 3.4 GHz/V at 4.75 GHz, the tuning path to 0.72 ps and the largest band step to 0.47 of a span, so the first weights were kept.
+**Kvco/N between bins 0 and 6.** The tuning weights fitted to the band weights (a unit of 5 fins and 1, 2, 4, 9) gave 1.24 at typical at the band nearest mid-supply, and give about 1.0 at the sequencer's band. A unit of 4 fins with a diode of 56 fins gave 1.02 at typical, but Kvco rose to 3.4 GHz/V at 4.75 GHz, the tuning path to 0.72 ps and the largest band step to 0.47 of a span, so the first weights were kept.
 
 **Band step above 0.4 of a span.** The largest step between adjacent bands stays at 0.43 to 0.45 of a band's span against the 0.4 aimed for, with the range rows met. Three sizings were run. Steps of 6% of the unit gave 0.29 to 0.31 but left band 15 at 4.5 GHz at ss. Steps of 10% with a tuning diode of 80 fins gave about 0.48 at typical and 0.50 at ss between bands 7 and 8 in a short sweep, and the present 64 fins give 0.43 to 0.45. A unit of 4 fins in the tuning path gave 0.47 at typical. More tuning gain would close the gap at the cost of Kvco and of the tuning path's noise, and a reference current that spreads less than the full-drive PMOS over the corners would allow smaller steps.
 
