@@ -100,7 +100,7 @@ Each bin's band is the sequencer's: the search at 0.50 VDD, then the window chec
 | ff band, lock voltage (V) | 0, 0.372 | 1, 0.370 | 2, 0.372 | 3, 0.376 | 4, 0.374 | 5, 0.358 | 5, 0.431 |
 | ff Kvco/N (MHz/V) | 147 | 157 | 167 | 176 | 180 | 176 | 196 |
 
-Kvco/N of bin 0 is 1.02 times that of bin 6 at typical, 1.02 at ss and 0.75 at ff. Over all bins and corners it lies between 176 and 205 MHz/V at typical, 148 and 172 at ss, and 147 and 196 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.396 V and 3.66 GHz/V, and the bias jitter is now taken there.
+Kvco/N of bin 0 is 1.02 times that of bin 6 at typical, 1.02 at ss and 0.75 at ff. Over the seven bins it lies between 176 and 205 MHz/V at typical, 148 and 172 at ss, and 147 and 196 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.396 V and 3.66 GHz/V, and the bias jitter is now taken there.
 
 Kvco/N at the window check's edges on the two bands that the window check can choose between, for bins 0 and 6 (MHz/V, at 0.40, 0.50 and 0.60 VDD):
 
