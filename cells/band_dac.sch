@@ -41,24 +41,24 @@ C {nfet.sym} -960 80 0 0 {name=N44 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -920 -80 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} -920 80 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} -900 0 0 1 {name=l21 lab=fast_b}
-C {pfet.sym} 0 -220 2 1 {name=N9 model=pmos_lvt l=46n nfin=2}
+C {pfet.sym} 0 -220 2 1 {name=N9 model=pmos_lvt l=46n nfin=16}
 C {lab_pin.sym} -40 -220 0 0 {name=l23 lab=vss}
-C {nfet.sym} 0 220 0 0 {name=N10 model=nmos_lvt l=40n nfin=8}
+C {nfet.sym} 0 220 0 0 {name=N10 model=nmos_lvt l=40n nfin=256}
 C {cap.sym} -120 220 0 0 {name=C1 value=2p}
-C {pfet.sym} 240 -220 2 1 {name=N14 model=pmos_lvt l=40n nfin=40}
-C {nfet.sym} 240 220 0 0 {name=N11 model=nmos_lvt l=40n nfin=9}
-C {pfet.sym} 480 -220 2 1 {name=N15 model=pmos_lvt l=40n nfin=20}
-C {pfet.sym} 640 -220 2 1 {name=N16 model=pmos_lvt l=40n nfin=2}
-C {pfet.sym} 800 -220 2 1 {name=N17 model=pmos_lvt l=40n nfin=4}
-C {nfet.sym} 480 220 0 0 {name=N18 model=nmos_lvt l=40n nfin=20}
+C {pfet.sym} 240 -220 2 1 {name=N14 model=pmos_lvt l=40n nfin=640}
+C {nfet.sym} 240 220 0 0 {name=N11 model=nmos_lvt l=40n nfin=142}
+C {pfet.sym} 480 -220 2 1 {name=N15 model=pmos_lvt l=40n nfin=320}
+C {pfet.sym} 640 -220 2 1 {name=N16 model=pmos_lvt l=40n nfin=32}
+C {pfet.sym} 800 -220 2 1 {name=N17 model=pmos_lvt l=40n nfin=64}
+C {nfet.sym} 480 220 0 0 {name=N18 model=nmos_lvt l=40n nfin=320}
 C {lab_pin.sym} 620 -220 0 0 {name=l24 lab=fine_gate0}
 C {lab_pin.sym} 780 -220 0 0 {name=l25 lab=fine_gate1}
-C {pfet.sym} 1040 -220 2 1 {name=N21 model=pmos_lvt l=40n nfin=30}
-C {nfet.sym} 1040 220 0 0 {name=N19 model=nmos_lvt l=40n nfin=20}
-C {nfet.sym} 1200 220 0 0 {name=N20 model=nmos_lvt l=40n nfin=8}
+C {pfet.sym} 1040 -220 2 1 {name=N21 model=pmos_lvt l=40n nfin=480}
+C {nfet.sym} 1040 220 0 0 {name=N19 model=nmos_lvt l=40n nfin=320}
+C {nfet.sym} 1200 220 0 0 {name=N20 model=nmos_lvt l=40n nfin=128}
 C {lab_pin.sym} 1180 220 0 0 {name=l26 lab=middle_gate}
-C {pfet.sym} 1440 -220 2 1 {name=N22 model=pmos_lvt l=40n nfin=75}
-C {pfet.sym} 1600 -220 2 1 {name=N23 model=pmos_lvt l=40n nfin=75}
+C {pfet.sym} 1440 -220 2 1 {name=N22 model=pmos_lvt l=40n nfin=300}
+C {pfet.sym} 1600 -220 2 1 {name=N23 model=pmos_lvt l=40n nfin=300}
 C {nfet.sym} 1440 220 0 0 {name=N24 model=nmos_lvt l=40n nfin=56}
 C {lab_pin.sym} 1580 -220 0 0 {name=l27 lab=coarse_gate}
 C {pfet.sym} 1840 -220 2 1 {name=N26 model=pmos_lvt l=40n nfin=56}
@@ -168,6 +168,16 @@ C {lab_pin.sym} 1250 520 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1250 680 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 1390 520 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 1390 680 0 1 {name=l100 lab=vdd}
+C {res.sym} 210 -250 1 0 {name=R3 value=450}
+C {res.sym} 450 -250 1 0 {name=R4 value=900}
+C {res.sym} 610 -250 1 0 {name=R5 value=9000}
+C {res.sym} 770 -250 1 0 {name=R6 value=4500}
+C {res.sym} 1010 -250 1 0 {name=R7 value=500}
+C {res.sym} 1410 -250 1 0 {name=R8 value=800}
+C {res.sym} 1570 -250 1 0 {name=R9 value=800}
+C {res.sym} 450 250 1 0 {name=R10 value=700}
+C {res.sym} 1010 250 1 0 {name=R11 value=700}
+C {res.sym} 1170 250 1 0 {name=R12 value=1750}
 T {1 fin: static level} -1572 -72 0 0 0.12 0.12 {}
 T {1 fin} -1572 88 0 0 0.12 0.12 {}
 T {1 fin: static level} -1412 -72 0 0 0.12 0.12 {}
@@ -178,20 +188,20 @@ T {1 fin: static level} -1092 -72 0 0 0.12 0.12 {}
 T {1 fin} -1092 88 0 0 0.12 0.12 {}
 T {1 fin: static level} -932 -72 0 0 0.12 0.12 {}
 T {1 fin} -932 88 0 0 0.12 0.12 {}
-T {2 fins at 46n, gate at vss: the fixed current, 39 uA at tt} 28 -212 0 0 0.12 0.12 {}
-T {8 fins: diode of the fixed current} 28 228 0 0 0.12 0.12 {}
+T {16 fins at 46n, gate at vss: the fixed current, about 0.3 mA at tt; 16 fins for about 1% sigma at full drive} 28 -212 0 0 0.12 0.12 {}
+T {256 fins: diode of the fixed current, about 1 uA a fin, low enough that N9 stays near saturation} 28 228 0 0 0.12 0.12 {}
 T {2 pF: quiets the reference} -105 245 0 0 0.12 0.12 {}
-T {40 fins: diode of the sum} 268 -212 0 0 0.12 0.12 {}
-T {9 fins: sets the band current of band 0} 268 228 0 0 0.12 0.12 {}
-T {20 fins: fine stage unit} 508 -212 0 0 0.12 0.12 {}
-T {2 fins: one band step} 668 -212 0 0 0.12 0.12 {}
-T {4 fins: two band steps} 828 -212 0 0 0.12 0.12 {}
-T {20 fins: diode of the fine stage} 508 228 0 0 0.12 0.12 {}
-T {30 fins: diode of the middle stage, 2.5 times into the output} 1068 -212 0 0 0.12 0.12 {}
-T {20 fins: middle stage unit} 1068 228 0 0 0.12 0.12 {}
-T {8 fins: four band steps} 1228 228 0 0 0.12 0.12 {}
-T {75 fins: output unit} 1468 -212 0 0 0.12 0.12 {}
-T {75 fins: eight band steps} 1628 -212 0 0 0.12 0.12 {}
+T {640 fins: diode of the sum} 268 -212 0 0 0.12 0.12 {}
+T {142 fins: sets the band current of band 0; no resistor, because N9 in triode would follow it} 268 228 0 0 0.12 0.12 {}
+T {320 fins: fine stage unit} 508 -212 0 0 0.12 0.12 {}
+T {32 fins: one band step} 668 -212 0 0 0.12 0.12 {}
+T {64 fins: two band steps} 828 -212 0 0 0.12 0.12 {}
+T {320 fins: diode of the fine stage} 508 228 0 0 0.12 0.12 {}
+T {480 fins: diode of the middle stage, 0.625 times into the output} 1068 -212 0 0 0.12 0.12 {}
+T {320 fins: middle stage unit} 1068 228 0 0 0.12 0.12 {}
+T {128 fins: four band steps} 1228 228 0 0 0.12 0.12 {}
+T {300 fins: output unit} 1468 -212 0 0 0.12 0.12 {}
+T {300 fins: eight band steps} 1628 -212 0 0 0.12 0.12 {}
 T {56 fins: footer diode, 1/8 of the ring's band footers} 1468 228 0 0 0.12 0.12 {}
 T {56 fins: header diode, 1/8 of the ring's band headers} 1868 -212 0 0 0.12 0.12 {}
 T {56 fins: 1:1 copy of the footer diode} 1868 228 0 0 0.12 0.12 {}
@@ -232,6 +242,9 @@ T {1 fin: carries no current} 1228 528 0 0 0.12 0.12 {}
 T {1 fin} 1368 528 0 0 0.12 0.12 {}
 T {1 fin: parks the gate at its rail} 1228 688 0 0 0.12 0.12 {}
 T {1 fin} 1368 688 0 0 0.12 0.12 {}
+T {sources: resistance times fins 288k, 0.12 V at ff} 184 -287 0 0 0.1 0.1 {}
+T {240k, 0.12 V at ff} 984 -287 0 0 0.1 0.1 {}
+T {224k, 0.12 V at ff} 424 277 0 0 0.1 0.1 {}
 N -1700 -300 -1580 -300 {lab=vdd}
 N -1580 -300 -1420 -300 {lab=vdd}
 N -1420 -300 -1260 -300 {lab=vdd}
@@ -239,19 +252,26 @@ N -1260 -300 -1100 -300 {lab=vdd}
 N -1100 -300 -940 -300 {lab=vdd}
 N -940 -300 20 -300 {lab=vdd}
 N 20 -300 40 -300 {lab=vdd}
-N 40 -300 260 -300 {lab=vdd}
+N 40 -300 180 -300 {lab=vdd}
+N 180 -300 260 -300 {lab=vdd}
 N 260 -300 280 -300 {lab=vdd}
-N 280 -300 500 -300 {lab=vdd}
+N 280 -300 420 -300 {lab=vdd}
+N 420 -300 500 -300 {lab=vdd}
 N 500 -300 520 -300 {lab=vdd}
-N 520 -300 660 -300 {lab=vdd}
+N 520 -300 580 -300 {lab=vdd}
+N 580 -300 660 -300 {lab=vdd}
 N 660 -300 680 -300 {lab=vdd}
-N 680 -300 820 -300 {lab=vdd}
+N 680 -300 740 -300 {lab=vdd}
+N 740 -300 820 -300 {lab=vdd}
 N 820 -300 840 -300 {lab=vdd}
-N 840 -300 1060 -300 {lab=vdd}
+N 840 -300 980 -300 {lab=vdd}
+N 980 -300 1060 -300 {lab=vdd}
 N 1060 -300 1080 -300 {lab=vdd}
-N 1080 -300 1460 -300 {lab=vdd}
+N 1080 -300 1380 -300 {lab=vdd}
+N 1380 -300 1460 -300 {lab=vdd}
 N 1460 -300 1480 -300 {lab=vdd}
-N 1480 -300 1620 -300 {lab=vdd}
+N 1480 -300 1540 -300 {lab=vdd}
+N 1540 -300 1620 -300 {lab=vdd}
 N 1620 -300 1640 -300 {lab=vdd}
 N 1640 -300 1860 -300 {lab=vdd}
 N 1860 -300 1880 -300 {lab=vdd}
@@ -271,11 +291,14 @@ N -120 300 20 300 {lab=vss}
 N 20 300 40 300 {lab=vss}
 N 40 300 260 300 {lab=vss}
 N 260 300 280 300 {lab=vss}
-N 280 300 500 300 {lab=vss}
+N 280 300 420 300 {lab=vss}
+N 420 300 500 300 {lab=vss}
 N 500 300 520 300 {lab=vss}
-N 520 300 1060 300 {lab=vss}
+N 520 300 980 300 {lab=vss}
+N 980 300 1060 300 {lab=vss}
 N 1060 300 1080 300 {lab=vss}
-N 1080 300 1220 300 {lab=vss}
+N 1080 300 1140 300 {lab=vss}
+N 1140 300 1220 300 {lab=vss}
 N 1220 300 1240 300 {lab=vss}
 N 1240 300 1460 300 {lab=vss}
 N 1460 300 1480 300 {lab=vss}
@@ -366,7 +389,6 @@ N -20 150 20 150 {lab=fixed}
 N -120 190 -120 100 {lab=fixed}
 N -120 100 20 100 {lab=fixed}
 N -120 250 -120 300 {lab=vss}
-N 260 -250 260 -300 {lab=vdd}
 N 260 -220 280 -220 {lab=vdd}
 N 280 -220 280 -300 {lab=vdd}
 N 260 250 260 300 {lab=vss}
@@ -379,16 +401,12 @@ N 220 -220 220 -150 {lab=sum}
 N 220 -150 260 -150 {lab=sum}
 N 220 220 220 150 {lab=fixed}
 N 20 150 220 150 {lab=fixed}
-N 500 -250 500 -300 {lab=vdd}
 N 500 -220 520 -220 {lab=vdd}
 N 520 -220 520 -300 {lab=vdd}
-N 660 -250 660 -300 {lab=vdd}
 N 660 -220 680 -220 {lab=vdd}
 N 680 -220 680 -300 {lab=vdd}
-N 820 -250 820 -300 {lab=vdd}
 N 820 -220 840 -220 {lab=vdd}
 N 840 -220 840 -300 {lab=vdd}
-N 500 250 500 300 {lab=vss}
 N 500 220 520 220 {lab=vss}
 N 520 220 520 300 {lab=vss}
 N 500 -190 500 -120 {lab=fine}
@@ -403,13 +421,10 @@ N 460 -220 460 -150 {lab=sum}
 N 260 -150 460 -150 {lab=sum}
 N 460 220 460 150 {lab=fine}
 N 460 150 500 150 {lab=fine}
-N 1060 -250 1060 -300 {lab=vdd}
 N 1060 -220 1080 -220 {lab=vdd}
 N 1080 -220 1080 -300 {lab=vdd}
-N 1060 250 1060 300 {lab=vss}
 N 1060 220 1080 220 {lab=vss}
 N 1080 220 1080 300 {lab=vss}
-N 1220 250 1220 300 {lab=vss}
 N 1220 220 1240 220 {lab=vss}
 N 1240 220 1240 300 {lab=vss}
 N 1060 -190 1060 -150 {lab=middle}
@@ -422,10 +437,8 @@ N 1020 220 1020 150 {lab=fine}
 N 500 150 1020 150 {lab=fine}
 N 1020 -220 1020 -150 {lab=middle}
 N 1020 -150 1060 -150 {lab=middle}
-N 1460 -250 1460 -300 {lab=vdd}
 N 1460 -220 1480 -220 {lab=vdd}
 N 1480 -220 1480 -300 {lab=vdd}
-N 1620 -250 1620 -300 {lab=vdd}
 N 1620 -220 1640 -220 {lab=vdd}
 N 1640 -220 1640 -300 {lab=vdd}
 N 1460 250 1460 300 {lab=vss}
@@ -635,3 +648,23 @@ N 1220 520 1250 520 {lab=vss}
 N 1220 680 1250 680 {lab=vss}
 N 1360 520 1390 520 {lab=vdd}
 N 1360 680 1390 680 {lab=vdd}
+N 240 -250 260 -250 {lab=n14_source}
+N 180 -250 180 -300 {lab=vdd}
+N 480 -250 500 -250 {lab=n15_source}
+N 420 -250 420 -300 {lab=vdd}
+N 640 -250 660 -250 {lab=n16_source}
+N 580 -250 580 -300 {lab=vdd}
+N 800 -250 820 -250 {lab=n17_source}
+N 740 -250 740 -300 {lab=vdd}
+N 1040 -250 1060 -250 {lab=n21_source}
+N 980 -250 980 -300 {lab=vdd}
+N 1440 -250 1460 -250 {lab=n22_source}
+N 1380 -250 1380 -300 {lab=vdd}
+N 1600 -250 1620 -250 {lab=n23_source}
+N 1540 -250 1540 -300 {lab=vdd}
+N 480 250 500 250 {lab=n18_source}
+N 420 250 420 300 {lab=vss}
+N 1040 250 1060 250 {lab=n19_source}
+N 980 250 980 300 {lab=vss}
+N 1200 250 1220 250 {lab=n20_source}
+N 1140 250 1140 300 {lab=vss}
