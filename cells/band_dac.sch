@@ -53,16 +53,16 @@ C {pfet.sym} 800 -220 2 1 {name=N17 model=pmos_lvt l=40n nfin=64}
 C {nfet.sym} 480 220 0 0 {name=N18 model=nmos_lvt l=40n nfin=320}
 C {lab_pin.sym} 620 -220 0 0 {name=l24 lab=fine_gate0}
 C {lab_pin.sym} 780 -220 0 0 {name=l25 lab=fine_gate1}
-C {pfet.sym} 1040 -220 2 1 {name=N21 model=pmos_lvt l=40n nfin=480}
+C {pfet.sym} 1040 -220 2 1 {name=N21 model=pmos_lvt l=40n nfin=240}
 C {nfet.sym} 1040 220 0 0 {name=N19 model=nmos_lvt l=40n nfin=320}
 C {nfet.sym} 1200 220 0 0 {name=N20 model=nmos_lvt l=40n nfin=128}
 C {lab_pin.sym} 1180 220 0 0 {name=l26 lab=middle_gate}
 C {pfet.sym} 1440 -220 2 1 {name=N22 model=pmos_lvt l=40n nfin=300}
 C {pfet.sym} 1600 -220 2 1 {name=N23 model=pmos_lvt l=40n nfin=300}
-C {nfet.sym} 1440 220 0 0 {name=N24 model=nmos_lvt l=40n nfin=56}
+C {nfet.sym} 1440 220 0 0 {name=N24 model=nmos_lvt l=40n nfin=112}
 C {lab_pin.sym} 1580 -220 0 0 {name=l27 lab=coarse_gate}
-C {pfet.sym} 1840 -220 2 1 {name=N26 model=pmos_lvt l=40n nfin=56}
-C {nfet.sym} 1840 220 0 0 {name=N25 model=nmos_lvt l=40n nfin=56}
+C {pfet.sym} 1840 -220 2 1 {name=N26 model=pmos_lvt l=40n nfin=112}
+C {nfet.sym} 1840 220 0 0 {name=N25 model=nmos_lvt l=40n nfin=112}
 C {res.sym} 2080 0 0 0 {name=R1 value=3.5e6}
 C {nfet.sym} 2200 0 0 0 {name=N45 model=nmos_lvt l=20n nfin=64}
 C {pfet.sym} 2340 0 0 0 {name=N46 model=pmos_lvt l=20n nfin=64}
@@ -173,8 +173,8 @@ C {res.sym} 450 -250 1 0 {name=R4 value=900}
 C {res.sym} 610 -250 1 0 {name=R5 value=9000}
 C {res.sym} 770 -250 1 0 {name=R6 value=4500}
 C {res.sym} 1010 -250 1 0 {name=R7 value=500}
-C {res.sym} 1410 -250 1 0 {name=R8 value=800}
-C {res.sym} 1570 -250 1 0 {name=R9 value=800}
+C {res.sym} 1410 -250 1 0 {name=R8 value=400}
+C {res.sym} 1570 -250 1 0 {name=R9 value=400}
 C {res.sym} 450 250 1 0 {name=R10 value=700}
 C {res.sym} 1010 250 1 0 {name=R11 value=700}
 C {res.sym} 1170 250 1 0 {name=R12 value=1750}
@@ -189,7 +189,7 @@ T {1 fin} -1092 88 0 0 0.12 0.12 {}
 T {1 fin: static level} -932 -72 0 0 0.12 0.12 {}
 T {1 fin} -932 88 0 0 0.12 0.12 {}
 T {16 fins at 46n, gate at vss: the fixed current, about 0.3 mA at tt; 16 fins for about 1% sigma at full drive} 28 -212 0 0 0.12 0.12 {}
-T {256 fins: diode of the fixed current, about 1 uA a fin, low enough that N9 stays near saturation} 28 228 0 0 0.12 0.12 {}
+T {256 fins: diode of the fixed current at low density, leaving N9 0.41 V at ss} 28 228 0 0 0.12 0.12 {}
 T {2 pF: quiets the reference} -105 245 0 0 0.12 0.12 {}
 T {640 fins: diode of the sum} 268 -212 0 0 0.12 0.12 {}
 T {142 fins: sets the band current of band 0; no resistor, because N9 in triode would follow it} 268 228 0 0 0.12 0.12 {}
@@ -197,14 +197,14 @@ T {320 fins: fine stage unit} 508 -212 0 0 0.12 0.12 {}
 T {32 fins: one band step} 668 -212 0 0 0.12 0.12 {}
 T {64 fins: two band steps} 828 -212 0 0 0.12 0.12 {}
 T {320 fins: diode of the fine stage} 508 228 0 0 0.12 0.12 {}
-T {480 fins: diode of the middle stage, 0.625 times into the output} 1068 -212 0 0 0.12 0.12 {}
+T {240 fins: diode of the middle stage, 1.25 times into the output} 1068 -212 0 0 0.12 0.12 {}
 T {320 fins: middle stage unit} 1068 228 0 0 0.12 0.12 {}
 T {128 fins: four band steps} 1228 228 0 0 0.12 0.12 {}
 T {300 fins: output unit} 1468 -212 0 0 0.12 0.12 {}
 T {300 fins: eight band steps} 1628 -212 0 0 0.12 0.12 {}
-T {56 fins: footer diode, 1/8 of the ring's band footers} 1468 228 0 0 0.12 0.12 {}
-T {56 fins: header diode, 1/8 of the ring's band headers} 1868 -212 0 0 0.12 0.12 {}
-T {56 fins: 1:1 copy of the footer diode} 1868 228 0 0 0.12 0.12 {}
+T {112 fins: footer diode, 1/4 of the ring's band footers; its offset reaches both halves} 1468 228 0 0 0.12 0.12 {}
+T {112 fins: header diode, 1/4 of the ring's band headers} 1868 -212 0 0 0.12 0.12 {}
+T {112 fins: 1:1 copy of the footer diode} 1868 228 0 0 0.12 0.12 {}
 T {3.5 MOhm: pole at 6.5 kHz with C2, 9 kHz with R and C low} 2095 25 0 0 0.12 0.12 {}
 T {64 fins: bypass of R1 while the band changes} 2228 8 0 0 0.12 0.12 {}
 T {64 fins} 2368 8 0 0 0.12 0.12 {}
@@ -243,7 +243,7 @@ T {1 fin} 1368 528 0 0 0.12 0.12 {}
 T {1 fin: parks the gate at its rail} 1228 688 0 0 0.12 0.12 {}
 T {1 fin} 1368 688 0 0 0.12 0.12 {}
 T {sources: resistance times fins 288k, 0.12 V at ff} 184 -287 0 0 0.1 0.1 {}
-T {240k, 0.12 V at ff} 984 -287 0 0 0.1 0.1 {}
+T {120k, 0.12 V at ff} 984 -287 0 0 0.1 0.1 {}
 T {224k, 0.12 V at ff} 424 277 0 0 0.1 0.1 {}
 N -1700 -300 -1580 -300 {lab=vdd}
 N -1580 -300 -1420 -300 {lab=vdd}

@@ -92,6 +92,65 @@ The run of band 15 with vctrl at VDD also places the divider at ratio 19 behind 
 
 The earlier ring reached 10.1 GHz at ff, and a sweep of the margin run alone found the divider right up to 13.0 GHz there. The new ring's maximum (9.4 GHz at ff) lies below the earlier one at every corner.
 
+## Band current under mismatch
+
+Every band of a die takes its current from one chain in `band_dac`: the reference N9, the mirrors N10 to N11, N14 to N15 to N17, N18 to N19 and N20, and N21 to N22 and N23, then the footer diode N24, its copy N25 into the header diode N26, and the ring's band footers and headers, which copy the two diodes. Its spread is the root mean square over the five named seeds of the band current's departure from nominal. To find the stages that set it, the bench's band-current deck (`band_current_deck`) was run as operating points with the seeded offsets kept on one group of devices and taken off all others, with the copies' drains held at 0.495 and 0.16 V at ss and 0.565 and 0.162 V at ff. Every figure in the first three tables comes from the schematic through these operating points.
+
+| Devices, band 0 (first sizing) | ss (%) | ff (%) |
+|---|---|---|
+| N9 and N10 | 6.35 | 6.58 |
+| N11 and N14 | 9.83 | 11.32 |
+| N15 to N18 | 7.97 | 10.27 |
+| N19 to N21 | 7.60 | 9.92 |
+| N22 to N24 | 5.51 | 7.18 |
+| N25 and N26 | 2.65 | 3.51 |
+| the ring's band devices | 0.96 | 1.21 |
+| all | 16.77 | 20.24 |
+
+At ff, N9 alone gave 3.07%, N10 alone 6.95% and N24 alone 5.69%. The mirrors ran at 0.7 to 3 uA a fin with gm/I of 12 to 20 per volt at ss, so every pair was a large share.
+
+| Sizing | ss, band 0 (%) | ss, band 15 (%) | ff, band 0 (%) | ff, band 15 (%) |
+|---|---|---|---|---|
+| first sizing | 16.77 | 17.20 | 20.24 | 20.65 |
+| 1: N9 32 fins, N10 128 fins | 13.65 | 14.18 | 16.82 | 17.35 |
+| 2: N9 16 fins, N10 64 fins, mirror devices at 4 times their fins and the same currents | 8.95 | 8.86 | 10.91 | 10.52 |
+| 3a: N9 16 fins, N10 256 fins, mirror devices at 16 times their fins, source resistors on the three inner mirrors | 6.14 | 4.86 | 7.92 | 5.52 |
+| 3 (kept): as 3a with the diodes N24 to N26 at 112 fins | 4.94 | 4.20 | 6.34 | 4.77 |
+
+Sizing 1 took the reference to 1.6% but left the mirrors. Sizing 2 halved each mirror's share. A further factor of 4 in fins alone took only about a quarter off the inner mirrors' shares at ff, because gm/I there approaches its weak-inversion limit (39 per volt at -40 C). Sizing 3 therefore adds resistors under N14 to N23, with resistance times fins equal within each mirror (288, 224 and 120 kOhm), so only their ratios count. Resistors sized for a 0.15 V drop at ss dropped about 0.3 V at ff, where N9 at full drive carries 2.8 times its ss current, and put N11 and N15 into triode, so resistors 20% high lowered the band current at ff by 14%. The kept values drop about 0.11 V at ff on band 15 and 0.06 V at ss, which gives gm·Rs of about 1.3 at ss and 3.5 at ff, and resistors 20% high lower the band current by 1.1 to 1.5% at every corner. N11 (142 fins) sets the nominal band current within about 1% of the first sizing at tt and ff and 2% above it at ss. The diodes of 112 fins halve the ring's copy ratio to 4:1 and cost 0.12 mA at band 0 and 0.42 mA at band 15 at tt.
+
+| Devices, band 0 (kept) | ss (%) | ff (%) |
+|---|---|---|
+| N9 | 1.37 | 1.21 |
+| N10 and N11 | 2.68 | 3.42 |
+| N14 to N17 | 0.63 | 0.51 |
+| N18 to N20 | 1.75 | 1.45 |
+| N21 to N23 | 1.13 | 1.05 |
+| N24 | 3.17 | 4.08 |
+| N25 and N26 | 1.85 | 2.49 |
+| the ring's band devices | 0.95 | 1.22 |
+
+What is left comes from the pairs that can't carry a resistor. N24, N25 and N26 mirror into the ring's band devices, which have none, and they run at the ring's current density. N24 weighs twice, since its offset reaches the footers directly and the headers through N25. N10 and N11 carry no resistor because N9 works in triode (0.41 V across it at ss against a saturation voltage of 0.48 V) and would follow a resistor under N10: a drop of about 0.1 V under N10 and N11 raised the band current's change for resistors 20% high from 2.6% to 5.7% at ss. The ring's own band devices give 0.95% at ss and 1.22% at ff, most of the 1.5% by themselves. Larger diodes cost power in proportion, and the ring and band DAC already take 1.86 mW at tt. Only source resistors under the ring's band devices, matched by resistors under N24 and N26, or a full-scale trim of the band current, can reach 1.5%. `ring_stage` is unchanged here.
+
+Sizings 3a and 3 were each run on the bench at all three corners (`signoff sim signoff/pll.toml vco --corner CORNER`). Sizing 3a gave a band current spread of 7.28% at tt, 6.09% at ss and 7.92% at ff, band 15 at 0.60 VDD over the seeds at ss of 4.634 GHz and a power of 1.66 mW at tt. The kept sizing 3 gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `band_current_sigma_pct` (%) | 5.84 | 4.89 | 6.34 |
+| `band15_check_hi_seeds_min_ghz` (GHz) | 6.009 | 4.675 | 8.262 |
+| `band0_check_lo_seeds_max_ghz` (GHz) | 2.358 | 2.175 | 3.091 |
+| `seed_rings_stopped` | 1 | 3 | 0 |
+| `f_low_ghz` (GHz) | 2.306 | 2.055 | 3.020 |
+| `f_high_ghz` (GHz) | 6.486 | 5.000 | 8.906 |
+| `overlap_pct` (%) | 57.10 | 52.34 | 55.68 |
+| `step_share_max` | 0.429 | 0.477 | 0.443 |
+| `bias_jitter_ps` (ps) | 0.930 | 0.746 | 1.115 |
+| `band_settling_ns` (ns) | 9.02 | 14.47 | 5.85 |
+| `vco_power_mw` (mW) | 1.859 | 1.510 | 2.459 |
+| `divider_errors_at_max` | 0 | 0 | 0 |
+
+The range, overlap, divider, jitter and settling rows are met at all three corners, and the power at tt is within 2.0 mW. The band current's spread and band 15 at 0.60 VDD over the seeds at ss (4.67 GHz against 4.75) are still missed, and the band step stays above 0.4 of a span, most at ss. Band 0 at 0.40 VDD over the seeds at ff is now met (3.09 GHz, the nominal run). At ss the rings of seeds 11, 23 and 41 at band 0 and 0.40 VDD stop or drift, and they do so with the first sizing as well (the bench's `seed_frequency` run on both), so those seeds are missing from the band 0 row at ss. At tt seed 23 stops at band 0, which was not compared with the first sizing.
+
 ## Design failures
 
 **Sized on a netlist without junction areas.** The first sizing used a hand-written copy of the cells without the junction areas that the netlist build adds, where the ring ran about 40% faster at a given current. On the cell netlist band 15 reached 3.7 GHz at 0.5 VDD instead of 5.3 GHz. The sizes were then set on the built cell netlist.
