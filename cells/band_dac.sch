@@ -242,9 +242,9 @@ T {1 fin: carries no current} 1228 528 0 0 0.12 0.12 {}
 T {1 fin} 1368 528 0 0 0.12 0.12 {}
 T {1 fin: parks the gate at its rail} 1228 688 0 0 0.12 0.12 {}
 T {1 fin} 1368 688 0 0 0.12 0.12 {}
-T {sources: resistance times fins 288k, 0.12 V at ff} 184 -287 0 0 0.1 0.1 {}
-T {120k, 0.12 V at ff} 984 -287 0 0 0.1 0.1 {}
-T {224k, 0.12 V at ff} 424 277 0 0 0.1 0.1 {}
+T {source resistors: R times fins 288k, 0.11 V at ff, so only the ratio counts} 180 -330 0 0 0.1 0.1 {}
+T {R times fins 120k, 0.11 V at ff} 980 -330 0 0 0.1 0.1 {}
+T {R times fins 224k, 0.11 V at ff} 420 320 0 0 0.1 0.1 {}
 N -1700 -300 -1580 -300 {lab=vdd}
 N -1580 -300 -1420 -300 {lab=vdd}
 N -1420 -300 -1260 -300 {lab=vdd}
