@@ -170,9 +170,9 @@ def detector_start(corner):
     """Supply line and start of the detector in a run of every block on transistors."""
     # the detector's keeper latches hold any state at DC; at ff no start on them converges
     # with every block in the deck, so there its supply ramps with the divider's and the
-    # clearing reference pulse leaves it idle
+    # clearing reference pulse leaves it idle (a nodeset on up and dn fails with the coded pump)
     if corner.name == "ff":
-        return f"vddpfd vdd_pfd 0 pwl(0 0 {RAMP} {{vdd}})", ".nodeset v(up)=0 v(dn)=0"
+        return f"vddpfd vdd_pfd 0 pwl(0 0 {RAMP} {{vdd}})", ""
     return "vddpfd vdd_pfd 0 {vdd}", f".ic {DETECTOR_IDLE}"
 
 
