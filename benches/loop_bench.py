@@ -1,6 +1,7 @@
 """Closed loop at one corner: ring fit, settling run and ten transistor cycles."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -166,6 +167,13 @@ def fit_ring(corner):
     return fit
 
 
+# later starts of a transistor deck where the one before finds no operating point; none adds
+# a shunt (gmin falls below its default) or acts after the operating point
+OPERATING_POINT_RETRIES = ((".nodeset v(up)=0 v(dn)=0", ".options noopiter"),
+                           ("", ".options noopiter gmin=1e-13"))
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed")
+
+
 def detector_start(corner):
     """Supply line and start of the detector in a run of every block on transistors."""
     # the detector's keeper latches hold any state at DC; at ff no start on them converges
@@ -239,11 +247,14 @@ def settling_run(corner, fit):
     return {"errors": errors, "start": start}
 
 
-def transistor_deck(corner, fit, vstart, stop, ref_start, name):
+def transistor_deck(corner, fit, vstart, stop, ref_start, name, attempt=0):
     """Every block on transistors, started from a control voltage."""
     detector = DETECTOR.replace(" vdd ", " vdd_pfd ", 1)
     instances = (VCO, BUFFER, DIVIDER, BIAS, detector, PUMP, FILTER, FLL)
     supply, start = detector_start(corner)
+    if attempt:
+        start, options = OPERATING_POINT_RETRIES[attempt - 1]
+        start += f"\n{options}"
     return f"""{name}, every block on transistors, band {fit['band']}
 {corner.preamble()}{"".join(corner.include(f"blocks/{block}.sp") for block in BLOCKS)}
 {DRIVER}
@@ -276,10 +287,24 @@ echo "done = 1"
 """
 
 
+def run_started(corner, fit, vstart, stop, ref_start, name):
+    """Run a deck of every block on transistors, with the next start where the one before it
+    finds no operating point."""
+    for attempt in range(len(OPERATING_POINT_RETRIES) + 1):
+        deck = transistor_deck(corner, fit, vstart, stop, ref_start, name, attempt)
+        try:
+            return corner.run(name, deck, ["done"], stops=[stop])
+        except SimulationError:
+            log = corner.directory / f"{name}.log"
+            if not (log.is_file() and NO_OPERATING_POINT.search(log.read_text(errors="replace"))):
+                raise
+            print(f"{name}: no operating point on start {attempt}")
+    raise SimulationError(f"{name}: no operating point on any start")
+
+
 def run_transistors(corner, fit, vstart, stop, ref_start, name, cycles):
     """One run of every block on transistors; its edges, phase errors and waveforms."""
-    deck = transistor_deck(corner, fit, vstart, stop, ref_start, name)
-    corner.run(name, deck, ["done"], stops=[stop])
+    run_started(corner, fit, vstart, stop, ref_start, name)
     time, values, (ref_edges, fb_edges) = read_edges(
         corner, corner.directory / f"{name}_wave.txt", 8)
     _, _, clk, integrator, vctrl, supply, divider_supply_current, detector_supply = values
@@ -296,8 +321,7 @@ def run_transistors(corner, fit, vstart, stop, ref_start, name, cycles):
 def first_feedback_edge(corner, fit):
     """The divider's first edge after the restart, and the reference driver's delay."""
     stop = RESTART_TIME + 8 / TARGET + 0.3e-9
-    deck = transistor_deck(corner, fit, fit["vlock"], stop, 1.0, "restart")
-    corner.run("restart", deck, ["done"], stops=[stop])
+    run_started(corner, fit, fit["vlock"], stop, 1.0, "restart")
     time, values, (ref_edges, fb_edges) = read_edges(
         corner, corner.directory / "restart_wave.txt", 8)
     clear = figures.expect_edges(ref_edges, 1, "restart reference")

@@ -115,3 +115,43 @@ def test_pump_takes_the_code_of_the_table(name):
     for line in levels.values():
         assert line in deck
     assert "b0 b1 b2 b3 en vbias" not in deck
+
+
+class StartCorner(FakeCorner):
+    """Fails the first `failures` runs with the log that ngspice leaves, then succeeds."""
+
+    def __init__(self, folder, failures, message="Error: Transient op failed, timestep too small"):
+        self.directory = folder
+        self.failures = failures
+        self.message = message
+        self.decks = []
+
+    def run(self, name, deck, expected=(), *, stops):
+        self.decks.append(deck)
+        if len(self.decks) <= self.failures:
+            (self.directory / f"{name}.log").write_text(self.message + "\n")
+            raise loop_bench.SimulationError(f"{name}: ngspice exited with 1")
+        return {"done": 1.0}
+
+
+def test_run_started_moves_to_the_next_start(tmp_path):
+    corner = StartCorner(tmp_path, 1)
+    assert loop_bench.run_started(corner, FIT, 0.35, 1e-9, 1e-10, "restart") == {"done": 1.0}
+    assert len(corner.decks) == 2
+    assert ".nodeset v(up)=0 v(dn)=0" in corner.decks[1]
+    assert ".options noopiter" in corner.decks[1]
+    assert ".options noopiter" not in corner.decks[0]
+
+
+def test_run_started_fails_when_no_start_converges(tmp_path):
+    corner = StartCorner(tmp_path, 9)
+    with pytest.raises(loop_bench.SimulationError, match="no operating point on any start"):
+        loop_bench.run_started(corner, FIT, 0.35, 1e-9, 1e-10, "restart")
+    assert len(corner.decks) == len(loop_bench.OPERATING_POINT_RETRIES) + 1
+
+
+def test_run_started_does_not_retry_other_failures(tmp_path):
+    corner = StartCorner(tmp_path, 1, message="run simulation(s) aborted")
+    with pytest.raises(loop_bench.SimulationError, match="exited"):
+        loop_bench.run_started(corner, FIT, 0.35, 1e-9, 1e-10, "restart")
+    assert len(corner.decks) == 1
