@@ -259,3 +259,73 @@ plan.
      - major
      - The tuning path scales with the band.
      - ``vco`` bench figures of Kvco/N at bins 0 and 6; the ``model`` bandwidth rows when built
+
+Review of the matched core
+--------------------------
+
+The landed core was read against the specification and the plan with its netlists, benches, notes
+and the CI run's waveforms, with short decks of the ``vco`` block over the named seeds. The rows
+below are the findings that the band range, the band choice and the pump code answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The band DAC's chain (a 2-fin reference, then small mirrors in weak to moderate inversion)
+       moves every band of a die together. Over the five named seeds band 15 at 0.60 VDD at ss
+       runs from 4.51 to 5.57 GHz, and band 0 at 0.40 VDD at ff reaches 3.27 GHz.
+     - critical
+     - The reference is 16 fins at full drive, the chain's mirrors have sixteen times their fins
+       and resistors of one kind under the three inner mirrors, and the band diodes have 112
+       fins. The band current's spread falls from 16.9 to 20.6% to 4.9 to 6.3% sigma. What is
+       left comes from the band diodes and the ring's band devices, which carry no resistor, so
+       the row stays pending with its three sizings recorded.
+     - ``vco`` bench, rows vco_band_current_sigma, vco_seed_band15, vco_seed_band0 and
+       vco_seed_oscillation at every corner (pending where missed)
+   * - 32
+     - The ``vco`` bench kept the band whose lock voltage lay nearest mid-supply, while the
+       sequencer keeps the highest band whose mid-supply frequency is at or below the target.
+       At tt, bin 6, the bench took band 11 at 2.80 GHz/V where the loop locks on band 10 at
+       3.64 GHz/V.
+     - major
+     - One function, ``model/band_choice.py``, holds the sequencer's rule (the search at
+       mid-supply, then the window check at 0.40 and 0.60 VDD, never back to the band just
+       left) and picks the band in the ``vco``, ``pump``, ``fll`` and ``loop`` benches and in
+       ``make pump-code``. Kvco/N and the bias jitter are reported at its band and lock voltage.
+     - ``tests/test_band_choice.py`` on a tuning table of known answer; the ``vco`` bench's
+       per-bin figures; pending: the same table against the logic's search
+   * - 33
+     - Kvco rises along the window, so at one frequency it differs by about 30% between the
+       band that the search keeps and its neighbour, and a pump current that follows the band
+       alone spreads the bandwidth by 1.49 at one corner against 1.6 between the limits.
+     - major
+     - The pump current follows a 6-bit code set from the band, the speed bin and the half of
+       the window where C1's node sits. The tuning law was not changed.
+     - ``make pump-code`` at tt, ss and ff; pending: the ``model`` bench's bandwidth and margin
+       rows at both ends of the window
+   * - 34
+     - The band DAC's 2-fin reference at full drive alone moves the band current by 2.8 to 5.6%
+       sigma, and degenerating it would tie every band to the resistor's ±20%.
+     - major
+     - The reference has 16 fins at full drive and no resistor. Its share of the band current's
+       spread is 1.4% at ss and 1.2% at ff, from operating points with the seeds' offsets on it
+       alone.
+     - ``vco`` bench, row vco_band_current_sigma
+   * - 35
+     - On one band Kvco/N runs from 128 MHz/V (0.40 VDD, ss, N = 13) to 207 MHz/V (0.60 VDD,
+       tt, N = 16), so no pump current that follows the band alone holds 5 to 8 MHz.
+     - critical
+     - The pump takes ``icp[5:0]``, 10 to 45 uA in equal steps from a resistor of the filter's
+       kind, with degeneration legs switched by the two top bits. ``make pump-code`` writes a
+       first draft of the code for each corner, bin, band and window half into
+       ``model/pump_codes.toml``, which the loop bench reads. The static phase, spur and
+       matching rows are met at codes 0, 31 and 63.
+     - ``pump`` bench rows static_phase, reference_spur, pump_match_window and
+       pump_match_sigma at every corner; ``make pump-code``; pending: the ``model`` bench and
+       the logic bench's window cases

@@ -6,14 +6,14 @@ The ring has four pseudo-differential stages (`ring_stage`). Each stage has two 
 
 `band_dac` holds both bias paths.
 
-- The band path starts from a 2-fin PMOS with its gate at vss, whose current (39 uA at typical) a diode with 2 pF turns into the node `fixed`. Three mirrors in a row then scale it by the band code. The fine stage has a unit of 20 fins and segments of 2 and 4 fins (band0, band1, steps of 10% of the unit), the middle stage multiplies by 1.4 (band2) and the output stage by 2.0 (band3), so a band step is close to a fixed share of the frequency. A segment is switched at its gate by two transmission gates, one to its diode and one to its rail, so no current flows through a switch. The output stage feeds the footer diode `diode_n` (56 fins, 1/8 of the ring's band footers), and a 1:1 copy feeds the header diode `diode_p`.
+- The band path starts from a 16-fin PMOS at 46n with its gate at vss, at full drive (about 0.3 mA at typical), sized for about 1% sigma of current. A 256-fin diode with 2 pF turns it into the node `fixed`, and a 142-fin copy feeds the sum stage. Three mirrors in a row then scale it by the band code. The fine stage has segments of a tenth and a fifth of its unit (band0, band1), the middle stage multiplies by 1.4 (band2) and the output stage by 2.0 (band3), so a band step is close to a fixed share of the frequency. The sum, fine and middle mirrors have sixteen times the fins of the first sizing and source resistors of one kind, with resistance times fins equal within each mirror (288, 224 and 120 kOhm), which drop about 0.06 V at ss and 0.11 V at ff, so only their ratios count. A segment is switched at its gate by two transmission gates, one to its diode and one to its rail, so no current flows through a switch. The output stage feeds the footer diode `diode_n` (112 fins, 1/4 of the ring's band footers), and a 1:1 copy feeds the header diode `diode_p`.
 - Each diode reaches the ring's gates through its own RC filter, 3.5 MOhm and 7 pF, whose pole sits at 6.5 kHz and at 9 kHz with R 20% low and C 10% low. The header's capacitor goes to vdd, so `vbp` follows the supply. The operating point charges both capacitors, because no DC current flows through the resistors.
 - While the band changes, `band_fast` closes a 64-fin transmission gate across each resistor, and the filter node settles through the diode's 1/gm and the switch. The logic holds `band_fast` for 7 reference cycles (28 ns) after each change of the band code.
 - The tuning path runs from `vctrl` into slvt devices at 60n, a unit of 5 fins and segments of 1, 2, 4 and 9 fins for band0 to band3. Each segment has its band bit's switch in its source, with four times its fins, so the tuning gain grows with the band code and no switch touches `vctrl`. The segment weights are a fit to the band path's weights, within 10% for each code. The tuning current goes into a PMOS diode `vtp` (64 fins), which the ring's tuning headers copy at 3:2, and a copy of it into the NMOS diode `vtn` for the tuning footers.
 
 The tuning path has no filter, so it adds no pole to the loop. An off switch across a filter resistor has both of its ends at the same voltage, so only its junction and gate leakage reach the filtered node, and the bench reports the resulting offset across the resistor (`filter_offset_mv`).
 
-The band path does not yet meet its matching budget. Its current moves by 17% to 21% sigma over the named seeds (1.5% allowed), because every mirror of the chain runs in weak to moderate inversion with 2 to 75 fins and the footer diode copies into the ring at 1:8. The section on mismatch below gives the contribution of each device and the sizings that were tried.
+The band path does not yet meet its matching budget. Its current moves by 4.9% to 6.3% sigma over the named seeds (1.5% allowed), most of it from the band diodes and the ring's own band devices, which carry no resistor. The section on the band current under mismatch below gives the contribution of each group and the sizings that were tried.
 
 `cml2cmos` is two pseudo-differential inverter stages with cross-coupled inverters at each stage. The ring's outputs already swing close to the rails, so the buffer sharpens the edges and keeps outp and outn in antiphase.
 
@@ -51,38 +51,38 @@ Every figure below comes from the schematic, from one run of the `vco` bench at 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band 0 at 0.30 VDD, `f_low_ghz` (GHz) | 2.30 | 2.03 | 3.05 |
-| band 15 at 0.70 VDD, `f_high_ghz` (GHz) | 6.45 | 4.95 | 8.89 |
-| band 0 at 0.40 VDD, `band0_check_lo_ghz` (GHz) | 2.35 | 2.07 | 3.12 |
-| band 15 at 0.60 VDD, `band15_check_hi_ghz` (GHz) | 6.19 | 4.78 | 8.56 |
-| band 15 at VDD, `f_max_ghz` (GHz) | 6.86 | 5.26 | 9.40 |
-| least overlap of adjacent bands, `overlap_pct` (%) | 57.5 | 55.5 | 56.0 |
-| largest step D / span S, `step_share_max` | 0.425 | 0.445 | 0.440 |
+| band 0 at 0.30 VDD, `f_low_ghz` (GHz) | 2.31 | 2.06 | 3.02 |
+| band 15 at 0.70 VDD, `f_high_ghz` (GHz) | 6.484 | 4.999 | 8.903 |
+| band 0 at 0.40 VDD, `band0_check_lo_ghz` (GHz) | 2.36 | 2.10 | 3.09 |
+| band 15 at 0.60 VDD, `band15_check_hi_ghz` (GHz) | 6.23 | 4.83 | 8.57 |
+| band 15 at VDD, `f_max_ghz` (GHz) | 6.90 | 5.30 | 9.40 |
+| least overlap of adjacent bands, `overlap_pct` (%) | 57.2 | 52.3 | 55.9 |
+| largest step D / span S, `step_share_max` | 0.428 | 0.477 | 0.441 |
 | band of bin 6 (4.75 GHz), `lock_band` | 10 | 15 | 5 |
-| lock voltage of bin 6, `lock_vctrl_v` (V) | 0.396 | 0.387 | 0.431 |
-| Kvco there, `kvco_at_lock_ghz_per_v` (GHz/V) | 3.66 | 2.83 | 3.72 |
-| Kvco/N of bin 0 over that of bin 6, `kvco_per_n_ratio` | 1.02 | 1.02 | 0.75 |
-| ring and band DAC power at bin 6's band, 0.5 VDD, `vco_power_mw` (mW) | 1.22 | 1.03 | 1.46 |
+| lock voltage of bin 6, `lock_vctrl_v` (V) | 0.390 | 0.370 | 0.436 |
+| Kvco there, `kvco_at_lock_ghz_per_v` (GHz/V) | 3.60 | 2.72 | 3.77 |
+| Kvco/N of bin 0 over that of bin 6, `kvco_per_n_ratio` | 1.03 | 1.25 | 0.77 |
+| ring and band DAC power at bin 6's band, 0.5 VDD, `vco_power_mw` (mW) | 1.86 | 1.51 | 2.46 |
 | buffer power (mW) | 0.04 | 0.04 | 0.05 |
-| buffer duty cycle (%) | 49.4 | 48.7 | 49.8 |
-| ring sensitivity, df/f over dI/I | 0.85 | 0.79 | 0.85 |
-| band path jitter, `band_path_jitter_ps` (ps) | 0.65 | 0.42 | 0.91 |
-| tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.68 | 0.63 | 0.67 |
-| both paths, `bias_jitter_ps` (ps) | 0.94 | 0.76 | 1.13 |
-| the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 0.83 | 0.86 | 0.77 |
-| band settling after a two-band step, `band_settling_ns` (ns) | 15.3 | 24.8 | 10.0 |
-| offset across the filter resistors, `filter_offset_mv` (mV) | 0.75 | 2.18 | 0.17 |
+| buffer duty cycle (%) | 49.3 | 48.7 | 49.7 |
+| ring sensitivity, df/f over dI/I | 0.83 | 0.79 | 0.85 |
+| band path jitter, `band_path_jitter_ps` (ps) | 0.63 | 0.42 | 0.91 |
+| tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.66 | 0.62 | 0.68 |
+| both paths, `bias_jitter_ps` (ps) | 0.91 | 0.75 | 1.13 |
+| the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 0.81 | 0.86 | 0.77 |
+| band settling after a two-band step, `band_settling_ns` (ns) | 9.0 | 14.5 | 5.8 |
+| offset across the filter resistors, `filter_offset_mv` (mV) | 0.76 | 2.20 | 0.17 |
 | `divider_errors_at_max` | 0 | 0 | 0 |
-| band 15 at 0.60 VDD, least over nominal and seeds, `band15_check_hi_seeds_min_ghz` (GHz) | 5.78 | 4.51 | 7.98 |
-| band 0 at 0.40 VDD, greatest over nominal and seeds, `band0_check_lo_seeds_max_ghz` (GHz) | 2.55 | 2.33 | 3.27 |
+| band 15 at 0.60 VDD, least over nominal and seeds, `band15_check_hi_seeds_min_ghz` (GHz) | 6.009 | 4.675 | 8.262 |
+| band 0 at 0.40 VDD, greatest over nominal and seeds, `band0_check_lo_seeds_max_ghz` (GHz) | 2.358 | 2.175 | 3.091 |
 | seed runs with no steady oscillation, `seed_rings_stopped` | 1 | 3 | 0 |
-| band current sigma over the seeds, `band_current_sigma_pct` (%) | 19.4 | 16.9 | 20.6 |
-| `device_points` | 2.15e7 | 2.26e7 | 2.12e7 |
-| CPU time of the bench, `cpu_s` (s) | 386 | 391 | 432 |
+| band current sigma over the seeds, `band_current_sigma_pct` (%) | 5.84 | 4.90 | 6.34 |
+| `device_points` | 2.15e+07 | 2.26e+07 | 2.12e+07 |
+| CPU time of the bench, `cpu_s` (s) | 355 | 344 | 370 |
 
-The rows of the specification (range, overlap) and the own rows for the divider, bias jitter and band settling are met at every corner, and so are the frequency plan's targets for band 0: at most 3.10 GHz at 0.30 VDD and at most 3.15 GHz at 0.40 VDD at ff (3.05 and 3.12 GHz). Its targets for band 15 and for the step are not. The band step stays at 0.42 to 0.45 of a span against 0.4 at every corner (`vco_band_step`), band 15 at 0.70 VDD reaches 4.95 GHz at ss against 5.00 GHz (`vco_band15_ss`), and band 15 at 0.60 VDD reaches 4.78 GHz at ss against 4.90 GHz.
+The rows of the specification (range, overlap) and the own rows for the divider, bias jitter and band settling are met at every corner, and so are the frequency plan's targets for band 0: at most 3.10 GHz at 0.30 VDD and at most 3.15 GHz at 0.40 VDD at ff (3.02 and 3.09 GHz). Its targets for band 15 and for the step are not. The band step reaches 0.43 to 0.48 of a span against 0.4 (`vco_band_step`), band 15 at 0.70 VDD reaches 4.999 GHz at ss against 5.00 GHz (`vco_band15_ss`), and band 15 at 0.60 VDD reaches 4.83 GHz at ss against 4.90 GHz. The ring and band DAC take 1.86 mW at typical, within 2.0 mW.
 
-The band current misses its 1.5% at every corner by more than ten times, and every corner misses at least one seed row. At typical the ring at band 0 stops with one seed (1 run without steady oscillation). At ss band 15 at 0.60 VDD falls to 4.51 GHz and 3 runs at band 0 give no steady oscillation. At ff band 0 at 0.40 VDD rises to 3.27 GHz against 3.25 GHz.
+The band current misses its 1.5% at every corner by three to four times. At typical the ring at band 0 stops with one seed (1 run without steady oscillation). At ss band 15 at 0.60 VDD falls to 4.675 GHz with seed 41 against 4.75 GHz, and 3 runs at band 0 give no steady oscillation. At ff every seed row is met.
 
 ## Speed bins
 
@@ -91,27 +91,27 @@ Each bin's band is the sequencer's: the search at 0.50 VDD, then the window chec
 | Speed bin (N) | 0 (13) | 1 (14) | 2 (15) | 3 (16) | 4 (17) | 5 (18) | 6 (19) |
 |---|---|---|---|---|---|---|---|
 | tt searched band | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-| tt band, lock voltage (V) | 4, 0.391 | 5, 0.402 | 6, 0.414 | 8, 0.319 | 8, 0.398 | 9, 0.395 | 10, 0.396 |
-| tt Kvco/N (MHz/V) | 197 | 202 | 205 | 176 | 204 | 197 | 193 |
-| ss searched band | 7 | 8 | 10 | 11 | 13 | 14 | 15 |
-| ss band, lock voltage (V) | 8, 0.293 | 9, 0.328 | 10, 0.361 | 11, 0.393 | 13, 0.342 | 14, 0.363 | 15, 0.387 |
-| ss Kvco/N (MHz/V) | 153 | 161 | 166 | 172 | 148 | 149 | 149 |
+| tt band, lock voltage (V) | 4, 0.388 | 5, 0.399 | 6, 0.411 | 8, 0.313 | 8, 0.394 | 9, 0.391 | 10, 0.390 |
+| tt Kvco/N (MHz/V) | 195 | 200 | 203 | 173 | 202 | 195 | 190 |
+| ss searched band | 7 | 8 | 10 | 11 | 12 | 14 | 15 |
+| ss band, lock voltage (V) | 7, 0.394 | 8, 0.387 | 10, 0.345 | 11, 0.379 | 13, 0.323 | 14, 0.346 | 15, 0.370 |
+| ss Kvco/N (MHz/V) | 179 | 179 | 160 | 166 | 142 | 143 | 143 |
 | ff searched band | 0 | 1 | 2 | 3 | 4 | 4 | 5 |
-| ff band, lock voltage (V) | 0, 0.372 | 1, 0.370 | 2, 0.372 | 3, 0.376 | 4, 0.374 | 5, 0.358 | 5, 0.431 |
-| ff Kvco/N (MHz/V) | 147 | 157 | 167 | 176 | 180 | 176 | 196 |
+| ff band, lock voltage (V) | 0, 0.385 | 1, 0.381 | 2, 0.381 | 3, 0.383 | 4, 0.381 | 5, 0.364 | 5, 0.436 |
+| ff Kvco/N (MHz/V) | 152 | 162 | 171 | 179 | 184 | 179 | 199 |
 
-Kvco/N of bin 0 is 1.02 times that of bin 6 at typical, 1.02 at ss and 0.75 at ff. Over the seven bins it lies between 176 and 205 MHz/V at typical, 148 and 172 at ss, and 147 and 196 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.396 V and 3.66 GHz/V, and the bias jitter is now taken there.
+Kvco/N of bin 0 is 1.03 times that of bin 6 at typical, 1.25 at ss and 0.77 at ff. Over the seven bins it lies between 173 and 203 MHz/V at typical, 142 and 179 at ss, and 152 and 199 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.390 V and 3.60 GHz/V, and the bias jitter is now taken there.
 
 Kvco/N at the window check's edges on the two bands that the window check can choose between, for bins 0 and 6 (MHz/V, at 0.40, 0.50 and 0.60 VDD):
 
 | Corner, bin | lower candidate | upper candidate |
 |---|---|---|
-| tt, bin 0 | 140, 176, 212 (band 4) | 151, 189, 227 (band 5) |
-| tt, bin 6 | 142, 173, 203 (band 10) | 147, 178, 208 (band 11) |
-| ss, bin 0 | 126, 154, 183 (band 7) | 141, 170, 199 (band 8) |
-| ss, bin 6 | 115, 134, 152 (band 15) | none above band 15 |
-| ff, bin 0 | 117, 145, 173 (band 0) | 138, 168, 199 (band 1) |
-| ff, bin 6 | 142, 171, 200 (band 5) | 152, 182, 213 (band 6) |
+| tt, bin 0 | 140, 176, 211 (band 4) | 151, 189, 226 (band 5) |
+| tt, bin 6 | 142, 172, 202 (band 10) | 147, 177, 208 (band 11) |
+| ss, bin 0 | 126, 154, 181 (band 7) | 139, 168, 198 (band 8) |
+| ss, bin 6 | 115, 133, 151 (band 15) | none above band 15 |
+| ff, bin 0 | 118, 145, 173 (band 0) | 137, 169, 200 (band 1) |
+| ff, bin 6 | 142, 171, 201 (band 5) | 152, 183, 214 (band 6) |
 
 On one band Kvco/N still rises by a third to a half from 0.40 to 0.60 VDD, since the tuning law was not changed in this work. The tuning curves at typical are in `doc/plots/vco_tuning_tt.png`, drawn by `benches/plot_vco.py` from the bench's command log. The curves at 0.30, 0.50 and 0.70 VDD are those of the earlier plot, since the design did not change.
 
@@ -119,27 +119,27 @@ On one band Kvco/N still rises by a third to a half from 0.40 to 0.60 VDD, since
 
 | Seed | tt band 0 at 0.40 VDD | tt band 15 at 0.60 VDD | ss band 0 | ss band 15 | ff band 0 | ff band 15 |
 |---|---|---|---|---|---|---|
-| nominal | 2.35 | 6.19 | 2.07 | 4.78 | 3.12 | 8.56 |
-| 11 | 1.96 | 5.83 | – | 4.57 | 2.54 | 7.98 |
-| 23 | – | 6.90 | – | 5.24 | 2.74 | 9.55 |
-| 37 | 2.55 | 7.44 | 2.33 | 5.57 | 3.27 | 10.38 |
-| 41 | 1.67 | 5.78 | – | 4.51 | 2.06 | 7.98 |
-| 59 | 2.35 | 6.30 | 2.07 | 4.84 | 3.10 | 8.72 |
+| nominal | 2.36 | 6.23 | 2.10 | 4.83 | 3.09 | 8.57 |
+| 11 | 1.92 | 6.04 | – | 4.70 | 2.46 | 8.29 |
+| 23 | – | 6.44 | – | 4.96 | 2.54 | 8.85 |
+| 37 | 2.27 | 6.50 | 2.17 | 5.01 | 2.84 | 8.94 |
+| 41 | 1.93 | 6.01 | – | 4.67 | 2.42 | 8.26 |
+| 59 | 2.34 | 6.23 | 2.10 | 4.83 | 3.04 | 8.54 |
 
 Frequencies are in GHz. A dash marks a run in which the ring gave no steady oscillation after 4 ns.
 
 | Seed | tt band 0 current | tt band 15 current | ss band 0 | ss band 15 | ff band 0 | ff band 15 |
 |---|---|---|---|---|---|---|
-| 11 | 4.8 | 6.8 | 4.7 | 6.4 | 4.2 | 6.7 |
-| 23 | -32.1 | -31.7 | -28.3 | -28.0 | -33.2 | -33.0 |
-| 37 | -22.9 | -26.4 | -18.5 | -22.0 | -25.8 | -29.2 |
-| 41 | -15.8 | -9.6 | -14.5 | -9.3 | -15.9 | -9.2 |
-| 59 | 3.4 | 7.1 | 3.0 | 6.1 | 3.5 | 7.6 |
-| sigma | 19.2 | 19.4 | 16.7 | 16.9 | 20.2 | 20.6 |
+| 11 | 1.9 | 2.4 | 1.6 | 2.2 | 2.1 | 2.4 |
+| 23 | -4.0 | -5.1 | -3.9 | -4.8 | -3.5 | -4.8 |
+| 37 | -3.4 | -2.4 | -3.0 | -2.6 | -3.7 | -2.1 |
+| 41 | -11.3 | -8.2 | -9.3 | -6.9 | -12.4 | -8.8 |
+| 59 | -3.4 | -1.5 | -2.6 | -1.1 | -4.1 | -1.8 |
+| sigma | 5.84 | 4.62 | 4.90 | 4.09 | 6.34 | 4.77 |
 
-Band currents are departures from nominal in percent. The nominal band current is 465 uA at band 0 and 1481 uA at band 15 at typical.
+Band currents are departures from nominal in percent. The nominal band current is 466 uA at band 0 and 1496 uA at band 15 at typical.
 
-The contribution of each device was found at typical and band 15 by offsetting that device alone by one sigma of its threshold (20 mV over the root of its fin count) in an operating point of `band_dac` into the ring's band-device copies, with the copies' drains at 0.78 and 0.22 VDD. These runs were made on edited copies of the cell netlist and are not part of the bench.
+The contribution of each device of the first sizing (2-fin reference, chain of 8 to 75 fins, 56-fin diodes) was found at typical and band 15 by offsetting that device alone by one sigma of its threshold (20 mV over the root of its fin count) in an operating point of `band_dac` into the ring's band-device copies, with the copies' drains at 0.78 and 0.22 VDD. These runs were made on edited copies of the cell netlist and are not part of the bench.
 
 | Device | Fins | Change of band current for one sigma (%) |
 |---|---|---|
@@ -158,7 +158,7 @@ The contribution of each device was found at typical and band 15 by offsetting t
 | ring band footers, all four | 448 | 0.7 |
 | root sum of squares | | 17.6 |
 
-No mirror of the chain meets its share. The mirrors run at 2 to 5 uA a fin with gm/I of 9 to 17 per volt, and the footer diode copies into the ring's footers at 1:8, which alone gives 3.3%.
+In the first sizing no mirror of the chain met its share. The mirrors ran at 2 to 5 uA a fin with gm/I of 9 to 17 per volt, and the footer diode copied into the ring's footers at 1:8, which alone gave 3.3%.
 
 ## Divider at the ring's maximum
 
@@ -166,7 +166,7 @@ The run of band 15 with vctrl at VDD also places the divider at ratio 19 behind 
 
 ## Open items
 
-- The band current misses 1.5% sigma by more than ten times, and with it the seed rows of the end bands. The reference alone is within reach (16 to 32 fins at full drive, about 0.6 to 0.9%), but the mirror chain and the 1:8 copy into the ring are not. Sizing and degeneration in the chain alone leave about 6% (attempts below), so the next design has to shorten the chain and either degenerate the ring's band devices or copy into them at a larger ratio, or carry the full-scale trim of the band current that the plan allows. A trim needs control bits on the `vco` block and a step in the sequencer.
+- The band current misses 1.5% sigma by three to four times, and with it band 15 over the seeds at ss. Sizing and degeneration in the chain leave about 5% to 6% (attempts below), so the next design has to degenerate the ring's band devices, with matched resistors under the band diodes, or carry the full-scale trim of the band current that the plan allows. A trim needs control bits on the `vco` block and a step in the sequencer.
 - With some seeds the ring at band 0 and 0.40 VDD does not hold its oscillation (one run at typical, three at ss; see the failures below).
 - The bench still writes its decks from Python. Moving them to plain decks under `benches/vco/` was not done.
 
@@ -231,11 +231,13 @@ The range, overlap, divider, jitter and settling rows are met at all three corne
 
 ## Design failures
 
-**Band current over mismatch.** The five named seeds move the band current by 17% to 21% sigma, which moves band 15 at 0.60 VDD at ss from 4.51 GHz to above 5.5 GHz. The cause is the chain of small mirrors in weak to moderate inversion between a 2-fin reference and the ring (table above). Three sizings were tried on edited copies of the cell netlist, each with the per-device offsets at typical and band 15, and none was carried into the schematic:
+**Band current over mismatch.** On the first sizing the five named seeds moved the band current by 17% to 21% sigma, which moves band 15 at 0.60 VDD at ss from 4.51 GHz to above 5.5 GHz. The cause is the chain of small mirrors in weak to moderate inversion between a 2-fin reference and the ring (table above). Three sizings were tried on edited copies of the cell netlist, each with the per-device offsets at typical and band 15, and none was carried into the schematic:
 
 - Every chain mirror (N10 to N23) at eight times its fins, with the same reference: 11.3%, and the band current rose by 26% because the reference's drain moved. At sixteen times: 9.1%. In weak inversion gm/I rises as the fins grow, so the error falls much more slowly than the root of the fin count.
 - Every chain mirror at four times its fins with a source resistor of 240 kOhm over its fin count (about 0.1 V at its current): 6.4%. The footer diode's 1:8 copy into the ring (4.0%) and the header copy (1.9%) are then the largest terms, and neither can be degenerated without costing the ring's headroom.
 - The reference at 16 fins and the chain at eight times its fins, so that every chain current grew eight times: 1.8%, since the mirrors and the footer diode then run in strong inversion. The current into the ring's band devices grew from 1.5 to 5.7 mA, far beyond the 2.0 mW budget, so this shows only that the chain's currents, not its fins, set its error.
+
+These three runs were per-device estimates at typical. The sizings of the section on the band current under mismatch were then run over the seeds at ss and ff, and the third of them is the design.
 
 **Ring lost at band 0 under mismatch.** With seed 23 at typical, the ring at band 0 and 0.40 VDD shortens its period from 437 to 289 ps over ten cycles, and in a 20 ns run its output then stops crossing mid-supply. The band current is 32% low with that seed. At ss seeds 11 and 23 do the same. The cause was not isolated; the cross-coupled pairs at a quarter of the inverters are the first suspect at so low a bias. The bench counts such runs in `seed_rings_stopped` rather than reading a frequency from them, since a stopped ring would otherwise pass the band 0 row. This is not fixed.
 
