@@ -45,7 +45,7 @@ Blocks
      - vdd vss ref fb up dn
    * - ``pump``
      - ``charge_pump``
-     - vdd vss up dn band0 band1 band2 band3 en vref vctrl
+     - vdd vss up dn icp0 icp1 icp2 icp3 icp4 icp5 en vref vctrl
    * - ``filter``
      - ``loop_filter``
      - vdd vss vctrl vmid hold fll_en
@@ -61,7 +61,7 @@ Results
 -------
 
 All figures come from the schematic with estimated wire loads and junction areas, from the bench
-named beside each, at the corners of the locked limits. The table of rows with their limits and
+named beside each in the full CI run of cd193de, at the corners of the locked limits. The table of rows with their limits and
 runs is in the README, and each block's note in ``doc/notes/`` gives every figure of its bench.
 The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivity.
 
@@ -74,64 +74,69 @@ The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivi
      - ff
      - Bench
    * - band 0 at 0.30 VDD, band 15 at 0.70 VDD (GHz)
-     - 2.30, 6.45
-     - 2.02, 4.96
-     - 3.05, 8.90
+     - 2.31, 6.48
+     - 2.06, 5.00
+     - 3.02, 8.90
      - ``vco``
    * - least overlap of adjacent bands (%)
-     - 57.3
-     - 55.5
-     - 55.8
+     - 57.2
+     - 52.3
+     - 55.9
      - ``vco``
-   * - Kvco/N at speed bins 0 and 6 (MHz/V)
-     - 183, 147
-     - 138, 137
-     - 133, 152
+   * - band current spread over five seeds (%)
+     - 5.84
+     - 4.90
+     - 6.34
+     - ``vco``
+   * - Kvco/N at speed bins 0 and 6, sequencer's band (MHz/V)
+     - 195, 190
+     - 179, 143
+     - 152, 199
      - ``vco``
    * - bias jitter of both ring bias paths, estimate (ps)
-     - 0.84
-     - 0.76
-     - 1.09
+     - 0.91
+     - 0.75
+     - 1.13
      - ``vco``
    * - band settling after a two-band step (ns)
-     - 14.7
-     - 24.7
-     - 9.6
+     - 9.0
+     - 14.5
+     - 5.8
      - ``vco``
    * - ring and band DAC power at the band of 4.75 GHz (mW)
-     - 1.29
-     - 1.03
-     - 1.56
+     - 1.86
+     - 1.51
+     - 2.46
      - ``vco``
-   * - pump current and gain near zero phase at the lock band, tt (uA)
-     - 21.1, 23.6
-     -
-     -
-     - ``pump``
-   * - static phase, worst of nominal and five seeds (ps)
-     - 4.42
-     - 7.25
-     - 4.09
+   * - pump code and gain near zero phase at the lock band (uA)
+     - 7, 16.3
+     - 16, 18.0
+     - 7, 21.0
+     - ``loop``
+   * - static phase, worst of nominal and five seeds at three codes (ps)
+     - 5.43
+     - 6.82
+     - 4.89
      - ``pump``
    * - reference spur (dBc)
-     - -93.4
-     - -94.7
-     - -93.4
+     - -85.5
+     - -89.1
+     - -83.6
      - ``pump``
    * - FLL offset before and after trim, worst of five seeds (%)
-     - 1.67, 0.29
-     - 1.37, 0.23 (bench stopped later)
-     - 1.92, 0.12
+     - 1.56, 0.22
+     - 1.23, 0.19
+     - 2.18, 0.33
      - ``fll``
    * - peak-to-peak phase error, last 20 cycles of the settling run (ps)
-     - 1.62
-     - 4.46
-     - 0.08
+     - 1.64
+     - 4.62
+     - 0.05
      - ``loop``
    * - supply power locked at 4.75 GHz, corrector not built (mW)
-     - 1.54
-     - 1.33
-     - 1.88
+     - 2.16
+     - 1.78
+     - 2.88
      - ``loop``, ten transistor cycles
 
 Control sequence
@@ -147,6 +152,19 @@ waits 8 cycles and integrates for 24. The FLL then closes with R bypassed, and o
 window check steps the band by one wherever ``vctrl`` lies outside 0.40 to 0.60 VDD. At hand-over
 the divider restarts on a reference edge, the FLL and the R bypass open, and the pump starts.
 
+The band that the sequencer keeps is the highest band whose frequency at mid-supply is at or below
+the target, followed by the window check. The check steps down below 0.40 VDD and up above
+0.60 VDD, repeats in the same direction while the lock stays outside, and never steps back to the
+band it has just left. A step beyond band 0 or 15 sets ``cal_err``. Every bench and the loop model
+choose bands by this rule (``model/band_choice.py``).
+
+The pump current follows a 6-bit code ``icp[5:0]``, 10 uA at code 0 to about 44 uA at code 63 at
+typical in equal steps, set from a resistor of the filter's kind so that Icp·R holds over corners.
+The code is taken from the band, the speed bin and the half of the window where the filter's C1
+node sits after the window check (below or above 0.50 VDD). ``make pump-code`` writes a first draft
+of that table for each corner into ``model/pump_codes.toml``; the logic's single table, with no
+corner, is not filled yet.
+
 After every change of the band code, ``band_fast`` is held high for 7 reference cycles (28 ns),
 which bypasses the band filter's resistors so that the band settles before the next read. The
 offset trim searches the 7-bit code of ``fll_trim`` on ``fll_sign`` with ``trim_en`` high, which
@@ -157,10 +175,10 @@ The FLL's comparator is held in reset for at least three reference cycles when t
 A single cycle leaves its summing node about 80 mV short of balance, and the loop then overshoots
 by about 2% before it settles.
 
-A change of speed bin narrows the search to two reads over four bands around the predicted band.
-Bands 0 and 15 are valid results of any search, since no band lies beyond them. A narrowed search
-that ends on another edge of its four bands goes on outward from the reads already made, and never
-restarts the full search. The relock budget therefore holds a second FLL settling of 0.30 us after
+A change of speed bin narrows the search to three reads over eight bands centred on the predicted
+band. Bands 0 and 15 are valid results of any search, since no band lies beyond them. A narrowed
+search that ends on another edge of its eight bands goes on outward from the reads already made, and
+never restarts the full search. The relock budget therefore holds a second FLL settling of 0.30 us after
 a window step, and the relock figure includes that path.
 
 The duty-cycle counter steps no faster than the duty detector's settling time plus the delay of

@@ -21,53 +21,68 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 ## Results
 
 Every figure below comes from the schematic (no layout exists), from the bench named in the
-table, in the full CI run of the design as committed (`signoff run signoff/pll.toml`, recorded
-under Using it), except the loop rows at tt and ss, which come from `signoff sim` runs of the same
-bench and agree with CI's within 0.1 ps and 0.1%. The bias jitter is an
-estimate from `.noise` and the ring's measured sensitivity, and no random-jitter figure of the
-whole loop exists yet.
+table, in the full CI run of commit cd193de (`signoff run signoff/pll.toml`, recorded under Using
+it). The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, and no
+random-jitter figure of the whole loop exists yet. Rows marked pending are missed and stand on
+`signoff/pending` with their reasons.
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low, band 0 at 0.30 VDD (GHz) | at most 3.25 | 2.30 | 2.02 | 3.05 | `vco` |
-| range_high, band 15 at 0.70 VDD (GHz) | at least 4.75 | 6.45 | 4.96 | 8.90 | `vco` |
-| band_overlap (%) | at least 20 | 57.3 | 55.5 | 55.8 | `vco` |
+| range_low, band 0 at 0.30 VDD (GHz) | at most 3.25 | 2.31 | 2.06 | 3.02 | `vco` |
+| range_high, band 15 at 0.70 VDD (GHz) | at least 4.75 | 6.48 | 5.00 | 8.90 | `vco` |
+| band_overlap (%) | at least 20 | 57.2 | 52.3 | 55.9 | `vco` |
 | divider_at_ring_max (own row), miscounts | 0 | 0 | 0 | 0 | `vco` |
-| bias_jitter (own row), both bias paths, estimate (ps) | at most 1.5 | 0.84 | 0.76 | 1.09 | `vco` |
-| band_settling (own row), two-band step (ns) | at most 32 | 14.7 | 24.7 | 9.6 | `vco` |
-| static_phase, worst of nominal and five seeds (ps) | at most 15 | 4.42 | 7.25 | 4.09 | `pump` |
-| reference_spur (dBc) | at most -35 | -93.4 | -94.7 | -93.4 | `pump` |
-| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.03, 1.86 | 2.06, 1.14 | 0.00, 2.29 | `pump` |
+| bias_jitter (own row), both bias paths, estimate (ps) | at most 1.5 | 0.91 | 0.75 | 1.13 | `vco` |
+| band_settling (own row), two-band step (ns) | at most 32 | 9.0 | 14.5 | 5.8 | `vco` |
+| vco_seed_band15 (own row), band 15 at 0.60 VDD, least over five seeds (GHz) | at least 4.75 | 6.01 | 4.67, pending | 8.26 | `vco` |
+| vco_seed_band0 (own row), band 0 at 0.40 VDD, greatest over five seeds (GHz) | at most 3.25 | 2.36 | 2.17 | 3.09 | `vco` |
+| vco_seed_oscillation (own row), seed runs with no steady ring | 0 | 1, pending | 3, pending | 0 | `vco` |
+| vco_band_current_sigma (own row), over five seeds (%) | at most 1.5 | 5.84, pending | 4.90, pending | 6.34, pending | `vco` |
+| vco_band_step (own row), largest step over a band's span | at most 0.4 | 0.428, pending | 0.477, pending | 0.441, pending | `vco` |
+| vco_band15_ss (own row), band 15 at 0.70 VDD (GHz) | at least 5.00 | 6.48 | 4.999, pending | 8.90 | `vco` |
+| static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 5.43 | 6.82 | 4.89 | `pump` |
+| reference_spur (dBc) | at most -35 | -85.5 | -89.1 | -83.6 | `pump` |
+| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.37 | 2.01, 2.32 | 0.08, 2.47 | `pump` |
 | fll_offset_before and fll_offset_after (own rows), worst of five seeds (%) | 30, 0.5 | 1.56, 0.22 | 1.23, 0.19 | 2.18, 0.33 | `fll` |
-| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | 0.31 | 0.08 | 0.65 | `fll` |
+| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | 0.42 | 0.12 | 0.49 | `fll` |
 | fll_trim_carry_min and fll_trim_carry_max (own rows), step at a carry (LSB) | 0.5 to 1.5 | 0.99 to 1.00 | 1.02 to 1.09 | 0.87 to 0.97 | `trim_bank` |
-| fll_handover_tt (own row) (%) | at most 0.5 | 0.31 | | | `fll` |
-| lock_start, phase error at the start (ps) | at least 100 | 118.7 | 124.0 | 118.8 | `loop`, settling run |
-| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.62 | 4.46 | 0.08 | `loop`, settling run |
+| fll_handover_tt (own row) (%) | at most 0.5 | 0.42 | | | `fll` |
+| lock_start, phase error at the start (ps) | at least 100 | 118.9 | 124.7 | 118.6 | `loop`, settling run |
+| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.64 | 4.62 | 0.05 | `loop`, settling run |
 | lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| model_agreement, worst of three runs (%) | at most 20 | 5.63 | 4.23 | 8.14 | `loop`, all runs |
+| model_agreement, worst of three runs (%) | at most 20 | 16.53 | 16.77 | 15.79 | `loop`, all runs |
 | lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| power, without the corrector (mW) | at most 20 with it | 1.54 | 1.33 | 1.88 | `loop`, ten transistor cycles |
+| power, without the corrector (mW) | at most 20 with it | 2.16 | 1.78 | 2.88 | `loop`, ten transistor cycles |
 
-The ring's bias is split in two paths. The band current is filtered by 3.5 MOhm and 7 pF on
-each of its nodes, outside the loop, and bypassed by `band_fast` for 28 ns after each band
-change. The tuning current from `vctrl` reaches its own header and footer segments in every
-stage, scaled with the band, so Kvco/N of speed bin 0 is 0.87 to 1.24 times that of bin 6. The
+The ring's bias is split in two paths. The band current comes from a 16-fin PMOS at full drive
+through a chain of mirrors degenerated by resistors of one kind, is filtered by 3.5 MOhm and 7 pF
+on each of its nodes outside the loop, and is bypassed by `band_fast` for 28 ns after each band
+change. Its spread over the named seeds fell from 17% to 21% sigma to 4.9% to 6.3%, which is still
+three to four times the 1.5% allowed, because the band diodes and the ring's band devices carry no
+degeneration. The tuning current from `vctrl` reaches its own header and footer segments in every
+stage, scaled with the band. On the band that the sequencer keeps for each speed bin
+(`model/band_choice.py`, the search at mid-supply and the window check), Kvco/N of bin 0 is 1.03,
+1.25 and 0.77 times that of bin 6 at tt, ss and ff, and every bin locks between 0.45 and 0.59 VDD.
+
+The pump current follows a 6-bit code, `icp[5:0]`, 10 uA to 44 uA at typical in equal steps from a
+resistor of the filter's kind, so Icp·R holds over corners. The code is taken from the band, the
+speed bin and the half of the window where the filter's C1 node sits. `make pump-code` writes a
+first draft of that table for each corner (`model/pump_codes.toml`), with which the loop model
+gives 5.42 to 7.37 MHz and at least 62.8 degrees over every bin, both candidate bands and both
+halves at tt, ss and ff. The logic's single table over the corners is filled by the model bench,
+which is not built. The pump's sources and sinks are degenerated for 2% sigma a pair, with legs
+switched by the two top bits, and steer their idle current into a node buffered to `vctrl`. The
 FLL's converters and comparator mirror are degenerated by resistors and trimmed by a 7-bit
-capacitor bank of ±30% (`fll_trim`), searched on `fll_sign` with both converters on ref/2, and
-its output reaches `vctrl` through a T-switch whose middle node follows `vctrl` while it is off.
-The pump's sources and sinks are degenerated for 2% sigma a pair and steer their idle current
-into a node buffered to `vctrl`. Each block's note in `doc/notes/` gives its design, its results
-with their runs, and its design failures.
-
-The `fll` and `trim_bank` figures and the `loop` agreement at tt and ff come from `signoff sim` runs of the
-present design (`fll --corner tt,ss,ff`, `trim_bank --corner tt,ss,ff`, `loop --corner tt` and `ff`), made
-after the full CI runs recorded under Using it. The other loop figures were made before its
-transistor runs went to half the fit's step. The full CI run under Using it gave the same `fll` and `trim_bank` figures and the loop agreement at every corner.
+capacitor bank of ±30% (`fll_trim`), and its output reaches `vctrl` through a T-switch whose
+middle node follows `vctrl` while it is off. Each block's note in `doc/notes/` gives its design,
+its results with their runs, and its design failures.
 
 The loop bench's settling run uses a behavioural ring and divider fitted at the corner, and its ten
-transistor cycles every block on transistors, with the FLL held open. `make lock-full` runs the
-whole loop on transistors at typical outside CI, and it was not run on this design.
+transistor cycles every block on transistors, with the FLL held open. Its model takes the pump's
+gain near zero phase at the table's code, which is 14% to 20% above the DC current; the settling
+run's large phase errors follow the DC current more closely, so the agreement is 15.8% to 16.8%
+against 20%. `make lock-full` runs the whole loop on transistors at typical outside CI, and it
+was not run on this design.
 
 Every bench prints the device-points that it spent (BSIM-CMG devices times time points). At about
 16 us of CPU each, the budget is 1e8 for one bench at one corner and 6e8 for the whole
@@ -75,22 +90,22 @@ Every bench prints the device-points that it spent (BSIM-CMG devices times time 
 
 | Bench | Device-points a corner | CPU a corner (s, user and system) |
 |---|---|---|
-| `vco` | 1.74e7 to 1.88e7 | 264 to 280 |
+| `vco` | 2.12e7 to 2.26e7 | 334 to 362 |
 | `divider` | 1.3e7 to 2.6e7, not run by CI, since no row uses it | 177 to 486 |
-| `pump` | 1.08e7, and as much again for the fault | 107 to 117 |
-| `fll` | 8.04e7 to 8.78e7 | 1,374 to 1,560 |
+| `pump` | 7.5e6, and as much again for the fault | 95 to 108 |
+| `fll` | 8.10e7 to 8.80e7 | 1,386 to 1,548 |
 | `trim_bank` | none (small-signal runs only) | under 1 |
-| `loop` | 6.55e7 | 895 to 969 |
+| `loop` | 7.04e7 | 945 to 1,100 |
 
-The figures of this table come from the full CI run of 3aa622c under Using it, except the
-divider's, which come from its own runs at each corner. The CPU of a run grows with the load on
-the machine: in `signoff sim` runs at tt, each with one other bench beside it, `fll` took 1,282 s
-and `loop` 834 s for the same device-points.
+The figures of this table come from the full CI run of cd193de under Using it, except the
+divider's, which come from its own runs at each corner on an earlier design. The `fll` and `loop`
+benches are above the plan's shares (5e7 a corner each); the `loop` bench grew from 6.55e7 with
+the pump's 18 added devices.
 
 The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, duty
 cycle, power with the corrector, and the logic's rows) wait for parts that are not built yet.
-Each stands in `signoff/pending` with its reason, together with the figures of the plan that are
-still missed, and CI prints that list.
+Each stands in `signoff/pending` with its reason, together with the rows of the project's own and
+the figures of the plan that are still missed, and CI prints that list.
 
 ## Using it
 
@@ -104,17 +119,16 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make tt` | installs the Python packages, netlists the cells and runs the benches at the typical corner (the main job) |
 | `make test` | installs the Python packages, netlists the cells, runs the project's tests and then `signoff run signoff/pll.toml` |
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
-| `make pump-code` | the pump's band code against the loop model at typical, outside CI |
+| `make pump-code` | the pump code that centres each bin, band and window half against the loop model at tt, ss and ff, written to `model/pump_codes.toml`, outside CI |
 
 CI runs `.ci/run`, which calls `make test`. The last full run of it, on a clean clone of commit
-3aa622c on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 23 minutes 9 seconds
-of wall time, within the 30 minutes that CI aims at, with 8,675 s of user and 43 s of system CPU.
-Its benches printed 5.66e8 device-points in all: `vco` 1.74e7 to 1.88e7 a corner, `pump` 1.08e7 a
-corner and as much again for the fault, `fll` 8.04e7 to 8.78e7, `loop` 6.55e7 and `trim_bank`
-none. Every bench at every corner printed the same lines as in the run of 065e603 before it, apart
-from its CPU, `agreement_pct` 5.63%, 4.23% and 8.14% at tt, ss and ff among them. Every ngspice run of every bench takes a core from one pool, so no more runs
-go at once than the machine has cores; `doc/notes/ci.md` gives the earlier runs (37 minutes 15
-seconds before the pool) and what still lengthens the run.
+cd193de on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 25 minutes 51 seconds
+of wall time, within the 30 minutes that CI aims at, with 9,054 s of user and 46 s of system CPU.
+Its benches printed 5.74e8 device-points in all: `vco` 2.12e7 to 2.26e7 a corner, `pump` 7.5e6 a
+corner and as much again for the fault, `fll` 8.10e7 to 8.80e7, `loop` 7.04e7 and `trim_bank`
+none. The fault run failed `static_phase` at 152 to 212 ps. Every ngspice run of every bench takes
+a core from one pool, so no more runs go at once than the machine has cores; `doc/notes/ci.md`
+gives the earlier runs and what still lengthens the run.
 
 ## Layout
 

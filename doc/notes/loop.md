@@ -122,26 +122,30 @@ plain DC source and leaves the circuit the same.
 | `device_points` | 4.64e7 | 4.64e7 | 4.64e7 |
 | `cpu_s` | 772 | 653 | 668 |
 
-The table above was taken with the band-coded pump and the model on the DC current. On the coded
-pump, `signoff sim signoff/pll.toml loop --corner tt` gave band 10, `window_half` 1, `icp_code` 7
-from the tt draft of `model/pump_codes.toml`, `detector_gain_ua` 16.32, `start_error_ps` 118.66,
-`wander_ps` 1.64, `static_error_ps` -5.43, `agreement_settle_pct` 16.64, `agreement_late_pct`
-5.75, `agreement_early_pct` 8.58, `count_errors` 0, `wrong_sign_runs` 0,
-`power_without_corrector_mw` 1.528, 7.04e7 device-points and 1101 s of CPU. The settling
-agreement rose because the model now takes the gain near zero phase, which the settling run's
-large phase errors do not follow (see the pump notes). The run cost more than the 6.55e7 that the
-README records, because the pump has 18 more devices. At ss the same command gave band 15,
-`window_half` 1, `icp_code` 16, `detector_gain_ua` 17.94, `start_error_ps` 124.01, `wander_ps`
-4.65, `static_error_ps` -13.76, `agreement_settle_pct` 16.72, `agreement_late_pct` 3.31,
-`agreement_early_pct` 7.99, `count_errors` 0, `wrong_sign_runs` 0, `power_without_corrector_mw`
-1.325, 7.05e7 device-points and 1102 s of CPU. ff was not run on the coded pump.
+The table above was taken with the band-coded pump and the model on the DC current. The full CI
+run of cd193de (coded pump, resized band DAC, `signoff run signoff/pll.toml`) gave:
 
-Every row the bench feeds is met at every corner except `model_agreement` at ff, which stands on
-the pending list. In both transistor runs at ff the phase error drifts about 1.6 ps a cycle more
-negative than the model predicts, the same in the late and the early run, so the model starts
-the ring about 0.04% slow (about 0.5 mV of `vctrl`) beyond the fit's offset correction. Scaling
-the model's pump current by the detector gain (1.12 times the DC current) moves the prediction by
-under 2 ps, so the pump is not the cause. The settling run agrees within 1.6% there. Power covers
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `band`, `window_half`, `icp_code` | 10, 1, 7 | 15, 1, 16 | 5, 1, 7 |
+| `detector_gain_ua` | 16.33 | 18.00 | 21.01 |
+| `start_error_ps` | 118.90 | 124.69 | 118.59 |
+| `wander_ps` | 1.640 | 4.618 | 0.045 |
+| `static_error_ps` | -5.11 | -13.02 | -0.88 |
+| `agreement_settle_pct`, `agreement_late_pct`, `agreement_early_pct` | 16.53, 5.47, 7.99 | 16.77, 3.13, 6.27 | 15.79, 7.51, 15.05 |
+| `count_errors`, `wrong_sign_runs` | 0, 0 | 0, 0 | 0, 0 |
+| `power_without_corrector_mw` | 2.161 | 1.776 | 2.883 |
+| `device_points` | 7.04e7 | 7.05e7 | 7.04e7 |
+| `cpu_s` | 952 | 945 | 1100 |
+
+The settling agreement rose from a few percent because the model now takes the gain near zero
+phase, which the settling run's large phase errors do not follow (see the pump notes). The run
+costs more than the 6.55e7 of the band-coded pump, because the pump has 18 more devices. The power
+rose by about 0.6 mW with the resized band DAC. At ff every transistor run found no operating point
+from the detector's ramped supply alone and started from its second start (the nodeset on `up` and
+`dn` with `noopiter`); see the design failures.
+
+Every row the bench feeds is met at every corner in the CI run of cd193de, `power` apart, which waits for the corrector. The earlier drift of the transistor runs at ff against the model (about 1.6 ps a cycle) was mended by the finer step of the transistor runs, as the design failures below give. Power covers
 the bias, ring, buffer, divider, PFD, pump, filter and FLL held in reset, without the reference
 driver.
 
@@ -263,3 +267,12 @@ and an `.ic` or `noopiter` did no better. The detector now has its own supply li
 every block. At ff it ramps from zero with the divider's supply, and the clearing reference pulse
 leaves it idle, as in the settling run. At tt and ss it is a DC source and the latches start by
 `.ic` as before. Its current is part of the power figure.
+
+**No operating point at ff with the coded pump.** With the pump's code inputs and degeneration legs,
+the restart, late and early runs at ff stopped with "Transient op failed" at the reference
+driver's gate, from the nodeset on `up` and `dn` that had served the band-coded pump. Dropping the
+nodeset helped on one band DAC and not on the next. Each transistor run now tries three starts in
+turn, and only where the log shows that no operating point was found: the corner's own start
+(the ramped detector alone at ff), the nodeset with `noopiter`, and `noopiter` with gmin below its
+default. None adds a shunt or acts after the operating point. In the CI run of cd193de the second
+start served every transistor run at ff.

@@ -116,22 +116,22 @@ The fault run with the replica amplifier's inputs swapped (`tests/cases/faults/r
 
 For each case of bin, band and half of the window (0.40 to 0.50 VDD and 0.50 to 0.60 VDD) it runs the project's loop model (`model/pll_model.spread`, continuous and sampled, with the corner's R and C) at both ends of the half, each with its own ring gain and detector gain, and picks by a binary search the code whose range of bandwidth is centred on 5 MHz to 8 MHz on a log scale. It writes the codes to `model/pump_codes.toml`, which states that it is generated and by which command, keyed by corner, bin, band and half. The loop bench reads its code from it. This is a first draft per corner: the logic's single table by band, bin and half, with no corner, is filled later from the model bench.
 
-The runs on the committed design and the present ring gave:
+The runs on the committed design, after the band DAC was resized, gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | cases (bin, band, half) | 28 | 26 | 28 |
-| codes | 4 to 12 | 8 to 21 | 4 to 17 |
-| least bandwidth (MHz) | 5.43 | 5.43 | 5.51 |
-| greatest bandwidth (MHz) | 7.37 | 7.29 | 7.29 |
-| least phase margin (deg) | 64.0 | 62.9 | 63.4 |
-| Kvco/N over the cases (MHz/V) | 140 to 228 | 116 to 200 | 118 to 224 |
+| codes | 5 to 12 | 8 to 21 | 4 to 17 |
+| least bandwidth (MHz) | 5.42 | 5.48 | 5.50 |
+| greatest bandwidth (MHz) | 7.37 | 7.33 | 7.28 |
+| least phase margin (deg) | 64.0 | 62.8 | 63.4 |
+| Kvco/N over the cases (MHz/V) | 140 to 227 | 115 to 198 | 118 to 224 |
 | DC current at code 0, 31, 63 at 0.50 VDD (uA) | 10.14, 27.00, 44.15 | 8.28, 21.28, 33.92 | 13.19, 35.34, 58.11 |
 | smallest and largest code step (uA) | 0.51, 0.76 | 0.32, 0.74 | 0.69, 0.95 |
 | device-points | 9.01e6 | 1.02e7 | 8.09e6 |
-| CPU (s) | 170 | 202 | 153 |
+| CPU (s) | 152 | 165 | 140 |
 
-No case sits at code 0 or 63, but on the present ring the codes lie low in the range (4 at bin 3, band 8, upper half at tt), because its Kvco/N is high. The code steps are uneven at the carries into `icp4` and `icp5`, where the degeneration legs switch in, by up to a factor of 2.3 at ss, and the table takes the measured current at every code, so the draft holds them. The ring is being redesigned, and `make pump-code` must be run again on the new ring; it needs no change to do so.
+No case sits at code 0 or 63, but the codes lie low in the range (4 at ff), because Kvco/N is high. The code steps are uneven at the carries into `icp4` and `icp5`, where the degeneration legs switch in, by up to a factor of 2.3 at ss, and the table takes the measured current at every code, so the draft holds them. The draft was made again after the band DAC's chain was resized, with no change to the bench, and moved 12 of the 82 codes by one step.
 
 ## Design failures
 
