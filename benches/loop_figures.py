@@ -1,6 +1,12 @@
 """Arithmetic of the loop bench, kept apart from its decks."""
 
+import sys
+from pathlib import Path
+
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import band_choice  # noqa: E402
 
 
 class FigureError(ValueError):
@@ -28,19 +34,6 @@ def _number(name, value):
 
 # band and lock voltage
 
-def window_side(frequencies, target):
-    """-1 where the target lies below the window's frequencies, +1 above, 0 inside."""
-    frequencies = _series("frequencies", frequencies, 2)
-    target = _number("target", target)
-    if np.any(np.diff(frequencies) <= 0):
-        raise FigureError(f"frequency does not rise with vctrl: {frequencies}")
-    if target < frequencies[0]:
-        return -1
-    if target > frequencies[-1]:
-        return 1
-    return 0
-
-
 def band_fit(points, frequencies, target):
     """Quadratic through three window points; lock voltage and gain at the target.
 
@@ -49,38 +42,13 @@ def band_fit(points, frequencies, target):
     """
     points = _series("points", points, 3)
     frequencies = _series("frequencies", frequencies, 3)
-    if points.size != 3 or frequencies.size != 3:
-        raise FigureError("three window points and three frequencies are needed")
-    if np.any(np.diff(points) <= 0):
-        raise FigureError("window points must rise")
-    if window_side(frequencies, target) != 0:
-        raise FigureError(f"{target:.4e} Hz lies outside {frequencies[0]:.4e} to "
-                          f"{frequencies[-1]:.4e} Hz")
-    centre = points[1]
-    k2, k1, f0 = np.polyfit(points - centre, frequencies, 2)
-    roots = np.roots([k2, k1, f0 - target]) if k2 else np.array([(target - f0) / k1])
-    low, high = points[0] - centre, points[-1] - centre
-    found = [r.real for r in np.atleast_1d(roots)
-             if abs(r.imag) < 1e-12 and low - 1e-12 <= r.real <= high + 1e-12]
-    if len(found) != 1:
-        raise FigureError("no single lock voltage in the window")
-    offset = found[0]
-    kvco = k1 + 2 * k2 * offset
-    if kvco <= 0:
-        raise FigureError("ring gain is not positive at the lock voltage")
-    return {"centre": centre, "f0": f0, "k1": k1, "k2": k2,
-            "vlock": centre + offset, "kvco": kvco}
-
-
-# pump
-
-def pump_current(source, sink):
-    """Pump current from the held-vctrl runs: source is positive, sink negative."""
-    source = _number("source current", source)
-    sink = _number("sink current", sink)
-    if source <= 0 or sink >= 0:
-        raise FigureError(f"source {source:.3e} A and sink {sink:.3e} A have the wrong signs")
-    return (source - sink) / 2
+    target = _number("target", target)
+    try:
+        centre, k2, k1, f0 = band_choice.quadratic(points, frequencies, 1.0)
+        vlock, kvco = band_choice.lock_point(points, frequencies, target, 1.0)
+    except ValueError as error:
+        raise FigureError(str(error)) from None
+    return {"centre": centre, "f0": f0, "k1": k1, "k2": k2, "vlock": vlock, "kvco": kvco}
 
 
 # edges and phase

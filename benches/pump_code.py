@@ -26,20 +26,8 @@ def ratio_of(speed_bin):
 
 
 def ring_gains(levels, frequencies, vdd):
-    """Ring gain in Hz/V at each tuning point, from a quadratic through the three of them."""
-    levels = np.asarray(levels, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if levels.shape != (3,) or frequencies.shape != (3,):
-        raise ValueError("three tuning points and three frequencies are needed")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(frequencies)) and vdd > 0):
-        raise ValueError("tuning point, frequency or supply is not finite")
-    if np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise ValueError(f"frequency does not rise with vctrl: {frequencies}")
-    volts = levels * vdd
-    curve = np.polyfit(volts, frequencies, 2)
-    gains = np.polyval(np.polyder(curve), volts)
-    if np.any(gains <= 0):
-        raise ValueError("ring gain is not positive at a tuning point")
+    """Ring gain in Hz/V at each tuning point, keyed by its share of VDD."""
+    gains = band_choice.ring_gains(levels, frequencies, vdd)
     return dict(zip((round(level, 2) for level in levels), gains))
 
 

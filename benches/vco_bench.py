@@ -311,9 +311,10 @@ def check_columns(curves):
 
 def gains_at_checks(frequencies, vdd):
     """Ring gain at 0.40, 0.50 and 0.60 VDD from the parabola through the three points."""
-    volts = np.array(check_levels()) * vdd
-    a, b, _ = np.polyfit(volts - volts[1], np.asarray(frequencies, dtype=float), 2)
-    return [2 * a * (v - volts[1]) + b for v in volts]
+    try:
+        return band_choice.ring_gains(check_levels(), frequencies, vdd)
+    except ValueError as error:
+        raise SimulationError(f"ring gain at the check points: {error}") from None
 
 
 def bin_choice(curves, vdd, ratio, target):

@@ -78,11 +78,10 @@ def choose(frequency, target, bands=BANDS, start=None):
         steps.append(side)
 
 
-def lock_point(levels, frequencies, target, vdd):
-    """Lock voltage and ring gain on one band, from a quadratic through three tuning points.
+def quadratic(levels, frequencies, vdd):
+    """Quadratic through three tuning points about the middle one, frequency = c + b dv + a dv^2.
 
-    `levels` are shares of VDD. The target must lie within the frequencies at the outer points.
-    Returns (vctrl, gain in Hz/V).
+    `levels` are shares of VDD. Returns the middle point's voltage and a, b, c.
     """
     levels = np.asarray(levels, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
@@ -92,15 +91,36 @@ def lock_point(levels, frequencies, target, vdd):
         raise ValueError("tuning point, frequency or supply is not finite")
     if np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
         raise ValueError(f"frequency does not rise with vctrl: {frequencies}")
+    volts = levels * vdd
+    a, b, c = np.polyfit(volts - volts[1], frequencies, 2)
+    return volts[1], a, b, c
+
+
+def ring_gains(levels, frequencies, vdd):
+    """Ring gain in Hz/V at each of three tuning points, from the quadratic through them."""
+    centre, a, b, _ = quadratic(levels, frequencies, vdd)
+    gains = [2 * a * (level * vdd - centre) + b for level in levels]
+    if min(gains) <= 0:
+        raise ValueError("ring gain is not positive at a tuning point")
+    return gains
+
+
+def lock_point(levels, frequencies, target, vdd):
+    """Lock voltage and ring gain on one band, from a quadratic through three tuning points.
+
+    `levels` are shares of VDD. The target must lie within the frequencies at the outer points.
+    Returns (vctrl, gain in Hz/V).
+    """
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    centre, a, b, c = quadratic(levels, frequencies, vdd)
     if not frequencies[0] <= target <= frequencies[-1]:
         raise ValueError(f"{target:.4e} Hz lies outside {frequencies[0]:.4e} to {frequencies[-1]:.4e} Hz")
 
-    volts = levels * vdd
-    centre = volts[1]
-    a, b, c = np.polyfit(volts - centre, frequencies, 2)
+    low, high = levels[0] * vdd - centre, levels[-1] * vdd - centre
     roots = np.roots([a, b, c - target]) if a else np.array([(target - c) / b])
-    found = [r.real for r in roots if abs(r.imag) < 1e-12
-             and volts[0] - centre - 1e-12 <= r.real <= volts[-1] - centre + 1e-12]
+    found = [r.real for r in np.atleast_1d(roots)
+             if abs(r.imag) < 1e-12 and low - 1e-12 <= r.real <= high + 1e-12]
     if len(found) != 1:
         raise ValueError("no single lock voltage between the tuning points")
     offset = found[0]

@@ -127,3 +127,15 @@ def test_window_half():
     assert window_half(0.349, 0.7) == 0
     assert window_half(0.35, 0.7) == 1
     assert band_choice.WINDOW_CHECK == (0.40, 0.60)
+
+
+def test_ring_gains_on_a_parabola_and_a_falling_curve():
+    vdd = 0.7
+    levels = (0.4, 0.5, 0.6)
+
+    def frequency(volts):
+        return 3e9 + 1e9 * (volts - 0.35) + 4e9 * (volts - 0.35) ** 2
+    gains = band_choice.ring_gains(levels, [frequency(level * vdd) for level in levels], vdd)
+    assert gains == pytest.approx([1e9 - 8e9 * 0.07, 1e9, 1e9 + 8e9 * 0.07], rel=1e-9)
+    with pytest.raises(ValueError):
+        band_choice.ring_gains(levels, [3.2e9, 3.1e9, 3.3e9], vdd)

@@ -15,18 +15,10 @@ TARGET = 4.75e9
 POINTS = np.array([0.28, 0.35, 0.42])
 
 
-# band and lock voltage
-
-def test_window_side():
-    assert figures.window_side([4.5e9, 4.8e9, 5.0e9], TARGET) == 0
-    assert figures.window_side([4.8e9, 4.9e9, 5.0e9], TARGET) == -1
-    assert figures.window_side([4.5e9, 4.6e9, 4.7e9], TARGET) == 1
-
-
 @pytest.mark.parametrize("frequencies", [[5.0e9, 4.8e9, 4.5e9], [4.5e9, float("nan"), 5e9], [4.5e9]])
-def test_window_side_needs_rising_frequencies(frequencies):
+def test_band_fit_needs_rising_frequencies(frequencies):
     with pytest.raises(figures.FigureError):
-        figures.window_side(frequencies, TARGET)
+        figures.band_fit(POINTS, frequencies, TARGET)
 
 
 def quadratic(f0, k1, k2, centre=0.35):
@@ -60,21 +52,6 @@ def test_band_fit_gain_doubles_with_the_ring():
 def test_band_fit_rejects_bad_points(points, frequencies):
     with pytest.raises(figures.FigureError):
         figures.band_fit(points, frequencies, TARGET)
-
-
-# pump
-
-def test_pump_current_is_half_the_swing():
-    assert figures.pump_current(10e-6, -10e-6) == pytest.approx(10e-6)
-    assert figures.pump_current(11e-6, -9e-6) == pytest.approx(10e-6)
-    assert figures.pump_current(20e-6, -20e-6) == pytest.approx(20e-6)
-
-
-@pytest.mark.parametrize("source, sink", [(-10e-6, 10e-6), (10e-6, 10e-6), (0.0, -10e-6),
-                                          (float("nan"), -1e-5), ("", -1e-5)])
-def test_pump_current_with_wrong_signs_fails(source, sink):
-    with pytest.raises(figures.FigureError):
-        figures.pump_current(source, sink)
 
 
 # edges and phase
