@@ -122,8 +122,10 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make pump-code` | the pump code that centres each bin, band and window half against the loop model at tt, ss and ff, written to `model/pump_codes.toml`, outside CI |
 
 CI runs `.ci/run`, which calls `make test`. The last full run of it, on a clean clone of commit
-cd193de on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 25 minutes 51 seconds
-of wall time, within the 30 minutes that CI aims at, with 9,054 s of user and 46 s of system CPU.
+450e265 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 24 minutes 0 seconds
+of wall time, within the 30 minutes that CI aims at, with 9,453 s of user and 52 s of system CPU.
+Every row's figure at every corner was the same as in the run of cd193de before it, which took
+25 minutes 51 seconds.
 Its benches printed 5.74e8 device-points in all: `vco` 2.12e7 to 2.26e7 a corner, `pump` 7.5e6 a
 corner and as much again for the fault, `fll` 8.10e7 to 8.80e7, `loop` 7.04e7 and `trim_bank`
 none. The fault run failed `static_phase` at 152 to 212 ps. Every ngspice run of every bench takes
