@@ -70,13 +70,13 @@ The same comparison was run on the committed design at ss and ff, nominal, with 
 
 | Corner | Cycle | Code | Static phase (ps) | Detector gain (uA) | 250 MHz component (nA) | Pump power (uW) |
 |---|---|---|---|---|---|---|
-| ss | 4 ns | 0 | -2.715 | 9.827 | 2.123 | 36.35 |
+| ss | 4 ns | 0 | -2.715 | 9.827 | 2.120 | 36.35 |
 | ss | 1 ns | 0 | -2.756 | 9.856 | 2.130 | 36.35 |
-| ss | 4 ns | 63 | 0.830 | 39.013 | 8.050 | 74.96 |
-| ss | 1 ns | 63 | 0.789 | 39.130 | 8.085 | 74.95 |
+| ss | 4 ns | 63 | 0.830 | 39.013 | 8.047 | 74.96 |
+| ss | 1 ns | 63 | 0.789 | 39.130 | 8.088 | 74.95 |
 | ff | 4 ns | 0 | -0.583 | 15.044 | 1.669 | 60.30 |
 | ff | 1 ns | 0 | -0.567 | 15.252 | 1.842 | 60.30 |
-| ff | 4 ns | 63 | -0.379 | 65.070 | 7.875 | 134.73 |
+| ff | 4 ns | 63 | -0.379 | 65.070 | 7.876 | 134.73 |
 | ff | 1 ns | 63 | -0.340 | 65.951 | 8.529 | 134.74 |
 
 At both corners the short cycle reads the static phase within 0.05 ps and the power within 0.01 uW. It reads the gain 0.3% high at ss and 1.4% high at ff, and the 250 MHz component 0.04 dB to 0.15 dB high at ss and 0.7 dB to 0.9 dB high at ff, where the switches leak most, so the spur row errs on the safe side.
