@@ -79,7 +79,7 @@ The same comparison was run on the committed design at ss and ff, nominal, with 
 | ff | 4 ns | 63 | -0.379 | 65.070 | 7.876 | 134.73 |
 | ff | 1 ns | 63 | -0.340 | 65.951 | 8.529 | 134.74 |
 
-At both corners the short cycle reads the static phase within 0.05 ps and the power within 0.01 uW. It reads the gain 0.3% high at ss and 1.4% high at ff, and the 250 MHz component 0.04 dB to 0.15 dB high at ss and 0.7 dB to 0.9 dB high at ff, where the switches leak most, so the spur row errs on the safe side.
+At both corners the short cycle reads the static phase within 0.05 ps and the power within 0.01 uW. It reads the gain 0.3% high at ss and 1.4% high at ff, and the 250 MHz component 0.04 dB high at ss and 0.7 dB to 0.9 dB high at ff, where the switches leak most, so the spur row errs on the safe side.
 
 ## Results
 
