@@ -2,8 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
 BENCHES = vco divider pump fll trim_bank loop
+VCO_DECKS = tuning divider band_current sensitivity bias_noise settling
 
-.PHONY: all deps cells tt test lock-full pump-code clean
+.PHONY: all deps cells tt test lock-full pump-code vco-decks clean
 
 all: cells
 
@@ -30,3 +31,6 @@ clean:
 
 pump-code: cells
 	for corner in tt ss ff; do $(SIGNOFF) sim benches/design.toml pump_code --corner $$corner || exit 1; done
+
+vco-decks: cells
+	for deck in $(VCO_DECKS); do $(SIGNOFF) sim benches/vco/decks.toml $$deck --corner tt || exit 1; done

@@ -10,16 +10,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import bias_noise  # noqa: E402
+import decks  # noqa: E402
 import mismatch  # noqa: E402
 from model import band_choice  # noqa: E402
-from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
+from spice_run import Corner, SimulationError  # noqa: E402
 
+DECKS = Path(__file__).resolve().parent / "vco"
 BANDS = 16
 POINTS = {"lo": 0.3, "check_lo": 0.4, "mid": 0.5, "check_hi": 0.6, "hi": 0.7}
 CHECK_POINTS = ("check_lo", "mid", "check_hi")
 TARGET = 4.75e9
 REFERENCE = 250e6
 BINS = {speed_bin: (13 + speed_bin, (13 + speed_bin) * REFERENCE) for speed_bin in range(7)}
+LOCK_BIN = 6
 SETTLE = 1.5e-9
 TUNING_SETTLE = 1e-9
 SEED_SETTLE = 4e-9
@@ -28,230 +31,81 @@ DRIFT_LIMIT = 0.005
 INJECTION = 4e-6
 BAND_STEP = 2
 STEP_TIME = 2e-9
-FAST_PULSE = 28e-9
 SETTLE_RUN = 44e-9
 SETTLE_STEP = 4e-12
-NOISE_POINTS = "dec 20 1k 1g"
 MAX_DRIVEN_STEP = 5e-12
-RING_KICK = ".ic v({p}p1)={{vdd}} v({p}n1)=0 v({p}p2)=0 v({p}n2)={{vdd}}"
-RING_HEADERS = ("N1", "N11")
-RING_FOOTERS = ("N2", "N12")
-STAGES = 4
+FIRST_GUESS = (1.5e9, 5e9)
+GUARD = 1.1
+LOW_GUARD = 0.9
+TUNING_FIGURES = ("first", "sixth", "ninth", "duty_pct", "ring_current", "buffer_current")
+DIVIDER_FIGURES = (["ring_first", "ring_sixth", "ring_low", "ring_high"]
+                   + [f"fb{k}" for k in range(1, 5)]
+                   + [f"clock_{edge}{k}" for k in range(1, 4) for edge in ("start", "end")])
 
-DRIVER = (Path(__file__).resolve().parent / "driver.sp").read_text()
-
-# stands in for the first divider cell; its outputs need a capacitance, else ff at -40 C stops
-LOAD = """.subckt load vdd vss in
-N1 out1 in vdd vdd pmos_lvt l=20n nfin=4
-N2 out1 in vss vss nmos_lvt l=20n nfin=4
-N3 out2 in vdd vdd pmos_lvt l=20n nfin=4
-N4 out2 in vss vss nmos_lvt l=20n nfin=4
-C1 out1 0 0.5f
-C2 out2 0 0.5f
-.ends
-"""
+# ring_stage devices by the bias net at their gate, as the noise and band current decks copy them
+RING_BIAS = {"vbp": ("band_header", "pmos_lvt"), "vtp": ("tuning_header", "pmos_lvt"),
+             "vbn": ("band_footer", "nmos_lvt"), "vtn": ("tuning_footer", "nmos_lvt")}
+VCO_PORTS = "vdd vss vctrl band0 band1 band2 band3 band_fast outp outn".split()
 
 
 def rounded(value):
-    """A time as the deck prints it, so the stop that is checked is the stop that ran."""
+    """A time as the deck is given it, so the stop that is checked is the stop that ran."""
     return float(f"{value:.4g}")
 
 
-def bits(code):
-    return [(code >> k) & 1 for k in range(4)]
+def run(corner, name, deck, values, expected=(), *, stops, seed=None, models=""):
+    """One deck of benches/vco at the corner, with its parameters set."""
+    try:
+        text = decks.render(DECKS / f"{deck}.sp", corner, values, seed, models)
+    except decks.DeckError as error:
+        raise SimulationError(f"{deck}.sp: {error}") from None
+    return corner.run(name, text, expected, stops=stops)
 
 
-def wires(nets):
-    return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets) + "\n"
-
-
-def band_sources(corner, code, fast=0):
-    """Static band code and band_fast, each through a driver."""
-    lines = []
-    for k, bit in enumerate(bits(code) + [fast]):
-        net = f"band{k}" if k < 4 else "band_fast"
-        lines.append(f"v{net}_level {net}_level 0 {bit * corner.vdd}")
-        lines.append(f"x{net} vdd_drive 0 {net}_level {net} driver")
-    return "\n".join(lines) + "\n" + wires(["band0", "band1", "band2", "band3", "band_fast"])
-
-
-def vco_body(corner):
-    """The vco block's element lines, flattened so that its bias nodes are reachable."""
-    text = (corner.root / "blocks" / "vco.sp").read_text()
-    match = re.search(r"^\.subckt\s+vco\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise SimulationError("blocks/vco.sp holds no vco subcircuit")
-    ports = match.group(1).split()
-    expected = "vdd vss vctrl band0 band1 band2 band3 band_fast outp outn".split()
-    if ports != expected:
-        raise SimulationError(f"vco ports are {' '.join(ports)}, not {' '.join(expected)}")
-    lines = []
-    for line in match.group(2).splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == "xdac":
-            words = [words[0], "vdd_dac"] + words[2:]
-        else:
-            words = [words[0]] + [{"vdd": "vdd_ring", "outp": "ring_p", "outn": "ring_n"}.get(w, w) for w in words[1:]]
-        words = [words[0]] + ["0" if w == "vss" else w for w in words[1:]]
-        lines.append(" ".join(words))
-    return "\n".join(lines) + "\n"
-
-
-def header(corner, title):
-    return (f"{title}\n" + corner.preamble() + corner.include("blocks/vco.sp")
-            + corner.include("blocks/cml2cmos.sp") + corner.include("blocks/divider.sp")
-            + DRIVER + LOAD + f".csparam supply={corner.vdd}\n")
-
-
-def definitions(corner):
-    """Every subcircuit that the tuning decks use, as text for mismatch.apply."""
-    text = corner.netlist.read_text()
-    for block in ("vco", "cml2cmos"):
-        text += "\n" + (corner.root / "blocks" / f"{block}.sp").read_text()
-    return text + "\n" + DRIVER + LOAD
-
-
-def frequency_deck(corner, code, runs, seed=None, wave=None):
-    """One band at several control voltages; runs are (fraction, stop, step).
-
-    With `wave`, each run writes the ring's output to that file instead of measuring it, so
-    that a ring that stops gives a count of edges rather than a failed measurement.
-    """
-    elements = f"""vring_supply vdd_ring 0 {corner.vdd}
-vbuffer_supply vdd_buffer 0 {corner.vdd}
-vload_supply vdd_load 0 {corner.vdd}
-vdrive_supply vdd_drive 0 {corner.vdd}
-vcontrol control_level 0 {{fraction*{corner.vdd}}}
-Rcontrol control_level vctrl 10k
-""" + band_sources(corner, code) + """xvco vdd_ring 0 vctrl band0 band1 band2 band3 band_fast ring_p ring_n vco
-xbuffer vdd_buffer 0 ring_p ring_n clk_p clk_n cml2cmos
-xload_p vdd_load 0 clk_p load
-xload_n vdd_load 0 clk_n load
-""" + wires(["vctrl", "ring_p", "ring_n", "clk_p", "clk_n"])
-    title = f"vco bench: band {code}" + ("" if seed is None else f", seed {seed}")
-    if seed is None:
-        deck = header(corner, title) + elements
-    else:
-        text, elements = mismatch.apply(definitions(corner), elements, seed)
-        deck = (f"{title}\n.include {corner.header}\n.options method=trap\n" + text
-                + f".csparam supply={corner.vdd}\n" + elements + "\n")
-    deck += f".param fraction={runs[0][0]}\n" + RING_KICK.format(p="xvco.") + "\n"
-    deck += ".save v(ring_p) v(clk_p) i(vring_supply) i(vbuffer_supply)\n.control\n"
-    half = corner.vdd / 2
-    for index, (fraction, stop, step) in enumerate(runs):
-        if index:
-            deck += f"alterparam fraction = {fraction}\nreset\n"
-        deck += f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n" + COST_LINES
-        if wave:
-            deck += f"wrdata {wave} v(ring_p)\ndestroy all\n"
-            continue
-        deck += f"""meas tran first when v(ring_p)={half} rise=1 td={TUNING_SETTLE}
-meas tran sixth when v(ring_p)={half} rise=6 td={TUNING_SETTLE}
-meas tran ninth when v(ring_p)={half} rise=9 td={TUNING_SETTLE}
-meas tran out_rise when v(clk_p)={half} rise=1 td=$&first
-meas tran out_fall when v(clk_p)={half} fall=1 td=$&out_rise
-meas tran out_next when v(clk_p)={half} rise=1 td=$&out_fall
-meas tran ring_current avg i(vring_supply) from=$&first to=$&sixth
-meas tran buffer_current avg i(vbuffer_supply) from=$&first to=$&sixth
-echo "run{index}_first = $&first"
-echo "run{index}_sixth = $&sixth"
-echo "run{index}_ninth = $&ninth"
-echo "run{index}_duty = $&out_rise $&out_fall $&out_next"
-let duty = 100*(out_fall - out_rise)/(out_next - out_rise)
-echo "run{index}_duty_pct = $&duty"
-echo "run{index}_ring_current = $&ring_current"
-echo "run{index}_buffer_current = $&buffer_current"
-destroy all
-"""
-    return deck + ".endc\n.end\n"
+def tuning_point(corner, code, name, low, high):
+    """Frequency of one band at one control point, with its stop from `low` and step from
+    `high`; a run whose frequency leaves fewer than 50 steps a cycle is made again."""
+    fraction = POINTS[name]
+    for _ in range(2):
+        stop = rounded(TUNING_SETTLE + 9.5 / low)
+        step = rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * high)))
+        values = {"band": code, "fraction": fraction, "settle": TUNING_SETTLE, "tstep": step, "tstop": stop}
+        figures = run(corner, f"band{code}_{name}", "tuning", values, TUNING_FIGURES, stops=[stop])
+        first, sixth, ninth = (figures[key] for key in ("first", "sixth", "ninth"))
+        period = (sixth - first) / 5
+        later = (ninth - sixth) / 3
+        if period <= 0 or abs(later / period - 1) > DRIFT_LIMIT:
+            raise SimulationError(f"band {code} at {fraction} of vdd had not settled")
+        if step * STEPS_PER_CYCLE <= period * (1 + 1e-9):
+            return 1 / period, figures
+        low, high = LOW_GUARD / period, GUARD / period
+    raise SimulationError(f"band {code} at {fraction} of vdd: fewer than {STEPS_PER_CYCLE} steps a cycle")
 
 
 def tuning_curves(corner):
-    """Frequency of every band at each control point, and supply currents at mid."""
+    """Frequency of every band at each control point, and supply currents at mid.
+
+    Each point's stop and step follow the band below at the same point, since a band lies
+    within 10% of the one below. Band 0 has no band below, so its points follow each other
+    upwards from one wide first guess.
+    """
     curves = np.zeros((BANDS, len(POINTS)))
     mid = {}
-    low_guess, high_guess = np.full(len(POINTS), 1.5e9), np.full(len(POINTS), 5e9)
-    for code in range(BANDS):
-        # each point's stop and step follow the band below at the same point
-        runs = [(fraction, rounded(TUNING_SETTLE + 9.5 / low), rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * high))))
-                for fraction, low, high in zip(POINTS.values(), low_guess, high_guess)]
-        figures = corner.run(f"band{code}", frequency_deck(corner, code, runs),
-                             [f"run{i}_{name}" for i in range(len(runs))
-                              for name in ("first", "sixth", "ninth", "duty_pct", "ring_current", "buffer_current")],
-                             stops=[stop for _, stop, _ in runs])
-        for index, name in enumerate(POINTS):
-            first, sixth, ninth = (figures[f"run{index}_{key}"] for key in ("first", "sixth", "ninth"))
-            period = (sixth - first) / 5
-            later = (ninth - sixth) / 3
-            if period <= 0 or abs(later / period - 1) > DRIFT_LIMIT:
-                raise SimulationError(f"band {code} at {POINTS[name]} of vdd had not settled")
-            curves[code, index] = 1 / period
-            if name == "mid":
-                mid[code] = {key: figures[f"run{index}_{key}"]
-                             for key in ("duty_pct", "ring_current", "buffer_current")}
-        # a band lies within 10% of the one below, so a step of 1/(55 f) keeps 50 steps a cycle
-        low_guess = 0.9 * curves[code]
-        high_guess = 1.1 * curves[code]
+    low, high = FIRST_GUESS
+    for index, name in enumerate(POINTS):
+        frequency, figures = tuning_point(corner, 0, name, low, high)
+        curves[0, index] = frequency
+        low, high = LOW_GUARD * frequency, GUARD * frequency
+        if name == "mid":
+            mid[0] = figures
+    for code in range(1, BANDS):
+        below = curves[code - 1]
+        jobs = [(f"band{code}_{name}", tuning_point, (code, name, LOW_GUARD * below[index], GUARD * below[index]))
+                for index, name in enumerate(POINTS)]
+        results = corner.parallel(jobs)
+        curves[code] = [frequency for frequency, _ in results]
+        mid[code] = results[column("mid")][1]
     return curves, mid
-
-
-def divider_deck(corner, ring_run, period, stop):
-    """Divider at ratio 19 behind the ring's buffer (band 15, vctrl at vdd) or behind a driven buffer."""
-    deck = header(corner, "vco bench: divider at the ring's maximum")
-    deck += f"""vring_supply vdd_ring 0 {corner.vdd}
-vbuffer_supply vdd_buffer 0 {corner.vdd}
-vload_supply vdd_load 0 {corner.vdd}
-vdrive_supply vdd_drive 0 {corner.vdd}
-* its held dynamic nodes have no operating point at ff, so the divider ramps up from zero
-vdivider_supply vdd_divider 0 pwl(0 0 200p {corner.vdd})
-vrestart restart_source 0 pwl(0 0 200p {corner.vdd} {{release}} {corner.vdd} {{release + 20p}} 0)
-Rrestart restart_source restart 1k
-Rratio_high vdd_divider ratio_high 1k
-Rratio_low ratio_low 0 1k
-Cfb fb 0 2f
-"""
-    if ring_run:
-        deck += f""".param release=2n
-vcontrol vctrl 0 {corner.vdd}
-""" + band_sources(corner, BANDS - 1) + """xvco vdd_ring 0 vctrl band0 band1 band2 band3 band_fast ring_p ring_n vco
-xbuffer vdd_buffer 0 ring_p ring_n clk_p clk_n cml2cmos
-""" + RING_KICK.format(p="xvco.") + "\n"
-    else:
-        deck += f""".param release=1n
-vdrive_p source_p 0 pulse(0 {corner.vdd} 0 {0.3 * period:.4g} {0.3 * period:.4g} {0.2 * period:.4g} {period:.4g})
-vdrive_n source_n 0 pulse({corner.vdd} 0 0 {0.3 * period:.4g} {0.3 * period:.4g} {0.2 * period:.4g} {period:.4g})
-Rdrive_p source_p ring_p 1k
-Rdrive_n source_n ring_n 1k
-xbuffer vdd_buffer 0 ring_p ring_n clk_p clk_n cml2cmos
-"""
-    deck += """xload_p vdd_load 0 clk_p load
-xload_n vdd_load 0 clk_n load
-xdivider vdd_divider 0 clk_p ratio_high ratio_high ratio_low ratio_low ratio_high restart fb divider
-""" + wires((["vctrl"] if ring_run else []) + ["ring_p", "ring_n", "clk_p", "clk_n", "restart"]) + "\n"
-    half = corner.vdd / 2
-    step = rounded(min(2e-12, period / STEPS_PER_CYCLE))
-    deck += f""".save v(ring_p) v(clk_p) v(fb) v(restart)
-.control
-tran {step:.4g} {stop:.4g} 0 {step:.4g}
-{COST_LINES}meas tran ring_first when v(ring_p)={half} rise=2 td=1n
-meas tran ring_sixth when v(ring_p)={half} rise=7 td=1n
-meas tran ring_low min v(ring_p) from=1n to=3n
-meas tran ring_high max v(ring_p) from=1n to=3n
-meas tran restart_fall when v(restart)={half} fall=1
-echo "ring_first = $&ring_first"
-echo "ring_sixth = $&ring_sixth"
-echo "ring_low = $&ring_low"
-echo "ring_high = $&ring_high"
-"""
-    for k in range(1, 5):
-        deck += f"meas tran fb{k} when v(fb)={half} rise={k} td=$&restart_fall\necho \"fb{k} = $&fb{k}\"\n"
-    for k in range(1, 4):
-        deck += (f"meas tran clock_start{k} when v(clk_p)={half} rise=1 td=$&fb{k}\n"
-                 f"meas tran clock_end{k} when v(clk_p)={half} rise=20 td=$&fb{k}\n"
-                 f"echo \"clock_start{k} = $&clock_start{k}\"\necho \"clock_end{k} = $&clock_end{k}\"\n")
-    return deck + ".endc\n.end\n"
 
 
 def divider_errors(figures):
@@ -264,23 +118,21 @@ def divider_errors(figures):
     return errors
 
 
-DIVIDER_FIGURES = (["ring_first", "ring_sixth", "ring_low", "ring_high"]
-                   + [f"fb{k}" for k in range(1, 5)]
-                   + [f"clock_{edge}{k}" for k in range(1, 4) for edge in ("start", "end")])
-
-
 def divider_at_maximum(corner, f_band15):
     """Miscounts of the divider behind the ring at its maximum and 10% above it."""
+    period = 1 / (1.25 * f_band15)
     stop = rounded(2e-9 + 70 / f_band15)
-    figures = corner.run("divider_ring", divider_deck(corner, True, 1 / (1.25 * f_band15), stop),
-                         DIVIDER_FIGURES, stops=[stop])
+    step = rounded(min(2e-12, period / STEPS_PER_CYCLE))
+    figures = run(corner, "divider_ring", "divider", {"driven": 0, "tstep": step, "tstop": stop},
+                  DIVIDER_FIGURES, stops=[stop])
     f_max = 5 / (figures["ring_sixth"] - figures["ring_first"])
     errors = divider_errors(figures)
 
     margin = 1.1 * f_max
     stop = rounded(1e-9 + 70 / margin)
-    figures = corner.run("divider_margin", divider_deck(corner, False, 1 / margin, stop),
-                         DIVIDER_FIGURES, stops=[stop])
+    step = rounded(min(2e-12, 1 / margin / STEPS_PER_CYCLE))
+    values = {"driven": 1, "period": rounded(1 / margin), "tstep": step, "tstop": stop}
+    figures = run(corner, "divider_margin", "divider", values, DIVIDER_FIGURES, stops=[stop])
     followed = 5 / (figures["ring_sixth"] - figures["ring_first"])
     if abs(followed / margin - 1) > DRIFT_LIMIT:
         raise SimulationError(f"the buffer dropped edges at {margin / 1e9:.2f} GHz")
@@ -332,7 +184,7 @@ def bin_choice(curves, vdd, ratio, target):
         raise SimulationError(f"no lock point on band {choice.band}: {error}") from None
     gains = {band: gains_at_checks(checks[band], vdd) for band in choice.candidates}
     return {"choice": choice, "band": choice.band, "vctrl": volts, "gain": gain,
-            "ratio": ratio, "gains": gains}
+            "ratio": ratio, "target": target, "gains": gains}
 
 
 def least(nominal, values):
@@ -343,6 +195,14 @@ def least(nominal, values):
 def greatest(nominal, values):
     """The worst of a figure that must stay low, over the nominal run and the seeds."""
     return max([nominal] + list(values))
+
+
+def worst_bin(values):
+    """The bin with the largest value, and that value; the lower bin where two are equal."""
+    if not values:
+        raise SimulationError("no bins to compare")
+    speed_bin = max(sorted(values), key=lambda key: values[key])
+    return speed_bin, values[speed_bin]
 
 
 def relative_sigma(nominal, values):
@@ -387,15 +247,20 @@ def read_wave(path):
 
 
 def seed_frequency(corner, seed, code, fraction, guess):
-    """One band at one control voltage with the seed's mismatch; None where the ring stops."""
+    """One band at one control voltage with the seed's mismatch; None where the ring stops.
+
+    The deck writes the ring's output instead of measuring it, so that a ring that stops
+    gives a count of edges rather than a failed measurement.
+    """
     step = rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * 1.25 * guess)))
     # mismatch slows the start-up at band 0 by a few nanoseconds, so the seeds wait longer
     stop = rounded(SEED_SETTLE + 9.5 / (0.6 * guess))
-    wave = f"seed{seed}_band{code}_ring.txt"
-    corner.run(f"seed{seed}_band{code}", frequency_deck(corner, code, [(fraction, stop, step)], seed, wave),
-               stops=[stop])
-    time, values = read_wave(corner.directory / wave)
-    return steady_frequency(rising_edges(time, values, corner.vdd / 2), SEED_SETTLE)
+    wave = corner.directory / "ring_wave.txt"
+    wave.unlink(missing_ok=True)
+    values = {"band": code, "fraction": fraction, "wave": 1, "tstep": step, "tstop": stop}
+    run(corner, f"seed{seed}_band{code}", "tuning", values, stops=[stop], seed=seed)
+    time, levels = read_wave(wave)
+    return steady_frequency(rising_edges(time, levels, corner.vdd / 2), SEED_SETTLE)
 
 
 def seed_ends(corner, seed, low_guess, high_guess):
@@ -404,264 +269,190 @@ def seed_ends(corner, seed, low_guess, high_guess):
     return low, high
 
 
-def seed_range(corner, curves):
-    """Band 0 at 0.40 VDD and band 15 at 0.60 VDD on each named seed."""
-    low_guess = curves[0, list(POINTS).index("check_lo")]
-    high_guess = curves[BANDS - 1, list(POINTS).index("check_hi")]
-    jobs = [(f"seed{seed}", seed_ends, (seed, low_guess, high_guess)) for seed in mismatch.SEEDS]
-    return dict(zip(mismatch.SEEDS, corner.parallel(jobs)))
-
-
-def band_current_deck(corner, code, top, bottom, seed=None):
-    """Operating point of band_dac into copies of the ring's band headers and footers."""
-    elements = f"vdac_supply vdd_dac 0 {corner.vdd}\nvdrive_supply vdd_drive 0 {corner.vdd}\n"
-    elements += f"vcontrol vctrl 0 {0.5 * corner.vdd}\n" + band_sources(corner, code)
-    elements += [line for line in vco_body(corner).splitlines() if line.split()[0].lower() == "xdac"][0] + "\n"
-    devices = ring_bias_devices(corner)
-    for name in RING_HEADERS + RING_FOOTERS:
-        words = devices[name]
-        if words[2] not in ("vbp", "vbn"):
+def ring_bias_devices(corner):
+    """Length and fins of the ring_stage header and footer on each bias net, as deck parameters."""
+    text = corner.netlist.read_text()
+    match = re.search(r"^\.subckt\s+ring_stage\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError("no ring_stage in the cell netlist")
+    sizes = {}
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("N") or words[2] not in RING_BIAS:
             continue
-        header_device = name in RING_HEADERS
-        rail = "vdd_dac" if header_device else "0"
-        size = " ".join(w for w in words[6:] if w.split("=")[0].lower() in ("l", "nfin"))
-        for stage in range(1, STAGES + 1):
-            drain = f"{name}_{stage}_drain"
-            elements += f"N{name}_{stage} {drain} {words[2]} {rail} {rail} {words[5]} {size}\n"
-            level = top if header_device else bottom
-            elements += f"vsense_{name}_{stage} {drain} 0 {level:.6g}\n"
-    text = corner.netlist.read_text() + "\n" + (corner.root / "blocks" / "vco.sp").read_text() + "\n" + DRIVER
-    if seed is not None:
-        text, elements = mismatch.apply(text, elements, seed)
-    sources = [line.split()[0] for line in elements.splitlines() if line.startswith("vsense_")]
-    # the headers' sense sources carry current into the drain, the footers' out of it
-    total = " + ".join(f"{'-' if source.startswith(tuple(f'vsense_{h}_' for h in RING_FOOTERS)) else ''}"
-                       f"i({source})" for source in sources)
-    return (f"vco bench: band current\n.include {corner.header}\n{text}\n{elements}\n.control\nop\n"
-            f"let band_current = ({total})/2\necho \"band_current = $&band_current\"\n.endc\n.end\n")
+        prefix, model = RING_BIAS[words[2]]
+        if prefix + "_fins" in sizes:
+            raise SimulationError(f"ring_stage has more than one device on {words[2]}")
+        if words[5] != model:
+            raise SimulationError(f"ring_stage's device on {words[2]} is {words[5]}, the decks copy {model}")
+        size = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "l" not in size or "nfin" not in size:
+            raise SimulationError(f"ring_stage's device on {words[2]} has no l or nfin")
+        sizes[prefix + "_length"] = size["l"]
+        sizes[prefix + "_fins"] = size["nfin"]
+    missing = [gate for gate, (prefix, _) in RING_BIAS.items() if prefix + "_fins" not in sizes]
+    if missing:
+        raise SimulationError(f"ring_stage has no device on {' '.join(missing)}")
+    return sizes
 
 
-def band_current_sigma(corner, top, bottom):
+def band_sizes(sizes):
+    return {name: value for name, value in sizes.items() if name.startswith("band_")}
+
+
+def vco_lines(text):
+    """Element lines of the vco subcircuit, as the flat decks write them: the ring on vdd_ring,
+    band_dac on vdd_dac, vss at 0 and the outputs at ring_p and ring_n."""
+    match = re.search(r"^\.subckt\s+vco\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError("blocks/vco.sp holds no vco subcircuit")
+    if match.group(1).split() != VCO_PORTS:
+        raise SimulationError(f"vco ports are {match.group(1).strip()}, not {' '.join(VCO_PORTS)}")
+    lines = []
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        supply = "vdd_dac" if words[0].lower() == "xdac" else "vdd_ring"
+        names = {"vdd": supply, "vss": "0", "outp": "ring_p", "outn": "ring_n"}
+        lines.append(" ".join([words[0]] + [names.get(word, word) for word in words[1:]]))
+    return lines
+
+
+def check_flat_vco(vco_text, deck_text):
+    """Every element of the vco block must stand in a flat deck, so that the deck follows it."""
+    present = {" ".join(line.split()) for line in deck_text.splitlines()}
+    missing = [line for line in vco_lines(vco_text) if line not in present]
+    if missing:
+        raise SimulationError(f"a flat deck differs from blocks/vco.sp at: {missing[0]}")
+
+
+def band_current_sigma(corner, sizes, top, bottom):
     """Relative sigma of the band current over the named seeds, at band 0 and band 15."""
     result = {}
     for code in (0, BANDS - 1):
-        nominal = corner.run(f"current_band{code}", band_current_deck(corner, code, top, bottom),
-                             ["band_current"], stops=[])["band_current"]
+        values = {"band": code, "top": top, "bottom": bottom, **band_sizes(sizes)}
+        nominal = run(corner, f"current_band{code}", "band_current", values,
+                      ["band_current"], stops=[])["band_current"]
         if nominal <= 0:
             raise SimulationError(f"band current at band {code} is {nominal:.3e} A")
-        values = [corner.run(f"current_band{code}_seed{seed}",
-                             band_current_deck(corner, code, top, bottom, seed),
-                             ["band_current"], stops=[])["band_current"] for seed in mismatch.SEEDS]
-        result[code] = (nominal, values, relative_sigma(nominal, values))
+        currents = [run(corner, f"current_band{code}_seed{seed}", "band_current", values,
+                        ["band_current"], stops=[], seed=seed)["band_current"] for seed in mismatch.SEEDS]
+        result[code] = (nominal, currents, relative_sigma(nominal, currents))
     return result
 
 
-def flat_deck(corner, title, code, control, body=""):
-    """The vco block flattened, with the ring and the band DAC on their own supplies."""
-    deck = header(corner, title)
-    deck += f"""vring_supply vdd_ring 0 {corner.vdd}
-vdac_supply vdd_dac 0 {corner.vdd}
-vdrive_supply vdd_drive 0 {corner.vdd}
-vcontrol vctrl 0 {control:.6g}
-""" + vco_body(corner) + wires(["vctrl", "ring_p", "ring_n"]) + RING_KICK.format(p="") + "\n" + body
-    return deck
-
-
 def sensitivity(corner, code, control, frequency):
-    """df/f against dI/I of the ring, from a current drawn from the tuning diode and then fed into it."""
-    step = rounded(1 / (STEPS_PER_CYCLE * 1.1 * frequency))
+    """df/f against dI/I of the ring, from a current drawn from the tuning diode and one fed into
+    it; the nominal frequency, current and node voltages are the means of the two runs."""
+    step = rounded(1 / (STEPS_PER_CYCLE * GUARD * frequency))
     stop = rounded(SETTLE + 12 / (0.9 * frequency))
-    half = corner.vdd / 2
-    body = band_sources(corner, code) + f".param injected={INJECTION}\nIinject vtp 0 {{injected}}\n"
-    body += ".save v(ring_p) i(vring_supply) v(xstage1.top) v(xstage1.bottom)\n.control\n"
-    for index, current in enumerate((INJECTION, -INJECTION, 0.0)):
-        if index:
-            body += f"alterparam injected = {current}\nreset\n"
-        body += f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n" + COST_LINES
-        body += f"""meas tran first when v(ring_p)={half} rise=1 td={SETTLE}
-meas tran eleventh when v(ring_p)={half} rise=11 td={SETTLE}
-meas tran ring_current avg i(vring_supply) from=$&first to=$&eleventh
-meas tran top avg v(xstage1.top) from=$&first to=$&eleventh
-meas tran bottom avg v(xstage1.bottom) from=$&first to=$&eleventh
-let frequency = 10/(eleventh - first)
-echo "run{index}_frequency = $&frequency"
-echo "run{index}_current = $&ring_current"
-echo "run{index}_top = $&top"
-echo "run{index}_bottom = $&bottom"
-destroy all
-"""
-    deck = flat_deck(corner, "vco bench: ring sensitivity to its bias current", code, control, body + ".endc\n.end\n")
-    names = [f"run{i}_{key}" for i in range(3) for key in ("frequency", "current", "top", "bottom")]
-    figures = corner.run("sensitivity", deck, names, stops=[stop] * 3)
-    f_up, f_down, f_nominal = (figures[f"run{i}_frequency"] for i in range(3))
-    i_up, i_down, i_nominal = (-figures[f"run{i}_current"] for i in range(3))
+    runs = []
+    for name, current in (("up", INJECTION), ("down", -INJECTION)):
+        values = {"band": code, "control": f"{control:.6g}", "injected": current,
+                  "settle": SETTLE, "tstep": step, "tstop": stop}
+        runs.append(run(corner, f"sensitivity_{name}", "sensitivity", values,
+                        ["frequency", "ring_current", "top", "bottom"], stops=[stop]))
+    return sensitivity_figures(*runs)
+
+
+def sensitivity_figures(up, down):
+    """Ratio, nominal frequency and current, and mean top and bottom voltages of the two runs."""
+    f_up, f_down = up["frequency"], down["frequency"]
+    i_up, i_down = -up["ring_current"], -down["ring_current"]
+    f_nominal, i_nominal = (f_up + f_down) / 2, (i_up + i_down) / 2
     if i_nominal <= 0 or i_up == i_down:
         raise SimulationError("ring current not measured in the sensitivity runs")
     ratio = ((f_up - f_down) / f_nominal) / ((i_up - i_down) / i_nominal)
     if not 0.1 < ratio < 2:
         raise SimulationError(f"ring sensitivity df/f over dI/I of {ratio:.3f} is not believable")
-    return ratio, f_nominal, i_nominal, figures["run2_top"], figures["run2_bottom"]
+    return {"ratio": ratio, "frequency": f_nominal, "current": i_nominal,
+            "top": (up["top"] + down["top"]) / 2, "bottom": (up["bottom"] + down["bottom"]) / 2}
 
 
-def model_file(corner):
-    for line in corner.header.read_text().splitlines():
-        match = re.search(r"(\S+\.pm)\b", line)
-        if match and line.lower().lstrip().startswith((".include", ".lib")):
-            path = Path(match.group(1).strip("'\""))
-            if path.is_file():
-                return path
-    raise SimulationError(f"no model file named in {corner.header}")
-
-
-def quiet_models(corner):
-    """Copies of the lvt cards with their thermal and flicker noise set to zero."""
-    lines = model_file(corner).read_text().splitlines()
-    out = []
-    for name in ("nmos_lvt", "pmos_lvt"):
-        starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".model", name]]
-        if not starts:
-            raise SimulationError(f"model {name} not found")
-        card = [re.sub(name, f"{name}_quiet", lines[starts[0]], count=1, flags=re.IGNORECASE)]
-        for line in lines[starts[0] + 1:]:
-            if line.lower().startswith(".model") or line.startswith("** "):
-                break
-            if line.startswith("+"):
-                card.append(line)
-        card.append("+ntnoi = 0 noia = 0 noib = 0 noic = 0")
-        out += card
-    return "\n".join(out) + "\n"
-
-
-def ring_bias_devices(corner):
-    """Header and footer lines of ring_stage from the cell netlist."""
-    text = corner.netlist.read_text()
-    match = re.search(r"^\.subckt\s+ring_stage\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise SimulationError("no ring_stage in the cell netlist")
-    devices = {}
-    for line in match.group(2).splitlines():
-        words = line.split()
-        if words and words[0] in RING_HEADERS + RING_FOOTERS:
-            devices[words[0]] = words
-    missing = [name for name in RING_HEADERS + RING_FOOTERS if name not in devices]
-    if missing:
-        raise SimulationError(f"ring_stage lacks {' '.join(missing)}")
-    return devices
-
-
-def noise_deck(corner, code, control, top, bottom, quiet, tag):
-    """Bias paths into noiseless copies of the ring's headers and footers, their drains held at the ring's mean."""
-    deck = f"vco bench: bias noise\n{corner.preamble()}{quiet_models(corner)}"
-    deck += f"""vdac_supply vdd_dac 0 {corner.vdd}
-vdrive_supply vdd_drive 0 {corner.vdd}
-vcontrol vctrl 0 dc {control:.6g} ac 1
-""" + DRIVER + band_sources(corner, code)
-    dac = [line for line in vco_body(corner).splitlines() if line.split()[0].lower() == "xdac"]
-    deck += dac[0] + "\n" + wires(["vbp", "vbn", "vtp", "vtn"])
-    senses = {"band": [], "tuning": []}
-    for name, words in ring_bias_devices(corner).items():
-        header_device = name in RING_HEADERS
-        gate = words[2]
-        model = words[5] + ("_quiet" if quiet else "")
-        size = " ".join(w for w in words[6:] if w.split("=")[0].lower() in ("l", "nfin"))
-        rail = "vdd_dac" if header_device else "0"
-        drain_level = top if header_device else bottom
-        for stage in range(1, STAGES + 1):
-            deck += f"N{name}_{stage} {name}_{stage}_drain {gate} {rail} {rail} {model} {size}\n"
-            deck += f"vsense_{name}_{stage} {name}_{stage}_drain 0 {drain_level:.6g}\n"
-            path = "band" if gate in ("vbp", "vbn") else "tuning"
-            senses[path].append((f"vsense_{name}_{stage}", 0.5 if header_device else -0.5))
-    for path, terms in senses.items():
-        controls = " ".join(source for source, _ in terms)
-        gains = " ".join(str(g) for _, g in terms)
-        deck += f"H{path} {path}_sense 0 poly({len(terms)}) {controls} 0 {gains}\n"
-    every = senses["band"] + senses["tuning"]
-    deck += "Htotal total_sense 0 poly({}) {} 0 {}\n".format(
-        len(every), " ".join(s for s, _ in every), " ".join(str(g) for _, g in every))
-    deck += ".control\nop\nprint v(total_sense)\n"
-    # each noise run adds a density plot and an integrated one, so the densities are noise1 and noise3
-    for index, path in enumerate(("band", "tuning")):
-        deck += (f"noise v({path}_sense) vcontrol {NOISE_POINTS}\nsetplot noise{2 * index + 1}\n"
-                 f"wrdata {path}_{tag}_noise.txt onoise_spectrum\nsetplot const\n")
-    deck += ("op\nlet total = v(total_sense)\necho \"sense_current = $&total\"\n"
-             "let offset_n = 1e3*(v(vbn) - v(xdac.diode_n))\nlet offset_p = 1e3*(v(vbp) - v(xdac.diode_p))\n"
-             "echo \"filter_offset_n_mv = $&offset_n\"\necho \"filter_offset_p_mv = $&offset_p\"\n.endc\n.end\n")
-    return deck
-
-
-def bias_jitter(corner, code, control, ratio, frequency, current, top, bottom):
-    """RMS jitter of each bias path after the loop, from .noise into noiseless ring devices."""
+def bias_jitter(corner, code, control, ring, sizes, carrier):
+    """RMS jitter of each bias path after the loop, from .noise into copies of the ring's
+    headers and footers, noiseless (`quiet`) and at their own noise."""
     shares = {}
     for quiet in (True, False):
         tag = "paths" if quiet else "with_ring_devices"
-        figures = corner.run(f"noise_{tag}", noise_deck(corner, code, control, top, bottom, quiet, tag),
-                             ["sense_current", "filter_offset_n_mv", "filter_offset_p_mv"], stops=[])
+        values = {"band": code, "control": f"{control:.6g}", "top": f"{ring['top']:.6g}",
+                  "bottom": f"{ring['bottom']:.6g}", "quiet": int(quiet), **sizes}
+        try:
+            models = decks.quiet_models(corner.header) if quiet else ""
+        except decks.DeckError as error:
+            raise SimulationError(str(error)) from None
+        for path in ("band", "tuning"):
+            (corner.directory / f"{path}_noise.txt").unlink(missing_ok=True)
+        figures = run(corner, f"noise_{tag}", "bias_noise", values,
+                      ["sense_current", "filter_offset_n_mv", "filter_offset_p_mv"], stops=[], models=models)
         shares["offset_mv"] = max(abs(figures["filter_offset_n_mv"]), abs(figures["filter_offset_p_mv"]))
         sensed = figures["sense_current"]
-        if not 0.5 < sensed / current < 2:
-            raise SimulationError(f"sensed bias current {sensed:.3e} A against a ring current of {current:.3e} A")
+        if not 0.5 < sensed / ring["current"] < 2:
+            raise SimulationError(f"sensed bias current {sensed:.3e} A against a ring current of {ring['current']:.3e} A")
         for path in ("band", "tuning"):
-            spectrum = bias_noise.read_spectrum(corner.directory / f"{path}_{tag}_noise.txt")
-            shares[(path, quiet)] = bias_noise.phase_jitter(*spectrum, sensed, ratio, TARGET)
+            try:
+                spectrum = bias_noise.read_spectrum(corner.directory / f"{path}_noise.txt")
+                shares[(path, quiet)] = bias_noise.phase_jitter(*spectrum, sensed, ring["ratio"], carrier)
+            except bias_noise.NoiseDataError as error:
+                raise SimulationError(f"{path} path, {tag}: {error}") from None
     return shares
 
 
-def settling_deck(corner, start, end, control, frequency):
-    body = f"vband_fast_level band_fast_level 0 pwl(0 0 {STEP_TIME} 0 {STEP_TIME + 20e-12} {corner.vdd} " \
-           f"{STEP_TIME + FAST_PULSE} {corner.vdd} {STEP_TIME + FAST_PULSE + 20e-12} 0)\n"
-    body += "xband_fast vdd_drive 0 band_fast_level band_fast driver\n"
-    for k, (before, after) in enumerate(zip(bits(start), bits(end))):
-        a, b = before * corner.vdd, after * corner.vdd
-        body += f"vband{k}_level band{k}_level 0 pwl(0 {a} {STEP_TIME} {a} {STEP_TIME + 20e-12} {b})\n"
-        body += f"xband{k} vdd_drive 0 band{k}_level band{k} driver\n"
-    body += wires(["band0", "band1", "band2", "band3", "band_fast"])
-    body += ".save v(vbn) v(vbp) v(xdac.diode_n) v(xdac.diode_p) v(ring_p)\n.control\n"
-    body += f"tran {SETTLE_STEP} {SETTLE_RUN} 0 {SETTLE_STEP}\n" + COST_LINES
-    for node, diode in (("vbn", "xdac.diode_n"), ("vbp", "xdac.diode_p")):
-        body += f"""meas tran {node}_before find v({node}) at={STEP_TIME - 0.1e-9}
-meas tran {node}_final find v({diode}) at={SETTLE_RUN}
-meas tran {node}_end find v({node}) at={SETTLE_RUN}
-let {node}_tolerance = 0.1*abs({node}_final - {node}_before)
-let {node}_outside = abs(v({node}) - {node}_final) gt {node}_tolerance
-let {node}_last = vecmax(time*{node}_outside)
-echo "{node}_before = $&{node}_before"
-echo "{node}_final = $&{node}_final"
-echo "{node}_end = $&{node}_end"
-echo "{node}_last_outside = $&{node}_last"
-"""
-    deck = flat_deck(corner, f"vco bench: band {start} to {end}", start, control, body + ".endc\n.end\n")
-    return deck
+def bin_noise(corner, found, sizes):
+    """Sensitivity and bias jitter at one bin's band and lock voltage."""
+    ring = sensitivity(corner, found["band"], found["vctrl"], found["target"])
+    shares = bias_jitter(corner, found["band"], found["vctrl"], ring, sizes, found["target"])
+    band, tuning = shares[("band", True)], shares[("tuning", True)]
+    ring_devices = math.sqrt(max(0.0, shares[("band", False)] ** 2 + shares[("tuning", False)] ** 2
+                                 - band ** 2 - tuning ** 2))
+    return {"ring": ring, "band": band, "tuning": tuning, "total": math.hypot(band, tuning),
+            "ring_devices": ring_devices, "offset_mv": shares["offset_mv"]}
 
 
-def band_settling(corner, code, control, frequency):
+def settling_run(corner, name, start, end, control):
+    """Last time outside a tenth of the step for vbn and vbp, after the band steps from start to end."""
+    values = {"start": start, "finish": end, "control": f"{control:.6g}", "step_time": STEP_TIME,
+              "tstep": SETTLE_STEP, "tstop": SETTLE_RUN}
+    names = [f"{node}_{key}" for node in ("vbn", "vbp") for key in ("before", "final", "end", "last_outside")]
+    figures = run(corner, f"settling_{name}", "settling", values, names, stops=[SETTLE_RUN])
+    worst = 0.0
+    for node in ("vbn", "vbp"):
+        if abs(figures[f"{node}_final"] - figures[f"{node}_before"]) < 1e-4:
+            raise SimulationError(f"{node} did not move with the band step {name}")
+        # a node still outside at the end gives the run's length, a figure that fails its row
+        last = figures[f"{node}_last_outside"]
+        if last >= SETTLE_RUN - 2 * SETTLE_STEP:
+            print(f"{node} had not settled {1e9 * (SETTLE_RUN - STEP_TIME):.0f} ns after the step {name}")
+        worst = max(worst, last - STEP_TIME)
+    return worst
+
+
+def band_settling(corner, code, control):
     """Worst time for vbn and vbp to come within a fifth of a band step after a two-band step."""
     low = max(0, code - BAND_STEP // 2)
     high = low + BAND_STEP
     if high >= BANDS:
         high, low = BANDS - 1, BANDS - 1 - BAND_STEP
-    worst = 0.0
-    for name, start, end in (("up", low, high), ("down", high, low)):
-        names = [f"{node}_{key}" for node in ("vbn", "vbp") for key in ("before", "final", "end", "last_outside")]
-        figures = corner.run(f"settling_{name}", settling_deck(corner, start, end, control, frequency),
-                             names, stops=[SETTLE_RUN])
-        for node in ("vbn", "vbp"):
-            if abs(figures[f"{node}_final"] - figures[f"{node}_before"]) < 1e-4:
-                raise SimulationError(f"{node} did not move with the band step {name}")
-            # a node still outside at the end gives the run's length, a figure that fails its row
-            last = figures[f"{node}_last_outside"]
-            if last >= SETTLE_RUN - 2 * SETTLE_STEP:
-                print(f"{node} had not settled {1e9 * (SETTLE_RUN - STEP_TIME):.0f} ns after the step {name}")
-            worst = max(worst, last - STEP_TIME)
-    return worst
+    return max(settling_run(corner, "up", low, high, control),
+               settling_run(corner, "down", high, low, control))
 
 
 def column(name):
     return list(POINTS).index(name)
 
 
+def check_decks(corner):
+    vco_text = (corner.root / "blocks" / "vco.sp").read_text()
+    for name in ("sensitivity", "settling"):
+        check_flat_vco(vco_text, (DECKS / f"{name}.sp").read_text())
+
+
 def main():
     corner = Corner()
     vdd = corner.vdd
+    check_decks(corner)
+    sizes = ring_bias_devices(corner)
     curves, mid = tuning_curves(corner)
     lo, hi = curves[:, column("lo")], curves[:, column("hi")]
     if np.any(np.diff(curves, axis=1) <= 0):
@@ -670,19 +461,25 @@ def main():
     overlap = 100 * min((hi[k] - lo[k + 1]) / spans[k] for k in range(BANDS - 1))
     step_share = max((lo[k + 1] - lo[k]) / spans[k] for k in range(BANDS - 1))
 
-    f_max, margin, errors, swing = divider_at_maximum(corner, hi[BANDS - 1])
-
     bins = {speed_bin: bin_choice(curves, vdd, ratio, target) for speed_bin, (ratio, target) in BINS.items()}
-    code, control = bins[6]["band"], bins[6]["vctrl"]
+    code, control = bins[LOCK_BIN]["band"], bins[LOCK_BIN]["vctrl"]
+    band15 = curves[BANDS - 1, column("check_hi")]
+    band0 = curves[0, column("check_lo")]
 
-    ratio, frequency, current, top, bottom = sensitivity(corner, code, control, TARGET)
-    shares = bias_jitter(corner, code, control, ratio, frequency, current, top, bottom)
-    settling = band_settling(corner, code, control, frequency)
-    seeds = seed_range(corner, curves)
-    currents = band_current_sigma(corner, top, bottom)
+    # the runs below share nothing, so they go side by side
+    jobs = [("divider", divider_at_maximum, (hi[BANDS - 1],)),
+            ("settling", band_settling, (code, control))]
+    jobs += [(f"bin{speed_bin}", bin_noise, (found, sizes)) for speed_bin, found in bins.items()]
+    jobs += [(f"seed{seed}", seed_ends, (seed, band0, band15)) for seed in mismatch.SEEDS]
+    results = corner.parallel(jobs)
+    f_max, margin, errors, swing = results[0]
+    settling = results[1]
+    noise = dict(zip(bins, results[2:2 + len(bins)]))
+    seeds = dict(zip(mismatch.SEEDS, results[2 + len(bins):]))
 
-    band = shares[("band", True)]
-    tuning = shares[("tuning", True)]
+    lock = noise[LOCK_BIN]["ring"]
+    currents = band_current_sigma(corner, sizes, f"{lock['top']:.6g}", f"{lock['bottom']:.6g}")
+
     print(f"f_low_ghz = {lo[0] / 1e9:.4f}")
     print(f"f_high_ghz = {hi[BANDS - 1] / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
@@ -692,8 +489,6 @@ def main():
     print(f"buffer_margin_swing_pct = {swing:.1f}")
     print(f"divider_errors_at_max = {errors}")
 
-    band15 = curves[BANDS - 1, column("check_hi")]
-    band0 = curves[0, column("check_lo")]
     print(f"band15_check_hi_ghz = {band15 / 1e9:.4f}")
     print(f"band0_check_lo_ghz = {band0 / 1e9:.4f}")
     # a seed whose ring stops or drifts gives no frequency, and is counted instead
@@ -726,7 +521,13 @@ def main():
         for candidate, gains in found["gains"].items():
             for name, gain in zip(CHECK_POINTS, gains):
                 print(f"kvco_per_n_bin{speed_bin}_b{candidate}_{name}_mhz_per_v = {gain / ratio_n / 1e6:.2f}")
-    print(f"kvco_per_n_ratio = {bins[0]['gain'] / 13 / (bins[6]['gain'] / 19):.3f}")
+        figures = noise[speed_bin]
+        print(f"ring_sensitivity_bin{speed_bin} = {figures['ring']['ratio']:.4f}")
+        print(f"band_path_jitter_bin{speed_bin}_ps = {1e12 * figures['band']:.3f}")
+        print(f"tuning_path_jitter_bin{speed_bin}_ps = {1e12 * figures['tuning']:.3f}")
+        print(f"bias_jitter_bin{speed_bin}_ps = {1e12 * figures['total']:.3f}")
+        print(f"ring_bias_devices_jitter_bin{speed_bin}_ps = {1e12 * figures['ring_devices']:.3f}")
+    print(f"kvco_per_n_ratio = {bins[0]['gain'] / 13 / (bins[LOCK_BIN]['gain'] / 19):.3f}")
     volts = [found["vctrl"] for found in bins.values()]
     per_n = [found["gain"] / found["ratio"] / 1e6 for found in bins.values()]
     print(f"lock_vctrl_min_v = {min(volts):.4f}")
@@ -737,20 +538,19 @@ def main():
     print(f"lock_band = {code}")
     print(f"lock_band_ghz = {curves[code, column('mid')] / 1e9:.4f}")
     print(f"lock_vctrl_v = {control:.4f}")
-    print(f"kvco_at_lock_ghz_per_v = {bins[6]['gain'] / 1e9:.4f}")
+    print(f"kvco_at_lock_ghz_per_v = {bins[LOCK_BIN]['gain'] / 1e9:.4f}")
     print(f"buffer_duty_pct = {mid[code]['duty_pct']:.2f}")
     print(f"vco_power_mw = {-1e3 * mid[code]['ring_current'] * vdd:.4f}")
     print(f"buffer_power_mw = {-1e3 * mid[code]['buffer_current'] * vdd:.4f}")
-    print(f"ring_sensitivity = {ratio:.4f}")
-    print(f"ring_current_ma = {1e3 * current:.4f}")
-    print(f"band_path_jitter_ps = {1e12 * band:.3f}")
-    print(f"tuning_path_jitter_ps = {1e12 * tuning:.3f}")
-    print(f"bias_jitter_ps = {1e12 * math.hypot(band, tuning):.3f}")
-    ring_devices = math.sqrt(max(0.0, shares[("band", False)] ** 2 + shares[("tuning", False)] ** 2
-                                 - band ** 2 - tuning ** 2))
-    print(f"ring_bias_devices_jitter_ps = {1e12 * ring_devices:.3f}")
+    print(f"ring_sensitivity = {lock['ratio']:.4f}")
+    print(f"ring_current_ma = {1e3 * lock['current']:.4f}")
+    for key, name in (("band", "band_path"), ("tuning", "tuning_path"), ("total", "bias"),
+                      ("ring_devices", "ring_bias_devices")):
+        speed_bin, value = worst_bin({b: figures[key] for b, figures in noise.items()})
+        print(f"{name}_jitter_ps = {1e12 * value:.3f}")
+        print(f"{name}_jitter_worst_bin = {speed_bin}")
     print(f"band_settling_ns = {1e9 * settling:.2f}")
-    print(f"filter_offset_mv = {shares['offset_mv']:.3f}")
+    print(f"filter_offset_mv = {worst_bin({b: figures['offset_mv'] for b, figures in noise.items()})[1]:.3f}")
     for k in range(BANDS):
         print(f"kvco_b{k}_ghz_per_v = {spans[k] / (0.4 * vdd) / 1e9:.4f}")
         for index, name in enumerate(POINTS):

@@ -186,27 +186,179 @@ def test_steady_frequency_takes_nine_edges_after_the_start():
     assert vco_bench.steady_frequency(edges[:-1], 1.5e-9) is None
 
 
+RING_STAGE = (
+    ".subckt ring_stage vdd vss vbp vbn vtp vtn inp inn outp outn\n"
+    "N1 top vbp vdd vdd pmos_lvt l=40n nfin=112 asej=1e-13\n"
+    "N11 top vtp vdd vdd pmos_lvt l=40n nfin=24\n"
+    "N3 outn inp top vdd pmos_slvt l=20n nfin=128\n"
+    "N2 bottom vbn vss vss nmos_lvt l=40n nfin=96\n"
+    "N12 bottom vtn vss vss nmos_lvt l=60n nfin=24\n"
+    ".ends\n"
+    ".subckt band_dac vdd vss vctrl band0 band1 band2 band3 band_fast vbp vbn vtp vtn\n"
+    "N9 fixed vss vdd vdd pmos_lvt l=46n nfin=16\n"
+    ".ends\n"
+    ".subckt cml2cmos vdd vss inp inn outp outn\n"
+    "N1 outp inp vdd vdd pmos_slvt l=20n nfin=8\n"
+    ".ends\n")
+
+
 class FakeCorner:
-    def __init__(self, tmp_path):
+    def __init__(self, tmp_path, cells=RING_STAGE):
         self.root = Path(__file__).resolve().parents[1]
         self.vdd = 0.7
+        self.directory = tmp_path / "run"
         self.header = tmp_path / "header.sp"
+        self.header.write_text(".param vdd=0.7\n")
         self.netlist = tmp_path / "cells.sp"
-        self.netlist.write_text(
-            ".subckt ring_stage vdd vss vbp vbn vtp vtn inp inn outp outn\n"
-            "N1 top vbp vdd vdd pmos_lvt l=40n nfin=112\n"
-            "N11 top vtp vdd vdd pmos_lvt l=40n nfin=24\n"
-            "N2 bottom vbn vss vss nmos_lvt l=40n nfin=112\n"
-            "N12 bottom vtn vss vss nmos_lvt l=40n nfin=24\n"
-            ".ends\n")
+        self.netlist.write_text(cells)
+        self.decks = []
+        self.answers = []
+
+    def run(self, name, deck, expected=(), *, stops):
+        self.decks.append((name, deck, stops))
+        answer = self.answers.pop(0) if self.answers else {}
+        return answer() if callable(answer) else answer
 
 
-def test_band_current_is_the_mean_of_headers_and_footers(tmp_path):
-    deck = vco_bench.band_current_deck(FakeCorner(tmp_path), 15, 0.55, 0.15)
-    line = [text for text in deck.splitlines() if text.startswith("let band_current")][0]
-    headers = [f"i(vsense_N1_{stage})" for stage in range(1, 5)]
-    footers = [f"-i(vsense_N2_{stage})" for stage in range(1, 5)]
-    assert line == "let band_current = (" + " + ".join(headers + footers) + ")/2"
-    assert "vsense_N11" not in deck and "vsense_N12" not in deck
-    assert "vsense_N1_1 N1_1_drain 0 0.55" in deck
-    assert "vsense_N2_4 N2_4_drain 0 0.15" in deck
+def test_ring_bias_sizes_come_from_the_cell(tmp_path):
+    sizes = vco_bench.ring_bias_devices(FakeCorner(tmp_path))
+    assert sizes == {"band_header_length": "40n", "band_header_fins": "112",
+                     "tuning_header_length": "40n", "tuning_header_fins": "24",
+                     "band_footer_length": "40n", "band_footer_fins": "96",
+                     "tuning_footer_length": "60n", "tuning_footer_fins": "24"}
+    assert vco_bench.band_sizes(sizes) == {"band_header_length": "40n", "band_header_fins": "112",
+                                          "band_footer_length": "40n", "band_footer_fins": "96"}
+
+
+def test_ring_bias_sizes_refuse_another_flavour_or_a_missing_device(tmp_path):
+    with pytest.raises(SimulationError, match="pmos_slvt"):
+        vco_bench.ring_bias_devices(FakeCorner(tmp_path, RING_STAGE.replace("vdd pmos_lvt l=40n nfin=24", "vdd pmos_slvt l=40n nfin=24")))
+    with pytest.raises(SimulationError, match="more than one device on vbn"):
+        vco_bench.ring_bias_devices(FakeCorner(tmp_path, RING_STAGE.replace("N12 bottom vtn", "N12 bottom vbn")))
+    without = "".join(line + "\n" for line in RING_STAGE.splitlines() if not line.startswith("N12"))
+    with pytest.raises(SimulationError, match="no device on vtn"):
+        vco_bench.ring_bias_devices(FakeCorner(tmp_path, without))
+
+
+def test_band_current_deck_takes_the_cells_sizes_and_drain_levels(tmp_path):
+    corner = FakeCorner(tmp_path)
+    sizes = vco_bench.ring_bias_devices(corner)
+    corner.answers = [{"band_current": 1e-3}] + [{"band_current": 1e-3 * (1 + 0.01 * k)} for k in range(5)]
+    corner.answers += [{"band_current": 2e-3}] * 6
+    result = vco_bench.band_current_sigma(corner, sizes, "0.55", "0.15")
+    assert result[0][2] == pytest.approx(np.sqrt(np.mean([(0.01 * k) ** 2 for k in range(5)])), rel=1e-9)
+    assert result[15][2] == 0
+    name, deck, stops = corner.decks[0]
+    assert name == "current_band0" and stops == []
+    assert ".param band=0" in deck and ".param top=0.55" in deck and ".param bottom=0.15" in deck
+    assert ".param band_footer_fins=96" in deck
+    seeded = [deck for name, deck, _ in corner.decks if name == "current_band15_seed41"][0]
+    assert ".param band=15" in seeded
+    assert "NN2_1 N2_1_drain vbn 0 0 nmos_lvt l={band_footer_length} nfin=96 delvtrand=" in seeded
+
+
+def test_flat_decks_follow_the_vco_block():
+    root = Path(__file__).resolve().parents[1]
+    vco = (root / "blocks" / "vco.sp").read_text()
+    for name in ("sensitivity", "settling"):
+        vco_bench.check_flat_vco(vco, (root / "benches" / "vco" / f"{name}.sp").read_text())
+    with pytest.raises(SimulationError, match="xstage3"):
+        vco_bench.check_flat_vco(vco.replace("p2 n2 p3 n3 ring_stage", "p2 n2 p3 n3 ring_stage_fast"),
+                                 (root / "benches" / "vco" / "sensitivity.sp").read_text())
+
+
+def test_sensitivity_known_answer():
+    up = {"frequency": 4.8e9, "ring_current": -1.02e-3, "top": 0.54, "bottom": 0.14}
+    down = {"frequency": 4.7e9, "ring_current": -0.98e-3, "top": 0.52, "bottom": 0.16}
+    figures = vco_bench.sensitivity_figures(up, down)
+    assert figures["ratio"] == pytest.approx((0.1 / 4.75) / (0.04 / 1.0), rel=1e-9)
+    assert figures["frequency"] == pytest.approx(4.75e9)
+    assert figures["current"] == pytest.approx(1e-3)
+    assert figures["top"] == pytest.approx(0.53) and figures["bottom"] == pytest.approx(0.15)
+    # a frequency that falls as the current rises gives a negative ratio, which must fail
+    with pytest.raises(SimulationError, match="not believable"):
+        vco_bench.sensitivity_figures({**up, "frequency": 4.7e9}, {**down, "frequency": 4.8e9})
+
+
+@pytest.mark.parametrize("values", [{0: 0.7e-12, 3: 0.9e-12, 6: 0.8e-12}, {0: 0.9e-12, 3: 0.7e-12, 6: 0.8e-12}])
+def test_worst_bin_takes_the_largest_in_either_order(values):
+    expected = max(values, key=values.get)
+    assert vco_bench.worst_bin(values) == (expected, 0.9e-12)
+    reversed_values = dict(reversed(list(values.items())))
+    assert vco_bench.worst_bin(reversed_values) == (expected, 0.9e-12)
+
+
+def test_worst_bin_needs_bins():
+    with pytest.raises(SimulationError):
+        vco_bench.worst_bin({})
+
+
+def test_seed_run_without_a_wave_file_fails(tmp_path):
+    corner = FakeCorner(tmp_path)
+    with pytest.raises(SimulationError, match="waveform not read"):
+        vco_bench.seed_frequency(corner, 11, 0, 0.4, 2.3e9)
+    name, deck, stops = corner.decks[0]
+    assert name == "seed11_band0" and ".param wave=1" in deck and "delvtrand=" in deck
+
+
+def test_seed_run_reads_the_wave_it_asked_for(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.directory.mkdir()
+
+    def ring():
+        time, values = wave(2.5e9, 9e-9)
+        np.savetxt(corner.directory / "ring_wave.txt", np.column_stack([time, values]))
+        return {}
+
+    corner.answers = [ring]
+    assert vco_bench.seed_frequency(corner, 11, 0, 0.4, 2.3e9) == pytest.approx(2.5e9, rel=1e-4)
+    # an old file must not stand in for the next run's missing one
+    with pytest.raises(SimulationError):
+        vco_bench.seed_frequency(corner, 11, 15, 0.6, 6e9)
+
+
+def test_bias_jitter_without_noise_files_fails(tmp_path, monkeypatch):
+    corner = FakeCorner(tmp_path)
+    monkeypatch.setattr(vco_bench.decks, "quiet_models", lambda header: "")
+    corner.answers = [{"sense_current": 1e-3, "filter_offset_n_mv": 0.1, "filter_offset_p_mv": 0.2}]
+    ring = {"ratio": 0.8, "current": 1e-3, "top": 0.53, "bottom": 0.14}
+    sizes = vco_bench.ring_bias_devices(corner)
+    with pytest.raises(SimulationError, match="band path"):
+        vco_bench.bias_jitter(corner, 10, 0.39, ring, sizes, 4.75e9)
+    deck = corner.decks[0][1]
+    assert ".param quiet=1" in deck and ".param control=0.39" in deck
+
+
+def tuning_answer(period, start=1.1e-9):
+    return {"first": start, "sixth": start + 5 * period, "ninth": start + 8 * period,
+            "duty_pct": 50.0, "ring_current": -1e-3, "buffer_current": -5e-5}
+
+
+def test_tuning_point_takes_the_step_from_the_guess(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.answers = [tuning_answer(1 / 4.6e9)]
+    frequency, _ = vco_bench.tuning_point(corner, 10, "mid", 0.9 * 4.5e9, 1.1 * 4.5e9)
+    assert frequency == pytest.approx(4.6e9)
+    deck, stops = corner.decks[0][1], corner.decks[0][2]
+    assert len(corner.decks) == 1
+    assert ".param fraction=0.5" in deck and ".param band=10" in deck
+    assert f".param tstep={vco_bench.rounded(1 / (50 * 1.1 * 4.5e9)):.10g}" in deck
+    assert stops == [vco_bench.rounded(1e-9 + 9.5 / (0.9 * 4.5e9))]
+
+
+def test_tuning_point_runs_again_when_the_step_was_too_long(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.answers = [tuning_answer(1 / 6e9), tuning_answer(1 / 6e9)]
+    frequency, _ = vco_bench.tuning_point(corner, 10, "hi", 0.9 * 4.5e9, 1.1 * 4.5e9)
+    assert frequency == pytest.approx(6e9)
+    assert len(corner.decks) == 2
+    assert f".param tstep={vco_bench.rounded(1 / (50 * 1.1 * 6e9)):.10g}" in corner.decks[1][1]
+
+
+def test_tuning_point_that_drifts_fails(tmp_path):
+    corner = FakeCorner(tmp_path)
+    answer = tuning_answer(200e-12)
+    answer["ninth"] += 10e-12
+    corner.answers = [answer]
+    with pytest.raises(SimulationError, match="not settled"):
+        vco_bench.tuning_point(corner, 3, "lo", 4e9, 5.5e9)
