@@ -19,7 +19,6 @@ DECKS = Path(__file__).resolve().parent / "vco"
 BANDS = 16
 POINTS = {"lo": 0.3, "check_lo": 0.4, "mid": 0.5, "check_hi": 0.6, "hi": 0.7}
 CHECK_POINTS = ("check_lo", "mid", "check_hi")
-TARGET = 4.75e9
 REFERENCE = 250e6
 BINS = {speed_bin: (13 + speed_bin, (13 + speed_bin) * REFERENCE) for speed_bin in range(7)}
 LOCK_BIN = 6
