@@ -362,3 +362,48 @@ def test_tuning_point_that_drifts_fails(tmp_path):
     corner.answers = [answer]
     with pytest.raises(SimulationError, match="not settled"):
         vco_bench.tuning_point(corner, 3, "lo", 4e9, 5.5e9)
+
+
+def test_sensitivity_runs_the_injection_both_ways(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.answers = [{"frequency": 4.8e9, "ring_current": -1.02e-3, "top": 0.54, "bottom": 0.14},
+                      {"frequency": 4.7e9, "ring_current": -0.98e-3, "top": 0.52, "bottom": 0.16}]
+    figures = vco_bench.sensitivity(corner, 10, 0.3902, 4.75e9)
+    assert figures["ratio"] == pytest.approx((0.1 / 4.75) / 0.04, rel=1e-9)
+    (up, up_deck, up_stops), (down, down_deck, _) = corner.decks
+    assert (up, down) == ("sensitivity_up", "sensitivity_down")
+    assert ".param injected=4e-06" in up_deck and ".param injected=-4e-06" in down_deck
+    assert ".param control=0.3902" in up_deck and ".param band=10" in up_deck
+    assert up_stops == [vco_bench.rounded(1.5e-9 + 12 / (0.9 * 4.75e9))]
+
+
+def test_settling_takes_the_later_node(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.answers = [{"vbn_before": 0.32, "vbn_final": 0.33, "vbn_end": 0.33, "vbn_last_outside": 9e-9,
+                       "vbp_before": 0.35, "vbp_final": 0.34, "vbp_end": 0.34, "vbp_last_outside": 12e-9}]
+    assert vco_bench.settling_run(corner, "up", 9, 11, 0.39) == pytest.approx(10e-9)
+    deck = corner.decks[0][1]
+    assert ".param start=9" in deck and ".param finish=11" in deck and ".param tstop=4.4e-08" in deck
+
+
+def test_settling_fails_when_the_bias_does_not_move(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.answers = [{"vbn_before": 0.33, "vbn_final": 0.33, "vbn_end": 0.33, "vbn_last_outside": 0.0,
+                       "vbp_before": 0.35, "vbp_final": 0.34, "vbp_end": 0.34, "vbp_last_outside": 12e-9}]
+    with pytest.raises(SimulationError, match="vbn did not move"):
+        vco_bench.settling_run(corner, "up", 9, 11, 0.39)
+
+
+def test_divider_runs_the_ring_then_the_driven_buffer(tmp_path):
+    corner = FakeCorner(tmp_path)
+    ring = {**divider_figures([19, 19, 19]), "ring_first": 1e-9, "ring_sixth": 1e-9 + 5 / 6.9e9,
+            "ring_low": 0.0, "ring_high": 0.7}
+    driven = {**divider_figures([19, 20, 19]), "ring_first": 1e-9, "ring_sixth": 1e-9 + 5 / (1.1 * 6.9e9),
+              "ring_low": 0.01, "ring_high": 0.69}
+    corner.answers = [ring, driven]
+    f_max, margin, errors, swing = vco_bench.divider_at_maximum(corner, 6.48e9)
+    assert f_max == pytest.approx(6.9e9) and margin == pytest.approx(7.59e9)
+    assert errors == 1
+    assert swing == pytest.approx(100 * 0.68 / 0.7)
+    assert ".param driven=0" in corner.decks[0][1] and ".param driven=1" in corner.decks[1][1]
+    assert f".param period={vco_bench.rounded(1 / 7.59e9):.10g}" in corner.decks[1][1]

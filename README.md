@@ -23,22 +23,24 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 Every figure below comes from the schematic (no layout exists), from the bench named in the
 table, in the full CI run of commit cd193de (`signoff run signoff/pll.toml`, recorded under Using
 it). The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, and no
-random-jitter figure of the whole loop exists yet. Rows marked pending are missed and stand on
-`signoff/pending` with their reasons.
+random-jitter figure of the whole loop exists yet. The bias jitter, now the worst of the seven
+speed bins, and the ff figures of band_overlap and vco_band_step come from one run of the `vco`
+bench at each corner on its decks (`signoff sim signoff/pll.toml vco --corner CORNER`), as in the
+oscillator note. Rows marked pending are missed and stand on `signoff/pending` with their reasons.
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | range_low, band 0 at 0.30 VDD (GHz) | at most 3.25 | 2.31 | 2.06 | 3.02 | `vco` |
 | range_high, band 15 at 0.70 VDD (GHz) | at least 4.75 | 6.48 | 5.00 | 8.90 | `vco` |
-| band_overlap (%) | at least 20 | 57.2 | 52.3 | 55.9 | `vco` |
+| band_overlap (%) | at least 20 | 57.2 | 52.3 | 55.8 | `vco` |
 | divider_at_ring_max (own row), miscounts | 0 | 0 | 0 | 0 | `vco` |
-| bias_jitter (own row), both bias paths, estimate (ps) | at most 1.5 | 0.91 | 0.75 | 1.13 | `vco` |
+| bias_jitter (own row), both bias paths, worst speed bin, estimate (ps) | at most 1.5 | 1.17 | 1.05 | 1.35 | `vco` |
 | band_settling (own row), two-band step (ns) | at most 32 | 9.0 | 14.5 | 5.8 | `vco` |
 | vco_seed_band15 (own row), band 15 at 0.60 VDD, least over five seeds (GHz) | at least 4.75 | 6.01 | 4.67, pending | 8.26 | `vco` |
 | vco_seed_band0 (own row), band 0 at 0.40 VDD, greatest over five seeds (GHz) | at most 3.25 | 2.36 | 2.17 | 3.09 | `vco` |
 | vco_seed_oscillation (own row), seed runs with no steady ring | 0 | 1, pending | 3, pending | 0 | `vco` |
 | vco_band_current_sigma (own row), over five seeds (%) | at most 1.5 | 5.84, pending | 4.90, pending | 6.34, pending | `vco` |
-| vco_band_step (own row), largest step over a band's span | at most 0.4 | 0.428, pending | 0.477, pending | 0.441, pending | `vco` |
+| vco_band_step (own row), largest step over a band's span | at most 0.4 | 0.428, pending | 0.477, pending | 0.442, pending | `vco` |
 | vco_band15_ss (own row), band 15 at 0.70 VDD (GHz) | at least 5.00 | 6.48 | 4.999, pending | 8.90 | `vco` |
 | static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 5.43 | 6.82 | 4.89 | `pump` |
 | reference_spur (dBc) | at most -35 | -85.5 | -89.1 | -83.6 | `pump` |
@@ -62,7 +64,7 @@ three to four times the 1.5% allowed, because the band diodes and the ring's ban
 degeneration. The tuning current from `vctrl` reaches its own header and footer segments in every
 stage, scaled with the band. On the band that the sequencer keeps for each speed bin
 (`model/band_choice.py`, the search at mid-supply and the window check), Kvco/N of bin 0 is 1.03,
-1.25 and 0.77 times that of bin 6 at tt, ss and ff, and every bin locks between 0.45 and 0.59 VDD.
+1.25 and 0.76 times that of bin 6 at tt, ss and ff, and every bin locks between 0.45 and 0.59 VDD.
 
 The pump current follows a 6-bit code, `icp[5:0]`, 10 uA to 44 uA at typical in equal steps from a
 resistor of the filter's kind, so Icp·R holds over corners. The code is taken from the band, the

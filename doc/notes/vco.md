@@ -28,26 +28,42 @@ The leaf cell `cml2cmos` is the buffer block itself, and `blocks/cml2cmos.sp` de
 
 ## Bench
 
-`benches/vco_bench.py` is a command bench that writes its decks itself. Each band runs in one deck at vctrl = 0.30, 0.40, 0.50, 0.60 and 0.70 VDD, with the ring driving the buffer and the buffer driving two 4-fin inverters on each output. The stop and the time step of each point follow the band below at the same point (a fiftieth of its period over 1.1, at most 5 ps). The frequency is taken over five cycles after 1 ns and checked against the next three (0.5%). The points at 0.30 and 0.70 VDD give the range, the overlap and the band steps.
+The `vco` bench is a command bench, `benches/vco_bench.py`, that sequences six plain ngspice decks under `benches/vco/`, one an analysis. The script sets each deck's parameters, applies the seeded mismatch, searches and computes, and it writes no netlist of its own. Each deck runs by itself at typical with the defaults of its `.param` lines, which put it at band 10 and 0.39 V, the lock point of bin 6 (4.75 GHz), and `make vco-decks` runs every deck so through `benches/vco/decks.toml`. The load inverters on the buffer's outputs are in `benches/load.sp`, beside the logic driver `benches/driver.sp`.
+
+| Deck | Analysis | Parameters set by the bench |
+|---|---|---|
+| `tuning.sp` | transient of one band at one control voltage (through 10 kOhm), the ring driving the buffer and the buffer driving two 4-fin inverters on each output | band, fraction, settle, tstep, tstop, wave |
+| `divider.sp` | transient of the divider at ratio 19 behind the buffer, with the ring at band 15 and vctrl at VDD or, with driven = 1, with ramps of a given period into the buffer | driven, period, tstep, tstop |
+| `sensitivity.sp` | transient of the vco block laid out flat, ring and `band_dac` on their own supplies, with a current drawn from `vtp` or fed into it | band, control, injected, settle, tstep, tstop |
+| `bias_noise.sp` | `.noise` of `band_dac` into copies of the ring's four band and four tuning headers and footers, their drains held at a stage's mean top and bottom voltages | band, control, top, bottom, the copies' fins and lengths, quiet |
+| `band_current.sp` | operating point of `band_dac` into copies of the ring's band headers and footers | band, top, bottom, the copies' fins and lengths |
+| `settling.sp` | transient of the flat vco block through a band step, with `band_fast` high for 28 ns from the step | start, finish, control, step_time, tstep, tstop |
+
+`benches/decks.py` makes a deck ready for a corner. It puts the corner's header and cell netlist in front of the deck, checks every `.include $ROOT/...`, and sets the `.param` values that the bench gives, where a name that the deck does not declare is an error. For a seeded run it writes the included files out in full, copies the cells in and passes everything but the control section through `benches/mismatch.py`. The copies' fins and lengths are read from `ring_stage` in the corner's cell netlist, and the bench stops if a copied device has changed its model. The two flat decks repeat the elements of `blocks/vco.sp`, and the bench stops if either of them no longer matches the block. With quiet = 1 the noise deck's copies use the kit's lvt cards with thermal and flicker noise set to zero (`decks.quiet_models`), which the bench adds after the corner's header.
+
+Each tuning point is one run of `tuning.sp` at vctrl = 0.30, 0.40, 0.50, 0.60 or 0.70 VDD, and the five points of a band run side by side. The stop and the time step of each point follow the band below at the same point (a fiftieth of its period over 1.1, at most 5 ps). Band 0 has no band below, so its point at 0.30 VDD runs with the wide guess of 1.5 to 5 GHz and each further point follows the one below it. A run whose frequency leaves fewer than 50 steps a cycle is run again with its step taken from that frequency. The frequency is taken over five cycles after 1 ns and checked against the next three (0.5%). The points at 0.30 and 0.70 VDD give the range, the overlap and the band steps.
 
 Every speed bin's band is chosen by `model/band_choice.choose` on the measured points at 0.40, 0.50 and 0.60 VDD (the search at mid-supply, then the window check), and its lock voltage and gain come from `band_choice.lock_point` through the same three points. The bench prints, for each bin, the searched and the chosen band, the lock voltage and Kvco/N there, and Kvco/N at 0.40, 0.50 and 0.60 VDD on both of `Choice.candidates`. A calibration error from `choose`, or a lock outside 0.40 to 0.60 VDD after the window check, ends the bench with an error.
 
-At the band of bin 6 (4.75 GHz) and its lock voltage, the bench then runs the vco block flattened, with the ring and `band_dac` on separate supplies:
+At every bin's band and lock voltage the bench then measures the bias noise:
 
-- Sensitivity: three short transients with 4 uA drawn from `vtp`, fed into it and none, which give df/f against dI/I of the ring's supply current, and the mean voltages of a stage's top and bottom nodes.
-- Noise: `.noise` of `band_dac` driving copies of the ring's band and tuning headers and footers, four of each, whose drains are held at those mean voltages. The copies use the kit's lvt cards with thermal and flicker noise set to zero, so each output carries the noise of its bias path alone. `benches/bias_noise.py` turns each spectrum into relative current noise, frequency noise by the measured sensitivity, and phase noise, shapes it by the high-pass 1/(1 + G) of a type-II loop (zero at 0.8 MHz, pole at 20 MHz, closed-loop bandwidth 6 MHz) and integrates it from 10 kHz to 100 MHz. A second run with the copies at their noise gives the share of the ring's own header and footer devices. These figures are estimates from device noise and the measured sensitivity, not a simulation of jitter.
-- Band settling: the band code steps by two around the band of bin 6, up and down, through driver inverters, with `band_fast` high for 28 ns from the step. The settling time is the last time that `vbn` or `vbp` lies more than a tenth of the two-band step from its final value.
+- Sensitivity: two short transients with 4 uA drawn from `vtp` and fed into it give df/f against dI/I of the ring's supply current. The nominal frequency, current and mean top and bottom voltages of a stage are the means of the two runs, which saves the third run at no injection.
+- Noise: `bias_noise.sp` with its drains at those mean voltages. With quiet copies each output carries the noise of its bias path alone. `benches/bias_noise.py` turns each spectrum into relative current noise, frequency noise by the measured sensitivity, and phase noise, shapes it by the high-pass 1/(1 + G) of a type-II loop (zero at 0.8 MHz, pole at 20 MHz, closed-loop bandwidth 6 MHz) and integrates it from 10 kHz to 100 MHz. A second run with the copies at their noise gives the share of the ring's own header and footer devices. These figures are estimates from device noise and the measured sensitivity, not a simulation of jitter.
+
+The bench prints each bin's sensitivity and jitter, and `band_path_jitter_ps`, `tuning_path_jitter_ps`, `bias_jitter_ps` and `ring_bias_devices_jitter_ps` are each the worst over the seven bins, with the bin that gave it (`..._worst_bin`). `filter_offset_mv` is also the worst over the bins. `ring_sensitivity` and `ring_current_ma` are those of bin 6.
+
+Band settling: the band code steps by two around the band of bin 6, up and down, through driver inverters, with `band_fast` high for 28 ns from the step. The settling time is the last time that `vbn` or `vbp` lies more than a tenth of the two-band step from its final value.
 
 Mismatch comes from `benches/mismatch.py` over the seeds 11, 23, 37, 41 and 59:
 
-- End bands: band 0 at 0.40 VDD and band 15 at 0.60 VDD, one transient each per seed, with the whole deck (ring, band DAC, buffer, loads, drivers) offset. The ring's output is written to a file and its rising edges are found in Python. The frequency is taken over five cycles after 4 ns and checked against the next three (0.5%), because mismatch slows the start-up at band 0 by a few nanoseconds. A run with fewer than nine edges after 4 ns, or one that drifts, gives no frequency and is counted in `seed_rings_stopped`.
-- Band current: operating points of `band_dac` into copies of the ring's band headers and footers (four of each, drains held at the sensitivity run's mean voltages), at band 0 and band 15, nominal and with each seed. The band current is the mean of the header and footer currents, and `band_current_sigma_pct` is the root mean square of the seeds' departures from nominal, the larger of the two bands.
+- End bands: band 0 at 0.40 VDD and band 15 at 0.60 VDD, one run of `tuning.sp` each per seed with wave = 1, with the whole deck (ring, band DAC, buffer, loads, drivers) offset. The deck writes the ring's output to a file, and the bench finds its rising edges. The frequency is taken over five cycles after 4 ns and checked against the next three (0.5%), because mismatch slows the start-up at band 0 by a few nanoseconds. A run with fewer than nine edges after 4 ns, or one that drifts, gives no frequency and is counted in `seed_rings_stopped`.
+- Band current: `band_current.sp` with its drains at bin 6's mean voltages, at band 0 and band 15, nominal and with each seed. The band current is the mean of the header and footer currents, and `band_current_sigma_pct` is the root mean square of the seeds' departures from nominal, the larger of the two bands. The copies keep the device names of the earlier bench, so every seed draws the same offsets as before.
 
-The divider runs are as before: band 15 at vctrl = VDD with the divider at ratio 19 behind the buffer, and a second buffer and divider driven at 1.1 times that frequency.
+The divider runs are as before: band 15 at vctrl = VDD with the divider at ratio 19 behind the buffer, and a second buffer and divider driven at 1.1 times that frequency. The divider, the settling runs, the seven bins and the five seeds run side by side once the tuning curves are known.
 
 ## Results
 
-Every figure below comes from the schematic, from one run of the `vco` bench at each corner (`signoff sim signoff/pll.toml vco --corner CORNER`) on the committed design. Jitter figures are estimates from `.noise` and the ring's measured sensitivity.
+Every figure below comes from the schematic, from one run of the `vco` bench at each corner (`signoff sim signoff/pll.toml vco --corner CORNER`) on the committed design, with the bench built from the decks above. Jitter figures are estimates from `.noise` and the ring's measured sensitivity, and each is the worst over the seven speed bins (the table of the section on the speed bins gives every bin).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -56,20 +72,20 @@ Every figure below comes from the schematic, from one run of the `vco` bench at 
 | band 0 at 0.40 VDD, `band0_check_lo_ghz` (GHz) | 2.36 | 2.10 | 3.09 |
 | band 15 at 0.60 VDD, `band15_check_hi_ghz` (GHz) | 6.23 | 4.83 | 8.57 |
 | band 15 at VDD, `f_max_ghz` (GHz) | 6.90 | 5.30 | 9.40 |
-| least overlap of adjacent bands, `overlap_pct` (%) | 57.2 | 52.3 | 55.9 |
-| largest step D / span S, `step_share_max` | 0.428 | 0.477 | 0.441 |
+| least overlap of adjacent bands, `overlap_pct` (%) | 57.2 | 52.3 | 55.8 |
+| largest step D / span S, `step_share_max` | 0.428 | 0.477 | 0.442 |
 | band of bin 6 (4.75 GHz), `lock_band` | 10 | 15 | 5 |
 | lock voltage of bin 6, `lock_vctrl_v` (V) | 0.390 | 0.370 | 0.436 |
 | Kvco there, `kvco_at_lock_ghz_per_v` (GHz/V) | 3.60 | 2.72 | 3.77 |
-| Kvco/N of bin 0 over that of bin 6, `kvco_per_n_ratio` | 1.03 | 1.25 | 0.77 |
+| Kvco/N of bin 0 over that of bin 6, `kvco_per_n_ratio` | 1.03 | 1.25 | 0.76 |
 | ring and band DAC power at bin 6's band, 0.5 VDD, `vco_power_mw` (mW) | 1.86 | 1.51 | 2.46 |
 | buffer power (mW) | 0.04 | 0.04 | 0.05 |
 | buffer duty cycle (%) | 49.3 | 48.7 | 49.7 |
-| ring sensitivity, df/f over dI/I | 0.83 | 0.79 | 0.85 |
-| band path jitter, `band_path_jitter_ps` (ps) | 0.63 | 0.42 | 0.91 |
-| tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.66 | 0.62 | 0.68 |
-| both paths, `bias_jitter_ps` (ps) | 0.91 | 0.75 | 1.13 |
-| the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 0.81 | 0.86 | 0.77 |
+| ring sensitivity at bin 6, df/f over dI/I, `ring_sensitivity` | 0.83 | 0.79 | 0.85 |
+| band path jitter, `band_path_jitter_ps` (ps) | 0.77 | 0.51 | 1.13 |
+| tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.88 | 0.92 | 0.73 |
+| both paths, `bias_jitter_ps` (ps) | 1.17 | 1.05 | 1.35 |
+| the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 1.03 | 1.04 | 0.98 |
 | band settling after a two-band step, `band_settling_ns` (ns) | 9.0 | 14.5 | 5.8 |
 | offset across the filter resistors, `filter_offset_mv` (mV) | 0.76 | 2.20 | 0.17 |
 | `divider_errors_at_max` | 0 | 0 | 0 |
@@ -77,10 +93,14 @@ Every figure below comes from the schematic, from one run of the `vco` bench at 
 | band 0 at 0.40 VDD, greatest over nominal and seeds, `band0_check_lo_seeds_max_ghz` (GHz) | 2.358 | 2.175 | 3.091 |
 | seed runs with no steady oscillation, `seed_rings_stopped` | 1 | 3 | 0 |
 | band current sigma over the seeds, `band_current_sigma_pct` (%) | 5.84 | 4.90 | 6.34 |
-| `device_points` | 2.15e+07 | 2.26e+07 | 2.12e+07 |
-| CPU time of the bench, `cpu_s` (s) | 355 | 344 | 370 |
+| `device_points` | 2.25e+07 | 2.36e+07 | 2.21e+07 |
+| CPU time of the bench, `cpu_s` (s) | 434 | 416 | 474 |
 
 The rows of the specification (range, overlap) and the own rows for the divider, bias jitter and band settling are met at every corner, and so are the frequency plan's targets for band 0: at most 3.10 GHz at 0.30 VDD and at most 3.15 GHz at 0.40 VDD at ff (3.02 and 3.09 GHz). Its targets for band 15 and for the step are not. The band step reaches 0.43 to 0.48 of a span against 0.4 (`vco_band_step`), band 15 at 0.70 VDD reaches 4.999 GHz at ss against 5.00 GHz (`vco_band15_ss`), and band 15 at 0.60 VDD reaches 4.83 GHz at ss against 4.90 GHz. The ring and band DAC take 1.86 mW at typical, within 2.0 mW.
+
+The bias jitter is worst at bin 0 at every corner, because the lowest bands carry the least band current and so the largest relative noise: 1.17 ps at typical, 1.05 ps at ss and 1.35 ps at ff against 1.5 ps. The band path at bin 0 at ff gives 1.13 ps, above the plan's share of 1.0 ps for the filtered band path, and the tuning path stays within its 1.0 ps at every bin (0.92 ps at bin 0 at ss). At bin 6 the figures agree within 0.001 ps with those of the earlier bench, which measured the bias noise there alone.
+
+Against the earlier bench, which wrote its decks in Python, the figures are the same except for the following. Band 0's points above 0.30 VDD now step at 5 ps, the bench's longest step and that of every other point below 3.6 GHz, where the wide first guess gave 4 ps. They move by -0.02% to -0.03% at typical (band 0 at 0.40 VDD from 2.3577 to 2.3573 GHz), and through the steps of the bands above, those move by at most 0.004%. The overlap of bands 0 and 1 therefore reads 57.16% at typical instead of 57.24%, and Kvco/N, a slope through three of these points, moves by up to 0.05%. At ff, where bin 0 locks on band 0, `overlap_pct` reads 55.76%, `step_share_max` 0.442 and `kvco_per_n_ratio` 0.764, against 55.9%, 0.441 and 0.77 in the earlier table. The earlier bench was rerun at typical alone, so the comparison at ss and ff rests on that table's rounded figures. The sensitivity at bin 6 reads 0.8333 from two runs against 0.8336 from three, and the band currents move by less than 0.01% with the drain voltages from the mean of the two runs. `device_points` rose by about 1.0e6 a corner, the sensitivity at seven bins less the 0.46e6 that band 0 saves at typical. The CPU time rose by 72 to 104 s a corner, from 64 more tuning runs, the sensitivity at seven bins and 12 more noise runs, and its split was not measured.
 
 The band current misses its 1.5% at every corner by three to four times. At typical the ring at band 0 stops with one seed (1 run without steady oscillation). At ss band 15 at 0.60 VDD falls to 4.675 GHz with seed 41 against 4.75 GHz, and 3 runs at band 0 give no steady oscillation. At ff every seed row is met.
 
@@ -100,7 +120,29 @@ Each bin's band is the sequencer's: the search at 0.50 VDD, then the window chec
 | ff band, lock voltage (V) | 0, 0.385 | 1, 0.381 | 2, 0.381 | 3, 0.383 | 4, 0.381 | 5, 0.364 | 5, 0.436 |
 | ff Kvco/N (MHz/V) | 152 | 162 | 171 | 179 | 184 | 179 | 199 |
 
-Kvco/N of bin 0 is 1.03 times that of bin 6 at typical, 1.25 at ss and 0.77 at ff. Over the seven bins it lies between 173 and 203 MHz/V at typical, 142 and 179 at ss, and 152 and 199 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.390 V and 3.60 GHz/V, and the bias jitter is now taken there.
+Kvco/N of bin 0 is 1.03 times that of bin 6 at typical, 1.25 at ss and 0.76 at ff. Over the seven bins it lies between 173 and 203 MHz/V at typical, 142 and 179 at ss, and 152 and 199 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.390 V and 3.60 GHz/V.
+
+The bias noise of every bin is taken at the band and lock voltage above, each with the ring's sensitivity measured there. Jitter is in ps rms at the bin's frequency, 10 kHz to 100 MHz after the loop, estimated from `.noise` and the measured sensitivity on the schematic. The runs are those of the results table (`signoff sim signoff/pll.toml vco --corner CORNER`).
+
+| Speed bin (N) | 0 (13) | 1 (14) | 2 (15) | 3 (16) | 4 (17) | 5 (18) | 6 (19) |
+|---|---|---|---|---|---|---|---|
+| tt ring sensitivity | 0.800 | 0.807 | 0.821 | 0.792 | 0.840 | 0.839 | 0.833 |
+| tt band path | 0.770 | 0.740 | 0.718 | 0.704 | 0.685 | 0.661 | 0.633 |
+| tt tuning path | 0.879 | 0.852 | 0.835 | 0.611 | 0.751 | 0.702 | 0.660 |
+| tt both paths | 1.169 | 1.128 | 1.101 | 0.932 | 1.016 | 0.964 | 0.914 |
+| tt ring's own headers and footers | 1.028 | 0.981 | 0.949 | 0.873 | 0.887 | 0.849 | 0.812 |
+| ss ring sensitivity | 0.724 | 0.736 | 0.739 | 0.763 | 0.748 | 0.765 | 0.789 |
+| ss band path | 0.509 | 0.495 | 0.486 | 0.470 | 0.453 | 0.436 | 0.423 |
+| ss tuning path | 0.920 | 0.861 | 0.748 | 0.753 | 0.626 | 0.622 | 0.617 |
+| ss both paths | 1.052 | 0.993 | 0.892 | 0.888 | 0.772 | 0.760 | 0.748 |
+| ss ring's own headers and footers | 1.037 | 0.995 | 0.949 | 0.934 | 0.878 | 0.864 | 0.859 |
+| ff ring sensitivity | 0.826 | 0.824 | 0.831 | 0.839 | 0.811 | 0.824 | 0.851 |
+| ff band path | 1.130 | 1.084 | 1.050 | 1.020 | 0.951 | 0.944 | 0.908 |
+| ff tuning path | 0.734 | 0.706 | 0.691 | 0.680 | 0.631 | 0.589 | 0.677 |
+| ff both paths | 1.347 | 1.293 | 1.257 | 1.226 | 1.142 | 1.113 | 1.133 |
+| ff ring's own headers and footers | 0.980 | 0.927 | 0.889 | 0.856 | 0.791 | 0.771 | 0.766 |
+
+Both paths grow towards the low bins, whose bands carry less current. The tuning path also follows the lock voltage, so bin 3 at typical, which locks low on band 8 (0.313 V), has the least tuning-path jitter there. Bin 0 is the worst bin for every path at every corner.
 
 Kvco/N at the window check's edges on the two bands that the window check can choose between, for bins 0 and 6 (MHz/V, at 0.40, 0.50 and 0.60 VDD):
 
@@ -168,11 +210,11 @@ The run of band 15 with vctrl at VDD also places the divider at ratio 19 behind 
 
 - The band current misses 1.5% sigma by three to four times, and with it band 15 over the seeds at ss. Sizing and degeneration in the chain leave about 5% to 6% (attempts below), so the next design has to degenerate the ring's band devices, with matched resistors under the band diodes, or carry the full-scale trim of the band current that the plan allows. A trim needs control bits on the `vco` block and a step in the sequencer.
 - With some seeds the ring at band 0 and 0.40 VDD does not hold its oscillation (one run at typical, three at ss; see the failures below).
-- The bench still writes its decks from Python. Moving them to plain decks under `benches/vco/` was not done.
+- The band path at bin 0 at ff gives 1.13 ps, above the plan's share of 1.0 ps for the filtered band path, though the total bias jitter (1.35 ps) meets its 1.5 ps.
 
 ## Band current under mismatch
 
-Every band of a die takes its current from one chain in `band_dac`: the reference N9, the mirrors N10 to N11, N14 to N15 to N17, N18 to N19 and N20, and N21 to N22 and N23, then the footer diode N24, its copy N25 into the header diode N26, and the ring's band footers and headers, which copy the two diodes. Its spread is the root mean square over the five named seeds of the band current's departure from nominal. To find the stages that set it, the bench's band-current deck (`band_current_deck`) was run as operating points with the seeded offsets kept on one group of devices and taken off all others, with the copies' drains held at 0.495 and 0.16 V at ss and 0.565 and 0.162 V at ff. Every figure in the first three tables comes from the schematic through these operating points.
+Every band of a die takes its current from one chain in `band_dac`: the reference N9, the mirrors N10 to N11, N14 to N15 to N17, N18 to N19 and N20, and N21 to N22 and N23, then the footer diode N24, its copy N25 into the header diode N26, and the ring's band footers and headers, which copy the two diodes. Its spread is the root mean square over the five named seeds of the band current's departure from nominal. To find the stages that set it, the bench's band-current deck (then written by `band_current_deck` in the bench script, now `benches/vco/band_current.sp`) was run as operating points with the seeded offsets kept on one group of devices and taken off all others, with the copies' drains held at 0.495 and 0.16 V at ss and 0.565 and 0.162 V at ff. Every figure in the first three tables comes from the schematic through these operating points.
 
 | Devices, band 0 (first sizing) | ss (%) | ff (%) |
 |---|---|---|
