@@ -14,6 +14,8 @@ C {ipin.sym} -80 -100 0 0 {name=p7 lab=inp}
 C {ipin.sym} 720 -100 0 1 {name=p8 lab=inn}
 C {opin.sym} 720 0 0 0 {name=p6 lab=outp}
 C {opin.sym} -80 0 0 1 {name=p5 lab=outn}
+C {iopin.sym} 860 -220 0 0 {name=p21 lab=top_common}
+C {iopin.sym} 860 220 0 0 {name=p22 lab=bottom_common}
 C {pfet.sym} 260 -260 2 1 {name=N1 model=pmos_lvt l=40n nfin=112}
 C {pfet.sym} 380 -260 2 0 {name=N11 model=pmos_lvt l=40n nfin=24}
 C {pfet.sym} 0 -100 2 1 {name=N3 model=pmos_slvt l=20n nfin=128}
@@ -26,6 +28,8 @@ C {pfet.sym} 640 -100 2 0 {name=N5 model=pmos_slvt l=20n nfin=128}
 C {nfet.sym} 640 100 0 1 {name=N6 model=nmos_slvt l=20n nfin=128}
 C {nfet.sym} 260 260 0 0 {name=N2 model=nmos_lvt l=40n nfin=112}
 C {nfet.sym} 380 260 0 1 {name=N12 model=nmos_lvt l=40n nfin=24}
+C {res.sym} 780 -190 0 0 {name=R1 value=10e3}
+C {res.sym} 780 190 0 0 {name=R2 value=10e3}
 C {lab_pin.sym} 620 -160 0 1 {name=l3 lab=top}
 C {lab_pin.sym} 620 160 0 1 {name=l4 lab=bottom}
 C {lab_pin.sym} 50 -100 0 1 {name=l9 lab=vdd}
@@ -48,6 +52,8 @@ T {as N3} 480 -92 0 0 0.12 0.12 {}
 T {as N4} 480 108 0 0 0.12 0.12 {}
 T {112 fins at 40n: band current, 2L for flicker} 288 268 0 0 0.12 0.12 {}
 T {24 fins: tuning current} 220 268 0 0 0.12 0.12 {}
+T {joins the stages' tops at DC, so an offset between a header and its footer can't latch the ring's common mode} 800 -200 0 0 0.12 0.12 {}
+T {as R1} 800 180 0 0 0.12 0.12 {}
 N 280 -320 300 -320 {lab=vdd}
 N 300 -320 340 -320 {lab=vdd}
 N 340 -320 360 -320 {lab=vdd}
@@ -90,6 +96,10 @@ N 20 130 20 160 {lab=bottom}
 N 220 130 220 160 {lab=bottom}
 N 420 130 420 160 {lab=bottom}
 N 620 130 620 160 {lab=bottom}
+N 620 -160 780 -160 {lab=top}
+N 780 -220 860 -220 {lab=top_common}
+N 620 160 780 160 {lab=bottom}
+N 780 220 860 220 {lab=bottom_common}
 N 20 -70 20 0 {lab=outn}
 N 20 0 20 70 {lab=outn}
 N 220 -70 220 0 {lab=outn}
