@@ -2,7 +2,7 @@
 
 ## Design
 
-The ring has four pseudo-differential stages (`ring_stage`). Each stage has two slvt inverters of 128 fins and a cross-coupled pair a quarter of their size, all at minimum length, between its header and footer. The loop closes with a crossing at the first stage. The header and the footer of each stage are split in two. The band devices (112 fins at 40n) take their gates from the filtered band path, and the tuning devices (24 fins at 40n) from the tuning path, so the frequency follows the sum of a fixed band current and a tuning current set by `vctrl`.
+The ring has four pseudo-differential stages (`ring_stage`). Each stage has two slvt inverters of 128 fins and a cross-coupled pair a quarter of their size, all at minimum length, between its header and footer. The loop closes with a crossing at the first stage. The header and the footer of each stage are split in two. The band devices (112 fins at 40n) take their gates from the filtered band path, and the tuning devices (24 fins at 40n) from the tuning path, so the frequency follows the sum of a fixed band current and a tuning current set by `vctrl`. Each stage's top and bottom nodes are joined through 10 kOhm (R1, R2) to the nodes `top_common` and `bottom_common`, which the four stages share. The resistors carry the small DC current by which a stage's header and footer differ under mismatch, so that the stages keep one common mode (see the design failure "Ring lost at band 0 under mismatch").
 
 `band_dac` holds both bias paths.
 
@@ -22,7 +22,7 @@ The band path does not yet meet its matching budget. Its current moves by 4.9% t
 | `vco` | vdd vss vctrl band0 band1 band2 band3 band_fast outp outn |
 | `cml2cmos` | vdd vss inp inn outp outn |
 | `band_dac` (leaf cell) | vdd vss vctrl band0 band1 band2 band3 band_fast vbp vbn vtp vtn |
-| `ring_stage` (leaf cell) | vdd vss vbp vbn vtp vtn inp inn outp outn |
+| `ring_stage` (leaf cell) | vdd vss vbp vbn vtp vtn inp inn outp outn top_common bottom_common |
 
 The leaf cell `cml2cmos` is the buffer block itself, and `blocks/cml2cmos.sp` defines nothing, because a block of the same name would redefine the cell.
 
@@ -51,38 +51,38 @@ Every figure below comes from the schematic, from one run of the `vco` bench at 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band 0 at 0.30 VDD, `f_low_ghz` (GHz) | 2.31 | 2.06 | 3.02 |
-| band 15 at 0.70 VDD, `f_high_ghz` (GHz) | 6.484 | 4.999 | 8.903 |
-| band 0 at 0.40 VDD, `band0_check_lo_ghz` (GHz) | 2.36 | 2.10 | 3.09 |
-| band 15 at 0.60 VDD, `band15_check_hi_ghz` (GHz) | 6.23 | 4.83 | 8.57 |
-| band 15 at VDD, `f_max_ghz` (GHz) | 6.90 | 5.30 | 9.40 |
-| least overlap of adjacent bands, `overlap_pct` (%) | 57.2 | 52.3 | 55.9 |
-| largest step D / span S, `step_share_max` | 0.428 | 0.477 | 0.441 |
+| band 0 at 0.30 VDD, `f_low_ghz` (GHz) | 2.39 | 2.12 | 3.13 |
+| band 15 at 0.70 VDD, `f_high_ghz` (GHz) | 6.545 | 5.049 | 8.977 |
+| band 0 at 0.40 VDD, `band0_check_lo_ghz` (GHz) | 2.44 | 2.16 | 3.21 |
+| band 15 at 0.60 VDD, `band15_check_hi_ghz` (GHz) | 6.30 | 4.88 | 8.64 |
+| band 15 at VDD, `f_max_ghz` (GHz) | 6.96 | 5.35 | 9.48 |
+| least overlap of adjacent bands, `overlap_pct` (%) | 57.3 | 52.3 | 55.9 |
+| largest step D / span S, `step_share_max` | 0.427 | 0.477 | 0.441 |
 | band of bin 6 (4.75 GHz), `lock_band` | 10 | 15 | 5 |
-| lock voltage of bin 6, `lock_vctrl_v` (V) | 0.390 | 0.370 | 0.436 |
-| Kvco there, `kvco_at_lock_ghz_per_v` (GHz/V) | 3.60 | 2.72 | 3.77 |
-| Kvco/N of bin 0 over that of bin 6, `kvco_per_n_ratio` | 1.03 | 1.25 | 0.77 |
+| lock voltage of bin 6, `lock_vctrl_v` (V) | 0.370 | 0.351 | 0.408 |
+| Kvco there, `kvco_at_lock_ghz_per_v` (GHz/V) | 3.42 | 2.61 | 3.53 |
+| Kvco/N of bin 0 over that of bin 6, `kvco_per_n_ratio` | 0.98 | 1.22 | 0.69 |
 | ring and band DAC power at bin 6's band, 0.5 VDD, `vco_power_mw` (mW) | 1.86 | 1.51 | 2.46 |
 | buffer power (mW) | 0.04 | 0.04 | 0.05 |
 | buffer duty cycle (%) | 49.3 | 48.7 | 49.7 |
-| ring sensitivity, df/f over dI/I | 0.83 | 0.79 | 0.85 |
-| band path jitter, `band_path_jitter_ps` (ps) | 0.63 | 0.42 | 0.91 |
-| tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.66 | 0.62 | 0.68 |
-| both paths, `bias_jitter_ps` (ps) | 0.91 | 0.75 | 1.13 |
-| the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 0.81 | 0.86 | 0.77 |
+| ring sensitivity, df/f over dI/I | 0.80 | 0.76 | 0.82 |
+| band path jitter, `band_path_jitter_ps` (ps) | 0.62 | 0.42 | 0.90 |
+| tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.62 | 0.59 | 0.63 |
+| both paths, `bias_jitter_ps` (ps) | 0.88 | 0.72 | 1.10 |
+| the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 0.79 | 0.84 | 0.75 |
 | band settling after a two-band step, `band_settling_ns` (ns) | 9.0 | 14.5 | 5.8 |
 | offset across the filter resistors, `filter_offset_mv` (mV) | 0.76 | 2.20 | 0.17 |
 | `divider_errors_at_max` | 0 | 0 | 0 |
-| band 15 at 0.60 VDD, least over nominal and seeds, `band15_check_hi_seeds_min_ghz` (GHz) | 6.009 | 4.675 | 8.262 |
-| band 0 at 0.40 VDD, greatest over nominal and seeds, `band0_check_lo_seeds_max_ghz` (GHz) | 2.358 | 2.175 | 3.091 |
-| seed runs with no steady oscillation, `seed_rings_stopped` | 1 | 3 | 0 |
+| band 15 at 0.60 VDD, least over nominal and seeds, `band15_check_hi_seeds_min_ghz` (GHz) | 6.074 | 4.727 | 8.340 |
+| band 0 at 0.40 VDD, greatest over nominal and seeds, `band0_check_lo_seeds_max_ghz` (GHz) | 2.449 | 2.254 | 3.205 |
+| seed runs with no steady oscillation, `seed_rings_stopped` | 0 | 0 | 0 |
 | band current sigma over the seeds, `band_current_sigma_pct` (%) | 5.84 | 4.90 | 6.34 |
-| `device_points` | 2.15e+07 | 2.26e+07 | 2.12e+07 |
-| CPU time of the bench, `cpu_s` (s) | 355 | 344 | 370 |
+| `device_points` | 2.14e+07 | 2.24e+07 | 2.13e+07 |
+| CPU time of the bench, `cpu_s` (s) | 357 | 344 | 373 |
 
-The rows of the specification (range, overlap) and the own rows for the divider, bias jitter and band settling are met at every corner, and so are the frequency plan's targets for band 0: at most 3.10 GHz at 0.30 VDD and at most 3.15 GHz at 0.40 VDD at ff (3.02 and 3.09 GHz). Its targets for band 15 and for the step are not. The band step reaches 0.43 to 0.48 of a span against 0.4 (`vco_band_step`), band 15 at 0.70 VDD reaches 4.999 GHz at ss against 5.00 GHz (`vco_band15_ss`), and band 15 at 0.60 VDD reaches 4.83 GHz at ss against 4.90 GHz. The ring and band DAC take 1.86 mW at typical, within 2.0 mW.
+The rows of the specification (range, overlap) and the own rows for the divider, bias jitter, band settling and the seeds' oscillation are met at every corner, and so is band 15 at 0.70 VDD against the plan's 5.00 GHz (5.049 GHz at ss). The ring and band DAC take 1.86 mW at typical, within 2.0 mW. The band step reaches 0.43 to 0.48 of a span against 0.4 (`vco_band_step`), and band 15 at 0.60 VDD reaches 4.88 GHz at ss against the plan's 4.90 GHz. The common nodes raised band 0 by about 4% at ff, so the plan's targets for band 0 at ff are now missed by a little: 3.13 GHz at 0.30 VDD against 3.10 GHz and 3.21 GHz at 0.40 VDD against 3.15 GHz. The specification's 3.25 GHz is met on both.
 
-The band current misses its 1.5% at every corner by three to four times. At typical the ring at band 0 stops with one seed (1 run without steady oscillation). At ss band 15 at 0.60 VDD falls to 4.675 GHz with seed 41 against 4.75 GHz, and 3 runs at band 0 give no steady oscillation. At ff every seed row is met.
+The band current misses its 1.5% at every corner by three to four times. At ss band 15 at 0.60 VDD falls to 4.727 GHz with seed 41 against 4.75 GHz. Every seed run at every corner oscillates steadily. At ff every seed row is met.
 
 ## Speed bins
 
@@ -91,42 +91,42 @@ Each bin's band is the sequencer's: the search at 0.50 VDD, then the window chec
 | Speed bin (N) | 0 (13) | 1 (14) | 2 (15) | 3 (16) | 4 (17) | 5 (18) | 6 (19) |
 |---|---|---|---|---|---|---|---|
 | tt searched band | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-| tt band, lock voltage (V) | 4, 0.388 | 5, 0.399 | 6, 0.411 | 8, 0.313 | 8, 0.394 | 9, 0.391 | 10, 0.390 |
-| tt Kvco/N (MHz/V) | 195 | 200 | 203 | 173 | 202 | 195 | 190 |
-| ss searched band | 7 | 8 | 10 | 11 | 12 | 14 | 15 |
-| ss band, lock voltage (V) | 7, 0.394 | 8, 0.387 | 10, 0.345 | 11, 0.379 | 13, 0.323 | 14, 0.346 | 15, 0.370 |
-| ss Kvco/N (MHz/V) | 179 | 179 | 160 | 166 | 142 | 143 | 143 |
-| ff searched band | 0 | 1 | 2 | 3 | 4 | 4 | 5 |
-| ff band, lock voltage (V) | 0, 0.385 | 1, 0.381 | 2, 0.381 | 3, 0.383 | 4, 0.381 | 5, 0.364 | 5, 0.436 |
-| ff Kvco/N (MHz/V) | 152 | 162 | 171 | 179 | 184 | 179 | 199 |
+| tt band, lock voltage (V) | 4, 0.355 | 5, 0.369 | 6, 0.384 | 7, 0.399 | 8, 0.371 | 9, 0.369 | 10, 0.370 |
+| tt Kvco/N (MHz/V) | 177 | 183 | 189 | 195 | 190 | 184 | 180 |
+| ss searched band | 7 | 8 | 9 | 11 | 12 | 13 | 15 |
+| ss band, lock voltage (V) | 7, 0.367 | 8, 0.363 | 9, 0.391 | 11, 0.358 | 12, 0.382 | 13, 0.398 | 15, 0.351 |
+| ss Kvco/N (MHz/V) | 168 | 168 | 172 | 157 | 158 | 156 | 137 |
+| ff searched band | 0 | 0 | 1 | 2 | 3 | 4 | 5 |
+| ff band, lock voltage (V) | 0, 0.322 | 1, 0.328 | 1, 0.439 | 2, 0.433 | 3, 0.431 | 4, 0.426 | 5, 0.408 |
+| ff Kvco/N (MHz/V) | 127 | 140 | 171 | 179 | 186 | 189 | 186 |
 
-Kvco/N of bin 0 is 1.03 times that of bin 6 at typical, 1.25 at ss and 0.77 at ff. Over the seven bins it lies between 173 and 203 MHz/V at typical, 142 and 179 at ss, and 152 and 199 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.390 V and 3.60 GHz/V, and the bias jitter is now taken there.
+Kvco/N of bin 0 is 0.98 times that of bin 6 at typical, 1.22 at ss and 0.69 at ff. Over the seven bins it lies between 177 and 195 MHz/V at typical, 137 and 172 at ss, and 127 and 189 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.370 V and 3.42 GHz/V, and the bias jitter is taken there. At ff bin 1 is searched to band 0 and moved to band 1 by the window check, since band 0 now lies about 4% higher than before the stages' common nodes were added.
 
 Kvco/N at the window check's edges on the two bands that the window check can choose between, for bins 0 and 6 (MHz/V, at 0.40, 0.50 and 0.60 VDD):
 
 | Corner, bin | lower candidate | upper candidate |
 |---|---|---|
-| tt, bin 0 | 140, 176, 211 (band 4) | 151, 189, 226 (band 5) |
-| tt, bin 6 | 142, 172, 202 (band 10) | 147, 177, 208 (band 11) |
-| ss, bin 0 | 126, 154, 181 (band 7) | 139, 168, 198 (band 8) |
-| ss, bin 6 | 115, 133, 151 (band 15) | none above band 15 |
-| ff, bin 0 | 118, 145, 173 (band 0) | 137, 169, 200 (band 1) |
-| ff, bin 6 | 142, 171, 201 (band 5) | 152, 183, 214 (band 6) |
+| tt, bin 0 | 139, 174, 210 (band 4) | 150, 187, 225 (band 5) |
+| tt, bin 6 | 141, 171, 201 (band 10) | 146, 176, 206 (band 11) |
+| ss, bin 0 | 125, 153, 181 (band 7) | 139, 168, 197 (band 8) |
+| ss, bin 6 | 114, 132, 150 (band 15) | none above band 15 |
+| ff, bin 0 | 117, 144, 172 (band 0) | 136, 167, 199 (band 1) |
+| ff, bin 6 | 141, 170, 199 (band 5) | 151, 181, 212 (band 6) |
 
-On one band Kvco/N still rises by a third to a half from 0.40 to 0.60 VDD, since the tuning law was not changed in this work. The tuning curves at typical are in `doc/plots/vco_tuning_tt.png`, drawn by `benches/plot_vco.py` from the bench's command log. The curves at 0.30, 0.50 and 0.70 VDD are those of the earlier plot, since the design did not change.
+On one band Kvco/N still rises by a third to a half from 0.40 to 0.60 VDD, since the tuning law was not changed in this work. The tuning curves at typical are in `doc/plots/vco_tuning_tt.png`, drawn by `benches/plot_vco.py` from the bench's command log.
 
 ## Band range over mismatch
 
 | Seed | tt band 0 at 0.40 VDD | tt band 15 at 0.60 VDD | ss band 0 | ss band 15 | ff band 0 | ff band 15 |
 |---|---|---|---|---|---|---|
-| nominal | 2.36 | 6.23 | 2.10 | 4.83 | 3.09 | 8.57 |
-| 11 | 1.92 | 6.04 | – | 4.70 | 2.46 | 8.29 |
-| 23 | – | 6.44 | – | 4.96 | 2.54 | 8.85 |
-| 37 | 2.27 | 6.50 | 2.17 | 5.01 | 2.84 | 8.94 |
-| 41 | 1.93 | 6.01 | – | 4.67 | 2.42 | 8.26 |
-| 59 | 2.34 | 6.23 | 2.10 | 4.83 | 3.04 | 8.54 |
+| nominal | 2.44 | 6.30 | 2.16 | 4.88 | 3.21 | 8.64 |
+| 11 | 2.15 | 6.10 | 2.06 | 4.75 | 2.69 | 8.37 |
+| 23 | 2.30 | 6.50 | 2.25 | 5.01 | 2.79 | 8.93 |
+| 37 | 2.45 | 6.57 | 2.22 | 5.06 | 3.08 | 9.02 |
+| 41 | 2.13 | 6.07 | 2.00 | 4.73 | 2.66 | 8.34 |
+| 59 | 2.45 | 6.29 | 2.17 | 4.88 | 3.19 | 8.62 |
 
-Frequencies are in GHz. A dash marks a run in which the ring gave no steady oscillation after 4 ns.
+Frequencies are in GHz. Every run oscillated steadily after 4 ns.
 
 | Seed | tt band 0 current | tt band 15 current | ss band 0 | ss band 15 | ff band 0 | ff band 15 |
 |---|---|---|---|---|---|---|
@@ -167,7 +167,6 @@ The run of band 15 with vctrl at VDD also places the divider at ratio 19 behind 
 ## Open items
 
 - The band current misses 1.5% sigma by three to four times, and with it band 15 over the seeds at ss. Sizing and degeneration in the chain leave about 5% to 6% (attempts below), so the next design has to degenerate the ring's band devices, with matched resistors under the band diodes, or carry the full-scale trim of the band current that the plan allows. A trim needs control bits on the `vco` block and a step in the sequencer.
-- With some seeds the ring at band 0 and 0.40 VDD does not hold its oscillation (one run at typical, three at ss; see the failures below).
 - The bench still writes its decks from Python. Moving them to plain decks under `benches/vco/` was not done.
 
 ## Band current under mismatch
@@ -227,7 +226,7 @@ Sizings 3a and 3 were each run on the bench at all three corners (`signoff sim s
 | `vco_power_mw` (mW) | 1.859 | 1.510 | 2.459 |
 | `divider_errors_at_max` | 0 | 0 | 0 |
 
-The range, overlap, divider, jitter and settling rows are met at all three corners, and the power at tt is within 2.0 mW. The band current's spread and band 15 at 0.60 VDD over the seeds at ss (4.67 GHz against 4.75) are still missed, and the band step stays above 0.4 of a span, most at ss. Band 0 at 0.40 VDD over the seeds at ff is now met (3.09 GHz, the nominal run). At ss the rings of seeds 11, 23 and 41 at band 0 and 0.40 VDD stop or drift, and they do so with the first sizing as well (the bench's `seed_frequency` run on both), so those seeds are missing from the band 0 row at ss. At tt seed 23 stops at band 0, which was not compared with the first sizing.
+The range, overlap, divider, jitter and settling rows are met at all three corners, and the power at tt is within 2.0 mW. The band current's spread and band 15 at 0.60 VDD over the seeds at ss (4.67 GHz against 4.75) are still missed, and the band step stays above 0.4 of a span, most at ss. Band 0 at 0.40 VDD over the seeds at ff is now met (3.09 GHz, the nominal run). At ss the rings of seeds 11, 23 and 41 at band 0 and 0.40 VDD stopped or drifted, with the first sizing as well (the bench's `seed_frequency` run on both), and at tt seed 23 stopped. The band DAC was not the cause (see the design failure "Ring lost at band 0 under mismatch"), and these runs predate the stages' common nodes.
 
 ## Design failures
 
@@ -239,7 +238,40 @@ The range, overlap, divider, jitter and settling rows are met at all three corne
 
 These three runs were per-device estimates at typical. The sizings of the section on the band current under mismatch were then run over the seeds at ss and ff, and the third of them is the design.
 
-**Ring lost at band 0 under mismatch.** With seed 23 at typical, the ring at band 0 and 0.40 VDD shortens its period from 437 to 289 ps over ten cycles, and in a 20 ns run its output then stops crossing mid-supply. The band current is 32% low with that seed. At ss seeds 11 and 23 do the same. The cause was not isolated; the cross-coupled pairs at a quarter of the inverters are the first suspect at so low a bias. The bench counts such runs in `seed_rings_stopped` rather than reading a frequency from them, since a stopped ring would otherwise pass the band 0 row. This is not fixed.
+**Ring lost at band 0 under mismatch.** With seed 23 at typical, and seeds 11, 23 and 41 at ss, the ring at band 0 and 0.40 VDD did not hold its oscillation, and with seeds 11 and 41 at typical band 0 ran about 18% below nominal while the band current moved by only +2% and -11%. The runs below are the bench's seeded deck (`frequency_deck` with the seed) for 20 ns at a 5 ps step, with every node of the ring saved, on the schematic. With seed 23 at typical the period first grew from 413 to 460 ps and then fell to 314 ps as the swing shrank, and after 10 ns every stage held still with both outputs equal: about 0.54 V at stages 1 and 3 and 0.23 to 0.26 V at stages 2 and 4. In common mode every stage inverts and the crossing changes nothing, so the four stages form an even ring, which has two stable latched states. The ring had moved from its differential mode into that common-mode latch.
+
+The offsets that push it there are those of each stage's own header against its footer. Each group of devices was given its seeded offsets alone, with seed 23 at typical and seed 11 at ss:
+
+| Devices with their offsets | tt, seed 23 | ss, seed 11 |
+|---|---|---|
+| all | stops | stops |
+| the ring's band and tuning headers and footers | stops | stops |
+| the ring's band headers and footers (112 fins) | stops | stops |
+| the ring's tuning headers and footers (24 fins) | runs, stage outputs 21 mV apart | runs, 24 mV apart |
+| the ring's inverters, or its cross-coupled pairs | runs, no split | runs, no split |
+| `band_dac` | runs, no split | runs, all stages 57 mV low |
+| buffer, loads and drivers | runs, no split | runs, no split |
+
+The offsets of `band_dac` move `vbp` against `vbn` for all four stages at once, which shifts the ring's common mode as a whole and does no harm. Only an offset that differs from stage to stage drives the alternate stages apart. A stage whose header outdrives its footer by a few percent must lose the difference in the output resistance of both, which moves its top, bottom and output levels, and the next stage inverts that shift. Seed 23 has band header offsets of 1.8, 0.3, 1.9 and 5.5 mV and band footer offsets of -2.0, 0.4, -1.2 and 2.8 mV on stages 1 to 4, within 3 sigma of the 112-fin devices. The split is largest at band 0, where the devices run in weak inversion and a millivolt moves the current most. The seeds that only slowed (11 and 41 at typical) sat part of the way into the same state, with stage outputs 80 to 90 mV apart.
+
+Four kinds of change were tried on edited copies of the cell netlist, each on the five seeds and the nominal run at band 0 and 0.40 VDD at tt and ss:
+
+| Change | nominal tt (GHz) | tt seeds that stop or drift | ss seeds that stop or drift | band 0 at 0.30 VDD at ff (GHz) |
+|---|---|---|---|---|
+| none | 2.357 | 23 | 11, 23, 41 | 3.021 |
+| cross-coupled pairs at 48 fins | 2.050 | none | 11, 23 | not run |
+| cross-coupled pairs at 64 fins | 1.845 | none | 11, 23 | not run |
+| tops and bottoms of the four stages joined directly | 5.6 | none | none | not run |
+| each top and bottom to a common node through 2 kOhm | 2.750 | none | none | not run |
+| through 5 kOhm | 2.527 | none | none | 3.243 |
+| through 10 kOhm (kept) | 2.444 | none | none | 3.135 |
+| through 15 kOhm | 2.416 | none | seed 23 drifts by 0.7% after the bench's window | 3.098 |
+| through 20 kOhm | 2.401 | none | 23 | not run |
+| through 30 kOhm | 2.387 | none | 11, 23 | not run |
+
+Larger cross-coupled pairs slow the ring and still let it latch at ss, so they are not the cause. Joining the stages directly removes every stage's own imbalance but lets each stage draw its switching charge from the others, which more than doubles the frequency. A resistor from each stage's top and bottom to nodes shared by the four stages carries the few microamperes of a stage's imbalance at DC, while the stage's own node still swings at the ring frequency. The share of switching charge that the resistors still pass raises band 0 by 17% at 2 kOhm and by 3.7% at 10 kOhm at typical, and by less at high bands (band 15 at 0.70 VDD rose by 1% at ss). 5 kOhm put band 0 at 0.40 VDD at ff at 3.31 GHz, above the specification's 3.25 GHz, and 15 kOhm or more came within a few percent of latching at ss with seed 23. 10 kOhm was kept. The resistors carry no DC current in the nominal ring, so the power is unchanged. Their noise is not in the bias jitter estimate, which covers the bias paths and the ring's own headers and footers, since a current that one stage passes to another leaves the ring's total current unchanged.
+
+With the kept design the bench (`signoff sim signoff/pll.toml vco --corner CORNER`, schematic) gives `seed_rings_stopped` = 0 at tt, ss and ff, and every row that it met before is still met (table in Results). Stage outputs still sit 45 to 73 mV apart with seeds 11, 23 and 41 at typical, and band 0 with seeds 11 and 41 stays 12% and 13% below nominal there while the band current moves by +1.9% and -11.3%, so with seed 11 the whole drop comes from the split. The bench reads no common-mode level, so that split is seen only in these runs.
 
 **Start-up under mismatch.** With seeds 11 and 37 the ring at band 0 took 3 to 4 ns to settle, and a measurement after 1.5 ns drifted by 0.5% to 0.9%. The seed runs measure after 4 ns.
 
