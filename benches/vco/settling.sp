@@ -42,10 +42,12 @@ Cwire_band_fast band_fast 0 {1f*wire_scale}
 
 * the vco block laid out flat, with the ring and band_dac on their own supplies
 xdac vdd_dac 0 vctrl band0 band1 band2 band3 band_fast vbp vbn vtp vtn band_dac
-xstage1 vdd_ring 0 vbp vbn vtp vtn ring_n ring_p p1 n1 ring_stage
-xstage2 vdd_ring 0 vbp vbn vtp vtn p1 n1 p2 n2 ring_stage
-xstage3 vdd_ring 0 vbp vbn vtp vtn p2 n2 p3 n3 ring_stage
-xstage4 vdd_ring 0 vbp vbn vtp vtn p3 n3 ring_p ring_n ring_stage
+xstage1 vdd_ring 0 vbp vbn vtp vtn ring_n ring_p p1 n1 top_common bottom_common ring_stage
+xstage2 vdd_ring 0 vbp vbn vtp vtn p1 n1 p2 n2 top_common bottom_common ring_stage
+xstage3 vdd_ring 0 vbp vbn vtp vtn p2 n2 p3 n3 top_common bottom_common ring_stage
+xstage4 vdd_ring 0 vbp vbn vtp vtn p3 n3 ring_p ring_n top_common bottom_common ring_stage
+Ctop_common top_common 0 {1f*wire_scale}
+Cbottom_common bottom_common 0 {1f*wire_scale}
 Cvbp vbp 0 {1f*wire_scale}
 Cvbn vbn 0 {1f*wire_scale}
 Cvtp vtp 0 {1f*wire_scale}
