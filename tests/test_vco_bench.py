@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -262,9 +263,10 @@ def test_flat_decks_follow_the_vco_block():
     vco = (root / "blocks" / "vco.sp").read_text()
     for name in ("sensitivity", "settling"):
         vco_bench.check_flat_vco(vco, (root / "benches" / "vco" / f"{name}.sp").read_text())
+    changed, count = re.subn(r"^(xstage3 .*) ring_stage$", r"\1 ring_stage_fast", vco, flags=re.MULTILINE)
+    assert count == 1
     with pytest.raises(SimulationError, match="xstage3"):
-        vco_bench.check_flat_vco(vco.replace("p2 n2 p3 n3 ring_stage", "p2 n2 p3 n3 ring_stage_fast"),
-                                 (root / "benches" / "vco" / "sensitivity.sp").read_text())
+        vco_bench.check_flat_vco(changed, (root / "benches" / "vco" / "sensitivity.sp").read_text())
 
 
 def test_sensitivity_known_answer():
