@@ -70,7 +70,7 @@ The pump current follows a 6-bit code, `icp[5:0]`, 10 uA to 44 uA at typical in 
 resistor of the filter's kind, so Icp·R holds over corners. The code is taken from the band, the
 speed bin and the half of the window where the filter's C1 node sits. `make pump-code` writes a
 first draft of that table for each corner (`model/pump_codes.toml`), with which the loop model
-gives 5.42 to 7.37 MHz and at least 62.8 degrees over every bin, both candidate bands and both
+gives 5.40 to 7.40 MHz and at least 62.9 degrees over every bin, both candidate bands and both
 halves at tt, ss and ff. The logic's single table over the corners is filled by the model bench,
 which is not built. The pump's sources and sinks are degenerated for 2% sigma a pair, with legs
 switched by the two top bits, and steer their idle current into a node buffered to `vctrl`. The

@@ -131,16 +131,16 @@ The fault run with the replica amplifier's inputs swapped (`tests/cases/faults/r
 
 For each case of bin, band and half of the window (0.40 to 0.50 VDD and 0.50 to 0.60 VDD) it runs the project's loop model (`model/pll_model.spread`, continuous and sampled, with the corner's R and C) at both ends of the half, each with its own ring gain and detector gain, and picks by a binary search the code whose range of bandwidth is centred on 5 MHz to 8 MHz on a log scale. It writes the codes to `model/pump_codes.toml`, which states that it is generated and by which command, keyed by corner, bin, band and half. The loop bench reads its code from it. This is a first draft per corner: the logic's single table by band, bin and half, with no corner, is filled later from the model bench.
 
-The runs on the committed design, after the band DAC was resized, gave:
+The runs on the committed design, after the ring's stages were joined through their common nodes, gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | cases (bin, band, half) | 28 | 26 | 28 |
-| codes | 5 to 12 | 8 to 21 | 4 to 17 |
-| least bandwidth (MHz) | 5.42 | 5.48 | 5.50 |
-| greatest bandwidth (MHz) | 7.37 | 7.33 | 7.28 |
-| least phase margin (deg) | 64.0 | 62.8 | 63.4 |
-| Kvco/N over the cases (MHz/V) | 140 to 227 | 115 to 198 | 118 to 224 |
+| codes | 5 to 13 | 8 to 21 | 5 to 20 |
+| least bandwidth (MHz) | 5.40 | 5.46 | 5.53 |
+| greatest bandwidth (MHz) | 7.40 | 7.29 | 7.29 |
+| least phase margin (deg) | 64.0 | 62.9 | 63.4 |
+| Kvco/N over the cases (MHz/V) | 139 to 226 | 114 to 197 | 109 to 212 |
 | DC current at code 0, 31, 63 at 0.50 VDD (uA) | 10.14, 27.00, 44.15 | 8.28, 21.28, 33.92 | 13.19, 35.34, 58.11 |
 | smallest and largest code step (uA) | 0.51, 0.76 | 0.32, 0.74 | 0.69, 0.95 |
 | device-points | 9.01e6 | 1.02e7 | 8.09e6 |
@@ -187,7 +187,7 @@ No case sits at code 0 or 63, but the codes lie low in the range (4 at ff), beca
 
 The excess falls with the switch size in every arrangement, so the charge that the switches themselves move at each switch-over is the main cause, and a make-before-break drive alone does not remove it. One-fin switches gave 6.7% but 3.2% of up against down at the ends of the window, so the band-coded design kept two fins, at 11% to 12% over the corners. The coded pump needs four (see the sink's headroom below). The code table and the loop model take the measured gain, so the loop's bandwidth holds, and the gain's spread over corners is what the excess costs.
 
-**No band-only current holds 5 MHz to 8 MHz.** On one band Kvco/N runs from 128 MHz/V (0.40 VDD, ss, N = 13) to 207 MHz/V (0.60 VDD, tt, N = 16), and the loop model gave 4.6 MHz to 8.1 MHz with one current. The band bits were replaced by a 6-bit code from 10 uA to 45 uA, which the logic takes from the band, the speed bin and the half of the window, and the draft table of `make pump-code` centres every case between 5.43 MHz and 7.37 MHz.
+**No band-only current holds 5 MHz to 8 MHz.** On one band Kvco/N runs from 128 MHz/V (0.40 VDD, ss, N = 13) to 207 MHz/V (0.60 VDD, tt, N = 16), and the loop model gave 4.6 MHz to 8.1 MHz with one current. The band bits were replaced by a 6-bit code from 10 uA to 45 uA, which the logic takes from the band, the speed bin and the half of the window, and the draft table of `make pump-code` centres every case between 5.40 MHz and 7.40 MHz.
 
 **One degeneration resistor over a 4.5 to 1 range.** With a fixed resistor the degeneration at code 63 is 4.5 times that at code 0. Sized for matching at code 0 (80 mV), it takes 360 mV at code 63, which the 0.2 V of headroom at the window's ends can't hold, and sized for headroom at code 63 it leaves code 0 about 20 mV, about 4% sigma of up against down by the estimate above. The degeneration of the diode, the sources and the sinks now has legs that `icp4` and `icp5` switch in, which hold 60 mV to 115 mV over every code for 14 more devices. Switching every bit would hold it flat, but costs 30 more devices in every run that holds the pump.
 
