@@ -329,3 +329,30 @@ below are the findings that the band range, the band choice and the pump code an
      - ``pump`` bench rows static_phase, reference_spur, pump_match_window and
        pump_match_sigma at every corner; ``make pump-code``; pending: the ``model`` bench and
        the logic bench's window cases
+
+Found on the benches of the band range
+--------------------------------------
+
+The ``vco`` bench's seed runs of the band range found one more failing case, which is entered
+here with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - With a few millivolts of offset between the ring's own band header and footer (seed 23
+       at tt, seeds 11, 23 and 41 at ss), the ring at band 0 and 0.40 VDD leaves its
+       differential mode. In common mode the four stages form an even ring, which latches with
+       both outputs of each stage equal, so the oscillation stops.
+     - critical
+     - Each stage's ``top`` and ``bottom`` join nodes common to the four stages through
+       10 kOhm, which carry no current on a nominal die. Band 0 runs about 4% faster at ff,
+       so the plan's band 0 edge at ff (3.15 GHz at 0.40 VDD) is missed by 1.7%.
+     - ``vco`` bench, row vco_seed_oscillation at every corner (met); rows
+       vco_band0_check_lo and vco_band15_check_hi (pending)

@@ -67,40 +67,40 @@ Every figure below comes from the schematic, from one run of the `vco` bench at 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band 0 at 0.30 VDD, `f_low_ghz` (GHz) | 2.31 | 2.06 | 3.02 |
-| band 15 at 0.70 VDD, `f_high_ghz` (GHz) | 6.484 | 4.999 | 8.903 |
-| band 0 at 0.40 VDD, `band0_check_lo_ghz` (GHz) | 2.36 | 2.10 | 3.09 |
-| band 15 at 0.60 VDD, `band15_check_hi_ghz` (GHz) | 6.23 | 4.83 | 8.57 |
-| band 15 at VDD, `f_max_ghz` (GHz) | 6.90 | 5.30 | 9.40 |
+| band 0 at 0.30 VDD, `f_low_ghz` (GHz) | 2.39 | 2.12 | 3.13 |
+| band 15 at 0.70 VDD, `f_high_ghz` (GHz) | 6.545 | 5.049 | 8.977 |
+| band 0 at 0.40 VDD, `band0_check_lo_ghz` (GHz) | 2.444 | 2.159 | 3.204 |
+| band 15 at 0.60 VDD, `band15_check_hi_ghz` (GHz) | 6.296 | 4.881 | 8.643 |
+| band 15 at VDD, `f_max_ghz` (GHz) | 6.96 | 5.35 | 9.48 |
 | least overlap of adjacent bands, `overlap_pct` (%) | 57.2 | 52.3 | 55.8 |
 | largest step D / span S, `step_share_max` | 0.428 | 0.477 | 0.442 |
 | band of bin 6 (4.75 GHz), `lock_band` | 10 | 15 | 5 |
-| lock voltage of bin 6, `lock_vctrl_v` (V) | 0.390 | 0.370 | 0.436 |
-| Kvco there, `kvco_at_lock_ghz_per_v` (GHz/V) | 3.60 | 2.72 | 3.77 |
-| Kvco/N of bin 0 over that of bin 6, `kvco_per_n_ratio` | 1.03 | 1.25 | 0.76 |
+| lock voltage of bin 6, `lock_vctrl_v` (V) | 0.370 | 0.351 | 0.408 |
+| Kvco there, `kvco_at_lock_ghz_per_v` (GHz/V) | 3.42 | 2.61 | 3.53 |
+| Kvco/N of bin 0 over that of bin 6, `kvco_per_n_ratio` | 0.98 | 1.22 | 0.68 |
 | ring and band DAC power at bin 6's band, 0.5 VDD, `vco_power_mw` (mW) | 1.86 | 1.51 | 2.46 |
 | buffer power (mW) | 0.04 | 0.04 | 0.05 |
 | buffer duty cycle (%) | 49.3 | 48.7 | 49.7 |
-| ring sensitivity at bin 6, df/f over dI/I, `ring_sensitivity` | 0.83 | 0.79 | 0.85 |
-| band path jitter, `band_path_jitter_ps` (ps) | 0.77 | 0.51 | 1.13 |
-| tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.88 | 0.92 | 0.73 |
-| both paths, `bias_jitter_ps` (ps) | 1.17 | 1.05 | 1.35 |
-| the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 1.03 | 1.04 | 0.98 |
+| ring sensitivity at bin 6, df/f over dI/I, `ring_sensitivity` | 0.80 | 0.76 | 0.82 |
+| band path jitter, `band_path_jitter_ps` (ps) | 0.77 | 0.51 | 1.12 |
+| tuning path jitter, `tuning_path_jitter_ps` (ps) | 0.80 | 0.87 | 0.76 |
+| both paths, `bias_jitter_ps` (ps) | 1.10 | 1.01 | 1.26 |
+| the ring's own headers and footers, `ring_bias_devices_jitter_ps` (ps) | 1.00 | 1.01 | 0.95 |
 | band settling after a two-band step, `band_settling_ns` (ns) | 9.0 | 14.5 | 5.8 |
 | offset across the filter resistors, `filter_offset_mv` (mV) | 0.76 | 2.20 | 0.17 |
 | `divider_errors_at_max` | 0 | 0 | 0 |
 | band 15 at 0.60 VDD, least over nominal and seeds, `band15_check_hi_seeds_min_ghz` (GHz) | 6.074 | 4.727 | 8.340 |
-| band 0 at 0.40 VDD, greatest over nominal and seeds, `band0_check_lo_seeds_max_ghz` (GHz) | 2.449 | 2.254 | 3.205 |
+| band 0 at 0.40 VDD, greatest over nominal and seeds, `band0_check_lo_seeds_max_ghz` (GHz) | 2.449 | 2.254 | 3.204 |
 | seed runs with no steady oscillation, `seed_rings_stopped` | 0 | 0 | 0 |
 | band current sigma over the seeds, `band_current_sigma_pct` (%) | 5.84 | 4.90 | 6.34 |
-| `device_points` | 2.25e+07 | 2.36e+07 | 2.21e+07 |
-| CPU time of the bench, `cpu_s` (s) | 434 | 416 | 474 |
+| `device_points` | 2.233e+07 | 2.343e+07 | 2.213e+07 |
+| CPU time of the bench, `cpu_s` (s) | 382 | 390 | 415 |
 
-The rows of the specification (range, overlap) and the own rows for the divider, bias jitter, band settling and the seeds' oscillation are met at every corner, and so is band 15 at 0.70 VDD against the plan's 5.00 GHz (5.049 GHz at ss). The ring and band DAC take 1.86 mW at typical, within 2.0 mW. The band step reaches 0.43 to 0.48 of a span against 0.4 (`vco_band_step`), and band 15 at 0.60 VDD reaches 4.88 GHz at ss against the plan's 4.90 GHz. The common nodes raised band 0 by about 4% at ff, so the plan's targets for band 0 at ff are now missed by a little: 3.13 GHz at 0.30 VDD against 3.10 GHz and 3.21 GHz at 0.40 VDD against 3.15 GHz. The specification's 3.25 GHz is met on both.
+The rows of the specification (range, overlap) and the own rows for the divider, bias jitter, band settling and the seeds' oscillation are met at every corner, and so is band 15 at 0.70 VDD against the plan's 5.00 GHz (5.049 GHz at ss). The ring and band DAC take 1.86 mW at typical, within 2.0 mW. The band step reaches 0.43 to 0.48 of a span against 0.4 (`vco_band_step`). On the nominal die band 15 at 0.60 VDD reaches 4.881 GHz at ss against the plan's 4.90 GHz (`vco_band15_check_hi`), and band 0 at 0.40 VDD reaches 3.204 GHz at ff against 3.15 GHz (`vco_band0_check_lo`). The stages' common nodes raised band 0 by about 4% at ff, so band 0 at 0.30 VDD at ff (3.13 GHz) also lies above the plan's 3.10 GHz. The specification's 3.25 GHz is met on both, with 1.4% to spare at 0.40 VDD at ff.
 
-The bias jitter is worst at bin 0 at every corner, because the lowest bands carry the least band current and so the largest relative noise: 1.17 ps at typical, 1.05 ps at ss and 1.35 ps at ff against 1.5 ps. The band path at bin 0 at ff gives 1.13 ps, above the plan's share of 1.0 ps for the filtered band path, and the tuning path stays within its 1.0 ps at every bin (0.92 ps at bin 0 at ss). At bin 6 the figures agree within 0.001 ps with those of the earlier bench, which measured the bias noise there alone.
+The bias jitter is worst at the low bins, because the lowest bands carry the least band current and so the largest relative noise: 1.10 ps at typical and 1.01 ps at ss (bin 0), and 1.26 ps at ff (bin 2, with bin 0 at 1.260 ps), against 1.5 ps. The band path at bins 0 to 2 at ff gives 1.01 to 1.12 ps, above the plan's share of 1.0 ps for the filtered band path, and the tuning path stays within its 1.0 ps at every bin (0.87 ps at bin 0 at ss).
 
-Against the earlier bench, which wrote its decks in Python, the figures are the same except for the following. Band 0's points above 0.30 VDD now step at 5 ps, the bench's longest step and that of every other point below 3.6 GHz, where the wide first guess gave 4 ps. They move by -0.02% to -0.03% at typical (band 0 at 0.40 VDD from 2.3577 to 2.3573 GHz), and through the steps of the bands above, those move by at most 0.004%. The overlap of bands 0 and 1 therefore reads 57.16% at typical instead of 57.24%, and Kvco/N, a slope through three of these points, moves by up to 0.05%. At ff, where bin 0 locks on band 0, `overlap_pct` reads 55.76%, `step_share_max` 0.442 and `kvco_per_n_ratio` 0.764, against 55.9%, 0.441 and 0.77 in the earlier table. The earlier bench was rerun at typical alone, so the comparison at ss and ff rests on that table's rounded figures. The sensitivity at bin 6 reads 0.8333 from two runs against 0.8336 from three, and the band currents move by less than 0.01% with the drain voltages from the mean of the two runs. `device_points` rose by about 1.0e6 a corner, the sensitivity at seven bins less the 0.46e6 that band 0 saves at typical. The CPU time rose by 72 to 104 s a corner, from 64 more tuning runs, the sensitivity at seven bins and 12 more noise runs, and its split was not measured.
+Against the bench that wrote its decks in Python, run on the same cells at typical before the stages' common nodes were added, the figures were the same except for the following. Band 0's points above 0.30 VDD now step at 5 ps, the bench's longest step and that of every other point below 3.6 GHz, where the wide first guess gave 4 ps. They moved by -0.02% to -0.03% (band 0 at 0.40 VDD from 2.3577 to 2.3573 GHz), and through the steps of the bands above, those moved by at most 0.004%. The overlap of bands 0 and 1 read 57.16% instead of 57.24%, and Kvco/N, a slope through three of these points, moved by up to 0.05%. The sensitivity at bin 6 read 0.8333 from two runs against 0.8336 from three, and the bias jitter at bin 6 agreed within 0.001 ps. The earlier bench was rerun at typical alone. `device_points` rose by about 1.0e6 a corner, the sensitivity at seven bins less the 0.46e6 that band 0 saves, and the CPU time by 72 to 104 s a corner, from 64 more tuning runs, the sensitivity at seven bins and 12 more noise runs.
 
 The band current misses its 1.5% at every corner by three to four times. At ss band 15 at 0.60 VDD falls to 4.727 GHz with seed 41 against 4.75 GHz. Every seed run at every corner oscillates steadily. At ff every seed row is met.
 
@@ -117,32 +117,32 @@ Each bin's band is the sequencer's: the search at 0.50 VDD, then the window chec
 | ss band, lock voltage (V) | 7, 0.367 | 8, 0.363 | 9, 0.391 | 11, 0.358 | 12, 0.382 | 13, 0.398 | 15, 0.351 |
 | ss Kvco/N (MHz/V) | 168 | 168 | 172 | 157 | 158 | 156 | 137 |
 | ff searched band | 0 | 0 | 1 | 2 | 3 | 4 | 5 |
-| ff band, lock voltage (V) | 0, 0.322 | 1, 0.328 | 1, 0.439 | 2, 0.433 | 3, 0.431 | 4, 0.426 | 5, 0.408 |
+| ff band, lock voltage (V) | 0, 0.323 | 1, 0.328 | 1, 0.439 | 2, 0.433 | 3, 0.431 | 4, 0.426 | 5, 0.408 |
 | ff Kvco/N (MHz/V) | 127 | 140 | 171 | 179 | 186 | 189 | 186 |
 
-Kvco/N of bin 0 is 0.98 times that of bin 6 at typical, 1.22 at ss and 0.69 at ff. Over the seven bins it lies between 177 and 195 MHz/V at typical, 137 and 172 at ss, and 127 and 189 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.370 V and 3.42 GHz/V, and the bias jitter is taken there. At ff bin 1 is searched to band 0 and moved to band 1 by the window check, since band 0 now lies about 4% higher than before the stages' common nodes were added.
+Kvco/N of bin 0 is 0.98 times that of bin 6 at typical, 1.22 at ss and 0.68 at ff. Over the seven bins it lies between 177 and 195 MHz/V at typical, 137 and 172 at ss, and 127 and 189 at ff. The earlier bench kept the band whose lock voltage lay nearest mid-supply, which put bin 6 at typical on band 11 at 2.80 GHz/V. The sequencer's rule keeps band 10 at 0.370 V and 3.42 GHz/V, and the bias jitter is taken there. At ff bin 1 is searched to band 0 and moved to band 1 by the window check, since band 0 now lies about 4% higher than before the stages' common nodes were added.
 
 The bias noise of every bin is taken at the band and lock voltage above, each with the ring's sensitivity measured there. Jitter is in ps rms at the bin's frequency, 10 kHz to 100 MHz after the loop, estimated from `.noise` and the measured sensitivity on the schematic. The runs are those of the results table (`signoff sim signoff/pll.toml vco --corner CORNER`).
 
 | Speed bin (N) | 0 (13) | 1 (14) | 2 (15) | 3 (16) | 4 (17) | 5 (18) | 6 (19) |
 |---|---|---|---|---|---|---|---|
-| tt ring sensitivity | 0.800 | 0.807 | 0.821 | 0.792 | 0.840 | 0.839 | 0.833 |
-| tt band path | 0.770 | 0.740 | 0.718 | 0.704 | 0.685 | 0.661 | 0.633 |
-| tt tuning path | 0.879 | 0.852 | 0.835 | 0.611 | 0.751 | 0.702 | 0.660 |
-| tt both paths | 1.169 | 1.128 | 1.101 | 0.932 | 1.016 | 0.964 | 0.914 |
-| tt ring's own headers and footers | 1.028 | 0.981 | 0.949 | 0.873 | 0.887 | 0.849 | 0.812 |
-| ss ring sensitivity | 0.724 | 0.736 | 0.739 | 0.763 | 0.748 | 0.765 | 0.789 |
-| ss band path | 0.509 | 0.495 | 0.486 | 0.470 | 0.453 | 0.436 | 0.423 |
-| ss tuning path | 0.920 | 0.861 | 0.748 | 0.753 | 0.626 | 0.622 | 0.617 |
-| ss both paths | 1.052 | 0.993 | 0.892 | 0.888 | 0.772 | 0.760 | 0.748 |
-| ss ring's own headers and footers | 1.037 | 0.995 | 0.949 | 0.934 | 0.878 | 0.864 | 0.859 |
-| ff ring sensitivity | 0.826 | 0.824 | 0.831 | 0.839 | 0.811 | 0.824 | 0.851 |
-| ff band path | 1.130 | 1.084 | 1.050 | 1.020 | 0.951 | 0.944 | 0.908 |
-| ff tuning path | 0.734 | 0.706 | 0.691 | 0.680 | 0.631 | 0.589 | 0.677 |
-| ff both paths | 1.347 | 1.293 | 1.257 | 1.226 | 1.142 | 1.113 | 1.133 |
-| ff ring's own headers and footers | 0.980 | 0.927 | 0.889 | 0.856 | 0.791 | 0.771 | 0.766 |
+| tt ring sensitivity | 0.767 | 0.774 | 0.789 | 0.796 | 0.801 | 0.811 | 0.801 |
+| tt band path | 0.765 | 0.733 | 0.710 | 0.682 | 0.669 | 0.654 | 0.622 |
+| tt tuning path | 0.795 | 0.784 | 0.779 | 0.765 | 0.698 | 0.663 | 0.621 |
+| tt both paths | 1.103 | 1.073 | 1.054 | 1.025 | 0.967 | 0.932 | 0.879 |
+| tt ring's own headers and footers | 1.004 | 0.957 | 0.926 | 0.890 | 0.856 | 0.831 | 0.789 |
+| ss ring sensitivity | 0.699 | 0.713 | 0.733 | 0.736 | 0.751 | 0.771 | 0.761 |
+| ss band path | 0.506 | 0.492 | 0.474 | 0.463 | 0.446 | 0.434 | 0.416 |
+| ss tuning path | 0.870 | 0.820 | 0.809 | 0.717 | 0.701 | 0.676 | 0.590 |
+| ss both paths | 1.006 | 0.956 | 0.938 | 0.854 | 0.831 | 0.803 | 0.722 |
+| ss ring's own headers and footers | 1.015 | 0.977 | 0.952 | 0.910 | 0.890 | 0.878 | 0.835 |
+| ff ring sensitivity | 0.783 | 0.785 | 0.805 | 0.816 | 0.818 | 0.827 | 0.818 |
+| ff band path | 1.122 | 1.077 | 1.007 | 0.983 | 0.949 | 0.929 | 0.897 |
+| ff tuning path | 0.573 | 0.576 | 0.761 | 0.738 | 0.712 | 0.688 | 0.631 |
+| ff both paths | 1.260 | 1.222 | 1.262 | 1.229 | 1.186 | 1.155 | 1.097 |
+| ff ring's own headers and footers | 0.950 | 0.901 | 0.881 | 0.850 | 0.813 | 0.788 | 0.748 |
 
-Both paths grow towards the low bins, whose bands carry less current. The tuning path also follows the lock voltage, so bin 3 at typical, which locks low on band 8 (0.313 V), has the least tuning-path jitter there. Bin 0 is the worst bin for every path at every corner.
+Both paths grow towards the low bins, whose bands carry less current. The tuning path also follows the lock voltage, so at ff bins 0 and 1, which lock low on bands 0 and 1 (0.32 to 0.33 V), have less tuning-path jitter than bin 2, which locks at 0.439 V on band 1. Bin 0 is the worst bin for every path at tt and ss, and at ff for the band path and the ring's own devices, while bin 2 is the worst there for the tuning path and both paths together (1.262 against 1.260 ps at bin 0).
 
 Kvco/N at the window check's edges on the two bands that the window check can choose between, for bins 0 and 6 (MHz/V, at 0.40, 0.50 and 0.60 VDD):
 
@@ -152,7 +152,7 @@ Kvco/N at the window check's edges on the two bands that the window check can ch
 | tt, bin 6 | 141, 171, 201 (band 10) | 146, 176, 206 (band 11) |
 | ss, bin 0 | 125, 153, 181 (band 7) | 139, 168, 197 (band 8) |
 | ss, bin 6 | 114, 132, 150 (band 15) | none above band 15 |
-| ff, bin 0 | 117, 144, 172 (band 0) | 136, 167, 199 (band 1) |
+| ff, bin 0 | 116, 144, 172 (band 0) | 136, 167, 199 (band 1) |
 | ff, bin 6 | 141, 170, 199 (band 5) | 151, 181, 212 (band 6) |
 
 On one band Kvco/N still rises by a third to a half from 0.40 to 0.60 VDD, since the tuning law was not changed in this work. The tuning curves at typical are in `doc/plots/vco_tuning_tt.png`, drawn by `benches/plot_vco.py` from the bench's command log.
@@ -161,23 +161,23 @@ On one band Kvco/N still rises by a third to a half from 0.40 to 0.60 VDD, since
 
 | Seed | tt band 0 at 0.40 VDD | tt band 15 at 0.60 VDD | ss band 0 | ss band 15 | ff band 0 | ff band 15 |
 |---|---|---|---|---|---|---|
-| nominal | 2.44 | 6.30 | 2.16 | 4.88 | 3.21 | 8.64 |
-| 11 | 2.15 | 6.10 | 2.06 | 4.75 | 2.69 | 8.37 |
-| 23 | 2.30 | 6.50 | 2.25 | 5.01 | 2.79 | 8.93 |
-| 37 | 2.45 | 6.57 | 2.22 | 5.06 | 3.08 | 9.02 |
-| 41 | 2.13 | 6.07 | 2.00 | 4.73 | 2.66 | 8.34 |
-| 59 | 2.45 | 6.29 | 2.17 | 4.88 | 3.19 | 8.62 |
+| nominal | 2.444 | 6.296 | 2.159 | 4.881 | 3.204 | 8.643 |
+| 11 | 2.147 | 6.099 | 2.056 | 4.750 | 2.695 | 8.369 |
+| 23 | 2.299 | 6.501 | 2.254 | 5.010 | 2.794 | 8.929 |
+| 37 | 2.448 | 6.567 | 2.219 | 5.056 | 3.078 | 9.017 |
+| 41 | 2.127 | 6.074 | 2.003 | 4.727 | 2.663 | 8.340 |
+| 59 | 2.449 | 6.290 | 2.166 | 4.885 | 3.194 | 8.619 |
 
 Frequencies are in GHz. Every run oscillated steadily after 4 ns.
 
 | Seed | tt band 0 current | tt band 15 current | ss band 0 | ss band 15 | ff band 0 | ff band 15 |
 |---|---|---|---|---|---|---|
 | 11 | 1.9 | 2.4 | 1.6 | 2.2 | 2.1 | 2.4 |
-| 23 | -4.0 | -5.1 | -3.9 | -4.8 | -3.5 | -4.8 |
+| 23 | -3.9 | -5.1 | -3.9 | -4.8 | -3.5 | -4.8 |
 | 37 | -3.4 | -2.4 | -3.0 | -2.6 | -3.7 | -2.1 |
 | 41 | -11.3 | -8.2 | -9.3 | -6.9 | -12.4 | -8.8 |
 | 59 | -3.4 | -1.5 | -2.6 | -1.1 | -4.1 | -1.8 |
-| sigma | 5.84 | 4.62 | 4.90 | 4.09 | 6.34 | 4.77 |
+| sigma | 5.84 | 4.62 | 4.90 | 4.09 | 6.34 | 4.78 |
 
 Band currents are departures from nominal in percent. The nominal band current is 466 uA at band 0 and 1496 uA at band 15 at typical.
 
@@ -209,7 +209,9 @@ The run of band 15 with vctrl at VDD also places the divider at ratio 19 behind 
 ## Open items
 
 - The band current misses 1.5% sigma by three to four times, and with it band 15 over the seeds at ss. Sizing and degeneration in the chain leave about 5% to 6% (attempts below), so the next design has to degenerate the ring's band devices, with matched resistors under the band diodes, or carry the full-scale trim of the band current that the plan allows. A trim needs control bits on the `vco` block and a step in the sequencer.
-- The band path at bin 0 at ff gives 1.13 ps, above the plan's share of 1.0 ps for the filtered band path, though the total bias jitter (1.35 ps) meets its 1.5 ps.
+- The band path at bins 0 to 2 at ff gives 1.01 to 1.12 ps, above the plan's share of 1.0 ps for the filtered band path, though the total bias jitter (at most 1.26 ps) meets its 1.5 ps.
+- On the nominal die the range misses the plan's edges by a little: band 15 at 0.60 VDD reaches 4.881 GHz at ss against 4.90 GHz, and band 0 at 0.40 VDD reaches 3.204 GHz at ff against 3.15 GHz. A common scale of the band current moves the two edges at different rates, so one of them is missed whatever the scale (see the design failure "Band 15 short at ss on the nominal die").
+- The stages' common nodes keep a die out of the common-mode latch, but with seeds 11, 23 and 41 at typical the stage outputs' mean levels still sit 45 to 73 mV apart, and band 0 with seeds 11 and 41 runs 12% to 13% below nominal. The seed runs report only the frequency, not this spread. The 10 kOhm resistors' own noise is not in the bias jitter estimate.
 
 ## Band current under mismatch
 
@@ -324,6 +326,8 @@ With the kept design the bench (`signoff sim signoff/pll.toml vco --corner CORNE
 **Mirror chain at full current.** With the old chain's ratios carrying the whole band current, the DAC drew 0.88 mA at band 15, 0.33 mA of it in the reference, sum, fine and middle stages. The chain now runs at the reference's level, and the output stage multiplies the middle stage's current by 2.5.
 
 **Band range short at the corners.** Band steps of 6% of the unit (weights 1.06, 1.25 and 1.55) left band 15 at 0.7 VDD at 4.5 GHz at ss while band 0 at 0.3 VDD was at 3.4 GHz at ff, because the PMOS reference spreads by about 1.5 from ss to ff. The weights are back at steps of 10% of the unit, 1.4 and 2.0.
+
+**Band 15 short at ss on the nominal die.** Before the stages' common nodes were added, band 15 at 0.60 VDD reached 4.830 GHz at ss against the plan's 4.90 GHz, while band 0 at 0.40 VDD at ff sat at 3.091 GHz, 1.9% below its 3.15 GHz. The two edges kept a ratio of 1.563 against the 1.556 that both need, so a common scale of the band current looked enough. N11 at 146 fins in place of 142 (2.8% more band current) gave 4.886 GHz at ss and 3.149 GHz at ff, from tuning runs at those two points alone on an edited copy of the cells. Band 15 at ss follows its current at about 0.4 of the rate at which band 0 follows it at ff, because the ring at ss, 125 C and 0.665 V is near the end of its current range, so the ratio fell to 1.552 and no common scale meets both edges. N11 stays at 142 fins. The common nodes then moved band 0 at ff up by 3.7% and band 15 at ss by 1.1%, to 3.204 and 4.881 GHz, a ratio of 1.523. A wider band range at ss needs more tuning gain at the window's top or faster stages at ss, both of which the band step row already trades against (see "Band range short at the corners" and "Band step above 0.4 of a span").
 
 **Header filter too slow at ss.** With 12 pF, and 10 pF after it, `vbp` was still 26% of a two-band step from its final value when a 24 ns bypass ended at ss. The header diode follows the footer diode through N25 and settles after it. The capacitors are now 7 pF, the bypass switches 64 fins and the bypass 28 ns.
 
