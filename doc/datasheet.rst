@@ -61,9 +61,10 @@ Results
 -------
 
 All figures come from the schematic with estimated wire loads and junction areas, from the bench
-named beside each in the full CI run of cd193de, at the corners of the locked limits. The table of rows with their limits and
+named beside each in the full CI run of 748d2f5, at the corners of the locked limits. The table of rows with their limits and
 runs is in the README, and each block's note in ``doc/notes/`` gives every figure of its bench.
-The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivity.
+The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivity, the worst of
+the seven speed bins.
 
 .. list-table::
    :header-rows: 1
@@ -74,14 +75,14 @@ The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivi
      - ff
      - Bench
    * - band 0 at 0.30 VDD, band 15 at 0.70 VDD (GHz)
-     - 2.31, 6.48
-     - 2.06, 5.00
-     - 3.02, 8.90
+     - 2.39, 6.55
+     - 2.12, 5.05
+     - 3.13, 8.98
      - ``vco``
    * - least overlap of adjacent bands (%)
      - 57.2
      - 52.3
-     - 55.9
+     - 55.8
      - ``vco``
    * - band current spread over five seeds (%)
      - 5.84
@@ -89,14 +90,14 @@ The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivi
      - 6.34
      - ``vco``
    * - Kvco/N at speed bins 0 and 6, sequencer's band (MHz/V)
-     - 195, 190
-     - 179, 143
-     - 152, 199
+     - 177, 180
+     - 168, 137
+     - 127, 186
      - ``vco``
-   * - bias jitter of both ring bias paths, estimate (ps)
-     - 0.91
-     - 0.75
-     - 1.13
+   * - bias jitter of both ring bias paths, worst speed bin, estimate (ps)
+     - 1.10
+     - 1.01
+     - 1.26
      - ``vco``
    * - band settling after a two-band step (ns)
      - 9.0
@@ -114,14 +115,14 @@ The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivi
      - 7, 21.0
      - ``loop``
    * - static phase, worst of nominal and five seeds at three codes (ps)
-     - 5.43
-     - 6.82
-     - 4.89
+     - 4.95
+     - 5.05
+     - 4.27
      - ``pump``
    * - reference spur (dBc)
-     - -85.5
-     - -89.1
-     - -83.6
+     - -86.0
+     - -89.4
+     - -84.1
      - ``pump``
    * - FLL offset before and after trim, worst of five seeds (%)
      - 1.56, 0.22
@@ -129,14 +130,14 @@ The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivi
      - 2.18, 0.33
      - ``fll``
    * - peak-to-peak phase error, last 20 cycles of the settling run (ps)
-     - 1.64
-     - 4.62
-     - 0.05
+     - 1.37
+     - 4.63
+     - 0.01
      - ``loop``
    * - supply power locked at 4.75 GHz, corrector not built (mW)
-     - 2.16
-     - 1.78
-     - 2.88
+     - 2.12
+     - 1.75
+     - 2.82
      - ``loop``, ten transistor cycles
 
 Control sequence

@@ -21,40 +21,40 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 ## Results
 
 Every figure below comes from the schematic (no layout exists), from the bench named in the
-table, in the full CI run of commit cd193de (`signoff run signoff/pll.toml`, recorded under Using
-it). The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, and no
-random-jitter figure of the whole loop exists yet. The bias jitter, now the worst of the seven
-speed bins, and the ff figures of band_overlap and vco_band_step come from one run of the `vco`
-bench at each corner on its decks (`signoff sim signoff/pll.toml vco --corner CORNER`), as in the
-oscillator note. Rows marked pending are missed and stand on `signoff/pending` with their reasons.
+table, in the full CI run of commit 748d2f5 (`signoff run signoff/pll.toml`, recorded under Using
+it). The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, the worst
+of the seven speed bins, and no random-jitter figure of the whole loop exists yet. Rows marked
+pending are missed and stand on `signoff/pending` with their reasons.
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low, band 0 at 0.30 VDD (GHz) | at most 3.25 | 2.31 | 2.06 | 3.02 | `vco` |
-| range_high, band 15 at 0.70 VDD (GHz) | at least 4.75 | 6.48 | 5.00 | 8.90 | `vco` |
+| range_low, band 0 at 0.30 VDD (GHz) | at most 3.25 | 2.39 | 2.12 | 3.13 | `vco` |
+| range_high, band 15 at 0.70 VDD (GHz) | at least 4.75 | 6.55 | 5.05 | 8.98 | `vco` |
 | band_overlap (%) | at least 20 | 57.2 | 52.3 | 55.8 | `vco` |
 | divider_at_ring_max (own row), miscounts | 0 | 0 | 0 | 0 | `vco` |
-| bias_jitter (own row), both bias paths, worst speed bin, estimate (ps) | at most 1.5 | 1.17 | 1.05 | 1.35 | `vco` |
+| bias_jitter (own row), both bias paths, worst speed bin, estimate (ps) | at most 1.5 | 1.10 | 1.01 | 1.26 | `vco` |
 | band_settling (own row), two-band step (ns) | at most 32 | 9.0 | 14.5 | 5.8 | `vco` |
-| vco_seed_band15 (own row), band 15 at 0.60 VDD, least over five seeds (GHz) | at least 4.75 | 6.01 | 4.67, pending | 8.26 | `vco` |
-| vco_seed_band0 (own row), band 0 at 0.40 VDD, greatest over five seeds (GHz) | at most 3.25 | 2.36 | 2.17 | 3.09 | `vco` |
-| vco_seed_oscillation (own row), seed runs with no steady ring | 0 | 1, pending | 3, pending | 0 | `vco` |
+| vco_seed_band15 (own row), band 15 at 0.60 VDD, least over five seeds (GHz) | at least 4.75 | 6.07 | 4.73, pending | 8.34 | `vco` |
+| vco_seed_band0 (own row), band 0 at 0.40 VDD, greatest over five seeds (GHz) | at most 3.25 | 2.45 | 2.25 | 3.20 | `vco` |
+| vco_seed_oscillation (own row), seed runs with no steady ring | 0 | 0 | 0 | 0 | `vco` |
 | vco_band_current_sigma (own row), over five seeds (%) | at most 1.5 | 5.84, pending | 4.90, pending | 6.34, pending | `vco` |
 | vco_band_step (own row), largest step over a band's span | at most 0.4 | 0.428, pending | 0.477, pending | 0.442, pending | `vco` |
-| vco_band15_ss (own row), band 15 at 0.70 VDD (GHz) | at least 5.00 | 6.48 | 4.999, pending | 8.90 | `vco` |
-| static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 5.43 | 6.82 | 4.89 | `pump` |
-| reference_spur (dBc) | at most -35 | -85.5 | -89.1 | -83.6 | `pump` |
-| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.37 | 2.01, 2.32 | 0.08, 2.47 | `pump` |
+| vco_band15_ss (own row), band 15 at 0.70 VDD (GHz) | at least 5.00 | 6.55 | 5.05 | 8.98 | `vco` |
+| vco_band15_check_hi (own row), band 15 at 0.60 VDD (GHz) | at least 4.90 | 6.30 | 4.88, pending | 8.64 | `vco` |
+| vco_band0_check_lo (own row), band 0 at 0.40 VDD (GHz) | at most 3.15 | 2.44 | 2.16 | 3.20, pending | `vco` |
+| static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 4.95 | 5.05 | 4.27 | `pump` |
+| reference_spur (dBc) | at most -35 | -86.0 | -89.4 | -84.1 | `pump` |
+| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.37 | 2.01, 2.33 | 0.08, 2.47 | `pump` |
 | fll_offset_before and fll_offset_after (own rows), worst of five seeds (%) | 30, 0.5 | 1.56, 0.22 | 1.23, 0.19 | 2.18, 0.33 | `fll` |
-| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | 0.42 | 0.12 | 0.49 | `fll` |
+| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | 0.44 | 0.16 | 0.55 | `fll` |
 | fll_trim_carry_min and fll_trim_carry_max (own rows), step at a carry (LSB) | 0.5 to 1.5 | 0.99 to 1.00 | 1.02 to 1.09 | 0.87 to 0.97 | `trim_bank` |
-| fll_handover_tt (own row) (%) | at most 0.5 | 0.42 | | | `fll` |
-| lock_start, phase error at the start (ps) | at least 100 | 118.9 | 124.7 | 118.6 | `loop`, settling run |
-| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.64 | 4.62 | 0.05 | `loop`, settling run |
+| fll_handover_tt (own row) (%) | at most 0.5 | 0.44 | | | `fll` |
+| lock_start, phase error at the start (ps) | at least 100 | 120.3 | 125.4 | 119.4 | `loop`, settling run |
+| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.37 | 4.63 | 0.01 | `loop`, settling run |
 | lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| model_agreement, worst of three runs (%) | at most 20 | 16.53 | 16.77 | 15.79 | `loop`, all runs |
+| model_agreement, worst of three runs (%) | at most 20 | 16.27 | 16.84 | 15.59 | `loop`, all runs |
 | lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| power, without the corrector (mW) | at most 20 with it | 2.16 | 1.78 | 2.88 | `loop`, ten transistor cycles |
+| power, without the corrector (mW) | at most 20 with it | 2.12 | 1.75 | 2.82 | `loop`, ten transistor cycles |
 
 The ring's bias is split in two paths. The band current comes from a 16-fin PMOS at full drive
 through a chain of mirrors degenerated by resistors of one kind, is filtered by 3.5 MOhm and 7 pF
@@ -62,9 +62,11 @@ on each of its nodes outside the loop, and is bypassed by `band_fast` for 28 ns 
 change. Its spread over the named seeds fell from 17% to 21% sigma to 4.9% to 6.3%, which is still
 three to four times the 1.5% allowed, because the band diodes and the ring's band devices carry no
 degeneration. The tuning current from `vctrl` reaches its own header and footer segments in every
-stage, scaled with the band. On the band that the sequencer keeps for each speed bin
-(`model/band_choice.py`, the search at mid-supply and the window check), Kvco/N of bin 0 is 1.03,
-1.25 and 0.76 times that of bin 6 at tt, ss and ff, and every bin locks between 0.45 and 0.59 VDD.
+stage, scaled with the band. Each stage's top and bottom join nodes common to the four stages
+through 10 kOhm, so that an offset between a stage's band header and footer can't latch the
+ring's common mode. On the band that the sequencer keeps for each speed bin
+(`model/band_choice.py`, the search at mid-supply and the window check), Kvco/N of bin 0 is 0.98,
+1.22 and 0.68 times that of bin 6 at tt, ss and ff, and every bin locks between 0.44 and 0.60 VDD.
 
 The pump current follows a 6-bit code, `icp[5:0]`, 10 uA to 44 uA at typical in equal steps from a
 resistor of the filter's kind, so Icp·R holds over corners. The code is taken from the band, the
@@ -82,7 +84,7 @@ its results with their runs, and its design failures.
 The loop bench's settling run uses a behavioural ring and divider fitted at the corner, and its ten
 transistor cycles every block on transistors, with the FLL held open. Its model takes the pump's
 gain near zero phase at the table's code, which is 14% to 20% above the DC current; the settling
-run's large phase errors follow the DC current more closely, so the agreement is 15.8% to 16.8%
+run's large phase errors follow the DC current more closely, so the agreement is 15.6% to 16.8%
 against 20%. `make lock-full` runs the whole loop on transistors at typical outside CI, and it
 was not run on this design.
 
@@ -92,14 +94,14 @@ Every bench prints the device-points that it spent (BSIM-CMG devices times time 
 
 | Bench | Device-points a corner | CPU a corner (s, user and system) |
 |---|---|---|
-| `vco` | 2.12e7 to 2.26e7 | 334 to 362 |
+| `vco` | 2.21e7 to 2.34e7 | 384 to 425 |
 | `divider` | 1.3e7 to 2.6e7, not run by CI, since no row uses it | 177 to 486 |
-| `pump` | 7.5e6, and as much again for the fault | 95 to 108 |
-| `fll` | 8.10e7 to 8.80e7 | 1,386 to 1,548 |
+| `pump` | 7.5e6, and as much again for the fault | 97 to 107 |
+| `fll` | 8.10e7 to 8.80e7 | 1,484 to 1,582 |
 | `trim_bank` | none (small-signal runs only) | under 1 |
-| `loop` | 7.04e7 | 945 to 1,100 |
+| `loop` | 7.04e7 | 929 to 1,077 |
 
-The figures of this table come from the full CI run of cd193de under Using it, except the
+The figures of this table come from the full CI run of 748d2f5 under Using it, except the
 divider's, which come from its own runs at each corner on an earlier design. The `fll` and `loop`
 benches are above the plan's shares (5e7 a corner each); the `loop` bench grew from 6.55e7 with
 the pump's 18 added devices.
@@ -122,15 +124,14 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make test` | installs the Python packages, netlists the cells, runs the project's tests and then `signoff run signoff/pll.toml` |
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
 | `make pump-code` | the pump code that centres each bin, band and window half against the loop model at tt, ss and ff, written to `model/pump_codes.toml`, outside CI |
+| `make vco-decks` | runs each plain deck of the `vco` bench (`benches/vco/`) by itself at typical with its default parameters, outside CI |
 
 CI runs `.ci/run`, which calls `make test`. The last full run of it, on a clean clone of commit
-450e265 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 24 minutes 0 seconds
-of wall time, within the 30 minutes that CI aims at, with 9,453 s of user and 52 s of system CPU.
-Every row's figure at every corner was the same as in the run of cd193de before it, which took
-25 minutes 51 seconds.
-Its benches printed 5.74e8 device-points in all: `vco` 2.12e7 to 2.26e7 a corner, `pump` 7.5e6 a
+748d2f5 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 23 minutes 44 seconds
+of wall time, within the 30 minutes that CI aims at, with 9,409 s of user and 63 s of system CPU.
+Its benches printed 5.77e8 device-points in all: `vco` 2.21e7 to 2.34e7 a corner, `pump` 7.5e6 a
 corner and as much again for the fault, `fll` 8.10e7 to 8.80e7, `loop` 7.04e7 and `trim_bank`
-none. The fault run failed `static_phase` at 152 to 212 ps. Every ngspice run of every bench takes
+none. The fault run failed `static_phase` at 189 to 256 ps. Every ngspice run of every bench takes
 a core from one pool, so no more runs go at once than the machine has cores; `doc/notes/ci.md`
 gives the earlier runs and what still lengthens the run.
 

@@ -23,13 +23,14 @@ CPU is the user and system time of the whole run.
 | 3aa622c | 23 min 9 s | 8,675 s + 43 s | 5.66e8 | SIGNOFF OPEN |
 | cd193de | 25 min 51 s | 9,054 s + 46 s | 5.74e8 | SIGNOFF OPEN |
 | 450e265 | 24 min 0 s | 9,453 s + 52 s | 5.74e8 | SIGNOFF OPEN |
+| 748d2f5 | 23 min 44 s | 9,409 s + 63 s | 5.77e8 | SIGNOFF OPEN |
 
 In the run of 065e603 the benches' own CPU a corner was: `fll` 1,519 to 1,554 s, `loop` 903 to
 981 s, `vco` 288 to 302 s, `pump` 124 to 133 s (and as much again for the fault), `trim_bank`
 under 1 s; in the run of 3aa622c, which changed only the pool's queue check and put the bench
 order of `pll.toml` back, `fll` 1,374 to 1,560 s, `loop` 895 to 969 s, `vco` 264 to 280 s and
 `pump` 107 to 117 s. The runs of 663ed54 read `fll` 2,307 to 2,438 s and `loop` 1,351 to 1,384 s for the
-same device-points. The run of cd193de has the coded pump, the resized band DAC and the seed runs of the `vco` bench: `vco` 2.12e7 to 2.26e7 device-points and 334 to 362 s a corner, `pump` 7.5e6 and 95 to 108 s (the fault 104 to 121 s), `fll` 8.10e7 to 8.80e7 and 1,386 to 1,548 s, `loop` 7.04e7 and 945 to 1,100 s.
+same device-points. The run of cd193de has the coded pump, the resized band DAC and the seed runs of the `vco` bench: `vco` 2.12e7 to 2.26e7 device-points and 334 to 362 s a corner, `pump` 7.5e6 and 95 to 108 s (the fault 104 to 121 s), `fll` 8.10e7 to 8.80e7 and 1,386 to 1,548 s, `loop` 7.04e7 and 945 to 1,100 s. The run of 748d2f5 has the `vco` bench on its decks with the bias noise at every speed bin, and the ring's common nodes: `vco` 2.21e7 to 2.34e7 and 384 to 425 s a corner, `pump` 97 to 107 s (the fault 89 to 96 s), `fll` 1,484 to 1,582 s and `loop` 929 to 1,077 s for the same device-points as before.
 
 ## Design failures
 

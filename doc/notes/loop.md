@@ -123,29 +123,31 @@ plain DC source and leaves the circuit the same.
 | `cpu_s` | 772 | 653 | 668 |
 
 The table above was taken with the band-coded pump and the model on the DC current. The full CI
-run of cd193de (coded pump, resized band DAC, `signoff run signoff/pll.toml`) gave:
+run of 748d2f5 (coded pump, resized band DAC, the ring's stages joined through their common nodes,
+the pump code redrafted on that ring; `signoff run signoff/pll.toml`) gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | `band`, `window_half`, `icp_code` | 10, 1, 7 | 15, 1, 16 | 5, 1, 7 |
-| `detector_gain_ua` | 16.33 | 18.00 | 21.01 |
-| `start_error_ps` | 118.90 | 124.69 | 118.59 |
-| `wander_ps` | 1.640 | 4.618 | 0.045 |
-| `static_error_ps` | -5.11 | -13.02 | -0.88 |
-| `agreement_settle_pct`, `agreement_late_pct`, `agreement_early_pct` | 16.53, 5.47, 7.99 | 16.77, 3.13, 6.27 | 15.79, 7.51, 15.05 |
+| `detector_gain_ua` | 16.32 | 18.02 | 21.01 |
+| `start_error_ps` | 120.29 | 125.44 | 119.41 |
+| `wander_ps` | 1.365 | 4.631 | 0.011 |
+| `static_error_ps` | -3.80 | -12.49 | -0.27 |
+| `agreement_settle_pct`, `agreement_late_pct`, `agreement_early_pct` | 16.27, 5.10, 6.38 | 16.84, 3.26, 5.38 | 15.59, 6.76, 9.75 |
 | `count_errors`, `wrong_sign_runs` | 0, 0 | 0, 0 | 0, 0 |
-| `power_without_corrector_mw` | 2.161 | 1.776 | 2.883 |
+| `power_without_corrector_mw` | 2.120 | 1.747 | 2.824 |
 | `device_points` | 7.04e7 | 7.05e7 | 7.04e7 |
-| `cpu_s` | 952 | 945 | 1100 |
+| `cpu_s` | 974 | 929 | 1077 |
 
 The settling agreement rose from a few percent because the model now takes the gain near zero
 phase, which the settling run's large phase errors do not follow (see the pump notes). The run
 costs more than the 6.55e7 of the band-coded pump, because the pump has 18 more devices. The power
 rose by about 0.6 mW with the resized band DAC. At ff every transistor run found no operating point
-from the detector's ramped supply alone and started from its second start (the nodeset on `up` and
-`dn` with `noopiter`); see the design failures.
+from the detector's ramped supply alone. In the run of cd193de each started from its second start
+(the nodeset on `up` and `dn` with `noopiter`), and in the run of 748d2f5, with the ring's common
+nodes, each needed the third (the same with a lower gmin); see the design failures.
 
-Every row the bench feeds is met at every corner in the CI run of cd193de, `power` apart, which waits for the corrector. The earlier drift of the transistor runs at ff against the model (about 1.6 ps a cycle) was mended by the finer step of the transistor runs, as the design failures below give. Power covers
+Every row the bench feeds is met at every corner in the CI run of 748d2f5, `power` apart, which waits for the corrector. The earlier drift of the transistor runs at ff against the model (about 1.6 ps a cycle) was mended by the finer step of the transistor runs, as the design failures below give. Power covers
 the bias, ring, buffer, divider, PFD, pump, filter and FLL held in reset, without the reference
 driver.
 
@@ -275,4 +277,6 @@ nodeset helped on one band DAC and not on the next. Each transistor run now trie
 turn, and only where the log shows that no operating point was found: the corner's own start
 (the ramped detector alone at ff), the nodeset with `noopiter`, and `noopiter` with gmin below its
 default. None adds a shunt or acts after the operating point. In the CI run of cd193de the second
-start served every transistor run at ff.
+start served every transistor run at ff. In the CI run of 748d2f5, with the ring's stages joined through their common
+nodes, the first two starts found no operating point in any of the three runs at ff and the third
+served them all, so one more change of the kind would leave the runs at ff with no start left.
