@@ -129,7 +129,8 @@ that everything that failed is on the pending list, `signoff/pending`.
 CI runs `.ci/run`, which calls `make test`. The last full run of it, on a clean clone of commit
 748d2f5 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 23 minutes 44 seconds
 of wall time, within the 30 minutes that CI aims at, with 9,409 s of user and 63 s of system CPU.
-Its benches printed 5.77e8 device-points in all: `vco` 2.21e7 to 2.34e7 a corner, `pump` 7.5e6 a
+A second run on a clean clone of d9adb26, which changed only documents, gave the same figure for
+every row at every corner in 22 minutes 49 seconds. Its benches printed 5.77e8 device-points in all: `vco` 2.21e7 to 2.34e7 a corner, `pump` 7.5e6 a
 corner and as much again for the fault, `fll` 8.10e7 to 8.80e7, `loop` 7.04e7 and `trim_bank`
 none. The fault run failed `static_phase` at 189 to 256 ps. Every ngspice run of every bench takes
 a core from one pool, so no more runs go at once than the machine has cores; `doc/notes/ci.md`

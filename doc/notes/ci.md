@@ -24,6 +24,7 @@ CPU is the user and system time of the whole run.
 | cd193de | 25 min 51 s | 9,054 s + 46 s | 5.74e8 | SIGNOFF OPEN |
 | 450e265 | 24 min 0 s | 9,453 s + 52 s | 5.74e8 | SIGNOFF OPEN |
 | 748d2f5 | 23 min 44 s | 9,409 s + 63 s | 5.77e8 | SIGNOFF OPEN |
+| d9adb26 | 22 min 49 s | 8,887 s + 55 s | 5.77e8 | SIGNOFF OPEN |
 
 In the run of 065e603 the benches' own CPU a corner was: `fll` 1,519 to 1,554 s, `loop` 903 to
 981 s, `vco` 288 to 302 s, `pump` 124 to 133 s (and as much again for the fault), `trim_bank`
