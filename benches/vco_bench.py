@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import bias_noise  # noqa: E402
 import decks  # noqa: E402
+import edges  # noqa: E402
 import mismatch  # noqa: E402
 from model import band_choice  # noqa: E402
 from spice_run import Corner, SimulationError  # noqa: E402
@@ -211,17 +212,6 @@ def relative_sigma(nominal, values):
     return math.sqrt(sum((value / nominal - 1) ** 2 for value in values) / len(values))
 
 
-def rising_edges(time, values, level):
-    """Times at which a waveform rises through a level, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float) - level
-    if time.size < 2 or time.shape != values.shape or np.any(np.diff(time) < 0):
-        raise SimulationError("waveform is too short or its time does not rise")
-    index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
-    share = -values[index] / (values[index + 1] - values[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def steady_frequency(edges, start):
     """Frequency over the five cycles after the first edge past `start`, or None where the ring
     has stopped (fewer than nine edges) or drifts by more than DRIFT_LIMIT over the next three."""
@@ -235,14 +225,13 @@ def steady_frequency(edges, start):
     return 1 / period
 
 
-def read_wave(path):
+def ring_edges(path, level):
+    """Rising edges through `level` of the one waveform that a seed run writes."""
     try:
-        rows = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        time, (values,) = edges.read_wrdata(path, 1)
+        return edges.rising_edges(time, values, level)
+    except edges.WaveformError as error:
         raise SimulationError(f"waveform not read from {path}: {error}") from None
-    if rows.shape[0] < 2 or rows.shape[1] != 2:
-        raise SimulationError(f"{path} holds no waveform")
-    return rows[:, 0], rows[:, 1]
 
 
 def seed_frequency(corner, seed, code, fraction, guess):
@@ -258,8 +247,7 @@ def seed_frequency(corner, seed, code, fraction, guess):
     wave.unlink(missing_ok=True)
     values = {"band": code, "fraction": fraction, "wave": 1, "tstep": step, "tstop": stop}
     run(corner, f"seed{seed}_band{code}", "tuning", values, stops=[stop], seed=seed)
-    time, levels = read_wave(wave)
-    return steady_frequency(rising_edges(time, levels, corner.vdd / 2), SEED_SETTLE)
+    return steady_frequency(ring_edges(wave, corner.vdd / 2), SEED_SETTLE)
 
 
 def seed_ends(corner, seed, low_guess, high_guess):

@@ -102,25 +102,24 @@ def wave(frequency, stop, step=1e-12, drift=0.0):
     return time, 0.35 - 0.3 * np.cos(2 * np.pi * phase)
 
 
-def test_rising_edges_of_a_sine():
-    time, values = wave(5e9, 2e-9)
-    edges = vco_bench.rising_edges(time, values, 0.35)
-    assert len(edges) == 10
-    assert edges[0] == pytest.approx(50e-12, abs=0.1e-12)
-    assert np.diff(edges) == pytest.approx([200e-12] * 9, abs=0.1e-12)
+def write_wave(path, time, values):
+    np.savetxt(path, np.column_stack([time, values]))
+    return path
 
 
-def test_rising_edges_not_falling():
+def test_ring_edges_of_a_sine_rise_not_fall(tmp_path):
     time, values = wave(5e9, 2e-9)
-    rising = vco_bench.rising_edges(time, values, 0.35)
-    falling = vco_bench.rising_edges(time, -values, -0.35)
+    rising = vco_bench.ring_edges(write_wave(tmp_path / "up.txt", time, values), 0.35)
+    assert len(rising) == 10
     assert rising[0] == pytest.approx(50e-12, abs=0.1e-12)
+    assert np.diff(rising) == pytest.approx([200e-12] * 9, abs=0.1e-12)
+    falling = vco_bench.ring_edges(write_wave(tmp_path / "down.txt", time, -values), -0.35)
     assert falling[0] == pytest.approx(150e-12, abs=0.1e-12)
 
 
-def test_steady_frequency_known_answer():
+def test_steady_frequency_known_answer(tmp_path):
     time, values = wave(4e9, 6e-9)
-    edges = vco_bench.rising_edges(time, values, 0.35)
+    edges = vco_bench.ring_edges(write_wave(tmp_path / "ring.txt", time, values), 0.35)
     assert vco_bench.steady_frequency(edges, 1.5e-9) == pytest.approx(4e9, rel=1e-4)
 
 
@@ -134,24 +133,20 @@ def test_steady_frequency_of_a_drifting_ring_is_none():
     assert vco_bench.steady_frequency(edges, 1.5e-9) is None
 
 
-def test_rising_edges_refuses_a_garbled_wave():
-    with pytest.raises(SimulationError):
-        vco_bench.rising_edges([0.0], [0.0], 0.35)
-    with pytest.raises(SimulationError):
-        vco_bench.rising_edges([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.35)
-
-
-def test_read_wave_fails_on_a_missing_or_garbled_file(tmp_path):
-    with pytest.raises(SimulationError):
-        vco_bench.read_wave(tmp_path / "absent.txt")
+def test_ring_edges_fail_on_a_missing_garbled_or_backward_wave(tmp_path):
+    with pytest.raises(SimulationError, match="waveform not read"):
+        vco_bench.ring_edges(tmp_path / "absent.txt", 0.35)
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("0 0.1\n1e-12 not\n")
     with pytest.raises(SimulationError):
-        vco_bench.read_wave(garbled)
-    good = tmp_path / "good.txt"
-    good.write_text("0 0.1\n1e-12 0.2\n")
-    time, values = vco_bench.read_wave(good)
-    assert list(values) == [0.1, 0.2]
+        vco_bench.ring_edges(garbled, 0.35)
+    short = tmp_path / "short.txt"
+    short.write_text("0 0.1\n")
+    with pytest.raises(SimulationError):
+        vco_bench.ring_edges(short, 0.35)
+    backward = write_wave(tmp_path / "backward.txt", [0.0, 2e-12, 1e-12], [0.0, 1.0, 0.0])
+    with pytest.raises(SimulationError):
+        vco_bench.ring_edges(backward, 0.35)
 
 
 def divider_figures(periods, clock=1 / 5e9):
