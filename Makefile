@@ -14,8 +14,9 @@ deps:
 cells: deps
 	$(PYTHON) cells/netlist.py --out build/cells
 
+# every bench at typical in one call, side by side on the machine's cores
 tt: cells
-	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt
 
 test: cells
 	$(PYTHON) -m pytest -q tests
