@@ -24,21 +24,24 @@ WINDOW = (0.40, 0.50, 0.60)
 RING_STEP = 1 / (50 * TARGET)
 # at RING_STEP the ring's band bias nodes drift by about 3 uV/ns at ff from integration error
 # alone, which speeds the ring up by 0.02 mV/ns of vctrl, so every block on transistors steps
-# at half of it; the fit keeps RING_STEP and the fit's offset takes up the difference
-LOOP_STEP = RING_STEP / 2
+# at 2.5 ps (0.4 uV/ns); the fit keeps RING_STEP and the fit's offset takes up the difference
+LOOP_STEP = 2.5e-12
 RING_STOP = 6.5e-9
 RING_SETTLE = 1.5e-9
 RING_CYCLES = 8
 SETTLE_CYCLES = 230
-SETTLE_STEP = 5e-12
+# 10 ps aborts the settling run at ff, and 20 ps at every corner
+SETTLE_STEP = 8e-12
 HELD_CYCLES = 20
 TRANSISTOR_CYCLES = 10
 START_OFFSET_V = 0.025
 START_PHASE_S = 150e-12
 TEN_CYCLE_PHASE_S = 40e-12
+START_TOLERANCE = 5e-12
 SIGN_CYCLES = 3
-RESTART_TIME = 15e-9
-FREE_RUN = (6e-9, 14e-9)
+RESTART_TIME = 5e-9
+RESTART_CYCLES = RATIO + 4
+FREE_RUN = (2e-9, 4.5e-9)
 PULSE_LEAD = 20e-12
 RAMP = 200e-12
 CLEAR_TIME = RAMP
@@ -204,6 +207,7 @@ xref vdd_drive 0 refsrc ref driver
 xfb vdd_drive 0 fbsrc fb driver
 Cref ref 0 {{1f*wire_scale}}
 Cfb fb 0 {{1f*wire_scale}}
+Cfbsrc fbsrc 0 {{1f*wire_scale}}
 Cvctrl vctrl 0 {{1f*wire_scale}}
 {logic_sources(corner, "b", fit['band'], 4)}
 {logic_sources(corner, "icp", fit['code'], 6)}
@@ -320,21 +324,24 @@ def run_transistors(corner, fit, vstart, stop, ref_start, name, cycles):
 
 def first_feedback_edge(corner, fit):
     """The divider's first edge after the restart, and the reference driver's delay."""
-    stop = RESTART_TIME + 8 / TARGET + 0.3e-9
-    run_started(corner, fit, fit["vlock"], stop, 1.0, "restart")
+    # the first edge comes a few output cycles after the release, or a whole divided period
+    # after it where the release is timed to the count, so the run holds N + 4 output cycles
+    window = RESTART_CYCLES / TARGET
+    run_started(corner, fit, fit["vlock"], RESTART_TIME + window, 1.0, "restart")
     time, values, (ref_edges, fb_edges) = read_edges(
         corner, corner.directory / "restart_wave.txt", 8)
     clear = figures.expect_edges(ref_edges, 1, "restart reference")
-    found = figures.expect_edges(fb_edges[fb_edges > RESTART_TIME], 1, "restart feedback")
-    return float(found[0]), float(clear[0] - CLEAR_TIME)
+    first = figures.first_divided_edge(fb_edges, RESTART_TIME, window, RATIO / TARGET)
+    return first, float(clear[0] - CLEAR_TIME)
 
 
 def transistor_run(corner, fit, restart, phase, name):
     """Ten reference cycles with the feedback edge `phase` late at the start."""
     first_fb, delay = restart
     ref_start = first_fb - phase - delay
-    stop = ref_start + TRANSISTOR_CYCLES * PERIOD + PERIOD / 4
+    stop = ref_start + TRANSISTOR_CYCLES * PERIOD + PERIOD / 8
     run = run_transistors(corner, fit, fit["vlock"], stop, ref_start, name, TRANSISTOR_CYCLES)
+    figures.aimed_start(run["errors"][0], phase, START_TOLERANCE)
     time, ref_edges = run["time"], run["ref_edges"]
     run["count_errors"] = edges.count_errors(run["clk_edges"], run["fb_edges"], RATIO)
     run["power"] = figures.power(time, run["supply"], corner.vdd, ref_edges[0], ref_edges[-1])

@@ -60,6 +60,41 @@ def expect_edges(found, count, name):
     return found
 
 
+def first_divided_edge(edges, release, window, spacing):
+    """First feedback edge within `window` after the divider's release.
+
+    A second edge in the window must lie one divided period (`spacing`) after the first, to
+    within an eighth of it; any other count or spacing means a divider that counts wrong.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise FigureError("feedback edges must be a series")
+    if not np.all(np.isfinite(edges)):
+        raise FigureError("feedback edges hold a non-finite time")
+    if np.any(np.diff(edges) <= 0):
+        raise FigureError("feedback edges are not in order")
+    release, window, spacing = (_number(name, value) for name, value in
+                                (("release", release), ("window", window), ("spacing", spacing)))
+    if window <= 0 or spacing <= 0:
+        raise FigureError("window and spacing must be positive")
+    found = edges[(edges > release) & (edges <= release + window)]
+    if found.size == 0:
+        raise FigureError(f"no feedback edge within {window:.3e} s of the release")
+    if np.any(np.abs(np.diff(found) - spacing) > spacing / 8):
+        raise FigureError(f"{found.size} feedback edges after the release, apart by "
+                          f"{np.diff(found)} s against one divided period of {spacing:.3e} s")
+    return float(found[0])
+
+
+def aimed_start(error, aim, tolerance):
+    """A run's first phase error must lie within `tolerance` of the error it was started with."""
+    error = _number("start error", error)
+    aim = _number("aim", aim)
+    if not abs(error - aim) <= _number("tolerance", tolerance):
+        raise FigureError(f"run starts {error:.3e} s off against the {aim:.3e} s aimed at")
+    return error
+
+
 def edge_frequency(edges):
     """Mean frequency of a run of rising edges."""
     edges = _series("edges", edges, 2)

@@ -64,6 +64,44 @@ def test_expect_edges():
             figures.expect_edges(wrong, 400, "reference")
 
 
+CYCLE = 1 / TARGET
+RELEASE = 15e-9
+WINDOW = 23 * CYCLE
+DIVIDED = 19 * CYCLE
+
+
+def test_first_divided_edge_a_few_cycles_after_the_release():
+    edges = RELEASE + np.array([-3.0, 2.6, 21.6]) * CYCLE
+    assert figures.first_divided_edge(edges, RELEASE, WINDOW, DIVIDED) == \
+        pytest.approx(RELEASE + 2.6 * CYCLE)
+
+
+def test_first_divided_edge_a_divided_period_after_the_release():
+    edges = RELEASE + np.array([-3.0, 19.8]) * CYCLE
+    assert figures.first_divided_edge(edges, RELEASE, WINDOW, DIVIDED) == \
+        pytest.approx(RELEASE + 19.8 * CYCLE)
+    assert figures.first_divided_edge(edges[1:], RELEASE, WINDOW, DIVIDED) == \
+        pytest.approx(RELEASE + 19.8 * CYCLE)
+
+
+@pytest.mark.parametrize("cycles", [
+    [-3.0], [], [23.5], [2.6, 12.1, 21.6], [2.6, 11.6], [0.5, 1.5, 2.5],
+    [2.6, float("nan")], [21.6, 2.6]])
+def test_first_divided_edge_of_a_wrong_count_fails(cycles):
+    edges = RELEASE + np.array(cycles) * CYCLE
+    with pytest.raises(figures.FigureError):
+        figures.first_divided_edge(edges, RELEASE, WINDOW, DIVIDED)
+
+
+def test_aimed_start():
+    assert figures.aimed_start(39.9e-12, 40e-12, 5e-12) == pytest.approx(39.9e-12)
+    assert figures.aimed_start(-40.1e-12, -40e-12, 5e-12) == pytest.approx(-40.1e-12)
+    for error, aim in ((-40e-12, 40e-12), (40e-12, -40e-12), (80e-12, 40e-12), (0.0, 40e-12),
+                       (float("nan"), 40e-12)):
+        with pytest.raises(figures.FigureError):
+            figures.aimed_start(error, aim, 5e-12)
+
+
 def test_edge_frequency():
     edges = np.arange(77) / 4.75e9 + 10e-9
     assert figures.edge_frequency(edges) == pytest.approx(4.75e9)
