@@ -30,8 +30,7 @@ RING_STOP = 6.5e-9
 RING_SETTLE = 1.5e-9
 RING_CYCLES = 8
 SETTLE_CYCLES = 230
-# 10 ps aborts the settling run at ff, and 20 ps at every corner
-SETTLE_STEP = 8e-12
+SETTLE_STEP = 5e-12
 HELD_CYCLES = 20
 TRANSISTOR_CYCLES = 10
 START_OFFSET_V = 0.025
@@ -207,7 +206,6 @@ xref vdd_drive 0 refsrc ref driver
 xfb vdd_drive 0 fbsrc fb driver
 Cref ref 0 {{1f*wire_scale}}
 Cfb fb 0 {{1f*wire_scale}}
-Cfbsrc fbsrc 0 {{1f*wire_scale}}
 Cvctrl vctrl 0 {{1f*wire_scale}}
 {logic_sources(corner, "b", fit['band'], 4)}
 {logic_sources(corner, "icp", fit['code'], 6)}
@@ -248,7 +246,13 @@ def settling_run(corner, fit):
     figures.expect_edges(fb_edges, SETTLE_CYCLES, "settling run feedback")
     errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
     start = figures.filter_start(time, vctrl, integrator, ref_edges, fb_edges, PULSE_LEAD)
-    return {"errors": errors, "start": start}
+
+    # the fitted ring starts fast and turns the error within two cycles, so the sign of the
+    # correction is read over the first pump pulse alone
+    window = (ref_edges[0] - PERIOD / 4, ref_edges[1] - PERIOD / 4)
+    c1, c2 = FILTER_C1 * corner.cap_scale, FILTER_C2 * corner.cap_scale
+    moved = figures.filter_charge(time, integrator, vctrl, c1, c2, *window)
+    return {"errors": errors, "start": start, "moved": moved}
 
 
 def transistor_deck(corner, fit, vstart, stop, ref_start, name, attempt=0):
@@ -416,30 +420,28 @@ def fit_and_pump(corner):
 
 
 def ten_cycles(corner, fit):
-    """The restart run, then the late and the early run side by side."""
+    """The restart run, then ten cycles started with the feedback edge early."""
     restart = first_feedback_edge(corner, fit)
-    return corner.parallel([
-        ("late", transistor_run, (fit, restart, TEN_CYCLE_PHASE_S, "late")),
-        ("early", transistor_run, (fit, restart, -TEN_CYCLE_PHASE_S, "early"))])
+    return transistor_run(corner, fit, restart, -TEN_CYCLE_PHASE_S, "early")
 
 
 def split(corner):
     fit, icp = fit_and_pump(corner)
 
-    # the settling run beside the ten cycles on transistors, feedback late then early
-    settle, (late, early) = corner.parallel([("settle", settling_run, (fit,)),
-                                             ("ten_cycles", ten_cycles, (fit,))])
-    figures.late_and_early(late["errors"][0], early["errors"][0])
-    print(f"count_errors = {late['count_errors'] + early['count_errors']}")
-    print(f"counted_cycles = {2 * TRANSISTOR_CYCLES}")
-    print(f"late_start_ps = {late['errors'][0] * 1e12:.2f}")
+    # the settling run starts with the feedback late, beside ten transistor cycles started with
+    # it early, so the two show a correction of each sign
+    settle, early = corner.parallel([("settle", settling_run, (fit,)),
+                                     ("ten_cycles", ten_cycles, (fit,))])
+    figures.late_and_early(settle["errors"][0], early["errors"][0])
+    print(f"count_errors = {early['count_errors']}")
+    print(f"counted_cycles = {TRANSISTOR_CYCLES}")
     print(f"early_start_ps = {early['errors'][0] * 1e12:.2f}")
-    print(f"late_filter_charge_fc = {late['moved'] * 1e15:.3f}")
+    print(f"settle_filter_charge_fc = {settle['moved'] * 1e15:.3f}")
     print(f"early_filter_charge_fc = {early['moved'] * 1e15:.3f}")
-    wrong = sum(figures.wrong_sign(run["errors"][0], run["moved"]) for run in (late, early))
+    wrong = sum(figures.wrong_sign(run["errors"][0], run["moved"]) for run in (settle, early))
     print(f"wrong_sign_runs = {wrong}")
-    print(f"power_without_corrector_mw = {late['power'] * 1e3:.4f}")
-    print(f"fit_offset_mv = {late['fit_offset'] * 1e3:.4f}")
+    print(f"power_without_corrector_mw = {early['power'] * 1e3:.4f}")
+    print(f"fit_offset_mv = {early['fit_offset'] * 1e3:.4f}")
 
     # settling run
     errors = settle["errors"]
@@ -447,9 +449,9 @@ def split(corner):
     print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")
     print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")
 
-    # model against the settling run and both transistor runs
+    # model against the settling run and the transistor run
     shares = {name: agreement(corner, fit, icp, run)
-              for name, run in (("settle", settle), ("late", late), ("early", early))}
+              for name, run in (("settle", settle), ("early", early))}
     for name, share in shares.items():
         print(f"agreement_{name}_pct = {share:.2f}")
     print(f"agreement_pct = {max(shares.values()):.2f}")

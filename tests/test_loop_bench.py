@@ -101,7 +101,7 @@ def largest_step(name):
 def test_steps_of_each_run():
     assert largest_step("transistor") == pytest.approx(2.5e-12, rel=1e-9)
     assert largest_step("ring") == pytest.approx(1 / (50 * 4.75e9), rel=1e-9)
-    assert largest_step("settle") == pytest.approx(8e-12, rel=1e-9)
+    assert largest_step("settle") == pytest.approx(5e-12, rel=1e-9)
 
 
 def test_settling_run_writes_c1_for_the_model_start():
