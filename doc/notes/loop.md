@@ -10,9 +10,9 @@ functions of `benches/loop_figures.py` and `benches/edges.py`, which `tests/` co
 |---|---|---|---|
 | ring | ring, buffer, divider | 6.5 ns, 8 periods from 1.5 ns | band search and fit |
 | pump gain | PFD, pump, filter, bias | three 1 ns cycles, feedback 15 ps early, aligned and late | the pump's gain near zero phase at the table's code |
-| settle | PFD, pump, filter, bias | 230 reference cycles | settling with a behavioural ring and divider |
-| restart | every block | 17 ns | the divider's first edge after its restart |
-| late, early | every block | 15 ns and 10 reference cycles | count, correction sign, power |
+| settle | PFD, pump, filter, bias | 230 reference cycles | settling with a behavioural ring and divider, correction sign with fb late |
+| restart | every block | 5 ns, then N + 4 output cycles | the divider's first edge after its restart |
+| early | every block | 5 ns and 10 reference cycles | count, correction sign with fb early, power |
 
 The band for 4.75 GHz (N = 19, speed bin 6) is chosen by the sequencer's rule in
 `model/band_choice.py` (`choose`): a binary search at 0.5 VDD, then the window check at 0.40 and
@@ -25,15 +25,15 @@ writes; a missing or garbled entry fails the bench. The pump's gain at that code
 charge per cycle against phase in the `pump` bench's own switching run, so the model takes the gain
 near zero phase and never the DC current.
 
-The settling run starts with C1 25 mV above `vlock` and the feedback edge 150 ps late. The late and
-early runs start at `vlock` with the feedback edge 40 ps late and 40 ps early at the PFD's pins.
-The ring runs of the fit step at no more than 1/50 of a ring period (4.2 ps), and the restart,
-late and early runs at 1/100 (2.1 ps). The settling run, whose ring is behavioural, steps at 5 ps
-at most. After the fit and the pump gain run, the settling run goes side by side with the restart run,
-and the late and early runs side by side after the restart, each in a folder of its own
-(`settle/`, `ten_cycles/`, `ten_cycles/late/`, `ten_cycles/early/`). Every run takes a core from
-the pool that `benches/spice_run.py` shares between all benches, so no more runs go at once than
-the machine has cores.
+The settling run starts with C1 25 mV above `vlock` and the feedback edge 150 ps late. The
+ten-cycle run starts at `vlock` with the feedback edge 40 ps early at the PFD's pins, so the two
+runs show a correction of each sign on the transistor detector and pump. The ring runs of the fit
+step at no more than 1/50 of a ring period (4.2 ps), and the restart and ten-cycle runs at 2.5 ps.
+The settling run, whose ring is behavioural, steps at 5 ps at most. After the fit and the pump
+gain run, the settling run goes side by side with the restart run and the ten-cycle run after it,
+each in a folder of its own (`settle/`, `ten_cycles/`). Every run takes a core from the pool that
+`benches/spice_run.py` shares between all benches, so no more runs go at once than the machine
+has cores.
 
 | Figure | Run | Meaning |
 |---|---|---|
@@ -43,29 +43,33 @@ the machine has cores.
 | `start_error_ps` | settle | phase error at the first reference edge |
 | `wander_ps` | settle | peak-to-peak phase error over the last 20 reference cycles |
 | `static_error_ps` | settle | mean phase error over the last 20 reference cycles, positive when fb is late |
-| `count_errors` | late, early | divided periods whose count of buffer cycles is not 19, of 20 |
-| `wrong_sign_runs` | late, early | runs whose filter charge over the first three cycles moved against the phase error |
-| `power_without_corrector_mw` | late | supply power of the blocks over the ten cycles, the corrector not yet built |
-| `agreement_pct` | settle, late, early | worst of `agreement_settle_pct`, `agreement_late_pct` and `agreement_early_pct` |
-| `fit_offset_mv` | late | control voltage error of the fit at the transistor ring's speed before the restart |
+| `count_errors` | early | divided periods whose count of buffer cycles is not 19, of 10 |
+| `wrong_sign_runs` | settle, early | runs whose filter charge moved against the phase error, over the first pump pulse (settle) or the first three cycles (early) |
+| `power_without_corrector_mw` | early | supply power of the blocks over the ten cycles, the corrector not yet built |
+| `agreement_pct` | settle, early | worst of `agreement_settle_pct` and `agreement_early_pct` |
+| `fit_offset_mv` | early | control voltage error of the fit at the transistor ring's speed before the restart |
 | `device_points`, `cpu_s` | all | BSIM-CMG devices times time points, and ngspice's user and system time |
 
 The model's agreement is taken run by run. `model/pll_model.py` predicts the phase error at every
 reference edge from the run's own starting state, with the measured pump gain and ring gain.
 The starting state is the first phase error, and `vctrl` and C1 (each on its own state of the
-filter) 20 ps before the first edge at the PFD. In the late and early runs both voltages are moved
-by the fit's own error (`fit_offset_mv`): the voltage at
-which the fitted ring runs as fast as the transistor ring did between 6 and 14 ns, before the
-restart, less the mean `vctrl` over that time. The figure is the worst gap between model and
+filter) 20 ps before the first edge at the PFD. In the ten-cycle run both voltages are moved
+by the fit's own error (`fit_offset_mv`): the voltage at which the fitted ring runs as fast as the
+transistor ring did between 2 and 4.5 ns, before the restart, less the mean `vctrl` over that
+time. The figure is the worst gap between model and
 run as a share of the run's own peak phase error. Over the settling run a model with C1 doubled or
-R 40% high differs by more than 20% (`tests/test_loop_figures.py`). The late and early runs check
+R 40% high differs by more than 20% (`tests/test_loop_figures.py`). The ten-cycle run checks
 the ring's gain and the loop's first cycles against every block on transistors, which the settling
 run, whose ring is the fit, can't.
 
 Every run passes its stop times to `spice_run`, which fails it on an abort, a short transient or a
 failed measure, and adds up its device-points. The settling run must show 230 reference and 230
-feedback edges, the late and early runs 11 of each after the restart, and the restart run one
-feedback edge. The phase error pairs the k-th feedback edge with the k-th reference edge, so a
+feedback edges, and the ten-cycle run 11 of each after the restart, with a first phase error
+within 5 ps of the -40 ps that it was started with. The restart run must show a feedback edge
+within N + 4 output cycles of the release, and a second edge there, if any, one divided period
+after the first to within an eighth of it. That window holds the divider's first edge whether it
+comes a few output cycles after the release or a whole divided period after it, and the run
+takes the first. The phase error pairs the k-th feedback edge with the k-th reference edge, so a
 missing, extra or doubled edge fails the bench.
 
 `make lock-full` runs the whole loop on transistors from the settling run's starting point for 230
@@ -77,9 +81,9 @@ device-points and was not run for this note.
 No node carries a shunt. The decks start as follows.
 
 - The divider's supply (`vdd_div`) ramps from zero in 200 ps, since its held TSPC nodes have no
-  operating point of their own. Its restart input is high until 15 ns.
+  operating point of their own. Its restart input is high until 5 ns.
 - The ramp ends in a short fb pulse that sets the detector's down flop, so one reference pulse at
-  200 ps clears the detector. Edges before 15 ns are left out of every count.
+  200 ps clears the detector. Edges before 5 ns are left out of every count.
 - C1's top plate (`xfilter.xfilter.integrator`) starts at the run's voltage by `.ic`. `vctrl` is
   left to the solution, since it sits on the other side of R and of the filter's bypass switch.
 - The detector has its own supply line (`vdd_pfd`). At tt and ss it is a DC source and the two
@@ -87,8 +91,8 @@ No node carries a shunt. The decks start as follows.
   divider's (see the failures below).
 - The ring starts from a kick on its first two stages.
 
-The reference driver's delay is read from the clearing pulse in the restart run, so that the late
-and early runs start 40 ps off at the PFD's pins. The settling run has no divider to ramp. It
+The reference driver's delay is read from the clearing pulse in the restart run, so that the
+ten-cycle run starts 40 ps early at the PFD's pins. The settling run has no divider to ramp. It
 starts with C1 and the behavioural ring's phase by `.ic`, and with `up` and `dn` low by `.ic` at tt
 and ss. At ff the detector's supply there ramps from zero in 200 ps instead, which leaves it idle
 before the first reference edge at 1 ns.
@@ -151,8 +155,80 @@ Every row the bench feeds is met at every corner in the CI run of 748d2f5, `powe
 the bias, ring, buffer, divider, PFD, pump, filter and FLL held in reset, without the reference
 driver.
 
-The settling run's static error depends on its step (see the failures below), so it is no measure
-of the pump's static phase, which the pump bench takes at 1 ps steps.
+The bench of this note (one ten-cycle run, the restart at 5 ns, 2.5 ps in the transistor runs;
+`signoff sim signoff/pll.toml loop --corner <corner>` on this design, one corner at a time) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `band`, `window_half`, `icp_code` | 10, 1, 7 | 15, 1, 16 | 5, 1, 7 |
+| `detector_gain_ua` | 16.32 | 18.02 | 21.01 |
+| `start_error_ps` | 120.29 | 125.44 | 119.41 |
+| `wander_ps` | 1.365 | 4.631 | 0.011 |
+| `static_error_ps` | -3.80 | -12.49 | -0.27 |
+| `agreement_settle_pct`, `agreement_early_pct` | 16.27, 7.17 | 16.84, 5.77 | 15.59, 10.94 |
+| `early_start_ps` | -40.00 | -40.00 | -40.00 |
+| filter charge, settling and ten-cycle run (fC) | 1.76, -1.93 | 1.99, -2.15 | 2.23, -2.46 |
+| `count_errors` (of 10 periods), `wrong_sign_runs` | 0, 0 | 0, 0 | 0, 0 |
+| `power_without_corrector_mw` | 2.116 | 1.743 | 2.819 |
+| `fit_offset_mv` | 2.37 | 2.71 | 2.42 |
+| `device_points` | 4.52e7 | 4.52e7 | 4.52e7 |
+| `cpu_s` (machine shared with other runs) | 560 | 670 | 697 |
+
+The settling run is the same deck as in the run of 748d2f5, and its figures are unchanged to
+the printed digits. Every row that the bench feeds is met at every corner, `power` apart. At ff
+the restart and ten-cycle runs again found their operating point on the third start.
+
+The settling run's static error is the tail of the loop's slow root, set by the run's own start,
+and not a static phase of the detector and pump. `model/pll_model.py` (`step_response`), started
+from each settling run's first phase error, `vctrl` and C1, gives -3.70, -13.93 and -0.10 ps over
+the last 20 cycles at tt, ss and ff, against -3.80, -12.49 and -0.27 ps in the settling runs of
+748d2f5 and of this note. The slow root's time constant is about 37, 54 and 21 reference cycles
+(the averaged model at the measured gains). The step moves only what the tail leaves: the
+settling deck of 748d2f5 run alone at ff gave -0.27 ps at 5 ps, +1.47 ps at 7 ps and -1.36 ps at
+8 ps. The pump bench takes the static phase.
+
+## Device-points
+
+The plan gives the bench 5e7 device-points a corner. The bench of 748d2f5 spent 7.04e7, and the
+bench of this note spends 4.52e7 at every corner, run by run as follows (tt; ss and ff differ by
+less than 1%).
+
+| Run | 748d2f5 | Now | Change |
+|---|---|---|---|
+| ring fit, six runs | 2.74e6 | 2.74e6 | none |
+| pump gain | 4.3e5 | 4.3e5 | none |
+| settle | 2.76e7 | 2.76e7 | none |
+| restart | 5.16e6 | 2.53e6 | released at 5 ns in place of 15 ns, stopped N + 4 output cycles after it, 2.5 ps step |
+| late | 1.72e7 | none | left out |
+| early | 1.72e7 | 1.18e7 | released at 5 ns, 2.5 ps step, stopped an eighth of a period after its last reference edge |
+| total | 7.04e7 | 4.52e7 | |
+
+The plan names the settling run for the cut, but it can't be shortened or stepped longer. Its
+last 20 cycles still carry the slow root's tail, so 200 cycles would leave about 8.4 ps of wander
+at ss (model, from the run's own start), and a step above 5 ps aborts (see the design failures).
+The cut is taken from the transistor runs instead.
+
+- The late run is left out. The settling run starts with the feedback edge late and the
+  ten-cycle run with it early, so the correction is still shown in both signs on the transistor
+  detector and pump, and a bench whose two starts are swapped still fails. The ten-cycle run holds
+  the count over 10 divided periods and the power.
+- The divider is released at 5 ns in place of 15 ns. The fit's offset is read between 2 and
+  4.5 ns, where the ring already runs at the speed that its `vctrl` gives.
+- Every block on transistors steps at 2.5 ps in place of 2.1 ps, which by the trend in the design
+  failures leaves about 0.4 uV/ns of band bias drift at ff, against 0.19 uV/ns.
+- The ten-cycle run stops an eighth of a period after its last reference edge, not a quarter.
+
+Against the CI run of 748d2f5 the settling run's figures (start error, wander, static error and
+agreement) are unchanged, since its deck is the same. The ten-cycle run's agreement moved from
+6.38% to 7.17% at tt, from 5.38% to 5.77% at ss and from 9.75% to 10.94% at ff (early run), the power
+from 2.120 to 2.116 mW at tt, from 1.747 to 1.743 mW at ss and from 2.824 to 2.819 mW at ff, and
+`fit_offset_mv` from 2.64 to 2.37 mV at tt, 3.06 to 2.71 mV at ss and 2.65 to 2.42 mV at ff (the
+offsets before are from a run of the bench on e3dd9e7, whose figures equal the CI run's). The
+count, the signs and the starts did not move.
+
+With the divider's first edge a whole divided period after its release, the restart run keeps its
+length and the ten-cycle run starts about 3.6 ns later, which adds about 9e5 device-points
+(estimate, 638 devices at 2.5 ps), so the bench would spend about 4.6e7 a corner.
 
 ## Model agreement at ff
 
@@ -170,7 +246,7 @@ the time step). Three changes were made.
 Attempt 2 stopped twice. The ring run at band 8 ended at 6.5 ns with a time step too small,
 and with the stop moved to 6.6 ns the restart run found no operating point, because the fit at
 the finer step moved `vlock` from 0.4304 V to 0.4291 V and gmin and source stepping failed in the
-detector at that C1 start. Attempt 3 is the design. Its ff run gave 8.14% with 1.60% for the
+detector at that C1 start. Attempt 3 was the design until the device-point cut, which steps at 2.5 ps. Its ff run gave 8.14% with 1.60% for the
 settling run, `fit_offset_mv` 1.89, and 6.55e7 device-points (1474 s of CPU). The results table
 above was made before it. A tt run of attempt 3 gave 5.63% (late), 0.76% (early) and 1.96% (settling) with 6.55e7 device-points, and ss was not run again outside CI.
 
@@ -195,7 +271,8 @@ same 0.02 mV/ns. No device current explains it. It would take about 18 nA into 6
 about 0.1 nA of leakage across the filter resistors at the operating point. It is integration
 error. The restart deck at ff gave 2.9 uV/ns at a 4.2 ps step, 2.3 uV/ns at 4.0 ps, 0.82 uV/ns at
 3.0 ps and 0.19 uV/ns at 2.1 ps, and the ring, buffer and divider alone at 4.2 ps gave 0.1 uV/ns.
-Every run with all blocks on transistors now steps at 1/100 of a ring period.
+Every run with all blocks on transistors then stepped at 1/100 of a ring period (2.1 ps), and
+since the device-point cut at 2.5 ps.
 
 **Pump idle under uic.** The first settling run started from `uic`, so the bias and the pump's
 replica loop began at zero and `vctrl` did not move for 120 ns while the phase error ran away.
@@ -212,8 +289,26 @@ changes.
 **Settling run step.** A 2 ps maximum step cost 1.2 s of CPU a reference cycle. A 10 ps maximum
 step over 250 cycles (1.4e7 device-points) ran at tt and ss without the shunts, but at ff it
 stopped with a time step too small at the reference driver's input at 13 ns, as it had done with
-the shunts. The settling run steps at 5 ps at most over 230 cycles, which keeps the bench within
-5e7 device-points.
+the shunts. The settling run steps at 5 ps at most over 230 cycles.
+
+**Settling run above 5 ps.** For the device-point cut a longer step was tried again on the
+settling deck of 748d2f5, run alone outside the bench. It aborted with a time step too small at a
+node of the reference or feedback driver at 20 ps and 50 ps at ss and ff within the first 17 ns,
+and at 10 ps at ff at the first feedback edge. At 8 ps it ran all 230 cycles at tt, ss and ff,
+and at 7 ps at ff, but the bench's own run at 8 ps at ff aborted at the first feedback edge, with
+a deck that differed from the one that had run only in its C1 start, by 0.2 uV. Cut-down decks locate the cause: the behavioural
+feedback edge into the driver aborts at 50 ps, while a pulse source in its place, whose edges are
+breakpoints, runs at 50 ps. The edge made from sine and cosine sources in place of `time`,
+20 fF on the driver's input, and an unconnected node whose curvature holds the step short near
+the edges all aborted in the same way. The longer steps also moved the figures: at 8 ps the wander
+at tt was 3.22 ps against 1.37 ps, and the static error at ff -1.36 ps against -0.27 ps. The
+settling run stays at 5 ps, and the cut is taken from the transistor runs.
+
+**Late run left out.** An exploratory bench run at ff with the restart at 5 ns and 2.5 ps in the
+transistor runs, which still held the late run, gave 8.67% (late) and 10.94% (early) agreement
+against 6.76% and 9.75% in the CI run of 748d2f5, with both runs 1.18e7 device-points. With the
+settling run at 5 ps that bench spends about 5.7e7 a corner, and 5.9e7 with the divider's later
+first edge, so the late run was left out (see Device-points).
 
 **Agreement against the fit's lock voltage.** With the late and early runs started from `vlock`
 in the model, `agreement_pct` read 26.7% at tt and 27.6% at ss (late run), while the settling run
