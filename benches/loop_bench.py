@@ -24,8 +24,8 @@ WINDOW = (0.40, 0.50, 0.60)
 RING_STEP = 1 / (50 * TARGET)
 # at RING_STEP the ring's band bias nodes drift by about 3 uV/ns at ff from integration error
 # alone, which speeds the ring up by 0.02 mV/ns of vctrl, so every block on transistors steps
-# at half of it; the fit keeps RING_STEP and the fit's offset takes up the difference
-LOOP_STEP = RING_STEP / 2
+# at 2.5 ps (0.4 uV/ns); the fit keeps RING_STEP and the fit's offset takes up the difference
+LOOP_STEP = 2.5e-12
 RING_STOP = 6.5e-9
 RING_SETTLE = 1.5e-9
 RING_CYCLES = 8
@@ -36,9 +36,11 @@ TRANSISTOR_CYCLES = 10
 START_OFFSET_V = 0.025
 START_PHASE_S = 150e-12
 TEN_CYCLE_PHASE_S = 40e-12
+START_TOLERANCE = 5e-12
 SIGN_CYCLES = 3
-RESTART_TIME = 15e-9
-FREE_RUN = (6e-9, 14e-9)
+RESTART_TIME = 5e-9
+RESTART_CYCLES = RATIO + 4
+FREE_RUN = (2e-9, 4.5e-9)
 PULSE_LEAD = 20e-12
 RAMP = 200e-12
 CLEAR_TIME = RAMP
@@ -244,7 +246,13 @@ def settling_run(corner, fit):
     figures.expect_edges(fb_edges, SETTLE_CYCLES, "settling run feedback")
     errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
     start = figures.filter_start(time, vctrl, integrator, ref_edges, fb_edges, PULSE_LEAD)
-    return {"errors": errors, "start": start}
+
+    # the fitted ring starts fast and turns the error within two cycles, so the sign of the
+    # correction is read over the first pump pulse alone
+    window = (ref_edges[0] - PERIOD / 4, ref_edges[1] - PERIOD / 4)
+    c1, c2 = FILTER_C1 * corner.cap_scale, FILTER_C2 * corner.cap_scale
+    moved = figures.filter_charge(time, integrator, vctrl, c1, c2, *window)
+    return {"errors": errors, "start": start, "moved": moved}
 
 
 def transistor_deck(corner, fit, vstart, stop, ref_start, name, attempt=0):
@@ -320,21 +328,24 @@ def run_transistors(corner, fit, vstart, stop, ref_start, name, cycles):
 
 def first_feedback_edge(corner, fit):
     """The divider's first edge after the restart, and the reference driver's delay."""
-    stop = RESTART_TIME + 8 / TARGET + 0.3e-9
-    run_started(corner, fit, fit["vlock"], stop, 1.0, "restart")
+    # the first edge comes a few output cycles after the release, or a whole divided period
+    # after it where the release is timed to the count, so the run holds N + 4 output cycles
+    window = RESTART_CYCLES / TARGET
+    run_started(corner, fit, fit["vlock"], RESTART_TIME + window, 1.0, "restart")
     time, values, (ref_edges, fb_edges) = read_edges(
         corner, corner.directory / "restart_wave.txt", 8)
     clear = figures.expect_edges(ref_edges, 1, "restart reference")
-    found = figures.expect_edges(fb_edges[fb_edges > RESTART_TIME], 1, "restart feedback")
-    return float(found[0]), float(clear[0] - CLEAR_TIME)
+    first = figures.first_divided_edge(fb_edges, RESTART_TIME, window, RATIO / TARGET)
+    return first, float(clear[0] - CLEAR_TIME)
 
 
 def transistor_run(corner, fit, restart, phase, name):
     """Ten reference cycles with the feedback edge `phase` late at the start."""
     first_fb, delay = restart
     ref_start = first_fb - phase - delay
-    stop = ref_start + TRANSISTOR_CYCLES * PERIOD + PERIOD / 4
+    stop = ref_start + TRANSISTOR_CYCLES * PERIOD + PERIOD / 8
     run = run_transistors(corner, fit, fit["vlock"], stop, ref_start, name, TRANSISTOR_CYCLES)
+    figures.aimed_start(run["errors"][0], phase, START_TOLERANCE)
     time, ref_edges = run["time"], run["ref_edges"]
     run["count_errors"] = edges.count_errors(run["clk_edges"], run["fb_edges"], RATIO)
     run["power"] = figures.power(time, run["supply"], corner.vdd, ref_edges[0], ref_edges[-1])
@@ -409,30 +420,28 @@ def fit_and_pump(corner):
 
 
 def ten_cycles(corner, fit):
-    """The restart run, then the late and the early run side by side."""
+    """The restart run, then ten cycles started with the feedback edge early."""
     restart = first_feedback_edge(corner, fit)
-    return corner.parallel([
-        ("late", transistor_run, (fit, restart, TEN_CYCLE_PHASE_S, "late")),
-        ("early", transistor_run, (fit, restart, -TEN_CYCLE_PHASE_S, "early"))])
+    return transistor_run(corner, fit, restart, -TEN_CYCLE_PHASE_S, "early")
 
 
 def split(corner):
     fit, icp = fit_and_pump(corner)
 
-    # the settling run beside the ten cycles on transistors, feedback late then early
-    settle, (late, early) = corner.parallel([("settle", settling_run, (fit,)),
-                                             ("ten_cycles", ten_cycles, (fit,))])
-    figures.late_and_early(late["errors"][0], early["errors"][0])
-    print(f"count_errors = {late['count_errors'] + early['count_errors']}")
-    print(f"counted_cycles = {2 * TRANSISTOR_CYCLES}")
-    print(f"late_start_ps = {late['errors'][0] * 1e12:.2f}")
+    # the settling run starts with the feedback late, beside ten transistor cycles started with
+    # it early, so the two show a correction of each sign
+    settle, early = corner.parallel([("settle", settling_run, (fit,)),
+                                     ("ten_cycles", ten_cycles, (fit,))])
+    figures.late_and_early(settle["errors"][0], early["errors"][0])
+    print(f"count_errors = {early['count_errors']}")
+    print(f"counted_cycles = {TRANSISTOR_CYCLES}")
     print(f"early_start_ps = {early['errors'][0] * 1e12:.2f}")
-    print(f"late_filter_charge_fc = {late['moved'] * 1e15:.3f}")
+    print(f"settle_filter_charge_fc = {settle['moved'] * 1e15:.3f}")
     print(f"early_filter_charge_fc = {early['moved'] * 1e15:.3f}")
-    wrong = sum(figures.wrong_sign(run["errors"][0], run["moved"]) for run in (late, early))
+    wrong = sum(figures.wrong_sign(run["errors"][0], run["moved"]) for run in (settle, early))
     print(f"wrong_sign_runs = {wrong}")
-    print(f"power_without_corrector_mw = {late['power'] * 1e3:.4f}")
-    print(f"fit_offset_mv = {late['fit_offset'] * 1e3:.4f}")
+    print(f"power_without_corrector_mw = {early['power'] * 1e3:.4f}")
+    print(f"fit_offset_mv = {early['fit_offset'] * 1e3:.4f}")
 
     # settling run
     errors = settle["errors"]
@@ -440,9 +449,9 @@ def split(corner):
     print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")
     print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")
 
-    # model against the settling run and both transistor runs
+    # model against the settling run and the transistor run
     shares = {name: agreement(corner, fit, icp, run)
-              for name, run in (("settle", settle), ("late", late), ("early", early))}
+              for name, run in (("settle", settle), ("early", early))}
     for name, share in shares.items():
         print(f"agreement_{name}_pct = {share:.2f}")
     print(f"agreement_pct = {max(shares.values()):.2f}")
