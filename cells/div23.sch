@@ -11,9 +11,9 @@ C {ipin.sym} -300 -360 0 0 {name=p3 lab=clk}
 C {ipin.sym} -300 -340 0 0 {name=p4 lab=p}
 C {ipin.sym} -300 -320 0 0 {name=p5 lab=m}
 C {ipin.sym} -300 -300 0 0 {name=p6 lab=rst}
-C {ipin.sym} -300 -280 0 0 {name=p7 lab=rstb}
-C {opin.sym} -300 -260 0 0 {name=p8 lab=fo}
-C {opin.sym} -300 -240 0 0 {name=p9 lab=mo}
+C {opin.sym} -300 -280 0 0 {name=p7 lab=fo}
+C {opin.sym} -300 -260 0 0 {name=p8 lab=mo}
+C {opin.sym} -300 -240 0 0 {name=p9 lab=mob}
 T {count flop input} -40 -300 0 0 0.3 0.3 {}
 T {x = not(q + mo p)} -40 -265 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -200 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
@@ -71,12 +71,6 @@ C {lab_pin.sym} 420 -70 0 0 {name=l33 lab=yq}
 C {lab_pin.sym} 380 -40 0 0 {name=l34 lab=xq}
 C {lab_pin.sym} 420 -10 0 0 {name=l35 lab=cq_e}
 C {lab_pin.sym} 420 -40 0 0 {name=l36 lab=vss}
-C {nfet.sym} 400 120 0 0 {name=N10 model=nmos_lvt l=20n nfin=1}
-T {1 fin: pulls y low only with the clock high} 430 110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 90 0 0 {name=l37 lab=yq}
-C {lab_pin.sym} 380 120 0 0 {name=l38 lab=rst}
-C {lab_pin.sym} 420 150 0 0 {name=l39 lab=cq_e}
-C {lab_pin.sym} 420 120 0 0 {name=l40 lab=vss}
 C {nfet.sym} 400 280 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
 T {2 fins: evaluate early in the high phase} 430 270 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 250 0 0 {name=l41 lab=cq_e}
@@ -101,12 +95,12 @@ C {lab_pin.sym} 420 730 0 0 {name=l53 lab=cq_o}
 C {lab_pin.sym} 380 760 0 0 {name=l54 lab=yq}
 C {lab_pin.sym} 420 790 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 420 760 0 0 {name=l56 lab=vss}
-C {pfet.sym} 400 920 0 0 {name=N15 model=pmos_lvt l=20n nfin=1}
-T {1 fin: sets the output while the clock is low} 430 910 0 0 0.15 0.15 {}
+C {nfet.sym} 400 920 0 0 {name=N15 model=nmos_lvt l=20n nfin=1}
+T {1 fin: clears the output while every clock is held low} 430 910 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 890 0 0 {name=l57 lab=q}
-C {lab_pin.sym} 380 920 0 0 {name=l58 lab=rstb}
-C {lab_pin.sym} 420 950 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 420 920 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 380 920 0 0 {name=l58 lab=rst}
+C {lab_pin.sym} 420 950 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 420 920 0 0 {name=l60 lab=vss}
 T {modulus flop input} 760 -300 0 0 0.3 0.3 {}
 T {x = not(q m)} 760 -265 0 0 0.2 0.2 {}
 C {pfet.sym} 800 -200 0 0 {name=N16 model=pmos_lvt l=20n nfin=1}
@@ -152,12 +146,6 @@ C {lab_pin.sym} 1220 -70 0 0 {name=l85 lab=ymo}
 C {lab_pin.sym} 1180 -40 0 0 {name=l86 lab=xm}
 C {lab_pin.sym} 1220 -10 0 0 {name=l87 lab=cm_e}
 C {lab_pin.sym} 1220 -40 0 0 {name=l88 lab=vss}
-C {nfet.sym} 1200 120 0 0 {name=N23 model=nmos_lvt l=20n nfin=1}
-T {1 fin: pulls y low only with the clock high} 1230 110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 90 0 0 {name=l89 lab=ymo}
-C {lab_pin.sym} 1180 120 0 0 {name=l90 lab=rst}
-C {lab_pin.sym} 1220 150 0 0 {name=l91 lab=cm_e}
-C {lab_pin.sym} 1220 120 0 0 {name=l92 lab=vss}
 C {nfet.sym} 1200 280 0 0 {name=N24 model=nmos_lvt l=20n nfin=2}
 T {2 fins: y falls before the output stage pulls down} 1230 270 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 250 0 0 {name=l93 lab=cm_e}
@@ -182,12 +170,12 @@ C {lab_pin.sym} 1220 730 0 0 {name=l105 lab=cm_o}
 C {lab_pin.sym} 1180 760 0 0 {name=l106 lab=ymo}
 C {lab_pin.sym} 1220 790 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 1220 760 0 0 {name=l108 lab=vss}
-C {pfet.sym} 1200 920 0 0 {name=N28 model=pmos_lvt l=20n nfin=1}
-T {1 fin: sets the output while the clock is low} 1230 910 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 920 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
+T {1 fin: clears the output while every clock is held low} 1230 910 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 890 0 0 {name=l109 lab=mob}
-C {lab_pin.sym} 1180 920 0 0 {name=l110 lab=rstb}
-C {lab_pin.sym} 1220 950 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 1220 920 0 0 {name=l112 lab=vdd}
+C {lab_pin.sym} 1180 920 0 0 {name=l110 lab=rst}
+C {lab_pin.sym} 1220 950 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1220 920 0 0 {name=l112 lab=vss}
 T {buffers} 1560 -300 0 0 0.3 0.3 {}
 C {pfet.sym} 1600 -200 0 0 {name=N29 model=pmos_lvt l=20n nfin=1}
 T {1 fin: drives the count flop and the cell before} 1630 -210 0 0 0.15 0.15 {}
