@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
 BENCHES = vco divider pump fll trim_bank loop
 VCO_DECKS = tuning divider band_current sensitivity bias_noise settling
+DIVIDER_DECKS = ratios speed power restart
 
-.PHONY: all deps cells tt test lock-full pump-code vco-decks clean
+.PHONY: all deps cells tt test lock-full pump-code vco-decks divider-decks clean
 
 all: cells
 
@@ -13,6 +14,7 @@ deps:
 
 cells: deps
 	$(PYTHON) cells/netlist.py --out build/cells
+	$(PYTHON) benches/kit_cells.py --out build/kit
 
 tt: cells
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -34,3 +36,6 @@ pump-code: cells
 
 vco-decks: cells
 	for deck in $(VCO_DECKS); do $(SIGNOFF) sim benches/vco/decks.toml $$deck --corner tt || exit 1; done
+
+divider-decks: cells
+	for corner in tt ss ff; do for deck in $(DIVIDER_DECKS); do $(SIGNOFF) sim benches/divider/decks.toml $$deck --corner $$corner || exit 1; done; done

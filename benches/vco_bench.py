@@ -37,6 +37,8 @@ MAX_DRIVEN_STEP = 5e-12
 FIRST_GUESS = (1.5e9, 5e9)
 GUARD = 1.1
 LOW_GUARD = 0.9
+# the first feedback edge comes about one count after the restart, then four more are timed
+DIVIDER_CYCLES = 92
 TUNING_FIGURES = ("first", "sixth", "ninth", "duty_pct", "ring_current", "buffer_current")
 DIVIDER_FIGURES = (["ring_first", "ring_sixth", "ring_low", "ring_high"]
                    + [f"fb{k}" for k in range(1, 5)]
@@ -121,7 +123,7 @@ def divider_errors(figures):
 def divider_at_maximum(corner, f_band15):
     """Miscounts of the divider behind the ring at its maximum and 10% above it."""
     period = 1 / (1.25 * f_band15)
-    stop = rounded(2e-9 + 70 / f_band15)
+    stop = rounded(2e-9 + DIVIDER_CYCLES / f_band15)
     step = rounded(min(2e-12, period / STEPS_PER_CYCLE))
     figures = run(corner, "divider_ring", "divider", {"driven": 0, "tstep": step, "tstop": stop},
                   DIVIDER_FIGURES, stops=[stop])
@@ -129,7 +131,7 @@ def divider_at_maximum(corner, f_band15):
     errors = divider_errors(figures)
 
     margin = 1.1 * f_max
-    stop = rounded(1e-9 + 70 / margin)
+    stop = rounded(1e-9 + DIVIDER_CYCLES / margin)
     step = rounded(min(2e-12, 1 / margin / STEPS_PER_CYCLE))
     values = {"driven": 1, "period": rounded(1 / margin), "tstep": step, "tstop": stop}
     figures = run(corner, "divider_margin", "divider", values, DIVIDER_FIGURES, stops=[stop])

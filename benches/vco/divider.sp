@@ -12,7 +12,7 @@ vco: divider at ratio 19 behind the buffer, on the ring at band 15 with vctrl at
 .param period=132p
 .param release={driven ? 1n : 2n}
 .param tstep=2p
-.param tstop=12.8n
+.param tstop=14.5n
 
 * supplies
 vring_supply vdd_ring 0 {vdd}
