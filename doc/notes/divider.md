@@ -4,15 +4,15 @@
 
 The divider is a chain of four TSPC 2/3 cells with range extension, after Vaucher's modular architecture. Cell 0 runs from the gated clock and each later cell from the output of the one before. Each cell has a count flop and a modulus flop on the rising edge of its input. The count flop follows q+ = not(q + mo p), so a cell whose ratio bit is 1 keeps its output low for one extra input period when its modulus flop is set. The modulus flop follows mo+ = q m. It is high for exactly one input period in each output cycle and is the modulus input of the cell before. Cell 3 has its modulus input tied high.
 
-Cell i takes ratio bit n_i. When n4 is 0, the modulus input of cell 2 is forced high, which drops cell 3 from the chain and gives ratios 8 to 15. When n4 is 1, all four cells count and the ratio is 16 to 31. The output fb is the modulus output of cell 1 through two inverters. It rises once per output cycle and stays high for two or three clk cycles.
+Cell i takes ratio bit n_i. When n4 is 0, the modulus input of cell 2 is forced high, which drops cell 3 from the chain and gives ratios 8 to 15. When n4 is 1, all four cells count and the ratio is 16 to 31. The modulus output of cell 1 (mo1) rises once per output cycle and stays high for two or three clk cycles. A flop on the ungated clk samples it, so fb rises one clk edge later with the delay of that one flop and its buffer, and stays high as long as mo1.
 
 Every gate is built from LVT devices at 20 nm length. The first two cells use two-fin devices in their count loop, and the last two mostly one fin.
 
 | Cell | Used as | Ports | Held state |
 |---|---|---|---|
-| `div23` | cells 0 and 1 | vdd vss clk p m rst rstb fo mo | q = 1, mo = 0 |
+| `div23` | cells 0 and 1 | vdd vss clk p m rst fo mo mob | q = 0, mo = 1 |
 | `div23_clear` | cells 2 and 3 | vdd vss clk p mb rst rstb fo mo mob | q = 0, mo = 1 |
-| `div_ctrl` | restart flop, clock gate, range extension, output buffer | vdd vss clk rst n4 mo1 mo3 clk0 rs rsb mb2 fb | |
+| `div_ctrl` | restart sampler and flop, clock gate, range extension, feedback flop | vdd vss clk rst n4 mo1 mob1 mo3 clk0 rs rsb mb2 fb | |
 
 ## Block ports
 
@@ -23,58 +23,99 @@ Every gate is built from LVT devices at 20 nm length. The first two cells use tw
 | vdd, vss | supply | |
 | clk | in | full-swing clock from the CML-to-CMOS buffer |
 | n0 to n4 | in | ratio, n0 the least significant bit, 8 to 31 |
-| rst | in | restart, active high, asynchronous to clk |
-| fb | out | divided clock to the PFD and to the divide-by-two of the frequency-locked loop |
+| rst | in | restart, active high, from a register of the logic clocked by the reference |
+| fb | out | divided clock to the PFD and to the divide-by-two of the frequency-locked loop, low while held |
 
 ## Restart
 
-A TSPC flop samples rst on the falling clk edge. While its output is high, the clock of cell 0 is gated low and the output node of every flop is set high. Cells 1 and 2 have their input clock high during the hold. A TSPC output can be set high against a high clock without a fight, because a reset device beside the stage-2 input pulls that stage low through its clock device. It cannot be set low that way. Each flop therefore stores the polarity that is high in the held state, and this is why the chain uses two cell variants.
+The held state is the state that the chain enters on an output edge: q = 0 0 0 0 and mo = 1 1 1 1 from cell 0 to cell 3. From it the modulus output of cell 1 rises on the (N - 1)th rising edge of the gated clock and fb on the Nth clk edge, for every ratio from 8 to 31, so a release on one reference edge puts the first feedback edge near the next one. The ratio bits take no part in the restart.
 
-The held state (q = 1 1 0 0 and mo = 0 0 1 1 from cell 0 to cell 3) lies two edges before an output edge for every ratio from 8 to 31. After rst falls, fb rises on the second rising edge of the gated clock and then every N clk cycles. Counted from rst falling, this is 3 clk rising edges when rst falls in the low clock phase and 2 when it falls in the high phase. fb rises 119 ps after that clk edge at tt, 166 ps at ss and 88 ps at ff, the same delay as in steady running. A rst edge that falls inside the aperture of the restart flop moves the start by one cycle.
+While the divider is held, the clock of cell 0 is gated low, and every later cell has its clock low as well, because each is clocked by a count flop that is held low. A TSPC output floats while its clock is low, so each flop is set by a single device on its output, an nmos in `div23` and a pmos in `div23_clear`, with no fight. `div23_clear` keeps its stage-2 reset devices, which act only while its clock is high.
 
-## Bench
+The release goes through two flops. The restart sampler samples rst on a falling clk edge delayed by nine one-fin inverters, about 66 ps at tt. The restart flop samples its output on the next undelayed falling edge, and the clock gate then passes the next rising edge. Counted from the falling edge that the sampler acts on, fb therefore rises N + 1/2 clk periods later, plus the feedback flop's delay. The time from the reference edge to the first feedback edge is the register's clock-to-output, the sampler's setup less its delay, and the feedback flop's delay, plus half a ring period and the ring's phase at release, which spreads it over one ring period. The delay chain sets where that period sits in the window of 0.1 to 0.5 ns. The restart flop bounds its length, because the sampler's output must settle within one ring period of the falling edge at 4.75 GHz and ss.
 
-`benches/divider.sp` drives clk from a pulse source with 25 ps edges through two inverters of 4 and 8 fins on their own supply. The ratio bits and rst come through 1 kOhm, and fb carries 2 fF. The supplies ramp up from zero, the divider runs from a first restart, and a second restart lands on the running divider at a phase that differs for each ratio. Every figure is taken after the second restart. For each ratio, the bench takes the clk period from ten periods at the divider's pin and divides three successive fb intervals by it. Any interval more than a quarter cycle from N counts as an error. A run that stops early or a measurement that fails also counts as an error and prints a line starting with `error:`. The speed sweep at ratio 19 starts at 6.5 GHz, goes up in steps of 0.5 GHz to 14.0 GHz and stops at the first failure. `div_fmax_ghz` is the last step that counted right, or 0 if 6.5 GHz failed. Power is the mean supply current over two output periods at 4.75 GHz and ratio 19. It leaves out the clk input charge, which the driving buffer supplies. Every transient steps at 1/50 of a clk period and is followed by `inventory` and `rusage tranpoints`, from which `benches/deck_cost.py` prints the bench's `device_points`. No node carries a shunt.
+The feedback flop samples mo1 and `armed`. `armed` is a latch that rs clears and that sets once mo1 has fallen after a release, because mo1 is high in the held state and stays high for the first one or two edges after it. fb stays low while the divider is held and until the first output edge. The latch and the two restart flops change once for each restart, so most of their devices have one fin.
+
+| Device group | Fins | Reason |
+|---|---|---|
+| sampling delay, nine inverters | 1 | about 7 ps a stage at tt; the count sets the first edge's place in the window |
+| restart sampler and restart flop | 1, 2 in stage 2 and the output pull-up | one change a restart; stage 2 falls before the output stage pulls down |
+| run, rs, rsb drivers | 2 | rs drives four clear devices, four stage-2 gates and the latch |
+| arming latch | 1 | one change a restart; rs clears it one gate before the cells set mo1 |
+| feedback flop | 2, 1 in the stage-1 pull-down | the clock edge pulls q low through stage 3, which starts fb; stage 1 has a whole cycle to fall |
+| fb buffer | 3 | 1 fF and the next stage with edges near 20 ps |
+
+## Benches
+
+The restart bench is `benches/divider/restart.sp`, the `divider` bench of `signoff/pll.toml`. The ring clock is a pulse source at N times 250 MHz through `benches/driver.sp` with `benches/load.sp` on it. The reference is a pair of pulse sources through the same driver, and it clocks the logic's register, the kit's DFFHQNx1 taken from the kit's schematic netlist by `benches/kit_cells.py` with the project's junction areas and wire loads, whose inverted output drives rst over 1 fF. fb carries 1 fF and `benches/load.sp`. The supplies of the divider and the register ramp up from zero.
+
+One transient runs each of bins 0 and 6, and each holds four restarts. The control section stops the run after each restart, places the next assert and release edges with `alter`, and resumes. The first feedback edge against the reference edge one count after the release edge is a saw-tooth in the ring's phase: on each side of the sampler's aperture it falls one for one with the time u from a clk falling edge to the restart's falling edge at the divider, and the two sides lie one ring period apart. The first two restarts of bin 0 are placed at u = 40 ps and 120 ps, and each later restart halves the bracket on the aperture, carried into bin 6. `benches/divider_restart.py` reads the restarts from the log, checks that each side lies on one line, a ring period apart, and takes the least and greatest offsets at the edges of the final bracket, so the two figures bound the extremes over every phase.
+
+The ratio, speed and power decks under `benches/divider/` run by `make divider-decks` (with `benches/divider/decks.toml`) at tt, ss and ff. They drive clk through the same driver and load, ramp the supplies from zero, and bring rst through 1 kOhm. `ratios.sp` lets the divider run from a first restart and lands a second one on the running divider at a phase that differs for each ratio, then checks three output periods at ratios 8, 13 to 19 and 31, where a period more than a quarter clk cycle from N counts as an error. `speed.sp` steps the clock at ratio 19 from 6.5 GHz by 0.5 GHz up to the first failure. `power.sp` takes the mean supply over two output periods at ratio 19 and 4.75 GHz, the clk to fb delay and fb's width.
 
 ## Results
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `div_errors` | 0 | 0 | 0 |
-| `restart_latency_cycles`, rst in the low phase | 3 | 3 | 3 |
-| `restart_latency_early_cycles`, rst in the high phase | 2 | 2 | 2 |
-| `restart_latency_spread` over the ratios | 0 | 0 | 0 |
-| `fb_delay_ps`, clk rise to fb rise at ratio 19 | 119 | 166 | 88 |
-| `fb_high_cycles` at ratio 19 | 3.01 | 3.01 | 3.01 |
-| `div_fmax_ghz` | 9.5 | 7.0 | 13.0 |
-| `divider_power_mw` | 0.030 | 0.027 | 0.035 |
-| `device_points` | 1.79e7 | 1.27e7 | 2.57e7 |
-| CPU time of the bench (user and system) | 236 s | 177 s | 486 s |
+| `restart_phase_min_ns`, least first edge over bins 0 and 6 | 0.1212 | 0.1310 | 0.1154 |
+| `restart_phase_max_ns`, greatest first edge over bins 0 and 6 | 0.4779 | 0.4876 | 0.4709 |
+| first edge at bin 0 (ns) | 0.1695 to 0.4779 | 0.1794 to 0.4876 | 0.1620 to 0.4709 |
+| first edge at bin 6 (ns) | 0.1212 to 0.3329 | 0.1310 to 0.3422 | 0.1154 to 0.3270 |
+| `restart_aperture_bracket_ps`, width of the final bracket | 1.21 | 0.73 | 0.97 |
+| `device_points` of the restart bench | 3.44e6 | 3.44e6 | 3.44e6 |
+| `div_errors`, ratios 8, 13 to 19 and 31 | 0 | 0 | 0 |
+| `restart_extra_cycles`, clk edges beyond N to the first edge at ratio 19 | 1 | 1 | 1 |
+| `restart_extra_spread` over the ratios | 0 | 0 | 0 |
+| `fb_delay_ps`, clk rise to fb rise at ratio 19 | 20.6 | 28.0 | 15.8 |
+| `fb_high_cycles` at ratio 19 | 3.04 | 3.06 | 3.03 |
+| `div_fmax_ghz`, highest step counted right | 14.0, the sweep's top | 13.5 | 14.0, the sweep's top |
+| `divider_power_mw` | 0.043 | 0.038 | 0.049 |
 
-These come from the schematic, run by `signoff sim signoff/pll.toml divider --corner <corner>` one corner at a time, with the loop bench running beside it. At the first step that fails, every output period at ratio 19 is 20 clk cycles long. The ratio runs cost 8.8e6 device-points a corner and each speed step about 1.0e6, so the bench stays above 1e7 at every corner, and at ff, where the sweep takes 15 steps, it costs 2.6e7. The study with doubled wire loads has not been run.
+The restart figures come from the schematic, run by `signoff sim signoff/pll.toml divider --corner <corner>` on the committed design, one corner at a time. The same netlist run through the project's core pool took 76 s, 57 s and 90 s of CPU (user and system) at tt, ss and ff. The other rows come from `make divider-decks` (`signoff sim benches/divider/decks.toml <deck> --corner <corner>`), also on the schematic. The ratio deck costs 1.25e7 device-points a corner, the power deck 1.0e6 and the speed deck 2.5e7. The first landing's speed sweep stopped at 9.5 GHz at tt and 7.0 GHz at ss on a miscount after its restart, and counted right again at higher speeds. With the new restart every step counts right up to 13.5 GHz at every corner, and at ss the output is lost at 14.0 GHz. The power is higher than the first landing's 0.027 to 0.035 mW, mostly in the sampling delay, which toggles with clk. The study with doubled wire loads has not been run.
+
+The window of 0.1 to 0.5 ns less one ring period leaves 92 ps at bin 0 and 190 ps at bin 6, and the first edge moves by about 16 ps between ff and ss, so the margins are 15 to 31 ps at the bottom (bin 6) and 12 to 29 ps at the top (bin 0). The frequency-locked loop hands over with a residue of up to 0.5%, which moves the first edge by (N + 1/2) ring periods times the residue, 20.8 ps at bin 0 and 20.5 ps at bin 6. At the corners where the margins are least, with the residue's sign that hurts, the window is missed:
+
+| Run | Least first edge (ns) | Greatest first edge (ns) |
+|---|---|---|
+| ss, ring 0.5% slow (`--at residue=-0.005`) | 0.1515 | 0.5099 |
+| ff, ring 0.5% fast (`--at residue=0.005`) | 0.0950 | 0.4487 |
+
+These come from `signoff sim signoff/pll.toml divider --corner ss --at residue=-0.005` and the same at ff with 0.005, on the schematic, outside CI. With the residue the first edge must sit within 2.5 ps at every corner, against the 16 ps that it moves between ff and ss, so the restart rows are held at the exact frequency and the relock budget must carry the residue's 21 ps. The other two combinations of corner and sign were not run.
 
 ## At the ring's maximum
 
-The first cell must follow the ring at band 15 with vctrl at VDD, with 10% to spare. The `vco` bench (`benches/vco_bench.py`) checks this with the divider at ratio 19 behind the real CML-to-CMOS buffer, once behind the ring at that setting and once behind a second buffer driven at 1.1 times the ring's frequency there. Its figure `divider_errors_at_max` counts the miscounted output periods of both runs.
+The first cell must follow the ring at band 15 with vctrl at VDD, with 10% to spare. The `vco` bench (`benches/vco_bench.py`) checks this with the divider at ratio 19 behind the real CML-to-CMOS buffer, once behind the ring at that setting and once behind a second buffer driven at 1.1 times the ring's frequency there. Its figure `divider_errors_at_max` counts the miscounted output periods of both runs. Each run now lasts 92 ring periods after the release, since the first feedback edge comes one count after it.
 
-| Corner | Ring's maximum (GHz) | Test frequency (GHz) | `divider_errors_at_max` | Highest behind the buffer (GHz) |
+| Corner | Ring's maximum (GHz) | Test frequency (GHz) | `divider_errors_at_max` | device-points |
 |---|---|---|---|---|
-| tt | 7.35 | 8.08 | 0 | 9.5 |
-| ss | 5.60 | 6.16 | 0 | 7.0 |
-| ff | 10.14 | 11.15 | 0 | 13.0 |
+| tt | 6.956 | 7.651 | 0 | 4.49e6 |
+| ss | 5.348 | 5.882 | 0 | 5.59e6 |
+| ff | 9.479 | 10.427 | 0 | 4.07e6 |
 
-The last column comes from a sweep of the margin run in steps of 0.5 GHz, run once at each corner outside the bench. It agrees with `div_fmax_ghz`, so the buffer's edges cost no speed. The divider as built holds 25% or more above the ring's maximum at every corner.
+These come from the schematic, from the divider part of the `vco` bench (`divider_at_maximum` in `benches/vco_bench.py`) run alone at each corner on the committed design, with the ring's maximum that its own run measures. The rest of the `vco` bench was not rerun. If the feedback flop took mo1 one clk period late at some speed, every output edge would move alike and the count would stay right.
 
 ## Design failures
 
-**Glitch on held-high flop outputs.** With two-fin devices in every output stage, the modulus flop output of cell 0 dipped to 0.14 V at each clock edge while it held high, and the modulus signal spiked to 0.5 V into the count flop. The output stage pulls down through its clock device before its stage-2 node has fallen. The fix was one-fin output pull-downs behind a two-fin stage 2 in every flop whose output holds high across edges, which keeps the dip above 0.4 V. The count flop of cells 0 and 1 keeps two fins, because its output never stays high across an edge. After this change the divider also counted right at 7.0 GHz at ss, where it had failed before.
+**A whole count with the first edge from the gated chain.** The first attempt kept the restart flop on the falling clk edge, held the chain one count before the output edge of cell 0's modulus flop, and took fb from that flop through a three-input gate with the run and started signals. At tt and bin 6 the first edge came 0.21 to 0.25 ns after the reference edge at its least, where about 0.12 ns is needed, because the register's 52 ps, the restart flop's setup and 73 to 81 ps from clk to fb all add up. A window of 0.4 ns less a ring period leaves room for that sum only between 100 and 192 ps at every corner, a ratio of 1.92 between ss and ff, while gate delays here change by about 1.9, so no count of whole or half periods holds it. The restart is therefore sampled late, on a falling edge delayed by an inverter chain, and fb comes from a flop on the ungated clock, so that the sum nearly cancels.
 
-**Weak keeper on the restart flop.** A long one-fin keeper on the restart flop's output did not stop the same dip, so it was removed and the flop was resized as above. The remaining dip comes at the falling clk edge, while the clock gate is closed by clk itself.
+**Delay chain limited by the restart flop.** With fb still from the gated chain the chain had to reach about 130 ps at tt, and the sampler's output then settles after the next falling edge at ss and bin 6, so the restart flop would take it a cycle late there. The feedback flop on the ungated clock cut clk to fb to 21 ps and the chain to nine stages.
 
-**No operating point at ff.** At ff and -40 C the operating point failed with every stepping method. The restart flop alone reproduced it, because its held dynamic nodes float at DC. The bench now ramps every supply and input from zero, which makes the initial point trivial, and ignores fb edges before the restart that it measures.
+**Kit register from its extracted netlist.** With the kit's extracted DFFHQNx1, which signoff puts in place of a cell of that name, the run stopped with a time step too small at tt and ff, and with gear it found no convergence at ff. The register is now the kit's schematic netlist of the same cell, renamed and given the project's junction areas and wire loads by `benches/kit_cells.py`, and every corner runs.
 
-**Failed run that looked measured.** When the transient failed, the measurements read the old plot and returned 0 instead of failing, so a sentinel value did not catch it. The bench now clears old plots before each run and checks that the run reached its stop time.
+**Large time steps.** Steps of a 25th and a 12th of the ring period cut the time points by a quarter, but a run at ff aborted with a time step too small on the clock driver's input node. The bench keeps a 50th of a period at 4.75 GHz for both bins.
 
-**Speed by binary search.** A binary search over 6.5 to 13.5 GHz cut the speed sweep to four runs, but at ss it returned 13.5 GHz: the divider counted right at 10, 12, 13 and 13.5 GHz there, while it counts 20 at 7.5 GHz. The failure is not monotonic in frequency, so the sweep goes up step by step again and stops at the first failure.
+**A phase sweep.** Six evenly spaced ring phases in one transient cost 4.2e6 device-points for one bin and left the extremes up to a sixth of a period (35 to 51 ps) from the true ones. The search of the sampler's aperture bounds them to about 1 ps for 3.4e6 for both bins.
 
-**Time step too small at ss.** At ss, ratio 31 aborted with a time step too small on the source that drove n0 with no series resistance. The run completed once every ratio bit was driven through 1 kOhm.
+**Launch guess.** With a guess of 80 ps from the reference source to the restart at the divider, the first restart at ff landed just before a clk falling edge instead of 30 ps after one, and told nothing about the aperture. The guess is 60 ps, and the first placement 40 ps.
+
+These earlier failures of the first landing still describe the cells:
+
+**Glitch on held-high flop outputs.** With two-fin devices in every output stage, the modulus flop output of cell 0 dipped to 0.14 V at each clock edge while it held high, and the modulus signal spiked to 0.5 V into the count flop. The output stage pulls down through its clock device before its stage-2 node has fallen. The fix was one-fin output pull-downs behind a two-fin stage 2 in every flop whose output holds high across edges, which keeps the dip above 0.4 V. The count flop of cells 0 and 1 keeps two fins, because its output never stays high across an edge.
+
+**No operating point at ff.** At ff and -40 C the operating point failed with every stepping method, because the restart flop's held dynamic nodes float at DC. Every bench ramps the divider's supply from zero, which makes the initial point trivial.
+
+**Failed run that looked measured.** When a transient failed, the measurements read the old plot and returned 0 instead of failing. The decks clear old plots before each run and check that each run reached its stop time.
+
+**Speed by binary search.** A binary search of the clock frequency returned 13.5 GHz at ss on the first landing, where the divider miscounted at 7.5 GHz and counted right again from 10 GHz. The speed deck steps up one frequency at a time and stops at the first failure.
+
+**Time step too small at ss.** At ss, ratio 31 aborted with a time step too small on a source that drove n0 with no series resistance. Every ratio bit is driven through 1 kOhm.
