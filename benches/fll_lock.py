@@ -1,0 +1,339 @@
+"""Lock runs of the frequency-locked loop from a band step below and above the target."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import decks  # noqa: E402
+import edges  # noqa: E402
+import mismatch  # noqa: E402
+import vco_bench  # noqa: E402
+from model import band_choice  # noqa: E402
+from spice_run import Corner, SimulationError  # noqa: E402
+
+FREF = 250e6
+PERIOD = 1 / FREF
+RATIO = 19
+TARGET = FREF * RATIO
+LAST_BAND = band_choice.BANDS - 1
+LOCK_DECK = Path(__file__).resolve().parent / "fll" / "lock.sp"
+FLL_INSTANCE = "xfll"
+
+# the converters' settled nodes, carried from the trim run into the lock run
+SETTLED_NODES = ("xconvref.hold", "xconvfb.hold", "gref", "gfb")
+SETTLED_PARAMETERS = dict(zip(SETTLED_NODES, ("held_ref", "held_fb", "gate_ref", "gate_fb")))
+
+# tuning points of the ring for the fit, as shares of vdd, named as the vco bench names them
+FIT_POINTS = {0.3: "lo", 0.4: "check_lo", 0.5: "mid", 0.6: "check_hi", 0.7: "hi"}
+RING_GUESS = (0.7 * TARGET, 1.15 * TARGET)
+
+CLOSE = 14.5e-9
+LOCK_TIME = 150e-9
+TRANSISTOR_STEP = 5e-12
+MODEL_STEP = 5e-12
+
+# the /2 stages make the feedback periods alternate, so every error spans whole pairs of them
+MEAN_PAIRS = 5
+SETTLE_TOLERANCE = 0.001
+RIPPLE_SPAN = 2 * PERIOD
+
+
+class FigureError(ValueError):
+    pass
+
+
+def _edges(edge_times, least):
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.ndim != 1 or edge_times.size < least:
+        raise FigureError(f"{edge_times.size} edges, {least} needed")
+    if not np.all(np.isfinite(edge_times)) or np.any(np.diff(edge_times) <= 0):
+        raise FigureError("edge times must be finite and rising")
+    return edge_times
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or not value > 0:
+        raise FigureError(f"{name} is not a positive number: {value!r}")
+    return float(value)
+
+
+# arithmetic
+
+def pair_errors(edge_times, period):
+    """Frequency error over each two consecutive feedback periods, and the edge ending it."""
+    edge_times = _edges(edge_times, 3)
+    period = _positive("period", period)
+    spans = edge_times[2:] - edge_times[:-2]
+    return edge_times[2:], 2 * period / spans - 1
+
+
+def mean_error(edge_times, period, pairs=MEAN_PAIRS):
+    """Mean frequency error over the last `pairs` pairs of feedback periods."""
+    count = 2 * pairs
+    edge_times = _edges(edge_times, count + 1)
+    period = _positive("period", period)
+    return count * period / (edge_times[-1] - edge_times[-1 - count]) - 1
+
+
+def settling_time(edge_times, start, period, residue, tolerance=SETTLE_TOLERANCE,
+                  pairs=MEAN_PAIRS):
+    """Time after start from which every pair error stays within tolerance of the residue.
+
+    The last excursion must end before the periods that the residue is taken over, since a
+    run that is still moving there has no residue to settle to.
+    """
+    edge_times = _edges(edge_times, 2 * pairs + 1)
+    tolerance = _positive("tolerance", tolerance)
+    if not isinstance(residue, (int, float)) or not math.isfinite(residue):
+        raise FigureError(f"residue is not finite: {residue!r}")
+    ends, errors = pair_errors(edge_times[edge_times > start], period)
+    outside = np.nonzero(np.abs(errors - residue) > tolerance)[0]
+    if not outside.size:
+        return 0.0
+    settled = ends[outside[-1]]
+    if settled > edge_times[-1 - 2 * pairs]:
+        raise FigureError(f"the error still leaves the residue at {settled * 1e9:.1f} ns")
+    return float(settled - start)
+
+
+def ripple(time, values, start, span=RIPPLE_SPAN):
+    """Largest peak-to-peak over whole spans from start to the end of the wave."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or time.size < 2:
+        raise FigureError("time and values must be equal one-dimensional arrays")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)):
+        raise FigureError("the wave holds a non-finite sample")
+    span = _positive("span", span)
+    count = int((time[-1] - start) / span * (1 + 1e-9))
+    if count < 1:
+        raise FigureError("no whole span after the start")
+    widest = 0.0
+    for k in range(count):
+        inside = (time >= start + k * span) & (time <= start + (k + 1) * span)
+        if np.count_nonzero(inside) < 2:
+            raise FigureError(f"span {k} holds fewer than two samples")
+        widest = max(widest, float(values[inside].max() - values[inside].min()))
+    return widest
+
+
+def fit_curve(levels, frequencies, vdd):
+    """Cubic through the tuning points about the middle one, in the model's coefficients."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.ndim != 1 or levels.shape != frequencies.shape or levels.size < 4:
+        raise FigureError("four or more tuning points are needed")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(frequencies)):
+        raise FigureError("a tuning point is not finite")
+    vdd = _positive("vdd", vdd)
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise FigureError(f"frequency does not rise with vctrl: {frequencies}")
+    centre = float(levels[levels.size // 2] * vdd)
+    k3, k2, k1, f0 = np.polyfit(levels * vdd - centre, frequencies, 3)
+    return {"vc": centre, "f0": float(f0), "k1": float(k1), "k2": float(k2), "k3": float(k3)}
+
+
+def curve_gain(fit, vctrl):
+    """The fitted ring's gain in Hz/V at a control voltage."""
+    offset = vctrl - fit["vc"]
+    return fit["k1"] + 2 * fit["k2"] * offset + 3 * fit["k3"] * offset ** 2
+
+
+def ripple_share(peak_to_peak, gain, frequency):
+    """Half a peak-to-peak ripple as a share of the frequency, through the ring's gain."""
+    if isinstance(peak_to_peak, bool) or not isinstance(peak_to_peak, (int, float)) \
+            or not math.isfinite(peak_to_peak) or peak_to_peak < 0:
+        raise FigureError(f"ripple is not usable: {peak_to_peak!r}")
+    return 0.5 * peak_to_peak * _positive("gain", gain) / _positive("frequency", frequency)
+
+
+def worst_run(runs, key):
+    """Name of the run with the largest magnitude of `key`, the first of equals."""
+    if not runs:
+        raise FigureError("no runs")
+    for name, run in runs.items():
+        if not isinstance(run.get(key), (int, float)) or not math.isfinite(run[key]):
+            raise FigureError(f"{key} of the run {name} is not a finite number")
+    return max(runs, key=lambda name: abs(runs[name][key]))
+
+
+def lock_starts(band, read, target=TARGET):
+    """Band, vctrl level and frequency of the run from below and of the run from above.
+
+    Each run starts in the next band at mid-supply. Past band 0 or 15 it starts in the band
+    itself with vctrl at the window's edge, the farthest the logic lets the ring go there.
+    """
+    starts = {}
+    low, high = band_choice.TUNING_WINDOW
+    for side, neighbour, edge in (("below", band - 1, low), ("above", band + 1, high)):
+        if 0 <= neighbour <= LAST_BAND:
+            start = (neighbour, band_choice.SEARCH_LEVEL)
+        else:
+            start = (band, edge)
+        frequency = read(*start)
+        if (frequency >= target) if side == "below" else (frequency <= target):
+            raise SimulationError(f"no start {side} the target: band {start[0]} at "
+                                  f"{start[1]} VDD runs at {frequency / 1e9:.4f} GHz")
+        starts[side] = (*start, frequency)
+    return starts
+
+
+# decks
+
+def lock_deck(corner, values, seed):
+    """The lock deck at the corner, with the seed's mismatch on the fll block alone."""
+    try:
+        if seed is None:
+            return decks.render(LOCK_DECK, corner, values)
+        title, netlist, control = decks.split(LOCK_DECK.read_text())
+        netlist = decks.set_parameters(netlist, values)
+        definitions, top = decks.subcircuits_apart(decks.expanded(netlist, corner.root))
+    except decks.DeckError as error:
+        raise SimulationError(f"lock.sp: {error}") from None
+    top_lines = top.splitlines()
+    found = [k for k, line in enumerate(top_lines) if line.split()[:1] == [FLL_INSTANCE]]
+    if len(found) != 1:
+        raise SimulationError(f"lock.sp holds {len(found)} {FLL_INSTANCE} lines, one expected")
+    definitions = corner.netlist.read_text() + "\n" + definitions
+    try:
+        definitions, top_lines[found[0]] = mismatch.apply(definitions, top_lines[found[0]], seed)
+    except mismatch.MismatchError as error:
+        raise SimulationError(f"seed {seed}: {error}") from None
+    control = [line.replace(decks.ROOT_MARK, str(corner.root)) for line in control]
+    return "\n".join([title, f".include {corner.header}", definitions] + top_lines + control
+                     + [".end"]) + "\n"
+
+
+def ring_reader(corner):
+    """Frequency of the nominal ring at a band and a share of vdd, each point run once."""
+    found = {}
+
+    def frequency(band, level):
+        key = (band, level)
+        if key not in found:
+            if level not in FIT_POINTS:
+                raise SimulationError(f"no tuning point at {level} VDD")
+            found[key], _ = vco_bench.tuning_point(corner, band, FIT_POINTS[level], *RING_GUESS)
+        return found[key]
+    return frequency
+
+
+def ring_fit(corner, read, band):
+    levels = sorted(FIT_POINTS)
+    return fit_curve(levels, [read(band, level) for level in levels], corner.vdd)
+
+
+def lock_run(corner, seed, code, settled, start, fit, transistor):
+    """One lock run from a start band, and its figures over the run's last pairs of periods."""
+    band, level, _ = start
+    stop = CLOSE + LOCK_TIME
+    values = {"band": band, "ratio": RATIO, "code": code, "held": int(level == 0.5),
+              "level": level, "close": CLOSE, "tstop": stop,
+              "tmax": TRANSISTOR_STEP if transistor else MODEL_STEP,
+              "ring_model": 0 if transistor else 1}
+    if not transistor:
+        values.update(fit)
+    for node, value in settled.items():
+        if node not in SETTLED_PARAMETERS:
+            raise SimulationError(f"no settled node {node} in the lock deck")
+        values[SETTLED_PARAMETERS[node]] = value
+    figures = corner.run("lock", lock_deck(corner, values, seed), ["fll_power"], stops=[stop])
+
+    time, (fb, vctrl, integrator) = edges.read_wrdata(corner.directory / "lock_wave.txt", 3)
+    fb_edges = edges.rising_edges(time, fb, corner.vdd / 2)
+    fb_edges = fb_edges[fb_edges > CLOSE]
+    residue = mean_error(fb_edges, PERIOD)
+    held = fb_edges[-1 - 2 * MEAN_PAIRS]
+    lock_voltage = float(np.mean(integrator[time >= held]))
+    c1_ripple = ripple(time, integrator, held)
+    share = ripple_share(c1_ripple, curve_gain(fit, lock_voltage), TARGET)
+    return {"band": band, "level": level, "mean_error": residue,
+            "settle": settling_time(fb_edges, CLOSE, PERIOD, residue),
+            "vctrl_ripple": ripple(time, vctrl, held), "c1_ripple": c1_ripple,
+            "c1_share": share, "handover": abs(residue) + share, "vlock": lock_voltage,
+            "power": figures["fll_power"]}
+
+
+def lock_figures(corner, seed, code, settled, transistor):
+    """Band reads, the two lock runs and their figures, printed and returned.
+
+    `seed` is the worst seed after trim (None for the nominal die) and `code` its trim code,
+    `settled` the converters' nodes from its trim run by SETTLED_NODES, and `transistor`
+    whether the ring and divider are on transistors rather than the fitted model.
+    """
+    points, seconds = corner.device_points, corner.cpu_seconds
+    ring = corner.worker("ring")
+    read = ring_reader(ring)
+    band = band_choice.choose(read, TARGET).band
+    starts = lock_starts(band, read)
+    fits = {side: ring_fit(ring, read, starts[side][0]) for side in starts}
+    corner.add([ring])
+
+    sides = ("below", "above")
+    results = corner.parallel([
+        (f"lock_{side}", lock_run, (seed, code, settled, starts[side], fits[side], transistor))
+        for side in sides])
+    runs = dict(zip(sides, results))
+    for side in sides:
+        runs[side]["start_error"] = starts[side][2] / TARGET - 1
+
+    worse = worst_run(runs, "mean_error")
+    print(f"fitted_ring = {0 if transistor else 1}")
+    print(f"lock_seed = {seed if seed is not None else 0}")
+    print(f"lock_code = {code}")
+    print(f"band = {band}")
+    for side in sides:
+        run = runs[side]
+        print(f"start_band_{side} = {run['band']}")
+        print(f"start_vctrl_{side}_of_vdd = {run['level']}")
+        print(f"start_error_{side}_pct = {run['start_error'] * 100:.4f}")
+        print(f"mean_error_{side}_pct = {run['mean_error'] * 100:.4f}")
+        print(f"settle_{side}_ns = {run['settle'] * 1e9:.1f}")
+        print(f"vctrl_ripple_{side}_mv = {run['vctrl_ripple'] * 1e3:.2f}")
+        print(f"c1_ripple_{side}_mv = {run['c1_ripple'] * 1e3:.3f}")
+        print(f"c1_ripple_{side}_pct = {run['c1_share'] * 100:.4f}")
+        print(f"handover_error_{side}_pct = {run['handover'] * 100:.4f}")
+        print(f"vlock_{side}_v = {run['vlock']:.4f}")
+    figures = {
+        "mean_error_pct": runs[worse]["mean_error"] * 100,
+        "error_pct": abs(runs[worse]["mean_error"]) * 100,
+        "settle_ns": max(run["settle"] for run in runs.values()) * 1e9,
+        "vctrl_ripple_mv": max(run["vctrl_ripple"] for run in runs.values()) * 1e3,
+        "c1_ripple_mv": max(run["c1_ripple"] for run in runs.values()) * 1e3,
+        "c1_ripple_pct": max(run["c1_share"] for run in runs.values()) * 100,
+        "handover_error_pct": max(run["handover"] for run in runs.values()) * 100,
+        "power_uw": max(run["power"] for run in runs.values()) * 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"lock_device_points = {corner.device_points - points:.4e}")
+    print(f"lock_cpu_s = {corner.cpu_seconds - seconds:.1f}")
+    return {"band": band, "runs": runs, **figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seed", type=int, help="mismatch seed of the fll block, nominal if left out")
+    parser.add_argument("--code", type=int, default=64, help="trim code")
+    parser.add_argument("--transistor", action="store_true",
+                        help="ring and divider on transistors at every corner")
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner()
+        transistor = args.transistor or corner.name == "tt"
+        lock_figures(corner, args.seed, args.code, {}, transistor)
+        print(corner.spent())
+    except (SimulationError, edges.WaveformError, FigureError, ValueError) as error:
+        print(f"fll lock runs failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
