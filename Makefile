@@ -4,7 +4,7 @@ CONFIG = signoff/pll.toml
 BENCHES = vco divider pump fll trim_bank loop
 VCO_DECKS = tuning divider band_current sensitivity bias_noise settling
 
-.PHONY: all deps cells tt test lock-full pump-code vco-decks clean
+.PHONY: all deps cells tt test lock-full pump-code vco-decks fll-transistor fll-decks clean
 
 all: cells
 
@@ -34,3 +34,9 @@ pump-code: cells
 
 vco-decks: cells
 	for deck in $(VCO_DECKS); do $(SIGNOFF) sim benches/vco/decks.toml $$deck --corner tt || exit 1; done
+
+fll-transistor: cells
+	for corner in ss ff; do $(SIGNOFF) sim benches/design.toml fll_transistor --corner $$corner || exit 1; done
+
+fll-decks: cells
+	$(SIGNOFF) sim benches/fll/decks.toml lock --corner tt

@@ -2,6 +2,8 @@
 
 import argparse
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -32,10 +34,16 @@ SETTLED_PARAMETERS = dict(zip(SETTLED_NODES, ("held_ref", "held_fb", "gate_ref",
 FIT_POINTS = {0.3: "lo", 0.4: "check_lo", 0.5: "mid", 0.6: "check_hi", 0.7: "hi"}
 RING_GUESS = (0.7 * TARGET, 1.15 * TARGET)
 
-CLOSE = 14.5e-9
+CLOSE = 13.05e-9
 LOCK_TIME = 150e-9
 TRANSISTOR_STEP = 5e-12
 MODEL_STEP = 5e-12
+
+# ways into the lock deck's operating point, tried in order until one converges; at ff each of
+# them failed on some start that another one solved, and none adds a shunt
+OPERATING_POINT_OPTIONS = ("", ".options noopiter", ".options noopiter gmin=1e-13")
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed|"
+                                r"Transient solution failed")
 
 # the /2 stages make the feedback periods alternate, so every error spans whole pairs of them
 MEAN_PAIRS = 5
@@ -243,7 +251,19 @@ def lock_run(corner, seed, code, settled, start, fit, transistor):
         if node not in SETTLED_PARAMETERS:
             raise SimulationError(f"no settled node {node} in the lock deck")
         values[SETTLED_PARAMETERS[node]] = value
-    figures = corner.run("lock", lock_deck(corner, values, seed), ["fll_power"], stops=[stop])
+    deck = lock_deck(corner, values, seed)
+    for options in OPERATING_POINT_OPTIONS:
+        title, rest = deck.split("\n", 1)
+        try:
+            figures = corner.run("lock", f"{title}\n{options}\n{rest}", ["fll_power"], stops=[stop])
+            break
+        except SimulationError:
+            log = corner.directory / "lock.log"
+            if not (log.is_file() and NO_OPERATING_POINT.search(log.read_text(errors="replace"))):
+                raise
+            print(f"no operating point from band {band} with '{options}'")
+    else:
+        raise SimulationError(f"no operating point for the lock run from band {band}")
 
     time, (fb, vctrl, integrator) = edges.read_wrdata(corner.directory / "lock_wave.txt", 3)
     fb_edges = edges.rising_edges(time, fb, corner.vdd / 2)
@@ -319,8 +339,11 @@ def lock_figures(corner, seed, code, settled, transistor):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--seed", type=int, help="mismatch seed of the fll block, nominal if left out")
-    parser.add_argument("--code", type=int, default=64, help="trim code")
+    seed = os.environ.get("FLL_SEED")
+    parser.add_argument("--seed", type=int, default=int(seed) if seed else None,
+                        help="mismatch seed of the fll block (FLL_SEED), nominal if left out")
+    parser.add_argument("--code", type=int, default=int(os.environ.get("FLL_CODE", 64)),
+                        help="trim code (FLL_CODE)")
     parser.add_argument("--transistor", action="store_true",
                         help="ring and divider on transistors at every corner")
     args = parser.parse_args(argv)

@@ -28,8 +28,8 @@ fll: lock from a band step off the target, fll, filter and bias on transistors
 .param held_ref={0.2*vdd/0.7} held_fb={0.2*vdd/0.7} gate_ref=0.363 gate_fb=0.363
 
 .param fref=250meg
-.param close=14.5n
-.param tstop=164.5n
+.param close=13.05n
+.param tstop=163.05n
 .param tmax=5p
 
 .param band0={band - 2*floor(band/2)}
@@ -50,19 +50,20 @@ fll: lock from a band step off the target, fll, filter and bias on transistors
 .param trim6={floor(code/64) - 2*floor(code/128)}
 .param trim7={floor(code/128) - 2*floor(code/256)}
 .param reset={close - 3/fref}
+.param restart={close - 1/fref}
 
 * supplies
 vdd vdd 0 {vdd}
 vdd_fll vdd_fll 0 {vdd}
 vdd_drive vdd_drive 0 {vdd}
 
-* reference, restarts and loop switches through logic drivers
+* reference, restarts and loop switches through logic drivers; the logic acts just after a
+* reference edge, and the divider restarts one reference period before the loop closes
 vref_level ref_level 0 pulse(0 {vdd} 1n 20p 20p {0.5/fref - 20p} {1/fref})
 xref vdd_drive 0 ref_level ref driver
 vrst_level rst_level 0 pwl(0 0 {reset} 0 {reset + 20p} {vdd} {close} {vdd} {close + 20p} 0)
 xrst vdd_drive 0 rst_level rst driver
-vdiv_rst_level div_rst_level 0 pwl(0 {vdd} 2n {vdd} 2.02n 0 {reset} 0 {reset + 20p} {vdd}
-+ {close} {vdd} {close + 20p} 0)
+vdiv_rst_level div_rst_level 0 pwl(0 {vdd} {restart} {vdd} {restart + 20p} 0)
 xdiv_rst vdd_drive 0 div_rst_level div_rst driver
 ven_level en_level 0 pwl(0 0 {close} 0 {close + 20p} {vdd})
 xen vdd_drive 0 en_level en driver
@@ -116,6 +117,7 @@ Rbias_en high_level bias_en {1k*res_scale}
 xring vdd 0 vctrl fb_level ring_divider_model f0={f0} k1={k1} k2={k2} k3={k3} vc={vc}
 + ratio={ratio} fref={fref} tdelay=0
 xfb vdd_drive 0 fb_level fb driver
+.ic v(xring.lag)=0
 .else
 * the divider's held dynamic nodes have no operating point of their own, so its supply ramps
 vdd_divider vdd_divider 0 pwl(0 0 200p {vdd})
