@@ -35,9 +35,9 @@ FIT_POINTS = {0.3: "lo", 0.4: "check_lo", 0.5: "mid", 0.6: "check_hi", 0.7: "hi"
 RING_GUESS = (0.7 * TARGET, 1.15 * TARGET)
 
 CLOSE = 13.05e-9
-LOCK_TIME = 150e-9
+LOCK_TIME = {"tt": 150e-9, "ss": 250e-9, "ff": 250e-9}
 TRANSISTOR_STEP = 5e-12
-MODEL_STEP = 5e-12
+MODEL_STEP = 10e-12
 
 # ways into the lock deck's operating point, tried in order until one converges; at ff each of
 # them failed on some start that another one solved, and none adds a shunt
@@ -237,21 +237,28 @@ def ring_fit(corner, read, band):
     return fit_curve(levels, [read(band, level) for level in levels], corner.vdd)
 
 
-def lock_run(corner, seed, code, settled, start, fit, transistor):
-    """One lock run from a start band, and its figures over the run's last pairs of periods."""
+def lock_values(start, code, settled, fit, transistor, lock_time):
+    """Parameters of the lock deck for one start."""
     band, level, _ = start
-    stop = CLOSE + LOCK_TIME
-    values = {"band": band, "ratio": RATIO, "code": code, "held": int(level == 0.5),
-              "level": level, "close": CLOSE, "tstop": stop,
-              "tmax": TRANSISTOR_STEP if transistor else MODEL_STEP,
+    values = {"band": band, "ratio": RATIO, "code": code,
+              "held": int(level == band_choice.SEARCH_LEVEL), "level": level, "close": CLOSE,
+              "tstop": CLOSE + lock_time, "tmax": TRANSISTOR_STEP if transistor else MODEL_STEP,
               "ring_model": 0 if transistor else 1}
     if not transistor:
-        values.update(fit)
+        values.update({key: fit[key] for key in ("f0", "k1", "k2", "k3", "vc")})
     for node, value in settled.items():
         if node not in SETTLED_PARAMETERS:
             raise SimulationError(f"no settled node {node} in the lock deck")
         values[SETTLED_PARAMETERS[node]] = value
-    deck = lock_deck(corner, values, seed)
+    return values
+
+
+def lock_run(corner, seed, code, settled, start, fit, transistor):
+    """One lock run from a start band, and its figures over the run's last pairs of periods."""
+    band = start[0]
+    stop = CLOSE + LOCK_TIME[corner.name]
+    deck = lock_deck(corner, lock_values(start, code, settled, fit, transistor,
+                                         LOCK_TIME[corner.name]), seed)
     for options in OPERATING_POINT_OPTIONS:
         title, rest = deck.split("\n", 1)
         try:
@@ -273,7 +280,7 @@ def lock_run(corner, seed, code, settled, start, fit, transistor):
     lock_voltage = float(np.mean(integrator[time >= held]))
     c1_ripple = ripple(time, integrator, held)
     share = ripple_share(c1_ripple, curve_gain(fit, lock_voltage), TARGET)
-    return {"band": band, "level": level, "mean_error": residue,
+    return {"band": band, "level": start[1], "mean_error": residue,
             "settle": settling_time(fb_edges, CLOSE, PERIOD, residue),
             "vctrl_ripple": ripple(time, vctrl, held), "c1_ripple": c1_ripple,
             "c1_share": share, "handover": abs(residue) + share, "vlock": lock_voltage,

@@ -50,6 +50,11 @@ C {lab_pin.sym} 170 -40 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 100 90 0 0 {name=l11 lab=load}
 C {lab_pin.sym} 540 -265 0 0 {name=l12 lab=source_hold}
 C {lab_pin.sym} 720 -265 0 1 {name=l13 lab=source_out}
+C {res.sym} 660 -130 1 0 {name=R6 value=100k}
+C {cap.sym} 690 -70 0 0 {name=C3 value=40f}
+C {lab_pin.sym} 690 -40 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 690 -160 0 1 {name=l15 lab=gate_copy}
+T {100k and 40 fF: a 40 MHz pole on the copy alone, so the converter's ripple reaches the comparator about three times weaker} 560 -20 0 0 0.15 0.15 {}
 N -700 -400 800 -400 {}
 N -700 300 800 300 {}
 N -440 -90 -380 -90 {}
@@ -86,10 +91,14 @@ N 540 -400 540 -340 {}
 N 540 -280 540 -250 {}
 N 720 -400 720 -340 {}
 N 720 -280 720 -250 {}
-N 580 -220 680 -220 {}
+N 580 -220 630 -220 {}
 N 540 -190 540 -160 {}
 N 720 -190 720 -100 {}
 N 720 -100 800 -100 {}
 N 240 80 630 80 {}
-N 630 80 630 -220 {}
+N 630 80 630 -130 {}
+N 630 -130 630 -220 {}
+N 690 -130 690 -220 {}
+N 690 -220 680 -220 {}
+N 690 -130 690 -100 {}
 N 630 80 700 80 {}

@@ -240,3 +240,63 @@ def test_lock_starts_past_the_last_band_at_the_window_edge():
 def test_lock_starts_fail_with_no_start_above():
     with pytest.raises(SimulationError):
         fll_lock.lock_starts(15, ladder, target=ladder(15, 0.7) * 1.01)
+
+
+# the lock deck
+
+CELLS = ("f2i", "fll_comparator", "fll_trim", "div2", "nonoverlap", "sign_latch", "ring_stage",
+         "band_dac", "cml2cmos", "div23", "div23_clear", "div_ctrl", "loop_filter", "bias_gen")
+FIT = {"vc": 0.35, "f0": 4.7e9, "k1": 3.6e9, "k2": 1e9, "k3": -5e9}
+SETTLED = {"xconvref.hold": 0.2, "xconvfb.hold": 0.201, "gref": 0.36, "gfb": 0.361}
+
+
+class FakeCorner:
+    def __init__(self, tmp_path):
+        self.root = ROOT
+        self.header = tmp_path / "header.spice"
+        self.header.write_text(".param vdd=0.7\n")
+        self.netlist = tmp_path / "cells.spice"
+        self.netlist.write_text("".join(f".subckt {name} a b\nN1 a b b b nmos_lvt l=20n nfin=4\n.ends\n"
+                                        for name in CELLS))
+
+
+@pytest.mark.parametrize("transistor", [True, False])
+def test_lock_deck_takes_every_value_of_a_run(tmp_path, transistor):
+    values = fll_lock.lock_values((9, 0.5, 4.6e9), 66, SETTLED, FIT, transistor, 150e-9)
+    deck = fll_lock.lock_deck(FakeCorner(tmp_path), values, 41)
+    assert ".param band=9" in deck and ".param code=66" in deck
+    assert f".param ring_model={0 if transistor else 1}" in deck
+    assert "held_fb=0.201 " in deck
+
+
+def test_lock_deck_holds_the_filter_only_from_mid_supply():
+    assert fll_lock.lock_values((9, 0.5, 4.6e9), 64, {}, FIT, True, 150e-9)["held"] == 1
+    assert fll_lock.lock_values((15, 0.7, 4.9e9), 64, {}, FIT, True, 150e-9)["held"] == 0
+
+
+def test_lock_deck_mismatch_on_the_fll_alone(tmp_path):
+    deck = fll_lock.lock_deck(FakeCorner(tmp_path), fll_lock.lock_values(
+        (9, 0.5, 4.6e9), 64, {}, FIT, True, 150e-9), 41)
+    lines = deck.splitlines()
+    fll = [line for line in lines if line.startswith("xfll ")]
+    assert len(fll) == 1 and fll[0].split()[-1].startswith("fll__mm")
+    for name in ("xvco", "xbuffer", "xdivider", "xfilter", "xbias"):
+        line = next(line for line in lines if line.startswith(name + " "))
+        assert "__mm" not in line
+    offset = [line for line in lines if "delvtrand" in line]
+    assert offset and all(line.startswith("N") for line in offset)
+
+
+def test_lock_deck_no_shunt_and_filter_started_on_one_side(tmp_path):
+    deck = fll_lock.lock_deck(FakeCorner(tmp_path), fll_lock.lock_values(
+        (15, 0.7, 4.9e9), 64, {}, FIT, True, 150e-9), None).lower()
+    assert "rshunt" not in deck and "gmin" not in deck
+    initial = " ".join(line for line in fll_lock.LOCK_DECK.read_text().lower().splitlines()
+                       if line.startswith((".ic", "+ v(")))
+    assert "xfilter.xfilter.integrator" in initial
+    assert "v(vctrl)" not in initial
+
+
+def test_lock_deck_rejects_an_unknown_settled_node():
+    with pytest.raises(SimulationError):
+        fll_lock.lock_values((9, 0.5, 4.6e9), 64, {"xconvref.gate": 0.3}, FIT, True, 150e-9)

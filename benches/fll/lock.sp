@@ -137,6 +137,10 @@ Ribias ibias 0 {10k*res_scale}
 xfilter vdd 0 vctrl vmid hold fll_en filter
 xfll vdd_fll 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbias vmid vctrl fll_sign fll
 Cwire_ref ref 0 {1f*wire_scale}
+Cwire_rst rst 0 {1f*wire_scale}
+Cwire_div_rst div_rst 0 {1f*wire_scale}
+Cwire_en en 0 {1f*wire_scale}
+Cwire_hold hold 0 {1f*wire_scale}
 Cwire_fb fb 0 {1f*wire_scale}
 Cwire_vctrl vctrl 0 {1f*wire_scale}
 Cwire_vbias vbias 0 {1f*wire_scale}
