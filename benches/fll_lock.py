@@ -35,7 +35,7 @@ FIT_POINTS = {0.3: "lo", 0.4: "check_lo", 0.5: "mid", 0.6: "check_hi", 0.7: "hi"
 RING_GUESS = (0.7 * TARGET, 1.15 * TARGET)
 
 CLOSE = 13.05e-9
-LOCK_TIME = {"tt": 150e-9, "ss": 250e-9, "ff": 250e-9}
+LOCK_TIME = {"tt": 250e-9, "ss": 300e-9, "ff": 250e-9}
 TRANSISTOR_STEP = 5e-12
 MODEL_STEP = 10e-12
 
@@ -275,6 +275,10 @@ def lock_run(corner, seed, code, settled, start, fit, transistor):
     time, (fb, vctrl, integrator) = edges.read_wrdata(corner.directory / "lock_wave.txt", 3)
     fb_edges = edges.rising_edges(time, fb, corner.vdd / 2)
     fb_edges = fb_edges[fb_edges > CLOSE]
+    expected = LOCK_TIME[corner.name] / PERIOD
+    if not 0.8 * expected <= fb_edges.size <= 1.2 * expected:
+        raise SimulationError(f"lock run from band {band}: {fb_edges.size} feedback edges after "
+                              f"the close, about {expected:.0f} expected")
     residue = mean_error(fb_edges, PERIOD)
     held = fb_edges[-1 - 2 * MEAN_PAIRS]
     lock_voltage = float(np.mean(integrator[time >= held]))
@@ -352,7 +356,8 @@ def main(argv=None):
     parser.add_argument("--code", type=int, default=int(os.environ.get("FLL_CODE", 64)),
                         help="trim code (FLL_CODE)")
     parser.add_argument("--transistor", action="store_true",
-                        help="ring and divider on transistors at every corner")
+                        default=bool(os.environ.get("FLL_TRANSISTOR")),
+                        help="ring and divider on transistors at every corner (FLL_TRANSISTOR)")
     args = parser.parse_args(argv)
     try:
         corner = Corner()

@@ -125,6 +125,8 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
 | `make pump-code` | the pump code that centres each bin, band and window half against the loop model at tt, ss and ff, written to `model/pump_codes.toml`, outside CI |
 | `make vco-decks` | runs each plain deck of the `vco` bench (`benches/vco/`) by itself at typical with its default parameters, outside CI |
+| `make fll-transistor` | the FLL's lock runs with the ring and divider on transistors at ss and ff, after the `fll` bench's trim, outside CI (results in the FLL note) |
+| `make fll-decks` | runs the FLL's lock deck (`benches/fll/lock.sp`) by itself at typical with its default parameters, outside CI |
 
 CI runs `.ci/run`, which calls `make test`. The last full run of it, on a clean clone of commit
 748d2f5 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 23 minutes 44 seconds

@@ -2,13 +2,13 @@
 
 ## Design
 
-Each converter divides its clock by two (`div2`), makes two non-overlapping phases (`nonoverlap`) and switches a capacitor between its held node and ground (`f2i`). An op-amp holds that node at `vbias` through a PMOS source, and a copy of the source delivers the converter's current (about 10 uA at 125 MHz and 0.2 V) to the comparator. The capacitor is 277 fF in the converter plus its share of the trim bank, about 400 fF a side at the middle codes. A 1 pF capacitor bypasses the held node.
+Each converter divides its clock by two (`div2`), makes two non-overlapping phases (`nonoverlap`) and switches a capacitor between its held node and ground (`f2i`). An op-amp holds that node at `vbias` through a PMOS source, and a copy of the source delivers the converter's current (about 10 uA at 125 MHz and 0.2 V) to the comparator. The copy's gate is taken through 100 kOhm with 40 fF to `vdd`, a pole near 40 MHz on the copy alone, so the converter's charge packets reach the comparator about three times weaker at 125 MHz while the hold loop keeps its own speed. The capacitor is 277 fF in the converter plus its share of the trim bank, about 400 fF a side at the middle codes. A 1 pF capacitor bypasses the held node.
 
 The source and its copy are 40-fin devices at 40 nm with 18 kOhm in each source, so gm·Rs is near 5. The op-amp is a 48-fin rvt PMOS pair with 34 kOhm loads and an 18 kOhm tail, so it has no mirror or bias chain to mismatch, and its gain of about 5 keeps the hold loop stable with the degenerated source. Its pair is rvt so that the pair keeps about 0.1 V across it above the loads at the slow corner.
 
 The comparator (`fll_comparator`) mirrors the reference current into a sink on its summing node, where the feedback converter sources its own current. The mirror is 64 fins of slvt at 40 nm with 12 kOhm in each source. The difference is integrated on 150 fF around a common-source stage (48 fins of slvt at 60 nm), so the loop integrates the frequency error. The stage's 80 uA load is a 128-fin PMOS mirrored from a 4-fin diode, which a degenerated quarter-size copy of the mirror feeds, so the load follows the reference current while the output swings from about 0.12 V to 0.55 V with a gain near 10. While `rst` is high, the summing node is tied to a quarter-size replica of the output stage and the output to `vmid`.
 
-The output reaches `vctrl` through a T-switch. While `en` is high, two transmission gates in series (12 and 4 fins) connect the output to `vctrl`. While `en` is low, both are off and the middle node is driven by a unity-gain follower of `vctrl` (an slvt NMOS pair of 16 fins with 60 nm PMOS loads), so the gate next to `vctrl` sees only the follower's offset of a few millivolts and the first gate's leakage flows into the follower. Holding the comparator in reset while the loop is open outside reads is left to the logic.
+The output reaches `vctrl` through a T-switch. While `en` is high, two transmission gates in series (24 fins each) connect the output to `vctrl`. While `en` is low, both are off and the middle node is driven by a unity-gain follower of `vctrl` (an slvt NMOS pair of 16 fins with 60 nm PMOS loads), so the gate next to `vctrl` sees only the follower's offset of a few millivolts and the first gate's leakage flows into the follower. Holding the comparator in reset while the loop is open outside reads is left to the logic.
 
 The trim (`fll_trim`) is a 7-bit capacitor bank between the two converters. Each bit's capacitor sits on the reference converter's capacitor when the bit is high and on the feedback converter's otherwise, so a code moves the ratio of the two currents by about 0.6% at tt and the 128 codes span more than ± 30%. With its two switches and its wire, bit 0 adds 1.96 fF (1.63 fF drawn), and every higher bit is drawn at its weight times 1.96 fF less the 0.32 fF to 0.85 fF that its own switches and wire add, so the bank is binary within 1% at every corner (an `.ac` run of the cell alone). Codes 63 and 64 leave both sides near 400 fF. A higher code raises the reference current, which makes the loop settle with the divided output faster. While `trim_en` is high, the cell passes the reference's divide-by-two output to the feedback converter's phase generator, so both converters run from ref/2 and the comparator sees only the offset.
 
@@ -118,7 +118,7 @@ parallel, so the CPU figures carry some load from each other.
 | start above: band, `vctrl` (VDD), error (%) | 12, 0.5, +6.71 | 15, 0.7, +4.18 | 7, 0.5, +7.27 |
 | error after 300 ns from above (%) | -0.21 | +0.08 | +0.65 |
 | `error_pct` | 0.31 | 0.08 | 0.65 |
-| settled to 0.5% after (ns), worse run | 131 | 170 | 298 |
+| last left 0.5% over four periods (ns), worse run | 131 | 170 | 298, not settled |
 | FLL power (uW), larger run | 143 | 132 | 165 |
 | device-points | 8.04e+07 | 8.30e+07 | 8.78e+07 |
 | CPU (s) | 1825 | 1835 | 2015 |
@@ -129,7 +129,9 @@ starts above the target. The run from above then starts in band 15 with the filt
 0.70 VDD, the top of the window, where the ring runs 4.2% fast. From there the FLL settles at
 0.392 V (0.59 VDD). A trim step is 0.55% to 0.61% a code at tt and about 0.68% at ff in these
 runs, so a residue of a third of a percent is what the step allows. At ff the worse run ends at
-+0.65%, of which the worst seed's trimmed offset is +0.33%.
++0.65%, of which the worst seed's trimmed offset is +0.33%. The 298 ns at ff is not a settling
+time. It is the last time that the error over four periods left 0.5%, and the run from above was
+still moving at 300 ns (see Lock runs and the design failures).
 
 ## Settling at ss before the bias split
 
@@ -149,9 +151,140 @@ The `fll` bench (`benches/fll_bench.py`) runs in two parts at each corner.
 
 The offset runs take the `fll` block alone, with `trim_en` high, `vbias` and `vmid` from sources, and a 16.7 kOhm resistor from the comparator's output (through the T-switch) to its summing node. The resistor closes the integrator's loop, so the current through it is the current that the summing node lacks at balance, and the lock error is that current over the reference converter's current, averaged over three converter periods after 32 ns. The supply ramps up in 0.2 ns from zero and the held nodes start at `vbias`, because the comparator's loop has no operating point that ngspice can find at ff. Each of the five named seeds is measured at code 64, then at the code that cancels it, and the search moves on from the best run with the step measured between the runs until the residue is under 0.24% or four runs are made. Each seed runs in a folder of its own, side by side with the others.
 
-The lock runs take the ring, the buffer, the divider, the `fll` block, the filter block and the bias block on transistors. The `fll` block carries the mismatch of the seed whose residue is worst, with the same draw for each device as in its trim runs, and that seed's code. The other blocks are nominal. Before the lock runs the ring is read nominally at mid-supply in the bands that a binary search reads, and the runs start in the two neighbours of the band nearest the target at a ratio of 19, both side by side in folders of their own. Where the nearest band is 15 or 0 and no neighbour lies on one side, that run starts in the band itself with the filter charged to the window's edge (0.70 or 0.30 VDD) and its hold switch open, and the bench fails if the ring there is not on the far side of the target. The divider's supply ramps up in 0.2 ns, the ring starts from a kick, and the converters' held nodes and gates start at the values that the seed's trim run settled to. The comparator is reset for three reference cycles, and the loop closes at 14.5 ns with the filter's R bypass closed and its hold open. The error is taken over the last eight divided periods before 314.5 ns, and the settling time is where the error over four periods last leaves 0.5%.
+The lock runs are described under Lock runs below.
 
-`error_pct` is the larger of the two runs' errors, and `offset_before_pct` and `offset_after_pct` the largest magnitudes over the seeds. A later `band_fast` port on the ring is added in `VCO_PORTS` alone, tied low.
+`offset_before_pct` and `offset_after_pct` are the largest magnitudes over the seeds.
+
+## Lock runs
+
+The lock runs are made by `benches/fll_lock.py`, whose one entry `lock_figures(corner, seed,
+code, settled, transistor)` the `fll` bench calls after the trim with the worst seed after trim,
+its code and the converters' nodes that its trim run settled to (`SETTLED_NODES`). Each run is
+the deck `benches/fll/lock.sp`, which runs by itself at typical with its default parameters
+(`make fll-decks`). The deck holds the ring, buffer and divider on transistors, or with
+`ring_model=1` the loop bench's behavioural ring and divider (`benches/ring_divider_model.sp`)
+with the coefficients of a fit. The `fll`, filter and bias blocks are on transistors in both, and
+the `fll` block alone carries the seed's mismatch, with the same draw for each device as in its
+trim runs.
+
+| Corner | Ring and divider in CI | Maximum step | Run after the loop closes |
+|---|---|---|---|
+| tt | transistors | 5 ps | 250 ns |
+| ss | fitted ring | 10 ps | 300 ns |
+| ff | fitted ring | 10 ps | 250 ns |
+
+The band comes from the nominal ring, read by the oscillator bench's tuning deck
+(`benches/vco/tuning.sp`), by the sequencer's rule (`model/band_choice.py`, `choose`). One run
+starts one band below it and one run one band above, each with `vctrl` and C1 held at `vmid`
+until the loop closes. Past band 0 or 15 the run starts in the band itself with C1 at the
+window's edge (0.30 or 0.70 VDD) and the hold switch open, and the bench fails if the ring there
+does not lie on the far side of the target. Each start band is read at 0.30, 0.40, 0.50, 0.60
+and 0.70 VDD, and a cubic through the five points is both the fitted ring of that run and the
+ring's gain for C1's share of the ripple. A 10 ps step moved the mean error of the fitted-ring
+run at ff from band 6 by 0.014% against 5 ps, with the same settling time and ripple.
+
+The logic's steps are placed just after reference edges, as the sequencer makes them. The
+comparator's `rst` is high for three reference cycles, the divider restarts one reference cycle
+before the loop closes, and at 13.05 ns `en` rises while `rst` and `hold` fall with the filter's
+R bypass closed. The divider's supply ramps up in 0.2 ns, the transistor ring starts from a
+kick, the fitted ring's phase starts at zero by `.ic`, and the converters' held nodes and gates
+start where the trim run left them. Where no operating point is found the run is made again
+with `noopiter`, then with `gmin` lowered to 1e-13, as in the offset runs. The settling time
+decides the length of the runs (see Settling).
+
+| Figure | Meaning |
+|---|---|
+| `fitted_ring` | 1 where the ring and divider are the fitted model, 0 on transistors |
+| `band`, `start_band_below`, `start_band_above` | the sequencer's band and the two start bands |
+| `start_error_below_pct`, `start_error_above_pct` | the ring's error at the start, from the tuning deck |
+| `mean_error_below_pct`, `mean_error_above_pct` | mean error over the last ten feedback periods (five pairs), positive when fast |
+| `mean_error_pct`, `error_pct` | the mean of the worse run, signed and its magnitude |
+| `settle_ns` | the later of the two settling times after the loop closes |
+| `vctrl_ripple_mv`, `c1_ripple_mv` | largest peak-to-peak over 8 ns spans of the last ten periods, worse run |
+| `c1_ripple_pct` | half of C1's peak-to-peak through the fitted gain at the run's mean C1, as a share of 4.75 GHz |
+| `handover_error_pct` | the mean's magnitude plus C1's share, worse run |
+| `power_uw` | the FLL's supply power from the close to the end, larger run |
+| `lock_device_points`, `lock_cpu_s` | the band reads, the fits and both lock runs |
+
+## Settling
+
+The /2 stages make the feedback periods alternate, so every error is taken over whole pairs of
+feedback periods. The mean error is the error over the last five pairs. The settling time is the
+time after the close from which the error over every two consecutive periods stays within 0.1%
+of that mean, and a run whose error still leaves that band inside the last five pairs fails, since
+it has no residue yet. The hand-over waits for `settle_ns`.
+
+| Corner, ring | Start below: band, `vctrl` (VDD), error | Mean error, settling | Start above: band, `vctrl` (VDD), error | Mean error, settling |
+|---|---|---|---|---|
+| tt, transistors | TT_BELOW_START | TT_BELOW | TT_ABOVE_START | TT_ABOVE |
+| ss, fitted | 14, 0.5, -4.82% | +0.34%, 228 ns | 15, 0.7, +6.29% | +0.18%, 254 ns |
+| ss, transistors | 14, 0.5, -4.82% | +0.30%, 257 ns | 15, 0.7, +6.29% | +0.21%, 230 ns |
+| ff, fitted | 4, 0.5, -9.17% | +0.31%, 185 ns | 6, 0.5, +3.24% | +0.56%, 197 ns |
+| ff, transistors | 4, 0.5, -9.17% | +0.32%, 169 ns | 6, 0.5, +3.24% | +0.66%, 174 ns |
+
+The rows come from `signoff sim benches/design.toml fll_lock --corner <corner>` on the committed
+design with the worst seed after trim and its code from the results above (tt and ff seed 41 at
+code 66, ss seed 37 at code 63) and the converters started at the deck's defaults, the rows on
+transistors at ss and ff with `FLL_TRANSISTOR=1`, which is what `make fll-transistor` runs once
+the `fll` bench passes its trim to the lock runs. They are figures of the schematic. The trimmed
+offsets of those seeds were -0.23% (tt), +0.19% (ss) and +0.33% (ff), so every run but the one
+from above at ff ends within 0.15% of its offset. At ff the fitted ring and the transistor ring
+agree within 0.01% from below and 0.10% from above.
+
+The loop approaches its lock point slowly. After the error first crosses zero the comparator's
+output overshoots, and it returns with a time constant of about 60 ns at ff, so a run from a band
+step settles in 185 to 255 ns (fitted ring) and in TT_SETTLE ns at tt (transistors), over the plan's
+0.30 us for the FLL at ss. The runs at ff with the comparator's integrator at 75 fF and at
+150 fF settled at 181 ns and 185 ns, so a faster integrator is no remedy (see the design
+failures).
+
+## Ripple
+
+While the FLL holds `vctrl`, the node carries a triangle at the /2 rate (8 ns). The comparator
+integrates the difference of the two converters' charge packets, and to hold its output away from
+`vmid` the packets must arrive apart by about Cint·(vctrl − vmid)/I (2 ns at ff for 0.14 V), so the
+triangle grows with the distance of the lock point from mid-supply and with the packets' share of
+current at 125 MHz, not with the integrating capacitor. C1 sits behind the filter's R bypass
+(0.45 to 0.87 kOhm) and sees about a seventh to a fifteenth of the triangle on `vctrl`. After the
+hand-over the frequency follows C1, so its ripple counts in `handover_error_pct`.
+
+| Corner, ring | `vctrl_ripple_mv` | `c1_ripple_mv` | `c1_ripple_pct` | `handover_error_pct` | `power_uw` | `lock_device_points` |
+|---|---|---|---|---|---|---|
+| tt, transistors | TT_VR | TT_CR | TT_CP | TT_HO | TT_PW | TT_DP |
+| ss, fitted | 2.07 | 0.75 | 0.021 | 0.356 | 131 | 1.84e7 |
+| ss, transistors | 1.88 | 1.54 | 0.042 | 0.339 | 131 | 7.12e7 |
+| ff, fitted | 10.49 | 1.51 | 0.051 | 0.607 | 161 | 1.62e7 |
+| ff, transistors | 10.06 | 1.38 | 0.046 | 0.707 | 161 | 6.06e7 |
+
+Before the copy was filtered the triangle on `vctrl` was 28 to 30 mV at tt and 26 to 46 mV at ff,
+and C1 carried 2.4 to 4.8 mV. Four ways were tried at ff on the fitted ring from band 4 (seed 41,
+code 66, 250 ns after the close), with the lock deck and a changed copy of the cells:
+
+| Copy of the converter's source | /2 stages restarted | `vctrl` (mV) | C1 (mV) | Mean error | Settling |
+|---|---|---|---|---|---|
+| unfiltered | by `rst` | 26.2 | 2.88 | +0.39% | 181 ns |
+| 100 kOhm and 100 fF, a 16 MHz pole | with the divider | 4.5 | 1.01 | +0.14% | 194 ns, overshoot +2.0% |
+| 100 kOhm and 40 fF, a 40 MHz pole | by `rst` | 8.4 | 1.05 | +0.31% | 185 ns |
+| 100 kOhm and 40 fF | with the divider | 9.4 | 1.31 | +0.32% | 190 ns |
+
+The 40 MHz pole is kept. It cuts the triangle about three times without slowing the loop, and C1's
+share of f is now at most 0.05%. The stronger filter overshot further and moved the mean by 0.2%,
+and a larger capacitor on `vbias` (10 pF, run from above at ff) moved nothing.
+
+The mean error now depends on where the loop locks. At ff the run from below locks at 0.51 V and
+ends at its trimmed offset, while the run from above locks at 0.33 V and ends 0.23% (fitted) to
+0.33% (transistors) above it, so `fll_handover` misses 0.5% at ff. A DC sweep of the comparator
+alone with equal ideal input currents moves its balance by only 0.02% between 0.15 V and 0.6 V at
+ff, so the output stage's gain is not the cause. The packets of the two converters arrive apart by
+Cint·(vctrl − vmid)/I, which differs in sign between the two runs, while the trim measures the
+offset with both converters on the same edges. The trim bank's off switches couple the two
+converters' capacitors, and a coupling that depends on that spacing would give a shift of this
+size (0.3% of 400 fF is 1.2 fF). Starting the fitted ring's phase a quarter and a half of a
+reference cycle later moved the mean of the run from above at ff from +0.56% to +0.68% and
++0.64%, so the residue depends by at least 0.13% there on where the two converters' packets fall
+against each other, which the trim does not see. The cause is not found yet, and the trim bank's
+coupling is a guess that no run has tested.
+
 
 ## Design failures
 
@@ -214,3 +347,51 @@ The bank's bits were drawn at exactly 1.63 fF times their weight. Each bit's two
 ### No start above the target at ss
 
 On the split-bias ring, band 15 runs at 4.60 GHz at ss with `vctrl` at mid-supply, so the binary search ended on band 15 and the bench, which started its runs in the two neighbours of the nearest band, failed with no band above the target, and its rows at ss were void in the first full CI run. Past band 15 (or 0) the run now starts in that band with the filter charged to the window's edge, where the ring runs 4.2% fast at ss.
+
+### Lock runs at ff ended before they settled
+
+On the ring with the split bias, the lock run at ff from band 7 ended at +0.65% after 300 ns, 0.32%
+above the worst seed's trimmed offset, with `vctrl` still moving, and the note gave 298 ns as its
+settling time, which was only the last time that its error over four periods left 0.5%. The
+waveforms of that run show the error crossing zero at 115 ns,
+swinging to -0.24% at 146 ns and back to +0.60% at 250 ns. Three things made it so.
+
+- The comparator's reset also restarts both /2 stages, and the bench closed the loop at 14.5 ns,
+  halfway between reference edges, with the divider restarted at the same moment. The reference
+  converter began its first packet at once and the feedback converter 0.65 ns later (tt, band 10),
+  and the integrator took that difference as a phase step, which moved `vctrl` by about 60 mV and
+  the frequency by about 3% before the loop pulled it back.
+- After the error first crosses zero the output overshoots, and the return has a time constant of
+  about 60 ns at ff, so a run from a band step settles in about 190 ns there.
+- The mean itself lies above the trimmed offset where the loop locks below mid-supply. On the
+  fitted ring at ff with the copy unfiltered the run from below ended at +0.39% and the run from
+  above at +0.48%, against +0.33%.
+
+The logic's steps now sit just after reference edges, and the divider restarts one reference
+cycle before the loop closes. In the lock deck at tt from band 10 on the nominal block, which
+starts 0.5% slow, that cut the swing from +3.0% (close at 14.5 ns) to +1.15%. A separate
+restart of the /2 stages with the divider, one cycle before the comparator's reset falls, removed the swing there altogether (a copy of the block with the stages on their own
+line, tt, band 10, seed 41: from -0.66% straight to +0.1% with no overshoot), and a `div_rst`
+port on the `fll` block for it is left to the block's owner. The runs are now as long as their
+settling needs and fail when the error still moves over the pairs that give the mean. The copy
+of each converter is filtered (see Ripple), after which the run from below at ff ends at +0.31%
+at its trimmed offset of +0.33%. The run from above at ff still ends at +0.56% (fitted ring),
+which is not explained yet (see Ripple).
+
+### No operating point for the fitted ring
+
+The fitted ring's phase node (`xring.lag`) has a current source and a capacitor alone, so the
+deck with the fitted ring had no operating point (singular matrix at `xring.lag` and `vctrl`).
+It now starts at zero by `.ic`, as in the loop bench's settling run.
+
+### Restart line with no load at ff
+
+With the fitted ring the divider's restart line drove nothing, and at ff the run stopped with a
+time step too small at the restart's edge on the driver's input. Every line of the sequencer now
+carries its 1 fF wire.
+
+### Integrator at 75 fF
+
+At ff (fitted ring, band 4, seed 41) the integrator at 75 fF crossed zero sooner but overshot to
++1.8% and settled at 181 ns against 185 ns at 150 fF. With the copy's filter at a 16 MHz pole
+as well, the run rang (+3.5% to -0.7%). The integrator stays at 150 fF.
