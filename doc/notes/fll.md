@@ -169,7 +169,7 @@ trim runs.
 
 | Corner | Ring and divider in CI | Maximum step | Run after the loop closes |
 |---|---|---|---|
-| tt | transistors | 5 ps | 250 ns |
+| tt | transistors | 5 ps | 350 ns |
 | ss | fitted ring | 10 ps | 300 ns |
 | ff | fitted ring | 10 ps | 250 ns |
 
@@ -234,9 +234,8 @@ agree within 0.01% from below and 0.10% from above.
 The loop approaches its lock point slowly. After the error first crosses zero the comparator's
 output overshoots, and it returns with a time constant of about 60 ns at ff, so a run from a band
 step settles in 185 to 255 ns (fitted ring) and in TT_SETTLE ns at tt (transistors), over the plan's
-0.30 us for the FLL at ss. The runs at ff with the comparator's integrator at 75 fF and at
-150 fF settled at 181 ns and 185 ns, so a faster integrator is no remedy (see the design
-failures).
+0.30 us for the FLL at ss. With the comparator's integrator at 75 fF the run at ff from band 4 settled at 181 ns, as at
+150 fF, so a faster integrator is no remedy (see the design failures).
 
 ## Ripple
 
@@ -271,19 +270,17 @@ The 40 MHz pole is kept. It cuts the triangle about three times without slowing 
 share of f is now at most 0.05%. The stronger filter overshot further and moved the mean by 0.2%,
 and a larger capacitor on `vbias` (10 pF, run from above at ff) moved nothing.
 
-The mean error now depends on where the loop locks. At ff the run from below locks at 0.51 V and
+The mean error depends on where the loop locks. At ff the run from below locks at 0.51 V and
 ends at its trimmed offset, while the run from above locks at 0.33 V and ends 0.23% (fitted) to
 0.33% (transistors) above it, so `fll_handover` misses 0.5% at ff. A DC sweep of the comparator
 alone with equal ideal input currents moves its balance by only 0.02% between 0.15 V and 0.6 V at
 ff, so the output stage's gain is not the cause. The packets of the two converters arrive apart by
 Cint·(vctrl − vmid)/I, which differs in sign between the two runs, while the trim measures the
-offset with both converters on the same edges. The trim bank's off switches couple the two
-converters' capacitors, and a coupling that depends on that spacing would give a shift of this
-size (0.3% of 400 fF is 1.2 fF). Starting the fitted ring's phase a quarter and a half of a
+offset with both converters on the same edges. Starting the fitted ring's phase a quarter and a half of a
 reference cycle later moved the mean of the run from above at ff from +0.56% to +0.68% and
 +0.64%, so the residue depends by at least 0.13% there on where the two converters' packets fall
-against each other, which the trim does not see. The cause is not found yet, and the trim bank's
-coupling is a guess that no run has tested.
+against each other, which the trim does not see. The cause is not found yet. The trim bank's off
+switches, which couple the two converters' capacitors, are one candidate that no run has tested.
 
 
 ## Design failures
@@ -395,3 +392,11 @@ carries its 1 fF wire.
 At ff (fitted ring, band 4, seed 41) the integrator at 75 fF crossed zero sooner but overshot to
 +1.8% and settled at 181 ns against 185 ns at 150 fF. With the copy's filter at a 16 MHz pole
 as well, the run rang (+3.5% to -0.7%). The integrator stays at 150 fF.
+
+### Lock runs at tt shorter than the settling
+
+At tt on transistors (seed 41, code 66, bands 9 and 11 around band 10) runs of 150 ns after the
+close, before the copy was filtered, both still left 0.1% of their mean at the end (+0.43% from
+band 9 and -0.39% from band 11 over the last ten periods). With the filtered copy and 250 ns the run from band 9 settled
+at 206 ns to -0.39%, and the run from band 11 was still moving (-0.57% at 163 ns, -0.17% at
+259 ns), so the bench failed on it. The runs at tt are now 350 ns long.
