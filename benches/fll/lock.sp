@@ -15,8 +15,8 @@ fll: lock from a band step off the target, fll, filter and bias on transistors
 .param ratio=19
 .param code=64
 
-* held=1 starts vctrl and C1 held at vmid until the loop closes; held=0 starts C1 at level
-* with the hold open, as past band 0 or 15 where the run starts at the window's edge
+* held=1 holds vctrl and C1 at vmid until the loop closes. held=0 starts C1 at level with the
+* hold open, as past band 0 or 15, where the run starts at the window's edge
 .param held=1
 .param level=0.5
 
@@ -57,8 +57,9 @@ vdd vdd 0 {vdd}
 vdd_fll vdd_fll 0 {vdd}
 vdd_drive vdd_drive 0 {vdd}
 
-* reference, restarts and loop switches through logic drivers; the logic acts just after a
-* reference edge, and the divider restarts one reference period before the loop closes
+* reference, restarts and loop switches through logic drivers
+* the logic acts just after a reference edge, and the divider restarts one reference period
+* before the loop closes, so that its first edges do not reach the /2 stage apart from the reference's
 vref_level ref_level 0 pulse(0 {vdd} 1n 20p 20p {0.5/fref - 20p} {1/fref})
 xref vdd_drive 0 ref_level ref driver
 vrst_level rst_level 0 pwl(0 0 {reset} 0 {reset + 20p} {vdd} {close} {vdd} {close + 20p} 0)
