@@ -59,7 +59,7 @@ vdd_drive vdd_drive 0 {vdd}
 
 * reference, restarts and loop switches through logic drivers
 * the logic acts just after a reference edge, and the divider restarts one reference period
-* before the loop closes, so that its first edges do not reach the /2 stage apart from the reference's
+* before the loop closes
 vref_level ref_level 0 pulse(0 {vdd} 1n 20p 20p {0.5/fref - 20p} {1/fref})
 xref vdd_drive 0 ref_level ref driver
 vrst_level rst_level 0 pwl(0 0 {reset} 0 {reset + 20p} {vdd} {close} {vdd} {close + 20p} 0)
