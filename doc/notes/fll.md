@@ -216,7 +216,7 @@ it has no residue yet. The hand-over waits for `settle_ns`.
 
 | Corner, ring | Start below: band, `vctrl` (VDD), error | Mean error, settling | Start above: band, `vctrl` (VDD), error | Mean error, settling |
 |---|---|---|---|---|
-| tt, transistors | TT_BELOW_START | TT_BELOW | TT_ABOVE_START | TT_ABOVE |
+| tt, transistors | 9, 0.5, -6.51% | -0.25%, 282 ns | 11, 0.5, +3.61% | -0.07%, 246 ns |
 | ss, fitted | 14, 0.5, -4.82% | +0.34%, 228 ns | 15, 0.7, +6.29% | +0.18%, 254 ns |
 | ss, transistors | 14, 0.5, -4.82% | +0.30%, 257 ns | 15, 0.7, +6.29% | +0.21%, 230 ns |
 | ff, fitted | 4, 0.5, -9.17% | +0.31%, 185 ns | 6, 0.5, +3.24% | +0.56%, 197 ns |
@@ -228,13 +228,13 @@ code 66, ss seed 37 at code 63) and the converters started at the deck's default
 transistors at ss and ff with `FLL_TRANSISTOR=1`, which is what `make fll-transistor` runs once
 the `fll` bench passes its trim to the lock runs. They are figures of the schematic. The trimmed
 offsets of those seeds were -0.23% (tt), +0.19% (ss) and +0.33% (ff), so every run but the one
-from above at ff ends within 0.15% of its offset. At ff the fitted ring and the transistor ring
+from above at ff ends within 0.16% of its offset. At ff the fitted ring and the transistor ring
 agree within 0.01% from below and 0.10% from above.
 
 The loop approaches its lock point slowly. After the error first crosses zero the comparator's
 output overshoots, and it returns with a time constant of about 60 ns at ff, so a run from a band
-step settles in 185 to 255 ns (fitted ring) and in TT_SETTLE ns at tt (transistors), over the plan's
-0.30 us for the FLL at ss. With the comparator's integrator at 75 fF the run at ff from band 4 settled at 181 ns, as at
+step settles in 185 to 255 ns on the fitted ring and in 169 to 282 ns on transistors, the
+longest at tt, just inside the plan's 0.30 us for the FLL. With the comparator's integrator at 75 fF the run at ff from band 4 settled at 181 ns, as at
 150 fF, so a faster integrator is no remedy (see the design failures).
 
 ## Ripple
@@ -249,13 +249,13 @@ hand-over the frequency follows C1, so its ripple counts in `handover_error_pct`
 
 | Corner, ring | `vctrl_ripple_mv` | `c1_ripple_mv` | `c1_ripple_pct` | `handover_error_pct` | `power_uw` | `lock_device_points` |
 |---|---|---|---|---|---|---|
-| tt, transistors | TT_VR | TT_CR | TT_CP | TT_HO | TT_PW | TT_DP |
+| tt, transistors | 5.87 | 0.59 | 0.021 | 0.276 | 141 | 8.28e7 |
 | ss, fitted | 2.07 | 0.75 | 0.021 | 0.356 | 131 | 1.84e7 |
 | ss, transistors | 1.88 | 1.54 | 0.042 | 0.339 | 131 | 7.12e7 |
 | ff, fitted | 10.49 | 1.51 | 0.051 | 0.607 | 161 | 1.62e7 |
 | ff, transistors | 10.06 | 1.38 | 0.046 | 0.707 | 161 | 6.06e7 |
 
-Before the copy was filtered the triangle on `vctrl` was 28 to 30 mV at tt and 26 to 46 mV at ff,
+Before the copy was filtered the triangle on `vctrl` was 22 to 30 mV at tt and 26 to 46 mV at ff,
 and C1 carried 2.4 to 4.8 mV. Four ways were tried at ff on the fitted ring from band 4 (seed 41,
 code 66, 250 ns after the close), with the lock deck and a changed copy of the cells:
 
