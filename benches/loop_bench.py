@@ -43,7 +43,7 @@ RESTART_CYCLES = RATIO + 4
 FREE_RUN = (2e-9, 4.5e-9)
 PULSE_LEAD = 20e-12
 RAMP = 200e-12
-CLEAR_TIME = RAMP
+DETECTOR_WAKE = 2e-9
 EDGE = 20e-12
 INTEGRATOR = "xfilter.xfilter.integrator"
 FILTER_C1 = pll_model.LoopParams.c1_nominal
@@ -51,7 +51,6 @@ FILTER_C2 = pll_model.LoopParams.c2_nominal
 RING_NETS = ("fb", "clk", "clkb", "outp", "outn", "vctrl")
 LOOP_NETS = RING_NETS + ("ref", "up", "dn", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign")
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
-DETECTOR_IDLE = "v(xpfd.xdetector.up_b)={vdd} v(xpfd.xdetector.down_b)={vdd}"
 
 # block instances; a port change of a block is an edit of its line here
 VCO = "xvco vdd 0 vctrl b0 b1 b2 b3 band_fast outp outn vco"
@@ -178,12 +177,11 @@ NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transie
 
 def detector_start(corner):
     """Supply line and start of the detector in a run of every block on transistors."""
-    # the detector's keeper latches hold any state at DC; at ff no start on them converges
-    # with every block in the deck, so there its supply ramps with the divider's and the
-    # clearing reference pulse leaves it idle (a nodeset on up and dn fails with the coded pump)
-    if corner.name == "ff":
-        return f"vddpfd vdd_pfd 0 pwl(0 0 {RAMP} {{vdd}})", ""
-    return "vddpfd vdd_pfd 0 {vdd}", f".ic {DETECTOR_IDLE}"
+    # the detector's keeper latches hold any state at DC, and at ff no start on them converges
+    # with every block in the deck; its supply ramps up after the divider's, which wakes it idle
+    # with no edge pending (the divider's held output no longer pulses at its own ramp)
+    del corner
+    return (f"vddpfd vdd_pfd 0 pwl(0 0 {DETECTOR_WAKE} 0 {DETECTOR_WAKE + RAMP} {{vdd}})", "")
 
 
 def settling_detector(corner):
@@ -269,10 +267,7 @@ def transistor_deck(corner, fit, vstart, stop, ref_start, name, attempt=0):
 vdd vdd 0 {{vdd}}
 {divider_supply()}
 {supply}
-* the divider's supply ramp ends in a short fb pulse that sets the detector's down flop,
-* so one reference pulse at the same moment clears it
-vref refsrc clear pulse(0 {{vdd}} {ref_start} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
-vclear clear 0 pulse(0 {{vdd}} {CLEAR_TIME} {EDGE} {EDGE} 200p 1)
+vref refsrc 0 pulse(0 {{vdd}} {ref_start} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 vdrive vdd_drive 0 {{vdd}}
 xref vdd_drive 0 refsrc ref driver
 {wires(LOOP_NETS)}
@@ -330,13 +325,19 @@ def first_feedback_edge(corner, fit):
     """The divider's first edge after the restart, and the reference driver's delay."""
     # the first edge comes a few output cycles after the release, or a whole divided period
     # after it where the release is timed to the count, so the run holds N + 4 output cycles
+    # one reference edge after the first divided edge gives the reference driver's delay
+    # without a pump pulse before that edge
     window = RESTART_CYCLES / TARGET
-    run_started(corner, fit, fit["vlock"], RESTART_TIME + window, 1.0, "restart")
+    probe = RESTART_TIME + (RESTART_CYCLES - 1.5) / TARGET
+    run_started(corner, fit, fit["vlock"], RESTART_TIME + window, probe, "restart")
     time, values, (ref_edges, fb_edges) = read_edges(
         corner, corner.directory / "restart_wave.txt", 8)
-    clear = figures.expect_edges(ref_edges, 1, "restart reference")
     first = figures.first_divided_edge(fb_edges, RESTART_TIME, window, RATIO / TARGET)
-    return first, float(clear[0] - CLEAR_TIME)
+    if first >= probe:
+        raise figures.FigureError(f"restart: first divided edge at {first:.4e} s, after the "
+                                  f"reference probe at {probe:.4e} s")
+    reference = figures.expect_edges(ref_edges, 1, "restart reference")
+    return first, float(reference[0] - probe)
 
 
 def transistor_run(corner, fit, restart, phase, name):
