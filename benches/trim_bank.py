@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice_run import Corner, SimulationError  # noqa: E402
 
-BITS = 7
+BITS = 8
 HELD = 0.2
 FREQUENCY = 10e6
 PORTS = ("vdd 0 trim_en ref_half fb_half fb_select ref_cap fb_cap "

@@ -1,15 +1,15 @@
-.subckt fll vdd vss ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbias vmid vctrl fll_sign
+.subckt fll vdd vss ref fb en rst div_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias vmid vctrl fll_sign
 
 * divide by two and phases
-xdivref vdd vss ref rst qref qbref div2
-xdivfb vdd vss fb rst qfb qbfb div2
+xdivref vdd vss ref div_rst qref qbref div2
+xdivfb vdd vss fb div_rst qfb qbfb div2
 xphref vdd vss qref ph1ref ph1bref ph2ref ph2bref nonoverlap
 xphfb vdd vss qselect ph1fb ph1bfb ph2fb ph2bfb nonoverlap
 
 * converters, with the trim capacitors shared between them
 xconvref vdd vss ph1ref ph1bref ph2ref ph2bref vbias iref gref capref f2i
 xconvfb vdd vss ph1fb ph1bfb ph2fb ph2bfb vbias ifb gfb capfb f2i
-xtrim vdd vss trim_en qref qfb qselect capref capfb trim0 trim1 trim2 trim3 trim4 trim5 trim6 fll_trim
+xtrim vdd vss trim_en qref qfb qselect capref capfb trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 fll_trim
 
 * comparator and sign
 xcmp vdd vss iref ifb en rst vmid vctrl out fll_comparator

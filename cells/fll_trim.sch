@@ -13,13 +13,6 @@ C {ipin.sym} -660 -260 0 0 {name=p5 lab=fb_half}
 C {opin.sym} -400 -120 0 0 {name=p6 lab=fb_select}
 C {iopin.sym} -240 -300 0 0 {name=p7 lab=ref_cap}
 C {iopin.sym} -240 200 0 0 {name=p8 lab=fb_cap}
-C {ipin.sym} -200 -200 0 0 {name=p9 lab=trim0}
-C {ipin.sym} 140 -200 0 0 {name=p10 lab=trim1}
-C {ipin.sym} 480 -200 0 0 {name=p11 lab=trim2}
-C {ipin.sym} 820 -200 0 0 {name=p12 lab=trim3}
-C {ipin.sym} 1160 -200 0 0 {name=p13 lab=trim4}
-C {ipin.sym} 1500 -200 0 0 {name=p14 lab=trim5}
-C {ipin.sym} 1840 -200 0 0 {name=p15 lab=trim6}
 C {lab_pin.sym} -940 -420 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -940 -390 0 1 {name=l2 lab=vss}
 T {clock select: the feedback converter takes ref/2 while trim_en is high} -960 -500 0 0 0.15 0.15 {}
@@ -44,123 +37,6 @@ C {lab_pin.sym} -520 -200 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -600 0 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} -520 0 0 0 {name=l15 lab=vdd}
 T {2 fins: a 4 ns half period passes in well under 50 ps} -640 -320 0 0 0.15 0.15 {}
-T {each bit's capacitor sits on the reference side when its bit is high, else on the feedback side} -200 -420 0 0 0.15 0.15 {}
-T {so codes 63 and 64 leave near 400 fF on each converter and each code moves the current ratio by about 0.6%} -200 -395 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2060 -300 0 1 {name=l16 lab=ref_cap}
-C {lab_pin.sym} 2060 200 0 1 {name=l17 lab=fb_cap}
-C {pfet.sym} -140 -90 2 1 {name=N7 model=pmos_lvt l=20n nfin=1}
-C {nfet.sym} -140 0 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 0 -200 0 0 {name=N9 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 0 100 0 0 {name=N10 model=nmos_lvt l=20n nfin=1}
-C {cap.sym} 100 -20 0 0 {name=C1 value=1.63f}
-C {lab_pin.sym} -120 -120 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} -120 -90 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} -120 30 0 1 {name=l20 lab=vss}
-C {lab_pin.sym} -120 0 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 20 -200 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 20 100 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 100 10 0 1 {name=l24 lab=vss}
-C {lab_pin.sym} 60 -50 0 1 {name=l25 lab=bit0}
-C {lab_pin.sym} -60 20 0 1 {name=l26 lab=trim0_b}
-T {1.63 fF: with its switches and wire, a step of 1.96 fF} 110 20 0 0 0.15 0.15 {}
-T {1 fin: settles in 10 time constants} 30 -240 0 0 0.15 0.15 {}
-T {1 fin: inverter for the complement} -250 50 0 0 0.15 0.15 {}
-C {pfet.sym} 200 -90 2 1 {name=N11 model=pmos_lvt l=20n nfin=1}
-C {nfet.sym} 200 0 0 0 {name=N12 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 340 -200 0 0 {name=N13 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 340 100 0 0 {name=N14 model=nmos_lvt l=20n nfin=1}
-C {cap.sym} 440 -20 0 0 {name=C2 value=3.59f}
-C {lab_pin.sym} 220 -120 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 220 -90 0 1 {name=l28 lab=vdd}
-C {lab_pin.sym} 220 30 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 220 0 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 360 -200 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 360 100 0 1 {name=l32 lab=vss}
-C {lab_pin.sym} 440 10 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 400 -50 0 1 {name=l34 lab=bit1}
-C {lab_pin.sym} 280 20 0 1 {name=l35 lab=trim1_b}
-T {3.59 fF: two steps less the switches' 0.33 fF} 450 20 0 0 0.15 0.15 {}
-T {1 fin: settles in 10 time constants} 370 -240 0 0 0.15 0.15 {}
-C {pfet.sym} 540 -90 2 1 {name=N15 model=pmos_lvt l=20n nfin=1}
-C {nfet.sym} 540 0 0 0 {name=N16 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 680 -200 0 0 {name=N17 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 680 100 0 0 {name=N18 model=nmos_lvt l=20n nfin=1}
-C {cap.sym} 780 -20 0 0 {name=C3 value=7.50f}
-C {lab_pin.sym} 560 -120 0 1 {name=l36 lab=vdd}
-C {lab_pin.sym} 560 -90 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 560 30 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 560 0 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 700 -200 0 1 {name=l40 lab=vss}
-C {lab_pin.sym} 700 100 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 780 10 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 740 -50 0 1 {name=l43 lab=bit2}
-C {lab_pin.sym} 620 20 0 1 {name=l44 lab=trim2_b}
-T {7.50 fF: four steps less the switches' 0.33 fF} 790 20 0 0 0.15 0.15 {}
-T {1 fin: settles in 10 time constants} 710 -240 0 0 0.15 0.15 {}
-C {pfet.sym} 880 -90 2 1 {name=N19 model=pmos_lvt l=20n nfin=1}
-C {nfet.sym} 880 0 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 1020 -200 0 0 {name=N21 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 1020 100 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
-C {cap.sym} 1120 -20 0 0 {name=C4 value=15.33f}
-C {lab_pin.sym} 900 -120 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 900 -90 0 1 {name=l46 lab=vdd}
-C {lab_pin.sym} 900 30 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 900 0 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 1040 -200 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 1040 100 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 1120 10 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1080 -50 0 1 {name=l52 lab=bit3}
-C {lab_pin.sym} 960 20 0 1 {name=l53 lab=trim3_b}
-T {15.3 fF: eight steps less the switches' 0.33 fF} 1130 20 0 0 0.15 0.15 {}
-T {1 fin: settles in 10 time constants} 1050 -240 0 0 0.15 0.15 {}
-C {pfet.sym} 1220 -90 2 1 {name=N23 model=pmos_lvt l=20n nfin=1}
-C {nfet.sym} 1220 0 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 1360 -200 0 0 {name=N25 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 1360 100 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
-C {cap.sym} 1460 -20 0 0 {name=C5 value=30.99f}
-C {lab_pin.sym} 1240 -120 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 1240 -90 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 1240 30 0 1 {name=l56 lab=vss}
-C {lab_pin.sym} 1240 0 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 1380 -200 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 1380 100 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1460 10 0 1 {name=l60 lab=vss}
-C {lab_pin.sym} 1420 -50 0 1 {name=l61 lab=bit4}
-C {lab_pin.sym} 1300 20 0 1 {name=l62 lab=trim4_b}
-T {31.0 fF: 16 steps less the switches' 0.32 fF} 1470 20 0 0 0.15 0.15 {}
-T {1 fin: settles in 10 time constants} 1390 -240 0 0 0.15 0.15 {}
-C {pfet.sym} 1560 -90 2 1 {name=N27 model=pmos_lvt l=20n nfin=1}
-C {nfet.sym} 1560 0 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 1700 -200 0 0 {name=N29 model=nmos_lvt l=20n nfin=2}
-C {nfet.sym} 1700 100 0 0 {name=N30 model=nmos_lvt l=20n nfin=2}
-C {cap.sym} 1800 -20 0 0 {name=C6 value=62.13f}
-C {lab_pin.sym} 1580 -120 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1580 -90 0 1 {name=l64 lab=vdd}
-C {lab_pin.sym} 1580 30 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 1580 0 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 1720 -200 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1720 100 0 1 {name=l68 lab=vss}
-C {lab_pin.sym} 1800 10 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 1760 -50 0 1 {name=l70 lab=bit5}
-C {lab_pin.sym} 1640 20 0 1 {name=l71 lab=trim5_b}
-T {62.1 fF: 32 steps less the switches' 0.50 fF} 1810 20 0 0 0.15 0.15 {}
-T {2 fins: settles in 10 time constants} 1730 -240 0 0 0.15 0.15 {}
-C {pfet.sym} 1900 -90 2 1 {name=N31 model=pmos_lvt l=20n nfin=1}
-C {nfet.sym} 1900 0 0 0 {name=N32 model=nmos_lvt l=20n nfin=1}
-C {nfet.sym} 2040 -200 0 0 {name=N33 model=nmos_lvt l=20n nfin=4}
-C {nfet.sym} 2040 100 0 0 {name=N34 model=nmos_lvt l=20n nfin=4}
-C {cap.sym} 2140 -20 0 0 {name=C7 value=124.4f}
-C {lab_pin.sym} 1920 -120 0 1 {name=l72 lab=vdd}
-C {lab_pin.sym} 1920 -90 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 1920 30 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} 1920 0 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 2060 -200 0 1 {name=l76 lab=vss}
-C {lab_pin.sym} 2060 100 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 2140 10 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 2100 -50 0 1 {name=l79 lab=bit6}
-C {lab_pin.sym} 1980 20 0 1 {name=l80 lab=trim6_b}
-T {124 fF: 64 steps less the switches' 0.85 fF} 2150 20 0 0 0.15 0.15 {}
-T {4 fins: settles in 10 time constants} 2070 -240 0 0 0.15 0.15 {}
 N -860 -230 -860 -200 {}
 N -900 -260 -900 -215 {}
 N -900 -215 -900 -170 {}
@@ -176,8 +52,28 @@ N -600 -260 -600 -230 {}
 N -660 60 -600 60 {}
 N -600 60 -600 30 {}
 N -560 -120 -400 -120 {}
-N -240 -300 2060 -300 {}
-N -240 200 2060 200 {}
+C {ipin.sym} -200 -200 0 0 {name=p9 lab=trim0}
+C {pfet.sym} -140 -90 2 1 {name=N7 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} -140 0 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} -120 -120 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} -120 -90 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} -120 30 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} -120 0 0 1 {name=l103 lab=vss}
+C {nfet.sym} 0 -200 0 0 {name=N9 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 0 100 0 0 {name=N10 model=nmos_lvt l=20n nfin=1}
+C {cap.sym} 100 -20 0 0 {name=C1 value=0.41f}
+C {nfet.sym} 240 -200 0 0 {name=N11 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 240 100 0 0 {name=N12 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 -200 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 20 100 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 100 10 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 60 -50 0 1 {name=l107 lab=bit0}
+C {lab_pin.sym} -60 20 0 1 {name=l108 lab=trim0_b}
+C {lab_pin.sym} 260 -200 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 260 100 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 220 -200 0 0 {name=l111 lab=trim0_b}
+C {lab_pin.sym} 220 100 0 0 {name=l112 lab=trim0}
+C {lab_pin.sym} 300 -50 0 1 {name=l113 lab=dummy0}
 N -200 -200 -160 -200 {}
 N -160 -200 -20 -200 {}
 N -160 -200 -160 -90 {}
@@ -190,75 +86,304 @@ N 20 -230 20 -300 {}
 N 20 -170 20 70 {}
 N 20 -50 100 -50 {}
 N 20 130 20 200 {}
-N 140 -200 180 -200 {}
-N 180 -200 320 -200 {}
-N 180 -200 180 -90 {}
-N 180 -90 180 0 {}
-N 220 -60 220 -30 {}
-N 220 -45 280 -45 {}
-N 280 -45 280 100 {}
-N 280 100 320 100 {}
-N 360 -230 360 -300 {}
-N 360 -170 360 70 {}
-N 360 -50 440 -50 {}
-N 360 130 360 200 {}
-N 480 -200 520 -200 {}
-N 520 -200 660 -200 {}
-N 520 -200 520 -90 {}
-N 520 -90 520 0 {}
-N 560 -60 560 -30 {}
-N 560 -45 620 -45 {}
-N 620 -45 620 100 {}
-N 620 100 660 100 {}
-N 700 -230 700 -300 {}
-N 700 -170 700 70 {}
-N 700 -50 780 -50 {}
-N 700 130 700 200 {}
-N 820 -200 860 -200 {}
-N 860 -200 1000 -200 {}
-N 860 -200 860 -90 {}
-N 860 -90 860 0 {}
-N 900 -60 900 -30 {}
-N 900 -45 960 -45 {}
-N 960 -45 960 100 {}
-N 960 100 1000 100 {}
-N 1040 -230 1040 -300 {}
-N 1040 -170 1040 70 {}
-N 1040 -50 1120 -50 {}
-N 1040 130 1040 200 {}
-N 1160 -200 1200 -200 {}
-N 1200 -200 1340 -200 {}
-N 1200 -200 1200 -90 {}
-N 1200 -90 1200 0 {}
-N 1240 -60 1240 -30 {}
-N 1240 -45 1300 -45 {}
-N 1300 -45 1300 100 {}
-N 1300 100 1340 100 {}
-N 1380 -230 1380 -300 {}
-N 1380 -170 1380 70 {}
-N 1380 -50 1460 -50 {}
-N 1380 130 1380 200 {}
-N 1500 -200 1540 -200 {}
-N 1540 -200 1680 -200 {}
-N 1540 -200 1540 -90 {}
-N 1540 -90 1540 0 {}
-N 1580 -60 1580 -30 {}
-N 1580 -45 1640 -45 {}
-N 1640 -45 1640 100 {}
-N 1640 100 1680 100 {}
-N 1720 -230 1720 -300 {}
-N 1720 -170 1720 70 {}
-N 1720 -50 1800 -50 {}
-N 1720 130 1720 200 {}
-N 1840 -200 1880 -200 {}
-N 1880 -200 2020 -200 {}
-N 1880 -200 1880 -90 {}
-N 1880 -90 1880 0 {}
-N 1920 -60 1920 -30 {}
-N 1920 -45 1980 -45 {}
-N 1980 -45 1980 100 {}
-N 1980 100 2020 100 {}
-N 2060 -230 2060 -300 {}
-N 2060 -170 2060 70 {}
-N 2060 -50 2140 -50 {}
-N 2060 130 2060 200 {}
+N 260 -230 260 -300 {}
+N 260 -170 260 70 {}
+N 260 -50 300 -50 {}
+N 260 130 260 200 {}
+C {ipin.sym} 280 -200 0 0 {name=p10 lab=trim1}
+C {pfet.sym} 340 -90 2 1 {name=N13 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 340 0 0 0 {name=N14 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 360 -120 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 360 -90 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 360 30 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 360 0 0 1 {name=l117 lab=vss}
+C {nfet.sym} 480 -200 0 0 {name=N15 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 480 100 0 0 {name=N16 model=nmos_lvt l=20n nfin=1}
+C {cap.sym} 580 -20 0 0 {name=C2 value=0.82f}
+C {nfet.sym} 720 -200 0 0 {name=N17 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 720 100 0 0 {name=N18 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 500 -200 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 500 100 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 580 10 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 540 -50 0 1 {name=l121 lab=bit1}
+C {lab_pin.sym} 420 20 0 1 {name=l122 lab=trim1_b}
+C {lab_pin.sym} 740 -200 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 740 100 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 700 -200 0 0 {name=l125 lab=trim1_b}
+C {lab_pin.sym} 700 100 0 0 {name=l126 lab=trim1}
+C {lab_pin.sym} 780 -50 0 1 {name=l127 lab=dummy1}
+N 280 -200 320 -200 {}
+N 320 -200 460 -200 {}
+N 320 -200 320 -90 {}
+N 320 -90 320 0 {}
+N 360 -60 360 -30 {}
+N 360 -45 420 -45 {}
+N 420 -45 420 100 {}
+N 420 100 460 100 {}
+N 500 -230 500 -300 {}
+N 500 -170 500 70 {}
+N 500 -50 580 -50 {}
+N 500 130 500 200 {}
+N 740 -230 740 -300 {}
+N 740 -170 740 70 {}
+N 740 -50 780 -50 {}
+N 740 130 740 200 {}
+C {ipin.sym} 760 -200 0 0 {name=p11 lab=trim2}
+C {pfet.sym} 820 -90 2 1 {name=N19 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 820 0 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 840 -120 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 840 -90 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 840 30 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 840 0 0 1 {name=l131 lab=vss}
+C {nfet.sym} 960 -200 0 0 {name=N21 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 960 100 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
+C {cap.sym} 1060 -20 0 0 {name=C3 value=1.64f}
+C {nfet.sym} 1200 -200 0 0 {name=N23 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 1200 100 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 980 -200 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 980 100 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 1060 10 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 1020 -50 0 1 {name=l135 lab=bit2}
+C {lab_pin.sym} 900 20 0 1 {name=l136 lab=trim2_b}
+C {lab_pin.sym} 1220 -200 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1220 100 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 1180 -200 0 0 {name=l139 lab=trim2_b}
+C {lab_pin.sym} 1180 100 0 0 {name=l140 lab=trim2}
+C {lab_pin.sym} 1260 -50 0 1 {name=l141 lab=dummy2}
+N 760 -200 800 -200 {}
+N 800 -200 940 -200 {}
+N 800 -200 800 -90 {}
+N 800 -90 800 0 {}
+N 840 -60 840 -30 {}
+N 840 -45 900 -45 {}
+N 900 -45 900 100 {}
+N 900 100 940 100 {}
+N 980 -230 980 -300 {}
+N 980 -170 980 70 {}
+N 980 -50 1060 -50 {}
+N 980 130 980 200 {}
+N 1220 -230 1220 -300 {}
+N 1220 -170 1220 70 {}
+N 1220 -50 1260 -50 {}
+N 1220 130 1220 200 {}
+C {ipin.sym} 1240 -200 0 0 {name=p12 lab=trim3}
+C {pfet.sym} 1300 -90 2 1 {name=N25 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 1300 0 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1320 -120 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 1320 -90 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 1320 30 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 1320 0 0 1 {name=l145 lab=vss}
+C {nfet.sym} 1440 -200 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 1440 100 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
+C {cap.sym} 1540 -20 0 0 {name=C4 value=3.28f}
+C {nfet.sym} 1680 -200 0 0 {name=N29 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 1680 100 0 0 {name=N30 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1460 -200 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 1460 100 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 1540 10 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 1500 -50 0 1 {name=l149 lab=bit3}
+C {lab_pin.sym} 1380 20 0 1 {name=l150 lab=trim3_b}
+C {lab_pin.sym} 1700 -200 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1700 100 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 1660 -200 0 0 {name=l153 lab=trim3_b}
+C {lab_pin.sym} 1660 100 0 0 {name=l154 lab=trim3}
+C {lab_pin.sym} 1740 -50 0 1 {name=l155 lab=dummy3}
+N 1240 -200 1280 -200 {}
+N 1280 -200 1420 -200 {}
+N 1280 -200 1280 -90 {}
+N 1280 -90 1280 0 {}
+N 1320 -60 1320 -30 {}
+N 1320 -45 1380 -45 {}
+N 1380 -45 1380 100 {}
+N 1380 100 1420 100 {}
+N 1460 -230 1460 -300 {}
+N 1460 -170 1460 70 {}
+N 1460 -50 1540 -50 {}
+N 1460 130 1460 200 {}
+N 1700 -230 1700 -300 {}
+N 1700 -170 1700 70 {}
+N 1700 -50 1740 -50 {}
+N 1700 130 1700 200 {}
+C {ipin.sym} 1720 -200 0 0 {name=p13 lab=trim4}
+C {pfet.sym} 1780 -90 2 1 {name=N31 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 1780 0 0 0 {name=N32 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1800 -120 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 1800 -90 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 1800 30 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 1800 0 0 1 {name=l159 lab=vss}
+C {nfet.sym} 1920 -200 0 0 {name=N33 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 1920 100 0 0 {name=N34 model=nmos_lvt l=20n nfin=1}
+C {cap.sym} 2020 -20 0 0 {name=C5 value=6.56f}
+C {nfet.sym} 2160 -200 0 0 {name=N35 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 2160 100 0 0 {name=N36 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1940 -200 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 1940 100 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 2020 10 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 1980 -50 0 1 {name=l163 lab=bit4}
+C {lab_pin.sym} 1860 20 0 1 {name=l164 lab=trim4_b}
+C {lab_pin.sym} 2180 -200 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 2180 100 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 2140 -200 0 0 {name=l167 lab=trim4_b}
+C {lab_pin.sym} 2140 100 0 0 {name=l168 lab=trim4}
+C {lab_pin.sym} 2220 -50 0 1 {name=l169 lab=dummy4}
+N 1720 -200 1760 -200 {}
+N 1760 -200 1900 -200 {}
+N 1760 -200 1760 -90 {}
+N 1760 -90 1760 0 {}
+N 1800 -60 1800 -30 {}
+N 1800 -45 1860 -45 {}
+N 1860 -45 1860 100 {}
+N 1860 100 1900 100 {}
+N 1940 -230 1940 -300 {}
+N 1940 -170 1940 70 {}
+N 1940 -50 2020 -50 {}
+N 1940 130 1940 200 {}
+N 2180 -230 2180 -300 {}
+N 2180 -170 2180 70 {}
+N 2180 -50 2220 -50 {}
+N 2180 130 2180 200 {}
+C {ipin.sym} 2200 -200 0 0 {name=p14 lab=trim5}
+C {pfet.sym} 2260 -90 2 1 {name=N37 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 2260 0 0 0 {name=N38 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2280 -120 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 2280 -90 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 2280 30 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 2280 0 0 1 {name=l173 lab=vss}
+C {nfet.sym} 2400 -200 0 0 {name=N39 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 2400 100 0 0 {name=N40 model=nmos_lvt l=20n nfin=1}
+C {cap.sym} 2500 -20 0 0 {name=C6 value=13.12f}
+C {nfet.sym} 2640 -200 0 0 {name=N41 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 2640 100 0 0 {name=N42 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2420 -200 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 2420 100 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 2500 10 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 2460 -50 0 1 {name=l177 lab=bit5}
+C {lab_pin.sym} 2340 20 0 1 {name=l178 lab=trim5_b}
+C {lab_pin.sym} 2660 -200 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 2660 100 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 2620 -200 0 0 {name=l181 lab=trim5_b}
+C {lab_pin.sym} 2620 100 0 0 {name=l182 lab=trim5}
+C {lab_pin.sym} 2700 -50 0 1 {name=l183 lab=dummy5}
+N 2200 -200 2240 -200 {}
+N 2240 -200 2380 -200 {}
+N 2240 -200 2240 -90 {}
+N 2240 -90 2240 0 {}
+N 2280 -60 2280 -30 {}
+N 2280 -45 2340 -45 {}
+N 2340 -45 2340 100 {}
+N 2340 100 2380 100 {}
+N 2420 -230 2420 -300 {}
+N 2420 -170 2420 70 {}
+N 2420 -50 2500 -50 {}
+N 2420 130 2420 200 {}
+N 2660 -230 2660 -300 {}
+N 2660 -170 2660 70 {}
+N 2660 -50 2700 -50 {}
+N 2660 130 2660 200 {}
+C {ipin.sym} 2680 -200 0 0 {name=p15 lab=trim6}
+C {pfet.sym} 2740 -90 2 1 {name=N43 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 2740 0 0 0 {name=N44 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2760 -120 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 2760 -90 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 2760 30 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 2760 0 0 1 {name=l187 lab=vss}
+C {nfet.sym} 2880 -200 0 0 {name=N45 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 2880 100 0 0 {name=N46 model=nmos_lvt l=20n nfin=1}
+C {cap.sym} 2980 -20 0 0 {name=C7 value=26.24f}
+C {nfet.sym} 3120 -200 0 0 {name=N47 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 3120 100 0 0 {name=N48 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2900 -200 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 2900 100 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 2980 10 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 2940 -50 0 1 {name=l191 lab=bit6}
+C {lab_pin.sym} 2820 20 0 1 {name=l192 lab=trim6_b}
+C {lab_pin.sym} 3140 -200 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 3140 100 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 3100 -200 0 0 {name=l195 lab=trim6_b}
+C {lab_pin.sym} 3100 100 0 0 {name=l196 lab=trim6}
+C {lab_pin.sym} 3180 -50 0 1 {name=l197 lab=dummy6}
+N 2680 -200 2720 -200 {}
+N 2720 -200 2860 -200 {}
+N 2720 -200 2720 -90 {}
+N 2720 -90 2720 0 {}
+N 2760 -60 2760 -30 {}
+N 2760 -45 2820 -45 {}
+N 2820 -45 2820 100 {}
+N 2820 100 2860 100 {}
+N 2900 -230 2900 -300 {}
+N 2900 -170 2900 70 {}
+N 2900 -50 2980 -50 {}
+N 2900 130 2900 200 {}
+N 3140 -230 3140 -300 {}
+N 3140 -170 3140 70 {}
+N 3140 -50 3180 -50 {}
+N 3140 130 3140 200 {}
+C {ipin.sym} 3160 -200 0 0 {name=p16 lab=trim7}
+C {pfet.sym} 3220 -90 2 1 {name=N49 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 3220 0 0 0 {name=N50 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3240 -120 0 1 {name=l198 lab=vdd}
+C {lab_pin.sym} 3240 -90 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 3240 30 0 1 {name=l200 lab=vss}
+C {lab_pin.sym} 3240 0 0 1 {name=l201 lab=vss}
+C {nfet.sym} 3360 -200 0 0 {name=N51 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 3360 100 0 0 {name=N52 model=nmos_lvt l=20n nfin=2}
+C {cap.sym} 3460 -20 0 0 {name=C8 value=52.48f}
+C {nfet.sym} 3600 -200 0 0 {name=N53 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 3600 100 0 0 {name=N54 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3380 -200 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 3380 100 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 3460 10 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 3420 -50 0 1 {name=l205 lab=bit7}
+C {lab_pin.sym} 3300 20 0 1 {name=l206 lab=trim7_b}
+C {lab_pin.sym} 3620 -200 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 3620 100 0 1 {name=l208 lab=vss}
+C {lab_pin.sym} 3580 -200 0 0 {name=l209 lab=trim7_b}
+C {lab_pin.sym} 3580 100 0 0 {name=l210 lab=trim7}
+C {lab_pin.sym} 3660 -50 0 1 {name=l211 lab=dummy7}
+N 3160 -200 3200 -200 {}
+N 3200 -200 3340 -200 {}
+N 3200 -200 3200 -90 {}
+N 3200 -90 3200 0 {}
+N 3240 -60 3240 -30 {}
+N 3240 -45 3300 -45 {}
+N 3300 -45 3300 100 {}
+N 3300 100 3340 100 {}
+N 3380 -230 3380 -300 {}
+N 3380 -170 3380 70 {}
+N 3380 -50 3460 -50 {}
+N 3380 130 3380 200 {}
+N 3620 -230 3620 -300 {}
+N 3620 -170 3620 70 {}
+N 3620 -50 3660 -50 {}
+N 3620 130 3620 200 {}
+C {cap.sym} 3820 -270 0 0 {name=C9 value=70f}
+C {cap.sym} 3820 230 0 0 {name=C10 value=70f}
+C {lab_pin.sym} 3820 -240 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 3820 260 0 1 {name=l213 lab=vss}
+N -240 -300 3820 -300 {}
+N -240 200 3820 200 {}
+T {0.41 fF: one step, the least that moves the lock error by 0.15% at ff} 110 20 0 0 0.15 0.15 {}
+T {1 fin: settles in 10 time constants at ss} 30 -240 0 0 0.15 0.15 {}
+T {dummy with the same 1-fin switches} 270 -240 0 0 0.15 0.15 {}
+T {0.82 fF: 2 steps} 590 20 0 0 0.15 0.15 {}
+T {1 fin: settles in 10 time constants at ss} 510 -240 0 0 0.15 0.15 {}
+T {dummy with the same 1-fin switches} 750 -240 0 0 0.15 0.15 {}
+T {1.64 fF: 4 steps} 1070 20 0 0 0.15 0.15 {}
+T {1 fin: settles in 10 time constants at ss} 990 -240 0 0 0.15 0.15 {}
+T {dummy with the same 1-fin switches} 1230 -240 0 0 0.15 0.15 {}
+T {3.28 fF: 8 steps} 1550 20 0 0 0.15 0.15 {}
+T {1 fin: settles in 10 time constants at ss} 1470 -240 0 0 0.15 0.15 {}
+T {dummy with the same 1-fin switches} 1710 -240 0 0 0.15 0.15 {}
+T {6.56 fF: 16 steps} 2030 20 0 0 0.15 0.15 {}
+T {1 fin: settles in 10 time constants at ss} 1950 -240 0 0 0.15 0.15 {}
+T {dummy with the same 1-fin switches} 2190 -240 0 0 0.15 0.15 {}
+T {13.12 fF: 32 steps} 2510 20 0 0 0.15 0.15 {}
+T {1 fin: settles in 10 time constants at ss} 2430 -240 0 0 0.15 0.15 {}
+T {dummy with the same 1-fin switches} 2670 -240 0 0 0.15 0.15 {}
+T {26.24 fF: 64 steps} 2990 20 0 0 0.15 0.15 {}
+T {1 fin: settles in 10 time constants at ss} 2910 -240 0 0 0.15 0.15 {}
+T {dummy with the same 1-fin switches} 3150 -240 0 0 0.15 0.15 {}
+T {52.48 fF: 128 steps} 3470 20 0 0 0.15 0.15 {}
+T {2 fins: settles in 10 time constants at ss} 3390 -240 0 0 0.15 0.15 {}
+T {dummy with the same 2-fin switches} 3630 -240 0 0 0.15 0.15 {}
+T {70 fF a side: with 277 fF in the converter and half the bank, about 400 fF} 3840 -330 0 0 0.15 0.15 {}

@@ -16,27 +16,27 @@ def split_of(capacitance, base=-100.0):
 
 
 def test_binary_bank_has_unit_carries():
-    weight = trim_bank.weights(split_of([2.0 * 2 ** k for k in range(7)]))
-    assert weight == pytest.approx([2 ** k for k in range(7)])
-    assert trim_bank.carry_steps(weight) == pytest.approx([1.0] * 6)
+    weight = trim_bank.weights(split_of([2.0 * 2 ** k for k in range(trim_bank.BITS)]))
+    assert weight == pytest.approx([2 ** k for k in range(trim_bank.BITS)])
+    assert trim_bank.carry_steps(weight) == pytest.approx([1.0] * (trim_bank.BITS - 1))
 
 
 def test_light_top_bit_shows_at_its_carry_alone():
-    capacitance = [2.0 * 2 ** k for k in range(7)]
-    capacitance[6] -= 1.6
+    capacitance = [2.0 * 2 ** k for k in range(trim_bank.BITS)]
+    capacitance[-1] -= 1.6
     steps = trim_bank.carry_steps(trim_bank.weights(split_of(capacitance)))
-    assert steps[:5] == pytest.approx([1.0] * 5)
-    assert steps[5] == pytest.approx(0.2)
+    assert steps[:-1] == pytest.approx([1.0] * (trim_bank.BITS - 2))
+    assert steps[-1] == pytest.approx(0.2)
 
 
 def test_weights_are_in_units_of_bit_zero_whatever_its_size():
-    small = trim_bank.weights(split_of([1.0 * 2 ** k for k in range(7)]))
-    large = trim_bank.weights(split_of([2.0 * 2 ** k for k in range(7)]))
+    small = trim_bank.weights(split_of([1.0 * 2 ** k for k in range(trim_bank.BITS)]))
+    large = trim_bank.weights(split_of([2.0 * 2 ** k for k in range(trim_bank.BITS)]))
     assert small == pytest.approx(large)
 
 
 def test_heavy_bit_gives_a_step_above_one():
-    capacitance = [2.0 * 2 ** k for k in range(7)]
+    capacitance = [2.0 * 2 ** k for k in range(trim_bank.BITS)]
     capacitance[3] += 2.0
     steps = trim_bank.carry_steps(trim_bank.weights(split_of(capacitance)))
     assert steps[2] == pytest.approx(2.0)
@@ -44,7 +44,7 @@ def test_heavy_bit_gives_a_step_above_one():
 
 
 def test_missing_code_fails():
-    split = split_of([2.0 * 2 ** k for k in range(7)])
+    split = split_of([2.0 * 2 ** k for k in range(trim_bank.BITS)])
     del split[16]
     with pytest.raises(ValueError, match="16"):
         trim_bank.weights(split)
@@ -52,7 +52,7 @@ def test_missing_code_fails():
 
 def test_swapped_sides_fail():
     with pytest.raises(ValueError, match="no capacitance"):
-        trim_bank.weights(split_of([-2.0 * 2 ** k for k in range(7)]))
+        trim_bank.weights(split_of([-2.0 * 2 ** k for k in range(trim_bank.BITS)]))
 
 
 def test_carry_steps_need_two_bits():
