@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import decks  # noqa: E402
 import edges  # noqa: E402
 import mismatch  # noqa: E402
 from model import band_choice  # noqa: E402
@@ -18,19 +19,20 @@ FREF = 250e6
 PERIOD = 1 / FREF
 RATIO = 19
 TARGET = FREF * RATIO
-TRIM_BITS = 7
-TRIM_MIDDLE = 64
-TRIM_STEP = 0.0047
-TRIM_TOLERANCE = 0.0024
-TRIM_RUNS = 4
-SERVO_RESISTANCE = 16.7e3
-OFFSET_WINDOW = (32e-9, 56e-9)
-OFFSET_STOP = 57e-9
-OFFSET_STEP = 10e-12
-SUPPLY_RAMP = 0.2e-9
+TRIM_BITS = 8
+TRIM_MIDDLE = 128
+DECKS = Path(__file__).resolve().parent / "fll"
+# a read aborted at a reference edge (time step too small) is run again at the finer step
+READ_STEPS = ("10p", "5p")
+TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
+LATCH_STEPS = 10
+SEARCH_SETTLE = 4
+SEARCH_CYCLES = 16
+# a search read must clear twice the latch's offset, taken as 3 sigma over the seeds
+LATCH_SIGMAS = 3
+MARGIN_FACTOR = 2
 RING_STEP = 5e-12
 READ_STOP = 8e-9
-RESET_START = 2.5e-9
 CLOSE = 14.5e-9
 SETTLE = 300e-9
 ERROR_PERIODS = 8
@@ -50,37 +52,15 @@ BLOCKS = ("blocks/vco.sp", "blocks/cml2cmos.sp", "blocks/divider.sp", "blocks/fl
 # band_fast low: the band filter keeps the charge of the operating point
 VCO_PORTS = "vdd 0 vctrl b0 b1 b2 b3 band_fast outp outn"
 
-# the converters' settled nodes, carried from the trim run into the lock run
-SETTLED_NODES = ("xconvref.hold", "xconvfb.hold", "gref", "gfb")
+# the converters' settled nodes, carried from the trim run into the lock run, and the
+# trim deck's names for them
+SETTLED_NODES = {"xconvref.hold": "hold_reference", "xconvfb.hold": "hold_feedback",
+                 "gref": "gate_reference", "gfb": "gate_feedback"}
 
-DRIVER = """.subckt clock_driver vdd vss in out
-N1 mid in vdd vdd pmos_lvt l=20n nfin=2
-N2 mid in vss vss nmos_lvt l=20n nfin=2
-N3 out mid vdd vdd pmos_lvt l=20n nfin=4
-N4 out mid vss vss nmos_lvt l=20n nfin=4
-.ends
-"""
+DRIVER = (Path(__file__).resolve().parent / "driver.sp").read_text()
 
 
 # arithmetic
-
-def trim_code(offset, step=TRIM_STEP, middle=TRIM_MIDDLE, bits=TRIM_BITS):
-    """Trim code that cancels a measured offset taken at the middle code.
-
-    The offset is the fractional error at which the loop would lock (positive when the
-    divided output would settle fast). A code above the middle adds capacitance to the
-    reference converter, which raises the lock frequency, so the code moves against the
-    offset. The trim scales the reference current by exp(step) a code.
-    """
-    if not isinstance(offset, (int, float)) or not math.isfinite(offset):
-        raise ValueError(f"offset is not a finite number: {offset!r}")
-    if offset <= -1:
-        raise ValueError(f"offset {offset} leaves no frequency")
-    if not step > 0:
-        raise ValueError(f"trim step {step} is not positive")
-    code = middle - round(math.log1p(offset) / step)
-    return int(min(max(code, 0), 2 ** bits - 1))
-
 
 def lock_offset(servo_current, reference_current):
     """Fractional lock error from the current that holds the comparator at balance."""
@@ -89,19 +69,6 @@ def lock_offset(servo_current, reference_current):
     if not reference_current > 0:
         raise ValueError(f"reference current {reference_current} is not positive")
     return servo_current / reference_current
-
-
-def measured_step(offset_a, code_a, offset_b, code_b):
-    """Trim step from the offsets measured at two codes, in the log form that trim_code uses."""
-    for value in (offset_a, offset_b):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= -1:
-            raise ValueError(f"offset is not usable: {value!r}")
-    if code_a == code_b:
-        raise ValueError(f"both offsets were taken at code {code_a}")
-    step = (math.log1p(offset_b) - math.log1p(offset_a)) / (code_b - code_a)
-    if not step > 0:
-        raise ValueError(f"the offset does not rise with the code: {step}")
-    return step
 
 
 def worst(values):
@@ -114,6 +81,95 @@ def worst(values):
             raise ValueError(f"not a finite number: {value!r}")
     index = max(range(len(values)), key=lambda k: abs(values[k]))
     return values[index], index
+
+
+def search_codes(signs, bits=TRIM_BITS):
+    """Codes that the sequencer's search reads, most significant bit first, and the code it
+    ends on. Each read sets the next bit; a sign of 1 (less reference current wanted) clears it.
+    """
+    signs = list(signs)
+    if len(signs) != bits:
+        raise ValueError(f"{len(signs)} reads, {bits} expected")
+    code, read = 0, []
+    for bit, sign in zip(range(bits - 1, -1, -1), signs):
+        if sign not in (0, 1):
+            raise ValueError(f"a sign must be 0 or 1, not {sign!r}")
+        code |= 1 << bit
+        read.append(code)
+        if sign:
+            code &= ~(1 << bit)
+    return read, code
+
+
+def search_figures(figures, bits=TRIM_BITS):
+    """Signs, latched outputs, codes read and final code of one trim deck, checked against the
+    search that the logic runs on the same signs."""
+    try:
+        signs = [int(figures[f"sign_read{k}"]) for k in range(bits)]
+        codes = [int(figures[f"code_read{k}"]) for k in range(bits)]
+        outputs = [figures[f"out_read{k}"] for k in range(bits)]
+        final = int(figures["final_code"])
+    except KeyError as error:
+        raise ValueError(f"the trim deck printed no {error.args[0]}") from None
+    expected, code = search_codes(signs, bits)
+    if codes != expected or final != code:
+        raise ValueError(f"the deck read codes {codes} and ended on {final}, the search "
+                         f"gives {expected} and {code}")
+    return signs, codes, outputs, code
+
+
+def latch_spread(offsets):
+    """Root mean square of the latch's offsets over the seeds, taken as its sigma, and the worst."""
+    offsets = list(offsets)
+    if len(offsets) < 2:
+        raise ValueError("the spread needs two seeds or more")
+    for value in offsets:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"not a finite offset: {value!r}")
+    sigma = math.sqrt(sum(value * value for value in offsets) / len(offsets))
+    return sigma, max(abs(value) for value in offsets)
+
+
+def band_step(reads, band):
+    """Smallest frequency step from a band to its neighbours at mid-supply, as a share of the band."""
+    if band not in reads:
+        raise ValueError(f"band {band} was not read")
+    steps = [abs(reads[other] - reads[band]) / reads[band]
+             for other in (band - 1, band + 1) if other in reads]
+    if not steps:
+        raise ValueError(f"no neighbour of band {band} was read")
+    if not all(step > 0 for step in steps):
+        raise ValueError(f"band {band} does not differ from its neighbour")
+    return min(steps)
+
+
+def shortest_read(runs, margin, settle):
+    """Shortest read, in reference cycles with its settling, after which every run's output
+    lies on its own side of the release level by at least `margin` and stays there.
+
+    `runs` holds (side, differences) pairs: side +1 where the output must rise (fb slow) and
+    -1 where it must fall, differences[k] the output less the release level k + 1 cycles
+    after the release.
+    """
+    if not runs:
+        raise ValueError("no read runs")
+    if not margin > 0:
+        raise ValueError(f"margin {margin} is not positive")
+    length = {len(differences) for _, differences in runs}
+    if len(length) != 1 or not length.pop():
+        raise ValueError("every run must give the same number of cycles")
+    cycles = len(runs[0][1])
+    for side, differences in runs:
+        if side not in (1, -1):
+            raise ValueError(f"side {side} is not +1 or -1")
+        for value in differences:
+            if not math.isfinite(value):
+                raise ValueError(f"not a finite output: {value!r}")
+    for first in range(cycles):
+        if all(side * value >= margin for side, differences in runs
+               for value in differences[first:]):
+            return settle + first + 1
+    raise ValueError(f"no read of up to {settle + cycles} cycles clears {margin * 1e3:.1f} mV")
 
 
 def frequency_error(edge_times, reference_period, ratio=1, periods=ERROR_PERIODS):
@@ -171,8 +227,8 @@ def step_source(name, levels, vdd):
 
 
 def reference_clock(delay=1e-9):
-    return (f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.3e} 20p 20p {PERIOD / 2 - 20e-12:.4e}"
-            f" {PERIOD:.4e})\nrref refsrc refin 200\nxdriveref vdd 0 refin ref clock_driver")
+    return (f"vrefsrc refin 0 pulse(0 {{vdd}} {delay:.3e} 100p 100p {PERIOD / 2 - 100e-12:.4e}"
+            f" {PERIOD:.4e})\nxdriveref vdd 0 refin ref driver")
 
 
 def wires(nets):
@@ -181,25 +237,6 @@ def wires(nets):
 
 def block_text(corner, names):
     return "\n".join((corner.root / name).read_text() for name in names)
-
-
-def open_subcircuit(fll_text):
-    """The fll block with both converter currents and the summing node brought out.
-
-    Instance names stay those of the block, so every device draws the same mismatch
-    as in the lock run.
-    """
-    header = re.search(r"^\.subckt\s+fll\s+(.*)$", fll_text, re.MULTILINE)
-    if not header:
-        raise SimulationError("blocks/fll.sp holds no .subckt fll")
-    body = fll_text[header.end():]
-    for instance, net in (("xconvref", "iref"), ("xconvfb", "ifb")):
-        line = re.search(rf"^({instance}\s.*\s){net}(\s+g\w+\s.*)$", body, re.MULTILINE)
-        if not line:
-            raise SimulationError(f"blocks/fll.sp: the {instance} line has no {net}")
-        body = body[:line.start()] + line.group(1) + net + "_conv" + line.group(2) + \
-            body[line.end():]
-    return f".subckt fll_open {header.group(1)} iref_conv iref ifb_conv ifb{body}"
 
 
 def deck_text(corner, title, definitions, top, seed, body_lines, nominal_top="", options=""):
@@ -215,61 +252,6 @@ def deck_text(corner, title, definitions, top, seed, body_lines, nominal_top="",
 {body_lines}
 .end
 """
-
-
-def offset_deck(corner, seed, code):
-    """Both converters on ref/2, the comparator held at balance by a resistor from its output.
-
-    The resistor closes the integrator's loop, so the current through it is the current
-    that the summing node lacks, and the comparator sits where it would settle in lock.
-    """
-    definitions = (corner.netlist.read_text() + "\n" + DRIVER
-                   + open_subcircuit((corner.root / "blocks/fll.sp").read_text()))
-    start, end = OFFSET_WINDOW
-    top = f"""vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
-{reference_clock()}
-{step_source("rst", [1, (RESET_START, 0)], corner.vdd)}
-{step_source("en", [1], corner.vdd)}
-{step_source("trim_en", [1], corner.vdd)}
-{step_source("fb", [0], corner.vdd)}
-{logic_sources(corner, "trim", code, TRIM_BITS)}
-vbiassrc biassrc 0 {{0.2*vdd/0.7}}
-rbias biassrc vbias 10k
-vmidsrc midsrc 0 {{vdd/2}}
-rmid midsrc vmid 1k
-xfll vdd 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbias vmid vctrl fll_sign iref_conv iref ifb_conv ifb fll_open
-viref iref_conv iref 0
-vifb ifb_conv ifb 0
-rservo vctrl servo_probe {SERVO_RESISTANCE}
-vservo servo_probe ifb 0
-{wires(("ref", "vctrl", "fll_sign", "iref_conv", "ifb_conv", "ifb", "servo_probe"))}"""
-    nodes = " ".join(f"v(xfll.{node})" for node in SETTLED_NODES)
-    control = f""".ic v(xfll.xconvref.hold)={{0.2*vdd/0.7}} v(xfll.xconvfb.hold)={{0.2*vdd/0.7}}
-.control
-set num_threads=1
-tran {OFFSET_STEP / 5:.3e} {OFFSET_STOP:.4e} 0 {OFFSET_STEP:.3e} uic
-{COST_LINES}meas tran servo avg i(vservo) from={start:.4e} to={end:.4e}
-meas tran current avg i(viref) from={start:.4e} to={end:.4e}
-echo "servo_current = $&servo"
-echo "reference_current = $&current"
-"""
-    for k, node in enumerate(SETTLED_NODES):
-        control += (f"meas tran settled{k} avg v(xfll.{node}) from={start:.4e} to={end:.4e}\n"
-                    f"echo \"settled{k} = $&settled{k}\"\n")
-    control += ".endc"
-    del nodes
-    return deck_text(corner, f"fll offset, seed {seed}, code {code}", definitions, top, seed,
-                     control)
-
-
-def offset_run(corner, seed, code):
-    expected = ["servo_current", "reference_current"] + [
-        f"settled{k}" for k in range(len(SETTLED_NODES))]
-    figures = corner.run(f"offset_s{seed}_c{code}", offset_deck(corner, seed, code), expected,
-                         stops=[OFFSET_STOP])
-    offset = lock_offset(figures["servo_current"], figures["reference_current"])
-    settled = {node: figures[f"settled{k}"] for k, node in enumerate(SETTLED_NODES)}
-    return offset, settled
 
 
 def ring_deck(corner, band, level=0.5):
@@ -367,7 +349,7 @@ xdivider vdddiv 0 clk n0 n1 n2 n3 n4 divrst fb divider
 xfilter vdd 0 vctrl vmid hold fll_en filter
 Ribias ibias 0 10k
 {wires(("outp", "outn", "clk", "clkb", "fb", "ref", "vctrl", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign"))}"""
-    initial = " ".join(f"v(xfll.{node})={value:.6f}" for node, value in settled.items())
+    initial = " ".join(f"v(xfll.{node})={settled[node]:.6f}" for node in SETTLED_NODES)
     if level != 0.5:
         # the filter starts charged to the window's edge, with the hold switch open
         initial += f" v({INTEGRATOR})={level * corner.vdd:.6f}"
@@ -380,8 +362,8 @@ meas tran supply avg i(vddfll) from={CLOSE + 100e-9:.4e} to={stop:.4e}
 let fll_power = -supply * {corner.vdd}
 echo "fll_power = $&fll_power"
 .endc"""
-    fll = ("xfll vddfll 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6"
-           " vbias vmid vctrl fll_sign fll")
+    fll = ("xfll vddfll 0 ref fb en rst divrst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6"
+           " trim7 vbias vmid vctrl fll_sign fll")
     return deck_text(corner, f"fll lock from band {band} at {level} VDD, seed {seed}, code {code}",
                      definitions, fll, seed, control, nominal_top=top, options=options), stop
 
@@ -409,73 +391,120 @@ def lock_run(corner, seed, code, band, settled, level=0.5):
             "power": figures["fll_power"]}
 
 
-def next_code(points, step, bits=TRIM_BITS):
-    """Next trim code to try from the (code, offset) runs made so far, and the step used.
+def servo_lines(fll_text):
+    """Element lines of the fll block as the trim deck's fll_servo must hold them, with the
+    converter outputs renamed to the probes that measure their currents."""
+    match = re.search(r"^\.subckt\s+fll\s+(.*?)$(.*?)^\.ends", fll_text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError("blocks/fll.sp holds no fll subcircuit")
+    lines = []
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == "xconvref":
+            words = ["iref_conv" if word == "iref" else word for word in words]
+        if words[0].lower() == "xconvfb":
+            words = ["ifb_conv" if word == "ifb" else word for word in words]
+        lines.append(" ".join(words))
+    return match.group(1).split(), lines
 
-    The step comes from the best run and the run nearest it in code, where the two agree
-    in slope, else the given step stands. A code already tried moves one code on towards
-    the sign of the best residue, past every code already tried, because the step at the
-    bank's largest carry can be far from the others.
-    """
-    if not points:
-        raise ValueError("no runs to start from")
-    best_code, best_offset = min(points, key=lambda point: abs(point[1]))
-    others = [point for point in points if point[0] != best_code]
-    if others:
-        code, offset = min(others, key=lambda point: abs(point[0] - best_code))
+
+def check_servo_deck(fll_text, deck_text):
+    """The trim deck's copy of the fll block must follow blocks/fll.sp, port for port and
+    element for element."""
+    ports, lines = servo_lines(fll_text)
+    match = re.search(r"^\.subckt\s+fll_servo\s+(.*?)$(.*?)^\.ends", deck_text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError("the trim deck holds no fll_servo subcircuit")
+    if match.group(1).split() != ports:
+        raise SimulationError(f"fll_servo ports differ from the fll block: {match.group(1).strip()}")
+    present = {" ".join(line.split()) for line in match.group(2).splitlines()}
+    missing = [line for line in lines if line not in present]
+    if missing:
+        raise SimulationError(f"the trim deck differs from blocks/fll.sp at: {missing[0]}")
+
+
+def deck_run(corner, name, deck, values, expected, *, stop, pauses=0, seed=None):
+    """One deck of benches/fll, at the coarser step first and at the finer one after an abort
+    at a reference edge."""
+    for step in READ_STEPS:
         try:
-            step = measured_step(offset, code, best_offset, best_code)
-        except ValueError:
-            pass
-    code = trim_code(best_offset, step, middle=best_code, bits=bits)
-    tried = {point[0] for point in points}
-    direction = -1 if best_offset > 0 else 1
-    if code in tried:
-        code = best_code + direction
-        while code in tried:
-            code += direction
-    if not 0 <= code < 2 ** bits:
-        raise ValueError(f"the trim search ran out of codes from {best_code}")
-    return code, step
+            text = decks.render(DECKS / f"{deck}.sp", corner, {**values, "tmax": step}, seed)
+        except decks.DeckError as error:
+            raise SimulationError(f"{deck}.sp: {error}") from None
+        try:
+            return corner.run(name, text, expected, stops=[stop], pauses=pauses)
+        except SimulationError:
+            log = corner.directory / f"{name}.log"
+            if step == READ_STEPS[-1] or not log.exists() or not TOO_SMALL.search(log.read_text()):
+                raise
+            print(f"{name}: time step too small at {step}, run again at the finer step")
 
 
-def trim_seed(corner, seed, step):
-    """Offset at the middle code, then the codes that the search tries, best residue kept."""
-    before, settled = offset_run(corner, seed, TRIM_MIDDLE)
-    points = [(TRIM_MIDDLE, before)]
-    settled_at = {TRIM_MIDDLE: settled}
-    while len(points) < TRIM_RUNS and min(abs(offset) for _, offset in points) > TRIM_TOLERANCE:
-        code, step = next_code(points, step)
-        if code in settled_at:
-            break
-        offset, settled_at[code] = offset_run(corner, seed, code)
-        points.append((code, offset))
-    code, after = min(points, key=lambda point: abs(point[1]))
-    return before, code, after, settled_at[code], step, len(points)
+def deck_stop(deck, values=None):
+    """Stop time of a deck at the corner's defaults, as its .param lines give it."""
+    declared = decks.declared((DECKS / f"{deck}.sp").read_text())
+    declared.update({key: str(value) for key, value in (values or {}).items()})
+    return DECK_STOPS[deck](declared)
 
 
-def main():
-    corner = Corner()
+def seconds(text):
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+    text = text.strip()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
-    trims = corner.parallel([(f"seed{seed}", trim_seed, (seed, TRIM_STEP))
-                             for seed in mismatch.SEEDS])
-    before = [trim[0] for trim in trims]
-    codes = [trim[1] for trim in trims]
-    after = [trim[2] for trim in trims]
-    for seed, (offset, code, residue, _, step, runs) in zip(mismatch.SEEDS, trims):
-        print(f"seed {seed}: offset {offset * 100:+.3f} %, code {code}, "
-              f"after trim {residue * 100:+.3f} %, step {step * 100:.3f} %, {runs} runs")
 
-    worst_before, _ = worst(before)
-    worst_after, index = worst(after)
-    seed = mismatch.SEEDS[index]
-    code = codes[index]
-    settled = trims[index][3]
-    for k, value in enumerate(codes):
-        print(f"code_seed{mismatch.SEEDS[k]} = {value}")
-        print(f"before_pct_seed{mismatch.SEEDS[k]} = {before[k] * 100:.4f}")
-        print(f"after_pct_seed{mismatch.SEEDS[k]} = {after[k] * 100:.4f}")
+DECK_STOPS = {
+    "latch": lambda p: seconds(p["edge0"]) + int(p["steps"]) * seconds(p["period"]),
+    "trim": lambda p: seconds(p["edge0"]) + (int(p["first_read"]) + TRIM_BITS * (
+        int(p["settle"]) + int(p["integrate"]) + 1) + int(p["servo_cycles"])) * seconds(p["period"]),
+    "search_read": lambda p: seconds(p["edge0"]) + (int(p["settle"]) + int(p["integrate"]))
+    * seconds(p["period"]) + 1e-9,
+}
 
+
+def latch_offset(corner, seed):
+    """Input-referred offset of the sign latch against the level it sampled, by its own search."""
+    figures = deck_run(corner, f"latch_s{seed}", "latch", {}, ["latch_offset", "search_span"],
+                       stop=deck_stop("latch"), pauses=LATCH_STEPS, seed=seed)
+    offset = figures["latch_offset"]
+    if abs(offset) > 0.95 * figures["search_span"]:
+        raise SimulationError(f"seed {seed}: the latch's offset lies outside its search")
+    return offset
+
+
+def trim_search(corner, seed):
+    """The sequencer's search of one seed in one transient, with the offset at the middle code
+    before it and the residue at its final code after it."""
+    names = (["servo_before", "current_before", "servo_after", "current_after", "final_code"]
+             + list(SETTLED_NODES.values()))
+    figures = deck_run(corner, f"trim_s{seed}", "trim", {}, names, stop=deck_stop("trim"),
+                       pauses=TRIM_BITS + 1, seed=seed)
+    signs, codes, outputs, code = search_figures(figures)
+    return {"before": lock_offset(figures["servo_before"], figures["current_before"]),
+            "after": lock_offset(figures["servo_after"], figures["current_after"]),
+            "code": code, "signs": signs, "codes": codes, "outputs": outputs,
+            "settled": {node: figures[name] for node, name in SETTLED_NODES.items()}}
+
+
+def search_read(corner, seed, code, settled, step):
+    """Comparator output against its release level at each edge of a band search read."""
+    values = {"step": f"{step:.6g}", "settle": SEARCH_SETTLE, "integrate": SEARCH_CYCLES,
+              **{f"b{k}": bit for k, bit in enumerate(bits(code, TRIM_BITS))},
+              **{name: f"{settled[node]:.6f}" for node, name in SETTLED_NODES.items()}}
+    side = "slow" if step < 0 else "fast"
+    names = [f"difference_cycle{k}" for k in range(1, SEARCH_CYCLES + 1)]
+    figures = deck_run(corner, f"search_s{seed}_{side}", "search_read", values, names,
+                       stop=deck_stop("search_read", values), seed=seed)
+    return [figures[name] for name in names]
+
+
+def lock_figures(corner, seed, code, settled):
+    """Band reads and the two lock runs from a band step below and above, with the worst
+    seed's mismatch and code on the fll block."""
     band, reads = sequencer_band(lambda trial, level: ring_frequency(corner, trial, level))
     starts = lock_starts(band, reads, lambda trial, level: ring_frequency(corner, trial, level))
     for trial in sorted(reads):
@@ -495,21 +524,66 @@ def main():
               f"{runs[side]['settle'] * 1e9:.0f} ns, vctrl {runs[side]['vctrl']:.4f} V")
 
     error, _ = worst([runs["below"]["error"], runs["above"]["error"]])
-    settle = max(runs["below"]["settle"], runs["above"]["settle"])
-    power = max(runs["below"]["power"], runs["above"]["power"])
+    figures = {"band": band,
+               "error_pct": abs(error) * 100,
+               "settle_ns": max(runs[side]["settle"] for side in sides) * 1e9,
+               "power_uw": max(runs[side]["power"] for side in sides) * 1e6}
+    for side in sides:
+        figures[f"start_band_{side}"] = runs[side]["band"]
+        figures[f"start_vctrl_{side}_of_vdd"] = runs[side]["level"]
+        figures[f"error_{side}_pct"] = runs[side]["error"] * 100
+        figures[f"start_error_{side}_pct"] = runs[side]["start_error"] * 100
+    return figures
+
+
+def main():
+    corner = Corner()
+    check_servo_deck((corner.root / "blocks/fll.sp").read_text(), (DECKS / "trim.sp").read_text())
+
+    latch = corner.parallel([(f"latch{seed}", latch_offset, (seed,)) for seed in mismatch.SEEDS])
+    sigma, latch_worst = latch_spread(latch)
+    for seed, offset in zip(mismatch.SEEDS, latch):
+        print(f"latch_offset_mv_seed{seed} = {offset * 1e3:.3f}")
+
+    trims = corner.parallel([(f"seed{seed}", trim_search, (seed,)) for seed in mismatch.SEEDS])
+    for seed, trim in zip(mismatch.SEEDS, trims):
+        reads = " ".join(f"{code}:{sign}:{output * 1e3:+.1f}mV"
+                         for code, sign, output in zip(trim["codes"], trim["signs"], trim["outputs"]))
+        print(f"seed {seed}: reads {reads}")
+        print(f"code_seed{seed} = {trim['code']}")
+        print(f"before_pct_seed{seed} = {trim['before'] * 100:.4f}")
+        print(f"after_pct_seed{seed} = {trim['after'] * 100:.4f}")
+        if trim["code"] != TRIM_MIDDLE:
+            step = (trim["before"] - trim["after"]) / (TRIM_MIDDLE - trim["code"])
+            print(f"step_pct_seed{seed} = {step * 100:.4f}")
+    worst_before, _ = worst([trim["before"] for trim in trims])
+    worst_after, index = worst([trim["after"] for trim in trims])
+    seed, code, settled = mismatch.SEEDS[index], trims[index]["code"], trims[index]["settled"]
+
+    band, reads = sequencer_band(lambda trial, level: ring_frequency(corner, trial, level))
+    step = band_step(reads, band)
+    margin = MARGIN_FACTOR * LATCH_SIGMAS * sigma
+    jobs = [(f"search{seed}_{side}", search_read,
+             (seed, trim["code"], trim["settled"], sign * step))
+            for seed, trim in zip(mismatch.SEEDS, trims) for side, sign in (("slow", -1), ("fast", 1))]
+    outputs = corner.parallel(jobs)
+    # a slow fb asks for a rise, and the output then climbs above its release level
+    runs = [(1 if job[2][3] < 0 else -1, output) for job, output in zip(jobs, outputs)]
+    search_cycles = shortest_read(runs, margin, SEARCH_SETTLE)
+    declared = decks.declared((DECKS / "trim.sp").read_text())
+    trim_cycles = int(declared["settle"]) + int(declared["integrate"])
+
     print(f"offset_before_pct = {abs(worst_before) * 100:.4f}")
     print(f"offset_after_pct = {abs(worst_after) * 100:.4f}")
     print(f"worst_seed = {seed}")
-    print(f"band = {band}")
-    for side in sides:
-        print(f"start_band_{side} = {runs[side]['band']}")
-        print(f"start_vctrl_{side}_of_vdd = {runs[side]['level']}")
-        print(f"error_{side}_pct = {runs[side]['error'] * 100:.4f}")
-    print(f"error_pct = {abs(error) * 100:.4f}")
-    print(f"settle_ns = {settle * 1e9:.1f}")
-    print(f"power_uw = {power * 1e6:.1f}")
-    for side in sides:
-        print(f"start_error_{side}_pct = {runs[side]['start_error'] * 100:.4f}")
+    print(f"latch_sigma_mv = {sigma * 1e3:.3f}")
+    print(f"latch_worst_mv = {latch_worst * 1e3:.3f}")
+    print(f"band_step_pct = {step * 100:.3f}")
+    print(f"trim_read_cycles = {trim_cycles}")
+    print(f"search_read_cycles = {search_cycles}")
+
+    for name, value in lock_figures(corner, seed, code, settled).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(corner.spent())
     return 0
 
@@ -517,6 +591,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, mismatch.MismatchError, edges.WaveformError, ValueError) as error:
+    except (SimulationError, mismatch.MismatchError, edges.WaveformError, decks.DeckError,
+            ValueError) as error:
         print(f"error: {error}")
         sys.exit(1)

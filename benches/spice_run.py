@@ -159,8 +159,19 @@ def parse_figures(text, expected=()):
     return figures
 
 
-def check_log(text):
-    for line in text.splitlines():
+PAUSE = re.compile(r"^\s*(?:tran )?simulation interrupted\s*$", re.IGNORECASE)
+
+
+def check_log(text, pauses=0):
+    """Fail on any error line; a deck that stops and resumes its transient must show exactly
+    `pauses` interruptions, one for each `stop when`, and no other."""
+    lines = text.splitlines()
+    found = [line for line in lines if PAUSE.match(line)]
+    if len(found) != pauses:
+        raise SimulationError(f"{len(found)} pauses of the transient, {pauses} expected")
+    for line in lines:
+        if pauses and PAUSE.match(line):
+            continue
         for pattern in FAILURES:
             if pattern.search(line):
                 raise SimulationError(f"ngspice reported: {line.strip()}")
@@ -230,11 +241,12 @@ class Corner:
     def include(self, relative):
         return f".include {self.root / relative}\n"
 
-    def run(self, name, deck, expected=(), *, stops):
+    def run(self, name, deck, expected=(), *, stops, pauses=0):
         """Run one deck in the corner's folder and return its figures.
 
         `stops` lists the stop time of each transient in the deck, each followed by
-        COST_LINES; a run that stops short, or whose cost can't be read, fails.
+        COST_LINES; a run that stops short, or whose cost can't be read, fails. `pauses` counts
+        the stops of a transient that its control section resumes.
         """
         self.directory.mkdir(parents=True, exist_ok=True)
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -258,7 +270,7 @@ class Corner:
         (self.directory / f"{name}.log").write_text(log)
         if process.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited with {process.returncode}")
-        check_log(log)
+        check_log(log, pauses)
         check_reached(log, stops)
         if stops:
             self.device_points += device_points(log)

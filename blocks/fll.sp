@@ -13,7 +13,7 @@ xtrim vdd vss trim_en qref qfb qselect capref capfb trim0 trim1 trim2 trim3 trim
 
 * comparator and sign
 xcmp vdd vss iref ifb en rst vmid vctrl out fll_comparator
-xsign vdd vss ref out vmid fll_sign sign_latch
+xsign vdd vss ref out rst fll_sign sign_latch
 
 * wire loads between cells
 Cqref qref 0 {1f*wire_scale}

@@ -8,7 +8,7 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=clk}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=inp}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=inn}
+C {ipin.sym} -400 -320 0 0 {name=p5 lab=sample}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=sign}
 C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
 T {32 fins a side: 4.9 mV sigma, under 0.1% of lock error over a trim read} 510 -10 0 0 0.15 0.15 {}
 C {nfet.sym} 840 0 0 0 {name=N3 model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=right}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 820 0 0 0 {name=l10 lab=held}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
 C {nfet.sym} 1260 0 0 0 {name=N4 model=nmos_lvt l=20n nfin=8}
@@ -110,3 +110,14 @@ C {lab_pin.sym} 860 770 0 1 {name=l73 lab=signb_stack}
 C {lab_pin.sym} 820 800 0 0 {name=l74 lab=sign}
 C {lab_pin.sym} 860 830 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 860 800 0 1 {name=l76 lab=vss}
+C {nfet.sym} 1680 0 0 0 {name=N20 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1700 -30 0 1 {name=l77 lab=inp}
+C {lab_pin.sym} 1660 0 0 0 {name=l78 lab=sample}
+C {lab_pin.sym} 1700 0 0 1 {name=l79 lab=vss}
+C {cap.sym} 1700 100 0 0 {name=C1 value=250f}
+C {lab_pin.sym} 1700 130 0 1 {name=l80 lab=vss}
+N 1700 30 1700 70 {}
+C {lab_pin.sym} 1700 50 0 1 {name=l81 lab=held}
+T {reference of the right input: the comparator output as the reset leaves it, held while the read integrates} 1760 -60 0 0 0.15 0.15 {}
+T {8 fins: tracks 250 fF within two cycles of the reset at ss} 1760 -10 0 0 0.15 0.15 {}
+T {250 fF: the pair kicks it back by under 2 mV while it decides, as a 50 fF hold gave 12 mV of offset} 1760 90 0 0 0.15 0.15 {}

@@ -10,38 +10,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fll_bench  # noqa: E402
 from spice_run import SimulationError  # noqa: E402
 
-STEP = fll_bench.TRIM_STEP
-
-
-def test_trim_code_middle_for_no_offset():
-    assert fll_bench.trim_code(0.0) == 64
-
-
-def test_trim_code_known_steps():
-    assert fll_bench.trim_code(math.exp(10 * STEP) - 1) == 54
-    assert fll_bench.trim_code(math.exp(-10 * STEP) - 1) == 74
-
-
-def test_trim_code_twice_the_offset_twice_the_steps():
-    one = 64 - fll_bench.trim_code(math.exp(8 * STEP) - 1)
-    two = 64 - fll_bench.trim_code(math.exp(16 * STEP) - 1)
-    assert (one, two) == (8, 16)
-
-
-def test_trim_code_sign():
-    assert fll_bench.trim_code(0.03) < 64 < fll_bench.trim_code(-0.03)
-
-
-def test_trim_code_clamps_to_the_range():
-    assert fll_bench.trim_code(0.9) == 0
-    assert fll_bench.trim_code(-0.5) == 127
-
-
-@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "0.01", -1.0, -2.0])
-def test_trim_code_rejects_garbled_offsets(bad):
-    with pytest.raises(ValueError):
-        fll_bench.trim_code(bad)
-
 
 def test_lock_offset_known_answer():
     assert fll_bench.lock_offset(0.1e-6, 10e-6) == pytest.approx(0.01)
@@ -106,88 +74,6 @@ def test_settling_time_known_answer():
 
 def test_settling_time_zero_when_always_settled():
     assert fll_bench.settling_time(divided_edges(4e-9), 0.0, 4e-9) == 0.0
-
-
-def test_open_subcircuit_brings_out_both_converters():
-    text = fll_bench.open_subcircuit((ROOT / "blocks" / "fll.sp").read_text())
-    header = text.splitlines()[0].split()
-    assert header[1] == "fll_open"
-    assert header[-4:] == ["iref_conv", "iref", "ifb_conv", "ifb"]
-    assert any(line.startswith("xconvref") and " iref_conv " in line for line in text.splitlines())
-    assert any(line.startswith("xconvfb") and " ifb_conv " in line for line in text.splitlines())
-    assert any(line.startswith("xcmp") and " iref ifb " in line for line in text.splitlines())
-
-
-def test_open_subcircuit_fails_on_a_changed_block():
-    with pytest.raises(SimulationError):
-        fll_bench.open_subcircuit(".subckt fll vdd vss\nxcmp vdd vss a b fll_comparator\n.ends\n")
-    with pytest.raises(SimulationError):
-        fll_bench.open_subcircuit(".subckt filter vdd vss\n.ends\n")
-
-
-def test_measured_step_known_answer_in_both_orders():
-    a, b = math.exp(-4 * STEP) - 1, math.exp(6 * STEP) - 1
-    assert fll_bench.measured_step(a, 60, b, 70) == pytest.approx(STEP)
-    assert fll_bench.measured_step(b, 70, a, 60) == pytest.approx(STEP)
-
-
-def test_measured_step_twice_the_slope():
-    b = math.exp(20 * STEP) - 1
-    assert fll_bench.measured_step(0.0, 64, b, 74) == pytest.approx(2 * STEP)
-
-
-@pytest.mark.parametrize("args", [(0.01, 64, 0.02, 64), (0.02, 64, 0.01, 70),
-                                  (float("nan"), 64, 0.01, 70), (None, 64, 0.01, 70),
-                                  (-1.0, 64, 0.01, 70)])
-def test_measured_step_rejects_bad_pairs(args):
-    with pytest.raises(ValueError):
-        fll_bench.measured_step(*args)
-
-
-def linear_offset(code, zero=60.0, step=STEP):
-    return math.exp(step * (code - zero)) - 1
-
-
-def test_next_code_lands_on_the_zero_of_a_linear_trim():
-    points = [(64, linear_offset(64)), (61, linear_offset(61))]
-    code, step = fll_bench.next_code(points, 2 * STEP)
-    assert code == 60
-    assert step == pytest.approx(STEP)
-
-
-def test_next_code_from_one_run_uses_the_given_step():
-    assert fll_bench.next_code([(64, linear_offset(64))], STEP) == (60, STEP)
-    assert fll_bench.next_code([(64, linear_offset(64, zero=70))], STEP) == (70, STEP)
-
-
-def test_next_code_moves_one_code_when_the_estimate_was_tried():
-    points = [(64, linear_offset(64)), (60, 0.001)]
-    assert fll_bench.next_code(points, 50 * STEP)[0] == 59
-    points = [(64, linear_offset(64)), (60, -0.001)]
-    assert fll_bench.next_code(points, 50 * STEP)[0] == 61
-
-
-def test_next_code_keeps_the_step_when_the_slope_is_reversed():
-    points = [(64, 0.01), (62, 0.02)]
-    code, step = fll_bench.next_code(points, STEP)
-    # the estimate of 62 was tried, so the search moves one code from the best run
-    assert (code, step) == (63, STEP)
-
-
-def test_next_code_needs_a_run():
-    with pytest.raises(ValueError):
-        fll_bench.next_code([], STEP)
-
-
-def test_next_code_steps_past_codes_already_tried():
-    # a reversed step at the largest carry: 63 read worse than 64
-    points = [(64, 0.0058), (63, 0.0060)]
-    assert fll_bench.next_code(points, STEP)[0] == 62
-
-
-def test_next_code_fails_when_no_code_is_left():
-    with pytest.raises(ValueError):
-        fll_bench.next_code([(0, 0.01), (1, 0.02)], STEP)
 
 
 def ring(start, ratio=1.07, span=0.4):
@@ -260,3 +146,146 @@ def test_lock_starts_at_the_window_edges_past_the_range():
 def test_lock_starts_fail_on_the_wrong_side(band, reads, edge):
     with pytest.raises(fll_bench.SimulationError, match="no start"):
         fll_bench.lock_starts(band, reads, lambda *key: edge, target=1.0)
+
+
+def test_search_codes_known_answer():
+    # offset zero between codes 77 and 78: every code above reads 1
+    signs = [1 if code >= 78 else 0 for code in (128, 64, 96, 80, 72, 76, 78, 77)]
+    read, code = fll_bench.search_codes(signs)
+    assert read == [128, 64, 96, 80, 72, 76, 78, 77]
+    assert code == 77
+
+
+def test_search_codes_at_both_ends():
+    assert fll_bench.search_codes([1] * 8) == ([128, 64, 32, 16, 8, 4, 2, 1], 0)
+    assert fll_bench.search_codes([0] * 8)[1] == 255
+
+
+def test_search_codes_every_threshold():
+    for zero in range(256):
+        signs, code = [], 0
+        for bit in range(7, -1, -1):
+            trial = code | 1 << bit
+            signs.append(int(trial > zero))
+            code = trial if trial <= zero else code
+        assert fll_bench.search_codes(signs)[1] == zero
+
+
+@pytest.mark.parametrize("signs", [[0] * 7, [0] * 9, [0, 1, 2, 0, 0, 0, 0, 0], [0.5] + [0] * 7])
+def test_search_codes_rejects_garbled_reads(signs):
+    with pytest.raises(ValueError):
+        fll_bench.search_codes(signs)
+
+
+def trim_figures(signs, codes=None, final=None):
+    read, code = fll_bench.search_codes(signs)
+    figures = {"final_code": code if final is None else final}
+    for k, (sign, value) in enumerate(zip(signs, codes or read)):
+        figures.update({f"sign_read{k}": sign, f"code_read{k}": value, f"out_read{k}": 0.01})
+    return figures
+
+
+def test_search_figures_accepts_the_logic_search():
+    signs = [1, 0, 0, 1, 0, 1, 1, 0]
+    assert fll_bench.search_figures(trim_figures(signs))[3] == fll_bench.search_codes(signs)[1]
+
+
+def test_search_figures_rejects_a_deck_that_strayed():
+    signs = [1, 0, 0, 1, 0, 1, 1, 0]
+    with pytest.raises(ValueError, match="search gives"):
+        fll_bench.search_figures(trim_figures(signs, final=100))
+    codes = fll_bench.search_codes(signs)[0]
+    codes[2] += 1
+    with pytest.raises(ValueError, match="search gives"):
+        fll_bench.search_figures(trim_figures(signs, codes=codes))
+
+
+def test_search_figures_rejects_a_missing_read():
+    figures = trim_figures([0] * 8)
+    del figures["sign_read5"]
+    with pytest.raises(ValueError, match="sign_read5"):
+        fll_bench.search_figures(figures)
+
+
+def test_latch_spread_known_answer_in_both_orders():
+    assert fll_bench.latch_spread([3e-3, -4e-3]) == pytest.approx((math.sqrt(12.5) * 1e-3, 4e-3))
+    assert fll_bench.latch_spread([-4e-3, 3e-3]) == pytest.approx((math.sqrt(12.5) * 1e-3, 4e-3))
+
+
+@pytest.mark.parametrize("bad", [[], [1e-3], [1e-3, float("nan")], [1e-3, None]])
+def test_latch_spread_rejects_garbled_offsets(bad):
+    with pytest.raises(ValueError):
+        fll_bench.latch_spread(bad)
+
+
+def test_band_step_takes_the_smaller_neighbour_in_both_orders():
+    assert fll_bench.band_step({9: 4.5e9, 10: 4.75e9, 11: 5.0e9}, 10) == pytest.approx(0.25 / 4.75)
+    assert fll_bench.band_step({9: 4.4e9, 10: 4.75e9, 11: 4.95e9}, 10) == pytest.approx(0.2 / 4.75)
+    assert fll_bench.band_step({14: 4.5e9, 15: 4.75e9}, 15) == pytest.approx(0.25 / 4.75)
+
+
+@pytest.mark.parametrize("reads, band", [({9: 1.0, 11: 1.1}, 10), ({10: 1.0}, 10),
+                                         ({9: 1.0, 10: 1.0}, 10)])
+def test_band_step_rejects_missing_reads(reads, band):
+    with pytest.raises(ValueError):
+        fll_bench.band_step(reads, band)
+
+
+def ramps(slope, cycles=12, start=0.0):
+    return [start + slope * (k + 1) for k in range(cycles)]
+
+
+def test_shortest_read_known_answer():
+    # 2 mV a cycle against a 9 mV margin: the fifth cycle is the first clear one
+    runs = [(1, ramps(2e-3)), (-1, ramps(-3e-3))]
+    assert fll_bench.shortest_read(runs, 9e-3, 4) == 4 + 5
+
+
+def test_shortest_read_takes_the_slowest_run_in_both_orders():
+    fast, slow = (1, ramps(4e-3)), (-1, ramps(-1e-3))
+    assert fll_bench.shortest_read([fast, slow], 6e-3, 4) == 4 + 6
+    assert fll_bench.shortest_read([slow, fast], 6e-3, 4) == 4 + 6
+
+
+def test_shortest_read_needs_the_right_side():
+    # a run that swings the wrong way never clears, whatever its size
+    with pytest.raises(ValueError, match="no read"):
+        fll_bench.shortest_read([(1, ramps(-5e-3)), (-1, ramps(-5e-3))], 1e-3, 4)
+
+
+def test_shortest_read_waits_for_a_run_that_dips_back():
+    dipping = ramps(3e-3)
+    dipping[6] = 0.0
+    assert fll_bench.shortest_read([(1, dipping)], 5e-3, 2) == 2 + 8
+
+
+@pytest.mark.parametrize("runs, margin", [([], 1e-3), ([(1, ramps(1e-3))], 0.0),
+                                          ([(0, ramps(1e-3))], 1e-3),
+                                          ([(1, ramps(1e-3)), (1, ramps(1e-3, 5))], 1e-3),
+                                          ([(1, [1e-3, float("nan")])], 1e-3)])
+def test_shortest_read_rejects_garbled_runs(runs, margin):
+    with pytest.raises(ValueError):
+        fll_bench.shortest_read(runs, margin, 4)
+
+
+def test_trim_deck_follows_the_block():
+    fll_bench.check_servo_deck((ROOT / "blocks" / "fll.sp").read_text(),
+                               (ROOT / "benches" / "fll" / "trim.sp").read_text())
+
+
+def test_trim_deck_check_catches_a_changed_block():
+    block = (ROOT / "blocks" / "fll.sp").read_text()
+    deck = (ROOT / "benches" / "fll" / "trim.sp").read_text()
+    with pytest.raises(SimulationError, match="differs"):
+        fll_bench.check_servo_deck(block.replace("capref capfb trim0", "capfb capref trim0"), deck)
+    with pytest.raises(SimulationError, match="ports"):
+        fll_bench.check_servo_deck(block.replace(" div_rst trim_en", " trim_en"), deck)
+    with pytest.raises(SimulationError):
+        fll_bench.check_servo_deck(block, deck.replace("fll_servo", "fll_copy"))
+
+
+def test_deck_stops_follow_the_decks():
+    assert fll_bench.deck_stop("latch") == pytest.approx(2e-9 + 10 * 4e-9)
+    assert fll_bench.deck_stop("trim") == pytest.approx(1e-9 + (14 + 8 * 33 + 10) * 4e-9)
+    assert fll_bench.deck_stop("search_read", {"settle": 4, "integrate": 12}) == pytest.approx(
+        1e-9 + 16 * 4e-9 + 1e-9)
