@@ -362,9 +362,9 @@ C {lab_pin.sym} 3820 -240 0 1 {name=l212 lab=vss}
 C {lab_pin.sym} 3820 260 0 1 {name=l213 lab=vss}
 N -240 -300 3820 -300 {}
 N -240 200 3820 200 {}
-T {0.41 fF: one step, the least that moves the lock error by 0.15% at ff} 110 20 0 0 0.15 0.15 {}
+T {0.41 fF: one step, about 0.1% of lock error at tt and under 0.16% at ff} 110 20 0 0 0.15 0.15 {}
 T {1 fin: settles in 10 time constants at ss} 30 -240 0 0 0.15 0.15 {}
-T {dummy with the same 1-fin switches} 270 -240 0 0 0.15 0.15 {}
+T {dummy: the same switches driven the other way, so their junctions and wire cancel and a step is its capacitor alone} 270 -240 0 0 0.15 0.15 {}
 T {0.82 fF: 2 steps} 590 20 0 0 0.15 0.15 {}
 T {1 fin: settles in 10 time constants at ss} 510 -240 0 0 0.15 0.15 {}
 T {dummy with the same 1-fin switches} 750 -240 0 0 0.15 0.15 {}

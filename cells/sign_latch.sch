@@ -120,4 +120,4 @@ N 1700 30 1700 70 {}
 C {lab_pin.sym} 1700 50 0 1 {name=l81 lab=held}
 T {reference of the right input: the comparator output as the reset leaves it, held while the read integrates} 1760 -60 0 0 0.15 0.15 {}
 T {8 fins: tracks 250 fF within two cycles of the reset at ss} 1760 -10 0 0 0.15 0.15 {}
-T {250 fF: the pair kicks it back by under 2 mV while it decides, as a 50 fF hold gave 12 mV of offset} 1760 90 0 0 0.15 0.15 {}
+T {250 fF: the switch leaves it about 0.4 mV low when it opens} 1760 90 0 0 0.15 0.15 {}
