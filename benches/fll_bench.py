@@ -22,8 +22,9 @@ TARGET = FREF * RATIO
 TRIM_BITS = 8
 TRIM_MIDDLE = 128
 DECKS = Path(__file__).resolve().parent / "fll"
-# a read aborted at a reference edge (time step too small) is run again at the finer step
-READ_STEPS = ("10p", "5p")
+# maximum steps of each deck, tried in order: at 10 ps a trim run aborts at a reference edge
+# (time step too small) about once in a microsecond, so a short run that does is run again
+STEPS = {"trim": ("5p",), "latch": ("5p",), "search_read": ("10p", "5p")}
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 LATCH_STEPS = 10
 SEARCH_SETTLE = 4
@@ -430,7 +431,8 @@ def check_servo_deck(fll_text, deck_text):
 def deck_run(corner, name, deck, values, expected, *, stop, pauses=0, seed=None):
     """One deck of benches/fll, at the coarser step first and at the finer one after an abort
     at a reference edge."""
-    for step in READ_STEPS:
+    steps = STEPS[deck]
+    for step in steps:
         try:
             text = decks.render(DECKS / f"{deck}.sp", corner, {**values, "tmax": step}, seed)
         except decks.DeckError as error:
@@ -439,7 +441,7 @@ def deck_run(corner, name, deck, values, expected, *, stop, pauses=0, seed=None)
             return corner.run(name, text, expected, stops=[stop], pauses=pauses)
         except SimulationError:
             log = corner.directory / f"{name}.log"
-            if step == READ_STEPS[-1] or not log.exists() or not TOO_SMALL.search(log.read_text()):
+            if step == steps[-1] or not log.exists() or not TOO_SMALL.search(log.read_text()):
                 raise
             print(f"{name}: time step too small at {step}, run again at the finer step")
 

@@ -16,7 +16,7 @@ fll: offset trim by the sequencer's binary search on fll_sign, in one transient
 .param servo_cycles=10
 .param servo_settle=4
 .param rservo=16.7k
-.param tmax=20p
+.param tmax=5p
 .param tstop={edge0 + (first_read + 8*read_cycles + servo_cycles)*period}
 
 vdd vdd 0 pwl(0 0 0.2n {vdd})

@@ -2,17 +2,17 @@
 
 ## Design
 
-Each converter divides its clock by two (`div2`), makes two non-overlapping phases (`nonoverlap`) and switches a capacitor between its held node and ground (`f2i`). An op-amp holds that node at `vbias` through a PMOS source, and a copy of the source delivers the converter's current (about 10 uA at 125 MHz and 0.2 V) to the comparator. The capacitor is 277 fF in the converter plus its share of the trim bank, about 400 fF a side at the middle codes. A 1 pF capacitor bypasses the held node.
+Each converter divides its clock by two (`div2`), makes two non-overlapping phases (`nonoverlap`) and switches a capacitor between its held node and ground (`f2i`). An op-amp holds that node at `vbias` through a PMOS source, and a copy of the source delivers the converter's current (about 10 uA at 125 MHz and 0.2 V) to the comparator. The capacitor is 277 fF in the converter, with 70 fF and its share of the trim bank in `fll_trim`, about 400 fF a side at the middle code. A 1 pF capacitor bypasses the held node.
 
 The source and its copy are 40-fin devices at 40 nm with 18 kOhm in each source, so gm·Rs is near 5. The op-amp is a 48-fin rvt PMOS pair with 34 kOhm loads and an 18 kOhm tail, so it has no mirror or bias chain to mismatch, and its gain of about 5 keeps the hold loop stable with the degenerated source. Its pair is rvt so that the pair keeps about 0.1 V across it above the loads at the slow corner.
 
 The comparator (`fll_comparator`) mirrors the reference current into a sink on its summing node, where the feedback converter sources its own current. The mirror is 64 fins of slvt at 40 nm with 12 kOhm in each source. The difference is integrated on 150 fF around a common-source stage (48 fins of slvt at 60 nm), so the loop integrates the frequency error. The stage's 80 uA load is a 128-fin PMOS mirrored from a 4-fin diode, which a degenerated quarter-size copy of the mirror feeds, so the load follows the reference current while the output swings from about 0.12 V to 0.55 V with a gain near 10. While `rst` is high, the summing node is tied to a quarter-size replica of the output stage and the output to `vmid`.
 
-The output reaches `vctrl` through a T-switch. While `en` is high, two transmission gates in series (12 and 4 fins) connect the output to `vctrl`. While `en` is low, both are off and the middle node is driven by a unity-gain follower of `vctrl` (an slvt NMOS pair of 16 fins with 60 nm PMOS loads), so the gate next to `vctrl` sees only the follower's offset of a few millivolts and the first gate's leakage flows into the follower. Holding the comparator in reset while the loop is open outside reads is left to the logic.
+The output reaches `vctrl` through a T-switch. While `en` is high, two transmission gates in series (24 fins each) connect the output to `vctrl`. While `en` is low, both are off and the middle node is driven by a unity-gain follower of `vctrl` (an slvt NMOS pair of 16 fins with 60 nm PMOS loads), so the gate next to `vctrl` sees only the follower's offset of a few millivolts and the first gate's leakage flows into the follower. Holding the comparator in reset while the loop is open outside reads is left to the logic.
 
-The trim (`fll_trim`) is a 7-bit capacitor bank between the two converters. Each bit's capacitor sits on the reference converter's capacitor when the bit is high and on the feedback converter's otherwise, so a code moves the ratio of the two currents by about 0.6% at tt and the 128 codes span more than ± 30%. With its two switches and its wire, bit 0 adds 1.96 fF (1.63 fF drawn), and every higher bit is drawn at its weight times 1.96 fF less the 0.32 fF to 0.85 fF that its own switches and wire add, so the bank is binary within 1% at every corner (an `.ac` run of the cell alone). Codes 63 and 64 leave both sides near 400 fF. A higher code raises the reference current, which makes the loop settle with the divided output faster. While `trim_en` is high, the cell passes the reference's divide-by-two output to the feedback converter's phase generator, so both converters run from ref/2 and the comparator sees only the offset.
+The trim (`fll_trim`) is an 8-bit capacitor bank between the two converters. Each bit's capacitor sits on the reference converter's capacitor when the bit is high and on the feedback converter's otherwise. Beside each bit a dummy node carries the same two switches, driven the other way, with no capacitor. The switches' junctions and wire then move with every bit in both directions and cancel, so a step is the drawn capacitor alone (0.41 fF times the bit's weight) and the bank stays binary at every corner, because the capacitors spread together. A 70 fF capacitor on each side brings both converters to about 400 fF at code 128 with the converters' own 277 fF. A higher code raises the reference current, which makes the loop settle with the divided output faster. While `trim_en` is high, the cell passes the reference's divide-by-two output to the feedback converter's phase generator, so both converters run from ref/2 and the comparator sees only the offset.
 
-The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with a NAND latch behind it. It compares the comparator output with `vmid`, so `fll_sign` is 1 when the divided output is slower than the reference and the frequency must rise.
+The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with a NAND latch behind it. Its input pair is 32 fins a side. It compares the comparator output with the level that the output held when the comparator's reset was released, which a switch samples onto 250 fF while `rst` is high. The read then takes only what the comparator integrated during the read, whatever level the reset leaves. `fll_sign` is 1 when the divided output is slower than the reference and the frequency must rise.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -20,13 +20,23 @@ The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with
 | ref | in | 250 MHz reference |
 | fb | in | divided output |
 | en | in | loop closed, the comparator drives `vctrl` |
-| rst | in | comparator held at its balance, both divide-by-two stages restarted |
+| rst | in | comparator held at its balance, and the latch's reference sampled |
+| div_rst | in | both divide-by-two stages restarted (the logic's `div_rst`, which restarts the divider too) |
 | trim_en | in | both converters on ref/2 for the offset trim |
-| trim0 to trim6 | in | trim code, 64 at the middle, higher raises the reference current |
+| trim0 to trim7 | in | trim code, 128 at the middle, higher raises the reference current |
 | vbias | in | converter bias, about 0.2 V, gate load only |
-| vmid | in | mid-supply reference for the reset and the sign |
+| vmid | in | mid-supply reference for the comparator's reset |
 | vctrl | inout | ring control node |
 | fll_sign | out | 1 when the frequency must rise, latched on the reference edge |
+
+The block's subcircuit line is `fll vdd vss ref fb en rst div_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias vmid vctrl fll_sign`.
+
+A read starts on a reference edge. `div_rst` is high for one reference cycle, so both divide-by-two stages restart together, and `rst` stays high while the converters settle. `rst` then falls on a reference edge, the comparator integrates, and `fll_sign` is latched on the reference edge that ends the window. The latch evaluates on every reference edge, so the logic takes the sign of that edge and asserts `rst` again no earlier than the next one. The divide-by-two stages need their own restart because the comparator's reset must stay high while the converters settle after the restart.
+
+| Read | Settling (cycles) | Integration (cycles) |
+|---|---|---|
+| trim, both converters on ref/2 | 8 | 24 |
+| band search, feedback converter on the divided output | 4 | from the `fll` bench's `search_read_cycles` |
 
 The sequencer must hold `rst` for at least three reference cycles when it closes the loop.
 
@@ -147,11 +157,21 @@ The best figure was attempt 3's, 1.12%, which met `fll_lock`. The run from band 
 
 The `fll` bench (`benches/fll_bench.py`) runs in two parts at each corner.
 
-The offset runs take the `fll` block alone, with `trim_en` high, `vbias` and `vmid` from sources, and a 16.7 kOhm resistor from the comparator's output (through the T-switch) to its summing node. The resistor closes the integrator's loop, so the current through it is the current that the summing node lacks at balance, and the lock error is that current over the reference converter's current, averaged over three converter periods after 32 ns. The supply ramps up in 0.2 ns from zero and the held nodes start at `vbias`, because the comparator's loop has no operating point that ngspice can find at ff. Each of the five named seeds is measured at code 64, then at the code that cancels it, and the search moves on from the best run with the step measured between the runs until the residue is under 0.24% or four runs are made. Each seed runs in a folder of its own, side by side with the others.
+The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en` high, `en` low, `vbias`, `vmid` and `vctrl` from sources, and the reference, `rst`, `div_rst` and every trim bit through the bench driver. The deck holds a copy of the block (`fll_servo`) with both converter currents measured and a 16.7 kOhm servo from the comparator's output to its summing node. The bench checks that the copy follows `blocks/fll.sp` element for element, and the copy keeps the block's instance names, so every device draws the same mismatch as in the lock runs. Each of the five named seeds runs in one transient, which the control section stops and resumes between reads:
+
+1. The middle code (128) with the servo closed for 14 reference cycles. The current through the servo over the last six, as a share of the reference converter's current, is the offset before trim.
+2. The servo opens and the search runs eight trim reads, most significant bit first. Each read sets the next bit, and the bit is cleared when the latched `fll_sign` is 1. Each read is 33 cycles: 8 of settling with `rst` high, 24 of integration and the cycle of the latching edge.
+3. The servo closes again at the final code for 10 cycles, and the current over the last six gives the residue after trim. The converters' held nodes and gates over the same cycles are the settled values that start the lock runs.
+
+`benches/fll/latch.sp` runs the sign latch alone with each seed. Its reference input samples mid-supply, and the other input (150 fF, as on the comparator's output) moves in a binary search of ten steps over ± 20 mV, one reference edge a step. The input-referred offset that the search ends on includes the sampling switch's charge. The five seeds' root mean square is taken as the latch's sigma.
+
+`benches/fll/search_read.sp` runs a band search read at each seed's final code, from the seed's settled nodes, with `trim_en` low and `fb` one band step slow and one fast. The band step is the smaller step from the sequencer's band to its neighbours at mid-supply, from the ring reads that the bench makes for the lock runs. The read restarts the divide-by-two stages, holds `rst` for 4 cycles and integrates for up to 16. `search_read_cycles` is the shortest read after which the comparator's output stands on the right side of its release level by at least twice three sigma of the latch in all ten runs, and stays there.
+
+Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines. The transients run with a maximum step of 10 ps. A run that ngspice aborts with too small a time step at a reference edge is run again at 5 ps.
 
 The lock runs take the ring, the buffer, the divider, the `fll` block, the filter block and the bias block on transistors. The `fll` block carries the mismatch of the seed whose residue is worst, with the same draw for each device as in its trim runs, and that seed's code. The other blocks are nominal. Before the lock runs the ring is read nominally at mid-supply in the bands that a binary search reads, and the runs start in the two neighbours of the band nearest the target at a ratio of 19, both side by side in folders of their own. Where the nearest band is 15 or 0 and no neighbour lies on one side, that run starts in the band itself with the filter charged to the window's edge (0.70 or 0.30 VDD) and its hold switch open, and the bench fails if the ring there is not on the far side of the target. The divider's supply ramps up in 0.2 ns, the ring starts from a kick, and the converters' held nodes and gates start at the values that the seed's trim run settled to. The comparator is reset for three reference cycles, and the loop closes at 14.5 ns with the filter's R bypass closed and its hold open. The error is taken over the last eight divided periods before 314.5 ns, and the settling time is where the error over four periods last leaves 0.5%.
 
-`error_pct` is the larger of the two runs' errors, and `offset_before_pct` and `offset_after_pct` the largest magnitudes over the seeds. A later `band_fast` port on the ring is added in `VCO_PORTS` alone, tied low.
+`error_pct` is the larger of the two runs' errors, and `offset_before_pct` and `offset_after_pct` the largest magnitudes over the seeds. The lock part is reached through one function, `lock_figures(corner, seed, code, settled)`, with the worst seed after trim, its code and its settled nodes. A later `band_fast` port on the ring is added in `VCO_PORTS` alone, tied low.
 
 ## Design failures
 
@@ -189,7 +209,7 @@ An ideal transconductance from the comparator's output into its summing node gav
 
 ### Time step above 10 ps
 
-The offset runs aborted at a reference edge with a maximum step of 15 ps or 25 ps (time step too small). They run at 10 ps.
+The offset runs aborted at a reference edge with a maximum step of 15 ps or 25 ps (time step too small). The trim deck did the same with its search, at 15 ps and 20 ps on a reference edge and at 50 ps before the first one, with ngspice naming the bench driver's input node. Gear integration aborted at 20 ps and 50 ps as well, and reference edges of 100 ps instead of 20 ps at the source changed nothing. With `uic` the runs went through but never stepped above the 2 ps print step, five times the points of a 10 ps run. The decks run at 10 ps, and a run that still aborts (seed 41 at tt did, at 341 ns) is run again at 5 ps.
 
 ### A zero resistor in the integrator
 
@@ -214,3 +234,21 @@ The bank's bits were drawn at exactly 1.63 fF times their weight. Each bit's two
 ### No start above the target at ss
 
 On the split-bias ring, band 15 runs at 4.60 GHz at ss with `vctrl` at mid-supply, so the binary search ended on band 15 and the bench, which started its runs in the two neighbours of the nearest band, failed with no band above the target, and its rows at ss were void in the first full CI run. Past band 15 (or 0) the run now starts in that band with the filter charged to the window's edge, where the ring runs 4.2% fast at ss.
+
+### Trim step spread over corners
+
+On the seven-bit bank a code moved the lock error by 0.60% at tt, 0.41% at ss and 0.68% at ff (the former bench's servo runs at codes 48, 64 and 80 with seed 23), against about 0.98% from the capacitors alone. The converters' held nodes, read in the same runs, fell as the capacitance rose: by 0.13% a code at tt, 0.17% at ss and 0.12% at ff on each side, a quarter to a third of the capacitor's share. The hold loop's gain is therefore about 2.7 at tt, 1.3 at ss and 3.1 at ff, and it takes most of the step at ss. The rest at ss is the switched capacitor's incomplete settling through its 4-fin switches, which carries about 0.90 of f·C·V at ss against 0.93 at tt. Switches of 12 fins raised the step at ss only to 0.45% (and to 0.70% at ff), so the converters were left as they are and the bank is sized for the spread. A step of 0.41 fF then gives about 0.14% at ff and 0.09% at ss, and 127 steps span about ± 11% at ss.
+
+### Bank step below the switches' parasitics
+
+A bit's two 1-fin switches and its wire add about 0.33 fF, which moves with the bit and does not spread with the capacitors, against a step of 0.41 fF. Drawing each bit at its weight less that parasitic would have left the carries to an estimate of 0.33 fF good to a few hundredths. Each bit now has a dummy node with the same switches, driven the other way, so the parasitics cancel and the step is the capacitor alone. The `trim_bank` bench gives carries of 0.99 to 1.00 of a step at tt.
+
+### Reads offset by the comparator's reset level
+
+The first search compared the comparator output with `vmid`. While `rst` is high, the output stage's 80 uA fights the reset switch, so the output sits 25 to 35 mV below `vmid` (0.31 V against 0.34 V at tt, with `vmid` itself drawn 12 mV down through its source), and every read started that far on the side of "less reference current". With seed 23 at tt the search ended on code 121, about seven codes above the servo's balance, and left +0.56%. The latch now samples the output while `rst` is high and compares against that level, and the same seed ended on code 118 with +0.18%. A sampling capacitor of 50 fF was tried first. It was enlarged to 250 fF, which took the switch's charge from 1.4 mV to 0.4 mV.
+
+The servo's balance and the reads' still differ by about two codes (0.2%), because the servo holds the comparator's output near its summing node (0.25 V) and a read runs near the reset level (0.31 V), and the comparator's currents follow its output level a little. The residue is the servo's, which is the nearer of the two to the loop in lock.
+
+### Latch offset from the bench's input
+
+The first latch runs drove the input through 1 kOhm alone and read 12 mV of offset on the nominal die, because the pair's kick during a decision moved that input and not the sampled one. The input now carries 150 fF, like the comparator's output, and the nominal die reads 0.0 mV.
