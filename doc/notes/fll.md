@@ -167,7 +167,7 @@ The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en
 
 `benches/fll/search_read.sp` runs a band search read at each seed's final code, from the seed's settled nodes, with `trim_en` low and `fb` one band step slow and one fast. The band step is the smaller step from the sequencer's band to its neighbours at mid-supply, from the ring reads that the bench makes for the lock runs. The read restarts the divide-by-two stages, holds `rst` for 4 cycles and integrates for up to 16. `search_read_cycles` is the shortest read after which the comparator's output stands on the right side of its release level by at least twice three sigma of the latch in all ten runs, and stays there.
 
-Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines. The transients run with a maximum step of 10 ps. A run that ngspice aborts with too small a time step at a reference edge is run again at 5 ps.
+Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines. The trim and latch decks run at a maximum step of 5 ps. The search reads run at 10 ps, and one that ngspice aborts with too small a time step is run again at 5 ps.
 
 The lock runs take the ring, the buffer, the divider, the `fll` block, the filter block and the bias block on transistors. The `fll` block carries the mismatch of the seed whose residue is worst, with the same draw for each device as in its trim runs, and that seed's code. The other blocks are nominal. Before the lock runs the ring is read nominally at mid-supply in the bands that a binary search reads, and the runs start in the two neighbours of the band nearest the target at a ratio of 19, both side by side in folders of their own. Where the nearest band is 15 or 0 and no neighbour lies on one side, that run starts in the band itself with the filter charged to the window's edge (0.70 or 0.30 VDD) and its hold switch open, and the bench fails if the ring there is not on the far side of the target. The divider's supply ramps up in 0.2 ns, the ring starts from a kick, and the converters' held nodes and gates start at the values that the seed's trim run settled to. The comparator is reset for three reference cycles, and the loop closes at 14.5 ns with the filter's R bypass closed and its hold open. The error is taken over the last eight divided periods before 314.5 ns, and the settling time is where the error over four periods last leaves 0.5%.
 
@@ -209,7 +209,7 @@ An ideal transconductance from the comparator's output into its summing node gav
 
 ### Time step above 10 ps
 
-The offset runs aborted at a reference edge with a maximum step of 15 ps or 25 ps (time step too small). The trim deck did the same with its search, at 15 ps and 20 ps on a reference edge and at 50 ps before the first one, with ngspice naming the bench driver's input node. Gear integration aborted at 20 ps and 50 ps as well, and reference edges of 100 ps instead of 20 ps at the source changed nothing. With `uic` the runs went through but never stepped above the 2 ps print step, five times the points of a 10 ps run. The decks run at 10 ps, and a run that still aborts (seed 41 at tt did, at 341 ns) is run again at 5 ps.
+The offset runs aborted at a reference edge with a maximum step of 15 ps or 25 ps (time step too small). The trim deck did the same with its search, at 15 ps and 20 ps on a reference edge and at 50 ps before the first one, with ngspice naming the bench driver's input node. Gear integration aborted at 20 ps and 50 ps as well, and reference edges of 100 ps instead of 20 ps at the source changed nothing. With `uic` the runs went through but never stepped above the 2 ps print step, five times the points of a 10 ps run. At 10 ps a whole search still aborted about once a microsecond: seed 41 at tt at 341 ns and 549 ns in two runs, and all five seeds at tt between 353 ns and 897 ns in the first bench run. A larger capacitor on the driver's input and a sine at the driver's input did not help either. The trim and latch decks therefore run at 5 ps. Seed 23 at tt gave +1.230% before and +0.185% after trim at 5 ps, against +1.232% and +0.187% at 10 ps (with 100 ps edges at the reference source), on the same code (118).
 
 ### A zero resistor in the integrator
 
