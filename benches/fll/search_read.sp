@@ -22,7 +22,7 @@ fll: a band search read, with the feedback converter on fb one band step off the
 .param gate_reference={0.28*vdd/0.7}
 .param gate_feedback={0.28*vdd/0.7}
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 0.2n {vdd})
 vdrive_supply vdd_drive 0 {vdd}
 
 vref_level ref_level 0 pulse(0 {vdd} {edge0 - rise/2} {rise} {rise} {period/2 - rise} {period})
@@ -71,7 +71,8 @@ Cwire_fll_sign fll_sign 0 {1f*wire_scale}
 Cwire_rst rst 0 {1f*wire_scale}
 Cwire_div_rst div_rst 0 {1f*wire_scale}
 
-* the converters start where the trim left them
+* the run starts from zero with the supply ramping, since the comparator's loop has no operating
+* point at ff, and the converters start where the trim left them
 .ic v(xfll.xconvref.hold)={hold_reference} v(xfll.xconvfb.hold)={hold_feedback}
 + v(xfll.gref)={gate_reference} v(xfll.gfb)={gate_feedback}
 
@@ -83,7 +84,7 @@ Cwire_div_rst div_rst 0 {1f*wire_scale}
 .csparam tstop={tstop}
 
 .control
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 inventory
 rusage tranpoints
 let reached_time = time[length(time) - 1]

@@ -123,7 +123,8 @@ Cwire_fll_sign fll_sign 0 {1f*wire_scale}
 Cwire_rst rst 0 {1f*wire_scale}
 Cwire_div_rst div_rst 0 {1f*wire_scale}
 
-* the held nodes start at vbias, since the comparator's loop has no operating point at ff
+* the run starts from zero with the supply ramping and the held nodes at vbias, since the
+* comparator's loop has no operating point at ff
 .ic v(xfll.xconvref.hold)={0.2*vdd/0.7} v(xfll.xconvfb.hold)={0.2*vdd/0.7}
 
 .csparam period={period}
@@ -148,7 +149,7 @@ let code = 128
 * middle code, servo closed
 let pause = edge0 + first_read*period - 0.5n
 stop when time > $&pause
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 let from = edge0 + (first_read - 7)*period
 let to = edge0 + (first_read - 1)*period
 meas tran servo_before avg i(v.xfll.vservo) from=$&from to=$&to
