@@ -571,7 +571,13 @@ def main():
     outputs = corner.parallel(jobs)
     # a slow fb asks for a rise, and the output then climbs above its release level
     runs = [(1 if job[2][3] < 0 else -1, output) for job, output in zip(jobs, outputs)]
-    search_cycles = shortest_read(runs, margin, SEARCH_SETTLE)
+    try:
+        search_cycles = shortest_read(runs, margin, SEARCH_SETTLE)
+    except ValueError as error:
+        # the read length is a figure of the plan, not a row, so the trim and lock figures
+        # still print when no read of the deck's length clears the margin
+        print(f"search read: {error}")
+        search_cycles = None
     declared = decks.declared((DECKS / "trim.sp").read_text())
     trim_cycles = int(declared["settle"]) + int(declared["integrate"])
 
@@ -582,7 +588,8 @@ def main():
     print(f"latch_worst_mv = {latch_worst * 1e3:.3f}")
     print(f"band_step_pct = {step * 100:.3f}")
     print(f"trim_read_cycles = {trim_cycles}")
-    print(f"search_read_cycles = {search_cycles}")
+    if search_cycles is not None:
+        print(f"search_read_cycles = {search_cycles}")
 
     for name, value in lock_figures(corner, seed, code, settled).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

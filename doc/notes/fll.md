@@ -163,7 +163,7 @@ The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en
 2. The servo opens and the search runs eight trim reads, most significant bit first. Each read sets the next bit, and the bit is cleared when the latched `fll_sign` is 1. Each read is 33 cycles: 8 of settling with `rst` high, 24 of integration and the cycle of the latching edge.
 3. The servo closes again at the final code for 10 cycles, and the current over the last six gives the residue after trim. The converters' held nodes and gates over the same cycles are the settled values that start the lock runs.
 
-`benches/fll/latch.sp` runs the sign latch alone with each seed. Its reference input samples mid-supply, and the other input (150 fF, as on the comparator's output) moves in a binary search of ten steps over ± 20 mV, one reference edge a step. The input-referred offset that the search ends on includes the sampling switch's charge. The five seeds' root mean square is taken as the latch's sigma.
+`benches/fll/latch.sp` runs the sign latch alone with each seed. Its reference input samples mid-supply, and the other input (150 fF, as on the comparator's output) moves in a binary search of ten steps over ± 20 mV, one reference edge a step. The input-referred offset that the search ends on includes the sampling switch's charge. The five seeds' root mean square is taken as the latch's sigma. The latch runs alone, so its devices draw other offsets than the block's latch in the trim runs, and the figures give a spread, not the offset of each seed's latch.
 
 `benches/fll/search_read.sp` runs a band search read at each seed's final code, from the seed's settled nodes, with `trim_en` low and `fb` one band step slow and one fast. The band step is the smaller step from the sequencer's band to its neighbours at mid-supply, from the ring reads that the bench makes for the lock runs. The read restarts the divide-by-two stages, holds `rst` for 4 cycles and integrates for up to 16. `search_read_cycles` is the shortest read after which the comparator's output stands on the right side of its release level by at least twice three sigma of the latch in all ten runs, and stays there.
 
@@ -252,3 +252,7 @@ The servo's balance and the reads' still differ by about two codes (0.2%), becau
 ### Latch offset from the bench's input
 
 The first latch runs drove the input through 1 kOhm alone and read 12 mV of offset on the nominal die, because the pair's kick during a decision moved that input and not the sampled one. The input now carries 150 fF, like the comparator's output, and the nominal die reads 0.0 mV.
+
+### Latch offset inherited from step to step
+
+In the latch deck the held input is sampled once, and the pair kicks it at every decision. Each step of the search then inherits the decisions before it, and four of the five seeds ended within 0.02 mV of the search's first points (± 5 mV and ± 10 mV) at every corner. A deck that sampled mid-supply again before every step read 0.0 mV on four of the five seeds at tt, which is no more credible. Neither gives a clean offset. The bench keeps the first, whose spread (7.8 mV rms) is above the pair's own 4.9 mV sigma, so the search read's margin errs long. A clean figure needs a held node that the pair cannot kick, or a ramp read over many sampled cycles.
