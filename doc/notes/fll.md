@@ -104,7 +104,7 @@ trim) did not move.
 
 ## Results with the eight-bit bank and the sequencer's search
 
-The figures below come from the schematic, in `signoff sim signoff/pll.toml fll` at tt, ss and ff on commit 47987ff, the three corners side by side. Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast. The residue after trim is the servo's at the code that the search ended on.
+The figures below come from the schematic, in `signoff sim signoff/pll.toml fll` at tt, ss and ff on commit 47987ff, the three corners side by side, and `signoff sim signoff/pll.toml trim_bank` at each corner. Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast. The residue after trim is the servo's at the code that the search ended on.
 
 | Seed | tt before | tt code | tt after | ss before | ss code | ss after | ff before | ff code | ff after |
 |---|---|---|---|---|---|---|---|---|---|
@@ -122,6 +122,17 @@ The figures below come from the schematic, in `signoff sim signoff/pll.toml fll`
 | smaller band step at the sequencer's band (%) | 5.01 | not printed | 6.24 |
 | trim read (cycles) | 32 | 32 | 32 |
 | search read for twice 3 sigma of the latch (cycles) | 13 | over 20 | 10 |
+| `trim_bank` carry steps (LSB) | 0.992 to 1.000 | 0.980 to 1.000 | 0.996 to 1.000 |
+| seed of the lock runs | 37 | not run | no operating point |
+| start below: band, error (%) | 9, -6.61 | | |
+| error after 300 ns from below (%) | +0.20 | | |
+| start above: band, error (%) | 11, +3.47 | | |
+| error after 300 ns from above (%) | +0.48 | | |
+| `error_pct` | 0.48 | | |
+| settled to 0.5% after (ns), worse run | 298 | | |
+| FLL power (uW), larger run | 157 | | |
+| device-points | 4.09e+08 | | |
+| CPU (s) | 4714 | | |
 
 Every residue after trim is within 0.30% and all but one are positive. The search ends on the highest code whose read asks for more reference current, and the servo's balance lies about one or two codes below the reads' (see the design failures), so the residue leans positive by up to about 0.2%. The middle-code offset is taken 33 ns after a start from zero, and a start from the operating point moved it by up to 0.2% on the same seeds, so it is good to about that. The two-point slope between the offsets before and after gives 0.11% to 0.14% a code at tt (seed 37, one code from the middle, left out), 0.06% to 0.10% at ss and 0.10% to 0.15% at ff, rough because the residue carries the reads' lean. The design's own estimate from the seven-bit runs is 0.125%, 0.086% and 0.144% a code.
 
@@ -281,3 +292,7 @@ The first latch runs drove the input through 1 kOhm alone and read 12 mV of offs
 ### Latch offset inherited from step to step
 
 In the latch deck the held input is sampled once, and the pair kicks it at every decision. Each step of the search then inherits the decisions before it, and four of the five seeds ended within 0.02 mV of the search's first points (± 5 mV and ± 10 mV) at every corner. A deck that sampled mid-supply again before every step read 0.0 mV on four of the five seeds at tt, which is no more credible. Neither gives a clean offset. The bench keeps the first, whose spread (7.8 mV rms) is above the pair's own 4.9 mV sigma, so the search read's margin errs long. A clean figure needs a held node that the pair cannot kick, or a ramp read over many sampled cycles.
+
+### Trim runs over the bench's budget
+
+The trim decks run five seeds of 1.15 us each at a 5 ps step on 265 devices, about 6.2e7 device-points a seed and 3.1e8 a corner, and the whole bench spent 4.09e8 at tt, against the plan's 5e7 for the bench and 1e8 for any bench at one corner. At 10 ps it would be about half (see the time step above). The reads are the plan's (33 cycles with the latching edge, eight of them), so the lever left is the step, or fewer devices in the trim deck (the eleven bench drivers carry 44 devices, the eight trim bits 32 of them).
