@@ -337,7 +337,7 @@ vddfll vddfll 0 {{vdd}}
 {logic_sources(corner, "n", RATIO, 5)}
 {logic_sources(corner, "trim", code, TRIM_BITS)}
 {step_source("divrst", [1, (2e-9, 0), (CLOSE - 3 * PERIOD, 1), (CLOSE, 0)], corner.vdd)}
-{step_source("rst", [0, (CLOSE - 3 * PERIOD, 1), (CLOSE, 0)], corner.vdd)}
+{step_source("rst", [1, (2e-9, 0), (CLOSE - 3 * PERIOD, 1), (CLOSE, 0)], corner.vdd)}
 {step_source("en", [0, (CLOSE, 1)], corner.vdd)}
 {step_source("hold", [1, (CLOSE, 0)] if level == 0.5 else [0], corner.vdd)}
 {step_source("fll_en", [1], corner.vdd)}
@@ -350,6 +350,7 @@ xdivider vdddiv 0 clk n0 n1 n2 n3 n4 divrst fb divider
 xfilter vdd 0 vctrl vmid hold fll_en filter
 Ribias ibias 0 10k
 {wires(("outp", "outn", "clk", "clkb", "fb", "ref", "vctrl", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign"))}"""
+    # rst starts high so that the sign latch's sampled node has a path at the operating point
     initial = " ".join(f"v(xfll.{node})={settled[node]:.6f}" for node in SETTLED_NODES)
     if level != 0.5:
         # the filter starts charged to the window's edge, with the hold switch open
