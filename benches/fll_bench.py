@@ -326,6 +326,8 @@ def lock_starts(band, reads, read_edge, target=TARGET):
 
 
 def lock_deck(corner, seed, code, band, settled, options="", level=0.5):
+    """The lock run's deck. The comparator's reset starts high, so that the sign latch's
+    sampled node has a path at the operating point."""
     definitions = (corner.netlist.read_text() + "\n" + DRIVER + block_text(corner, BLOCKS))
     stop = CLOSE + SETTLE
     top = f"""vdd vdd 0 {{vdd}}
@@ -350,7 +352,6 @@ xdivider vdddiv 0 clk n0 n1 n2 n3 n4 divrst fb divider
 xfilter vdd 0 vctrl vmid hold fll_en filter
 Ribias ibias 0 10k
 {wires(("outp", "outn", "clk", "clkb", "fb", "ref", "vctrl", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign"))}"""
-    # rst starts high so that the sign latch's sampled node has a path at the operating point
     initial = " ".join(f"v(xfll.{node})={settled[node]:.6f}" for node in SETTLED_NODES)
     if level != 0.5:
         # the filter starts charged to the window's edge, with the hold switch open

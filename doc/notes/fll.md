@@ -296,3 +296,7 @@ In the latch deck the held input is sampled once, and the pair kicks it at every
 ### Trim runs over the bench's budget
 
 The trim decks run five seeds of 1.15 us each at a 5 ps step on 265 devices, about 6.2e7 device-points a seed and 3.1e8 a corner, and the whole bench spent 4.09e8 at tt, against the plan's 5e7 for the bench and 1e8 for any bench at one corner. At 10 ps it would be about half (see the time step above). The reads are the plan's (33 cycles with the latching edge, eight of them), so the lever left is the step, or fewer devices in the trim deck (the eleven bench drivers carry 44 devices, the eight trim bits 32 of them).
+
+### No operating point for the lock runs at ff
+
+With the sampled reference in the latch, the lock runs at ff found no operating point from bands 4 and 6 with any of the three option sets (commit 47987ff), since `rst` started low and left the sampled node with no path. The lock decks now start with `rst` high for 2 ns.
