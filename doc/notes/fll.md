@@ -119,7 +119,7 @@ The figures below come from the schematic, in `signoff sim signoff/pll.toml fll`
 | worst offset before trim (%) | 1.68 | 1.41 | 1.94 |
 | worst offset after trim (%) | 0.26 | 0.30 | 0.19 |
 | latch spread, rms over the seeds (mV) | 7.76 | 8.23 | 7.68 |
-| smaller band step at the sequencer's band (%) | 5.01 | not printed | 6.24 |
+| smaller band step at the sequencer's band (%) | 5.01 | 3.88 | 6.24 |
 | trim read (cycles) | 32 | 32 | 32 |
 | search read for twice 3 sigma of the latch (cycles) | 13 | over 20 | 10 |
 | `trim_bank` carry steps (LSB) | 0.992 to 1.000 | 0.980 to 1.000 | 0.996 to 1.000 |
@@ -136,7 +136,7 @@ The figures below come from the schematic, in `signoff sim signoff/pll.toml fll`
 
 Every residue after trim is within 0.30% and all but one are positive. The search ends on the highest code whose read asks for more reference current, and the servo's balance lies about one or two codes below the reads' (see the design failures), so the residue leans positive by up to about 0.2%. The middle-code offset is taken 33 ns after a start from zero, and a start from the operating point moved it by up to 0.2% on the same seeds, so it is good to about that. The two-point slope between the offsets before and after gives 0.11% to 0.14% a code at tt (seed 37, one code from the middle, left out), 0.06% to 0.10% at ss and 0.10% to 0.15% at ff, rough because the residue carries the reads' lean. The design's own estimate from the seven-bit runs is 0.125%, 0.086% and 0.144% a code.
 
-At ss no read of up to 20 cycles (4 of settling and 16 of integration) cleared 49.4 mV in all ten runs, so the bench stopped there on this commit and printed no summary rows (its trim figures above are the per-seed lines of that run). At ss the output climbs about 4 to 5 mV a cycle against one band step, with a ripple of about ± 20 mV between odd and even cycles. Every run clears 30 mV (twice 3 sigma of the pair alone) from 12 cycles of integration on, and some do not clear 49 mV within 16. The bench now prints the read's failure and goes on to the lock runs, which was not run again at ss. At ff the lock runs found no operating point from bands 4 and 6 with any of the three option sets, so that run printed the trim figures above and no lock figures. The latch's sampled node floats at the operating point while `rst` is low, which is the likely cause, and the lock decks then need `rst` high at the start or a start from zero.
+At ss no read of up to 20 cycles (4 of settling and 16 of integration) cleared 49.4 mV in all ten runs, so the bench stopped there on this commit and printed no summary rows (its trim figures above are the per-seed lines of that run). At ss the output climbs about 4 to 5 mV a cycle against one band step, with a ripple of about ± 20 mV between odd and even cycles. Every run clears 30 mV (twice 3 sigma of the pair alone) from 12 cycles of integration on, and some do not clear 49 mV within 16. The bench now prints the read's failure and goes on. Its second run at ss (commit 9a68b7f) gave the same trim figures and a band step of 3.88%, and again no read of up to 20 cycles cleared 49.4 mV. At ff the lock runs found no operating point from bands 4 and 6 with any of the three option sets, so that run printed the trim figures above and no lock figures. The latch's sampled node floats at the operating point while `rst` is low, which is the likely cause, and the lock decks then need `rst` high at the start or a start from zero.
 
 ## Results on the seven-bit bank
 
