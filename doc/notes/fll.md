@@ -104,7 +104,7 @@ trim) did not move.
 
 ## Results with the eight-bit bank and the sequencer's search
 
-The figures below come from the schematic, in `signoff sim signoff/pll.toml fll` at tt, ss and ff on commit 47987ff, the three corners side by side, and `signoff sim signoff/pll.toml trim_bank` at each corner. Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast. The residue after trim is the servo's at the code that the search ended on.
+The figures below come from the schematic, in `signoff sim signoff/pll.toml fll` at tt, ss and ff on commit 47987ff, the three corners side by side, with the lock figures at ss from a second run on commit 9a68b7f (the trim figures of both ss runs agree), and `signoff sim signoff/pll.toml trim_bank` at each corner. Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast. The residue after trim is the servo's at the code that the search ended on.
 
 | Seed | tt before | tt code | tt after | ss before | ss code | ss after | ff before | ff code | ff after |
 |---|---|---|---|---|---|---|---|---|---|
@@ -123,16 +123,16 @@ The figures below come from the schematic, in `signoff sim signoff/pll.toml fll`
 | trim read (cycles) | 32 | 32 | 32 |
 | search read for twice 3 sigma of the latch (cycles) | 13 | over 20 | 10 |
 | `trim_bank` carry steps (LSB) | 0.992 to 1.000 | 0.980 to 1.000 | 0.996 to 1.000 |
-| seed of the lock runs | 37 | not run | no operating point |
-| start below: band, error (%) | 9, -6.61 | | |
-| error after 300 ns from below (%) | +0.20 | | |
-| start above: band, error (%) | 11, +3.47 | | |
-| error after 300 ns from above (%) | +0.48 | | |
-| `error_pct` | 0.48 | | |
-| settled to 0.5% after (ns), worse run | 298 | | |
-| FLL power (uW), larger run | 157 | | |
-| device-points | 4.09e+08 | | |
-| CPU (s) | 4714 | | |
+| seed of the lock runs | 37 | 23 | no operating point |
+| start below: band, `vctrl` (VDD) | 9, 0.5 | 14, 0.5 | |
+| error after 300 ns from below (%) | +0.20 | +0.17 | |
+| start above: band, `vctrl` (VDD) | 11, 0.5 | 15, 0.7 | |
+| error after 300 ns from above (%) | +0.48 | +0.32 | |
+| `error_pct` | 0.48 | 0.32 | |
+| settled to 0.5% after (ns), worse run | 298 | 239 | |
+| FLL power (uW), larger run | 157 | 117 | |
+| device-points | 4.09e+08 | 4.05e+08 | |
+| CPU (s) | 4714 | 4453 | |
 
 Every residue after trim is within 0.30% and all but one are positive. The search ends on the highest code whose read asks for more reference current, and the servo's balance lies about one or two codes below the reads' (see the design failures), so the residue leans positive by up to about 0.2%. The middle-code offset is taken 33 ns after a start from zero, and a start from the operating point moved it by up to 0.2% on the same seeds, so it is good to about that. The two-point slope between the offsets before and after gives 0.11% to 0.14% a code at tt (seed 37, one code from the middle, left out), 0.06% to 0.10% at ss and 0.10% to 0.15% at ff, rough because the residue carries the reads' lean. The design's own estimate from the seven-bit runs is 0.125%, 0.086% and 0.144% a code.
 
