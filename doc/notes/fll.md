@@ -136,7 +136,7 @@ The figures below come from the schematic, in `signoff sim signoff/pll.toml fll`
 
 Every residue after trim is within 0.30% and all but one are positive. The search ends on the highest code whose read asks for more reference current, and the servo's balance lies about one or two codes below the reads' (see the design failures), so the residue leans positive by up to about 0.2%. The middle-code offset is taken 33 ns after a start from zero, and a start from the operating point moved it by up to 0.2% on the same seeds, so it is good to about that. The two-point slope between the offsets before and after gives 0.11% to 0.14% a code at tt (seed 37, one code from the middle, left out), 0.06% to 0.10% at ss and 0.10% to 0.15% at ff, rough because the residue carries the reads' lean. The design's own estimate from the seven-bit runs is 0.125%, 0.086% and 0.144% a code.
 
-At ss no read of up to 20 cycles (4 of settling and 16 of integration) cleared 49.4 mV in all ten runs, so the bench stopped there on this commit and printed no summary rows (its trim figures above are the per-seed lines of that run). At ss the output climbs about 4 to 5 mV a cycle against one band step, with a ripple of about ± 20 mV between odd and even cycles. Every run clears 30 mV (twice 3 sigma of the pair alone) from 12 cycles of integration on, and some do not clear 49 mV within 16. The bench now prints the read's failure and goes on. Its second run at ss (commit 9a68b7f) gave the same trim figures and a band step of 3.88%, and again no read of up to 20 cycles cleared 49.4 mV. At ff the lock runs found no operating point from bands 4 and 6 with any of the three option sets, so that run printed the trim figures above and no lock figures. The latch's sampled node floats at the operating point while `rst` is low, which is the likely cause, and the lock decks then need `rst` high at the start or a start from zero.
+At ss no read of up to 20 cycles (4 of settling and 16 of integration) cleared 49.4 mV in all ten runs, so the bench stopped there on this commit and printed no summary rows (its trim figures above are the per-seed lines of that run). At ss the output climbs about 4 to 5 mV a cycle against one band step, with a ripple of about ± 20 mV between odd and even cycles. Every run clears 30 mV (twice 3 sigma of the pair alone) from 12 cycles of integration on, and some do not clear 49 mV within 16. The bench now prints the read's failure and goes on. Its second run at ss (commit 9a68b7f) gave the same trim figures and a band step of 3.88%, and again no read of up to 20 cycles cleared 49.4 mV. At ff the lock runs found no operating point from bands 4 and 6 with any of the three option sets, so that run printed the trim figures above and no lock figures. Starting the lock decks with `rst` high did not cure it (see the design failures).
 
 ## Results on the seven-bit bank
 
@@ -299,4 +299,4 @@ The trim decks run five seeds of 1.15 us each at a 5 ps step on 265 devices, abo
 
 ### No operating point for the lock runs at ff
 
-With the sampled reference in the latch, the lock runs at ff found no operating point from bands 4 and 6 with any of the three option sets (commit 47987ff), since `rst` started low and left the sampled node with no path. The lock decks now start with `rst` high for 2 ns.
+With the sampled reference in the latch, the lock runs at ff found no operating point from bands 4 and 6 with any of the three option sets (commit 47987ff), and `rst` started low, which left the sampled node with no path. The lock decks now start with `rst` high for 2 ns, but a second run at ff (commit 9a68b7f) again found no operating point from band 6 with any option set (the same trim figures, and a search read of 10 cycles), so the cause is still open. The old bench's lock runs at ff had their operating points before the latch, the trim bank and the bench driver changed.
