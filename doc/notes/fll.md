@@ -2,7 +2,7 @@
 
 ## Design
 
-Each converter divides its clock by two (`div2`), makes two non-overlapping phases (`nonoverlap`) and switches a capacitor between its held node and ground (`f2i`). An op-amp holds that node at `vbias` through a PMOS source, and a copy of the source delivers the converter's current (about 10 uA at 125 MHz and 0.2 V) to the comparator. The copy's gate is taken through 100 kOhm with 40 fF to `vdd`, a pole near 40 MHz on the copy alone, so the converter's charge packets reach the comparator about three times weaker at 125 MHz while the hold loop keeps its own speed. The capacitor is 277 fF in the converter plus its share of the trim bank, about 400 fF a side at the middle codes. A 1 pF capacitor bypasses the held node.
+Each converter divides its clock by two (`div2`), makes two non-overlapping phases (`nonoverlap`) and switches a capacitor between its held node and ground (`f2i`). An op-amp holds that node at `vbias` through a PMOS source, and a copy of the source delivers the converter's current (about 10 uA at 125 MHz and 0.2 V) to the comparator. The copy's gate is taken through 100 kOhm with 40 fF to `vdd`, a pole near 40 MHz on the copy alone, so the converter's charge packets reach the comparator about three times weaker at 125 MHz while the hold loop keeps its own speed. The capacitor is 277 fF in the converter, with 70 fF and its share of the trim bank in `fll_trim`, about 400 fF a side at the middle code. A 1 pF capacitor bypasses the held node.
 
 The source and its copy are 40-fin devices at 40 nm with 18 kOhm in each source, so gm·Rs is near 5. The op-amp is a 48-fin rvt PMOS pair with 34 kOhm loads and an 18 kOhm tail, so it has no mirror or bias chain to mismatch, and its gain of about 5 keeps the hold loop stable with the degenerated source. Its pair is rvt so that the pair keeps about 0.1 V across it above the loads at the slow corner.
 
@@ -10,9 +10,9 @@ The comparator (`fll_comparator`) mirrors the reference current into a sink on i
 
 The output reaches `vctrl` through a T-switch. While `en` is high, two transmission gates in series (24 fins each) connect the output to `vctrl`. While `en` is low, both are off and the middle node is driven by a unity-gain follower of `vctrl` (an slvt NMOS pair of 16 fins with 60 nm PMOS loads), so the gate next to `vctrl` sees only the follower's offset of a few millivolts and the first gate's leakage flows into the follower. Holding the comparator in reset while the loop is open outside reads is left to the logic.
 
-The trim (`fll_trim`) is a 7-bit capacitor bank between the two converters. Each bit's capacitor sits on the reference converter's capacitor when the bit is high and on the feedback converter's otherwise, so a code moves the ratio of the two currents by about 0.6% at tt and the 128 codes span more than ± 30%. With its two switches and its wire, bit 0 adds 1.96 fF (1.63 fF drawn), and every higher bit is drawn at its weight times 1.96 fF less the 0.32 fF to 0.85 fF that its own switches and wire add, so the bank is binary within 1% at every corner (an `.ac` run of the cell alone). Codes 63 and 64 leave both sides near 400 fF. A higher code raises the reference current, which makes the loop settle with the divided output faster. While `trim_en` is high, the cell passes the reference's divide-by-two output to the feedback converter's phase generator, so both converters run from ref/2 and the comparator sees only the offset.
+The trim (`fll_trim`) is an 8-bit capacitor bank between the two converters. Each bit's capacitor sits on the reference converter's capacitor when the bit is high and on the feedback converter's otherwise. Beside each bit a dummy node carries the same two switches, driven the other way, with no capacitor. The switches' junctions and wire then move with every bit in both directions and cancel, so a step is the drawn capacitor alone (0.41 fF times the bit's weight) and the bank stays binary at every corner, because the capacitors spread together. A 70 fF capacitor on each side brings both converters to about 400 fF at code 128 with the converters' own 277 fF. A higher code raises the reference current, which makes the loop settle with the divided output faster. While `trim_en` is high, the cell passes the reference's divide-by-two output to the feedback converter's phase generator, so both converters run from ref/2 and the comparator sees only the offset.
 
-The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with a NAND latch behind it. It compares the comparator output with `vmid`, so `fll_sign` is 1 when the divided output is slower than the reference and the frequency must rise.
+The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with a NAND latch behind it. Its input pair is 32 fins a side. It compares the comparator output with the level that the output held when the comparator's reset was released, which a switch samples onto 250 fF while `rst` is high. The read then takes only what the comparator integrated during the read, whatever level the reset leaves. `fll_sign` is 1 when the divided output is slower than the reference and the frequency must rise.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -20,13 +20,23 @@ The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with
 | ref | in | 250 MHz reference |
 | fb | in | divided output |
 | en | in | loop closed, the comparator drives `vctrl` |
-| rst | in | comparator held at its balance, both divide-by-two stages restarted |
+| rst | in | comparator held at its balance, and the latch's reference sampled |
+| div_rst | in | both divide-by-two stages restarted (the logic's `div_rst`, which restarts the divider too) |
 | trim_en | in | both converters on ref/2 for the offset trim |
-| trim0 to trim6 | in | trim code, 64 at the middle, higher raises the reference current |
+| trim0 to trim7 | in | trim code, 128 at the middle, higher raises the reference current |
 | vbias | in | converter bias, about 0.2 V, gate load only |
-| vmid | in | mid-supply reference for the reset and the sign |
+| vmid | in | mid-supply reference for the comparator's reset |
 | vctrl | inout | ring control node |
 | fll_sign | out | 1 when the frequency must rise, latched on the reference edge |
+
+The block's subcircuit line is `fll vdd vss ref fb en rst div_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias vmid vctrl fll_sign`.
+
+A read starts on a reference edge. `div_rst` is high for one reference cycle, so both divide-by-two stages restart together, and `rst` stays high while the converters settle. `rst` then falls on a reference edge, the comparator integrates, and `fll_sign` is latched on the reference edge that ends the window. The latch evaluates on every reference edge, so the logic takes the sign of that edge and asserts `rst` again no earlier than the next one. The divide-by-two stages need their own restart because the comparator's reset must stay high while the converters settle after the restart.
+
+| Read | Settling (cycles) | Integration (cycles) |
+|---|---|---|
+| trim, both converters on ref/2 | 8 | 24 |
+| band search, feedback converter on the divided output | 4 | from the `fll` bench's `search_read_cycles` |
 
 The sequencer must hold `rst` for at least three reference cycles when it closes the loop.
 
@@ -92,7 +102,43 @@ With 300 fF the run from above had not settled after 300 ns, and `fll_handover_t
 slow by about 0.4% to 0.5%. The offset and trim figures at tt (worst 1.67% before and 0.29% after
 trim) did not move.
 
-## Results on the present design
+## Results with the eight-bit bank and the sequencer's search
+
+The figures below come from the schematic, in `signoff sim signoff/pll.toml fll` at tt, ss and ff on commit 47987ff, the three corners side by side, with the lock figures at ss from a second run on commit 9a68b7f (the trim figures of both ss runs agree), and `signoff sim signoff/pll.toml trim_bank` at each corner. Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast. The residue after trim is the servo's at the code that the search ended on.
+
+| Seed | tt before | tt code | tt after | ss before | ss code | ss after | ff before | ff code | ff after |
+|---|---|---|---|---|---|---|---|---|---|
+| 11 | -0.40% | 131 | +0.01% | -0.66% | 137 | +0.23% | +0.07% | 128 | +0.08% |
+| 23 | +1.32% | 118 | +0.18% | +0.83% | 119 | +0.30% | +1.94% | 115 | +0.19% |
+| 37 | +0.28% | 127 | +0.26% | +0.22% | 128 | +0.25% | +0.61% | 124 | +0.13% |
+| 41 | -1.68% | 141 | +0.04% | -1.41% | 144 | +0.13% | -1.31% | 137 | +0.03% |
+| 59 | -0.90% | 135 | +0.06% | -1.39% | 142 | +0.04% | +0.14% | 126 | -0.05% |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst offset before trim (%) | 1.68 | 1.41 | 1.94 |
+| worst offset after trim (%) | 0.26 | 0.30 | 0.19 |
+| latch spread, rms over the seeds (mV) | 7.76 | 8.23 | 7.68 |
+| smaller band step at the sequencer's band (%) | 5.01 | 3.88 | 6.24 |
+| trim read (cycles) | 32 | 32 | 32 |
+| search read for twice 3 sigma of the latch (cycles) | 13 | over 20 | 10 |
+| `trim_bank` carry steps (LSB) | 0.992 to 1.000 | 0.980 to 1.000 | 0.996 to 1.000 |
+| seed of the lock runs | 37 | 23 | no operating point |
+| start below: band, `vctrl` (VDD) | 9, 0.5 | 14, 0.5 | |
+| error after 300 ns from below (%) | +0.20 | +0.17 | |
+| start above: band, `vctrl` (VDD) | 11, 0.5 | 15, 0.7 | |
+| error after 300 ns from above (%) | +0.48 | +0.32 | |
+| `error_pct` | 0.48 | 0.32 | |
+| settled to 0.5% after (ns), worse run | 298 | 239 | |
+| FLL power (uW), larger run | 157 | 117 | |
+| device-points | 4.09e+08 | 4.05e+08 | |
+| CPU (s) | 4714 | 4453 | |
+
+Every residue after trim is within 0.30% and all but one are positive. The search ends on the highest code whose read asks for more reference current, and the servo's balance lies about one or two codes below the reads' (see the design failures), so the residue leans positive by up to about 0.2%. The middle-code offset is taken 33 ns after a start from zero, and a start from the operating point moved it by up to 0.2% on the same seeds, so it is good to about that. The two-point slope between the offsets before and after gives 0.11% to 0.14% a code at tt (seed 37, one code from the middle, left out), 0.06% to 0.10% at ss and 0.10% to 0.15% at ff, rough because the residue carries the reads' lean. The design's own estimate from the seven-bit runs is 0.125%, 0.086% and 0.144% a code.
+
+At ss no read of up to 20 cycles (4 of settling and 16 of integration) cleared 49.4 mV in all ten runs, so the bench stopped there on this commit and printed no summary rows (its trim figures above are the per-seed lines of that run). At ss the output climbs about 4 to 5 mV a cycle against one band step, with a ripple of about ± 20 mV between odd and even cycles. Every run clears 30 mV (twice 3 sigma of the pair alone) from 12 cycles of integration on, and some do not clear 49 mV within 16. The bench now prints the read's failure and goes on. Its second run at ss (commit 9a68b7f) gave the same trim figures and a band step of 3.88%, and again no read of up to 20 cycles cleared 49.4 mV. At ff the lock runs found no operating point from bands 4 and 6 with any of the three option sets, so that run printed the trim figures above and no lock figures. Starting the lock decks with `rst` high did not cure it (see the design failures).
+
+## Results on the seven-bit bank
 
 The figures below come from the schematic, in one run of `signoff sim signoff/pll.toml fll --corner
 tt,ss,ff` on the split-bias ring with the integrator at 150 fF and the trim bank redrawn (see the
@@ -149,7 +195,17 @@ The best figure was attempt 3's, 1.12%, which met `fll_lock`. The run from band 
 
 The `fll` bench (`benches/fll_bench.py`) runs in two parts at each corner.
 
-The offset runs take the `fll` block alone, with `trim_en` high, `vbias` and `vmid` from sources, and a 16.7 kOhm resistor from the comparator's output (through the T-switch) to its summing node. The resistor closes the integrator's loop, so the current through it is the current that the summing node lacks at balance, and the lock error is that current over the reference converter's current, averaged over three converter periods after 32 ns. The supply ramps up in 0.2 ns from zero and the held nodes start at `vbias`, because the comparator's loop has no operating point that ngspice can find at ff. Each of the five named seeds is measured at code 64, then at the code that cancels it, and the search moves on from the best run with the step measured between the runs until the residue is under 0.24% or four runs are made. Each seed runs in a folder of its own, side by side with the others.
+The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en` high, `en` low, `vbias`, `vmid` and `vctrl` from sources, and the reference, `rst`, `div_rst` and every trim bit through the bench driver. The deck holds a copy of the block (`fll_servo`) with both converter currents measured and a 16.7 kOhm servo from the comparator's output to its summing node. The bench checks that the copy follows `blocks/fll.sp` element for element, and the copy keeps the block's instance names, so every device draws the same mismatch as in the lock runs. Each of the five named seeds runs in one transient, which the control section stops and resumes between reads:
+
+1. The middle code (128) with the servo closed for 14 reference cycles. The current through the servo over the last six, as a share of the reference converter's current, is the offset before trim.
+2. The servo opens and the search runs eight trim reads, most significant bit first. Each read sets the next bit, and the bit is cleared when the latched `fll_sign` is 1. Each read is 33 cycles: 8 of settling with `rst` high, 24 of integration and the cycle of the latching edge.
+3. The servo closes again at the final code for 10 cycles, and the current over the last six gives the residue after trim. The converters' held nodes and gates over the same cycles are the settled values that start the lock runs.
+
+`benches/fll/latch.sp` runs the sign latch alone with each seed. Its reference input samples mid-supply, and the other input (150 fF, as on the comparator's output) moves in a binary search of ten steps over ± 20 mV, one reference edge a step. The input-referred offset that the search ends on includes the sampling switch's charge. The five seeds' root mean square is taken as the latch's sigma. The latch runs alone, so its devices draw other offsets than the block's latch in the trim runs, and the figures give a spread, not the offset of each seed's latch.
+
+`benches/fll/search_read.sp` runs a band search read at each seed's final code, from the seed's settled nodes, with `trim_en` low and `fb` one band step slow and one fast. The band step is the smaller step from the sequencer's band to its neighbours at mid-supply, from the ring reads that the bench makes for the lock runs. The read restarts the divide-by-two stages, holds `rst` for 4 cycles and integrates for up to 16. `search_read_cycles` is the shortest read after which the comparator's output stands on the right side of its release level by at least twice three sigma of the latch in all ten runs, and stays there.
+
+Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines. The trim and latch decks run at a maximum step of 5 ps. The search reads run at 10 ps, and one that ngspice aborts with too small a time step is run again at 5 ps.
 
 The lock runs are described under Lock runs below.
 
@@ -282,6 +338,7 @@ reference cycle later moved the mean of the run from above at ff from +0.56% to 
 against each other, which the trim does not see. The cause is not found yet. The trim bank's off
 switches, which couple the two converters' capacitors, are one candidate that no run has tested.
 
+`error_pct` is the larger of the two runs' errors, and `offset_before_pct` and `offset_after_pct` the largest magnitudes over the seeds. The lock part is reached through one function, `lock_figures(corner, seed, code, settled)`, with the worst seed after trim, its code and its settled nodes. A later `band_fast` port on the ring is added in `VCO_PORTS` alone, tied low.
 
 ## Design failures
 
@@ -319,7 +376,7 @@ An ideal transconductance from the comparator's output into its summing node gav
 
 ### Time step above 10 ps
 
-The offset runs aborted at a reference edge with a maximum step of 15 ps or 25 ps (time step too small). They run at 10 ps.
+The offset runs aborted at a reference edge with a maximum step of 15 ps or 25 ps (time step too small). The trim deck did the same with its search, at 15 ps and 20 ps on a reference edge and at 50 ps before the first one, with ngspice naming the bench driver's input node. Gear integration aborted at 20 ps and 50 ps as well, and reference edges of 100 ps instead of 20 ps at the source changed nothing. With `uic` the runs went through but never stepped above the 2 ps print step, five times the points of a 10 ps run. At 10 ps a whole search still aborted about once a microsecond: seed 41 at tt at 341 ns and 549 ns in two runs, and all five seeds at tt between 353 ns and 897 ns in the first bench run. A larger capacitor on the driver's input and a sine at the driver's input did not help either. The trim and latch decks therefore run at 5 ps. Seed 23 at tt gave +1.230% before and +0.185% after trim at 5 ps, against +1.232% and +0.187% at 10 ps (with 100 ps edges at the reference source), on the same code (118).
 
 ### A zero resistor in the integrator
 
@@ -400,3 +457,33 @@ close, before the copy was filtered, both still left 0.1% of their mean at the e
 band 9 and -0.39% from band 11 over the last ten periods). With the filtered copy and 250 ns the run from band 9 settled
 at 206 ns to -0.39%, and the run from band 11 was still moving (-0.57% at 163 ns, -0.17% at
 259 ns), so the bench failed on it. The runs at tt are now 350 ns long.
+
+### Trim step spread over corners
+
+On the seven-bit bank a code moved the lock error by 0.60% at tt, 0.41% at ss and 0.68% at ff (the former bench's servo runs at codes 48, 64 and 80 with seed 23), against about 0.98% from the capacitors alone. The converters' held nodes, read in the same runs, fell as the capacitance rose: by 0.13% a code at tt, 0.17% at ss and 0.12% at ff on each side, a quarter to a third of the capacitor's share. The hold loop's gain is therefore about 2.7 at tt, 1.3 at ss and 3.1 at ff, and it takes most of the step at ss. The rest at ss is the switched capacitor's incomplete settling through its 4-fin switches, which carries about 0.90 of f·C·V at ss against 0.93 at tt. Switches of 12 fins raised the step at ss only to 0.45% (and to 0.70% at ff), so the converters were left as they are and the bank is sized for the spread. A step of 0.41 fF then gives about 0.14% at ff and 0.09% at ss, and 127 steps span about ± 11% at ss.
+
+### Bank step below the switches' parasitics
+
+A bit's two 1-fin switches and its wire add about 0.33 fF, which moves with the bit and does not spread with the capacitors, against a step of 0.41 fF. Drawing each bit at its weight less that parasitic would have left the carries to an estimate of 0.33 fF good to a few hundredths. Each bit now has a dummy node with the same switches, driven the other way, so the parasitics cancel and the step is the capacitor alone. The `trim_bank` bench gives carries of 0.99 to 1.00 of a step at tt.
+
+### Reads offset by the comparator's reset level
+
+The first search compared the comparator output with `vmid`. While `rst` is high, the output stage's 80 uA fights the reset switch, so the output sits 25 to 35 mV below `vmid` (0.31 V against 0.34 V at tt, with `vmid` itself drawn 12 mV down through its source), and every read started that far on the side of "less reference current". With seed 23 at tt the search ended on code 121, about seven codes above the servo's balance, and left +0.56%. The latch now samples the output while `rst` is high and compares against that level, and the same seed ended on code 118 with +0.18%. A sampling capacitor of 50 fF was tried first. It was enlarged to 250 fF, which took the switch's charge from 1.4 mV to 0.4 mV.
+
+The servo's balance and the reads' still differ by about two codes (0.2%), because the servo holds the comparator's output near its summing node (0.25 V) and a read runs near the reset level (0.31 V), and the comparator's currents follow its output level a little. The residue is the servo's, which is the nearer of the two to the loop in lock.
+
+### Latch offset from the bench's input
+
+The first latch runs drove the input through 1 kOhm alone and read 12 mV of offset on the nominal die, because the pair's kick during a decision moved that input and not the sampled one. The input now carries 150 fF, like the comparator's output, and the nominal die reads 0.0 mV.
+
+### Latch offset inherited from step to step
+
+In the latch deck the held input is sampled once, and the pair kicks it at every decision. Each step of the search then inherits the decisions before it, and four of the five seeds ended within 0.02 mV of the search's first points (± 5 mV and ± 10 mV) at every corner. A deck that sampled mid-supply again before every step read 0.0 mV on four of the five seeds at tt, which is no more credible. Neither gives a clean offset. The bench keeps the first, whose spread (7.8 mV rms) is above the pair's own 4.9 mV sigma, so the search read's margin errs long. A clean figure needs a held node that the pair cannot kick, or a ramp read over many sampled cycles.
+
+### Trim runs over the bench's budget
+
+The trim decks run five seeds of 1.15 us each at a 5 ps step on 265 devices, about 6.2e7 device-points a seed and 3.1e8 a corner, and the whole bench spent 4.09e8 at tt, against the plan's 5e7 for the bench and 1e8 for any bench at one corner. At 10 ps it would be about half (see the time step above). The reads are the plan's (33 cycles with the latching edge, eight of them), so the lever left is the step, or fewer devices in the trim deck (the eleven bench drivers carry 44 devices, the eight trim bits 32 of them).
+
+### No operating point for the lock runs at ff
+
+With the sampled reference in the latch, the lock runs at ff found no operating point from bands 4 and 6 with any of the three option sets (commit 47987ff), and `rst` started low, which left the sampled node with no path. The lock decks now start with `rst` high for 2 ns, but a second run at ff (commit 9a68b7f) again found no operating point from band 6 with any option set (the same trim figures, and a search read of 10 cycles), so the cause is still open. The old bench's lock runs at ff had their operating points before the latch, the trim bank and the bench driver changed.
