@@ -1,19 +1,20 @@
-"""Frequency-locked loop: trimmed offset over the named seeds, then lock on transistors."""
+"""Frequency-locked loop: trimmed offset over the named seeds, then the lock runs."""
 
+import argparse
 import math
 import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import decks  # noqa: E402
 import edges  # noqa: E402
+import fll_lock  # noqa: E402
 import mismatch  # noqa: E402
 from model import band_choice  # noqa: E402
-from spice_run import COST_LINES, Corner, SimulationError  # noqa: E402
+from spice_run import Corner, SimulationError  # noqa: E402
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -32,34 +33,10 @@ SEARCH_CYCLES = 16
 # a search read must clear twice the latch's offset, taken as 3 sigma over the seeds
 LATCH_SIGMAS = 3
 MARGIN_FACTOR = 2
-RING_STEP = 5e-12
-READ_STOP = 8e-9
-CLOSE = 14.5e-9
-SETTLE = 300e-9
-ERROR_PERIODS = 8
-SETTLE_PERIODS = 4
-SETTLE_LIMIT = 0.005
-WINDOW = (0.3, 0.7)
-LAST_BAND = 15
-INTEGRATOR = "xfilter.xfilter.integrator"
-RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
-# ways into the lock decks' operating point, tried in order until one converges;
-# at ff each of them failed on some band that another one solved
-OPERATING_POINT_OPTIONS = ("", ".options noopiter", ".options noopiter gmin=1e-13")
-NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed")
-BLOCKS = ("blocks/vco.sp", "blocks/cml2cmos.sp", "blocks/divider.sp", "blocks/fll.sp",
-          "blocks/filter.sp", "blocks/bias.sp")
-
-# band_fast low: the band filter keeps the charge of the operating point
-VCO_PORTS = "vdd 0 vctrl b0 b1 b2 b3 band_fast outp outn"
-
 # the converters' settled nodes, carried from the trim run into the lock run, and the
 # trim deck's names for them
 SETTLED_NODES = {"xconvref.hold": "hold_reference", "xconvfb.hold": "hold_feedback",
                  "gref": "gate_reference", "gfb": "gate_feedback"}
-
-DRIVER = (Path(__file__).resolve().parent / "driver.sp").read_text()
-
 
 # arithmetic
 
@@ -173,226 +150,11 @@ def shortest_read(runs, margin, settle):
     raise ValueError(f"no read of up to {settle + cycles} cycles clears {margin * 1e3:.1f} mV")
 
 
-def frequency_error(edge_times, reference_period, ratio=1, periods=ERROR_PERIODS):
-    """Fractional error of the last `periods` periods against reference_period * ratio."""
-    edge_times = np.asarray(edge_times, dtype=float)
-    if edge_times.ndim != 1 or edge_times.size < periods + 1:
-        raise ValueError(f"{edge_times.size} edges, {periods + 1} needed")
-    if not np.all(np.isfinite(edge_times)) or np.any(np.diff(edge_times) <= 0):
-        raise ValueError("edge times must be finite and rising")
-    span = edge_times[-1] - edge_times[-1 - periods]
-    return reference_period * ratio * periods / span - 1
-
-
-def settling_time(edge_times, start, reference_period, periods=SETTLE_PERIODS,
-                  limit=SETTLE_LIMIT):
-    """Time after start at which the error over `periods` periods last leaves the limit."""
-    edge_times = np.asarray(edge_times, dtype=float)
-    if edge_times.size < periods + 1:
-        raise ValueError(f"{edge_times.size} edges, {periods + 1} needed")
-    settled = 0.0
-    for k in range(edge_times.size - periods):
-        span = edge_times[k + periods] - edge_times[k]
-        if abs(reference_period * periods / span - 1) > limit:
-            settled = edge_times[k + periods] - start
-    return settled
-
-
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
 # decks
-
-def logic_sources(corner, name, value, width):
-    """Static control bits, each through the output resistance of a logic gate."""
-    lines = []
-    for k, bit in enumerate(bits(value, width)):
-        lines.append(f"V{name}{k} {name}{k}_drive 0 {corner.vdd if bit else 0.0}")
-        lines.append(f"R{name}{k} {name}{k}_drive {name}{k} 1k")
-    return "\n".join(lines)
-
-
-def step_source(name, levels, vdd):
-    """A control line through 1 kOhm, with 50 ps edges at the given (time, level) steps."""
-    if len(levels) == 1:
-        return f"V{name} {name}_drive 0 {vdd if levels[0] else 0.0}\nR{name} {name}_drive {name} 1k"
-    points = [f"0 {vdd if levels[0] else 0.0}"]
-    level = levels[0]
-    for time, new in levels[1:]:
-        points.append(f"{time:.6e} {vdd if level else 0.0}")
-        points.append(f"{time + 50e-12:.6e} {vdd if new else 0.0}")
-        level = new
-    return (f"V{name} {name}_drive 0 pwl({' '.join(points)})\n"
-            f"R{name} {name}_drive {name} 1k")
-
-
-def reference_clock(delay=1e-9):
-    return (f"vrefsrc refin 0 pulse(0 {{vdd}} {delay:.3e} 100p 100p {PERIOD / 2 - 100e-12:.4e}"
-            f" {PERIOD:.4e})\nxdriveref vdd 0 refin ref driver")
-
-
-def wires(nets):
-    return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets)
-
-
-def block_text(corner, names):
-    return "\n".join((corner.root / name).read_text() for name in names)
-
-
-def deck_text(corner, title, definitions, top, seed, body_lines, nominal_top="", options=""):
-    """A deck with the seed's mismatch on every device of `top`, none on `nominal_top`."""
-    definitions, top = mismatch.apply(definitions, top, seed)
-    top = nominal_top + "\n" + top
-    return f"""{title}
-.include {corner.header}
-.options method=trap
-{options}
-{definitions}
-{top}
-{body_lines}
-.end
-"""
-
-
-def ring_deck(corner, band, level=0.5):
-    """Ring and buffer at one band with vctrl at a share of the supply."""
-    definitions = (corner.netlist.read_text() + "\n"
-                   + block_text(corner, ("blocks/vco.sp", "blocks/cml2cmos.sp")))
-    top = f"""vdd vdd 0 {{vdd}}
-vctrl vctrl 0 {{{level}*vdd}}
-{logic_sources(corner, "b", band, 4)}
-{step_source("band_fast", [0], corner.vdd)}
-xvco {VCO_PORTS} vco
-xbuffer vdd 0 outp outn clk clkb cml2cmos
-{wires(("outp", "outn", "clk", "clkb"))}"""
-    control = f""".ic {RING_KICK}
-.control
-set num_threads=1
-tran {RING_STEP / 5:.3e} {READ_STOP:.4e} 0 {RING_STEP:.3e}
-{COST_LINES}meas tran first when v(clk)={corner.vdd / 2} rise=5
-meas tran last when v(clk)={corner.vdd / 2} rise=15
-let frequency = 10/(last-first)
-echo "frequency = $&frequency"
-.endc"""
-    return deck_text(corner, f"ring at band {band}, vctrl {level} VDD", definitions, "", 0,
-                     control, nominal_top=top)
-
-
-def ring_frequency(corner, band, level=0.5):
-    name = f"ring_b{band}" if level == 0.5 else f"ring_b{band}_v{round(level * 100)}"
-    figures = corner.run(name, ring_deck(corner, band, level), ["frequency"], stops=[READ_STOP])
-    return figures["frequency"]
-
-
-def sequencer_band(read, target=TARGET):
-    """The band that the sequencer keeps, by its own rule, and the mid-supply reads around it.
-
-    `read(band, level)` gives the ring's frequency at a share of VDD. Each point runs once.
-    """
-    points = {}
-
-    def frequency(band, level):
-        if (band, level) not in points:
-            points[band, level] = read(band, level)
-        return points[band, level]
-
-    band = band_choice.choose(frequency, target).band
-    for neighbour in (band - 1, band, band + 1):
-        if 0 <= neighbour <= LAST_BAND:
-            frequency(neighbour, band_choice.SEARCH_LEVEL)
-    reads = {key[0]: value for key, value in points.items() if key[1] == band_choice.SEARCH_LEVEL}
-    return band, reads
-
-
-def lock_starts(band, reads, read_edge, target=TARGET):
-    """Band, vctrl level and frequency of the run from below and of the run from above.
-
-    Each run starts in the next band at mid-supply. Past band 0 or 15 it starts in the band
-    itself with vctrl at the window's edge, the farthest the logic lets the ring go there.
-    """
-    starts = {}
-    for side, neighbour, level in (("below", band - 1, WINDOW[0]), ("above", band + 1, WINDOW[1])):
-        if 0 <= neighbour <= LAST_BAND:
-            start = (neighbour, 0.5, reads[neighbour])
-        else:
-            start = (band, level, read_edge(band, level))
-        frequency = start[2]
-        if (frequency >= target) if side == "below" else (frequency <= target):
-            raise SimulationError(f"no start {side} the target: band {start[0]} at "
-                                  f"{start[1]} VDD runs at {frequency / 1e9:.4f} GHz")
-        starts[side] = start
-    return starts
-
-
-def lock_deck(corner, seed, code, band, settled, options="", level=0.5):
-    """The lock run's deck. The comparator's reset starts high, so that the sign latch's
-    sampled node has a path at the operating point."""
-    definitions = (corner.netlist.read_text() + "\n" + DRIVER + block_text(corner, BLOCKS))
-    stop = CLOSE + SETTLE
-    top = f"""vdd vdd 0 {{vdd}}
-vdddiv vdddiv 0 pwl(0 0 0.2n {{vdd}})
-vddfll vddfll 0 {{vdd}}
-{reference_clock()}
-{logic_sources(corner, "b", band, 4)}
-{step_source("band_fast", [0], corner.vdd)}
-{logic_sources(corner, "n", RATIO, 5)}
-{logic_sources(corner, "trim", code, TRIM_BITS)}
-{step_source("divrst", [1, (2e-9, 0), (CLOSE - 3 * PERIOD, 1), (CLOSE, 0)], corner.vdd)}
-{step_source("rst", [1, (2e-9, 0), (CLOSE - 3 * PERIOD, 1), (CLOSE, 0)], corner.vdd)}
-{step_source("en", [0, (CLOSE, 1)], corner.vdd)}
-{step_source("hold", [1, (CLOSE, 0)] if level == 0.5 else [0], corner.vdd)}
-{step_source("fll_en", [1], corner.vdd)}
-{step_source("trim_en", [0], corner.vdd)}
-{step_source("bias_en", [1], corner.vdd)}
-xbias vdd 0 bias_en ibias vbias vmid vlo vhi bias
-xvco {VCO_PORTS} vco
-xbuffer vdd 0 outp outn clk clkb cml2cmos
-xdivider vdddiv 0 clk n0 n1 n2 n3 n4 divrst fb divider
-xfilter vdd 0 vctrl vmid hold fll_en filter
-Ribias ibias 0 10k
-{wires(("outp", "outn", "clk", "clkb", "fb", "ref", "vctrl", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign"))}"""
-    initial = " ".join(f"v(xfll.{node})={settled[node]:.6f}" for node in SETTLED_NODES)
-    if level != 0.5:
-        # the filter starts charged to the window's edge, with the hold switch open
-        initial += f" v({INTEGRATOR})={level * corner.vdd:.6f}"
-    control = f""".ic {RING_KICK} {initial}
-.control
-set num_threads=1
-tran {RING_STEP / 5:.3e} {stop:.4e} 0 {RING_STEP:.3e}
-{COST_LINES}wrdata lock_wave.txt v(fb) v(vctrl)
-meas tran supply avg i(vddfll) from={CLOSE + 100e-9:.4e} to={stop:.4e}
-let fll_power = -supply * {corner.vdd}
-echo "fll_power = $&fll_power"
-.endc"""
-    fll = ("xfll vddfll 0 ref fb en rst divrst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6"
-           " trim7 vbias vmid vctrl fll_sign fll")
-    return deck_text(corner, f"fll lock from band {band} at {level} VDD, seed {seed}, code {code}",
-                     definitions, fll, seed, control, nominal_top=top, options=options), stop
-
-
-def lock_run(corner, seed, code, band, settled, level=0.5):
-    name = f"lock_b{band}"
-    for options in OPERATING_POINT_OPTIONS:
-        deck, stop = lock_deck(corner, seed, code, band, settled, options, level)
-        try:
-            figures = corner.run(name, deck, ["fll_power"], stops=[stop])
-            break
-        except SimulationError:
-            if not NO_OPERATING_POINT.search(corner.directory.joinpath(f"{name}.log").read_text()):
-                raise
-            print(f"no operating point for band {band} with '{options}'")
-    else:
-        raise SimulationError(f"no operating point for the lock run from band {band}")
-    wave = corner.directory / "lock_wave.txt"
-    time, (fb, vctrl) = edges.read_wrdata(wave, 2)
-    fb_edges = edges.rising_edges(time, fb, corner.vdd / 2)
-    fb_edges = fb_edges[fb_edges > CLOSE]
-    error = frequency_error(fb_edges, PERIOD)
-    settle = settling_time(fb_edges, CLOSE, PERIOD)
-    return {"error": error, "settle": settle, "vctrl": float(vctrl[-1]),
-            "power": figures["fll_power"]}
-
 
 def servo_lines(fll_text):
     """Element lines of the fll block as the trim deck's fll_servo must hold them, with the
@@ -506,41 +268,11 @@ def search_read(corner, seed, code, settled, step):
     return [figures[name] for name in names]
 
 
-def lock_figures(corner, seed, code, settled):
-    """Band reads and the two lock runs from a band step below and above, with the worst
-    seed's mismatch and code on the fll block."""
-    band, reads = sequencer_band(lambda trial, level: ring_frequency(corner, trial, level))
-    starts = lock_starts(band, reads, lambda trial, level: ring_frequency(corner, trial, level))
-    for trial in sorted(reads):
-        print(f"read: band {trial} at mid-supply runs at {reads[trial] / TARGET:.4f} of the target")
-    print(f"sequencer band {band}")
-
-    sides = ("below", "above")
-    results = corner.parallel([
-        (f"lock_{side}", lock_run, (seed, code, starts[side][0], settled, starts[side][1]))
-        for side in sides])
-    runs = dict(zip(sides, results))
-    for side in sides:
-        start, level, frequency = starts[side]
-        runs[side].update(band=start, level=level, start_error=frequency / TARGET - 1)
-        print(f"start band {start} at {level} VDD ({side}): final error "
-              f"{runs[side]['error'] * 100:+.3f} %, settled to 0.5% after "
-              f"{runs[side]['settle'] * 1e9:.0f} ns, vctrl {runs[side]['vctrl']:.4f} V")
-
-    error, _ = worst([runs["below"]["error"], runs["above"]["error"]])
-    figures = {"band": band,
-               "error_pct": abs(error) * 100,
-               "settle_ns": max(runs[side]["settle"] for side in sides) * 1e9,
-               "power_uw": max(runs[side]["power"] for side in sides) * 1e6}
-    for side in sides:
-        figures[f"start_band_{side}"] = runs[side]["band"]
-        figures[f"start_vctrl_{side}_of_vdd"] = runs[side]["level"]
-        figures[f"error_{side}_pct"] = runs[side]["error"] * 100
-        figures[f"start_error_{side}_pct"] = runs[side]["start_error"] * 100
-    return figures
-
-
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--transistor", action="store_true",
+                        help="lock runs with the ring and divider on transistors at every corner")
+    args = parser.parse_args(argv)
     corner = Corner()
     check_servo_deck((corner.root / "blocks/fll.sp").read_text(), (DECKS / "trim.sp").read_text())
 
@@ -564,7 +296,14 @@ def main():
     worst_after, index = worst([trim["after"] for trim in trims])
     seed, code, settled = mismatch.SEEDS[index], trims[index]["code"], trims[index]["settled"]
 
-    band, reads = sequencer_band(lambda trial, level: ring_frequency(corner, trial, level))
+    lock = fll_lock.lock_figures(corner, seed, code, settled,
+                                 args.transistor or corner.name == "tt")
+    ring = corner.worker("ring_step")
+    read = fll_lock.ring_reader(ring)
+    band = lock["band"]
+    reads = {trial: read(trial, band_choice.SEARCH_LEVEL)
+             for trial in (band - 1, band, band + 1) if 0 <= trial < band_choice.BANDS}
+    corner.add([ring])
     step = band_step(reads, band)
     margin = MARGIN_FACTOR * LATCH_SIGMAS * sigma
     jobs = [(f"search{seed}_{side}", search_read,
@@ -593,8 +332,6 @@ def main():
     if search_cycles is not None:
         print(f"search_read_cycles = {search_cycles}")
 
-    for name, value in lock_figures(corner, seed, code, settled).items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(corner.spent())
     return 0
 

@@ -353,7 +353,7 @@ def main(argv=None):
     seed = os.environ.get("FLL_SEED")
     parser.add_argument("--seed", type=int, default=int(seed) if seed else None,
                         help="mismatch seed of the fll block (FLL_SEED), nominal if left out")
-    parser.add_argument("--code", type=int, default=int(os.environ.get("FLL_CODE", 64)),
+    parser.add_argument("--code", type=int, default=int(os.environ.get("FLL_CODE", 128)),
                         help="trim code (FLL_CODE)")
     parser.add_argument("--transistor", action="store_true",
                         default=bool(os.environ.get("FLL_TRANSISTOR")),

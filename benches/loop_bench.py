@@ -60,13 +60,13 @@ BIAS = "xbias vdd 0 en ibias vbias vmid vlo vhi bias"
 DETECTOR = "xpfd vdd 0 ref fb up dn pfd"
 PUMP = "xpump vdd 0 up dn icp0 icp1 icp2 icp3 icp4 icp5 en vbias vctrl pump"
 FILTER = "xfilter vdd 0 vctrl vmid hold fll_en filter"
-FLL = ("xfll vdd 0 ref fb fll_en fll_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6"
-       " vbias vmid vctrl fll_sign fll")
+FLL = ("xfll vdd 0 ref fb fll_en fll_rst fll_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5"
+       " trim6 trim7 vbias vmid vctrl fll_sign fll")
 BLOCKS = ("bias", "vco", "cml2cmos", "divider", "pfd", "pump", "filter", "fll")
 
 # levels of static inputs; only the nets that an instance above uses get a source
 STATIC_LEVELS = {"en": 1, "hold": 0, "fll_en": 0, "fll_rst": 1, "band_fast": 0, "trim_en": 0,
-                 **{f"trim{k}": 0 for k in range(6)}, "trim6": 1}
+                 **{f"trim{k}": 0 for k in range(7)}, "trim7": 1}
 
 DRIVER = (Path(__file__).resolve().parent / "driver.sp").read_text()
 

@@ -13,7 +13,7 @@ fll: lock from a band step off the target, fll, filter and bias on transistors
 * start band, ratio and trim code
 .param band=10
 .param ratio=19
-.param code=64
+.param code=128
 
 * held=1 holds vctrl and C1 at vmid until the loop closes. held=0 starts C1 at level with the
 * hold open, as past band 0 or 15, where the run starts at the window's edge
@@ -136,7 +136,7 @@ Cwire_clkb clkb 0 {1f*wire_scale}
 xbias vdd 0 bias_en ibias vbias vmid vlo vhi bias
 Ribias ibias 0 {10k*res_scale}
 xfilter vdd 0 vctrl vmid hold fll_en filter
-xfll vdd_fll 0 ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbias vmid vctrl fll_sign fll
+xfll vdd_fll 0 ref fb en rst div_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias vmid vctrl fll_sign fll
 Cwire_ref ref 0 {1f*wire_scale}
 Cwire_rst rst 0 {1f*wire_scale}
 Cwire_div_rst div_rst 0 {1f*wire_scale}
