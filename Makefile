@@ -5,7 +5,7 @@ BENCHES = vco divider pump fll trim_bank loop
 VCO_DECKS = tuning divider band_current sensitivity bias_noise settling
 DIVIDER_DECKS = ratios speed power restart
 
-.PHONY: all deps cells tt test lock-full pump-code vco-decks divider-decks fll-transistor fll-decks clean
+.PHONY: all deps cells tt test lock-full pump-code vco-decks divider-decks fll-trim fll-transistor fll-decks clean
 
 all: cells
 
@@ -40,6 +40,10 @@ vco-decks: cells
 
 divider-decks: cells
 	for corner in tt ss ff; do for deck in $(DIVIDER_DECKS); do $(SIGNOFF) sim benches/divider/decks.toml $$deck --corner $$corner || exit 1; done; done
+
+# the corners side by side, each writing its own section of model/fll_trim.toml
+fll-trim: cells
+	$(SIGNOFF) sim benches/design.toml fll_trim --corner tt,ss,ff
 
 fll-transistor: cells
 	for corner in ss ff; do $(SIGNOFF) sim benches/design.toml fll_transistor --corner $$corner || exit 1; done

@@ -13,7 +13,7 @@ import decks  # noqa: E402
 import edges  # noqa: E402
 import fll_lock  # noqa: E402
 import mismatch  # noqa: E402
-from model import band_choice  # noqa: E402
+from model import band_choice, fll_trim  # noqa: E402
 from spice_run import Corner, SimulationError  # noqa: E402
 
 FREF = 250e6
@@ -268,12 +268,8 @@ def search_read(corner, seed, code, settled, step):
     return [figures[name] for name in names]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--transistor", action="store_true",
-                        help="lock runs with the ring and divider on transistors at every corner")
-    args = parser.parse_args(argv)
-    corner = Corner()
+def search(corner):
+    """The sequencer's trim of every named seed, the latch and the search read's length."""
     check_servo_deck((corner.root / "blocks/fll.sp").read_text(), (DECKS / "trim.sp").read_text())
 
     latch = corner.parallel([(f"latch{seed}", latch_offset, (seed,)) for seed in mismatch.SEEDS])
@@ -294,13 +290,10 @@ def main(argv=None):
             print(f"step_pct_seed{seed} = {step * 100:.4f}")
     worst_before, _ = worst([trim["before"] for trim in trims])
     worst_after, index = worst([trim["after"] for trim in trims])
-    seed, code, settled = mismatch.SEEDS[index], trims[index]["code"], trims[index]["settled"]
 
-    lock = fll_lock.lock_figures(corner, seed, code, settled,
-                                 args.transistor or corner.name == "tt")
     ring = corner.worker("ring_step")
     read = fll_lock.ring_reader(ring)
-    band = lock["band"]
+    band = band_choice.choose(read, TARGET).band
     reads = {trial: read(trial, band_choice.SEARCH_LEVEL)
              for trial in (band - 1, band, band + 1) if 0 <= trial < band_choice.BANDS}
     corner.add([ring])
@@ -315,23 +308,51 @@ def main(argv=None):
     try:
         search_cycles = shortest_read(runs, margin, SEARCH_SETTLE)
     except ValueError as error:
-        # the read length is a figure of the plan, not a row, so the trim and lock figures
-        # still print when no read of the deck's length clears the margin
+        # the read length is a figure of the plan, not a row, so the trim figures still print
+        # when no read of the deck's length clears the margin
         print(f"search read: {error}")
         search_cycles = None
     declared = decks.declared((DECKS / "trim.sp").read_text())
     trim_cycles = int(declared["settle"]) + int(declared["integrate"])
 
+    seed = mismatch.SEEDS[index]
     print(f"offset_before_pct = {abs(worst_before) * 100:.4f}")
     print(f"offset_after_pct = {abs(worst_after) * 100:.4f}")
     print(f"worst_seed = {seed}")
     print(f"latch_sigma_mv = {sigma * 1e3:.3f}")
     print(f"latch_worst_mv = {latch_worst * 1e3:.3f}")
+    print(f"band = {band}")
     print(f"band_step_pct = {step * 100:.3f}")
     print(f"trim_read_cycles = {trim_cycles}")
     if search_cycles is not None:
         print(f"search_read_cycles = {search_cycles}")
+    entry = {"seed": seed, "code": trims[index]["code"],
+             **{name: trims[index]["settled"][node] for node, name in SETTLED_NODES.items()},
+             "offset_before_pct": abs(worst_before) * 100, "offset_after_pct": abs(worst_after) * 100,
+             "latch_sigma_mv": sigma * 1e3, "trim_read_cycles": trim_cycles}
+    if search_cycles is not None:
+        entry["search_read_cycles"] = search_cycles
+    return entry
 
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--search", action="store_true",
+                        help="trim every named seed by the sequencer's search and write the table")
+    parser.add_argument("--transistor", action="store_true",
+                        help="lock runs with the ring and divider on transistors at every corner")
+    parser.add_argument("--table", type=Path, default=fll_trim.TABLE)
+    args = parser.parse_args(argv)
+    corner = Corner()
+    if args.search:
+        fll_trim.write(corner.name, search(corner), args.table)
+    else:
+        # the search costs about 3e8 device-points a corner, so the lock runs take the worst
+        # seed and its code from the table that make fll-trim writes
+        entry = fll_trim.lookup(corner.name, args.table)
+        settled = {node: entry[name] for node, name in SETTLED_NODES.items()}
+        fll_lock.lock_figures(corner, entry["seed"], entry["code"], settled,
+                              args.transistor or corner.name == "tt")
     print(corner.spent())
     return 0
 
@@ -340,6 +361,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (SimulationError, mismatch.MismatchError, edges.WaveformError, decks.DeckError,
-            ValueError) as error:
+            fll_trim.TableError, ValueError) as error:
         print(f"error: {error}")
         sys.exit(1)

@@ -49,7 +49,6 @@ fll: lock from a band step off the target, fll, filter and bias on transistors
 .param trim5={floor(code/32) - 2*floor(code/64)}
 .param trim6={floor(code/64) - 2*floor(code/128)}
 .param trim7={floor(code/128) - 2*floor(code/256)}
-.param reset={close - 3/fref}
 .param restart={close - 1/fref}
 
 * supplies
@@ -59,10 +58,11 @@ vdd_drive vdd_drive 0 {vdd}
 
 * reference, restarts and loop switches through logic drivers
 * the logic acts just after a reference edge, and the divider restarts one reference period
-* before the loop closes
+* before the loop closes; the comparator stays in reset while the loop is open, which also
+* gives the sign latch's sampled node a path at the operating point
 vref_level ref_level 0 pulse(0 {vdd} 1n 20p 20p {0.5/fref - 20p} {1/fref})
 xref vdd_drive 0 ref_level ref driver
-vrst_level rst_level 0 pwl(0 0 {reset} 0 {reset + 20p} {vdd} {close} {vdd} {close + 20p} 0)
+vrst_level rst_level 0 pwl(0 {vdd} {close} {vdd} {close + 20p} 0)
 xrst vdd_drive 0 rst_level rst driver
 vdiv_rst_level div_rst_level 0 pwl(0 {vdd} {restart} {vdd} {restart + 20p} 0)
 xdiv_rst vdd_drive 0 div_rst_level div_rst driver
