@@ -173,7 +173,8 @@ plan.
      - major
      - The loop bench's arithmetic is apart from its deck text and tested. An aborted or short
        run, or a wrong count of edges, fails the bench, and one feedback edge pairs with one
-       reference edge.
+       reference edge. The swap check compares the settling run's late start with the ten-cycle
+       run's early start.
      - ``tests/test_loop_figures.py``, ``tests/test_edges.py``, ``tests/test_spice_run.py``
    * - 19
      - A shunt of 10 nS on every node moves the ring by 0.39% and leaks about 7 nA from the
@@ -356,3 +357,91 @@ here with its fix.
        so the plan's band 0 edge at ff (3.15 GHz at 0.40 VDD) is missed by 1.7%.
      - ``vco`` bench, row vco_seed_oscillation at every corner (met); rows
        vco_band0_check_lo and vco_band15_check_hi (pending)
+
+Review of the trim, the restart and the budget
+----------------------------------------------
+
+The matched core was read again with its netlists, benches and the CI run's waveforms, and a
+second review read the plan's repairs with the project's loop model and the last CI logs. The
+rows below are its findings on the FLL's trim and settling, the divider's restart and the cost of
+CI, entered with the change made and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The ``fll`` bench trimmed with an analog servo and kept the nearest code, which leaves at
+       most half a step. The sequencer's binary search on ``fll_sign`` ends up to a whole step
+       from balance, 0.33 to 0.73% a code over corners and seeds, and the 4-fin sign latch adds
+       about 0.22% sigma.
+     - critical
+     - An 8-bit bank of 0.41 fF steps with a dummy switch beside each bit, so that a step is the
+       drawn capacitor alone (``trim0`` to ``trim7``, middle code 128), and a sign latch of 32
+       fins a side that compares the comparator's output with the level it had when its reset
+       was released. The bench trims each named seed by the sequencer's search, MSB first, all
+       eight reads in one transient stopped and resumed between them.
+     - ``make fll-trim`` at tt, ss and ff (``fll_offset_before``, ``fll_offset_after``); the
+       search costs about 3e8 device-points a corner, so CI does not run it (pending)
+   * - 38
+     - After ``div_rst`` falls, the first feedback edge comes two to three output cycles and the
+       divider's delay later, 0.6 to 1.1 ns at ss, so the PLL starts up to 1.1 ns off.
+     - major
+     - The divider holds the state that it enters on an output edge, so a release on one
+       reference edge puts the first feedback edge one count later, next to the following
+       reference edge. The release is sampled on a delayed falling clock edge and retimed, and
+       ``fb`` comes from a flop on the ungated clock (21 ps from ``clk`` at tt).
+     - ``divider`` bench, rows restart_phase_min and restart_phase_max at bins 0 and 6 and every
+       corner; the restart with the FLL's 0.5% residue is pending (restart_phase_residue)
+   * - 39
+     - CI spent 5.66e8 of 6e8 device-points before the model, corrector and restart benches, the
+       ``fll`` bench 2.5e8 of it.
+     - major
+     - The ``divider`` bench in CI is the restart bench alone (3.44e6 a corner), its ratio, speed
+       and power decks run by ``make divider-decks``. The ``loop`` bench leaves out the late
+       ten-cycle run, whose sign the settling run's late start now shows (4.75e7 a corner). The
+       ``fll`` lock runs at ss and ff use the fitted ring and divider, and the trim by search
+       runs outside CI.
+     - the device-points that each bench prints and the README's CI record; pending:
+       fll_device_points
+   * - 40
+     - While the FLL holds ``vctrl``, the node carries a triangle of 28 to 46 mV at the /2 rate,
+       and C1 behind the R bypass a seventh to a fifteenth of it, which the hand-over's error
+       left out.
+     - major
+     - The copy of each converter's source takes its gate through 100 kOhm and 40 fF, a 40 MHz
+       pole, which cuts the triangle about three times without slowing the loop. The bench
+       prints the ripple on ``vctrl`` and C1, C1's share of f, and the hand-over error as the
+       mean and that share together.
+     - ``fll`` bench, row fll_handover at every corner (pending at ff)
+   * - 41
+     - A 16-cycle read keeps too little integration for a 32-fin latch, the bank's step spreads
+       about 2:1 over corners, and the FLL's run at ff ended 0.32% above its trimmed offset
+       after 300 ns with ``vctrl`` still moving.
+     - major
+     - Trim reads of 8 settling and 24 integrating cycles, search reads as short as give the
+       right sign for one band step with twice the latch's offset to spare, both printed. The
+       step's spread comes from the converters' hold loop, whose gain is about 1.3 at ss. The
+       runs at ff had not settled: the comparator's reset also restarted the /2 stages
+       mid-cycle, which the block's own ``div_rst`` port now does with the divider, and the
+       loop returns after its overshoot with about 60 ns. The lock runs now last until settled
+       and print the settling time to the residue, which the hand-over waits for.
+     - ``make fll-trim`` (read lengths); ``fll`` bench rows fll_lock, fll_handover_tt and
+       fll_handover and its ``settle_ns``
+   * - 42
+     - A first edge 0.1 to 0.3 ns after the reference edge can't be held, because the ring's
+       phase at release spreads the edge over one output period.
+     - major
+     - The edge is aimed at 0.1 to 0.5 ns after the reference edge, one output period wide.
+     - ``divider`` bench rows restart_phase_min and restart_phase_max
+   * - 43
+     - The plan's budget table added up to 7.6 to 8.7e8 device-points with the benches still to
+       come.
+     - major
+     - As row 39; every bench prints its device-points and CPU.
+     - the README's CI record; pending: fll_device_points
