@@ -37,7 +37,7 @@ RING_GUESS = (0.7 * TARGET, 1.15 * TARGET)
 CLOSE = 13.05e-9
 LOCK_TIME = {"tt": 350e-9, "ss": 300e-9, "ff": 250e-9}
 TRANSISTOR_STEP = 5e-12
-MODEL_STEP = 10e-12
+MODEL_STEP = 5e-12
 
 # ways into the lock deck's operating point, tried in order until one converges; at ff each of
 # them failed on some start that another one solved, and none adds a shunt
