@@ -193,7 +193,17 @@ The best figure was attempt 3's, 1.12%, which met `fll_lock`. The run from band 
 
 ## Bench
 
-The `fll` bench (`benches/fll_bench.py`) runs in two parts at each corner.
+`benches/fll_bench.py` runs in two ways at each corner. With `--search` (`make fll-trim`, the
+three corners side by side) it trims the five named seeds by the sequencer's search through the
+sign latch, measures the latch and the search read's length, and writes the worst seed after trim,
+its final code and its settled nodes, with the worst offsets before and after trim, into
+`model/fll_trim.toml`, a generated table that is committed. Without it, as the `fll` bench of CI,
+it takes that corner's entry from the table and makes the lock runs from it. The search costs
+about 6.2e7 device-points a seed at its 5 ps step, 3.1e8 a corner, which CI's budget of 6e8 for
+the whole run cannot carry, so `fll_offset_before` and `fll_offset_after` are not measured in CI
+and stand on the pending list with the figures of `make fll-trim`. A table left behind by a
+change of the FLL's cells would start the lock runs from another die's code, so the table is made
+again after every such change.
 
 The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en` high, `en` low, `vbias`, `vmid` and `vctrl` from sources, and the reference, `rst`, `div_rst` and every trim bit through the bench driver. The deck holds a copy of the block (`fll_servo`) with both converter currents measured and a 16.7 kOhm servo from the comparator's output to its summing node. The bench checks that the copy follows `blocks/fll.sp` element for element, and the copy keeps the block's instance names, so every device draws the same mismatch as in the lock runs. Each of the five named seeds runs in one transient, which the control section stops and resumes between reads:
 
@@ -203,7 +213,7 @@ The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en
 
 `benches/fll/latch.sp` runs the sign latch alone with each seed. Its reference input samples mid-supply, and the other input (150 fF, as on the comparator's output) moves in a binary search of ten steps over ± 20 mV, one reference edge a step. The input-referred offset that the search ends on includes the sampling switch's charge. The five seeds' root mean square is taken as the latch's sigma. The latch runs alone, so its devices draw other offsets than the block's latch in the trim runs, and the figures give a spread, not the offset of each seed's latch.
 
-`benches/fll/search_read.sp` runs a band search read at each seed's final code, from the seed's settled nodes, with `trim_en` low and `fb` one band step slow and one fast. The band step is the smaller step from the sequencer's band to its neighbours at mid-supply, from the ring reads that the bench makes for the lock runs. The read restarts the divide-by-two stages, holds `rst` for 4 cycles and integrates for up to 16. `search_read_cycles` is the shortest read after which the comparator's output stands on the right side of its release level by at least twice three sigma of the latch in all ten runs, and stays there.
+`benches/fll/search_read.sp` runs a band search read at each seed's final code, from the seed's settled nodes, with `trim_en` low and `fb` one band step slow and one fast. The band step is the smaller step from the sequencer's band to its neighbours at mid-supply, read on the nominal ring by the oscillator bench's tuning deck. The read restarts the divide-by-two stages, holds `rst` for 4 cycles and integrates for up to 16. `search_read_cycles` is the shortest read after which the comparator's output stands on the right side of its release level by at least twice three sigma of the latch in all ten runs, and stays there.
 
 Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines. The trim and latch decks run at a maximum step of 5 ps. The search reads run at 10 ps, and one that ngspice aborts with too small a time step is run again at 5 ps.
 
@@ -226,8 +236,8 @@ trim runs.
 | Corner | Ring and divider in CI | Maximum step | Run after the loop closes |
 |---|---|---|---|
 | tt | transistors | 5 ps | 350 ns |
-| ss | fitted ring | 10 ps | 300 ns |
-| ff | fitted ring | 10 ps | 250 ns |
+| ss | fitted ring | 5 ps | 300 ns |
+| ff | fitted ring | 5 ps | 250 ns |
 
 The band comes from the nominal ring, read by the oscillator bench's tuning deck
 (`benches/vco/tuning.sp`), by the sequencer's rule (`model/band_choice.py`, `choose`). One run
@@ -236,11 +246,13 @@ until the loop closes. Past band 0 or 15 the run starts in the band itself with 
 window's edge (0.30 or 0.70 VDD) and the hold switch open, and the bench fails if the ring there
 does not lie on the far side of the target. Each start band is read at 0.30, 0.40, 0.50, 0.60
 and 0.70 VDD, and a cubic through the five points is both the fitted ring of that run and the
-ring's gain for C1's share of the ripple. A 10 ps step moved the mean error of the fitted-ring
-run at ff from band 6 by 0.014% against 5 ps, with the same settling time and ripple.
+ring's gain for C1's share of the ripple. Before the sign latch took its sampled reference, a
+10 ps step moved the mean error of the fitted-ring run at ff from band 6 by 0.014% against 5 ps,
+with the same settling time and ripple; with that latch the fitted-ring run at ff stopped at the
+first reference edge at 10 ps (see the design failures), so every lock run steps at 5 ps.
 
 The logic's steps are placed just after reference edges, as the sequencer makes them. The
-comparator's `rst` is high for three reference cycles, the divider restarts one reference cycle
+comparator's `rst` is high from the start, as the logic holds it while the loop is open, the divider restarts one reference cycle
 before the loop closes, and at 13.05 ns `en` rises while `rst` and `hold` fall with the filter's
 R bypass closed. The divider's supply ramps up in 0.2 ns, the transistor ring starts from a
 kick, the fitted ring's phase starts at zero by `.ic`, and the converters' held nodes and gates
@@ -487,3 +499,10 @@ The trim decks run five seeds of 1.15 us each at a 5 ps step on 265 devices, abo
 ### No operating point for the lock runs at ff
 
 With the sampled reference in the latch, the lock runs at ff found no operating point from bands 4 and 6 with any of the three option sets (commit 47987ff), and `rst` started low, which left the sampled node with no path. The lock decks now start with `rst` high for 2 ns, but a second run at ff (commit 9a68b7f) again found no operating point from band 6 with any option set (the same trim figures, and a search read of 10 cycles), so the cause is still open. The old bench's lock runs at ff had their operating points before the latch, the trim bank and the bench driver changed.
+
+The lock deck of `benches/fll/lock.sp` now holds `rst` high from the start, as the logic holds the
+comparator in reset while the loop is open, and the fitted-ring run at ff (seed 41 at code 128,
+`signoff sim benches/design.toml fll_lock --corner ff`) found its operating point on the second
+option set from both bands. At 10 ps it then stopped at the first reference edge with a time step
+too small at the bench driver's gate, as the trim decks do, and at 5 ps it ran to its end
+(3.19e7 device-points for both runs, the ring reads and the fits).
