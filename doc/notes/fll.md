@@ -506,3 +506,33 @@ comparator in reset while the loop is open, and the fitted-ring run at ff (seed 
 option set from both bands. At 10 ps it then stopped at the first reference edge with a time step
 too small at the bench driver's gate, as the trim decks do, and at 5 ps it ran to its end
 (3.19e7 device-points for both runs, the ring reads and the fits).
+
+### Lock runs at tt over the bench's share
+
+The two transistor lock runs at tt cost 8.28e7 device-points in 350 ns, against the bench's 5e7,
+because the loop takes up to 282 ns to settle there. An 8 ps step cut them only to 5.73e7 and
+moved the means by 0.036% and 0.045% (`signoff sim benches/design.toml fll_lock --corner tt`,
+seed 41, code 66, before the eight-bit bank). The slowest pole lies at the comparator's output,
+which drives C1 through its own output resistance, the two gates of the T-switch and the filter's
+R bypass, about 2 kOhm and a pole near 2e7 /s, below the loop's crossover near 4e7 /s (hand
+estimate and a small linear model of the loop, not committed). The integrator does not move it,
+which is why 75 fF was no faster. The attempts below changed a copy of the comparator, on the
+fitted ring at ss and ff and on transistors at tt, with seed 41 at code 66 (ss: seed 37, code 63)
+on the seven-bit bank; settling and mean are from below and from above.
+
+| Attempt | Corner | Settling (ns) | Mean error (%) | `vctrl` ripple (mV) | Hand-over (%) | Power (uW) |
+|---|---|---|---|---|---|---|
+| as built (80 uA, 24-fin gates) | tt / ss / ff | 282, 246 / 228, 254 / 185, 197 | | 5.87 / 2.07 / 10.49 | 0.276 / 0.356 / 0.607 | 141 / 131 / 161 |
+| stage at 160 uA | ff | 166, 182 | +0.31, +0.48 | 11.53 | 0.539 | 239 |
+| integrator of 200 fF from the T-switch's middle node, 48-fin gates | tt / ss / ff | 175, 126 / 232, 255 / 162, 118 | | 9.04 / 3.16 / 16.02 | 0.349 / 0.485 / 0.587 | 209 / 194 / 239 |
+| stage at 160 uA, 48-fin gates, runs of 250, 300 and 220 ns | tt / ss / ff | 170, 183 / 179, 234 / 154, 154 | -0.39, -0.22 / +0.21, +0.28 / +0.34, +0.50 | 9.04 / 3.43 / 14.36 | 0.421 / 0.289 / 0.563 | 208 / 196 / 239 |
+| as the last with a 100 fF integrator | ss / ff | 231, 195 / 173, 174 | | 4.61 / 17.78 | 0.370 / 0.625 | 196 / 239 |
+
+The last but one cut the tt runs to 6.51e7, still over the share before the trim is added, and it
+raised the triangle on `vctrl` at every corner while the hand-over at ff still missed 0.5%, so the
+comparator was left as built. At ss the loop is limited by its own gain where the ring's gain is
+low, with a single time constant of 45 to 65 ns after the first crossing, which the output stage
+does not move. An integrator from the T-switch's middle node leaves the output with no feedback
+while `en` is low, which would change the trim reads, and one from `vctrl` would couple the
+summing node's swing during the background trim into `vctrl` while the PLL is locked; neither is
+kept. The lock runs at tt stay over the share (pending, fll_device_points).
