@@ -38,7 +38,7 @@ Blocks
      - ``cml2cmos``
      - vdd vss inp inn outp outn
    * - ``divider``
-     - ``div23``
+     - ``div23``, ``div23_clear``, ``div_ctrl``
      - vdd vss clk n0 n1 n2 n3 n4 rst fb
    * - ``pfd``
      - ``pfd``
@@ -54,8 +54,8 @@ Blocks
      - vdd vss en ibias vbias vmid vlo vhi
    * - ``fll``
      - ``f2i``, ``fll_comparator``, ``fll_trim``, ``div2``, ``nonoverlap``, ``sign_latch``
-     - vdd vss ref fb en rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbias vmid vctrl
-       fll_sign
+     - vdd vss ref fb en rst div_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias
+       vmid vctrl fll_sign
 
 Results
 -------
@@ -149,9 +149,23 @@ following rules.
 At reset the bias starts, the FLL offset is trimmed with both converters on ref/2, and a binary
 band search reads ``fll_sign`` with ``vctrl`` and the filter's C1 node held at mid-supply, the FLL
 open and the pump off. Each read restarts the divider and both /2 stages on a reference edge,
-waits 8 cycles and integrates for 24. The FLL then closes with R bypassed, and once it settles the
-window check steps the band by one wherever ``vctrl`` lies outside 0.40 to 0.60 VDD. At hand-over
-the divider restarts on a reference edge, the FLL and the R bypass open, and the pump starts.
+holds the comparator in reset while the converters settle, and releases it for the read's
+integration window: a trim read settles for 8 cycles and integrates for 24. The FLL then closes
+with R bypassed, and once it has settled to its residue the window check steps the band by one
+wherever ``vctrl`` lies outside 0.40 to 0.60 VDD. At hand-over the divider restarts on a
+reference edge, the FLL and the R bypass open, and the pump starts on the reference edge after
+the release. The detector's up flop is set by the release edge itself, which has no feedback
+edge to pair with, and the first feedback edge pairs with the next reference edge.
+
+The divider holds the state that it enters on an output edge, so its first feedback edge after a
+release on one reference edge comes one count later, 0.12 to 0.49 ns after the next reference
+edge at bins 0 and 6 and every corner on the schematic (``divider`` bench, restart phase rows).
+The ring's phase at release spreads that edge over one output period. The FLL's ``div_rst``
+restarts its two divide-by-two stages with the divider, one reference cycle before its
+comparator's ``rst`` falls when it closes. While the FLL holds ``vctrl``, the node carries a
+triangle at the /2 rate (8 ns) of 5.9 mV peak-to-peak at tt, 2.1 mV at ss and 10.5 mV at ff, and
+the filter's C1 node 0.6 to 1.5 mV, at most 0.05% of f (``fll_lock`` design runs, schematic; the
+``fll`` bench prints both).
 
 The band that the sequencer keeps is the highest band whose frequency at mid-supply is at or below
 the target, followed by the window check. The check steps down below 0.40 VDD and up above
@@ -168,13 +182,15 @@ corner, is not filled yet.
 
 After every change of the band code, ``band_fast`` is held high for 7 reference cycles (28 ns),
 which bypasses the band filter's resistors so that the band settles before the next read. The
-offset trim searches the 7-bit code of ``fll_trim`` on ``fll_sign`` with ``trim_en`` high, which
-puts both converters on ref/2. Code 64 is the middle of the ±30% range, and a higher code raises
-the reference converter's current.
+offset trim searches the 8-bit code of ``fll_trim`` on ``fll_sign`` with ``trim_en`` high, which
+puts both converters on ref/2, most significant bit first, and a read that latches 1 clears its
+bit. Code 128 is the middle, and a higher code raises the reference converter's current. The sign
+latch compares the comparator's output with the level that the output had when ``rst`` was
+released.
 
-The FLL's comparator is held in reset for at least three reference cycles when the FLL closes.
-A single cycle leaves its summing node about 80 mV short of balance, and the loop then overshoots
-by about 2% before it settles.
+The FLL's comparator is held in reset while the FLL is open and no read is in progress, and for
+at least three reference cycles when the FLL closes. A single cycle leaves its summing node about
+80 mV short of balance, and the loop then overshoots by about 2% before it settles.
 
 A change of speed bin narrows the search to three reads over eight bands centred on the predicted
 band. Bands 0 and 15 are valid results of any search, since no band lies beyond them. A narrowed
