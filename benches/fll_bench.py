@@ -25,7 +25,7 @@ TRIM_MIDDLE = 128
 DECKS = Path(__file__).resolve().parent / "fll"
 # maximum steps of each deck, tried in order: at 10 ps a trim run aborts at a reference edge
 # (time step too small) about once in a microsecond, so a short run that does is run again
-STEPS = {"trim": ("5p",), "latch": ("5p",), "search_read": ("10p", "5p")}
+STEPS = {"trim": ("5p",), "offset": ("5p",), "latch": ("5p",), "search_read": ("10p", "5p")}
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 LATCH_STEPS = 10
 SEARCH_SETTLE = 4
@@ -224,6 +224,7 @@ def seconds(text):
 
 
 DECK_STOPS = {
+    "offset": lambda p: seconds(p["edge0"]) + int(p["first_read"]) * seconds(p["period"]),
     "latch": lambda p: seconds(p["edge0"]) + int(p["steps"]) * seconds(p["period"]),
     "trim": lambda p: seconds(p["edge0"]) + (int(p["first_read"]) + TRIM_BITS * (
         int(p["settle"]) + int(p["integrate"]) + 1) + int(p["servo_cycles"])) * seconds(p["period"]),
@@ -240,6 +241,13 @@ def latch_offset(corner, seed):
     if abs(offset) > 0.95 * figures["search_span"]:
         raise SimulationError(f"seed {seed}: the latch's offset lies outside its search")
     return offset
+
+
+def middle_offset(corner, seed):
+    """Lock error of one seed at the middle code, from the servo's current."""
+    figures = deck_run(corner, f"offset_s{seed}", "offset", {}, ["servo_before", "current_before"],
+                       stop=deck_stop("offset"), seed=seed)
+    return lock_offset(figures["servo_before"], figures["current_before"])
 
 
 def trim_search(corner, seed):
@@ -347,9 +355,17 @@ def main(argv=None):
     if args.search:
         fll_trim.write(corner.name, search(corner), args.table)
     else:
-        # the search costs about 3e8 device-points a corner, so the lock runs take the worst
-        # seed and its code from the table that make fll-trim writes
+        # the search costs about 3e8 device-points a corner, so CI measures the offsets at the
+        # middle code alone, and the lock runs take the worst seed and its code from the table
+        # that make fll-trim writes
         entry = fll_trim.lookup(corner.name, args.table)
+        fll_text = (corner.root / "blocks/fll.sp").read_text()
+        check_servo_deck(fll_text, (DECKS / "offset.sp").read_text())
+        before = corner.parallel([(f"offset{seed}", middle_offset, (seed,))
+                                  for seed in mismatch.SEEDS])
+        for seed, offset in zip(mismatch.SEEDS, before):
+            print(f"before_pct_seed{seed} = {offset * 100:.4f}")
+        print(f"offset_before_pct = {abs(worst(before)[0]) * 100:.4f}")
         settled = {node: entry[name] for node, name in SETTLED_NODES.items()}
         fll_lock.lock_figures(corner, entry["seed"], entry["code"], settled,
                               args.transistor or corner.name == "tt")
