@@ -200,8 +200,10 @@ its final code and its settled nodes, with the worst offsets before and after tr
 `model/fll_trim.toml`, a generated table that is committed. Without it, as the `fll` bench of CI,
 it takes that corner's entry from the table and makes the lock runs from it. The search costs
 about 6.2e7 device-points a seed at its 5 ps step, 3.1e8 a corner, which CI's budget of 6e8 for
-the whole run cannot carry, so `fll_offset_before` and `fll_offset_after` are not measured in CI
-and stand on the pending list with the figures of `make fll-trim`. A table left behind by a
+the whole run cannot carry. CI therefore measures `fll_offset_before` alone, by
+`benches/fll/offset.sp` (the trim deck's netlist with the servo closed at the middle code for 14
+reference cycles, about 3e6 device-points a seed), and `fll_offset_after` stands on the pending
+list with the figures of `make fll-trim`. A table left behind by a
 change of the FLL's cells would start the lock runs from another die's code, so the table is made
 again after every such change.
 
