@@ -120,13 +120,27 @@ that everything that failed is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make tt` | installs the Python packages, netlists the cells and runs the benches at the typical corner (the main job) |
+| `make tt` | installs the Python packages, netlists the cells and runs every bench at the typical corner in one `signoff sim` call, side by side (the main job) |
 | `make test` | installs the Python packages, netlists the cells, runs the project's tests and then `signoff run signoff/pll.toml` |
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
 | `make pump-code` | the pump code that centres each bin, band and window half against the loop model at tt, ss and ff, written to `model/pump_codes.toml`, outside CI |
 | `make vco-decks` | runs each plain deck of the `vco` bench (`benches/vco/`) by itself at typical with its default parameters, outside CI |
+| `make fll-trim` | trims the five named seeds by the sequencer's search through the sign latch at tt, ss and ff side by side, and writes the worst seed, its code and settled nodes to `model/fll_trim.toml`, which the `fll` bench's lock runs read; outside CI, and made again after any change of the FLL's cells |
+| `make fll-transistor` | the `fll` bench's lock runs with the ring and divider on transistors at ss and ff, outside CI |
+| `make fll-decks` | runs the FLL's lock deck (`benches/fll/lock.sp`) by itself at typical |
+| `make divider-decks` | runs the divider's ratio, speed, power and restart decks (`benches/divider/`) at tt, ss and ff, outside CI |
 | `make fll-transistor` | the FLL's lock runs with the ring and divider on transistors at ss and ff, after the `fll` bench's trim, outside CI (results in the FLL note) |
 | `make fll-decks` | runs the FLL's lock deck (`benches/fll/lock.sp`) by itself at typical with its default parameters, outside CI |
+
+`make tt` prints, for each bench, one line with its figures (`name = value`), then one line for each
+row of the specification and of the project at tt saying whether it is met or missed and by what
+figure, and it ends with `Not a sign-off.`, since a single corner signs nothing off. Its exit status
+is 0 only when every row at tt is met. While rows stand on the pending list, some of them are
+missed or not measured at tt too (today `vco_band_current_sigma`, `vco_band_step`,
+`fll_offset_after` and `power`), so `signoff sim` exits 1 and make ends with `Error 1`. That is the
+expected outcome until the pending rows are closed: compare the missed rows with
+`signoff/pending`. The verdict of the project is the last line of `make test`, where
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 CI runs `.ci/run`, which calls `make test`. The last full run of it, on a clean clone of commit
 748d2f5 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 23 minutes 44 seconds
