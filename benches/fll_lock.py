@@ -257,9 +257,15 @@ def lock_run(corner, seed, code, settled, start, fit, transistor):
     """One lock run from a start band, and its figures over the run's last pairs of periods."""
     band = start[0]
     stop = CLOSE + LOCK_TIME[corner.name]
-    deck = lock_deck(corner, lock_values(start, code, settled, fit, transistor,
-                                         LOCK_TIME[corner.name]), seed)
-    for options in OPERATING_POINT_OPTIONS:
+    # at ff the operating point fails from some of the trim's converter nodes, so the last
+    # tries start those nodes at the deck's own values, which the loop leaves within its
+    # first cycles
+    tries = [(options, settled, "the trim's") for options in OPERATING_POINT_OPTIONS]
+    if settled:
+        tries += [(options, {}, "the deck's") for options in OPERATING_POINT_OPTIONS]
+    for options, nodes, source in tries:
+        deck = lock_deck(corner, lock_values(start, code, nodes, fit, transistor,
+                                             LOCK_TIME[corner.name]), seed)
         title, rest = deck.split("\n", 1)
         try:
             figures = corner.run("lock", f"{title}\n{options}\n{rest}", ["fll_power"], stops=[stop])
@@ -268,9 +274,10 @@ def lock_run(corner, seed, code, settled, start, fit, transistor):
             log = corner.directory / "lock.log"
             if not (log.is_file() and NO_OPERATING_POINT.search(log.read_text(errors="replace"))):
                 raise
-            print(f"no operating point from band {band} with '{options}'")
+            print(f"no operating point from band {band} with '{options}' and {source} converter nodes")
     else:
         raise SimulationError(f"no operating point for the lock run from band {band}")
+    print(f"lock run from band {band}: {source} converter nodes, '{options}'")
 
     time, (fb, vctrl, integrator) = edges.read_wrdata(corner.directory / "lock_wave.txt", 3)
     fb_edges = edges.rising_edges(time, fb, corner.vdd / 2)

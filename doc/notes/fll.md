@@ -259,7 +259,10 @@ before the loop closes, and at 13.05 ns `en` rises while `rst` and `hold` fall w
 R bypass closed. The divider's supply ramps up in 0.2 ns, the transistor ring starts from a
 kick, the fitted ring's phase starts at zero by `.ic`, and the converters' held nodes and gates
 start where the trim run left them. Where no operating point is found the run is made again
-with `noopiter`, then with `gmin` lowered to 1e-13, as in the offset runs. The settling time
+with `noopiter`, then with `gmin` lowered to 1e-13, as in the offset runs, and where none of
+those converges from the trim's converter nodes the three are tried again with those nodes at
+the deck's own starting values (a run at ff with gates started at 0.28 V found no operating
+point with any option, and the deck's 0.363 V did); the bench prints which start each run took. The settling time
 decides the length of the runs (see Settling).
 
 | Figure | Meaning |
