@@ -25,8 +25,8 @@ TRIM_MIDDLE = 128
 DECKS = Path(__file__).resolve().parent / "fll"
 # maximum steps of each deck, tried in order: at 10 ps a trim run aborts at a reference edge
 # (time step too small) about once in a microsecond, and seed 23 at ff aborted at 5 ps too,
-# so a run that does is run again at the finer step
-STEPS = {"trim": ("5p", "3p"), "offset": ("5p", "3p"), "latch": ("5p",),
+# so a run that does is run again at the next finer step
+STEPS = {"trim": ("5p", "4p", "3p"), "offset": ("5p", "4p", "3p"), "latch": ("5p",),
          "search_read": ("10p", "5p")}
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 LATCH_STEPS = 10
