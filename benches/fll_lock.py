@@ -35,7 +35,7 @@ FIT_POINTS = {0.3: "lo", 0.4: "check_lo", 0.5: "mid", 0.6: "check_hi", 0.7: "hi"
 RING_GUESS = (0.7 * TARGET, 1.15 * TARGET)
 
 CLOSE = 13.05e-9
-LOCK_TIME = {"tt": 350e-9, "ss": 300e-9, "ff": 250e-9}
+LOCK_TIME = {"tt": 350e-9, "ss": 400e-9, "ff": 300e-9}
 TRANSISTOR_STEP = 5e-12
 MODEL_STEP = 5e-12
 
