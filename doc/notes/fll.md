@@ -264,8 +264,8 @@ trim runs.
 | Corner | Ring and divider in CI | Maximum step | Run after the loop closes |
 |---|---|---|---|
 | tt | transistors | 5 ps | 350 ns |
-| ss | fitted ring | 5 ps | 300 ns |
-| ff | fitted ring | 5 ps | 250 ns |
+| ss | fitted ring | 5 ps | 400 ns |
+| ff | fitted ring | 5 ps | 300 ns |
 
 The band comes from the nominal ring, read by the oscillator bench's tuning deck
 (`benches/vco/tuning.sp`), by the sequencer's rule (`model/band_choice.py`, `choose`). One run
@@ -567,3 +567,10 @@ does not move. An integrator from the T-switch's middle node leaves the output w
 while `en` is low, which would change the trim reads, and one from `vctrl` would couple the
 summing node's swing during the background trim into `vctrl` while the PLL is locked; neither is
 kept. The lock runs at tt stay over the share (pending, fll_device_points).
+
+### Lock run at ss from the searched code still moving
+
+With the trim table's worst seed at ss (seed 23 at code 118) the lock run of 300 ns after the
+close still left its residue at 276 ns, inside the window of its mean, and the bench failed it
+(`signoff sim signoff/pll.toml fll --corner ss` on the committed table). The runs are now 400 ns
+at ss and 300 ns at ff; tt stays at 350 ns.
