@@ -105,25 +105,26 @@ trim) did not move.
 ## Results of the trim table
 
 `model/fll_trim.toml` was written by `signoff sim benches/design.toml fll_trim --corner tt,ss,ff`
-(the run of `make fll-trim`) on the committed cells, with ff made again by itself after seed 23
-aborted there at 5 ps (it is now retried at 3 ps). The figures come from the schematic.
+(the run of `make fll-trim`) on the committed cells. Seed 23 aborted at ff at 5 ps, so ff was
+made again by itself with the trim runs started at 4 ps, where seed 59 aborted in turn and ran at
+3 ps; the bench now retries an aborted run at 4 ps and then at 3 ps. The figures come from the schematic.
 Offsets are positive when the divided output would settle fast, and the residue after trim is the
 servo's at the code that the search ended on.
 
 | Seed | tt before | tt code | tt after | ss before | ss code | ss after | ff before | ff code | ff after |
 |---|---|---|---|---|---|---|---|---|---|
-| 11 | -0.33% | 130 | -0.02% | -0.69% | 135 | +0.12% | FF11B | FF11C | FF11A |
-| 23 | +1.35% | 117 | +0.13% | +0.74% | 118 | +0.28% | FF23B | FF23C | FF23A |
-| 37 | +0.35% | 126 | +0.22% | +0.25% | 125 | +0.23% | FF37B | FF37C | FF37A |
-| 41 | -1.70% | 141 | +0.11% | -1.66% | 143 | +0.08% | FF41B | FF41C | FF41A |
-| 59 | -0.91% | 134 | +0.05% | -1.66% | 141 | +0.01% | FF59B | FF59C | FF59A |
+| 11 | -0.33% | 130 | -0.02% | -0.69% | 135 | +0.12% | +0.13% | 127 | +0.05% |
+| 23 | +1.35% | 117 | +0.13% | +0.74% | 118 | +0.28% | +1.95% | 114 | +0.09% |
+| 37 | +0.35% | 126 | +0.22% | +0.25% | 125 | +0.23% | +0.65% | 124 | +0.16% |
+| 41 | -1.70% | 141 | +0.11% | -1.66% | 143 | +0.08% | -1.30% | 137 | +0.05% |
+| 59 | -0.91% | 134 | +0.05% | -1.66% | 141 | +0.01% | +0.19% | 126 | +0.02% |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| worst offset before trim (%) | 1.70 | 1.66 | FFBEFORE |
-| worst offset after trim (%), seed | 0.22, 37 | 0.28, 23 | FFAFTER |
-| latch spread, rms over the seeds (mV) | 7.76 | 8.23 | FFLATCH |
-| search read for twice 3 sigma of the latch (cycles) | 11 | over 20 | FFREAD |
+| worst offset before trim (%) | 1.70 | 1.66 | 1.95 |
+| worst offset after trim (%), seed | 0.22, 37 | 0.28, 23 | 0.16, 37 |
+| latch spread, rms over the seeds (mV) | 7.76 | 8.23 | 7.68 |
+| search read for twice 3 sigma of the latch (cycles) | 11 | over 20 | 9 |
 
 Every residue after trim is within 0.3%, against the 0.5% of `fll_offset_after`. The lock runs
 of the `fll` bench start from the worst seed of each corner at its code.
