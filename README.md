@@ -21,8 +21,8 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 ## Results
 
 Every figure below comes from the schematic (no layout exists), from the bench named in the
-table, in the full CI run of commit 748d2f5 (`signoff run signoff/pll.toml`, recorded under Using
-it). The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, the worst
+table, in the full CI run of commit c0aa47a (`signoff run signoff/pll.toml`, recorded under Using
+it), except `fll_offset_after`, which comes from `make fll-trim` on the same cells. The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, the worst
 of the seven speed bins, and no random-jitter figure of the whole loop exists yet. Rows marked
 pending are missed and stand on `signoff/pending` with their reasons.
 
@@ -45,15 +45,17 @@ pending are missed and stand on `signoff/pending` with their reasons.
 | static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 4.95 | 5.05 | 4.27 | `pump` |
 | reference_spur (dBc) | at most -35 | -86.0 | -89.4 | -84.1 | `pump` |
 | pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.37 | 2.01, 2.33 | 0.08, 2.47 | `pump` |
-| fll_offset_before and fll_offset_after (own rows), worst of five seeds (%) | 30, 0.5 | 1.56, 0.22 | 1.23, 0.19 | 2.18, 0.33 | `fll` |
-| fll_lock_tt and fll_lock, error 300 ns after closing (%) | at most 2 | 0.44 | 0.16 | 0.55 | `fll` |
-| fll_trim_carry_min and fll_trim_carry_max (own rows), step at a carry (LSB) | 0.5 to 1.5 | 0.99 to 1.00 | 1.02 to 1.09 | 0.87 to 0.97 | `trim_bank` |
-| fll_handover_tt (own row) (%) | at most 0.5 | 0.44 | | | `fll` |
+| fll_offset_before (own row), worst of five seeds at the middle code (%) | at most 30 | 1.70 | 1.66 | 1.95 | `fll` |
+| fll_offset_after (own row), worst of five seeds after the sequencer's search (%) | at most 0.5 | 0.22, pending in CI | 0.28, pending in CI | 0.16, pending in CI | `make fll-trim` |
+| fll_lock_tt and fll_lock, mean error of the worse lock run once settled (%) | at most 2 | 0.47 | 0.26 | 0.23 | `fll`, tt on transistors, ss and ff on the fitted ring |
+| fll_trim_carry_min and fll_trim_carry_max (own rows), step at a carry (LSB) | 0.5 to 1.5 | 0.99 to 1.00 | 0.98 to 1.00 | 1.00 to 1.00 | `trim_bank` |
+| fll_handover_tt and fll_handover (own rows), mean error and C1's ripple share (%) | at most 0.5 | 0.47, 0.48 | 0.26, 0.27 | 0.25 | `fll` |
+| restart_phase_min and restart_phase_max (own rows), first feedback edge after a reference edge (ns) | 0.1 to 0.5 | 0.121 to 0.478 | 0.131 to 0.488 | 0.115 to 0.471 | `divider` |
 | lock_start, phase error at the start (ps) | at least 100 | 120.3 | 125.4 | 119.4 | `loop`, settling run |
 | lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.37 | 4.63 | 0.01 | `loop`, settling run |
 | lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| model_agreement, worst of three runs (%) | at most 20 | 16.27 | 16.84 | 15.59 | `loop`, all runs |
-| lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
+| model_agreement, worst of two runs (%) | at most 20 | 16.27 | 16.84 | 15.59 | `loop`, all runs |
+| lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, settling run (late start) and ten transistor cycles (early start) |
 | power, without the corrector (mW) | at most 20 with it | 2.12 | 1.75 | 2.82 | `loop`, ten transistor cycles |
 
 The ring's bias is split in two paths. The band current comes from a 16-fin PMOS at full drive
@@ -101,17 +103,19 @@ Every bench prints the device-points that it spent (BSIM-CMG devices times time 
 
 | Bench | Device-points a corner | CPU a corner (s, user and system) |
 |---|---|---|
-| `vco` | 2.21e7 to 2.34e7 | 384 to 425 |
-| `divider` | 1.3e7 to 2.6e7, not run by CI, since no row uses it | 177 to 486 |
-| `pump` | 7.5e6, and as much again for the fault | 97 to 107 |
-| `fll` | 8.10e7 to 8.80e7 | 1,484 to 1,582 |
-| `trim_bank` | none (small-signal runs only) | under 1 |
-| `loop` | 7.04e7 | 929 to 1,077 |
+| `vco` | 2.34e7 to 2.54e7 | 511 to 556 |
+| `divider` | 3.44e6, the restart bench | not printed |
+| `pump` | 7.5e6, and as much again for the fault | 124 to 145 |
+| `fll` | 1.07e8 at tt, 6.36e7 at ss, 5.28e7 at ff | 2,528, 878 and 708 |
+| `trim_bank` | none (small-signal runs only) | under 2 |
+| `loop` | 4.80e7 | 743 to 819 |
 
-The figures of this table come from the full CI run of 748d2f5 under Using it, except the
-divider's, which come from its own runs at each corner on an earlier design. The `fll` and `loop`
-benches are above the plan's shares (5e7 a corner each); the `loop` bench grew from 6.55e7 with
-the pump's 18 added devices.
+The figures of this table come from the full CI run of c0aa47a under Using it, 4.96e8
+device-points in all. The `fll` bench is above the plan's share of 5e7 at every corner, and at tt
+above the plan's 1e8 for one bench at one corner: its two lock runs on transistors at tt take
+9.2e7, since the loop settles in up to 298 ns there. The trim by the sequencer's search, about
+3.1e8 a corner, runs outside CI as `make fll-trim`. The `vco` bench at ss is 1.5% over its share
+of 2.5e7, since the divider behind the ring now counts a whole period before its first edge.
 
 The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, duty
 cycle, power with the corrector, and the logic's rows) wait for parts that are not built yet.
@@ -149,7 +153,11 @@ expected outcome until the pending rows are closed: compare the missed rows with
 `signoff/pending`. The verdict of the project is the last line of `make test`, where
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-CI runs `.ci/run`, which calls `make test`. The last full run of it, on a clean clone of commit
+CI runs `.ci/run`, which calls `make test`. The full run of it on a clean clone of commit
+c0aa47a on this machine (8 cores, empty HOME) took 25 minutes 22 seconds of wall time, with
+9,148 s of user and 75 s of system CPU, and ended SIGNOFF FAIL for one item alone: the pending
+row of `fll_handover`, which that run met at every corner, so the row was removed (a0f347c).
+Every other failure was on the pending list. The earlier run of commit
 748d2f5 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 23 minutes 44 seconds
 of wall time, within the 30 minutes that CI aims at, with 9,409 s of user and 63 s of system CPU.
 A second run on a clean clone of d9adb26, which changed only documents, gave the same figure for

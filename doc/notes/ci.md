@@ -25,6 +25,7 @@ CPU is the user and system time of the whole run.
 | 450e265 | 24 min 0 s | 9,453 s + 52 s | 5.74e8 | SIGNOFF OPEN |
 | 748d2f5 | 23 min 44 s | 9,409 s + 63 s | 5.77e8 | SIGNOFF OPEN |
 | d9adb26 | 22 min 49 s | 8,887 s + 55 s | 5.77e8 | SIGNOFF OPEN |
+| c0aa47a | 25 min 22 s | 9,148 s + 75 s | 4.96e8 | SIGNOFF FAIL: the pending row of `fll_handover`, met at every corner, had nothing under it |
 
 In the run of 065e603 the benches' own CPU a corner was: `fll` 1,519 to 1,554 s, `loop` 903 to
 981 s, `vco` 288 to 302 s, `pump` 124 to 133 s (and as much again for the fault), `trim_bank`
@@ -59,3 +60,7 @@ the long runs of the benches that asked first: its lock runs started 7 minutes a
 runs ended, and the run ended with only those two runs left. Reading the bands beside the seeds,
 or letting the runs of the bench that started first go first, would shorten that tail; neither is
 built.
+
+In the run of c0aa47a the benches' own CPU a corner was: `fll` 2,528 s at tt (its lock runs on
+transistors), 878 s at ss and 708 s at ff, `loop` 743 to 819 s, `vco` 511 to 556 s, `pump` 124 to
+145 s, and the `divider` restart bench and `trim_bank` a few seconds.
