@@ -61,7 +61,7 @@ Results
 -------
 
 All figures come from the schematic with estimated wire loads and junction areas, from the bench
-named beside each in the full CI run of 748d2f5, at the corners of the locked limits. The table of rows with their limits and
+named beside each in the full CI run of c0aa47a (the FLL's offset after trim from ``make fll-trim``), at the corners of the locked limits. The table of rows with their limits and
 runs is in the README, and each block's note in ``doc/notes/`` gives every figure of its bench.
 The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivity, the worst of
 the seven speed bins.
@@ -124,11 +124,21 @@ the seven speed bins.
      - -89.4
      - -84.1
      - ``pump``
-   * - FLL offset before and after trim, worst of five seeds (%)
-     - 1.56, 0.22
-     - 1.23, 0.19
-     - 2.18, 0.33
+   * - FLL offset before and after the sequencer's trim, worst of five seeds (%)
+     - 1.70, 0.22
+     - 1.66, 0.28
+     - 1.95, 0.16
+     - ``fll``, ``make fll-trim``
+   * - FLL hand-over error, mean and C1's ripple share, worse lock run (%)
+     - 0.48
+     - 0.27
+     - 0.25
      - ``fll``
+   * - first feedback edge after a reference edge at restart, bins 0 and 6 (ns)
+     - 0.121 to 0.478
+     - 0.131 to 0.488
+     - 0.115 to 0.471
+     - ``divider``
    * - peak-to-peak phase error, last 20 cycles of the settling run (ps)
      - 1.37
      - 4.63
