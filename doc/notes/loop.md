@@ -375,3 +375,13 @@ default. None adds a shunt or acts after the operating point. In the CI run of c
 start served every transistor run at ff. In the CI run of 748d2f5, with the ring's stages joined through their common
 nodes, the first two starts found no operating point in any of the three runs at ff and the third
 served them all, so one more change of the kind would leave the runs at ff with no start left.
+
+**Wrong sign after the divider's timed restart.** Once the divider held the state that it enters
+on an output edge, its held output no longer pulsed `fb` at the end of its supply ramp, so the
+reference pulse that had cleared the detector's down flop there set its up flop instead, and the
+pump drove `vctrl` up by about 80 mV until the first feedback edge. At tt the early ten-cycle run
+then moved 6.7 fC the wrong way (`wrong_sign_runs` 1, `signoff sim signoff/pll.toml loop --corner
+tt` on 4b8d9b2). The detector's supply now ramps up at 2 ns, after the divider's, which wakes it
+idle at every corner, and the restart run reads the reference driver's delay from one edge placed
+after the first divided edge. The same run then gave -1.93 fC and no wrong sign at tt, and so did
+ss and ff.
