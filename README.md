@@ -157,7 +157,9 @@ CI runs `.ci/run`, which calls `make test`. The full run of it on a clean clone 
 c0aa47a on this machine (8 cores, empty HOME) took 25 minutes 22 seconds of wall time, with
 9,148 s of user and 75 s of system CPU, and ended SIGNOFF FAIL for one item alone: the pending
 row of `fll_handover`, which that run met at every corner, so the row was removed (a0f347c).
-Every other failure was on the pending list. The earlier run of commit
+Every other failure was on the pending list. The run on a clean clone of a0f347c ended
+SIGNOFF OPEN (exit 0) in 19 minutes 57 seconds, with 7,380 s of user and 51 s of system CPU,
+and gave the same figure for every row at every corner as the run of c0aa47a. The earlier run of commit
 748d2f5 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 23 minutes 44 seconds
 of wall time, within the 30 minutes that CI aims at, with 9,409 s of user and 63 s of system CPU.
 A second run on a clean clone of d9adb26, which changed only documents, gave the same figure for

@@ -26,6 +26,7 @@ CPU is the user and system time of the whole run.
 | 748d2f5 | 23 min 44 s | 9,409 s + 63 s | 5.77e8 | SIGNOFF OPEN |
 | d9adb26 | 22 min 49 s | 8,887 s + 55 s | 5.77e8 | SIGNOFF OPEN |
 | c0aa47a | 25 min 22 s | 9,148 s + 75 s | 4.96e8 | SIGNOFF FAIL: the pending row of `fll_handover`, met at every corner, had nothing under it |
+| a0f347c | 19 min 57 s | 7,380 s + 51 s | 4.96e8 | SIGNOFF OPEN |
 
 In the run of 065e603 the benches' own CPU a corner was: `fll` 1,519 to 1,554 s, `loop` 903 to
 981 s, `vco` 288 to 302 s, `pump` 124 to 133 s (and as much again for the fault), `trim_bank`
