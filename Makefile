@@ -46,7 +46,7 @@ fll-trim: cells
 	$(SIGNOFF) sim benches/design.toml fll_trim --corner tt,ss,ff
 
 fll-transistor: cells
-	for corner in ss ff; do $(SIGNOFF) sim benches/design.toml fll_transistor --corner $$corner || exit 1; done
+	$(SIGNOFF) sim benches/design.toml fll_transistor --corner tt,ss,ff
 
 fll-decks: cells
 	$(SIGNOFF) sim benches/fll/decks.toml lock --corner tt

@@ -1,6 +1,7 @@
 """Frequency-locked loop: trimmed offset over the named seeds, then the lock runs."""
 
 import argparse
+import concurrent.futures
 import math
 import re
 import sys
@@ -23,10 +24,10 @@ TARGET = FREF * RATIO
 TRIM_BITS = 8
 TRIM_MIDDLE = 128
 DECKS = Path(__file__).resolve().parent / "fll"
-# maximum steps of each deck, tried in order: at 10 ps a trim run aborts at a reference edge
-# (time step too small) about once in a microsecond, and seed 23 at ff aborted at 5 ps too,
-# so a run that does is run again at the next finer step
-STEPS = {"trim": ("5p", "4p", "3p"), "offset": ("5p", "4p", "3p"), "latch": ("5p",),
+# maximum steps of each deck, tried in order until one runs to its end; the offset deck's
+# charge tolerance lets it step at 80 ps, while a trim run aborts at 80 ps on the steps of the
+# trim levels between reads and at 10 ps about once a microsecond (FLL note, design failures)
+STEPS = {"trim": ("5p", "4p", "3p"), "offset": ("80p", "5p", "4p", "3p"), "latch": ("5p",),
          "search_read": ("10p", "5p")}
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 LATCH_STEPS = 10
@@ -350,7 +351,7 @@ def main(argv=None):
     parser.add_argument("--search", action="store_true",
                         help="trim every named seed by the sequencer's search and write the table")
     parser.add_argument("--transistor", action="store_true",
-                        help="lock runs with the ring and divider on transistors at every corner")
+                        help="lock runs from both sides with the ring and divider on transistors")
     parser.add_argument("--table", type=Path, default=fll_trim.TABLE)
     args = parser.parse_args(argv)
     corner = Corner()
@@ -359,18 +360,23 @@ def main(argv=None):
     else:
         # the search costs about 3e8 device-points a corner, so CI measures the offsets at the
         # middle code alone, and the lock runs take the worst seed and its code from the table
-        # that make fll-trim writes
+        # that make fll-trim writes, beside the offsets
         entry = fll_trim.lookup(corner.name, args.table)
-        fll_text = (corner.root / "blocks/fll.sp").read_text()
-        check_servo_deck(fll_text, (DECKS / "offset.sp").read_text())
-        before = corner.parallel([(f"offset{seed}", middle_offset, (seed,))
-                                  for seed in mismatch.SEEDS])
+        check_servo_deck((corner.root / "blocks/fll.sp").read_text(),
+                         (DECKS / "offset.sp").read_text())
+        settled = {node: entry[name] for node, name in SETTLED_NODES.items()}
+        offsets, lock = corner.worker("offsets"), corner.worker("lock")
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            before = pool.submit(offsets.parallel, [(f"offset{seed}", middle_offset, (seed,))
+                                                    for seed in mismatch.SEEDS])
+            locked = pool.submit(fll_lock.lock_figures, lock, entry["seed"], entry["code"],
+                                 settled, fll_lock.lock_kind(corner.name, args.transistor))
+        corner.add([offsets, lock])
+        before, _ = before.result(), locked.result()
         for seed, offset in zip(mismatch.SEEDS, before):
             print(f"before_pct_seed{seed} = {offset * 100:.4f}")
         print(f"offset_before_pct = {abs(worst(before)[0]) * 100:.4f}")
-        settled = {node: entry[name] for node, name in SETTLED_NODES.items()}
-        fll_lock.lock_figures(corner, entry["seed"], entry["code"], settled,
-                              args.transistor or corner.name == "tt")
+        print(f"offset_device_points = {offsets.device_points:.4e}")
     print(corner.spent())
     return 0
 

@@ -34,6 +34,9 @@ SETTLED_PARAMETERS = dict(zip(SETTLED_NODES, ("held_ref", "held_fb", "gate_ref",
 FIT_POINTS = {0.3: "lo", 0.4: "check_lo", 0.5: "mid", 0.6: "check_hi", 0.7: "hi"}
 RING_GUESS = (0.7 * TARGET, 1.15 * TARGET)
 
+SIDES = ("below", "above")
+TRANSISTOR_RUNS = ("none", "slowest", "both")
+
 CLOSE = 13.05e-9
 LOCK_TIME = {"tt": 350e-9, "ss": 400e-9, "ff": 300e-9}
 TRANSISTOR_STEP = 5e-12
@@ -298,46 +301,55 @@ def lock_run(corner, seed, code, settled, start, fit, transistor):
             "power": figures["fll_power"]}
 
 
-def lock_figures(corner, seed, code, settled, transistor):
-    """Band reads, the two lock runs and their figures, printed and returned.
+def lock_figures(corner, seed, code, settled, transistor="slowest"):
+    """Band reads, the lock runs and their figures, printed and returned.
 
     `seed` is the worst seed after trim (None for the nominal die) and `code` its trim code,
-    `settled` the converters' nodes from its trim run by SETTLED_NODES, and `transistor`
-    whether the ring and divider are on transistors rather than the fitted model.
+    `settled` the converters' nodes from its trim run by SETTLED_NODES. `transistor` picks the
+    runs: "none" runs both sides on the fitted ring, "slowest" adds the side that settles last
+    there on transistors, and "both" runs both sides on transistors alone.
     """
+    if transistor not in TRANSISTOR_RUNS:
+        raise SimulationError(f"no lock runs named {transistor!r}")
     points, seconds = corner.device_points, corner.cpu_seconds
     ring = corner.worker("ring")
     read = ring_reader(ring)
     band = band_choice.choose(read, TARGET).band
     starts = lock_starts(band, read)
-    fits = {side: ring_fit(ring, read, starts[side][0]) for side in starts}
+    fits = {side: ring_fit(ring, read, starts[side][0]) for side in SIDES}
     corner.add([ring])
 
-    sides = ("below", "above")
-    results = corner.parallel([
-        (f"lock_{side}", lock_run, (seed, code, settled, starts[side], fits[side], transistor))
-        for side in sides])
-    runs = dict(zip(sides, results))
-    for side in sides:
-        runs[side]["start_error"] = starts[side][2] / TARGET - 1
+    def side_runs(kind, sides):
+        results = corner.parallel([
+            (f"lock_{kind}_{side}", lock_run,
+             (seed, code, settled, starts[side], fits[side], kind == "transistor"))
+            for side in sides])
+        return {f"{kind}_{side}": {**result, "side": side} for side, result in zip(sides, results)}
+
+    runs = side_runs("transistor" if transistor == "both" else "fitted", SIDES)
+    fitted_points = corner.device_points - points
+    if transistor == "slowest":
+        slowest = runs[worst_run(runs, "settle")]["side"]
+        runs.update(side_runs("transistor", (slowest,)))
+    for run in runs.values():
+        run["start_error"] = starts[run["side"]][2] / TARGET - 1
 
     worse = worst_run(runs, "mean_error")
-    print(f"fitted_ring = {0 if transistor else 1}")
     print(f"lock_seed = {seed if seed is not None else 0}")
     print(f"lock_code = {code}")
     print(f"band = {band}")
-    for side in sides:
-        run = runs[side]
-        print(f"start_band_{side} = {run['band']}")
-        print(f"start_vctrl_{side}_of_vdd = {run['level']}")
-        print(f"start_error_{side}_pct = {run['start_error'] * 100:.4f}")
-        print(f"mean_error_{side}_pct = {run['mean_error'] * 100:.4f}")
-        print(f"settle_{side}_ns = {run['settle'] * 1e9:.1f}")
-        print(f"vctrl_ripple_{side}_mv = {run['vctrl_ripple'] * 1e3:.2f}")
-        print(f"c1_ripple_{side}_mv = {run['c1_ripple'] * 1e3:.3f}")
-        print(f"c1_ripple_{side}_pct = {run['c1_share'] * 100:.4f}")
-        print(f"handover_error_{side}_pct = {run['handover'] * 100:.4f}")
-        print(f"vlock_{side}_v = {run['vlock']:.4f}")
+    for name, run in runs.items():
+        print(f"start_band_{name} = {run['band']}")
+        print(f"start_vctrl_{name}_of_vdd = {run['level']}")
+        print(f"start_error_{name}_pct = {run['start_error'] * 100:.4f}")
+        print(f"mean_error_{name}_pct = {run['mean_error'] * 100:.4f}")
+        print(f"settle_{name}_ns = {run['settle'] * 1e9:.1f}")
+        print(f"vctrl_ripple_{name}_mv = {run['vctrl_ripple'] * 1e3:.2f}")
+        print(f"c1_ripple_{name}_mv = {run['c1_ripple'] * 1e3:.3f}")
+        print(f"c1_ripple_{name}_pct = {run['c1_share'] * 100:.4f}")
+        print(f"handover_error_{name}_pct = {run['handover'] * 100:.4f}")
+        print(f"vlock_{name}_v = {run['vlock']:.4f}")
+    print(f"worse run: {worse}")
     figures = {
         "mean_error_pct": runs[worse]["mean_error"] * 100,
         "error_pct": abs(runs[worse]["mean_error"]) * 100,
@@ -350,9 +362,19 @@ def lock_figures(corner, seed, code, settled, transistor):
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"lock_device_points = {corner.device_points - points:.4e}")
+    print(f"lock_device_points = {fitted_points:.4e}")
+    if transistor == "slowest":
+        print(f"transistor_device_points = {corner.device_points - points - fitted_points:.4e}")
     print(f"lock_cpu_s = {corner.cpu_seconds - seconds:.1f}")
     return {"band": band, "runs": runs, **figures}
+
+
+def lock_kind(corner_name, transistor):
+    """Lock runs of a corner: both sides on transistors when asked, else both on the fitted
+    ring, with the slower side on transistors too at tt."""
+    if transistor:
+        return "both"
+    return "slowest" if corner_name == "tt" else "none"
 
 
 def main(argv=None):
@@ -364,12 +386,11 @@ def main(argv=None):
                         help="trim code (FLL_CODE)")
     parser.add_argument("--transistor", action="store_true",
                         default=bool(os.environ.get("FLL_TRANSISTOR")),
-                        help="ring and divider on transistors at every corner (FLL_TRANSISTOR)")
+                        help="both sides with the ring and divider on transistors (FLL_TRANSISTOR)")
     args = parser.parse_args(argv)
     try:
         corner = Corner()
-        transistor = args.transistor or corner.name == "tt"
-        lock_figures(corner, args.seed, args.code, {}, transistor)
+        lock_figures(corner, args.seed, args.code, {}, lock_kind(corner.name, args.transistor))
         print(corner.spent())
     except (SimulationError, edges.WaveformError, FigureError, ValueError) as error:
         print(f"fll lock runs failed: {error}", file=sys.stderr)

@@ -216,6 +216,26 @@ def test_worst_run_rejects_garbled_runs(runs):
         fll_lock.worst_run(runs, "mean_error")
 
 
+def test_slowest_side_in_both_orders():
+    runs = {"fitted_below": {"settle": 120e-9}, "fitted_above": {"settle": 80e-9}}
+    assert fll_lock.worst_run(runs, "settle") == "fitted_below"
+    runs = {"fitted_below": {"settle": 80e-9}, "fitted_above": {"settle": 120e-9}}
+    assert fll_lock.worst_run(runs, "settle") == "fitted_above"
+
+
+def test_lock_kind_by_corner():
+    assert fll_lock.lock_kind("tt", False) == "slowest"
+    assert fll_lock.lock_kind("ss", False) == "none"
+    assert fll_lock.lock_kind("ff", False) == "none"
+    assert fll_lock.lock_kind("ss", True) == "both"
+    assert fll_lock.lock_kind("tt", True) == "both"
+
+
+def test_lock_figures_rejects_an_unknown_kind():
+    with pytest.raises(SimulationError):
+        fll_lock.lock_figures(None, None, 128, {}, "transistors")
+
+
 def ladder(band, level):
     """A ring whose bands step by 6% at mid-supply, with 10% across the window."""
     return 4.0e9 * 1.06 ** (band - 8) * (1 + 0.25 * (level - 0.5))

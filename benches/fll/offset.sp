@@ -1,7 +1,10 @@
 fll: offset at the middle trim code, with the servo closed
 
 .include $ROOT/benches/driver.sp
-.options method=trap
+* a kit-sized node holds about 1e-16 C, so the charge tolerance is set well below it; at
+* ngspice's 1e-14 C the truncation error control lets a step cross a gate's edge, and the
+* transient does not recover from the Newton failure that can follow
+.options method=trap chgtol=1e-18
 
 * reads: each starts on a reference edge with the /2 stages restarted and the comparator in
 * reset for settle cycles, integrates for integrate cycles and is latched on the next edge
@@ -16,7 +19,7 @@ fll: offset at the middle trim code, with the servo closed
 .param servo_cycles=10
 .param servo_settle=4
 .param rservo=16.7k
-.param tmax=5p
+.param tmax=80p
 .param tstop={edge0 + first_read*period}
 
 vdd vdd 0 pwl(0 0 0.2n {vdd})

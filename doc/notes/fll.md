@@ -226,11 +226,12 @@ sign latch, measures the latch and the search read's length, and writes the wors
 its final code and its settled nodes, with the worst offsets before and after trim, into
 `model/fll_trim.toml`, a generated table that is committed. Without it, as the `fll` bench of CI,
 it takes that corner's entry from the table and makes the lock runs from it. The search costs
-about 6.2e7 device-points a seed at its 5 ps step, 3.1e8 a corner, which CI's budget of 6e8 for
-the whole run cannot carry. CI therefore measures `fll_offset_before` alone, by
-`benches/fll/offset.sp` (the trim deck's netlist with the servo closed at the middle code for 14
-reference cycles, about 3e6 device-points a seed), and `fll_offset_after` stands on the pending
-list with the figures of `make fll-trim`. A table left behind by a
+about 6.2e7 device-points a seed at its 5 ps step, 3.1e8 a corner, which neither the plan's share
+of about 1e8 for the bench at tt and 6e7 at ss and ff nor the whole run's 7e8 can carry (the
+attempts at a coarser step are in the design failures). CI therefore measures
+`fll_offset_before` alone, by `benches/fll/offset.sp` (the trim deck's netlist with the servo
+closed at the middle code for 14 reference cycles, about 1.3e6 device-points a seed at 80 ps), and
+`fll_offset_after` stands on the pending list with the figures of `make fll-trim`. A table left behind by a
 change of the FLL's cells would start the lock runs from another die's code, so the table is made
 again after every such change.
 
@@ -244,7 +245,7 @@ The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en
 
 `benches/fll/search_read.sp` runs a band search read at each seed's final code, from the seed's settled nodes, with `trim_en` low and `fb` one band step slow and one fast. The band step is the smaller step from the sequencer's band to its neighbours at mid-supply, read on the nominal ring by the oscillator bench's tuning deck. The read restarts the divide-by-two stages, holds `rst` for 4 cycles and integrates for up to 16. `search_read_cycles` is the shortest read after which the comparator's output stands on the right side of its release level by at least twice three sigma of the latch in all ten runs, and stays there.
 
-Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines. The trim and latch decks run at a maximum step of 5 ps. The search reads run at 10 ps, and one that ngspice aborts with too small a time step is run again at 5 ps.
+Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines. The offset deck sets ngspice's charge tolerance to 1e-18 C and runs at a maximum step of 80 ps, the plan's 50 steps a reference cycle, and again at 5 ps if ngspice aborts it with too small a time step. Seed 23 at tt gave +1.3478% there in the `fll` bench (`signoff sim signoff/pll.toml fll --corner tt`), against +1.3476% from the trim deck at 5 ps. The trim and latch decks run at 5 ps, a trim run that aborts again at 4 ps and 3 ps, and the search reads at 10 ps, again at 5 ps after an abort.
 
 The lock runs are described under Lock runs below.
 
@@ -253,8 +254,9 @@ The lock runs are described under Lock runs below.
 ## Lock runs
 
 The lock runs are made by `benches/fll_lock.py`, whose one entry `lock_figures(corner, seed,
-code, settled, transistor)` the `fll` bench calls after the trim with the worst seed after trim,
-its code and the converters' nodes that its trim run settled to (`SETTLED_NODES`). Each run is
+code, settled, transistor)` the `fll` bench calls beside its offset runs with the worst seed
+after trim of the table, its code and the converters' nodes that its trim run settled to
+(`SETTLED_NODES`). Each run is
 the deck `benches/fll/lock.sp`, which runs by itself at typical with its default parameters
 (`make fll-decks`). The deck holds the ring, buffer and divider on transistors, or with
 `ring_model=1` the loop bench's behavioural ring and divider (`benches/ring_divider_model.sp`)
@@ -262,11 +264,13 @@ with the coefficients of a fit. The `fll`, filter and bias blocks are on transis
 the `fll` block alone carries the seed's mismatch, with the same draw for each device as in its
 trim runs.
 
-| Corner | Ring and divider in CI | Maximum step | Run after the loop closes |
+| Corner | Runs in CI | Maximum step | Run after the loop closes |
 |---|---|---|---|
-| tt | transistors | 5 ps | 350 ns |
-| ss | fitted ring | 5 ps | 400 ns |
-| ff | fitted ring | 5 ps | 300 ns |
+| tt | both sides on the fitted ring, then the side that settled last on transistors | 5 ps | 350 ns |
+| ss | both sides on the fitted ring | 5 ps | 400 ns |
+| ff | both sides on the fitted ring | 5 ps | 300 ns |
+
+`make fll-transistor` runs both sides on transistors at tt, ss and ff (`--transistor`).
 
 The band comes from the nominal ring, read by the oscillator bench's tuning deck
 (`benches/vco/tuning.sp`), by the sequencer's rule (`model/band_choice.py`, `choose`). One run
@@ -294,17 +298,19 @@ decides the length of the runs (see Settling).
 
 | Figure | Meaning |
 |---|---|
-| `fitted_ring` | 1 where the ring and divider are the fitted model, 0 on transistors |
-| `band`, `start_band_below`, `start_band_above` | the sequencer's band and the two start bands |
-| `start_error_below_pct`, `start_error_above_pct` | the ring's error at the start, from the tuning deck |
-| `mean_error_below_pct`, `mean_error_above_pct` | mean error over the last ten feedback periods (five pairs), positive when fast |
-| `mean_error_pct`, `error_pct` | the mean of the worse run, signed and its magnitude |
-| `settle_ns` | the later of the two settling times after the loop closes |
-| `vctrl_ripple_mv`, `c1_ripple_mv` | largest peak-to-peak over 8 ns spans of the last ten periods, worse run |
-| `c1_ripple_pct` | half of C1's peak-to-peak through the fitted gain at the run's mean C1, as a share of 4.75 GHz |
-| `handover_error_pct` | the mean's magnitude plus C1's share, worse run |
-| `power_uw` | the FLL's supply power from the close to the end, larger run |
-| `lock_device_points`, `lock_cpu_s` | the band reads, the fits and both lock runs |
+| `band` | the sequencer's band |
+| `start_band_<run>`, `start_vctrl_<run>_of_vdd` | each run's start band and C1 level, the runs named `fitted_below`, `fitted_above`, `transistor_below` and `transistor_above` |
+| `start_error_<run>_pct` | the ring's error at the start, from the tuning deck |
+| `mean_error_<run>_pct` | mean error over the last ten feedback periods (five pairs), positive when fast |
+| `settle_<run>_ns`, `vctrl_ripple_<run>_mv`, `c1_ripple_<run>_mv`, `c1_ripple_<run>_pct`, `handover_error_<run>_pct`, `vlock_<run>_v` | each run's settling, ripple, hand-over and mean C1 |
+| `mean_error_pct`, `error_pct` | the mean of the worst run, signed and its magnitude; the line `worse run:` names it |
+| `settle_ns` | the latest settling time after the loop closes |
+| `vctrl_ripple_mv`, `c1_ripple_mv` | largest peak-to-peak over 8 ns spans of the last ten periods, worst run |
+| `c1_ripple_pct` | half of C1's peak-to-peak through the fitted gain at the run's mean C1, as a share of 4.75 GHz, worst run |
+| `handover_error_pct` | the mean's magnitude plus C1's share, worst run |
+| `power_uw` | the FLL's supply power from the close to the end, largest run |
+| `lock_device_points`, `transistor_device_points`, `lock_cpu_s` | the band reads, the fits and the fitted runs (both transistor runs with `--transistor`), the transistor run at tt, and the CPU of them all |
+| `offset_device_points` | the five offset runs |
 
 ## Settling
 
@@ -422,6 +428,25 @@ An ideal transconductance from the comparator's output into its summing node gav
 
 The offset runs aborted at a reference edge with a maximum step of 15 ps or 25 ps (time step too small). The trim deck did the same with its search, at 15 ps and 20 ps on a reference edge and at 50 ps before the first one, with ngspice naming the bench driver's input node. Gear integration aborted at 20 ps and 50 ps as well, and reference edges of 100 ps instead of 20 ps at the source changed nothing. With `uic` the runs went through but never stepped above the 2 ps print step, five times the points of a 10 ps run. At 10 ps a whole search still aborted about once a microsecond: seed 41 at tt at 341 ns and 549 ns in two runs, and all five seeds at tt between 353 ns and 897 ns in the first bench run. A larger capacitor on the driver's input and a sine at the driver's input did not help either. The trim and latch decks therefore run at 5 ps. Seed 23 at tt gave +1.230% before and +0.185% after trim at 5 ps, against +1.232% and +0.187% at 10 ps (with 100 ps edges at the reference source), on the same code (118).
 
+The node that ngspice names is not the cause. It is the first node in the deck's order, and a
+small deck of the driver alone, a 4-fin inverter into a 28-fin load with a 20 ps pulse, aborted
+the same way at 10, 20, 40 and 80 ps and gave another named node (the supply once) for each small
+change of the netlist, with trap and with gear, with KLU, and with `itl4` at 50 and 100. Every
+abort came at a time point just after a step that had crossed a gate's whole edge. ngspice's
+default charge tolerance, 1e-14 C, is about a hundred times the charge of a kit-sized node
+(0.15 fF at 0.7 V is 1e-16 C), so its truncation error control never sees such a node switch,
+and after the Newton failure that follows, ngspice starts each shorter step from the failed
+iterate rather than the last accepted point, so no step recovers. With `chgtol=1e-18` the small
+deck ran at every step from 10 ps to 80 ps, and so did the offset runs at every seed at tt. The
+trim runs at 80 ps then passed their reference edges, at 2.5e7 device-points a seed and 362 s
+of CPU against 6.2e7 at 5 ps (seed 23 at tt: +1.3478% before and +0.1291% after trim on code 117
+at 80 ps, +1.3476% and +0.1293% on the same code at 5 ps), with 260 time points a reference cycle, 210 of them within 300 ps
+of the edges. The control section's steps of the trim levels between reads still aborted them
+about 110 ps after the step, in 10 of the 15 trim runs of `make fll-trim`, both with the levels
+stepping at once and through 100 ps edges (10 kOhm and 10 fF). `chgtol=1e-17` aborted at a
+reference edge. The trim decks therefore stay at 5 ps, and the offset deck alone, which has no
+such step, runs at 80 ps.
+
 ### A zero resistor in the integrator
 
 To damp the loop, 200 kOhm was placed in series with the 300 fF capacitor. The run from band 12 at tt (seed 41) then swung the wrong way between 75 ns and 125 ns and ended at -1.04% after 300 ns, against +0.44% without it, so the resistor was taken out.
@@ -526,7 +551,7 @@ In the latch deck the held input is sampled once, and the pair kicks it at every
 
 ### Trim runs over the bench's budget
 
-The trim decks run five seeds of 1.15 us each at a 5 ps step on 265 devices, about 6.2e7 device-points a seed and 3.1e8 a corner, and the whole bench spent 4.09e8 at tt, against the plan's 5e7 for the bench and 1e8 for any bench at one corner. At 10 ps it would be about half (see the time step above). The reads are the plan's (33 cycles with the latching edge, eight of them), so the lever left is the step, or fewer devices in the trim deck (the eleven bench drivers carry 44 devices, the eight trim bits 32 of them).
+The trim decks run five seeds of 1.15 us each at a 5 ps step on 265 devices, about 6.2e7 device-points a seed and 3.1e8 a corner, and the whole bench spent 4.09e8 at tt, against the plan's 5e7 for the bench and 1e8 for any bench at one corner. At 10 ps it would be about half (see the time step above). The reads are the plan's (33 cycles with the latching edge, eight of them), so the lever left is the step, or fewer devices in the trim deck (the eleven bench drivers carry 44 devices, the eight trim bits 32 of them). At 80 ps with the charge tolerance of the time step's note the search would cost about 1.25e8 a corner where it ran, which with the lock runs is still above the bench's share at every corner and takes the whole run past 7e8, so the search stays in `make fll-trim`.
 
 ### No operating point for the lock runs at ff
 
@@ -567,7 +592,11 @@ low, with a single time constant of 45 to 65 ns after the first crossing, which 
 does not move. An integrator from the T-switch's middle node leaves the output with no feedback
 while `en` is low, which would change the trim reads, and one from `vctrl` would couple the
 summing node's swing during the background trim into `vctrl` while the PLL is locked; neither is
-kept. The lock runs at tt stay over the share (pending, fll_device_points).
+kept. The plan's bench table now runs both sides on the fitted ring at every corner and only the
+side that settles last on transistors at tt, which brought the bench at tt to 9.42e7
+device-points, within its share of about 1e8 (`signoff sim signoff/pll.toml fll --corner tt`:
+6.3e6 for the offsets, 4.31e7 for the band reads, fits and fitted runs, 4.48e7 for the transistor
+run from below, which settled last on the fitted ring at 278 ns).
 
 ### Lock run at ss from the searched code still moving
 
