@@ -129,8 +129,8 @@ the seven speed bins.
      - 1.66, 0.28
      - 1.95, 0.16
      - ``fll``, ``make fll-trim``
-   * - FLL hand-over error, mean and C1's ripple share, worse lock run (%)
-     - 0.48
+   * - FLL hand-over error, mean and C1's ripple share, worst lock run (%)
+     - 0.35
      - 0.27
      - 0.25
      - ``fll``

@@ -405,10 +405,11 @@ CI, entered with the change made and the run that covers each.
      - The ``divider`` bench in CI is the restart bench alone (3.44e6 a corner), its ratio, speed
        and power decks run by ``make divider-decks``. The ``loop`` bench leaves out the late
        ten-cycle run, whose sign the settling run's late start now shows (4.75e7 a corner). The
-       ``fll`` lock runs at ss and ff use the fitted ring and divider, and the trim by search
-       runs outside CI.
-     - the device-points that each bench prints and the README's CI record; pending:
-       fll_device_points
+       ``fll`` lock runs use the fitted ring and divider from both sides at every corner, with
+       the side that settles last run again on transistors at tt, the offset runs step at 80 ps,
+       and the trim by search runs outside CI. The ``fll`` bench spent 9.42e7, 5.38e7 and
+       4.43e7 at tt, ss and ff in the CI run of 56eb432.
+     - the device-points that each bench prints and the README's CI record
    * - 40
      - While the FLL holds ``vctrl``, the node carries a triangle of 28 to 46 mV at the /2 rate,
        and C1 behind the R bypass a seventh to a fifteenth of it, which the hand-over's error
@@ -444,4 +445,4 @@ CI, entered with the change made and the run that covers each.
        come.
      - major
      - As row 39; every bench prints its device-points and CPU.
-     - the README's CI record; pending: fll_device_points
+     - the README's CI record

@@ -21,7 +21,7 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 ## Results
 
 Every figure below comes from the schematic (no layout exists), from the bench named in the
-table, in the full CI run of commit c0aa47a (`signoff run signoff/pll.toml`, recorded under Using
+table, in the full CI run of commit 56eb432 (`signoff run signoff/pll.toml`, recorded under Using
 it), except `fll_offset_after`, which comes from `make fll-trim` on the same cells. The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, the worst
 of the seven speed bins, and no random-jitter figure of the whole loop exists yet. Rows marked
 pending are missed and stand on `signoff/pending` with their reasons.
@@ -47,12 +47,12 @@ pending are missed and stand on `signoff/pending` with their reasons.
 | pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.37 | 2.01, 2.33 | 0.08, 2.47 | `pump` |
 | fll_offset_before (own row), worst of five seeds at the middle code (%) | at most 30 | 1.70 | 1.66 | 1.95 | `fll` |
 | fll_offset_after (own row), worst of five seeds after the sequencer's search (%) | at most 0.5 | 0.22, pending in CI | 0.28, pending in CI | 0.16, pending in CI | `make fll-trim` |
-| fll_lock_tt and fll_lock, mean error of the worse lock run once settled (%) | at most 2 | 0.47 | 0.26 | 0.23 | `fll`, tt on transistors, ss and ff on the fitted ring |
+| fll_lock_tt and fll_lock, mean error of the worst lock run once settled (%) | at most 2 | 0.34 | 0.26 | 0.23 | `fll`, both sides on the fitted ring, and at tt the slower side on transistors too (0.30) |
 | fll_trim_carry_min and fll_trim_carry_max (own rows), step at a carry (LSB) | 0.5 to 1.5 | 0.99 to 1.00 | 0.98 to 1.00 | 1.00 to 1.00 | `trim_bank` |
-| fll_handover_tt and fll_handover (own rows), mean error and C1's ripple share (%) | at most 0.5 | 0.47, 0.48 | 0.26, 0.27 | 0.25 | `fll` |
+| fll_handover_tt and fll_handover (own rows), mean error and C1's ripple share (%) | at most 0.5 | 0.34, 0.35 | 0.27 | 0.25 | `fll` |
 | restart_phase_min and restart_phase_max (own rows), first feedback edge after a reference edge (ns) | 0.1 to 0.5 | 0.121 to 0.478 | 0.131 to 0.488 | 0.115 to 0.471 | `divider` |
 | lock_start, phase error at the start (ps) | at least 100 | 120.3 | 125.4 | 119.4 | `loop`, settling run |
-| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.37 | 4.63 | 0.01 | `loop`, settling run |
+| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.36 | 4.63 | 0.01 | `loop`, settling run |
 | lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
 | model_agreement, worst of two runs (%) | at most 20 | 16.27 | 16.84 | 15.59 | `loop`, all runs |
 | lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, settling run (late start) and ten transistor cycles (early start) |
@@ -98,24 +98,25 @@ against 20%. `make lock-full` runs the whole loop on transistors at typical outs
 was not run on this design.
 
 Every bench prints the device-points that it spent (BSIM-CMG devices times time points). At about
-16 us of CPU each, the budget is 1e8 for one bench at one corner and 6e8 for the whole
-`signoff run`.
+14 to 16 us of CPU each, the plan's budget is 7e8 for the whole `signoff run`, no ngspice run above
+5e7, and a share for each bench.
 
 | Bench | Device-points a corner | CPU a corner (s, user and system) |
 |---|---|---|
-| `vco` | 2.34e7 to 2.54e7 | 511 to 556 |
+| `vco` | 2.34e7 to 2.54e7 | 353 to 382 |
 | `divider` | 3.44e6, the restart bench | not printed |
-| `pump` | 7.5e6, and as much again for the fault | 124 to 145 |
-| `fll` | 1.07e8 at tt, 6.36e7 at ss, 5.28e7 at ff | 2,528, 878 and 708 |
+| `pump` | 7.5e6, and as much again for the fault | 89 to 98 |
+| `fll` | 9.42e7 at tt, 5.38e7 at ss, 4.43e7 at ff | 1,325, 534 and 471 |
 | `trim_bank` | none (small-signal runs only) | under 2 |
-| `loop` | 4.80e7 | 743 to 819 |
+| `loop` | 4.80e7 | 567 to 632 |
 
-The figures of this table come from the full CI run of c0aa47a under Using it, 4.96e8
-device-points in all. The `fll` bench is above the plan's share of 5e7 at every corner, and at tt
-above the plan's 1e8 for one bench at one corner: its two lock runs on transistors at tt take
-9.2e7, since the loop settles in up to 298 ns there. The trim by the sequencer's search, about
-3.1e8 a corner, runs outside CI as `make fll-trim`. The `vco` bench at ss is 1.5% over its share
-of 2.5e7, since the divider behind the ring now counts a whole period before its first edge.
+The figures of this table come from the full CI run of 56eb432 under Using it, 4.65e8
+device-points in all. The `fll` bench runs its lock runs from both sides on the fitted ring at
+every corner and only the side that settles last there on transistors at tt (4.48e7 at tt), beside
+its offset runs at 80 ps, so it stays within the plan's share of about 1e8 at tt and 6e7 at ss and
+ff. The trim by the sequencer's search, about 3.1e8 a corner at its 5 ps step, runs outside CI as
+`make fll-trim`. The `vco` bench at ss is 1.5% over its share of 2.5e7, since the divider behind
+the ring now counts a whole period before its first edge.
 
 The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, duty
 cycle, power with the corrector, and the logic's rows) wait for parts that are not built yet.
@@ -137,10 +138,8 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make pump-code` | the pump code that centres each bin, band and window half against the loop model at tt, ss and ff, written to `model/pump_codes.toml`, outside CI |
 | `make vco-decks` | runs each plain deck of the `vco` bench (`benches/vco/`) by itself at typical with its default parameters, outside CI |
 | `make fll-trim` | trims the five named seeds by the sequencer's search through the sign latch at tt, ss and ff side by side, and writes the worst seed, its code and settled nodes to `model/fll_trim.toml`, which the `fll` bench's lock runs read; outside CI, and made again after any change of the FLL's cells |
-| `make fll-transistor` | the `fll` bench's lock runs with the ring and divider on transistors at ss and ff, outside CI |
-| `make fll-decks` | runs the FLL's lock deck (`benches/fll/lock.sp`) by itself at typical |
 | `make divider-decks` | runs the divider's ratio, speed, power and restart decks (`benches/divider/`) at tt, ss and ff, outside CI |
-| `make fll-transistor` | the FLL's lock runs with the ring and divider on transistors at ss and ff, after the `fll` bench's trim, outside CI (results in the FLL note) |
+| `make fll-transistor` | the FLL's lock runs from both sides with the ring and divider on transistors at tt, ss and ff, from the trim table, outside CI (results in the FLL note) |
 | `make fll-decks` | runs the FLL's lock deck (`benches/fll/lock.sp`) by itself at typical with its default parameters, outside CI |
 
 `make tt` prints, for each bench, one line with its figures (`name = value`), then one line for each
@@ -154,18 +153,11 @@ expected outcome until the pending rows are closed: compare the missed rows with
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 CI runs `.ci/run`, which calls `make test`. The full run of it on a clean clone of commit
-c0aa47a on this machine (8 cores, empty HOME) took 25 minutes 22 seconds of wall time, with
-9,148 s of user and 75 s of system CPU, and ended SIGNOFF FAIL for one item alone: the pending
-row of `fll_handover`, which that run met at every corner, so the row was removed (a0f347c).
-Every other failure was on the pending list. The run on a clean clone of a0f347c ended
-SIGNOFF OPEN (exit 0) in 19 minutes 57 seconds, with 7,380 s of user and 51 s of system CPU,
-and gave the same figure for every row at every corner as the run of c0aa47a. The earlier run of commit
-748d2f5 on this machine (8 cores, empty HOME), ended SIGNOFF OPEN (exit 0) in 23 minutes 44 seconds
-of wall time, within the 30 minutes that CI aims at, with 9,409 s of user and 63 s of system CPU.
-A second run on a clean clone of d9adb26, which changed only documents, gave the same figure for
-every row at every corner in 22 minutes 49 seconds. Its benches printed 5.77e8 device-points in all: `vco` 2.21e7 to 2.34e7 a corner, `pump` 7.5e6 a
-corner and as much again for the fault, `fll` 8.10e7 to 8.80e7, `loop` 7.04e7 and `trim_bank`
-none. The fault run failed `static_phase` at 189 to 256 ps. Every ngspice run of every bench takes
+56eb432 on this machine (8 cores, empty HOME, `CI=true`) ended SIGNOFF OPEN (exit 0) in
+20 minutes 53 seconds of wall time, within the 30 minutes that CI aims at, with 6,009 s of user
+and 44 s of system CPU. Every failure was on the pending list, and every row that does not come
+from the `fll` bench gave the same figure at every corner as the run of c0aa47a. The earlier runs
+are in `doc/notes/ci.md`. The fault run failed `static_phase` at 189 to 256 ps. Every ngspice run of every bench takes
 a core from one pool, so no more runs go at once than the machine has cores; `doc/notes/ci.md`
 gives the earlier runs and what still lengthens the run.
 

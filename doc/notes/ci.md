@@ -58,10 +58,16 @@ dead one does not).
 In the run of 065e603 the `fll` bench at ff started 3 minutes after the others, since signoff
 starts its jobs in an order of its own, and each of its sequential band reads then waited behind
 the long runs of the benches that asked first: its lock runs started 7 minutes after its last offset
-runs ended, and the run ended with only those two runs left. Reading the bands beside the seeds,
-or letting the runs of the bench that started first go first, would shorten that tail; neither is
-built.
+runs ended, and the run ended with only those two runs left. The bench now reads its bands and
+makes its lock runs beside its offset runs. At tt its one transistor lock run still starts only
+after both fitted runs have settled, since it repeats the side that settled last.
 
 In the run of c0aa47a the benches' own CPU a corner was: `fll` 2,528 s at tt (its lock runs on
 transistors), 878 s at ss and 708 s at ff, `loop` 743 to 819 s, `vco` 511 to 556 s, `pump` 124 to
 145 s, and the `divider` restart bench and `trim_bank` a few seconds.
+
+The run of 56eb432 on a clean clone (8 cores, empty HOME, `CI=true`) ended SIGNOFF OPEN (exit 0)
+in 20 minutes 53 seconds, with 6,009 s of user and 44 s of system CPU, for 4.65e8 device-points:
+`vco` 2.34e7 to 2.54e7 and 353 to 382 s a corner, `pump` 7.5e6 and 89 to 98 s, `fll` 9.42e7 at
+tt, 5.38e7 at ss and 4.43e7 at ff with 1,325, 534 and 471 s, `loop` 4.80e7 and 567 to 632 s, the
+`divider` restart bench 3.44e6, and `trim_bank` under a second.

@@ -272,6 +272,12 @@ trim runs.
 
 `make fll-transistor` runs both sides on transistors at tt, ss and ff (`--transistor`).
 
+In the full CI run of 56eb432 the fitted runs from below and above ended +0.16% and +0.34% off at
+tt (seed 37 at code 126), +0.08% and +0.26% at ss and +0.14% and +0.23% at ff, and settled in 278
+and 242 ns, 279 and 319 ns, and 247 and 183 ns. At tt the run from below settled last, and on
+transistors it ended +0.30% off in 298 ns. The hand-over errors were 0.35%, 0.27% and 0.25%
+(schematic).
+
 The band comes from the nominal ring, read by the oscillator bench's tuning deck
 (`benches/vco/tuning.sp`), by the sequencer's rule (`model/band_choice.py`, `choose`). One run
 starts one band below it and one run one band above, each with `vctrl` and C1 held at `vmid`
