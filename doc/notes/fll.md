@@ -447,10 +447,11 @@ deck ran at every step from 10 ps to 80 ps, and so did the offset runs at every 
 trim runs at 80 ps then passed their reference edges, at 2.5e7 device-points a seed and 362 s
 of CPU against 6.2e7 at 5 ps (seed 23 at tt: +1.3478% before and +0.1291% after trim on code 117
 at 80 ps, +1.3476% and +0.1293% on the same code at 5 ps), with 260 time points a reference cycle, 210 of them within 300 ps
-of the edges. The control section's steps of the trim levels between reads still aborted them
-about 110 ps after the step, in 10 of the 15 trim runs of `make fll-trim`, both with the levels
-stepping at once and through 100 ps edges (10 kOhm and 10 fF). `chgtol=1e-17` aborted at a
-reference edge. The trim decks therefore stay at 5 ps, and the offset deck alone, which has no
+of the edges. The control section's steps of the trim levels between reads still aborted them.
+With the levels stepping at once, 7 of the 15 trim runs of `make fll-trim` aborted 8 to 24 ps
+after a step before that run was stopped; with 100 ps edges on the levels (10 kOhm and 10 fF), 10
+of the 15 aborted 105 to 121 ps after a step, as the trim drivers switched. `chgtol=1e-17` aborted
+at a reference edge. The trim decks therefore stay at 5 ps, and the offset deck alone, which has no
 such step, runs at 80 ps.
 
 ### A zero resistor in the integrator
