@@ -14,7 +14,6 @@ deps:
 
 cells: deps
 	$(PYTHON) cells/netlist.py --out build/cells
-	$(PYTHON) benches/kit_cells.py --out build/kit
 
 # every bench at typical in one call, side by side on the machine's cores
 tt: cells
@@ -49,4 +48,4 @@ fll-transistor: cells
 	$(SIGNOFF) sim benches/design.toml fll_transistor --corner tt,ss,ff
 
 fll-decks: cells
-	$(SIGNOFF) sim benches/fll/decks.toml lock --corner tt
+	for deck in lock trim latch search_read; do $(SIGNOFF) sim benches/fll/decks.toml $$deck --corner tt || exit 1; done

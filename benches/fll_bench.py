@@ -1,4 +1,5 @@
-"""Frequency-locked loop: trimmed offset over the named seeds, then the lock runs."""
+"""Frequency-locked loop: the sequencer's trim of the named seeds, a band search read on the
+ring, and the lock runs."""
 
 import argparse
 import concurrent.futures
@@ -24,15 +25,20 @@ TARGET = FREF * RATIO
 TRIM_BITS = 8
 TRIM_MIDDLE = 128
 DECKS = Path(__file__).resolve().parent / "fll"
-# maximum steps of each deck, tried in order until one runs to its end; the offset deck's
-# charge tolerance lets it step at 80 ps, while a trim run aborts at 80 ps on the steps of the
-# trim levels between reads and at 10 ps about once a microsecond (FLL note, design failures)
-STEPS = {"trim": ("5p", "4p", "3p"), "offset": ("80p", "5p", "4p", "3p"), "latch": ("5p",),
-         "search_read": ("10p", "5p")}
+# maximum step and added options of each deck, tried in order until one runs to its end; at
+# 80 ps ngspice stops about one trim run in five with too small a time step, at a point that
+# moves with any change of the run, so the trapezoidal rule damped a little comes next; the
+# search read's operating point at ff needs the lock runs' ways into it
+STEPS = {"trim": (("80p", ""), ("80p", ".options xmu=0.4"), ("5p", "")),
+         "latch": (("5p", ""),),
+         "search_read": tuple(("5p", options) for options in fll_lock.OPERATING_POINT_OPTIONS)}
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 LATCH_STEPS = 10
-SEARCH_SETTLE = 4
-SEARCH_CYCLES = 16
+# a search read: band_fast for FAST_CYCLES from the band change, integration of up to
+# SEARCH_CYCLES, then the strobe's cycle and two of the logic's synchroniser
+FAST_CYCLES = 7
+SEARCH_CYCLES = 20
+STROBE_CYCLES = 3
 # a search read must clear twice the latch's offset, taken as 3 sigma over the seeds
 LATCH_SIGMAS = 3
 MARGIN_FACTOR = 2
@@ -195,22 +201,26 @@ def check_servo_deck(fll_text, deck_text):
         raise SimulationError(f"the trim deck differs from blocks/fll.sp at: {missing[0]}")
 
 
-def deck_run(corner, name, deck, values, expected, *, stop, pauses=0, seed=None):
-    """One deck of benches/fll, at the coarser step first and at the finer one after an abort
-    at a reference edge."""
-    steps = STEPS[deck]
-    for step in steps:
+def deck_run(corner, name, deck, values, expected, *, stop, pauses=0, seed=None, render=None):
+    """One deck of benches/fll, tried in the order of STEPS until ngspice does not find its time
+    step too small."""
+    render = render or decks.render
+    tries = STEPS[deck]
+    for step, options in tries:
         try:
-            text = decks.render(DECKS / f"{deck}.sp", corner, {**values, "tmax": step}, seed)
+            text = render(DECKS / f"{deck}.sp", corner, {**values, "tmax": step}, seed)
         except decks.DeckError as error:
             raise SimulationError(f"{deck}.sp: {error}") from None
+        if options:
+            title, rest = text.split("\n", 1)
+            text = f"{title}\n{options}\n{rest}"
         try:
             return corner.run(name, text, expected, stops=[stop], pauses=pauses)
         except SimulationError:
             log = corner.directory / f"{name}.log"
-            if step == steps[-1] or not log.exists() or not TOO_SMALL.search(log.read_text()):
+            if (step, options) == tries[-1] or not log.exists() or not TOO_SMALL.search(log.read_text()):
                 raise
-            print(f"{name}: time step too small at {step}, run again at the finer step")
+            print(f"{name}: time step too small at {step} {options}".rstrip() + ", run again")
 
 
 def deck_stop(deck, values=None):
@@ -227,30 +237,24 @@ def seconds(text):
 
 
 DECK_STOPS = {
-    "offset": lambda p: seconds(p["edge0"]) + int(p["first_read"]) * seconds(p["period"]),
     "latch": lambda p: seconds(p["edge0"]) + int(p["steps"]) * seconds(p["period"]),
     "trim": lambda p: seconds(p["edge0"]) + (int(p["first_read"]) + TRIM_BITS * (
-        int(p["settle"]) + int(p["integrate"]) + 1) + int(p["servo_cycles"])) * seconds(p["period"]),
-    "search_read": lambda p: seconds(p["edge0"]) + (int(p["settle"]) + int(p["integrate"]))
-    * seconds(p["period"]) + 1e-9,
+        int(p["settle"]) + int(p["integrate"]) + 3) + int(p["servo_cycles"])) * seconds(p["period"]),
+    "search_read": lambda p: seconds(p["edge0"]) + (int(p["change"]) + int(p["fast_cycles"])
+                                                    + int(p["integrate"])) * seconds(p["period"])
+    + seconds(p["lag"]) + 1e-9,
 }
 
 
 def latch_offset(corner, seed):
-    """Input-referred offset of the sign latch against the level it sampled, by its own search."""
+    """Input-referred offset of the strobed sign latch against a level sampled afresh for each
+    decision, by its own search."""
     figures = deck_run(corner, f"latch_s{seed}", "latch", {}, ["latch_offset", "search_span"],
-                       stop=deck_stop("latch"), pauses=LATCH_STEPS, seed=seed)
+                       stop=deck_stop("latch"), pauses=2 * LATCH_STEPS, seed=seed)
     offset = figures["latch_offset"]
     if abs(offset) > 0.95 * figures["search_span"]:
         raise SimulationError(f"seed {seed}: the latch's offset lies outside its search")
     return offset
-
-
-def middle_offset(corner, seed):
-    """Lock error of one seed at the middle code, from the servo's current."""
-    figures = deck_run(corner, f"offset_s{seed}", "offset", {}, ["servo_before", "current_before"],
-                       stop=deck_stop("offset"), seed=seed)
-    return lock_offset(figures["servo_before"], figures["current_before"])
 
 
 def trim_search(corner, seed):
@@ -259,97 +263,190 @@ def trim_search(corner, seed):
     names = (["servo_before", "current_before", "servo_after", "current_after", "final_code"]
              + list(SETTLED_NODES.values()))
     figures = deck_run(corner, f"trim_s{seed}", "trim", {}, names, stop=deck_stop("trim"),
-                       pauses=TRIM_BITS + 1, seed=seed)
+                       pauses=TRIM_BITS, seed=seed)
     signs, codes, outputs, code = search_figures(figures)
-    return {"before": lock_offset(figures["servo_before"], figures["current_before"]),
+    return {"seed": seed,
+            "before": lock_offset(figures["servo_before"], figures["current_before"]),
             "after": lock_offset(figures["servo_after"], figures["current_after"]),
             "code": code, "signs": signs, "codes": codes, "outputs": outputs,
             "settled": {node: figures[name] for node, name in SETTLED_NODES.items()}}
 
 
-def search_read(corner, seed, code, settled, step):
-    """Comparator output against its release level at each edge of a band search read."""
-    values = {"step": f"{step:.6g}", "settle": SEARCH_SETTLE, "integrate": SEARCH_CYCLES,
-              **{f"b{k}": bit for k, bit in enumerate(bits(code, TRIM_BITS))},
-              **{name: f"{settled[node]:.6f}" for node, name in SETTLED_NODES.items()}}
-    side = "slow" if step < 0 else "fast"
+def read_bands(band, bands=band_choice.BANDS):
+    """Middle band of the reads and the two band changes: to a band below it from the band
+    above (the ring slow), and to the band above from the band below (the ring fast)."""
+    if not 0 <= band < bands or bands < 3:
+        raise ValueError(f"band {band} outside 0 to {bands - 1}")
+    middle = min(max(band, 1), bands - 2)
+    return middle, {"slow": (middle + 1, middle - 1), "fast": (middle - 1, middle + 1)}
+
+
+def read_period(frequency, ratio=RATIO):
+    """Reference period that puts the ring's frequency on the target of ratio, in whole
+    picoseconds so that the deck's stop time prints exactly."""
+    if not math.isfinite(frequency) or not frequency > 0:
+        raise ValueError(f"frequency {frequency!r} is not positive")
+    return round(ratio / frequency * 1e12) * 1e-12
+
+
+def search_read(corner, seed, code, settled, bands, period):
+    """Comparator output against its release level at each edge of a band search read on the
+    ring, the divided ring's error over the read and the strobed sign."""
+    band_from, band_to = bands
+    values = {"band_from": band_from, "band_to": band_to, "ratio": RATIO, "code": code,
+              "period": f"{round(period * 1e12)}p", "integrate": SEARCH_CYCLES}
+    nodes = {fll_lock.SETTLED_PARAMETERS[node]: f"{settled[node]:.6f}" for node in SETTLED_NODES}
+    name = f"read_s{seed}_b{band_to}"
     names = [f"difference_cycle{k}" for k in range(1, SEARCH_CYCLES + 1)]
-    figures = deck_run(corner, f"search_s{seed}_{side}", "search_read", values, names,
-                       stop=deck_stop("search_read", values), seed=seed)
-    return [figures[name] for name in names]
+    stop = deck_stop("search_read", values)
+    # at ff the operating point fails for some seeds whatever the converter nodes, and the fll
+    # block's supply then ramps from zero, as in the trim runs
+    try:
+        figures = deck_run(corner, name, "search_read", {**values, **nodes},
+                           names + ["fb_error", "strobed_sign"], stop=stop, seed=seed,
+                           render=fll_lock.seeded_deck)
+    except SimulationError:
+        log = corner.directory / f"{name}.log"
+        if not (log.is_file() and fll_lock.NO_OPERATING_POINT.search(log.read_text(errors="replace"))):
+            raise
+        print(f"{name}: no operating point, run again with the fll block's supply ramped")
+        try:
+            figures = deck_run(corner, name, "search_read", {**values, **nodes, "fll_ramp": 1},
+                               names + ["fb_error", "strobed_sign"], stop=stop, seed=seed,
+                               render=fll_lock.seeded_deck)
+        except SimulationError as error:
+            if not fll_lock.NO_OPERATING_POINT.search(log.read_text(errors="replace")):
+                raise
+            raise NoOperatingPoint(f"{name}: no operating point") from error
+    return {"differences": [figures[name] for name in names], "error": figures["fb_error"],
+            "sign": int(figures["strobed_sign"])}
 
 
-def search(corner):
-    """The sequencer's trim of every named seed, the latch and the search read's length."""
-    check_servo_deck((corner.root / "blocks/fll.sp").read_text(), (DECKS / "trim.sp").read_text())
+def read_cycles(integration):
+    """The whole read, from the band change to the synchronised sign, in reference cycles."""
+    return FAST_CYCLES + integration + STROBE_CYCLES
 
+
+class NoOperatingPoint(SimulationError):
+    pass
+
+
+def ring_reads(corner, dies, sigma, missing_allowed=False):
+    """Search reads on the ring one band step below and above the target for each die, a die
+    being (seed, code, settled nodes), and the shortest integration that clears twice the
+    latch's offset on every run. With missing_allowed, a run that finds no operating point is
+    listed and left out, and no integration is returned if any was left out."""
+    ring = corner.worker("ring_step")
+    read = fll_lock.ring_reader(ring)
+    band = band_choice.choose(read, TARGET).band
+    middle, changes = read_bands(band)
+    levels = {trial: read(trial, band_choice.SEARCH_LEVEL) for trial in (middle - 1, middle, middle + 1)}
+    corner.add([ring])
+    period = read_period(levels[middle])
+    jobs = [(f"read{seed}_{side}", search_read, (seed, code, settled, changes[side], period))
+            for seed, code, settled in dies for side in ("slow", "fast")]
+
+    def attempt(worker, *arguments):
+        try:
+            return search_read(worker, *arguments)
+        except NoOperatingPoint as error:
+            if not missing_allowed:
+                raise
+            return error
+
+    results = corner.parallel([(folder, attempt, arguments) for folder, _, arguments in jobs])
+    margin = MARGIN_FACTOR * LATCH_SIGMAS * sigma
+    runs, wrong, left_out = [], 0, []
+    for job, result in zip(jobs, results):
+        seed, side = job[2][0], "slow" if job[2][3] == changes["slow"] else "fast"
+        if isinstance(result, NoOperatingPoint):
+            left_out.append(f"seed{seed}_{side}")
+            continue
+        # a slow ring asks for a rise, and the output then climbs above its release level
+        runs.append((1 if side == "slow" else -1, result["differences"]))
+        wrong += result["sign"] != (1 if side == "slow" else 0)
+        print(f"read_error_pct_seed{seed}_{side} = {result['error'] * 100:.3f}")
+        print(f"read_strobed_sign_seed{seed}_{side} = {result['sign']}")
+    print(f"read_band = {middle}")
+    print(f"read_reference_mhz = {1e-6 / period:.3f}")
+    print(f"read_margin_mv = {margin * 1e3:.2f}")
+    print(f"read_wrong_signs = {wrong}")
+    print(f"read_without_operating_point = {len(left_out)}")
+    if left_out:
+        print(f"search read: no operating point for {' '.join(left_out)}, so no read length")
+        return None
+    try:
+        integration = shortest_read(runs, margin, 0)
+    except ValueError as error:
+        print(f"search read: {error}")
+        return None
+    print(f"search_integration_cycles = {integration}")
+    print(f"search_read_cycles = {read_cycles(integration)}")
+    return integration
+
+
+def trims_and_latch(corner):
+    """The sequencer's trim of every named seed and the strobed latch's offsets, printed."""
     latch = corner.parallel([(f"latch{seed}", latch_offset, (seed,)) for seed in mismatch.SEEDS])
     sigma, latch_worst = latch_spread(latch)
     for seed, offset in zip(mismatch.SEEDS, latch):
         print(f"latch_offset_mv_seed{seed} = {offset * 1e3:.3f}")
+    print(f"latch_sigma_mv = {sigma * 1e3:.3f}")
+    print(f"latch_worst_mv = {latch_worst * 1e3:.3f}")
+    return sigma
 
-    trims = corner.parallel([(f"seed{seed}", trim_search, (seed,)) for seed in mismatch.SEEDS])
-    for seed, trim in zip(mismatch.SEEDS, trims):
+
+def trim_figures(trims):
+    """Per-seed lines and the worst offsets before and after the search, printed."""
+    for trim in trims:
+        seed = trim["seed"]
         reads = " ".join(f"{code}:{sign}:{output * 1e3:+.1f}mV"
                          for code, sign, output in zip(trim["codes"], trim["signs"], trim["outputs"]))
         print(f"seed {seed}: reads {reads}")
         print(f"code_seed{seed} = {trim['code']}")
         print(f"before_pct_seed{seed} = {trim['before'] * 100:.4f}")
         print(f"after_pct_seed{seed} = {trim['after'] * 100:.4f}")
-        if trim["code"] != TRIM_MIDDLE:
-            step = (trim["before"] - trim["after"]) / (TRIM_MIDDLE - trim["code"])
-            print(f"step_pct_seed{seed} = {step * 100:.4f}")
     worst_before, _ = worst([trim["before"] for trim in trims])
     worst_after, index = worst([trim["after"] for trim in trims])
-
-    ring = corner.worker("ring_step")
-    read = fll_lock.ring_reader(ring)
-    band = band_choice.choose(read, TARGET).band
-    reads = {trial: read(trial, band_choice.SEARCH_LEVEL)
-             for trial in (band - 1, band, band + 1) if 0 <= trial < band_choice.BANDS}
-    corner.add([ring])
-    step = band_step(reads, band)
-    margin = MARGIN_FACTOR * LATCH_SIGMAS * sigma
-    jobs = [(f"search{seed}_{side}", search_read,
-             (seed, trim["code"], trim["settled"], sign * step))
-            for seed, trim in zip(mismatch.SEEDS, trims) for side, sign in (("slow", -1), ("fast", 1))]
-    outputs = corner.parallel(jobs)
-    # a slow fb asks for a rise, and the output then climbs above its release level
-    runs = [(1 if job[2][3] < 0 else -1, output) for job, output in zip(jobs, outputs)]
-    try:
-        search_cycles = shortest_read(runs, margin, SEARCH_SETTLE)
-    except ValueError as error:
-        # the read length is a figure of the plan, not a row, so the trim figures still print
-        # when no read of the deck's length clears the margin
-        print(f"search read: {error}")
-        search_cycles = None
-    declared = decks.declared((DECKS / "trim.sp").read_text())
-    trim_cycles = int(declared["settle"]) + int(declared["integrate"])
-
-    seed = mismatch.SEEDS[index]
     print(f"offset_before_pct = {abs(worst_before) * 100:.4f}")
     print(f"offset_after_pct = {abs(worst_after) * 100:.4f}")
-    print(f"worst_seed = {seed}")
-    print(f"latch_sigma_mv = {sigma * 1e3:.3f}")
-    print(f"latch_worst_mv = {latch_worst * 1e3:.3f}")
-    print(f"band = {band}")
-    print(f"band_step_pct = {step * 100:.3f}")
-    print(f"trim_read_cycles = {trim_cycles}")
-    if search_cycles is not None:
-        print(f"search_read_cycles = {search_cycles}")
-    entry = {"seed": seed, "code": trims[index]["code"],
-             **{name: trims[index]["settled"][node] for node, name in SETTLED_NODES.items()},
-             "offset_before_pct": abs(worst_before) * 100, "offset_after_pct": abs(worst_after) * 100,
-             "latch_sigma_mv": sigma * 1e3, "trim_read_cycles": trim_cycles}
-    if search_cycles is not None:
-        entry["search_read_cycles"] = search_cycles
+    print(f"worst_seed = {trims[index]['seed']}")
+    return trims[index], abs(worst_before), abs(worst_after)
+
+
+def search(corner):
+    """make fll-trim: the trim of every named seed, and the search read on the ring for each."""
+    check_servo_deck((corner.root / "blocks/fll.sp").read_text(), (DECKS / "trim.sp").read_text())
+    sigma = trims_and_latch(corner)
+    trims = corner.parallel([(f"seed{seed}", trim_search, (seed,)) for seed in mismatch.SEEDS])
+    chosen, before, after = trim_figures(trims)
+    integration = ring_reads(corner, [(trim["seed"], trim["code"], trim["settled"]) for trim in trims],
+                             sigma, missing_allowed=True)
+    declared = decks.declared((DECKS / "trim.sp").read_text())
+    entry = {"seed": chosen["seed"], "code": chosen["code"],
+             **{name: chosen["settled"][node] for node, name in SETTLED_NODES.items()},
+             "offset_before_pct": before * 100, "offset_after_pct": after * 100,
+             "latch_sigma_mv": sigma * 1e3,
+             "trim_read_cycles": int(declared["settle"]) + int(declared["integrate"])}
+    if integration is not None:
+        entry["search_integration_cycles"] = integration
+        entry["search_read_cycles"] = read_cycles(integration)
     return entry
+
+
+def check_table(entry, chosen, corner_name):
+    """The lock runs take the table's die, which must be the one this run's search found."""
+    if (entry["seed"], entry["code"]) != (chosen["seed"], chosen["code"]):
+        raise SimulationError(
+            f"model/fll_trim.toml gives seed {entry['seed']} on code {entry['code']} at "
+            f"{corner_name}, and this run's search gives seed {chosen['seed']} on code "
+            f"{chosen['code']}; run make fll-trim")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--search", action="store_true",
-                        help="trim every named seed by the sequencer's search and write the table")
+                        help="the search read on the ring for every named seed, and the table")
     parser.add_argument("--transistor", action="store_true",
                         help="lock runs from both sides with the ring and divider on transistors")
     parser.add_argument("--table", type=Path, default=fll_trim.TABLE)
@@ -357,26 +454,31 @@ def main(argv=None):
     corner = Corner()
     if args.search:
         fll_trim.write(corner.name, search(corner), args.table)
-    else:
-        # the search costs about 3e8 device-points a corner, so CI measures the offsets at the
-        # middle code alone, and the lock runs take the worst seed and its code from the table
-        # that make fll-trim writes, beside the offsets
-        entry = fll_trim.lookup(corner.name, args.table)
-        check_servo_deck((corner.root / "blocks/fll.sp").read_text(),
-                         (DECKS / "offset.sp").read_text())
-        settled = {node: entry[name] for node, name in SETTLED_NODES.items()}
-        offsets, lock = corner.worker("offsets"), corner.worker("lock")
-        with concurrent.futures.ThreadPoolExecutor(2) as pool:
-            before = pool.submit(offsets.parallel, [(f"offset{seed}", middle_offset, (seed,))
-                                                    for seed in mismatch.SEEDS])
-            locked = pool.submit(fll_lock.lock_figures, lock, entry["seed"], entry["code"],
-                                 settled, fll_lock.lock_kind(corner.name, args.transistor))
-        corner.add([offsets, lock])
-        before, _ = before.result(), locked.result()
-        for seed, offset in zip(mismatch.SEEDS, before):
-            print(f"before_pct_seed{seed} = {offset * 100:.4f}")
-        print(f"offset_before_pct = {abs(worst(before)[0]) * 100:.4f}")
-        print(f"offset_device_points = {offsets.device_points:.4e}")
+        print(corner.spent())
+        return 0
+
+    # the lock runs and the worst seed's read on the ring take the die of make fll-trim's
+    # table, so they run beside the search, which must then find the same die
+    entry = fll_trim.lookup(corner.name, args.table)
+    check_servo_deck((corner.root / "blocks/fll.sp").read_text(), (DECKS / "trim.sp").read_text())
+    settled = {node: entry[name] for node, name in SETTLED_NODES.items()}
+    parts = {name: corner.worker(name) for name in ("latch", "trim", "read", "lock")}
+    with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
+        latch = pool.submit(trims_and_latch, parts["latch"])
+        trims = pool.submit(parts["trim"].parallel, [(f"seed{seed}", trim_search, (seed,))
+                                                     for seed in mismatch.SEEDS])
+        locked = pool.submit(fll_lock.lock_figures, parts["lock"], entry["seed"], entry["code"],
+                             settled, fll_lock.lock_kind(corner.name, args.transistor))
+        sigma = latch.result()
+        reads = pool.submit(ring_reads, parts["read"], [(entry["seed"], entry["code"], settled)],
+                            sigma)
+        chosen, _, _ = trim_figures(trims.result())
+        reads.result()
+        locked.result()
+    corner.add(parts.values())
+    check_table(entry, chosen, corner.name)
+    for name, part in parts.items():
+        print(f"{name}_part_device_points = {part.device_points:.4e}")
     print(corner.spent())
     return 0
 

@@ -40,11 +40,15 @@ TRANSISTOR_RUNS = ("none", "slowest", "both")
 CLOSE = 13.05e-9
 LOCK_TIME = {"tt": 350e-9, "ss": 400e-9, "ff": 300e-9}
 TRANSISTOR_STEP = 5e-12
-MODEL_STEP = 5e-12
+# the fitted ring has no edges faster than the bench driver's, so its runs step at 10 ps with
+# the charge tolerance of the trim runs (FLL note, lock runs)
+MODEL_STEP = 10e-12
+MODEL_OPTIONS = ".options chgtol=1e-16"
 
 # ways into the lock deck's operating point, tried in order until one converges; at ff each of
 # them failed on some start that another one solved, and none adds a shunt
 OPERATING_POINT_OPTIONS = ("", ".options noopiter", ".options noopiter gmin=1e-13")
+TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed|"
                                 r"Transient solution failed")
 
@@ -199,18 +203,24 @@ def lock_starts(band, read, target=TARGET):
 
 def lock_deck(corner, values, seed):
     """The lock deck at the corner, with the seed's mismatch on the fll block alone."""
+    return seeded_deck(LOCK_DECK, corner, values, seed)
+
+
+def seeded_deck(path, corner, values, seed):
+    """A deck at the corner with the seed's mismatch on the fll block alone, since the ring's
+    own matching is the vco bench's."""
     try:
         if seed is None:
-            return decks.render(LOCK_DECK, corner, values)
-        title, netlist, control = decks.split(LOCK_DECK.read_text())
+            return decks.render(path, corner, values)
+        title, netlist, control = decks.split(Path(path).read_text())
         netlist = decks.set_parameters(netlist, values)
         definitions, top = decks.subcircuits_apart(decks.expanded(netlist, corner.root))
     except decks.DeckError as error:
-        raise SimulationError(f"lock.sp: {error}") from None
+        raise SimulationError(f"{Path(path).name}: {error}") from None
     top_lines = top.splitlines()
     found = [k for k, line in enumerate(top_lines) if line.split()[:1] == [FLL_INSTANCE]]
     if len(found) != 1:
-        raise SimulationError(f"lock.sp holds {len(found)} {FLL_INSTANCE} lines, one expected")
+        raise SimulationError(f"{Path(path).name} holds {len(found)} {FLL_INSTANCE} lines, one expected")
     definitions = corner.netlist.read_text() + "\n" + definitions
     try:
         definitions, top_lines[found[0]] = mismatch.apply(definitions, top_lines[found[0]], seed)
@@ -240,12 +250,13 @@ def ring_fit(corner, read, band):
     return fit_curve(levels, [read(band, level) for level in levels], corner.vdd)
 
 
-def lock_values(start, code, settled, fit, transistor, lock_time):
+def lock_values(start, code, settled, fit, transistor, lock_time, step=None):
     """Parameters of the lock deck for one start."""
     band, level, _ = start
     values = {"band": band, "ratio": RATIO, "code": code,
               "held": int(level == band_choice.SEARCH_LEVEL), "level": level, "close": CLOSE,
-              "tstop": CLOSE + lock_time, "tmax": TRANSISTOR_STEP if transistor else MODEL_STEP,
+              "tstop": CLOSE + lock_time,
+              "tmax": step or (TRANSISTOR_STEP if transistor else MODEL_STEP),
               "ring_model": 0 if transistor else 1}
     if not transistor:
         values.update({key: fit[key] for key in ("f0", "k1", "k2", "k3", "vc")})
@@ -257,7 +268,22 @@ def lock_values(start, code, settled, fit, transistor, lock_time):
 
 
 def lock_run(corner, seed, code, settled, start, fit, transistor):
-    """One lock run from a start band, and its figures over the run's last pairs of periods."""
+    """One lock run from a start band, and its figures over the run's last pairs of periods.
+    A fitted run that ngspice stops with too small a time step is made again at 5 ps."""
+    if transistor:
+        return _lock_run(corner, seed, code, settled, start, fit, True, TRANSISTOR_STEP, "")
+    try:
+        return _lock_run(corner, seed, code, settled, start, fit, False, MODEL_STEP, MODEL_OPTIONS)
+    except SimulationError:
+        log = corner.directory / "lock.log"
+        if not (log.is_file() and TOO_SMALL.search(log.read_text(errors="replace"))):
+            raise
+        print(f"lock run from band {start[0]}: time step too small at {MODEL_STEP * 1e12:.0f} ps, "
+              f"run again at {TRANSISTOR_STEP * 1e12:.0f} ps")
+        return _lock_run(corner, seed, code, settled, start, fit, False, TRANSISTOR_STEP, "")
+
+
+def _lock_run(corner, seed, code, settled, start, fit, transistor, step, extra):
     band = start[0]
     stop = CLOSE + LOCK_TIME[corner.name]
     # at ff the operating point fails from some of the trim's converter nodes, so the last
@@ -268,10 +294,11 @@ def lock_run(corner, seed, code, settled, start, fit, transistor):
         tries += [(options, {}, "the deck's") for options in OPERATING_POINT_OPTIONS]
     for options, nodes, source in tries:
         deck = lock_deck(corner, lock_values(start, code, nodes, fit, transistor,
-                                             LOCK_TIME[corner.name]), seed)
+                                             LOCK_TIME[corner.name], step), seed)
         title, rest = deck.split("\n", 1)
         try:
-            figures = corner.run("lock", f"{title}\n{options}\n{rest}", ["fll_power"], stops=[stop])
+            added = f"{options}\n{extra}" if extra else options
+            figures = corner.run("lock", f"{title}\n{added}\n{rest}", ["fll_power"], stops=[stop])
             break
         except SimulationError:
             log = corner.directory / "lock.log"

@@ -45,7 +45,7 @@ PULSE_LEAD = 20e-12
 RAMP = 200e-12
 DETECTOR_WAKE = 2e-9
 EDGE = 20e-12
-INTEGRATOR = "xfilter.xfilter.integrator"
+INTEGRATOR = "c1"
 FILTER_C1 = pll_model.LoopParams.c1_nominal
 FILTER_C2 = pll_model.LoopParams.c2_nominal
 RING_NETS = ("fb", "clk", "clkb", "outp", "outn", "vctrl")
@@ -57,15 +57,16 @@ VCO = "xvco vdd 0 vctrl b0 b1 b2 b3 band_fast outp outn vco"
 BUFFER = "xbuf vdd 0 outp outn clk clkb cml2cmos"
 DIVIDER = "xdiv vdd_div 0 clk n0 n1 n2 n3 n4 rst fb divider"
 BIAS = "xbias vdd 0 en ibias vbias vmid vlo vhi bias"
-DETECTOR = "xpfd vdd 0 ref fb up dn pfd"
+DETECTOR = "xpfd vdd 0 ref fb pfd_rst up dn pfd"
 PUMP = "xpump vdd 0 up dn icp0 icp1 icp2 icp3 icp4 icp5 en vbias vctrl pump"
-FILTER = "xfilter vdd 0 vctrl vmid hold fll_en filter"
-FLL = ("xfll vdd 0 ref fb fll_en fll_rst fll_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5"
+FILTER = "xfilter vdd 0 vctrl c1 vmid hold fll_en filter"
+FLL = ("xfll vdd 0 ref fb fll_en fll_rst fll_rst fll_strobe trim_en trim0 trim1 trim2 trim3 trim4 trim5"
        " trim6 trim7 vbias vmid vctrl fll_sign fll")
 BLOCKS = ("bias", "vco", "cml2cmos", "divider", "pfd", "pump", "filter", "fll")
 
 # levels of static inputs; only the nets that an instance above uses get a source
-STATIC_LEVELS = {"en": 1, "hold": 0, "fll_en": 0, "fll_rst": 1, "band_fast": 0, "trim_en": 0,
+STATIC_LEVELS = {"en": 1, "hold": 0, "fll_en": 0, "fll_rst": 1, "fll_strobe": 0, "pfd_rst": 0,
+                 "band_fast": 0, "trim_en": 0,
                  **{f"trim{k}": 0 for k in range(7)}, "trim7": 1}
 
 DRIVER = (Path(__file__).resolve().parent / "driver.sp").read_text()
@@ -207,7 +208,7 @@ Cfb fb 0 {{1f*wire_scale}}
 Cvctrl vctrl 0 {{1f*wire_scale}}
 {logic_sources(corner, "b", fit['band'], 4)}
 {logic_sources(corner, "icp", fit['code'], 6)}
-{static_sources(corner, BIAS, PUMP, FILTER)}
+{static_sources(corner, BIAS, DETECTOR, PUMP, FILTER)}
 {BIAS}
 {settling_detector(corner)[0]}
 {PUMP}

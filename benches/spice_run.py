@@ -268,12 +268,20 @@ class Corner:
         out.unlink()
         err.unlink()
         (self.directory / f"{name}.log").write_text(log)
+        # a run that fails still spent its points, so they count wherever its log gives them
+        spent, unread = 0, None
+        if stops:
+            try:
+                spent = device_points(log)
+            except SimulationError as error:
+                unread = error
+        self.device_points += spent
         if process.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited with {process.returncode}")
         check_log(log, pauses)
         check_reached(log, stops)
-        if stops:
-            self.device_points += device_points(log)
+        if unread:
+            raise unread
         self.last_log = log
         return parse_figures(log, expected)
 

@@ -1,8 +1,8 @@
-.subckt fll vdd vss ref fb en rst div_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias vmid vctrl fll_sign
+.subckt fll vdd vss ref fb en rst fll_div_rst strobe trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias vmid vctrl fll_sign
 
 * divide by two and phases
-xdivref vdd vss ref div_rst qref qbref div2
-xdivfb vdd vss fb div_rst qfb qbfb div2
+xdivref vdd vss ref fll_div_rst qref qbref div2
+xdivfb vdd vss fb fll_div_rst qfb qbfb div2
 xphref vdd vss qref ph1ref ph1bref ph2ref ph2bref nonoverlap
 xphfb vdd vss qselect ph1fb ph1bfb ph2fb ph2bfb nonoverlap
 
@@ -13,7 +13,7 @@ xtrim vdd vss trim_en qref qfb qselect capref capfb trim0 trim1 trim2 trim3 trim
 
 * comparator and sign
 xcmp vdd vss iref ifb en rst vmid vctrl out fll_comparator
-xsign vdd vss ref out rst fll_sign sign_latch
+xsign vdd vss strobe out rst fll_sign sign_latch
 
 * wire loads between cells
 Cqref qref 0 {1f*wire_scale}

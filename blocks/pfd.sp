@@ -1,3 +1,3 @@
-.subckt pfd vdd vss ref fb up dn
-xdetector vdd vss ref fb up dn phase_detector
+.subckt pfd vdd vss ref fb rst up dn
+xdetector vdd vss ref fb rst up dn phase_detector
 .ends

@@ -169,13 +169,13 @@ C {lab_pin.sym} 820 920 0 0 {name=l96 lab=vss}
 C {pfet.sym} 800 1080 0 0 {name=N25 model=pmos_lvt l=20n nfin=1}
 T {1 fin: clocks the restart sampler only} 830 1070 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 1050 0 0 {name=l97 lab=late}
-C {lab_pin.sym} 780 1080 0 0 {name=l98 lab=delay8}
+C {lab_pin.sym} 780 1080 0 0 {name=l98 lab=delay10}
 C {lab_pin.sym} 820 1110 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 820 1080 0 0 {name=l100 lab=vdd}
 C {nfet.sym} 800 1240 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
 T {1 fin: clocks the restart sampler only} 830 1230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 1210 0 0 {name=l101 lab=late}
-C {lab_pin.sym} 780 1240 0 0 {name=l102 lab=delay8}
+C {lab_pin.sym} 780 1240 0 0 {name=l102 lab=delay10}
 C {lab_pin.sym} 820 1270 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 820 1240 0 0 {name=l104 lab=vss}
 T {restart sampler} 1160 -300 0 0 0.3 0.3 {}
@@ -495,3 +495,27 @@ C {lab_pin.sym} 3220 1690 0 0 {name=l305 lab=fb}
 C {lab_pin.sym} 3180 1720 0 0 {name=l306 lab=fbq}
 C {lab_pin.sym} 3220 1750 0 0 {name=l307 lab=vss}
 C {lab_pin.sym} 3220 1720 0 0 {name=l308 lab=vss}
+C {pfet.sym} 3600 0 0 0 {name=N78 model=pmos_lvt l=20n nfin=1}
+T {1 fin: about 7 ps a stage at tt} 3630 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3620 -30 0 0 {name=l309 lab=delay9}
+C {lab_pin.sym} 3580 0 0 0 {name=l310 lab=delay8}
+C {lab_pin.sym} 3620 30 0 0 {name=l311 lab=vdd}
+C {lab_pin.sym} 3620 0 0 0 {name=l312 lab=vdd}
+C {nfet.sym} 3600 160 0 0 {name=N79 model=nmos_lvt l=20n nfin=1}
+T {1 fin: about 7 ps a stage at tt} 3630 150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3620 130 0 0 {name=l313 lab=delay9}
+C {lab_pin.sym} 3580 160 0 0 {name=l314 lab=delay8}
+C {lab_pin.sym} 3620 190 0 0 {name=l315 lab=vss}
+C {lab_pin.sym} 3620 160 0 0 {name=l316 lab=vss}
+C {pfet.sym} 3600 320 0 0 {name=N80 model=pmos_lvt l=20n nfin=1}
+T {1 fin: about 7 ps a stage at tt} 3630 310 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3620 290 0 0 {name=l317 lab=delay10}
+C {lab_pin.sym} 3580 320 0 0 {name=l318 lab=delay9}
+C {lab_pin.sym} 3620 350 0 0 {name=l319 lab=vdd}
+C {lab_pin.sym} 3620 320 0 0 {name=l320 lab=vdd}
+C {nfet.sym} 3600 480 0 0 {name=N81 model=nmos_lvt l=20n nfin=1}
+T {1 fin: about 7 ps a stage at tt} 3630 470 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3620 450 0 0 {name=l321 lab=delay10}
+C {lab_pin.sym} 3580 480 0 0 {name=l322 lab=delay9}
+C {lab_pin.sym} 3620 510 0 0 {name=l323 lab=vss}
+C {lab_pin.sym} 3620 480 0 0 {name=l324 lab=vss}

@@ -7,16 +7,17 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=vctrl}
+C {iopin.sym} -400 -350 0 0 {name=p7 lab=c1}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=vmid}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=hold}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=fll_en}
 C {res.sym} 0 0 0 0 {name=R1 value=9k}
 T {zero at 0.8 MHz} 30 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=integrator}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=c1}
 C {cap.sym} 300 0 0 0 {name=C1 value=22p}
 T {C1/C2 = 24} 330 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=integrator}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=c1}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=vss}
 C {cap.sym} 600 0 0 0 {name=C2 value=0.9p}
 T {pole at 20 MHz} 630 -10 0 0 0.15 0.15 {}
@@ -50,13 +51,13 @@ C {nfet.sym} 300 240 0 0 {name=N5 model=nmos_slvt l=20n nfin=64}
 T {64 fins: C1 settles in 50 ns} 330 230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 210 0 0 {name=l23 lab=vmid}
 C {lab_pin.sym} 280 240 0 0 {name=l24 lab=hold}
-C {lab_pin.sym} 320 270 0 0 {name=l25 lab=integrator}
+C {lab_pin.sym} 320 270 0 0 {name=l25 lab=c1}
 C {lab_pin.sym} 320 240 0 0 {name=l26 lab=vss}
 C {pfet.sym} 600 240 0 0 {name=N6 model=pmos_slvt l=20n nfin=64}
 T {64 fins: C1 settles in 50 ns} 630 230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 210 0 0 {name=l27 lab=vmid}
 C {lab_pin.sym} 580 240 0 0 {name=l28 lab=hold_b}
-C {lab_pin.sym} 620 270 0 0 {name=l29 lab=integrator}
+C {lab_pin.sym} 620 270 0 0 {name=l29 lab=c1}
 C {lab_pin.sym} 620 240 0 0 {name=l30 lab=vdd}
 C {nfet.sym} 900 240 0 0 {name=N7 model=nmos_slvt l=20n nfin=8}
 T {8 fins: C2 settles with C1} 930 230 0 0 0.15 0.15 {}
@@ -74,11 +75,11 @@ C {nfet.sym} 1500 240 0 0 {name=N9 model=nmos_slvt l=20n nfin=8}
 T {8 fins: 0.7 kOhm against 9 kOhm} 1530 230 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 210 0 0 {name=l39 lab=vctrl}
 C {lab_pin.sym} 1480 240 0 0 {name=l40 lab=fll_en}
-C {lab_pin.sym} 1520 270 0 0 {name=l41 lab=integrator}
+C {lab_pin.sym} 1520 270 0 0 {name=l41 lab=c1}
 C {lab_pin.sym} 1520 240 0 0 {name=l42 lab=vss}
 C {pfet.sym} 0 480 0 0 {name=N10 model=pmos_slvt l=20n nfin=8}
 T {8 fins: 0.7 kOhm against 9 kOhm} 30 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 450 0 0 {name=l43 lab=vctrl}
 C {lab_pin.sym} -20 480 0 0 {name=l44 lab=fll_en_b}
-C {lab_pin.sym} 20 510 0 0 {name=l45 lab=integrator}
+C {lab_pin.sym} 20 510 0 0 {name=l45 lab=c1}
 C {lab_pin.sym} 20 480 0 0 {name=l46 lab=vdd}

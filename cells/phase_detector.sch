@@ -8,6 +8,7 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=ref}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=fb}
+C {ipin.sym} -400 -330 0 0 {name=p7 lab=rst}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=up}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=dn}
 C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
@@ -182,13 +183,13 @@ C {pfet.sym} 1200 960 0 0 {name=N29 model=pmos_lvt l=20n nfin=2}
 T {2 fins: local logic load} 1230 950 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 930 0 0 {name=l113 lab=both_b}
 C {lab_pin.sym} 1180 960 0 0 {name=l114 lab=up}
-C {lab_pin.sym} 1220 990 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 1220 990 0 0 {name=l115 lab=both_supply}
 C {lab_pin.sym} 1220 960 0 0 {name=l116 lab=vdd}
 C {pfet.sym} 1500 960 0 0 {name=N30 model=pmos_lvt l=20n nfin=2}
 T {2 fins: local logic load} 1530 950 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 930 0 0 {name=l117 lab=both_b}
 C {lab_pin.sym} 1480 960 0 0 {name=l118 lab=dn}
-C {lab_pin.sym} 1520 990 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 1520 990 0 0 {name=l119 lab=both_supply}
 C {lab_pin.sym} 1520 960 0 0 {name=l120 lab=vdd}
 C {nfet.sym} 0 1200 0 0 {name=N31 model=nmos_lvt l=20n nfin=2}
 T {2 fins: local logic load} 30 1190 0 0 0.15 0.15 {}
@@ -214,3 +215,15 @@ C {lab_pin.sym} 920 1170 0 0 {name=l133 lab=reset}
 C {lab_pin.sym} 880 1200 0 0 {name=l134 lab=both_b}
 C {lab_pin.sym} 920 1230 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 920 1200 0 0 {name=l136 lab=vss}
+C {pfet.sym} 1200 1200 0 0 {name=N35 model=pmos_lvt l=20n nfin=4}
+T {4 fins: rst header, keeps the 2-fin pull-up's strength} 1230 1190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 1170 0 0 {name=l137 lab=both_supply}
+C {lab_pin.sym} 1180 1200 0 0 {name=l138 lab=rst}
+C {lab_pin.sym} 1220 1230 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 1220 1200 0 0 {name=l140 lab=vdd}
+C {nfet.sym} 1500 1200 0 0 {name=N36 model=nmos_lvt l=20n nfin=1}
+T {1 fin: static clear, least load on both_b} 1530 1190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 1170 0 0 {name=l141 lab=both_b}
+C {lab_pin.sym} 1480 1200 0 0 {name=l142 lab=rst}
+C {lab_pin.sym} 1520 1230 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 1520 1200 0 0 {name=l144 lab=vss}

@@ -42,20 +42,20 @@ Blocks
      - vdd vss clk n0 n1 n2 n3 n4 rst fb
    * - ``pfd``
      - ``pfd``
-     - vdd vss ref fb up dn
+     - vdd vss ref fb rst up dn
    * - ``pump``
      - ``charge_pump``
      - vdd vss up dn icp0 icp1 icp2 icp3 icp4 icp5 en vref vctrl
    * - ``filter``
      - ``loop_filter``
-     - vdd vss vctrl vmid hold fll_en
+     - vdd vss vctrl c1 vmid hold fll_en
    * - ``bias``
      - ``bias_gen``
      - vdd vss en ibias vbias vmid vlo vhi
    * - ``fll``
      - ``f2i``, ``fll_comparator``, ``fll_trim``, ``div2``, ``nonoverlap``, ``sign_latch``
-     - vdd vss ref fb en rst div_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias
-       vmid vctrl fll_sign
+     - vdd vss ref fb en rst fll_div_rst strobe trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6
+       trim7 vbias vmid vctrl fll_sign
 
 Results
 -------
@@ -158,21 +158,25 @@ following rules.
 
 At reset the bias starts, the FLL offset is trimmed with both converters on ref/2, and a binary
 band search reads ``fll_sign`` with ``vctrl`` and the filter's C1 node held at mid-supply, the FLL
-open and the pump off. Each read restarts the divider and both /2 stages on a reference edge,
-holds the comparator in reset while the converters settle, and releases it for the read's
-integration window: a trim read settles for 8 cycles and integrates for 24. The FLL then closes
-with R bypassed, and once it has settled to its residue the window check steps the band by one
-wherever ``vctrl`` lies outside 0.40 to 0.60 VDD. At hand-over the divider restarts on a
-reference edge, the FLL and the R bypass open, and the pump starts on the reference edge after
-the release. The detector's up flop is set by the release edge itself, which has no feedback
-edge to pair with, and the first feedback edge pairs with the next reference edge.
+open and the pump off. A trim read holds the comparator in reset for 8 cycles while the
+converters settle, integrates for 24 and strobes the sign latch once (``strobe``) on the edge
+that ends the window; it restarts neither the divider nor the FLL's /2 stages. A search read
+changes the band with ``band_fast`` high and, on the same reference edge, restarts the divider
+(``div_rst``) and the FLL's /2 stages (``fll_div_rst``) for one cycle; the comparator integrates
+from the end of ``band_fast`` and is strobed once. Each read then waits two cycles for the
+logic's synchroniser. The FLL then closes with R bypassed, and once it has settled to its residue
+the window check steps the band by one wherever the filter's C1 node (``c1``) lies outside 0.40
+to 0.60 VDD. At hand-over the logic asserts ``div_rst``, which holds the divider and clears both
+of the detector's flops (the ``pfd`` block's ``rst``), opens the FLL and the R bypass, sets
+``cp_en`` and releases ``div_rst`` on a reference edge, so that the detector's first pulse
+starts at the first feedback edge.
 
 The divider holds the state that it enters on an output edge, so its first feedback edge after a
 release on one reference edge comes one count later, 0.12 to 0.49 ns after the next reference
 edge at bins 0 and 6 and every corner on the schematic (``divider`` bench, restart phase rows).
-The ring's phase at release spreads that edge over one output period. The FLL's ``div_rst``
-restarts its two divide-by-two stages with the divider, one reference cycle before its
-comparator's ``rst`` falls when it closes. While the FLL holds ``vctrl``, the node carries a
+The ring's phase at release spreads that edge over one output period. The FLL's ``fll_div_rst``
+restarts its two divide-by-two stages, with the divider at a search read, one reference cycle
+before its comparator's ``rst`` falls when it closes. While the FLL holds ``vctrl``, the node carries a
 triangle at the /2 rate (8 ns) of 5.9 mV peak-to-peak at tt, 2.1 mV at ss and 10.5 mV at ff, and
 the filter's C1 node 0.6 to 1.5 mV, at most 0.05% of f (``fll_lock`` design runs, schematic; the
 ``fll`` bench prints both).
@@ -196,7 +200,7 @@ offset trim searches the 8-bit code of ``fll_trim`` on ``fll_sign`` with ``trim_
 puts both converters on ref/2, most significant bit first, and a read that latches 1 clears its
 bit. Code 128 is the middle, and a higher code raises the reference converter's current. The sign
 latch compares the comparator's output with the level that the output had when ``rst`` was
-released.
+released, once for each strobe, and holds ``fll_sign`` until the next strobe.
 
 The FLL's comparator is held in reset while the FLL is open and no read is in progress, and for
 at least three reference cycles when the FLL closes. A single cycle leaves its summing node about

@@ -446,3 +446,122 @@ CI, entered with the change made and the run that covers each.
      - major
      - As row 39; every bench prints its device-points and CPU.
      - the README's CI record
+
+Review of the sequencer's interfaces
+------------------------------------
+
+The trim, restart and band range work was read against the plan's Operation and Logic sections,
+with the landed block ports, decks and tables, before the control logic is written, and the
+plan's repairs were read once more against the specification. A short deck of the kit's register
+checked finding 44. The rows below are its findings with the change made and the run that covers
+each; rows that the control logic or the model bench will cover say so and stay pending with
+those benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - The pending row ``restart_register_netlist`` blamed signoff's netlist of DFFHQNx1. The
+       deck instantiated the cell in the CDL's port order, while signoff serves the kit's SPICE
+       netlist (VSS VDD CLK D QN), and the renamed schematic copy left the register's
+       parasitics out of the restart phase.
+     - major
+     - The restart deck instantiates ``DFFHQNx1_ASAP7_75t_R`` by its own name in the SPICE
+       order with its supply ramped from zero; the renaming script and the row are gone.
+     - ``divider`` bench, rows restart_phase_min and restart_phase_max
+   * - 45
+     - The sign latch was clocked on every reference edge, and each decision kicked its
+       sampled reference, so the latch read 7.8 to 8.2 mV of spread and no search read of up
+       to 20 cycles cleared it at ss.
+     - major
+     - ``sign_latch`` is clocked by the block's ``strobe`` (the logic's ``fll_strobe``) once at
+       the end of each read. The latch deck samples its reference afresh for two cycles before
+       every decision. That deck then showed that the NAND latch's swing favoured the last
+       decision by 1.3 to 3.3 mV, and two 1-fin inverters a side now carry ``set`` and
+       ``reset`` to it.
+     - ``fll`` bench, ``latch_sigma_mv`` and the search read at every corner
+   * - 46
+     - One ``div_rst`` restarted the divider and the FLL's /2 stages, so a background trim
+       read would restart a locked PLL.
+     - critical
+     - The FLL's /2 stages restart on their own port ``fll_div_rst``, and a trim read, with both
+       converters on ref/2, restarts neither. The trim deck pulses ``fll_div_rst`` once at the
+       start and no restart between reads. The shadow register of the background trim is the
+       logic's.
+     - ``fll`` bench trim runs; pending: the logic bench's background trim cases
+   * - 47
+     - The pump codes are one table per corner, which the logic cannot know, and a die one sigma
+       slow can end on a band with no code.
+     - major
+     - One table keyed by speed bin, band and half, filled by the model bench over the corners
+       and band currents shifted by ± 3 sigma. Not built here.
+     - pending: the model bench's bandwidth and margin rows
+   * - 48
+     - The filter had no C1 node for the monitor, which would read ``vctrl`` with the FLL's
+       ripple on it.
+     - major
+     - ``loop_filter`` and ``filter`` bring C1's node out as ``c1``, with 1 fF. The lock, search
+       read, pump and loop decks hold the new port.
+     - the lock runs' C1 ripple in the ``fll`` bench; pending: the monitor cell and the logic
+       bench's window cases
+   * - 49
+     - A search read was costed as its integration alone, and its deck drove an ideal ``fb``.
+     - major
+     - ``benches/fll/search_read.sp`` runs the read on the ring, buffer and divider: the band
+       steps by two across the target with ``band_fast`` high for 7 cycles, the divider and the
+       /2 stages restart on that edge, the comparator integrates from the end of
+       ``band_fast`` and is strobed once. The bench prints the shortest integration with twice
+       three sigma of the latch to spare and the whole read to the synchronised sign.
+     - ``fll`` bench for the worst seed at every corner, ``make fll-trim`` for every seed
+   * - 50
+     - The PFD had no reset, so the up flop set while ``fb`` was held would start the PLL up to
+       1 ns off at hand-over.
+     - major
+     - ``pfd`` takes ``rst`` (the logic's ``div_rst``), which clears both flops while the
+       divider is held.
+     - ``divider`` bench, own row handover_up_pulse; pending: the model's detector state and
+       the logic bench's hand-over case
+   * - 51
+     - The trim after search was not measured in CI, and its decks aborted at 10 ps.
+     - critical
+     - The aborts came from ngspice's charge tolerance and from trim levels stepped with no
+       breakpoint. The deck schedules every level change as a source edge and runs at 80 ps
+       with ``chgtol=1e-16`` (within 0.011% of 5 ps on seed 23 at tt), then with ``xmu=0.4``,
+       then at 5 ps, where ngspice stops a run with too small a time step.
+     - ``fll`` bench, row fll_offset_after at every corner
+   * - 52
+     - The background trim's trial codes never reach the bank.
+     - major
+     - The bank takes the shadow's trial code only during a background read. Logic, not built
+       here.
+     - pending: the logic bench's background trim cases
+   * - 53
+     - A bin change during the trim at reset leaves a half-searched code.
+     - major
+     - A valid bit set by a complete search; a bin change waits for it. Logic, not built here.
+     - pending: the logic bench's cases of a bin change and a reset during the trim
+   * - 54
+     - The ``fll`` bench's budget with the trim and the on-ring read in CI.
+     - major
+     - The offset before trim comes from each seed's trim run at the middle code, with no
+       separate offset run; the on-ring read runs for the table's worst seed; the lock runs are
+       as before. The bench prints its device-points by part.
+     - the device-points that each bench prints and the README's CI record
+   * - 55
+     - The band-current trim was set at cold start alone.
+     - major
+     - Set when a window check at any bin asks beyond band 0 or 15, after the specification's
+       rows are built.
+     - pending: the ``vco`` seed rows and the logic bench's unreachable-bin case
+   * - 56
+     - The FLL's residue follows its output level, 0.12% per 100 mV.
+     - minor
+     - Higher output resistance in the comparator's mirrors, after the specification's rows are
+       built; the model bench takes the measured residue at each end of the window until then.
+     - ``fll`` bench, the two lock runs at both ends of the window

@@ -168,13 +168,47 @@ def test_trim_deck_check_catches_a_changed_block():
     with pytest.raises(SimulationError, match="differs"):
         fll_bench.check_servo_deck(block.replace("capref capfb trim0", "capfb capref trim0"), deck)
     with pytest.raises(SimulationError, match="ports"):
-        fll_bench.check_servo_deck(block.replace(" div_rst trim_en", " trim_en"), deck)
+        fll_bench.check_servo_deck(block.replace(" strobe trim_en", " trim_en"), deck)
     with pytest.raises(SimulationError):
         fll_bench.check_servo_deck(block, deck.replace("fll_servo", "fll_copy"))
 
 
 def test_deck_stops_follow_the_decks():
-    assert fll_bench.deck_stop("latch") == pytest.approx(2e-9 + 10 * 4e-9)
-    assert fll_bench.deck_stop("trim") == pytest.approx(1e-9 + (14 + 8 * 33 + 10) * 4e-9)
-    assert fll_bench.deck_stop("search_read", {"settle": 4, "integrate": 12}) == pytest.approx(
-        1e-9 + 16 * 4e-9 + 1e-9)
+    assert fll_bench.deck_stop("latch") == pytest.approx(12e-9 + 10 * 12e-9)
+    assert fll_bench.deck_stop("trim") == pytest.approx(1e-9 + (14 + 8 * 35 + 10) * 4e-9)
+    assert fll_bench.deck_stop("search_read", {"integrate": 12, "period": "4.1e-09"}) == pytest.approx(
+        1e-9 + (2 + 7 + 12) * 4.1e-9 + 50e-12 + 1e-9)
+
+
+def test_read_bands_cross_the_middle_band():
+    assert fll_bench.read_bands(9) == (9, {"slow": (10, 8), "fast": (8, 10)})
+    assert fll_bench.read_bands(15) == (14, {"slow": (15, 13), "fast": (13, 15)})
+    assert fll_bench.read_bands(0) == (1, {"slow": (2, 0), "fast": (0, 2)})
+
+
+@pytest.mark.parametrize("band", [-1, 16])
+def test_read_bands_rejects_a_band_outside_the_range(band):
+    with pytest.raises(ValueError):
+        fll_bench.read_bands(band)
+
+
+def test_read_period_puts_the_ring_on_its_target():
+    assert fll_bench.read_period(4.75e9) == pytest.approx(4e-9)
+    assert fll_bench.read_period(5.0e9, ratio=10) == pytest.approx(2e-9)
+    assert fll_bench.read_period(4.7e9) == pytest.approx(4043e-12, abs=1e-16)
+    for bad in (0.0, -4.75e9, float("nan")):
+        with pytest.raises(ValueError):
+            fll_bench.read_period(bad)
+
+
+def test_read_cycles_adds_band_fast_strobe_and_synchroniser():
+    assert fll_bench.read_cycles(11) == 21
+    assert fll_bench.read_cycles(17) == 27
+
+
+def test_check_table_wants_the_same_die():
+    fll_bench.check_table({"seed": 37, "code": 126}, {"seed": 37, "code": 126}, "tt")
+    with pytest.raises(SimulationError, match="make fll-trim"):
+        fll_bench.check_table({"seed": 37, "code": 126}, {"seed": 37, "code": 125}, "tt")
+    with pytest.raises(SimulationError, match="make fll-trim"):
+        fll_bench.check_table({"seed": 37, "code": 126}, {"seed": 11, "code": 126}, "tt")

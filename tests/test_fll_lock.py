@@ -313,7 +313,7 @@ def test_lock_deck_no_shunt_and_filter_started_on_one_side(tmp_path):
     assert "rshunt" not in deck and "gmin" not in deck
     initial = " ".join(line for line in fll_lock.LOCK_DECK.read_text().lower().splitlines()
                        if line.startswith((".ic", "+ v(")))
-    assert "xfilter.xfilter.integrator" in initial
+    assert "v(c1)" in initial
     assert "v(vctrl)" not in initial
 
 

@@ -87,10 +87,17 @@ def test_settling_detector_at_ff_ramps_instead_of_a_start():
     corner = FakeCorner()
     corner.name = "ff"
     deck = loop_bench.settling_deck(corner, FIT, 0.3777, -0.0375, 1e-6)
-    assert "xpfd vdd_pfd 0 ref fb up dn pfd" in deck
+    assert "xpfd vdd_pfd 0 ref fb pfd_rst up dn pfd" in deck
     assert "vddpfd vdd_pfd 0 pwl(0 0" in deck
     assert "v(up)" not in deck.split(".control")[0]
-    assert "xpfd vdd 0 ref fb up dn pfd" in decks()["settle"]
+    assert "xpfd vdd 0 ref fb pfd_rst up dn pfd" in decks()["settle"]
+
+
+@pytest.mark.parametrize("name", ["settle", "transistor"])
+def test_detector_clear_is_held_low(name):
+    deck = decks()[name]
+    assert "Vpfd_rstsrc pfd_rst_drive 0 0.0" in deck
+    assert "Rpfd_rst pfd_rst_drive pfd_rst 1k" in deck
 
 
 def largest_step(name):

@@ -265,3 +265,22 @@ def test_code_sources_drive_each_bit_through_a_gate_resistance():
     assert "vicp1src icp1_drive 0 0.0" in text
     assert "ricp3 icp3_drive icp3 1k" in text
     assert pump_bench.PUMP_CODE_PORTS == "icp0 icp1 icp2 icp3 icp4 icp5"
+
+
+def test_block_instances_match_their_ports():
+    class Corner:
+        vdd = 0.7
+
+    ports = {}
+    for block in pump_bench.BLOCKS:
+        text = (Path(__file__).resolve().parents[1] / "blocks" / f"{block}.sp").read_text()
+        words = text.split(".subckt", 1)[1].split("\n", 1)[0].split()
+        ports[words[0]] = words[1:]
+    top = pump_bench.switching_top(Corner(), 31, pump_bench.OFFSETS)
+    instances = [line.split() for line in top.splitlines() if line.startswith("x")]
+    assert {words[-1] for words in instances} == set(ports)
+    for words in instances:
+        assert len(words) - 2 == len(ports[words[-1]])
+    detector = next(words for words in instances if words[-1] == "pfd")
+    assert detector[ports["pfd"].index("rst") + 1] == "low"
+    assert "rlow low_in low 1k" in top

@@ -3,8 +3,7 @@ divider: first feedback edge after restarts released by the reference, at bins 0
 .include $ROOT/blocks/divider.sp
 .include $ROOT/benches/driver.sp
 .include $ROOT/benches/load.sp
-.include $ROOT/build/kit/logic_register.sp
-.options method=trap
+.options method=trap klu
 
 .param ratio=13
 .param fref=250meg
@@ -39,13 +38,14 @@ xclock_load vdd_load 0 clk load
 vassert assert_edge 0 pulse(0 {vdd} 1u 20p 20p 0.2n 1u)
 vrelease reference_source assert_edge pulse(0 {vdd} 1u 20p 20p 0.2n 1u)
 xreference vdd_drive 0 reference_source ref driver
-vdata data_source 0 pulse(0 {vdd} 1u 20p 20p 4.5n 1u)
+vdata data_source 0 pulse(0 {vdd} 1u 20p 20p 1u 2u)
 xdata vdd_drive 0 data_source data driver
+Cdata data 0 {1f*wire_scale}
 
-* the logic's output register, the kit's DFFHQNx1 from its schematic netlist, since with its
-* extracted netlist the run stopped on a time step too small; its output is inverted, so a low
+* the logic's output register, the kit's DFFHQNx1 with its extracted parasitics; its ports run
+* in the order of the kit's SPICE netlist, not of its CDL, and its output is inverted, so a low
 * input asserts the restart
-xregister ref data rst vdd_logic vss_logic logic_register
+xregister vss_logic vdd_logic ref data rst DFFHQNx1_ASAP7_75t_R
 vlogic_ground vss_logic 0 0
 Crst rst 0 {1f*wire_scale}
 
@@ -90,28 +90,10 @@ let failures = 0
 foreach ratio 13 19
   let ratio_now = $ratio
   let period = 1/(ratio_now*fref*(1 + residue))
-  let tstop = 0.8n + restarts*(held + period + reference_period + 0.75n)
+  let tstop = 0.8n + held + period + reference_period + 0.75n
   alterparam ratio = $ratio
-  reset
-  destroy all
-  let tnext = 0.8n
-  delete all
-  stop when time > $&tnext
-  tran $&tstep $&tstop 0 $&tstep
-
-  * the clock's own grid of falling edges at the divider
-  let grid = -1
-  let grid_end = -1
-  meas tran grid when v(clk)=$&half fall=1 td=0.2n
-  meas tran grid_end when v(clk)=$&half fall=2 td=0.2n
-  let measured_period = grid_end - grid
-  if grid < 0 | grid_end < 0 | abs(measured_period/period - 1) > 0.01
-    echo "error: the ring clock does not run at ratio $ratio"
-    let failures = failures + 1
-  end
 
   let k = 1
-  let now = tnext
   while k <= restarts
     if ratio_now = 13 & k = 1
       let target = early_check
@@ -122,18 +104,48 @@ foreach ratio 13 19
         let target = (early + late)/2
       end
     end
-    let assert_time = now + 50p
+
+    * each restart runs from the supply ramp in a transient of its own, so the register's input
+    * only rises; a falling input stopped the kit's extracted register with a time step too
+    * small at tt and ff
+    reset
+    destroy all
+    let tnext = 0.8n
+    delete all
+    stop when time > $&tnext
+    tran $&tstep $&tstop 0 $&tstep
+
+    * the clock's own grid of falling edges at the divider
+    let grid = -1
+    let grid_end = -1
+    meas tran grid when v(clk)=$&half fall=1 td=0.2n
+    meas tran grid_end when v(clk)=$&half fall=2 td=0.2n
+    let measured_period = grid_end - grid
+    if grid < 0 | grid_end < 0 | abs(measured_period/period - 1) > 0.01
+      echo "error: the ring clock does not run at ratio $ratio"
+      let failures = failures + 1
+    end
+
+    let assert_time = tnext + 50p
     let wanted = assert_time + held + launch
     let edges = ceil((wanted - target - grid)/period)
     let release_time = grid + edges*period + target - launch
     let data_time = assert_time + held/2
     alter @vassert[pulse] = [ 0 $&level $&assert_time 20p 20p 0.2n 1u ]
     alter @vrelease[pulse] = [ 0 $&level $&release_time 20p 20p 0.2n 1u ]
-    alter @vdata[pulse] = [ 0 $&level $&data_time 20p 20p 4.5n 1u ]
+    alter @vdata[pulse] = [ 0 $&level $&data_time 20p 20p 1u 2u ]
     let now = release_time + reference_period + 0.65n
     delete all
     stop when time > $&now
     resume
+    inventory
+    rusage tranpoints
+    let reached_time = time[length(time) - 1]
+    echo "stop_reached = $&reached_time"
+    if reached_time < now
+      echo "error: restart $&k at ratio $ratio stopped short"
+      let failures = failures + 1
+    end
 
     * the release edge at the register, the restart at the divider and the first feedback edge
     let reference_edge = -1
@@ -164,12 +176,6 @@ foreach ratio 13 19
     end
     let k = k + 1
   end
-  delete all
-  resume
-  inventory
-  rusage tranpoints
-  let reached_time = time[length(time) - 1]
-  echo "stop_reached = $&reached_time"
 end
 
 echo "restart_failures = $&failures"

@@ -57,8 +57,8 @@ vdd_fll vdd_fll 0 {vdd}
 vdd_drive vdd_drive 0 {vdd}
 
 * reference, restarts and loop switches through logic drivers
-* the logic acts just after a reference edge, and the divider restarts one reference period
-* before the loop closes; the comparator stays in reset while the loop is open, which also
+* the logic acts just after a reference edge, and the divider and the fll's /2 stages restart
+* one reference period before the loop closes; the comparator stays in reset while the loop is open, which also
 * gives the sign latch's sampled node a path at the operating point
 vref_level ref_level 0 pulse(0 {vdd} 1n 20p 20p {0.5/fref - 20p} {1/fref})
 xref vdd_drive 0 ref_level ref driver
@@ -66,6 +66,7 @@ vrst_level rst_level 0 pwl(0 {vdd} {close} {vdd} {close + 20p} 0)
 xrst vdd_drive 0 rst_level rst driver
 vdiv_rst_level div_rst_level 0 pwl(0 {vdd} {restart} {vdd} {restart + 20p} 0)
 xdiv_rst vdd_drive 0 div_rst_level div_rst driver
+xfll_div_rst vdd_drive 0 div_rst_level fll_div_rst driver
 ven_level en_level 0 pwl(0 0 {close} 0 {close + 20p} {vdd})
 xen vdd_drive 0 en_level en driver
 vhold_level hold_level 0 pwl(0 {held*vdd} {close} {held*vdd} {close + 20p} 0)
@@ -110,6 +111,7 @@ vlow low_level 0 0
 vhigh high_level 0 {vdd}
 Rband_fast low_level band_fast {1k*res_scale}
 Rtrim_en low_level trim_en {1k*res_scale}
+Rstrobe low_level strobe {1k*res_scale}
 Rfll_en high_level fll_en {1k*res_scale}
 Rbias_en high_level bias_en {1k*res_scale}
 
@@ -135,11 +137,13 @@ Cwire_clkb clkb 0 {1f*wire_scale}
 * loop
 xbias vdd 0 bias_en ibias vbias vmid vlo vhi bias
 Ribias ibias 0 {10k*res_scale}
-xfilter vdd 0 vctrl vmid hold fll_en filter
-xfll vdd_fll 0 ref fb en rst div_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias vmid vctrl fll_sign fll
+xfilter vdd 0 vctrl c1 vmid hold fll_en filter
+xfll vdd_fll 0 ref fb en rst fll_div_rst strobe trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias vmid vctrl fll_sign fll
 Cwire_ref ref 0 {1f*wire_scale}
 Cwire_rst rst 0 {1f*wire_scale}
 Cwire_div_rst div_rst 0 {1f*wire_scale}
+Cwire_fll_div_rst fll_div_rst 0 {1f*wire_scale}
+Cwire_strobe strobe 0 {1f*wire_scale}
 Cwire_en en 0 {1f*wire_scale}
 Cwire_hold hold 0 {1f*wire_scale}
 Cwire_fb fb 0 {1f*wire_scale}
@@ -154,14 +158,14 @@ Cwire_fll_sign fll_sign 0 {1f*wire_scale}
 .ic v(xfll.xconvref.hold)={held_ref} v(xfll.xconvfb.hold)={held_fb}
 + v(xfll.gref)={gate_ref} v(xfll.gfb)={gate_fb}
 .if (held == 0)
-.ic v(xfilter.xfilter.integrator)={level*vdd}
+.ic v(c1)={level*vdd}
 .endif
 
 .csparam tmax={tmax}
 .csparam tstop={tstop}
 .csparam close={close}
 .csparam supply_voltage={vdd}
-.save v(fb) v(vctrl) v(xfilter.xfilter.integrator) i(vdd_fll)
+.save v(fb) v(vctrl) v(c1) i(vdd_fll)
 
 .control
 tran $&tmax $&tstop 0 $&tmax
@@ -169,7 +173,7 @@ inventory
 rusage tranpoints
 let reached_time = time[length(time) - 1]
 echo "stop_reached = $&reached_time"
-wrdata lock_wave.txt v(fb) v(vctrl) v(xfilter.xfilter.integrator)
+wrdata lock_wave.txt v(fb) v(vctrl) v(c1)
 meas tran supply avg i(vdd_fll) from=$&close to=$&tstop
 let fll_power = -supply*supply_voltage
 echo "fll_power = $&fll_power"

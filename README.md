@@ -137,10 +137,10 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
 | `make pump-code` | the pump code that centres each bin, band and window half against the loop model at tt, ss and ff, written to `model/pump_codes.toml`, outside CI |
 | `make vco-decks` | runs each plain deck of the `vco` bench (`benches/vco/`) by itself at typical with its default parameters, outside CI |
-| `make fll-trim` | trims the five named seeds by the sequencer's search through the sign latch at tt, ss and ff side by side, and writes the worst seed, its code and settled nodes to `model/fll_trim.toml`, which the `fll` bench's lock runs read; outside CI, and made again after any change of the FLL's cells |
+| `make fll-trim` | trims the five named seeds by the sequencer's search through the strobed sign latch and runs a band search read on the ring for each seed, at tt, ss and ff side by side, and writes the worst seed, its code and settled nodes and the read's length to `model/fll_trim.toml`, from which the `fll` bench takes the die of its lock runs and its read; outside CI, and made again after any change of the FLL's cells, since the `fll` bench fails when its own search ends on another die |
 | `make divider-decks` | runs the divider's ratio, speed, power and restart decks (`benches/divider/`) at tt, ss and ff, outside CI |
 | `make fll-transistor` | the FLL's lock runs from both sides with the ring and divider on transistors at tt, ss and ff, from the trim table, outside CI (results in the FLL note) |
-| `make fll-decks` | runs the FLL's lock deck (`benches/fll/lock.sp`) by itself at typical with its default parameters, outside CI |
+| `make fll-decks` | runs each deck of the `fll` bench (`benches/fll/`) by itself at typical with its default parameters, outside CI |
 
 `make tt` prints, for each bench, one line with its figures (`name = value`), then one line for each
 row of the specification and of the project at tt saying whether it is met or missed and by what

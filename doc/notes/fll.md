@@ -12,7 +12,7 @@ The output reaches `vctrl` through a T-switch. While `en` is high, two transmiss
 
 The trim (`fll_trim`) is an 8-bit capacitor bank between the two converters. Each bit's capacitor sits on the reference converter's capacitor when the bit is high and on the feedback converter's otherwise. Beside each bit a dummy node carries the same two switches, driven the other way, with no capacitor. The switches' junctions and wire then move with every bit in both directions and cancel, so a step is the drawn capacitor alone (0.41 fF times the bit's weight) and the bank stays binary at every corner, because the capacitors spread together. A 70 fF capacitor on each side brings both converters to about 400 fF at code 128 with the converters' own 277 fF. A higher code raises the reference current, which makes the loop settle with the divided output faster. While `trim_en` is high, the cell passes the reference's divide-by-two output to the feedback converter's phase generator, so both converters run from ref/2 and the comparator sees only the offset.
 
-The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with a NAND latch behind it. Its input pair is 32 fins a side. It compares the comparator output with the level that the output held when the comparator's reset was released, which a switch samples onto 250 fF while `rst` is high. The read then takes only what the comparator integrated during the read, whatever level the reset leaves. `fll_sign` is 1 when the divided output is slower than the reference and the frequency must rise.
+The sign latch (`sign_latch`) is a StrongARM stage with a NAND latch behind it, strobed once at the end of each read's integration window by `strobe` (the logic's `fll_strobe`) and never on the other reference edges, since each decision kicks the sampled level. Its input pair is 32 fins a side. It compares the comparator output with the level that the output held when the comparator's reset was released, which a switch samples onto 250 fF while `rst` is high. The read then takes only what the comparator integrated during the read, whatever level the reset leaves. Two 1-fin inverters on each side carry the StrongARM's outputs to the NAND latch, so the latch's swing does not reach the regenerating nodes. `fll_sign` is 1 when the divided output is slower than the reference and the frequency must rise, and it holds until the next strobe.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -21,22 +21,23 @@ The sign latch (`sign_latch`) is a StrongARM stage clocked by the reference with
 | fb | in | divided output |
 | en | in | loop closed, the comparator drives `vctrl` |
 | rst | in | comparator held at its balance, and the latch's reference sampled |
-| div_rst | in | both divide-by-two stages restarted (the logic's `div_rst`, which restarts the divider too) |
+| fll_div_rst | in | both divide-by-two stages restarted, alone (the logic's `fll_div_rst`) |
+| strobe | in | the latch decides on the rising edge (the logic's `fll_strobe`) |
 | trim_en | in | both converters on ref/2 for the offset trim |
 | trim0 to trim7 | in | trim code, 128 at the middle, higher raises the reference current |
 | vbias | in | converter bias, about 0.2 V, gate load only |
 | vmid | in | mid-supply reference for the comparator's reset |
 | vctrl | inout | ring control node |
-| fll_sign | out | 1 when the frequency must rise, latched on the reference edge |
+| fll_sign | out | 1 when the frequency must rise, latched on the strobe |
 
-The block's subcircuit line is `fll vdd vss ref fb en rst div_rst trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias vmid vctrl fll_sign`.
+The block's subcircuit line is `fll vdd vss ref fb en rst fll_div_rst strobe trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vbias vmid vctrl fll_sign`.
 
-A read starts on a reference edge. `div_rst` is high for one reference cycle, so both divide-by-two stages restart together, and `rst` stays high while the converters settle. `rst` then falls on a reference edge, the comparator integrates, and `fll_sign` is latched on the reference edge that ends the window. The latch evaluates on every reference edge, so the logic takes the sign of that edge and asserts `rst` again no earlier than the next one. The divide-by-two stages need their own restart because the comparator's reset must stay high while the converters settle after the restart.
+A read holds `rst` high while the converters settle, releases it on a reference edge, and raises `strobe` on the reference edge that ends the integration window, for one cycle. `rst` rises again with the strobe's fall, and the logic's synchroniser takes two more cycles. A trim read, with both converters on ref/2, restarts nothing. A band search read changes the band with `band_fast` high and, on the same reference edge, asserts `div_rst` and `fll_div_rst` for one cycle, so the divider and both divide-by-two stages start together while the band settles; the comparator integrates from the end of `band_fast`.
 
-| Read | Settling (cycles) | Integration (cycles) |
-|---|---|---|
-| trim, both converters on ref/2 | 8 | 24 |
-| band search, feedback converter on the divided output | 4 | from the `fll` bench's `search_read_cycles` |
+| Read | Before integration (cycles) | Integration (cycles) | Strobe and synchroniser (cycles) |
+|---|---|---|---|
+| trim, both converters on ref/2 | 8 with `rst` high | 24 | 3 |
+| band search, feedback converter on the divided output | 7 of `band_fast`, the restart in the first | `search_integration_cycles` of the `fll` bench | 3 |
 
 The sequencer must hold `rst` for at least three reference cycles when it closes the loop.
 
@@ -102,7 +103,55 @@ With 300 fF the run from above had not settled after 300 ns, and `fll_handover_t
 slow by about 0.4% to 0.5%. The offset and trim figures at tt (worst 1.67% before and 0.29% after
 trim) did not move.
 
-## Results of the trim table
+## Results with the strobed latch
+
+`model/fll_trim.toml` was written by `signoff sim benches/design.toml fll_trim` (the run of
+`make fll-trim`), at tt and ss side by side and at ff by itself after the read's operating point
+was mended there, on the cells with the strobed latch. The figures come from the schematic.
+Offsets are positive when the divided output would settle fast, and the residue after trim is
+the servo's at the code that the search ended on.
+
+| Seed | tt before | tt code | tt after | ss before | ss code | ss after | ff before | ff code | ff after |
+|---|---|---|---|---|---|---|---|---|---|
+| 11 | -0.33% | 130 | -0.02% | -0.69% | 136 | +0.24% | +0.13% | 127 | +0.05% |
+| 23 | +1.34% | 118 | +0.26% | +0.73% | 118 | +0.29% | +1.95% | 114 | +0.09% |
+| 37 | +0.36% | 126 | +0.23% | +0.25% | 128 | +0.33% | +0.65% | 124 | +0.17% |
+| 41 | -1.69% | 140 | +0.00% | -1.66% | 144 | +0.18% | -1.29% | 137 | +0.06% |
+| 59 | -0.92% | 134 | +0.04% | -1.66% | 142 | +0.12% | +0.20% | 126 | +0.03% |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst offset before trim (%) | 1.69 | 1.66 | 1.95 |
+| worst offset after trim (%), seed | 0.26, 23 | 0.33, 37 | 0.17, 37 |
+| strobed latch, rms over the seeds (mV) | 7.46 | 7.76 | 7.34 |
+| read's middle band, reference (MHz) | 10, 246.6 | 14, 237.9 | 5, 242.8 |
+| one band step, slow and fast (%) | -4.81 to -5.00, +5.23 to +5.50 | -4.64 to -4.80, +3.45 to +3.65 | -5.55 to -5.64, +7.19 to +7.44 |
+| integration for twice 3 sigma of the latch (cycles) | 10 | over 20 | 6 on the six reads that ran |
+| whole search read (cycles) | 20 | over 30 | 16 on those six |
+| wrong strobed signs after 20 cycles | 0 of 10 | 0 of 10 | 0 of 6 |
+
+Every residue after trim is within 0.33%, against the 0.5% of `fll_offset_after`. At ss the slow
+reads cleared the margin after 3 or 4 cycles, while on the fast side the comparator's output first
+rose over the 5 cycles after its release (seed 23: +8, +20, +25, +30 and +31 mV, and up to 40 mV
+for seed 11) and fell back through its release level only after 18 to 20 cycles. At tt the fast
+reads rose by 3 to 18 mV over the first 3 cycles before they fell. The same early rise helps the
+slow side and costs the fast one, so it acts like an offset towards a slow ring, larger at ss.
+Ten tt reads and ten ss reads strobed the right sign after 20 cycles, so it is the margin for
+the latch's offset that ss does not reach, not the sign. The rise follows the restart of the
+divider and the /2 stages while the band settles, which points at the feedback converter still
+settling 7 cycles after the restart at ss. That was not taken further here.
+
+At ff four of the ten reads found no operating point (seeds 11 and 41 on one side, seed 23 on
+both) with the trim's converter nodes, with `noopiter`, with `gmin=1e-13` and with the block's
+supply ramped from zero, so `make fll-trim` wrote no read length for ff; the six that ran, the
+worst seed 37 on both sides among them, cleared the margin after 6 cycles. The cause of the
+operating point's failure at ff lies outside the `fll` block, since a ramped supply of the block
+did not help, and it was not found.
+
+At ss the trim of seed 37 ended on the middle code and its residue read +0.33% there after the
+search against +0.25% before it, so the same code read 0.08% apart at the two ends of one run.
+
+## Results of the trim table with the latch clocked on every edge
 
 `model/fll_trim.toml` was written by `signoff sim benches/design.toml fll_trim --corner tt,ss,ff`
 (the run of `make fll-trim`) on the committed cells. Seed 23 aborted at ff at 5 ps, so ff was
@@ -221,40 +270,43 @@ The best figure was attempt 3's, 1.12%, which met `fll_lock`. The run from band 
 ## Bench
 
 `benches/fll_bench.py` runs in two ways at each corner. With `--search` (`make fll-trim`, the
-three corners side by side) it trims the five named seeds by the sequencer's search through the
-sign latch, measures the latch and the search read's length, and writes the worst seed after trim,
-its final code and its settled nodes, with the worst offsets before and after trim, into
-`model/fll_trim.toml`, a generated table that is committed. Without it, as the `fll` bench of CI,
-it takes that corner's entry from the table and makes the lock runs from it. The search costs
-about 6.2e7 device-points a seed at its 5 ps step, 3.1e8 a corner, which neither the plan's share
-of about 1e8 for the bench at tt and 6e7 at ss and ff nor the whole run's 7e8 can carry (the
-attempts at a coarser step are in the design failures). CI therefore measures
-`fll_offset_before` alone, by `benches/fll/offset.sp` (the trim deck's netlist with the servo
-closed at the middle code for 14 reference cycles, about 1.3e6 device-points a seed at 80 ps), and
-`fll_offset_after` stands on the pending list with the figures of `make fll-trim`. A table left behind by a
-change of the FLL's cells would start the lock runs from another die's code, so the table is made
-again after every such change.
+three corners side by side) it measures the latch, trims the five named seeds by the sequencer's
+search through the strobed sign latch, runs a band search read on the ring for every seed at its
+trimmed code, and writes the worst seed after trim, its final code and its settled nodes, with the
+worst offsets before and after trim and the read's length, into `model/fll_trim.toml`, a
+generated table that is committed. Without it, as the `fll` bench of CI, it runs four parts side
+by side, each in a folder of its own, and prints the device-points of each
+(`latch_part_device_points` and so on):
 
-The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en` high, `en` low, `vbias`, `vmid` and `vctrl` from sources, and the reference, `rst`, `div_rst` and every trim bit through the bench driver. The deck holds a copy of the block (`fll_servo`) with both converter currents measured and a 16.7 kOhm servo from the comparator's output to its summing node. The bench checks that the copy follows `blocks/fll.sp` element for element, and the copy keeps the block's instance names, so every device draws the same mismatch as in the lock runs. Each of the five named seeds runs in one transient, which the control section stops and resumes between reads:
+| Part | Runs | Figures |
+|---|---|---|
+| latch | `benches/fll/latch.sp`, each named seed | `latch_sigma_mv`, `latch_worst_mv` |
+| trim | `benches/fll/trim.sp`, each named seed | `offset_before_pct`, `offset_after_pct`, `worst_seed`, each seed's code |
+| read | `benches/fll/search_read.sp` for the table's worst seed, one band step slow and one fast | `search_integration_cycles`, `search_read_cycles`, `read_wrong_signs` |
+| lock | `benches/fll/lock.sp`, described under Lock runs | `error_pct`, `handover_error_pct`, `settle_ns`, `power_uw` |
 
-1. The middle code (128) with the servo closed for 14 reference cycles. The current through the servo over the last six, as a share of the reference converter's current, is the offset before trim.
-2. The servo opens and the search runs eight trim reads, most significant bit first. Each read sets the next bit, and the bit is cleared when the latched `fll_sign` is 1. Each read is 33 cycles: 8 of settling with `rst` high, 24 of integration and the cycle of the latching edge.
-3. The servo closes again at the final code for 10 cycles, and the current over the last six gives the residue after trim. The converters' held nodes and gates over the same cycles are the settled values that start the lock runs.
+The lock runs and the read take the die of the table, so that they can run beside the search,
+and the bench fails if this run's search ends on another worst seed or code than the table's.
+The table is therefore made again after every change of the FLL's cells.
 
-`benches/fll/latch.sp` runs the sign latch alone with each seed. Its reference input samples mid-supply, and the other input (150 fF, as on the comparator's output) moves in a binary search of ten steps over ± 20 mV, one reference edge a step. The input-referred offset that the search ends on includes the sampling switch's charge. The five seeds' root mean square is taken as the latch's sigma. The latch runs alone, so its devices draw other offsets than the block's latch in the trim runs, and the figures give a spread, not the offset of each seed's latch.
+The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en` high, `en` low, `vbias`, `vmid` and `vctrl` from sources, and the reference, `rst`, `strobe`, `fll_div_rst` and every trim bit through the bench driver. The deck holds a copy of the block (`fll_servo`) with both converter currents measured and a 16.7 kOhm servo, a current source with a scheduled enable, from the comparator's output to its summing node. The bench checks that the copy follows `blocks/fll.sp` element for element, and the copy keeps the block's instance names, so every device draws the same mismatch as in the lock runs. Each seed runs in one transient, which the control section stops and resumes between reads:
 
-`benches/fll/search_read.sp` runs a band search read at each seed's final code, from the seed's settled nodes, with `trim_en` low and `fb` one band step slow and one fast. The band step is the smaller step from the sequencer's band to its neighbours at mid-supply, read on the nominal ring by the oscillator bench's tuning deck. The read restarts the divide-by-two stages, holds `rst` for 4 cycles and integrates for up to 16. `search_read_cycles` is the shortest read after which the comparator's output stands on the right side of its release level by at least twice three sigma of the latch in all ten runs, and stays there.
+1. `fll_div_rst` falls on the first reference edge and is never asserted again, since a trim read restarts nothing. The middle code (128) runs with the servo closed for 14 reference cycles. The current through the servo over the last six, as a share of the reference converter's current, is the offset before trim.
+2. The servo opens and the search runs eight trim reads, most significant bit first. Each read is 35 cycles: 8 of settling with `rst` high, 24 of integration, the strobe's cycle and two for the logic's synchroniser, with `rst` high again from the strobe's fall. After each strobe the control section reads `fll_sign` and schedules the bit changes on the next read's first reference edge, clearing the bit when the sign is 1 and setting the next one.
+3. The servo closes again at the final code for 10 cycles, and the current over the last six gives the residue after trim. The converters' held nodes and gates over the same cycles are the settled values that start the lock runs and the reads.
 
-Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines. The offset deck sets ngspice's charge tolerance to 1e-18 C and runs at a maximum step of 80 ps, the plan's 50 steps a reference cycle, and again at 5 ps if ngspice aborts it with too small a time step. Seed 23 at tt gave +1.3478% there in the `fll` bench (`signoff sim signoff/pll.toml fll --corner tt`), against +1.3476% from the trim deck at 5 ps. The trim and latch decks run at 5 ps, a trim run that aborts again at 4 ps and 3 ps, and the search reads at 10 ps, again at 5 ps after an abort.
+`benches/fll/latch.sp` runs the sign latch alone with each seed. Before every decision its reference input samples mid-supply for two reference cycles, as the comparator's reset does, so no earlier decision has kicked it. The other input (150 fF, as on the comparator's output) then moves to the trial level and the latch is strobed once. A binary search of ten such decisions over ± 20 mV gives the input-referred offset, with the sampling switch's charge. The five seeds' root mean square is taken as the latch's sigma. The latch runs alone, so its devices draw other offsets than the block's latch in the trim runs, and the figures give a spread, not the offset of each seed's latch.
 
-The lock runs are described under Lock runs below.
+`benches/fll/search_read.sp` runs a band search read with the ring, buffer and divider on transistors, the filter holding `vctrl` and C1 at `vmid` from the bias block, and the `fll` block alone carrying the seed's mismatch, from the seed's settled nodes and code. The middle band is the sequencer's band for 4.75 GHz on the nominal ring (band 1 or 14 past the ends), and the reference period is set, in whole picoseconds, so that the ring at the middle band and mid-supply runs exactly on the target. The slow read changes the band from the band above the middle to the band below it, and the fast read the other way, so each read starts a band step on the wrong side and ends a band step on its own side. The band changes on a reference edge with `band_fast` high for 7 cycles. `div_rst` and `fll_div_rst` are high until the next edge, `rst` falls at the end of `band_fast`, and the deck prints the comparator's output against its release level at each of 20 edges, the divided ring's error over 8 periods of the integration, and the sign strobed after 20 cycles. `search_integration_cycles` is the shortest integration after which every run's output stands on its own side of the release level by at least twice three sigma of the latch, and stays there. `search_read_cycles` adds the 7 cycles of `band_fast` and the 3 of the strobe and synchroniser, the whole read from the band change to the synchronised sign.
+
+Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines (`make fll-decks`). The trim deck runs at a maximum step of 80 ps, the plan's 50 steps a reference cycle, with `chgtol=1e-16`. Seed 23 at tt read +1.3404% before and +0.2593% after trim on code 118 there, against +1.3480% and +0.2695% at 5 ps. ngspice stops about one trim run in five with too small a time step at 80 ps, at a point that moves with any change of the run. Such a run is made again with `xmu=0.4`, a trapezoidal rule damped a little (seed 41 at ss: -1.6599% and +0.1813% on code 144, against -1.6560% and +0.1875% at 5 ps), and then at 5 ps. The device-points of a run that ngspice stopped count in the bench's total. The latch and read decks run at 5 ps, since at 10 ps the ring's frequency moved by about 0.8% (seed 23 at tt read -5.72% and +4.28% against -4.99% and +5.24% at 5 ps). A read whose operating point fails is made again with the lock runs' `noopiter`, then `gmin=1e-13`, and at last with the `fll` block's supply ramped from zero (`fll_ramp=1`), as in the trim runs, since at ff some seeds found no operating point from either the trim's converter nodes or the deck's own.
 
 `offset_before_pct` and `offset_after_pct` are the largest magnitudes over the seeds.
 
 ## Lock runs
 
 The lock runs are made by `benches/fll_lock.py`, whose one entry `lock_figures(corner, seed,
-code, settled, transistor)` the `fll` bench calls beside its offset runs with the worst seed
+code, settled, transistor)` the `fll` bench calls beside its trim runs with the worst seed
 after trim of the table, its code and the converters' nodes that its trim run settled to
 (`SETTLED_NODES`). Each run is
 the deck `benches/fll/lock.sp`, which runs by itself at typical with its default parameters
@@ -266,9 +318,9 @@ trim runs.
 
 | Corner | Runs in CI | Maximum step | Run after the loop closes |
 |---|---|---|---|
-| tt | both sides on the fitted ring, then the side that settled last on transistors | 5 ps | 350 ns |
-| ss | both sides on the fitted ring | 5 ps | 400 ns |
-| ff | both sides on the fitted ring | 5 ps | 300 ns |
+| tt | both sides on the fitted ring, then the side that settled last on transistors | 10 ps fitted, 5 ps on transistors | 350 ns |
+| ss | both sides on the fitted ring | 10 ps | 400 ns |
+| ff | both sides on the fitted ring | 10 ps | 300 ns |
 
 `make fll-transistor` runs both sides on transistors at tt, ss and ff (`--transistor`).
 
@@ -288,7 +340,16 @@ and 0.70 VDD, and a cubic through the five points is both the fitted ring of tha
 ring's gain for C1's share of the ripple. Before the sign latch took its sampled reference, a
 10 ps step moved the mean error of the fitted-ring run at ff from band 6 by 0.014% against 5 ps,
 with the same settling time and ripple; with that latch the fitted-ring run at ff stopped at the
-first reference edge at 10 ps (see the design failures), so every lock run steps at 5 ps.
+first reference edge at 10 ps (see the design failures). With the charge tolerance of the trim
+runs (`chgtol=1e-16`) the fitted runs step at 10 ps, to keep the bench near its share, and a run
+that ngspice stops with too small a time step is made again at 5 ps. On seed 37 at code 126 at
+tt (`signoff sim` of the fitted runs alone) the run from below ended +0.1644% off at 10 ps
+against +0.1617% at 5 ps, and the run from above +0.3342% against +0.3392%, with the same ripple
+and 1.22e7 device-points a run against 2.12e7. The settling time from below read 278 ns at
+10 ps against 226 ns at 5 ps (the figure is the last time the error left a band of 0.1% about
+the residue), and the one from above read 246 ns at both. The fitted runs at ff stepped at 10 ps
+to their ends. At 80 ps the run at tt stopped within its first 3 ns with `chgtol` at 1e-16 and
+1e-18, with `xmu=0.4`, `itl4=100`, gear integration and a slower driver input.
 
 The logic's steps are placed just after reference edges, as the sequencer makes them. The
 comparator's `rst` is high from the start, as the logic holds it while the loop is open, the divider restarts one reference cycle
@@ -451,8 +512,36 @@ of the edges. The control section's steps of the trim levels between reads still
 With the levels stepping at once, 7 of the 15 trim runs of `make fll-trim` aborted 8 to 24 ps
 after a step before that run was stopped; with 100 ps edges on the levels (10 kOhm and 10 fF), 10
 of the 15 aborted 105 to 121 ps after a step, as the trim drivers switched. `chgtol=1e-17` aborted
-at a reference edge. The trim decks therefore stay at 5 ps, and the offset deck alone, which has no
-such step, runs at 80 ps.
+at a reference edge in the deck of that time.
+
+The control section had stepped the levels with `alter` on DC sources, which gives ngspice no
+breakpoint, so the first step after a change could be 80 ps long across the driver's edge. Each
+bit's level is now a pulse source whose edge the control section schedules for the next read's
+first reference edge (`alter @vlevelN[pulse]`), and the servo closes through a current source
+whose enable is a scheduled ramp, so every change in the trim deck is a source breakpoint. With
+that, seed 23 at tt ran at 80 ps with `chgtol=1e-16` and `1e-18`, and the only aborts left came
+with looser control (`chgtol=1e-15`, or `1e-16` with `trtol=20` or `reltol=2e-3`), each within
+the first 5 ns. They named the driver's input node `xref.gate`. A driver without its 1 kOhm and
+1 fF input aborted the same way with the node `xref.inverted`, and at `chgtol=1e-16` it changed
+the figures by under 0.01% and the cost by 2%, so the driver was left as it is. The trim deck runs
+at 80 ps with `chgtol=1e-16`, 1.09e7 device-points a seed against 8.4e7 at 5 ps. Seed 23 at tt
+(`signoff sim` of the trim deck with the sign latch of the next paragraph) read +1.3404% before
+and +0.2593% after trim on code 118 at 80 ps, and +1.3480% and +0.2695% on the same code at 5 ps,
+within 0.011%. A run that ngspice stops with too small a time step is run again at 5 ps.
+
+### Latch decisions that followed the last one
+
+With the reference of each decision sampled afresh for two cycles, the latch deck still ended
+within 0.03 mV of one of the search's first points (0, ± 5 or ± 10 mV) on every seed at tt, and
+the same points moved with the search's span (± 17 mV gave 8.5 and 4.2 mV). A deck that made
+each trial decision after a forced one read the nominal latch's trip between -1 and 0 mV after
+a 1 and between 1.3 and 3.3 mV after a 0, with the same input difference before the strobe. The
+NAND latch's outputs swing during the decision that changes its state, and they coupled back
+through its input gates into the StrongARM's outputs while these regenerated, which favoured
+the last decision. Two 1-fin inverters on each side now carry `set` and `reset` to the NAND
+latch. The nominal latch then tripped between 0.3 and 1.3 mV after either decision, and the
+seeds read the same offsets with spans of ± 20 and ± 17 mV (9.75, 7.75, -4.99, 4.70 and 8.72 mV
+at tt).
 
 ### A zero resistor in the integrator
 
