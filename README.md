@@ -45,11 +45,11 @@ pending are missed and stand on `signoff/pending` with their reasons.
 | static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 4.95 | 5.05 | 4.27 | `pump` |
 | reference_spur (dBc) | at most -35 | -86.0 | -89.4 | -84.1 | `pump` |
 | pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.37 | 2.01, 2.33 | 0.08, 2.47 | `pump` |
-| fll_offset_before (own row), worst of five seeds at the middle code (%) | at most 30 | 1.70 | 1.66 | 1.95 | `fll` |
-| fll_offset_after (own row), worst of five seeds after the sequencer's search (%) | at most 0.5 | 0.22, pending in CI | 0.28, pending in CI | 0.16, pending in CI | `make fll-trim` |
-| fll_lock_tt and fll_lock, mean error of the worst lock run once settled (%) | at most 2 | 0.34 | 0.26 | 0.23 | `fll`, both sides on the fitted ring, and at tt the slower side on transistors too (0.30) |
+| fll_offset_before (own row), worst of five seeds at the middle code (%) | at most 30 | 1.69 | 1.66 | 1.95 | `fll`, each seed's trim run (CI run of 39e347c) |
+| fll_offset_after (own row), worst of five seeds after the sequencer's search (%) | at most 0.5 | 0.26 | 0.33 | 0.17 | `fll`, trim through the strobed latch at 80 ps (CI run of 39e347c) |
+| fll_lock_tt and fll_lock, mean error of the worst lock run once settled (%) | at most 2 | 0.39 | 0.51 | 0.23 | `fll`, both sides on the fitted ring at 10 ps, and at tt the slower side on transistors (CI run of 39e347c) |
 | fll_trim_carry_min and fll_trim_carry_max (own rows), step at a carry (LSB) | 0.5 to 1.5 | 0.99 to 1.00 | 0.98 to 1.00 | 1.00 to 1.00 | `trim_bank` |
-| fll_handover_tt and fll_handover (own rows), mean error and C1's ripple share (%) | at most 0.5 | 0.34, 0.35 | 0.27 | 0.25 | `fll` |
+| fll_handover_tt and fll_handover (own rows), mean error and C1's ripple share (%) | at most 0.5 | 0.39, 0.40 | 0.52, pending | 0.25 | `fll` (CI run of 39e347c) |
 | restart_phase_min and restart_phase_max (own rows), first feedback edge after a reference edge (ns) | 0.1 to 0.5 | 0.121 to 0.478 | 0.131 to 0.488 | 0.115 to 0.471 | `divider` |
 | lock_start, phase error at the start (ps) | at least 100 | 120.3 | 125.4 | 119.4 | `loop`, settling run |
 | lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.36 | 4.63 | 0.01 | `loop`, settling run |
@@ -152,7 +152,10 @@ expected outcome until the pending rows are closed: compare the missed rows with
 `signoff/pending`. The verdict of the project is the last line of `make test`, where
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-CI runs `.ci/run`, which calls `make test`. The full run of it on a clean clone of commit
+CI runs `.ci/run`, which calls `make test`. The last full run, on a clean clone of 39e347c,
+ended SIGNOFF FAIL in 32 minutes: the new `handover` deck stopped at ff with too small a time
+step, and every other failure was on the pending list (`doc/notes/ci.md`). The rows above marked
+with that run come from it, and the others from the run before it. The run before, on a clean clone of commit
 56eb432 on this machine (8 cores, empty HOME, `CI=true`) ended SIGNOFF OPEN (exit 0) in
 20 minutes 53 seconds of wall time, within the 30 minutes that CI aims at, with 6,009 s of user
 and 44 s of system CPU. Every failure was on the pending list, and every row that does not come

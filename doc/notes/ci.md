@@ -71,3 +71,13 @@ in 20 minutes 53 seconds, with 6,009 s of user and 44 s of system CPU, for 4.65e
 `vco` 2.34e7 to 2.54e7 and 353 to 382 s a corner, `pump` 7.5e6 and 89 to 98 s, `fll` 9.42e7 at
 tt, 5.38e7 at ss and 4.43e7 at ff with 1,325, 534 and 471 s, `loop` 4.80e7 and 567 to 632 s, the
 `divider` restart bench 3.44e6, and `trim_bank` under a second.
+
+The run of 39e347c on a clean clone (8 cores, empty HOME, `CI=true`) ended SIGNOFF FAIL (exit 2
+from make) in 32 minutes 0 seconds, with 12,106 s of user and 100 s of system CPU, while other
+ngspice runs of this machine shared its cores. The one failure off the pending list was the new
+`handover` deck at ff, which ngspice stopped at 2.87 ns with too small a time step; tt and ss gave
+their figures. The benches spent about 7.0e8 device-points: `vco` 2.35e7 to 2.54e7 a corner,
+`pump` 7.6e6 and as much for the fault, `fll` 1.66e8 at tt, 1.30e8 at ss and 1.28e8 at ff (3,015,
+2,127 and 2,219 s), `loop` 4.88e7, the `divider` restart bench 3.8e6 and `handover` 8.8e5. The
+`fll` bench now runs the trim of the five seeds, the strobed latch and a search read on the ring
+in CI, which took it over its share (pending `fll_device_points`).
