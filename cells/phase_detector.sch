@@ -203,8 +203,8 @@ C {lab_pin.sym} 320 1170 0 0 {name=l125 lab=both_stack}
 C {lab_pin.sym} 280 1200 0 0 {name=l126 lab=dn}
 C {lab_pin.sym} 320 1230 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 320 1200 0 0 {name=l128 lab=vss}
-C {pfet.sym} 600 1200 0 0 {name=N33 model=pmos_lvt l=20n nfin=4}
-T {4 fins: drives four reset gates} 630 1190 0 0 0.15 0.15 {}
+C {pfet.sym} 600 1200 0 0 {name=N33 model=pmos_lvt l=20n nfin=6}
+T {6 fins: drives four reset gates, two fins make up for the clear's drain on both_b} 630 1190 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 1170 0 0 {name=l129 lab=reset}
 C {lab_pin.sym} 580 1200 0 0 {name=l130 lab=both_b}
 C {lab_pin.sym} 620 1230 0 0 {name=l131 lab=vdd}

@@ -7,13 +7,16 @@ divider: first up pulse of the detector after the hand-over's release, bin 0
 .include $ROOT/blocks/bias.sp
 .include $ROOT/benches/driver.sp
 .include $ROOT/benches/load.sp
+* KLU takes about a quarter of the default solver's CPU on the register's extracted network
 .options method=trap klu
 
 * bin 0, the bin whose first feedback edge can land latest after the reference edge
 .param ratio=13
 .param fref=250meg
 .param period={1/(ratio*fref)}
-.param tstep={period/50}
+* the step of the restart bench, since a 50th of the bin 0 period stopped at ff on the
+* reference's falling edge at the register
+.param tstep={1/(19*fref)/50}
 .param b0={ratio - 2*floor(ratio/2)} b1={floor(ratio/2) - 2*floor(ratio/4)}
 .param b2={floor(ratio/4) - 2*floor(ratio/8)} b3={floor(ratio/8) - 2*floor(ratio/16)}
 .param b4={floor(ratio/16) - 2*floor(ratio/32)}
@@ -27,7 +30,7 @@ divider: first up pulse of the detector after the hand-over's release, bin 0
 .param clock_delay=21p
 .param t_release={1/fref + 2.65*period + clock_delay + after_clock - launch}
 .param t_assert={t_release - 1/fref}
-.param tstop={t_release + 1/fref + 0.8n}
+.param tstop={t_release + 1/fref + 0.7n}
 
 * supplies; the divider, the register and the detector's blocks ramp up, since held dynamic
 * nodes have no operating point of their own, and at ff none was found with the blocks powered
@@ -81,11 +84,13 @@ xfilter vdd_analog 0 vctrl c1 vmid low low filter
 xbias vdd_analog 0 high ibias vbias vmid vlo vhi bias
 Nibias_load ibias ibias 0 0 nmos_lvt l=40n nfin=2
 
-* the same detector with its clear held low, for the pulse that the clear removes
+* the same detector with its clear held low, for the pulse that the clear removes; it stands in
+* for the load of the fll's divide-by-two on fb
 xpfd_uncleared vdd_analog 0 ref fb low up_uncleared dn_uncleared pfd
 
 * wire loads between blocks
 Crst rst 0 {1f*wire_scale}
+Cdata data 0 {1f*wire_scale}
 Cref ref 0 {1f*wire_scale}
 Cfb fb 0 {1f*wire_scale}
 Cup up 0 {1f*wire_scale}

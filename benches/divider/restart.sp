@@ -3,6 +3,7 @@ divider: first feedback edge after restarts released by the reference, at bins 0
 .include $ROOT/blocks/divider.sp
 .include $ROOT/benches/driver.sp
 .include $ROOT/benches/load.sp
+* KLU takes about a quarter of the default solver's CPU on the register's extracted network
 .options method=trap klu
 
 .param ratio=13

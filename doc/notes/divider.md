@@ -32,13 +32,13 @@ The held state is the state that the chain enters on an output edge: q = 0 0 0 0
 
 While the divider is held, the clock of cell 0 is gated low, and every later cell has its clock low as well, because each is clocked by a count flop that is held low. A TSPC output floats while its clock is low, so each flop is set by a single device on its output, an nmos in `div23` and a pmos in `div23_clear`, with no fight. `div23_clear` keeps its stage-2 reset devices, which act only while its clock is high.
 
-The release goes through two flops. The restart sampler samples rst on a falling clk edge delayed by nine one-fin inverters, about 66 ps at tt. The restart flop samples its output on the next undelayed falling edge, and the clock gate then passes the next rising edge. Counted from the falling edge that the sampler acts on, fb therefore rises N + 1/2 clk periods later, plus the feedback flop's delay. The time from the reference edge to the first feedback edge is the register's clock-to-output, the sampler's setup less its delay, and the feedback flop's delay, plus half a ring period and the ring's phase at release, which spreads it over one ring period. The delay chain sets where that period sits in the window of 0.1 to 0.5 ns. The restart flop bounds its length, because the sampler's output must settle within one ring period of the falling edge at 4.75 GHz and ss.
+The release goes through two flops. The restart sampler samples rst on a falling clk edge delayed by eleven one-fin inverters, about 7 ps a stage at tt. The restart flop samples its output on the next undelayed falling edge, and the clock gate then passes the next rising edge. Counted from the falling edge that the sampler acts on, fb therefore rises N + 1/2 clk periods later, plus the feedback flop's delay. The time from the reference edge to the first feedback edge is the register's clock-to-output, the sampler's setup less its delay, and the feedback flop's delay, plus half a ring period and the ring's phase at release, which spreads it over one ring period. The delay chain sets where that period sits in the window of 0.1 to 0.5 ns. The restart flop bounds its length, because the sampler's output must settle within one ring period of the falling edge at 4.75 GHz and ss.
 
 The feedback flop samples mo1 and `armed`. `armed` is a latch that rs clears and that sets once mo1 has fallen after a release, because mo1 is high in the held state and stays high for the first one or two edges after it. fb stays low while the divider is held and until the first output edge. The latch and the two restart flops change once for each restart, so most of their devices have one fin.
 
 | Device group | Fins | Reason |
 |---|---|---|
-| sampling delay, nine inverters | 1 | about 7 ps a stage at tt; the count sets the first edge's place in the window |
+| sampling delay, eleven inverters | 1 | about 7 ps a stage at tt; the count sets the first edge's place in the window |
 | restart sampler and restart flop | 1, 2 in stage 2 and the output pull-up | one change a restart; stage 2 falls before the output stage pulls down |
 | run, rs, rsb drivers | 2 | rs drives four clear devices, four stage-2 gates and the latch |
 | arming latch | 1 | one change a restart; rs clears it one gate before the cells set mo1 |
@@ -47,9 +47,13 @@ The feedback flop samples mo1 and `armed`. `armed` is a latch that rs clears and
 
 ## Benches
 
-The restart bench is `benches/divider/restart.sp`, the `divider` bench of `signoff/pll.toml`. The ring clock is a pulse source at N times 250 MHz through `benches/driver.sp` with `benches/load.sp` on it. The reference is a pair of pulse sources through the same driver, and it clocks the logic's register, the kit's DFFHQNx1 taken from the kit's schematic netlist by `benches/kit_cells.py` with the project's junction areas and wire loads, whose inverted output drives rst over 1 fF. fb carries 1 fF and `benches/load.sp`. The supplies of the divider and the register ramp up from zero.
+The restart bench is `benches/divider/restart.sp`, the `divider` bench of `signoff/pll.toml`. The ring clock is a pulse source at N times 250 MHz through `benches/driver.sp` with `benches/load.sp` on it. The reference is a pair of pulse sources through the same driver, and it clocks the logic's register. The register is the kit's DFFHQNx1_ASAP7_75t_R, instantiated by its own name, so signoff serves it from the kit's SPICE netlist with the layout's parasitics. Its ports run as in that netlist (VSS VDD CLK D QN), not as in the CDL. Its input comes through the driver with 1 fF, and its inverted output drives rst over 1 fF. fb carries 1 fF and `benches/load.sp`. The supplies of the divider and the register ramp up from zero. The deck runs with KLU, which takes about a quarter of the CPU of the default solver on the register's extracted network.
 
-One transient runs each of bins 0 and 6, and each holds four restarts. The control section stops the run after each restart, places the next assert and release edges with `alter`, and resumes. The first feedback edge against the reference edge one count after the release edge is a saw-tooth in the ring's phase: on each side of the sampler's aperture it falls one for one with the time u from a clk falling edge to the restart's falling edge at the divider, and the two sides lie one ring period apart. The first two restarts of bin 0 are placed at u = 40 ps and 120 ps, and each later restart halves the bracket on the aperture, carried into bin 6. `benches/divider_restart.py` reads the restarts from the log, checks that each side lies on one line, a ring period apart, and takes the least and greatest offsets at the edges of the final bracket, so the two figures bound the extremes over every phase.
+Bins 0 and 6 hold four restarts each, and every restart is a transient of its own from the supply ramp, so the register's input only rises. The control section stops each transient at 0.8 ns, places the assert and release edges with `alter` and resumes to 0.65 ns after the reference edge one count after the release. The first feedback edge against the reference edge one count after the release edge is a saw-tooth in the ring's phase: on each side of the sampler's aperture it falls one for one with the time u from a clk falling edge to the restart's falling edge at the divider, and the two sides lie one ring period apart. The first two restarts of bin 0 are placed at u = 40 ps and 120 ps, and each later restart halves the bracket on the aperture, carried into bin 6. `benches/divider_restart.py` reads the restarts from the log, checks that each side lies on one line, a ring period apart, and takes the least and greatest offsets at the edges of the final bracket, so the two figures bound the extremes over every phase.
+
+The hand-over bench is `benches/divider/handover.sp`, the `handover` bench of `signoff/pll.toml`, on the divider, the register, the detector, the pump at code 0, the filter and the bias. It follows the plan's hand-over at bin 0. The reference runs at 250 MHz, the register asserts div_rst on one edge, which holds the divider and clears the detector, cp_en rises while they are held, and the next edge releases div_rst. A second detector with its rst tied low sees the same ref and fb and stands in for the fb load of the frequency-locked loop's divide-by-two. `benches/divider_handover.py` reads the waveforms and prints the first up pulse that ends after the release, the first feedback edge against the reference edge one count after it, the uncleared detector's pulse, u and the device-points. It fails when div_rst does not fall exactly once on a reference edge, or when a pulse or an edge is missing.
+
+Bin 0 is the bin whose first edge lands latest (0.4750 ns against 0.3301 at tt), so it sets the longest pulse. The deck releases at one ring phase, with u 11 to 14 ps past the sampler's aperture at every corner (about 58, 80 and 44 ps at tt, ss and ff in the restart bench), so its first edge lies 6 to 8 ps inside the restart bench's greatest at bin 0. The greatest pulse over every phase is therefore that greatest edge plus up's tail less its start, 0.524, 0.549 and 0.505 ns at tt, ss and ff. Without the clear the up flop is set by the edge that asserts div_rst and holds until the first feedback edge, 8.5 ns later.
 
 The ratio, speed and power decks under `benches/divider/` run by `make divider-decks` (with `benches/divider/decks.toml`) at tt, ss and ff. They drive clk through the same driver and load, ramp the supplies from zero, and bring rst through 1 kOhm. `ratios.sp` lets the divider run from a first restart and lands a second one on the running divider at a phase that differs for each ratio, then checks three output periods at ratios 8, 13 to 19 and 31, where a period more than a quarter clk cycle from N counts as an error. `speed.sp` steps the clock at ratio 19 from 6.5 GHz by 0.5 GHz up to the first failure. `power.sp` takes the mean supply over two output periods at ratio 19 and 4.75 GHz, the clk to fb delay and fb's width.
 
@@ -57,30 +61,36 @@ The ratio, speed and power decks under `benches/divider/` run by `make divider-d
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `restart_phase_min_ns`, least first edge over bins 0 and 6 | 0.1212 | 0.1310 | 0.1154 |
-| `restart_phase_max_ns`, greatest first edge over bins 0 and 6 | 0.4779 | 0.4876 | 0.4709 |
-| first edge at bin 0 (ns) | 0.1695 to 0.4779 | 0.1794 to 0.4876 | 0.1620 to 0.4709 |
-| first edge at bin 6 (ns) | 0.1212 to 0.3329 | 0.1310 to 0.3422 | 0.1154 to 0.3270 |
-| `restart_aperture_bracket_ps`, width of the final bracket | 1.21 | 0.73 | 0.97 |
-| `device_points` of the restart bench | 3.44e6 | 3.44e6 | 3.44e6 |
+| `restart_phase_min_ns`, least first edge over bins 0 and 6 | 0.1171 | 0.1254 | 0.1109 |
+| `restart_phase_max_ns`, greatest first edge over bins 0 and 6 | 0.4750 | 0.4823 | 0.4672 |
+| first edge at bin 0 (ns) | 0.1649 to 0.4750 | 0.1734 to 0.4823 | 0.1578 to 0.4672 |
+| first edge at bin 6 (ns) | 0.1171 to 0.3301 | 0.1254 to 0.3368 | 0.1109 to 0.3234 |
+| `restart_aperture_bracket_ps`, width of the final bracket | 2.07 | 0.91 | 1.49 |
+| `device_points` of the restart bench | 3.78e6 | 3.77e6 | 3.76e6 |
+| `handover.up_pulse_ns`, first up pulse after the hand-over's release | 0.5161 | 0.5420 | 0.4987 |
+| `handover.first_edge_ns`, first feedback edge after the reference edge | 0.4672 | 0.4755 | 0.4611 |
+| `handover.up_start_ps` and `up_tail_ps`, up's rise after the reference edge and its fall after the feedback edge | 20.7, 69.6 | 27.6, 94.1 | 16.0, 53.6 |
+| `handover.uncleared_up_pulse_ns`, the same pulse from a detector whose rst is tied low | 8.516 | 8.542 | 8.499 |
+| `handover.after_clock_ps`, u of the hand-over's release | 69.2 | 93.6 | 53.4 |
+| `device_points` of the hand-over bench | 1.21e6 | 1.21e6 | 1.21e6 |
 | `div_errors`, ratios 8, 13 to 19 and 31 | 0 | 0 | 0 |
 | `restart_extra_cycles`, clk edges beyond N to the first edge at ratio 19 | 1 | 1 | 1 |
 | `restart_extra_spread` over the ratios | 0 | 0 | 0 |
 | `fb_delay_ps`, clk rise to fb rise at ratio 19 | 20.6 | 28.0 | 15.8 |
 | `fb_high_cycles` at ratio 19 | 3.04 | 3.06 | 3.03 |
 | `div_fmax_ghz`, highest step counted right | 14.0, the sweep's top | 13.5 | 14.0, the sweep's top |
-| `divider_power_mw` | 0.043 | 0.038 | 0.049 |
+| `divider_power_mw` | 0.045 | 0.038 | 0.049 |
 
-The restart figures come from the schematic, run by `signoff sim signoff/pll.toml divider --corner <corner>` on the committed design, one corner at a time. The same netlist run through the project's core pool took 76 s, 57 s and 90 s of CPU (user and system) at tt, ss and ff. The other rows come from `make divider-decks` (`signoff sim benches/divider/decks.toml <deck> --corner <corner>`), also on the schematic. The ratio deck costs 1.25e7 device-points a corner, the power deck 1.0e6 and the speed deck 2.5e7. The first landing's speed sweep stopped at 9.5 GHz at tt and 7.0 GHz at ss on a miscount after its restart, and counted right again at higher speeds. With the new restart every step counts right up to 13.5 GHz at every corner, and at ss the output is lost at 14.0 GHz. The power is higher than the first landing's 0.027 to 0.035 mW, mostly in the sampling delay, which toggles with clk. The study with doubled wire loads has not been run.
+The restart and hand-over figures come from the schematic, run by `signoff sim signoff/pll.toml divider --corner <corner>` and `signoff sim signoff/pll.toml handover --corner <corner>` one corner at a time, with the eleven-stage delay chain and the detector's clear. The restart bench took 68 s, 65 s and 67 s of CPU (user and system) at tt, ss and ff, and the hand-over bench 28 s, 26 s and 26 s. Together they spend 4.99e6, 4.98e6 and 4.96e6 device-points at tt, ss and ff against the divider's share of 5e6 a corner. The other rows come from `make divider-decks` (`signoff sim benches/divider/decks.toml <deck> --corner <corner>`), also on the schematic, on the nine-stage chain, except the power at tt, which was run again with eleven stages (0.0448 mW, clk to fb 20.6 ps). The two added stages toggle with clk and take no part in the count, and the ratio and speed decks were not run again. The ratio deck costs 1.25e7 device-points a corner, the power deck 1.0e6 and the speed deck 2.5e7. The first landing's speed sweep stopped at 9.5 GHz at tt and 7.0 GHz at ss on a miscount after its restart, and counted right again at higher speeds. With the new restart every step counts right up to 13.5 GHz at every corner, and at ss the output is lost at 14.0 GHz. The power is higher than the first landing's 0.027 to 0.035 mW, mostly in the sampling delay, which toggles with clk. The study with doubled wire loads has not been run.
 
-The window of 0.1 to 0.5 ns less one ring period leaves 92 ps at bin 0 and 190 ps at bin 6, and the first edge moves by about 16 ps between ff and ss, so the margins are 15 to 31 ps at the bottom (bin 6) and 12 to 29 ps at the top (bin 0). The frequency-locked loop hands over with a residue of up to 0.5%, which moves the first edge by (N + 1/2) ring periods times the residue, 20.8 ps at bin 0 and 20.5 ps at bin 6. At the corners where the margins are least, with the residue's sign that hurts, the window is missed:
+The window of 0.1 to 0.5 ns less one ring period leaves 92 ps at bin 0 and 190 ps at bin 6, and the first edge moves by about 15 ps between ff and ss, so the margins are 11 to 25 ps at the bottom (bin 6) and 18 to 33 ps at the top (bin 0). The frequency-locked loop hands over with a residue of up to 0.5%, which moves the first edge by (N + 1/2) ring periods times the residue, 20.8 ps at bin 0 and 20.5 ps at bin 6. At the corners where the margins are least, with the residue's sign that hurts, the window is missed:
 
 | Run | Least first edge (ns) | Greatest first edge (ns) |
 |---|---|---|
-| ss, ring 0.5% slow (`--at residue=-0.005`) | 0.1515 | 0.5099 |
-| ff, ring 0.5% fast (`--at residue=0.005`) | 0.0950 | 0.4487 |
+| ss, ring 0.5% slow (`--at residue=-0.005`) | 0.1462 | 0.5048 |
+| ff, ring 0.5% fast (`--at residue=0.005`) | 0.0905 | 0.4451 |
 
-These come from `signoff sim signoff/pll.toml divider --corner ss --at residue=-0.005` and the same at ff with 0.005, on the schematic, outside CI. With the residue the first edge must sit within 2.5 ps at every corner, against the 16 ps that it moves between ff and ss, so the restart rows are held at the exact frequency and the relock budget must carry the residue's 21 ps. The other two combinations of corner and sign were not run.
+These come from `signoff sim signoff/pll.toml divider --corner ss --at residue=-0.005` and the same at ff with 0.005, on the schematic, outside CI, with the eleven-stage chain and the kit's extracted register. With the residue the first edge must sit within 2.5 ps at every corner, against the 15 ps that it moves between ff and ss, so the restart rows are held at the exact frequency and the relock budget must carry the residue's 21 ps. The other two combinations of corner and sign were not run.
 
 ## At the ring's maximum
 
@@ -100,7 +110,13 @@ These come from the schematic, from the divider part of the `vco` bench (`divide
 
 **Delay chain limited by the restart flop.** With fb still from the gated chain the chain had to reach about 130 ps at tt, and the sampler's output then settles after the next falling edge at ss and bin 6, so the restart flop would take it a cycle late there. The feedback flop on the ungated clock cut clk to fb to 21 ps and the chain to nine stages.
 
-**Kit register from its extracted netlist.** With the kit's extracted DFFHQNx1, which signoff puts in place of a cell of that name, the run stopped with a time step too small at tt and ff, and with gear it found no convergence at ff. The register is now the kit's schematic netlist of the same cell, renamed and given the project's junction areas and wire loads by `benches/kit_cells.py`, and every corner runs.
+**Kit register in the CDL's port order.** The deck instantiated the kit's DFFHQNx1 in the port order of the kit's CDL (CLK D QN VDD VSS), while signoff serves the kit's SPICE netlist, whose ports run VSS VDD CLK D QN. The register held QN under 0.18 V and the run stopped, which was first taken for a fault of the extracted netlist and worked around with a renamed copy of the schematic netlist. The deck now takes the cell by its own name in the SPICE netlist's order, so the restart phase includes the register's parasitics.
+
+**Falling register input in the extracted cell.** With the restarts of a bin in one transient, the register's input fell back before each next assert, and at some of those falls the run stopped with a time step too small (restart 4 of bin 6 at tt, restart 2 of bin 0 at ff), with the default solver, KLU, gear or a higher iteration limit, and at each of the four placements of the fall that were tried. A charge tolerance of 1e-16 C carried tt through but not ff. Each restart is now a transient of its own, in which the input only rises, and the input carries the 1 fF of a net between blocks.
+
+**First edge late at ss with the extracted register.** The extracted register put every first edge 9 ps later at tt and 13 ps later at ss than the schematic copy had, and the greatest at 0.5004 ns at ss. Two more delay stages (eleven) move the saw-tooth about 18 ps earlier at ss and 11 ps at ff, to 0.4823 ns at most and 0.1109 ns at least.
+
+**Hand-over deck at ff.** With the detector, pump, filter and bias powered from the start, the operating point at ff failed through gmin and source stepping, and with a maximum step of a 50th of the bin 0 period the run stopped at the reference's falling edge at the register. Their supply ramps from zero with the divider's, and the step is a 50th of the period at 4.75 GHz, as in the restart bench.
 
 **Large time steps.** Steps of a 25th and a 12th of the ring period cut the time points by a quarter, but a run at ff aborted with a time step too small on the clock driver's input node. The bench keeps a 50th of a period at 4.75 GHz for both bins.
 

@@ -84,11 +84,13 @@ No node carries a shunt. The decks start as follows.
   operating point of their own. Its restart input is high until 5 ns.
 - The ramp ends in a short fb pulse that sets the detector's down flop, so one reference pulse at
   200 ps clears the detector. Edges before 5 ns are left out of every count.
-- C1's top plate (`xfilter.xfilter.integrator`) starts at the run's voltage by `.ic`. `vctrl` is
+- C1's top plate (the filter's `c1` port) starts at the run's voltage by `.ic`. `vctrl` is
   left to the solution, since it sits on the other side of R and of the filter's bypass switch.
 - The detector has its own supply line (`vdd_pfd`). At tt and ss it is a DC source and the two
   keeper latches (`up_b`, `down_b`) start high by `.ic`. At ff the supply ramps from zero with the
   divider's (see the failures below).
+- The detector's `rst` is held low through 1 kOhm in every run, so the restart run does not use
+  the hand-over's clear. The divider's `handover` bench shows the clear.
 - The ring starts from a kick on its first two stages.
 
 The reference driver's delay is read from the clearing pulse in the restart run, so that the

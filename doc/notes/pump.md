@@ -4,6 +4,8 @@
 
 The phase detector is two dynamic flip-flops with weak keepers, one clocked by `ref` and one by `fb`. An armed node is set high while the clock is low, and the clock edge then discharges the output node. A NAND gate and an inverter reset both flip-flops once both outputs are high. The reset path needs no added delay, because the latch reset and the output inverter already give a pulse of about 45 ps at tt.
 
+While `rst` (the logic's `div_rst`) is high, both flip-flops are held cleared, so that the first pulse after the divider's restart starts from a reference edge and not from an up state that the reference edges set while `fb` was held. The NAND becomes an AND-OR-invert: a one-fin NMOS pulls its output low from `rst`, and a four-fin PMOS header gated by `rst` feeds its two-fin pull-up pair. The reset stays high while `rst` is, and the arms cannot charge. A release on a reference edge leaves `ref` high, so the up flop arms only in the following low phase and fires on the next reference edge. The reset inverter's PMOS has six fins, two more than before the clear, which makes up for the clear's drain on the NAND's output and keeps the reset pulse within 0.3 ps of its former width at every corner.
+
 The charge pump sets a current of (VDD - `vref`)/R2 from a resistor of the filter's kind through the set loop, so the pump current follows 1/`res_scale` and Icp·R holds over corners. The set device (40 fins over 10.8 kOhm) is copied by a current DAC of degenerated NMOS mirrors: a base of 18 fins and segments of 1, 2, 4, 8, 16 and 32 fins, which `icp0` to `icp5` switch at their drains. Every mirror carries the same current a fin and the same 60 mV across its resistor (R11 x 18 over its fin count), so each code step adds 1/18 of the code 0 current, and the current runs from 10 uA at code 0 to 45 uA at code 63 at tt in 63 equal steps. The DAC feeds a PMOS diode of 48 fins, which biases the up source and its replica copy at four times its current. The sources are 192-fin PMOS devices, the sinks 192-fin low-threshold NMOS devices. The replica amplifier sets the common gate of both sinks so that the replica node, where the replica source and sink meet through always-on copies of the switches, equals `vctrl`. The up and down currents therefore match at whatever `vctrl` the loop holds.
 
 The degeneration of the diode, the sources and the sinks follows the code. Each has a base resistor and two legs that `icp4` and `icp5` switch in beside it, with 16/18 and 32/18 of the base conductance, so the voltage across the degeneration stays within 80 mV to 115 mV on the sources and the diode and 60 mV to 86 mV on the sinks over every code. A fixed resistor would give 4.5 times as much at code 63 as at code 0, which either leaves code 0 with too little degeneration for its matching or code 63 with no headroom. The diode's legs are four times the sources' resistance with a quarter of their switch fins, so the diode and the sources stay a scaled copy at every code. The PMOS legs take `icp4` and `icp5` through two inverters in the cell.
@@ -21,13 +23,13 @@ The switch drive has a NAND gate with `en`, an inverter and then, for each switc
 | vref | in | set loop reference, tied to `vbias` in the loop |
 | vctrl | inout | control voltage |
 
-The loop filter holds R (9 kOhm), C1 (22 pF) and C2 (0.9 pF) with low-threshold transmission gates for the hold and the R bypass. The bias generator contains a self-biased current reference with a start-up circuit, a resistor divider for `vbias`, `vlo`, `vhi` and the input of `vmid`, and a class-AB source-follower buffer that drives `vmid`.
+The loop filter holds R (9 kOhm), C1 (22 pF) and C2 (0.9 pF) with low-threshold transmission gates for the hold and the R bypass. C1's node is the port `c1`, which the window monitor reads, and the block puts 1 fF times `wire_scale` on it. The bias generator contains a self-biased current reference with a start-up circuit, a resistor divider for `vbias`, `vlo`, `vhi` and the input of `vmid`, and a class-AB source-follower buffer that drives `vmid`.
 
 | Block | Leaf cell | Ports |
 |---|---|---|
-| `pfd` | `phase_detector` | vdd vss ref fb up dn |
+| `pfd` | `phase_detector` | vdd vss ref fb rst up dn |
 | `pump` | `charge_pump` | vdd vss up dn icp0 icp1 icp2 icp3 icp4 icp5 en vref vctrl |
-| `filter` | `loop_filter` | vdd vss vctrl vmid hold fll_en |
+| `filter` | `loop_filter` | vdd vss vctrl c1 vmid hold fll_en |
 | `bias` | `bias_gen` | vdd vss en ibias vbias vmid vlo vhi |
 
 The leaf cell of `pfd` is named `phase_detector` because a subcircuit cannot share the block's name. In the loop, `vref` of the pump is tied to `vbias`. `ibias` sources 2 uA from VDD into a diode-connected NMOS of its user.
@@ -83,41 +85,41 @@ At both corners the short cycle reads the static phase within 0.05 ps and the po
 
 ## Results
 
-Every figure comes from the schematic, in the runs `signoff sim signoff/pll.toml pump --corner tt`, `--corner ss` and `--corner ff` on the committed design.
+Every figure comes from the schematic, in the runs `signoff sim signoff/pll.toml pump --corner tt`, `--corner ss` and `--corner ff` with the detector's clear (`rst` held low through 1 kOhm) and the filter's `c1` port. Against the full CI run of commit 56eb432, before these two changes, the static phase moved by at most 0.06 ps, the spur by 0.07 dB and the two mismatch rows by less than 0.01%, and the detector's power rose by about 2% with the clear's devices and the larger reset inverter. A switching run at code 0 at tt, nominal, gave the same charge per cycle, static phase (-1.390 ps) and gain (11.829 uA) with and without the `c1` port and its 1 fF.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock band for N = 19 | 10 | 15 | 5 |
-| vctrl at lock (% VDD) | 56.3 | 57.9 | 58.4 |
-| ring gain at lock (GHz/V) | 3.65 | 2.82 | 3.72 |
-| DC current at lock, code 0, 31, 63 (uA) | 10.09, 26.80, 43.48 | 8.22, 20.76, 32.23 | 13.11, 35.13, 57.59 |
-| detector gain over DC current, code 0, 31, 63 | 1.181, 1.167, 1.152 | 1.203, 1.184, 1.163 | 1.166, 1.153, 1.140 |
-| late-side gain over early-side gain, code 0, 31, 63 | 0.981, 0.999, 1.007 | 0.938, 0.976, 0.984 | 0.967, 0.990, 1.003 |
+| vctrl at lock (% VDD) | 52.6 | 52.5 | 55.3 |
+| ring gain at lock (GHz/V) | 3.40 | 2.60 | 3.52 |
+| DC current at lock, code 0, 31, 63 (uA) | 10.12, 26.92, 43.88 | 8.26, 21.12, 33.39 | 13.14, 35.21, 57.78 |
+| detector gain over DC current, code 0, 31, 63 | 1.178, 1.165, 1.151 | 1.200, 1.184, 1.164 | 1.165, 1.153, 1.141 |
+| late-side gain over early-side gain, code 0, 31, 63 | 1.013, 1.021, 1.025 | 1.003, 1.011, 1.010 | 0.995, 1.011, 1.020 |
 | up at 0.30 and 0.70 VDD, code 63 (uA) | 44.66, 38.96 | 35.11, 27.24 | 58.51, 54.31 |
 | `mismatch_window_pct`, worst code (%) | 0.164 (63) | 2.006 (63) | 0.078 (63) |
 | window mismatch, code 0, 31, 63 (%) | 0.056, 0.068, 0.164 | 1.121, 0.482, 2.006 | 0.016, 0.046, 0.078 |
-| `mismatch_sigma_pct`, worst code (%) | 2.366 (0) | 2.309 (0) | 2.465 (0) |
-| seed spread, code 0, 31, 63 (%) | 2.366, 1.537, 1.298 | 2.309, 0.917, 0.559 | 2.465, 1.680, 1.650 |
-| static phase nominal, code 0, 31, 63 (ps) | -2.08, -1.86, -1.00 | 0.47, -0.64, 0.51 | -2.03, -1.91, -1.31 |
-| `static_phase_ps`, worst of 18 runs (ps) | 5.57 (code 0, seed 11) | 7.54 (code 0, seed 59) | 4.77 (code 0, seed 11) |
-| `spur_dbc`, worst of 18 runs (dBc) | -85.4 (code 63) | -88.8 (code 63) | -83.7 (code 63) |
-| reset pulse (ps) | 44.2 | 60.8 | 33.4 |
-| pump power, code 0, 31, 63 (uW) | 44.4, 70.9, 97.5 | 35.8, 54.8, 72.5 | 58.7, 95.2, 132.6 |
-| detector power (uW) | 2.30 | 2.16 | 2.76 |
-| device-points | 7.52e6 | 7.52e6 | 7.53e6 |
-| CPU (s) | 112 | 115 | 140 |
+| `mismatch_sigma_pct`, worst code (%) | 2.369 (0) | 2.332 (0) | 2.465 (0) |
+| seed spread, code 0, 31, 63 (%) | 2.369, 1.614, 1.483 | 2.332, 1.207, 0.801 | 2.465, 1.702, 1.711 |
+| static phase nominal, code 0, 31, 63 (ps) | -1.33, -1.13, -0.54 | -0.74, -0.33, 0.91 | -1.41, -1.38, -0.96 |
+| `static_phase_ps`, worst of 18 runs (ps) | 4.91 (code 0, seed 11) | 4.99 (code 0, seed 59) | 4.24 (code 0, seed 11) |
+| `spur_dbc`, worst of 18 runs (dBc) | -86.1 (code 63) | -89.4 (code 63) | -84.1 (code 63) |
+| reset pulse (ps) | 44.2 | 60.6 | 33.5 |
+| pump power, code 0, 31, 63 (uW) | 44.9, 71.4, 98.4 | 36.2, 55.6, 74.4 | 59.4, 96.0, 133.6 |
+| detector power (uW) | 2.34 | 2.21 | 2.81 |
+| device-points | 7.60e6 | 7.60e6 | 7.60e6 |
+| CPU (s) | 130 | 134 | 129 |
 
 The static phase of each seed at tt in ps, with its up against down mismatch at the lock voltage:
 
 | Run | code 0 | code 31 | code 63 |
 |---|---|---|---|
-| seed11 | -5.57 (+3.36%) | -4.02 (+2.29%) | -2.94 (+1.90%) |
-| seed23 | 2.72 (-1.62%) | 2.27 (-0.93%) | 2.93 (-0.58%) |
-| seed37 | -1.34 (+3.12%) | -2.09 (+2.11%) | -1.54 (+2.06%) |
-| seed41 | -1.69 (+0.26%) | -3.29 (+0.28%) | -2.83 (+0.29%) |
-| seed59 | 4.02 (+1.97%) | 2.00 (+1.15%) | 2.29 (+0.59%) |
+| seed11 | -4.91 (+3.37%) | -3.32 (+2.36%) | -2.57 (+2.12%) |
+| seed23 | 3.56 (-1.62%) | 3.09 (-1.03%) | 3.49 (-0.85%) |
+| seed37 | -0.52 (+3.13%) | -1.40 (+2.20%) | -1.16 (+2.27%) |
+| seed41 | -0.54 (+0.26%) | -2.29 (+0.28%) | -2.14 (+0.29%) |
+| seed59 | 4.31 (+1.98%) | 2.29 (+1.26%) | 2.25 (+0.88%) |
 
-The current follows 1/`res_scale`, so it is 8.2 uA to 32 uA at ss and 13 uA to 58 uA at ff, with Icp·R the same at every corner. At code 63 the up current falls by 13% at tt and 22% at ss from 0.30 to 0.70 VDD, where the source, its degeneration and the switch share about 0.2 V, while the replica holds up and down within 2%. The detector gain near zero phase is 14% to 20% above the DC current, more at code 0 than at code 63, so the code table and the loop model take the measured gain. The reset pulse is 61 ps at ss and 33 ps at ff, outside 40 ps to 60 ps, with the detector unchanged, and the charge against phase does not bend at zero as a dead zone would (late over early gain 0.94 to 1.01).
+The current follows 1/`res_scale`, so it is 8.2 uA to 32 uA at ss and 13 uA to 58 uA at ff, with Icp·R the same at every corner. At code 63 the up current falls by 13% at tt and 22% at ss from 0.30 to 0.70 VDD, where the source, its degeneration and the switch share about 0.2 V, while the replica holds up and down within 2%. The detector gain near zero phase is 14% to 20% above the DC current, more at code 0 than at code 63, so the code table and the loop model take the measured gain. The reset pulse is 60.6 ps at ss and 33.5 ps at ff, outside 40 ps to 60 ps, and the charge against phase does not bend at zero as a dead zone would (late over early gain 0.99 to 1.03).
 
 The fault run with the replica amplifier's inputs swapped (`tests/cases/faults/replica_opamp_swapped.patch` applied to a copy of the committed design, then `signoff sim signoff/pll.toml pump --corner tt`) gave 192.7 ps of static phase (code 31), a window mismatch of 199% and 7.52e6 device-points, so `static_phase` fails with it within the same budget.
 
@@ -152,7 +154,7 @@ No case sits at code 0 or 63, but the codes lie low in the range (4 at ff), beca
 
 **Reset pulse too long.** Four delay inverters in the reset path gave an 85 ps pulse at tt. The latch reset and the output inverter alone take about 45 ps, so the delay stages were removed and the pulse is set by the sizes of the reset devices.
 
-**Reset pulse outside 40 ps to 60 ps.** The detector's reset pulse is 60.9 ps at ss and 33.4 ps at ff. It was left as it is, because the static phase, the spur and the linearity through zero phase meet their limits with it at every corner, and it stays open against the plan's range.
+**Reset pulse outside 40 ps to 60 ps.** The detector's reset pulse is 60.6 ps at ss and 33.5 ps at ff. It was left as it is, because the static phase, the spur and the linearity through zero phase meet their limits with it at every corner, and it stays open against the plan's range.
 
 **Metastable detector.** The operating point found the flip-flops' keepers at mid-supply, and the transient later stopped with a time step too small while they resolved. The testbench starts `up` and `dn` at zero with `.ic`, and every deck that holds the detector must do the same.
 
@@ -200,3 +202,5 @@ The excess falls with the switch size in every arrangement, so the charge that t
 **Loop gain near zero phase against the loop's settling.** The loop bench's model now takes the pump's gain near zero phase at the table's code (16.32 uA at code 7 at tt) in place of the DC current, and its agreement with the settling run fell from 1.96% to 16.64% against a limit of 20%, with 5.75% and 8.58% on the late and early runs. The model run again on the same settling waveform, outside the bench, with the DC current of that code (about 13.96 uA) gave 1.81%, and with 15 uA gave 8.64%. The settling run starts up to 680 ps off, where the switches' fixed charge a pulse is small against the charge of the pulse, so its large-signal gain is the DC current, while the gain near zero phase sets the bandwidth. The bench keeps the gain near zero phase, as the loop's bandwidth rows need, and the agreement row is met with less margin than before.
 
 **Loop bench over its device-points.** The coded pump has 18 more devices (75 against 57), which the settling run, the restart run and the ten-cycle runs all hold, and the loop bench took 7.04e7 device-points at tt against 6.55e7 before (settling run 2.76e7, late and early runs 1.72e7 each, restart 5.2e6, ring 2.7e6, pump gain 4.3e5). The settling run is still drifting by about 1 ps every 10 cycles at its last cycle, so it can't be cut to make up the difference, and this stays open.
+
+**Clear on the reset gate's output.** The one-fin NMOS of the clear on the NAND's output lengthened the reset pulse by about 1 ps at every corner (44.2 to 45.2 ps at tt, 61.0 to 62.3 ps at ss and 33.3 to 34.1 ps at ff in single switching runs at code 0), since that node is on the reset path. Six fins in the reset inverter's PMOS in place of four brought it back (44.2, 60.8 and 33.4 ps in the same runs).
