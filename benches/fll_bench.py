@@ -35,9 +35,10 @@ STEPS = {"trim": (("80p", ""), ("80p", ".options xmu=0.4"), ("5p", "")),
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 LATCH_STEPS = 10
 # a search read: band_fast for FAST_CYCLES from the band change, integration of up to
-# SEARCH_CYCLES, then the strobe's cycle and two of the logic's synchroniser
+# SEARCH_CYCLES, then the strobe's cycle and two of the logic's synchroniser; 17 cycles is the
+# longest integration that the plan's relock budget allows a read at ss
 FAST_CYCLES = 7
-SEARCH_CYCLES = 20
+SEARCH_CYCLES = 17
 STROBE_CYCLES = 3
 # a search read must clear twice the latch's offset, taken as 3 sigma over the seeds
 LATCH_SIGMAS = 3

@@ -22,7 +22,7 @@ fll: a band search read on the ring, from the band change to the strobe
 .param rise=20p
 .param change=2
 .param fast_cycles=7
-.param integrate=20
+.param integrate=17
 .param release={edge0 + (change + fast_cycles)*period + lag}
 .param strobe_time={release + integrate*period}
 .param tstop={strobe_time + 1n}

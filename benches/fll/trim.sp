@@ -47,7 +47,9 @@ xstrobe vdd_drive 0 strobe_level strobe driver
 xfll_div_rst vdd_drive 0 fll_div_rst_level fll_div_rst driver
 
 * trim code, middle code at the start; between reads the control section schedules each
-* bit's change for the next read's first edge, so that every change is a source breakpoint
+* bit's change for the next read's first edge, so that every change is a source breakpoint; the
+* bits change only while the comparator is held in reset, so they come through 1k, like the
+* static lines, and not through logic drivers, which would add 32 devices to every time point
 vlevel0 trim0_level 0 pulse(0 0 1 {rise} {rise} 1 2)
 vlevel1 trim1_level 0 pulse(0 0 1 {rise} {rise} 1 2)
 vlevel2 trim2_level 0 pulse(0 0 1 {rise} {rise} 1 2)
@@ -56,14 +58,14 @@ vlevel4 trim4_level 0 pulse(0 0 1 {rise} {rise} 1 2)
 vlevel5 trim5_level 0 pulse(0 0 1 {rise} {rise} 1 2)
 vlevel6 trim6_level 0 pulse(0 0 1 {rise} {rise} 1 2)
 vlevel7 trim7_level 0 pulse({vdd} {vdd} 1 {rise} {rise} 1 2)
-xtrim0 vdd_drive 0 trim0_level trim0 driver
-xtrim1 vdd_drive 0 trim1_level trim1 driver
-xtrim2 vdd_drive 0 trim2_level trim2 driver
-xtrim3 vdd_drive 0 trim3_level trim3 driver
-xtrim4 vdd_drive 0 trim4_level trim4 driver
-xtrim5 vdd_drive 0 trim5_level trim5 driver
-xtrim6 vdd_drive 0 trim6_level trim6 driver
-xtrim7 vdd_drive 0 trim7_level trim7 driver
+rtrim0 trim0_level trim0 1k
+rtrim1 trim1_level trim1 1k
+rtrim2 trim2_level trim2 1k
+rtrim3 trim3_level trim3 1k
+rtrim4 trim4_level trim4 1k
+rtrim5 trim5_level trim5 1k
+rtrim6 trim6_level trim6 1k
+rtrim7 trim7_level trim7 1k
 
 * static lines: loop open, both converters on ref/2, vctrl held at mid-supply
 ven en_level 0 0

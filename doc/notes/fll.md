@@ -289,7 +289,7 @@ The lock runs and the read take the die of the table, so that they can run besid
 and the bench fails if this run's search ends on another worst seed or code than the table's.
 The table is therefore made again after every change of the FLL's cells.
 
-The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en` high, `en` low, `vbias`, `vmid` and `vctrl` from sources, and the reference, `rst`, `strobe`, `fll_div_rst` and every trim bit through the bench driver. The deck holds a copy of the block (`fll_servo`) with both converter currents measured and a 16.7 kOhm servo, a current source with a scheduled enable, from the comparator's output to its summing node. The bench checks that the copy follows `blocks/fll.sp` element for element, and the copy keeps the block's instance names, so every device draws the same mismatch as in the lock runs. Each seed runs in one transient, which the control section stops and resumes between reads:
+The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en` high, `en` low, `vbias`, `vmid` and `vctrl` from sources, the reference, `rst`, `strobe` and `fll_div_rst` through the bench driver, and every trim bit from a source through 1 kOhm, like the static lines. The bits change only on a read's first edge, while `rst` holds the comparator, so their edges do not reach a figure, and the eight drivers would add 32 of the deck's 277 devices to every time point. Seed 23 at tt read +1.3407% before and +0.2592% after trim on code 118 with the bits through 1 kOhm, in 9.67e6 device-points, against +1.3404%, +0.2593%, code 118 and 1.09e7 with the drivers (`signoff sim` of the trim deck alone and of that seed's search, this machine). The deck holds a copy of the block (`fll_servo`) with both converter currents measured and a 16.7 kOhm servo, a current source with a scheduled enable, from the comparator's output to its summing node. The bench checks that the copy follows `blocks/fll.sp` element for element, and the copy keeps the block's instance names, so every device draws the same mismatch as in the lock runs. Each seed runs in one transient, which the control section stops and resumes between reads:
 
 1. `fll_div_rst` falls on the first reference edge and is never asserted again, since a trim read restarts nothing. The middle code (128) runs with the servo closed for 14 reference cycles. The current through the servo over the last six, as a share of the reference converter's current, is the offset before trim.
 2. The servo opens and the search runs eight trim reads, most significant bit first. Each read is 35 cycles: 8 of settling with `rst` high, 24 of integration, the strobe's cycle and two for the logic's synchroniser, with `rst` high again from the strobe's fall. After each strobe the control section reads `fll_sign` and schedules the bit changes on the next read's first reference edge, clearing the bit when the sign is 1 and setting the next one.
@@ -297,7 +297,7 @@ The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en
 
 `benches/fll/latch.sp` runs the sign latch alone with each seed. Before every decision its reference input samples mid-supply for two reference cycles, as the comparator's reset does, so no earlier decision has kicked it. The other input (150 fF, as on the comparator's output) then moves to the trial level and the latch is strobed once. A binary search of ten such decisions over ± 20 mV gives the input-referred offset, with the sampling switch's charge. The five seeds' root mean square is taken as the latch's sigma. The latch runs alone, so its devices draw other offsets than the block's latch in the trim runs, and the figures give a spread, not the offset of each seed's latch.
 
-`benches/fll/search_read.sp` runs a band search read with the ring, buffer and divider on transistors, the filter holding `vctrl` and C1 at `vmid` from the bias block, and the `fll` block alone carrying the seed's mismatch, from the seed's settled nodes and code. The middle band is the sequencer's band for 4.75 GHz on the nominal ring (band 1 or 14 past the ends), and the reference period is set, in whole picoseconds, so that the ring at the middle band and mid-supply runs exactly on the target. The slow read changes the band from the band above the middle to the band below it, and the fast read the other way, so each read starts a band step on the wrong side and ends a band step on its own side. The band changes on a reference edge with `band_fast` high for 7 cycles. `div_rst` and `fll_div_rst` are high until the next edge, `rst` falls at the end of `band_fast`, and the deck prints the comparator's output against its release level at each of 20 edges, the divided ring's error over 8 periods of the integration, and the sign strobed after 20 cycles. `search_integration_cycles` is the shortest integration after which every run's output stands on its own side of the release level by at least twice three sigma of the latch, and stays there. `search_read_cycles` adds the 7 cycles of `band_fast` and the 3 of the strobe and synchroniser, the whole read from the band change to the synchronised sign.
+`benches/fll/search_read.sp` runs a band search read with the ring, buffer and divider on transistors, the filter holding `vctrl` and C1 at `vmid` from the bias block, and the `fll` block alone carrying the seed's mismatch, from the seed's settled nodes and code. The middle band is the sequencer's band for 4.75 GHz on the nominal ring (band 1 or 14 past the ends), and the reference period is set, in whole picoseconds, so that the ring at the middle band and mid-supply runs exactly on the target. The slow read changes the band from the band above the middle to the band below it, and the fast read the other way, so each read starts a band step on the wrong side and ends a band step on its own side. The band changes on a reference edge with `band_fast` high for 7 cycles. `div_rst` and `fll_div_rst` are high until the next edge, `rst` falls at the end of `band_fast`, and the deck prints the comparator's output against its release level at each of 17 edges, the divided ring's error over 8 periods of the integration, and the sign strobed after 17 cycles. 17 cycles of integration is the longest that the plan's relock budget allows a read at ss, and the read stops there to save the budget; the reads of record under Results with the strobed latch ran to 20. `search_integration_cycles` is the shortest integration after which every run's output stands on its own side of the release level by at least twice three sigma of the latch, and stays there. `search_read_cycles` adds the 7 cycles of `band_fast` and the 3 of the strobe and synchroniser, the whole read from the band change to the synchronised sign.
 
 Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines (`make fll-decks`). The trim deck runs at a maximum step of 80 ps, the plan's 50 steps a reference cycle, with `chgtol=1e-16`. Seed 23 at tt read +1.3404% before and +0.2593% after trim on code 118 there, against +1.3480% and +0.2695% at 5 ps. ngspice stops about one trim run in five with too small a time step at 80 ps, at a point that moves with any change of the run. Such a run is made again with `xmu=0.4`, a trapezoidal rule damped a little (seed 41 at ss: -1.6599% and +0.1813% on code 144, against -1.6560% and +0.1875% at 5 ps), and then at 5 ps. The device-points of a run that ngspice stopped count in the bench's total. The latch and read decks run at 5 ps, since at 10 ps the ring's frequency moved by about 0.8% (seed 23 at tt read -5.72% and +4.28% against -4.99% and +5.24% at 5 ps). A read whose operating point fails is made again with the lock runs' `noopiter`, then `gmin=1e-13`, and at last with the `fll` block's supply ramped from zero (`fll_ramp=1`), as in the trim runs, since at ff some seeds found no operating point from either the trim's converter nodes or the deck's own.
 
