@@ -61,7 +61,7 @@ Results
 -------
 
 All figures come from the schematic with estimated wire loads and junction areas, from the bench
-named beside each in the full CI run of c0aa47a (the FLL's offset after trim from ``make fll-trim``), at the corners of the locked limits. The table of rows with their limits and
+named beside each in the full CI run of 7660469, at the corners of the locked limits. The table of rows with their limits and
 runs is in the README, and each block's note in ``doc/notes/`` gives every figure of its bench.
 The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivity, the worst of
 the seven speed bins.
@@ -115,9 +115,9 @@ the seven speed bins.
      - 7, 21.0
      - ``loop``
    * - static phase, worst of nominal and five seeds at three codes (ps)
-     - 4.95
-     - 5.05
-     - 4.27
+     - 4.91
+     - 4.99
+     - 4.24
      - ``pump``
    * - reference spur (dBc)
      - -86.0
@@ -125,29 +125,34 @@ the seven speed bins.
      - -84.1
      - ``pump``
    * - FLL offset before and after the sequencer's trim, worst of five seeds (%)
-     - 1.70, 0.22
-     - 1.66, 0.28
-     - 1.95, 0.16
-     - ``fll``, ``make fll-trim``
+     - 1.70, 0.26
+     - 1.66, 0.33
+     - 1.95, 0.17
+     - ``fll``
    * - FLL hand-over error, mean and C1's ripple share, worst lock run (%)
-     - 0.35
-     - 0.27
+     - 0.40
+     - 0.52, above the 0.5 of its row
      - 0.25
      - ``fll``
    * - first feedback edge after a reference edge at restart, bins 0 and 6 (ns)
-     - 0.121 to 0.478
-     - 0.131 to 0.488
-     - 0.115 to 0.471
+     - 0.117 to 0.475
+     - 0.125 to 0.482
+     - 0.111 to 0.467
      - ``divider``
+   * - first up pulse of the detector after the hand-over's release, bin 0 (ns)
+     - 0.516
+     - 0.542
+     - 0.499
+     - ``handover``
    * - peak-to-peak phase error, last 20 cycles of the settling run (ps)
-     - 1.37
-     - 4.63
+     - 1.34
+     - 4.59
      - 0.01
      - ``loop``
    * - supply power locked at 4.75 GHz, corrector not built (mW)
-     - 2.12
-     - 1.75
-     - 2.82
+     - 2.13
+     - 1.76
+     - 2.84
      - ``loop``, ten transistor cycles
 
 Control sequence
@@ -172,7 +177,7 @@ of the detector's flops (the ``pfd`` block's ``rst``), opens the FLL and the R b
 starts at the first feedback edge.
 
 The divider holds the state that it enters on an output edge, so its first feedback edge after a
-release on one reference edge comes one count later, 0.12 to 0.49 ns after the next reference
+release on one reference edge comes one count later, 0.11 to 0.49 ns after the next reference
 edge at bins 0 and 6 and every corner on the schematic (``divider`` bench, restart phase rows).
 The ring's phase at release spreads that edge over one output period. The FLL's ``fll_div_rst``
 restarts its two divide-by-two stages, with the divider at a search read, one reference cycle

@@ -550,9 +550,13 @@ those benches.
      - The ``fll`` bench's budget with the trim and the on-ring read in CI.
      - major
      - The offset before trim comes from each seed's trim run at the middle code, with no
-       separate offset run; the on-ring read runs for the table's worst seed; the lock runs are
-       as before. The bench prints its device-points by part.
-     - the device-points that each bench prints and the README's CI record
+       separate offset run; the on-ring read runs for the table's worst seed and stops at the
+       plan's 17 cycles of integration; the trim bits come through 1 kOhm instead of eight
+       bench drivers; the lock runs are as before. The bench prints its device-points by part:
+       1.57e8, 1.10e8 and 1.08e8 at tt, ss and ff, still over its share, and the whole run
+       6.54e8 against 7e8 (CI run of 7660469).
+     - the device-points that each bench prints and the README's CI record; pending:
+       ``fll_device_points``
    * - 55
      - The band-current trim was set at cold start alone.
      - major

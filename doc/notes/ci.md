@@ -27,6 +27,10 @@ CPU is the user and system time of the whole run.
 | d9adb26 | 22 min 49 s | 8,887 s + 55 s | 5.77e8 | SIGNOFF OPEN |
 | c0aa47a | 25 min 22 s | 9,148 s + 75 s | 4.96e8 | SIGNOFF FAIL: the pending row of `fll_handover`, met at every corner, had nothing under it |
 | a0f347c | 19 min 57 s | 7,380 s + 51 s | 4.96e8 | SIGNOFF OPEN |
+| 56eb432 | 20 min 53 s | 6,009 s + 44 s | 4.65e8 | SIGNOFF OPEN |
+| 39e347c | 32 min 0 s | 12,106 s + 100 s | 7.0e8 | SIGNOFF FAIL: `handover` at ff stopped with too small a time step |
+| 7660469 | about 47 min | not kept | not summed | SIGNOFF FAIL: `fll` at tt ran out of its 40 minutes beside `make fll-transistor` |
+| 7660469 | 31 min 29 s | 11,956 s + 99 s | 6.54e8 | SIGNOFF OPEN |
 
 In the run of 065e603 the benches' own CPU a corner was: `fll` 1,519 to 1,554 s, `loop` 903 to
 981 s, `vco` 288 to 302 s, `pump` 124 to 133 s (and as much again for the fault), `trim_bank`
@@ -81,3 +85,18 @@ their figures. The benches spent about 7.0e8 device-points: `vco` 2.35e7 to 2.54
 2,127 and 2,219 s), `loop` 4.88e7, the `divider` restart bench 3.8e6 and `handover` 8.8e5. The
 `fll` bench now runs the trim of the five seeds, the strobed latch and a search read on the ring
 in CI, which took it over its share (pending `fll_device_points`).
+
+Two runs of 7660469 followed, which put the trim bits of the trim deck through 1 kOhm instead of
+eight bench drivers and stopped the search reads at 17 cycles of integration. The first shared the
+machine's cores with `make fll-transistor`, whose six transistor lock runs held six cores of the
+pool for its first 25 minutes. Its `fll` bench at tt then ran out of its 40 minutes in its
+transistor lock run, which failed the sign-off (SIGNOFF FAIL); the other benches gave their
+figures. The second, on a clean clone with nothing else running, ended SIGNOFF OPEN (exit 0) in
+31 minutes 29 seconds, with 11,956 s of user and 99 s of system CPU, for 6.54e8 device-points with
+the fault: `vco` 2.35e7 to 2.54e7 and 433 to 469 s a corner, `pump` 7.6e6 and 106 to 122 s (the
+fault as many device-points), `fll` 1.57e8 at tt, 1.10e8 at ss and 1.08e8 at ff with 3,085, 1,856
+and 2,142 s, `loop` 4.88e7 and 749 to 823 s, the `divider` restart bench 3.78e6 and `handover`
+1.21e6. The `fll` bench at tt ended last: its fitted lock runs ended about 9 minutes into the run
+and its transistor lock run from below about 20 minutes after that. The run is over the 30
+minutes that CI aims at, and a run beside other ngspice work on the machine can run the `fll`
+bench at tt out of its 40 minutes.

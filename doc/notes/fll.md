@@ -141,6 +141,11 @@ the latch's offset that ss does not reach, not the sign. The rise follows the re
 divider and the /2 stages while the band settles, which points at the feedback converter still
 settling 7 cycles after the restart at ss. That was not taken further here.
 
+In the CI run of 7660469 the reads stop at 17 cycles of integration, the plan's longest at ss.
+On the table's worst die they gave 10 cycles at tt (a read of 20) and 6 at ff (16), as above, and
+at ss no read of up to 17 cycles cleared 46.5 mV, while both strobed signs there were right
+(seed 37: -4.79% slow, +3.46% fast). Schematic, `fll` bench.
+
 At ff four of the ten reads found no operating point (seeds 11 and 41 on one side, seed 23 on
 both) with the trim's converter nodes, with `noopiter`, with `gmin=1e-13` and with the block's
 supply ramped from zero, so `make fll-trim` wrote no read length for ff; the six that ran, the
@@ -323,6 +328,24 @@ trim runs.
 | ff | both sides on the fitted ring | 10 ps | 300 ns |
 
 `make fll-transistor` runs both sides on transistors at tt, ss and ff (`--transistor`).
+
+`make fll-transistor` was run on commit 7660469's cells (the trim deck with its bits through
+1 kOhm, the reads still integrating 20 cycles, since the run had read the bench before they were
+cut to 17), from the table's dies: seed 23 on code 118 at tt and seed 37 on codes 128 and 124 at
+ss and ff. Its trim part ended every seed on the table's code at every corner. Schematic, on
+transistors from both sides:
+
+| Corner | Start below, above (%) | Mean error below, above (%) | Settling below, above (ns) | Hand-over error, worst (%) | `vctrl` ripple (mV) | Power (uW) |
+|---|---|---|---|---|---|---|
+| tt | -6.51, +3.61 | +0.263, +0.482 | 302, 286 | 0.500 | 5.47 | 127 |
+| ss | -4.82, +6.29 | +0.239, +0.317 | 329, 246 | 0.321 | 1.93 | 132 |
+| ff | -9.17, +3.24 | +0.239, +0.276 | 243, 247 | 0.307 | 12.45 | 181 |
+
+The transistor runs spent 9.44e7, 1.07e8 and 8.17e7 device-points at tt, ss and ff, with the band
+reads and fits, and the whole run 1.81e8, 1.91e8 and 1.69e8 (4,462, 4,720 and 4,421 s of CPU a
+corner). At ss the run from above on transistors ends 0.32% off, where the fitted run from above in
+the CI run of 39e347c ended 0.51% off, so the fitted ring errs long there; the hand-over at tt on transistors from above reads
+0.4995%, 0.0005% inside the limit.
 
 In the full CI run of 56eb432 the fitted runs from below and above ended +0.16% and +0.34% off at
 tt (seed 37 at code 126), +0.08% and +0.26% at ss and +0.14% and +0.23% at ff, and settled in 278
@@ -648,6 +671,17 @@ In the latch deck the held input is sampled once, and the pair kicks it at every
 ### Trim runs over the bench's budget
 
 The trim decks run five seeds of 1.15 us each at a 5 ps step on 265 devices, about 6.2e7 device-points a seed and 3.1e8 a corner, and the whole bench spent 4.09e8 at tt, against the plan's 5e7 for the bench and 1e8 for any bench at one corner. At 10 ps it would be about half (see the time step above). The reads are the plan's (33 cycles with the latching edge, eight of them), so the lever left is the step, or fewer devices in the trim deck (the eleven bench drivers carry 44 devices, the eight trim bits 32 of them). At 80 ps with the charge tolerance of the time step's note the search would cost about 1.25e8 a corner where it ran, which with the lock runs is still above the bench's share at every corner and takes the whole run past 7e8, so the search stays in `make fll-trim`.
+
+At 80 ps in CI (commit 7660469) the trim deck of seed 23 at tt took 39,466 time points for its
+304 reference cycles, about 130 a cycle against the plan's 50. On a 300 ns cut of that deck at tt
+(ngspice alone, outside the bench), from 100 to 300 ns, the half nanosecond after each rising
+reference edge took about 41 points and the one after each falling edge about 25, out of 109 a
+cycle, and the steps between edges ran at the 80 ps maximum. The reference's pulse source puts four
+breakpoints into each cycle, so the same cut was run with the reference from a sine and from a
+smooth tanh step into the same bench driver, which have none: both stopped with too small a time
+step at the driver's gate, at 0.92 ns and 3.0 ns. The trim bits were moved from eight bench
+drivers to sources through 1 kOhm (32 of the deck's 277 devices), which brought the trim part at
+tt from 5.58e7 to 4.99e7 device-points with the same code and residue (see Bench).
 
 ### No operating point for the lock runs at ff
 
