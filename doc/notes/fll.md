@@ -672,8 +672,9 @@ In the latch deck the held input is sampled once, and the pair kicks it at every
 
 The trim decks run five seeds of 1.15 us each at a 5 ps step on 265 devices, about 6.2e7 device-points a seed and 3.1e8 a corner, and the whole bench spent 4.09e8 at tt, against the plan's 5e7 for the bench and 1e8 for any bench at one corner. At 10 ps it would be about half (see the time step above). The reads are the plan's (33 cycles with the latching edge, eight of them), so the lever left is the step, or fewer devices in the trim deck (the eleven bench drivers carry 44 devices, the eight trim bits 32 of them). At 80 ps with the charge tolerance of the time step's note the search would cost about 1.25e8 a corner where it ran, which with the lock runs is still above the bench's share at every corner and takes the whole run past 7e8, so the search stays in `make fll-trim`.
 
-At 80 ps in CI (commit 7660469) the trim deck of seed 23 at tt took 39,466 time points for its
-304 reference cycles, about 130 a cycle against the plan's 50. On a 300 ns cut of that deck at tt
+At 80 ps the trim deck of seed 23 at tt took 39,297 time points for its 304 reference cycles
+with the bench drivers on its bits (`signoff sim` of the trim deck alone) and 39,466 with the bits
+through 1 kOhm (`signoff sim` of that seed's search), about 130 a cycle against the plan's 50. On a 300 ns cut of that deck at tt
 (ngspice alone, outside the bench), from 100 to 300 ns, the half nanosecond after each rising
 reference edge took about 41 points and the one after each falling edge about 25, out of 109 a
 cycle, and the steps between edges ran at the 80 ps maximum. The reference's pulse source puts four
@@ -682,6 +683,19 @@ smooth tanh step into the same bench driver, which have none: both stopped with 
 step at the driver's gate, at 0.92 ns and 3.0 ns. The trim bits were moved from eight bench
 drivers to sources through 1 kOhm (32 of the deck's 277 devices), which brought the trim part at
 tt from 5.58e7 to 4.99e7 device-points with the same code and residue (see Bench).
+
+Three attempts at the trim part's share are recorded: looser time-step control (`chgtol=1e-15`,
+or `trtol=20`, or `reltol=2e-3`, under Time step above 10 ps) stopped the runs within their first
+5 ns; a reference without breakpoints stopped at the driver's gate; the trim bits through
+1 kOhm cut the part by 11%. The plan's 2e7 for the five seeds' search assumed 50 time points a
+cycle. At 130 a cycle on the deck's 245 devices, five seeds of 304 cycles take about 4.8e7, which
+the CI run of 7660469 gave (4.99e7, 4.65e7 and 4.94e7 at tt, ss and ff, with the reruns of runs
+that ngspice stopped). With the read on the ring (2.9e7 to 3.0e7 for two runs at 5 ps on 640
+devices) and the lock runs, the bench spent 1.57e8 at tt, 1.10e8 at ss and 1.08e8 at ff against
+the plan's about 1e8 and 6e7, and the whole run 6.54e8 with the fault against 7e8. The bench's
+share stays pending (`fll_device_points`) with those figures; the lever left is the reference
+edges' share of the time points, which needs a way through the driver's gate without source
+breakpoints.
 
 ### No operating point for the lock runs at ff
 
