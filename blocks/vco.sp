@@ -1,5 +1,5 @@
-.subckt vco vdd vss vctrl band0 band1 band2 band3 band_fast outp outn
-xdac vdd vss vctrl band0 band1 band2 band3 band_fast vbp vbn vtp vtn band_dac
+.subckt vco vdd vss vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast outp outn
+xdac vdd vss vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast vbp vbn vtp vtn band_dac
 
 * the crossing at stage 1 closes the loop with an odd number of inversions
 xstage1 vdd vss vbp vbn vtp vtn outn outp p1 n1 top_common bottom_common ring_stage

@@ -11,6 +11,9 @@ C {ipin.sym} -1640 160 0 0 {name=p6 lab=band0}
 C {ipin.sym} -1480 160 0 0 {name=p10 lab=band1}
 C {ipin.sym} -1320 160 0 0 {name=p14 lab=band2}
 C {ipin.sym} -1160 160 0 0 {name=p18 lab=band3}
+C {ipin.sym} 4680 80 0 0 {name=p60 lab=band_range0}
+C {ipin.sym} 4840 80 0 0 {name=p61 lab=band_range1}
+C {ipin.sym} 5000 80 0 0 {name=p62 lab=band_range2}
 C {ipin.sym} -1000 160 0 0 {name=p22 lab=band_fast}
 C {opin.sym} 3180 60 0 0 {name=p37 lab=vbp}
 C {opin.sym} 2560 60 0 0 {name=p32 lab=vbn}
@@ -45,15 +48,15 @@ C {pfet.sym} 0 -220 2 1 {name=N9 model=pmos_lvt l=46n nfin=16}
 C {lab_pin.sym} -40 -220 0 0 {name=l23 lab=vss}
 C {nfet.sym} 0 220 0 0 {name=N10 model=nmos_lvt l=40n nfin=256}
 C {cap.sym} -120 220 0 0 {name=C1 value=2p}
-C {pfet.sym} 240 -220 2 1 {name=N14 model=pmos_lvt l=40n nfin=640}
+C {pfet.sym} 240 -220 2 1 {name=N14 model=pmos_lvt l=40n nfin=711}
 C {nfet.sym} 240 220 0 0 {name=N11 model=nmos_lvt l=40n nfin=142}
 C {pfet.sym} 480 -220 2 1 {name=N15 model=pmos_lvt l=40n nfin=320}
 C {pfet.sym} 640 -220 2 1 {name=N16 model=pmos_lvt l=40n nfin=32}
 C {pfet.sym} 800 -220 2 1 {name=N17 model=pmos_lvt l=40n nfin=64}
-C {nfet.sym} 480 220 0 0 {name=N18 model=nmos_lvt l=40n nfin=320}
+C {nfet.sym} 480 220 0 0 {name=N18 model=nmos_lvt l=40n nfin=296}
 C {lab_pin.sym} 620 -220 0 0 {name=l24 lab=fine_gate0}
 C {lab_pin.sym} 780 -220 0 0 {name=l25 lab=fine_gate1}
-C {pfet.sym} 1040 -220 2 1 {name=N21 model=pmos_lvt l=40n nfin=240}
+C {pfet.sym} 1040 -220 2 1 {name=N21 model=pmos_lvt l=40n nfin=154}
 C {nfet.sym} 1040 220 0 0 {name=N19 model=nmos_lvt l=40n nfin=320}
 C {nfet.sym} 1200 220 0 0 {name=N20 model=nmos_lvt l=40n nfin=128}
 C {lab_pin.sym} 1180 220 0 0 {name=l26 lab=middle_gate}
@@ -79,7 +82,7 @@ C {lab_pin.sym} 3010 -30 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 2800 -30 0 0 {name=l35 lab=band_fast}
 C {lab_pin.sym} 2940 -30 0 0 {name=l36 lab=fast_b}
 C {cap.sym} 3080 -30 0 0 {name=C3 value=7p}
-C {pfet.sym} 3400 -220 2 1 {name=N60 model=pmos_lvt l=40n nfin=64}
+C {pfet.sym} 3400 -220 2 1 {name=N60 model=pmos_lvt l=40n nfin=40}
 C {nfet.sym} 3400 160 0 0 {name=N50 model=nmos_slvt l=60n nfin=5}
 C {nfet.sym} 3400 250 0 0 {name=N55 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 3440 160 0 1 {name=l38 lab=vss}
@@ -168,14 +171,14 @@ C {lab_pin.sym} 1250 520 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1250 680 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 1390 520 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 1390 680 0 1 {name=l100 lab=vdd}
-C {res.sym} 210 -250 1 0 {name=R3 value=450}
+C {res.sym} 210 -250 1 0 {name=R3 value=405}
 C {res.sym} 450 -250 1 0 {name=R4 value=900}
 C {res.sym} 610 -250 1 0 {name=R5 value=9000}
 C {res.sym} 770 -250 1 0 {name=R6 value=4500}
-C {res.sym} 1010 -250 1 0 {name=R7 value=500}
+C {res.sym} 1010 -250 1 0 {name=R7 value=779}
 C {res.sym} 1410 -250 1 0 {name=R8 value=400}
 C {res.sym} 1570 -250 1 0 {name=R9 value=400}
-C {res.sym} 450 250 1 0 {name=R10 value=700}
+C {res.sym} 450 250 1 0 {name=R10 value=757}
 C {res.sym} 1010 250 1 0 {name=R11 value=700}
 C {res.sym} 1170 250 1 0 {name=R12 value=1750}
 T {1 fin: static level} -1572 -72 0 0 0.12 0.12 {}
@@ -191,13 +194,13 @@ T {1 fin} -932 88 0 0 0.12 0.12 {}
 T {16 fins at 46n, gate at vss: the fixed current, about 0.3 mA at tt; 16 fins for about 1% sigma at full drive} 28 -212 0 0 0.12 0.12 {}
 T {256 fins: diode of the fixed current at low density, leaving N9 0.41 V at ss} 28 228 0 0 0.12 0.12 {}
 T {2 pF: quiets the reference} -105 245 0 0 0.12 0.12 {}
-T {640 fins: diode of the sum} 268 -212 0 0 0.12 0.12 {}
+T {711 fins: diode of the sum at the highest band_range0; with N63, 1.2 times less current} 268 -212 0 0 0.12 0.12 {}
 T {142 fins: sets the band current of band 0; no resistor, because N9 in triode would follow it} 268 228 0 0 0.12 0.12 {}
 T {320 fins: fine stage unit} 508 -212 0 0 0.12 0.12 {}
 T {32 fins: one band step} 668 -212 0 0 0.12 0.12 {}
 T {64 fins: two band steps} 828 -212 0 0 0.12 0.12 {}
-T {320 fins: diode of the fine stage} 508 228 0 0 0.12 0.12 {}
-T {240 fins: diode of the middle stage, 1.25 times into the output} 1068 -212 0 0 0.12 0.12 {}
+T {296 fins: diode of the fine stage; with N67, 1.44 times less current} 508 228 0 0 0.12 0.12 {}
+T {154 fins: diode of the middle stage, 1.95 times into the output; with N71, 2.07 times less current} 1068 -212 0 0 0.12 0.12 {}
 T {320 fins: middle stage unit} 1068 228 0 0 0.12 0.12 {}
 T {128 fins: four band steps} 1228 228 0 0 0.12 0.12 {}
 T {300 fins: output unit} 1468 -212 0 0 0.12 0.12 {}
@@ -213,7 +216,7 @@ T {as R1} 2715 -5 0 0 0.12 0.12 {}
 T {as N45} 2848 -22 0 0 0.12 0.12 {}
 T {as N46} 2988 -22 0 0 0.12 0.12 {}
 T {to vdd, so vbp follows the supply} 3095 -5 0 0 0.12 0.12 {}
-T {64 fins: tuning diode, 2:3 against the ring's tuning headers} 3428 -212 0 0 0.12 0.12 {}
+T {40 fins: tuning diode at the highest setting; N75, N79 and N83 follow band_range within 10%} 3428 -212 0 0 0.12 0.12 {}
 T {5 fins: slvt at 60n: unit tuning gain, high gm at low current density} 3428 168 0 0 0.12 0.12 {}
 T {20 fins: band switch in the source, four times its segment} 3428 258 0 0 0.12 0.12 {}
 T {1 fin: one band step of gain} 3588 168 0 0 0.12 0.12 {}
@@ -668,3 +671,182 @@ N 1040 250 1060 250 {lab=n19_source}
 N 980 250 980 300 {lab=vss}
 N 1200 250 1220 250 {lab=n20_source}
 N 1140 250 1140 300 {lab=vss}
+C {pfet.sym} 4700 -80 2 1 {name=N63 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4720 -50 0 0 {name=l201 lab=band_range0_b}
+C {lab_pin.sym} 4680 -80 0 0 {name=l202 lab=band_range0}
+C {lab_pin.sym} 4720 -110 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 4720 -80 0 0 {name=l204 lab=vdd}
+T {1 fin: static level} 4728 -72 0 0 0.12 0.12 {}
+C {nfet.sym} 4700 80 0 0 {name=N64 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4720 50 0 0 {name=l205 lab=band_range0_b}
+C {lab_pin.sym} 4680 80 0 0 {name=l206 lab=band_range0}
+C {lab_pin.sym} 4720 110 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 4720 80 0 0 {name=l208 lab=vss}
+T {1 fin} 4728 88 0 0 0.12 0.12 {}
+C {pfet.sym} 4860 -80 2 1 {name=N65 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4880 -50 0 0 {name=l209 lab=band_range1_b}
+C {lab_pin.sym} 4840 -80 0 0 {name=l210 lab=band_range1}
+C {lab_pin.sym} 4880 -110 0 0 {name=l211 lab=vdd}
+C {lab_pin.sym} 4880 -80 0 0 {name=l212 lab=vdd}
+C {nfet.sym} 4860 80 0 0 {name=N66 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 4880 50 0 0 {name=l213 lab=band_range1_b}
+C {lab_pin.sym} 4840 80 0 0 {name=l214 lab=band_range1}
+C {lab_pin.sym} 4880 110 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 4880 80 0 0 {name=l216 lab=vss}
+C {pfet.sym} 5020 -80 2 1 {name=N67 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5040 -50 0 0 {name=l217 lab=band_range2_b}
+C {lab_pin.sym} 5000 -80 0 0 {name=l218 lab=band_range2}
+C {lab_pin.sym} 5040 -110 0 0 {name=l219 lab=vdd}
+C {lab_pin.sym} 5040 -80 0 0 {name=l220 lab=vdd}
+C {nfet.sym} 5020 80 0 0 {name=N68 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5040 50 0 0 {name=l221 lab=band_range2_b}
+C {lab_pin.sym} 5000 80 0 0 {name=l222 lab=band_range2}
+C {lab_pin.sym} 5040 110 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 5040 80 0 0 {name=l224 lab=vss}
+C {pfet.sym} 5300 -220 2 1 {name=N69 model=pmos_lvt l=40n nfin=142}
+C {lab_pin.sym} 5320 -190 0 0 {name=l225 lab=sum}
+C {lab_pin.sym} 5280 -220 0 0 {name=l226 lab=sum_range0_gate}
+C {lab_pin.sym} 5320 -250 0 0 {name=l227 lab=sum_range0_source}
+C {lab_pin.sym} 5320 -220 0 0 {name=l228 lab=vdd}
+T {142 fins: sum diode segment, 853 over 711 fins, 1.20 times; R times fins 288k as N14} 5328 -212 0 0 0.12 0.12 {}
+C {res.sym} 5400 -280 0 0 {name=R13 value=2028}
+C {lab_pin.sym} 5400 -310 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 5400 -250 0 0 {name=l230 lab=sum_range0_source}
+C {nfet.sym} 5300 520 0 0 {name=N70 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5320 490 0 0 {name=l231 lab=sum}
+C {lab_pin.sym} 5280 520 0 0 {name=l232 lab=band_range0_b}
+C {lab_pin.sym} 5320 550 0 0 {name=l233 lab=sum_range0_gate}
+C {lab_pin.sym} 5320 520 0 0 {name=l234 lab=vss}
+T {1 fin: carries no current} 5328 528 0 0 0.12 0.12 {}
+C {pfet.sym} 5440 520 2 1 {name=N71 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5460 550 0 0 {name=l235 lab=sum}
+C {lab_pin.sym} 5420 520 0 0 {name=l236 lab=band_range0}
+C {lab_pin.sym} 5460 490 0 0 {name=l237 lab=sum_range0_gate}
+C {lab_pin.sym} 5460 520 0 0 {name=l238 lab=vdd}
+C {pfet.sym} 5300 680 2 1 {name=N72 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5320 710 0 0 {name=l239 lab=sum_range0_gate}
+C {lab_pin.sym} 5280 680 0 0 {name=l240 lab=band_range0_b}
+C {lab_pin.sym} 5320 650 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 5320 680 0 0 {name=l242 lab=vdd}
+T {1 fin: parks the gate at vdd} 5328 688 0 0 0.12 0.12 {}
+C {nfet.sym} 5700 220 0 0 {name=N73 model=nmos_lvt l=40n nfin=131}
+C {lab_pin.sym} 5720 190 0 0 {name=l243 lab=fine}
+C {lab_pin.sym} 5680 220 0 0 {name=l244 lab=fine_range1_gate}
+C {lab_pin.sym} 5720 250 0 0 {name=l245 lab=fine_range1_source}
+C {lab_pin.sym} 5720 220 0 0 {name=l246 lab=vss}
+T {131 fins: fine diode segment, 427 over 296 fins, 1.44 times; R times fins 224k as N18} 5728 228 0 0 0.12 0.12 {}
+C {res.sym} 5800 280 0 0 {name=R14 value=1710}
+C {lab_pin.sym} 5800 250 0 0 {name=l247 lab=fine_range1_source}
+C {lab_pin.sym} 5800 310 0 0 {name=l248 lab=vss}
+C {nfet.sym} 5700 520 0 0 {name=N74 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5720 490 0 0 {name=l249 lab=fine}
+C {lab_pin.sym} 5680 520 0 0 {name=l250 lab=band_range1_b}
+C {lab_pin.sym} 5720 550 0 0 {name=l251 lab=fine_range1_gate}
+C {lab_pin.sym} 5720 520 0 0 {name=l252 lab=vss}
+T {1 fin: carries no current} 5728 528 0 0 0.12 0.12 {}
+C {pfet.sym} 5840 520 2 1 {name=N75 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5860 550 0 0 {name=l253 lab=fine}
+C {lab_pin.sym} 5820 520 0 0 {name=l254 lab=band_range1}
+C {lab_pin.sym} 5860 490 0 0 {name=l255 lab=fine_range1_gate}
+C {lab_pin.sym} 5860 520 0 0 {name=l256 lab=vdd}
+C {nfet.sym} 5700 680 0 0 {name=N76 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 5720 650 0 0 {name=l257 lab=fine_range1_gate}
+C {lab_pin.sym} 5680 680 0 0 {name=l258 lab=band_range1}
+C {lab_pin.sym} 5720 710 0 0 {name=l259 lab=vss}
+C {lab_pin.sym} 5720 680 0 0 {name=l260 lab=vss}
+T {1 fin: parks the gate at vss} 5728 688 0 0 0.12 0.12 {}
+C {pfet.sym} 6100 -220 2 1 {name=N77 model=pmos_lvt l=40n nfin=166}
+C {lab_pin.sym} 6120 -190 0 0 {name=l261 lab=middle}
+C {lab_pin.sym} 6080 -220 0 0 {name=l262 lab=middle_range2_gate}
+C {lab_pin.sym} 6120 -250 0 0 {name=l263 lab=middle_range2_source}
+C {lab_pin.sym} 6120 -220 0 0 {name=l264 lab=vdd}
+T {166 fins: middle diode segment, 320 over 154 fins, 2.08 times; R times fins 120k as N21} 6128 -212 0 0 0.12 0.12 {}
+C {res.sym} 6200 -280 0 0 {name=R15 value=723}
+C {lab_pin.sym} 6200 -310 0 0 {name=l265 lab=vdd}
+C {lab_pin.sym} 6200 -250 0 0 {name=l266 lab=middle_range2_source}
+C {nfet.sym} 6100 520 0 0 {name=N78 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6120 490 0 0 {name=l267 lab=middle}
+C {lab_pin.sym} 6080 520 0 0 {name=l268 lab=band_range2_b}
+C {lab_pin.sym} 6120 550 0 0 {name=l269 lab=middle_range2_gate}
+C {lab_pin.sym} 6120 520 0 0 {name=l270 lab=vss}
+T {1 fin: carries no current} 6128 528 0 0 0.12 0.12 {}
+C {pfet.sym} 6240 520 2 1 {name=N79 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6260 550 0 0 {name=l271 lab=middle}
+C {lab_pin.sym} 6220 520 0 0 {name=l272 lab=band_range2}
+C {lab_pin.sym} 6260 490 0 0 {name=l273 lab=middle_range2_gate}
+C {lab_pin.sym} 6260 520 0 0 {name=l274 lab=vdd}
+C {pfet.sym} 6100 680 2 1 {name=N80 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6120 710 0 0 {name=l275 lab=middle_range2_gate}
+C {lab_pin.sym} 6080 680 0 0 {name=l276 lab=band_range2_b}
+C {lab_pin.sym} 6120 650 0 0 {name=l277 lab=vdd}
+C {lab_pin.sym} 6120 680 0 0 {name=l278 lab=vdd}
+T {1 fin: parks the gate at vdd} 6128 688 0 0 0.12 0.12 {}
+C {pfet.sym} 6500 -220 2 1 {name=N81 model=pmos_lvt l=40n nfin=16}
+C {lab_pin.sym} 6520 -190 0 0 {name=l279 lab=vtp}
+C {lab_pin.sym} 6480 -220 0 0 {name=l280 lab=vtp_range0_gate}
+C {lab_pin.sym} 6520 -250 0 0 {name=l281 lab=vdd}
+C {lab_pin.sym} 6520 -220 0 0 {name=l282 lab=vdd}
+T {16 fins: tuning diode segment for band_range0} 6528 -212 0 0 0.12 0.12 {}
+C {nfet.sym} 6500 520 0 0 {name=N82 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6520 490 0 0 {name=l283 lab=vtp}
+C {lab_pin.sym} 6480 520 0 0 {name=l284 lab=band_range0_b}
+C {lab_pin.sym} 6520 550 0 0 {name=l285 lab=vtp_range0_gate}
+C {lab_pin.sym} 6520 520 0 0 {name=l286 lab=vss}
+T {1 fin: carries no current} 6528 528 0 0 0.12 0.12 {}
+C {pfet.sym} 6640 520 2 1 {name=N83 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6660 550 0 0 {name=l287 lab=vtp}
+C {lab_pin.sym} 6620 520 0 0 {name=l288 lab=band_range0}
+C {lab_pin.sym} 6660 490 0 0 {name=l289 lab=vtp_range0_gate}
+C {lab_pin.sym} 6660 520 0 0 {name=l290 lab=vdd}
+C {pfet.sym} 6500 680 2 1 {name=N84 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6520 710 0 0 {name=l291 lab=vtp_range0_gate}
+C {lab_pin.sym} 6480 680 0 0 {name=l292 lab=band_range0_b}
+C {lab_pin.sym} 6520 650 0 0 {name=l293 lab=vdd}
+C {lab_pin.sym} 6520 680 0 0 {name=l294 lab=vdd}
+T {1 fin: parks the gate at vdd} 6528 688 0 0 0.12 0.12 {}
+C {pfet.sym} 6900 -220 2 1 {name=N85 model=pmos_lvt l=40n nfin=25}
+C {lab_pin.sym} 6920 -190 0 0 {name=l295 lab=vtp}
+C {lab_pin.sym} 6880 -220 0 0 {name=l296 lab=vtp_range1_gate}
+C {lab_pin.sym} 6920 -250 0 0 {name=l297 lab=vdd}
+C {lab_pin.sym} 6920 -220 0 0 {name=l298 lab=vdd}
+T {25 fins: tuning diode segment for band_range1} 6928 -212 0 0 0.12 0.12 {}
+C {nfet.sym} 6900 520 0 0 {name=N86 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6920 490 0 0 {name=l299 lab=vtp}
+C {lab_pin.sym} 6880 520 0 0 {name=l300 lab=band_range1_b}
+C {lab_pin.sym} 6920 550 0 0 {name=l301 lab=vtp_range1_gate}
+C {lab_pin.sym} 6920 520 0 0 {name=l302 lab=vss}
+T {1 fin: carries no current} 6928 528 0 0 0.12 0.12 {}
+C {pfet.sym} 7040 520 2 1 {name=N87 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 7060 550 0 0 {name=l303 lab=vtp}
+C {lab_pin.sym} 7020 520 0 0 {name=l304 lab=band_range1}
+C {lab_pin.sym} 7060 490 0 0 {name=l305 lab=vtp_range1_gate}
+C {lab_pin.sym} 7060 520 0 0 {name=l306 lab=vdd}
+C {pfet.sym} 6900 680 2 1 {name=N88 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 6920 710 0 0 {name=l307 lab=vtp_range1_gate}
+C {lab_pin.sym} 6880 680 0 0 {name=l308 lab=band_range1_b}
+C {lab_pin.sym} 6920 650 0 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 6920 680 0 0 {name=l310 lab=vdd}
+T {1 fin: parks the gate at vdd} 6928 688 0 0 0.12 0.12 {}
+C {pfet.sym} 7300 -220 2 1 {name=N89 model=pmos_lvt l=40n nfin=57}
+C {lab_pin.sym} 7320 -190 0 0 {name=l311 lab=vtp}
+C {lab_pin.sym} 7280 -220 0 0 {name=l312 lab=vtp_range2_gate}
+C {lab_pin.sym} 7320 -250 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 7320 -220 0 0 {name=l314 lab=vdd}
+T {57 fins: tuning diode segment for band_range2} 7328 -212 0 0 0.12 0.12 {}
+C {nfet.sym} 7300 520 0 0 {name=N90 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 7320 490 0 0 {name=l315 lab=vtp}
+C {lab_pin.sym} 7280 520 0 0 {name=l316 lab=band_range2_b}
+C {lab_pin.sym} 7320 550 0 0 {name=l317 lab=vtp_range2_gate}
+C {lab_pin.sym} 7320 520 0 0 {name=l318 lab=vss}
+T {1 fin: carries no current} 7328 528 0 0 0.12 0.12 {}
+C {pfet.sym} 7440 520 2 1 {name=N91 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 7460 550 0 0 {name=l319 lab=vtp}
+C {lab_pin.sym} 7420 520 0 0 {name=l320 lab=band_range2}
+C {lab_pin.sym} 7460 490 0 0 {name=l321 lab=vtp_range2_gate}
+C {lab_pin.sym} 7460 520 0 0 {name=l322 lab=vdd}
+C {pfet.sym} 7300 680 2 1 {name=N92 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 7320 710 0 0 {name=l323 lab=vtp_range2_gate}
+C {lab_pin.sym} 7280 680 0 0 {name=l324 lab=band_range2_b}
+C {lab_pin.sym} 7320 650 0 0 {name=l325 lab=vdd}
+C {lab_pin.sym} 7320 680 0 0 {name=l326 lab=vdd}
+T {1 fin: parks the gate at vdd} 7328 688 0 0 0.12 0.12 {}

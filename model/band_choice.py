@@ -1,4 +1,5 @@
-"""The sequencer's band rule: binary search at mid-supply, then the window check."""
+"""The sequencer's rules: the band_range pick at cold start, then the band search at mid-supply and
+the window check."""
 
 from dataclasses import dataclass, field
 
@@ -9,9 +10,33 @@ SEARCH_LEVEL = 0.50
 WINDOW_CHECK = (0.40, 0.60)
 TUNING_WINDOW = (0.30, 0.70)
 
+# band_range: eight settings of the whole ring current, about 20% apart
+SETTINGS = 8
+REFERENCE = 250e6
+PICK_RATIO = 20
+CHECK_RATIO = 13
+PICK_FAST = PICK_RATIO * REFERENCE
+CHECK_SLOW = CHECK_RATIO * REFERENCE
+
 
 class BandError(ValueError):
     """The window check asks for a band beyond 0 or 15, which the logic flags as cal_err."""
+
+
+class RangeError(BandError):
+    """The band_range pick leaves band 0 too fast at mid-supply, which the logic flags as cal_err."""
+
+
+@dataclass
+class RangePick:
+    setting: int
+    reads: list
+    band0: float
+
+    @property
+    def verified(self):
+        """True when the picked setting's band 15 was itself read fast."""
+        return any(trial == self.setting and frequency > PICK_FAST for trial, frequency in self.reads)
 
 
 @dataclass
@@ -32,6 +57,35 @@ def _frequency(frequency, band, level):
     if not np.isfinite(value) or value <= 0:
         raise ValueError(f"band {band} at {level} VDD: frequency {value!r} is not a positive number")
     return value
+
+
+def pick_range(frequency, settings=SETTINGS):
+    """The lowest band_range setting whose band 15 at mid-supply reads faster than 20 x fref.
+
+    `frequency(setting, band, level)` gives the ring's frequency at `level` times VDD. The search
+    is binary, one read a bit, and where no read is fast it ends on the highest setting unread,
+    as the logic does; the window check catches such a die later. Band 0 at mid-supply on the
+    picked setting must then read slower than 13 x fref, else RangeError.
+    """
+    if settings < 2 or settings & (settings - 1):
+        raise ValueError(f"{settings} settings is not a power of two")
+    setting = 0
+    reads = []
+    for bit in reversed([1 << k for k in range(settings.bit_length() - 1)]):
+        trial = setting + bit - 1
+        read = float(frequency(trial, BANDS - 1, SEARCH_LEVEL))
+        if not np.isfinite(read) or read <= 0:
+            raise ValueError(f"setting {trial}, band {BANDS - 1}: frequency {read!r} is not a positive number")
+        reads.append((trial, read))
+        if read <= PICK_FAST:
+            setting += bit
+    band0 = float(frequency(setting, 0, SEARCH_LEVEL))
+    if not np.isfinite(band0) or band0 <= 0:
+        raise ValueError(f"setting {setting}, band 0: frequency {band0!r} is not a positive number")
+    if band0 >= CHECK_SLOW:
+        raise RangeError(f"band 0 reads {band0:.4e} Hz at mid-supply on setting {setting}, "
+                         f"not below {CHECK_SLOW:.4e} Hz")
+    return RangePick(setting, reads, band0)
 
 
 def search(frequency, target, bands=BANDS):

@@ -139,3 +139,52 @@ def test_ring_gains_on_a_parabola_and_a_falling_curve():
     assert gains == pytest.approx([1e9 - 8e9 * 0.07, 1e9, 1e9 + 8e9 * 0.07], rel=1e-9)
     with pytest.raises(ValueError):
         band_choice.ring_gains(levels, [3.2e9, 3.1e9, 3.3e9], vdd)
+
+
+def ring(scale=1.0, band0_share=0.45, step=1.2):
+    """Band 15 at mid-supply runs at 4 GHz times `scale` on setting 0 and rises 20% a setting."""
+    def frequency(setting, band, level):
+        top = 4.0e9 * scale * step ** setting * (1 + 0.2 * (level - 0.5))
+        return top if band == 15 else band0_share * top
+    return frequency
+
+
+def test_pick_is_the_lowest_setting_that_reads_fast():
+    pick = band_choice.pick_range(ring())
+    assert pick.setting == 2
+    assert [trial for trial, _ in pick.reads] == [3, 1, 2]
+    assert pick.verified
+    assert math.isclose(pick.band0, 0.45 * 4.0e9 * 1.44)
+
+
+def test_pick_moves_with_the_ring():
+    assert band_choice.pick_range(ring(scale=1.3)).setting == 0
+    assert band_choice.pick_range(ring(scale=0.5)).setting == 6
+
+
+def test_a_read_of_exactly_twenty_times_the_reference_is_slow():
+    def frequency(setting, band, level):
+        top = 5.0e9 if setting <= 4 else 5.2e9
+        return top if band == 15 else 0.45 * top
+    assert band_choice.pick_range(frequency).setting == 5
+
+
+def test_no_fast_read_ends_on_the_highest_setting_unverified():
+    pick = band_choice.pick_range(ring(scale=0.2))
+    assert pick.setting == 7
+    assert not pick.verified
+
+
+def test_band_0_too_fast_is_a_calibration_error():
+    with pytest.raises(band_choice.RangeError, match="setting 2"):
+        band_choice.pick_range(ring(band0_share=0.6))
+    assert issubclass(band_choice.RangeError, BandError)
+
+
+def test_a_missing_read_fails_the_pick():
+    def frequency(setting, band, level):
+        return float("nan")
+    with pytest.raises(ValueError):
+        band_choice.pick_range(frequency)
+    with pytest.raises(ValueError):
+        band_choice.pick_range(ring(), settings=6)
