@@ -64,15 +64,17 @@ def run(corner, name, deck, values, expected=(), *, stops, seed=None, models="")
     return corner.run(name, text, expected, stops=stops)
 
 
-def tuning_point(corner, code, name, low, high):
-    """Frequency of one band at one control point, with its stop from `low` and step from
-    `high`; a run whose frequency leaves fewer than 50 steps a cycle is made again."""
+def tuning_point(corner, code, name, low, high, *, setting):
+    """Frequency of one band on one band_range setting at one control point, with its stop from
+    `low` and step from `high`; a run whose frequency leaves fewer than 50 steps a cycle is made
+    again."""
     fraction = POINTS[name]
     for _ in range(2):
         stop = rounded(TUNING_SETTLE + 9.5 / low)
         step = rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * high)))
-        values = {"band": code, "fraction": fraction, "settle": TUNING_SETTLE, "tstep": step, "tstop": stop}
-        figures = run(corner, f"band{code}_{name}", "tuning", values, TUNING_FIGURES, stops=[stop])
+        values = {"band": code, "band_range": setting, "fraction": fraction, "settle": TUNING_SETTLE,
+                  "tstep": step, "tstop": stop}
+        figures = run(corner, f"range{setting}_band{code}_{name}", "tuning", values, TUNING_FIGURES, stops=[stop])
         first, sixth, ninth = (figures[key] for key in ("first", "sixth", "ninth"))
         period = (sixth - first) / 5
         later = (ninth - sixth) / 3

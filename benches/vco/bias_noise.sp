@@ -3,6 +3,7 @@ vco: noise of the ring's band and tuning bias paths into copies of its headers a
 .include $ROOT/benches/driver.sp
 
 .param band=10
+.param band_range=4
 .param control=0.39
 
 * the copies' drains sit at the mean voltages of a stage's top and bottom nodes
@@ -50,7 +51,21 @@ Cwire_band2 band2 0 {1f*wire_scale}
 Cwire_band3 band3 0 {1f*wire_scale}
 Cwire_band_fast band_fast 0 {1f*wire_scale}
 
-xdac vdd_dac 0 vctrl band0 band1 band2 band3 band_fast vbp vbn vtp vtn band_dac
+* band_range setting, static, each bit through the output resistance of a gate
+.param range0={band_range - 2*floor(band_range/2)}
+.param range1={floor(band_range/2) - 2*floor(band_range/4)}
+.param range2={floor(band_range/4) - 2*floor(band_range/8)}
+vband_range0_level band_range0_level 0 {range0*vdd}
+Rband_range0 band_range0_level band_range0 1k
+Cwire_band_range0 band_range0 0 {1f*wire_scale}
+vband_range1_level band_range1_level 0 {range1*vdd}
+Rband_range1 band_range1_level band_range1 1k
+Cwire_band_range1 band_range1 0 {1f*wire_scale}
+vband_range2_level band_range2_level 0 {range2*vdd}
+Rband_range2 band_range2_level band_range2 1k
+Cwire_band_range2 band_range2 0 {1f*wire_scale}
+
+xdac vdd_dac 0 vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast vbp vbn vtp vtn band_dac
 Cwire_vbp vbp 0 {1f*wire_scale}
 Cwire_vbn vbn 0 {1f*wire_scale}
 Cwire_vtp vtp 0 {1f*wire_scale}

@@ -9,6 +9,7 @@ vco: divider at ratio 19 behind the buffer, on the ring at band 15 with vctrl at
 
 * driven=1 replaces the ring by ramps of the given period through 1 kOhm
 .param driven=0
+.param band_range=4
 .param period=132p
 .param release={driven ? 1n : 2n}
 .param tstep=2p
@@ -51,7 +52,21 @@ Cwire_band1 band1 0 {1f*wire_scale}
 Cwire_band2 band2 0 {1f*wire_scale}
 Cwire_band3 band3 0 {1f*wire_scale}
 Cwire_band_fast band_fast 0 {1f*wire_scale}
-xvco vdd_ring 0 vctrl band0 band1 band2 band3 band_fast ring_p ring_n vco
+
+* band_range setting, static, each bit through the output resistance of a gate
+.param range0={band_range - 2*floor(band_range/2)}
+.param range1={floor(band_range/2) - 2*floor(band_range/4)}
+.param range2={floor(band_range/4) - 2*floor(band_range/8)}
+vband_range0_level band_range0_level 0 {range0*vdd}
+Rband_range0 band_range0_level band_range0 1k
+Cwire_band_range0 band_range0 0 {1f*wire_scale}
+vband_range1_level band_range1_level 0 {range1*vdd}
+Rband_range1 band_range1_level band_range1 1k
+Cwire_band_range1 band_range1 0 {1f*wire_scale}
+vband_range2_level band_range2_level 0 {range2*vdd}
+Rband_range2 band_range2_level band_range2 1k
+Cwire_band_range2 band_range2 0 {1f*wire_scale}
+xvco vdd_ring 0 vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast ring_p ring_n vco
 Cwire_vctrl vctrl 0 {1f*wire_scale}
 .ic v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}
 .endif

@@ -5,6 +5,7 @@ vco: band_dac bias after a band step, with band_fast asserted from the step
 
 * the band code steps from start to finish at step_time, and band_fast is high for fast_pulse
 .param start=9
+.param band_range=4
 .param finish=11
 .param control=0.39
 .param step_time=2n
@@ -40,8 +41,22 @@ Cwire_band2 band2 0 {1f*wire_scale}
 Cwire_band3 band3 0 {1f*wire_scale}
 Cwire_band_fast band_fast 0 {1f*wire_scale}
 
+* band_range setting, static, each bit through the output resistance of a gate
+.param range0={band_range - 2*floor(band_range/2)}
+.param range1={floor(band_range/2) - 2*floor(band_range/4)}
+.param range2={floor(band_range/4) - 2*floor(band_range/8)}
+vband_range0_level band_range0_level 0 {range0*vdd}
+Rband_range0 band_range0_level band_range0 1k
+Cwire_band_range0 band_range0 0 {1f*wire_scale}
+vband_range1_level band_range1_level 0 {range1*vdd}
+Rband_range1 band_range1_level band_range1 1k
+Cwire_band_range1 band_range1 0 {1f*wire_scale}
+vband_range2_level band_range2_level 0 {range2*vdd}
+Rband_range2 band_range2_level band_range2 1k
+Cwire_band_range2 band_range2 0 {1f*wire_scale}
+
 * the vco block laid out flat, with the ring and band_dac on their own supplies
-xdac vdd_dac 0 vctrl band0 band1 band2 band3 band_fast vbp vbn vtp vtn band_dac
+xdac vdd_dac 0 vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast vbp vbn vtp vtn band_dac
 xstage1 vdd_ring 0 vbp vbn vtp vtn ring_n ring_p p1 n1 top_common bottom_common ring_stage
 xstage2 vdd_ring 0 vbp vbn vtp vtn p1 n1 p2 n2 top_common bottom_common ring_stage
 xstage3 vdd_ring 0 vbp vbn vtp vtn p2 n2 p3 n3 top_common bottom_common ring_stage

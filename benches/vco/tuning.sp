@@ -8,6 +8,7 @@ vco: ring frequency on one band at one control voltage, with the buffer and its 
 
 * band code and control voltage as a share of vdd
 .param band=10
+.param band_range=4
 .param fraction=0.557
 
 * the ring is timed from the first edge after settle, over five cycles and checked over three more
@@ -50,8 +51,22 @@ Cwire_band2 band2 0 {1f*wire_scale}
 Cwire_band3 band3 0 {1f*wire_scale}
 Cwire_band_fast band_fast 0 {1f*wire_scale}
 
+* band_range setting, static, each bit through the output resistance of a gate
+.param range0={band_range - 2*floor(band_range/2)}
+.param range1={floor(band_range/2) - 2*floor(band_range/4)}
+.param range2={floor(band_range/4) - 2*floor(band_range/8)}
+vband_range0_level band_range0_level 0 {range0*vdd}
+Rband_range0 band_range0_level band_range0 1k
+Cwire_band_range0 band_range0 0 {1f*wire_scale}
+vband_range1_level band_range1_level 0 {range1*vdd}
+Rband_range1 band_range1_level band_range1 1k
+Cwire_band_range1 band_range1 0 {1f*wire_scale}
+vband_range2_level band_range2_level 0 {range2*vdd}
+Rband_range2 band_range2_level band_range2 1k
+Cwire_band_range2 band_range2 0 {1f*wire_scale}
+
 * ring, buffer and loads
-xvco vdd_ring 0 vctrl band0 band1 band2 band3 band_fast ring_p ring_n vco
+xvco vdd_ring 0 vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast ring_p ring_n vco
 xbuffer vdd_buffer 0 ring_p ring_n clk_p clk_n cml2cmos
 xload_p vdd_load 0 clk_p load
 xload_n vdd_load 0 clk_n load
