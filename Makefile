@@ -5,7 +5,7 @@ BENCHES = vco divider pump fll trim_bank loop
 VCO_DECKS = tuning divider band_current sensitivity bias_noise settling
 DIVIDER_DECKS = ratios speed power restart
 
-.PHONY: all deps cells tt test lock-full pump-code vco-decks divider-decks fll-trim fll-transistor fll-decks clean
+.PHONY: all deps cells tt test lock-full pump-code vco-decks divider-decks fll-trim fll-transistor fll-decks crossings clean
 
 all: cells
 
@@ -49,3 +49,7 @@ fll-transistor: cells
 
 fll-decks: cells
 	for deck in lock trim latch search_read; do $(SIGNOFF) sim benches/fll/decks.toml $$deck --corner tt || exit 1; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: cells
+	$(PYTHON) benches/crossings.py

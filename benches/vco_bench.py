@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +38,16 @@ MAX_DRIVEN_STEP = 5e-12
 FIRST_GUESS = (1.5e9, 5e9)
 GUARD = 1.1
 LOW_GUARD = 0.9
+SETTINGS = band_choice.SETTINGS
+HIGHEST = SETTINGS - 1
+LAST_BAND = BANDS - 1
+# the pick's first read may find the ring anywhere from 2 to 11 GHz
+PICK_GUESS = (2.0e9, 11e9)
+# frequency step from one setting to the next, for the guesses of a run's length and step only
+SETTING_STEP = 1.2 ** 0.7
+SETTING_GUARD = (0.75, 1.35)
+# band 15 over band 0 at mid-supply lies between 2 and 3 on every setting and corner
+BAND0_GUESS = (1 / 3.4, 1 / 1.9)
 # the first feedback edge comes about one count after the restart, then four more are timed
 DIVIDER_CYCLES = 92
 TUNING_FIGURES = ("first", "sixth", "ninth", "duty_pct", "ring_current", "buffer_current")
@@ -47,7 +58,7 @@ DIVIDER_FIGURES = (["ring_first", "ring_sixth", "ring_low", "ring_high"]
 # ring_stage devices by the bias net at their gate, as the noise and band current decks copy them
 RING_BIAS = {"vbp": ("band_header", "pmos_lvt"), "vtp": ("tuning_header", "pmos_lvt"),
              "vbn": ("band_footer", "nmos_lvt"), "vtn": ("tuning_footer", "nmos_lvt")}
-VCO_PORTS = "vdd vss vctrl band0 band1 band2 band3 band_fast outp outn".split()
+VCO_PORTS = "vdd vss vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast outp outn".split()
 
 
 def rounded(value):
@@ -86,30 +97,112 @@ def tuning_point(corner, code, name, low, high, *, setting):
     raise SimulationError(f"band {code} at {fraction} of vdd: fewer than {STEPS_PER_CYCLE} steps a cycle")
 
 
-def tuning_curves(corner):
-    """Frequency of every band at each control point, and supply currents at mid.
+class Ring:
+    """Tuning points of the ring by setting, band and control point, each run once."""
+
+    def __init__(self):
+        self.points = {}
+        self.lock = threading.Lock()
+
+    def known(self, setting, code, name):
+        with self.lock:
+            return self.points.get((setting, code, name))
+
+    def point(self, corner, setting, code, name, low, high):
+        found = self.known(setting, code, name)
+        if found is None:
+            found = tuning_point(corner, code, name, low, high, setting=setting)
+            with self.lock:
+                self.points[(setting, code, name)] = found
+        return found
+
+    def band15_reads(self):
+        with self.lock:
+            return {setting: value[0] for (setting, code, name), value in self.points.items()
+                    if code == LAST_BAND and name == "mid"}
+
+
+def level_name(level):
+    for name, known in POINTS.items():
+        if abs(level - known) < 1e-9:
+            return name
+    raise SimulationError(f"no tuning point at {level} of vdd")
+
+
+def pick_guess(ring, setting, code):
+    """Bounds of a pick read's frequency from the reads already made, for its length and step."""
+    reads = ring.band15_reads()
+    if code == LAST_BAND:
+        if not reads:
+            return PICK_GUESS
+        nearest = min(reads, key=lambda known: abs(known - setting))
+        centre = reads[nearest] * SETTING_STEP ** (setting - nearest)
+        return SETTING_GUARD[0] * centre, SETTING_GUARD[1] * centre
+    if setting not in reads:
+        raise SimulationError(f"band {code} read before band {LAST_BAND} on setting {setting}")
+    return BAND0_GUESS[0] * reads[setting], BAND0_GUESS[1] * reads[setting]
+
+
+def pick_setting(corner, ring):
+    """The band_range setting by the sequencer's rule, on the ring's own tuning runs."""
+    def frequency(setting, code, level):
+        low, high = pick_guess(ring, setting, code)
+        return ring.point(corner, setting, code, level_name(level), low, high)[0]
+    try:
+        return band_choice.pick_range(frequency)
+    except band_choice.BandError as error:
+        reads = ", ".join(f"setting {trial} {value / 1e9:.3f} GHz" for trial, value in sorted(ring.band15_reads().items()))
+        raise SimulationError(f"calibration error in the band_range pick: {error} (band 15 at mid-supply: {reads})") from None
+
+
+def tuning_curves(corner, ring, setting, names=tuple(POINTS), low=FIRST_GUESS[0], high=FIRST_GUESS[1]):
+    """Frequency of every band of one setting at the named control points, and the figures of
+    each point's run.
 
     Each point's stop and step follow the band below at the same point, since a band lies
     within 10% of the one below. Band 0 has no band below, so its points follow each other
-    upwards from one wide first guess.
+    upwards from a first guess.
     """
-    curves = np.zeros((BANDS, len(POINTS)))
-    mid = {}
-    low, high = FIRST_GUESS
-    for index, name in enumerate(POINTS):
-        frequency, figures = tuning_point(corner, 0, name, low, high)
-        curves[0, index] = frequency
+    curves = np.full((BANDS, len(POINTS)), np.nan)
+    figures = {}
+    for name in names:
+        frequency, found = ring.point(corner, setting, 0, name, low, high)
+        curves[0, column(name)] = frequency
+        figures[(0, name)] = found
         low, high = LOW_GUARD * frequency, GUARD * frequency
-        if name == "mid":
-            mid[0] = figures
     for code in range(1, BANDS):
         below = curves[code - 1]
-        jobs = [(f"band{code}_{name}", tuning_point, (code, name, LOW_GUARD * below[index], GUARD * below[index]))
-                for index, name in enumerate(POINTS)]
-        results = corner.parallel(jobs)
-        curves[code] = [frequency for frequency, _ in results]
-        mid[code] = results[column("mid")][1]
-    return curves, mid
+        jobs = [(f"range{setting}_band{code}_{name}", ring.point,
+                 (setting, code, name, LOW_GUARD * below[column(name)], GUARD * below[column(name)]))
+                for name in names]
+        for name, (frequency, found) in zip(names, corner.parallel(jobs)):
+            curves[code, column(name)] = frequency
+            figures[(code, name)] = found
+    return curves, figures
+
+
+def window_overlap(curves):
+    """Least overlap of adjacent bands over 0.30 to 0.70 VDD, as a share of the lower band's span,
+    and the largest step between their window-bottom frequencies, as a share of that span."""
+    lo, hi = curves[:, column("lo")], curves[:, column("hi")]
+    spans = hi - lo
+    if np.any(~np.isfinite(spans)) or np.any(spans <= 0):
+        raise SimulationError("a band's span over the window is missing or not positive")
+    overlap = min((hi[k] - lo[k + 1]) / spans[k] for k in range(BANDS - 1))
+    step = max((lo[k + 1] - lo[k]) / spans[k] for k in range(BANDS - 1))
+    return overlap, step
+
+
+def setting_span(corner, ring, setting, picked_curves, picked):
+    """Every band of another setting at the window's ends, band 0 at 0.40 VDD and band 15 at
+    0.60 VDD, guessed from the picked setting's band 0."""
+    centre = picked_curves[0, column("lo")] * SETTING_STEP ** (setting - picked)
+    curves, _ = tuning_curves(corner, ring, setting, ("lo", "check_lo", "hi"),
+                              SETTING_GUARD[0] * centre, SETTING_GUARD[1] * centre)
+    band15 = curves[LAST_BAND]
+    frequency, _ = ring.point(corner, setting, LAST_BAND, "check_hi", band15[column("lo")], band15[column("hi")])
+    curves[LAST_BAND, column("check_hi")] = frequency
+    return curves
 
 
 def divider_errors(figures):
@@ -123,25 +216,40 @@ def divider_errors(figures):
 
 
 def divider_at_maximum(corner, f_band15):
-    """Miscounts of the divider behind the ring at its maximum and 10% above it."""
+    """Miscounts of the divider behind the ring at its maximum, band 15 of the highest setting
+    with vctrl at VDD, and behind a buffer driven 10% above it."""
     period = 1 / (1.25 * f_band15)
     stop = rounded(2e-9 + DIVIDER_CYCLES / f_band15)
     step = rounded(min(2e-12, period / STEPS_PER_CYCLE))
-    figures = run(corner, "divider_ring", "divider", {"driven": 0, "tstep": step, "tstop": stop},
-                  DIVIDER_FIGURES, stops=[stop])
+    values = {"driven": 0, "band_range": HIGHEST, "tstep": step, "tstop": stop}
+    figures = run(corner, "divider_ring", "divider", values, DIVIDER_FIGURES, stops=[stop])
     f_max = 5 / (figures["ring_sixth"] - figures["ring_first"])
     errors = divider_errors(figures)
 
     margin = 1.1 * f_max
     stop = rounded(1e-9 + DIVIDER_CYCLES / margin)
     step = rounded(min(2e-12, 1 / margin / STEPS_PER_CYCLE))
-    values = {"driven": 1, "period": rounded(1 / margin), "tstep": step, "tstop": stop}
+    values = {"driven": 1, "band_range": HIGHEST, "period": rounded(1 / margin), "tstep": step, "tstop": stop}
     figures = run(corner, "divider_margin", "divider", values, DIVIDER_FIGURES, stops=[stop])
     followed = 5 / (figures["ring_sixth"] - figures["ring_first"])
     if abs(followed / margin - 1) > DRIFT_LIMIT:
         raise SimulationError(f"the buffer dropped edges at {margin / 1e9:.2f} GHz")
     swing = 100 * (figures["ring_high"] - figures["ring_low"]) / corner.vdd
     return f_max, margin, errors + divider_errors(figures), swing
+
+
+def nominal_guesses(ring):
+    """The nominal die's frequency at a setting, band and point, or the mean of that band's
+    window ends where the point itself was not run; for the seed runs' lengths and steps."""
+    def frequency(setting, code, name):
+        found = ring.known(setting, code, name)
+        if found is not None:
+            return found[0]
+        ends = [ring.known(setting, code, end) for end in ("lo", "hi")]
+        if None in ends:
+            raise SimulationError(f"no nominal run near setting {setting}, band {code}, {name}")
+        return (ends[0][0] + ends[1][0]) / 2
+    return frequency
 
 
 def check_levels():
@@ -238,7 +346,7 @@ def ring_edges(path, level):
         raise SimulationError(f"waveform not read from {path}: {error}") from None
 
 
-def seed_frequency(corner, seed, code, fraction, guess):
+def seed_frequency(corner, seed, code, fraction, guess, setting):
     """One band at one control voltage with the seed's mismatch; None where the ring stops.
 
     The deck writes the ring's output instead of measuring it, so that a ring that stops
@@ -249,15 +357,34 @@ def seed_frequency(corner, seed, code, fraction, guess):
     stop = rounded(SEED_SETTLE + 9.5 / (0.6 * guess))
     wave = corner.directory / "ring_wave.txt"
     wave.unlink(missing_ok=True)
-    values = {"band": code, "fraction": fraction, "wave": 1, "tstep": step, "tstop": stop}
-    run(corner, f"seed{seed}_band{code}", "tuning", values, stops=[stop], seed=seed)
+    values = {"band": code, "band_range": setting, "fraction": fraction, "wave": 1, "tstep": step, "tstop": stop}
+    run(corner, f"seed{seed}_range{setting}_band{code}_{int(round(100 * fraction))}", "tuning", values,
+        stops=[stop], seed=seed)
     return steady_frequency(ring_edges(wave, corner.vdd / 2), SEED_SETTLE)
 
 
-def seed_ends(corner, seed, low_guess, high_guess):
-    low = seed_frequency(corner, seed, 0, POINTS["check_lo"], low_guess)
-    high = seed_frequency(corner, seed, BANDS - 1, POINTS["check_hi"], high_guess)
-    return low, high
+def seed_ends(corner, seed, nominal):
+    """The die's own band_range pick, then band 0 at 0.40 VDD and band 15 at 0.60 VDD on its
+    setting; `nominal` holds the nominal die's frequency by (setting, band, point), for guesses.
+    A ring that stops gives None, and a read that finds none fails the pick."""
+    reads = {}
+
+    def frequency(setting, code, level):
+        key = (setting, code, level_name(level))
+        if key not in reads:
+            reads[key] = seed_frequency(corner, seed, code, level, nominal(*key), setting)
+        if reads[key] is None:
+            raise SimulationError(f"seed {seed}: the ring gave no steady frequency on setting {setting}, band {code}")
+        return reads[key]
+    try:
+        pick = band_choice.pick_range(frequency)
+    except band_choice.BandError as error:
+        raise SimulationError(f"seed {seed}: calibration error in the band_range pick: {error}") from None
+    band15_mid = frequency(pick.setting, LAST_BAND, POINTS["mid"])
+    low = seed_frequency(corner, seed, 0, POINTS["check_lo"], nominal(pick.setting, 0, "check_lo"), pick.setting)
+    high = seed_frequency(corner, seed, LAST_BAND, POINTS["check_hi"],
+                          nominal(pick.setting, LAST_BAND, "check_hi"), pick.setting)
+    return pick.setting, band15_mid, low, high
 
 
 def ring_bias_devices(corner):
@@ -318,11 +445,11 @@ def check_flat_vco(vco_text, deck_text):
         raise SimulationError(f"a flat deck differs from blocks/vco.sp at: {missing[0]}")
 
 
-def band_current_sigma(corner, sizes, top, bottom):
+def band_current_sigma(corner, sizes, top, bottom, setting):
     """Relative sigma of the band current over the named seeds, at band 0 and band 15."""
     result = {}
     for code in (0, BANDS - 1):
-        values = {"band": code, "top": top, "bottom": bottom, **band_sizes(sizes)}
+        values = {"band": code, "band_range": setting, "top": top, "bottom": bottom, **band_sizes(sizes)}
         nominal = run(corner, f"current_band{code}", "band_current", values,
                       ["band_current"], stops=[])["band_current"]
         if nominal <= 0:
@@ -333,14 +460,14 @@ def band_current_sigma(corner, sizes, top, bottom):
     return result
 
 
-def sensitivity(corner, code, control, frequency):
+def sensitivity(corner, code, control, frequency, setting):
     """df/f against dI/I of the ring, from a current drawn from the tuning diode and one fed into
     it; the nominal frequency, current and node voltages are the means of the two runs."""
     step = rounded(1 / (STEPS_PER_CYCLE * GUARD * frequency))
     stop = rounded(SETTLE + 12 / (0.9 * frequency))
     runs = []
     for name, current in (("up", INJECTION), ("down", -INJECTION)):
-        values = {"band": code, "control": f"{control:.6g}", "injected": current,
+        values = {"band": code, "band_range": setting, "control": f"{control:.6g}", "injected": current,
                   "settle": SETTLE, "tstep": step, "tstop": stop}
         runs.append(run(corner, f"sensitivity_{name}", "sensitivity", values,
                         ["frequency", "ring_current", "top", "bottom"], stops=[stop]))
@@ -361,13 +488,13 @@ def sensitivity_figures(up, down):
             "top": (up["top"] + down["top"]) / 2, "bottom": (up["bottom"] + down["bottom"]) / 2}
 
 
-def bias_jitter(corner, code, control, ring, sizes, carrier):
+def bias_jitter(corner, code, control, ring, sizes, carrier, setting):
     """RMS jitter of each bias path after the loop, from .noise into copies of the ring's
     headers and footers, noiseless (`quiet`) and at their own noise."""
     shares = {}
     for quiet in (True, False):
         tag = "paths" if quiet else "with_ring_devices"
-        values = {"band": code, "control": f"{control:.6g}", "top": f"{ring['top']:.6g}",
+        values = {"band": code, "band_range": setting, "control": f"{control:.6g}", "top": f"{ring['top']:.6g}",
                   "bottom": f"{ring['bottom']:.6g}", "quiet": int(quiet), **sizes}
         try:
             models = decks.quiet_models(corner.header) if quiet else ""
@@ -390,10 +517,10 @@ def bias_jitter(corner, code, control, ring, sizes, carrier):
     return shares
 
 
-def bin_noise(corner, found, sizes):
+def bin_noise(corner, found, sizes, setting):
     """Sensitivity and bias jitter at one bin's band and lock voltage."""
-    ring = sensitivity(corner, found["band"], found["vctrl"], found["target"])
-    shares = bias_jitter(corner, found["band"], found["vctrl"], ring, sizes, found["target"])
+    ring = sensitivity(corner, found["band"], found["vctrl"], found["target"], setting)
+    shares = bias_jitter(corner, found["band"], found["vctrl"], ring, sizes, found["target"], setting)
     band, tuning = shares[("band", True)], shares[("tuning", True)]
     ring_devices = math.sqrt(max(0.0, shares[("band", False)] ** 2 + shares[("tuning", False)] ** 2
                                  - band ** 2 - tuning ** 2))
@@ -401,9 +528,9 @@ def bin_noise(corner, found, sizes):
             "ring_devices": ring_devices, "offset_mv": shares["offset_mv"]}
 
 
-def settling_run(corner, name, start, end, control):
+def settling_run(corner, name, start, end, control, setting):
     """Last time outside a tenth of the step for vbn and vbp, after the band steps from start to end."""
-    values = {"start": start, "finish": end, "control": f"{control:.6g}", "step_time": STEP_TIME,
+    values = {"start": start, "finish": end, "band_range": setting, "control": f"{control:.6g}", "step_time": STEP_TIME,
               "tstep": SETTLE_STEP, "tstop": SETTLE_RUN}
     names = [f"{node}_{key}" for node in ("vbn", "vbp") for key in ("before", "final", "end", "last_outside")]
     figures = run(corner, f"settling_{name}", "settling", values, names, stops=[SETTLE_RUN])
@@ -419,14 +546,14 @@ def settling_run(corner, name, start, end, control):
     return worst
 
 
-def band_settling(corner, code, control):
+def band_settling(corner, code, control, setting):
     """Worst time for vbn and vbp to come within a fifth of a band step after a two-band step."""
     low = max(0, code - BAND_STEP // 2)
     high = low + BAND_STEP
     if high >= BANDS:
         high, low = BANDS - 1, BANDS - 1 - BAND_STEP
-    return max(settling_run(corner, "up", low, high, control),
-               settling_run(corner, "down", high, low, control))
+    return max(settling_run(corner, "up", low, high, control, setting),
+               settling_run(corner, "down", high, low, control, setting))
 
 
 def column(name):
@@ -444,24 +571,41 @@ def main():
     vdd = corner.vdd
     check_decks(corner)
     sizes = ring_bias_devices(corner)
-    curves, mid = tuning_curves(corner)
-    lo, hi = curves[:, column("lo")], curves[:, column("hi")]
+
+    # the sequencer's pick, then every band of the picked setting at the five points
+    ring = Ring()
+    pick = pick_setting(corner, ring)
+    setting = pick.setting
+    curves, figures = tuning_curves(corner, ring, setting)
     if np.any(np.diff(curves, axis=1) <= 0):
-        raise SimulationError("a band does not rise with vctrl")
-    spans = hi - lo
-    overlap = 100 * min((hi[k] - lo[k + 1]) / spans[k] for k in range(BANDS - 1))
-    step_share = max((lo[k + 1] - lo[k]) / spans[k] for k in range(BANDS - 1))
+        raise SimulationError(f"a band of setting {setting} does not rise with vctrl")
+    mid = {code: figures[(code, "mid")] for code in range(BANDS)}
+
+    # every other setting at the window's ends, side by side
+    others = [other for other in range(SETTINGS) if other != setting]
+    spans = corner.parallel([(f"range{other}", setting_span, (ring, other, curves, setting)) for other in others])
+    every = dict(zip(others, spans))
+    every[setting] = curves
+    shares = {other: window_overlap(every[other]) for other in range(SETTINGS)}
+    overlap = min(value for value, _ in shares.values())
+    step_share = shares[setting][1]
+    ratios = {other: every[other][LAST_BAND, column("check_hi")] / every[other][0, column("check_lo")]
+              for other in range(SETTINGS)}
+    f_low = every[0][0, column("lo")]
+    f_high = every[HIGHEST][LAST_BAND, column("hi")]
 
     bins = {speed_bin: bin_choice(curves, vdd, ratio, target) for speed_bin, (ratio, target) in BINS.items()}
     code, control = bins[LOCK_BIN]["band"], bins[LOCK_BIN]["vctrl"]
-    band15 = curves[BANDS - 1, column("check_hi")]
+    band15 = curves[LAST_BAND, column("check_hi")]
     band0 = curves[0, column("check_lo")]
+    band15_mid = curves[LAST_BAND, column("mid")]
+    guesses = nominal_guesses(ring)
 
     # the runs below share nothing, so they go side by side
-    jobs = [("divider", divider_at_maximum, (hi[BANDS - 1],)),
-            ("settling", band_settling, (code, control))]
-    jobs += [(f"bin{speed_bin}", bin_noise, (found, sizes)) for speed_bin, found in bins.items()]
-    jobs += [(f"seed{seed}", seed_ends, (seed, band0, band15)) for seed in mismatch.SEEDS]
+    jobs = [("divider", divider_at_maximum, (every[HIGHEST][LAST_BAND, column("hi")],)),
+            ("settling", band_settling, (code, control, setting))]
+    jobs += [(f"bin{speed_bin}", bin_noise, (found, sizes, setting)) for speed_bin, found in bins.items()]
+    jobs += [(f"seed{seed}", seed_ends, (seed, guesses)) for seed in mismatch.SEEDS]
     results = corner.parallel(jobs)
     f_max, margin, errors, swing = results[0]
     settling = results[1]
@@ -469,33 +613,48 @@ def main():
     seeds = dict(zip(mismatch.SEEDS, results[2 + len(bins):]))
 
     lock = noise[LOCK_BIN]["ring"]
-    currents = band_current_sigma(corner, sizes, f"{lock['top']:.6g}", f"{lock['bottom']:.6g}")
+    currents = band_current_sigma(corner, sizes, f"{lock['top']:.6g}", f"{lock['bottom']:.6g}", setting)
 
-    print(f"f_low_ghz = {lo[0] / 1e9:.4f}")
-    print(f"f_high_ghz = {hi[BANDS - 1] / 1e9:.4f}")
-    print(f"overlap_pct = {overlap:.2f}")
+    print(f"band_range_setting = {setting}")
+    for trial, value in pick.reads:
+        print(f"range_read_setting{trial}_ghz = {value / 1e9:.4f}")
+    print(f"range_pick_band15_mid_ghz = {band15_mid / 1e9:.4f}")
+    print(f"range_pick_band0_mid_ghz = {pick.band0 / 1e9:.4f}")
+    print(f"f_low_ghz = {f_low / 1e9:.4f}")
+    print(f"f_high_ghz = {f_high / 1e9:.4f}")
+    for other in range(SETTINGS):
+        print(f"overlap_range{other}_pct = {100 * shares[other][0]:.2f}")
+        print(f"band_ratio_range{other} = {ratios[other]:.4f}")
+    print(f"overlap_pct = {100 * overlap:.2f}")
+    print(f"band_ratio_min = {min(ratios.values()):.4f}")
     print(f"step_share_max = {step_share:.3f}")
     print(f"f_max_ghz = {f_max / 1e9:.4f}")
     print(f"div_test_ghz = {margin / 1e9:.4f}")
     print(f"buffer_margin_swing_pct = {swing:.1f}")
     print(f"divider_errors_at_max = {errors}")
+    print(f"band15_hi_picked_ghz = {curves[LAST_BAND, column('hi')] / 1e9:.4f}")
+    print(f"band0_lo_picked_ghz = {curves[0, column('lo')] / 1e9:.4f}")
 
     print(f"band15_check_hi_ghz = {band15 / 1e9:.4f}")
     print(f"band0_check_lo_ghz = {band0 / 1e9:.4f}")
     # a seed whose ring stops or drifts gives no frequency, and is counted instead
     stopped = 0
-    for seed, ends in seeds.items():
-        for name, value in zip(("band0_check_lo", "band15_check_hi"), ends):
+    for seed, (seed_setting, seed_mid, low, high) in seeds.items():
+        print(f"band_range_seed{seed} = {seed_setting}")
+        print(f"range_pick_band15_mid_seed{seed}_ghz = {seed_mid / 1e9:.4f}")
+        for name, value in (("band0_check_lo", low), ("band15_check_hi", high)):
             if value is None:
                 stopped += 1
                 print(f"{name}_seed{seed} did not oscillate steadily")
             else:
                 print(f"{name}_seed{seed}_ghz = {value / 1e9:.4f}")
     print(f"seed_rings_stopped = {stopped}")
-    highs = [high for _, high in seeds.values() if high is not None]
-    lows = [low for low, _ in seeds.values() if low is not None]
+    highs = [high for _, _, _, high in seeds.values() if high is not None]
+    lows = [low for _, _, low, _ in seeds.values() if low is not None]
+    picked_mids = [seed_mid for _, seed_mid, _, _ in seeds.values()]
     print(f"band15_check_hi_seeds_min_ghz = {least(band15, highs) / 1e9:.4f}")
     print(f"band0_check_lo_seeds_max_ghz = {greatest(band0, lows) / 1e9:.4f}")
+    print(f"range_pick_band15_mid_max_ghz = {greatest(band15_mid, picked_mids) / 1e9:.4f}")
     for code_end, (nominal, values, sigma) in currents.items():
         print(f"band{code_end}_current_ua = {1e6 * nominal:.2f}")
         for seed, value in zip(mismatch.SEEDS, values):
@@ -512,12 +671,12 @@ def main():
         for candidate, gains in found["gains"].items():
             for name, gain in zip(CHECK_POINTS, gains):
                 print(f"kvco_per_n_bin{speed_bin}_b{candidate}_{name}_mhz_per_v = {gain / ratio_n / 1e6:.2f}")
-        figures = noise[speed_bin]
-        print(f"ring_sensitivity_bin{speed_bin} = {figures['ring']['ratio']:.4f}")
-        print(f"band_path_jitter_bin{speed_bin}_ps = {1e12 * figures['band']:.3f}")
-        print(f"tuning_path_jitter_bin{speed_bin}_ps = {1e12 * figures['tuning']:.3f}")
-        print(f"bias_jitter_bin{speed_bin}_ps = {1e12 * figures['total']:.3f}")
-        print(f"ring_bias_devices_jitter_bin{speed_bin}_ps = {1e12 * figures['ring_devices']:.3f}")
+        found_noise = noise[speed_bin]
+        print(f"ring_sensitivity_bin{speed_bin} = {found_noise['ring']['ratio']:.4f}")
+        print(f"band_path_jitter_bin{speed_bin}_ps = {1e12 * found_noise['band']:.3f}")
+        print(f"tuning_path_jitter_bin{speed_bin}_ps = {1e12 * found_noise['tuning']:.3f}")
+        print(f"bias_jitter_bin{speed_bin}_ps = {1e12 * found_noise['total']:.3f}")
+        print(f"ring_bias_devices_jitter_bin{speed_bin}_ps = {1e12 * found_noise['ring_devices']:.3f}")
     print(f"kvco_per_n_ratio = {bins[0]['gain'] / 13 / (bins[LOCK_BIN]['gain'] / 19):.3f}")
     volts = [found["vctrl"] for found in bins.values()]
     per_n = [found["gain"] / found["ratio"] / 1e6 for found in bins.values()]
@@ -537,15 +696,19 @@ def main():
     print(f"ring_current_ma = {1e3 * lock['current']:.4f}")
     for key, name in (("band", "band_path"), ("tuning", "tuning_path"), ("total", "bias"),
                       ("ring_devices", "ring_bias_devices")):
-        speed_bin, value = worst_bin({b: figures[key] for b, figures in noise.items()})
+        speed_bin, value = worst_bin({b: found_noise[key] for b, found_noise in noise.items()})
         print(f"{name}_jitter_ps = {1e12 * value:.3f}")
         print(f"{name}_jitter_worst_bin = {speed_bin}")
     print(f"band_settling_ns = {1e9 * settling:.2f}")
-    print(f"filter_offset_mv = {worst_bin({b: figures['offset_mv'] for b, figures in noise.items()})[1]:.3f}")
+    print(f"filter_offset_mv = {worst_bin({b: found_noise['offset_mv'] for b, found_noise in noise.items()})[1]:.3f}")
+    for other in range(SETTINGS):
+        for k in range(BANDS):
+            for index, name in enumerate(POINTS):
+                value = every[other][k, index]
+                if np.isfinite(value):
+                    print(f"f_range{other}_b{k}_{name}_ghz = {value / 1e9:.4f}")
     for k in range(BANDS):
-        print(f"kvco_b{k}_ghz_per_v = {spans[k] / (0.4 * vdd) / 1e9:.4f}")
-        for index, name in enumerate(POINTS):
-            print(f"f_b{k}_{name}_ghz = {curves[k, index] / 1e9:.4f}")
+        print(f"kvco_b{k}_ghz_per_v = {(curves[k, column('hi')] - curves[k, column('lo')]) / (0.4 * vdd) / 1e9:.4f}")
     print(corner.spent())
 
 

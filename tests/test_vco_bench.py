@@ -241,12 +241,13 @@ def test_band_current_deck_takes_the_cells_sizes_and_drain_levels(tmp_path):
     sizes = vco_bench.ring_bias_devices(corner)
     corner.answers = [{"band_current": 1e-3}] + [{"band_current": 1e-3 * (1 + 0.01 * k)} for k in range(5)]
     corner.answers += [{"band_current": 2e-3}] * 6
-    result = vco_bench.band_current_sigma(corner, sizes, "0.55", "0.15")
+    result = vco_bench.band_current_sigma(corner, sizes, "0.55", "0.15", 6)
     assert result[0][2] == pytest.approx(np.sqrt(np.mean([(0.01 * k) ** 2 for k in range(5)])), rel=1e-9)
     assert result[15][2] == 0
     name, deck, stops = corner.decks[0]
     assert name == "current_band0" and stops == []
     assert ".param band=0" in deck and ".param top=0.55" in deck and ".param bottom=0.15" in deck
+    assert ".param band_range=6" in deck
     assert ".param band_footer_fins=96" in deck
     seeded = [deck for name, deck, _ in corner.decks if name == "current_band15_seed41"][0]
     assert ".param band=15" in seeded
@@ -293,9 +294,10 @@ def test_worst_bin_needs_bins():
 def test_seed_run_without_a_wave_file_fails(tmp_path):
     corner = FakeCorner(tmp_path)
     with pytest.raises(SimulationError, match="waveform not read"):
-        vco_bench.seed_frequency(corner, 11, 0, 0.4, 2.3e9)
+        vco_bench.seed_frequency(corner, 11, 0, 0.4, 2.3e9, 5)
     name, deck, stops = corner.decks[0]
-    assert name == "seed11_band0" and ".param wave=1" in deck and "delvtrand=" in deck
+    assert name == "seed11_range5_band0_40" and ".param wave=1" in deck and "delvtrand=" in deck
+    assert ".param band_range=5" in deck
 
 
 def test_seed_run_reads_the_wave_it_asked_for(tmp_path):
@@ -308,10 +310,10 @@ def test_seed_run_reads_the_wave_it_asked_for(tmp_path):
         return {}
 
     corner.answers = [ring]
-    assert vco_bench.seed_frequency(corner, 11, 0, 0.4, 2.3e9) == pytest.approx(2.5e9, rel=1e-4)
+    assert vco_bench.seed_frequency(corner, 11, 0, 0.4, 2.3e9, 3) == pytest.approx(2.5e9, rel=1e-4)
     # an old file must not stand in for the next run's missing one
     with pytest.raises(SimulationError):
-        vco_bench.seed_frequency(corner, 11, 15, 0.6, 6e9)
+        vco_bench.seed_frequency(corner, 11, 15, 0.6, 6e9, 3)
 
 
 def test_bias_jitter_without_noise_files_fails(tmp_path, monkeypatch):
@@ -321,9 +323,9 @@ def test_bias_jitter_without_noise_files_fails(tmp_path, monkeypatch):
     ring = {"ratio": 0.8, "current": 1e-3, "top": 0.53, "bottom": 0.14}
     sizes = vco_bench.ring_bias_devices(corner)
     with pytest.raises(SimulationError, match="band path"):
-        vco_bench.bias_jitter(corner, 10, 0.39, ring, sizes, 4.75e9)
+        vco_bench.bias_jitter(corner, 10, 0.39, ring, sizes, 4.75e9, 4)
     deck = corner.decks[0][1]
-    assert ".param quiet=1" in deck and ".param control=0.39" in deck
+    assert ".param quiet=1" in deck and ".param control=0.39" in deck and ".param band_range=4" in deck
 
 
 def tuning_answer(period, start=1.1e-9):
@@ -334,11 +336,11 @@ def tuning_answer(period, start=1.1e-9):
 def test_tuning_point_takes_the_step_from_the_guess(tmp_path):
     corner = FakeCorner(tmp_path)
     corner.answers = [tuning_answer(1 / 4.6e9)]
-    frequency, _ = vco_bench.tuning_point(corner, 10, "mid", 0.9 * 4.5e9, 1.1 * 4.5e9)
+    frequency, _ = vco_bench.tuning_point(corner, 10, "mid", 0.9 * 4.5e9, 1.1 * 4.5e9, setting=2)
     assert frequency == pytest.approx(4.6e9)
     deck, stops = corner.decks[0][1], corner.decks[0][2]
     assert len(corner.decks) == 1
-    assert ".param fraction=0.5" in deck and ".param band=10" in deck
+    assert ".param fraction=0.5" in deck and ".param band=10" in deck and ".param band_range=2" in deck
     assert f".param tstep={vco_bench.rounded(1 / (50 * 1.1 * 4.5e9)):.10g}" in deck
     assert stops == [vco_bench.rounded(1e-9 + 9.5 / (0.9 * 4.5e9))]
 
@@ -346,7 +348,7 @@ def test_tuning_point_takes_the_step_from_the_guess(tmp_path):
 def test_tuning_point_runs_again_when_the_step_was_too_long(tmp_path):
     corner = FakeCorner(tmp_path)
     corner.answers = [tuning_answer(1 / 6e9), tuning_answer(1 / 6e9)]
-    frequency, _ = vco_bench.tuning_point(corner, 10, "hi", 0.9 * 4.5e9, 1.1 * 4.5e9)
+    frequency, _ = vco_bench.tuning_point(corner, 10, "hi", 0.9 * 4.5e9, 1.1 * 4.5e9, setting=4)
     assert frequency == pytest.approx(6e9)
     assert len(corner.decks) == 2
     assert f".param tstep={vco_bench.rounded(1 / (50 * 1.1 * 6e9)):.10g}" in corner.decks[1][1]
@@ -358,14 +360,14 @@ def test_tuning_point_that_drifts_fails(tmp_path):
     answer["ninth"] += 10e-12
     corner.answers = [answer]
     with pytest.raises(SimulationError, match="not settled"):
-        vco_bench.tuning_point(corner, 3, "lo", 4e9, 5.5e9)
+        vco_bench.tuning_point(corner, 3, "lo", 4e9, 5.5e9, setting=4)
 
 
 def test_sensitivity_runs_the_injection_both_ways(tmp_path):
     corner = FakeCorner(tmp_path)
     corner.answers = [{"frequency": 4.8e9, "ring_current": -1.02e-3, "top": 0.54, "bottom": 0.14},
                       {"frequency": 4.7e9, "ring_current": -0.98e-3, "top": 0.52, "bottom": 0.16}]
-    figures = vco_bench.sensitivity(corner, 10, 0.3902, 4.75e9)
+    figures = vco_bench.sensitivity(corner, 10, 0.3902, 4.75e9, 4)
     assert figures["ratio"] == pytest.approx((0.1 / 4.75) / 0.04, rel=1e-9)
     (up, up_deck, up_stops), (down, down_deck, _) = corner.decks
     assert (up, down) == ("sensitivity_up", "sensitivity_down")
@@ -378,7 +380,7 @@ def test_settling_takes_the_later_node(tmp_path):
     corner = FakeCorner(tmp_path)
     corner.answers = [{"vbn_before": 0.32, "vbn_final": 0.33, "vbn_end": 0.33, "vbn_last_outside": 9e-9,
                        "vbp_before": 0.35, "vbp_final": 0.34, "vbp_end": 0.34, "vbp_last_outside": 12e-9}]
-    assert vco_bench.settling_run(corner, "up", 9, 11, 0.39) == pytest.approx(10e-9)
+    assert vco_bench.settling_run(corner, "up", 9, 11, 0.39, 4) == pytest.approx(10e-9)
     deck = corner.decks[0][1]
     assert ".param start=9" in deck and ".param finish=11" in deck and ".param tstop=4.4e-08" in deck
 
@@ -388,7 +390,7 @@ def test_settling_fails_when_the_bias_does_not_move(tmp_path):
     corner.answers = [{"vbn_before": 0.33, "vbn_final": 0.33, "vbn_end": 0.33, "vbn_last_outside": 0.0,
                        "vbp_before": 0.35, "vbp_final": 0.34, "vbp_end": 0.34, "vbp_last_outside": 12e-9}]
     with pytest.raises(SimulationError, match="vbn did not move"):
-        vco_bench.settling_run(corner, "up", 9, 11, 0.39)
+        vco_bench.settling_run(corner, "up", 9, 11, 0.39, 4)
 
 
 def test_divider_runs_the_ring_then_the_driven_buffer(tmp_path):
@@ -403,4 +405,70 @@ def test_divider_runs_the_ring_then_the_driven_buffer(tmp_path):
     assert errors == 1
     assert swing == pytest.approx(100 * 0.68 / 0.7)
     assert ".param driven=0" in corner.decks[0][1] and ".param driven=1" in corner.decks[1][1]
+    assert all(f".param band_range={vco_bench.HIGHEST}" in deck for _, deck, _ in corner.decks)
     assert f".param period={vco_bench.rounded(1 / 7.59e9):.10g}" in corner.decks[1][1]
+
+
+def window_curves(lows, highs):
+    curves = np.full((vco_bench.BANDS, len(vco_bench.POINTS)), np.nan)
+    curves[:, vco_bench.column("lo")] = lows
+    curves[:, vco_bench.column("hi")] = highs
+    return curves
+
+
+def test_window_overlap_known_answer():
+    lows = 3.0e9 + 0.1e9 * np.arange(vco_bench.BANDS)
+    highs = lows + 0.4e9
+    # band 7's span ends 0.1 GHz into band 8, a quarter of its span, and band 8 starts 0.2 of a span up
+    lows[8] += 0.2e9
+    highs[8] += 0.2e9
+    overlap, step = vco_bench.window_overlap(window_curves(lows, highs))
+    assert overlap == pytest.approx(0.25)
+    assert step == pytest.approx(0.75)
+
+
+def test_window_overlap_needs_every_span():
+    lows = 3.0e9 + 0.1e9 * np.arange(vco_bench.BANDS)
+    highs = lows + 0.4e9
+    highs[4] = np.nan
+    with pytest.raises(SimulationError, match="span"):
+        vco_bench.window_overlap(window_curves(lows, highs))
+    highs = lows.copy()
+    with pytest.raises(SimulationError, match="span"):
+        vco_bench.window_overlap(window_curves(lows, highs))
+
+
+def test_ring_runs_each_point_once(tmp_path):
+    corner = FakeCorner(tmp_path)
+    corner.answers = [tuning_answer(1 / 5.2e9)]
+    ring = vco_bench.Ring()
+    first = ring.point(corner, 3, 15, "mid", 4e9, 6e9)
+    again = ring.point(corner, 3, 15, "mid", 4e9, 6e9)
+    assert first[0] == again[0] == pytest.approx(5.2e9)
+    assert len(corner.decks) == 1
+    assert ring.band15_reads() == {3: pytest.approx(5.2e9)}
+
+
+def test_pick_guess_scales_from_the_nearest_read():
+    ring = vco_bench.Ring()
+    assert vco_bench.pick_guess(ring, 3, 15) == vco_bench.PICK_GUESS
+    ring.points[(3, 15, "mid")] = (6.0e9, {})
+    low, high = vco_bench.pick_guess(ring, 1, 15)
+    centre = 6.0e9 / vco_bench.SETTING_STEP ** 2
+    assert (low, high) == (pytest.approx(0.75 * centre), pytest.approx(1.35 * centre))
+    low, high = vco_bench.pick_guess(ring, 3, 0)
+    assert low < 6.0e9 / 2.5 < high
+    with pytest.raises(SimulationError, match="band 0 read before"):
+        vco_bench.pick_guess(ring, 2, 0)
+
+
+def test_nominal_guess_falls_back_to_the_window_ends():
+    ring = vco_bench.Ring()
+    ring.points[(2, 0, "lo")] = (2.0e9, {})
+    ring.points[(2, 0, "hi")] = (2.4e9, {})
+    ring.points[(2, 0, "check_lo")] = (2.1e9, {})
+    guess = vco_bench.nominal_guesses(ring)
+    assert guess(2, 0, "check_lo") == 2.1e9
+    assert guess(2, 0, "mid") == pytest.approx(2.2e9)
+    with pytest.raises(SimulationError, match="no nominal run"):
+        guess(3, 0, "mid")

@@ -2,7 +2,6 @@ vco: ring frequency on one band at one control voltage, with the buffer and its 
 
 .include $ROOT/blocks/vco.sp
 .include $ROOT/blocks/cml2cmos.sp
-.include $ROOT/benches/driver.sp
 .include $ROOT/benches/load.sp
 .options method=trap
 
@@ -28,23 +27,22 @@ vco: ring frequency on one band at one control voltage, with the buffer and its 
 vring_supply vdd_ring 0 {vdd}
 vbuffer_supply vdd_buffer 0 {vdd}
 vload_supply vdd_load 0 {vdd}
-vdrive_supply vdd_drive 0 {vdd}
 
 * control voltage through a source resistance
 vcontrol control_level 0 {fraction*vdd}
 Rcontrol control_level vctrl 10k
 
-* band code through logic drivers
+* band code, static, each bit through the output resistance of a gate
 vband0_level band0_level 0 {bit0*vdd}
-xband0 vdd_drive 0 band0_level band0 driver
+Rband0 band0_level band0 1k
 vband1_level band1_level 0 {bit1*vdd}
-xband1 vdd_drive 0 band1_level band1 driver
+Rband1 band1_level band1 1k
 vband2_level band2_level 0 {bit2*vdd}
-xband2 vdd_drive 0 band2_level band2 driver
+Rband2 band2_level band2 1k
 vband3_level band3_level 0 {bit3*vdd}
-xband3 vdd_drive 0 band3_level band3 driver
+Rband3 band3_level band3 1k
 vband_fast_level band_fast_level 0 0
-xband_fast vdd_drive 0 band_fast_level band_fast driver
+Rband_fast band_fast_level band_fast 1k
 Cwire_band0 band0 0 {1f*wire_scale}
 Cwire_band1 band1 0 {1f*wire_scale}
 Cwire_band2 band2 0 {1f*wire_scale}

@@ -1,0 +1,48 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import crossings  # noqa: E402
+
+PRINTED = """trim_bank ss temp=125.0: carry_step_min=0.98, carry_step_max=1
+row fll_trim_carry_min, met on the schematic: 0.98 LSB (at least 0.5) at ss temp=125.0
+row fll_trim_carry_max, missed on the schematic: 1.6 LSB (at most 1.5) at ss temp=125.0
+Not a sign-off."""
+
+
+def test_rows_are_read_with_their_status():
+    assert crossings.rows(PRINTED) == [
+        ("fll_trim_carry_min", "met on the schematic", "0.98 LSB (at least 0.5) at ss temp=125.0"),
+        ("fll_trim_carry_max", "missed on the schematic", "1.6 LSB (at most 1.5) at ss temp=125.0"),
+    ]
+    assert crossings.rows("trim_bank ss: no rows here\nrow without a comma") == []
+
+
+def test_command_moves_the_corner_by_each_setting(tmp_path):
+    words = crossings.command("signoff/pll.toml", "vco", "ff", ("vdd=0.665", "temp=125"), tmp_path)
+    assert words[:5] == ["signoff", "sim", "signoff/pll.toml", "vco", "--corner"]
+    assert words[5] == "ff"
+    assert words[words.index("--out") + 1] == str(tmp_path)
+    assert [words[k + 1] for k, word in enumerate(words) if word == "--at"] == ["vdd=0.665", "temp=125"]
+
+
+def test_every_crossing_leaves_its_corner():
+    names = [name for name, _, _ in crossings.CROSSINGS]
+    assert len(set(names)) == len(names) == 5
+    assert all(settings for _, _, settings in crossings.CROSSINGS)
+
+
+def test_a_bench_that_prints_no_row_is_a_failure(tmp_path, monkeypatch):
+    class Result:
+        returncode = 0
+        stdout = "vco ss: no figures\n"
+        stderr = ""
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Result())
+    _, _, _, found = crossings.run("ss_hot", "ss", ("temp=125",), "ring", "signoff/pll.toml", "vco", tmp_path)
+    assert found[0][:2] == ("(bench)", "failed")
+    Result.stdout = PRINTED
+    Result.returncode = 1
+    _, _, _, found = crossings.run("ss_hot", "ss", ("temp=125",), "ring", "signoff/pll.toml", "vco", tmp_path)
+    assert found[0][:2] == ("(bench)", "failed")
+    text = crossings.table([("ss_hot", "ring", "vco", found)])
+    assert "| ss_hot | ring | `vco` | (bench) | failed |" in text
