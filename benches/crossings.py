@@ -58,15 +58,34 @@ def run(crossing, corner, settings, block, config, bench, folder):
     out = folder / crossing / bench
     log = folder / crossing / f"{bench}.log"
     out.parent.mkdir(parents=True, exist_ok=True)
+    log.unlink(missing_ok=True)
     result = subprocess.run(command(config, bench, corner, settings, out), cwd=ROOT,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
+    if result.returncode != 0:
+        text += f"\nexit status {result.returncode}\n"
     log.write_text(text)
+    return crossing, block, bench, outcome(text, result.returncode)
+
+
+def outcome(text, status=0):
+    """The rows of one bench's log, or one failed row where the bench failed or printed none."""
     found = rows(text)
-    if result.returncode != 0 or not found:
+    if status != 0 or not found or re.search(r"^exit status [1-9]", text, re.MULTILINE):
         last = [line for line in text.splitlines() if line.strip()][-3:]
-        return crossing, block, bench, [("(bench)", "failed", " / ".join(last) or "no output")]
-    return crossing, block, bench, found
+        return [("(bench)", "failed", " / ".join(last) or "no output")]
+    return found
+
+
+def recorded(folder):
+    """Every crossing and bench in order, with the rows of its last log, or not run."""
+    results = []
+    for crossing, _, _ in CROSSINGS:
+        for block, _, bench in BENCHES:
+            log = folder / crossing / f"{bench}.log"
+            found = outcome(log.read_text()) if log.exists() else [("(bench)", "not run", "")]
+            results.append((crossing, block, bench, found))
+    return results
 
 
 def table(results):
@@ -86,17 +105,25 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
     parser.add_argument("--table", type=Path, default=ROOT / "doc" / "notes" / "crossings_runs.md")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--bench", action="append", help="run only these benches (repeat); the table keeps the others' last logs")
     args = parser.parse_args(argv)
+    known = [bench for _, _, bench in BENCHES]
+    chosen = args.bench or known
+    unknown = sorted(set(chosen) - set(known))
+    if unknown:
+        print(f"crossings: no bench {', '.join(unknown)}", file=sys.stderr)
+        return 2
     jobs = [(crossing, corner, settings, block, config, bench, args.out)
-            for crossing, corner, settings in CROSSINGS for block, config, bench in BENCHES]
+            for crossing, corner, settings in CROSSINGS for block, config, bench in BENCHES if bench in chosen]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+        list(pool.map(lambda job: run(*job), jobs))
+    results = recorded(args.out)
     args.table.write_text(table(results))
-    failed = [(crossing, bench) for crossing, _, bench, found in results
+    failed = [(crossing, bench, status) for crossing, _, bench, found in results
               for row, status, _ in found if row == "(bench)"]
-    for crossing, bench in failed:
-        print(f"crossings: {bench} failed at {crossing}", file=sys.stderr)
-    print(f"crossings: {len(jobs)} runs, {len(failed)} failed, table in {args.table}")
+    for crossing, bench, status in failed:
+        print(f"crossings: {bench} {status} at {crossing}", file=sys.stderr)
+    print(f"crossings: {len(jobs)} runs, {len(failed)} benches failed or not run, table in {args.table}")
     return 1 if failed else 0
 
 

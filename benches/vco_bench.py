@@ -155,17 +155,18 @@ def pick_setting(corner, ring):
         raise SimulationError(f"calibration error in the band_range pick: {error} (band 15 at mid-supply: {reads})") from None
 
 
-def tuning_curves(corner, ring, setting, names=tuple(POINTS), low=FIRST_GUESS[0], high=FIRST_GUESS[1]):
+def tuning_curves(corner, ring, setting, names=tuple(POINTS), low=FIRST_GUESS[0], high=FIRST_GUESS[1],
+                  band0_names=None):
     """Frequency of every band of one setting at the named control points, and the figures of
     each point's run.
 
     Each point's stop and step follow the band below at the same point, since a band lies
-    within 10% of the one below. Band 0 has no band below, so its points follow each other
-    upwards from a first guess.
+    within 10% of the one below. Band 0 has no band below, so its points, `band0_names` where
+    given, follow each other upwards from a first guess.
     """
     curves = np.full((BANDS, len(POINTS)), np.nan)
     figures = {}
-    for name in names:
+    for name in band0_names or names:
         frequency, found = ring.point(corner, setting, 0, name, low, high)
         curves[0, column(name)] = frequency
         figures[(0, name)] = found
@@ -197,8 +198,8 @@ def setting_span(corner, ring, setting, picked_curves, picked):
     """Every band of another setting at the window's ends, band 0 at 0.40 VDD and band 15 at
     0.60 VDD, guessed from the picked setting's band 0."""
     centre = picked_curves[0, column("lo")] * SETTING_STEP ** (setting - picked)
-    curves, _ = tuning_curves(corner, ring, setting, ("lo", "check_lo", "hi"),
-                              SETTING_GUARD[0] * centre, SETTING_GUARD[1] * centre)
+    curves, _ = tuning_curves(corner, ring, setting, ("lo", "hi"), SETTING_GUARD[0] * centre,
+                              SETTING_GUARD[1] * centre, band0_names=("lo", "check_lo", "hi"))
     band15 = curves[LAST_BAND]
     frequency, _ = ring.point(corner, setting, LAST_BAND, "check_hi", band15[column("lo")], band15[column("hi")])
     curves[LAST_BAND, column("check_hi")] = frequency

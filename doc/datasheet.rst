@@ -33,7 +33,7 @@ Blocks
      - Ports
    * - ``vco``
      - ``ring_stage``, ``band_dac``
-     - vdd vss vctrl band0 band1 band2 band3 band_fast outp outn
+     - vdd vss vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast outp outn
    * - ``cml2cmos``
      - ``cml2cmos``
      - vdd vss inp inn outp outn
@@ -185,6 +185,13 @@ before its comparator's ``rst`` falls when it closes. While the FLL holds ``vctr
 triangle at the /2 rate (8 ns) of 5.9 mV peak-to-peak at tt, 2.1 mV at ss and 10.5 mV at ff, and
 the filter's C1 node 0.6 to 1.5 mV, at most 0.05% of f (``fll_lock`` design runs, schematic; the
 ``fll`` bench prints both).
+
+At cold start, after the offset trim, the sequencer picks ``band_range[2:0]``, a full-scale
+setting of the ring's whole current in eight steps of about 1.2 times. A binary search of three
+reads of band 15 at mid-supply with N = 20 keeps the lowest setting that reads faster than
+5.00 GHz, and one read of band 0 at mid-supply with N = 13 on that setting must then read slower
+than 3.25 GHz, else ``cal_err`` is set. On the nominal die the pick keeps setting 4 at tt, 6 at
+ss and 0 at ff. Every bench picks the setting by this rule (``model/band_choice.pick_range``).
 
 The band that the sequencer keeps is the highest band whose frequency at mid-supply is at or below
 the target, followed by the window check. The check steps down below 0.40 VDD and up above

@@ -569,3 +569,86 @@ those benches.
      - Higher output resistance in the comparator's mirrors, after the specification's rows are
        built; the model bench takes the measured residue at each end of the window until then.
      - ``fll`` bench, the two lock runs at both ends of the window
+
+Review of the moved corners
+---------------------------
+
+The ring was run as a new user would run it, with the project's own ``vco`` bench at ff, 0.735 V
+and 125 C and at ss, 0.665 V and -40 C, and the plan was read again against what those runs gave.
+The rows below are its findings with the change made and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - The corners paired slow with hot and fast with cold, while the starved ring runs faster
+       hot at 0.7 V. At ff and 125 C band 0 at 0.30 VDD ran at 3.87 GHz, so bin 0 had no band;
+       at ss and -40 C band 15 reached 4.72 GHz at 0.60 VDD, so bin 6 asked for band 16.
+     - critical
+     - The slow corner is ss at 0.665 V and -40 C and the fast corner ff at 0.735 V and 125 C,
+       with the passives at their slow and fast ends; ss at 125 C, ff at -40 C, ff at 0.665 V and
+       125 C and the passives set against the transistors are the crossings.
+     - every bench at the moved corners in CI; ``make crossings`` and its record
+   * - 58
+     - Sixteen bands can't fold the ring's spread: between the moved corners one band code
+       moves band 15 by 1.8 times and band 0 by 2.4 times.
+     - critical
+     - ``band_range``, a full-scale setting of the ring's band and tuning currents. Four settings
+       can't hold even the nominal die at both corners (band 15 at mid-supply needs 2.4 times
+       more current at ss than the most that keeps it under 6.0 GHz at ff), so it has three bits,
+       eight settings 1.2 times apart, as the plan allows.
+     - ``vco`` bench: ``range_low`` on setting 0, ``range_high`` on setting 7, ``band_overlap``
+       on every setting, the seed rows on each die's own pick, ``vco_range_pick``
+   * - 59
+     - The relock budget at ss rested on search reads that were never measured to clear the
+       latch's margin, and the moved ss corner is colder still.
+     - major
+     - The ``fll`` bench runs its search read up to 32 cycles of integration and prints the
+       first length that clears twice three sigma of the latch; the model uses the longest.
+     - ``fll`` bench read length at every corner; pending: the model bench's ``relock`` row
+   * - 60
+     - No room was left in the 7e8 budget for the model bench, the corrector and the jitter
+       estimate.
+     - major
+     - The budget is 1e9 device-points with a share for each bench still to be built.
+     - the device-points that each bench prints and the README's CI record
+   * - 61
+     - The first pick of ``band_range`` (band 0 with N = 10 below 2.50 GHz, then band 15 with
+       N = 19) left a 7% window at 125 C.
+     - major
+     - The pick reads band 15 with N = 20 for the lowest setting above 5.00 GHz, then band 0 with
+       N = 13 below 3.25 GHz, both at mid-supply, in ``model/band_choice.pick_range``, which every
+       bench uses; a band ratio of at least 2.05 at 125 C on every setting keeps band 0 low hot.
+     - ``tests/test_band_choice.py``; ``vco`` bench rows ``vco_range_pick`` and
+       ``vco_band_ratio``, and the crossings at 125 C
+   * - 62
+     - A bin change during cold start skipped the pick and left a trial setting.
+     - major
+     - ``band_range`` carries a valid bit set only by a complete pick; the logic is not built
+       here.
+     - pending: the logic bench's case of a bin change during the pick
+   * - 63
+     - The model bench would rerun the ``fll`` bench's trim, read and lock runs, over its share.
+     - major
+     - The logic uses one read length, the longest that the ``fll`` bench needs at any corner,
+       and the model takes the hand-over residue at the ``fll_handover`` bound; the model bench
+       measures the FLL's gain from the converters and the comparator alone. Not built here.
+     - pending: the model bench
+   * - 64
+     - The crossings left out fast and hot at low supply, where the band ratio is smallest.
+     - minor
+     - ``make crossings`` runs ff at 0.665 V and 125 C as well.
+     - ``make crossings`` and its record
+   * - 65
+     - 1e9 device-points take about 38 to 48 minutes on 8 cores, over the specification's aim of
+       30 minutes.
+     - minor
+     - None that keeps every gate; the README records the wall time of each full CI run against
+       the aim.
+     - the README's CI record

@@ -46,3 +46,19 @@ def test_a_bench_that_prints_no_row_is_a_failure(tmp_path, monkeypatch):
     assert found[0][:2] == ("(bench)", "failed")
     text = crossings.table([("ss_hot", "ring", "vco", found)])
     assert "| ss_hot | ring | `vco` | (bench) | failed |" in text
+
+
+def test_the_table_keeps_the_last_log_of_each_bench(tmp_path):
+    (tmp_path / "ss_hot").mkdir()
+    (tmp_path / "ss_hot" / "trim_bank.log").write_text(PRINTED)
+    (tmp_path / "ff_cold").mkdir()
+    (tmp_path / "ff_cold" / "trim_bank.log").write_text(PRINTED + "\nexit status 1\n")
+    results = {(crossing, bench): found for crossing, _, bench, found in crossings.recorded(tmp_path)}
+    assert results[("ss_hot", "trim_bank")][0][0] == "fll_trim_carry_min"
+    assert results[("ff_cold", "trim_bank")][0][:2] == ("(bench)", "failed")
+    assert results[("ss_hot", "vco")][0][:2] == ("(bench)", "not run")
+    assert len(results) == len(crossings.CROSSINGS) * len(crossings.BENCHES)
+
+
+def test_an_unknown_bench_is_refused(tmp_path):
+    assert crossings.main(["--bench", "nothing", "--out", str(tmp_path), "--table", str(tmp_path / "t.md")]) == 2

@@ -144,6 +144,7 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make divider-decks` | runs the divider's ratio, speed, power and restart decks (`benches/divider/`) at tt, ss and ff, outside CI |
 | `make fll-transistor` | the FLL's lock runs from both sides with the ring and divider on transistors at tt, ss and ff, from the trim table, outside CI (results in the FLL note) |
 | `make fll-decks` | runs each deck of the `fll` bench (`benches/fll/`) by itself at typical with its default parameters, outside CI |
+| `make crossings` | runs the shortest bench of each block once at the crossings of the specification's ranges (ss at 125 C, ff at -40 C, ff at 0.665 V and 125 C, ss devices with R and C low and ff devices with R and C high at 0.70 V and 25 C), outside CI, and writes what signoff printed for each row to `doc/notes/crossings_runs.md` |
 
 `make tt` prints, for each bench, one line with its figures (`name = value`), then one line for each
 row of the specification and of the project at tt saying whether it is met or missed and by what

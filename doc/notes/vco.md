@@ -11,6 +11,10 @@ The ring has four pseudo-differential stages (`ring_stage`). Each stage has two 
 - While the band changes, `band_fast` closes a 64-fin transmission gate across each resistor, and the filter node settles through the diode's 1/gm and the switch. The logic holds `band_fast` for 7 reference cycles (28 ns) after each change of the band code.
 - The tuning path runs from `vctrl` into slvt devices at 60n, a unit of 5 fins and segments of 1, 2, 4 and 9 fins for band0 to band3. Each segment has its band bit's switch in its source, with four times its fins, so the tuning gain grows with the band code and no switch touches `vctrl`. The segment weights are a fit to the band path's weights, within 10% for each code. The tuning current goes into a PMOS diode `vtp` (64 fins), which the ring's tuning headers copy at 3:2, and a copy of it into the NMOS diode `vtn` for the tuning footers.
 
+- `band_range` scales the whole ring current, band and tuning paths together, by about 1.2 a setting over eight settings (1.2^7 = 3.58 from the lowest to the highest). Three diodes of the band path are split, each into a fixed part and a segment that is switched at its gate and is on while its bit is low: the sum diode (711 fins and 142, 1.20 times for band_range0), the fine stage's diode (296 and 131, 1.44 times for band_range1) and the middle stage's diode (154 and 166, 2.08 times for band_range2). Each segment has a source resistor of the same resistance times fins as its diode, so the settings rest on ratios of devices and resistors of one kind and move together over corners and mismatch, as the band weights do. The tuning diode `vtp` is split the same way, 40 fins with segments of 16, 25 and 57 fins, which follows the band path's scale within 10% at every setting, so a band's span stays close to a fixed share of its frequency. Setting 0 carries 0.42 times the band current of the design before the setting was added, and setting 7 1.51 times.
+
+The logic picks the setting at cold start (`model/band_choice.pick_range`): a binary search of three reads of band 15 at mid-supply with N = 20 for the lowest setting that reads faster than 5.00 GHz, then one read of band 0 at mid-supply with N = 13, which must read slower than 3.25 GHz. Four settings can't serve. Between the corners one setting moves band 15 at mid-supply by about 1.8 times, and a die 3 sigma out in band current (about 19%) needs 3.5 times, which eight settings 20% apart just cover. The steps of 20% still keep band 15 under 6.0 GHz at mid-supply on the setting that the pick keeps, because the ring's frequency follows its current at about the 0.4th to 0.6th power there.
+
 The tuning path has no filter, so it adds no pole to the loop. An off switch across a filter resistor has both of its ends at the same voltage, so only its junction and gate leakage reach the filtered node, and the bench reports the resulting offset across the resistor (`filter_offset_mv`).
 
 The band path does not yet meet its matching budget. Its current moves by 4.9% to 6.3% sigma over the named seeds (1.5% allowed), most of it from the band diodes and the ring's own band devices, which carry no resistor. The section on the band current under mismatch below gives the contribution of each group and the sizings that were tried.
@@ -19,9 +23,9 @@ The band path does not yet meet its matching budget. Its current moves by 4.9% t
 
 | Block | Ports |
 |---|---|
-| `vco` | vdd vss vctrl band0 band1 band2 band3 band_fast outp outn |
+| `vco` | vdd vss vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast outp outn |
 | `cml2cmos` | vdd vss inp inn outp outn |
-| `band_dac` (leaf cell) | vdd vss vctrl band0 band1 band2 band3 band_fast vbp vbn vtp vtn |
+| `band_dac` (leaf cell) | vdd vss vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast vbp vbn vtp vtn |
 | `ring_stage` (leaf cell) | vdd vss vbp vbn vtp vtn inp inn outp outn top_common bottom_common |
 
 The leaf cell `cml2cmos` is the buffer block itself, and `blocks/cml2cmos.sp` defines nothing, because a block of the same name would redefine the cell.
