@@ -783,70 +783,37 @@ C {lab_pin.sym} 6120 680 0 0 {name=l278 lab=vdd}
 T {1 fin: parks the gate at vdd} 6128 688 0 0 0.12 0.12 {}
 C {pfet.sym} 6500 -220 2 1 {name=N81 model=pmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 6520 -190 0 0 {name=l279 lab=vtp}
-C {lab_pin.sym} 6480 -220 0 0 {name=l280 lab=vtp_range0_gate}
-C {lab_pin.sym} 6520 -250 0 0 {name=l281 lab=vdd}
+C {lab_pin.sym} 6480 -220 0 0 {name=l280 lab=vtp}
+C {lab_pin.sym} 6520 -250 0 0 {name=l281 lab=vtp_range0_source}
 C {lab_pin.sym} 6520 -220 0 0 {name=l282 lab=vdd}
-T {16 fins: tuning diode segment for band_range0} 6528 -212 0 0 0.12 0.12 {}
-C {nfet.sym} 6500 520 0 0 {name=N82 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 6520 490 0 0 {name=l283 lab=vtp}
-C {lab_pin.sym} 6480 520 0 0 {name=l284 lab=band_range0_b}
-C {lab_pin.sym} 6520 550 0 0 {name=l285 lab=vtp_range0_gate}
-C {lab_pin.sym} 6520 520 0 0 {name=l286 lab=vss}
-T {1 fin: carries no current} 6528 528 0 0 0.12 0.12 {}
-C {pfet.sym} 6640 520 2 1 {name=N83 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 6660 550 0 0 {name=l287 lab=vtp}
-C {lab_pin.sym} 6620 520 0 0 {name=l288 lab=band_range0}
-C {lab_pin.sym} 6660 490 0 0 {name=l289 lab=vtp_range0_gate}
-C {lab_pin.sym} 6660 520 0 0 {name=l290 lab=vdd}
-C {pfet.sym} 6500 680 2 1 {name=N84 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 6520 710 0 0 {name=l291 lab=vtp_range0_gate}
-C {lab_pin.sym} 6480 680 0 0 {name=l292 lab=band_range0_b}
-C {lab_pin.sym} 6520 650 0 0 {name=l293 lab=vdd}
-C {lab_pin.sym} 6520 680 0 0 {name=l294 lab=vdd}
-T {1 fin: parks the gate at vdd} 6528 688 0 0 0.12 0.12 {}
+T {16 fins: tuning diode segment for band_range0, gate on vtp so that no switch noise reaches the ring} 6528 -212 0 0 0.12 0.12 {}
 C {pfet.sym} 6900 -220 2 1 {name=N85 model=pmos_lvt l=40n nfin=25}
 C {lab_pin.sym} 6920 -190 0 0 {name=l295 lab=vtp}
-C {lab_pin.sym} 6880 -220 0 0 {name=l296 lab=vtp_range1_gate}
-C {lab_pin.sym} 6920 -250 0 0 {name=l297 lab=vdd}
+C {lab_pin.sym} 6880 -220 0 0 {name=l296 lab=vtp}
+C {lab_pin.sym} 6920 -250 0 0 {name=l297 lab=vtp_range1_source}
 C {lab_pin.sym} 6920 -220 0 0 {name=l298 lab=vdd}
 T {25 fins: tuning diode segment for band_range1} 6928 -212 0 0 0.12 0.12 {}
-C {nfet.sym} 6900 520 0 0 {name=N86 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 6920 490 0 0 {name=l299 lab=vtp}
-C {lab_pin.sym} 6880 520 0 0 {name=l300 lab=band_range1_b}
-C {lab_pin.sym} 6920 550 0 0 {name=l301 lab=vtp_range1_gate}
-C {lab_pin.sym} 6920 520 0 0 {name=l302 lab=vss}
-T {1 fin: carries no current} 6928 528 0 0 0.12 0.12 {}
-C {pfet.sym} 7040 520 2 1 {name=N87 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 7060 550 0 0 {name=l303 lab=vtp}
-C {lab_pin.sym} 7020 520 0 0 {name=l304 lab=band_range1}
-C {lab_pin.sym} 7060 490 0 0 {name=l305 lab=vtp_range1_gate}
-C {lab_pin.sym} 7060 520 0 0 {name=l306 lab=vdd}
-C {pfet.sym} 6900 680 2 1 {name=N88 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 6920 710 0 0 {name=l307 lab=vtp_range1_gate}
-C {lab_pin.sym} 6880 680 0 0 {name=l308 lab=band_range1_b}
-C {lab_pin.sym} 6920 650 0 0 {name=l309 lab=vdd}
-C {lab_pin.sym} 6920 680 0 0 {name=l310 lab=vdd}
-T {1 fin: parks the gate at vdd} 6928 688 0 0 0.12 0.12 {}
 C {pfet.sym} 7300 -220 2 1 {name=N89 model=pmos_lvt l=40n nfin=57}
 C {lab_pin.sym} 7320 -190 0 0 {name=l311 lab=vtp}
-C {lab_pin.sym} 7280 -220 0 0 {name=l312 lab=vtp_range2_gate}
-C {lab_pin.sym} 7320 -250 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 7280 -220 0 0 {name=l312 lab=vtp}
+C {lab_pin.sym} 7320 -250 0 0 {name=l313 lab=vtp_range2_source}
 C {lab_pin.sym} 7320 -220 0 0 {name=l314 lab=vdd}
 T {57 fins: tuning diode segment for band_range2} 7328 -212 0 0 0.12 0.12 {}
-C {nfet.sym} 7300 520 0 0 {name=N90 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 7320 490 0 0 {name=l315 lab=vtp}
-C {lab_pin.sym} 7280 520 0 0 {name=l316 lab=band_range2_b}
-C {lab_pin.sym} 7320 550 0 0 {name=l317 lab=vtp_range2_gate}
-C {lab_pin.sym} 7320 520 0 0 {name=l318 lab=vss}
-T {1 fin: carries no current} 7328 528 0 0 0.12 0.12 {}
-C {pfet.sym} 7440 520 2 1 {name=N91 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 7460 550 0 0 {name=l319 lab=vtp}
-C {lab_pin.sym} 7420 520 0 0 {name=l320 lab=band_range2}
-C {lab_pin.sym} 7460 490 0 0 {name=l321 lab=vtp_range2_gate}
-C {lab_pin.sym} 7460 520 0 0 {name=l322 lab=vdd}
-C {pfet.sym} 7300 680 2 1 {name=N92 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 7320 710 0 0 {name=l323 lab=vtp_range2_gate}
-C {lab_pin.sym} 7280 680 0 0 {name=l324 lab=band_range2_b}
-C {lab_pin.sym} 7320 650 0 0 {name=l325 lab=vdd}
-C {lab_pin.sym} 7320 680 0 0 {name=l326 lab=vdd}
-T {1 fin: parks the gate at vdd} 7328 688 0 0 0.12 0.12 {}
+C {pfet.sym} 6500 -400 2 1 {name=N93 model=pmos_lvt l=20n nfin=64}
+C {lab_pin.sym} 6520 -370 0 0 {name=l401 lab=vtp_range0_source}
+C {lab_pin.sym} 6480 -400 0 0 {name=l402 lab=band_range0}
+C {lab_pin.sym} 6520 -430 0 0 {name=l403 lab=vdd}
+C {lab_pin.sym} 6520 -400 0 0 {name=l404 lab=vdd}
+T {64 fins: switch in the segment source, four times its segment, off while band_range0 is high} 6528 -392 0 0 0.12 0.12 {}
+C {pfet.sym} 6900 -400 2 1 {name=N94 model=pmos_lvt l=20n nfin=100}
+C {lab_pin.sym} 6920 -370 0 0 {name=l405 lab=vtp_range1_source}
+C {lab_pin.sym} 6880 -400 0 0 {name=l406 lab=band_range1}
+C {lab_pin.sym} 6920 -430 0 0 {name=l407 lab=vdd}
+C {lab_pin.sym} 6920 -400 0 0 {name=l408 lab=vdd}
+T {100 fins: switch in the segment source, four times its segment, off while band_range1 is high} 6928 -392 0 0 0.12 0.12 {}
+C {pfet.sym} 7300 -400 2 1 {name=N95 model=pmos_lvt l=20n nfin=228}
+C {lab_pin.sym} 7320 -370 0 0 {name=l409 lab=vtp_range2_source}
+C {lab_pin.sym} 7280 -400 0 0 {name=l410 lab=band_range2}
+C {lab_pin.sym} 7320 -430 0 0 {name=l411 lab=vdd}
+C {lab_pin.sym} 7320 -400 0 0 {name=l412 lab=vdd}
+T {228 fins: switch in the segment source, four times its segment, off while band_range2 is high} 7328 -392 0 0 0.12 0.12 {}
