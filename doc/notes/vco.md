@@ -65,7 +65,43 @@ Mismatch comes from `benches/mismatch.py` over the seeds 11, 23, 37, 41 and 59:
 
 The divider runs are as before: band 15 at vctrl = VDD with the divider at ratio 19 behind the buffer, and a second buffer and divider driven at 1.1 times that frequency. The divider, the settling runs, the seven bins and the five seeds run side by side once the tuning curves are known.
 
-## Results
+## Results at the moved corners
+
+Every figure below comes from the schematic, from one run of the `vco` bench at each corner (`signoff sim signoff/pll.toml vco --corner CORNER`) on the committed design with `band_range`, at tt (0.70 V, 25 C), ss (0.665 V, -40 C) and ff (0.735 V, 125 C). Jitter figures are estimates from `.noise` and the ring's measured sensitivity, the worst over the seven speed bins.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| setting that the pick keeps, `band_range_setting` | 4 | 6 | 0 |
+| pick reads of band 15 at mid-supply, setting: GHz | 3: 4.943, 5: 6.243, 4: 5.610 | 3: 3.582, 5: 4.643, 6: 5.242 | 3: 6.987, 1: 5.826, 0: 5.344 |
+| band 15 at mid-supply on the kept setting, greatest over nominal and seeds, `range_pick_band15_mid_max_ghz` (GHz) | 5.618 | 5.547 | 5.586 |
+| settings that the pick keeps for seeds 11, 23, 37, 41 and 59 | 4, 3, 3, 4, 4 | 6, 6, 6, 6, 6 | 0, 0, 0, 0, 0 |
+| band 0 at 0.30 VDD on setting 0, `f_low_ghz` (GHz) | 1.359 | 0.867 | 2.469 |
+| band 15 at 0.70 VDD on setting 7, `f_high_ghz` (GHz) | 8.285 | 6.461 | 10.580 |
+| least overlap of adjacent bands over the eight settings, `overlap_pct` (%) | 52.6 | 53.2 | 41.3 |
+| band 15 at 0.60 VDD over band 0 at 0.40 VDD, least over the settings, `band_ratio_min` | 2.46 | 2.74 | 2.09 |
+| band 0 at 0.40 VDD on the kept setting, `band0_check_lo_ghz` (GHz) | 2.268 | 1.981 | 2.518 |
+| band 15 at 0.60 VDD on the kept setting, `band15_check_hi_ghz` (GHz) | 5.847 | 5.499 | 5.536 |
+| band 15 of setting 7 at VDD, `f_max_ghz` (GHz), and the divider's miscounts there and at 1.1 times | 8.63, 0 | 6.82, 3 | 10.88, 0 |
+| largest step D / span S on the kept setting, `step_share_max` | 0.474 | 0.463 | 0.524 |
+| band 15 at 0.60 VDD, least over nominal and seeds (GHz) | 5.330 | 5.271 | 5.323 |
+| band 0 at 0.40 VDD, greatest over nominal and seeds (GHz) | 2.270 | 2.027 | 2.683 |
+| band current sigma over the seeds (%) | 5.70 | 6.56 | 5.66 |
+| Kvco/N over the seven bins (MHz/V) | 148 to 186 | 182 to 202 | 130 to 141 |
+| lock voltage over the seven bins (V) | 0.301 to 0.411 | 0.324 to 0.350 | 0.377 to 0.431 |
+| both bias paths, `bias_jitter_ps` (ps) | 1.07 | 1.00 | 1.12 |
+| band path and tuning path (ps) | 0.76, 0.77 | 0.65, 0.77 | 0.83, 0.76 |
+| ring and band DAC power at bin 6's band, 0.5 VDD (mW) | 1.78 | 1.64 | 1.95 |
+| band settling after a two-band step (ns) | 9.0 | 10.1 | 9.3 |
+| `device_points` | 6.98e7 | 8.14e7 | 6.63e7 |
+| CPU time of the bench, `cpu_s` (s) | 1314 | 1485 | 1195 |
+
+The range, overlap, band ratio and pick rows are met at every corner, and so are the seed rows, each on the setting that the pick keeps for that die. The frequency plan's edges are met on the kept setting at every corner, which the sixteen bands alone could not do. The divider misses at ss, where it counts 20 in place of 19 when its buffer is driven at 7.51 GHz, 1.1 times band 15 of setting 7 at VDD (design failure "Divider at the highest setting at ss"). The band current's spread and the band step stay above their budgets, as before the corners moved.
+
+The bench now runs 395 ngspice runs a corner, against 146 before. Most of the increase is the overlap on every setting (seven more settings, each band at 0.30 and 0.70 VDD), 3.6e7 of the 6.6e7 to 8.1e7, and the seeds' own picks, 1.1e7. Both are over the bench's share of 3e7 in the plan, which counted the kept setting alone.
+
+## Results before the corners moved
+
+The figures in this section and in the speed-bin tables below come from the ring without `band_range`, at the earlier corners (ss at 0.665 V and 125 C, ff at 0.735 V and -40 C).
 
 Every figure below comes from the schematic, from one run of the `vco` bench at each corner (`signoff sim signoff/pll.toml vco --corner CORNER`) on the committed design, with the bench built from the decks above. Jitter figures are estimates from `.noise` and the ring's measured sensitivity, and each is the worst over the seven speed bins (the table of the section on the speed bins gives every bin).
 
@@ -108,7 +144,7 @@ Against the bench that wrote its decks in Python, run on the same cells at typic
 
 The band current misses its 1.5% at every corner by three to four times. At ss band 15 at 0.60 VDD falls to 4.727 GHz with seed 41 against 4.75 GHz. Every seed run at every corner oscillates steadily. At ff every seed row is met.
 
-## Speed bins
+## Speed bins before the corners moved
 
 Each bin's band is the sequencer's: the search at 0.50 VDD, then the window check at 0.40 and 0.60 VDD. The lock voltage is from the three check points, and Kvco/N is taken there.
 
@@ -277,6 +313,12 @@ Sizings 3a and 3 were each run on the bench at all three corners (`signoff sim s
 The range, overlap, divider, jitter and settling rows are met at all three corners, and the power at tt is within 2.0 mW. The band current's spread and band 15 at 0.60 VDD over the seeds at ss (4.67 GHz against 4.75) are still missed, and the band step stays above 0.4 of a span, most at ss. Band 0 at 0.40 VDD over the seeds at ff is now met (3.09 GHz, the nominal run). At ss the rings of seeds 11, 23 and 41 at band 0 and 0.40 VDD stopped or drifted, with the first sizing as well (the bench's `seed_frequency` run on both), and at tt seed 23 stopped. The band DAC was not the cause (see the design failure "Ring lost at band 0 under mismatch"), and these runs predate the stages' common nodes.
 
 ## Design failures
+
+**Sixteen bands at the moved corners.** With the slow corner cold and the fast corner hot, the ring without a full-scale setting ran band 0 at 0.30 VDD at 3.87 GHz at ff, so bin 0 had no band, and band 15 at 0.60 VDD at 4.72 GHz at ss, so bin 6 asked for band 16. Between the two corners one band code moves band 15 by 1.8 times and band 0 by 2.4 times. A scan of the band current on edited copies of the cell netlist, with the sum diode and the tuning diode resized together, put band 15 at mid-supply above 5.00 GHz at ss only from 1.2 times the earlier current and under 6.0 GHz at ff only up to 0.51 times, so four settings 19% apart (1.69 times) could not serve even the nominal die. `band_range` has three bits, eight settings 1.2 times apart, from 0.42 to 1.51 times the earlier current.
+
+**Switch noise on the tuning diode's segments.** The first sizing switched the tuning diode's `band_range` segments at their gates, through a 1-fin transmission gate, as the band path does. The gate's channel resistance then drives each segment's gate, so its thermal noise reaches the ring's tuning headers with the segment's gm, and the tuning path has no filter. The tuning path gave 1.19 ps at tt, 1.03 ps at ss and 1.27 ps at ff against 0.77 to 0.80 ps before, and `bias_jitter` reached 1.52 ps at ff. The segments' gates now sit on `vtp` and each segment has a PMOS switch of four times its fins in its source, as the tuning transconductor's segments do. The tuning path fell to 0.76 to 0.77 ps and the bias jitter to 1.00 to 1.12 ps. The band path's segments keep their gate switches, since the band filter's pole at 6.5 kHz removes their noise.
+
+**Divider at the highest setting at ss.** Band 15 of setting 7 with `vctrl` at VDD runs at 6.82 GHz at ss and -40 C, and the divider counts right there, but behind a buffer driven at 7.51 GHz it counts 20 in place of 19 (3 miscounts in 3 periods). Before the corners moved the ring's maximum at ss was 5.35 GHz. The nominal die keeps setting 6 at ss, and setting 7 is reached by a die whose band current is low or by a window check's step. The TSPC cells' lvt devices of 1 and 2 fins run slowest cold at 0.665 V. The planned mend is a faster first cell (slvt devices or wider ones on the clock path), with the restart and hand-over rows measured again, since they rest on the divider's delays.
 
 **Band current over mismatch.** On the first sizing the five named seeds moved the band current by 17% to 21% sigma, which moves band 15 at 0.60 VDD at ss from 4.51 GHz to above 5.5 GHz. The cause is the chain of small mirrors in weak to moderate inversion between a 2-fin reference and the ring (table above). Three sizings were tried on edited copies of the cell netlist, each with the per-device offsets at typical and band 15, and none was carried into the schematic:
 
