@@ -8,21 +8,27 @@ from pathlib import Path
 
 BANDS = 16
 POINTS = {"lo": 0.3, "mid": 0.5, "hi": 0.7}
-FIGURE = re.compile(r"^f_b(\d+)_(lo|mid|hi)_ghz\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^f_range(\d+)_b(\d+)_(lo|mid|hi)_ghz\s*=\s*(\S+)\s*$")
+SETTING = re.compile(r"^band_range_setting\s*=\s*(\d+)\s*$")
 
 
 def read_curves(text):
+    """The tuning curves of the band_range setting that the bench's pick kept."""
+    settings = [int(match.group(1)) for match in map(SETTING.match, text.splitlines()) if match]
+    if len(settings) != 1:
+        raise ValueError(f"the log gives {len(settings)} kept settings, not one")
     curves = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
-        if match:
-            band, point, value = int(match.group(1)), match.group(2), float(match.group(3))
+        if match and int(match.group(1)) == settings[0]:
+            band, point, value = int(match.group(2)), match.group(3), float(match.group(4))
             curves[(band, point)] = value
     missing = [(band, point) for band in range(BANDS) for point in POINTS
                if (band, point) not in curves]
     if missing:
-        raise ValueError(f"the log lacks {len(missing)} tuning points, first f_b{missing[0][0]}_{missing[0][1]}_ghz")
-    return [[curves[(band, point)] for point in POINTS] for band in range(BANDS)]
+        raise ValueError(f"the log lacks {len(missing)} tuning points of setting {settings[0]}, "
+                         f"first f_range{settings[0]}_b{missing[0][0]}_{missing[0][1]}_ghz")
+    return settings[0], [[curves[(band, point)] for point in POINTS] for band in range(BANDS)]
 
 
 def plot(curves, output, title):
@@ -53,12 +59,12 @@ def main(argv=None):
     parser.add_argument("--title", default="ring tuning, typical corner")
     args = parser.parse_args(argv)
     try:
-        curves = read_curves(args.log.read_text())
+        setting, curves = read_curves(args.log.read_text())
     except (OSError, ValueError) as error:
         print(f"plot_vco: {error}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    plot(curves, args.out, args.title)
+    plot(curves, args.out, f"{args.title}, band_range {setting}")
     return 0
 
 
