@@ -59,7 +59,7 @@ The ratio, speed and power decks under `benches/divider/` run by `make divider-d
 
 ## Results
 
-At the moved corners, ss at 0.665 V and -40 C and ff at 0.735 V and 125 C, the restart bench gives first edges of 0.1256 to 0.4817 ns at ss and 0.1100 to 0.4667 ns at ff, and the hand-over bench a first up pulse of 0.5305 ns at ss and 0.5069 ns at ff, so every row holds (`signoff sim signoff/pll.toml divider handover trim_bank --corner ss,ff`, schematic, 3.77e6 and 1.21e6 device-points a corner). The trim bank's carries read 0.987 to 1.000 of bit 0 at ss and 0.995 to 1.000 at ff. Behind the buffer, the divider follows band 15 of the ring's highest `band_range` setting with `vctrl` at VDD at every corner, but at ss it counts 20 in place of 19 when the buffer is driven 10% above that, at 7.51 GHz (`vco` bench, pending `divider_at_ring_max`, oscillator note). The table below and the speed sweep come from the earlier corners (ss at 125 C, ff at -40 C).
+At the moved corners, ss at 0.665 V and -40 C and ff at 0.735 V and 125 C, the restart bench gives first edges of 0.1256 to 0.4817 ns at ss and 0.1100 to 0.4667 ns at ff, and the hand-over bench a first up pulse of 0.5305 ns at ss and 0.5069 ns at ff, so every row holds (`signoff sim signoff/pll.toml divider handover trim_bank --corner ss,ff`, schematic, 3.77e6 and 1.21e6 device-points a corner). The trim bank's carries read 0.987 to 1.000 of bit 0 at ss and 0.995 to 1.000 at ff. Behind the buffer, the divider must follow band 15 of the ring's highest `band_range` setting with `vctrl` at VDD and 10% more, which is 7.51 GHz at ss and -40 C. With lvt devices the `div23` cells counted 20 in place of 19 there, so they now use slvt devices of the same fins (oscillator note, "Divider at the highest setting at ss"). With slvt cells the restart and hand-over benches give the figures above unchanged at tt, ss and ff, and `ratios.sp` counts right at every ratio at ss and ff (`make divider-decks` decks run at ss and ff alone), with 0.038 mW at ss and 0.059 mW at ff from `power.sp`. The table below and the speed sweep come from the earlier corners (ss at 125 C, ff at -40 C).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

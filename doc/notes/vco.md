@@ -95,7 +95,7 @@ Every figure below comes from the schematic, from one run of the `vco` bench at 
 | `device_points` | 6.98e7 | 8.14e7 | 6.63e7 |
 | CPU time of the bench, `cpu_s` (s) | 1314 | 1485 | 1195 |
 
-The range, overlap, band ratio and pick rows are met at every corner, and so are the seed rows, each on the setting that the pick keeps for that die. The frequency plan's edges are met on the kept setting at every corner, which the sixteen bands alone could not do. The divider misses at ss, where it counts 20 in place of 19 when its buffer is driven at 7.51 GHz, 1.1 times band 15 of setting 7 at VDD (design failure "Divider at the highest setting at ss"). The band current's spread and the band step stay above their budgets, as before the corners moved.
+The range, overlap, band ratio and pick rows are met at every corner, and so are the seed rows, each on the setting that the pick keeps for that die. The frequency plan's edges are met on the kept setting at every corner, which the sixteen bands alone could not do. The divider's row at ss was missed with lvt `div23` cells, which counted 20 in place of 19 behind a buffer driven at 7.51 GHz, and the figures in the table come from that run; the cells now use slvt devices and count right there (design failure "Divider at the highest setting at ss"). The band current's spread and the band step stay above their budgets, as before the corners moved.
 
 The bench now runs 395 ngspice runs a corner, against 146 before. Most of the increase is the overlap on every setting (seven more settings, each band at 0.30 and 0.70 VDD), 3.6e7 of the 6.6e7 to 8.1e7, and the seeds' own picks, 1.1e7. Both are over the bench's share of 3e7 in the plan, which counted the kept setting alone.
 
@@ -318,7 +318,7 @@ The range, overlap, divider, jitter and settling rows are met at all three corne
 
 **Switch noise on the tuning diode's segments.** The first sizing switched the tuning diode's `band_range` segments at their gates, through a 1-fin transmission gate, as the band path does. The gate's channel resistance then drives each segment's gate, so its thermal noise reaches the ring's tuning headers with the segment's gm, and the tuning path has no filter. The tuning path gave 1.19 ps at tt, 1.03 ps at ss and 1.27 ps at ff against 0.77 to 0.80 ps before, and `bias_jitter` reached 1.52 ps at ff. The segments' gates now sit on `vtp` and each segment has a PMOS switch of four times its fins in its source, as the tuning transconductor's segments do. The tuning path fell to 0.76 to 0.77 ps and the bias jitter to 1.00 to 1.12 ps. The band path's segments keep their gate switches, since the band filter's pole at 6.5 kHz removes their noise.
 
-**Divider at the highest setting at ss.** Band 15 of setting 7 with `vctrl` at VDD runs at 6.82 GHz at ss and -40 C, and the divider counts right there, but behind a buffer driven at 7.51 GHz it counts 20 in place of 19 (3 miscounts in 3 periods). Before the corners moved the ring's maximum at ss was 5.35 GHz. The nominal die keeps setting 6 at ss, and setting 7 is reached by a die whose band current is low or by a window check's step. The TSPC cells' lvt devices of 1 and 2 fins run slowest cold at 0.665 V. The planned mend is a faster first cell (slvt devices or wider ones on the clock path), with the restart and hand-over rows measured again, since they rest on the divider's delays.
+**Divider at the highest setting at ss.** Band 15 of setting 7 with `vctrl` at VDD runs at 6.82 GHz at ss and -40 C. With lvt devices in its `div23` cells the divider counted right there, but behind a buffer driven at 7.51 GHz it counted 20 in place of 19 (3 miscounts in 3 periods), and it counted right up to about 7.2 GHz (runs of `benches/vco/divider.sp` at 7.00, 7.25 and 7.51 GHz). Before the corners moved the ring's maximum at ss was 5.35 GHz. The TSPC cells' 1- and 2-fin lvt devices are slowest cold at 0.665 V. The two `div23` cells now use slvt devices of the same fins, and the divider counts 19 at 7.51 GHz and at 8.0 GHz at ss. The restart and hand-over benches give the same figures as with lvt cells at tt, ss and ff (their first edges are set by `div_ctrl`), and the ratio deck counts right at every ratio at ss and ff.
 
 **Band current over mismatch.** On the first sizing the five named seeds moved the band current by 17% to 21% sigma, which moves band 15 at 0.60 VDD at ss from 4.51 GHz to above 5.5 GHz. The cause is the chain of small mirrors in weak to moderate inversion between a 2-fin reference and the ring (table above). Three sizings were tried on edited copies of the cell netlist, each with the per-device offsets at typical and band 15, and none was carried into the schematic:
 
