@@ -6,7 +6,7 @@ The divider is a chain of four TSPC 2/3 cells with range extension, after Vauche
 
 Cell i takes ratio bit n_i. When n4 is 0, the modulus input of cell 2 is forced high, which drops cell 3 from the chain and gives ratios 8 to 15. When n4 is 1, all four cells count and the ratio is 16 to 31. The modulus output of cell 1 (mo1) rises once per output cycle and stays high for two or three clk cycles. A flop on the ungated clk samples it, so fb rises one clk edge later with the delay of that one flop and its buffer, and stays high as long as mo1.
 
-Every gate is built from LVT devices at 20 nm length. The first two cells use two-fin devices in their count loop, and the last two mostly one fin.
+Every gate is built from devices at 20 nm length, slvt in the first two cells (`div23`), which must follow the ring's highest setting cold, and lvt elsewhere. The first two cells use two-fin devices in their count loop, and the last two mostly one fin.
 
 | Cell | Used as | Ports | Held state |
 |---|---|---|---|
