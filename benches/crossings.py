@@ -20,15 +20,16 @@ CROSSINGS = (
     ("ff_devices_high_passives", "ff", ("vdd=0.7", "temp=25", "res_scale=1.2", "cap_scale=1.1")),
 )
 
-# block, configuration and bench
+# block, configuration, bench, and whether its runs hold resistors or capacitors that scale
 BENCHES = (
-    ("ring", CONFIG, "vco"),
-    ("detector and pump", CONFIG, "pump"),
-    ("divider", CONFIG, "divider"),
-    ("hand-over", CONFIG, "handover"),
-    ("fll trim bank", CONFIG, "trim_bank"),
-    ("fll", "benches/design.toml", "fll_lock"),
+    ("ring", CONFIG, "vco", True),
+    ("detector and pump", CONFIG, "pump", True),
+    ("divider", CONFIG, "divider", False),
+    ("hand-over", CONFIG, "handover", False),
+    ("fll trim bank", CONFIG, "trim_bank", True),
+    ("fll", "benches/design.toml", "fll_lock", True),
 )
+PASSIVES = ("res_scale", "cap_scale")
 
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
@@ -37,10 +38,13 @@ class CrossingError(Exception):
     pass
 
 
-def command(config, bench, corner, settings, out):
+def command(config, bench, corner, settings, out, passives=True):
+    """The signoff sim call; a deck with no resistor or capacitor takes no passive setting,
+    which signoff refuses for it."""
     words = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
     for setting in settings:
-        words += ["--at", setting]
+        if passives or setting.split("=")[0] not in PASSIVES:
+            words += ["--at", setting]
     return words
 
 
@@ -54,12 +58,12 @@ def rows(text):
     return found
 
 
-def run(crossing, corner, settings, block, config, bench, folder):
+def run(crossing, corner, settings, block, config, bench, passives, folder):
     out = folder / crossing / bench
     log = folder / crossing / f"{bench}.log"
     out.parent.mkdir(parents=True, exist_ok=True)
     log.unlink(missing_ok=True)
-    result = subprocess.run(command(config, bench, corner, settings, out), cwd=ROOT,
+    result = subprocess.run(command(config, bench, corner, settings, out, passives), cwd=ROOT,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
     if result.returncode != 0:
@@ -81,7 +85,7 @@ def recorded(folder):
     """Every crossing and bench in order, with the rows of its last log, or not run."""
     results = []
     for crossing, _, _ in CROSSINGS:
-        for block, _, bench in BENCHES:
+        for block, _, bench, _ in BENCHES:
             log = folder / crossing / f"{bench}.log"
             found = outcome(log.read_text()) if log.exists() else [("(bench)", "not run", "")]
             results.append((crossing, block, bench, found))
@@ -107,14 +111,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="run only these benches (repeat); the table keeps the others' last logs")
     args = parser.parse_args(argv)
-    known = [bench for _, _, bench in BENCHES]
+    known = [bench for _, _, bench, _ in BENCHES]
     chosen = args.bench or known
     unknown = sorted(set(chosen) - set(known))
     if unknown:
         print(f"crossings: no bench {', '.join(unknown)}", file=sys.stderr)
         return 2
-    jobs = [(crossing, corner, settings, block, config, bench, args.out)
-            for crossing, corner, settings in CROSSINGS for block, config, bench in BENCHES if bench in chosen]
+    jobs = [(crossing, corner, settings, block, config, bench, passives, args.out)
+            for crossing, corner, settings in CROSSINGS for block, config, bench, passives in BENCHES
+            if bench in chosen]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         list(pool.map(lambda job: run(*job), jobs))
     results = recorded(args.out)

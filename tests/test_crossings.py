@@ -26,6 +26,14 @@ def test_command_moves_the_corner_by_each_setting(tmp_path):
     assert [words[k + 1] for k, word in enumerate(words) if word == "--at"] == ["vdd=0.665", "temp=125"]
 
 
+def test_a_deck_without_passives_takes_no_passive_setting(tmp_path):
+    settings = ("vdd=0.7", "temp=25", "res_scale=0.8", "cap_scale=0.9")
+    words = crossings.command("signoff/pll.toml", "divider", "ss", settings, tmp_path, passives=False)
+    assert [words[k + 1] for k, word in enumerate(words) if word == "--at"] == ["vdd=0.7", "temp=25"]
+    words = crossings.command("signoff/pll.toml", "pump", "ss", settings, tmp_path)
+    assert [words[k + 1] for k, word in enumerate(words) if word == "--at"] == list(settings)
+
+
 def test_every_crossing_leaves_its_corner():
     names = [name for name, _, _ in crossings.CROSSINGS]
     assert len(set(names)) == len(names) == 5
@@ -38,11 +46,11 @@ def test_a_bench_that_prints_no_row_is_a_failure(tmp_path, monkeypatch):
         stdout = "vco ss: no figures\n"
         stderr = ""
     monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Result())
-    _, _, _, found = crossings.run("ss_hot", "ss", ("temp=125",), "ring", "signoff/pll.toml", "vco", tmp_path)
+    _, _, _, found = crossings.run("ss_hot", "ss", ("temp=125",), "ring", "signoff/pll.toml", "vco", True, tmp_path)
     assert found[0][:2] == ("(bench)", "failed")
     Result.stdout = PRINTED
     Result.returncode = 1
-    _, _, _, found = crossings.run("ss_hot", "ss", ("temp=125",), "ring", "signoff/pll.toml", "vco", tmp_path)
+    _, _, _, found = crossings.run("ss_hot", "ss", ("temp=125",), "ring", "signoff/pll.toml", "vco", True, tmp_path)
     assert found[0][:2] == ("(bench)", "failed")
     text = crossings.table([("ss_hot", "ring", "vco", found)])
     assert "| ss_hot | ring | `vco` | (bench) | failed |" in text
