@@ -48,12 +48,13 @@ EDGE = 20e-12
 INTEGRATOR = "c1"
 FILTER_C1 = pll_model.LoopParams.c1_nominal
 FILTER_C2 = pll_model.LoopParams.c2_nominal
-RING_NETS = ("fb", "clk", "clkb", "outp", "outn", "vctrl")
+BUFFER_NETS = ("clk", "clkb", "outp", "outn", "vctrl")
+RING_NETS = ("fb",) + BUFFER_NETS
 LOOP_NETS = RING_NETS + ("ref", "up", "dn", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign")
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
 
 # block instances; a port change of a block is an edit of its line here
-VCO = "xvco vdd 0 vctrl b0 b1 b2 b3 band_fast outp outn vco"
+VCO = "xvco vdd 0 vctrl b0 b1 b2 b3 band_range0 band_range1 band_range2 band_fast outp outn vco"
 BUFFER = "xbuf vdd 0 outp outn clk clkb cml2cmos"
 DIVIDER = "xdiv vdd_div 0 clk n0 n1 n2 n3 n4 rst fb divider"
 BIAS = "xbias vdd 0 en ibias vbias vmid vlo vhi bias"
@@ -90,6 +91,11 @@ def logic_sources(corner, name, value, width):
     return "\n".join(lines)
 
 
+def range_sources(corner, setting):
+    """The band_range setting, each bit through a gate's output resistance, with its wire."""
+    return pump_bench.static_bits(corner, "band_range", setting, pump_bench.RANGE_BITS)
+
+
 def static_sources(corner, *instances):
     nets = {net for line in instances for net in line.split()[1:-1]}
     lines = []
@@ -106,21 +112,20 @@ def divider_supply():
     return f"vdddiv vdd_div 0 pwl(0 0 {RAMP} {{vdd}})"
 
 
-def ring_deck(corner, band, vctrl):
-    """Ring, buffer and divider at one band and control voltage."""
-    return f"""ring at band {band}, vctrl {vctrl:.4f} V
-{corner.preamble()}{corner.include("blocks/vco.sp")}{corner.include("blocks/cml2cmos.sp")}{corner.include("blocks/divider.sp")}
+def ring_deck(corner, setting, band, vctrl):
+    """Ring and buffer on one band_range setting, at one band and control voltage."""
+    # no divider: the buffer keeps its load off the ring, and it held 217 of the deck's 364
+    # devices; the fit's offset against the loop's own ring takes up what is left
+    return f"""ring on setting {setting}, band {band}, vctrl {vctrl:.4f} V
+{corner.preamble()}{corner.include("blocks/vco.sp")}{corner.include("blocks/cml2cmos.sp")}
 vdd vdd 0 {{vdd}}
-{divider_supply()}
 vctrl vctrl 0 {vctrl}
 {logic_sources(corner, "b", band, 4)}
-{logic_sources(corner, "n", RATIO, 5)}
+{range_sources(corner, setting)}
 {static_sources(corner, VCO)}
-vrst rst 0 0
 {VCO}
 {BUFFER}
-{DIVIDER}
-{wires(RING_NETS)}
+{wires(BUFFER_NETS)}
 .ic {RING_KICK}
 .tran {RING_STEP} {RING_STOP} 0 {RING_STEP}
 .control
@@ -135,34 +140,38 @@ echo "frequency = $&frequency"
 
 
 def ring_runner(corner):
-    """Ring frequency at a band and control voltage, each point run once."""
+    """Ring frequency on a band_range setting at a band and control voltage, each point run once."""
     found = {}
 
-    def frequency(band, vctrl):
-        key = (band, round(vctrl, 6))
+    def frequency(setting, band, vctrl):
+        key = (setting, band, round(vctrl, 6))
         if key not in found:
-            name = f"ring_b{band}_{int(round(vctrl * 1e4))}"
-            figures_of_run = corner.run(name, ring_deck(corner, band, vctrl), ["frequency"],
-                                        stops=[RING_STOP])
+            name = f"ring_s{setting}_b{band}_{int(round(vctrl * 1e4))}"
+            figures_of_run = corner.run(name, ring_deck(corner, setting, band, vctrl),
+                                        ["frequency"], stops=[RING_STOP])
             found[key] = figures_of_run["frequency"]
         return found[key]
     return frequency
 
 
-def ring_frequency(corner, band, vctrl):
-    return ring_runner(corner)(band, vctrl)
-
-
 def fit_ring(corner):
-    """The band that the sequencer keeps for N x fref, its fit, and the pump code for it."""
+    """The setting and band that the sequencer keeps for N x fref, its fit, and the pump code."""
     ring = ring_runner(corner)
+    lines = []
+    try:
+        setting = pump_bench.pick_setting(
+            lambda trial, band, level: ring(trial, band, level * corner.vdd), lines)
+    finally:
+        for line in lines:
+            print(line)
 
     def frequency(band, level):
-        return ring(band, level * corner.vdd)
+        return ring(setting, band, level * corner.vdd)
 
     band = band_choice.choose(frequency, TARGET).band
     points = np.array(WINDOW) * corner.vdd
-    fit = figures.band_fit(points, [ring(band, v) for v in points], TARGET)
+    fit = figures.band_fit(points, [ring(setting, band, v) for v in points], TARGET)
+    fit["setting"] = setting
     fit["band"] = band
     fit["half"] = band_choice.window_half(fit["vlock"], corner.vdd)
     fit["code"] = pump_table.code(corner.name, SPEED_BIN, band, fit["half"])
@@ -174,6 +183,49 @@ def fit_ring(corner):
 OPERATING_POINT_RETRIES = ((".nodeset v(up)=0 v(dn)=0", ".options noopiter"),
                            ("", ".options noopiter gmin=1e-13"))
 NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed")
+
+# the last start takes every node's voltage from the same deck's operating point at 25 C as a
+# nodeset; at ss (-40 C) no other start converges with every block in the deck
+WARM_TEMPERATURE = 25
+SAVED_NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
+
+
+def warm_nodesets(saved, held):
+    """Nodeset lines from a file that ngspice's wrnodev wrote, leaving out the nodes that the
+    deck holds by .ic, vctrl on the other side of the filter's switches, and device-internal
+    nodes."""
+    lines = []
+    for line in saved.splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        match = SAVED_NODE.match(line)
+        if not match:
+            raise SimulationError(f"unreadable saved node voltage: {line!r}")
+        node, value = match.groups()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise SimulationError(f"saved voltage of {node} is not a number: {value!r}") from None
+        if volts != volts:
+            raise SimulationError(f"saved voltage of {node} is not a number")
+        if node in held or node == "vctrl" or "#" in node:
+            continue
+        lines.append(f".nodeset v({node})={value}")
+    if not lines:
+        raise SimulationError("no saved node voltages")
+    return "\n".join(lines)
+
+
+def held_nodes(deck):
+    """Nodes that a deck's .ic lines hold."""
+    return {match for line in deck.splitlines() if line.startswith(".ic")
+            for match in re.findall(r"v\(([^)]+)\)", line)}
+
+
+def warm_deck(deck, saved):
+    """The deck's operating point alone at WARM_TEMPERATURE, its node voltages written to `saved`."""
+    body = deck[:deck.index(".tran ")]
+    return f"{body}.temp {WARM_TEMPERATURE}\n.control\nop\nwrnodev {saved}\n.endc\n.end\n"
 
 
 def detector_start(corner):
@@ -273,6 +325,7 @@ vdrive vdd_drive 0 {{vdd}}
 xref vdd_drive 0 refsrc ref driver
 {wires(LOOP_NETS)}
 {logic_sources(corner, "b", fit['band'], 4)}
+{range_sources(corner, fit['setting'])}
 {logic_sources(corner, "icp", fit['code'], 6)}
 {logic_sources(corner, "n", RATIO, 5)}
 {static_sources(corner, *instances)}
@@ -294,8 +347,13 @@ echo "done = 1"
 def run_started(corner, fit, vstart, stop, ref_start, name):
     """Run a deck of every block on transistors, with the next start where the one before it
     finds no operating point."""
-    for attempt in range(len(OPERATING_POINT_RETRIES) + 1):
-        deck = transistor_deck(corner, fit, vstart, stop, ref_start, name, attempt)
+    starts = len(OPERATING_POINT_RETRIES) + 1
+    for attempt in range(starts + 1):
+        if attempt < starts:
+            deck = transistor_deck(corner, fit, vstart, stop, ref_start, name, attempt)
+        else:
+            deck = warm_started(corner, transistor_deck(corner, fit, vstart, stop, ref_start, name),
+                                name)
         try:
             return corner.run(name, deck, ["done"], stops=[stop])
         except SimulationError:
@@ -304,6 +362,19 @@ def run_started(corner, fit, vstart, stop, ref_start, name):
                 raise
             print(f"{name}: no operating point on start {attempt}")
     raise SimulationError(f"{name}: no operating point on any start")
+
+
+def warm_started(corner, deck, name):
+    """The deck with every node's voltage from its own operating point at WARM_TEMPERATURE
+    as a nodeset."""
+    saved = f"{name}_warm_nodes.txt"
+    corner.run(f"{name}_warm", warm_deck(deck, saved), stops=[])
+    try:
+        text = (corner.directory / saved).read_text()
+    except OSError as error:
+        raise SimulationError(f"{name}: no node voltages at {WARM_TEMPERATURE} C: {error}") from None
+    nodesets = warm_nodesets(text, held_nodes(deck))
+    return deck.replace("\n.tran ", f"\n{nodesets}\n.tran ", 1)
 
 
 def run_transistors(corner, fit, vstart, stop, ref_start, name, cycles):

@@ -46,7 +46,9 @@ IDLE = 0.2e-9
 MAX_STEP = 1e-12
 
 # band_fast stays low, so the band filter holds the charge of the operating point
-VCO_INSTANCE = "xvco vdd 0 vctrl b0 b1 b2 b3 band_fast outp outn vco"
+VCO_INSTANCE = ("xvco vdd 0 vctrl b0 b1 b2 b3 band_range0 band_range1 band_range2 band_fast"
+                " outp outn vco")
+RANGE_BITS = 3
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
 BLOCKS = ("pfd", "pump", "filter", "bias")
 
@@ -244,8 +246,8 @@ def static_bits(corner, name, value, width):
     return "\n".join(lines)
 
 
-def band_sources(corner, band):
-    lines = [static_bits(corner, "b", band, 4)]
+def band_sources(corner, setting, band):
+    lines = [static_bits(corner, "b", band, 4), static_bits(corner, "band_range", setting, RANGE_BITS)]
     lines.append("vfastsrc band_fast_drive 0 0")
     lines.append(f"rfast band_fast_drive band_fast {SOURCE_RESISTANCE}")
     return "\n".join(lines)
@@ -262,14 +264,14 @@ def wires(nets):
     return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets)
 
 
-def ring_deck(corner, band, vctrl):
-    """Ring and its buffer at one band and control voltage."""
+def ring_deck(corner, setting, band, vctrl):
+    """Ring and its buffer on one band_range setting, at one band and control voltage."""
     threshold = corner.vdd / 2
-    return f"""ring at band {band}, vctrl {vctrl:.4f} V
+    return f"""ring on setting {setting}, band {band}, vctrl {vctrl:.4f} V
 {corner.preamble()}{corner.include("blocks/vco.sp")}{corner.include("blocks/cml2cmos.sp")}
 vdd vdd 0 {{vdd}}
 vctrl vctrl 0 {vctrl}
-{band_sources(corner, band)}
+{band_sources(corner, setting, band)}
 {VCO_INSTANCE}
 xbuf vdd 0 outp outn clk clkb cml2cmos
 {wires(("outp", "outn", "clk", "clkb", "vctrl"))}
@@ -403,25 +405,47 @@ let up_current = dc1.up_current
 
 # runs
 
-def ring_frequency(corner, band, vctrl, cache):
-    key = (band, round(vctrl, 6))
+def ring_frequency(corner, setting, band, vctrl, cache):
+    key = (setting, band, round(vctrl, 6))
     if key not in cache:
-        name = f"ring_b{band}_{int(round(vctrl * 1e4))}"
-        cache[key] = corner.run(name, ring_deck(corner, band, vctrl), ["frequency"],
+        name = f"ring_s{setting}_b{band}_{int(round(vctrl * 1e4))}"
+        cache[key] = corner.run(name, ring_deck(corner, setting, band, vctrl), ["frequency"],
                                 stops=[RING_STOP])["frequency"]
     return cache[key]
 
 
-def lock_band(corner):
-    """Band, lock voltage and ring gain for N x fref, by the sequencer's rule."""
+def pick_setting(frequency, out):
+    """The band_range setting by the logic's rule, `frequency(setting, band, level)` in Hz.
+
+    Every read of the pick goes to `out`, also where the pick fails.
+    """
+    reads = []
+
+    def read(setting, band, level):
+        value = frequency(setting, band, level)
+        reads.append((setting, band, level, value))
+        return value
+
+    try:
+        pick = band_choice.pick_range(read)
+    finally:
+        for setting, band, level, value in reads:
+            out.append(f"band_range{setting}_band{band}_{int(round(level * 100))}_ghz = {value / 1e9:.4f}")
+    out.append(f"band_range_setting = {pick.setting}")
+    return pick.setting
+
+
+def lock_band(corner, out):
+    """band_range setting, band, lock voltage and ring gain for N x fref, by the sequencer's rules."""
     cache = {}
 
-    def frequency(band, level):
-        return ring_frequency(corner, band, level * corner.vdd, cache)
+    def frequency(setting, band, level):
+        return ring_frequency(corner, setting, band, level * corner.vdd, cache)
 
-    choice = band_choice.choose(frequency, TARGET)
+    setting = pick_setting(frequency, out)
+    choice = band_choice.choose(lambda band, level: frequency(setting, band, level), TARGET)
     vlock, kvco = band_choice.lock_point(
-        WINDOW, [frequency(choice.band, level) for level in WINDOW], TARGET, corner.vdd)
+        WINDOW, [frequency(setting, choice.band, level) for level in WINDOW], TARGET, corner.vdd)
     return choice.band, vlock, kvco
 
 
@@ -488,51 +512,63 @@ def switching(corner, code, vlock, seed, name, offsets=OFFSETS):
     return result
 
 
-def measure_code(corner, code, vlock, kvco, impedance, out):
-    """Every run at one pump code; returns its figures keyed by row."""
+def tag_of(seed):
+    return "nominal" if seed is None else f"seed{seed}"
+
+
+def measure_case(corner, code, seed, vlock, kvco, impedance):
+    """The sweep and the switching run at one code, nominal or with one seed; its figures and
+    the lines it prints."""
+    out = []
+    tag = tag_of(seed)
     shares = np.array(SWEEP) * corner.vdd
-    phases, spurs, mismatches = {}, {}, {}
-    for seed in (None,) + tuple(mismatch.SEEDS):
-        tag = "nominal" if seed is None else f"seed{seed}"
-        up, down = currents(corner, code, seed, f"sweep_c{code}_{tag}")
-        up_lock, down_lock = np.interp(vlock, shares, up), np.interp(vlock, shares, down)
-        mismatches[tag] = 200 * (up_lock - down_lock) / (up_lock + down_lock)
-        offsets = OFFSETS if seed is None else SEED_OFFSETS
-        result = switching(corner, code, vlock, seed, f"switching_c{code}_{tag}", offsets)
-        phases[tag] = result["phase"]
-        spurs[tag] = spur_dbc(kvco, abs(result["harmonic"]) * impedance, FREF)
+    up, down = currents(corner, code, seed, f"sweep_c{code}_{tag}")
+    up_lock, down_lock = np.interp(vlock, shares, up), np.interp(vlock, shares, down)
+    offsets = OFFSETS if seed is None else SEED_OFFSETS
+    result = switching(corner, code, vlock, seed, f"switching_c{code}_{tag}", offsets)
+    case = {"mismatch": 200 * (up_lock - down_lock) / (up_lock + down_lock),
+            "phase": result["phase"],
+            "spur": spur_dbc(kvco, abs(result["harmonic"]) * impedance, FREF)}
 
-        name = f"code{code}_{tag}"
-        out.append(f"static_phase_{name}_ps = {result['phase'] * 1e12:.3f}")
-        out.append(f"mismatch_{name}_pct = {mismatches[tag]:.3f}")
-        out.append(f"spur_{name}_dbc = {spurs[tag]:.2f}")
-        out.append(f"detector_gain_{name}_ua = {result['gain'] * 1e6:.3f}")
-        if seed is None:
-            icp = (up_lock + down_lock) / 2
-            reset = result["reset"]
-            window = np.max(np.abs(200 * (up - down) / (up + down)))
-            out.append(f"icp_code{code}_ua = {icp * 1e6:.3f}")
-            out.append(f"detector_gain_code{code}_ua = {result['gain'] * 1e6:.3f}")
-            out.append(f"gain_to_icp_code{code} = {result['gain'] / icp:.4f}")
-            out.append(f"gain_late_to_early_code{code} = {result['linearity']:.4f}")
-            for share, u, d in zip(SWEEP, up, down):
-                out.append(f"icp_up_{int(round(share * 100))}_code{code}_ua = {u * 1e6:.3f}")
-                out.append(f"icp_dn_{int(round(share * 100))}_code{code}_ua = {d * 1e6:.3f}")
-            out.append(f"mismatch_window_code{code}_pct = {window:.3f}")
-            out.append(f"reset_pulse_code{code}_ps = {result['reset'] * 1e12:.2f}")
-            out.append(f"pump_power_code{code}_uw = {result['pump_power'] * 1e6:.3f}")
-            out.append(f"pfd_power_code{code}_uw = {result['pfd_power'] * 1e6:.3f}")
+    name = f"code{code}_{tag}"
+    out.append(f"static_phase_{name}_ps = {case['phase'] * 1e12:.3f}")
+    out.append(f"mismatch_{name}_pct = {case['mismatch']:.3f}")
+    out.append(f"spur_{name}_dbc = {case['spur']:.2f}")
+    out.append(f"detector_gain_{name}_ua = {result['gain'] * 1e6:.3f}")
+    if seed is None:
+        icp = (up_lock + down_lock) / 2
+        case["reset"] = result["reset"]
+        case["window"] = np.max(np.abs(200 * (up - down) / (up + down)))
+        out.append(f"icp_code{code}_ua = {icp * 1e6:.3f}")
+        out.append(f"detector_gain_code{code}_ua = {result['gain'] * 1e6:.3f}")
+        out.append(f"gain_to_icp_code{code} = {result['gain'] / icp:.4f}")
+        out.append(f"gain_late_to_early_code{code} = {result['linearity']:.4f}")
+        for share, u, d in zip(SWEEP, up, down):
+            out.append(f"icp_up_{int(round(share * 100))}_code{code}_ua = {u * 1e6:.3f}")
+            out.append(f"icp_dn_{int(round(share * 100))}_code{code}_ua = {d * 1e6:.3f}")
+        out.append(f"mismatch_window_code{code}_pct = {case['window']:.3f}")
+        out.append(f"reset_pulse_code{code}_ps = {result['reset'] * 1e12:.2f}")
+        out.append(f"pump_power_code{code}_uw = {result['pump_power'] * 1e6:.3f}")
+        out.append(f"pfd_power_code{code}_uw = {result['pfd_power'] * 1e6:.3f}")
+    return case, out
 
+
+def code_rows(code, cases, out):
+    """Rows of one code from its cases, {tag: figures}, with the nominal run among them."""
+    if "nominal" not in cases:
+        raise MeasurementError(f"code {code}: no nominal run")
+    mismatches = {tag: case["mismatch"] for tag, case in cases.items()}
     sigma = spread_about([mismatches[tag] for tag in mismatches if tag != "nominal"],
                          mismatches["nominal"])
     out.append(f"mismatch_sigma_code{code}_pct = {sigma:.3f}")
-    return {"window": window, "sigma": sigma, "phase": worst_magnitude(phases),
-            "spur": worst_value(spurs), "reset": reset}
+    return {"window": cases["nominal"]["window"], "sigma": sigma,
+            "phase": worst_magnitude({tag: case["phase"] for tag, case in cases.items()}),
+            "spur": worst_value({tag: case["spur"] for tag, case in cases.items()}),
+            "reset": cases["nominal"]["reset"]}
 
 
-def measure(corner):
-    out = []
-    band, vlock, kvco = lock_band(corner)
+def measure(corner, out):
+    band, vlock, kvco = lock_band(corner, out)
     out.append(f"lock_band = {band}")
     out.append(f"vlock_pct = {100 * vlock / corner.vdd:.2f}")
     out.append(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
@@ -540,7 +576,18 @@ def measure(corner):
     impedance = abs(filter_impedance(FREF, LoopParams.r_nominal * corner.res_scale,
                                      LoopParams.c1_nominal * corner.cap_scale,
                                      LoopParams.c2_nominal * corner.cap_scale))
-    rows = {code: measure_code(corner, code, vlock, kvco, impedance, out) for code in CODES}
+    # every code and seed side by side, each in a folder of its own
+    seeds = (None,) + tuple(mismatch.SEEDS)
+    jobs = [(f"code{code}_{tag_of(seed)}", measure_case, (code, seed, vlock, kvco, impedance))
+            for code in CODES for seed in seeds]
+    results = iter(corner.parallel(jobs))
+    rows = {}
+    for code in CODES:
+        cases = {}
+        for seed in seeds:
+            cases[tag_of(seed)], lines = next(results)
+            out.extend(lines)
+        rows[code] = code_rows(code, cases, out)
 
     # worst over the codes
     window = worst_value({f"{code}": rows[code]["window"] for code in CODES})
@@ -560,17 +607,18 @@ def measure(corner):
     resets = [rows[code]["reset"] for code in CODES]
     out.append(f"reset_pulse_ps = {max(resets) * 1e12:.2f}")
     out.append(f"reset_pulse_min_ps = {min(resets) * 1e12:.2f}")
-    return out
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
+    lines = []
     try:
         corner = Corner()
-        lines = measure(corner)
+        measure(corner, lines)
     except (SimulationError, MeasurementError, mismatch.MismatchError, edges.WaveformError,
             ValueError, OSError) as error:
+        print("\n".join(lines))
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -138,11 +138,21 @@ def dc_currents(corner):
     return currents
 
 
+def bands_of(choice):
+    """Every band that a bin can end on: the search's band, the one above it and the check's."""
+    return sorted(set(choice.candidates) | {choice.band})
+
+
 def measure(corner, out):
     cache = {}
 
+    def ring(setting, band, level):
+        return pump_bench.ring_frequency(corner, setting, band, level * corner.vdd, cache)
+
+    setting = pump_bench.pick_setting(ring, out)
+
     def frequency(band, level):
-        return pump_bench.ring_frequency(corner, band, level * corner.vdd, cache)
+        return ring(setting, band, level)
 
     # detector gain over DC current at the pump bench's codes, scaled over every code
     currents = dc_currents(corner)
@@ -164,7 +174,8 @@ def measure(corner, out):
     for speed_bin in SPEED_BINS:
         ratio_n = ratio_of(speed_bin)
         choice = band_choice.choose(frequency, ratio_n * FREF)
-        for band in choice.candidates:
+        out.append(f"bin{speed_bin}_band = {choice.band}")
+        for band in bands_of(choice):
             kvco = ring_gains(LEVELS, [frequency(band, level) for level in LEVELS], corner.vdd)
             for half, ends in HALVES.items():
                 code, spread = centre_case(ratio_n, {level: kvco[level] for level in ends},

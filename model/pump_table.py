@@ -1,5 +1,6 @@
 """The pump code table that make pump-code writes and the loop bench reads."""
 
+import fcntl
 import math
 import tomllib
 from pathlib import Path
@@ -125,5 +126,9 @@ def format_table(table):
 
 def write(corner, codes, path=TABLE):
     path = Path(path)
-    table = read(path) if path.exists() else {}
-    path.write_text(format_table(with_corner(table, corner, codes)))
+    # make pump-code may run the corners side by side, so each holds the table while it
+    # rewrites its own section
+    with open(path, "a") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        table = read(path)
+        path.write_text(format_table(with_corner(table, corner, codes)))

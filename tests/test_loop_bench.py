@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop_bench  # noqa: E402
 from spice_run import COST_LINES  # noqa: E402
 
-FIT = {"band": 10, "f0": 4.74e9, "k1": 3.5e9, "k2": 1.9e9, "centre": 0.35, "vlock": 0.3527,
+FIT = {"setting": 4, "band": 10, "f0": 4.74e9, "k1": 3.5e9, "k2": 1.9e9, "centre": 0.35, "vlock": 0.3527,
        "kvco": 3.56e9, "half": 1, "code": 37}
 
 
@@ -29,7 +29,7 @@ class FakeCorner:
 def decks():
     corner = FakeCorner()
     return {
-        "ring": loop_bench.ring_deck(corner, 10, 0.35),
+        "ring": loop_bench.ring_deck(corner, 4, 10, 0.35),
         "settle": loop_bench.settling_deck(corner, FIT, 0.3777, -0.0375, 1e-6),
         "transistor": loop_bench.transistor_deck(corner, FIT, 0.3527, 50e-9, 5.6e-9, "late"),
     }
@@ -125,6 +125,17 @@ def test_pump_takes_the_code_of_the_table(name):
     assert "b0 b1 b2 b3 en vbias" not in deck
 
 
+SAVED = """* Intermediate Transient Solution
+* Circuit: restart
+.ic v(vdd) = 0.7
+.ic v(c1) = 0.351
+.ic v(vctrl) = 0.352
+.ic v(xvco.p1) = 0.35
+.ic v(xbias.nref) = 0.3125
+.ic v(xpump.n5#dnode) = 0.1
+"""
+
+
 class StartCorner(FakeCorner):
     """Fails the first `failures` runs with the log that ngspice leaves, then succeeds."""
 
@@ -136,6 +147,9 @@ class StartCorner(FakeCorner):
 
     def run(self, name, deck, expected=(), *, stops):
         self.decks.append(deck)
+        if name.endswith("_warm"):
+            (self.directory / f"{name}_nodes.txt").write_text(SAVED)
+            return {}
         if len(self.decks) <= self.failures:
             (self.directory / f"{name}.log").write_text(self.message + "\n")
             raise loop_bench.SimulationError(f"{name}: ngspice exited with 1")
@@ -155,7 +169,7 @@ def test_run_started_fails_when_no_start_converges(tmp_path):
     corner = StartCorner(tmp_path, 9)
     with pytest.raises(loop_bench.SimulationError, match="no operating point on any start"):
         loop_bench.run_started(corner, FIT, 0.35, 1e-9, 1e-10, "restart")
-    assert len(corner.decks) == len(loop_bench.OPERATING_POINT_RETRIES) + 1
+    assert len(corner.decks) == len(loop_bench.OPERATING_POINT_RETRIES) + 3
 
 
 def test_run_started_does_not_retry_other_failures(tmp_path):
@@ -163,3 +177,50 @@ def test_run_started_does_not_retry_other_failures(tmp_path):
     with pytest.raises(loop_bench.SimulationError, match="exited"):
         loop_bench.run_started(corner, FIT, 0.35, 1e-9, 1e-10, "restart")
     assert len(corner.decks) == 1
+
+
+@pytest.mark.parametrize("name", ["ring", "transistor"])
+def test_ring_takes_the_setting_through_the_gate_resistance(name):
+    deck = decks()[name]
+    assert "vband_range0src band_range0_drive 0 0.0" in deck
+    assert "vband_range1src band_range1_drive 0 0.0" in deck
+    assert "vband_range2src band_range2_drive 0 0.7" in deck
+    assert "rband_range1 band_range1_drive band_range1 1k" in deck
+    assert "Cwire_band_range2 band_range2 0 {1f*wire_scale}" in deck
+    assert loop_bench.VCO in deck
+
+
+def test_ring_deck_of_another_setting():
+    deck = loop_bench.ring_deck(FakeCorner(), 3, 10, 0.35)
+    assert "vband_range0src band_range0_drive 0 0.7" in deck
+    assert "vband_range1src band_range1_drive 0 0.7" in deck
+    assert "vband_range2src band_range2_drive 0 0.0" in deck
+
+
+def test_last_start_takes_the_warm_operating_point(tmp_path):
+    corner = StartCorner(tmp_path, len(loop_bench.OPERATING_POINT_RETRIES) + 1)
+    assert loop_bench.run_started(corner, FIT, 0.35, 1e-9, 1e-10, "restart") == {"done": 1.0}
+    warm, started = corner.decks[-2:]
+    assert ".temp 25\n.control\nop\nwrnodev restart_warm_nodes.txt" in warm
+    assert ".tran" not in warm
+    assert ".nodeset v(xbias.nref)=0.3125" in started
+    assert ".nodeset v(vdd)=0.7" in started
+    for node in ("c1", "vctrl", "xvco.p1", "xpump.n5#dnode"):
+        assert f".nodeset v({node})" not in started
+    assert started.index(".nodeset v(xbias.nref)") < started.index(".tran ")
+
+
+def test_warm_nodesets_leave_out_held_nodes():
+    lines = loop_bench.warm_nodesets(SAVED, {"c1", "xvco.p1"}).splitlines()
+    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(xbias.nref)=0.3125"]
+
+
+@pytest.mark.parametrize("saved", ["", "* only a comment\n", ".ic v(vdd) = nan\n",
+                                   ".ic v(vdd) = high\n", "vdd 0.7\n"])
+def test_warm_nodesets_of_a_garbled_file_fail(saved):
+    with pytest.raises(loop_bench.SimulationError):
+        loop_bench.warm_nodesets(saved, set())
+
+
+def test_held_nodes_of_a_deck():
+    assert loop_bench.held_nodes(decks()["transistor"]) >= {"c1", "xvco.p1", "xvco.n2"}

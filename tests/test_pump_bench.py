@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import pump_bench  # noqa: E402
+from model import band_choice  # noqa: E402
 from pump_bench import MeasurementError  # noqa: E402
 
 PERIOD = 4e-9
@@ -284,3 +286,93 @@ def test_block_instances_match_their_ports():
     detector = next(words for words in instances if words[-1] == "pfd")
     assert detector[ports["pfd"].index("rst") + 1] == "low"
     assert "rlow low_in low 1k" in top
+
+
+# band_range pick
+
+def ring_of(band15_at_zero, band0_at_zero, step=1.2):
+    """A ring whose whole current, and so its frequency, grows by `step` a setting."""
+    def frequency(setting, band, level):
+        assert level == 0.50
+        return (band15_at_zero if band == 15 else band0_at_zero) * step ** setting
+    return frequency
+
+
+def test_pick_setting_reads_and_prints_the_lowest_fast_setting():
+    out = []
+    assert pump_bench.pick_setting(ring_of(3.3e9, 1.3e9), out) == 3
+    assert out[-1] == "band_range_setting = 3"
+    assert "band_range3_band15_50_ghz = 5.7024" in out
+    assert "band_range3_band0_50_ghz = 2.2464" in out
+    assert len(out) == 5
+
+
+@pytest.mark.parametrize("band15, setting", [(5.1e9, 0), (4.9e9, 1), (2.0e9, 6), (1.0e9, 7)])
+def test_pick_setting_follows_the_ring(band15, setting):
+    assert pump_bench.pick_setting(ring_of(band15, 0.5e9), []) == setting
+
+
+def test_pick_setting_with_band0_too_fast_fails_with_its_reads():
+    out = []
+    with pytest.raises(band_choice.RangeError):
+        pump_bench.pick_setting(ring_of(3.3e9, 2.0e9), out)
+    assert "band_range3_band0_50_ghz = 3.4560" in out
+    assert not any(line.startswith("band_range_setting") for line in out)
+
+
+def test_pick_setting_with_a_dead_ring_fails():
+    with pytest.raises(ValueError):
+        pump_bench.pick_setting(lambda setting, band, level: float("nan"), [])
+
+
+def test_ring_deck_takes_the_setting_through_the_gate_resistance():
+    class Corner:
+        vdd = 0.7
+
+        def preamble(self):
+            return ""
+
+        def include(self, relative):
+            return ""
+
+    deck = pump_bench.ring_deck(Corner(), 6, 15, 0.35)
+    assert "vband_range0src band_range0_drive 0 0.0" in deck
+    assert "vband_range1src band_range1_drive 0 0.7" in deck
+    assert "vband_range2src band_range2_drive 0 0.7" in deck
+    assert "rband_range2 band_range2_drive band_range2 1k" in deck
+    assert "Cwire_band_range1 band_range1 0 {1f*wire_scale}" in deck
+    text = (Path(__file__).resolve().parents[1] / "blocks" / "vco.sp").read_text()
+    ports = text.split(".subckt", 1)[1].split("\n", 1)[0].split()[1:]
+    instance = pump_bench.VCO_INSTANCE.split()
+    assert len(instance) - 2 == len(ports)
+    assert instance[1 + ports.index("band_range2")] == "band_range2"
+    assert instance[1 + ports.index("band_fast")] == "band_fast"
+
+
+# rows of a code from its runs
+
+def cases_of(phases, mismatches, spurs):
+    cases = {tag: {"phase": phase, "mismatch": share, "spur": spur}
+             for tag, phase, share, spur in zip(["nominal", "seed11", "seed23"], phases, mismatches, spurs)}
+    cases["nominal"].update(window=0.4, reset=45e-12)
+    return cases
+
+
+def test_code_rows_take_the_worst_run_in_either_order():
+    out = []
+    row = pump_bench.code_rows(31, cases_of([-1e-12, 4e-12, -6e-12], [0.5, 2.5, -1.5], [-90, -80, -85]), out)
+    assert row["phase"] == ("seed23", pytest.approx(6e-12))
+    assert row["spur"] == ("seed11", -80)
+    assert row["sigma"] == pytest.approx(2.0)
+    assert row["window"] == 0.4 and row["reset"] == 45e-12
+    assert out == ["mismatch_sigma_code31_pct = 2.000"]
+    swapped = pump_bench.code_rows(31, cases_of([-1e-12, -6e-12, 4e-12], [0.5, -1.5, 2.5], [-90, -85, -80]), [])
+    assert swapped["phase"] == ("seed11", pytest.approx(6e-12))
+    assert swapped["spur"] == ("seed23", -80)
+
+
+def test_code_rows_without_the_nominal_run_fail():
+    cases = cases_of([1e-12, 2e-12, 3e-12], [0.1, 0.2, 0.3], [-90, -91, -92])
+    del cases["nominal"]
+    with pytest.raises(MeasurementError):
+        pump_bench.code_rows(0, cases, [])

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import pump_code  # noqa: E402
-from model import pump_table  # noqa: E402
+from model import band_choice, pump_table  # noqa: E402
 
 LEVELS = (0.40, 0.50, 0.60)
 VDD = 0.7
@@ -109,3 +109,9 @@ def test_outside_signoff_fails(monkeypatch, capsys, tmp_path):
     assert pump_code.main(["--table", str(tmp_path / "codes.toml")]) == 1
     assert "not run by signoff" in capsys.readouterr().err
     assert not (tmp_path / "codes.toml").exists()
+
+
+def test_bands_of_a_bin_hold_every_band_it_can_end_on():
+    assert pump_code.bands_of(band_choice.Choice(12, 12)) == [12, 13]
+    assert pump_code.bands_of(band_choice.Choice(12, 14, [1, 1])) == [12, 13, 14]
+    assert pump_code.bands_of(band_choice.Choice(15, 15)) == [15]

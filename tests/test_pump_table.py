@@ -1,3 +1,4 @@
+import concurrent.futures
 import math
 import sys
 from pathlib import Path
@@ -130,3 +131,14 @@ def test_writing_a_bad_entry_fails(tmp_path, codes):
 def test_writing_an_unknown_corner_fails(tmp_path):
     with pytest.raises(TableError):
         pump_table.write("sf", CODES, tmp_path / "codes.toml")
+
+
+def test_corners_written_side_by_side_all_stay(tmp_path):
+    path = tmp_path / "codes.toml"
+    corners = {"tt": 11, "ss": 22, "ff": 33}
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        for _ in range(5):
+            list(pool.map(lambda corner: pump_table.write(corner, {(6, 10, 0): corners[corner]}, path),
+                          corners))
+    for corner, value in corners.items():
+        assert pump_table.code(corner, 6, 10, 0, path) == value

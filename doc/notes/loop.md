@@ -8,15 +8,21 @@ functions of `benches/loop_figures.py` and `benches/edges.py`, which `tests/` co
 
 | Run | Blocks on transistors | Length | Purpose |
 |---|---|---|---|
-| ring | ring, buffer, divider | 6.5 ns, 8 periods from 1.5 ns | band search and fit |
+| ring | ring, buffer | 6.5 ns, 8 periods from 1.5 ns | `band_range` pick, band search and fit |
 | pump gain | PFD, pump, filter, bias | three 1 ns cycles, feedback 15 ps early, aligned and late | the pump's gain near zero phase at the table's code |
 | settle | PFD, pump, filter, bias | 230 reference cycles | settling with a behavioural ring and divider, correction sign with fb late |
 | restart | every block | 5 ns, then N + 4 output cycles | the divider's first edge after its restart |
 | early | every block | 5 ns and 10 reference cycles | count, correction sign with fb early, power |
 
-The band for 4.75 GHz (N = 19, speed bin 6) is chosen by the sequencer's rule in
-`model/band_choice.py` (`choose`): a binary search at 0.5 VDD, then the window check at 0.40 and
-0.60 VDD. A quadratic through
+The ring runs first give the `band_range` setting by the logic's pick in `model/band_choice.py`
+(`pick_range`): band 15 at 0.50 VDD on three trial settings by a binary search, then band 0 at
+0.50 VDD on the picked setting. On that setting the band for 4.75 GHz (N = 19, speed bin 6) is
+chosen by the sequencer's rule (`choose`): a binary search at 0.5 VDD, then the window check at
+0.40 and 0.60 VDD. The pick, the search and the fit share one ring deck and one cache. The
+setting's three bits reach the ring through 1 kOhm with 1 fF times `wire_scale` in the ring runs
+and in every run of all blocks on transistors. The bench prints each read of the pick and
+`band_range_setting`, and a pick whose band 0 reads too fast (`RangeError`) or a window check
+beyond band 0 or 15 (`BandError`) fails the bench after those figures. A quadratic through
 those three points gives the lock voltage `vlock` and the ring's gain there, and the settling run's
 behavioural ring (`benches/ring_divider_model.sp`) follows the same quadratic. Each ring point is
 run once. The half of the window where `vlock` lies (`band_choice.window_half`), the band and the
@@ -37,6 +43,7 @@ has cores.
 
 | Figure | Run | Meaning |
 |---|---|---|
+| `band_range_setting` | ring | the setting that the logic's pick gives |
 | `band`, `vlock_v`, `kvco_ghz_per_v` | ring | lock band, lock voltage and ring gain at 4.75 GHz |
 | `window_half`, `icp_code` | ring | half of the window at `vlock` and the table's pump code |
 | `detector_gain_ua` | pump gain | charge per cycle against phase near zero phase, at that code |
@@ -92,6 +99,12 @@ No node carries a shunt. The decks start as follows.
 - The detector's `rst` is held low through 1 kOhm in every run, so the restart run does not use
   the hand-over's clear. The divider's `handover` bench shows the clear.
 - The ring starts from a kick on its first two stages.
+- Where none of the three starts finds an operating point (at ss, -40 C), a fourth solves the same
+  deck's operating point alone at 25 C, writes every node's voltage (`wrnodev`) and starts the run
+  at the corner's temperature from those voltages as a `.nodeset`. It leaves out the nodes that the
+  deck holds by `.ic` (C1 and the ring's kick), `vctrl` on the other side of the filter's switches
+  and the devices' internal nodes. The operating point is still solved at the corner, and the
+  warm run counts no time points.
 
 The reference driver's delay is read from the clearing pulse in the restart run, so that the
 ten-cycle run starts 40 ps early at the PFD's pins. The settling run has no divider to ramp. It
@@ -180,6 +193,42 @@ The settling run is the same deck as in the run of 748d2f5, and its figures are 
 the printed digits. Every row that the bench feeds is met at every corner, `power` apart. At ff
 the restart and ten-cycle runs again found their operating point on the third start.
 
+On the ring with the three-bit `band_range` setting, at the moved corners (ss at 0.665 V and
+-40 C, ff at 0.735 V and 125 C), with the pump codes that `make pump-code` drafted on that ring
+and the ring runs without the divider (`signoff sim signoff/pll.toml loop --corner tt`, `--corner
+ff` and `--corner ss`, one corner a run, from the schematic), the bench gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `band_range_setting` | 4 | 6 | 0 |
+| band 15 at 0.50 VDD on the trial settings (GHz) | 4.935 (3), 6.228 (5), 5.602 (4) | 3.579 (3), 4.639 (5), 5.235 (6) | 6.965 (3), 5.818 (1), 5.338 (0) |
+| band 0 at 0.50 VDD on the picked setting (GHz) | 2.342 | 2.051 | 2.581 |
+| `band`, `window_half`, `icp_code` | 11, 1, 11 | 13, 1, 7 | 12, 1, 17 |
+| `vlock_v`, `kvco_ghz_per_v` | 0.41078, 3.384 | 0.34165, 3.451 | 0.39319, 2.466 |
+| `detector_gain_ua` | 18.82 | 12.90 | 30.38 |
+| `start_error_ps` | 120.49 | no figure | 126.09 |
+| `wander_ps` | 1.512 | no figure | 0.006 |
+| `static_error_ps` | -5.91 | no figure | 1.60 |
+| `agreement_settle_pct`, `agreement_early_pct` | 16.54, 12.81 | no figure | 14.60, 3.83 |
+| `early_start_ps` | -39.97 | no figure | -39.98 |
+| filter charge, settling and ten-cycle run (fC) | 2.04, -2.12 | no figure | 3.30, -3.69 |
+| `count_errors` (of 10 periods), `wrong_sign_runs` | 0, 0 | no figure | 0, 0 |
+| `power_without_corrector_mw` | 2.131 | no figure | 2.393 |
+| `fit_offset_mv` | 2.17 | no figure | 2.79 |
+| `device_points` | 4.85e7 | no figure | 4.85e7 |
+| `cpu_s` (machine shared with other runs) | 827 | no figure | 741 |
+
+At tt and ff every row that the bench feeds is met, `power` apart, which waits for the corrector:
+the start error above 100 ps, the wander within 10 ps, no count error, no wrong sign and the
+model's agreement within 20%. At tt the pick's setting puts the lock on band 11 at 0.587 VDD
+(band 10 at 0.566 VDD before), and the table's code there is 11. At ff, hot and on setting 0,
+the ring's gain at lock fell from 3.71 GHz/V to 2.47 GHz/V and the code rose from 7 to 17. At ss
+the bench stopped before its figures: the restart run found no operating point on any start (see
+the design failures), so no row of the bench is measured at ss. The settling run at ss, which
+needs no operating point of every block, ran to its end beside it. At ff the restart and
+ten-cycle runs found their operating point on the first start, where the run of 748d2f5 needed
+the third.
+
 The settling run's static error is the tail of the loop's slow root, set by the run's own start,
 and not a static phase of the detector and pump. `model/pll_model.py` (`step_response`), started
 from each settling run's first phase error, `vctrl` and C1, gives -3.70, -13.93 and -0.10 ps over
@@ -191,19 +240,21 @@ settling deck of 748d2f5 run alone at ff gave -0.27 ps at 5 ps, +1.47 ps at 7 ps
 
 ## Device-points
 
-The plan gives the bench 5e7 device-points a corner. The bench of 748d2f5 spent 7.04e7, and the
-bench of this note spends 4.52e7 at every corner, run by run as follows (tt; ss and ff differ by
-less than 1%).
+The plan gives the bench 5e7 device-points a corner. The bench of 748d2f5 spent 7.04e7, the
+bench before the three-bit setting 4.52e7, and the bench of this note 4.85e7 at tt and ff, run by
+run as follows (tt; ff is the same to three digits).
 
-| Run | 748d2f5 | Now | Change |
-|---|---|---|---|
-| ring fit, six runs | 2.74e6 | 2.74e6 | none |
-| pump gain | 4.3e5 | 4.3e5 | none |
-| settle | 2.76e7 | 2.76e7 | none |
-| restart | 5.16e6 | 2.53e6 | released at 5 ns in place of 15 ns, stopped N + 4 output cycles after it, 2.5 ps step |
-| late | 1.72e7 | none | left out |
-| early | 1.72e7 | 1.18e7 | released at 5 ns, 2.5 ps step, stopped an eighth of a period after its last reference edge |
-| total | 7.04e7 | 4.52e7 | |
+| Run | 748d2f5 | Two-bit ring | Now | Change |
+|---|---|---|---|---|
+| ring fit | 2.74e6 (six runs) | 2.74e6 (six runs) | 2.28e6 (ten runs) | the pick's four runs added, the divider left out |
+| pump gain | 4.3e5 | 4.3e5 | 4.4e5 | none |
+| settle | 2.76e7 | 2.76e7 | 2.80e7 | the band DAC's devices |
+| restart | 5.16e6 | 2.53e6 | 2.93e6 | the band DAC's devices |
+| late | 1.72e7 | none | none | left out |
+| early | 1.72e7 | 1.18e7 | 1.48e7 | the band DAC's devices and more time points, not separated |
+| total | 7.04e7 | 4.52e7 | 4.85e7 | |
+
+The figures before this note's were taken at the old corners.
 
 The plan names the settling run for the cut, but it can't be shortened or stepped longer. Its
 last 20 cycles still carry the slow root's tail, so 200 cycles would leave about 8.4 ps of wander
@@ -258,9 +309,32 @@ The block instance lines are constants at the top of `loop_bench.py` (`VCO`, `BU
 `BIAS`, `DETECTOR`, `PUMP`, `FILTER`, `FLL`), and every deck uses them. A static input that an
 instance names gets its level through 1 kOhm from `STATIC_LEVELS`, which already lists `band_fast`
 (low) and the FLL's `trim_en` and `trim0` to `trim6` (low), so a change of a block's ports is an
-edit of its one line. `tests/test_loop_bench.py` checks each line against the block's `.subckt`.
+edit of its one line. The ring's `band_range0` to `band_range2` are not fixed levels. They take the
+setting that the pick gave, from `range_sources`, through 1 kOhm with 1 fF times `wire_scale`.
+`tests/test_loop_bench.py` checks each line against the block's `.subckt`.
 
 ## Design failures
+
+**No operating point at ss, -40 C.** At the moved slow corner the restart run found no operating
+point from any of its three starts: gmin and source stepping failed and every node ended as NaN
+(`signoff sim signoff/pll.toml loop --corner ss`, on the ring with the three-bit `band_range`).
+The same deck, run alone with only the operating point, solved at 25 C, and at -40 C it failed
+again with the ring on setting 0 in place of 6 and with the main supply ramped from zero, so the
+cold corner is the cause and not the ring's setting. From the 25 C solution as a nodeset it
+solved at -40 C, which the fourth start now does (see the start of the transistor runs). That was
+on the cell netlists that the earlier run at ss had copied. The bench's later run at ss, on
+netlists rebuilt with the divider's slvt devices (902a37e), failed on all four starts, and the deck alone solved at 0 C and -20 C, each from the warmer
+solution as a nodeset, but not at -40 C from the -20 C solution. The loop rows stay open at ss. The
+next step is to find the node that loses its operating point between -20 C and -40 C, by running
+the deck's operating point with one block at a time held at its own solution.
+
+**Ring runs over the budget with the new band DAC.** With the three-bit setting the ring runs hold
+364 devices (5.66e5 device-points each) and the pick adds four of them, so the bench spent 5.19e7
+at ff against 5e7 (ring runs 5.66e6, settling 2.80e7, restart 2.93e6, ten cycles 1.48e7, pump
+gain 4.4e5). The ring runs now leave the divider out. The buffer keeps the divider's load off the
+ring, and the fit's offset against the loop's own ring before the restart takes up what is left.
+At ff the fit without the divider gave `vlock_v` 0.39319 V and `kvco_ghz_per_v` 2.4662 against
+0.39299 V and 2.4584 with it, and each ring run costs 2.3e5 device-points in place of 5.66e5.
 
 **Ring drift from the time step.** In both ten-cycle runs at ff the ring ran faster for its
 `vctrl` as the run went on. Per divided period, the voltage at which the fitted ring runs as fast

@@ -50,7 +50,7 @@ The idle buffer's offset moves no current, but the drains of the sources and sin
 
 ## Testbench
 
-The `pump` testbench (`benches/pump_bench.py`) runs the detector, pump, filter and bias on transistors. Clocks and logic levels, the code bits among them, reach them through 1 kOhm with 20 ps edges. It first picks the band for N = 19 by the sequencer's rule (`model/band_choice.choose`) on the ring (`vco` block with its buffer) and measures the ring's gain at the lock voltage from a quadratic through 0.40, 0.50 and 0.60 VDD (`band_choice.lock_point`). At codes 0, 31 and 63 it then runs, nominally and with each of the five seeds:
+The `pump` testbench (`benches/pump_bench.py`) runs the detector, pump, filter and bias on transistors. Clocks and logic levels, the code bits among them, reach them through 1 kOhm with 20 ps edges. It first picks the `band_range` setting by the logic's rule (`model/band_choice.pick_range`) from its own runs of the ring (`vco` block with its buffer), band 15 at 0.50 VDD on three trial settings and band 0 at 0.50 VDD on the picked one, then the band for N = 19 on that setting by the sequencer's rule (`band_choice.choose`) from the same ring deck and its cache, and measures the ring's gain at the lock voltage from a quadratic through 0.40, 0.50 and 0.60 VDD (`band_choice.lock_point`). The setting's three bits reach the ring through 1 kOhm with 1 fF times `wire_scale`, as the band bits do. The bench prints each read of the pick (`band_range<setting>_band<band>_50_ghz`) and `band_range_setting`, and a pick whose band 0 reads too fast (`RangeError`) or a window check beyond band 0 or 15 (`BandError`) fails the bench after those figures. At codes 0, 31 and 63 it then runs, nominally and with each of the five seeds:
 
 - a DC sweep of the up and down currents into a held `vctrl` from 0.30 to 0.70 VDD,
 - a switching run with `vctrl` starting at the lock voltage on the filter: three cycles with the feedback edge 15 ps early, aligned and 15 ps late in the nominal run, and two cycles, 15 ps early and late, with each seed.
@@ -85,41 +85,48 @@ At both corners the short cycle reads the static phase within 0.05 ps and the po
 
 ## Results
 
-Every figure comes from the schematic, in the runs `signoff sim signoff/pll.toml pump --corner tt`, `--corner ss` and `--corner ff` with the detector's clear (`rst` held low through 1 kOhm) and the filter's `c1` port. Against the full CI run of commit 56eb432, before these two changes, the static phase moved by at most 0.06 ps, the spur by 0.07 dB and the two mismatch rows by less than 0.01%, and the detector's power rose by about 2% with the clear's devices and the larger reset inverter. A switching run at code 0 at tt, nominal, gave the same charge per cycle, static phase (-1.390 ps) and gain (11.829 uA) with and without the `c1` port and its 1 fF.
+Every figure comes from the schematic, in the runs `signoff sim signoff/pll.toml pump --corner tt`, `--corner ss` and `--corner ff` on the ring with the three-bit `band_range` setting, at the moved corners (ss at 0.665 V and -40 C, ff at 0.735 V and 125 C, with R 20% and C 10% high at ss and both low at ff). The pump, detector, filter and bias are those of the runs before, so what moved comes from the corners and from the lock point that the new ring gives.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock band for N = 19 | 10 | 15 | 5 |
-| vctrl at lock (% VDD) | 52.6 | 52.5 | 55.3 |
-| ring gain at lock (GHz/V) | 3.40 | 2.60 | 3.52 |
-| DC current at lock, code 0, 31, 63 (uA) | 10.12, 26.92, 43.88 | 8.26, 21.12, 33.39 | 13.14, 35.21, 57.78 |
-| detector gain over DC current, code 0, 31, 63 | 1.178, 1.165, 1.151 | 1.200, 1.184, 1.164 | 1.165, 1.153, 1.141 |
-| late-side gain over early-side gain, code 0, 31, 63 | 1.013, 1.021, 1.025 | 1.003, 1.011, 1.010 | 0.995, 1.011, 1.020 |
-| up at 0.30 and 0.70 VDD, code 63 (uA) | 44.66, 38.96 | 35.11, 27.24 | 58.51, 54.31 |
-| `mismatch_window_pct`, worst code (%) | 0.164 (63) | 2.006 (63) | 0.078 (63) |
-| window mismatch, code 0, 31, 63 (%) | 0.056, 0.068, 0.164 | 1.121, 0.482, 2.006 | 0.016, 0.046, 0.078 |
-| `mismatch_sigma_pct`, worst code (%) | 2.369 (0) | 2.332 (0) | 2.465 (0) |
-| seed spread, code 0, 31, 63 (%) | 2.369, 1.614, 1.483 | 2.332, 1.207, 0.801 | 2.465, 1.702, 1.711 |
-| static phase nominal, code 0, 31, 63 (ps) | -1.33, -1.13, -0.54 | -0.74, -0.33, 0.91 | -1.41, -1.38, -0.96 |
-| `static_phase_ps`, worst of 18 runs (ps) | 4.91 (code 0, seed 11) | 4.99 (code 0, seed 59) | 4.24 (code 0, seed 11) |
-| `spur_dbc`, worst of 18 runs (dBc) | -86.1 (code 63) | -89.4 (code 63) | -84.1 (code 63) |
-| reset pulse (ps) | 44.2 | 60.6 | 33.5 |
-| pump power, code 0, 31, 63 (uW) | 44.9, 71.4, 98.4 | 36.2, 55.6, 74.4 | 59.4, 96.0, 133.6 |
-| detector power (uW) | 2.34 | 2.21 | 2.81 |
-| device-points | 7.60e6 | 7.60e6 | 7.60e6 |
-| CPU (s) | 130 | 134 | 129 |
+| `band_range_setting` | 4 | 6 | 0 |
+| band 15 at 0.50 VDD on the trial settings (GHz) | 4.943 (3), 6.245 (5), 5.613 (4) | 3.582 (3), 4.645 (5), 5.245 (6) | 6.986 (3), 5.829 (1), 5.347 (0) |
+| band 0 at 0.50 VDD on the picked setting (GHz) | 2.342 | 2.051 | 2.585 |
+| lock band for N = 19 | 11 | 13 | 12 |
+| vctrl at lock (% VDD) | 58.4 | 51.1 | 53.1 |
+| ring gain at lock (GHz/V) | 3.38 | 3.44 | 2.46 |
+| DC current at lock, code 0, 31, 63 (uA) | 10.07, 26.73, 43.26 | 7.91, 21.18, 34.70 | 13.96, 35.76, 57.45 |
+| detector gain over DC current, code 0, 31, 63 | 1.184, 1.169, 1.153 | 1.186, 1.173, 1.157 | 1.164, 1.153, 1.141 |
+| late-side gain over early-side gain, code 0, 31, 63 | 0.969, 0.990, 0.998 | 1.028, 1.032, 1.036 | 0.981, 1.012, 1.019 |
+| up at 0.30 and 0.70 VDD, code 63 (uA) | 44.66, 38.96 | 35.01, 31.67 | 59.53, 48.62 |
+| `mismatch_window_pct`, worst code (%) | 0.164 (63) | 0.063 (63) | 1.235 (63) |
+| window mismatch, code 0, 31, 63 (%) | 0.056, 0.068, 0.164 | 0.021, 0.045, 0.063 | 0.314, 0.358, 1.235 |
+| `mismatch_sigma_pct`, worst code (%) | 2.364 (0) | 2.695 (0) | 2.230 (0) |
+| seed spread, code 0, 31, 63 (%) | 2.364, 1.494, 1.198 | 2.695, 1.914, 1.902 | 2.230, 1.211, 0.875 |
+| static phase nominal, code 0, 31, 63 (ps) | -2.58, -2.26, -1.21 | -3.05, -2.50, -1.86 | 2.55, 1.34, 1.60 |
+| `static_phase_ps`, worst of 18 runs (ps) | 5.97 (code 0, seed 11) | 7.23 (code 0, seed 11) | 6.06 (code 0, seed 59) |
+| `spur_dbc`, worst of 18 runs (dBc) | -86.2 (code 63) | -86.5 (code 63) | -87.6 (code 63) |
+| reset pulse (ps) | 44.2 | 52.5 | 38.9 |
+| pump power, code 0, 31, 63 (uW) | 44.1, 70.4, 96.8 | 31.5, 51.4, 71.7 | 68.6, 104.9, 141.4 |
+| detector power (uW) | 2.34 | 1.98 | 3.08 |
+| device-points | 9.44e6 | 9.44e6 | 9.44e6 |
+| CPU (s, machine shared with other runs) | 146 | 167 | 155 |
+
+Every row of the bench is met at every corner: the static phase within 15 ps, the spur below -35 dBc and both mismatch rows within 3%.
 
 The static phase of each seed at tt in ps, with its up against down mismatch at the lock voltage:
 
 | Run | code 0 | code 31 | code 63 |
 |---|---|---|---|
-| seed11 | -4.91 (+3.37%) | -3.32 (+2.36%) | -2.57 (+2.12%) |
-| seed23 | 3.56 (-1.62%) | 3.09 (-1.03%) | 3.49 (-0.85%) |
-| seed37 | -0.52 (+3.13%) | -1.40 (+2.20%) | -1.16 (+2.27%) |
-| seed41 | -0.54 (+0.26%) | -2.29 (+0.28%) | -2.14 (+0.29%) |
-| seed59 | 4.31 (+1.98%) | 2.29 (+1.26%) | 2.25 (+0.88%) |
+| seed11 | -5.97 (+3.36%) | -4.37 (+2.25%) | -3.05 (+1.78%) |
+| seed23 | 2.10 (-1.62%) | 1.76 (-0.87%) | 2.57 (-0.43%) |
+| seed37 | -1.83 (+3.12%) | -2.39 (+2.05%) | -1.59 (+1.94%) |
+| seed41 | -2.55 (+0.26%) | -3.94 (+0.28%) | -3.23 (+0.29%) |
+| seed59 | 3.76 (+1.97%) | 1.84 (+1.09%) | 2.34 (+0.43%) |
 
-The current follows 1/`res_scale`, so it is 8.2 uA to 32 uA at ss and 13 uA to 58 uA at ff, with Icp·R the same at every corner. At code 63 the up current falls by 13% at tt and 22% at ss from 0.30 to 0.70 VDD, where the source, its degeneration and the switch share about 0.2 V, while the replica holds up and down within 2%. The detector gain near zero phase is 14% to 20% above the DC current, more at code 0 than at code 63, so the code table and the loop model take the measured gain. The reset pulse is 60.6 ps at ss and 33.5 ps at ff, outside 40 ps to 60 ps, and the charge against phase does not bend at zero as a dead zone would (late over early gain 0.99 to 1.03).
+Against the runs on the two-bit ring at the old corners, the lock point moved most. At tt the pick gives setting 4, on which band 11 keeps 4.75 GHz at 58.4% of VDD against band 10 at 52.6% before, and there the nominal static phase at code 0 went from -1.33 ps to -2.58 ps and the worst seed from 4.91 ps to 5.97 ps. The DC sweeps at tt are unchanged to the printed digits, so these moves come from the switching runs' start at the higher lock voltage. At ss, now cold, the window mismatch fell from 2.01% to 0.06% and the fall of the up current at code 63 across the window from 22% to 10%, while the seed spread at code 0 rose from 2.33% to 2.70% and the worst static phase from 4.99 ps to 7.23 ps. At ff, now hot, the window mismatch rose from 0.08% to 1.24% (code 63 at 0.30 VDD, 59.53 against 58.80 uA), and the up current at code 63 falls by 18% across the window. The reset pulse is 52.5 ps at ss and 38.9 ps at ff, against 60.6 ps and 33.5 ps at the old corners, so ss is now inside 40 ps to 60 ps and ff is 1.1 ps short of it. The pick's four ring runs and the band search on the new ring add 1.84e6 device-points, and the bench spends 9.44e6 a corner against 7.60e6, inside its 1.1e7. The codes and seeds of each corner now run side by side, each in a folder of its own, so that the bench's 18 sweeps and switching runs take a core each from the shared pool.
+
+The current follows 1/`res_scale`, so it is 7.9 uA to 35 uA at ss and 14 uA to 57 uA at ff, with Icp·R the same at every corner. At code 63 the up current falls by 13% at tt, 10% at ss and 18% at ff from 0.30 to 0.70 VDD, where the source, its degeneration and the switch share about 0.2 V, while the replica holds up and down within 1.3%. The detector gain near zero phase is 14% to 19% above the DC current, more at code 0 than at code 63, so the code table and the loop model take the measured gain. The reset pulse is 38.9 ps at ff, outside 40 ps to 60 ps, and the charge against phase does not bend at zero as a dead zone would (late over early gain 0.97 to 1.04).
 
 The fault run with the replica amplifier's inputs swapped (`tests/cases/faults/replica_opamp_swapped.patch` applied to a copy of the committed design, then `signoff sim signoff/pll.toml pump --corner tt`) gave 192.7 ps of static phase (code 31), a window mismatch of 199% and 7.52e6 device-points, so `static_phase` fails with it within the same budget.
 
@@ -129,32 +136,40 @@ The fault run with the replica amplifier's inputs swapped (`tests/cases/faults/r
 
 - the up and down currents into a held `vctrl` at every code at 0.40, 0.50 and 0.60 VDD, from one deck of DC sweeps,
 - the detector gain at codes 0, 31 and 63 at 0.50 VDD with the pump bench's switching run, as a ratio to the DC current that is taken linear in the code between them, so the gain at every code and level is the DC current there times that ratio,
-- for every speed bin, the band that the sequencer keeps and the band that the window check can move to (`band_choice.choose` and `Choice.candidates`), the ring at 0.40, 0.50 and 0.60 VDD and its gain at each point from a quadratic through them.
+- the `band_range` setting by the logic's pick (`band_choice.pick_range`) on its own ring runs, as the pump bench takes it, and printed with its reads,
+- for every speed bin, on that setting, the band that the search gives, the band above it that the window check can move to, and the band that the check keeps where it steps further (`band_choice.choose`, `Choice.candidates` and `Choice.band`), the ring at 0.40, 0.50 and 0.60 VDD and its gain at each point from a quadratic through them.
 
-For each case of bin, band and half of the window (0.40 to 0.50 VDD and 0.50 to 0.60 VDD) it runs the project's loop model (`model/pll_model.spread`, continuous and sampled, with the corner's R and C) at both ends of the half, each with its own ring gain and detector gain, and picks by a binary search the code whose range of bandwidth is centred on 5 MHz to 8 MHz on a log scale. It writes the codes to `model/pump_codes.toml`, which states that it is generated and by which command, keyed by corner, bin, band and half. The loop bench reads its code from it. This is a first draft per corner: the logic's single table by band, bin and half, with no corner, is filled later from the model bench.
+For each case of bin, band and half of the window (0.40 to 0.50 VDD and 0.50 to 0.60 VDD) it runs the project's loop model (`model/pll_model.spread`, continuous and sampled, with the corner's R and C) at both ends of the half, each with its own ring gain and detector gain, and picks by a binary search the code whose range of bandwidth is centred on 5 MHz to 8 MHz on a log scale. It writes the codes to `model/pump_codes.toml`, which states that it is generated and by which command, keyed by corner, bin, band and half. The setting is not a key, since at each corner the table holds the bands of the one setting that the pick gives there, and the loop bench picks the same setting by the same rule. The corners may run side by side, and each holds a lock on the table while it rewrites its own section. The loop bench reads its code from it. This is a first draft per corner: the logic's single table by band, bin and half, with no corner, is filled later from the model bench.
 
-The runs on the committed design, after the ring's stages were joined through their common nodes, gave:
+The runs on the ring with the three-bit `band_range` setting (`signoff sim benches/design.toml pump_code --corner tt`, `--corner ss` and `--corner ff`, one corner a run, at the moved corners: ss at 0.665 V and -40 C, ff at 0.735 V and 125 C) gave the figures below, from the schematic. The bandwidth and margin are the loop model's (`model/pll_model.spread`, continuous and sampled, at the corner's R and C) over both ends of every case's half.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cases (bin, band, half) | 28 | 26 | 28 |
-| codes | 5 to 13 | 8 to 21 | 5 to 20 |
-| least bandwidth (MHz) | 5.40 | 5.46 | 5.53 |
-| greatest bandwidth (MHz) | 7.40 | 7.29 | 7.29 |
-| least phase margin (deg) | 64.0 | 62.9 | 63.4 |
-| Kvco/N over the cases (MHz/V) | 139 to 226 | 114 to 197 | 109 to 212 |
-| DC current at code 0, 31, 63 at 0.50 VDD (uA) | 10.14, 27.00, 44.15 | 8.28, 21.28, 33.92 | 13.19, 35.34, 58.11 |
-| smallest and largest code step (uA) | 0.51, 0.76 | 0.32, 0.74 | 0.69, 0.95 |
-| device-points | 9.01e6 | 1.02e7 | 8.09e6 |
-| CPU (s) | 152 | 165 | 140 |
+| `band_range_setting` | 4 | 6 | 0 |
+| band 15 at 0.50 VDD on the trial settings (GHz) | 4.936 (3), 6.237 (5), 5.606 (4) | 3.578 (3), 4.641 (5), 5.241 (6) | 6.978 (3), 5.821 (1), 5.339 (0) |
+| band 0 at 0.50 VDD on the picked setting (GHz) | 2.341 | 2.051 | 2.584 |
+| band kept for bin 0 to bin 6 | 5, 6, 8, 8, 9, 10, 11 | 7, 8, 9, 10, 11, 12, 13 | 4, 6, 7, 8, 9, 11, 12 |
+| cases (bin, band, half) | 28 | 28 | 28 |
+| codes | 7 to 17 | 2 to 16 | 13 to 22 |
+| least bandwidth (MHz) | 5.40 (bin 5, band 11, half 0) | 4.98 (bin 2, band 8, half 0) | 5.68 (bin 0, band 4, half 0) |
+| greatest bandwidth (MHz) | 7.40 (bin 0, band 5, half 0) | 8.05 (bin 0, band 7, half 0) | 7.06 (bin 0, band 5, half 0) |
+| least phase margin (deg) | 64.0 | 61.9 | 63.5 |
+| Kvco/N over the cases (MHz/V) | 120 to 203 | 124 to 283 | 102 to 152 |
+| DC current at code 0, 31, 63 at 0.50 VDD (uA) | 10.14, 27.00, 44.15 | 7.91, 21.19, 34.76 | 14.00, 36.00, 58.25 |
+| detector gain over DC current at code 0, 31, 63 | 1.173, 1.161, 1.147 | 1.184, 1.171, 1.156 | 1.160, 1.148, 1.134 |
+| smallest and largest code step (uA) | 0.51, 0.76 | 0.41, 0.56 | 0.60, 1.23 |
+| device-points | 1.24e7 | 1.28e7 | 1.48e7 |
+| CPU (s, machine shared with other runs) | 213 | 223 | 237 |
 
-No case sits at code 0 or 63, but the codes lie low in the range (4 at ff), because Kvco/N is high. The code steps are uneven at the carries into `icp4` and `icp5`, where the degeneration legs switch in, by up to a factor of 2.3 at ss, and the table takes the measured current at every code, so the draft holds them. The draft was made again after the band DAC's chain was resized, with no change to the bench, and moved 12 of the 82 codes by one step.
+No case sits at code 0 or 63. The table now holds, at every corner, the band that the search gives and the one above it for every bin, and at tt bin 2 and at ss bin 1 the window check keeps the upper one. The loop bench's band for bin 6 has a code at every corner (band 11 at tt, 13 at ss and 12 at ff).
+
+Against the draft on the two-bit ring at the old corners, ss moved most. On setting 6 the tuning current is scaled with the band current, so Kvco/N runs from 124 MHz/V to 283 MHz/V over the cases, and within one half of the window at the low bands it rises by about 45% (133 to 194 MHz/V at bin 0, band 7, half 0). One code can't hold that with the corner's R and C inside 5 MHz to 8 MHz, and the draft's range at ss is 4.98 MHz to 8.05 MHz. At ff the ring is now hot and on setting 0, so its gain is lower than before (102 to 152 MHz/V), and the codes move up to 13 to 22. The code steps are uneven at the carries into `icp4` and `icp5`, where the degeneration legs switch in, by up to a factor of 2 at ff, and the table takes the measured current at every code, so the draft holds them. The mend at ss is in the tuning law, by raising the ring's gain at the bottom of the window on the high settings, since the code follows the half and a finer split of the window would take another monitor level.
 
 ## Design failures
 
 **Reset pulse too long.** Four delay inverters in the reset path gave an 85 ps pulse at tt. The latch reset and the output inverter alone take about 45 ps, so the delay stages were removed and the pulse is set by the sizes of the reset devices.
 
-**Reset pulse outside 40 ps to 60 ps.** The detector's reset pulse is 60.6 ps at ss and 33.5 ps at ff. It was left as it is, because the static phase, the spur and the linearity through zero phase meet their limits with it at every corner, and it stays open against the plan's range.
+**Reset pulse outside 40 ps to 60 ps.** The detector's reset pulse was 60.6 ps at ss and 33.5 ps at ff at the old corners, and is 52.5 ps at ss and 38.9 ps at ff at the moved ones. It was left as it is, because the static phase, the spur and the linearity through zero phase meet their limits with it at every corner, and it stays open against the plan's range.
 
 **Metastable detector.** The operating point found the flip-flops' keepers at mid-supply, and the transient later stopped with a time step too small while they resolved. The testbench starts `up` and `dn` at zero with `.ic`, and every deck that holds the detector must do the same.
 
@@ -204,3 +219,5 @@ The excess falls with the switch size in every arrangement, so the charge that t
 **Loop bench over its device-points.** The coded pump has 18 more devices (75 against 57), which the settling run, the restart run and the ten-cycle runs all hold, and the loop bench took 7.04e7 device-points at tt against 6.55e7 before (settling run 2.76e7, late and early runs 1.72e7 each, restart 5.2e6, ring 2.7e6, pump gain 4.3e5). The settling run is still drifting by about 1 ps every 10 cycles at its last cycle, so it can't be cut to make up the difference, and this stays open.
 
 **Clear on the reset gate's output.** The one-fin NMOS of the clear on the NAND's output lengthened the reset pulse by about 1 ps at every corner (44.2 to 45.2 ps at tt, 61.0 to 62.3 ps at ss and 33.3 to 34.1 ps at ff in single switching runs at code 0), since that node is on the reset path. Six fins in the reset inverter's PMOS in place of four brought it back (44.2, 60.8 and 33.4 ps in the same runs).
+
+**Bench stopped at its time limit.** The first runs of the bench on the new ring at ss and ff (`signoff sim signoff/pll.toml pump --corner ss`) were stopped by signoff after the bench's 30 minutes with 29 and 30 of their 46 runs done. The runs went one after another, and each waited for a core of the shared pool while eight long runs of other benches held them. The nominal and seed runs of every code now go side by side, each with its own folder, and the bench then took about 18 minutes at ss and ff.
