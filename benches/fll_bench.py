@@ -27,18 +27,19 @@ TRIM_MIDDLE = 128
 DECKS = Path(__file__).resolve().parent / "fll"
 # maximum step and added options of each deck, tried in order until one runs to its end; at
 # 80 ps ngspice stops about one trim run in five with too small a time step, at a point that
-# moves with any change of the run, so the trapezoidal rule damped a little comes next; the
-# search read's operating point at ff needs the lock runs' ways into it
-STEPS = {"trim": (("80p", ""), ("80p", ".options xmu=0.4"), ("5p", "")),
+# moves with any change of the run, so the trapezoidal rule damped a little comes next, and
+# then 10 ps, since a whole trim run at 5 ps takes 6.1e7 device-points; the search read's
+# operating point takes the lock runs' ways into it
+STEPS = {"trim": (("80p", ""), ("80p", ".options xmu=0.4"), ("10p", "")),
          "latch": (("5p", ""),),
          "search_read": tuple(("5p", options) for options in fll_lock.OPERATING_POINT_OPTIONS)}
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 LATCH_STEPS = 10
 # a search read: band_fast for FAST_CYCLES from the band change, integration of up to
-# SEARCH_CYCLES, then the strobe's cycle and two of the logic's synchroniser; 17 cycles is the
-# longest integration that the plan's relock budget allows a read at ss
+# SEARCH_CYCLES, then the strobe's cycle and two of the logic's synchroniser; the logic takes
+# one length at every corner, the longest that any corner needs, so the reads run to 32
 FAST_CYCLES = 7
-SEARCH_CYCLES = 17
+SEARCH_CYCLES = 32
 STROBE_CYCLES = 3
 # a search read must clear twice the latch's offset, taken as 3 sigma over the seeds
 LATCH_SIGMAS = 3
@@ -219,9 +220,12 @@ def deck_run(corner, name, deck, values, expected, *, stop, pauses=0, seed=None,
             return corner.run(name, text, expected, stops=[stop], pauses=pauses)
         except SimulationError:
             log = corner.directory / f"{name}.log"
-            if (step, options) == tries[-1] or not log.exists() or not TOO_SMALL.search(log.read_text()):
+            text = log.read_text(errors="replace") if log.exists() else ""
+            if (step, options) == tries[-1] or not TOO_SMALL.search(text):
                 raise
-            print(f"{name}: time step too small at {step} {options}".rstrip() + ", run again")
+            failure = ("no operating point" if fll_lock.NO_OPERATING_POINT.search(text)
+                       else "time step too small")
+            print(f"{name}: {failure} at {step} {options}".rstrip() + ", run again")
 
 
 def deck_stop(deck, values=None):
@@ -290,12 +294,12 @@ def read_period(frequency, ratio=RATIO):
     return round(ratio / frequency * 1e12) * 1e-12
 
 
-def search_read(corner, seed, code, settled, bands, period):
+def search_read(corner, seed, setting, code, settled, bands, period):
     """Comparator output against its release level at each edge of a band search read on the
     ring, the divided ring's error over the read and the strobed sign."""
     band_from, band_to = bands
-    values = {"band_from": band_from, "band_to": band_to, "ratio": RATIO, "code": code,
-              "period": f"{round(period * 1e12)}p", "integrate": SEARCH_CYCLES}
+    values = {"band_from": band_from, "band_to": band_to, "band_range": setting, "ratio": RATIO,
+              "code": code, "period": f"{round(period * 1e12)}p", "integrate": SEARCH_CYCLES}
     nodes = {fll_lock.SETTLED_PARAMETERS[node]: f"{settled[node]:.6f}" for node in SETTLED_NODES}
     name = f"read_s{seed}_b{band_to}"
     names = [f"difference_cycle{k}" for k in range(1, SEARCH_CYCLES + 1)]
@@ -323,6 +327,17 @@ def search_read(corner, seed, code, settled, bands, period):
             "sign": int(figures["strobed_sign"])}
 
 
+def cycle_signs(differences):
+    """The sign that a strobe at each cycle of the integration would latch, + where the output
+    stands above its release level (the frequency must rise), as one string."""
+    for value in differences:
+        if not math.isfinite(value):
+            raise ValueError(f"not a finite output: {value!r}")
+    if not differences:
+        raise ValueError("no cycles")
+    return "".join("+" if value > 0 else "-" for value in differences)
+
+
 def read_cycles(integration):
     """The whole read, from the band change to the synchronised sign, in reference cycles."""
     return FAST_CYCLES + integration + STROBE_CYCLES
@@ -338,13 +353,12 @@ def ring_reads(corner, dies, sigma, missing_allowed=False):
     latch's offset on every run. With missing_allowed, a run that finds no operating point is
     listed and left out, and no integration is returned if any was left out."""
     ring = corner.worker("ring_step")
-    read = fll_lock.ring_reader(ring)
-    band = band_choice.choose(read, TARGET).band
+    setting, band, read = fll_lock.ring_choice(fll_lock.ring_reader(ring))
     middle, changes = read_bands(band)
     levels = {trial: read(trial, band_choice.SEARCH_LEVEL) for trial in (middle - 1, middle, middle + 1)}
     corner.add([ring])
     period = read_period(levels[middle])
-    jobs = [(f"read{seed}_{side}", search_read, (seed, code, settled, changes[side], period))
+    jobs = [(f"read{seed}_{side}", search_read, (seed, setting, code, settled, changes[side], period))
             for seed, code, settled in dies for side in ("slow", "fast")]
 
     def attempt(worker, *arguments):
@@ -359,15 +373,22 @@ def ring_reads(corner, dies, sigma, missing_allowed=False):
     margin = MARGIN_FACTOR * LATCH_SIGMAS * sigma
     runs, wrong, left_out = [], 0, []
     for job, result in zip(jobs, results):
-        seed, side = job[2][0], "slow" if job[2][3] == changes["slow"] else "fast"
+        seed, side = job[2][0], "slow" if job[2][4] == changes["slow"] else "fast"
         if isinstance(result, NoOperatingPoint):
             left_out.append(f"seed{seed}_{side}")
             continue
         # a slow ring asks for a rise, and the output then climbs above its release level
-        runs.append((1 if side == "slow" else -1, result["differences"]))
+        run = (1 if side == "slow" else -1, result["differences"])
+        runs.append(run)
         wrong += result["sign"] != (1 if side == "slow" else 0)
         print(f"read_error_pct_seed{seed}_{side} = {result['error'] * 100:.3f}")
         print(f"read_strobed_sign_seed{seed}_{side} = {result['sign']}")
+        print(f"read signs, seed {seed} {side}, cycle 1 on: {cycle_signs(result['differences'])}")
+        try:
+            print(f"read_clears_seed{seed}_{side} = {shortest_read([run], margin, 0)}")
+        except ValueError:
+            print(f"read_clears_seed{seed}_{side} = none within {SEARCH_CYCLES}")
+    print(f"read_band_range = {setting}")
     print(f"read_band = {middle}")
     print(f"read_reference_mhz = {1e-6 / period:.3f}")
     print(f"read_margin_mv = {margin * 1e3:.2f}")
@@ -471,8 +492,10 @@ def main(argv=None):
         locked = pool.submit(fll_lock.lock_figures, parts["lock"], entry["seed"], entry["code"],
                              settled, fll_lock.lock_kind(corner.name, args.transistor))
         sigma = latch.result()
+        # a read with no operating point on any start is printed and leaves no read length,
+        # which the lock and trim figures do not need
         reads = pool.submit(ring_reads, parts["read"], [(entry["seed"], entry["code"], settled)],
-                            sigma)
+                            sigma, missing_allowed=True)
         chosen, _, _ = trim_figures(trims.result())
         reads.result()
         locked.result()

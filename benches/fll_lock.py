@@ -33,6 +33,10 @@ SETTLED_PARAMETERS = dict(zip(SETTLED_NODES, ("held_ref", "held_fb", "gate_ref",
 # tuning points of the ring for the fit, as shares of vdd, named as the vco bench names them
 FIT_POINTS = {0.3: "lo", 0.4: "check_lo", 0.5: "mid", 0.6: "check_hi", 0.7: "hi"}
 RING_GUESS = (0.7 * TARGET, 1.15 * TARGET)
+# the pick reads band 0 below 13 x fref, and band 15 on settings far from the target, so band 0
+# starts from a wide guess and a read that the near guess leaves short of its edges is made
+# again from it
+WIDE_GUESS = (1.5e9, 1.15 * TARGET)
 
 SIDES = ("below", "above")
 TRANSISTOR_RUNS = ("none", "slowest", "both")
@@ -46,8 +50,10 @@ MODEL_STEP = 10e-12
 MODEL_OPTIONS = ".options chgtol=1e-16"
 
 # ways into the lock deck's operating point, tried in order until one converges; at ff each of
-# them failed on some start that another one solved, and none adds a shunt
-OPERATING_POINT_OPTIONS = ("", ".options noopiter", ".options noopiter gmin=1e-13")
+# them failed on some start that another one solved, and none adds a shunt; at ss at -40 C the
+# Newton steps need more than the default 100 iterations
+OPERATING_POINT_OPTIONS = (".options itl1=2000", ".options noopiter itl1=2000",
+                           ".options noopiter gmin=1e-13 itl1=2000")
 TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed|"
                                 r"Transient solution failed")
@@ -232,17 +238,36 @@ def seeded_deck(path, corner, values, seed):
 
 
 def ring_reader(corner):
-    """Frequency of the nominal ring at a band and a share of vdd, each point run once."""
+    """Frequency of the nominal ring at a band_range setting, a band and a share of vdd, each
+    point run once."""
     found = {}
 
-    def frequency(band, level):
-        key = (band, level)
+    def frequency(setting, band, level):
+        key = (setting, band, level)
         if key not in found:
             if level not in FIT_POINTS:
                 raise SimulationError(f"no tuning point at {level} VDD")
-            found[key], _ = vco_bench.tuning_point(corner, band, FIT_POINTS[level], *RING_GUESS)
+            guess = WIDE_GUESS if band == 0 else RING_GUESS
+            try:
+                found[key], _ = vco_bench.tuning_point(corner, band, FIT_POINTS[level], *guess,
+                                                       setting=setting)
+            except SimulationError as error:
+                print(f"setting {setting}, band {band} at {level} VDD: {error}; read again from "
+                      f"{WIDE_GUESS[0] / 1e9:.1f} GHz")
+                found[key], _ = vco_bench.tuning_point(corner, band, FIT_POINTS[level], *WIDE_GUESS,
+                                                       setting=setting)
         return found[key]
     return frequency
+
+
+def ring_choice(read, target=TARGET):
+    """The band_range setting by the logic's pick on the ring's own reads, the band for the
+    target on that setting, and the reader of that setting's bands."""
+    setting = band_choice.pick_range(read).setting
+
+    def at_setting(band, level):
+        return read(setting, band, level)
+    return setting, band_choice.choose(at_setting, target).band, at_setting
 
 
 def ring_fit(corner, read, band):
@@ -250,10 +275,10 @@ def ring_fit(corner, read, band):
     return fit_curve(levels, [read(band, level) for level in levels], corner.vdd)
 
 
-def lock_values(start, code, settled, fit, transistor, lock_time, step=None):
+def lock_values(start, setting, code, settled, fit, transistor, lock_time, step=None):
     """Parameters of the lock deck for one start."""
     band, level, _ = start
-    values = {"band": band, "ratio": RATIO, "code": code,
+    values = {"band": band, "band_range": setting, "ratio": RATIO, "code": code,
               "held": int(level == band_choice.SEARCH_LEVEL), "level": level, "close": CLOSE,
               "tstop": CLOSE + lock_time,
               "tmax": step or (TRANSISTOR_STEP if transistor else MODEL_STEP),
@@ -267,23 +292,25 @@ def lock_values(start, code, settled, fit, transistor, lock_time, step=None):
     return values
 
 
-def lock_run(corner, seed, code, settled, start, fit, transistor):
+def lock_run(corner, seed, setting, code, settled, start, fit, transistor):
     """One lock run from a start band, and its figures over the run's last pairs of periods.
     A fitted run that ngspice stops with too small a time step is made again at 5 ps."""
     if transistor:
-        return _lock_run(corner, seed, code, settled, start, fit, True, TRANSISTOR_STEP, "")
+        return _lock_run(corner, seed, setting, code, settled, start, fit, True, TRANSISTOR_STEP, "")
     try:
-        return _lock_run(corner, seed, code, settled, start, fit, False, MODEL_STEP, MODEL_OPTIONS)
+        return _lock_run(corner, seed, setting, code, settled, start, fit, False, MODEL_STEP,
+                         MODEL_OPTIONS)
     except SimulationError:
         log = corner.directory / "lock.log"
-        if not (log.is_file() and TOO_SMALL.search(log.read_text(errors="replace"))):
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if not TOO_SMALL.search(text) or NO_OPERATING_POINT.search(text):
             raise
         print(f"lock run from band {start[0]}: time step too small at {MODEL_STEP * 1e12:.0f} ps, "
               f"run again at {TRANSISTOR_STEP * 1e12:.0f} ps")
-        return _lock_run(corner, seed, code, settled, start, fit, False, TRANSISTOR_STEP, "")
+        return _lock_run(corner, seed, setting, code, settled, start, fit, False, TRANSISTOR_STEP, "")
 
 
-def _lock_run(corner, seed, code, settled, start, fit, transistor, step, extra):
+def _lock_run(corner, seed, setting, code, settled, start, fit, transistor, step, extra):
     band = start[0]
     stop = CLOSE + LOCK_TIME[corner.name]
     # at ff the operating point fails from some of the trim's converter nodes, so the last
@@ -293,7 +320,7 @@ def _lock_run(corner, seed, code, settled, start, fit, transistor, step, extra):
     if settled:
         tries += [(options, {}, "the deck's") for options in OPERATING_POINT_OPTIONS]
     for options, nodes, source in tries:
-        deck = lock_deck(corner, lock_values(start, code, nodes, fit, transistor,
+        deck = lock_deck(corner, lock_values(start, setting, code, nodes, fit, transistor,
                                              LOCK_TIME[corner.name], step), seed)
         title, rest = deck.split("\n", 1)
         try:
@@ -340,8 +367,7 @@ def lock_figures(corner, seed, code, settled, transistor="slowest"):
         raise SimulationError(f"no lock runs named {transistor!r}")
     points, seconds = corner.device_points, corner.cpu_seconds
     ring = corner.worker("ring")
-    read = ring_reader(ring)
-    band = band_choice.choose(read, TARGET).band
+    setting, band, read = ring_choice(ring_reader(ring))
     starts = lock_starts(band, read)
     fits = {side: ring_fit(ring, read, starts[side][0]) for side in SIDES}
     corner.add([ring])
@@ -349,7 +375,7 @@ def lock_figures(corner, seed, code, settled, transistor="slowest"):
     def side_runs(kind, sides):
         results = corner.parallel([
             (f"lock_{kind}_{side}", lock_run,
-             (seed, code, settled, starts[side], fits[side], kind == "transistor"))
+             (seed, setting, code, settled, starts[side], fits[side], kind == "transistor"))
             for side in sides])
         return {f"{kind}_{side}": {**result, "side": side} for side, result in zip(sides, results)}
 
@@ -364,6 +390,7 @@ def lock_figures(corner, seed, code, settled, transistor="slowest"):
     worse = worst_run(runs, "mean_error")
     print(f"lock_seed = {seed if seed is not None else 0}")
     print(f"lock_code = {code}")
+    print(f"band_range = {setting}")
     print(f"band = {band}")
     for name, run in runs.items():
         print(f"start_band_{name} = {run['band']}")
@@ -393,7 +420,7 @@ def lock_figures(corner, seed, code, settled, transistor="slowest"):
     if transistor == "slowest":
         print(f"transistor_device_points = {corner.device_points - points - fitted_points:.4e}")
     print(f"lock_cpu_s = {corner.cpu_seconds - seconds:.1f}")
-    return {"band": band, "runs": runs, **figures}
+    return {"band_range": setting, "band": band, "runs": runs, **figures}
 
 
 def lock_kind(corner_name, transistor):

@@ -201,6 +201,23 @@ def test_read_period_puts_the_ring_on_its_target():
             fll_bench.read_period(bad)
 
 
+def test_cycle_signs_known_answer():
+    assert fll_bench.cycle_signs([-3e-3, 1e-3, 4e-3]) == "-++"
+    assert fll_bench.cycle_signs([2e-3, -1e-3]) == "+-"
+
+
+@pytest.mark.parametrize("bad", [[], [1e-3, float("nan")]])
+def test_cycle_signs_rejects_garbled_outputs(bad):
+    with pytest.raises(ValueError):
+        fll_bench.cycle_signs(bad)
+
+
+def test_reads_run_to_32_cycles():
+    assert fll_bench.SEARCH_CYCLES == 32
+    declared = (ROOT / "benches" / "fll" / "search_read.sp").read_text()
+    assert ".param integrate=32" in declared
+
+
 def test_read_cycles_adds_band_fast_strobe_and_synchroniser():
     assert fll_bench.read_cycles(11) == 21
     assert fll_bench.read_cycles(17) == 27

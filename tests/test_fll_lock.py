@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import fll_lock  # noqa: E402
+from model import band_choice  # noqa: E402
 from spice_run import SimulationError  # noqa: E402
 
 PERIOD = fll_lock.PERIOD
@@ -241,6 +242,34 @@ def ladder(band, level):
     return 4.0e9 * 1.06 ** (band - 8) * (1 + 0.25 * (level - 0.5))
 
 
+def ranged(setting, band, level):
+    """The ladder on band_range settings 20% apart: band 15 at mid-supply reads 4.51 GHz on
+    setting 2 and 5.41 GHz on setting 3."""
+    return 0.9 * ladder(band, level) * 1.2 ** (setting - 3)
+
+
+def test_ring_choice_picks_the_setting_before_the_band():
+    target = 0.9 * ladder(10, 0.5) * 1.02
+    setting, band, read = fll_lock.ring_choice(ranged, target)
+    assert setting == 3
+    assert band == 10
+    assert read(10, 0.5) == pytest.approx(ranged(3, 10, 0.5))
+
+
+def test_ring_choice_follows_a_slower_ring():
+    def slow(setting, band, level):
+        return ranged(setting, band, level) / 1.2 ** 2
+    setting, band, _ = fll_lock.ring_choice(slow, 0.9 * ladder(10, 0.5) * 1.02)
+    assert (setting, band) == (5, 10)
+
+
+def test_ring_choice_fails_where_band_0_is_too_fast():
+    def fast_bottom(setting, band, level):
+        return 3.4e9 if band == 0 else ranged(setting, band, level)
+    with pytest.raises(band_choice.RangeError):
+        fll_lock.ring_choice(fast_bottom, 4.75e9)
+
+
 def test_lock_starts_neighbours_at_mid_supply():
     starts = fll_lock.lock_starts(10, ladder, target=ladder(10, 0.5) * 1.02)
     assert starts["below"][:2] == (9, 0.5)
@@ -282,21 +311,22 @@ class FakeCorner:
 
 @pytest.mark.parametrize("transistor", [True, False])
 def test_lock_deck_takes_every_value_of_a_run(tmp_path, transistor):
-    values = fll_lock.lock_values((9, 0.5, 4.6e9), 66, SETTLED, FIT, transistor, 150e-9)
+    values = fll_lock.lock_values((9, 0.5, 4.6e9), 4, 66, SETTLED, FIT, transistor, 150e-9)
     deck = fll_lock.lock_deck(FakeCorner(tmp_path), values, 41)
     assert ".param band=9" in deck and ".param code=66" in deck
+    assert ".param band_range=4" in deck
     assert f".param ring_model={0 if transistor else 1}" in deck
     assert "held_fb=0.201 " in deck
 
 
 def test_lock_deck_holds_the_filter_only_from_mid_supply():
-    assert fll_lock.lock_values((9, 0.5, 4.6e9), 64, {}, FIT, True, 150e-9)["held"] == 1
-    assert fll_lock.lock_values((15, 0.7, 4.9e9), 64, {}, FIT, True, 150e-9)["held"] == 0
+    assert fll_lock.lock_values((9, 0.5, 4.6e9), 4, 64, {}, FIT, True, 150e-9)["held"] == 1
+    assert fll_lock.lock_values((15, 0.7, 4.9e9), 4, 64, {}, FIT, True, 150e-9)["held"] == 0
 
 
 def test_lock_deck_mismatch_on_the_fll_alone(tmp_path):
     deck = fll_lock.lock_deck(FakeCorner(tmp_path), fll_lock.lock_values(
-        (9, 0.5, 4.6e9), 64, {}, FIT, True, 150e-9), 41)
+        (9, 0.5, 4.6e9), 4, 64, {}, FIT, True, 150e-9), 41)
     lines = deck.splitlines()
     fll = [line for line in lines if line.startswith("xfll ")]
     assert len(fll) == 1 and fll[0].split()[-1].startswith("fll__mm")
@@ -309,7 +339,7 @@ def test_lock_deck_mismatch_on_the_fll_alone(tmp_path):
 
 def test_lock_deck_no_shunt_and_filter_started_on_one_side(tmp_path):
     deck = fll_lock.lock_deck(FakeCorner(tmp_path), fll_lock.lock_values(
-        (15, 0.7, 4.9e9), 64, {}, FIT, True, 150e-9), None).lower()
+        (15, 0.7, 4.9e9), 4, 64, {}, FIT, True, 150e-9), None).lower()
     assert "rshunt" not in deck and "gmin" not in deck
     initial = " ".join(line for line in fll_lock.LOCK_DECK.read_text().lower().splitlines()
                        if line.startswith((".ic", "+ v(")))
@@ -319,4 +349,18 @@ def test_lock_deck_no_shunt_and_filter_started_on_one_side(tmp_path):
 
 def test_lock_deck_rejects_an_unknown_settled_node():
     with pytest.raises(SimulationError):
-        fll_lock.lock_values((9, 0.5, 4.6e9), 64, {"xconvref.gate": 0.3}, FIT, True, 150e-9)
+        fll_lock.lock_values((9, 0.5, 4.6e9), 4, 64, {"xconvref.gate": 0.3}, FIT, True, 150e-9)
+
+
+@pytest.mark.parametrize("deck", ["lock.sp", "search_read.sp"])
+def test_decks_place_the_ring_on_its_ports(deck):
+    block = (ROOT / "blocks" / "vco.sp").read_text().split("\n", 1)[0].split()[2:]
+    text = (ROOT / "benches" / "fll" / deck).read_text()
+    ring = [line.split() for line in text.splitlines() if line.startswith("xvco ")]
+    assert len(ring) == 1 and ring[0][-1] == "vco"
+    assert ring[0][1:-1][3:11] == block[3:11]
+    assert len(ring[0][1:-1]) == len(block)
+    for bit in range(3):
+        assert f"Rband_range{bit} band_range{bit}_level band_range{bit} 1k" in text
+        assert f"Cwire_band_range{bit} band_range{bit} 0" in text
+    assert ".param band_range=4" in text

@@ -10,8 +10,9 @@ fll: lock from a band step off the target, fll, filter and bias on transistors
 .include $ROOT/benches/driver.sp
 .options method=trap
 
-* start band, ratio and trim code
+* start band, ratio and trim code, and the band_range setting that the pick gives at typical
 .param band=10
+.param band_range=4
 .param ratio=19
 .param code=128
 
@@ -81,6 +82,21 @@ Rband0 band0_level band0 {1k*res_scale}
 Rband1 band1_level band1 {1k*res_scale}
 Rband2 band2_level band2 {1k*res_scale}
 Rband3 band3_level band3 {1k*res_scale}
+
+* band_range setting, static, each bit through the output resistance of a gate
+.param range0={band_range - 2*floor(band_range/2)}
+.param range1={floor(band_range/2) - 2*floor(band_range/4)}
+.param range2={floor(band_range/4) - 2*floor(band_range/8)}
+vband_range0_level band_range0_level 0 {range0*vdd}
+Rband_range0 band_range0_level band_range0 1k
+Cwire_band_range0 band_range0 0 {1f*wire_scale}
+vband_range1_level band_range1_level 0 {range1*vdd}
+Rband_range1 band_range1_level band_range1 1k
+Cwire_band_range1 band_range1 0 {1f*wire_scale}
+vband_range2_level band_range2_level 0 {range2*vdd}
+Rband_range2 band_range2_level band_range2 1k
+Cwire_band_range2 band_range2 0 {1f*wire_scale}
+
 vratio0 ratio0_level 0 {ratio0*vdd}
 vratio1 ratio1_level 0 {ratio1*vdd}
 vratio2 ratio2_level 0 {ratio2*vdd}
@@ -124,7 +140,7 @@ xfb vdd_drive 0 fb_level fb driver
 .else
 * the divider's held dynamic nodes have no operating point of their own, so its supply ramps
 vdd_divider vdd_divider 0 pwl(0 0 200p {vdd})
-xvco vdd 0 vctrl band0 band1 band2 band3 band_fast outp outn vco
+xvco vdd 0 vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast outp outn vco
 xbuffer vdd 0 outp outn clk clkb cml2cmos
 xdivider vdd_divider 0 clk n0 n1 n2 n3 n4 div_rst fb divider
 Cwire_outp outp 0 {1f*wire_scale}

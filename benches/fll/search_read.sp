@@ -14,6 +14,7 @@ fll: a band search read on the ring, from the band change to the strobe
 * later, and the comparator integrates from the end of band_fast and is strobed once
 .param band_from=12
 .param band_to=10
+.param band_range=4
 .param ratio=19
 .param code=128
 .param period=4n
@@ -22,7 +23,7 @@ fll: a band search read on the ring, from the band change to the strobe
 .param rise=20p
 .param change=2
 .param fast_cycles=7
-.param integrate=17
+.param integrate=32
 .param release={edge0 + (change + fast_cycles)*period + lag}
 .param strobe_time={release + integrate*period}
 .param tstop={strobe_time + 1n}
@@ -85,6 +86,20 @@ xrst vdd_drive 0 rst_level rst driver
 vstrobe_level strobe_level 0 pwl(0 0 {strobe_time} 0 {strobe_time + rise} {vdd})
 xstrobe vdd_drive 0 strobe_level strobe driver
 
+* band_range setting, static, each bit through the output resistance of a gate
+.param range0={band_range - 2*floor(band_range/2)}
+.param range1={floor(band_range/2) - 2*floor(band_range/4)}
+.param range2={floor(band_range/4) - 2*floor(band_range/8)}
+vband_range0_level band_range0_level 0 {range0*vdd}
+Rband_range0 band_range0_level band_range0 1k
+Cwire_band_range0 band_range0 0 {1f*wire_scale}
+vband_range1_level band_range1_level 0 {range1*vdd}
+Rband_range1 band_range1_level band_range1 1k
+Cwire_band_range1 band_range1 0 {1f*wire_scale}
+vband_range2_level band_range2_level 0 {range2*vdd}
+Rband_range2 band_range2_level band_range2 1k
+Cwire_band_range2 band_range2 0 {1f*wire_scale}
+
 * static codes through the output resistance of a logic gate
 vratio0 ratio0_level 0 {ratio0*vdd}
 vratio1 ratio1_level 0 {ratio1*vdd}
@@ -123,7 +138,7 @@ Rbias_en high_level bias_en {1k*res_scale}
 * ring, buffer and divider; the divider's held dynamic nodes have no operating point of their
 * own, so its supply ramps
 vdd_divider vdd_divider 0 pwl(0 0 200p {vdd})
-xvco vdd 0 vctrl band0 band1 band2 band3 band_fast outp outn vco
+xvco vdd 0 vctrl band0 band1 band2 band3 band_range0 band_range1 band_range2 band_fast outp outn vco
 xbuffer vdd 0 outp outn clk clkb cml2cmos
 xdivider vdd_divider 0 clk n0 n1 n2 n3 n4 div_rst fb divider
 Cwire_outp outp 0 {1f*wire_scale}

@@ -52,6 +52,86 @@ Each pair is sized from its share of the 7.5% budget for the offset before trim.
 | comparator mirror | 64, 40 nm | 12 kOhm, gm·Rs near 3.4 | 2.2% | 1.9% | 2.8% |
 | sum of squares | | | 4.6% | 4.1% | 5.5% |
 
+## Results at the moved corners
+
+The figures in this section come from the schematic at the moved corners, ss at 0.665 V and
+-40 C and ff at 0.735 V and 125 C, with the ring on the `band_range` setting that the logic's
+pick gives at each corner on the bench's own ring runs. The sections after it were taken at the
+former corners, where the slow corner was hot and the fast one cold. The trim figures and the
+read lengths come from `make fll-trim` (`signoff sim benches/design.toml fll_trim --corner
+tt,ss,ff`, the three corners side by side), which wrote `model/fll_trim.toml`. Offsets are
+positive when the divided output would settle fast, and the residue after trim is the servo's at
+the code that the search ended on.
+
+| Seed | tt before | tt code | tt after | ss before | ss code | ss after | ff before | ff code | ff after |
+|---|---|---|---|---|---|---|---|---|---|
+| 11 | -0.33% | 130 | -0.02% | -0.83% | 134 | +0.02% | +0.16% | 128 | +0.30% |
+| 23 | +1.34% | 118 | +0.26% | +0.69% | 120 | +0.09% | +2.40% | 105 | +0.33% |
+| 37 | +0.35% | 126 | +0.21% | -0.40% | 133 | +0.22% | +1.29% | 116 | +0.28% |
+| 41 | -1.70% | 141 | +0.11% | -2.55% | 147 | -0.02% | +1.17% | 117 | +0.18% |
+| 59 | -0.92% | 134 | +0.04% | -1.88% | 140 | -0.06% | +1.63% | 112 | +0.20% |
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst offset before trim (%) | 1.70 | 2.55 | 2.40 |
+| worst offset after trim (%), seed | 0.26, 23 | 0.22, 37 | 0.33, 23 |
+| latch spread, rms over the seeds (mV) | 7.46 | 7.20 | 8.02 |
+| read margin, twice 3 sigma of the latch (mV) | 44.8 | 43.2 | 48.1 |
+| `band_range` setting, read's middle band | 4, 11 | 6, 13 | 0, 12 |
+| read's reference (MHz) | 239.751 | 248.262 | 246.488 |
+| ring error, slow reads (%) | -4.44 to -4.61 | -5.39 | -4.93 to -4.99 |
+| ring error, fast reads (%) | +5.42 to +5.65 | +6.11 to +6.57 | +4.29 to +4.38 |
+| first cycle clear of the margin, slow reads | 2 to 3 | 2 | 2 to 3 |
+| first cycle clear of the margin, fast reads | 8 to 10 | 11 to 12 | 16 to 18 |
+| integration for the margin (cycles) | 10 | none written | 18 |
+| whole search read (cycles) | 20 | | 28 |
+| wrong strobed signs after 32 cycles | 0 of 10 | 0 of 5 | 0 of 10 |
+| device-points, CPU (s) | 2.92e8, 7,570 | 1.38e8, 3,533 | 2.86e8, 6,923 |
+
+At ss only seed 37's slow read found an operating point in `make fll-trim`, so the table holds
+no read length for ss. The ss fast reads of seeds 11, 37, 41 and 59 were run afterwards through
+the bench's own read with the mended operating point (see the design failures), outside
+`make fll-trim`, and they give the ss columns above for the fast side; seed 23's fast read still
+found none. The logic uses one read length at every corner, the longest, which is now ff's: 18
+cycles of integration, a read of 28 cycles from the band change to the synchronised sign.
+
+The fast reads carry the early rise that the former ss corner showed, now largest at ff, hot.
+The comparator's output first rises above its release level and falls back through it only
+after a few cycles: for 3 cycles at tt (seed 23, up to +6.4 mV), 5 at ss (up to +21 mV) and 9 at
+ff (seed 23: +9.5, +11.5, +23.7, +16.5, +24.8, +12.1, +18.7, +3.2 and +9.0 mV), after which the
+output falls by about 5.5 mV a cycle at ff and 8 mV at tt. Every strobed sign after 32 cycles was
+right. The slow reads clear the margin after 2 or 3 cycles at every corner.
+
+The `fll` bench (`signoff sim signoff/pll.toml fll --corner ss`, and `--corner ff`) ran on the
+same cells and table after the operating point was mended. Schematic, fitted lock runs at ss and
+ff from the table's die:
+
+| Figure | ss | ff |
+|---|---|---|
+| seed, code of the lock runs | 37, 133 | 23, 105 |
+| `band_range` setting, band | 6, 13 | 0, 12 |
+| start below: band, error (%) | 12, -6.50 | 11, -5.67 |
+| mean error from below (%), settling (ns), C1 (V) | +0.22, 282, 0.417 | -0.13, 165, 0.474 |
+| start above: band, error (%) | 14, +4.97 | 13, +3.50 |
+| mean error from above (%), settling (ns), C1 (V) | +0.53, 217, 0.267 | +0.32, 174, 0.304 |
+| `error_pct` | 0.534 | 0.323 |
+| `handover_error_pct` | 0.541 | 0.333 |
+| FLL power (uW), larger run | 134 | 170 |
+| search read at the table's die: integration, whole read (cycles) | 12, 22 | 18, 28 |
+| device-points: latch, trim, read, lock | 4.8e6, 8.06e7, 4.68e7, 3.07e7 | 4.8e6, 4.88e7, 4.76e7, 2.48e7 |
+| device-points, CPU (s) | 1.63e8, 2,612 | 1.26e8, 2,061 |
+
+At ss the run from above settles with C1 at 0.267 V (0.40 VDD), at the bottom of the window
+check, and ends 0.53% fast, which misses the 0.5% of `fll_handover` as the former ss corner did
+(0.52%). It is the residue's growth towards the bottom of the window that the comparator's
+mirrors are to hold. At ss the trim run of seed 23 stopped at 80 ps with and without `xmu=0.4`
+and ran at 10 ps, which took the trim part to 8.06e7 device-points, and the reads of 32 cycles
+take 2.3e7 each, so the bench spends more than the plan's 6e7 at ss and ff and more than the 1.10e8 and 1.08e8 of the CI run of 7660469; at ff the trim part is as before (4.88e7) and the read part has grown from 2.9e7 to 4.76e7 with the longer reads. The run at tt
+(`--corner tt`) ran side by side with the first runs at ss and ff on a loaded machine and was
+stopped at its 40 minutes before the lock runs ended; it printed the table's die (seed 23 on code
+118, 1.70% before and 0.26% after trim) and a read of 10 cycles of integration (20 in all), and
+no lock figures.
+
 ## Results
 
 All figures come from the schematic, in `signoff sim signoff/pll.toml fll` at each corner (the last runs of each corner, made after the output stage lost its cascode). They were taken on the ring as it was before its bias was split and with the integrator at 300 fF. The runs on the split-bias ring are in the next section. Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast.
@@ -302,9 +382,9 @@ The trim runs take the `fll` block alone in `benches/fll/trim.sp`, with `trim_en
 
 `benches/fll/latch.sp` runs the sign latch alone with each seed. Before every decision its reference input samples mid-supply for two reference cycles, as the comparator's reset does, so no earlier decision has kicked it. The other input (150 fF, as on the comparator's output) then moves to the trial level and the latch is strobed once. A binary search of ten such decisions over ± 20 mV gives the input-referred offset, with the sampling switch's charge. The five seeds' root mean square is taken as the latch's sigma. The latch runs alone, so its devices draw other offsets than the block's latch in the trim runs, and the figures give a spread, not the offset of each seed's latch.
 
-`benches/fll/search_read.sp` runs a band search read with the ring, buffer and divider on transistors, the filter holding `vctrl` and C1 at `vmid` from the bias block, and the `fll` block alone carrying the seed's mismatch, from the seed's settled nodes and code. The middle band is the sequencer's band for 4.75 GHz on the nominal ring (band 1 or 14 past the ends), and the reference period is set, in whole picoseconds, so that the ring at the middle band and mid-supply runs exactly on the target. The slow read changes the band from the band above the middle to the band below it, and the fast read the other way, so each read starts a band step on the wrong side and ends a band step on its own side. The band changes on a reference edge with `band_fast` high for 7 cycles. `div_rst` and `fll_div_rst` are high until the next edge, `rst` falls at the end of `band_fast`, and the deck prints the comparator's output against its release level at each of 17 edges, the divided ring's error over 8 periods of the integration, and the sign strobed after 17 cycles. 17 cycles of integration is the longest that the plan's relock budget allows a read at ss, and the read stops there to save the budget; the reads of record under Results with the strobed latch ran to 20. `search_integration_cycles` is the shortest integration after which every run's output stands on its own side of the release level by at least twice three sigma of the latch, and stays there. `search_read_cycles` adds the 7 cycles of `band_fast` and the 3 of the strobe and synchroniser, the whole read from the band change to the synchronised sign.
+`benches/fll/search_read.sp` runs a band search read with the ring, buffer and divider on transistors, the filter holding `vctrl` and C1 at `vmid` from the bias block, and the `fll` block alone carrying the seed's mismatch, from the seed's settled nodes and code. The ring runs on the `band_range` setting that the logic's pick (`pick_range` in `model/band_choice.py`) gives on the bench's own reads of the nominal ring, with the three bits from sources through 1 kOhm. The middle band is the sequencer's band for 4.75 GHz on that setting (band 1 or 14 past the ends), and the reference period is set, in whole picoseconds, so that the ring at the middle band and mid-supply runs exactly on the target. The slow read changes the band from the band above the middle to the band below it, and the fast read the other way, so each read starts a band step on the wrong side and ends a band step on its own side. The band changes on a reference edge with `band_fast` high for 7 cycles. `div_rst` and `fll_div_rst` are high until the next edge, `rst` falls at the end of `band_fast`, and the deck prints the comparator's output against its release level at each of 32 edges, the divided ring's error over 8 periods of the integration, and the sign strobed after 32 cycles. The logic uses one read length at every corner, the longest that any corner needs, so every read runs to 32 cycles of integration and the bench prints, for each read, the sign that a strobe at each cycle would latch and the first cycle from which it clears the margin (`read_clears_seed<seed>_<side>`). `search_integration_cycles` is the shortest integration after which every run's output stands on its own side of the release level by at least twice three sigma of the latch, and stays there. `search_read_cycles` adds the 7 cycles of `band_fast` and the 3 of the strobe and synchroniser, the whole read from the band change to the synchronised sign.
 
-Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines (`make fll-decks`). The trim deck runs at a maximum step of 80 ps, the plan's 50 steps a reference cycle, with `chgtol=1e-16`. Seed 23 at tt read +1.3404% before and +0.2593% after trim on code 118 there, against +1.3480% and +0.2695% at 5 ps. ngspice stops about one trim run in five with too small a time step at 80 ps, at a point that moves with any change of the run. Such a run is made again with `xmu=0.4`, a trapezoidal rule damped a little (seed 41 at ss: -1.6599% and +0.1813% on code 144, against -1.6560% and +0.1875% at 5 ps), and then at 5 ps. The device-points of a run that ngspice stopped count in the bench's total. The latch and read decks run at 5 ps, since at 10 ps the ring's frequency moved by about 0.8% (seed 23 at tt read -5.72% and +4.28% against -4.99% and +5.24% at 5 ps). A read whose operating point fails is made again with the lock runs' `noopiter`, then `gmin=1e-13`, and at last with the `fll` block's supply ramped from zero (`fll_ramp=1`), as in the trim runs, since at ff some seeds found no operating point from either the trim's converter nodes or the deck's own.
+Every deck of `benches/fll` runs by itself at typical with the values of its `.param` lines (`make fll-decks`). The trim deck runs at a maximum step of 80 ps, the plan's 50 steps a reference cycle, with `chgtol=1e-16`. Seed 23 at tt read +1.3404% before and +0.2593% after trim on code 118 there, against +1.3480% and +0.2695% at 5 ps. ngspice stops about one trim run in five with too small a time step at 80 ps, at a point that moves with any change of the run. Such a run is made again with `xmu=0.4`, a trapezoidal rule damped a little (seed 41 at ss: -1.6599% and +0.1813% on code 144, against -1.6560% and +0.1875% at 5 ps), and then at 10 ps, since the whole trim run at 5 ps took 250,517 time points, 6.1e7 device-points (seed 23 at the moved ss corner in `make fll-trim`), over the 5e7 that one run may take. The device-points of a run that ngspice stopped count in the bench's total. The latch and read decks run at 5 ps, since at 10 ps the ring's frequency moved by about 0.8% (seed 23 at tt read -5.72% and +4.28% against -4.99% and +5.24% at 5 ps). The read's operating point is taken as the lock runs' is, with 2,000 Newton iterations a step (`itl1=2000`), then with `noopiter` and with `gmin=1e-13` as well, and at last with the `fll` block's supply ramped from zero (`fll_ramp=1`), as in the trim runs. A read that finds none on any of them is listed (`read_without_operating_point`) and leaves no read length, in `make fll-trim` and in the `fll` bench alike (see the design failures).
 
 `offset_before_pct` and `offset_after_pct` are the largest magnitudes over the seeds.
 
@@ -354,7 +434,11 @@ transistors it ended +0.30% off in 298 ns. The hand-over errors were 0.35%, 0.27
 (schematic).
 
 The band comes from the nominal ring, read by the oscillator bench's tuning deck
-(`benches/vco/tuning.sp`), by the sequencer's rule (`model/band_choice.py`, `choose`). One run
+(`benches/vco/tuning.sp`), by the sequencer's rules (`model/band_choice.py`): `pick_range` first
+takes the `band_range` setting, and `choose` then takes the band on that setting. Every ring run
+and lock deck of the corner uses that setting, its bits from sources through 1 kOhm. The pick
+reads band 0 below 13 x 250 MHz, where the tuning deck's first guess leaves too few edges, so
+such a read is made again from a guess of 1.5 GHz. One run
 starts one band below it and one run one band above, each with `vctrl` and C1 held at `vmid`
 until the loop closes. Past band 0 or 15 the run starts in the band itself with C1 at the
 window's edge (0.30 or 0.70 VDD) and the hold switch open, and the bench fails if the ring there
@@ -379,7 +463,8 @@ comparator's `rst` is high from the start, as the logic holds it while the loop 
 before the loop closes, and at 13.05 ns `en` rises while `rst` and `hold` fall with the filter's
 R bypass closed. The divider's supply ramps up in 0.2 ns, the transistor ring starts from a
 kick, the fitted ring's phase starts at zero by `.ic`, and the converters' held nodes and gates
-start where the trim run left them. Where no operating point is found the run is made again
+start where the trim run left them. The operating point is taken with 2,000 Newton iterations
+a step (`itl1=2000`, see the design failures). Where none is found the run is made again
 with `noopiter`, then with `gmin` lowered to 1e-13, as in the offset runs, and where none of
 those converges from the trim's converter nodes the three are tried again with those nodes at
 the deck's own starting values (a run at ff with gates started at 0.28 V found no operating
@@ -748,3 +833,24 @@ With the trim table's worst seed at ss (seed 23 at code 118) the lock run of 300
 close still left its residue at 276 ns, inside the window of its mean, and the bench failed it
 (`signoff sim signoff/pll.toml fll --corner ss` on the committed table). The runs are now 400 ns
 at ss and 300 ns at ff; tt stays at 350 ns.
+
+### No operating point at the moved ss corner
+
+At ss at -40 C, nine of the ten search reads of `make fll-trim` found no operating point with
+any of the former option sets (none, `noopiter`, `noopiter gmin=1e-13`) or with the `fll`
+block's supply ramped, and in the first `fll` run at ss the fitted lock runs found none from
+either start band with any option set or converter start. Every attempt ended with every node at
+NaN after gmin and source stepping. On seed 37's fast read (ngspice alone, outside the bench)
+the deck converged without the `fll` block, and the trim deck converges with the `fll` block
+alone, but the two together did not, whether the ring started from its `.ic` or a `.nodeset`,
+from the deck's own converter values, with the `fll` block and its drivers on a ramped supply, or
+with 50 gmin and source steps. With every supply ramped and no `.ic` the deck converged, but the
+ring did not start and the band's filtered bias stayed near zero. With 2,000 Newton iterations a
+step in place of 100 (`itl1=2000`) the same read converged, and so did seed 41's and seed 59's,
+while seed 41's slow read and seed 23's fast read still did not within 10 minutes each. The
+option changes no figure, since it only lets the Newton steps run longer, so both the reads and
+the lock runs now take it on every try. With it four of the five fast reads at ss ran
+(seed 23's found no operating point on any try), and in the `fll` bench at ss both lock runs
+converged on the first try and seed 37's two reads on the second and third. The cause of the
+failure without it, which needs the `fll` block and the ring's or the bias's blocks together at
+-40 C, was not found, and a read that still fails is listed and leaves no read length.
