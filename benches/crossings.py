@@ -32,6 +32,8 @@ BENCHES = (
 PASSIVES = ("res_scale", "cap_scale")
 
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+FIGURES = re.compile(r"^\w+ \w+(?: [\w=.,-]+)*: \w+=")
+ERROR_FIGURE = re.compile(r"\b(\w*error\w*_pct)=([-0-9.e+]+)")
 
 
 class CrossingError(Exception):
@@ -73,12 +75,19 @@ def run(crossing, corner, settings, block, config, bench, passives, folder):
 
 
 def outcome(text, status=0):
-    """The rows of one bench's log, or one failed row where the bench failed or printed none."""
+    """The rows of one bench's log with signoff's own status for each. A bench of a configuration
+    with no rows gives its error figures, and one that printed neither, or exited with an
+    error and no rows, gives one failed row."""
     found = rows(text)
-    if status != 0 or not found or re.search(r"^exit status [1-9]", text, re.MULTILINE):
+    if found:
+        return found
+    failed = status != 0 or re.search(r"^exit status [1-9]", text, re.MULTILINE)
+    figures = [line.strip() for line in text.splitlines() if FIGURES.match(line.strip())]
+    if failed or not figures:
         last = [line for line in text.splitlines() if line.strip()][-3:]
         return [("(bench)", "failed", " / ".join(last) or "no output")]
-    return found
+    chosen = [f"{name}={value}" for line in figures for name, value in ERROR_FIGURE.findall(line)]
+    return [("(figures)", "ran, no row in its configuration", ", ".join(chosen) or "no error figure")]
 
 
 def recorded(folder):

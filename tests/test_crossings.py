@@ -48,19 +48,28 @@ def test_a_bench_that_prints_no_row_is_a_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Result())
     _, _, _, found = crossings.run("ss_hot", "ss", ("temp=125",), "ring", "signoff/pll.toml", "vco", True, tmp_path)
     assert found[0][:2] == ("(bench)", "failed")
+    text = crossings.table([("ss_hot", "ring", "vco", found)])
+    assert "| ss_hot | ring | `vco` | (bench) | failed |" in text
+    # signoff sim exits 1 where a row is missed, and its rows say so
     Result.stdout = PRINTED
     Result.returncode = 1
     _, _, _, found = crossings.run("ss_hot", "ss", ("temp=125",), "ring", "signoff/pll.toml", "vco", True, tmp_path)
+    assert [status for _, status, _ in found] == ["met on the schematic", "missed on the schematic"]
+    Result.stdout = "fll_lock ss temp=125.0: mean_error_fitted_below_pct=-0.47, settle_ns=238.6, handover_error_fitted_below_pct=0.52\n"
+    Result.returncode = 0
+    _, _, _, found = crossings.run("ss_hot", "ss", ("temp=125",), "fll", "benches/design.toml", "fll_lock", True, tmp_path)
+    assert found == [("(figures)", "ran, no row in its configuration",
+                      "mean_error_fitted_below_pct=-0.47, handover_error_fitted_below_pct=0.52")]
+    Result.returncode = 1
+    _, _, _, found = crossings.run("ss_hot", "ss", ("temp=125",), "fll", "benches/design.toml", "fll_lock", True, tmp_path)
     assert found[0][:2] == ("(bench)", "failed")
-    text = crossings.table([("ss_hot", "ring", "vco", found)])
-    assert "| ss_hot | ring | `vco` | (bench) | failed |" in text
 
 
 def test_the_table_keeps_the_last_log_of_each_bench(tmp_path):
     (tmp_path / "ss_hot").mkdir()
     (tmp_path / "ss_hot" / "trim_bank.log").write_text(PRINTED)
     (tmp_path / "ff_cold").mkdir()
-    (tmp_path / "ff_cold" / "trim_bank.log").write_text(PRINTED + "\nexit status 1\n")
+    (tmp_path / "ff_cold" / "trim_bank.log").write_text("trim_bank ff: crashed\nexit status 1\n")
     results = {(crossing, bench): found for crossing, _, bench, found in crossings.recorded(tmp_path)}
     assert results[("ss_hot", "trim_bank")][0][0] == "fll_trim_carry_min"
     assert results[("ff_cold", "trim_bank")][0][:2] == ("(bench)", "failed")
