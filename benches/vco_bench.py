@@ -80,16 +80,21 @@ def tuning_point(corner, code, name, low, high, *, setting):
     `low` and step from `high`; a run whose frequency leaves fewer than 50 steps a cycle is made
     again."""
     fraction = POINTS[name]
-    for _ in range(2):
-        stop = rounded(TUNING_SETTLE + 9.5 / low)
+    settle = TUNING_SETTLE
+    for _ in range(3):
+        stop = rounded(settle + 9.5 / low)
         step = rounded(min(MAX_DRIVEN_STEP, 1 / (STEPS_PER_CYCLE * high)))
-        values = {"band": code, "band_range": setting, "fraction": fraction, "settle": TUNING_SETTLE,
+        values = {"band": code, "band_range": setting, "fraction": fraction, "settle": settle,
                   "tstep": step, "tstop": stop}
         figures = run(corner, f"range{setting}_band{code}_{name}", "tuning", values, TUNING_FIGURES, stops=[stop])
         first, sixth, ninth = (figures[key] for key in ("first", "sixth", "ninth"))
         period = (sixth - first) / 5
         later = (ninth - sixth) / 3
         if period <= 0 or abs(later / period - 1) > DRIFT_LIMIT:
+            # a ring at a few hundred microamperes may still be starting after 1 ns
+            if settle < SEED_SETTLE:
+                settle = SEED_SETTLE
+                continue
             raise SimulationError(f"band {code} at {fraction} of vdd had not settled")
         if step * STEPS_PER_CYCLE <= period * (1 + 1e-9):
             return 1 / period, figures

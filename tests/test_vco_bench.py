@@ -358,9 +358,21 @@ def test_tuning_point_that_drifts_fails(tmp_path):
     corner = FakeCorner(tmp_path)
     answer = tuning_answer(200e-12)
     answer["ninth"] += 10e-12
-    corner.answers = [answer]
+    corner.answers = [answer, answer]
     with pytest.raises(SimulationError, match="not settled"):
         vco_bench.tuning_point(corner, 3, "lo", 4e9, 5.5e9, setting=4)
+    assert ".param settle=4e-09" in corner.decks[1][1]
+
+
+def test_tuning_point_that_drifts_once_waits_longer(tmp_path):
+    corner = FakeCorner(tmp_path)
+    answer = tuning_answer(200e-12)
+    answer["ninth"] += 10e-12
+    corner.answers = [answer, tuning_answer(201e-12, start=4.1e-9)]
+    frequency, _ = vco_bench.tuning_point(corner, 3, "lo", 4.5e9, 5.5e9, setting=4)
+    assert frequency == pytest.approx(1 / 201e-12)
+    assert ".param settle=1e-09" in corner.decks[0][1] and ".param settle=4e-09" in corner.decks[1][1]
+    assert corner.decks[1][2] == [vco_bench.rounded(4e-9 + 9.5 / 4.5e9)]
 
 
 def test_sensitivity_runs_the_injection_both_ways(tmp_path):
