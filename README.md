@@ -67,9 +67,13 @@ three to four times the 1.5% allowed, because the band diodes and the ring's ban
 degeneration. The tuning current from `vctrl` reaches its own header and footer segments in every
 stage, scaled with the band. Each stage's top and bottom join nodes common to the four stages
 through 10 kOhm, so that an offset between a stage's band header and footer can't latch the
-ring's common mode. On the band that the sequencer keeps for each speed bin
-(`model/band_choice.py`, the search at mid-supply and the window check), Kvco/N of bin 0 is 0.98,
-1.22 and 0.68 times that of bin 6 at tt, ss and ff, and every bin locks between 0.44 and 0.60 VDD.
+ring's common mode. A 3-bit full-scale setting, `band_range`, scales the band and tuning currents
+together by about 1.2 a step over eight steps, because between the slow and cold corner and the
+fast and hot one a band code moves the ring by 1.8 to 2.4 times, more than sixteen bands can fold.
+The logic picks the setting at cold start by reads of band 15 and band 0 at mid-supply
+(`model/band_choice.pick_range`), and then the band of each speed bin by the search at mid-supply
+and the window check (`model/band_choice.choose`). Every bench takes the setting and the band
+from these two rules; on the nominal die they keep setting 4 at tt, 6 at ss and 0 at ff.
 
 The pump current follows a 6-bit code, `icp[5:0]`, 10 uA to 44 uA at typical in equal steps from a
 resistor of the filter's kind, so Icp·R holds over corners. The code is taken from the band, the
