@@ -1,0 +1,49 @@
+# Crossings
+
+The corners of the locked limits pair slow devices with the cold end and fast devices with the hot
+end, since the ring's starved stages run faster hot at 0.7 V. The specification's ranges also
+allow the other pairings, so `make crossings` runs the shortest bench of each block once at five
+crossings, outside CI:
+
+| Crossing | Process | Supply (V) | Temperature (C) | R and C |
+|---|---|---|---|---|
+| `ss_hot` | ss | 0.665 | 125 | high (1.2, 1.1) |
+| `ff_cold` | ff | 0.735 | -40 | low (0.8, 0.9) |
+| `ff_hot_low_supply` | ff | 0.665 | 125 | low (0.8, 0.9) |
+| `ss_devices_low_passives` | ss | 0.70 | 25 | low (0.8, 0.9) |
+| `ff_devices_high_passives` | ff | 0.70 | 25 | high (1.2, 1.1) |
+
+The benches are `vco` (ring), `pump` (detector, pump, filter and bias), `divider`, `handover`,
+`trim_bank` and the design bench `fll_lock` (the FLL's two lock runs on the fitted ring, nominal
+die at the middle trim code). The divider and hand-over decks hold no resistor or capacitor that
+scales, so at the two crossings of the passives they run with the devices, supply and
+temperature alone. `doc/notes/crossings_runs.md` holds every row that signoff printed. All
+figures come from the schematic, from `signoff sim` runs on the commits of the moved corners with
+`band_range`, the slvt `div23` cells and the tuning diode's source switches.
+
+## What moved
+
+The ring keeps every range, overlap, band-ratio, pick and seed row at every crossing. The pick
+keeps band 15 at mid-supply between 5.33 and 5.67 GHz over the nominal die and the named seeds.
+The band ratio that the pick relies on is smallest at ff, 0.665 V and 125 C, 2.11 against 2.05,
+next to 2.09 at the ff corner. The overlap is least there too (41.4%), and the divider follows
+the ring's reachable maximum at every crossing. The bias jitter stays between 0.98 and 1.28 ps.
+The band current's spread rises to 8.09% sigma at ff and -40 C, and the band step reaches 0.53 of
+a span at ff and 0.665 V; both rows stand on the pending list already.
+
+The pump holds its static phase between 3.9 and 6.9 ps, its spur at -84 dBc or lower and its
+up/down match within 2.5% sigma. The divider's first edge stays between 0.111 and 0.482 ns, and
+the hand-over's first up pulse at or under 0.542 ns. The trim bank's carries stay within 0.98 to
+1.00 of bit 0.
+
+The FLL's lock runs at the middle trim code end 0.14% to 2.19% off, which is the nominal die's
+offset before trim at each crossing, within the trim's range of about 10%. The trim itself and
+the hand-over after it were not run at the crossings, so the `fll_handover` row is not shown
+there; this stands on the pending list as `crossings_fll_trim`.
+
+## Cases
+
+At ss and 125 C the first run of the `vco` bench stopped: band 0 of setting 0 at 0.30 VDD runs at
+1.3 GHz there, and after the bench's 1 ns of settling its period still moved by 0.65% over the
+next cycles, against the bench's 0.5%. The bench now runs such a point once more after 4 ns,
+as its seed runs do, and the crossing was run again with that change.

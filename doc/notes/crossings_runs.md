@@ -1,0 +1,135 @@
+This file is written by `make crossings` (`benches/crossings.py`) from what `signoff sim`
+printed for each row of each bench at each crossing. Figures come from the schematic.
+
+| Crossing | Block | Bench | Row | Status | Figure |
+|---|---|---|---|---|---|
+| ss_hot | ring | `vco` | range_low | met on the schematic | 1.3287 GHz (at most 3.25) at ss temp=125.0 |
+| ss_hot | ring | `vco` | range_high | met on the schematic | 6.2094 GHz (at least 4.75) at ss temp=125.0 |
+| ss_hot | ring | `vco` | band_overlap | met on the schematic | 47.45 % (at least 20) at ss temp=125.0 |
+| ss_hot | ring | `vco` | divider_at_ring_max | met on the schematic | 0 (at most 0) at ss temp=125.0 |
+| ss_hot | ring | `vco` | bias_jitter | met on the schematic | 1.052 ps (at most 1.5) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_seed_band15 | met on the schematic | 5.1737 GHz (at least 4.75) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_seed_band0 | met on the schematic | 2.5829 GHz (at most 3.25) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_seed_oscillation | met on the schematic | 0 (at most 0) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band_current_sigma | missed on the schematic | 4.6 % (at most 1.5) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band_step | missed on the schematic | 0.517 (at most 0.4) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band15_ss | met on the schematic | 6.2094 GHz (at least 5) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.5095 GHz (at least 4.9) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.4795 GHz (at most 3.15) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_range_pick | met on the schematic | 5.4804 GHz (at most 6) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band_ratio | met on the schematic | 2.2066 (at least 2.05) at ss temp=125.0 |
+| ss_hot | ring | `vco` | band_settling | met on the schematic | 13.77 ns (at most 32) at ss temp=125.0 |
+| ss_hot | detector and pump | `pump` | reference_spur | met on the schematic | -89.34 dBc (at most -35) at ss temp=125.0 |
+| ss_hot | detector and pump | `pump` | static_phase | met on the schematic | 5.219 ps (at most 15) at ss temp=125.0 |
+| ss_hot | detector and pump | `pump` | pump_match_window | met on the schematic | 2.006 % (at most 3) at ss temp=125.0 |
+| ss_hot | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.33 % (at most 3) at ss temp=125.0 |
+| ss_hot | divider | `divider` | restart_phase_min | met on the schematic | 0.1254 ns (at least 0.1) at ss temp=125.0 |
+| ss_hot | divider | `divider` | restart_phase_max | met on the schematic | 0.4823 ns (at most 0.5) at ss temp=125.0 |
+| ss_hot | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.542 ns (at most 0.6) at ss temp=125.0 |
+| ss_hot | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.98 LSB (at least 0.5) at ss temp=125.0 |
+| ss_hot | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ss temp=125.0 |
+| ss_hot | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-5.452, mean_error_fitted_below_pct=-1.0671, handover_error_fitted_below_pct=1.0702, start_error_fitted_above_pct=3.5881, mean_error_fitted_above_pct=-0.6701, handover_error_fitted_above_pct=0.6713, mean_error_pct=-1.0671, error_pct=1.0671 |
+| ff_cold | ring | `vco` | range_low | met on the schematic | 1.7134 GHz (at most 3.25) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | range_high | met on the schematic | 11.4548 GHz (at least 4.75) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | band_overlap | met on the schematic | 51.15 % (at least 20) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | divider_at_ring_max | met on the schematic | 0 (at most 0) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | bias_jitter | met on the schematic | 1.279 ps (at most 1.5) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_seed_band15 | met on the schematic | 5.526 GHz (at least 4.75) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_seed_band0 | met on the schematic | 1.9781 GHz (at most 3.25) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_seed_oscillation | met on the schematic | 0 (at most 0) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_band_current_sigma | missed on the schematic | 8.09 % (at most 1.5) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_band_step | missed on the schematic | 0.427 (at most 0.4) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_band15_ss | met on the schematic | 11.4548 GHz (at least 5) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.5766 GHz (at least 4.9) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_band0_check_lo | met on the schematic | 1.9781 GHz (at most 3.15) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_range_pick | met on the schematic | 5.6731 GHz (at most 6) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_band_ratio | met on the schematic | 2.5559 (at least 2.05) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | band_settling | met on the schematic | 5.75 ns (at most 32) at ff temp=-40.0 |
+| ff_cold | detector and pump | `pump` | reference_spur | met on the schematic | -84.62 dBc (at most -35) at ff temp=-40.0 |
+| ff_cold | detector and pump | `pump` | static_phase | met on the schematic | 3.914 ps (at most 15) at ff temp=-40.0 |
+| ff_cold | detector and pump | `pump` | pump_match_window | met on the schematic | 0.078 % (at most 3) at ff temp=-40.0 |
+| ff_cold | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.464 % (at most 3) at ff temp=-40.0 |
+| ff_cold | divider | `divider` | restart_phase_min | met on the schematic | 0.1109 ns (at least 0.1) at ff temp=-40.0 |
+| ff_cold | divider | `divider` | restart_phase_max | met on the schematic | 0.4672 ns (at most 0.5) at ff temp=-40.0 |
+| ff_cold | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.4987 ns (at most 0.6) at ff temp=-40.0 |
+| ff_cold | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9963 LSB (at least 0.5) at ff temp=-40.0 |
+| ff_cold | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ff temp=-40.0 |
+| ff_cold | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-6.2452, mean_error_fitted_below_pct=-0.4713, handover_error_fitted_below_pct=0.5274, start_error_fitted_above_pct=5.7592, mean_error_fitted_above_pct=-0.4533, handover_error_fitted_above_pct=0.4661, mean_error_pct=-0.4713, error_pct=0.4713 |
+| ff_hot_low_supply | ring | `vco` | range_low | met on the schematic | 2.1461 GHz (at most 3.25) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | range_high | met on the schematic | 9.2336 GHz (at least 4.75) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | band_overlap | met on the schematic | 41.42 % (at least 20) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | divider_at_ring_max | met on the schematic | 0 (at most 0) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | bias_jitter | met on the schematic | 1.101 ps (at most 1.5) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_seed_band15 | met on the schematic | 5.1938 GHz (at least 4.75) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_seed_band0 | met on the schematic | 2.5131 GHz (at most 3.25) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_seed_oscillation | met on the schematic | 0 (at most 0) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band_current_sigma | missed on the schematic | 5.85 % (at most 1.5) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band_step | missed on the schematic | 0.528 (at most 0.4) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band15_ss | met on the schematic | 9.2336 GHz (at least 5) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.2042 GHz (at least 4.9) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.3749 GHz (at most 3.15) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_range_pick | met on the schematic | 5.3382 GHz (at most 6) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band_ratio | met on the schematic | 2.1109 (at least 2.05) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | band_settling | met on the schematic | 9.73 ns (at most 32) at ff vdd=0.665 |
+| ff_hot_low_supply | detector and pump | `pump` | reference_spur | met on the schematic | -87.18 dBc (at most -35) at ff vdd=0.665 |
+| ff_hot_low_supply | detector and pump | `pump` | static_phase | met on the schematic | 6.942 ps (at most 15) at ff vdd=0.665 |
+| ff_hot_low_supply | detector and pump | `pump` | pump_match_window | met on the schematic | 1.964 % (at most 3) at ff vdd=0.665 |
+| ff_hot_low_supply | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.323 % (at most 3) at ff vdd=0.665 |
+| ff_hot_low_supply | divider | `divider` | restart_phase_min | met on the schematic | 0.1153 ns (at least 0.1) at ff vdd=0.665 |
+| ff_hot_low_supply | divider | `divider` | restart_phase_max | met on the schematic | 0.472 ns (at most 0.5) at ff vdd=0.665 |
+| ff_hot_low_supply | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.5139 ns (at most 0.6) at ff vdd=0.665 |
+| ff_hot_low_supply | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9927 LSB (at least 0.5) at ff vdd=0.665 |
+| ff_hot_low_supply | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ff vdd=0.665 |
+| ff_hot_low_supply | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-7.2539, mean_error_fitted_below_pct=1.4167, handover_error_fitted_below_pct=1.4295, start_error_fitted_above_pct=1.5564, mean_error_fitted_above_pct=1.8627, handover_error_fitted_above_pct=1.8814, mean_error_pct=1.8627, error_pct=1.8627 |
+| ss_devices_low_passives | ring | `vco` | range_low | met on the schematic | 1.126 GHz (at most 3.25) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | range_high | met on the schematic | 6.8624 GHz (at least 4.75) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | band_overlap | met on the schematic | 52.69 % (at least 20) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | divider_at_ring_max | met on the schematic | 0 (at most 0) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | bias_jitter | met on the schematic | 1.222 ps (at most 1.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_seed_band15 | met on the schematic | 5.3601 GHz (at least 4.75) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_seed_band0 | met on the schematic | 2.1471 GHz (at most 3.25) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_seed_oscillation | met on the schematic | 0 (at most 0) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band_current_sigma | missed on the schematic | 5.89 % (at most 1.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band_step | missed on the schematic | 0.451 (at most 0.4) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band15_ss | met on the schematic | 6.8624 GHz (at least 5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.3641 GHz (at least 4.9) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.0956 GHz (at most 3.15) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_range_pick | met on the schematic | 5.533 GHz (at most 6) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band_ratio | met on the schematic | 2.4784 (at least 2.05) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | band_settling | met on the schematic | 9.21 ns (at most 32) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | detector and pump | `pump` | reference_spur | met on the schematic | -83.58 dBc (at most -35) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | detector and pump | `pump` | static_phase | met on the schematic | 5.964 ps (at most 15) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | detector and pump | `pump` | pump_match_window | met on the schematic | 1.318 % (at most 3) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.359 % (at most 3) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | divider | `divider` | restart_phase_min | met on the schematic | 0.1226 ns (at least 0.1) at ss temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | divider | `divider` | restart_phase_max | met on the schematic | 0.4785 ns (at most 0.5) at ss temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.53 ns (at most 0.6) at ss temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9911 LSB (at least 0.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-7.1303, mean_error_fitted_below_pct=0.1396, handover_error_fitted_below_pct=0.1598, start_error_fitted_above_pct=3.2954, mean_error_fitted_above_pct=0.3273, handover_error_fitted_above_pct=0.3422, mean_error_pct=0.3273, error_pct=0.3273 |
+| ff_devices_high_passives | ring | `vco` | range_low | met on the schematic | 1.6512 GHz (at most 3.25) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | range_high | met on the schematic | 9.7561 GHz (at least 4.75) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | band_overlap | met on the schematic | 48.49 % (at least 20) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | divider_at_ring_max | met on the schematic | 0 (at most 0) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | bias_jitter | met on the schematic | 0.978 ps (at most 1.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_seed_band15 | met on the schematic | 5.3028 GHz (at least 4.75) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_seed_band0 | met on the schematic | 2.1413 GHz (at most 3.25) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_seed_oscillation | met on the schematic | 0 (at most 0) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_band_current_sigma | missed on the schematic | 6.71 % (at most 1.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_band_step | missed on the schematic | 0.466 (at most 0.4) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_band15_ss | met on the schematic | 9.7561 GHz (at least 5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.5831 GHz (at least 4.9) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.1413 GHz (at most 3.15) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_range_pick | met on the schematic | 5.6008 GHz (at most 6) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_band_ratio | met on the schematic | 2.3976 (at least 2.05) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | band_settling | met on the schematic | 8.67 ns (at most 32) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | detector and pump | `pump` | reference_spur | met on the schematic | -89.4 dBc (at most -35) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | detector and pump | `pump` | static_phase | met on the schematic | 5.421 ps (at most 15) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | detector and pump | `pump` | pump_match_window | met on the schematic | 0.057 % (at most 3) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.37 % (at most 3) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | divider | `divider` | restart_phase_min | met on the schematic | 0.114 ns (at least 0.1) at ff temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | divider | `divider` | restart_phase_max | met on the schematic | 0.4713 ns (at most 0.5) at ff temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.5062 ns (at most 0.6) at ff temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9935 LSB (at least 0.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-8.9317, mean_error_fitted_below_pct=-2.1936, handover_error_fitted_below_pct=2.213, start_error_fitted_above_pct=1.6446, mean_error_fitted_above_pct=-1.9115, handover_error_fitted_above_pct=1.9211, mean_error_pct=-2.1936, error_pct=2.1936 |
