@@ -610,7 +610,9 @@ The rows below are its findings with the change made and the run that covers eac
        latch's margin, and the moved ss corner is colder still.
      - major
      - The ``fll`` bench runs its search read up to 32 cycles of integration and prints the
-       first length that clears twice three sigma of the latch; the model uses the longest.
+       first length that clears twice three sigma of the latch: 10 cycles at tt, 12 at ss and 18
+       at ff on the table's die (``signoff sim`` runs at the moved corners), so the model and the
+       logic are to use 18.
      - ``fll`` bench read length at every corner; pending: the model bench's ``relock`` row
    * - 60
      - No room was left in the 7e8 budget for the model bench, the corrector and the jitter
