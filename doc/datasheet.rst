@@ -61,7 +61,8 @@ Results
 -------
 
 All figures come from the schematic with estimated wire loads and junction areas, from the bench
-named beside each in the full CI run of 7660469, at the corners of the locked limits. The table of rows with their limits and
+named beside each in the full CI run of 8309d83, at the corners of the locked limits: tt at
+0.70 V and 25 C, ss at 0.665 V and -40 C, ff at 0.735 V and 125 C. The table of rows with their limits and
 runs is in the README, and each block's note in ``doc/notes/`` gives every figure of its bench.
 The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivity, the worst of
 the seven speed bins.
@@ -74,85 +75,80 @@ the seven speed bins.
      - ss
      - ff
      - Bench
-   * - band 0 at 0.30 VDD, band 15 at 0.70 VDD (GHz)
-     - 2.39, 6.55
-     - 2.12, 5.05
-     - 3.13, 8.98
+   * - band_range setting that the pick keeps on the nominal die
+     - 4
+     - 6
+     - 0
+     - ``vco``
+   * - band 0 of setting 0 at 0.30 VDD, band 15 of setting 7 at 0.70 VDD (GHz)
+     - 1.36, 8.28
+     - 0.87, 6.46
+     - 2.47, 10.58
      - ``vco``
    * - least overlap of adjacent bands (%)
-     - 57.2
-     - 52.3
-     - 55.8
+     - 52.6
+     - 53.2
+     - 41.3
      - ``vco``
    * - band current spread over five seeds (%)
-     - 5.84
-     - 4.90
-     - 6.34
-     - ``vco``
-   * - Kvco/N at speed bins 0 and 6, sequencer's band (MHz/V)
-     - 177, 180
-     - 168, 137
-     - 127, 186
+     - 5.70
+     - 6.56
+     - 5.66
      - ``vco``
    * - bias jitter of both ring bias paths, worst speed bin, estimate (ps)
-     - 1.10
-     - 1.01
-     - 1.26
+     - 1.07
+     - 1.00
+     - 1.12
      - ``vco``
    * - band settling after a two-band step (ns)
      - 9.0
-     - 14.5
-     - 5.8
+     - 10.1
+     - 9.3
      - ``vco``
    * - ring and band DAC power at the band of 4.75 GHz (mW)
-     - 1.86
-     - 1.51
-     - 2.46
+     - 1.78
+     - 1.64
+     - 1.95
      - ``vco``
-   * - pump code and gain near zero phase at the lock band (uA)
-     - 7, 16.3
-     - 16, 18.0
-     - 7, 21.0
-     - ``loop``
    * - static phase, worst of nominal and five seeds at three codes (ps)
-     - 4.91
-     - 4.99
-     - 4.24
+     - 5.97
+     - 7.23
+     - 6.06
      - ``pump``
    * - reference spur (dBc)
-     - -86.0
-     - -89.4
-     - -84.1
+     - -86.2
+     - -86.5
+     - -87.6
      - ``pump``
    * - FLL offset before and after the sequencer's trim, worst of five seeds (%)
      - 1.70, 0.26
-     - 1.66, 0.33
-     - 1.95, 0.17
+     - 2.55, 0.22
+     - 2.40, 0.33
      - ``fll``
    * - FLL hand-over error, mean and C1's ripple share, worst lock run (%)
-     - 0.40
-     - 0.52, above the 0.5 of its row
-     - 0.25
+     - 0.33
+     - 0.54, above the 0.5 of its row
+     - 0.33
      - ``fll``
    * - first feedback edge after a reference edge at restart, bins 0 and 6 (ns)
      - 0.117 to 0.475
      - 0.125 to 0.482
-     - 0.111 to 0.467
+     - 0.110 to 0.467
      - ``divider``
    * - first up pulse of the detector after the hand-over's release, bin 0 (ns)
      - 0.516
-     - 0.542
-     - 0.499
+     - 0.531
+     - 0.507
      - ``handover``
    * - peak-to-peak phase error, last 20 cycles of the settling run (ps)
-     - 1.34
-     - 4.59
+     - 1.51
+     - no figure (no operating point at -40 C)
      - 0.01
      - ``loop``
    * - supply power locked at 4.75 GHz, corrector not built (mW)
      - 2.13
-     - 1.76
-     - 2.84
+     - no figure
+     - 2.39
      - ``loop``, ten transistor cycles
 
 Control sequence

@@ -21,43 +21,50 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 ## Results
 
 Every figure below comes from the schematic (no layout exists), from the bench named in the
-table, in the full CI run of commit 7660469 (`signoff run signoff/pll.toml`, recorded under Using
-it). The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, the worst
+table, in the full CI run of commit 8309d83 (`signoff run signoff/pll.toml`, recorded under Using
+it), at tt (0.70 V, 25 C), ss (0.665 V, -40 C) and ff (0.735 V, 125 C). The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, the worst
 of the seven speed bins, and no random-jitter figure of the whole loop exists yet. Rows marked
-pending are missed and stand on `signoff/pending` with their reasons.
+pending are missed, or give no figure, and stand on `signoff/pending` with their reasons. At ss
+the loop bench's ten-cycle run on every block's transistors finds no operating point at -40 C,
+so its rows have no figure there. `make crossings` runs each block's shortest bench at the
+crossings of the ranges (`doc/notes/crossings.md`).
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low, band 0 at 0.30 VDD (GHz) | at most 3.25 | 2.39 | 2.12 | 3.13 | `vco` |
-| range_high, band 15 at 0.70 VDD (GHz) | at least 4.75 | 6.55 | 5.05 | 8.98 | `vco` |
-| band_overlap (%) | at least 20 | 57.2 | 52.3 | 55.8 | `vco` |
-| divider_at_ring_max (own row), miscounts | 0 | 0 | 0 | 0 | `vco` |
-| bias_jitter (own row), both bias paths, worst speed bin, estimate (ps) | at most 1.5 | 1.10 | 1.01 | 1.26 | `vco` |
-| band_settling (own row), two-band step (ns) | at most 32 | 9.0 | 14.5 | 5.8 | `vco` |
-| vco_seed_band15 (own row), band 15 at 0.60 VDD, least over five seeds (GHz) | at least 4.75 | 6.07 | 4.73, pending | 8.34 | `vco` |
-| vco_seed_band0 (own row), band 0 at 0.40 VDD, greatest over five seeds (GHz) | at most 3.25 | 2.45 | 2.25 | 3.20 | `vco` |
+| band_range setting that the pick keeps on the nominal die | | 4 | 6 | 0 | `vco` |
+| range_low, band 0 of setting 0 at 0.30 VDD (GHz) | at most 3.25 | 1.36 | 0.87 | 2.47 | `vco` |
+| range_high, band 15 of setting 7 at 0.70 VDD (GHz) | at least 4.75 | 8.28 | 6.46 | 10.58 | `vco` |
+| band_overlap, least over the eight settings (%) | at least 20 | 52.6 | 53.2 | 41.3 | `vco` |
+| vco_range_pick (own row), band 15 at mid-supply on the kept setting, nominal and seeds (GHz) | at most 6.0 | 5.62 | 5.55 | 5.59 | `vco` |
+| vco_band_ratio (own row), band 15 at 0.60 VDD over band 0 at 0.40 VDD, least over the settings | at least 2.05 at 125 C | 2.46 | 2.74 | 2.09 | `vco` |
+| divider_at_ring_max (own row), miscounts at band 15 of setting 7 at VDD and 1.1 times | 0 | 0 | 0 | 0 | `vco` |
+| bias_jitter (own row), both bias paths, worst speed bin, estimate (ps) | at most 1.5 | 1.07 | 1.00 | 1.12 | `vco` |
+| band_settling (own row), two-band step (ns) | at most 32 | 9.0 | 10.1 | 9.3 | `vco` |
+| vco_seed_band15 (own row), band 15 at 0.60 VDD on each die's setting, least over five seeds (GHz) | at least 4.75 | 5.33 | 5.27 | 5.32 | `vco` |
+| vco_seed_band0 (own row), band 0 at 0.40 VDD on each die's setting, greatest over five seeds (GHz) | at most 3.25 | 2.27 | 2.03 | 2.68 | `vco` |
 | vco_seed_oscillation (own row), seed runs with no steady ring | 0 | 0 | 0 | 0 | `vco` |
-| vco_band_current_sigma (own row), over five seeds (%) | at most 1.5 | 5.84, pending | 4.90, pending | 6.34, pending | `vco` |
-| vco_band_step (own row), largest step over a band's span | at most 0.4 | 0.428, pending | 0.477, pending | 0.442, pending | `vco` |
-| vco_band15_ss (own row), band 15 at 0.70 VDD (GHz) | at least 5.00 | 6.55 | 5.05 | 8.98 | `vco` |
-| vco_band15_check_hi (own row), band 15 at 0.60 VDD (GHz) | at least 4.90 | 6.30 | 4.88, pending | 8.64 | `vco` |
-| vco_band0_check_lo (own row), band 0 at 0.40 VDD (GHz) | at most 3.15 | 2.44 | 2.16 | 3.20, pending | `vco` |
-| static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 4.91 | 4.99 | 4.24 | `pump` |
-| reference_spur (dBc) | at most -35 | -86.0 | -89.4 | -84.1 | `pump` |
-| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.37 | 2.01, 2.33 | 0.08, 2.47 | `pump` |
-| fll_offset_before (own row), worst of five seeds at the middle code (%) | at most 30 | 1.70 | 1.66 | 1.95 | `fll`, each seed's trim run |
-| fll_offset_after (own row), worst of five seeds after the sequencer's search (%) | at most 0.5 | 0.26 | 0.33 | 0.17 | `fll`, trim through the strobed latch at 80 ps |
-| fll_lock_tt and fll_lock, mean error of the worst lock run once settled (%) | at most 2 | 0.39 | 0.51 | 0.23 | `fll`, both sides on the fitted ring at 10 ps, and at tt the slower side on transistors |
-| fll_trim_carry_min and fll_trim_carry_max (own rows), step at a carry (LSB) | 0.5 to 1.5 | 0.99 to 1.00 | 0.98 to 1.00 | 1.00 to 1.00 | `trim_bank` |
-| fll_handover_tt and fll_handover (own rows), mean error and C1's ripple share (%) | at most 0.5 | 0.39, 0.40 | 0.52, pending | 0.25 | `fll` |
-| restart_phase_min and restart_phase_max (own rows), first feedback edge after a reference edge (ns) | 0.1 to 0.5 | 0.117 to 0.475 | 0.125 to 0.482 | 0.111 to 0.467 | `divider` |
-| handover_up_pulse (own row), first up pulse after the hand-over's release, bin 0 (ns) | at most 0.6 | 0.516 | 0.542 | 0.499 | `handover` |
-| lock_start, phase error at the start (ps) | at least 100 | 120.3 | 125.4 | 119.4 | `loop`, settling run |
-| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.34 | 4.59 | 0.01 | `loop`, settling run |
-| lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| model_agreement, worst of two runs (%) | at most 20 | 16.35 | 16.96 | 15.69 | `loop`, all runs |
-| lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, settling run (late start) and ten transistor cycles (early start) |
-| power, without the corrector (mW) | at most 20 with it | 2.13 | 1.76 | 2.84 | `loop`, ten transistor cycles |
+| vco_band_current_sigma (own row), over five seeds (%) | at most 1.5 | 5.70, pending | 6.56, pending | 5.66, pending | `vco` |
+| vco_band_step (own row), largest step over a band's span on the kept setting | at most 0.4 | 0.474, pending | 0.463, pending | 0.524, pending | `vco` |
+| vco_band15_ss (own row), band 15 of setting 7 at 0.70 VDD (GHz) | at least 5.00 | 8.28 | 6.46 | 10.58 | `vco` |
+| vco_band15_check_hi (own row), band 15 at 0.60 VDD on the kept setting (GHz) | at least 4.90 | 5.85 | 5.50 | 5.54 | `vco` |
+| vco_band0_check_lo (own row), band 0 at 0.40 VDD on the kept setting (GHz) | at most 3.15 | 2.27 | 1.98 | 2.52 | `vco` |
+| static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 5.97 | 7.23 | 6.06 | `pump` |
+| reference_spur (dBc) | at most -35 | -86.2 | -86.5 | -87.6 | `pump` |
+| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.36 | 0.06, 2.70 | 1.24, 2.23 | `pump` |
+| fll_offset_before (own row), worst of five seeds at the middle code (%) | at most 30 | 1.70 | 2.55 | 2.40 | `fll`, each seed's trim run |
+| fll_offset_after (own row), worst of five seeds after the sequencer's search (%) | at most 0.5 | 0.26 | 0.22 | 0.33 | `fll`, trim through the strobed latch |
+| fll_lock_tt and fll_lock, mean error of the worst lock run once settled (%) | at most 2 | 0.33 | 0.53 | 0.32 | `fll`, both sides on the fitted ring, and at tt the slower side on transistors |
+| fll_trim_carry_min and fll_trim_carry_max (own rows), step at a carry (LSB) | 0.5 to 1.5 | 0.99 to 1.00 | 0.99 to 1.00 | 1.00 to 1.00 | `trim_bank` |
+| fll_handover_tt and fll_handover (own rows), mean error and C1's ripple share (%) | at most 0.5 | 0.33, 0.33 | 0.54, pending | 0.33 | `fll` |
+| fll_power (own row) (uW) | at most 300 | 127 | 134 | 170 | `fll` |
+| restart_phase_min and restart_phase_max (own rows), first feedback edge after a reference edge (ns) | 0.1 to 0.5 | 0.117 to 0.475 | 0.125 to 0.482 | 0.110 to 0.467 | `divider` |
+| handover_up_pulse (own row), first up pulse after the hand-over's release, bin 0 (ns) | at most 0.6 | 0.516 | 0.531 | 0.507 | `handover` |
+| lock_start, phase error at the start (ps) | at least 100 | 120.5 | no figure, pending | 126.1 | `loop`, settling run |
+| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.51 | no figure, pending | 0.01 | `loop`, settling run |
+| lock_count, miscounted cycles | 0 | 0 | no figure, pending | 0 | `loop`, ten transistor cycles |
+| model_agreement, worst of two runs (%) | at most 20 | 16.54 | no figure, pending | 14.60 | `loop`, all runs |
+| lock_correction (own row), runs of the wrong sign | 0 | 0 | no figure, pending | 0 | `loop`, settling run (late start) and ten transistor cycles (early start) |
+| power, without the corrector (mW) | at most 20 with it | 2.13 | | 2.39 | `loop`, ten transistor cycles |
 
 The ring's bias is split in two paths. The band current comes from a 16-fin PMOS at full drive
 through a chain of mirrors degenerated by resistors of one kind, is filtered by 3.5 MOhm and 7 pF
@@ -103,27 +110,27 @@ against 20%. `make lock-full` runs the whole loop on transistors at typical outs
 was not run on this design.
 
 Every bench prints the device-points that it spent (BSIM-CMG devices times time points). At about
-14 to 16 us of CPU each, the plan's budget is 7e8 for the whole `signoff run`, no ngspice run above
+18 us of CPU each, the plan's budget is 1e9 for the whole `signoff run`, no ngspice run above
 5e7, and a share for each bench.
 
-| Bench | Device-points a corner | CPU a corner (s, user and system) |
+| Bench | Device-points a corner (tt, ss, ff) | CPU a corner (s, user and system) |
 |---|---|---|
-| `vco` | 2.35e7 to 2.54e7 | 433 to 469 |
+| `vco` | 6.98e7, 8.14e7, 6.63e7 | 1,106, 1,254, 1,041 |
 | `divider` | 3.78e6 (restart) and 1.21e6 (`handover`) | not printed |
-| `pump` | 7.6e6, and as much again for the fault | 106 to 122 |
-| `fll` | 1.57e8 at tt, 1.10e8 at ss, 1.08e8 at ff | 3,085, 1,856 and 2,142 |
+| `pump` | 9.44e6, and as much again for the fault | 130 to 140 |
+| `fll` | 1.79e8, 1.63e8, 1.26e8 | 3,333, 2,766, 2,090 |
 | `trim_bank` | none (small-signal runs only) | under 1 |
-| `loop` | 4.88e7 | 749 to 823 |
+| `loop` | 4.85e7 at tt and ff; at ss it stops at its first all-transistor run | 647 and 614 |
 
-The figures of this table come from the full CI run of 7660469 under Using it, 6.54e8
-device-points in all with the fault, against the plan's 7e8. The `fll` bench is over its share of
-about 1e8 at tt and 6e7 at ss and ff (pending `fll_device_points`). At tt it spent 4.99e7 on the
-five seeds' trim by the sequencer's search at 80 ps, 2.90e7 on the search read on the ring for the
-table's worst seed, 7.28e7 on its lock runs (4.60e7 of them the transistor run from below) and
-4.8e6 on the latch; at ss and ff the trim took 4.65e7 and 4.94e7, the read 3.01e7 and 2.95e7, the
-fitted lock runs 2.87e7 and 2.43e7. The `vco` bench at ss is 1.8% over its share of 2.5e7, since
-the divider behind the ring counts a whole period before its first edge. The divider's two benches
-together spend 4.98e6 a corner against its 5e6.
+The figures of this table come from the full CI run of 8309d83 under Using it, about 8.6e8
+device-points in all with the fault, against the plan's 1e9. Two benches are over their shares
+and stand on the pending list. The `vco` bench (share 3e7) now measures every band of all eight
+`band_range` settings at the window's ends for the overlap row, and each named seed's own pick
+(`vco_device_points`). The `fll` bench (share about 1e8 at tt and 6e7 at ss and ff) spent at tt
+4.99e7 on the five seeds' trim, 4.86e7 on the search read on the ring, which now runs up to 32
+cycles of integration, 7.55e7 on its lock runs (4.78e7 of them the transistor run from below) and
+4.8e6 on the latch (`fll_device_points`). The divider's two benches together spend 4.99e6 a
+corner against its 5e6.
 
 The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, duty
 cycle, power with the corrector, and the logic's rows) wait for parts that are not built yet.
@@ -161,15 +168,14 @@ expected outcome until the pending rows are closed: compare the missed rows with
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 CI runs `.ci/run`, which calls `make test`. The last full run, on a clean clone of commit
-7660469 on this machine (8 cores, empty HOME, `CI=true`), ended SIGNOFF OPEN (exit 0) in 31
-minutes 29 seconds of wall time, with 11,956 s of user and 99 s of system CPU. Every failure was
-on the pending list, and the fault run failed `static_phase` as it must. The run is over the 30
-minutes that CI aims at: the `fll` bench at tt ends last, since its transistor lock run starts
-only after its fitted runs have settled. A first run of the same commit shared the machine's
-cores with `make fll-transistor` and its `fll` bench at tt ran out of its 40 minutes, which
-failed that sign-off (`doc/notes/ci.md`). Every ngspice run of every bench takes a core from one
-pool, so no more runs go at once than the machine has cores; `doc/notes/ci.md` gives the earlier
-runs and what still lengthens the run.
+8309d83 on this machine (8 cores, empty HOME, `CI=true`), ended SIGNOFF OPEN (exit 0) in 36
+minutes 17 seconds of wall time, with 14,768 s of user and 172 s of system CPU. Every failure was
+on the pending list, and the fault run failed `static_phase` as it must. For its first 15 minutes
+the machine also ran one `make crossings` run of the `vco` bench. The run is over the 30 minutes
+that CI aims at, as the plan expects of a budget of 1e9 device-points: the `fll` bench at tt ends
+last, since its transistor lock run starts only after its trim and read. Every ngspice run of
+every bench takes a core from one pool, so no more runs go at once than the machine has cores;
+`doc/notes/ci.md` gives the earlier runs.
 
 ## Layout
 

@@ -31,6 +31,7 @@ CPU is the user and system time of the whole run.
 | 39e347c | 32 min 0 s | 12,106 s + 100 s | 7.0e8 | SIGNOFF FAIL: `handover` at ff stopped with too small a time step |
 | 7660469 | about 47 min | not kept | not summed | SIGNOFF FAIL: `fll` at tt ran out of its 40 minutes beside `make fll-transistor` |
 | 7660469 | 31 min 29 s | 11,956 s + 99 s | 6.54e8 | SIGNOFF OPEN |
+| 8309d83 | 36 min 17 s | 14,768 s + 172 s | 8.6e8 | SIGNOFF OPEN; the corners moved to ss at -40 C and ff at 125 C, and one `make crossings` run of the `vco` bench shared the machine for the first 15 minutes |
 
 In the run of 065e603 the benches' own CPU a corner was: `fll` 1,519 to 1,554 s, `loop` 903 to
 981 s, `vco` 288 to 302 s, `pump` 124 to 133 s (and as much again for the fault), `trim_bank`
