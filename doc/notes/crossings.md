@@ -47,3 +47,10 @@ At ss and 125 C the first run of the `vco` bench stopped: band 0 of setting 0 at
 1.3 GHz there, and after the bench's 1 ns of settling its period still moved by 0.65% over the
 next cycles, against the bench's 0.5%. The bench now runs such a point once more after 4 ns,
 as its seed runs do, and the crossing was run again with that change.
+
+The first `make crossings` runs shared the machine with other long runs. The `vco` bench at every
+crossing and `trim_bank` at three of them stopped at their time limits while their runs waited
+for cores, and signoff refused the divider and hand-over decks at the crossings of the passives,
+since those decks use no resistor or capacitor that scales. The script now leaves the passive
+settings out for such decks, the `vco` bench has 60 minutes, and every bench was run again with
+the machine otherwise quiet or lightly loaded. The table holds the last run of each.

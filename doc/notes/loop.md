@@ -324,7 +324,11 @@ cold corner is the cause and not the ring's setting. From the 25 C solution as a
 solved at -40 C, which the fourth start now does (see the start of the transistor runs). That was
 on the cell netlists that the earlier run at ss had copied. The bench's later run at ss, on
 netlists rebuilt with the divider's slvt devices (902a37e), failed on all four starts, and the deck alone solved at 0 C and -20 C, each from the warmer
-solution as a nodeset, but not at -40 C from the -20 C solution. The loop rows stay open at ss. The
+solution as a nodeset, but not at -40 C from the -20 C solution. The restart deck of that run,
+with the two `div23` cells put back to lvt devices in its copy of the cells, also found no
+operating point at -40 C, both from the deck's own start and from its nodesets, so the slvt cells
+are not the cause; 2,000 Newton iterations with 200 gmin and source steps did not help either
+(runs of the deck alone with ngspice). The loop rows stay open at ss. The
 next step is to find the node that loses its operating point between -20 C and -40 C, by running
 the deck's operating point with one block at a time held at its own solution.
 
