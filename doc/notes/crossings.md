@@ -53,4 +53,4 @@ crossing and `trim_bank` at three of them stopped at their time limits while the
 for cores, and signoff refused the divider and hand-over decks at the crossings of the passives,
 since those decks use no resistor or capacitor that scales. The script now leaves the passive
 settings out for such decks, the `vco` bench has 60 minutes, and every bench was run again, each
-`vco` and `trim_bank` run with a core pool of its own. The table holds the last run of each.
+`vco` and `trim_bank` run with a core pool apart from the other benches on the machine. The table holds the last run of each.
