@@ -4,212 +4,262 @@ K {}
 V {}
 S {}
 E {}
-
-C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -360 0 0 {name=p3 lab=clk}
-C {ipin.sym} -300 -340 0 0 {name=p4 lab=p}
-C {ipin.sym} -300 -320 0 0 {name=p5 lab=m}
-C {ipin.sym} -300 -300 0 0 {name=p6 lab=rst}
-C {opin.sym} -300 -280 0 0 {name=p7 lab=fo}
-C {opin.sym} -300 -260 0 0 {name=p8 lab=mo}
-C {opin.sym} -300 -240 0 0 {name=p9 lab=mob}
-T {count flop input} -40 -300 0 0 0.3 0.3 {}
-T {x = not(q + mo p)} -40 -265 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -200 0 0 {name=N1 model=pmos_slvt l=20n nfin=2}
-T {2 fins: three in series charge x in half a cycle} 30 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=pu1}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=q}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-C {pfet.sym} 0 -40 0 0 {name=N2 model=pmos_slvt l=20n nfin=2}
-T {2 fins: three in series charge x in half a cycle} 30 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -70 0 0 {name=l5 lab=pu2}
-C {lab_pin.sym} -20 -40 0 0 {name=l6 lab=mo}
-C {lab_pin.sym} 20 -10 0 0 {name=l7 lab=pu1}
-C {lab_pin.sym} 20 -40 0 0 {name=l8 lab=vdd}
-C {pfet.sym} 0 120 0 0 {name=N3 model=pmos_slvt l=20n nfin=2}
-T {2 fins: matches the parallel device} 30 110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 90 0 0 {name=l9 lab=pu2}
-C {lab_pin.sym} -20 120 0 0 {name=l10 lab=p}
-C {lab_pin.sym} 20 150 0 0 {name=l11 lab=pu1}
-C {lab_pin.sym} 20 120 0 0 {name=l12 lab=vdd}
-C {pfet.sym} 0 280 0 0 {name=N4 model=pmos_slvt l=20n nfin=2}
-T {2 fins: in series with the data devices, next to x} 30 270 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 250 0 0 {name=l13 lab=xq}
-C {lab_pin.sym} -20 280 0 0 {name=l14 lab=clk}
-C {lab_pin.sym} 20 310 0 0 {name=l15 lab=pu2}
-C {lab_pin.sym} 20 280 0 0 {name=l16 lab=vdd}
-C {nfet.sym} 0 440 0 0 {name=N5 model=nmos_slvt l=20n nfin=1}
-T {1 fin: discharge runs a whole cycle} 30 430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 410 0 0 {name=l17 lab=xq}
-C {lab_pin.sym} -20 440 0 0 {name=l18 lab=q}
-C {lab_pin.sym} 20 470 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 20 440 0 0 {name=l20 lab=vss}
-C {nfet.sym} 0 600 0 0 {name=N6 model=nmos_slvt l=20n nfin=1}
-T {1 fin: discharge runs a whole cycle} 30 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 570 0 0 {name=l21 lab=xq}
-C {lab_pin.sym} -20 600 0 0 {name=l22 lab=mo}
-C {lab_pin.sym} 20 630 0 0 {name=l23 lab=pd1}
-C {lab_pin.sym} 20 600 0 0 {name=l24 lab=vss}
-C {nfet.sym} 0 760 0 0 {name=N7 model=nmos_slvt l=20n nfin=1}
-T {1 fin: discharge runs a whole cycle} 30 750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 730 0 0 {name=l25 lab=pd1}
-C {lab_pin.sym} -20 760 0 0 {name=l26 lab=p}
-C {lab_pin.sym} 20 790 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 20 760 0 0 {name=l28 lab=vss}
-T {count flop output q} 360 -300 0 0 0.3 0.3 {}
-C {pfet.sym} 400 -200 0 0 {name=N8 model=pmos_slvt l=20n nfin=2}
-T {2 fins: precharge within half a cycle} 430 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 -230 0 0 {name=l29 lab=yq}
-C {lab_pin.sym} 380 -200 0 0 {name=l30 lab=clk}
-C {lab_pin.sym} 420 -170 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 420 -200 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 400 -40 0 0 {name=N9 model=nmos_slvt l=20n nfin=2}
-T {2 fins: evaluate early in the high phase} 430 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 -70 0 0 {name=l33 lab=yq}
-C {lab_pin.sym} 380 -40 0 0 {name=l34 lab=xq}
-C {lab_pin.sym} 420 -10 0 0 {name=l35 lab=cq_e}
-C {lab_pin.sym} 420 -40 0 0 {name=l36 lab=vss}
-C {nfet.sym} 400 280 0 0 {name=N11 model=nmos_slvt l=20n nfin=2}
-T {2 fins: evaluate early in the high phase} 430 270 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 250 0 0 {name=l41 lab=cq_e}
-C {lab_pin.sym} 380 280 0 0 {name=l42 lab=clk}
-C {lab_pin.sym} 420 310 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 420 280 0 0 {name=l44 lab=vss}
-C {pfet.sym} 400 440 0 0 {name=N12 model=pmos_slvt l=20n nfin=2}
-T {2 fins: output rise sets the loop delay} 430 430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 410 0 0 {name=l45 lab=q}
-C {lab_pin.sym} 380 440 0 0 {name=l46 lab=yq}
-C {lab_pin.sym} 420 470 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 420 440 0 0 {name=l48 lab=vdd}
-C {nfet.sym} 400 600 0 0 {name=N13 model=nmos_slvt l=20n nfin=2}
-T {2 fins: output fall sets the loop delay} 430 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 570 0 0 {name=l49 lab=q}
-C {lab_pin.sym} 380 600 0 0 {name=l50 lab=clk}
-C {lab_pin.sym} 420 630 0 0 {name=l51 lab=cq_o}
-C {lab_pin.sym} 420 600 0 0 {name=l52 lab=vss}
-C {nfet.sym} 400 760 0 0 {name=N14 model=nmos_slvt l=20n nfin=2}
-T {2 fins: output fall sets the loop delay} 430 750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 730 0 0 {name=l53 lab=cq_o}
-C {lab_pin.sym} 380 760 0 0 {name=l54 lab=yq}
-C {lab_pin.sym} 420 790 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 420 760 0 0 {name=l56 lab=vss}
-C {nfet.sym} 400 920 0 0 {name=N15 model=nmos_slvt l=20n nfin=1}
-T {1 fin: clears the output while every clock is held low} 430 910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 890 0 0 {name=l57 lab=q}
-C {lab_pin.sym} 380 920 0 0 {name=l58 lab=rst}
-C {lab_pin.sym} 420 950 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 420 920 0 0 {name=l60 lab=vss}
-T {modulus flop input} 760 -300 0 0 0.3 0.3 {}
-T {x = not(q m)} 760 -265 0 0 0.2 0.2 {}
-C {pfet.sym} 800 -200 0 0 {name=N16 model=pmos_slvt l=20n nfin=1}
-T {1 fin: two in series charge x in half a cycle} 830 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -230 0 0 {name=l61 lab=pm1}
-C {lab_pin.sym} 780 -200 0 0 {name=l62 lab=q}
-C {lab_pin.sym} 820 -170 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 820 -200 0 0 {name=l64 lab=vdd}
-C {pfet.sym} 800 -40 0 0 {name=N17 model=pmos_slvt l=20n nfin=1}
-T {1 fin: two in series charge x in half a cycle} 830 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -70 0 0 {name=l65 lab=pm1}
-C {lab_pin.sym} 780 -40 0 0 {name=l66 lab=m}
-C {lab_pin.sym} 820 -10 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 820 -40 0 0 {name=l68 lab=vdd}
-C {pfet.sym} 800 120 0 0 {name=N18 model=pmos_slvt l=20n nfin=1}
-T {1 fin: in series with the data devices, next to x} 830 110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 90 0 0 {name=l69 lab=xm}
-C {lab_pin.sym} 780 120 0 0 {name=l70 lab=clk}
-C {lab_pin.sym} 820 150 0 0 {name=l71 lab=pm1}
-C {lab_pin.sym} 820 120 0 0 {name=l72 lab=vdd}
-C {nfet.sym} 800 280 0 0 {name=N19 model=nmos_slvt l=20n nfin=1}
-T {1 fin: discharge runs a whole cycle} 830 270 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 250 0 0 {name=l73 lab=xm}
-C {lab_pin.sym} 780 280 0 0 {name=l74 lab=q}
-C {lab_pin.sym} 820 310 0 0 {name=l75 lab=pm2}
-C {lab_pin.sym} 820 280 0 0 {name=l76 lab=vss}
-C {nfet.sym} 800 440 0 0 {name=N20 model=nmos_slvt l=20n nfin=1}
-T {1 fin: discharge runs a whole cycle} 830 430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 410 0 0 {name=l77 lab=pm2}
-C {lab_pin.sym} 780 440 0 0 {name=l78 lab=m}
-C {lab_pin.sym} 820 470 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 820 440 0 0 {name=l80 lab=vss}
-T {modulus flop output mob} 1160 -300 0 0 0.3 0.3 {}
-C {pfet.sym} 1200 -200 0 0 {name=N21 model=pmos_slvt l=20n nfin=2}
-T {2 fins: precharge within half a cycle} 1230 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 -230 0 0 {name=l81 lab=ymo}
-C {lab_pin.sym} 1180 -200 0 0 {name=l82 lab=clk}
-C {lab_pin.sym} 1220 -170 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 1220 -200 0 0 {name=l84 lab=vdd}
-C {nfet.sym} 1200 -40 0 0 {name=N22 model=nmos_slvt l=20n nfin=2}
-T {2 fins: y falls before the output stage pulls down} 1230 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 -70 0 0 {name=l85 lab=ymo}
-C {lab_pin.sym} 1180 -40 0 0 {name=l86 lab=xm}
-C {lab_pin.sym} 1220 -10 0 0 {name=l87 lab=cm_e}
-C {lab_pin.sym} 1220 -40 0 0 {name=l88 lab=vss}
-C {nfet.sym} 1200 280 0 0 {name=N24 model=nmos_slvt l=20n nfin=2}
-T {2 fins: y falls before the output stage pulls down} 1230 270 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 250 0 0 {name=l93 lab=cm_e}
-C {lab_pin.sym} 1180 280 0 0 {name=l94 lab=clk}
-C {lab_pin.sym} 1220 310 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1220 280 0 0 {name=l96 lab=vss}
-C {pfet.sym} 1200 440 0 0 {name=N25 model=pmos_slvt l=20n nfin=2}
-T {2 fins: modulus reaches the count flop within a cycle} 1230 430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 410 0 0 {name=l97 lab=mob}
-C {lab_pin.sym} 1180 440 0 0 {name=l98 lab=ymo}
-C {lab_pin.sym} 1220 470 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 1220 440 0 0 {name=l100 lab=vdd}
-C {nfet.sym} 1200 600 0 0 {name=N26 model=nmos_slvt l=20n nfin=1}
-T {1 fin: a held high output dips less at each edge} 1230 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 570 0 0 {name=l101 lab=mob}
-C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=clk}
-C {lab_pin.sym} 1220 630 0 0 {name=l103 lab=cm_o}
-C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=vss}
-C {nfet.sym} 1200 760 0 0 {name=N27 model=nmos_slvt l=20n nfin=1}
-T {1 fin: a held high output dips less at each edge} 1230 750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 730 0 0 {name=l105 lab=cm_o}
-C {lab_pin.sym} 1180 760 0 0 {name=l106 lab=ymo}
-C {lab_pin.sym} 1220 790 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 1220 760 0 0 {name=l108 lab=vss}
-C {nfet.sym} 1200 920 0 0 {name=N28 model=nmos_slvt l=20n nfin=1}
-T {1 fin: clears the output while every clock is held low} 1230 910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 890 0 0 {name=l109 lab=mob}
-C {lab_pin.sym} 1180 920 0 0 {name=l110 lab=rst}
-C {lab_pin.sym} 1220 950 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1220 920 0 0 {name=l112 lab=vss}
-T {buffers} 1560 -300 0 0 0.3 0.3 {}
-C {pfet.sym} 1600 -200 0 0 {name=N29 model=pmos_slvt l=20n nfin=1}
-T {1 fin: drives the count flop and the cell before} 1630 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 -230 0 0 {name=l113 lab=mo}
-C {lab_pin.sym} 1580 -200 0 0 {name=l114 lab=mob}
-C {lab_pin.sym} 1620 -170 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 1620 -200 0 0 {name=l116 lab=vdd}
-C {nfet.sym} 1600 -40 0 0 {name=N30 model=nmos_slvt l=20n nfin=1}
-T {1 fin: drives the count flop and the cell before} 1630 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 -70 0 0 {name=l117 lab=mo}
-C {lab_pin.sym} 1580 -40 0 0 {name=l118 lab=mob}
-C {lab_pin.sym} 1620 -10 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 1620 -40 0 0 {name=l120 lab=vss}
-C {pfet.sym} 1600 120 0 0 {name=N31 model=pmos_slvt l=20n nfin=1}
-T {1 fin: first stage of the clock buffer} 1630 110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 90 0 0 {name=l121 lab=qb}
-C {lab_pin.sym} 1580 120 0 0 {name=l122 lab=q}
-C {lab_pin.sym} 1620 150 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 1620 120 0 0 {name=l124 lab=vdd}
-C {nfet.sym} 1600 280 0 0 {name=N32 model=nmos_slvt l=20n nfin=1}
-T {1 fin: first stage of the clock buffer} 1630 270 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 250 0 0 {name=l125 lab=qb}
-C {lab_pin.sym} 1580 280 0 0 {name=l126 lab=q}
-C {lab_pin.sym} 1620 310 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 1620 280 0 0 {name=l128 lab=vss}
-C {pfet.sym} 1600 440 0 0 {name=N33 model=pmos_slvt l=20n nfin=2}
-T {2 fins: clocks two flops of the next cell} 1630 430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 410 0 0 {name=l129 lab=fo}
-C {lab_pin.sym} 1580 440 0 0 {name=l130 lab=qb}
-C {lab_pin.sym} 1620 470 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 1620 440 0 0 {name=l132 lab=vdd}
-C {nfet.sym} 1600 600 0 0 {name=N34 model=nmos_slvt l=20n nfin=2}
-T {2 fins: clocks two flops of the next cell} 1630 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 570 0 0 {name=l133 lab=fo}
-C {lab_pin.sym} 1580 600 0 0 {name=l134 lab=qb}
-C {lab_pin.sym} 1620 630 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 1620 600 0 0 {name=l136 lab=vss}
+C {iopin.sym} -40 0 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -40 540 0 1 {name=p2 lab=vss}
+C {ipin.sym} 0 140 0 0 {name=p3 lab=clk}
+C {ipin.sym} 0 200 0 0 {name=p4 lab=p}
+C {ipin.sym} 0 260 0 0 {name=p5 lab=m}
+C {ipin.sym} 0 320 0 0 {name=p6 lab=rst}
+C {opin.sym} 4320 320 0 0 {name=p7 lab=fo}
+C {opin.sym} 3580 320 0 0 {name=p8 lab=mo}
+C {opin.sym} 3250 420 0 0 {name=p9 lab=mob}
+C {pfet.sym} 300 70 2 1 {name=N1 model=pmos_slvt l=20n nfin=2}
+T {2 fins: three in series charge x in half a cycle} 345 82 0 0 0.15 0.15 {}
+C {pfet.sym} 300 170 2 1 {name=N2 model=pmos_slvt l=20n nfin=2}
+T {2 fins: three in series charge x in half a cycle} 345 182 0 0 0.15 0.15 {}
+C {pfet.sym} 560 170 2 1 {name=N3 model=pmos_slvt l=20n nfin=2}
+T {2 fins: matches the parallel device} 605 182 0 0 0.15 0.15 {}
+C {pfet.sym} 300 270 2 1 {name=N4 model=pmos_slvt l=20n nfin=2}
+T {2 fins: in series with the data devices, next to x} 345 282 0 0 0.15 0.15 {}
+C {nfet.sym} 300 370 0 0 {name=N5 model=nmos_slvt l=20n nfin=1}
+T {1 fin: discharge runs a whole cycle} 345 382 0 0 0.15 0.15 {}
+C {nfet.sym} 560 370 0 0 {name=N6 model=nmos_slvt l=20n nfin=1}
+T {1 fin: discharge runs a whole cycle} 605 382 0 0 0.15 0.15 {}
+C {nfet.sym} 560 470 0 0 {name=N7 model=nmos_slvt l=20n nfin=1}
+T {1 fin: discharge runs a whole cycle} 605 482 0 0 0.15 0.15 {}
+C {pfet.sym} 880 70 2 1 {name=N8 model=pmos_slvt l=20n nfin=2}
+T {2 fins: precharge within half a cycle} 925 82 0 0 0.15 0.15 {}
+C {nfet.sym} 880 370 0 0 {name=N9 model=nmos_slvt l=20n nfin=2}
+T {2 fins: evaluate early in the high phase} 925 382 0 0 0.15 0.15 {}
+C {nfet.sym} 880 470 0 0 {name=N11 model=nmos_slvt l=20n nfin=2}
+T {2 fins: evaluate early in the high phase} 925 482 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 70 2 1 {name=N12 model=pmos_slvt l=20n nfin=2}
+T {2 fins: output rise sets the loop delay} 1245 82 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 370 0 0 {name=N13 model=nmos_slvt l=20n nfin=2}
+T {2 fins: output fall sets the loop delay} 1245 382 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 470 0 0 {name=N14 model=nmos_slvt l=20n nfin=2}
+T {2 fins: output fall sets the loop delay} 1245 482 0 0 0.15 0.15 {}
+C {nfet.sym} 1460 370 0 0 {name=N15 model=nmos_slvt l=20n nfin=1}
+T {1 fin: clears the output while every clock is held low} 1505 382 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 70 2 1 {name=N16 model=pmos_slvt l=20n nfin=1}
+T {1 fin: two in series charge x in half a cycle} 1845 82 0 0 0.15 0.15 {}
+C {pfet.sym} 2060 70 2 1 {name=N17 model=pmos_slvt l=20n nfin=1}
+T {1 fin: two in series charge x in half a cycle} 2105 82 0 0 0.15 0.15 {}
+C {pfet.sym} 1800 170 2 1 {name=N18 model=pmos_slvt l=20n nfin=1}
+T {1 fin: in series with the data devices, next to x} 1845 182 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 370 0 0 {name=N19 model=nmos_slvt l=20n nfin=1}
+T {1 fin: discharge runs a whole cycle} 1845 382 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 470 0 0 {name=N20 model=nmos_slvt l=20n nfin=1}
+T {1 fin: discharge runs a whole cycle} 1845 482 0 0 0.15 0.15 {}
+C {pfet.sym} 2380 70 2 1 {name=N21 model=pmos_slvt l=20n nfin=2}
+T {2 fins: precharge within half a cycle} 2425 82 0 0 0.15 0.15 {}
+C {nfet.sym} 2380 370 0 0 {name=N22 model=nmos_slvt l=20n nfin=2}
+T {2 fins: y falls before the output stage pulls down} 2425 382 0 0 0.15 0.15 {}
+C {nfet.sym} 2380 470 0 0 {name=N24 model=nmos_slvt l=20n nfin=2}
+T {2 fins: y falls before the output stage pulls down} 2425 482 0 0 0.15 0.15 {}
+C {pfet.sym} 2700 70 2 1 {name=N25 model=pmos_slvt l=20n nfin=2}
+T {2 fins: modulus reaches the count flop within a cycle} 2745 82 0 0 0.15 0.15 {}
+C {nfet.sym} 2700 370 0 0 {name=N26 model=nmos_slvt l=20n nfin=1}
+T {1 fin: a held high output dips less at each edge} 2745 382 0 0 0.15 0.15 {}
+C {nfet.sym} 2700 470 0 0 {name=N27 model=nmos_slvt l=20n nfin=1}
+T {1 fin: a held high output dips less at each edge} 2745 482 0 0 0.15 0.15 {}
+C {nfet.sym} 2960 370 0 0 {name=N28 model=nmos_slvt l=20n nfin=1}
+T {1 fin: clears the output while every clock is held low} 3005 382 0 0 0.15 0.15 {}
+C {pfet.sym} 3380 70 2 1 {name=N29 model=pmos_slvt l=20n nfin=1}
+T {1 fin: drives the count flop and the cell before} 3425 82 0 0 0.15 0.15 {}
+C {nfet.sym} 3380 470 0 0 {name=N30 model=nmos_slvt l=20n nfin=1}
+T {1 fin: drives the count flop and the cell before} 3425 482 0 0 0.15 0.15 {}
+C {pfet.sym} 3860 70 2 1 {name=N31 model=pmos_slvt l=20n nfin=1}
+T {1 fin: first stage of the clock buffer} 3905 82 0 0 0.15 0.15 {}
+C {nfet.sym} 3860 470 0 0 {name=N32 model=nmos_slvt l=20n nfin=1}
+T {1 fin: first stage of the clock buffer} 3905 482 0 0 0.15 0.15 {}
+C {pfet.sym} 4120 70 2 1 {name=N33 model=pmos_slvt l=20n nfin=2}
+T {2 fins: clocks two flops of the next cell} 4165 82 0 0 0.15 0.15 {}
+C {nfet.sym} 4120 470 0 0 {name=N34 model=nmos_slvt l=20n nfin=2}
+T {2 fins: clocks two flops of the next cell} 4165 482 0 0 0.15 0.15 {}
+C {lab_pin.sym} 160 320 0 0 {name=l1 lab=q}
+C {lab_pin.sym} 280 170 0 0 {name=l2 lab=mo}
+C {lab_pin.sym} 540 370 0 0 {name=l3 lab=mo}
+C {lab_pin.sym} 540 170 0 0 {name=l4 lab=p}
+C {lab_pin.sym} 540 470 0 0 {name=l5 lab=p}
+C {lab_pin.sym} 280 270 0 0 {name=l6 lab=clk}
+C {lab_pin.sym} 860 70 0 0 {name=l7 lab=clk}
+C {lab_pin.sym} 860 470 0 0 {name=l8 lab=clk}
+C {lab_pin.sym} 1180 370 0 0 {name=l9 lab=clk}
+C {lab_pin.sym} 1440 370 0 0 {name=l10 lab=rst}
+C {lab_pin.sym} 1660 250 0 1 {name=l11 lab=q}
+C {lab_pin.sym} 2040 70 0 0 {name=l12 lab=m}
+C {lab_pin.sym} 1780 470 0 0 {name=l13 lab=m}
+C {lab_pin.sym} 1780 170 0 0 {name=l14 lab=clk}
+C {lab_pin.sym} 2360 70 0 0 {name=l15 lab=clk}
+C {lab_pin.sym} 2360 470 0 0 {name=l16 lab=clk}
+C {lab_pin.sym} 2680 370 0 0 {name=l17 lab=clk}
+C {lab_pin.sym} 2940 370 0 0 {name=l18 lab=rst}
+C {lab_pin.sym} 3800 320 0 0 {name=l19 lab=q}
+C {lab_pin.sym} 320 70 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 320 170 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 580 170 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 320 270 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 320 370 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 580 370 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 580 470 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 900 70 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 900 370 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 900 470 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 1220 70 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 1220 370 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1220 470 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 1480 370 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1820 70 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 2080 70 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1820 170 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 1820 370 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 1820 470 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 2400 70 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 2400 370 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 2400 470 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 2720 70 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 2720 370 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 2720 470 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 2980 370 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 3400 70 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 3400 470 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 3880 70 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 3880 470 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 4140 70 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 4140 470 0 1 {name=l51 lab=vss}
+T {count flop input} 160 -130 0 0 0.3 0.3 {}
+T {x = not(q + mo p)} 160 -90 0 0 0.2 0.2 {}
+T {count flop output q} 740 -130 0 0 0.3 0.3 {}
+T {modulus flop input} 1660 -130 0 0 0.3 0.3 {}
+T {x = not(q m)} 1660 -90 0 0 0.2 0.2 {}
+T {modulus flop output mob} 2240 -130 0 0 0.3 0.3 {}
+T {buffers} 3240 -130 0 0 0.3 0.3 {}
+N 320 40 320 0 {}
+N 320 100 320 120 {}
+N 320 120 320 140 {}
+N 320 120 580 120 {}
+N 580 120 580 140 {}
+N 320 200 320 220 {}
+N 320 220 320 240 {}
+N 580 200 580 220 {}
+N 580 220 320 220 {}
+N 320 300 320 320 {}
+N 320 320 320 340 {}
+N 320 320 580 320 {}
+N 580 320 580 340 {}
+N 580 400 580 440 {}
+N 320 400 320 540 {}
+N 580 500 580 540 {}
+N 220 70 220 320 {}
+N 220 320 220 370 {}
+N 220 70 280 70 {}
+N 220 370 280 370 {}
+N 160 320 220 320 {}
+N 900 40 900 0 {}
+N 900 100 900 320 {}
+N 900 320 900 340 {}
+N 900 400 900 440 {}
+N 900 500 900 540 {}
+N 580 320 820 320 {}
+N 820 320 820 370 {}
+N 820 370 860 370 {}
+N 1220 40 1220 0 {}
+N 1220 100 1220 320 {}
+N 1220 320 1220 340 {}
+N 1220 400 1220 440 {}
+N 1220 500 1220 540 {}
+N 1120 70 1120 320 {}
+N 1120 320 1120 470 {}
+N 1120 70 1180 70 {}
+N 1120 470 1180 470 {}
+N 1220 320 1480 320 {}
+N 1480 320 1480 340 {}
+N 1480 400 1480 540 {}
+N 900 320 1120 320 {}
+N 1820 40 1820 0 {}
+N 2080 40 2080 0 {}
+N 1820 100 1820 120 {}
+N 1820 120 1820 140 {}
+N 2080 100 2080 120 {}
+N 2080 120 1820 120 {}
+N 1820 200 1820 320 {}
+N 1820 320 1820 340 {}
+N 1820 400 1820 440 {}
+N 1820 500 1820 540 {}
+N 1720 70 1720 320 {}
+N 1720 320 1720 370 {}
+N 1720 70 1780 70 {}
+N 1720 370 1780 370 {}
+N 1480 320 1660 320 {}
+N 1660 320 1720 320 {}
+N 1660 320 1660 250 {}
+N 2400 40 2400 0 {}
+N 2400 100 2400 320 {}
+N 2400 320 2400 340 {}
+N 2400 400 2400 440 {}
+N 2400 500 2400 540 {}
+N 1820 320 2320 320 {}
+N 2320 320 2320 370 {}
+N 2320 370 2360 370 {}
+N 2720 40 2720 0 {}
+N 2720 100 2720 320 {}
+N 2720 320 2720 340 {}
+N 2720 400 2720 440 {}
+N 2720 500 2720 540 {}
+N 2620 70 2620 320 {}
+N 2620 320 2620 470 {}
+N 2620 70 2680 70 {}
+N 2620 470 2680 470 {}
+N 2720 320 2980 320 {}
+N 2980 320 2980 340 {}
+N 2980 400 2980 540 {}
+N 2400 320 2620 320 {}
+N 3400 40 3400 0 {}
+N 3400 500 3400 540 {}
+N 3400 100 3400 320 {}
+N 3400 320 3400 440 {}
+N 3360 70 3360 320 {}
+N 3360 320 3360 470 {}
+N 2980 320 3220 320 {}
+N 3220 320 3360 320 {}
+N 3220 320 3220 420 {}
+N 3220 420 3250 420 {}
+N 3400 320 3580 320 {}
+N 3880 40 3880 0 {}
+N 3880 500 3880 540 {}
+N 3880 100 3880 320 {}
+N 3880 320 3880 440 {}
+N 3840 70 3840 320 {}
+N 3840 320 3840 470 {}
+N 3800 320 3840 320 {}
+N 4140 40 4140 0 {}
+N 4140 500 4140 540 {}
+N 4140 100 4140 320 {}
+N 4140 320 4140 440 {}
+N 4100 70 4100 320 {}
+N 4100 320 4100 470 {}
+N 3880 320 4100 320 {}
+N 4140 320 4320 320 {}
+N -40 0 320 0 {}
+N 320 0 900 0 {}
+N 900 0 1220 0 {}
+N 1220 0 1820 0 {}
+N 1820 0 2080 0 {}
+N 2080 0 2400 0 {}
+N 2400 0 2720 0 {}
+N 2720 0 3400 0 {}
+N 3400 0 3880 0 {}
+N 3880 0 4140 0 {}
+N -40 540 320 540 {}
+N 320 540 580 540 {}
+N 580 540 900 540 {}
+N 900 540 1220 540 {}
+N 1220 540 1480 540 {}
+N 1480 540 1820 540 {}
+N 1820 540 2400 540 {}
+N 2400 540 2720 540 {}
+N 2720 540 2980 540 {}
+N 2980 540 3400 540 {}
+N 3400 540 3880 540 {}
+N 3880 540 4140 540 {}

@@ -4,237 +4,298 @@ K {}
 V {}
 S {}
 E {}
-
-C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -360 0 0 {name=p3 lab=clk}
-C {ipin.sym} -300 -340 0 0 {name=p4 lab=p}
-C {ipin.sym} -300 -320 0 0 {name=p5 lab=mb}
-C {ipin.sym} -300 -300 0 0 {name=p6 lab=rst}
-C {ipin.sym} -300 -280 0 0 {name=p7 lab=rstb}
-C {opin.sym} -300 -260 0 0 {name=p8 lab=fo}
-C {opin.sym} -300 -240 0 0 {name=p9 lab=mo}
-C {opin.sym} -300 -220 0 0 {name=p10 lab=mob}
-T {count flop input} -40 -300 0 0 0.3 0.3 {}
-T {x = not(qb (mob + pb))} -40 -265 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -200 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 30 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=pu1}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=qb}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-C {pfet.sym} 0 -40 0 0 {name=N2 model=pmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 30 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -70 0 0 {name=l5 lab=pu2}
-C {lab_pin.sym} -20 -40 0 0 {name=l6 lab=mob}
-C {lab_pin.sym} 20 -10 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 20 -40 0 0 {name=l8 lab=vdd}
-C {pfet.sym} 0 120 0 0 {name=N3 model=pmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 30 110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 90 0 0 {name=l9 lab=pu1}
-C {lab_pin.sym} -20 120 0 0 {name=l10 lab=pb}
-C {lab_pin.sym} 20 150 0 0 {name=l11 lab=pu2}
-C {lab_pin.sym} 20 120 0 0 {name=l12 lab=vdd}
-C {pfet.sym} 0 280 0 0 {name=N4 model=pmos_lvt l=20n nfin=1}
-T {1 fin: in series with the data devices, next to x} 30 270 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 250 0 0 {name=l13 lab=xq}
-C {lab_pin.sym} -20 280 0 0 {name=l14 lab=clk}
-C {lab_pin.sym} 20 310 0 0 {name=l15 lab=pu1}
-C {lab_pin.sym} 20 280 0 0 {name=l16 lab=vdd}
-C {nfet.sym} 0 440 0 0 {name=N5 model=nmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 30 430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 410 0 0 {name=l17 lab=xq}
-C {lab_pin.sym} -20 440 0 0 {name=l18 lab=qb}
-C {lab_pin.sym} 20 470 0 0 {name=l19 lab=pd1}
-C {lab_pin.sym} 20 440 0 0 {name=l20 lab=vss}
-C {nfet.sym} 0 600 0 0 {name=N6 model=nmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 30 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 570 0 0 {name=l21 lab=pd1}
-C {lab_pin.sym} -20 600 0 0 {name=l22 lab=mob}
-C {lab_pin.sym} 20 630 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l24 lab=vss}
-C {nfet.sym} 0 760 0 0 {name=N7 model=nmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 30 750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 730 0 0 {name=l25 lab=pd1}
-C {lab_pin.sym} -20 760 0 0 {name=l26 lab=pb}
-C {lab_pin.sym} 20 790 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 20 760 0 0 {name=l28 lab=vss}
-T {count flop output qb} 360 -300 0 0 0.3 0.3 {}
-C {pfet.sym} 400 -200 0 0 {name=N8 model=pmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 430 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 -230 0 0 {name=l29 lab=yq}
-C {lab_pin.sym} 380 -200 0 0 {name=l30 lab=clk}
-C {lab_pin.sym} 420 -170 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 420 -200 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 400 -40 0 0 {name=N9 model=nmos_lvt l=20n nfin=2}
-T {2 fins: y falls before the output stage pulls down} 430 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 -70 0 0 {name=l33 lab=yq}
-C {lab_pin.sym} 380 -40 0 0 {name=l34 lab=xq}
-C {lab_pin.sym} 420 -10 0 0 {name=l35 lab=cq_e}
-C {lab_pin.sym} 420 -40 0 0 {name=l36 lab=vss}
-C {nfet.sym} 400 120 0 0 {name=N10 model=nmos_lvt l=20n nfin=1}
-T {1 fin: pulls y low only with the clock high} 430 110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 90 0 0 {name=l37 lab=yq}
-C {lab_pin.sym} 380 120 0 0 {name=l38 lab=rst}
-C {lab_pin.sym} 420 150 0 0 {name=l39 lab=cq_e}
-C {lab_pin.sym} 420 120 0 0 {name=l40 lab=vss}
-C {nfet.sym} 400 280 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
-T {2 fins: y falls before the output stage pulls down} 430 270 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 250 0 0 {name=l41 lab=cq_e}
-C {lab_pin.sym} 380 280 0 0 {name=l42 lab=clk}
-C {lab_pin.sym} 420 310 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 420 280 0 0 {name=l44 lab=vss}
-C {pfet.sym} 400 440 0 0 {name=N12 model=pmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 430 430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 410 0 0 {name=l45 lab=qb}
-C {lab_pin.sym} 380 440 0 0 {name=l46 lab=yq}
-C {lab_pin.sym} 420 470 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 420 440 0 0 {name=l48 lab=vdd}
-C {nfet.sym} 400 600 0 0 {name=N13 model=nmos_lvt l=20n nfin=1}
-T {1 fin: a held high output dips less at each edge} 430 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 570 0 0 {name=l49 lab=qb}
-C {lab_pin.sym} 380 600 0 0 {name=l50 lab=clk}
-C {lab_pin.sym} 420 630 0 0 {name=l51 lab=cq_o}
-C {lab_pin.sym} 420 600 0 0 {name=l52 lab=vss}
-C {nfet.sym} 400 760 0 0 {name=N14 model=nmos_lvt l=20n nfin=1}
-T {1 fin: a held high output dips less at each edge} 430 750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 730 0 0 {name=l53 lab=cq_o}
-C {lab_pin.sym} 380 760 0 0 {name=l54 lab=yq}
-C {lab_pin.sym} 420 790 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 420 760 0 0 {name=l56 lab=vss}
-C {pfet.sym} 400 920 0 0 {name=N15 model=pmos_lvt l=20n nfin=1}
-T {1 fin: sets the output while the clock is low} 430 910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 890 0 0 {name=l57 lab=qb}
-C {lab_pin.sym} 380 920 0 0 {name=l58 lab=rstb}
-C {lab_pin.sym} 420 950 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 420 920 0 0 {name=l60 lab=vdd}
-T {modulus flop input} 760 -300 0 0 0.3 0.3 {}
-T {x = not(qb + mb)} 760 -265 0 0 0.2 0.2 {}
-C {pfet.sym} 800 -200 0 0 {name=N16 model=pmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 830 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -230 0 0 {name=l61 lab=pm1}
-C {lab_pin.sym} 780 -200 0 0 {name=l62 lab=qb}
-C {lab_pin.sym} 820 -170 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 820 -200 0 0 {name=l64 lab=vdd}
-C {pfet.sym} 800 -40 0 0 {name=N17 model=pmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 830 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -70 0 0 {name=l65 lab=pm2}
-C {lab_pin.sym} 780 -40 0 0 {name=l66 lab=mb}
-C {lab_pin.sym} 820 -10 0 0 {name=l67 lab=pm1}
-C {lab_pin.sym} 820 -40 0 0 {name=l68 lab=vdd}
-C {pfet.sym} 800 120 0 0 {name=N18 model=pmos_lvt l=20n nfin=1}
-T {1 fin: in series with the data devices, next to x} 830 110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 90 0 0 {name=l69 lab=xm}
-C {lab_pin.sym} 780 120 0 0 {name=l70 lab=clk}
-C {lab_pin.sym} 820 150 0 0 {name=l71 lab=pm2}
-C {lab_pin.sym} 820 120 0 0 {name=l72 lab=vdd}
-C {nfet.sym} 800 280 0 0 {name=N19 model=nmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 830 270 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 250 0 0 {name=l73 lab=xm}
-C {lab_pin.sym} 780 280 0 0 {name=l74 lab=qb}
-C {lab_pin.sym} 820 310 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 820 280 0 0 {name=l76 lab=vss}
-C {nfet.sym} 800 440 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 830 430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 410 0 0 {name=l77 lab=xm}
-C {lab_pin.sym} 780 440 0 0 {name=l78 lab=mb}
-C {lab_pin.sym} 820 470 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 820 440 0 0 {name=l80 lab=vss}
-T {modulus flop output mo} 1160 -300 0 0 0.3 0.3 {}
-C {pfet.sym} 1200 -200 0 0 {name=N21 model=pmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 1230 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 -230 0 0 {name=l81 lab=ymo}
-C {lab_pin.sym} 1180 -200 0 0 {name=l82 lab=clk}
-C {lab_pin.sym} 1220 -170 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 1220 -200 0 0 {name=l84 lab=vdd}
-C {nfet.sym} 1200 -40 0 0 {name=N22 model=nmos_lvt l=20n nfin=2}
-T {2 fins: y falls before the output stage pulls down} 1230 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 -70 0 0 {name=l85 lab=ymo}
-C {lab_pin.sym} 1180 -40 0 0 {name=l86 lab=xm}
-C {lab_pin.sym} 1220 -10 0 0 {name=l87 lab=cm_e}
-C {lab_pin.sym} 1220 -40 0 0 {name=l88 lab=vss}
-C {nfet.sym} 1200 120 0 0 {name=N23 model=nmos_lvt l=20n nfin=1}
-T {1 fin: pulls y low only with the clock high} 1230 110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 90 0 0 {name=l89 lab=ymo}
-C {lab_pin.sym} 1180 120 0 0 {name=l90 lab=rst}
-C {lab_pin.sym} 1220 150 0 0 {name=l91 lab=cm_e}
-C {lab_pin.sym} 1220 120 0 0 {name=l92 lab=vss}
-C {nfet.sym} 1200 280 0 0 {name=N24 model=nmos_lvt l=20n nfin=2}
-T {2 fins: y falls before the output stage pulls down} 1230 270 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 250 0 0 {name=l93 lab=cm_e}
-C {lab_pin.sym} 1180 280 0 0 {name=l94 lab=clk}
-C {lab_pin.sym} 1220 310 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1220 280 0 0 {name=l96 lab=vss}
-C {pfet.sym} 1200 440 0 0 {name=N25 model=pmos_lvt l=20n nfin=1}
-T {1 fin: a quarter of the clock rate or less} 1230 430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 410 0 0 {name=l97 lab=modulus}
-C {lab_pin.sym} 1180 440 0 0 {name=l98 lab=ymo}
-C {lab_pin.sym} 1220 470 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} 1220 440 0 0 {name=l100 lab=vdd}
-C {nfet.sym} 1200 600 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
-T {1 fin: a held high output dips less at each edge} 1230 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 570 0 0 {name=l101 lab=modulus}
-C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=clk}
-C {lab_pin.sym} 1220 630 0 0 {name=l103 lab=cm_o}
-C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=vss}
-C {nfet.sym} 1200 760 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
-T {1 fin: a held high output dips less at each edge} 1230 750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 730 0 0 {name=l105 lab=cm_o}
-C {lab_pin.sym} 1180 760 0 0 {name=l106 lab=ymo}
-C {lab_pin.sym} 1220 790 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 1220 760 0 0 {name=l108 lab=vss}
-C {pfet.sym} 1200 920 0 0 {name=N28 model=pmos_lvt l=20n nfin=1}
-T {1 fin: sets the output while the clock is low} 1230 910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 890 0 0 {name=l109 lab=modulus}
-C {lab_pin.sym} 1180 920 0 0 {name=l110 lab=rstb}
-C {lab_pin.sym} 1220 950 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 1220 920 0 0 {name=l112 lab=vdd}
-T {buffers} 1560 -300 0 0 0.3 0.3 {}
-C {pfet.sym} 1600 -200 0 0 {name=N29 model=pmos_lvt l=20n nfin=1}
-T {1 fin: local load only} 1630 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 -230 0 0 {name=l113 lab=mob}
-C {lab_pin.sym} 1580 -200 0 0 {name=l114 lab=modulus}
-C {lab_pin.sym} 1620 -170 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 1620 -200 0 0 {name=l116 lab=vdd}
-C {nfet.sym} 1600 -40 0 0 {name=N30 model=nmos_lvt l=20n nfin=1}
-T {1 fin: local load only} 1630 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 -70 0 0 {name=l117 lab=mob}
-C {lab_pin.sym} 1580 -40 0 0 {name=l118 lab=modulus}
-C {lab_pin.sym} 1620 -10 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 1620 -40 0 0 {name=l120 lab=vss}
-C {pfet.sym} 1600 120 0 0 {name=N31 model=pmos_lvt l=20n nfin=1}
-T {1 fin: local load only} 1630 110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 90 0 0 {name=l121 lab=mo}
-C {lab_pin.sym} 1580 120 0 0 {name=l122 lab=mob}
-C {lab_pin.sym} 1620 150 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 1620 120 0 0 {name=l124 lab=vdd}
-C {nfet.sym} 1600 280 0 0 {name=N32 model=nmos_lvt l=20n nfin=1}
-T {1 fin: local load only} 1630 270 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 250 0 0 {name=l125 lab=mo}
-C {lab_pin.sym} 1580 280 0 0 {name=l126 lab=mob}
-C {lab_pin.sym} 1620 310 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 1620 280 0 0 {name=l128 lab=vss}
-C {pfet.sym} 1600 440 0 0 {name=N33 model=pmos_lvt l=20n nfin=1}
-T {1 fin: static ratio bit} 1630 430 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 410 0 0 {name=l129 lab=pb}
-C {lab_pin.sym} 1580 440 0 0 {name=l130 lab=p}
-C {lab_pin.sym} 1620 470 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 1620 440 0 0 {name=l132 lab=vdd}
-C {nfet.sym} 1600 600 0 0 {name=N34 model=nmos_lvt l=20n nfin=1}
-T {1 fin: static ratio bit} 1630 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 570 0 0 {name=l133 lab=pb}
-C {lab_pin.sym} 1580 600 0 0 {name=l134 lab=p}
-C {lab_pin.sym} 1620 630 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 1620 600 0 0 {name=l136 lab=vss}
-C {pfet.sym} 1600 760 0 0 {name=N35 model=pmos_lvt l=20n nfin=1}
-T {1 fin: next cell runs at half this rate} 1630 750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 730 0 0 {name=l137 lab=fo}
-C {lab_pin.sym} 1580 760 0 0 {name=l138 lab=qb}
-C {lab_pin.sym} 1620 790 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 1620 760 0 0 {name=l140 lab=vdd}
-C {nfet.sym} 1600 920 0 0 {name=N36 model=nmos_lvt l=20n nfin=1}
-T {1 fin: next cell runs at half this rate} 1630 910 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1620 890 0 0 {name=l141 lab=fo}
-C {lab_pin.sym} 1580 920 0 0 {name=l142 lab=qb}
-C {lab_pin.sym} 1620 950 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 1620 920 0 0 {name=l144 lab=vss}
+C {iopin.sym} -340 0 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -340 540 0 1 {name=p2 lab=vss}
+C {ipin.sym} -300 120 0 0 {name=p3 lab=clk}
+C {ipin.sym} -100 320 0 0 {name=p4 lab=p}
+C {ipin.sym} -300 180 0 0 {name=p5 lab=mb}
+C {ipin.sym} -300 240 0 0 {name=p6 lab=rst}
+C {ipin.sym} -300 300 0 0 {name=p7 lab=rstb}
+C {opin.sym} 4980 320 0 0 {name=p8 lab=fo}
+C {opin.sym} 4500 320 0 0 {name=p9 lab=mo}
+C {opin.sym} 4150 420 0 0 {name=p10 lab=mob}
+C {pfet.sym} 520 70 2 1 {name=N1 model=pmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 565 82 0 0 0.15 0.15 {}
+C {pfet.sym} 780 70 2 1 {name=N2 model=pmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 825 82 0 0 0.15 0.15 {}
+C {pfet.sym} 780 170 2 1 {name=N3 model=pmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 825 182 0 0 0.15 0.15 {}
+C {pfet.sym} 520 270 2 1 {name=N4 model=pmos_lvt l=20n nfin=1}
+T {1 fin: in series with the data devices, next to x} 565 282 0 0 0.15 0.15 {}
+C {nfet.sym} 520 370 0 0 {name=N5 model=nmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 565 382 0 0 0.15 0.15 {}
+C {nfet.sym} 520 470 0 0 {name=N6 model=nmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 565 482 0 0 0.15 0.15 {}
+C {nfet.sym} 780 470 0 0 {name=N7 model=nmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 825 482 0 0 0.15 0.15 {}
+C {pfet.sym} 1100 70 2 1 {name=N8 model=pmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 1145 82 0 0 0.15 0.15 {}
+C {nfet.sym} 1100 370 0 0 {name=N9 model=nmos_lvt l=20n nfin=2}
+T {2 fins: y falls before the output stage pulls down} 1145 382 0 0 0.15 0.15 {}
+C {nfet.sym} 1360 370 0 0 {name=N10 model=nmos_lvt l=20n nfin=1}
+T {1 fin: pulls y low only with the clock high} 1405 382 0 0 0.15 0.15 {}
+C {nfet.sym} 1100 470 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
+T {2 fins: y falls before the output stage pulls down} 1145 482 0 0 0.15 0.15 {}
+C {pfet.sym} 1680 70 2 1 {name=N12 model=pmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 1725 82 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 370 0 0 {name=N13 model=nmos_lvt l=20n nfin=1}
+T {1 fin: a held high output dips less at each edge} 1725 382 0 0 0.15 0.15 {}
+C {nfet.sym} 1680 470 0 0 {name=N14 model=nmos_lvt l=20n nfin=1}
+T {1 fin: a held high output dips less at each edge} 1725 482 0 0 0.15 0.15 {}
+C {pfet.sym} 1940 70 2 1 {name=N15 model=pmos_lvt l=20n nfin=1}
+T {1 fin: sets the output while the clock is low} 1985 82 0 0 0.15 0.15 {}
+C {pfet.sym} 2280 70 2 1 {name=N16 model=pmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 2325 82 0 0 0.15 0.15 {}
+C {pfet.sym} 2280 170 2 1 {name=N17 model=pmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 2325 182 0 0 0.15 0.15 {}
+C {pfet.sym} 2280 270 2 1 {name=N18 model=pmos_lvt l=20n nfin=1}
+T {1 fin: in series with the data devices, next to x} 2325 282 0 0 0.15 0.15 {}
+C {nfet.sym} 2280 370 0 0 {name=N19 model=nmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 2325 382 0 0 0.15 0.15 {}
+C {nfet.sym} 2540 370 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 2585 382 0 0 0.15 0.15 {}
+C {pfet.sym} 2860 70 2 1 {name=N21 model=pmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 2905 82 0 0 0.15 0.15 {}
+C {nfet.sym} 2860 370 0 0 {name=N22 model=nmos_lvt l=20n nfin=2}
+T {2 fins: y falls before the output stage pulls down} 2905 382 0 0 0.15 0.15 {}
+C {nfet.sym} 3120 370 0 0 {name=N23 model=nmos_lvt l=20n nfin=1}
+T {1 fin: pulls y low only with the clock high} 3165 382 0 0 0.15 0.15 {}
+C {nfet.sym} 2860 470 0 0 {name=N24 model=nmos_lvt l=20n nfin=2}
+T {2 fins: y falls before the output stage pulls down} 2905 482 0 0 0.15 0.15 {}
+C {pfet.sym} 3440 70 2 1 {name=N25 model=pmos_lvt l=20n nfin=1}
+T {1 fin: a quarter of the clock rate or less} 3485 82 0 0 0.15 0.15 {}
+C {nfet.sym} 3440 370 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
+T {1 fin: a held high output dips less at each edge} 3485 382 0 0 0.15 0.15 {}
+C {nfet.sym} 3440 470 0 0 {name=N27 model=nmos_lvt l=20n nfin=1}
+T {1 fin: a held high output dips less at each edge} 3485 482 0 0 0.15 0.15 {}
+C {pfet.sym} 3700 70 2 1 {name=N28 model=pmos_lvt l=20n nfin=1}
+T {1 fin: sets the output while the clock is low} 3745 82 0 0 0.15 0.15 {}
+C {pfet.sym} 4040 70 2 1 {name=N29 model=pmos_lvt l=20n nfin=1}
+T {1 fin: local load only} 4085 82 0 0 0.15 0.15 {}
+C {nfet.sym} 4040 470 0 0 {name=N30 model=nmos_lvt l=20n nfin=1}
+T {1 fin: local load only} 4085 482 0 0 0.15 0.15 {}
+C {pfet.sym} 4300 70 2 1 {name=N31 model=pmos_lvt l=20n nfin=1}
+T {1 fin: local load only} 4345 82 0 0 0.15 0.15 {}
+C {nfet.sym} 4300 470 0 0 {name=N32 model=nmos_lvt l=20n nfin=1}
+T {1 fin: local load only} 4345 482 0 0 0.15 0.15 {}
+C {pfet.sym} 0 70 2 1 {name=N33 model=pmos_lvt l=20n nfin=1}
+T {1 fin: static ratio bit} 45 82 0 0 0.15 0.15 {}
+C {nfet.sym} 0 470 0 0 {name=N34 model=nmos_lvt l=20n nfin=1}
+T {1 fin: static ratio bit} 45 482 0 0 0.15 0.15 {}
+C {pfet.sym} 4780 70 2 1 {name=N35 model=pmos_lvt l=20n nfin=1}
+T {1 fin: next cell runs at half this rate} 4825 82 0 0 0.15 0.15 {}
+C {nfet.sym} 4780 470 0 0 {name=N36 model=nmos_lvt l=20n nfin=1}
+T {1 fin: next cell runs at half this rate} 4825 482 0 0 0.15 0.15 {}
+C {lab_pin.sym} 100 320 0 1 {name=l1 lab=pb}
+C {lab_pin.sym} 380 320 0 0 {name=l2 lab=qb}
+C {lab_pin.sym} 760 70 0 0 {name=l3 lab=mob}
+C {lab_pin.sym} 500 470 0 0 {name=l4 lab=mob}
+C {lab_pin.sym} 760 170 0 0 {name=l5 lab=pb}
+C {lab_pin.sym} 760 470 0 0 {name=l6 lab=pb}
+C {lab_pin.sym} 500 270 0 0 {name=l7 lab=clk}
+C {lab_pin.sym} 1080 70 0 0 {name=l8 lab=clk}
+C {lab_pin.sym} 1080 470 0 0 {name=l9 lab=clk}
+C {lab_pin.sym} 1340 370 0 0 {name=l10 lab=rst}
+C {lab_pin.sym} 1660 370 0 0 {name=l11 lab=clk}
+C {lab_pin.sym} 1920 70 0 0 {name=l12 lab=rstb}
+C {lab_pin.sym} 2140 250 0 1 {name=l13 lab=qb}
+C {lab_pin.sym} 2260 170 0 0 {name=l14 lab=mb}
+C {lab_pin.sym} 2520 370 0 0 {name=l15 lab=mb}
+C {lab_pin.sym} 2260 270 0 0 {name=l16 lab=clk}
+C {lab_pin.sym} 2840 70 0 0 {name=l17 lab=clk}
+C {lab_pin.sym} 2840 470 0 0 {name=l18 lab=clk}
+C {lab_pin.sym} 3100 370 0 0 {name=l19 lab=rst}
+C {lab_pin.sym} 3420 370 0 0 {name=l20 lab=clk}
+C {lab_pin.sym} 3680 70 0 0 {name=l21 lab=rstb}
+C {lab_pin.sym} 4720 320 0 0 {name=l22 lab=qb}
+C {lab_pin.sym} 20 70 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 20 470 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 540 70 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 800 70 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 800 170 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 540 270 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 540 370 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 540 470 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 800 470 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1120 70 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 1120 370 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1120 470 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 1380 370 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1700 70 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 1700 370 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 1700 470 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1960 70 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 2300 70 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 2300 170 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 2300 270 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 2300 370 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 2560 370 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 2880 70 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 2880 370 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 2880 470 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 3140 370 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 3460 70 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 3460 370 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 3460 470 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 3720 70 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 4060 70 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 4060 470 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 4320 70 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 4320 470 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 4800 70 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 4800 470 0 1 {name=l58 lab=vss}
+T {ratio bit} -140 -130 0 0 0.3 0.3 {}
+T {count flop input} 380 -130 0 0 0.3 0.3 {}
+T {x = not(qb (mob + pb))} 380 -90 0 0 0.2 0.2 {}
+T {count flop output qb} 960 -130 0 0 0.3 0.3 {}
+T {modulus flop input} 2140 -130 0 0 0.3 0.3 {}
+T {x = not(qb + mb)} 2140 -90 0 0 0.2 0.2 {}
+T {modulus flop output mo} 2720 -130 0 0 0.3 0.3 {}
+T {buffers} 3900 -130 0 0 0.3 0.3 {}
+N 20 40 20 0 {}
+N 20 500 20 540 {}
+N 20 100 20 320 {}
+N 20 320 20 440 {}
+N -20 70 -20 320 {}
+N -20 320 -20 470 {}
+N -100 320 -20 320 {}
+N 20 320 100 320 {}
+N 540 40 540 0 {}
+N 800 40 800 0 {}
+N 800 100 800 140 {}
+N 540 100 540 220 {}
+N 540 220 540 240 {}
+N 800 200 800 220 {}
+N 800 220 540 220 {}
+N 540 300 540 320 {}
+N 540 320 540 340 {}
+N 540 400 540 420 {}
+N 540 420 540 440 {}
+N 540 420 800 420 {}
+N 800 420 800 440 {}
+N 540 500 540 540 {}
+N 800 500 800 540 {}
+N 440 70 440 320 {}
+N 440 320 440 370 {}
+N 440 70 500 70 {}
+N 440 370 500 370 {}
+N 380 320 440 320 {}
+N 1120 40 1120 0 {}
+N 1120 100 1120 320 {}
+N 1120 320 1120 340 {}
+N 1120 400 1120 420 {}
+N 1120 420 1120 440 {}
+N 1120 500 1120 540 {}
+N 1120 320 1380 320 {}
+N 1380 320 1380 340 {}
+N 1380 400 1380 420 {}
+N 1380 420 1120 420 {}
+N 540 320 1040 320 {}
+N 1040 320 1040 370 {}
+N 1040 370 1080 370 {}
+N 1700 40 1700 0 {}
+N 1700 100 1700 320 {}
+N 1700 320 1700 340 {}
+N 1700 400 1700 440 {}
+N 1700 500 1700 540 {}
+N 1600 70 1600 320 {}
+N 1600 320 1600 470 {}
+N 1600 70 1660 70 {}
+N 1600 470 1660 470 {}
+N 1960 40 1960 0 {}
+N 1700 320 1960 320 {}
+N 1960 320 1960 100 {}
+N 1380 320 1600 320 {}
+N 2300 40 2300 0 {}
+N 2300 100 2300 140 {}
+N 2300 200 2300 240 {}
+N 2300 300 2300 320 {}
+N 2300 320 2300 340 {}
+N 2300 320 2560 320 {}
+N 2560 320 2560 340 {}
+N 2300 400 2300 540 {}
+N 2560 400 2560 540 {}
+N 2200 70 2200 320 {}
+N 2200 320 2200 370 {}
+N 2200 70 2260 70 {}
+N 2200 370 2260 370 {}
+N 1960 320 2140 320 {}
+N 2140 320 2200 320 {}
+N 2140 320 2140 250 {}
+N 2880 40 2880 0 {}
+N 2880 100 2880 320 {}
+N 2880 320 2880 340 {}
+N 2880 400 2880 420 {}
+N 2880 420 2880 440 {}
+N 2880 500 2880 540 {}
+N 2880 320 3140 320 {}
+N 3140 320 3140 340 {}
+N 3140 400 3140 420 {}
+N 3140 420 2880 420 {}
+N 2560 320 2800 320 {}
+N 2800 320 2800 370 {}
+N 2800 370 2840 370 {}
+N 3460 40 3460 0 {}
+N 3460 100 3460 320 {}
+N 3460 320 3460 340 {}
+N 3460 400 3460 440 {}
+N 3460 500 3460 540 {}
+N 3360 70 3360 320 {}
+N 3360 320 3360 470 {}
+N 3360 70 3420 70 {}
+N 3360 470 3420 470 {}
+N 3720 40 3720 0 {}
+N 3460 320 3720 320 {}
+N 3720 320 3720 100 {}
+N 3140 320 3360 320 {}
+N 4060 40 4060 0 {}
+N 4060 500 4060 540 {}
+N 4060 100 4060 320 {}
+N 4060 320 4060 440 {}
+N 4020 70 4020 320 {}
+N 4020 320 4020 470 {}
+N 3720 320 4020 320 {}
+N 4320 40 4320 0 {}
+N 4320 500 4320 540 {}
+N 4320 100 4320 320 {}
+N 4320 320 4320 440 {}
+N 4280 70 4280 320 {}
+N 4280 320 4280 470 {}
+N 4060 320 4120 320 {}
+N 4120 320 4280 320 {}
+N 4120 320 4120 420 {}
+N 4120 420 4150 420 {}
+N 4320 320 4500 320 {}
+N 4800 40 4800 0 {}
+N 4800 500 4800 540 {}
+N 4800 100 4800 320 {}
+N 4800 320 4800 440 {}
+N 4760 70 4760 320 {}
+N 4760 320 4760 470 {}
+N 4720 320 4760 320 {}
+N 4800 320 4980 320 {}
+N -340 0 20 0 {}
+N 20 0 540 0 {}
+N 540 0 800 0 {}
+N 800 0 1120 0 {}
+N 1120 0 1700 0 {}
+N 1700 0 1960 0 {}
+N 1960 0 2300 0 {}
+N 2300 0 2880 0 {}
+N 2880 0 3460 0 {}
+N 3460 0 3720 0 {}
+N 3720 0 4060 0 {}
+N 4060 0 4320 0 {}
+N 4320 0 4800 0 {}
+N -340 540 20 540 {}
+N 20 540 540 540 {}
+N 540 540 800 540 {}
+N 800 540 1120 540 {}
+N 1120 540 1700 540 {}
+N 1700 540 2300 540 {}
+N 2300 540 2560 540 {}
+N 2560 540 2880 540 {}
+N 2880 540 3460 540 {}
+N 3460 540 4060 540 {}
+N 4060 540 4320 540 {}
+N 4320 540 4800 540 {}

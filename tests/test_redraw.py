@@ -81,26 +81,31 @@ def redrawn_cells():
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("cells")
-    schematics = [ROOT / "cells" / f"{cell}.sch" for cell in redrawn_cells()]
-    result = subprocess.run([sys.executable, str(ROOT / "cells" / "netlist.py"), "--out", str(out),
-                             *map(str, schematics)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return out
+
+    # one cell a call, so a cell that fails to netlist fails its own case alone
+    def netlisted(cell):
+        path = out / f"{cell}.spice"
+        if not path.exists():
+            result = subprocess.run([sys.executable, str(ROOT / "cells" / "netlist.py"), "--out",
+                                     str(out), str(ROOT / "cells" / f"{cell}.sch")],
+                                    capture_output=True, text=True)
+            assert result.returncode == 0, result.stderr
+        return path.read_text()
+
+    return netlisted
 
 
 @pytest.mark.parametrize("cell", redrawn_cells())
 def test_redrawn_cell_netlists_as_before(built, cell):
     before = (BEFORE / f"{cell}.spice").read_text()
-    after = (built / f"{cell}.spice").read_text()
-    assert same_circuit(before, after)
+    assert same_circuit(before, built(cell))
 
 
-def test_wire_loads_follow_the_internal_nets(built):
-    for cell in redrawn_cells():
-        before = (BEFORE / f"{cell}.spice").read_text()
-        after = (built / f"{cell}.spice").read_text()
-        count = [len(re.findall(r"^Cwire", text, re.M)) for text in (before, after)]
-        assert count[0] == count[1], cell
+@pytest.mark.parametrize("cell", redrawn_cells())
+def test_wire_loads_follow_the_internal_nets(built, cell):
+    before = (BEFORE / f"{cell}.spice").read_text()
+    count = [len(re.findall(r"^Cwire", text, re.M)) for text in (before, built(cell))]
+    assert count[0] == count[1]
 
 
 SAMPLE = """.subckt cell vdd vss a y
