@@ -1,11 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
-BENCHES = vco divider pump fll trim_bank loop
+BENCHES = vco divider pump fll trim_bank loop model logic reset sampler monitor
 VCO_DECKS = tuning divider band_current sensitivity bias_noise settling
 DIVIDER_DECKS = ratios speed power restart
 
-.PHONY: all deps cells tt test lock-full pump-code vco-decks divider-decks fll-trim fll-transistor fll-decks crossings clean
+.PHONY: all deps cells tt test lock-full pump-code pump-table plant vco-decks divider-decks fll-trim fll-transistor fll-decks crossings clean
 
 all: cells
 
@@ -33,6 +33,17 @@ clean:
 
 pump-code: cells
 	for corner in tt ss ff; do $(SIGNOFF) sim benches/design.toml pump_code --corner $$corner || exit 1; done
+
+# the logic's one pump table from the committed plant files of tt, ss and ff, and its ROM
+pump-table:
+	$(PYTHON) model/pump_table.py model/plant/tt.toml model/plant/ss.toml model/plant/ff.toml
+	$(PYTHON) model/pump_rom.py
+
+# the model bench's plant files under model/plant: each corner, and tt at -40 C and 125 C with
+# the same settings measured, so that a die picked at one temperature can run at the other
+plant: cells
+	$(SIGNOFF) sim benches/design.toml plant --corner tt,ss,ff
+	$(SIGNOFF) sim benches/design.toml plant_temperatures --corner tt --at temp=-40,125
 
 vco-decks: cells
 	for deck in $(VCO_DECKS); do $(SIGNOFF) sim benches/vco/decks.toml $$deck --corner tt || exit 1; done

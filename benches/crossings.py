@@ -28,6 +28,8 @@ BENCHES = (
     ("hand-over", CONFIG, "handover", False),
     ("fll trim bank", CONFIG, "trim_bank", True),
     ("fll", "benches/design.toml", "fll_lock", True),
+    ("lock sampler", CONFIG, "sampler", True),
+    ("window monitor", CONFIG, "monitor", True),
 )
 PASSIVES = ("res_scale", "cap_scale")
 

@@ -1,6 +1,8 @@
 """Closed loop at one corner: ring fit, settling run and ten transistor cycles."""
 
 import argparse
+import contextlib
+import dataclasses
 import re
 import sys
 from pathlib import Path
@@ -52,13 +54,18 @@ BUFFER_NETS = ("clk", "clkb", "outp", "outn", "vctrl")
 RING_NETS = ("fb",) + BUFFER_NETS
 LOOP_NETS = RING_NETS + ("ref", "up", "dn", "vbias", "vmid", "ibias", "vlo", "vhi", "fll_sign")
 RING_KICK = "v(xvco.p1)={vdd} v(xvco.n1)=0 v(xvco.p2)=0 v(xvco.n2)={vdd}"
+FLL_DIVIDERS = ("xfll.xdivref", "xfll.xdivfb")
+SAMPLED = ("ref", "fb", "up", "dn")
+# models that the agreement must reject, printed beside the figure
+ALTERED = {"c1_doubled": {"c1_nominal": 2 * pll_model.LoopParams.c1_nominal},
+           "r_high": {"r_nominal": 1.4 * pll_model.LoopParams.r_nominal}}
 
 # block instances; a port change of a block is an edit of its line here
 VCO = "xvco vdd 0 vctrl b0 b1 b2 b3 band_range0 band_range1 band_range2 band_fast outp outn vco"
 BUFFER = "xbuf vdd 0 outp outn clk clkb cml2cmos"
 DIVIDER = "xdiv vdd_div 0 clk n0 n1 n2 n3 n4 rst fb divider"
 BIAS = "xbias vdd 0 en ibias vbias vmid vlo vhi bias"
-DETECTOR = "xpfd vdd 0 ref fb pfd_rst up dn pfd"
+DETECTOR = "xpfd vdd 0 ref fb pfd_rst up dn early late pfd"
 PUMP = "xpump vdd 0 up dn icp0 icp1 icp2 icp3 icp4 icp5 en vbias vctrl pump"
 FILTER = "xfilter vdd 0 vctrl c1 vmid hold fll_en filter"
 FLL = ("xfll vdd 0 ref fb fll_en fll_rst fll_rst fll_strobe trim_en trim0 trim1 trim2 trim3 trim4 trim5"
@@ -71,6 +78,18 @@ STATIC_LEVELS = {"en": 1, "hold": 0, "fll_en": 0, "fll_rst": 1, "fll_strobe": 0,
                  **{f"trim{k}": 0 for k in range(7)}, "trim7": 1}
 
 DRIVER = (Path(__file__).resolve().parent / "driver.sp").read_text()
+
+# device-points of each kind of run, over every worker
+COSTS = {}
+
+
+@contextlib.contextmanager
+def counted(corner, name):
+    before = corner.device_points
+    try:
+        yield
+    finally:
+        COSTS[name] = COSTS.get(name, 0) + corner.device_points - before
 
 
 def wires(nets):
@@ -158,19 +177,21 @@ def fit_ring(corner):
     """The setting and band that the sequencer keeps for N x fref, its fit, and the pump code."""
     ring = ring_runner(corner)
     lines = []
-    try:
-        setting = pump_bench.pick_setting(
-            lambda trial, band, level: ring(trial, band, level * corner.vdd), lines)
-    finally:
-        for line in lines:
-            print(line)
+    with counted(corner, "ring"):
+        try:
+            setting = pump_bench.pick_setting(
+                lambda trial, band, level: ring(trial, band, level * corner.vdd), lines)
+        finally:
+            for line in lines:
+                print(line)
 
-    def frequency(band, level):
-        return ring(setting, band, level * corner.vdd)
+        def frequency(band, level):
+            return ring(setting, band, level * corner.vdd)
 
-    band = band_choice.choose(frequency, TARGET).band
-    points = np.array(WINDOW) * corner.vdd
-    fit = figures.band_fit(points, [ring(setting, band, v) for v in points], TARGET)
+        band = band_choice.choose(frequency, TARGET).band
+        points = np.array(WINDOW) * corner.vdd
+        frequencies = [ring(setting, band, v) for v in points]
+    fit = figures.band_fit(points, frequencies, TARGET)
     fit["setting"] = setting
     fit["band"] = band
     fit["half"] = band_choice.window_half(fit["vlock"], corner.vdd)
@@ -184,48 +205,75 @@ OPERATING_POINT_RETRIES = ((".nodeset v(up)=0 v(dn)=0", ".options noopiter"),
                            ("", ".options noopiter gmin=1e-13"))
 NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|Transient op failed")
 
-# the last start takes every node's voltage from the same deck's operating point at 25 C as a
-# nodeset; at ss (-40 C) no other start converges with every block in the deck
-WARM_TEMPERATURE = 25
-SAVED_NODE = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$")
+
+def reset_stacks(netlist):
+    """Nodes between the two p-devices of each reset stack of the divide-by-two cell: the source
+    of every p-device that the cell's rst gates."""
+    match = re.search(r"^\.subckt\s+div2\s+(.*?)$(.*?)^\.ends", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError("no div2 cell in the netlist")
+    ports = set(match.group(1).split())
+    nodes = []
+    for line in match.group(2).splitlines():
+        words = line.split()
+        if (len(words) > 5 and words[0][0] in "Nn" and words[5].lower().startswith("pmos")
+                and words[2] == "rst" and words[3] not in ports):
+            nodes.append(words[3])
+    if not nodes:
+        raise SimulationError("the div2 cell has no reset stack")
+    return nodes
 
 
-def warm_nodesets(saved, held):
-    """Nodeset lines from a file that ngspice's wrnodev wrote, leaving out the nodes that the
-    deck holds by .ic, vctrl on the other side of the filter's switches, and device-internal
-    nodes."""
-    lines = []
-    for line in saved.splitlines():
-        if line.startswith("*") or not line.strip():
-            continue
-        match = SAVED_NODE.match(line)
-        if not match:
-            raise SimulationError(f"unreadable saved node voltage: {line!r}")
-        node, value = match.groups()
-        try:
-            volts = float(value)
-        except ValueError:
-            raise SimulationError(f"saved voltage of {node} is not a number: {value!r}") from None
-        if volts != volts:
-            raise SimulationError(f"saved voltage of {node} is not a number")
-        if node in held or node == "vctrl" or "#" in node:
-            continue
-        lines.append(f".nodeset v({node})={value}")
-    if not lines:
-        raise SimulationError("no saved node voltages")
-    return "\n".join(lines)
+def fll_stacks(corner):
+    """Start of the reset stacks in the FLL's divide-by-two cells.
+
+    The FLL is held in reset, so both p-devices of each stack are off and the node between them
+    has leakage alone, which at -40 C is too little for the operating point to solve. Each such
+    node starts at the supply by .ic, where its leakage holds it; none of them is measured.
+    """
+    try:
+        netlist = Path(corner.netlist).read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the cell netlist: {error}") from None
+    return " ".join(f"v({divider}.{node})={{vdd}}" for divider in FLL_DIVIDERS
+                    for node in reset_stacks(netlist))
 
 
-def held_nodes(deck):
-    """Nodes that a deck's .ic lines hold."""
-    return {match for line in deck.splitlines() if line.startswith(".ic")
-            for match in re.findall(r"v\(([^)]+)\)", line)}
+def sampler_inputs(netlist):
+    """The lock sampler's input devices alone, as a cell named sampler_inputs with its ports."""
+    match = re.search(r"^\.subckt\s+lock_sampler\s+(.*?)$(.*?)^\.ends", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError("no lock_sampler cell in the netlist")
+    devices = [line for line in match.group(2).splitlines()
+               if line[:1] in "Nn" and len(line.split()) > 5 and line.split()[2] in SAMPLED]
+    if {line.split()[2] for line in devices} != set(SAMPLED):
+        raise SimulationError("the lock sampler does not take each of its inputs on a device gate")
+
+    # the outputs, which nothing drives once the sampler is cut, are held at its ground
+    ports = match.group(1).split()
+    ground = ports[1]
+    holds = [f"Rhold_{port} {port} {ground} 1k" for port in ports[2:] if port not in SAMPLED]
+    return "\n".join([f".subckt sampler_inputs {' '.join(ports)}", *devices, *holds, ".ends"])
 
 
-def warm_deck(deck, saved):
-    """The deck's operating point alone at WARM_TEMPERATURE, its node voltages written to `saved`."""
-    body = deck[:deck.index(".tran ")]
-    return f"{body}.temp {WARM_TEMPERATURE}\n.control\nop\nwrnodev {saved}\n.endc\n.end\n"
+def settling_detector_block(corner):
+    """The detector block with its lock sampler cut to the sampler's input devices.
+
+    The sampler only watches the detector, and its 128 devices nearly double the settling run
+    (5.2e7 device-points at ff, over the 5e7 that one run may spend); its input devices keep
+    its load on ref, fb, up and dn.
+    """
+    try:
+        block = (Path(corner.root) / "blocks" / "pfd.sp").read_text()
+        netlist = Path(corner.netlist).read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the detector block: {error}") from None
+    cut, found = re.subn(r"\block_sampler\s*$", "sampler_inputs", block, flags=re.MULTILINE)
+    if not found:
+        return block
+    return f"{sampler_inputs(netlist)}\n{cut}"
 
 
 def detector_start(corner):
@@ -248,7 +296,8 @@ def settling_detector(corner):
 
 def settling_deck(corner, fit, vstart, lag0, stop):
     return f"""settling run, behavioural ring and divider, band {fit['band']}
-{corner.preamble()}{corner.include("benches/ring_divider_model.sp")}{corner.include("blocks/pfd.sp")}{corner.include("blocks/pump.sp")}{corner.include("blocks/filter.sp")}{corner.include("blocks/bias.sp")}
+{corner.preamble()}{corner.include("benches/ring_divider_model.sp")}{settling_detector_block(corner)}
+{corner.include("blocks/pump.sp")}{corner.include("blocks/filter.sp")}{corner.include("blocks/bias.sp")}
 {DRIVER}
 vdd vdd 0 {{vdd}}
 vref refsrc 0 pulse(0 {{vdd}} {PERIOD / 4} 20p 20p {PERIOD / 2 - 20e-12} {PERIOD})
@@ -289,8 +338,9 @@ def settling_run(corner, fit):
     vstart = fit["vlock"] + START_OFFSET_V
     lag0 = -START_PHASE_S * FREF
     stop = SETTLE_CYCLES * PERIOD
-    corner.run("settle", settling_deck(corner, fit, vstart, lag0, stop), ["settled"],
-               stops=[stop])
+    with counted(corner, "settle"):
+        corner.run("settle", settling_deck(corner, fit, vstart, lag0, stop), ["settled"],
+                   stops=[stop])
     time, (ref, fb, vctrl, integrator), (ref_edges, fb_edges) = read_edges(
         corner, corner.directory / "settle_wave.txt", 4)
     figures.expect_edges(ref_edges, SETTLE_CYCLES, "settling run reference")
@@ -303,7 +353,8 @@ def settling_run(corner, fit):
     window = (ref_edges[0] - PERIOD / 4, ref_edges[1] - PERIOD / 4)
     c1, c2 = FILTER_C1 * corner.cap_scale, FILTER_C2 * corner.cap_scale
     moved = figures.filter_charge(time, integrator, vctrl, c1, c2, *window)
-    return {"errors": errors, "start": start, "moved": moved}
+    return {"errors": errors, "start": start, "moved": moved,
+            "edge_vctrl": figures.edge_samples(time, vctrl, ref_edges, fb_edges, PULSE_LEAD)}
 
 
 def transistor_deck(corner, fit, vstart, stop, ref_start, name, attempt=0):
@@ -333,7 +384,7 @@ vrstsrc rst_drive 0 pwl(0 {{vdd}} {RESTART_TIME} {{vdd}} {RESTART_TIME + 20e-12}
 rrst rst_drive rst 1k
 {chr(10).join(instances)}
 {start}
-.ic v({INTEGRATOR})={vstart} {RING_KICK}
+.ic v({INTEGRATOR})={vstart} {RING_KICK} {fll_stacks(corner)}
 .tran 1p {stop} 0 {LOOP_STEP}
 .control
 run
@@ -347,13 +398,8 @@ echo "done = 1"
 def run_started(corner, fit, vstart, stop, ref_start, name):
     """Run a deck of every block on transistors, with the next start where the one before it
     finds no operating point."""
-    starts = len(OPERATING_POINT_RETRIES) + 1
-    for attempt in range(starts + 1):
-        if attempt < starts:
-            deck = transistor_deck(corner, fit, vstart, stop, ref_start, name, attempt)
-        else:
-            deck = warm_started(corner, transistor_deck(corner, fit, vstart, stop, ref_start, name),
-                                name)
+    for attempt in range(len(OPERATING_POINT_RETRIES) + 1):
+        deck = transistor_deck(corner, fit, vstart, stop, ref_start, name, attempt)
         try:
             return corner.run(name, deck, ["done"], stops=[stop])
         except SimulationError:
@@ -362,19 +408,6 @@ def run_started(corner, fit, vstart, stop, ref_start, name):
                 raise
             print(f"{name}: no operating point on start {attempt}")
     raise SimulationError(f"{name}: no operating point on any start")
-
-
-def warm_started(corner, deck, name):
-    """The deck with every node's voltage from its own operating point at WARM_TEMPERATURE
-    as a nodeset."""
-    saved = f"{name}_warm_nodes.txt"
-    corner.run(f"{name}_warm", warm_deck(deck, saved), stops=[])
-    try:
-        text = (corner.directory / saved).read_text()
-    except OSError as error:
-        raise SimulationError(f"{name}: no node voltages at {WARM_TEMPERATURE} C: {error}") from None
-    nodesets = warm_nodesets(text, held_nodes(deck))
-    return deck.replace("\n.tran ", f"\n{nodesets}\n.tran ", 1)
 
 
 def run_transistors(corner, fit, vstart, stop, ref_start, name, cycles):
@@ -401,7 +434,8 @@ def first_feedback_edge(corner, fit):
     # without a pump pulse before that edge
     window = RESTART_CYCLES / TARGET
     probe = RESTART_TIME + (RESTART_CYCLES - 1.5) / TARGET
-    run_started(corner, fit, fit["vlock"], RESTART_TIME + window, probe, "restart")
+    with counted(corner, "restart"):
+        run_started(corner, fit, fit["vlock"], RESTART_TIME + window, probe, "restart")
     time, values, (ref_edges, fb_edges) = read_edges(
         corner, corner.directory / "restart_wave.txt", 8)
     first = figures.first_divided_edge(fb_edges, RESTART_TIME, window, RATIO / TARGET)
@@ -417,7 +451,8 @@ def transistor_run(corner, fit, restart, phase, name):
     first_fb, delay = restart
     ref_start = first_fb - phase - delay
     stop = ref_start + TRANSISTOR_CYCLES * PERIOD + PERIOD / 8
-    run = run_transistors(corner, fit, fit["vlock"], stop, ref_start, name, TRANSISTOR_CYCLES)
+    with counted(corner, name):
+        run = run_transistors(corner, fit, fit["vlock"], stop, ref_start, name, TRANSISTOR_CYCLES)
     figures.aimed_start(run["errors"][0], phase, START_TOLERANCE)
     time, ref_edges = run["time"], run["ref_edges"]
     run["count_errors"] = edges.count_errors(run["clk_edges"], run["fb_edges"], RATIO)
@@ -434,29 +469,44 @@ def transistor_run(corner, fit, restart, phase, name):
 
 def ring_start(fit, run):
     """vctrl and C1 before the first pump pulse, both moved by the fit's error at the speed of
-    the transistor ring before the restart."""
+    the transistor ring before the restart; vctrl before every cycle's pulse, moved alike."""
     run["fit_offset"] = figures.fit_offset(run["clk_edges"], run["time"], run["vctrl"], FREE_RUN,
                                            fit["vlock"], fit["kvco"], TARGET)
     vctrl, integrator = figures.filter_start(run["time"], run["vctrl"], run["integrator"],
                                              run["ref_edges"], run["fb_edges"], PULSE_LEAD)
+    run["edge_vctrl"] = run["fit_offset"] + figures.edge_samples(
+        run["time"], run["vctrl"], run["ref_edges"], run["fb_edges"], PULSE_LEAD)
     return vctrl + run["fit_offset"], integrator + run["fit_offset"]
 
 
-def model_errors(corner, fit, icp, start, phase, cycles):
-    """Phase error a cycle that the model predicts from a run's own starting state."""
-    params = pll_model.LoopParams(n=RATIO, icp=icp, kvco=fit["kvco"], f_ref=FREF,
-                                  res_scale=corner.res_scale, cap_scale=corner.cap_scale)
+def detector_delay(corner):
+    """Delay from a reference edge to the detector's up output, in the pump gain run."""
+    time, values = edges.read_wrdata(corner.directory / "pump_gain_wave.txt", 5)
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    rises = edges.rising_edges(time[keep], values[1][keep], 0.5 * corner.vdd)
+    # each edge source ramps over EDGE, so it crosses half the supply EDGE/2 after its start
+    references = np.array(pump_bench.reference_edges(pump_bench.OFFSETS)) + pump_bench.EDGE / 2
+    return figures.loop_delay(references, rises, pump_bench.SPACING / 2)
+
+
+def model_response(corner, fit, pump, start, phase, cycles, **change):
+    """The model's run from a run's own starting state, on the corner's measured gains."""
+    params = pll_model.LoopParams(n=RATIO, icp=pump["gain"], kvco=fit["kvco"], f_ref=FREF,
+                                  res_scale=corner.res_scale, cap_scale=corner.cap_scale,
+                                  delay=pump["delay"])
     vctrl, integrator = start
-    response = pll_model.step_response(params, vctrl_step=vctrl - fit["vlock"],
-                                       integrator_step=integrator - fit["vlock"],
-                                       phase_error=phase, cycles=cycles)
-    return response.phase_error
+    return pll_model.step_response(dataclasses.replace(params, **change),
+                                   vctrl_step=vctrl - fit["vlock"],
+                                   integrator_step=integrator - fit["vlock"], phase_error=phase,
+                                   cycles=cycles, vctrl_lock=fit["vlock"])
 
 
-def agreement(corner, fit, icp, run):
+def agreement(corner, fit, pump, run, **change):
     errors = run["errors"]
-    predicted = model_errors(corner, fit, icp, run["start"], errors[0], errors.size)
-    return figures.agreement_pct(predicted, errors)
+    response = model_response(corner, fit, pump, run["start"], errors[0], errors.size, **change)
+    drift = figures.drift_per_volt(fit["kvco"], RATIO, FREF)
+    return figures.state_agreement_pct(response.phase_error, errors, response.edge_vctrl,
+                                       run["edge_vctrl"], drift)
 
 
 def main(argv=None):
@@ -487,9 +537,12 @@ def fit_and_pump(corner):
     print(f"icp_code = {fit['code']}")
 
     # the loop gain is the pump's charge against phase near zero, not its DC current
-    icp = pump_bench.switching(corner, fit["code"], fit["vlock"], None, "pump_gain")["gain"]
-    print(f"detector_gain_ua = {icp * 1e6:.3f}")
-    return fit, icp
+    with counted(corner, "pump_gain"):
+        gain = pump_bench.switching(corner, fit["code"], fit["vlock"], None, "pump_gain")["gain"]
+    pump = {"gain": gain, "delay": detector_delay(corner)}
+    print(f"detector_gain_ua = {gain * 1e6:.3f}")
+    print(f"loop_delay_ps = {pump['delay'] * 1e12:.2f}")
+    return fit, pump
 
 
 def ten_cycles(corner, fit):
@@ -499,7 +552,7 @@ def ten_cycles(corner, fit):
 
 
 def split(corner):
-    fit, icp = fit_and_pump(corner)
+    fit, pump = fit_and_pump(corner)
 
     # the settling run starts with the feedback late, beside ten transistor cycles started with
     # it early, so the two show a correction of each sign
@@ -523,20 +576,30 @@ def split(corner):
     print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")
 
     # model against the settling run and the transistor run
-    shares = {name: agreement(corner, fit, icp, run)
-              for name, run in (("settle", settle), ("early", early))}
+    runs = {"settle": settle, "early": early}
+    shares = {name: agreement(corner, fit, pump, run) for name, run in runs.items()}
     for name, share in shares.items():
         print(f"agreement_{name}_pct = {share:.2f}")
     print(f"agreement_pct = {max(shares.values()):.2f}")
+    for label, change in ALTERED.items():
+        worst = max(agreement(corner, fit, pump, run, **change) for run in runs.values())
+        print(f"agreement_{label}_pct = {worst:.2f}")
+    print_costs()
+
+
+def print_costs():
+    for name, points in COSTS.items():
+        print(f"device_points_{name} = {points:.4e}")
 
 
 def full(corner):
-    fit, icp = fit_and_pump(corner)
+    fit, pump = fit_and_pump(corner)
     first_fb, delay = first_feedback_edge(corner, fit)
     ref_start = first_fb - START_PHASE_S - delay
     stop = ref_start + (SETTLE_CYCLES - 1) * PERIOD + PERIOD / 4
     vstart = fit["vlock"] + START_OFFSET_V
-    run = run_transistors(corner, fit, vstart, stop, ref_start, "full", SETTLE_CYCLES - 1)
+    with counted(corner, "full"):
+        run = run_transistors(corner, fit, vstart, stop, ref_start, "full", SETTLE_CYCLES - 1)
     errors = run["errors"]
     held = run["fb_edges"][-(HELD_CYCLES + 1):]
     run["start"] = ring_start(fit, run)
@@ -544,7 +607,10 @@ def full(corner):
     print(f"wander_ps = {figures.wander(errors, HELD_CYCLES) * 1e12:.3f}")
     print(f"static_error_ps = {figures.static_error(errors, HELD_CYCLES) * 1e12:.3f}")
     print(f"count_errors = {edges.count_errors(run['clk_edges'], held, RATIO)}")
-    print(f"agreement_pct = {agreement(corner, fit, icp, run):.2f}")
+    print(f"agreement_pct = {agreement(corner, fit, pump, run):.2f}")
+    for label, change in ALTERED.items():
+        print(f"agreement_{label}_pct = {agreement(corner, fit, pump, run, **change):.2f}")
+    print_costs()
 
 
 if __name__ == "__main__":

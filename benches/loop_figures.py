@@ -180,6 +180,44 @@ def filter_start(time, vctrl, integrator, reference, feedback, lead):
     return float(np.interp(instant, time, vctrl)), float(np.interp(instant, time, integrator))
 
 
+def edge_samples(time, values, reference, feedback, lead):
+    """A waveform at `lead` before the first edge of each cycle, before that cycle's pump pulse.
+
+    The k-th reference edge is paired with the k-th feedback edge, as in the phase error.
+    """
+    time = _series("time", time, 2)
+    values = _series("waveform", values, 2)
+    if time.size != values.size:
+        raise FigureError("time and waveform differ in length")
+    if np.any(np.diff(time) < 0):
+        raise FigureError("time runs backwards")
+    reference = _series("reference edges", reference)
+    feedback = _series("feedback edges", feedback)
+    if reference.size != feedback.size:
+        raise FigureError(f"{reference.size} reference edges against {feedback.size} feedback edges")
+    instants = np.minimum(reference, feedback) - _number("lead", lead)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise FigureError("a cycle's first edge lies outside the run")
+    return np.interp(instants, time, values)
+
+
+def loop_delay(references, rises, span):
+    """Mean time from each reference edge to the next rise of the detector's up output.
+
+    A reference edge with no rise within `span` after it fails.
+    """
+    references = _series("reference edges", references)
+    rises = _series("up rises", rises)
+    span = _number("span", span)
+    delays = []
+    for edge in references:
+        later = rises[rises >= edge]
+        if later.size == 0 or later[0] - edge > span:
+            raise FigureError(f"no rise of up within {span:.3e} s of the reference edge at {edge:.4e} s")
+        delays.append(later[0] - edge)
+    return float(np.mean(delays))
+
+
 def fit_offset(clock, time, vctrl, window, vlock, kvco, target):
     """Control voltage error of the fit over a free-running window.
 
@@ -237,3 +275,32 @@ def agreement_pct(model_errors, measured_errors):
     if peak == 0:
         raise FigureError("the run has no phase error to compare")
     return float(100 * np.max(np.abs(model_errors - measured_errors)) / peak)
+
+
+def drift_per_volt(kvco, ratio, fref):
+    """Drift of the feedback edge over one reference cycle for each volt of vctrl off lock."""
+    kvco, ratio, fref = (_number(name, value) for name, value in
+                         (("ring gain", kvco), ("ratio", ratio), ("fref", fref)))
+    if kvco <= 0 or ratio <= 0 or fref <= 0:
+        raise FigureError("ring gain, ratio and reference frequency must be positive")
+    return kvco / (ratio * fref ** 2)
+
+
+def state_agreement_pct(model_errors, measured_errors, model_vctrl, measured_vctrl, drift):
+    """Worst gap between model and run, as a share of the run's peak phase error.
+
+    The gap is taken in phase error at every reference edge and in vctrl before every cycle's
+    pump pulse; a vctrl gap counts as the drift that it gives the feedback edge over one cycle.
+    """
+    phase = agreement_pct(model_errors, measured_errors)
+    model_vctrl = _series("model vctrl", model_vctrl, 2)
+    measured_vctrl = _series("measured vctrl", measured_vctrl, 2)
+    if not model_vctrl.size == measured_vctrl.size == np.size(measured_errors):
+        raise FigureError(f"{model_vctrl.size} model and {measured_vctrl.size} measured vctrl "
+                          f"samples against {np.size(measured_errors)} cycles")
+    drift = _number("drift", drift)
+    if drift <= 0:
+        raise FigureError("drift per volt must be positive")
+    peak = np.max(np.abs(measured_errors))
+    vctrl = 100 * drift * np.max(np.abs(model_vctrl - measured_vctrl)) / peak
+    return float(max(phase, vctrl))

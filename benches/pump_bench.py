@@ -340,7 +340,7 @@ Nibias_load ibias ibias 0 0 nmos_lvt l=40n nfin=2
 {edge_source("vfb_edge", "fb_in", feedbacks, corner.vdd)}
 rref ref_in ref {SOURCE_RESISTANCE}
 rfb fb_in fb {SOURCE_RESISTANCE}
-xpfd vdd_pfd 0 ref fb low up dn pfd
+xpfd vdd_pfd 0 ref fb low up dn early late pfd
 xpump vdd_pump 0 up dn {PUMP_CODE_PORTS} enable vbias pump_out pump
 vsense pump_out vctrl 0
 xfilter vdd_filter 0 vctrl c1 vmid low low filter

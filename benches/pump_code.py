@@ -1,4 +1,5 @@
-"""Draft pump code for every speed bin, candidate band and half of the window, at one corner."""
+"""The pump code that centres each speed bin, band and half of the window at one corner alone,
+printed beside the loop model's figures for comparison with the logic's one table."""
 
 import argparse
 import sys
@@ -25,10 +26,8 @@ def ratio_of(speed_bin):
     return 13 + speed_bin
 
 
-def ring_gains(levels, frequencies, vdd):
-    """Ring gain in Hz/V at each tuning point, keyed by its share of VDD."""
-    gains = band_choice.ring_gains(levels, frequencies, vdd)
-    return dict(zip((round(level, 2) for level in levels), gains))
+ring_gains = pump_table.ring_gains
+bands_of = pump_table.bands_of
 
 
 def gain_ratio(codes, ratios):
@@ -138,11 +137,6 @@ def dc_currents(corner):
     return currents
 
 
-def bands_of(choice):
-    """Every band that a bin can end on: the search's band, the one above it and the check's."""
-    return sorted(set(choice.candidates) | {choice.band})
-
-
 def measure(corner, out):
     cache = {}
 
@@ -201,13 +195,11 @@ def measure(corner, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", type=Path, default=pump_table.TABLE)
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     out = []
     try:
         corner = Corner()
-        codes = measure(corner, out)
-        pump_table.write(corner.name, codes, args.table)
+        measure(corner, out)
     except (SimulationError, pump_bench.MeasurementError, edges.WaveformError, ValueError,
             OSError) as error:
         print("\n".join(out))

@@ -25,37 +25,44 @@ First round
      - Centred on a closed-loop bandwidth of 6 MHz with R 9 kOhm, C1 22 pF, C2 0.9 pF. The pump
        current is set by a voltage across a resistor of the filter's kind, so Icp·R holds, and its
        band code follows the measured ring gain.
-     - ``make pump-code``; pending: ``model`` rows bandwidth_low, bandwidth_high, phase_margin
+     - ``model`` bench, rows bandwidth_low, bandwidth_high and phase_margin over every bin, band
+       and window half through the logic's one pump table (``make pump-table``)
    * - 2
      - Mismatch in the two converters' op-amps and mirrors gives an FLL offset of 5 to 10%,
        which aims the band search outside the right band.
      - critical
      - An offset trim at reset by a 6-bit DAC of ±12%, searched on ``fll_sign`` with both
        converters on ref/2.
-     - pending: trim DAC and the ``fll`` bench over five seeds
+     - ``fll`` bench, rows fll_offset_before and fll_offset_after over five seeds at every
+       corner; the logic bench's cold starts, whose plant checks each trim read's timing and the
+       code that the search ends on
    * - 3
      - A 24-cycle read with free-running feedback packets resolves only 2 to 5% of error.
      - critical
      - Each read restarts the divider and both /2 stages on a reference edge and waits 8 cycles.
        A clocked latch makes the sign.
-     - pending: converter bench printing the least error read right
+     - ``fll`` bench's search read on the ring at every corner (``make fll-trim``); the logic's
+       reads of 10 cycles of settling and 18 of integration, checked by the plant in every case
+       of the logic bench
    * - 4
      - A target just under the next band's mid frequency locks 42 mV from the window top.
      - major
      - A clocked window comparator at 0.40 and 0.60 VDD steps the band once the FLL settles.
-     - ``vco`` overlap and range rows, and the loop bench's window check (``vlock_v``); the
-       comparator itself is pending
+     - ``vco`` overlap and range rows; the ``vctrl_monitor`` cell and the ``monitor`` bench at
+       every corner; the logic bench's window_steps and stale_band cases
    * - 5
      - A band stored cold misses lock after the ring drifts and latches ``cal_err`` for good.
      - critical
      - A stored band only seeds a narrowed search, a failed relock drops it, and ``cal_err``
        clears on a later lock.
-     - pending: logic bench cases for a stale band and a recovery
+     - the logic bench's stale_band case and its unreachable_bin case (``cal_err``, then the
+       recovery once the bin can be reached)
    * - 6
      - A counter clocked by the feedback changes inside the sampling flop's aperture at lock.
      - critical
      - Lock is judged by phase, from ``up`` and ``dn`` sampled 100 ps after their edges.
-     - pending: lock sampler and logic bench
+     - the ``lock_sampler`` cell and the ``sampler`` bench at every corner; the logic bench's
+       frequency_step case (loss at a 2% step and relock in the same bin)
    * - 7
      - At ss the ring reaches about 5.5 GHz at band 15 with ``vctrl`` at VDD, above a first
        divider cell rated at 5.2 GHz, and both loops then rail.
@@ -68,7 +75,8 @@ First round
      - major
      - Hand-over at 0.5%, hold switches from a stiff ``vmid``, an R bypass while the FLL runs,
        and a narrowed search.
-     - pending: ``model`` relock row over all 42 bin changes
+     - ``model`` bench, row relock over all 42 bin changes at every corner with the hand-over
+       residue at 0.5% of either sign
    * - 9
      - The whole loop on transistors takes about 45 minutes a corner.
      - critical
@@ -654,3 +662,56 @@ The rows below are its findings with the change made and the run that covers eac
      - None that keeps every gate; the README records the wall time of each full CI run against
        the aim.
      - the README's CI record
+
+Findings entered with the control logic
+---------------------------------------
+
+Five findings of the reviews before design work were not yet in this table. They are entered here
+with the part that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 66
+     - The gain near zero phase is 14 to 16% above the DC pump current, so a band code set from
+       the DC current puts tt, N = 19, band 10 near 8.4 MHz, over 8 MHz.
+     - critical
+     - The pump table and every loop figure use the detector's measured gain near zero phase.
+     - ``model`` bench's bandwidth and margin rows from the measured gain at every band in use;
+       ``fault_pump_dac_reversed``
+   * - 67
+     - The settling run's ring is the fit that gives the model its Kvco, and the agreement figure
+       passed a model with C1 doubled (6.6%) or R 40% high (15.9%).
+     - critical
+     - The model predicts each transistor run from that run's own starting state, and the figure
+       is the worst gap as a share of the run's own peak phase error.
+     - ``loop`` bench, row model_agreement at every corner; its figures for a model with C1
+       doubled and R 40% high; ``tests/test_loop_figures.py``
+   * - 68
+     - With the comparator held in reset whenever the FLL is open, every read latches ``vmid``, so
+       the trim runs to a rail and the search to band 0 or 15.
+     - critical
+     - The reset is released for each read's integration window.
+     - the logic bench's cold start in every bin, whose plant latches a sign only from a released
+       window of the right length
+   * - 69
+     - A trim made at 25 C leaves 1.5% for a one-sigma die and 4.6% for three sigma when it
+       relocks at 125 C, and the relock takes about 2.1 us.
+     - major
+     - The offset trim repeats in the background while locked, in a shadow register.
+     - the logic bench's cold_to_hot case (trimmed at -40 C, relocked at 125 C) and its
+       background_trim case
+   * - 70
+     - A narrowed search of two reads over four bands that lands on an edge needs another read,
+       and the synchroniser adds two cycles a read, 2.02 us in all.
+     - major
+     - Three reads over eight bands centred on the prediction, an outward walk from an edge, and
+       the synchroniser counted in every read.
+     - ``model`` bench, rows relock and cold_start; the logic bench's bin_changes and
+       relock_time cases

@@ -238,6 +238,7 @@ class StepResponse:
     phase_error: np.ndarray
     time: np.ndarray
     vctrl: np.ndarray
+    edge_vctrl: np.ndarray = None
 
 
 def step_response(params, vctrl_step=0.0, phase_error=0.0, cycles=500, points_per_cycle=16,
@@ -289,6 +290,7 @@ def step_response(params, vctrl_step=0.0, phase_error=0.0, cycles=500, points_pe
         return x, stop
 
     errors = np.empty(cycles)
+    sampled = np.empty(cycles)
     for k in range(cycles):
         edge = k * period
 
@@ -296,6 +298,11 @@ def step_response(params, vctrl_step=0.0, phase_error=0.0, cycles=500, points_pe
         feedback = loop.feedback_edge(t, x, 0.0, edge)
         if feedback < t - 1e-15:
             raise ValueError(f"cycle {k}: feedback edge inside the previous pump pulse")
+
+        # vctrl at the cycle's first edge, before its pump pulse
+        x, t = run(x, t, min(edge, feedback), 0.0)
+        sampled[k] = loop.vctrl(x, 0.0)
+
         if feedback > edge + delay:
             x, t = run(x, t, edge + delay, 0.0)
             feedback = loop.feedback_edge(t, x, icp, edge)
@@ -311,7 +318,7 @@ def step_response(params, vctrl_step=0.0, phase_error=0.0, cycles=500, points_pe
     # rest of the last cycle
     x, t = run(x, t, cycles * period, 0.0)
     return StepResponse(np.arange(cycles) * period, errors, np.array(times),
-                        np.array(volts) + vctrl_lock)
+                        np.array(volts) + vctrl_lock, sampled + vctrl_lock)
 
 
 def settle_time(phase_error, threshold=10e-12, period=1 / 250e6, hold=20):

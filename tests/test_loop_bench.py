@@ -1,5 +1,6 @@
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -13,11 +14,29 @@ FIT = {"setting": 4, "band": 10, "f0": 4.74e9, "k1": 3.5e9, "k2": 1.9e9, "centre
        "kvco": 3.56e9, "half": 1, "code": 37}
 
 
+SAMPLER = """.subckt lock_sampler vdd vss ref fb up dn early late
+N1 net1 ref vdd vdd pmos_slvt l=20n nfin=1
+N2 net1 ref vss vss nmos_slvt l=20n nfin=1
+N3 net2 net1 vdd vdd pmos_lvt l=20n nfin=1
+N45 net21 up vdd vdd pmos_lvt l=20n nfin=1
+N46 net21 up vss vss nmos_lvt l=20n nfin=1
+N65 net26 fb vdd vdd pmos_slvt l=20n nfin=1
+N109 net46 dn vss vss nmos_lvt l=20n nfin=1
+N120 early net2 vss vss nmos_lvt l=20n nfin=1
+Cwire0 net1 0 {0.15f * wire_scale}
+.ends lock_sampler
+"""
+CELLS = Path(tempfile.mkdtemp()) / "cells.spice"
+CELLS.write_text((ROOT / "tests" / "cases" / "netlist" / "before" / "div2.spice").read_text() + SAMPLER)
+
+
 class FakeCorner:
     name = "tt"
     vdd = 0.7
     res_scale = 1.0
     cap_scale = 1.0
+    root = ROOT
+    netlist = CELLS
 
     def preamble(self):
         return ".include header.spice\n.include cells.spice\n"
@@ -87,10 +106,10 @@ def test_settling_detector_at_ff_ramps_instead_of_a_start():
     corner = FakeCorner()
     corner.name = "ff"
     deck = loop_bench.settling_deck(corner, FIT, 0.3777, -0.0375, 1e-6)
-    assert "xpfd vdd_pfd 0 ref fb pfd_rst up dn pfd" in deck
+    assert loop_bench.DETECTOR.replace("xpfd vdd 0 ", "xpfd vdd_pfd 0 ") in deck
     assert "vddpfd vdd_pfd 0 pwl(0 0" in deck
     assert "v(up)" not in deck.split(".control")[0]
-    assert "xpfd vdd 0 ref fb pfd_rst up dn pfd" in decks()["settle"]
+    assert loop_bench.DETECTOR in decks()["settle"]
 
 
 @pytest.mark.parametrize("name", ["settle", "transistor"])
@@ -125,17 +144,6 @@ def test_pump_takes_the_code_of_the_table(name):
     assert "b0 b1 b2 b3 en vbias" not in deck
 
 
-SAVED = """* Intermediate Transient Solution
-* Circuit: restart
-.ic v(vdd) = 0.7
-.ic v(c1) = 0.351
-.ic v(vctrl) = 0.352
-.ic v(xvco.p1) = 0.35
-.ic v(xbias.nref) = 0.3125
-.ic v(xpump.n5#dnode) = 0.1
-"""
-
-
 class StartCorner(FakeCorner):
     """Fails the first `failures` runs with the log that ngspice leaves, then succeeds."""
 
@@ -147,9 +155,6 @@ class StartCorner(FakeCorner):
 
     def run(self, name, deck, expected=(), *, stops):
         self.decks.append(deck)
-        if name.endswith("_warm"):
-            (self.directory / f"{name}_nodes.txt").write_text(SAVED)
-            return {}
         if len(self.decks) <= self.failures:
             (self.directory / f"{name}.log").write_text(self.message + "\n")
             raise loop_bench.SimulationError(f"{name}: ngspice exited with 1")
@@ -169,7 +174,7 @@ def test_run_started_fails_when_no_start_converges(tmp_path):
     corner = StartCorner(tmp_path, 9)
     with pytest.raises(loop_bench.SimulationError, match="no operating point on any start"):
         loop_bench.run_started(corner, FIT, 0.35, 1e-9, 1e-10, "restart")
-    assert len(corner.decks) == len(loop_bench.OPERATING_POINT_RETRIES) + 3
+    assert len(corner.decks) == len(loop_bench.OPERATING_POINT_RETRIES) + 1
 
 
 def test_run_started_does_not_retry_other_failures(tmp_path):
@@ -197,30 +202,73 @@ def test_ring_deck_of_another_setting():
     assert "vband_range2src band_range2_drive 0 0.0" in deck
 
 
-def test_last_start_takes_the_warm_operating_point(tmp_path):
-    corner = StartCorner(tmp_path, len(loop_bench.OPERATING_POINT_RETRIES) + 1)
-    assert loop_bench.run_started(corner, FIT, 0.35, 1e-9, 1e-10, "restart") == {"done": 1.0}
-    warm, started = corner.decks[-2:]
-    assert ".temp 25\n.control\nop\nwrnodev restart_warm_nodes.txt" in warm
-    assert ".tran" not in warm
-    assert ".nodeset v(xbias.nref)=0.3125" in started
-    assert ".nodeset v(vdd)=0.7" in started
-    for node in ("c1", "vctrl", "xvco.p1", "xpump.n5#dnode"):
-        assert f".nodeset v({node})" not in started
-    assert started.index(".nodeset v(xbias.nref)") < started.index(".tran ")
+DIV2 = """.subckt div2 vdd vss clk rst q qb
+N7 net1 master vdd vdd pmos_lvt l=20n nfin=2
+N8 master_out rst net1 vdd pmos_lvt l=20n nfin=2
+N10 master_out rst vss vss nmos_lvt l=20n nfin=1
+N17 net2 slave vdd vdd pmos_lvt l=20n nfin=2
+N18 q rst net2 vdd pmos_lvt l=20n nfin=2
+N20 q rst vss vss nmos_lvt l=20n nfin=1
+.ends div2
+"""
 
 
-def test_warm_nodesets_leave_out_held_nodes():
-    lines = loop_bench.warm_nodesets(SAVED, {"c1", "xvco.p1"}).splitlines()
-    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(xbias.nref)=0.3125"]
+def test_reset_stacks_of_the_divide_by_two_cell():
+    assert loop_bench.reset_stacks(DIV2) == ["net1", "net2"]
+    named = FakeCorner.netlist.read_text()
+    assert loop_bench.reset_stacks(named) == ["master_out_stack", "q_stack"]
+    assert loop_bench.reset_stacks(SAMPLER + DIV2) == ["net1", "net2"]
 
 
-@pytest.mark.parametrize("saved", ["", "* only a comment\n", ".ic v(vdd) = nan\n",
-                                   ".ic v(vdd) = high\n", "vdd 0.7\n"])
-def test_warm_nodesets_of_a_garbled_file_fail(saved):
+@pytest.mark.parametrize("netlist", ["", DIV2.replace("div2", "div3"),
+                                     DIV2.replace(" rst net", " clk net"),
+                                     DIV2.replace("N8 master_out rst net1 vdd pmos_lvt",
+                                                  "N8 master_out rst net1 vdd nmos_lvt")
+                                     .replace("N18 q rst net2 vdd pmos_lvt", "N18 q rst net2 vdd nmos_lvt")])
+def test_reset_stacks_missing_fail(netlist):
     with pytest.raises(loop_bench.SimulationError):
-        loop_bench.warm_nodesets(saved, set())
+        loop_bench.reset_stacks(netlist)
 
 
-def test_held_nodes_of_a_deck():
-    assert loop_bench.held_nodes(decks()["transistor"]) >= {"c1", "xvco.p1", "xvco.n2"}
+def test_transistor_deck_starts_the_fll_stacks_at_the_supply():
+    ic = next(line for line in decks()["transistor"].splitlines() if line.startswith(".ic"))
+    for divider in ("xfll.xdivref", "xfll.xdivfb"):
+        for node in ("master_out_stack", "q_stack"):
+            assert f"v({divider}.{node})={{vdd}}" in ic
+    for node in ("vctrl", "xfll.xdivref.q", "xfll.xdivfb.q"):
+        assert f"v({node})=" not in ic
+
+
+def test_transistor_deck_without_a_readable_netlist_fails(tmp_path):
+    corner = FakeCorner()
+    corner.netlist = tmp_path / "missing.spice"
+    with pytest.raises(loop_bench.SimulationError):
+        loop_bench.transistor_deck(corner, FIT, 0.3527, 50e-9, 5.6e-9, "late")
+
+
+def test_sampler_inputs_keep_the_input_devices_alone():
+    text = loop_bench.sampler_inputs(DIV2 + SAMPLER)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt sampler_inputs vdd vss ref fb up dn early late"
+    assert lines[-1] == ".ends"
+    devices = [line.split()[0] for line in lines if line.startswith("N")]
+    assert devices == ["N1", "N2", "N45", "N46", "N65", "N109"]
+    assert "Rhold_early early vss 1k" in lines
+    assert "Rhold_late late vss 1k" in lines
+    assert not any(line.startswith(("Rhold_ref", "Rhold_up", "Rhold_vdd", "Cwire")) for line in lines)
+
+
+@pytest.mark.parametrize("netlist", [DIV2, SAMPLER.replace("N109 net46 dn", "N109 net46 net21"),
+                                     SAMPLER.replace("lock_sampler", "lock_watcher")])
+def test_sampler_inputs_missing_fail(netlist):
+    with pytest.raises(loop_bench.SimulationError):
+        loop_bench.sampler_inputs(netlist)
+
+
+def test_settling_run_cuts_the_sampler_to_its_inputs():
+    deck = decks()["settle"]
+    assert ".subckt sampler_inputs vdd vss ref fb up dn early late" in deck
+    assert "lock_sampler" not in deck
+    assert "xdetector vdd vss ref fb rst up dn phase_detector" in deck
+    assert ".include " + str(ROOT / "blocks" / "pfd.sp") not in deck
+    assert ".include " + str(ROOT / "blocks" / "pfd.sp") in decks()["transistor"]

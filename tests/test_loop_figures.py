@@ -320,25 +320,124 @@ def test_agreement_of_garbled_series_fails(model, measured):
         figures.agreement_pct(model, measured)
 
 
-NOMINAL = pll_model.LoopParams(n=19, icp=20e-6, kvco=3e9)
+def test_state_agreement_takes_the_worse_of_phase_and_vctrl():
+    measured = np.array([40e-12, 30e-12, 20e-12, 10e-12])
+    vctrl = np.full(4, 0.35)
+    drift = 1e-9
+    phase_off = measured + np.array([0, 2e-12, 0, 0])
+    vctrl_off = vctrl + np.array([0, 0, 4e-3, 0])
+    assert figures.state_agreement_pct(phase_off, measured, vctrl, vctrl, drift) == \
+        pytest.approx(5.0)
+    assert figures.state_agreement_pct(measured, measured, vctrl_off, vctrl, drift) == \
+        pytest.approx(10.0)
+    assert figures.state_agreement_pct(measured, measured, vctrl, vctrl_off, drift) == \
+        pytest.approx(10.0)
+    assert figures.state_agreement_pct(phase_off, measured, vctrl_off, vctrl, 2 * drift) == \
+        pytest.approx(20.0)
+    assert figures.state_agreement_pct(measured, measured, vctrl, vctrl, drift) == 0
 
 
-def settling(params, cycles=250):
-    return pll_model.step_response(params, vctrl_step=0.025, phase_error=150e-12,
-                                   cycles=cycles).phase_error
-
-
-@pytest.mark.parametrize("change", [
-    {"c1_nominal": 2 * NOMINAL.c1_nominal},
-    {"r_nominal": 1.4 * NOMINAL.r_nominal},
-    {"icp": 2 * NOMINAL.icp},
-    {"kvco": 2 * NOMINAL.kvco},
+@pytest.mark.parametrize("model_vctrl, measured_vctrl, drift", [
+    ([0.35] * 3, [0.35] * 4, 1e-9),
+    ([0.35] * 4, [0.35, 0.35, float("nan"), 0.35], 1e-9),
+    ([0.35] * 4, [0.35] * 4, -1e-9),
+    ([0.35] * 4, [0.35] * 4, "fast"),
 ])
-def test_a_wrong_model_fails_the_agreement_limit(change):
-    altered = dataclasses.replace(NOMINAL, **change)
-    assert figures.agreement_pct(settling(altered), settling(NOMINAL)) > 20
-    assert figures.agreement_pct(settling(NOMINAL), settling(altered)) > 20
+def test_state_agreement_of_garbled_input_fails(model_vctrl, measured_vctrl, drift):
+    measured = [40e-12, 30e-12, 20e-12, 10e-12]
+    with pytest.raises(figures.FigureError):
+        figures.state_agreement_pct(measured, measured, model_vctrl, measured_vctrl, drift)
 
 
-def test_the_right_model_meets_the_agreement_limit():
-    assert figures.agreement_pct(settling(NOMINAL), settling(NOMINAL)) == 0
+def test_drift_per_volt():
+    # 1 mV on 3.384 GHz/V at N = 19 moves the feedback edge by 2.85 ps a reference cycle
+    assert figures.drift_per_volt(3.384e9, 19, 250e6) * 1e-3 == pytest.approx(2.85e-12, rel=1e-3)
+    assert figures.drift_per_volt(6.768e9, 19, 250e6) == \
+        pytest.approx(2 * figures.drift_per_volt(3.384e9, 19, 250e6))
+    for kvco in (0.0, -3e9, float("nan")):
+        with pytest.raises(figures.FigureError):
+            figures.drift_per_volt(kvco, 19, 250e6)
+
+
+def test_edge_samples_before_the_first_edge_of_each_cycle():
+    time, vctrl, _ = ramps()
+    reference = np.array([4.02e-9, 8.02e-9, 12.02e-9])
+    feedback = reference + np.array([-1.0e-9, 0.5e-9, 0.0])
+    samples = figures.edge_samples(time, vctrl, reference, feedback, 20e-12)
+    assert samples == pytest.approx(0.35 + 1e-3 * np.array([3e-9, 8e-9, 12e-9]) / 20e-9)
+    swapped = figures.edge_samples(time, vctrl, feedback, reference, 20e-12)
+    assert swapped == pytest.approx(samples)
+
+
+@pytest.mark.parametrize("reference, feedback, lead", [
+    ([4e-9, 8e-9], [4e-9], 20e-12),
+    ([4e-9, 25e-9], [4e-9, 30e-9], 20e-12),
+    ([10e-12, 8e-9], [10e-12, 8e-9], 20e-12),
+    ([4e-9, float("nan")], [4e-9, 8e-9], 20e-12),
+    ([4e-9], [4e-9], None),
+])
+def test_edge_samples_of_a_garbled_run_fail(reference, feedback, lead):
+    time, vctrl, _ = ramps()
+    with pytest.raises(figures.FigureError):
+        figures.edge_samples(time, vctrl, reference, feedback, lead)
+
+
+def test_loop_delay_from_reference_to_up():
+    references = np.array([0.21e-9, 1.21e-9, 2.21e-9])
+    rises = references + np.array([22e-12, 24e-12, 20e-12])
+    assert figures.loop_delay(references, rises, 0.5e-9) == pytest.approx(22e-12)
+    assert figures.loop_delay(references, references + 44e-12, 0.5e-9) == pytest.approx(44e-12)
+    early = np.sort(np.concatenate((rises, references - 15e-12)))
+    assert figures.loop_delay(references, early, 0.5e-9) == pytest.approx(22e-12)
+
+
+@pytest.mark.parametrize("rises", [[0.23e-9, 1.23e-9], [0.23e-9, 1.23e-9, 2.9e-9], [],
+                                   [0.23e-9, float("nan"), 2.23e-9]])
+def test_loop_delay_without_a_rise_fails(rises):
+    with pytest.raises(figures.FigureError):
+        figures.loop_delay([0.21e-9, 1.21e-9, 2.21e-9], rises, 0.5e-9)
+
+
+# the models that the figure must reject, against a run of known answer: the nominal model at
+# each corner's measured gains from the settling run's start, and from the ten-cycle run's start
+CORNERS = {
+    "tt": pll_model.LoopParams(n=19, icp=18.8e-6, kvco=3.38e9, delay=22.7e-12),
+    "ss": pll_model.LoopParams(n=19, icp=15.4e-6, kvco=3.45e9, res_scale=1.2, cap_scale=1.1,
+                               delay=26.7e-12),
+    "ff": pll_model.LoopParams(n=19, icp=27.4e-6, kvco=2.47e9, res_scale=0.8, cap_scale=0.9,
+                               delay=19.9e-12),
+}
+SETTLING_START = {"vctrl_step": 0.025, "phase_error": 150e-12, "cycles": 230}
+TEN_CYCLE_START = {"vctrl_step": 0.0, "phase_error": -40e-12, "cycles": 11}
+WRONG = {"C1 doubled": {"c1_nominal": 44e-12}, "R 40% high": {"r_nominal": 12.6e3}}
+
+
+def share(params, known, start):
+    run = pll_model.step_response(known, **start)
+    model = pll_model.step_response(params, **start)
+    drift = figures.drift_per_volt(known.kvco, known.n, known.f_ref)
+    return figures.state_agreement_pct(model.phase_error, run.phase_error, model.edge_vctrl,
+                                       run.edge_vctrl, drift)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("wrong", WRONG)
+def test_a_wrong_model_fails_against_the_settling_run(corner, wrong):
+    known = CORNERS[corner]
+    assert share(dataclasses.replace(known, **WRONG[wrong]), known, SETTLING_START) > 20
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ten_cycles_alone_do_not_reject_c1_doubled(corner):
+    # the C1 path moves about 20 fC in ten cycles, so the settling run must be in the figure
+    known = CORNERS[corner]
+    assert share(dataclasses.replace(known, **WRONG["C1 doubled"]), known, TEN_CYCLE_START) < 5
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_right_model_meets_the_agreement_limit(corner):
+    known = CORNERS[corner]
+    assert share(known, known, SETTLING_START) == 0
+    near = dataclasses.replace(known, icp=1.05 * known.icp, delay=0.0)
+    assert share(near, known, SETTLING_START) < 20
+    assert share(near, known, TEN_CYCLE_START) < 20

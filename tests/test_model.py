@@ -195,6 +195,29 @@ def test_integrator_start_scales_and_signs_the_response(scale):
     assert scaled.phase_error[1] == pytest.approx(scale * single.phase_error[1], rel=1e-6)
 
 
+def test_vctrl_before_each_pulse_follows_the_filter():
+    # a ring of almost no gain holds the error, so the first pulse's charge Q spreads from C2
+    # to C1 through R; it is taken as a kick at the pulse's middle
+    p = replace(PLAN, kvco=1.0)
+    width = 200e-12
+    response = pll.step_response(p, 0.0, width, cycles=3, vctrl_lock=0.35)
+    charge = p.icp * width
+    spread = charge / (p.c1 + p.c2)
+    tau = p.r * p.c1 * p.c2 / (p.c1 + p.c2)
+    left = (charge / p.c2 - spread) * math.exp(-(p.period - width / 2) / tau)
+    assert response.edge_vctrl.size == 3
+    assert response.edge_vctrl[0] == pytest.approx(0.35)
+    assert response.edge_vctrl[1] - 0.35 == pytest.approx(spread + left, rel=1e-3)
+    down = pll.step_response(p, 0.0, -width, cycles=3, vctrl_lock=0.35)
+    assert down.edge_vctrl[1] - 0.35 == pytest.approx(-(spread + left), rel=1e-3)
+
+
+def test_vctrl_before_each_pulse_starts_from_the_step():
+    response = pll.step_response(PLAN, 0.01, -40e-12, cycles=4, integrator_step=0.02)
+    assert response.edge_vctrl[0] == pytest.approx(0.01)
+    assert response.edge_vctrl.size == 4
+
+
 def test_integrator_start_defaults_to_vctrl():
     step = pll.frequency_to_vctrl(PLAN, 0.001)
     plain = pll.step_response(PLAN, step, 40e-12, cycles=20)

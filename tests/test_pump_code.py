@@ -103,12 +103,11 @@ def test_ratio_of_each_speed_bin():
     assert [pump_code.ratio_of(speed_bin) for speed_bin in pump_code.SPEED_BINS] == list(range(13, 20))
 
 
-def test_outside_signoff_fails(monkeypatch, capsys, tmp_path):
+def test_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert pump_code.main(["--table", str(tmp_path / "codes.toml")]) == 1
+    assert pump_code.main([]) == 1
     assert "not run by signoff" in capsys.readouterr().err
-    assert not (tmp_path / "codes.toml").exists()
 
 
 def test_bands_of_a_bin_hold_every_band_it_can_end_on():

@@ -78,7 +78,7 @@ Rbit4 bit4_source n4 1k
 * divider, detector, pump, filter and bias
 xdivider vdd_logic 0 clk n0 n1 n2 n3 n4 rst fb divider
 xfb_load vdd_load 0 fb load
-xpfd vdd_analog 0 ref fb rst up dn pfd
+xpfd vdd_analog 0 ref fb rst up dn early late pfd
 xpump vdd_analog 0 up dn low low low low low low cp_en vbias vctrl pump
 xfilter vdd_analog 0 vctrl c1 vmid low low filter
 xbias vdd_analog 0 high ibias vbias vmid vlo vhi bias
@@ -86,7 +86,7 @@ Nibias_load ibias ibias 0 0 nmos_lvt l=40n nfin=2
 
 * the same detector with its clear held low, for the pulse that the clear removes; it stands in
 * for the load of the fll's divide-by-two on fb
-xpfd_uncleared vdd_analog 0 ref fb low up_uncleared dn_uncleared pfd
+xpfd_uncleared vdd_analog 0 ref fb low up_uncleared dn_uncleared early_uncleared late_uncleared pfd
 
 * wire loads between blocks
 Crst rst 0 {1f*wire_scale}

@@ -29,6 +29,11 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ss_hot | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.98 LSB (at least 0.5) at ss temp=125.0 |
 | ss_hot | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ss temp=125.0 |
 | ss_hot | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-5.452, mean_error_fitted_below_pct=-1.0671, handover_error_fitted_below_pct=1.0702, start_error_fitted_above_pct=3.5881, mean_error_fitted_above_pct=-0.6701, handover_error_fitted_above_pct=0.6713, mean_error_pct=-1.0671, error_pct=1.0671 |
+| ss_hot | lock sampler | `sampler` | lock_sampler_flags | not measured | 1 of 1 runs gave no value: at ss temp=125.0, the command of bench sampler exited with 1: sampler bench failed: late flags are not monotonic: clean at 48.0 ps, flagged at 48.0 ps; see build/crossings/ss_hot/sampler/spec/sampler/ss_temp_125.0/command.log |
+| ss_hot | lock sampler | `sampler` | lock_sampler_clean | not measured | 1 of 1 runs gave no value: at ss temp=125.0, the command of bench sampler exited with 1: sampler bench failed: late flags are not monotonic: clean at 48.0 ps, flagged at 48.0 ps; see build/crossings/ss_hot/sampler/spec/sampler/ss_temp_125.0/command.log |
+| ss_hot | window monitor | `monitor` | monitor_low | met on the schematic | -4.5 mV (at least -10, at most 10) at ss temp=125.0 |
+| ss_hot | window monitor | `monitor` | monitor_high | met on the schematic | -6.5 mV (at least -10, at most 10) at ss temp=125.0 |
+| ss_hot | window monitor | `monitor` | monitor_half | missed on the schematic | -19.5 mV (at least -10, at most 10) at ss temp=125.0 |
 | ff_cold | ring | `vco` | range_low | met on the schematic | 1.7134 GHz (at most 3.25) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | range_high | met on the schematic | 11.4548 GHz (at least 4.75) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | band_overlap | met on the schematic | 51.15 % (at least 20) at ff temp=-40.0 |
@@ -55,6 +60,11 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_cold | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9963 LSB (at least 0.5) at ff temp=-40.0 |
 | ff_cold | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ff temp=-40.0 |
 | ff_cold | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-6.2452, mean_error_fitted_below_pct=-0.4713, handover_error_fitted_below_pct=0.5274, start_error_fitted_above_pct=5.7592, mean_error_fitted_above_pct=-0.4533, handover_error_fitted_above_pct=0.4661, mean_error_pct=-0.4713, error_pct=0.4713 |
+| ff_cold | lock sampler | `sampler` | lock_sampler_flags | met on the schematic | 0 (at most 0) at ff temp=-40.0 |
+| ff_cold | lock sampler | `sampler` | lock_sampler_clean | met on the schematic | 0 (at most 0) at ff temp=-40.0 |
+| ff_cold | window monitor | `monitor` | monitor_low | met on the schematic | -3.5 mV (at least -10, at most 10) at ff temp=-40.0 |
+| ff_cold | window monitor | `monitor` | monitor_high | met on the schematic | -4.5 mV (at least -10, at most 10) at ff temp=-40.0 |
+| ff_cold | window monitor | `monitor` | monitor_half | missed on the schematic | 13.5 mV (at least -10, at most 10) at ff temp=-40.0 |
 | ff_hot_low_supply | ring | `vco` | range_low | met on the schematic | 2.1461 GHz (at most 3.25) at ff vdd=0.665 |
 | ff_hot_low_supply | ring | `vco` | range_high | met on the schematic | 9.2336 GHz (at least 4.75) at ff vdd=0.665 |
 | ff_hot_low_supply | ring | `vco` | band_overlap | met on the schematic | 41.42 % (at least 20) at ff vdd=0.665 |
@@ -81,6 +91,11 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_hot_low_supply | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9927 LSB (at least 0.5) at ff vdd=0.665 |
 | ff_hot_low_supply | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ff vdd=0.665 |
 | ff_hot_low_supply | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-7.2539, mean_error_fitted_below_pct=1.4167, handover_error_fitted_below_pct=1.4295, start_error_fitted_above_pct=1.5564, mean_error_fitted_above_pct=1.8627, handover_error_fitted_above_pct=1.8814, mean_error_pct=1.8627, error_pct=1.8627 |
+| ff_hot_low_supply | lock sampler | `sampler` | lock_sampler_flags | met on the schematic | 0 (at most 0) at ff vdd=0.665 |
+| ff_hot_low_supply | lock sampler | `sampler` | lock_sampler_clean | met on the schematic | 0 (at most 0) at ff vdd=0.665 |
+| ff_hot_low_supply | window monitor | `monitor` | monitor_low | met on the schematic | -4.5 mV (at least -10, at most 10) at ff vdd=0.665 |
+| ff_hot_low_supply | window monitor | `monitor` | monitor_high | met on the schematic | -6.5 mV (at least -10, at most 10) at ff vdd=0.665 |
+| ff_hot_low_supply | window monitor | `monitor` | monitor_half | missed on the schematic | -10.5 mV (at least -10, at most 10) at ff vdd=0.665 |
 | ss_devices_low_passives | ring | `vco` | range_low | met on the schematic | 1.126 GHz (at most 3.25) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring | `vco` | range_high | met on the schematic | 6.8624 GHz (at least 4.75) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring | `vco` | band_overlap | met on the schematic | 52.69 % (at least 20) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
@@ -107,6 +122,11 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ss_devices_low_passives | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9911 LSB (at least 0.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-7.1303, mean_error_fitted_below_pct=0.1396, handover_error_fitted_below_pct=0.1598, start_error_fitted_above_pct=3.2954, mean_error_fitted_above_pct=0.3273, handover_error_fitted_above_pct=0.3422, mean_error_pct=0.3273, error_pct=0.3273 |
+| ss_devices_low_passives | lock sampler | `sampler` | lock_sampler_flags | met on the schematic | 0 (at most 0) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | lock sampler | `sampler` | lock_sampler_clean | met on the schematic | 0 (at most 0) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | window monitor | `monitor` | monitor_low | met on the schematic | -5.5 mV (at least -10, at most 10) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | window monitor | `monitor` | monitor_high | met on the schematic | -8.5 mV (at least -10, at most 10) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | window monitor | `monitor` | monitor_half | met on the schematic | -3.5 mV (at least -10, at most 10) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | range_low | met on the schematic | 1.6512 GHz (at most 3.25) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | range_high | met on the schematic | 9.7561 GHz (at least 4.75) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | band_overlap | met on the schematic | 48.49 % (at least 20) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
@@ -133,3 +153,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_devices_high_passives | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9935 LSB (at least 0.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-8.9317, mean_error_fitted_below_pct=-2.1936, handover_error_fitted_below_pct=2.213, start_error_fitted_above_pct=1.6446, mean_error_fitted_above_pct=-1.9115, handover_error_fitted_above_pct=1.9211, mean_error_pct=-2.1936, error_pct=2.1936 |
+| ff_devices_high_passives | lock sampler | `sampler` | lock_sampler_flags | met on the schematic | 0 (at most 0) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | lock sampler | `sampler` | lock_sampler_clean | met on the schematic | 0 (at most 0) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | window monitor | `monitor` | monitor_low | met on the schematic | -2.5 mV (at least -10, at most 10) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | window monitor | `monitor` | monitor_high | met on the schematic | -3.5 mV (at least -10, at most 10) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | window monitor | `monitor` | monitor_half | met on the schematic | 3.5 mV (at least -10, at most 10) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |

@@ -41,12 +41,21 @@ each in a folder of its own (`settle/`, `ten_cycles/`). Every run takes a core f
 `benches/spice_run.py` shares between all benches, so no more runs go at once than the machine
 has cores.
 
+The detector block (`blocks/pfd.sp`) carries the lock sampler beside the detector. The sampler
+only watches `ref`, `fb`, `up` and `dn`, and its 128 devices would take the settling run from 150
+to 278 devices, 5.19e7 device-points at tt and ff, over the 5e7 that one ngspice run may spend.
+The settling run therefore keeps the sampler's input devices alone (`sampler_inputs`, the
+devices whose gate is one of those four nets, taken from the cell netlist), which keep its load on
+the detector, and holds the sampler's outputs through 1 kOhm. The restart and ten-cycle runs keep
+the whole sampler, and its current is part of the power figure.
+
 | Figure | Run | Meaning |
 |---|---|---|
 | `band_range_setting` | ring | the setting that the logic's pick gives |
 | `band`, `vlock_v`, `kvco_ghz_per_v` | ring | lock band, lock voltage and ring gain at 4.75 GHz |
 | `window_half`, `icp_code` | ring | half of the window at `vlock` and the table's pump code |
 | `detector_gain_ua` | pump gain | charge per cycle against phase near zero phase, at that code |
+| `loop_delay_ps` | pump gain | mean delay from a reference edge at the detector's input to its `up` output at half the supply |
 | `start_error_ps` | settle | phase error at the first reference edge |
 | `wander_ps` | settle | peak-to-peak phase error over the last 20 reference cycles |
 | `static_error_ps` | settle | mean phase error over the last 20 reference cycles, positive when fb is late |
@@ -54,20 +63,53 @@ has cores.
 | `wrong_sign_runs` | settle, early | runs whose filter charge moved against the phase error, over the first pump pulse (settle) or the first three cycles (early) |
 | `power_without_corrector_mw` | early | supply power of the blocks over the ten cycles, the corrector not yet built |
 | `agreement_pct` | settle, early | worst of `agreement_settle_pct` and `agreement_early_pct` |
+| `agreement_c1_doubled_pct`, `agreement_r_high_pct` | settle, early | the same figure for the model with C1 doubled and with R 40% high, which must miss 20% |
 | `fit_offset_mv` | early | control voltage error of the fit at the transistor ring's speed before the restart |
 | `device_points`, `cpu_s` | all | BSIM-CMG devices times time points, and ngspice's user and system time |
+| `device_points_<run>` | each | device-points of the ring runs, the pump gain run, the settling run, the restart run (with any start that found no operating point) and the ten-cycle run |
 
-The model's agreement is taken run by run. `model/pll_model.py` predicts the phase error at every
-reference edge from the run's own starting state, with the measured pump gain and ring gain.
-The starting state is the first phase error, and `vctrl` and C1 (each on its own state of the
-filter) 20 ps before the first edge at the PFD. In the ten-cycle run both voltages are moved
-by the fit's own error (`fit_offset_mv`): the voltage at which the fitted ring runs as fast as the
-transistor ring did between 2 and 4.5 ns, before the restart, less the mean `vctrl` over that
-time. The figure is the worst gap between model and
-run as a share of the run's own peak phase error. Over the settling run a model with C1 doubled or
-R 40% high differs by more than 20% (`tests/test_loop_figures.py`). The ten-cycle run checks
-the ring's gain and the loop's first cycles against every block on transistors, which the settling
-run, whose ring is the fit, can't.
+### Model agreement
+
+The model's agreement is taken against the runs started off lock whose detector, pump and filter
+are transistors: the settling run and the ten-cycle run. `model/pll_model.py` (`step_response`)
+predicts each run from that run's own starting state, read from its waveform: its first phase
+error, and `vctrl` and C1 (each on its own side of the filter's resistor) 20 ps before the first
+edge at the PFD. The model takes the corner's own measured figures: the ring gain at the band and
+lock voltage from the fit, the detector's gain near zero phase and the loop delay from the pump
+gain run, and R, C1 and C2 with the corner's `res_scale` and `cap_scale`. In the ten-cycle run
+both voltages are moved by the fit's own error (`fit_offset_mv`): the voltage at which the fitted
+ring runs as fast as the transistor ring did between 2 and 4.5 ns, before the restart, less the
+mean `vctrl` over that time.
+
+The model predicts the phase error at every reference edge and `vctrl` 20 ps before each cycle's
+first edge, before its pump pulse. A gap in `vctrl` is taken as the drift that it gives the
+feedback edge over one reference cycle (the gap times Kvco/(N·fref²), 2.85 ps a millivolt at tt).
+The figure of a run is the worst gap of either kind as a share of the run's own peak phase error,
+and `agreement_pct` is the worse of the two runs. The bench prints the same figure for a model with
+C1 doubled and for one with R 40% high beside it.
+
+Which run can reject C1 doubled was worked out on the model alone first: the figure as the bench
+takes it, for the model with C1 doubled or R 40% high against the nominal model's own run, at
+each corner's measured gains and loop delay from the bench of this note. The ten-cycle run has
+11 reference edges.
+
+| Start | Reference edges | C1 doubled (%) | R 40% high (%) |
+|---|---|---|---|
+| phase 40 ps early, at lock | 11 | 1.3 to 2.9 | 13.3 to 14.0 |
+| 10 mV on `vctrl` and C1, phase 40 ps early | 11 | 0.7 to 1.8 | 9.3 to 12.5 |
+| 10 mV on C1 alone, phase 40 ps early | 11 | 1.9 to 3.3 | 14.7 to 16.2 |
+| 10 mV on `vctrl` and C1, phase 40 ps early | 31 | 10.9 to 20.0 | 22.8 to 26.0 |
+| settling run, 25 mV and 150 ps late | 230 | 29.4 to 37.8 | 23.0 to 26.2 |
+
+Over ten cycles the C1 path moves about 20 fC on 22 pF, so no ten-cycle start rejects C1 doubled,
+and even 30 cycles from 10 mV reach only 10.9% to 20.0%. Three times the ten-cycle run would cost
+about 5.2e7 device-points, over the bench's whole share. The settling run, whose detector, pump and
+filter are transistors, rejects both, so the figure covers it, and the ten-cycle run checks the
+ring's gain and the first cycles with every block on transistors, which the settling run, whose
+ring is the fit, can't. `tests/test_loop_figures.py` holds both facts on the model's own run at
+each corner's gains, and the bench's runs give the same (see the results).
+
+### Run checks
 
 Every run passes its stop times to `spice_run`, which fails it on an abort, a short transient or a
 failed measure, and adds up its device-points. The settling run must show 230 reference and 230
@@ -81,7 +123,9 @@ missing, extra or doubled edge fails the bench.
 
 `make lock-full` runs the whole loop on transistors from the settling run's starting point for 230
 reference cycles instead, through `benches/lock_full.toml`. It is estimated at 1.4e8
-device-points and was not run for this note.
+device-points in one transient, above the 5e7 that one ngspice run may spend, so it was not run
+for this note. It must be split into runs that each start from the last one's end before it can
+be run.
 
 ## Start of the transistor runs
 
@@ -99,12 +143,10 @@ No node carries a shunt. The decks start as follows.
 - The detector's `rst` is held low through 1 kOhm in every run, so the restart run does not use
   the hand-over's clear. The divider's `handover` bench shows the clear.
 - The ring starts from a kick on its first two stages.
-- Where none of the three starts finds an operating point (at ss, -40 C), a fourth solves the same
-  deck's operating point alone at 25 C, writes every node's voltage (`wrnodev`) and starts the run
-  at the corner's temperature from those voltages as a `.nodeset`. It leaves out the nodes that the
-  deck holds by `.ic` (C1 and the ring's kick), `vctrl` on the other side of the filter's switches
-  and the devices' internal nodes. The operating point is still solved at the corner, and the
-  warm run counts no time points.
+- The FLL is held in reset, so in each of its two divide-by-two cells (`div2`) the node between
+  the two p-devices of each reset stack has both devices off. These four nodes start at the supply
+  by `.ic`, where their leakage holds them. The bench finds them in the cell netlist as the source
+  of each p-device that the cell's `rst` gates. None is measured (see the design failures).
 
 The reference driver's delay is read from the clearing pulse in the restart run, so that the
 ten-cycle run starts 40 ps early at the PFD's pins. The settling run has no divider to ramp. It
@@ -229,6 +271,58 @@ needs no operating point of every block, ran to its end beside it. At ff the res
 ten-cycle runs found their operating point on the first start, where the run of 748d2f5 needed
 the third.
 
+With the model's agreement taken against the transistor runs, the FLL's reset stacks started by
+`.ic` and the detector block carrying its lock sampler, the bench of this note gave the following
+(`signoff sim` of the `loop` bench, one corner a run, from the schematic, on a configuration whose
+`loop` bench also lists the `lock_sampler` cell, with the pump codes that the table holds now).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `band_range_setting`, `band`, `window_half`, `icp_code` | 4, 11, 1, 11 | 6, 13, 1, 12 | 0, 12, 1, 14 |
+| `vlock_v`, `kvco_ghz_per_v` | 0.41078, 3.384 | 0.34165, 3.451 | 0.39319, 2.466 |
+| `detector_gain_ua`, `loop_delay_ps` | 18.80, 22.73 | 15.37, 26.68 | 27.40, 19.88 |
+| `start_error_ps` | 120.55 | 119.83 | 126.17 |
+| `wander_ps` | 1.776 | 6.014 | 0.013 |
+| `static_error_ps` | -5.65 | -17.51 | 1.14 |
+| `early_start_ps` | -39.97 | -39.98 | -39.98 |
+| filter charge, settling and ten-cycle run (fC) | 2.03, -2.12 | 1.70, -1.67 | 2.96, -3.37 |
+| `count_errors` (of 10 periods), `wrong_sign_runs` | 0, 0 | 0, 0 | 0, 0 |
+| `power_without_corrector_mw` | 2.134 | 1.833 | 2.394 |
+| `fit_offset_mv` | 2.17 | 1.99 | 2.78 |
+| `agreement_settle_pct`, `agreement_early_pct` | 16.48, 12.68 | 16.51, 9.34 | 14.56, 3.32 |
+| `agreement_pct` | 16.48 | 16.51 | 14.56 |
+| `agreement_c1_doubled_pct` | 25.35 | 22.96 | 31.78 |
+| `agreement_r_high_pct` | 37.74 | 38.91 | 34.10 |
+| `device_points` | 5.34e7 | 5.34e7 | 5.34e7 |
+| `cpu_s` (machine shared with other runs) | 1008 | 964 | 960 |
+
+Every row that the bench feeds is met at every corner, `power` apart, which waits for the
+corrector. The rows at ss are measured for the first time at the moved corner, since the restart
+and ten-cycle runs now solve on their first start there (see the design failures). The pump codes
+at ss and ff (12 and 14) differ from those of the run above (7 and 17), since the table was drafted
+again in between.
+
+The figure of each run for each model, computed again from the same runs' waveforms outside the
+bench, is as follows (%).
+
+| Run | Model | tt | ss | ff |
+|---|---|---|---|---|
+| settling | nominal | 16.49 | 16.50 | 14.56 |
+| settling | C1 doubled | 25.34 | 22.97 | 31.79 |
+| settling | R 40% high | 37.75 | 38.90 | 34.10 |
+| ten cycles | nominal | 12.68 | 9.34 | 3.32 |
+| ten cycles | C1 doubled | 10.70 | 8.09 | 1.01 |
+| ten cycles | R 40% high | 29.00 | 24.00 | 20.79 |
+
+The ten-cycle run rejects R 40% high at every corner and can't reject C1 doubled, as the model
+alone foretold; the settling run rejects both. The nominal model's gap in the settling run
+(14.6% to 16.5%) comes from the pump's gain at the run's large phase errors (460 to 650 ps peak):
+the model takes the gain near zero phase, which is 14% to 19% above the DC current (see the pump
+notes), and the run follows a gain about 15% lower. A model with the gain 10% lower follows the
+settling runs within 6.5%, 6.5% and 4.2% at tt, ss and ff, and one 15% lower within 1.9%, 3.1%
+and 2.2% (the same figure, outside the bench, from the same runs). C1 doubled clears the limit by
+3 points at ss, where the slow root is longest.
+
 The settling run's static error is the tail of the loop's slow root, set by the run's own start,
 and not a static phase of the detector and pump. `model/pll_model.py` (`step_response`), started
 from each settling run's first phase error, `vctrl` and C1, gives -3.70, -13.93 and -0.10 ps over
@@ -241,18 +335,24 @@ settling deck of 748d2f5 run alone at ff gave -0.27 ps at 5 ps, +1.47 ps at 7 ps
 ## Device-points
 
 The plan gives the bench 5e7 device-points a corner. The bench of 748d2f5 spent 7.04e7, the
-bench before the three-bit setting 4.52e7, and the bench of this note 4.85e7 at tt and ff, run by
-run as follows (tt; ff is the same to three digits).
+bench before the three-bit setting 4.52e7, the bench on the three-bit ring 4.85e7, and the bench
+of this note, with the lock sampler, 5.34e7 at every corner, run by run as follows (tt; ss and ff
+are the same to three digits). The bench prints each kind of run's device-points
+(`device_points_<run>`).
 
-| Run | 748d2f5 | Two-bit ring | Now | Change |
-|---|---|---|---|---|
-| ring fit | 2.74e6 (six runs) | 2.74e6 (six runs) | 2.28e6 (ten runs) | the pick's four runs added, the divider left out |
-| pump gain | 4.3e5 | 4.3e5 | 4.4e5 | none |
-| settle | 2.76e7 | 2.76e7 | 2.80e7 | the band DAC's devices |
-| restart | 5.16e6 | 2.53e6 | 2.93e6 | the band DAC's devices |
-| late | 1.72e7 | none | none | left out |
-| early | 1.72e7 | 1.18e7 | 1.48e7 | the band DAC's devices and more time points, not separated |
-| total | 7.04e7 | 4.52e7 | 4.85e7 | |
+| Run | 748d2f5 | Two-bit ring | Three-bit ring | Lock sampler | Change in the last step |
+|---|---|---|---|---|---|
+| ring fit | 2.74e6 (six runs) | 2.74e6 (six runs) | 2.28e6 (ten runs) | 2.28e6 | none |
+| pump gain | 4.3e5 | 4.3e5 | 4.4e5 | 8.34e5 | the sampler, whole, in the detector block |
+| settle | 2.76e7 | 2.76e7 | 2.80e7 | 2.95e7 | the sampler's eight input devices |
+| restart | 5.16e6 | 2.53e6 | 2.93e6 | 3.44e6 | the sampler, whole |
+| late | 1.72e7 | none | none | none | none |
+| early | 1.72e7 | 1.18e7 | 1.48e7 | 1.74e7 | the sampler, whole |
+| total | 7.04e7 | 4.52e7 | 4.85e7 | 5.34e7 | |
+
+No run is above the 5e7 that one ngspice run may spend; the largest is the settling run at 2.95e7.
+The whole sampler in the settling run would have made it 5.19e7 (the bench's own run at tt and ff
+before the cut, 7.58e7 in all). The bench is 7% over its share, all of it the sampler's.
 
 The figures before this note's were taken at the old corners.
 
@@ -321,16 +421,39 @@ point from any of its three starts: gmin and source stepping failed and every no
 The same deck, run alone with only the operating point, solved at 25 C, and at -40 C it failed
 again with the ring on setting 0 in place of 6 and with the main supply ramped from zero, so the
 cold corner is the cause and not the ring's setting. From the 25 C solution as a nodeset it
-solved at -40 C, which the fourth start now does (see the start of the transistor runs). That was
+solved at -40 C, which a fourth start then did (a warm start, since removed). That was
 on the cell netlists that the earlier run at ss had copied. The bench's later run at ss, on
 netlists rebuilt with the divider's slvt devices (902a37e), failed on all four starts, and the deck alone solved at 0 C and -20 C, each from the warmer
 solution as a nodeset, but not at -40 C from the -20 C solution. The restart deck of that run,
 with the two `div23` cells put back to lvt devices in its copy of the cells, also found no
 operating point at -40 C, both from the deck's own start and from its nodesets, so the slvt cells
 are not the cause; 2,000 Newton iterations with 200 gmin and source steps did not help either
-(runs of the deck alone with ngspice). The loop rows stay open at ss. The
-next step is to find the node that loses its operating point between -20 C and -40 C, by running
-the deck's operating point with one block at a time held at its own solution.
+(runs of the deck alone with ngspice).
+
+The cause was found by solving the restart deck at -40 C with blocks taken out, each taken-out
+block's outputs held through 1 kOhm (decks run alone with ngspice, transient operating point with
+the deck's `.ic`). The bias, pump, filter, ring, buffer and reference driver solved, and so did
+they with the detector or the divider added, both still unpowered at the operating point. With
+the FLL added it failed, and it solved again with the FLL's feedback divide-by-two cell taken
+out. The FLL sits in reset in every loop run, so in each `div2` cell both inputs of the two NOR
+stages that make `master_out` and `q` are high. The node between the two p-devices of each NOR
+(`master_out_stack` and `q_stack` in the earlier drawing) then has both devices off and leakage
+alone; at 25 C it sits 27 mV below the supply. At -40 C on ss devices that leakage is too small
+for the operating point, and gmin and source stepping fail on it. The bench's log named
+`xref.gate`, a node of the reference driver, which hid the cause. A `.nodeset` of the four
+nodes did not help; an `.ic` of them solved at -40 C. Every transistor run now starts these four
+nodes at the supply by `.ic` (see the start of the transistor runs), and the restart and ten-cycle
+runs at ss solve on their first start. The warm fourth start is gone. The circuit is unchanged,
+and no measured node is held. The sign latch's output (`fll_sign`) sits at its held latch's
+balance point (about 0.30 V) in the solution at every temperature, which no loop figure reads.
+
+**Lock sampler over the settling run's budget.** With the lock sampler added to the detector block,
+the settling run held 278 devices in place of 150 and spent 5.19e7 device-points at tt and ff,
+over the 5e7 that one ngspice run may spend, and the bench 7.58e7 (`signoff sim` of the `loop`
+bench at tt and ff). The sampler only watches the detector, so the settling run now keeps its
+eight input devices alone, which load `ref`, `fb`, `up` and `dn` as the whole sampler does, and the
+run spends 2.95e7. The bench's figures at tt and ff moved by at most 0.08 ps of wander and 0.1 ps
+of static error against the run with the whole sampler.
 
 **Ring runs over the budget with the new band DAC.** With the three-bit setting the ring runs hold
 364 devices (5.66e5 device-points each) and the pick adds four of them, so the bench spent 5.19e7
