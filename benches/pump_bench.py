@@ -463,20 +463,28 @@ def currents(corner, code, seed, name):
     return up, down
 
 
-def run_with_fallback(corner, name, deck, stops):
-    """Run a deck from gmin stepping, and once more from a plain Newton pass if that fails.
+# gmin stepping first, then a plain Newton pass, then both with more iterations; at ss and
+# -40 C some seeds find no operating point with the lock sampler in the detector's block until
+# the iteration limit is raised
+STARTS = (".options noopiter", "", ".options itl1=2000", ".options noopiter itl1=2000")
 
-    Either start can meet a singular matrix inside the detector's or the pump's devices
-    with some seeds, which the log check rejects although the operating point converges.
-    The time points of a failed first run count in the bench's cost.
+
+def run_with_fallback(corner, name, deck, stops):
+    """Run a deck from each of STARTS in turn until one reaches its stop.
+
+    A start can meet a singular matrix inside the detector's or the pump's devices with some
+    seeds, which the log check rejects although the operating point converges. The time points
+    of a failed run count in the bench's cost.
     """
-    try:
-        return corner.run(name, deck.replace("{options}", ".options noopiter"), stops=stops)
-    except SimulationError:
-        log = (corner.directory / f"{name}.log").read_text()
-        if any(int(points) for points in spice_run.TIMEPOINTS.findall(log)):
-            corner.device_points += spice_run.device_points(log)
-        return corner.run(name, deck.replace("{options}", ""), stops=stops)
+    for k, options in enumerate(STARTS):
+        try:
+            return corner.run(name, deck.replace("{options}", options), stops=stops)
+        except SimulationError:
+            if k == len(STARTS) - 1:
+                raise
+            log = (corner.directory / f"{name}.log").read_text()
+            if any(int(points) for points in spice_run.TIMEPOINTS.findall(log)):
+                corner.device_points += spice_run.device_points(log)
 
 
 def switching(corner, code, vlock, seed, name, offsets=OFFSETS):

@@ -16,9 +16,10 @@ comparator that drives ``vctrl``, so the lock point rests on the ratio of two eq
 Status
 ------
 
-The blocks of the loop are transistor-level schematics. The lock sampler, the ``vctrl`` monitor,
-the duty-cycle corrector and the control logic are not built yet, and
-every row that depends on them stands on the pending list ``signoff/pending``. The figures below
+The blocks of the loop, the lock sampler and the window monitor are transistor-level schematics,
+and the control logic is synthesisable SystemVerilog (``rtl/pll_ctrl.sv``). The duty-cycle
+corrector, the random-jitter estimate and the logic's flow are not built yet, and every row that
+depends on them stands on the pending list ``signoff/pending``. The figures below
 name the run that made them and say whether they come from the model or the schematic. Nothing is
 laid out, so no figure is from an extracted layout.
 
@@ -41,8 +42,8 @@ Blocks
      - ``div23``, ``div23_clear``, ``div_ctrl``
      - vdd vss clk n0 n1 n2 n3 n4 rst fb
    * - ``pfd``
-     - ``pfd``
-     - vdd vss ref fb rst up dn
+     - ``phase_detector``, ``lock_sampler``
+     - vdd vss ref fb rst up dn early late
    * - ``pump``
      - ``charge_pump``
      - vdd vss up dn icp0 icp1 icp2 icp3 icp4 icp5 en vref vctrl
@@ -56,6 +57,9 @@ Blocks
      - ``f2i``, ``fll_comparator``, ``fll_trim``, ``div2``, ``nonoverlap``, ``sign_latch``
      - vdd vss ref fb en rst fll_div_rst strobe trim_en trim0 trim1 trim2 trim3 trim4 trim5 trim6
        trim7 vbias vmid vctrl fll_sign
+   * - ``monitor``
+     - ``vctrl_monitor``
+     - vdd vss ref c1 vlo vmid vhi win0 win1 win2
 
 Results
 -------
@@ -154,53 +158,160 @@ the seven speed bins.
 Control sequence
 ----------------
 
-The control logic is not built yet. It runs from the reference alone and will keep to the
-following rules.
+The control logic ``pll_ctrl`` runs from the reference alone, with an asynchronous active-low
+reset. Every output is a register. ``fll_sign``, ``win``, ``early``, ``late`` and ``duty_sign``
+pass through two-flop synchronisers, and ``speed_bin`` must change in step with ``ref_clk``.
 
-At reset the bias starts, the FLL offset is trimmed with both converters on ref/2, and a binary
-band search reads ``fll_sign`` with ``vctrl`` and the filter's C1 node held at mid-supply, the FLL
-open and the pump off. A trim read holds the comparator in reset for 8 cycles while the
-converters settle, integrates for 24 and strobes the sign latch once (``strobe``) on the edge
-that ends the window; it restarts neither the divider nor the FLL's /2 stages. A search read
-changes the band with ``band_fast`` high and, on the same reference edge, restarts the divider
-(``div_rst``) and the FLL's /2 stages (``fll_div_rst``) for one cycle; the comparator integrates
-from the end of ``band_fast`` and is strobed once. Each read then waits two cycles for the
-logic's synchroniser. The FLL then closes with R bypassed, and once it has settled to its residue
-the window check steps the band by one wherever the filter's C1 node (``c1``) lies outside 0.40
-to 0.60 VDD. At hand-over the logic asserts ``div_rst``, which holds the divider and clears both
-of the detector's flops (the ``pfd`` block's ``rst``), opens the FLL and the R bypass, sets
-``cp_en`` and releases ``div_rst`` on a reference edge, so that the detector's first pulse
-starts at the first feedback edge.
+.. list-table::
+   :header-rows: 1
 
-The divider holds the state that it enters on an output edge, so its first feedback edge after a
-release on one reference edge comes one count later, 0.11 to 0.49 ns after the next reference
-edge at bins 0 and 6 and every corner on the schematic (``divider`` bench, restart phase rows).
-The ring's phase at release spreads that edge over one output period. The FLL's ``fll_div_rst``
-restarts its two divide-by-two stages, with the divider at a search read, one reference cycle
-before its comparator's ``rst`` falls when it closes. While the FLL holds ``vctrl``, the node carries a
-triangle at the /2 rate (8 ns) of 5.9 mV peak-to-peak at tt, 2.1 mV at ss and 10.5 mV at ff, and
-the filter's C1 node 0.6 to 1.5 mV, at most 0.05% of f (``fll_lock`` design runs, schematic; the
-``fll`` bench prints both).
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - ref_clk, rst_n
+     - in
+     - 1
+     - reference clock, reset
+   * - speed_bin
+     - in
+     - 3
+     - 0 to 6, N = 13 + speed_bin; a change starts a relock, 7 is ignored
+   * - fll_sign
+     - in
+     - 1
+     - latched FLL sign, 1 when the divided output is slower than the reference
+   * - duty_sign
+     - in
+     - 1
+     - duty detector sign
+   * - win
+     - in
+     - 3
+     - C1's node below 0.40 VDD, above 0.50 VDD, above 0.60 VDD
+   * - early, late
+     - in
+     - 1
+     - lock sampler flags
+   * - band, band_range
+     - out
+     - 4, 3
+     - band code and full-scale setting
+   * - hold, fll_en, fll_rst, trim_en, cp_en
+     - out
+     - 1
+     - mid-supply hold, FLL closed with the R bypass, comparator reset, offset trim on ref/2,
+       pump on
+   * - div_rst, fll_div_rst, fll_strobe, band_fast
+     - out
+     - 1
+     - divider held with the detector cleared, restart of the FLL's /2 stages alone, sign latch
+       strobe, band filter bypassed
+   * - trim
+     - out
+     - 8
+     - FLL offset trim, 128 in the middle
+   * - icp
+     - out
+     - 6
+     - pump code from the logic's one table
+   * - n
+     - out
+     - 5
+     - division ratio, 13 to 20
+   * - dcc_code
+     - out
+     - 6
+     - corrector code, held at 32 until the corrector is built
+   * - lock, cal_err
+     - out
+     - 1
+     - lock, failed calibration
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Reset
+     - Content
+   * - bin
+     - 3
+     - 0
+     - speed bin being served
+   * - band, band_range, range_valid
+     - 4, 3, 1
+     - 0
+     - band, full-scale setting, set by a complete pick
+   * - trim_code, trim_valid
+     - 8, 1
+     - 128, 0
+     - committed offset trim, set by a complete trim at reset
+   * - trim_trial
+     - 8
+     - 128
+     - trial code of a trim search, the shadow register while locked
+   * - stored_band, stored_valid
+     - 7 x 4, 7
+     - 0
+     - one band for each bin, stored at lock, with its valid bit
+   * - bin_error, range_error
+     - 7, 1
+     - 0
+     - failed calibration in each bin and a failed pick, whose OR is ``cal_err``
+   * - dcc_code
+     - 6
+     - 32
+     - corrector code
+
+At reset the bias starts (50 cycles with ``band_fast`` high), and the FLL offset is trimmed with
+both converters on ref/2 by eight reads, most significant bit first, where a read that latches 1
+clears its bit. A trim read holds the comparator in reset for 8 cycles, integrates for 24,
+strobes the sign latch once (``fll_strobe``) on the edge that ends the window and takes the sign
+two cycles later; it restarts neither the divider nor the FLL's /2 stages. A search read changes
+the band, the setting or the ratio with ``band_fast`` high for 7 cycles and, on the same reference
+edge, restarts the divider (``div_rst``) and the FLL's /2 stages (``fll_div_rst``); the
+comparator is released 10 cycles after the change and integrates for 18, the longest that the
+``fll`` bench needs at any corner (``make fll-trim``). A trim read takes 35 cycles and a search
+read 31. After the pick of ``band_range`` (below), a binary band search of four reads runs with
+``vctrl`` and the filter's C1 node held at mid-supply, the FLL open and the pump off, and keeps
+the highest band whose read is slow. The FLL then closes with R bypassed, its comparator in reset
+for 3 cycles, and after 80 cycles the window check steps the band by one wherever the filter's C1
+node (``c1``) lies outside 0.40 to 0.60 VDD on two successive edges, each step with another 80
+cycles of settling. At hand-over the logic asserts ``div_rst`` for one cycle, which holds the
+divider and clears both of the detector's flops (the ``pfd`` block's ``rst``), opens the FLL and
+the R bypass, sets ``cp_en`` and ``icp`` and releases ``div_rst`` on the next reference edge, so
+that the detector's first pulse starts at the first feedback edge. Lock is declared after 64
+clean cycles of the lock sampler and lost after 4 flagged cycles in 16; a loss starts a relock
+in the same bin. From the reset release the hand-over comes 663 cycles (2.65 us) later without a
+window step.
 
 At cold start, after the offset trim, the sequencer picks ``band_range[2:0]``, a full-scale
 setting of the ring's whole current in eight steps of about 1.2 times. A binary search of three
 reads of band 15 at mid-supply with N = 20 keeps the lowest setting that reads faster than
 5.00 GHz, and one read of band 0 at mid-supply with N = 13 on that setting must then read slower
-than 3.25 GHz, else ``cal_err`` is set. On the nominal die the pick keeps setting 4 at tt, 6 at
+than 3.25 GHz, else ``cal_err`` is set. A read within about 1.5% of its decision can go either
+way, so a die may keep the setting below the nominal pick. On the nominal die the pick keeps setting 4 at tt, 6 at
 ss and 0 at ff. Every bench picks the setting by this rule (``model/band_choice.pick_range``).
 
 The band that the sequencer keeps is the highest band whose frequency at mid-supply is at or below
 the target, followed by the window check. The check steps down below 0.40 VDD and up above
 0.60 VDD, repeats in the same direction while the lock stays outside, and never steps back to the
-band it has just left. A step beyond band 0 or 15 sets ``cal_err``. Every bench and the loop model
-choose bands by this rule (``model/band_choice.py``).
+band it has just left. A step beyond band 0 or 15 moves ``band_range`` one setting that way,
+keeps its valid bit, drops every stored band and runs a full search, a recalibration; a step
+beyond setting 0 or 7 sets ``cal_err``. Every bench and the loop model choose bands by this rule
+(``model/band_choice.py``).
 
 The pump current follows a 6-bit code ``icp[5:0]``, 10 uA at code 0 to about 44 uA at code 63 at
 typical in equal steps, set from a resistor of the filter's kind so that Icp·R holds over corners.
 The code is taken from the band, the speed bin and the half of the window where the filter's C1
-node sits after the window check (below or above 0.50 VDD). ``make pump-code`` writes a first draft
-of that table for each corner into ``model/pump_codes.toml``; the logic's single table, with no
-corner, is not filled yet.
+node sits after the window check (below or above 0.50 VDD), from one table of the logic keyed by
+speed bin, band and half, since the logic cannot know its corner. ``make pump-table`` fills it
+(``model/pump_codes.toml``) from the plant files of tt, ss and ff that ``make plant`` writes with
+the model bench's measurement, choosing for each key the code that centres the bandwidth over
+every corner where that key occurs, and ``model/pump_rom.py`` writes it into
+``rtl/pump_codes.svh``. Keys that no corner reaches take the code of the nearest filled band of the
+same bin and half.
 
 After every change of the band code, ``band_fast`` is held high for 7 reference cycles (28 ns),
 which bypasses the band filter's resistors so that the band settles before the next read. The
@@ -215,10 +326,20 @@ at least three reference cycles when the FLL closes. A single cycle leaves its s
 80 mV short of balance, and the loop then overshoots by about 2% before it settles.
 
 A change of speed bin narrows the search to three reads over eight bands centred on the predicted
-band. Bands 0 and 15 are valid results of any search, since no band lies beyond them. A narrowed
+band, which is the bin's stored band where it is valid, else the present band plus the change in
+N. A bin change during the trim or the pick at reset waits for the pick's end, and a relock
+without a valid trim or setting runs the trim or the pick first. Bands 0 and 15 are valid results of any search, since no band lies beyond them. A narrowed
 search that ends on another edge of its eight bands goes on outward from the reads already made, and
 never restarts the full search. The relock budget therefore holds a second FLL settling of 0.30 us after
-a window step, and the relock figure includes that path.
+a window step, and the relock figure includes that path. A full search that has not locked 4 us
+after it starts sets ``cal_err`` and drops the bin's stored band, and a later lock in that bin
+clears it.
+
+While the loop is locked, the offset trim repeats in the background every 1000 cycles, with both
+converters on ref/2 and the FLL's output switch off, in the shadow register ``trim_trial``. The
+``trim`` port carries the trial code only while a background read runs, and the committed code
+takes the result after the last read. A change of speed bin or a loss of lock discards the search
+and puts the committed code back on the same edge.
 
 The duty-cycle counter steps no faster than the duty detector's settling time plus the delay of
 its two-flop synchroniser at every corner, so that it dithers by one step at most. The duty rows
@@ -228,7 +349,14 @@ result.
 Loop model
 ----------
 
-The model is a sampled z-domain loop in Python. It will take the ring gain and the pump current
-at every band that the seven speed bins use at the corner being judged, and report the worst
-bandwidth and phase margin over those bands, so that a band whose pump current or ring gain falls
-away, or a pump DAC whose bits are reversed, shows in the rows.
+The model is a sampled z-domain loop in Python (``model/pll_model.py``). The ``model`` bench
+measures at its corner the ring on the setting that the pick keeps (every band at 0.30 to 0.70
+VDD), the detector's gain near zero phase at three codes scaled over every code by the DAC's DC
+ratio, the FLL's converters and integrator, and the divider's and detector's delays, and reports
+the worst bandwidth and phase margin over every bin, both bands that a bin can end on and both
+halves of the window, through the logic's one pump table, on the continuous and the sampled
+model. It then writes a plant file of that corner and closes the logic around it in cocotb
+(``model/plant.py``), which gives the relock time over all 42 bin changes with the hand-over
+residue at 0.5% of either sign, and the cold start. The ``logic`` bench closes the logic around
+the committed plant files of ``model/plant/`` in fifteen cases, among them a bin that can't
+calibrate, and the ``reset`` bench checks every output for unknown bits after reset in Icarus.

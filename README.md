@@ -139,8 +139,8 @@ the figures of the plan that are still missed, and CI prints that list.
 
 ## Using it
 
-The project needs ngspice 45 with the OSDI BSIM-CMG model of the kit, xschem, Python 3 and the
-sign-off command `signoff`, which judges every figure against the specification. The last line
+The project needs ngspice 45 with the OSDI BSIM-CMG model of the kit, xschem, Icarus Verilog 13,
+Python 3 with cocotb 2.1 (installed from `requirements.txt`) and the sign-off command `signoff`, which judges every figure against the specification. The last line
 of a `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`.
 
@@ -149,7 +149,9 @@ that everything that failed is on the pending list, `signoff/pending`.
 | `make tt` | installs the Python packages, netlists the cells and runs every bench at the typical corner in one `signoff sim` call, side by side (the main job) |
 | `make test` | installs the Python packages, netlists the cells, runs the project's tests and then `signoff run signoff/pll.toml` |
 | `make lock-full` | the whole loop on transistors at typical, outside CI |
-| `make pump-code` | the pump code that centres each bin, band and window half against the loop model at tt, ss and ff, written to `model/pump_codes.toml`, outside CI |
+| `make pump-code` | prints, for each corner apart, the pump code that centres each bin, band and window half against the loop model at tt, ss and ff, outside CI |
+| `make plant` | the model bench's measurement of the ring, pump, FLL and delays at tt, ss and ff, and at tt at -40 C and 125 C, written as plant files to `model/plant/`, outside CI |
+| `make pump-table` | the logic's one pump table from the plant files of tt, ss and ff, written to `model/pump_codes.toml` and `rtl/pump_codes.svh` |
 | `make vco-decks` | runs each plain deck of the `vco` bench (`benches/vco/`) by itself at typical with its default parameters, outside CI |
 | `make fll-trim` | trims the five named seeds by the sequencer's search through the strobed sign latch and runs a band search read on the ring for each seed, at tt, ss and ff side by side, and writes the worst seed, its code and settled nodes and the read's length to `model/fll_trim.toml`, from which the `fll` bench takes the die of its lock runs and its read; outside CI, and made again after any change of the FLL's cells, since the `fll` bench fails when its own search ends on another die |
 | `make divider-decks` | runs the divider's ratio, speed, power and restart decks (`benches/divider/`) at tt, ss and ff, outside CI |
@@ -184,7 +186,8 @@ every bench takes a core from one pool, so no more runs go at once than the mach
 | `cells/` | xschem leaf cells, device symbols and the netlist script |
 | `blocks/` | SPICE blocks above the leaf cells |
 | `benches/` | ngspice decks and bench scripts |
-| `model/` | the sampled loop model |
+| `model/` | the sampled loop model, the logic's plant, the pump table and the plant files |
+| `rtl/` | the control logic in SystemVerilog and its generated pump table |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | the project's tests, with inputs in `tests/cases/` |
 | `doc/` | datasheet, design review table, design notes and plots |

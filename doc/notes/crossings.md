@@ -41,6 +41,17 @@ offset before trim at each crossing, within the trim's range of about 10%. The t
 the hand-over after it were not run at the crossings, so the `fll_handover` row is not shown
 there; this stands on the pending list as `crossings_fll_trim`.
 
+The lock sampler and the window monitor were run at the five crossings after they were built
+(`python3 benches/crossings.py --bench sampler --bench monitor`, the other benches' last logs kept
+in the table). The sampler flags 50 ps and stays clean at 20 ps at four of them. At ss and 125 C
+its bench stopped, because its fine search read one cycle clean and another flagged at 48 ps, so
+the late threshold sits near 48 ps there against 33 ps at the corners; this stands on the pending
+list as `crossings_sampler_ss_hot`. The monitor's lower and upper comparators trip within 2.5 to
+8.5 mV of 0.40 and 0.60 VDD at every crossing. The comparator that reads the window's half trips
+19.5 mV below 0.50 VDD at ss and 125 C, 13.5 mV above at ff and -40 C and 10.5 mV below at ff and
+0.665 V, since the bias block's `vmid` moves that much; it only chooses the half of the pump code,
+and it stands on the pending list as `monitor_half`.
+
 ## Cases
 
 At ss and 125 C the first run of the `vco` bench stopped: band 0 of setting 0 at 0.30 VDD runs at

@@ -27,7 +27,7 @@ The loop filter holds R (9 kOhm), C1 (22 pF) and C2 (0.9 pF) with low-threshold 
 
 | Block | Leaf cell | Ports |
 |---|---|---|
-| `pfd` | `phase_detector` | vdd vss ref fb rst up dn |
+| `pfd` | `phase_detector`, `lock_sampler` | vdd vss ref fb rst up dn early late |
 | `pump` | `charge_pump` | vdd vss up dn icp0 icp1 icp2 icp3 icp4 icp5 en vref vctrl |
 | `filter` | `loop_filter` | vdd vss vctrl c1 vmid hold fll_en |
 | `bias` | `bias_gen` | vdd vss en ibias vbias vmid vlo vhi |
@@ -139,7 +139,7 @@ The fault run with the replica amplifier's inputs swapped (`tests/cases/faults/r
 - the `band_range` setting by the logic's pick (`band_choice.pick_range`) on its own ring runs, as the pump bench takes it, and printed with its reads,
 - for every speed bin, on that setting, the band that the search gives, the band above it that the window check can move to, and the band that the check keeps where it steps further (`band_choice.choose`, `Choice.candidates` and `Choice.band`), the ring at 0.40, 0.50 and 0.60 VDD and its gain at each point from a quadratic through them.
 
-For each case of bin, band and half of the window (0.40 to 0.50 VDD and 0.50 to 0.60 VDD) it runs the project's loop model (`model/pll_model.spread`, continuous and sampled, with the corner's R and C) at both ends of the half, each with its own ring gain and detector gain, and picks by a binary search the code whose range of bandwidth is centred on 5 MHz to 8 MHz on a log scale. It writes the codes to `model/pump_codes.toml`, which states that it is generated and by which command, keyed by corner, bin, band and half. The setting is not a key, since at each corner the table holds the bands of the one setting that the pick gives there, and the loop bench picks the same setting by the same rule. The corners may run side by side, and each holds a lock on the table while it rewrites its own section. The loop bench reads its code from it. This is a first draft per corner: the logic's single table by band, bin and half, with no corner, is filled later from the model bench.
+For each case of bin, band and half of the window (0.40 to 0.50 VDD and 0.50 to 0.60 VDD) it runs the project's loop model (`model/pll_model.spread`, continuous and sampled, with the corner's R and C) at both ends of the half, each with its own ring gain and detector gain, and picks by a binary search the code whose range of bandwidth is centred on 5 MHz to 8 MHz on a log scale. It prints each case's code and figures and writes no file. The logic's one table by bin, band and half, with no corner, is filled by `make pump-table` from the model bench's plant files of tt, ss and ff (model note), and the loop bench reads its code from that table.
 
 The runs on the ring with the three-bit `band_range` setting (`signoff sim benches/design.toml pump_code --corner tt`, `--corner ss` and `--corner ff`, one corner a run, at the moved corners: ss at 0.665 V and -40 C, ff at 0.735 V and 125 C) gave the figures below, from the schematic. The bandwidth and margin are the loop model's (`model/pll_model.spread`, continuous and sampled, at the corner's R and C) over both ends of every case's half.
 
