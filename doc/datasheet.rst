@@ -65,11 +65,13 @@ Results
 -------
 
 All figures come from the schematic with estimated wire loads and junction areas, from the bench
-named beside each in the full CI run of 8309d83, at the corners of the locked limits: tt at
+named beside each in the full CI run of 160cc8d, at the corners of the locked limits: tt at
 0.70 V and 25 C, ss at 0.665 V and -40 C, ff at 0.735 V and 125 C. The table of rows with their limits and
 runs is in the README, and each block's note in ``doc/notes/`` gives every figure of its bench.
 The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivity, the worst of
-the seven speed bins.
+the seven speed bins. The ``model`` bench's figures come from the loop model, with the ring, pump,
+FLL and delays measured on the schematic at that corner, and its relock and cold start from the
+logic closed around that model.
 
 .. list-table::
    :header-rows: 1
@@ -115,14 +117,14 @@ the seven speed bins.
      - 1.95
      - ``vco``
    * - static phase, worst of nominal and five seeds at three codes (ps)
-     - 5.97
-     - 7.23
-     - 6.06
+     - 5.95
+     - 7.27
+     - 6.20
      - ``pump``
    * - reference spur (dBc)
-     - -86.2
-     - -86.5
-     - -87.6
+     - -86.1
+     - -86.4
+     - -87.5
      - ``pump``
    * - FLL offset before and after the sequencer's trim, worst of five seeds (%)
      - 1.70, 0.26
@@ -140,20 +142,55 @@ the seven speed bins.
      - 0.110 to 0.467
      - ``divider``
    * - first up pulse of the detector after the hand-over's release, bin 0 (ns)
-     - 0.516
-     - 0.531
-     - 0.507
+     - 0.518
+     - 0.532
+     - 0.508
      - ``handover``
    * - peak-to-peak phase error, last 20 cycles of the settling run (ps)
-     - 1.51
-     - no figure (no operating point at -40 C)
-     - 0.01
+     - 2.20
+     - 6.63
+     - 0.04
+     - ``loop``
+   * - model against the transistor runs, worst gap over the run's peak phase error (%)
+     - 16.40
+     - 16.51
+     - 14.61
      - ``loop``
    * - supply power locked at 4.75 GHz, corrector not built (mW)
      - 2.13
-     - no figure
+     - 1.83
      - 2.39
      - ``loop``, ten transistor cycles
+   * - closed-loop bandwidth over every bin, band and half, through the one pump table (MHz)
+     - 5.40 to 7.76
+     - 4.93 to 8.16, outside 5 to 8
+     - 4.79 to 7.02, below 5
+     - ``model``
+   * - least phase margin (deg)
+     - 63.7
+     - 61.7
+     - 62.4
+     - ``model``
+   * - relock, worst of the 42 bin changes (us)
+     - 1.65
+     - 1.86
+     - 1.48
+     - ``model``
+   * - cold start, reset release to lock (us)
+     - 3.75
+     - 3.96
+     - 3.58
+     - ``model``
+   * - lock sampler threshold, late and early (ps)
+     - 33, 35
+     - 33, 33
+     - 33, 35
+     - ``sampler``
+   * - window monitor trip less 0.40, 0.50 and 0.60 VDD (mV)
+     - -3.5, 0.5, -5.5
+     - -3.5, 5.5, -4.5
+     - -4.5, -10.5, -6.5
+     - ``monitor``
 
 Control sequence
 ----------------

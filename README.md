@@ -21,12 +21,12 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 ## Results
 
 Every figure below comes from the schematic (no layout exists), from the bench named in the
-table, in the full CI run of commit 8309d83 (`signoff run signoff/pll.toml`, recorded under Using
+table, in the full CI run of commit 160cc8d (`signoff run signoff/pll.toml`, recorded under Using
 it), at tt (0.70 V, 25 C), ss (0.665 V, -40 C) and ff (0.735 V, 125 C). The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, the worst
 of the seven speed bins, and no random-jitter figure of the whole loop exists yet. Rows marked
-pending are missed, or give no figure, and stand on `signoff/pending` with their reasons. At ss
-the loop bench's ten-cycle run on every block's transistors finds no operating point at -40 C,
-so its rows have no figure there. `make crossings` runs each block's shortest bench at the
+pending are missed, or give no figure, and stand on `signoff/pending` with their reasons. Rows of
+the `model` bench come from the loop model with the blocks measured on the schematic at that
+corner. `make crossings` runs each block's shortest bench at the
 crossings of the ranges (`doc/notes/crossings.md`).
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
@@ -48,8 +48,8 @@ crossings of the ranges (`doc/notes/crossings.md`).
 | vco_band15_ss (own row), band 15 of setting 7 at 0.70 VDD (GHz) | at least 5.00 | 8.28 | 6.46 | 10.58 | `vco` |
 | vco_band15_check_hi (own row), band 15 at 0.60 VDD on the kept setting (GHz) | at least 4.90 | 5.85 | 5.50 | 5.54 | `vco` |
 | vco_band0_check_lo (own row), band 0 at 0.40 VDD on the kept setting (GHz) | at most 3.15 | 2.27 | 1.98 | 2.52 | `vco` |
-| static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 5.97 | 7.23 | 6.06 | `pump` |
-| reference_spur (dBc) | at most -35 | -86.2 | -86.5 | -87.6 | `pump` |
+| static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 5.95 | 7.27 | 6.20 | `pump` |
+| reference_spur (dBc) | at most -35 | -86.1 | -86.4 | -87.5 | `pump` |
 | pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.36 | 0.06, 2.70 | 1.24, 2.23 | `pump` |
 | fll_offset_before (own row), worst of five seeds at the middle code (%) | at most 30 | 1.70 | 2.55 | 2.40 | `fll`, each seed's trim run |
 | fll_offset_after (own row), worst of five seeds after the sequencer's search (%) | at most 0.5 | 0.26 | 0.22 | 0.33 | `fll`, trim through the strobed latch |
@@ -59,12 +59,21 @@ crossings of the ranges (`doc/notes/crossings.md`).
 | fll_power (own row) (uW) | at most 300 | 127 | 134 | 170 | `fll` |
 | restart_phase_min and restart_phase_max (own rows), first feedback edge after a reference edge (ns) | 0.1 to 0.5 | 0.117 to 0.475 | 0.125 to 0.482 | 0.110 to 0.467 | `divider` |
 | handover_up_pulse (own row), first up pulse after the hand-over's release, bin 0 (ns) | at most 0.6 | 0.516 | 0.531 | 0.507 | `handover` |
-| lock_start, phase error at the start (ps) | at least 100 | 120.5 | no figure, pending | 126.1 | `loop`, settling run |
-| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 1.51 | no figure, pending | 0.01 | `loop`, settling run |
-| lock_count, miscounted cycles | 0 | 0 | no figure, pending | 0 | `loop`, ten transistor cycles |
-| model_agreement, worst of two runs (%) | at most 20 | 16.54 | no figure, pending | 14.60 | `loop`, all runs |
-| lock_correction (own row), runs of the wrong sign | 0 | 0 | no figure, pending | 0 | `loop`, settling run (late start) and ten transistor cycles (early start) |
-| power, without the corrector (mW) | at most 20 with it | 2.13 | | 2.39 | `loop`, ten transistor cycles |
+| lock_start, phase error at the start (ps) | at least 100 | 120.6 | 119.8 | 126.2 | `loop`, settling run |
+| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 2.20 | 6.63 | 0.04 | `loop`, settling run |
+| lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
+| model_agreement, worst of the settling and ten-cycle runs (%) | at most 20 | 16.40 | 16.51 | 14.61 | `loop`, model against the transistor runs |
+| lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, settling run (late start) and ten transistor cycles (early start) |
+| power, without the corrector (mW) | at most 20 with it | 2.13 | 1.83 | 2.39 | `loop`, ten transistor cycles |
+| bandwidth_low, least over every bin, band and half through the one table (MHz) | at least 5 | 5.40 | 4.93, pending | 4.79, pending | `model`, loop model |
+| bandwidth_high, greatest over the same cases (MHz) | at most 8 | 7.76 | 8.16, pending | 7.02 | `model`, loop model |
+| phase_margin, least over the same cases (deg) | at least 55 | 63.7 | 61.7 | 62.4 | `model`, loop model |
+| relock, worst of the 42 bin changes with 0.5% residue of either sign (us) | at most 2 | 1.65 | 1.86 | 1.48 | `model`, logic closed around the model |
+| cold_start, reset release to lock, stretch (us) | at most 3 | 3.75 | 3.96 | 3.58 | `model`, logic closed around the model |
+| lock_sampler_flags and lock_sampler_clean (own rows), cycles unflagged at 50 ps and flagged at 20 ps | 0 | 0, 0 | 0, 0 | 0, 0 | `sampler` |
+| monitor_low, monitor_high and monitor_half (own rows), trip point less 0.40, 0.60 and 0.50 VDD (mV) | within 10 | -3.5, -5.5, 0.5 | -3.5, -4.5, 5.5 | -4.5, -6.5, -10.5 pending | `monitor` |
+| logic_bench and logic_cases, failed checks and cases | 0, at least 6 | 0, 15 | | | `logic`, logic closed around the model's plant |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | `reset`, Icarus |
 
 The ring's bias is split in two paths. The band current comes from a 16-fin PMOS at full drive
 through a chain of mirrors degenerated by resistors of one kind, is filtered by 3.5 MOhm and 7 pF
@@ -84,11 +93,11 @@ from these two rules; on the nominal die they keep setting 4 at tt, 6 at ss and 
 
 The pump current follows a 6-bit code, `icp[5:0]`, 10 uA to 44 uA at typical in equal steps from a
 resistor of the filter's kind, so Icp·R holds over corners. The code is taken from the band, the
-speed bin and the half of the window where the filter's C1 node sits. `make pump-code` writes a
-first draft of that table for each corner (`model/pump_codes.toml`), with which the loop model
-gives 5.40 to 7.40 MHz and at least 62.9 degrees over every bin, both candidate bands and both
-halves at tt, ss and ff. The logic's single table over the corners is filled by the model bench,
-which is not built. The pump's sources and sinks are degenerated for 2% sigma a pair, with legs
+speed bin and the half of the window where the filter's C1 node sits, from one table of the logic
+with no corner (`model/pump_codes.toml`, `rtl/pump_codes.svh`), which `make pump-table` fills from
+the model bench's plant files of tt, ss and ff. Through it the loop model holds 5 to 8 MHz at tt
+but not at ss and ff, because Kvco/N of one key differs by about 1.8 times between the corners and
+rises 45% within a half-window at ss (pending rows bandwidth_low and bandwidth_high). The pump's sources and sinks are degenerated for 2% sigma a pair, with legs
 switched by the two top bits, and steer their idle current into a node buffered to `vctrl`. The
 FLL's converters and comparator mirror are degenerated by resistors and trimmed by an 8-bit
 capacitor bank (`fll_trim`, steps of 0.41 fF with a dummy switch beside each bit), which the
@@ -103,10 +112,11 @@ block's note in `doc/notes/` gives its design, its results with their runs, and 
 failures.
 
 The loop bench's settling run uses a behavioural ring and divider fitted at the corner, and its ten
-transistor cycles every block on transistors, with the FLL held open. Its model takes the pump's
-gain near zero phase at the table's code, which is 14% to 20% above the DC current; the settling
-run's large phase errors follow the DC current more closely, so the agreement is 15.7% to 17.0%
-against 20%. `make lock-full` runs the whole loop on transistors at typical outside CI, and it
+transistor cycles every block on transistors, with the FLL held open. The model predicts both
+runs from each run's own starting state (phase error, `vctrl` and C1), with the corner's measured
+ring gain, detector gain near zero phase and loop delay, and the agreement is the worst gap as a
+share of the run's own peak phase error. A model with C1 doubled or R 40% high fails it at every
+corner (loop note). `make lock-full` runs the whole loop on transistors at typical outside CI, and it
 was not run on this design.
 
 Every bench prints the device-points that it spent (BSIM-CMG devices times time points). At about
@@ -115,25 +125,31 @@ Every bench prints the device-points that it spent (BSIM-CMG devices times time 
 
 | Bench | Device-points a corner (tt, ss, ff) | CPU a corner (s, user and system) |
 |---|---|---|
-| `vco` | 6.98e7, 8.14e7, 6.63e7 | 1,106, 1,254, 1,041 |
-| `divider` | 3.78e6 (restart) and 1.21e6 (`handover`) | not printed |
-| `pump` | 9.44e6, and as much again for the fault | 130 to 140 |
-| `fll` | 1.79e8, 1.63e8, 1.26e8 | 3,333, 2,766, 2,090 |
+| `vco` | 6.98e7, 8.14e7, 6.63e7 | 1,100, 1,246, 1,038 |
+| `divider` | about 3.8e6 (restart) and 1.2e6 (`handover`) | not printed |
+| `pump` | 1.38e7, and as much again for its fault | 171 to 233 |
+| `fll` | 1.79e8, 1.33e8, 1.26e8 | 3,042, 2,072, 2,055 |
 | `trim_bank` | none (small-signal runs only) | under 1 |
-| `loop` | 4.85e7 at tt and ff; at ss it stops at its first all-transistor run | 647 and 614 |
+| `loop` | 5.29e7 | 689 to 721 |
+| `model` | 4.51e7, 3.46e7, 3.28e7, and as much again for its fault | 458 to 672 |
+| `sampler`, `monitor` | 4.71e6, 3.83e6 | 33 to 49 |
+| `logic`, `reset` | none (logic simulation) | about 70 in all |
 
-The figures of this table come from the full CI run of 8309d83 under Using it, about 8.6e8
-device-points in all with the fault, against the plan's 1e9. Two benches are over their shares
-and stand on the pending list. The `vco` bench (share 3e7) now measures every band of all eight
-`band_range` settings at the window's ends for the overlap row, and each named seed's own pick
-(`vco_device_points`). The `fll` bench (share about 1e8 at tt and 6e7 at ss and ff) spent at tt
-4.99e7 on the five seeds' trim, 4.86e7 on the search read on the ring, which now runs up to 32
-cycles of integration, 7.55e7 on its lock runs (4.78e7 of them the transistor run from below) and
-4.8e6 on the latch (`fll_device_points`). The divider's two benches together spend 4.99e6 a
-corner against its 5e6.
+The figures of this table come from the full CI run of 160cc8d under Using it, about 1.16e9
+device-points in all with the faults, over the plan's 1e9 (pending `ci_device_points`). The
+`vco`, `fll`, `pump` and `loop` benches and the model bench's fault are over their shares and
+stand on the pending list: the `vco` bench measures every band of all eight `band_range` settings
+at the window's ends for the overlap row and each named seed's own pick, the `fll` bench runs the
+five seeds' trim and a search read of 32 cycles on the ring, the lock sampler inside the detector
+block adds to the `pump` and `loop` benches, and the fault reruns the whole model bench.
 
-The remaining rows of the specification (bandwidth, phase margin, relock, random jitter, duty
-cycle, power with the corrector, and the logic's rows) wait for parts that are not built yet.
+The control logic (`rtl/pll_ctrl.sv`) runs the trim, the pick of `band_range`, the band search,
+the FLL, the window check, the hand-over, lock and loss, the narrowed relock and the background
+trim. The `model` bench measures the blocks at its corner and closes the logic around the model
+in cocotb for the relock and cold-start figures; the `logic` bench runs fifteen cases against the
+committed plant files, and the `reset` bench checks the outputs after reset in Icarus. The
+remaining rows of the specification (random jitter, duty cycle, power with the corrector, and the
+logic's flow) wait for parts that are not built yet.
 Each stands in `signoff/pending` with its reason, together with the rows of the project's own and
 the figures of the plan that are still missed, and CI prints that list.
 
@@ -163,19 +179,19 @@ that everything that failed is on the pending list, `signoff/pending`.
 row of the specification and of the project at tt saying whether it is met or missed and by what
 figure, and it ends with `Not a sign-off.`, since a single corner signs nothing off. Its exit status
 is 0 only when every row at tt is met. While rows stand on the pending list, some of them are
-missed or not measured at tt too (today `vco_band_current_sigma`, `vco_band_step` and
-`power`), so `signoff sim` exits 1 and make ends with `Error 1`. That is the
+missed or not measured at tt too (today `vco_band_current_sigma`, `vco_band_step`,
+`random_jitter`, `power` and the rows of the logic's flow), so `signoff sim` exits 1 and make ends with `Error 1`. That is the
 expected outcome until the pending rows are closed: compare the missed rows with
 `signoff/pending`. The verdict of the project is the last line of `make test`, where
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 CI runs `.ci/run`, which calls `make test`. The last full run, on a clean clone of commit
-8309d83 on this machine (8 cores, empty HOME, `CI=true`), ended SIGNOFF OPEN (exit 0) in 36
-minutes 17 seconds of wall time, with 14,768 s of user and 172 s of system CPU. Every failure was
-on the pending list, and the fault run failed `static_phase` as it must. For its first 15 minutes
-the machine also ran one `make crossings` run of the `vco` bench. The run is over the 30 minutes
-that CI aims at, as the plan expects of a budget of 1e9 device-points: the `fll` bench at tt ends
-last, since its transistor lock run starts only after its trim and read. Every ngspice run of
+160cc8d on this machine (8 cores, empty HOME, `CI=true`), ended SIGNOFF OPEN (exit 0) in 43
+minutes 0 seconds of wall time, with 18,444 s of user and 203 s of system CPU. Every failure was
+on the pending list, and each of the three faults failed its row as it must. The run is over the
+30 minutes that CI aims at: the `fll` bench at tt ends last, since its transistor lock run starts
+only after its trim and read, and the run spent about 1.16e9 device-points against the plan's
+1e9. Every ngspice run of
 every bench takes a core from one pool, so no more runs go at once than the machine has cores;
 `doc/notes/ci.md` gives the earlier runs.
 

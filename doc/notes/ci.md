@@ -32,6 +32,8 @@ CPU is the user and system time of the whole run.
 | 7660469 | about 47 min | not kept | not summed | SIGNOFF FAIL: `fll` at tt ran out of its 40 minutes beside `make fll-transistor` |
 | 7660469 | 31 min 29 s | 11,956 s + 99 s | 6.54e8 | SIGNOFF OPEN |
 | 8309d83 | 36 min 17 s | 14,768 s + 172 s | 8.6e8 | SIGNOFF OPEN; the corners moved to ss at -40 C and ff at 125 C, and one `make crossings` run of the `vco` bench shared the machine for the first 15 minutes |
+| e5cfb73 | stopped after about 40 min | not kept | not summed | the `pump` bench at ss stopped: a seed's switching run found no operating point with the lock sampler in the detector's block |
+| 160cc8d | 43 min 0 s | 18,444 s + 203 s | 1.16e9 | SIGNOFF OPEN; the control logic, the model, sampler, monitor, logic and reset benches and two more faults |
 
 In the run of 065e603 the benches' own CPU a corner was: `fll` 1,519 to 1,554 s, `loop` 903 to
 981 s, `vco` 288 to 302 s, `pump` 124 to 133 s (and as much again for the fault), `trim_bank`
@@ -39,6 +41,15 @@ under 1 s; in the run of 3aa622c, which changed only the pool's queue check and 
 order of `pll.toml` back, `fll` 1,374 to 1,560 s, `loop` 895 to 969 s, `vco` 264 to 280 s and
 `pump` 107 to 117 s. The runs of 663ed54 read `fll` 2,307 to 2,438 s and `loop` 1,351 to 1,384 s for the
 same device-points. The run of cd193de has the coded pump, the resized band DAC and the seed runs of the `vco` bench: `vco` 2.12e7 to 2.26e7 device-points and 334 to 362 s a corner, `pump` 7.5e6 and 95 to 108 s (the fault 104 to 121 s), `fll` 8.10e7 to 8.80e7 and 1,386 to 1,548 s, `loop` 7.04e7 and 945 to 1,100 s. The run of 748d2f5 has the `vco` bench on its decks with the bias noise at every speed bin, and the ring's common nodes: `vco` 2.21e7 to 2.34e7 and 384 to 425 s a corner, `pump` 97 to 107 s (the fault 89 to 96 s), `fll` 1,484 to 1,582 s and `loop` 929 to 1,077 s for the same device-points as before.
+
+The run of e5cfb73 was the first with the control logic and its benches. Its `pump` bench at ss
+stopped when one seed's switching run found no operating point from either of the bench's two
+starts, since the lock sampler now sits in the detector's block, and the run was stopped once
+that was seen. With two more starts at 2,000 iterations (160cc8d) the bench runs at every corner.
+The run of 160cc8d spent about 1.16e9 device-points with its faults: `vco` 6.6e7 to 8.1e7 a
+corner, `fll` 1.26e8 to 1.79e8, `loop` 5.29e7, `model` 3.3e7 to 4.5e7 and as much for its fault,
+`pump` 1.38e7 and as much for its fault, `sampler` 4.7e6 and `monitor` 3.8e6. The `logic` and
+`reset` benches run no ngspice. The total is over the plan's 1e9 (pending `ci_device_points`).
 
 ## Design failures
 
