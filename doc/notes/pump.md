@@ -221,3 +221,10 @@ The excess falls with the switch size in every arrangement, so the charge that t
 **Clear on the reset gate's output.** The one-fin NMOS of the clear on the NAND's output lengthened the reset pulse by about 1 ps at every corner (44.2 to 45.2 ps at tt, 61.0 to 62.3 ps at ss and 33.3 to 34.1 ps at ff in single switching runs at code 0), since that node is on the reset path. Six fins in the reset inverter's PMOS in place of four brought it back (44.2, 60.8 and 33.4 ps in the same runs).
 
 **Bench stopped at its time limit.** The first runs of the bench on the new ring at ss and ff (`signoff sim signoff/pll.toml pump --corner ss`) were stopped by signoff after the bench's 30 minutes with 29 and 30 of their 46 runs done. The runs went one after another, and each waited for a core of the shared pool while eight long runs of other benches held them. The nominal and seed runs of every code now go side by side, each with its own folder, and the bench then took about 18 minutes at ss and ff.
+
+**No operating point at ss with the lock sampler.** Once the lock sampler sat in the detector's
+block, the switching run of seed 37 at code 31 found no operating point at ss and -40 C from
+either of the bench's two starts (gmin stepping, then a plain Newton pass), and the bench stopped
+in the CI run of e5cfb73. The same deck solved with the iteration limit raised to 2,000. The bench
+now tries two more starts with `itl1=2000`, with and without `noopiter`, and the time points of
+every failed start count in its cost (CI run of 160cc8d, every corner).
