@@ -52,6 +52,11 @@ list as `crossings_sampler_ss_hot`. The monitor's lower and upper comparators tr
 0.665 V, since the bias block's `vmid` moves that much; it only chooses the half of the pump code,
 and it stands on the pending list as `monitor_half`.
 
+The `pump` bench was run again at the five crossings once the lock sampler joined the detector's
+block (commit 160cc8d, `python3 benches/crossings.py --bench pump`). Every row held: static phase
+4.0 to 7.1 ps and the spur -83 to -89 dBc. The detector's reset pulse ran from 34.3 to 61.9 ps over
+the crossings, outside the plan's 40 to 60 ps at both ends, as it is at ff (`pfd_reset_pulse`).
+
 ## Cases
 
 At ss and 125 C the first run of the `vco` bench stopped: band 0 of setting 0 at 0.30 VDD runs at

@@ -19,8 +19,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ss_hot | ring | `vco` | vco_range_pick | met on the schematic | 5.4804 GHz (at most 6) at ss temp=125.0 |
 | ss_hot | ring | `vco` | vco_band_ratio | met on the schematic | 2.2066 (at least 2.05) at ss temp=125.0 |
 | ss_hot | ring | `vco` | band_settling | met on the schematic | 13.77 ns (at most 32) at ss temp=125.0 |
-| ss_hot | detector and pump | `pump` | reference_spur | met on the schematic | -89.34 dBc (at most -35) at ss temp=125.0 |
-| ss_hot | detector and pump | `pump` | static_phase | met on the schematic | 5.219 ps (at most 15) at ss temp=125.0 |
+| ss_hot | detector and pump | `pump` | reference_spur | met on the schematic | -89.18 dBc (at most -35) at ss temp=125.0 |
+| ss_hot | detector and pump | `pump` | static_phase | met on the schematic | 5.414 ps (at most 15) at ss temp=125.0 |
 | ss_hot | detector and pump | `pump` | pump_match_window | met on the schematic | 2.006 % (at most 3) at ss temp=125.0 |
 | ss_hot | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.33 % (at most 3) at ss temp=125.0 |
 | ss_hot | divider | `divider` | restart_phase_min | met on the schematic | 0.1254 ns (at least 0.1) at ss temp=125.0 |
@@ -50,8 +50,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_cold | ring | `vco` | vco_range_pick | met on the schematic | 5.6731 GHz (at most 6) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | vco_band_ratio | met on the schematic | 2.5559 (at least 2.05) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | band_settling | met on the schematic | 5.75 ns (at most 32) at ff temp=-40.0 |
-| ff_cold | detector and pump | `pump` | reference_spur | met on the schematic | -84.62 dBc (at most -35) at ff temp=-40.0 |
-| ff_cold | detector and pump | `pump` | static_phase | met on the schematic | 3.914 ps (at most 15) at ff temp=-40.0 |
+| ff_cold | detector and pump | `pump` | reference_spur | met on the schematic | -84.53 dBc (at most -35) at ff temp=-40.0 |
+| ff_cold | detector and pump | `pump` | static_phase | met on the schematic | 4.04 ps (at most 15) at ff temp=-40.0 |
 | ff_cold | detector and pump | `pump` | pump_match_window | met on the schematic | 0.078 % (at most 3) at ff temp=-40.0 |
 | ff_cold | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.464 % (at most 3) at ff temp=-40.0 |
 | ff_cold | divider | `divider` | restart_phase_min | met on the schematic | 0.1109 ns (at least 0.1) at ff temp=-40.0 |
@@ -81,8 +81,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_hot_low_supply | ring | `vco` | vco_range_pick | met on the schematic | 5.3382 GHz (at most 6) at ff vdd=0.665 |
 | ff_hot_low_supply | ring | `vco` | vco_band_ratio | met on the schematic | 2.1109 (at least 2.05) at ff vdd=0.665 |
 | ff_hot_low_supply | ring | `vco` | band_settling | met on the schematic | 9.73 ns (at most 32) at ff vdd=0.665 |
-| ff_hot_low_supply | detector and pump | `pump` | reference_spur | met on the schematic | -87.18 dBc (at most -35) at ff vdd=0.665 |
-| ff_hot_low_supply | detector and pump | `pump` | static_phase | met on the schematic | 6.942 ps (at most 15) at ff vdd=0.665 |
+| ff_hot_low_supply | detector and pump | `pump` | reference_spur | met on the schematic | -87.07 dBc (at most -35) at ff vdd=0.665 |
+| ff_hot_low_supply | detector and pump | `pump` | static_phase | met on the schematic | 7.149 ps (at most 15) at ff vdd=0.665 |
 | ff_hot_low_supply | detector and pump | `pump` | pump_match_window | met on the schematic | 1.964 % (at most 3) at ff vdd=0.665 |
 | ff_hot_low_supply | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.323 % (at most 3) at ff vdd=0.665 |
 | ff_hot_low_supply | divider | `divider` | restart_phase_min | met on the schematic | 0.1153 ns (at least 0.1) at ff vdd=0.665 |
@@ -112,8 +112,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ss_devices_low_passives | ring | `vco` | vco_range_pick | met on the schematic | 5.533 GHz (at most 6) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring | `vco` | vco_band_ratio | met on the schematic | 2.4784 (at least 2.05) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring | `vco` | band_settling | met on the schematic | 9.21 ns (at most 32) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | detector and pump | `pump` | reference_spur | met on the schematic | -83.58 dBc (at most -35) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | detector and pump | `pump` | static_phase | met on the schematic | 5.964 ps (at most 15) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | detector and pump | `pump` | reference_spur | met on the schematic | -83.43 dBc (at most -35) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | detector and pump | `pump` | static_phase | met on the schematic | 5.96 ps (at most 15) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | detector and pump | `pump` | pump_match_window | met on the schematic | 1.318 % (at most 3) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.359 % (at most 3) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | divider | `divider` | restart_phase_min | met on the schematic | 0.1226 ns (at least 0.1) at ss temp=25.0 vdd=0.7 |
@@ -143,8 +143,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_devices_high_passives | ring | `vco` | vco_range_pick | met on the schematic | 5.6008 GHz (at most 6) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | vco_band_ratio | met on the schematic | 2.3976 (at least 2.05) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | band_settling | met on the schematic | 8.67 ns (at most 32) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | detector and pump | `pump` | reference_spur | met on the schematic | -89.4 dBc (at most -35) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | detector and pump | `pump` | static_phase | met on the schematic | 5.421 ps (at most 15) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | detector and pump | `pump` | reference_spur | met on the schematic | -89.29 dBc (at most -35) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | detector and pump | `pump` | static_phase | met on the schematic | 5.613 ps (at most 15) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | detector and pump | `pump` | pump_match_window | met on the schematic | 0.057 % (at most 3) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.37 % (at most 3) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | divider | `divider` | restart_phase_min | met on the schematic | 0.114 ns (at least 0.1) at ff temp=25.0 vdd=0.7 |
