@@ -92,7 +92,7 @@ While the bench was written the cases were first run against plant files made by
 
 **A warming faster than the loop can follow.** The first temperature ramp took the die from -40 C to 125 C in 40 us. With the model bench's first files at -40 C and 125 C the lock in bin 3 moved from mid-window to below the tuning window on its band, where the table's end segment gives the ring less than half its gain, and the ramp's phase error grew past 50 ps, so the logic declared a loss of lock. A ramp drives a steady phase error of its rate times N(C1 + C2)/(Icp Kvco), and a real die warms over milliseconds. The ramp now takes 200 us, which keeps that error under 10 ps.
 
-**The pick lands on a setting that the tt file lacks.** With `make plant`'s file at tt, band 15 on setting 3 sits 1.14% below 5.00 GHz at mid-supply, inside the file's read margin of 1.31%. The pick's read of it goes the way that hurts, as the plant is built to do, so the logic keeps setting 3, and the file holds setting 4 alone, so every cold start at tt stops on the first search read. The logic does what the rule asks of a read it cannot resolve. The mend is in the plant files, which are to carry the settings either side of the pick at every corner, as the files at -40 C and 125 C already do. With the margin cut to 0.9% in a copy of the file, so that the pick keeps setting 4, every case passes.
+**The pick lands on a setting that the tt file lacks.** With `make plant`'s file at tt, band 15 on setting 3 sits 1.14% below 5.00 GHz at mid-supply, inside the file's read margin of 1.31%. The pick's read of it goes the way that hurts, as the plant is built to do, so the logic keeps setting 3, and the file holds setting 4 alone, so every cold start at tt stops on the first search read. The logic does what the rule asks of a read it cannot resolve. The mend is in the plant files, which are to carry the settings either side of the pick at every corner, as the files at -40 C and 125 C already do. With the margin cut to 0.9% in a copy of the file, so that the pick keeps setting 4, every case passes. `make plant` now measures every setting that a read inside the margin can give, and `tt.toml` holds settings 3 and 4; every case passes on it (CI run of 160cc8d).
 
 **Window steps that asked for no step.** The `window_steps` case first moved the ring by a fixed
 10% when the FLL closed, and judged the band the logic kept against a fresh search on the moved
