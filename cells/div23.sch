@@ -25,6 +25,7 @@ C {nfet.sym} 300 370 0 0 {name=N5 model=nmos_slvt l=20n nfin=1}
 T {1 fin: discharge runs a whole cycle} 345 382 0 0 0.15 0.15 {}
 C {nfet.sym} 560 370 0 0 {name=N6 model=nmos_slvt l=20n nfin=1}
 T {1 fin: discharge runs a whole cycle} 605 382 0 0 0.15 0.15 {}
+T {p next to x, so the node under it, which floats while p is 0, never reaches x} 605 402 0 0 0.15 0.15 {}
 C {nfet.sym} 560 470 0 0 {name=N7 model=nmos_slvt l=20n nfin=1}
 T {1 fin: discharge runs a whole cycle} 605 482 0 0 0.15 0.15 {}
 C {pfet.sym} 880 70 2 1 {name=N8 model=pmos_slvt l=20n nfin=2}
@@ -79,9 +80,9 @@ C {nfet.sym} 4120 470 0 0 {name=N34 model=nmos_slvt l=20n nfin=2}
 T {2 fins: clocks two flops of the next cell} 4165 482 0 0 0.15 0.15 {}
 C {lab_pin.sym} 160 320 0 0 {name=l1 lab=q}
 C {lab_pin.sym} 280 170 0 0 {name=l2 lab=mo}
-C {lab_pin.sym} 540 370 0 0 {name=l3 lab=mo}
+C {lab_pin.sym} 540 370 0 0 {name=l3 lab=p}
 C {lab_pin.sym} 540 170 0 0 {name=l4 lab=p}
-C {lab_pin.sym} 540 470 0 0 {name=l5 lab=p}
+C {lab_pin.sym} 540 470 0 0 {name=l5 lab=mo}
 C {lab_pin.sym} 280 270 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 860 70 0 0 {name=l7 lab=clk}
 C {lab_pin.sym} 860 470 0 0 {name=l8 lab=clk}

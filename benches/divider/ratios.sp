@@ -1,4 +1,4 @@
-divider: every ratio counted after a restart that lands on the running divider
+divider: every ratio from 8 to 31 counted after a restart that lands on the running divider
 
 .include $ROOT/blocks/divider.sp
 .include $ROOT/benches/driver.sp
@@ -46,17 +46,11 @@ xdivider vdd_divider 0 clk n0 n1 n2 n3 n4 rst fb divider
 Cfb fb 0 {1f*wire_scale}
 xfb_load vdd_load 0 fb load
 
-.csparam half={vdd/2}
 .csparam fclk={fclk}
 .save v(clk) v(fb) v(rst)
 
 .control
-let div_errors = 0
-let latency_min = 1000
-let latency_max = -1000
-let latency_19 = -1
-
-foreach ratio 8 13 14 15 16 17 18 19 31
+foreach ratio 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let n = $ratio
   let running = 0.6*n + 3.37
   alterparam ratio = $ratio
@@ -69,52 +63,13 @@ foreach ratio 8 13 14 15 16 17 18 19 31
   let t_release = (floor(t_assert/period) + 4.75)*period
   let tstop = t_release + (4*n + 6)*period
   let tstep = period/50
+  echo "ratio_run $ratio $&tstop"
   tran $&tstep $&tstop 0 $&tstep
   inventory
   rusage tranpoints
   let reached_time = time[length(time) - 1]
   echo "stop_reached = $&reached_time"
-  let clk_a = -1
-  let clk_b = -1
-  let rst_fall = -1
-  let fb1 = -1
-  let fb2 = -1
-  let fb3 = -1
-  let fb4 = -1
-  meas tran clk_a when v(clk)=$&half rise=4
-  meas tran clk_b when v(clk)=$&half rise=14
-  meas tran rst_fall when v(rst)=$&half fall=2
-  meas tran fb1 when v(fb)=$&half rise=1 td=$&rst_fall
-  meas tran fb2 when v(fb)=$&half rise=2 td=$&rst_fall
-  meas tran fb3 when v(fb)=$&half rise=3 td=$&rst_fall
-  meas tran fb4 when v(fb)=$&half rise=4 td=$&rst_fall
-  if reached_time < 0.999*tstop | clk_a < 0 | clk_b < 0 | rst_fall < 0 | fb1 < 0 | fb2 < 0 | fb3 < 0 | fb4 < 0
-    echo "error: the run or a measurement failed at ratio $ratio"
-    let div_errors = div_errors + 1
-  else
-    let cycle = (clk_b - clk_a)/10
-    let count1 = (fb2 - fb1)/cycle
-    let count2 = (fb3 - fb2)/cycle
-    let count3 = (fb4 - fb3)/cycle
-    let latency = floor((fb1 - clk_a)/cycle) - floor((rst_fall - clk_a)/cycle) - n
-    echo "ratio $ratio counts $&count1 $&count2 $&count3 latency beyond the ratio $&latency"
-    if abs(count1 - n) > 0.25 | abs(count2 - n) > 0.25 | abs(count3 - n) > 0.25
-      let div_errors = div_errors + 1
-    end
-    if latency < latency_min
-      let latency_min = latency
-    end
-    if latency > latency_max
-      let latency_max = latency
-    end
-    if n = 19
-      let latency_19 = latency
-    end
-  end
+  wrdata ratios_{$ratio}.txt v(clk) v(fb) v(rst)
 end
-let latency_spread = latency_max - latency_min
-echo "div_errors = $&div_errors"
-echo "restart_extra_cycles = $&latency_19"
-echo "restart_extra_spread = $&latency_spread"
 .endc
 .end

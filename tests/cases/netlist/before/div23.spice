@@ -6,8 +6,8 @@ N2 pu2 mo pu1 vdd pmos_slvt l=20n nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=2.
 N3 pu2 p pu1 vdd pmos_slvt l=20n nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=2.4400e-07 pdej=2.4400e-07
 N4 xq clk pu2 vdd pmos_slvt l=20n nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=2.4400e-07 pdej=2.4400e-07
 N5 xq q vss vss nmos_slvt l=20n nfin=1 asej=9.1800e-16 adej=9.1800e-16 psej=1.2200e-07 pdej=1.2200e-07
-N6 xq mo pd1 vss nmos_slvt l=20n nfin=1 asej=9.1800e-16 adej=9.1800e-16 psej=1.2200e-07 pdej=1.2200e-07
-N7 pd1 p vss vss nmos_slvt l=20n nfin=1 asej=9.1800e-16 adej=9.1800e-16 psej=1.2200e-07 pdej=1.2200e-07
+N6 xq p pd1 vss nmos_slvt l=20n nfin=1 asej=9.1800e-16 adej=9.1800e-16 psej=1.2200e-07 pdej=1.2200e-07
+N7 pd1 mo vss vss nmos_slvt l=20n nfin=1 asej=9.1800e-16 adej=9.1800e-16 psej=1.2200e-07 pdej=1.2200e-07
 N8 yq clk vdd vdd pmos_slvt l=20n nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=2.4400e-07 pdej=2.4400e-07
 N9 yq xq cq_e vss nmos_slvt l=20n nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=2.4400e-07 pdej=2.4400e-07
 N11 cq_e clk vss vss nmos_slvt l=20n nfin=2 asej=1.8360e-15 adej=1.8360e-15 psej=2.4400e-07 pdej=2.4400e-07

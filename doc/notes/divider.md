@@ -2,7 +2,7 @@
 
 ## Design
 
-The divider is a chain of four TSPC 2/3 cells with range extension, after Vaucher's modular architecture. Cell 0 runs from the gated clock and each later cell from the output of the one before. Each cell has a count flop and a modulus flop on the rising edge of its input. The count flop follows q+ = not(q + mo p), so a cell whose ratio bit is 1 keeps its output low for one extra input period when its modulus flop is set. The modulus flop follows mo+ = q m. It is high for exactly one input period in each output cycle and is the modulus input of the cell before. Cell 3 has its modulus input tied high.
+The divider is a chain of four TSPC 2/3 cells with range extension, after Vaucher's modular architecture. Cell 0 runs from the gated clock and each later cell from the output of the one before. Each cell has a count flop and a modulus flop on the rising edge of its input. The count flop follows q+ = not(q + mo p), so a cell whose ratio bit is 1 keeps its output low for one extra input period when its modulus flop is set. In the first stage of the count flop the device of the ratio bit p sits next to the stage node and the device of mo below it. In this order the node between them, which floats while p is 0, is never joined to the stage node, so it can't lift that node while the clock is high. The modulus flop follows mo+ = q m. It is high for exactly one input period in each output cycle and is the modulus input of the cell before. Cell 3 has its modulus input tied high.
 
 Cell i takes ratio bit n_i. When n4 is 0, the modulus input of cell 2 is forced high, which drops cell 3 from the chain and gives ratios 8 to 15. When n4 is 1, all four cells count and the ratio is 16 to 31. The modulus output of cell 1 (mo1) rises once per output cycle and stays high for two or three clk cycles. A flop on the ungated clk samples it, so fb rises one clk edge later with the delay of that one flop and its buffer, and stays high as long as mo1.
 
@@ -55,35 +55,37 @@ The hand-over bench is `benches/divider/handover.sp`, the `handover` bench of `s
 
 Bin 0 is the bin whose first edge lands latest (0.4750 ns against 0.3301 at tt), so it sets the longest pulse. The deck releases at one ring phase, with u 11 to 14 ps past the sampler's aperture at every corner (about 58, 80 and 44 ps at tt, ss and ff in the restart bench), so its first edge lies 6 to 8 ps inside the restart bench's greatest at bin 0. The greatest pulse over every phase is therefore that greatest edge plus up's tail less its start, 0.524, 0.549 and 0.505 ns at tt, ss and ff. Without the clear the up flop is set by the edge that asserts div_rst and holds until the first feedback edge, 8.5 ns later.
 
-The ratio, speed and power decks under `benches/divider/` run by `make divider-decks` (with `benches/divider/decks.toml`) at tt, ss and ff. They drive clk through the same driver and load, ramp the supplies from zero, and bring rst through 1 kOhm. `ratios.sp` lets the divider run from a first restart and lands a second one on the running divider at a phase that differs for each ratio, then checks three output periods at ratios 8, 13 to 19 and 31, where a period more than a quarter clk cycle from N counts as an error. `speed.sp` steps the clock at ratio 19 from 6.5 GHz by 0.5 GHz up to the first failure. `power.sp` takes the mean supply over two output periods at ratio 19 and 4.75 GHz, the clk to fb delay and fb's width.
+The ratio, speed and power decks under `benches/divider/` run by `make divider-decks` (with `benches/divider/decks.toml`) at tt, ss and ff. They drive clk through the same driver and load, ramp the supplies from zero, and bring rst through 1 kOhm. `ratios.sp` lets the divider run from a first restart and lands a second one on the running divider at a phase that differs for each ratio, at every ratio from 8 to 31, and writes clk, fb and rst of each run. `benches/divider_ratios.py` counts the clk rising edges in each of the first three output periods after the second release, and from that release to the first fb edge. It prints the counts of each ratio and `divider_ratio_errors`, the number of periods over all ratios whose count differs from N, which the row `divider_ratio_errors` of `benches/divider/decks.toml` holds at 0. A ratio that did not run to its stop time, or whose waveform is missing, short or unreadable, fails the bench. `speed.sp` steps the clock at ratio 19 from 6.5 GHz by 0.5 GHz up to the first failure. `power.sp` takes the mean supply over two output periods at ratio 19 and 4.75 GHz, the clk to fb delay and fb's width.
 
 ## Results
 
-At the moved corners, ss at 0.665 V and -40 C and ff at 0.735 V and 125 C, the restart bench gives first edges of 0.1256 to 0.4817 ns at ss and 0.1100 to 0.4667 ns at ff, and the hand-over bench a first up pulse of 0.5305 ns at ss and 0.5069 ns at ff, so every row holds (`signoff sim signoff/pll.toml divider handover trim_bank --corner ss,ff`, schematic, 3.77e6 and 1.21e6 device-points a corner). The trim bank's carries read 0.987 to 1.000 of bit 0 at ss and 0.995 to 1.000 at ff. Behind the buffer, the divider must follow band 15 of the ring's highest `band_range` setting with `vctrl` at VDD and 10% more, which is 7.51 GHz at ss and -40 C. With lvt devices the `div23` cells counted 20 in place of 19 there, so they now use slvt devices of the same fins (oscillator note, "Divider at the highest setting at ss"). With slvt cells the restart and hand-over benches give the figures above unchanged at tt, ss and ff, and `ratios.sp` counts right at every ratio at ss and ff (`make divider-decks` decks run at ss and ff alone), with 0.038 mW at ss and 0.059 mW at ff from `power.sp`. The table below and the speed sweep come from the earlier corners (ss at 125 C, ff at -40 C).
+The figures below come from the schematic at tt (0.70 V, 25 C), ss (0.665 V, -40 C) and ff (0.735 V, 125 C), with the slvt `div23` cells whose count stage has the p device next to the stage node, the eleven-stage delay chain and the detector's clear. Each bench was run alone at one corner, by `signoff sim signoff/pll.toml divider --corner <corner>`, `signoff sim signoff/pll.toml handover --corner <corner>` and `signoff sim benches/divider/decks.toml ratios --corner <corner>` (and `power`). Every row holds at every corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `restart_phase_min_ns`, least first edge over bins 0 and 6 | 0.1171 | 0.1254 | 0.1109 |
-| `restart_phase_max_ns`, greatest first edge over bins 0 and 6 | 0.4750 | 0.4823 | 0.4672 |
-| first edge at bin 0 (ns) | 0.1649 to 0.4750 | 0.1734 to 0.4823 | 0.1578 to 0.4672 |
-| first edge at bin 6 (ns) | 0.1171 to 0.3301 | 0.1254 to 0.3368 | 0.1109 to 0.3234 |
-| `restart_aperture_bracket_ps`, width of the final bracket | 2.07 | 0.91 | 1.49 |
-| `device_points` of the restart bench | 3.78e6 | 3.77e6 | 3.76e6 |
-| `handover.up_pulse_ns`, first up pulse after the hand-over's release | 0.5161 | 0.5420 | 0.4987 |
-| `handover.first_edge_ns`, first feedback edge after the reference edge | 0.4672 | 0.4755 | 0.4611 |
-| `handover.up_start_ps` and `up_tail_ps`, up's rise after the reference edge and its fall after the feedback edge | 20.7, 69.6 | 27.6, 94.1 | 16.0, 53.6 |
-| `handover.uncleared_up_pulse_ns`, the same pulse from a detector whose rst is tied low | 8.516 | 8.542 | 8.499 |
-| `handover.after_clock_ps`, u of the hand-over's release | 69.2 | 93.6 | 53.4 |
-| `device_points` of the hand-over bench | 1.21e6 | 1.21e6 | 1.21e6 |
-| `div_errors`, ratios 8, 13 to 19 and 31 | 0 | 0 | 0 |
+| `restart_phase_min_ns`, least first edge over bins 0 and 6 | 0.1171 | 0.1253 | 0.1100 |
+| `restart_phase_max_ns`, greatest first edge over bins 0 and 6 | 0.4750 | 0.4817 | 0.4667 |
+| first edge at bin 0 (ns) | 0.1649 to 0.4750 | 0.1733 to 0.4817 | 0.1581 to 0.4667 |
+| first edge at bin 6 (ns) | 0.1171 to 0.3301 | 0.1253 to 0.3368 | 0.1100 to 0.3216 |
+| `restart_aperture_bracket_ps`, width of the final bracket | 2.06 | 0.53 | 1.10 |
+| `device_points` of the restart bench | 3.78e6 | 3.77e6 | 3.78e6 |
+| `handover.up_pulse_ns`, first up pulse after the hand-over's release | 0.5175 | 0.5319 | 0.5079 |
+| `handover.first_edge_ns`, first feedback edge after the reference edge | 0.4675 | 0.4724 | 0.4647 |
+| `handover.up_start_ps` and `up_tail_ps`, up's rise after the reference edge and its fall after the feedback edge | 21.9, 71.8 | 26.5, 86.0 | 18.8, 62.0 |
+| `handover.uncleared_up_pulse_ns`, the same pulse from a detector whose rst is tied low | 8.518 | 8.532 | 8.508 |
+| `handover.after_clock_ps`, u of the hand-over's release | 70.8 | 84.1 | 60.7 |
+| `device_points` of the hand-over bench | 1.79e6 | 1.79e6 | 1.79e6 |
+| `ratios.divider_ratio_errors`, miscounted periods over ratios 8 to 31 | 0 | 0 | 0 |
 | `restart_extra_cycles`, clk edges beyond N to the first edge at ratio 19 | 1 | 1 | 1 |
 | `restart_extra_spread` over the ratios | 0 | 0 | 0 |
-| `fb_delay_ps`, clk rise to fb rise at ratio 19 | 20.6 | 28.0 | 15.8 |
-| `fb_high_cycles` at ratio 19 | 3.04 | 3.06 | 3.03 |
-| `div_fmax_ghz`, highest step counted right | 14.0, the sweep's top | 13.5 | 14.0, the sweep's top |
-| `divider_power_mw` | 0.045 | 0.038 | 0.049 |
+| `device_points` of the ratio deck | 3.82e7 | 3.82e7 | 3.82e7 |
+| `fb_delay_ps`, clk rise to fb rise at ratio 19 | 20.6 | 24.0 | 18.0 |
+| `fb_high_cycles` at ratio 19 | 3.04 | 3.05 | 3.04 |
+| `divider_power_mw` | 0.046 | 0.039 | 0.059 |
 
-The restart and hand-over figures come from the schematic, run by `signoff sim signoff/pll.toml divider --corner <corner>` and `signoff sim signoff/pll.toml handover --corner <corner>` one corner at a time, with the eleven-stage delay chain and the detector's clear. The restart bench took 68 s, 65 s and 67 s of CPU (user and system) at tt, ss and ff, and the hand-over bench 28 s, 26 s and 26 s. Together they spend 4.99e6, 4.98e6 and 4.96e6 device-points at tt, ss and ff against the divider's share of 5e6 a corner. The other rows come from `make divider-decks` (`signoff sim benches/divider/decks.toml <deck> --corner <corner>`), also on the schematic, on the nine-stage chain, except the power at tt, which was run again with eleven stages (0.0448 mW, clk to fb 20.6 ps). The two added stages toggle with clk and take no part in the count, and the ratio and speed decks were not run again. The ratio deck costs 1.25e7 device-points a corner, the power deck 1.0e6 and the speed deck 2.5e7. The first landing's speed sweep stopped at 9.5 GHz at tt and 7.0 GHz at ss on a miscount after its restart, and counted right again at higher speeds. With the new restart every step counts right up to 13.5 GHz at every corner, and at ss the output is lost at 14.0 GHz. The power is higher than the first landing's 0.027 to 0.035 mW, mostly in the sampling delay, which toggles with clk. The study with doubled wire loads has not been run.
+The ratio deck counts N clk edges in every period at every ratio and corner. The restart bench took 94 s, 84 s and 78 s of CPU at tt, ss and ff, the hand-over bench 40 s, 44 s and 35 s, and the ratio deck 767 s, 827 s and 795 s. The restart and hand-over benches together spend 5.57e6 device-points a corner against the divider's share of 5e6, since the detector in the hand-over deck now holds the lock sampler. The ratio deck is outside CI, run by `make divider-decks`. The trim bank's carries read 0.987 to 1.000 of bit 0 at ss and 0.995 to 1.000 at ff. Most of the divider's power is in the sampling delay, which toggles with clk.
+
+The speed deck costs 2.5e7 device-points a corner and was last run with lvt `div23` cells at the earlier corners (ss at 125 C, ff at -40 C), where every step counted right up to 13.5 GHz at every corner and the output was lost at 14.0 GHz at ss. The study with doubled wire loads has not been run.
 
 The window of 0.1 to 0.5 ns less one ring period leaves 92 ps at bin 0 and 190 ps at bin 6, and the first edge moves by about 15 ps between ff and ss, so the margins are 11 to 25 ps at the bottom (bin 6) and 18 to 33 ps at the top (bin 0). The frequency-locked loop hands over with a residue of up to 0.5%, which moves the first edge by (N + 1/2) ring periods times the residue, 20.8 ps at bin 0 and 20.5 ps at bin 6. At the corners where the margins are least, with the residue's sign that hurts, the window is missed:
 
@@ -98,13 +100,13 @@ These come from `signoff sim signoff/pll.toml divider --corner ss --at residue=-
 
 The first cell must follow the ring at band 15 with vctrl at VDD, with 10% to spare. The `vco` bench (`benches/vco_bench.py`) checks this with the divider at ratio 19 behind the real CML-to-CMOS buffer, once behind the ring at that setting and once behind a second buffer driven at 1.1 times the ring's frequency there. Its figure `divider_errors_at_max` counts the miscounted output periods of both runs. Each run now lasts 92 ring periods after the release, since the first feedback edge comes one count after it.
 
-| Corner | Ring's maximum (GHz) | Test frequency (GHz) | `divider_errors_at_max` | device-points |
-|---|---|---|---|---|
-| tt | 6.956 | 7.651 | 0 | 4.49e6 |
-| ss | 5.348 | 5.882 | 0 | 5.59e6 |
-| ff | 9.479 | 10.427 | 0 | 4.07e6 |
+| Corner | Ring's maximum (GHz) | Test frequency (GHz) | `divider_errors_at_max` |
+|---|---|---|---|
+| tt | 8.500 | 9.349 | 0 |
+| ss | 6.734 | 7.407 | 0 |
+| ff | 10.706 | 11.777 | 0 |
 
-These come from the schematic, from the divider part of the `vco` bench (`divider_at_maximum` in `benches/vco_bench.py`) run alone at each corner on the committed design, with the ring's maximum that its own run measures. The rest of the `vco` bench was not rerun. If the feedback flop took mo1 one clk period late at some speed, every output edge would move alike and the count would stay right.
+These come from the schematic, from the divider part of the `vco` bench (`divider_at_maximum` in `benches/vco_bench.py`) in its run at each corner (`signoff sim signoff/pll.toml vco --corner tt,ss,ff`) on the ring with its rail pair and the `div23` cells with the p device next to the stage node. If the feedback flop took mo1 one clk period late at some speed, every output edge would move alike and the count would stay right.
 
 ## Design failures
 
@@ -125,6 +127,8 @@ These come from the schematic, from the divider part of the `vco` bench (`divide
 **A phase sweep.** Six evenly spaced ring phases in one transient cost 4.2e6 device-points for one bin and left the extremes up to a sixth of a period (35 to 51 ps) from the true ones. The search of the sampler's aperture bounds them to about 1 ps for 3.4e6 for both bins.
 
 **Launch guess.** With a guess of 80 ps from the reference source to the restart at the divider, the first restart at ff landed just before a clk falling edge instead of 30 ps after one, and told nothing about the aperture. The guess is 60 ps, and the first placement 40 ps.
+
+**Extra toggle with the ratio bit at 0 at tt.** After the `div23` cells moved to slvt devices, the ratio deck at tt found short periods at every even ratio, 7, 8, 7 at ratio 8, 9, 10, 9 at ratio 10 and 15, 16, 12 at ratio 16, 17 miscounted periods over ratios 8 to 31. The deck had been run at ss and ff alone after that change, and it covered only ratios 8, 13 to 19 and 31. In cell 0 with n0 at 0, the mo device of the count flop's first stage sat next to the stage node and the p device below it, and in alternate output cycles the node between them was left at about 0.54 V. On the clock edge where mo0 rose and q fell, mo joined that node to the stage node, which rose to about 0.23 V while clk0 was still high. The slvt device of stage 2 partly discharged its node at that level, q rose again to about 0.45 V, and the cell toggled once more than it should. The p device now sits next to the stage node, which then stays below 5 mV, and the ratio deck runs every ratio from 8 to 31 under its own row.
 
 These earlier failures of the first landing still describe the cells:
 
