@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/pll.toml
 BENCHES = vco divider pump fll trim_bank loop model logic reset sampler monitor
-VCO_DECKS = tuning divider band_current sensitivity bias_noise settling
+VCO_DECKS = tuning divider band_current sensitivity bias_noise settling power_up
 DIVIDER_DECKS = ratios speed power restart
 
 .PHONY: all deps cells tt test lock-full pump-code pump-table plant vco-decks divider-decks fll-trim fll-transistor fll-decks crossings clean

@@ -23,6 +23,7 @@ CROSSINGS = (
 # block, configuration, bench, and whether its runs hold resistors or capacitors that scale
 BENCHES = (
     ("ring", CONFIG, "vco", True),
+    ("ring power-up", CONFIG, "power_up", False),
     ("detector and pump", CONFIG, "pump", True),
     ("divider", CONFIG, "divider", False),
     ("hand-over", CONFIG, "handover", False),

@@ -54,6 +54,20 @@ T {112 fins at 40n: band current, 2L for flicker} 288 268 0 0 0.12 0.12 {}
 T {24 fins: tuning current} 220 268 0 0 0.12 0.12 {}
 T {joins the stages' tops at DC, so an offset between a header and its footer can't latch the ring's common mode} 800 -200 0 0 0.12 0.12 {}
 T {as R1} 800 180 0 0 0.12 0.12 {}
+C {pfet.sym} 1000 -60 2 1 {name=N13 model=pmos_rvt l=20n nfin=1}
+C {nfet.sym} 1000 60 0 0 {name=N14 model=nmos_rvt l=20n nfin=1}
+C {pfet.sym} 1200 -60 2 0 {name=N15 model=pmos_rvt l=20n nfin=1}
+C {nfet.sym} 1200 60 0 1 {name=N16 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1020 -120 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 1020 120 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 1180 -120 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 1180 120 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 960 60 0 0 {name=l27 lab=outp}
+C {lab_pin.sym} 1240 60 0 1 {name=l28 lab=outn}
+T {1 fin rvt on the rails: a stage whose outputs sit together splits, so the ring's common mode can't latch} 1040 -52 0 0 0.12 0.12 {}
+T {as N13} 1040 68 0 0 0.12 0.12 {}
+T {as N13} 1100 -52 0 0 0.12 0.12 {}
+T {as N13} 1100 68 0 0 0.12 0.12 {}
 N 280 -320 300 -320 {lab=vdd}
 N 300 -320 340 -320 {lab=vdd}
 N 340 -320 360 -320 {lab=vdd}
@@ -144,3 +158,29 @@ N 240 -260 180 -260 {lab=vbp}
 N 400 -260 460 -260 {lab=vtp}
 N 240 260 180 260 {lab=vbn}
 N 400 260 460 260 {lab=vtn}
+N 1020 -30 1020 30 {lab=outn}
+N 1180 -30 1180 30 {lab=outp}
+N 980 -60 960 -60 {lab=outp}
+N 960 -60 960 60 {lab=outp}
+N 960 60 980 60 {lab=outp}
+N 1220 -60 1240 -60 {lab=outn}
+N 1240 -60 1240 60 {lab=outn}
+N 1240 60 1220 60 {lab=outn}
+N 1020 -10 1240 -10 {lab=outn}
+N 1180 10 960 10 {lab=outp}
+N 1020 -90 1020 -120 {lab=vdd}
+N 1020 -60 1050 -60 {lab=vdd}
+N 1050 -60 1050 -120 {lab=vdd}
+N 1050 -120 1020 -120 {lab=vdd}
+N 1020 90 1020 120 {lab=vss}
+N 1020 60 1050 60 {lab=vss}
+N 1050 60 1050 120 {lab=vss}
+N 1050 120 1020 120 {lab=vss}
+N 1180 -90 1180 -120 {lab=vdd}
+N 1180 -60 1150 -60 {lab=vdd}
+N 1150 -60 1150 -120 {lab=vdd}
+N 1150 -120 1180 -120 {lab=vdd}
+N 1180 90 1180 120 {lab=vss}
+N 1180 60 1150 60 {lab=vss}
+N 1150 60 1150 120 {lab=vss}
+N 1150 120 1180 120 {lab=vss}

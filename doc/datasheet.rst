@@ -106,6 +106,11 @@ logic closed around that model.
      - 1.00
      - 1.12
      - ``vco``
+   * - ring frequency 130 to 150 ns after power-up in the reset state, band 0 of setting 0 (GHz)
+     - 1.36
+     - 0.87
+     - 2.41
+     - ``power_up``
    * - band settling after a two-band step (ns)
      - 9.0
      - 10.1
@@ -116,7 +121,7 @@ logic closed around that model.
      - 1.64
      - 1.95
      - ``vco``
-   * - static phase, worst of nominal and five seeds at three codes (ps)
+   * - static phase, worst of nominal and five seeds at three codes, at the lock voltage of N = 19 (ps)
      - 5.95
      - 7.27
      - 6.20

@@ -715,3 +715,15 @@ with the part that now covers each.
        the synchroniser counted in every read.
      - ``model`` bench, rows relock and cold_start; the logic bench's bin_changes and
        relock_time cases
+   * - 71
+     - Powered up from zero at ss, 0.665 V and 125 C, the ring latched in common mode and gave
+       no clock.
+     - critical
+     - A 1-fin rvt cross-coupled pair on the rails in every ring stage.
+     - ``power_up`` bench at every corner and crossing
+   * - 72
+     - At tt every even ratio from 8 to 30 miscounted, because a floating node in ``div23``'s
+       count stage shared charge into the stage node.
+     - minor
+     - The p device sits next to the stage node.
+     - ratio deck, row divider_ratio_errors (``make divider-decks``)

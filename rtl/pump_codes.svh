@@ -2,154 +2,154 @@
 // The logic's pump code for each speed bin, band and window half (half is win[1] at
 // the window check). Keys that no corner reaches take the code of the nearest
 // filled band of the same bin and half:
-//   bin 0, half 0, bands 0 to 3 from band 4
+//   bin 0, half 0, bands 0 to 4 from band 5
 //   bin 0, half 0, bands 9 to 15 from band 8
-//   bin 0, half 1, bands 0 to 3 from band 4
+//   bin 0, half 1, bands 0 to 4 from band 5
 //   bin 0, half 1, bands 9 to 15 from band 8
-//   bin 1, half 0, bands 0 to 5 from band 6
-//   bin 1, half 0, bands 9 to 15 from band 8
-//   bin 1, half 1, bands 0 to 5 from band 6
-//   bin 1, half 1, bands 9 to 15 from band 8
+//   bin 1, half 0, bands 0 to 6 from band 7
+//   bin 1, half 0, bands 10 to 15 from band 9
+//   bin 1, half 1, bands 0 to 6 from band 7
+//   bin 1, half 1, bands 10 to 15 from band 9
 //   bin 2, half 0, bands 0 to 6 from band 7
-//   bin 2, half 0, bands 10 to 15 from band 9
+//   bin 2, half 0, bands 11 to 15 from band 10
 //   bin 2, half 1, bands 0 to 6 from band 7
-//   bin 2, half 1, bands 10 to 15 from band 9
-//   bin 3, half 0, bands 0 to 7 from band 8
+//   bin 2, half 1, bands 11 to 15 from band 10
+//   bin 3, half 0, bands 0 to 8 from band 9
 //   bin 3, half 0, bands 12 to 15 from band 11
-//   bin 3, half 1, bands 0 to 7 from band 8
+//   bin 3, half 1, bands 0 to 8 from band 9
 //   bin 3, half 1, bands 12 to 15 from band 11
-//   bin 4, half 0, bands 0 to 8 from band 9
+//   bin 4, half 0, bands 0 to 9 from band 10
 //   bin 4, half 0, bands 13 to 15 from band 12
-//   bin 4, half 1, bands 0 to 8 from band 9
+//   bin 4, half 1, bands 0 to 9 from band 10
 //   bin 4, half 1, bands 13 to 15 from band 12
-//   bin 5, half 0, bands 0 to 9 from band 10
+//   bin 5, half 0, bands 0 to 10 from band 11
 //   bin 5, half 0, bands 14 to 15 from band 13
-//   bin 5, half 1, bands 0 to 9 from band 10
+//   bin 5, half 1, bands 0 to 10 from band 11
 //   bin 5, half 1, bands 14 to 15 from band 13
-//   bin 6, half 0, bands 0 to 10 from band 11
+//   bin 6, half 0, bands 0 to 11 from band 12
 //   bin 6, half 0, band 15 from band 14
-//   bin 6, half 1, bands 0 to 10 from band 11
+//   bin 6, half 1, bands 0 to 11 from band 12
 //   bin 6, half 1, band 15 from band 14
 function automatic logic [5:0] pump_code(input logic [2:0] speed_bin, input logic [3:0] band, input logic half);
   case ({speed_bin, band, half})
-    8'b000_0000_0: pump_code = 6'd22;
-    8'b000_0000_1: pump_code = 6'd16;
-    8'b000_0001_0: pump_code = 6'd22;
-    8'b000_0001_1: pump_code = 6'd16;
-    8'b000_0010_0: pump_code = 6'd22;
-    8'b000_0010_1: pump_code = 6'd16;
-    8'b000_0011_0: pump_code = 6'd22;
-    8'b000_0011_1: pump_code = 6'd16;
-    8'b000_0100_0: pump_code = 6'd22;
-    8'b000_0100_1: pump_code = 6'd16;
+    8'b000_0000_0: pump_code = 6'd16;
+    8'b000_0000_1: pump_code = 6'd11;
+    8'b000_0001_0: pump_code = 6'd16;
+    8'b000_0001_1: pump_code = 6'd11;
+    8'b000_0010_0: pump_code = 6'd16;
+    8'b000_0010_1: pump_code = 6'd11;
+    8'b000_0011_0: pump_code = 6'd16;
+    8'b000_0011_1: pump_code = 6'd11;
+    8'b000_0100_0: pump_code = 6'd16;
+    8'b000_0100_1: pump_code = 6'd11;
     8'b000_0101_0: pump_code = 6'd16;
     8'b000_0101_1: pump_code = 6'd11;
     8'b000_0110_0: pump_code = 6'd14;
-    8'b000_0110_1: pump_code = 6'd7;
-    8'b000_0111_0: pump_code = 6'd12;
+    8'b000_0110_1: pump_code = 6'd9;
+    8'b000_0111_0: pump_code = 6'd13;
     8'b000_0111_1: pump_code = 6'd4;
     8'b000_1000_0: pump_code = 6'd9;
-    8'b000_1000_1: pump_code = 6'd1;
+    8'b000_1000_1: pump_code = 6'd2;
     8'b000_1001_0: pump_code = 6'd9;
-    8'b000_1001_1: pump_code = 6'd1;
+    8'b000_1001_1: pump_code = 6'd2;
     8'b000_1010_0: pump_code = 6'd9;
-    8'b000_1010_1: pump_code = 6'd1;
+    8'b000_1010_1: pump_code = 6'd2;
     8'b000_1011_0: pump_code = 6'd9;
-    8'b000_1011_1: pump_code = 6'd1;
+    8'b000_1011_1: pump_code = 6'd2;
     8'b000_1100_0: pump_code = 6'd9;
-    8'b000_1100_1: pump_code = 6'd1;
+    8'b000_1100_1: pump_code = 6'd2;
     8'b000_1101_0: pump_code = 6'd9;
-    8'b000_1101_1: pump_code = 6'd1;
+    8'b000_1101_1: pump_code = 6'd2;
     8'b000_1110_0: pump_code = 6'd9;
-    8'b000_1110_1: pump_code = 6'd1;
+    8'b000_1110_1: pump_code = 6'd2;
     8'b000_1111_0: pump_code = 6'd9;
-    8'b000_1111_1: pump_code = 6'd1;
-    8'b001_0000_0: pump_code = 6'd16;
-    8'b001_0000_1: pump_code = 6'd11;
-    8'b001_0001_0: pump_code = 6'd16;
-    8'b001_0001_1: pump_code = 6'd11;
-    8'b001_0010_0: pump_code = 6'd16;
-    8'b001_0010_1: pump_code = 6'd11;
-    8'b001_0011_0: pump_code = 6'd16;
-    8'b001_0011_1: pump_code = 6'd11;
-    8'b001_0100_0: pump_code = 6'd16;
-    8'b001_0100_1: pump_code = 6'd11;
-    8'b001_0101_0: pump_code = 6'd16;
-    8'b001_0101_1: pump_code = 6'd11;
-    8'b001_0110_0: pump_code = 6'd16;
-    8'b001_0110_1: pump_code = 6'd11;
+    8'b000_1111_1: pump_code = 6'd2;
+    8'b001_0000_0: pump_code = 6'd15;
+    8'b001_0000_1: pump_code = 6'd10;
+    8'b001_0001_0: pump_code = 6'd15;
+    8'b001_0001_1: pump_code = 6'd10;
+    8'b001_0010_0: pump_code = 6'd15;
+    8'b001_0010_1: pump_code = 6'd10;
+    8'b001_0011_0: pump_code = 6'd15;
+    8'b001_0011_1: pump_code = 6'd10;
+    8'b001_0100_0: pump_code = 6'd15;
+    8'b001_0100_1: pump_code = 6'd10;
+    8'b001_0101_0: pump_code = 6'd15;
+    8'b001_0101_1: pump_code = 6'd10;
+    8'b001_0110_0: pump_code = 6'd15;
+    8'b001_0110_1: pump_code = 6'd10;
     8'b001_0111_0: pump_code = 6'd15;
-    8'b001_0111_1: pump_code = 6'd7;
+    8'b001_0111_1: pump_code = 6'd10;
     8'b001_1000_0: pump_code = 6'd11;
-    8'b001_1000_1: pump_code = 6'd3;
-    8'b001_1001_0: pump_code = 6'd11;
-    8'b001_1001_1: pump_code = 6'd3;
-    8'b001_1010_0: pump_code = 6'd11;
-    8'b001_1010_1: pump_code = 6'd3;
-    8'b001_1011_0: pump_code = 6'd11;
-    8'b001_1011_1: pump_code = 6'd3;
-    8'b001_1100_0: pump_code = 6'd11;
-    8'b001_1100_1: pump_code = 6'd3;
-    8'b001_1101_0: pump_code = 6'd11;
-    8'b001_1101_1: pump_code = 6'd3;
-    8'b001_1110_0: pump_code = 6'd11;
-    8'b001_1110_1: pump_code = 6'd3;
-    8'b001_1111_0: pump_code = 6'd11;
-    8'b001_1111_1: pump_code = 6'd3;
+    8'b001_1000_1: pump_code = 6'd5;
+    8'b001_1001_0: pump_code = 6'd10;
+    8'b001_1001_1: pump_code = 6'd2;
+    8'b001_1010_0: pump_code = 6'd10;
+    8'b001_1010_1: pump_code = 6'd2;
+    8'b001_1011_0: pump_code = 6'd10;
+    8'b001_1011_1: pump_code = 6'd2;
+    8'b001_1100_0: pump_code = 6'd10;
+    8'b001_1100_1: pump_code = 6'd2;
+    8'b001_1101_0: pump_code = 6'd10;
+    8'b001_1101_1: pump_code = 6'd2;
+    8'b001_1110_0: pump_code = 6'd10;
+    8'b001_1110_1: pump_code = 6'd2;
+    8'b001_1111_0: pump_code = 6'd10;
+    8'b001_1111_1: pump_code = 6'd2;
     8'b010_0000_0: pump_code = 6'd17;
-    8'b010_0000_1: pump_code = 6'd11;
+    8'b010_0000_1: pump_code = 6'd12;
     8'b010_0001_0: pump_code = 6'd17;
-    8'b010_0001_1: pump_code = 6'd11;
+    8'b010_0001_1: pump_code = 6'd12;
     8'b010_0010_0: pump_code = 6'd17;
-    8'b010_0010_1: pump_code = 6'd11;
+    8'b010_0010_1: pump_code = 6'd12;
     8'b010_0011_0: pump_code = 6'd17;
-    8'b010_0011_1: pump_code = 6'd11;
+    8'b010_0011_1: pump_code = 6'd12;
     8'b010_0100_0: pump_code = 6'd17;
-    8'b010_0100_1: pump_code = 6'd11;
+    8'b010_0100_1: pump_code = 6'd12;
     8'b010_0101_0: pump_code = 6'd17;
-    8'b010_0101_1: pump_code = 6'd11;
+    8'b010_0101_1: pump_code = 6'd12;
     8'b010_0110_0: pump_code = 6'd17;
-    8'b010_0110_1: pump_code = 6'd11;
+    8'b010_0110_1: pump_code = 6'd12;
     8'b010_0111_0: pump_code = 6'd17;
-    8'b010_0111_1: pump_code = 6'd11;
-    8'b010_1000_0: pump_code = 6'd13;
-    8'b010_1000_1: pump_code = 6'd6;
+    8'b010_0111_1: pump_code = 6'd12;
+    8'b010_1000_0: pump_code = 6'd14;
+    8'b010_1000_1: pump_code = 6'd9;
     8'b010_1001_0: pump_code = 6'd12;
     8'b010_1001_1: pump_code = 6'd4;
-    8'b010_1010_0: pump_code = 6'd12;
-    8'b010_1010_1: pump_code = 6'd4;
-    8'b010_1011_0: pump_code = 6'd12;
-    8'b010_1011_1: pump_code = 6'd4;
-    8'b010_1100_0: pump_code = 6'd12;
-    8'b010_1100_1: pump_code = 6'd4;
-    8'b010_1101_0: pump_code = 6'd12;
-    8'b010_1101_1: pump_code = 6'd4;
-    8'b010_1110_0: pump_code = 6'd12;
-    8'b010_1110_1: pump_code = 6'd4;
-    8'b010_1111_0: pump_code = 6'd12;
-    8'b010_1111_1: pump_code = 6'd4;
-    8'b011_0000_0: pump_code = 6'd15;
-    8'b011_0000_1: pump_code = 6'd10;
-    8'b011_0001_0: pump_code = 6'd15;
-    8'b011_0001_1: pump_code = 6'd10;
-    8'b011_0010_0: pump_code = 6'd15;
-    8'b011_0010_1: pump_code = 6'd10;
-    8'b011_0011_0: pump_code = 6'd15;
-    8'b011_0011_1: pump_code = 6'd10;
-    8'b011_0100_0: pump_code = 6'd15;
-    8'b011_0100_1: pump_code = 6'd10;
-    8'b011_0101_0: pump_code = 6'd15;
-    8'b011_0101_1: pump_code = 6'd10;
-    8'b011_0110_0: pump_code = 6'd15;
-    8'b011_0110_1: pump_code = 6'd10;
-    8'b011_0111_0: pump_code = 6'd15;
-    8'b011_0111_1: pump_code = 6'd10;
-    8'b011_1000_0: pump_code = 6'd15;
-    8'b011_1000_1: pump_code = 6'd10;
+    8'b010_1010_0: pump_code = 6'd11;
+    8'b010_1010_1: pump_code = 6'd3;
+    8'b010_1011_0: pump_code = 6'd11;
+    8'b010_1011_1: pump_code = 6'd3;
+    8'b010_1100_0: pump_code = 6'd11;
+    8'b010_1100_1: pump_code = 6'd3;
+    8'b010_1101_0: pump_code = 6'd11;
+    8'b010_1101_1: pump_code = 6'd3;
+    8'b010_1110_0: pump_code = 6'd11;
+    8'b010_1110_1: pump_code = 6'd3;
+    8'b010_1111_0: pump_code = 6'd11;
+    8'b010_1111_1: pump_code = 6'd3;
+    8'b011_0000_0: pump_code = 6'd14;
+    8'b011_0000_1: pump_code = 6'd9;
+    8'b011_0001_0: pump_code = 6'd14;
+    8'b011_0001_1: pump_code = 6'd9;
+    8'b011_0010_0: pump_code = 6'd14;
+    8'b011_0010_1: pump_code = 6'd9;
+    8'b011_0011_0: pump_code = 6'd14;
+    8'b011_0011_1: pump_code = 6'd9;
+    8'b011_0100_0: pump_code = 6'd14;
+    8'b011_0100_1: pump_code = 6'd9;
+    8'b011_0101_0: pump_code = 6'd14;
+    8'b011_0101_1: pump_code = 6'd9;
+    8'b011_0110_0: pump_code = 6'd14;
+    8'b011_0110_1: pump_code = 6'd9;
+    8'b011_0111_0: pump_code = 6'd14;
+    8'b011_0111_1: pump_code = 6'd9;
+    8'b011_1000_0: pump_code = 6'd14;
+    8'b011_1000_1: pump_code = 6'd9;
     8'b011_1001_0: pump_code = 6'd14;
     8'b011_1001_1: pump_code = 6'd9;
     8'b011_1010_0: pump_code = 6'd13;
-    8'b011_1010_1: pump_code = 6'd4;
+    8'b011_1010_1: pump_code = 6'd7;
     8'b011_1011_0: pump_code = 6'd12;
     8'b011_1011_1: pump_code = 6'd4;
     8'b011_1100_0: pump_code = 6'd12;
@@ -160,70 +160,70 @@ function automatic logic [5:0] pump_code(input logic [2:0] speed_bin, input logi
     8'b011_1110_1: pump_code = 6'd4;
     8'b011_1111_0: pump_code = 6'd12;
     8'b011_1111_1: pump_code = 6'd4;
-    8'b100_0000_0: pump_code = 6'd16;
-    8'b100_0000_1: pump_code = 6'd11;
-    8'b100_0001_0: pump_code = 6'd16;
-    8'b100_0001_1: pump_code = 6'd11;
-    8'b100_0010_0: pump_code = 6'd16;
-    8'b100_0010_1: pump_code = 6'd11;
-    8'b100_0011_0: pump_code = 6'd16;
-    8'b100_0011_1: pump_code = 6'd11;
-    8'b100_0100_0: pump_code = 6'd16;
-    8'b100_0100_1: pump_code = 6'd11;
-    8'b100_0101_0: pump_code = 6'd16;
-    8'b100_0101_1: pump_code = 6'd11;
-    8'b100_0110_0: pump_code = 6'd16;
-    8'b100_0110_1: pump_code = 6'd11;
-    8'b100_0111_0: pump_code = 6'd16;
-    8'b100_0111_1: pump_code = 6'd11;
-    8'b100_1000_0: pump_code = 6'd16;
-    8'b100_1000_1: pump_code = 6'd11;
-    8'b100_1001_0: pump_code = 6'd16;
-    8'b100_1001_1: pump_code = 6'd11;
+    8'b100_0000_0: pump_code = 6'd15;
+    8'b100_0000_1: pump_code = 6'd10;
+    8'b100_0001_0: pump_code = 6'd15;
+    8'b100_0001_1: pump_code = 6'd10;
+    8'b100_0010_0: pump_code = 6'd15;
+    8'b100_0010_1: pump_code = 6'd10;
+    8'b100_0011_0: pump_code = 6'd15;
+    8'b100_0011_1: pump_code = 6'd10;
+    8'b100_0100_0: pump_code = 6'd15;
+    8'b100_0100_1: pump_code = 6'd10;
+    8'b100_0101_0: pump_code = 6'd15;
+    8'b100_0101_1: pump_code = 6'd10;
+    8'b100_0110_0: pump_code = 6'd15;
+    8'b100_0110_1: pump_code = 6'd10;
+    8'b100_0111_0: pump_code = 6'd15;
+    8'b100_0111_1: pump_code = 6'd10;
+    8'b100_1000_0: pump_code = 6'd15;
+    8'b100_1000_1: pump_code = 6'd10;
+    8'b100_1001_0: pump_code = 6'd15;
+    8'b100_1001_1: pump_code = 6'd10;
     8'b100_1010_0: pump_code = 6'd15;
     8'b100_1010_1: pump_code = 6'd10;
-    8'b100_1011_0: pump_code = 6'd13;
-    8'b100_1011_1: pump_code = 6'd5;
-    8'b100_1100_0: pump_code = 6'd12;
-    8'b100_1100_1: pump_code = 6'd4;
-    8'b100_1101_0: pump_code = 6'd12;
-    8'b100_1101_1: pump_code = 6'd4;
-    8'b100_1110_0: pump_code = 6'd12;
-    8'b100_1110_1: pump_code = 6'd4;
-    8'b100_1111_0: pump_code = 6'd12;
-    8'b100_1111_1: pump_code = 6'd4;
+    8'b100_1011_0: pump_code = 6'd14;
+    8'b100_1011_1: pump_code = 6'd7;
+    8'b100_1100_0: pump_code = 6'd13;
+    8'b100_1100_1: pump_code = 6'd5;
+    8'b100_1101_0: pump_code = 6'd13;
+    8'b100_1101_1: pump_code = 6'd5;
+    8'b100_1110_0: pump_code = 6'd13;
+    8'b100_1110_1: pump_code = 6'd5;
+    8'b100_1111_0: pump_code = 6'd13;
+    8'b100_1111_1: pump_code = 6'd5;
     8'b101_0000_0: pump_code = 6'd16;
-    8'b101_0000_1: pump_code = 6'd10;
+    8'b101_0000_1: pump_code = 6'd11;
     8'b101_0001_0: pump_code = 6'd16;
-    8'b101_0001_1: pump_code = 6'd10;
+    8'b101_0001_1: pump_code = 6'd11;
     8'b101_0010_0: pump_code = 6'd16;
-    8'b101_0010_1: pump_code = 6'd10;
+    8'b101_0010_1: pump_code = 6'd11;
     8'b101_0011_0: pump_code = 6'd16;
-    8'b101_0011_1: pump_code = 6'd10;
+    8'b101_0011_1: pump_code = 6'd11;
     8'b101_0100_0: pump_code = 6'd16;
-    8'b101_0100_1: pump_code = 6'd10;
+    8'b101_0100_1: pump_code = 6'd11;
     8'b101_0101_0: pump_code = 6'd16;
-    8'b101_0101_1: pump_code = 6'd10;
+    8'b101_0101_1: pump_code = 6'd11;
     8'b101_0110_0: pump_code = 6'd16;
-    8'b101_0110_1: pump_code = 6'd10;
+    8'b101_0110_1: pump_code = 6'd11;
     8'b101_0111_0: pump_code = 6'd16;
-    8'b101_0111_1: pump_code = 6'd10;
+    8'b101_0111_1: pump_code = 6'd11;
     8'b101_1000_0: pump_code = 6'd16;
-    8'b101_1000_1: pump_code = 6'd10;
+    8'b101_1000_1: pump_code = 6'd11;
     8'b101_1001_0: pump_code = 6'd16;
-    8'b101_1001_1: pump_code = 6'd10;
+    8'b101_1001_1: pump_code = 6'd11;
     8'b101_1010_0: pump_code = 6'd16;
-    8'b101_1010_1: pump_code = 6'd10;
+    8'b101_1010_1: pump_code = 6'd11;
     8'b101_1011_0: pump_code = 6'd16;
     8'b101_1011_1: pump_code = 6'd11;
-    8'b101_1100_0: pump_code = 6'd14;
+    8'b101_1100_0: pump_code = 6'd15;
     8'b101_1100_1: pump_code = 6'd8;
     8'b101_1101_0: pump_code = 6'd14;
-    8'b101_1101_1: pump_code = 6'd5;
+    8'b101_1101_1: pump_code = 6'd6;
     8'b101_1110_0: pump_code = 6'd14;
-    8'b101_1110_1: pump_code = 6'd5;
+    8'b101_1110_1: pump_code = 6'd6;
     8'b101_1111_0: pump_code = 6'd14;
-    8'b101_1111_1: pump_code = 6'd5;
+    8'b101_1111_1: pump_code = 6'd6;
     8'b110_0000_0: pump_code = 6'd16;
     8'b110_0000_1: pump_code = 6'd10;
     8'b110_0001_0: pump_code = 6'd16;
@@ -248,14 +248,14 @@ function automatic logic [5:0] pump_code(input logic [2:0] speed_bin, input logi
     8'b110_1010_1: pump_code = 6'd10;
     8'b110_1011_0: pump_code = 6'd16;
     8'b110_1011_1: pump_code = 6'd10;
-    8'b110_1100_0: pump_code = 6'd17;
-    8'b110_1100_1: pump_code = 6'd12;
-    8'b110_1101_0: pump_code = 6'd15;
+    8'b110_1100_0: pump_code = 6'd16;
+    8'b110_1100_1: pump_code = 6'd10;
+    8'b110_1101_0: pump_code = 6'd16;
     8'b110_1101_1: pump_code = 6'd9;
     8'b110_1110_0: pump_code = 6'd15;
-    8'b110_1110_1: pump_code = 6'd6;
+    8'b110_1110_1: pump_code = 6'd9;
     8'b110_1111_0: pump_code = 6'd15;
-    8'b110_1111_1: pump_code = 6'd6;
+    8'b110_1111_1: pump_code = 6'd9;
     // speed bin 7 is never applied by the logic
     default: pump_code = 6'd0;
   endcase

@@ -43,12 +43,13 @@ crossings of the ranges (`doc/notes/crossings.md`).
 | vco_seed_band15 (own row), band 15 at 0.60 VDD on each die's setting, least over five seeds (GHz) | at least 4.75 | 5.33 | 5.27 | 5.32 | `vco` |
 | vco_seed_band0 (own row), band 0 at 0.40 VDD on each die's setting, greatest over five seeds (GHz) | at most 3.25 | 2.27 | 2.03 | 2.68 | `vco` |
 | vco_seed_oscillation (own row), seed runs with no steady ring | 0 | 0 | 0 | 0 | `vco` |
+| ring_power_up_frequency and ring_power_up_swing (own rows), ring 130 to 150 ns after a supply ramp from zero in the reset state (GHz, VDD peak-to-peak) | at least 0.5, 0.5 | 1.36, 1.32 | 0.87, 1.59 | 2.41, 0.95 | `power_up` |
 | vco_band_current_sigma (own row), over five seeds (%) | at most 1.5 | 5.70, pending | 6.56, pending | 5.66, pending | `vco` |
 | vco_band_step (own row), largest step over a band's span on the kept setting | at most 0.4 | 0.474, pending | 0.463, pending | 0.524, pending | `vco` |
 | vco_band15_ss (own row), band 15 of setting 7 at 0.70 VDD (GHz) | at least 5.00 | 8.28 | 6.46 | 10.58 | `vco` |
 | vco_band15_check_hi (own row), band 15 at 0.60 VDD on the kept setting (GHz) | at least 4.90 | 5.85 | 5.50 | 5.54 | `vco` |
 | vco_band0_check_lo (own row), band 0 at 0.40 VDD on the kept setting (GHz) | at most 3.15 | 2.27 | 1.98 | 2.52 | `vco` |
-| static_phase, worst of nominal and five seeds at codes 0, 31 and 63 (ps) | at most 15 | 5.95 | 7.27 | 6.20 | `pump` |
+| static_phase, worst of nominal and five seeds at codes 0, 31 and 63, at the lock voltage of N = 19 (ps) | at most 15 | 5.95 | 7.27 | 6.20 | `pump` |
 | reference_spur (dBc) | at most -35 | -86.1 | -86.4 | -87.5 | `pump` |
 | pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.36 | 0.06, 2.70 | 1.24, 2.23 | `pump` |
 | fll_offset_before (own row), worst of five seeds at the middle code (%) | at most 30 | 1.70 | 2.55 | 2.40 | `fll`, each seed's trim run |
@@ -83,7 +84,8 @@ three to four times the 1.5% allowed, because the band diodes and the ring's ban
 degeneration. The tuning current from `vctrl` reaches its own header and footer segments in every
 stage, scaled with the band. Each stage's top and bottom join nodes common to the four stages
 through 10 kOhm, so that an offset between a stage's band header and footer can't latch the
-ring's common mode. A 3-bit full-scale setting, `band_range`, scales the band and tuning currents
+ring's common mode, and a cross-coupled pair of 1-fin rvt devices on the rails splits any stage
+whose outputs sit together, so the ring can't hold that latch after power-up either. A 3-bit full-scale setting, `band_range`, scales the band and tuning currents
 together by about 1.2 a step over eight steps, because between the slow and cold corner and the
 fast and hot one a band code moves the ring by 1.8 to 2.4 times, more than sixteen bands can fold.
 The logic picks the setting at cold start by reads of band 15 and band 0 at mid-supply

@@ -13,11 +13,13 @@ crossings, outside CI:
 | `ss_devices_low_passives` | ss | 0.70 | 25 | low (0.8, 0.9) |
 | `ff_devices_high_passives` | ff | 0.70 | 25 | high (1.2, 1.1) |
 
-The benches are `vco` (ring), `pump` (detector, pump, filter and bias), `divider`, `handover`,
+The benches are `vco` (ring), `power_up` (ring, bias, filter and buffer from a supply ramp), `pump` (detector, pump, filter and bias), `divider`, `handover`,
 `trim_bank` and the design bench `fll_lock` (the FLL's two lock runs on the fitted ring, nominal
 die at the middle trim code). The divider and hand-over decks hold no resistor or capacitor that
 scales, so at the two crossings of the passives they run with the devices, supply and
-temperature alone. `doc/notes/crossings_runs.md` holds every row that signoff printed. All
+temperature alone. The power-up deck's passives sit in the cells it includes, which signoff does
+not count as the deck's own, so it runs the same way there, with the passives at the scales of
+its corner. `doc/notes/crossings_runs.md` holds every row that signoff printed. All
 figures come from the schematic, from `signoff sim` runs on the commits of the moved corners with
 `band_range`, the slvt `div23` cells and the tuning diode's source switches.
 
@@ -57,7 +59,18 @@ block (commit 160cc8d, `python3 benches/crossings.py --bench pump`). Every row h
 4.0 to 7.1 ps and the spur -83 to -89 dBc. The detector's reset pulse ran from 34.3 to 61.9 ps over
 the crossings, outside the plan's 40 to 60 ps at both ends, as it is at ff (`pfd_reset_pulse`).
 
+The ring's power-up bench was run at the five crossings once the ring had its rail pair
+(`python3 benches/crossings.py --bench power_up`, the other benches' rows kept in the table). The
+ring starts at every crossing, from 1.06 GHz (ss devices at 0.70 V and 25 C) to 2.10 GHz (ff at
+0.665 V and 125 C), with a differential swing of 0.95 to 1.51 VDD. The other benches' rows at the
+crossings come from the ring before the rail pair, which slows the running ring by 2% to 4%, and
+were not run again.
+
 ## Cases
+
+Powered up from zero at ss, 0.665 V and 125 C, the ring before the rail pair latched in common
+mode and gave no clock (`power_up` at 0 GHz and 0 VDD of swing); the oscillator note gives the
+cause and the mend. The ring decks of the `vco` bench start from an `.ic` and had not shown it.
 
 At ss and 125 C the first run of the `vco` bench stopped: band 0 of setting 0 at 0.30 VDD runs at
 1.3 GHz there, and after the bench's 1 ns of settling its period still moved by 0.65% over the

@@ -19,6 +19,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ss_hot | ring | `vco` | vco_range_pick | met on the schematic | 5.4804 GHz (at most 6) at ss temp=125.0 |
 | ss_hot | ring | `vco` | vco_band_ratio | met on the schematic | 2.2066 (at least 2.05) at ss temp=125.0 |
 | ss_hot | ring | `vco` | band_settling | met on the schematic | 13.77 ns (at most 32) at ss temp=125.0 |
+| ss_hot | ring power-up | `power_up` | ring_power_up_frequency | met on the schematic | 1.307 GHz (at least 0.5) at ss temp=125.0 |
+| ss_hot | ring power-up | `power_up` | ring_power_up_swing | met on the schematic | 0.9465 VDD (at least 0.5) at ss temp=125.0 |
 | ss_hot | detector and pump | `pump` | reference_spur | met on the schematic | -89.18 dBc (at most -35) at ss temp=125.0 |
 | ss_hot | detector and pump | `pump` | static_phase | met on the schematic | 5.414 ps (at most 15) at ss temp=125.0 |
 | ss_hot | detector and pump | `pump` | pump_match_window | met on the schematic | 2.006 % (at most 3) at ss temp=125.0 |
@@ -50,6 +52,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_cold | ring | `vco` | vco_range_pick | met on the schematic | 5.6731 GHz (at most 6) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | vco_band_ratio | met on the schematic | 2.5559 (at least 2.05) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | band_settling | met on the schematic | 5.75 ns (at most 32) at ff temp=-40.0 |
+| ff_cold | ring power-up | `power_up` | ring_power_up_frequency | met on the schematic | 1.7241 GHz (at least 0.5) at ff temp=-40.0 |
+| ff_cold | ring power-up | `power_up` | ring_power_up_swing | met on the schematic | 1.5084 VDD (at least 0.5) at ff temp=-40.0 |
 | ff_cold | detector and pump | `pump` | reference_spur | met on the schematic | -84.53 dBc (at most -35) at ff temp=-40.0 |
 | ff_cold | detector and pump | `pump` | static_phase | met on the schematic | 4.04 ps (at most 15) at ff temp=-40.0 |
 | ff_cold | detector and pump | `pump` | pump_match_window | met on the schematic | 0.078 % (at most 3) at ff temp=-40.0 |
@@ -81,6 +85,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_hot_low_supply | ring | `vco` | vco_range_pick | met on the schematic | 5.3382 GHz (at most 6) at ff vdd=0.665 |
 | ff_hot_low_supply | ring | `vco` | vco_band_ratio | met on the schematic | 2.1109 (at least 2.05) at ff vdd=0.665 |
 | ff_hot_low_supply | ring | `vco` | band_settling | met on the schematic | 9.73 ns (at most 32) at ff vdd=0.665 |
+| ff_hot_low_supply | ring power-up | `power_up` | ring_power_up_frequency | met on the schematic | 2.1014 GHz (at least 0.5) at ff vdd=0.665 |
+| ff_hot_low_supply | ring power-up | `power_up` | ring_power_up_swing | met on the schematic | 0.9481 VDD (at least 0.5) at ff vdd=0.665 |
 | ff_hot_low_supply | detector and pump | `pump` | reference_spur | met on the schematic | -87.07 dBc (at most -35) at ff vdd=0.665 |
 | ff_hot_low_supply | detector and pump | `pump` | static_phase | met on the schematic | 7.149 ps (at most 15) at ff vdd=0.665 |
 | ff_hot_low_supply | detector and pump | `pump` | pump_match_window | met on the schematic | 1.964 % (at most 3) at ff vdd=0.665 |
@@ -112,6 +118,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ss_devices_low_passives | ring | `vco` | vco_range_pick | met on the schematic | 5.533 GHz (at most 6) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring | `vco` | vco_band_ratio | met on the schematic | 2.4784 (at least 2.05) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring | `vco` | band_settling | met on the schematic | 9.21 ns (at most 32) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring power-up | `power_up` | ring_power_up_frequency | met on the schematic | 1.0616 GHz (at least 0.5) at ss temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring power-up | `power_up` | ring_power_up_swing | met on the schematic | 1.3353 VDD (at least 0.5) at ss temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | detector and pump | `pump` | reference_spur | met on the schematic | -83.43 dBc (at most -35) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | detector and pump | `pump` | static_phase | met on the schematic | 5.96 ps (at most 15) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | detector and pump | `pump` | pump_match_window | met on the schematic | 1.318 % (at most 3) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
@@ -143,6 +151,8 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_devices_high_passives | ring | `vco` | vco_range_pick | met on the schematic | 5.6008 GHz (at most 6) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | vco_band_ratio | met on the schematic | 2.3976 (at least 2.05) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | band_settling | met on the schematic | 8.67 ns (at most 32) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring power-up | `power_up` | ring_power_up_frequency | met on the schematic | 1.7224 GHz (at least 0.5) at ff temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring power-up | `power_up` | ring_power_up_swing | met on the schematic | 1.3213 VDD (at least 0.5) at ff temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | detector and pump | `pump` | reference_spur | met on the schematic | -89.29 dBc (at most -35) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | detector and pump | `pump` | static_phase | met on the schematic | 5.613 ps (at most 15) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | detector and pump | `pump` | pump_match_window | met on the schematic | 0.057 % (at most 3) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |

@@ -44,31 +44,31 @@ The bench then runs the loop model (`pll_model.spread`, continuous and sampled, 
 
 ### Results
 
-The figures below come from the schematic, run by `signoff sim signoff/pll.toml model --corner tt,ss,ff` with the `lock_sampler` cell added to the bench's cell list (the detector's block now holds the sampler), through the table that `make pump-table` filled from the plant files of `make plant`. The relock and cold-start figures come from the co-simulation of the logic, as it stood at that run, with each corner's plant.
+The figures below come from the schematic, run by `signoff sim signoff/pll.toml model --corner tt,ss,ff` on the ring with its rail pair, through the table that `make pump-table` filled from the plant files that `make plant` wrote on the same design. The relock and cold-start figures come from the co-simulation of the logic with each corner's plant.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `band_range_setting`, and the settings a pick read inside the margin can give | 4, 3 and 4 | 6, 6 | 0, 0 |
-| band kept for bins 0 to 6 | 5, 6, 8, 8, 9, 10, 11 | 7, 8, 9, 10, 11, 12, 13 | 4, 6, 7, 8, 9, 11, 12 |
+| `band_range_setting`, and the settings a pick read inside the margin can give | 4, 4 | 6, 6 | 0, 0 |
+| band kept for bins 0 to 6 | 6, 7, 8, 9, 10, 11, 12 | 7, 8, 9, 10, 11, 12, 13 | 5, 7, 8, 9, 10, 12, 13 |
 | detector gain at code 0, 31, 63 (uA) | 11.85, 31.23, 50.47 | 9.33, 24.74, 40.04 | 16.20, 41.22, 65.88 |
 | loop delay, clk to fb and reference to `up` (ps) | 43.7 | 51.0 | 38.3 |
 | converter current, gain per unit error (uA) | 10.28, 6.70 | 9.65, 5.84 | 11.88, 6.27 |
 | trim step (% a code) | 0.193 | 0.188 | 0.190 |
 | integrator on `vctrl`, open (V/us per uA) | 4.43, 6.32 | 3.83, 5.81 | 4.25, 6.70 |
-| Kvco/(N fref) over the bins' bands (1/V) | 0.489 to 0.842 | 0.498 to 1.152 | 0.412 to 0.634 |
-| FLL rate, slowest case (1/us) | 14.5 | 11.1 | 11.0 |
-| FLL slew (1/us) | 1.61 | 1.30 | 1.64 |
+| Kvco/(N fref) over the bins' bands (1/V) | 0.488 to 0.893 | 0.497 to 1.145 | 0.431 to 0.675 |
+| FLL rate, slowest case (1/us) | 14.5 | 11.1 | 11.5 |
+| FLL slew (1/us) | 1.60 | 1.30 | 1.71 |
 | FLL offset at code 128 (%) | +2.61 | -4.22 | +4.55 |
 | read margin (%) | 1.47 | 1.77 | 1.59 |
-| `bw_min_mhz` (case) | 5.403 (bin 6, band 11, half 0) | 4.925 (bin 0, band 7, half 0) | 4.794 (bin 2, band 8, half 1) |
-| `bw_max_mhz` (case) | 7.761 (bin 0, band 5, half 1) | 8.161 (bin 5, band 12, half 1) | 7.017 (bin 0, band 4, half 0) |
-| `pm_deg` | 63.65 | 61.67 | 62.43 |
-| `relock_us` (change) | 1.652 (bin 0 to 3, +0.5%) | 1.864 (bin 0 to 3, +0.5%) | 1.484 (bin 0 to 1, +0.5%) |
-| `cold_start_us` | 3.75 | 3.96 | 3.58 |
-| device-points: ring, pump, FLL, delays | 2.85e7, 2.3e6, 1.33e7, 1.0e6 | 1.79e7, 2.3e6, 1.33e7, 1.0e6 | 1.62e7, 2.3e6, 1.33e7, 1.0e6 |
-| device-points, whole bench | 4.51e7 | 3.46e7 | 3.28e7 |
+| `bw_min_mhz` | 5.433 | 4.977 | 4.828 |
+| `bw_max_mhz` | 7.827 | 8.359 | 6.458 |
+| `pm_deg` | 63.59 | 61.40 | 62.49 |
+| `relock_us` (change) | 1.636 (bin 0 to 6, +0.5%) | 1.872 (bin 0 to 1, +0.5%) | 1.480 (bin 0 to 1, +0.5%) |
+| `cold_start_us` | 3.73 | 3.97 | 3.58 |
+| device-points: ring, pump, FLL, delays | 1.88e7, 2.3e6, 1.33e7, 1.0e6 | 2.00e7, 2.3e6, 1.33e7, 1.0e6 | 1.81e7, 2.3e6, 1.33e7, 1.0e6 |
+| device-points, whole bench | 3.54e7 | 3.66e7 | 3.47e7 |
 
-At tt the one table holds the bandwidth and margin rows. At ss it misses by 1.5% below 5 MHz and 2.0% above 8 MHz, and at ff by 4.1% below 5 MHz. The relock row holds at every corner, and cold start is 0.58 to 0.96 us over its 3 us stretch limit. Over the three corners the fill found six keys whose range, at their best code, spans more than the 1.6 between the limits: bin 0 band 7 half 0 (1.60, ss alone), bin 1 band 7 half 0 (1.60), bin 1 band 7 half 1 (1.67), bin 2 band 8 half 1 (1.68), bin 5 band 12 half 1 (1.68) and bin 6 band 13 half 1 (1.68). The first comes from the ring at ss on setting 6, where Kvco/N rises from 134 to 197 MHz/V within the lower half at bin 0, band 7. The others come from the corners meeting at one key: in the upper half at ss the ring's gain reaches 235 to 250 MHz/V of Kvco/N, while ff on setting 0 gives 127 to 158 MHz/V for the same keys, and since Icp·R holds over the corners, the bandwidth follows that ratio of about 1.8.
+At tt the one table holds the bandwidth and margin rows. At ss it misses by 0.5% below 5 MHz and 4.5% above 8 MHz, and at ff by 3.4% below 5 MHz. The relock row holds at every corner, and cold start is 0.58 to 0.97 us over its 3 us stretch limit. Over the three corners the fill found seven keys whose range, at their best code, spans 1.60 or more against the 1.6 between the limits: bin 0 band 7 half 0 (1.60), bin 1 band 8 half 1 (1.68), bin 3 band 10 half 1 (1.69), bin 4 band 11 half 1 (1.66), bin 5 band 12 half 1 (1.69), bin 6 band 13 half 1 (1.67) and bin 6 band 14 half 1 (1.66). Each is a key that ss reaches on setting 6 and ff on setting 0, where one code must serve Kvco/N about 1.8 times apart (design failure "One table against the corners"). On the ring before its rail pair the table held 54 keys, and the model bench gave 5.40 to 7.76 MHz at tt, 4.93 to 8.16 MHz at ss and 4.79 to 7.02 MHz at ff.
 
 The fault `tests/cases/faults/pump_dac_reversed.patch` reverses the pump DAC's bits in the pump block. A copy of the project with it applied, run at tt with the same command, gave 3.278 to 20.647 MHz and 48.18 degrees, so all three rows fail, at 4.51e7 device-points (the whole bench, over the 3e7 planned for the fault, which counted the ring and pump parts alone).
 

@@ -112,7 +112,7 @@ Every figure comes from the schematic, in the runs `signoff sim signoff/pll.toml
 | device-points | 9.44e6 | 9.44e6 | 9.44e6 |
 | CPU (s, machine shared with other runs) | 146 | 167 | 155 |
 
-Every row of the bench is met at every corner: the static phase within 15 ps, the spur below -35 dBc and both mismatch rows within 3%.
+Every row of the bench is met at every corner: the static phase within 15 ps, the spur below -35 dBc and both mismatch rows within 3%. The static phase row holds at the lock voltage of N = 19 alone, where every switching run starts `vctrl`. After the window check the loop can lock with C1 anywhere from 0.40 to 0.60 VDD, and the bench does not measure the static phase there.
 
 The static phase of each seed at tt in ps, with its up against down mismatch at the lock voltage:
 

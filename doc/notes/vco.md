@@ -2,7 +2,7 @@
 
 ## Design
 
-The ring has four pseudo-differential stages (`ring_stage`). Each stage has two slvt inverters of 128 fins and a cross-coupled pair a quarter of their size, all at minimum length, between its header and footer. The loop closes with a crossing at the first stage. The header and the footer of each stage are split in two. The band devices (112 fins at 40n) take their gates from the filtered band path, and the tuning devices (24 fins at 40n) from the tuning path, so the frequency follows the sum of a fixed band current and a tuning current set by `vctrl`. Each stage's top and bottom nodes are joined through 10 kOhm (R1, R2) to the nodes `top_common` and `bottom_common`, which the four stages share. The resistors carry the small DC current by which a stage's header and footer differ under mismatch, so that the stages keep one common mode (see the design failure "Ring lost at band 0 under mismatch").
+The ring has four pseudo-differential stages (`ring_stage`). Each stage has two slvt inverters of 128 fins and a cross-coupled pair a quarter of their size, all at minimum length, between its header and footer. The loop closes with a crossing at the first stage. The header and the footer of each stage are split in two. The band devices (112 fins at 40n) take their gates from the filtered band path, and the tuning devices (24 fins at 40n) from the tuning path, so the frequency follows the sum of a fixed band current and a tuning current set by `vctrl`. Each stage's top and bottom nodes are joined through 10 kOhm (R1, R2) to the nodes `top_common` and `bottom_common`, which the four stages share. The resistors carry the small DC current by which a stage's header and footer differ under mismatch, so that the stages keep one common mode (see the design failure "Ring lost at band 0 under mismatch"). A second cross-coupled pair of 1-fin rvt devices sits on the rails in each stage, outside the header and footer. It has full gate drive wherever a stage's two outputs sit together near its top or its bottom, so that state splits and the ring can't hold its common-mode latch, while its small load slows the running ring by 1.5% to 6.4% (see the design failure "Common-mode latch at power-up").
 
 `band_dac` holds both bias paths.
 
@@ -42,6 +42,7 @@ The `vco` bench is a command bench, `benches/vco_bench.py`, that sequences six p
 | `bias_noise.sp` | `.noise` of `band_dac` into copies of the ring's four band and four tuning headers and footers, their drains held at a stage's mean top and bottom voltages | band, control, top, bottom, the copies' fins and lengths, quiet |
 | `band_current.sp` | operating point of `band_dac` into copies of the ring's band headers and footers | band, top, bottom, the copies' fins and lengths |
 | `settling.sp` | transient of the flat vco block through a band step, with `band_fast` high for 28 ns from the step | start, finish, control, step_time, tstep, tstop |
+| `power_up.sp` | transient of the vco block with `bias`, `filter`, `cml2cmos` and its loads from a supply ramp of 2 ns, with no initial condition, in the logic's reset state | ramp, settle, tstep, tstop |
 
 `benches/decks.py` makes a deck ready for a corner. It puts the corner's header and cell netlist in front of the deck, checks every `.include $ROOT/...`, and sets the `.param` values that the bench gives, where a name that the deck does not declare is an error. For a seeded run it writes the included files out in full, copies the cells in and passes everything but the control section through `benches/mismatch.py`. The copies' fins and lengths are read from `ring_stage` in the corner's cell netlist, and the bench stops if a copied device has changed its model. The two flat decks repeat the elements of `blocks/vco.sp`, and the bench stops if either of them no longer matches the block. With quiet = 1 the noise deck's copies use the kit's lvt cards with thermal and flicker noise set to zero (`decks.quiet_models`), which the bench adds after the corner's header.
 
@@ -65,39 +66,48 @@ Mismatch comes from `benches/mismatch.py` over the seeds 11, 23, 37, 41 and 59:
 
 The divider runs are as before: band 15 at vctrl = VDD with the divider at ratio 19 behind the buffer, and a second buffer and divider driven at 1.1 times that frequency. The divider, the settling runs, the seven bins and the five seeds run side by side once the tuning curves are known.
 
+Power-up: `power_up.sp` is a bench of its own in `signoff/pll.toml` (`power_up`), since every other ring deck starts the ring from an `.ic` that sets stages 1 and 2 apart. The supply ramps from zero in 2 ns with no initial condition on any node. The logic's outputs come through 1 kOhm from the same supply in its reset state: `en` and `hold` high, `fll_en` low, band 0 on `band_range` 0 and `band_fast` high, so the filter holds `vctrl` and C1 at `vmid`. The deck keeps the window from 130 ns to 150 ns, and `benches/power_up.py` counts the rising zero crossings of outp less outn with a hysteresis of a tenth of the supply. The rows `ring_power_up_frequency` (at least 0.5 GHz) and `ring_power_up_swing` (peak-to-peak of the difference at least 0.5 VDD) are judged at tt, ss and ff in CI and at the crossings by `make crossings`.
+
 ## Results at the moved corners
 
-Every figure below comes from the schematic, from one run of the `vco` bench at each corner (`signoff sim signoff/pll.toml vco --corner CORNER`) on the committed design with `band_range`, at tt (0.70 V, 25 C), ss (0.665 V, -40 C) and ff (0.735 V, 125 C). Jitter figures are estimates from `.noise` and the ring's measured sensitivity, the worst over the seven speed bins.
+Every figure below comes from the schematic, from one run of the `vco` bench at each corner (`signoff sim signoff/pll.toml vco --corner tt,ss,ff`) on the design with `band_range`, the rail pair in every stage and the slvt `div23` cells with their p device next to the stage node, at tt (0.70 V, 25 C), ss (0.665 V, -40 C) and ff (0.735 V, 125 C). Jitter figures are estimates from `.noise` and the ring's measured sensitivity, the worst over the seven speed bins.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | setting that the pick keeps, `band_range_setting` | 4 | 6 | 0 |
-| pick reads of band 15 at mid-supply, setting: GHz | 3: 4.943, 5: 6.243, 4: 5.610 | 3: 3.582, 5: 4.643, 6: 5.242 | 3: 6.987, 1: 5.826, 0: 5.344 |
-| band 15 at mid-supply on the kept setting, greatest over nominal and seeds, `range_pick_band15_mid_max_ghz` (GHz) | 5.618 | 5.547 | 5.586 |
-| settings that the pick keeps for seeds 11, 23, 37, 41 and 59 | 4, 3, 3, 4, 4 | 6, 6, 6, 6, 6 | 0, 0, 0, 0, 0 |
-| band 0 at 0.30 VDD on setting 0, `f_low_ghz` (GHz) | 1.359 | 0.867 | 2.469 |
-| band 15 at 0.70 VDD on setting 7, `f_high_ghz` (GHz) | 8.285 | 6.461 | 10.580 |
-| least overlap of adjacent bands over the eight settings, `overlap_pct` (%) | 52.6 | 53.2 | 41.3 |
-| band 15 at 0.60 VDD over band 0 at 0.40 VDD, least over the settings, `band_ratio_min` | 2.46 | 2.74 | 2.09 |
-| band 0 at 0.40 VDD on the kept setting, `band0_check_lo_ghz` (GHz) | 2.268 | 1.981 | 2.518 |
-| band 15 at 0.60 VDD on the kept setting, `band15_check_hi_ghz` (GHz) | 5.847 | 5.499 | 5.536 |
-| band 15 of setting 7 at VDD, `f_max_ghz` (GHz), and the divider's miscounts there and at 1.1 times | 8.63, 0 | 6.82, 3 | 10.88, 0 |
-| largest step D / span S on the kept setting, `step_share_max` | 0.474 | 0.463 | 0.524 |
-| band 15 at 0.60 VDD, least over nominal and seeds (GHz) | 5.330 | 5.271 | 5.323 |
-| band 0 at 0.40 VDD, greatest over nominal and seeds (GHz) | 2.270 | 2.027 | 2.683 |
-| band current sigma over the seeds (%) | 5.70 | 6.56 | 5.66 |
-| Kvco/N over the seven bins (MHz/V) | 148 to 186 | 182 to 202 | 130 to 141 |
-| lock voltage over the seven bins (V) | 0.301 to 0.411 | 0.324 to 0.350 | 0.377 to 0.431 |
-| both bias paths, `bias_jitter_ps` (ps) | 1.07 | 1.00 | 1.12 |
-| band path and tuning path (ps) | 0.76, 0.77 | 0.65, 0.77 | 0.83, 0.76 |
-| ring and band DAC power at bin 6's band, 0.5 VDD (mW) | 1.78 | 1.64 | 1.95 |
-| band settling after a two-band step (ns) | 9.0 | 10.1 | 9.3 |
-| `device_points` | 6.98e7 | 8.14e7 | 6.63e7 |
-| CPU time of the bench, `cpu_s` (s) | 1314 | 1485 | 1195 |
+| pick reads of band 15 at mid-supply, setting: GHz | 3: 4.828, 5: 6.122, 4: 5.492 | 3: 3.510, 5: 4.563, 6: 5.159 | 3: 6.817, 1: 5.657, 0: 5.175 |
+| band 15 at mid-supply on the kept setting, greatest over nominal and seeds, `range_pick_band15_mid_max_ghz` (GHz) | 5.502 | 5.612 | 5.481 |
+| settings that the pick keeps for seeds 11, 23, 37, 41 and 59 | 4, 3, 3, 4, 4 | 7, 6, 6, 7, 6 | 1, 0, 0, 1, 0 |
+| band 0 at 0.30 VDD on setting 0, `f_low_ghz` (GHz) | 1.280 | 0.831 | 2.312 |
+| band 15 at 0.70 VDD on setting 7, `f_high_ghz` (GHz) | 8.158 | 6.372 | 10.411 |
+| least overlap of adjacent bands over the eight settings, `overlap_pct` (%) | 52.5 | 53.2 | 41.2 |
+| band 15 at 0.60 VDD over band 0 at 0.40 VDD, least over the settings, `band_ratio_min` | 2.50 | 2.77 | 2.13 |
+| band 0 at 0.40 VDD on the kept setting, `band0_check_lo_ghz` (GHz) | 2.174 | 1.925 | 2.361 |
+| band 15 at 0.60 VDD on the kept setting, `band15_check_hi_ghz` (GHz) | 5.728 | 5.415 | 5.368 |
+| band 15 of setting 7 at VDD, `f_max_ghz` (GHz), and the divider's miscounts there and at 1.1 times | 8.50, 0 | 6.73, 0 | 10.71, 0 |
+| largest step D / span S on the kept setting, `step_share_max` | 0.475 | 0.463 | 0.525 |
+| band 15 at 0.60 VDD, least over nominal and seeds (GHz) | 5.237 | 5.412 | 5.357 |
+| band 0 at 0.40 VDD, greatest over nominal and seeds (GHz) | 2.182 | 2.027 | 2.463 |
+| band current sigma over the seeds (%) | 5.69 | 6.55 | 5.65 |
+| Kvco/N over the seven bins (MHz/V) | 163 to 175 | 198 to 224 | 127 to 143 |
+| lock voltage over the seven bins (V) | 0.339 to 0.372 | 0.349 to 0.372 | 0.358 to 0.424 |
+| both bias paths, `bias_jitter_ps` (ps) | 1.09 | 1.11 | 1.25 |
+| band path and tuning path (ps) | 0.82, 0.74 | 0.68, 0.88 | 0.93, 0.83 |
+| ring and band DAC power at bin 6's band, 0.5 VDD (mW) | 1.87 | 1.64 | 2.10 |
+| band settling after a two-band step (ns) | 8.7 | 10.1 | 9.0 |
+| `device_points` | 7.77e7 | 9.16e7 | 7.29e7 |
+| CPU time of the bench, `cpu_s` (s) | 1609 | 1818 | 1490 |
 
-The range, overlap, band ratio and pick rows are met at every corner, and so are the seed rows, each on the setting that the pick keeps for that die. The frequency plan's edges are met on the kept setting at every corner, which the sixteen bands alone could not do. The divider's row at ss was missed with lvt `div23` cells, which counted 20 in place of 19 behind a buffer driven at 7.51 GHz, and the figures in the table come from that run; the cells now use slvt devices and count right there (design failure "Divider at the highest setting at ss"). The band current's spread and the band step stay above their budgets, as before the corners moved.
+The range, overlap, band ratio, pick and divider rows are met at every corner, and so are the seed rows, each on the setting that the pick keeps for that die. The frequency plan's edges are met on the kept setting at every corner, which the sixteen bands alone could not do. The band current's spread and the band step stay above their budgets. Against the same bench's figures on the ring before the rail pair, the ring runs 1.5% (band 15 of setting 7) to 6.4% (band 0 of setting 0) slower at a given code, the bias jitter rose by 0.02 to 0.13 ps, the power at bin 6's band by up to 0.15 mW at ff, and the bench's device-points by about 11%, from the sixteen added devices. Two seeds at ss and at ff now keep the setting above the nominal die's.
 
-The bench now runs 395 ngspice runs a corner, against 146 before. Most of the increase is the overlap on every setting (seven more settings, each band at 0.30 and 0.70 VDD), 3.6e7 of the 6.6e7 to 8.1e7, and the seeds' own picks, 1.1e7. Both are over the bench's share of 3e7 in the plan, which counted the kept setting alone.
+The power-up bench gives the following, from `signoff sim signoff/pll.toml power_up --corner CORNER` on the same design, and at the crossings from `make crossings` (crossings note).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `ring_frequency_ghz`, band 0 of setting 0 at `vmid` | 1.359 | 0.868 | 2.410 |
+| `ring_swing`, peak-to-peak of outp less outn (VDD) | 1.32 | 1.59 | 0.95 |
+| `vmid` at 130 ns (V) | 0.348 | 0.328 | 0.357 |
+| `device_points` | 6.06e6 | 6.06e6 | 6.06e6 |
 
 ## Results before the corners moved
 
@@ -313,6 +323,8 @@ Sizings 3a and 3 were each run on the bench at all three corners (`signoff sim s
 The range, overlap, divider, jitter and settling rows are met at all three corners, and the power at tt is within 2.0 mW. The band current's spread and band 15 at 0.60 VDD over the seeds at ss (4.67 GHz against 4.75) are still missed, and the band step stays above 0.4 of a span, most at ss. Band 0 at 0.40 VDD over the seeds at ff is now met (3.09 GHz, the nominal run). At ss the rings of seeds 11, 23 and 41 at band 0 and 0.40 VDD stopped or drifted, with the first sizing as well (the bench's `seed_frequency` run on both), and at tt seed 23 stopped. The band DAC was not the cause (see the design failure "Ring lost at band 0 under mismatch"), and these runs predate the stages' common nodes.
 
 ## Design failures
+
+**Common-mode latch at power-up.** Powered up from zero in the logic's reset state at ss, 0.665 V and 125 C, the ring did not oscillate: both outputs of stages 1 and 3 sat 15 mV below their stage's top node and both of stages 2 and 4 near their bottom node, with `vctrl` at `vmid`. This is the common-mode latch of the even ring that the stages' common nodes had removed under mismatch at band 0, entered here from the symmetric start. With its outputs pinned near the starved top or bottom node, the main devices of a stage sit in triode and the differential gain around the ring is far below one, so a kick of 20 fC dies out and no band code frees it. At ff and 125 C the same start latched at band 8 and band 15 of setting 0. The benches had missed it because every ring deck starts from an `.ic` with stages 1 and 2 apart. Four mends were run with the power-up deck on edited copies of the cell netlist, at ss and 125 C on band 0 and at ff on bands 8 and 15 of setting 0. A cross-coupled pair of 48 or 64 fins in every stage started the ring but slowed it by 13% to 25%. A 64-fin or 128-fin pair in stage 1 alone did not start it. Two 2-fin stacks that pulled one output of stage 1 towards the other rail while both outputs sat together did not start it at ss and 125 C, since each stack turns itself off as that output moves. A 1-fin rvt cross-coupled pair on the rails in every stage started every case, slowing the running ring by 2.2% at tt (band 10 of setting 4), 3.9% at ff and 4.4% at ss and 125 C. With that pair on the same edited copy (without its junction areas), the power-up deck oscillated at tt, ss, ff and the five crossings on bands 0, 8 and 15 of setting 0 and bands 0 and 15 of setting 7, 40 runs in all. The ring now has the pair, and the power-up deck is a bench of its own with two rows.
 
 **Sixteen bands at the moved corners.** With the slow corner cold and the fast corner hot, the ring without a full-scale setting ran band 0 at 0.30 VDD at 3.87 GHz at ff, so bin 0 had no band, and band 15 at 0.60 VDD at 4.72 GHz at ss, so bin 6 asked for band 16. Between the two corners one band code moves band 15 by 1.8 times and band 0 by 2.4 times. A scan of the band current on edited copies of the cell netlist, with the sum diode and the tuning diode resized together, put band 15 at mid-supply above 5.00 GHz at ss only from 1.2 times the earlier current and under 6.0 GHz at ff only up to 0.51 times, so four settings 19% apart (1.69 times) could not serve even the nominal die. `band_range` has three bits, eight settings 1.2 times apart, from 0.42 to 1.51 times the earlier current.
 
