@@ -65,7 +65,7 @@ Results
 -------
 
 All figures come from the schematic with estimated wire loads and junction areas, from the bench
-named beside each in the full CI run of 160cc8d, at the corners of the locked limits: tt at
+named beside each in the full CI run of e061cc7, at the corners of the locked limits: tt at
 0.70 V and 25 C, ss at 0.665 V and -40 C, ff at 0.735 V and 125 C. The table of rows with their limits and
 runs is in the README, and each block's note in ``doc/notes/`` gives every figure of its bench.
 The bias jitter is an estimate from ``.noise`` and the ring's measured sensitivity, the worst of
@@ -87,24 +87,24 @@ logic closed around that model.
      - 0
      - ``vco``
    * - band 0 of setting 0 at 0.30 VDD, band 15 of setting 7 at 0.70 VDD (GHz)
-     - 1.36, 8.28
-     - 0.87, 6.46
-     - 2.47, 10.58
+     - 1.28, 8.16
+     - 0.83, 6.37
+     - 2.31, 10.41
      - ``vco``
    * - least overlap of adjacent bands (%)
-     - 52.6
+     - 52.5
      - 53.2
-     - 41.3
+     - 41.2
      - ``vco``
    * - band current spread over five seeds (%)
-     - 5.70
-     - 6.56
-     - 5.66
+     - 5.69
+     - 6.55
+     - 5.65
      - ``vco``
    * - bias jitter of both ring bias paths, worst speed bin, estimate (ps)
-     - 1.07
-     - 1.00
-     - 1.12
+     - 1.09
+     - 1.11
+     - 1.25
      - ``vco``
    * - ring frequency 130 to 150 ns after power-up in the reset state, band 0 of setting 0 (GHz)
      - 1.36
@@ -112,24 +112,24 @@ logic closed around that model.
      - 2.41
      - ``power_up``
    * - band settling after a two-band step (ns)
-     - 9.0
+     - 8.7
      - 10.1
-     - 9.3
+     - 9.0
      - ``vco``
    * - ring and band DAC power at the band of 4.75 GHz (mW)
-     - 1.78
+     - 1.87
      - 1.64
-     - 1.95
+     - 2.10
      - ``vco``
    * - static phase, worst of nominal and five seeds at three codes, at the lock voltage of N = 19 (ps)
-     - 5.95
-     - 7.27
-     - 6.20
+     - 4.97
+     - 8.51
+     - 4.78
      - ``pump``
    * - reference spur (dBc)
-     - -86.1
-     - -86.4
-     - -87.5
+     - -86.7
+     - -85.6
+     - -87.6
      - ``pump``
    * - FLL offset before and after the sequencer's trim, worst of five seeds (%)
      - 1.70, 0.26
@@ -137,9 +137,9 @@ logic closed around that model.
      - 2.40, 0.33
      - ``fll``
    * - FLL hand-over error, mean and C1's ripple share, worst lock run (%)
-     - 0.33
-     - 0.54, above the 0.5 of its row
-     - 0.33
+     - 0.44
+     - 0.50
+     - 0.43
      - ``fll``
    * - first feedback edge after a reference edge at restart, bins 0 and 6 (ns)
      - 0.117 to 0.475
@@ -152,38 +152,38 @@ logic closed around that model.
      - 0.508
      - ``handover``
    * - peak-to-peak phase error, last 20 cycles of the settling run (ps)
-     - 2.20
-     - 6.63
-     - 0.04
+     - 0.72
+     - 5.96
+     - 0.21
      - ``loop``
    * - model against the transistor runs, worst gap over the run's peak phase error (%)
-     - 16.40
-     - 16.51
-     - 14.61
+     - 15.85
+     - 17.04
+     - 14.82
      - ``loop``
    * - supply power locked at 4.75 GHz, corrector not built (mW)
-     - 2.13
-     - 1.83
-     - 2.39
+     - 2.15
+     - 1.88
+     - 2.49
      - ``loop``, ten transistor cycles
    * - closed-loop bandwidth over every bin, band and half, through the one pump table (MHz)
-     - 5.40 to 7.76
-     - 4.93 to 8.16, outside 5 to 8
-     - 4.79 to 7.02, below 5
+     - 5.43 to 7.83
+     - 4.98 to 8.36, outside 5 to 8
+     - 4.83 to 6.46, below 5
      - ``model``
    * - least phase margin (deg)
-     - 63.7
-     - 61.7
-     - 62.4
+     - 63.6
+     - 61.4
+     - 62.5
      - ``model``
    * - relock, worst of the 42 bin changes (us)
-     - 1.65
-     - 1.86
+     - 1.64
+     - 1.87
      - 1.48
      - ``model``
    * - cold start, reset release to lock (us)
-     - 3.75
-     - 3.96
+     - 3.73
+     - 3.97
      - 3.58
      - ``model``
    * - lock sampler threshold, late and early (ps)

@@ -21,7 +21,7 @@ ref_clk --+--> PFD --up/dn--> pump --+--> filter (R, C1, C2) --> vctrl --> ring,
 ## Results
 
 Every figure below comes from the schematic (no layout exists), from the bench named in the
-table, in the full CI run of commit 160cc8d (`signoff run signoff/pll.toml`, recorded under Using
+table, in the full CI run of commit e061cc7 (`signoff run signoff/pll.toml`, recorded under Using
 it), at tt (0.70 V, 25 C), ss (0.665 V, -40 C) and ff (0.735 V, 125 C). The bias jitter is an estimate from `.noise` and the ring's measured sensitivity, the worst
 of the seven speed bins, and no random-jitter figure of the whole loop exists yet. Rows marked
 pending are missed, or give no figure, and stand on `signoff/pending` with their reasons. Rows of
@@ -32,45 +32,45 @@ crossings of the ranges (`doc/notes/crossings.md`).
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | band_range setting that the pick keeps on the nominal die | | 4 | 6 | 0 | `vco` |
-| range_low, band 0 of setting 0 at 0.30 VDD (GHz) | at most 3.25 | 1.36 | 0.87 | 2.47 | `vco` |
-| range_high, band 15 of setting 7 at 0.70 VDD (GHz) | at least 4.75 | 8.28 | 6.46 | 10.58 | `vco` |
-| band_overlap, least over the eight settings (%) | at least 20 | 52.6 | 53.2 | 41.3 | `vco` |
-| vco_range_pick (own row), band 15 at mid-supply on the kept setting, nominal and seeds (GHz) | at most 6.0 | 5.62 | 5.55 | 5.59 | `vco` |
-| vco_band_ratio (own row), band 15 at 0.60 VDD over band 0 at 0.40 VDD, least over the settings | at least 2.05 at 125 C | 2.46 | 2.74 | 2.09 | `vco` |
+| range_low, band 0 of setting 0 at 0.30 VDD (GHz) | at most 3.25 | 1.28 | 0.83 | 2.31 | `vco` |
+| range_high, band 15 of setting 7 at 0.70 VDD (GHz) | at least 4.75 | 8.16 | 6.37 | 10.41 | `vco` |
+| band_overlap, least over the eight settings (%) | at least 20 | 52.5 | 53.2 | 41.2 | `vco` |
+| vco_range_pick (own row), band 15 at mid-supply on the kept setting, nominal and seeds (GHz) | at most 6.0 | 5.50 | 5.61 | 5.48 | `vco` |
+| vco_band_ratio (own row), band 15 at 0.60 VDD over band 0 at 0.40 VDD, least over the settings | at least 2.05 at 125 C | 2.50 | 2.77 | 2.13 | `vco` |
 | divider_at_ring_max (own row), miscounts at band 15 of setting 7 at VDD and 1.1 times | 0 | 0 | 0 | 0 | `vco` |
-| bias_jitter (own row), both bias paths, worst speed bin, estimate (ps) | at most 1.5 | 1.07 | 1.00 | 1.12 | `vco` |
-| band_settling (own row), two-band step (ns) | at most 32 | 9.0 | 10.1 | 9.3 | `vco` |
-| vco_seed_band15 (own row), band 15 at 0.60 VDD on each die's setting, least over five seeds (GHz) | at least 4.75 | 5.33 | 5.27 | 5.32 | `vco` |
-| vco_seed_band0 (own row), band 0 at 0.40 VDD on each die's setting, greatest over five seeds (GHz) | at most 3.25 | 2.27 | 2.03 | 2.68 | `vco` |
+| bias_jitter (own row), both bias paths, worst speed bin, estimate (ps) | at most 1.5 | 1.09 | 1.11 | 1.25 | `vco` |
+| band_settling (own row), two-band step (ns) | at most 32 | 8.7 | 10.1 | 9.0 | `vco` |
+| vco_seed_band15 (own row), band 15 at 0.60 VDD on each die's setting, least over five seeds (GHz) | at least 4.75 | 5.24 | 5.41 | 5.36 | `vco` |
+| vco_seed_band0 (own row), band 0 at 0.40 VDD on each die's setting, greatest over five seeds (GHz) | at most 3.25 | 2.18 | 2.03 | 2.46 | `vco` |
 | vco_seed_oscillation (own row), seed runs with no steady ring | 0 | 0 | 0 | 0 | `vco` |
 | ring_power_up_frequency and ring_power_up_swing (own rows), ring 130 to 150 ns after a supply ramp from zero in the reset state (GHz, VDD peak-to-peak) | at least 0.5, 0.5 | 1.36, 1.32 | 0.87, 1.59 | 2.41, 0.95 | `power_up` |
-| vco_band_current_sigma (own row), over five seeds (%) | at most 1.5 | 5.70, pending | 6.56, pending | 5.66, pending | `vco` |
-| vco_band_step (own row), largest step over a band's span on the kept setting | at most 0.4 | 0.474, pending | 0.463, pending | 0.524, pending | `vco` |
-| vco_band15_ss (own row), band 15 of setting 7 at 0.70 VDD (GHz) | at least 5.00 | 8.28 | 6.46 | 10.58 | `vco` |
-| vco_band15_check_hi (own row), band 15 at 0.60 VDD on the kept setting (GHz) | at least 4.90 | 5.85 | 5.50 | 5.54 | `vco` |
-| vco_band0_check_lo (own row), band 0 at 0.40 VDD on the kept setting (GHz) | at most 3.15 | 2.27 | 1.98 | 2.52 | `vco` |
-| static_phase, worst of nominal and five seeds at codes 0, 31 and 63, at the lock voltage of N = 19 (ps) | at most 15 | 5.95 | 7.27 | 6.20 | `pump` |
-| reference_spur (dBc) | at most -35 | -86.1 | -86.4 | -87.5 | `pump` |
-| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.36 | 0.06, 2.70 | 1.24, 2.23 | `pump` |
+| vco_band_current_sigma (own row), over five seeds (%) | at most 1.5 | 5.69, pending | 6.55, pending | 5.65, pending | `vco` |
+| vco_band_step (own row), largest step over a band's span on the kept setting | at most 0.4 | 0.475, pending | 0.463, pending | 0.525, pending | `vco` |
+| vco_band15_ss (own row), band 15 of setting 7 at 0.70 VDD (GHz) | at least 5.00 | 8.16 | 6.37 | 10.41 | `vco` |
+| vco_band15_check_hi (own row), band 15 at 0.60 VDD on the kept setting (GHz) | at least 4.90 | 5.73 | 5.41 | 5.37 | `vco` |
+| vco_band0_check_lo (own row), band 0 at 0.40 VDD on the kept setting (GHz) | at most 3.15 | 2.17 | 1.92 | 2.36 | `vco` |
+| static_phase, worst of nominal and five seeds at codes 0, 31 and 63, at the lock voltage of N = 19 (ps) | at most 15 | 4.97 | 8.51 | 4.78 | `pump` |
+| reference_spur (dBc) | at most -35 | -86.7 | -85.6 | -87.6 | `pump` |
+| pump_match_window and pump_match_sigma (own rows) (%) | at most 3 | 0.16, 2.37 | 0.06, 2.69 | 1.24, 2.24 | `pump` |
 | fll_offset_before (own row), worst of five seeds at the middle code (%) | at most 30 | 1.70 | 2.55 | 2.40 | `fll`, each seed's trim run |
 | fll_offset_after (own row), worst of five seeds after the sequencer's search (%) | at most 0.5 | 0.26 | 0.22 | 0.33 | `fll`, trim through the strobed latch |
-| fll_lock_tt and fll_lock, mean error of the worst lock run once settled (%) | at most 2 | 0.33 | 0.53 | 0.32 | `fll`, both sides on the fitted ring, and at tt the slower side on transistors |
+| fll_lock_tt and fll_lock, mean error of the worst lock run once settled (%) | at most 2 | 0.42 | 0.49 | 0.42 | `fll`, both sides on the fitted ring, and at tt the slower side on transistors |
 | fll_trim_carry_min and fll_trim_carry_max (own rows), step at a carry (LSB) | 0.5 to 1.5 | 0.99 to 1.00 | 0.99 to 1.00 | 1.00 to 1.00 | `trim_bank` |
-| fll_handover_tt and fll_handover (own rows), mean error and C1's ripple share (%) | at most 0.5 | 0.33, 0.33 | 0.54, pending | 0.33 | `fll` |
+| fll_handover_tt and fll_handover (own rows), mean error and C1's ripple share (%) | at most 0.5 | 0.42, 0.44 | 0.50 | 0.43 | `fll` |
 | fll_power (own row) (uW) | at most 300 | 127 | 134 | 170 | `fll` |
 | restart_phase_min and restart_phase_max (own rows), first feedback edge after a reference edge (ns) | 0.1 to 0.5 | 0.117 to 0.475 | 0.125 to 0.482 | 0.110 to 0.467 | `divider` |
-| handover_up_pulse (own row), first up pulse after the hand-over's release, bin 0 (ns) | at most 0.6 | 0.516 | 0.531 | 0.507 | `handover` |
-| lock_start, phase error at the start (ps) | at least 100 | 120.6 | 119.8 | 126.2 | `loop`, settling run |
-| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 2.20 | 6.63 | 0.04 | `loop`, settling run |
+| handover_up_pulse (own row), first up pulse after the hand-over's release, bin 0 (ns) | at most 0.6 | 0.518 | 0.532 | 0.508 | `handover` |
+| lock_start, phase error at the start (ps) | at least 100 | 122.3 | 117.7 | 126.8 | `loop`, settling run |
+| lock_tt and lock, peak-to-peak phase error, last 20 cycles (ps) | at most 10 | 0.72 | 5.96 | 0.21 | `loop`, settling run |
 | lock_count, miscounted cycles | 0 | 0 | 0 | 0 | `loop`, ten transistor cycles |
-| model_agreement, worst of the settling and ten-cycle runs (%) | at most 20 | 16.40 | 16.51 | 14.61 | `loop`, model against the transistor runs |
+| model_agreement, worst of the settling and ten-cycle runs (%) | at most 20 | 15.85 | 17.04 | 14.82 | `loop`, model against the transistor runs |
 | lock_correction (own row), runs of the wrong sign | 0 | 0 | 0 | 0 | `loop`, settling run (late start) and ten transistor cycles (early start) |
-| power, without the corrector (mW) | at most 20 with it | 2.13 | 1.83 | 2.39 | `loop`, ten transistor cycles |
-| bandwidth_low, least over every bin, band and half through the one table (MHz) | at least 5 | 5.40 | 4.93, pending | 4.79, pending | `model`, loop model |
-| bandwidth_high, greatest over the same cases (MHz) | at most 8 | 7.76 | 8.16, pending | 7.02 | `model`, loop model |
-| phase_margin, least over the same cases (deg) | at least 55 | 63.7 | 61.7 | 62.4 | `model`, loop model |
-| relock, worst of the 42 bin changes with 0.5% residue of either sign (us) | at most 2 | 1.65 | 1.86 | 1.48 | `model`, logic closed around the model |
-| cold_start, reset release to lock, stretch (us) | at most 3 | 3.75 | 3.96 | 3.58 | `model`, logic closed around the model |
+| power, without the corrector (mW) | at most 20 with it | 2.15 | 1.88 | 2.49 | `loop`, ten transistor cycles |
+| bandwidth_low, least over every bin, band and half through the one table (MHz) | at least 5 | 5.43 | 4.98, pending | 4.83, pending | `model`, loop model |
+| bandwidth_high, greatest over the same cases (MHz) | at most 8 | 7.83 | 8.36, pending | 6.46 | `model`, loop model |
+| phase_margin, least over the same cases (deg) | at least 55 | 63.6 | 61.4 | 62.5 | `model`, loop model |
+| relock, worst of the 42 bin changes with 0.5% residue of either sign (us) | at most 2 | 1.64 | 1.87 | 1.48 | `model`, logic closed around the model |
+| cold_start, reset release to lock, stretch (us) | at most 3 | 3.73 | 3.97 | 3.58 | `model`, logic closed around the model |
 | lock_sampler_flags and lock_sampler_clean (own rows), cycles unflagged at 50 ps and flagged at 20 ps | 0 | 0, 0 | 0, 0 | 0, 0 | `sampler` |
 | monitor_low, monitor_high and monitor_half (own rows), trip point less 0.40, 0.60 and 0.50 VDD (mV) | within 10 | -3.5, -5.5, 0.5 | -3.5, -4.5, 5.5 | -4.5, -6.5, -10.5 pending | `monitor` |
 | logic_bench and logic_cases, failed checks and cases | 0, at least 6 | 0, 15 | | | `logic`, logic closed around the model's plant |
@@ -127,19 +127,20 @@ Every bench prints the device-points that it spent (BSIM-CMG devices times time 
 
 | Bench | Device-points a corner (tt, ss, ff) | CPU a corner (s, user and system) |
 |---|---|---|
-| `vco` | 6.98e7, 8.14e7, 6.63e7 | 1,100, 1,246, 1,038 |
-| `divider` | about 3.8e6 (restart) and 1.2e6 (`handover`) | not printed |
-| `pump` | 1.38e7, and as much again for its fault | 171 to 233 |
-| `fll` | 1.79e8, 1.33e8, 1.26e8 | 3,042, 2,072, 2,055 |
+| `vco` | 7.77e7, 9.16e7, 7.29e7 | 1,713, 1,915, 1,557 |
+| `power_up` | 6.06e6 | not printed |
+| `divider` | 3.78e6 (restart) and 1.79e6 (`handover`) | not printed |
+| `pump` | 1.42e7, 1.42e7, 1.50e7, and as much again for its fault | 209 to 289 |
+| `fll` | 1.81e8, 1.36e8, 1.27e8 | 4,230, 3,011, 2,880 |
 | `trim_bank` | none (small-signal runs only) | under 1 |
-| `loop` | 5.29e7 | 689 to 721 |
-| `model` | 4.51e7, 3.46e7, 3.28e7, and as much again for its fault | 458 to 672 |
-| `sampler`, `monitor` | 4.71e6, 3.83e6 | 33 to 49 |
+| `loop` | 5.35e7 | 919 to 1,068 |
+| `model` | 3.54e7, 3.66e7, 3.47e7, and as much again for its fault | 612 to 761 |
+| `sampler`, `monitor` | 4.71e6, 3.83e6 | 42 to 60 |
 | `logic`, `reset` | none (logic simulation) | about 70 in all |
 
-The figures of this table come from the full CI run of 160cc8d under Using it, about 1.16e9
+The figures of this table come from the full CI run of e061cc7 under Using it, about 1.23e9
 device-points in all with the faults, over the plan's 1e9 (pending `ci_device_points`). The
-`vco`, `fll`, `pump` and `loop` benches and the model bench's fault are over their shares and
+`vco`, `fll`, `pump`, `loop` and `divider` benches and the model bench's fault are over their shares and
 stand on the pending list: the `vco` bench measures every band of all eight `band_range` settings
 at the window's ends for the overlap row and each named seed's own pick, the `fll` bench runs the
 five seeds' trim and a search read of 32 cycles on the ring, the lock sampler inside the detector
@@ -187,13 +188,14 @@ expected outcome until the pending rows are closed: compare the missed rows with
 `signoff/pending`. The verdict of the project is the last line of `make test`, where
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-CI runs `.ci/run`, which calls `make test`. The last full run, on a clean clone of commit
-160cc8d on this machine (8 cores, empty HOME, `CI=true`), ended SIGNOFF OPEN (exit 0) in 43
-minutes 0 seconds of wall time, with 18,444 s of user and 203 s of system CPU. Every failure was
-on the pending list, and each of the three faults failed its row as it must. The run is over the
-30 minutes that CI aims at: the `fll` bench at tt ends last, since its transistor lock run starts
-only after its trim and read, and the run spent about 1.16e9 device-points against the plan's
-1e9. Every ngspice run of
+CI runs `.ci/run`, which calls `make test`. The full run on a clean clone of commit e061cc7 on
+this machine (8 cores, empty HOME, `CI=true`) took 60 minutes 43 seconds of wall time, with
+25,708 s of user and 302 s of system CPU, and about 1.23e9 device-points against the plan's 1e9.
+Every failed row was on the pending list, and each of the three faults failed its row as it
+must, but the verdict was SIGNOFF FAIL, because the hand-over row at ss, pending until then, was
+met (0.496% against 0.5%) and its pending row had nothing under it; that row is removed. The run
+is over the 30 minutes that CI aims at, and the `fll` bench at tt ends last, since its transistor
+lock run starts only after its trim and read. Every ngspice run of
 every bench takes a core from one pool, so no more runs go at once than the machine has cores;
 `doc/notes/ci.md` gives the earlier runs.
 

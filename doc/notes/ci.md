@@ -34,6 +34,7 @@ CPU is the user and system time of the whole run.
 | 8309d83 | 36 min 17 s | 14,768 s + 172 s | 8.6e8 | SIGNOFF OPEN; the corners moved to ss at -40 C and ff at 125 C, and one `make crossings` run of the `vco` bench shared the machine for the first 15 minutes |
 | e5cfb73 | stopped after about 40 min | not kept | not summed | the `pump` bench at ss stopped: a seed's switching run found no operating point with the lock sampler in the detector's block |
 | 160cc8d | 43 min 0 s | 18,444 s + 203 s | 1.16e9 | SIGNOFF OPEN; the control logic, the model, sampler, monitor, logic and reset benches and two more faults |
+| e061cc7 | 60 min 43 s | 25,708 s + 302 s | 1.23e9 | SIGNOFF FAIL: the pending row of `fll_handover`, now met at ss (0.496%), had nothing under it; the ring's rail pair and the `power_up` bench |
 
 In the run of 065e603 the benches' own CPU a corner was: `fll` 1,519 to 1,554 s, `loop` 903 to
 981 s, `vco` 288 to 302 s, `pump` 124 to 133 s (and as much again for the fault), `trim_bank`
@@ -50,6 +51,15 @@ The run of 160cc8d spent about 1.16e9 device-points with its faults: `vco` 6.6e7
 corner, `fll` 1.26e8 to 1.79e8, `loop` 5.29e7, `model` 3.3e7 to 4.5e7 and as much for its fault,
 `pump` 1.38e7 and as much for its fault, `sampler` 4.7e6 and `monitor` 3.8e6. The `logic` and
 `reset` benches run no ngspice. The total is over the plan's 1e9 (pending `ci_device_points`).
+
+The run of e061cc7 spent about 1.23e9 device-points: `vco` 7.3e7 to 9.2e7 a corner, with the
+ring's sixteen added devices, `power_up` 6.1e6, `fll` 1.27e8 to 1.81e8, `loop` 5.35e7, `model`
+3.5e7 to 3.7e7 and as much for its fault, `pump` 1.42e7 to 1.50e7 and as much for its fault. Its
+CPU rose by about 7,300 s against the run of 160cc8d, more than the 7e7 more device-points
+account for at 18 us each: the `fll` bench at tt took 4,230 s against 3,042 s for 1% more
+device-points, and the `loop` bench 919 to 1,068 s against 689 to 721 s for the same count, so
+the same work cost about 40% more CPU in this run. The cause was not found; the machine carried
+no other run.
 
 ## Design failures
 

@@ -132,6 +132,11 @@ stopped at its 40 minutes before the lock runs ended; it printed the table's die
 118, 1.70% before and 0.26% after trim) and a read of 10 cycles of integration (20 in all), and
 no lock figures.
 
+In the full CI run of e061cc7, on the ring with its rail pair in every stage, `error_pct` reads
+0.424%, 0.489% and 0.418% and `handover_error_pct` 0.436%, 0.496% and 0.431% at tt, ss and ff, so
+`fll_handover` is met at ss with 0.004% to spare. The per-side figures of those lock runs are in
+the run's logs and were not copied here.
+
 ## Results
 
 All figures come from the schematic, in `signoff sim signoff/pll.toml fll` at each corner (the last runs of each corner, made after the output stage lost its cascode). They were taken on the ring as it was before its bias was split and with the integrator at 300 fF. The runs on the split-bias ring are in the next section. Offsets are the lock error that the converters and comparator alone would leave, positive when the divided output would settle fast.
