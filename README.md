@@ -193,7 +193,9 @@ this machine (8 cores, empty HOME, `CI=true`) took 60 minutes 43 seconds of wall
 25,708 s of user and 302 s of system CPU, and about 1.23e9 device-points against the plan's 1e9.
 Every failed row was on the pending list, and each of the three faults failed its row as it
 must, but the verdict was SIGNOFF FAIL, because the hand-over row at ss, pending until then, was
-met (0.496% against 0.5%) and its pending row had nothing under it; that row is removed. The run
+met (0.496% against 0.5%) and its pending row had nothing under it. With that row removed, the
+run of 7d7352e ended SIGNOFF OPEN (exit 0) in 57 minutes 58 seconds, with 23,664 s of user and
+278 s of system CPU, every failure on the pending list and each fault failing its row. The run
 is over the 30 minutes that CI aims at, and the `fll` bench at tt ends last, since its transistor
 lock run starts only after its trim and read. Every ngspice run of
 every bench takes a core from one pool, so no more runs go at once than the machine has cores;

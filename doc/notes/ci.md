@@ -35,6 +35,7 @@ CPU is the user and system time of the whole run.
 | e5cfb73 | stopped after about 40 min | not kept | not summed | the `pump` bench at ss stopped: a seed's switching run found no operating point with the lock sampler in the detector's block |
 | 160cc8d | 43 min 0 s | 18,444 s + 203 s | 1.16e9 | SIGNOFF OPEN; the control logic, the model, sampler, monitor, logic and reset benches and two more faults |
 | e061cc7 | 60 min 43 s | 25,708 s + 302 s | 1.23e9 | SIGNOFF FAIL: the pending row of `fll_handover`, now met at ss (0.496%), had nothing under it; the ring's rail pair and the `power_up` bench |
+| 7d7352e | 57 min 58 s | 23,664 s + 278 s | 1.23e9 | SIGNOFF OPEN; the pending row of `fll_handover` removed, figures as in e061cc7 |
 
 In the run of 065e603 the benches' own CPU a corner was: `fll` 1,519 to 1,554 s, `loop` 903 to
 981 s, `vco` 288 to 302 s, `pump` 124 to 133 s (and as much again for the fault), `trim_bank`
