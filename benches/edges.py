@@ -20,8 +20,8 @@ def read_wrdata(path, columns):
     return time, values
 
 
-def rising_edges(time, value, threshold):
-    """Times at which value rises through threshold, interpolated linearly."""
+def checked_waveform(time, value):
+    """Time and value as float arrays of one equal length, finite, with time never falling."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1 or time.size < 2:
@@ -30,6 +30,12 @@ def rising_edges(time, value, threshold):
         raise WaveformError("waveform holds a non-finite sample")
     if np.any(np.diff(time) < 0):
         raise WaveformError("time runs backwards")
+    return time, value
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value rises through threshold, interpolated linearly."""
+    time, value = checked_waveform(time, value)
     below = value[:-1] < threshold
     above = value[1:] >= threshold
     index = np.nonzero(below & above)[0]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from edges import WaveformError, read_wrdata  # noqa: E402
+from edges import WaveformError, checked_waveform, read_wrdata  # noqa: E402
 from spice_run import SimulationError, device_points  # noqa: E402
 
 # a cycle counts once the difference has passed a tenth of the supply on each side
@@ -28,14 +28,7 @@ def log_value(text, name):
 
 def rising_crossings(time, difference, threshold):
     """Times at which the difference rises through zero after it was below -threshold."""
-    time = np.asarray(time, dtype=float)
-    difference = np.asarray(difference, dtype=float)
-    if time.shape != difference.shape or time.ndim != 1 or time.size < 2:
-        raise WaveformError("time and difference must be equal one-dimensional arrays")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(difference)):
-        raise WaveformError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError("time does not run forwards")
+    time, difference = checked_waveform(time, difference)
     crossings = []
     armed = False
     for k in range(1, time.size):
@@ -69,7 +62,7 @@ def main():
         text = (folder / "run.log").read_text()
         reached = log_value(text, "stop_reached")
         stop = log_value(text, "tstop_set")
-        vdd = log_value(text, "supply")
+        vdd = float(os.environ["SIGNOFF_VDD"])
         if reached < stop * (1 - 1e-9):
             raise SimulationError(f"the run stopped at {reached:.4e} s, short of {stop:.4e} s")
         time, (difference,) = read_wrdata(folder / "power_up_wave.txt", 1)
@@ -77,7 +70,7 @@ def main():
             raise WaveformError(f"the waveform ends at {time[-1]:.4e} s, short of {stop:.4e} s")
         frequency, swing = figures(time, difference, vdd)
         cost = device_points(text)
-    except (KeyError, OSError, SimulationError, WaveformError) as error:
+    except (KeyError, ValueError, OSError, SimulationError, WaveformError) as error:
         print(f"power-up: {error}", file=sys.stderr)
         return 1
     print(f"ring_frequency_ghz = {frequency:.4f}")

@@ -20,9 +20,9 @@ def window(frequency, amplitude, offset=0.0):
     return time, offset + amplitude * np.sin(2 * np.pi * frequency * (time - START) + 0.3)
 
 
-def log(reached=STOP, stop=STOP, supply=VDD):
+def log(reached=STOP, stop=STOP):
     return (f"bsimcmg: 10\nTransient timepoints = 100\n"
-            f"stop_reached = {reached}\ntstop_set = {stop}\nsupply = {supply}\n")
+            f"stop_reached = {reached}\ntstop_set = {stop}\n")
 
 
 def test_known_ring():
@@ -70,12 +70,13 @@ def test_garbled_waveform_fails():
         power_up.figures(time, difference, 0.0)
 
 
-def run_main(tmp_path, monkeypatch, text, wave=True):
+def run_main(tmp_path, monkeypatch, text, wave=True, supply=str(VDD)):
     (tmp_path / "run.log").write_text(text)
     if wave:
         time, difference = window(1.25e9, 0.4)
         np.savetxt(tmp_path / "power_up_wave.txt", np.column_stack([time, difference]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", supply)
     return power_up.main()
 
 
@@ -95,7 +96,11 @@ def test_missing_wave_fails(tmp_path, monkeypatch):
 
 
 def test_missing_log_line_fails(tmp_path, monkeypatch):
-    assert run_main(tmp_path, monkeypatch, log().replace("supply", "supplies")) == 1
+    assert run_main(tmp_path, monkeypatch, log().replace("tstop_set", "tstop")) == 1
+
+
+def test_garbled_supply_fails(tmp_path, monkeypatch):
+    assert run_main(tmp_path, monkeypatch, log(), supply="high") == 1
 
 
 def test_log_value_rejects_text():

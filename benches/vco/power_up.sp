@@ -59,7 +59,6 @@ Cwire_ring_n ring_n 0 {1f*wire_scale}
 Cwire_clk_p clk_p 0 {1f*wire_scale}
 Cwire_clk_n clk_n 0 {1f*wire_scale}
 
-.csparam supply={vdd}
 .csparam settle={settle}
 .csparam tstep={tstep}
 .csparam tstop={tstop}
@@ -72,7 +71,6 @@ rusage tranpoints
 let reached_time = time[length(time) - 1]
 echo "stop_reached = $&reached_time"
 echo "tstop_set = $&tstop"
-echo "supply = $&supply"
 let vctrl_settled = v(vctrl)[0]
 let vmid_settled = v(vmid)[0]
 echo "vctrl_settled = $&vctrl_settled"

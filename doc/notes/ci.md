@@ -64,6 +64,11 @@ no other run.
 
 ## Design failures
 
+**A pending row met by another change.** The rail pair of the ring moved the FLL's hand-over
+error at ss from 0.541% to 0.496%, under its 0.5%, so the run of e061cc7 ended SIGNOFF FAIL on a
+pending row with nothing under it. The benches run before that commit did not include the `fll`
+bench. The row was removed, and the run of 7d7352e ended SIGNOFF OPEN.
+
 **CPU raised by more runs than cores.** In the run of 663ed54 the `fll` bench ran its five seeds
 and then its two lock runs side by side at each corner, on top of signoff's one job a core, so up
 to about 20 ngspice runs shared 8 cores. The same device-points took 1.5 times the CPU of a run

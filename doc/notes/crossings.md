@@ -72,6 +72,11 @@ Powered up from zero at ss, 0.665 V and 125 C, the ring before the rail pair lat
 mode and gave no clock (`power_up` at 0 GHz and 0 VDD of swing); the oscillator note gives the
 cause and the mend. The ring decks of the `vco` bench start from an `.ic` and had not shown it.
 
+The first `make crossings` run of the power-up bench failed at the two crossings of the passives:
+signoff refused `--at cap_scale` for a deck whose own text names no scaled resistor or capacitor,
+although the cells that it includes hold them. The script now leaves the passive settings out for
+that bench, as for the divider and hand-over decks.
+
 At ss and 125 C the first run of the `vco` bench stopped: band 0 of setting 0 at 0.30 VDD runs at
 1.3 GHz there, and after the bench's 1 ns of settling its period still moved by 0.65% over the
 next cycles, against the bench's 0.5%. The bench now runs such a point once more after 4 ns,
