@@ -62,9 +62,11 @@ the crossings, outside the plan's 40 to 60 ps at both ends, as it is at ff (`pfd
 The ring's power-up bench was run at the five crossings once the ring had its rail pair
 (`python3 benches/crossings.py --bench power_up`, the other benches' rows kept in the table). The
 ring starts at every crossing, from 1.06 GHz (ss devices at 0.70 V and 25 C) to 2.10 GHz (ff at
-0.665 V and 125 C), with a differential swing of 0.95 to 1.51 VDD. The other benches' rows at the
-crossings come from the ring before the rail pair, which slows the running ring by 2% to 4%, and
-were not run again.
+0.665 V and 125 C), with a differential swing of 0.95 to 1.51 VDD. The `divider` and `handover`
+benches were run again at the five crossings with the `div23` count stage that has its p device
+next to the stage node (`python3 benches/crossings.py --bench vco --bench divider --bench
+handover`): the first edge stays between 0.111 and 0.482 ns and the first up pulse at or under
+0.544 ns.
 
 ## Cases
 

@@ -27,7 +27,7 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ss_hot | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.33 % (at most 3) at ss temp=125.0 |
 | ss_hot | divider | `divider` | restart_phase_min | met on the schematic | 0.1254 ns (at least 0.1) at ss temp=125.0 |
 | ss_hot | divider | `divider` | restart_phase_max | met on the schematic | 0.4823 ns (at most 0.5) at ss temp=125.0 |
-| ss_hot | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.542 ns (at most 0.6) at ss temp=125.0 |
+| ss_hot | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.5436 ns (at most 0.6) at ss temp=125.0 |
 | ss_hot | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.98 LSB (at least 0.5) at ss temp=125.0 |
 | ss_hot | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ss temp=125.0 |
 | ss_hot | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-5.452, mean_error_fitted_below_pct=-1.0671, handover_error_fitted_below_pct=1.0702, start_error_fitted_above_pct=3.5881, mean_error_fitted_above_pct=-0.6701, handover_error_fitted_above_pct=0.6713, mean_error_pct=-1.0671, error_pct=1.0671 |
@@ -60,7 +60,7 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_cold | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.464 % (at most 3) at ff temp=-40.0 |
 | ff_cold | divider | `divider` | restart_phase_min | met on the schematic | 0.1109 ns (at least 0.1) at ff temp=-40.0 |
 | ff_cold | divider | `divider` | restart_phase_max | met on the schematic | 0.4672 ns (at most 0.5) at ff temp=-40.0 |
-| ff_cold | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.4987 ns (at most 0.6) at ff temp=-40.0 |
+| ff_cold | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.4996 ns (at most 0.6) at ff temp=-40.0 |
 | ff_cold | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9963 LSB (at least 0.5) at ff temp=-40.0 |
 | ff_cold | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ff temp=-40.0 |
 | ff_cold | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-6.2452, mean_error_fitted_below_pct=-0.4713, handover_error_fitted_below_pct=0.5274, start_error_fitted_above_pct=5.7592, mean_error_fitted_above_pct=-0.4533, handover_error_fitted_above_pct=0.4661, mean_error_pct=-0.4713, error_pct=0.4713 |
@@ -93,7 +93,7 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_hot_low_supply | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.323 % (at most 3) at ff vdd=0.665 |
 | ff_hot_low_supply | divider | `divider` | restart_phase_min | met on the schematic | 0.1153 ns (at least 0.1) at ff vdd=0.665 |
 | ff_hot_low_supply | divider | `divider` | restart_phase_max | met on the schematic | 0.472 ns (at most 0.5) at ff vdd=0.665 |
-| ff_hot_low_supply | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.5139 ns (at most 0.6) at ff vdd=0.665 |
+| ff_hot_low_supply | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.515 ns (at most 0.6) at ff vdd=0.665 |
 | ff_hot_low_supply | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9927 LSB (at least 0.5) at ff vdd=0.665 |
 | ff_hot_low_supply | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ff vdd=0.665 |
 | ff_hot_low_supply | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-7.2539, mean_error_fitted_below_pct=1.4167, handover_error_fitted_below_pct=1.4295, start_error_fitted_above_pct=1.5564, mean_error_fitted_above_pct=1.8627, handover_error_fitted_above_pct=1.8814, mean_error_pct=1.8627, error_pct=1.8627 |
@@ -126,7 +126,7 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ss_devices_low_passives | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.359 % (at most 3) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | divider | `divider` | restart_phase_min | met on the schematic | 0.1226 ns (at least 0.1) at ss temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | divider | `divider` | restart_phase_max | met on the schematic | 0.4785 ns (at most 0.5) at ss temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.53 ns (at most 0.6) at ss temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.5315 ns (at most 0.6) at ss temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9911 LSB (at least 0.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-7.1303, mean_error_fitted_below_pct=0.1396, handover_error_fitted_below_pct=0.1598, start_error_fitted_above_pct=3.2954, mean_error_fitted_above_pct=0.3273, handover_error_fitted_above_pct=0.3422, mean_error_pct=0.3273, error_pct=0.3273 |
@@ -159,7 +159,7 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_devices_high_passives | detector and pump | `pump` | pump_match_sigma | met on the schematic | 2.37 % (at most 3) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | divider | `divider` | restart_phase_min | met on the schematic | 0.114 ns (at least 0.1) at ff temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | divider | `divider` | restart_phase_max | met on the schematic | 0.4713 ns (at most 0.5) at ff temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.5062 ns (at most 0.6) at ff temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | hand-over | `handover` | handover_up_pulse | met on the schematic | 0.5072 ns (at most 0.6) at ff temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | fll trim bank | `trim_bank` | fll_trim_carry_min | met on the schematic | 0.9935 LSB (at least 0.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | fll trim bank | `trim_bank` | fll_trim_carry_max | met on the schematic | 1 LSB (at most 1.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | fll | `fll_lock` | (figures) | ran, no row in its configuration | start_error_fitted_below_pct=-8.9317, mean_error_fitted_below_pct=-2.1936, handover_error_fitted_below_pct=2.213, start_error_fitted_above_pct=1.6446, mean_error_fitted_above_pct=-1.9115, handover_error_fitted_above_pct=1.9211, mean_error_pct=-2.1936, error_pct=2.1936 |

@@ -109,6 +109,8 @@ The power-up bench gives the following, from `signoff sim signoff/pll.toml power
 | `vmid` at 130 ns (V) | 0.348 | 0.328 | 0.357 |
 | `device_points` | 6.06e6 | 6.06e6 | 6.06e6 |
 
+The bench runs the nominal die. Its deck was also run once with each named seed (11, 23, 37, 41 and 59), the offsets applied by `benches/mismatch.py` to a copy of the deck that signoff wrote, at ss, at ff, at ss and 125 C and at ff, 0.665 V and 125 C, outside the bench. Every run oscillated: 0.72 to 0.92 GHz at ss, 2.28 to 2.50 GHz at ff, 1.20 to 1.36 GHz at ss and 125 C and 1.95 to 2.18 GHz at ff and 0.665 V, with a swing of at least 0.90 VDD.
+
 ## Results before the corners moved
 
 The figures in this section and in the speed-bin tables below come from the ring without `band_range`, at the earlier corners (ss at 0.665 V and 125 C, ff at 0.735 V and -40 C).
