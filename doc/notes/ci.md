@@ -61,6 +61,9 @@ account for at 18 us each: the `fll` bench at tt took 4,230 s against 3,042 s fo
 device-points, and the `loop` bench 919 to 1,068 s against 689 to 721 s for the same count, so
 the same work cost about 40% more CPU in this run. The cause was not found; the machine carried
 no other run.
+The largest single ngspice run is the FLL's lock on transistors at tt, 4.90e7 device-points
+against the plan's 5e7 (from `signoff sim benches/design.toml fll_transistor --corner tt` on the
+ring with its rail pair, both sides; 4.78e7 before the pair).
 
 ## Design failures
 
