@@ -25,13 +25,14 @@ figures come from the schematic, from `signoff sim` runs on the commits of the m
 
 ## What moved
 
-The ring keeps every range, overlap, band-ratio, pick and seed row at every crossing. The pick
-keeps band 15 at mid-supply between 5.33 and 5.67 GHz over the nominal die and the named seeds.
-The band ratio that the pick relies on is smallest at ff, 0.665 V and 125 C, 2.11 against 2.05,
-next to 2.09 at the ff corner. The overlap is least there too (41.4%), and the divider follows
-the ring's reachable maximum at every crossing. The bias jitter stays between 0.98 and 1.28 ps.
-The band current's spread rises to 8.09% sigma at ff and -40 C, and the band step reaches 0.53 of
-a span at ff and 0.665 V; both rows stand on the pending list already.
+The ring, with its rail pair, keeps every range, overlap, band-ratio, pick and seed row at every
+crossing. The pick keeps band 15 at mid-supply between 5.39 and 5.58 GHz, greatest over the
+nominal die and the named seeds. The band ratio that the pick relies on is smallest at ff, 0.665 V
+and 125 C, 2.14 against 2.05, next to 2.13 at the ff corner. The overlap is least there too
+(41.4%), and the divider follows the ring's reachable maximum at every crossing. The bias jitter
+stays between 1.03 and 1.36 ps, the highest at ff and -40 C. The band current's spread rises to
+8.09% sigma at ff and -40 C, and the band step reaches 0.573 of a span at ff and 0.665 V; both
+rows stand on the pending list already.
 
 The pump holds its static phase between 3.9 and 6.9 ps, its spur at -84 dBc or lower and its
 up/down match within 2.5% sigma. The divider's first edge stays between 0.111 and 0.482 ns, and
@@ -62,11 +63,13 @@ the crossings, outside the plan's 40 to 60 ps at both ends, as it is at ff (`pfd
 The ring's power-up bench was run at the five crossings once the ring had its rail pair
 (`python3 benches/crossings.py --bench power_up`, the other benches' rows kept in the table). The
 ring starts at every crossing, from 1.06 GHz (ss devices at 0.70 V and 25 C) to 2.10 GHz (ff at
-0.665 V and 125 C), with a differential swing of 0.95 to 1.51 VDD. The `divider` and `handover`
-benches were run again at the five crossings with the `div23` count stage that has its p device
+0.665 V and 125 C), with a differential swing of 0.95 to 1.51 VDD. The `vco`, `divider` and
+`handover` benches were run again at the five crossings on the ring with its rail pair and with the `div23` count stage that has its p device
 next to the stage node (`python3 benches/crossings.py --bench vco --bench divider --bench
 handover`): the first edge stays between 0.111 and 0.482 ns and the first up pulse at or under
 0.544 ns.
+The rows of `pump` and `fll_lock`, whose benches also run the ring, and of `sampler`, `monitor`
+and `trim_bank` at the crossings come from the ring before its rail pair and were not run again.
 
 ## Cases
 

@@ -3,21 +3,21 @@ printed for each row of each bench at each crossing. Figures come from the schem
 
 | Crossing | Block | Bench | Row | Status | Figure |
 |---|---|---|---|---|---|
-| ss_hot | ring | `vco` | range_low | met on the schematic | 1.3287 GHz (at most 3.25) at ss temp=125.0 |
-| ss_hot | ring | `vco` | range_high | met on the schematic | 6.2094 GHz (at least 4.75) at ss temp=125.0 |
-| ss_hot | ring | `vco` | band_overlap | met on the schematic | 47.45 % (at least 20) at ss temp=125.0 |
+| ss_hot | ring | `vco` | range_low | met on the schematic | 1.2638 GHz (at most 3.25) at ss temp=125.0 |
+| ss_hot | ring | `vco` | range_high | met on the schematic | 6.1171 GHz (at least 4.75) at ss temp=125.0 |
+| ss_hot | ring | `vco` | band_overlap | met on the schematic | 47.38 % (at least 20) at ss temp=125.0 |
 | ss_hot | ring | `vco` | divider_at_ring_max | met on the schematic | 0 (at most 0) at ss temp=125.0 |
-| ss_hot | ring | `vco` | bias_jitter | met on the schematic | 1.052 ps (at most 1.5) at ss temp=125.0 |
-| ss_hot | ring | `vco` | vco_seed_band15 | met on the schematic | 5.1737 GHz (at least 4.75) at ss temp=125.0 |
-| ss_hot | ring | `vco` | vco_seed_band0 | met on the schematic | 2.5829 GHz (at most 3.25) at ss temp=125.0 |
+| ss_hot | ring | `vco` | bias_jitter | met on the schematic | 1.037 ps (at most 1.5) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_seed_band15 | met on the schematic | 5.2638 GHz (at least 4.75) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_seed_band0 | met on the schematic | 2.4865 GHz (at most 3.25) at ss temp=125.0 |
 | ss_hot | ring | `vco` | vco_seed_oscillation | met on the schematic | 0 (at most 0) at ss temp=125.0 |
 | ss_hot | ring | `vco` | vco_band_current_sigma | missed on the schematic | 4.6 % (at most 1.5) at ss temp=125.0 |
-| ss_hot | ring | `vco` | vco_band_step | missed on the schematic | 0.517 (at most 0.4) at ss temp=125.0 |
-| ss_hot | ring | `vco` | vco_band15_ss | met on the schematic | 6.2094 GHz (at least 5) at ss temp=125.0 |
-| ss_hot | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.5095 GHz (at least 4.9) at ss temp=125.0 |
-| ss_hot | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.4795 GHz (at most 3.15) at ss temp=125.0 |
-| ss_hot | ring | `vco` | vco_range_pick | met on the schematic | 5.4804 GHz (at most 6) at ss temp=125.0 |
-| ss_hot | ring | `vco` | vco_band_ratio | met on the schematic | 2.2066 (at least 2.05) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band_step | missed on the schematic | 0.518 (at most 0.4) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band15_ss | met on the schematic | 6.1171 GHz (at least 5) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.4191 GHz (at least 4.9) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.401 GHz (at most 3.15) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_range_pick | met on the schematic | 5.4184 GHz (at most 6) at ss temp=125.0 |
+| ss_hot | ring | `vco` | vco_band_ratio | met on the schematic | 2.2384 (at least 2.05) at ss temp=125.0 |
 | ss_hot | ring | `vco` | band_settling | met on the schematic | 13.77 ns (at most 32) at ss temp=125.0 |
 | ss_hot | ring power-up | `power_up` | ring_power_up_frequency | met on the schematic | 1.307 GHz (at least 0.5) at ss temp=125.0 |
 | ss_hot | ring power-up | `power_up` | ring_power_up_swing | met on the schematic | 0.9465 VDD (at least 0.5) at ss temp=125.0 |
@@ -36,21 +36,21 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ss_hot | window monitor | `monitor` | monitor_low | met on the schematic | -4.5 mV (at least -10, at most 10) at ss temp=125.0 |
 | ss_hot | window monitor | `monitor` | monitor_high | met on the schematic | -6.5 mV (at least -10, at most 10) at ss temp=125.0 |
 | ss_hot | window monitor | `monitor` | monitor_half | missed on the schematic | -19.5 mV (at least -10, at most 10) at ss temp=125.0 |
-| ff_cold | ring | `vco` | range_low | met on the schematic | 1.7134 GHz (at most 3.25) at ff temp=-40.0 |
-| ff_cold | ring | `vco` | range_high | met on the schematic | 11.4548 GHz (at least 4.75) at ff temp=-40.0 |
-| ff_cold | ring | `vco` | band_overlap | met on the schematic | 51.15 % (at least 20) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | range_low | met on the schematic | 1.6038 GHz (at most 3.25) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | range_high | met on the schematic | 11.2785 GHz (at least 4.75) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | band_overlap | met on the schematic | 51.09 % (at least 20) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | divider_at_ring_max | met on the schematic | 0 (at most 0) at ff temp=-40.0 |
-| ff_cold | ring | `vco` | bias_jitter | met on the schematic | 1.279 ps (at most 1.5) at ff temp=-40.0 |
-| ff_cold | ring | `vco` | vco_seed_band15 | met on the schematic | 5.526 GHz (at least 4.75) at ff temp=-40.0 |
-| ff_cold | ring | `vco` | vco_seed_band0 | met on the schematic | 1.9781 GHz (at most 3.25) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | bias_jitter | met on the schematic | 1.359 ps (at most 1.5) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_seed_band15 | met on the schematic | 5.3841 GHz (at least 4.75) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_seed_band0 | met on the schematic | 1.921 GHz (at most 3.25) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | vco_seed_oscillation | met on the schematic | 0 (at most 0) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | vco_band_current_sigma | missed on the schematic | 8.09 % (at most 1.5) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | vco_band_step | missed on the schematic | 0.427 (at most 0.4) at ff temp=-40.0 |
-| ff_cold | ring | `vco` | vco_band15_ss | met on the schematic | 11.4548 GHz (at least 5) at ff temp=-40.0 |
-| ff_cold | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.5766 GHz (at least 4.9) at ff temp=-40.0 |
-| ff_cold | ring | `vco` | vco_band0_check_lo | met on the schematic | 1.9781 GHz (at most 3.15) at ff temp=-40.0 |
-| ff_cold | ring | `vco` | vco_range_pick | met on the schematic | 5.6731 GHz (at most 6) at ff temp=-40.0 |
-| ff_cold | ring | `vco` | vco_band_ratio | met on the schematic | 2.5559 (at least 2.05) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_band15_ss | met on the schematic | 11.2785 GHz (at least 5) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.4202 GHz (at least 4.9) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_band0_check_lo | met on the schematic | 1.8617 GHz (at most 3.15) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_range_pick | met on the schematic | 5.535 GHz (at most 6) at ff temp=-40.0 |
+| ff_cold | ring | `vco` | vco_band_ratio | met on the schematic | 2.6036 (at least 2.05) at ff temp=-40.0 |
 | ff_cold | ring | `vco` | band_settling | met on the schematic | 5.75 ns (at most 32) at ff temp=-40.0 |
 | ff_cold | ring power-up | `power_up` | ring_power_up_frequency | met on the schematic | 1.7241 GHz (at least 0.5) at ff temp=-40.0 |
 | ff_cold | ring power-up | `power_up` | ring_power_up_swing | met on the schematic | 1.5084 VDD (at least 0.5) at ff temp=-40.0 |
@@ -69,22 +69,22 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_cold | window monitor | `monitor` | monitor_low | met on the schematic | -3.5 mV (at least -10, at most 10) at ff temp=-40.0 |
 | ff_cold | window monitor | `monitor` | monitor_high | met on the schematic | -4.5 mV (at least -10, at most 10) at ff temp=-40.0 |
 | ff_cold | window monitor | `monitor` | monitor_half | missed on the schematic | 13.5 mV (at least -10, at most 10) at ff temp=-40.0 |
-| ff_hot_low_supply | ring | `vco` | range_low | met on the schematic | 2.1461 GHz (at most 3.25) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | range_high | met on the schematic | 9.2336 GHz (at least 4.75) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | band_overlap | met on the schematic | 41.42 % (at least 20) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | range_low | met on the schematic | 2.0219 GHz (at most 3.25) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | range_high | met on the schematic | 9.0924 GHz (at least 4.75) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | band_overlap | met on the schematic | 41.38 % (at least 20) at ff vdd=0.665 |
 | ff_hot_low_supply | ring | `vco` | divider_at_ring_max | met on the schematic | 0 (at most 0) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | bias_jitter | met on the schematic | 1.101 ps (at most 1.5) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | vco_seed_band15 | met on the schematic | 5.1938 GHz (at least 4.75) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | vco_seed_band0 | met on the schematic | 2.5131 GHz (at most 3.25) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | bias_jitter | met on the schematic | 1.159 ps (at most 1.5) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_seed_band15 | met on the schematic | 5.233 GHz (at least 4.75) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_seed_band0 | met on the schematic | 2.4955 GHz (at most 3.25) at ff vdd=0.665 |
 | ff_hot_low_supply | ring | `vco` | vco_seed_oscillation | met on the schematic | 0 (at most 0) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | vco_band_current_sigma | missed on the schematic | 5.85 % (at most 1.5) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | vco_band_step | missed on the schematic | 0.528 (at most 0.4) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | vco_band15_ss | met on the schematic | 9.2336 GHz (at least 5) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.2042 GHz (at least 4.9) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.3749 GHz (at most 3.15) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | vco_range_pick | met on the schematic | 5.3382 GHz (at most 6) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | vco_band_ratio | met on the schematic | 2.1109 (at least 2.05) at ff vdd=0.665 |
-| ff_hot_low_supply | ring | `vco` | band_settling | met on the schematic | 9.73 ns (at most 32) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band_current_sigma | missed on the schematic | 5.61 % (at most 1.5) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band_step | missed on the schematic | 0.573 (at most 0.4) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band15_ss | met on the schematic | 9.0924 GHz (at least 5) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.5713 GHz (at least 4.9) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.4886 GHz (at most 3.15) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_range_pick | met on the schematic | 5.3942 GHz (at most 6) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | vco_band_ratio | met on the schematic | 2.1447 (at least 2.05) at ff vdd=0.665 |
+| ff_hot_low_supply | ring | `vco` | band_settling | met on the schematic | 9.11 ns (at most 32) at ff vdd=0.665 |
 | ff_hot_low_supply | ring power-up | `power_up` | ring_power_up_frequency | met on the schematic | 2.1014 GHz (at least 0.5) at ff vdd=0.665 |
 | ff_hot_low_supply | ring power-up | `power_up` | ring_power_up_swing | met on the schematic | 0.9481 VDD (at least 0.5) at ff vdd=0.665 |
 | ff_hot_low_supply | detector and pump | `pump` | reference_spur | met on the schematic | -87.07 dBc (at most -35) at ff vdd=0.665 |
@@ -102,22 +102,22 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ff_hot_low_supply | window monitor | `monitor` | monitor_low | met on the schematic | -4.5 mV (at least -10, at most 10) at ff vdd=0.665 |
 | ff_hot_low_supply | window monitor | `monitor` | monitor_high | met on the schematic | -6.5 mV (at least -10, at most 10) at ff vdd=0.665 |
 | ff_hot_low_supply | window monitor | `monitor` | monitor_half | missed on the schematic | -10.5 mV (at least -10, at most 10) at ff vdd=0.665 |
-| ss_devices_low_passives | ring | `vco` | range_low | met on the schematic | 1.126 GHz (at most 3.25) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | range_high | met on the schematic | 6.8624 GHz (at least 4.75) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | band_overlap | met on the schematic | 52.69 % (at least 20) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | range_low | met on the schematic | 1.0757 GHz (at most 3.25) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | range_high | met on the schematic | 6.7615 GHz (at least 4.75) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | band_overlap | met on the schematic | 52.66 % (at least 20) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring | `vco` | divider_at_ring_max | met on the schematic | 0 (at most 0) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | bias_jitter | met on the schematic | 1.222 ps (at most 1.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | vco_seed_band15 | met on the schematic | 5.3601 GHz (at least 4.75) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | vco_seed_band0 | met on the schematic | 2.1471 GHz (at most 3.25) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | bias_jitter | met on the schematic | 1.239 ps (at most 1.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_seed_band15 | met on the schematic | 5.2662 GHz (at least 4.75) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_seed_band0 | met on the schematic | 2.1249 GHz (at most 3.25) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring | `vco` | vco_seed_oscillation | met on the schematic | 0 (at most 0) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring | `vco` | vco_band_current_sigma | missed on the schematic | 5.89 % (at most 1.5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | vco_band_step | missed on the schematic | 0.451 (at most 0.4) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | vco_band15_ss | met on the schematic | 6.8624 GHz (at least 5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.3641 GHz (at least 4.9) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.0956 GHz (at most 3.15) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | vco_range_pick | met on the schematic | 5.533 GHz (at most 6) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | vco_band_ratio | met on the schematic | 2.4784 (at least 2.05) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ss_devices_low_passives | ring | `vco` | band_settling | met on the schematic | 9.21 ns (at most 32) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band_step | missed on the schematic | 0.452 (at most 0.4) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band15_ss | met on the schematic | 6.7615 GHz (at least 5) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.2688 GHz (at least 4.9) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.0257 GHz (at most 3.15) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_range_pick | met on the schematic | 5.4408 GHz (at most 6) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | vco_band_ratio | met on the schematic | 2.513 (at least 2.05) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
+| ss_devices_low_passives | ring | `vco` | band_settling | met on the schematic | 9.2 ns (at most 32) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring power-up | `power_up` | ring_power_up_frequency | met on the schematic | 1.0616 GHz (at least 0.5) at ss temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | ring power-up | `power_up` | ring_power_up_swing | met on the schematic | 1.3353 VDD (at least 0.5) at ss temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | detector and pump | `pump` | reference_spur | met on the schematic | -83.43 dBc (at most -35) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
@@ -135,22 +135,22 @@ printed for each row of each bench at each crossing. Figures come from the schem
 | ss_devices_low_passives | window monitor | `monitor` | monitor_low | met on the schematic | -5.5 mV (at least -10, at most 10) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | window monitor | `monitor` | monitor_high | met on the schematic | -8.5 mV (at least -10, at most 10) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
 | ss_devices_low_passives | window monitor | `monitor` | monitor_half | met on the schematic | -3.5 mV (at least -10, at most 10) at ss cap_scale=0.9 res_scale=0.8 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | range_low | met on the schematic | 1.6512 GHz (at most 3.25) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | range_high | met on the schematic | 9.7561 GHz (at least 4.75) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | band_overlap | met on the schematic | 48.49 % (at least 20) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | range_low | met on the schematic | 1.5383 GHz (at most 3.25) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | range_high | met on the schematic | 9.6017 GHz (at least 4.75) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | band_overlap | met on the schematic | 48.32 % (at least 20) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | divider_at_ring_max | met on the schematic | 0 (at most 0) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | bias_jitter | met on the schematic | 0.978 ps (at most 1.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | vco_seed_band15 | met on the schematic | 5.3028 GHz (at least 4.75) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | vco_seed_band0 | met on the schematic | 2.1413 GHz (at most 3.25) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | bias_jitter | met on the schematic | 1.03 ps (at most 1.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_seed_band15 | met on the schematic | 5.4229 GHz (at least 4.75) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_seed_band0 | met on the schematic | 2.0849 GHz (at most 3.25) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | vco_seed_oscillation | met on the schematic | 0 (at most 0) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | vco_band_current_sigma | missed on the schematic | 6.71 % (at most 1.5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring | `vco` | vco_band_step | missed on the schematic | 0.466 (at most 0.4) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | vco_band15_ss | met on the schematic | 9.7561 GHz (at least 5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.5831 GHz (at least 4.9) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.1413 GHz (at most 3.15) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | vco_range_pick | met on the schematic | 5.6008 GHz (at most 6) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | vco_band_ratio | met on the schematic | 2.3976 (at least 2.05) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
-| ff_devices_high_passives | ring | `vco` | band_settling | met on the schematic | 8.67 ns (at most 32) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_band15_ss | met on the schematic | 9.6017 GHz (at least 5) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_band15_check_hi | met on the schematic | 5.438 GHz (at least 4.9) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_band0_check_lo | met on the schematic | 2.0198 GHz (at most 3.15) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_range_pick | met on the schematic | 5.5768 GHz (at most 6) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | vco_band_ratio | met on the schematic | 2.4432 (at least 2.05) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
+| ff_devices_high_passives | ring | `vco` | band_settling | met on the schematic | 8.52 ns (at most 32) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring power-up | `power_up` | ring_power_up_frequency | met on the schematic | 1.7224 GHz (at least 0.5) at ff temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | ring power-up | `power_up` | ring_power_up_swing | met on the schematic | 1.3213 VDD (at least 0.5) at ff temp=25.0 vdd=0.7 |
 | ff_devices_high_passives | detector and pump | `pump` | reference_spur | met on the schematic | -89.29 dBc (at most -35) at ff cap_scale=1.1 res_scale=1.2 temp=25.0 vdd=0.7 |
